@@ -1,0 +1,31 @@
+CORNER ?= tt
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+export PDK ?= ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: netlist loop corners test clean
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(notdir $@) $< > build/netlist/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (build/netlist/$*.log)"; exit 1; }
+
+loop: netlist
+	signoff sim signoff/jabfwd.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+corners: netlist
+	signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast -j $(JOBS) --out build/corners
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/jabfwd.toml -j $(JOBS)
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
