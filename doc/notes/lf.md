@@ -1,0 +1,35 @@
+# Loop filter (lf)
+
+The filter is a series rppd resistor R with C1 from vctrl to vss, and C2 from vctrl to vss. All three are kit
+devices and carry their own process corners. The values follow the first-cut loop at Icp = 200 uA and
+Kvco = 400 MHz/V, and they will be set again from the measured oscillator gain.
+
+| device | value | size |
+|---|---|---|
+| R1 (rppd) | 14 kOhm | w = 1 um, l = 54.2 um |
+| C1 (cap_cmim) | 7.2 pF | 4 x 34.6 um x 34.6 um |
+| C2 (cap_cmim) | 0.65 pF | 20.8 um x 20.8 um |
+| M1 (sg13_lv_nmos) | preset switch | w = 4 um, l = 0.3 um |
+
+C2 is drawn 0.15 pF below the loop value of 0.8 pF because the vco varactor and the wincmp inputs add to it.
+That allowance is an estimate and must be replaced by the measured input loads.
+
+## Preset switch
+
+The cell has no supply pin, so the switch is a single NMOS driven by preset. With the gate at vdd and the source
+at vmid (about 0.52 V) it still has 0.6 V of overdrive at the slow corner. The channel is kept at l = 0.3 um to
+hold the off leakage down at 125 C, and small enough that its charge injection is below 1 mV.
+
+## Results
+
+These come from a design deck on the lf schematic netlist alone. Preset is driven by sg13g2_inv_2 from a PWL with
+50 ps edges, and vmid is an ideal source at 0.52 x vreg. vctrl and the C1 node start at 0.9 V.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| preset, C1 node within 1 mV of vmid (ns) | 635 | 815 | 502 |
+| step on vctrl when preset falls (mV) | -0.54 | -0.42 | -0.71 |
+| total capacitance at 100 kHz (pF) | 7.86 | 8.63 | 7.08 |
+| off leakage at vctrl = 0.2 V (pA) | | 26 | |
+
+The settling time adds to the output resistance of the vmid buffer in wincmp, which the wincmp bench reports.
