@@ -1,0 +1,134 @@
+import math
+
+import numpy as np
+import pytest
+
+from jabfwd import loopfilter
+
+NOMINAL = dict(icp=200e-6, kvco=400e6, r=14e3, c1=7.2e-12, c2=0.8e-12)
+FREF = 250e6
+
+
+def closed_form_crossover(icp, kvco, r, c1, c2, n=32):
+    """Positive root x = omega^2 of tp^2 x^3 + x^2 - A^2 tz^2 x - A^2 = 0, from |G| = 1."""
+    total = c1 + c2
+    zero = r * c1
+    pole = r * c1 * c2 / total
+    a = icp * kvco / (n * total)
+    roots = np.roots([pole ** 2, 1.0, -(a * zero) ** 2, -a ** 2])
+    x = [root.real for root in roots if abs(root.imag) < 1e-9 * abs(root) and root.real > 0]
+    assert len(x) == 1
+    return math.sqrt(x[0]) / (2 * math.pi)
+
+
+def closed_form_margin(fc, r, c1, c2, fref=None):
+    omega = 2 * math.pi * fc
+    margin = math.atan(omega * r * c1) - math.atan(omega * r * c1 * c2 / (c1 + c2))
+    if fref is not None:
+        margin -= omega / (2 * fref)
+    return math.degrees(margin)
+
+
+# NOMINAL LOOP
+
+def test_nominal_crossover_and_margin():
+    fc = loopfilter.crossover(**NOMINAL)
+    expected = closed_form_crossover(**NOMINAL)
+    assert fc == pytest.approx(expected, rel=1e-6)
+    assert fc == pytest.approx(5e6, rel=0.02)
+
+    margin = loopfilter.margin_deg(**NOMINAL)
+    assert margin == pytest.approx(closed_form_margin(expected, 14e3, 7.2e-12, 0.8e-12), abs=1e-6)
+    assert margin == pytest.approx(55.0, abs=0.5)
+
+    delayed = loopfilter.margin_deg(**NOMINAL, fref=FREF)
+    assert delayed == pytest.approx(closed_form_margin(expected, 14e3, 7.2e-12, 0.8e-12, FREF), abs=1e-6)
+    assert margin - delayed == pytest.approx(3.6, abs=0.1)
+
+
+def test_margin_agrees_with_complex_gain():
+    fc = loopfilter.crossover(**NOMINAL)
+    gain = loopfilter.open_loop(fc, **NOMINAL, fref=FREF)
+    assert abs(gain) == pytest.approx(1.0, rel=1e-9)
+    assert 180 + math.degrees(np.angle(gain)) == pytest.approx(loopfilter.margin_deg(**NOMINAL, fref=FREF))
+
+
+def test_design_returns_nominal_filter():
+    r, c1, c2 = loopfilter.design(5e6, 55.0, 200e-6, 400e6, 32)
+    assert c1 + c2 == pytest.approx(8.0e-12, rel=0.01)
+    assert c1 == pytest.approx(7.2e-12, rel=0.01)
+    assert c2 == pytest.approx(0.8e-12, rel=0.01)
+    assert r == pytest.approx(14e3, rel=0.01)
+
+    loop = dict(icp=200e-6, kvco=400e6, r=r, c1=c1, c2=c2)
+    assert loopfilter.crossover(**loop) == pytest.approx(5e6, rel=1e-9)
+    assert loopfilter.margin_deg(**loop) == pytest.approx(55.0, abs=1e-9)
+
+
+def test_design_scales_with_gain():
+    r, c1, c2 = loopfilter.design(5e6, 55.0, 200e-6, 400e6)
+    r_double, c1_double, c2_double = loopfilter.design(5e6, 55.0, 400e-6, 400e6)
+    assert c1_double == pytest.approx(2 * c1)
+    assert c2_double == pytest.approx(2 * c2)
+    assert r_double == pytest.approx(r / 2)
+
+
+# SPREAD CASE
+
+def test_review_spread_case():
+    # Icp +30 %, Kvco 600 MHz/V, R and C 10 % high, fref 240 MHz
+    loop = dict(icp=260e-6, kvco=600e6, r=15.4e3, c1=7.92e-12, c2=0.88e-12)
+    assert loopfilter.crossover(**loop) == pytest.approx(9.0e6, rel=0.01)
+    assert loopfilter.margin_deg(**loop, fref=240e6) == pytest.approx(40.5, abs=0.2)
+    assert loopfilter.error_transfer(25e6, **loop, fref=240e6) == pytest.approx(1.25, abs=0.01)
+
+
+# FILTER AND TRANSFERS
+
+def test_impedance_limits():
+    total = 8.0e-12
+    low = loopfilter.impedance(1.0, 14e3, 7.2e-12, 0.8e-12)
+    assert low == pytest.approx(1 / (2j * math.pi * 1.0 * total), rel=1e-6)
+    high = loopfilter.impedance(1e13, 14e3, 7.2e-12, 0.8e-12)
+    assert high == pytest.approx(1 / (2j * math.pi * 1e13 * 0.8e-12), rel=1e-3)
+
+
+def test_phase_starts_at_minus_180():
+    assert loopfilter.phase_deg(1.0, 14e3, 7.2e-12, 0.8e-12) == pytest.approx(-180.0, abs=1e-3)
+    assert loopfilter.phase_deg(1e13, 14e3, 7.2e-12, 0.8e-12) == pytest.approx(-180.0, abs=1e-2)
+
+
+def test_transfers_at_crossover():
+    # |1 + G| = 2 sin(PM / 2) where |G| = 1
+    fc = loopfilter.crossover(**NOMINAL)
+    margin = math.radians(loopfilter.margin_deg(**NOMINAL, fref=FREF))
+    expected = 1 / (2 * math.sin(margin / 2))
+    assert loopfilter.error_transfer(fc, **NOMINAL, fref=FREF) == pytest.approx(expected, rel=1e-9)
+    assert abs(loopfilter.phase_transfer(fc, **NOMINAL, fref=FREF)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_transfers_far_from_crossover():
+    assert loopfilter.error_transfer(10e3, **NOMINAL) < 1e-3
+    assert loopfilter.error_transfer(2e9, **NOMINAL) == pytest.approx(1.0, abs=1e-3)
+    assert abs(loopfilter.phase_transfer(10e3, **NOMINAL) - 1) < 1e-3
+    assert abs(loopfilter.phase_transfer(2e9, **NOMINAL)) < 1e-3
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("name, value", [
+    ("icp", 0.0), ("kvco", -400e6), ("r", float("nan")), ("c1", 0.0), ("c2", float("inf")),
+])
+def test_crossover_rejects_bad_values(name, value):
+    loop = dict(NOMINAL, **{name: value})
+    with pytest.raises(ValueError):
+        loopfilter.crossover(**loop)
+
+
+@pytest.mark.parametrize("arguments", [
+    (5e6, 0.0, 200e-6, 400e6), (5e6, 90.0, 200e-6, 400e6),
+    (0.0, 55.0, 200e-6, 400e6), (5e6, 55.0, -200e-6, 400e6),
+])
+def test_design_rejects_bad_values(arguments):
+    with pytest.raises(ValueError):
+        loopfilter.design(*arguments)
