@@ -1,0 +1,23 @@
+* Divider chain, vco to fb, divide by 32
+
+.subckt divchain vdd vregd vss ib_div1 ib_div2 ib_c2c rst_n ckp ckn fb
+
+* CML STAGES ON VDD
+xdiv1 vdd vss ib_div1 ckp ckn d1p d1n cmldiv2
+xdiv2 vdd vss ib_div2 d1p d1n d2p d2n cmldiv2
+
+* CMOS STAGES ON VREGD
+* The converter inputs take the CML levels directly, so no coupling is needed here.
+xc2c vregd vss ib_c2c d2p d2n c2c cml2cmos
+xtspc vregd vss c2c t2 tspc2
+xdiv4 vregd vss rst_n t2 fb div4
+
+* WIRE ESTIMATES
+Cw_d1p d1p vss 6f
+Cw_d1n d1n vss 6f
+Cw_d2p d2p vss 8f
+Cw_d2n d2n vss 8f
+Cw_c2c c2c vss 4f
+Cw_t2 t2 vss 4f
+
+.ends divchain
