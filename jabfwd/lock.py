@@ -1,0 +1,60 @@
+import numpy as np
+
+from jabfwd import measure
+
+
+def cycle_errors(ref_edges, fb_edges, start):
+    """Phase error (fb minus ref, positive when fb lags) for each ref edge from start on."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ref_edges = ref_edges[ref_edges >= start]
+    if ref_edges.size == 0:
+        raise ValueError(f"no ref edge after {start}")
+    return ref_edges, measure.phase_error(ref_edges, fb_edges)
+
+
+def lock_state(errors, window, spread, offset):
+    """1 when the last `window` phase errors stay within +-spread of their mean and the mean within +-offset."""
+    errors = np.asarray(errors, dtype=float)
+    if window < 2:
+        raise ValueError("the lock window needs at least two cycles")
+    if errors.size < 2 * window:
+        raise ValueError(f"{errors.size} cycles of phase error, need at least {2 * window}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase error is not finite")
+    tail = errors[-window:]
+    mean = float(tail.mean())
+    held = bool(np.all(np.abs(tail - mean) <= spread) and abs(mean) <= offset)
+    return int(held), mean, float(np.abs(tail - mean).max())
+
+
+def cycles_per_ref(vco_edges, fb_edges, start):
+    """Oscillator edges counted between the first and last fb edge after start, per fb cycle."""
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    fb_edges = fb_edges[fb_edges >= start]
+    if fb_edges.size < 2:
+        raise ValueError(f"{fb_edges.size} fb edges after {start}, need 2")
+    if vco_edges.size == 0 or vco_edges[0] > fb_edges[0] or vco_edges[-1] < fb_edges[-1]:
+        raise ValueError("the oscillator edges do not span the fb cycles")
+    counts = np.diff(np.searchsorted(vco_edges, fb_edges))
+    return float(counts.mean()), counts
+
+
+def correction_sign(t, vctrl, t_enable, first_error, ref_period, cycles=3):
+    """1 when vctrl moves, over the first cycles after the pump is enabled, in the sense that undoes the error.
+
+    A positive error (fb lagging) must raise vctrl, which speeds the oscillator up.
+    """
+    t = np.asarray(t, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if t.size != vctrl.size or t.size < 2:
+        raise ValueError("t and vctrl must be of one length, at least 2")
+    end = t_enable + cycles * ref_period
+    if t[0] > t_enable or t[-1] < end:
+        raise ValueError("the waveform does not cover the first cycles after enable")
+    if first_error == 0:
+        raise ValueError("a zero starting error has no sign to correct")
+    before = np.interp(t_enable, t, vctrl)
+    after = np.interp(end, t, vctrl)
+    move = after - before
+    return int(np.sign(move) == np.sign(first_error) and move != 0), float(move)

@@ -1,0 +1,112 @@
+* jabfwd behavioural blocks, with the ports of the transistor cells
+* They closed the first loop before the cells were in, and each can again stand in for its cell
+* while that cell is being changed. The loop bench swaps them in by name (benches/loop.py --behavioural).
+
+* DIGITAL BRIDGES
+* Every delay is stated, because XSPICE defaults to 1 ns.
+.model jb_adc adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1e-12 fall_delay=1e-12)
+.model jb_dac10 dac_bridge(out_low=0 out_high=1.0 out_undef=0.5 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
+.model jb_dac12 dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
+.model jb_dff d_dff(clk_delay=15e-12 set_delay=15e-12 reset_delay=15e-12 ic=0 rise_delay=5e-12 fall_delay=5e-12)
+.model jb_and d_and(rise_delay=100e-12 fall_delay=20e-12 input_load=1e-15)
+.model jb_one d_pullup(load=1e-15)
+
+* BIAS
+.subckt bias vdd vss en ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv
+Ireg vdd ib_reg 20u
+Iregd vdd ib_regd 20u
+Ivco vdd ib_vco 20u
+Idiv1 vdd ib_div1 20u
+Idiv2 vdd ib_div2 20u
+Ic2c vdd ib_c2c 20u
+Icp vdd ib_cp 20u
+Iwin vdd ib_win 20u
+Idrv vdd ib_drv 20u
+.ends bias
+
+* REGULATOR
+.subckt ldo vdd vss en ib vref vreg
+Rib ib vss 25k
+Ereg vreg_i vss vol = 'v(vref) * 2 * (v(en) > 0.6)'
+Rout vreg_i vreg 0.5
+Cdec vreg vss 20p
+.ends ldo
+
+* OSCILLATOR
+* A quadrature pair of integrators with amplitude control, so the phase stays exact over long runs
+* where a phase integrator would lose it to the node tolerance.
+.subckt vco vreg vss en ib vctrl b0 b1 b2 b3 tp tn params: f0=7.63e9 fstep=0.0072 kvco=400e6 v0=0.52
+Rib ib vss 25k
+Bband band vss V = (v(b0) > 0.6) + 2 * (v(b1) > 0.6) + 4 * (v(b2) > 0.6) + 8 * (v(b3) > 0.6)
+Bw w vss V = 6.283185307e-9 * (f0 * (1 + fstep * v(band)) + kvco * (v(vctrl) - v0))
+Bx vss x I = 1e-9 * (-v(w) * 1e9 * v(y) + 2e9 * (1 - v(x) * v(x) - v(y) * v(y)) * v(x))
+Cx x vss 1e-9
+By vss y I = 1e-9 * (v(w) * 1e9 * v(x) + 2e9 * (1 - v(x) * v(x) - v(y) * v(y)) * v(y))
+Cy y vss 1e-9
+.ic v(x)=1 v(y)=0
+Btp tp vss V = 0.5 * v(vreg) + 0.35 * v(x) * (v(en) > 0.6)
+Btn tn vss V = 0.5 * v(vreg) - 0.35 * v(x) * (v(en) > 0.6)
+.ends vco
+
+* DIVIDER CHAIN
+.subckt divchain vdd vregd vss ib_div1 ib_div2 ib_c2c rst_n ckp ckn fb
+Rib1 ib_div1 vss 25k
+Rib2 ib_div2 vss 25k
+Rib3 ib_c2c vss 25k
+Bck ck vss V = 0.5 + 5 * (v(ckp) - v(ckn))
+Ars [rst_n] [rstd] jb_adc
+Ainv rstd rst jb_inv
+Ack [ck] [ckd] jb_adc
+A1 q1b ckd null rst q1 q1b jb_dff
+A2 q2b q1b null rst q2 q2b jb_dff
+A3 q3b q2b null rst q3 q3b jb_dff
+A4 q4b q3b null rst q4 q4b jb_dff
+A5 q5b q4b null rst q5 q5b jb_dff
+Aout [q5] [fb] jb_dac10
+.model jb_inv d_inverter(rise_delay=5e-12 fall_delay=5e-12 input_load=1e-15)
+.ends divchain
+
+.subckt div4 vdd vss rst_n ck q
+Ars [rst_n] [rstd] jb_adc
+Ainv rstd rst jb_inv4
+Ack [ck] [ckd] jb_adc
+A1 q1b ckd null rst q1 q1b jb_dff
+A2 q2b q1b null rst q2 q2b jb_dff
+Aout [q2] [q] jb_dac10
+.model jb_inv4 d_inverter(rise_delay=5e-12 fall_delay=5e-12 input_load=1e-15)
+.ends div4
+
+* DETECTOR
+.subckt pfd vdd vss ref fb up upb dn dnb
+Aref [ref] [refd] jb_adc
+Afb [fb] [fbd] jb_adc
+Aone one jb_one
+Aup one refd null rst upd upbd jb_dff
+Adn one fbd null rst dnd dnbd jb_dff
+Arst [upd dnd] rst jb_and
+Aup_o [upd] [up] jb_dac12
+Aupb_o [upbd] [upb] jb_dac12
+Adn_o [dnd] [dn] jb_dac12
+Adnb_o [dnbd] [dnb] jb_dac12
+.ends pfd
+
+* PUMP
+.subckt cp vdd vss en ib up upb dn dnb out params: icp=200u
+Rib ib vss 25k
+Bcp vss out I = icp * (v(en) > 0.6) * (0.5 * (1 + tanh(30 * (v(up) - 0.6))) - 0.5 * (1 + tanh(30 * (v(dn) - 0.6))))
+.ends cp
+
+* WINDOW COMPARATORS
+.subckt wincmp vdd vss en ib vreg vctrl win_sel hi lo vmid
+Rib ib vss 25k
+Emid vmid vss vol = '0.52 * v(vreg)'
+Bhi hi vss V = 1.2 * (v(vctrl) > v(vreg) * (v(win_sel) > 0.6 ? 0.65 : 0.88))
+Blo lo vss V = 1.2 * (v(vctrl) < v(vreg) * (v(win_sel) > 0.6 ? 0.39 : 0.22))
+.ends wincmp
+
+* OUTPUT DRIVER
+.subckt drv vdd vss en ib inp inn outp outn
+Rib ib vss 25k
+Bp outp vss V = 1.0 + 0.1 * tanh(10 * (v(inp) - v(inn)))
+Bn outn vss V = 1.0 - 0.1 * tanh(10 * (v(inp) - v(inn)))
+.ends drv

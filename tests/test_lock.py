@@ -1,0 +1,131 @@
+import numpy as np
+import pytest
+
+from jabfwd import lock
+
+PERIOD = 4e-9
+
+
+def edges(count, start=1e-9, period=PERIOD):
+    return start + period * np.arange(count)
+
+
+# PHASE ERROR SIGN
+
+def test_fb_lagging_is_positive():
+    ref = edges(10)
+    times, errors = lock.cycle_errors(ref, ref + 30e-12, 0.0)
+    assert times.size == 10
+    assert errors == pytest.approx(np.full(10, 30e-12), abs=1e-16)
+
+
+def test_fb_leading_is_negative():
+    ref = edges(10)
+    _, errors = lock.cycle_errors(ref, ref - 30e-12, 0.0)
+    assert errors == pytest.approx(np.full(10, -30e-12), abs=1e-16)
+
+
+def test_errors_start_at_the_enable():
+    ref = edges(10)
+    times, _ = lock.cycle_errors(ref, ref, ref[4] - 1e-12)
+    assert times[0] == ref[4]
+
+
+def test_no_ref_after_start_raises():
+    with pytest.raises(ValueError):
+        lock.cycle_errors(edges(5), edges(5), 1.0)
+
+
+# LOCK STATE
+
+def settling(count, final, scale=200e-12, tau=10.0):
+    return final + scale * np.exp(-np.arange(count) / tau)
+
+
+def test_settled_sequence_is_locked():
+    state, mean, spread = lock.lock_state(settling(150, 3e-12), 25, 5e-12, 50e-12)
+    assert state == 1
+    assert mean == pytest.approx(3e-12, abs=1e-13)
+    assert spread < 1e-13
+
+
+def test_still_ringing_is_not_locked():
+    assert lock.lock_state(settling(60, 3e-12, tau=40.0), 25, 5e-12, 50e-12)[0] == 0
+
+
+def test_large_offset_is_not_locked():
+    assert lock.lock_state(np.full(60, 80e-12), 25, 5e-12, 50e-12)[0] == 0
+    assert lock.lock_state(np.full(60, -80e-12), 25, 5e-12, 50e-12)[0] == 0
+
+
+def test_one_slip_in_the_window_breaks_lock():
+    errors = np.zeros(60)
+    errors[-1] = 10e-12
+    assert lock.lock_state(errors, 25, 5e-12, 50e-12)[0] == 0
+    errors = np.zeros(60)
+    errors[-25] = 10e-12
+    assert lock.lock_state(errors, 25, 5e-12, 50e-12)[0] == 0
+
+
+def test_short_or_garbled_errors_raise():
+    with pytest.raises(ValueError):
+        lock.lock_state(np.zeros(30), 25, 5e-12, 50e-12)
+    with pytest.raises(ValueError):
+        lock.lock_state(np.array([0.0] * 59 + [np.nan]), 25, 5e-12, 50e-12)
+
+
+# DIVISION COUNT
+
+def test_count_of_32():
+    vco = np.arange(0, 100e-9, 125e-12)
+    fb = np.arange(10e-9, 90e-9, 32 * 125e-12) + 10e-12
+    mean, counts = lock.cycles_per_ref(vco, fb, 0.0)
+    assert mean == 32
+    assert np.all(counts == 32)
+
+
+def test_count_catches_a_wrong_ratio():
+    vco = np.arange(0, 100e-9, 125e-12)
+    fb = np.arange(10e-9, 90e-9, 16 * 125e-12) + 10e-12
+    assert lock.cycles_per_ref(vco, fb, 0.0)[0] == 16
+
+
+def test_count_without_enough_oscillator_raises():
+    with pytest.raises(ValueError):
+        lock.cycles_per_ref(np.arange(20e-9, 30e-9, 125e-12), np.array([10e-9, 14e-9]), 0.0)
+    with pytest.raises(ValueError):
+        lock.cycles_per_ref(np.arange(0, 30e-9, 125e-12), np.array([10e-9]), 0.0)
+
+
+# CORRECTION SIGN
+
+def ramp(slope):
+    t = np.linspace(0, 60e-9, 601)
+    return t, 0.5 + slope * np.clip(t - 30e-9, 0, None)
+
+
+def test_lagging_fb_needs_rising_vctrl():
+    t, v = ramp(1e5)
+    assert lock.correction_sign(t, v, 30e-9, 100e-12, PERIOD)[0] == 1
+    assert lock.correction_sign(t, v, 30e-9, -100e-12, PERIOD)[0] == 0
+
+
+def test_leading_fb_needs_falling_vctrl():
+    t, v = ramp(-1e5)
+    ok, move = lock.correction_sign(t, v, 30e-9, -100e-12, PERIOD)
+    assert ok == 1
+    assert move == pytest.approx(-1e5 * 3 * PERIOD, rel=1e-6)
+    assert lock.correction_sign(t, v, 30e-9, 100e-12, PERIOD)[0] == 0
+
+
+def test_still_vctrl_is_no_correction():
+    t, v = ramp(0.0)
+    assert lock.correction_sign(t, v, 30e-9, 100e-12, PERIOD)[0] == 0
+
+
+def test_correction_outside_the_run_raises():
+    t, v = ramp(1e5)
+    with pytest.raises(ValueError):
+        lock.correction_sign(t, v, 55e-9, 100e-12, PERIOD)
+    with pytest.raises(ValueError):
+        lock.correction_sign(t, v, 30e-9, 0.0, PERIOD)
