@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from jabfwd import measure, wincmp  # noqa: E402
+from jabfwd.spicetext import kit_cells, subcircuits  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CELLS = ["bias", "lf", "wincmp"]
+CORNERS = {
+    "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
+    "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
+    "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
+}
+THRESHOLDS = [("hi0", "hi", 0, 0.88), ("lo0", "lo", 0, 0.22), ("hi1", "hi", 1, 0.65), ("lo1", "lo", 1, 0.39)]
+VMID = 0.52
+SPAN = 0.04  # ramp reaches this far either side of a threshold
+RATE = 2e3  # V/s, slow enough that the comparator delay adds under 0.1 mV
+UNUSED_BIAS = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_drv"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# SET-UP
+
+def design_setup(corner):
+    """Header and netlist for a run outside signoff, from the built schematics."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner}")
+    c = CORNERS[corner]
+    folder = ROOT / "build" / "wincmp" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    models = KIT / "libs.tech/ngspice/models"
+    header = folder / "header.spice"
+    header.write_text(
+        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}\n"
+        f".lib {models}/cornerRES.lib res_{c['rc']}\n"
+        f".lib {models}/cornerCAP.lib cap_{c['rc']}\n"
+        f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vref={c['vref']}\n")
+    blocks = []
+    for cell in CELLS:
+        path = ROOT / "build/netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"no netlist {path}, run make netlist")
+        blocks.append(subcircuits(path.read_text())[cell])
+    netlist = folder / "netlist.spice"
+    netlist.write_text("\n".join(blocks) + "\n")
+    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    return folder, header, netlist, c["vdd"], c["vref"]
+
+
+def setup():
+    if "SIGNOFF_HEADER" in os.environ:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_VREF"]))
+    return design_setup(sys.argv[1] if len(sys.argv) > 1 else "tt")
+
+
+def common(header, netlist, vdd):
+    text = Path(netlist).read_text()
+    defined = subcircuits(text)
+    for cell in CELLS:
+        if cell not in defined:
+            raise BenchError(f"netlist {netlist} has no subcircuit {cell}")
+    called = set(re.findall(r"(?im)^x\S*\s.*?\b(sg13g2_[a-z0-9_]+)\s*$", text))
+    cells = kit_cells(sorted(called | {"sg13g2_inv_2", "sg13g2_buf_2"}), defined)
+    unused = "\n".join(f"R{name} {name} 0 20k" for name in UNUSED_BIAS)
+    return f"""* wincmp bench
+.include {header}
+.include {netlist}
+{cells}
+.option method=trap
+Vdd vdd 0 {vdd}
+Vreg vreg 0 {{2*vref}}
+Xbias vdd 0 vdd {' '.join(UNUSED_BIAS[:7])} ib ib_drv bias
+{unused}
+"""
+
+
+def run(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=1800, env=dict(os.environ, PDK="ihp-sg13g2"))
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice timed out") from None
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines()
+           if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
+
+
+def lower(data):
+    return {name.lower(): values for name, values in data.items()}
+
+
+# TRIP POINTS
+
+def ramp(vreg):
+    """PWL points for vctrl and win_sel, and the window of each slow triangle."""
+    points, select, windows = [(0.0, 0.55)], [(0.0, 0.0)], {}
+    t = 3e-6
+    points.append((t, 0.55))
+    for name, output, sel, fraction in THRESHOLDS:
+        if sel and select[-1][1] == 0:
+            select += [(t, 0.0), (t + 50e-12, 1.0)]
+            t += 1e-6
+            points.append((t, 0.55))
+        target = fraction * vreg
+        start = target - SPAN if output == "hi" else target + SPAN
+        turn = target + SPAN if output == "hi" else target - SPAN
+        t += 2e-6
+        points.append((t, start))
+        begin = t
+        t += 2 * SPAN / RATE
+        points.append((t, turn))
+        t += 2 * SPAN / RATE
+        points.append((t, start))
+        windows[name] = (begin, t)
+    t += 2e-6
+    points.append((t, 0.55))
+    return points, select, windows, t
+
+
+def pwl(points, scale=1.0):
+    return " ".join(f"{t:.9g} {v * scale:.6g}" for t, v in points)
+
+
+def trips(folder, head, vdd, vref):
+    vreg = 2 * vref
+    points, select, windows, stop = ramp(vreg)
+    deck = head + f"""
+Ven en_in 0 pwl(0 0 0.2u 0 0.20005u {vdd})
+Xen en en_in vdd 0 sg13g2_buf_2
+Vsel sel_in 0 pwl({pwl(select, vdd)} {stop:.9g} {select[-1][1] * vdd})
+Xsel win_sel sel_in vdd 0 sg13g2_buf_2
+Vc vctrl 0 pwl({pwl(points)})
+Vsupply vdd vdd_dut 0
+Xdut vdd_dut 0 en ib vreg vctrl win_sel hi lo vmid wincmp
+Xloadhi hi_n hi vdd 0 sg13g2_inv_2
+Xloadlo lo_n lo vdd 0 sg13g2_inv_2
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n {stop:.9g} 0 20n
+wrdata trips.txt v(vctrl) v(hi) v(lo) v(vmid) i(Vsupply) i(Vreg)
+.endc
+.end
+"""
+    run(folder, "trips", deck)
+    data = lower(measure.read_wrdata(folder / "trips.txt"))
+    t = data["time"]
+
+    disabled = t < 0.15e-6
+    for output in ("hi", "lo"):
+        if np.max(data[f"v({output})"][disabled]) > 0.1 * vdd:
+            raise BenchError(f"{output} is not held low while en is low")
+
+    results = {}
+    for name, output, sel, fraction in THRESHOLDS:
+        begin, end = windows[name]
+        inside = (t >= begin) & (t <= end)
+        other = "lo" if output == "hi" else "hi"
+        if np.ptp(data[f"v({other})"][inside]) > 0.5 * vdd:
+            raise BenchError(f"{other} switched during the {name} ramp")
+        at_rise, at_fall = wincmp.trip_points(t[inside], data["v(vctrl)"][inside], data[f"v({output})"][inside],
+                                              0.5 * vdd)
+        centre, width = wincmp.threshold(at_rise, at_fall)
+        target = fraction * vreg
+        results[name] = dict(centre=centre, width=width, error=centre - target,
+                             worst=max(abs(at_rise - target), abs(at_fall - target)))
+
+    quiet = (t > 2.5e-6) & (t < 2.9e-6)
+    vmid = float(np.mean(data["v(vmid)"][quiet]))
+    idd = float(np.mean(data["i(vsupply)"][quiet]))
+    ireg = -float(np.mean(data["i(vreg)"][quiet]))
+    return results, vmid, idd, ireg
+
+
+# INPUT CAPACITANCE
+
+def input_capacitance(folder, head, vdd):
+    levels = [0.3, 0.52, 0.75]
+    steps = []
+    for sel in (0, 1):
+        for level in levels:
+            label = f"cin_{sel}_{int(level * 100)}"
+            steps.append(f"alter Vsel dc = {sel * vdd}\nalter Vc dc = {level}\nac lin 1 10meg 10meg\n"
+                         f"wrdata {label}.txt i(Vc)")
+    deck = head + f"""
+Ven en_in 0 {vdd}
+Xen en en_in vdd 0 sg13g2_buf_2
+Vsel sel_in 0 0
+Xsel win_sel sel_in vdd 0 sg13g2_buf_2
+Vc vctrl 0 dc 0.52 ac 1
+Vsupply vdd vdd_dut 0
+Xdut vdd_dut 0 en ib vreg vctrl win_sel hi lo vmid wincmp
+Xloadhi hi_n hi vdd 0 sg13g2_inv_2
+Xloadlo lo_n lo vdd 0 sg13g2_inv_2
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(steps)}
+.endc
+.end
+"""
+    run(folder, "cin", deck)
+    values = []
+    for sel in (0, 1):
+        for level in levels:
+            data = lower(measure.read_wrdata(folder / f"cin_{sel}_{int(level * 100)}.txt"))
+            values.append(wincmp.capacitance(data["frequency"][0], data["i(vc)"][0]))
+    return max(values)
+
+
+# PRESET
+
+def preset(folder, head, vdd, start):
+    deck = head + f"""
+Ven en_in 0 {vdd}
+Xen en en_in vdd 0 sg13g2_buf_2
+Vsel sel_in 0 0
+Xsel win_sel sel_in vdd 0 sg13g2_buf_2
+Vpre pre_in 0 pwl(0 {vdd} 2u {vdd} 2.00005u 0)
+Xpre preset pre_in vdd 0 sg13g2_inv_2
+Vsupply vdd vdd_dut 0
+Xdut vdd_dut 0 en ib vreg vctrl win_sel hi lo vmid wincmp
+Xlf vctrl 0 vmid preset lf
+Xloadhi hi_n hi vdd 0 sg13g2_inv_2
+Xloadlo lo_n lo vdd 0 sg13g2_inv_2
+.ic v(vctrl)={start} v(xlf.vc1)={start}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 6u 0 2n
+wrdata preset_{int(start * 100)}.txt v(vctrl) v(xlf.vc1) v(vmid)
+.endc
+.end
+"""
+    run(folder, f"preset_{int(start * 100)}", deck)
+    data = lower(measure.read_wrdata(folder / f"preset_{int(start * 100)}.txt"))
+    t, node = data["time"], data["v(xlf.vc1)"]
+    if abs(node[0] - start) > 0.01:
+        raise BenchError(f"preset run did not start at {start} V")
+    after = t >= 2e-6
+    index = measure.settled(node[after], 1e-3, 200)
+    return float(t[after][index] - 2e-6)
+
+
+def main():
+    folder, header, netlist, vdd, vref = setup()
+    head = common(header, netlist, vdd)
+    results, vmid, idd, ireg = trips(folder, head, vdd, vref)
+    cin = input_capacitance(folder, head, vdd)
+    settle = max(preset(folder, head, vdd, start) for start in (0.9, 0.2))
+
+    for name, r in results.items():
+        print(f"wincmp.{name}_v = {r['centre']:.5f}")
+        print(f"wincmp.{name}_err_mv = {1e3 * r['error']:.2f}")
+        print(f"wincmp.{name}_hyst_mv = {1e3 * r['width']:.2f}")
+    print(f"wincmp.edge_err_max_mv = {1e3 * max(r['worst'] for r in results.values()):.2f}")
+    print(f"wincmp.hyst_max_mv = {1e3 * max(r['width'] for r in results.values()):.2f}")
+    print(f"wincmp.hyst_min_mv = {1e3 * min(r['width'] for r in results.values()):.2f}")
+    print(f"wincmp.cin_ff = {1e15 * cin:.2f}")
+    print(f"wincmp.vmid_v = {vmid:.5f}")
+    print(f"wincmp.vmid_err_mv = {1e3 * (vmid - VMID * 2 * vref):.2f}")
+    print(f"wincmp.preset_us = {1e6 * settle:.3f}")
+    print(f"wincmp.idd_ua = {1e6 * idd:.2f}")
+    print(f"wincmp.ireg_ua = {1e6 * ireg:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, OSError) as problem:
+        print(f"wincmp bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

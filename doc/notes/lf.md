@@ -32,4 +32,5 @@ These come from a design deck on the lf schematic netlist alone. Preset is drive
 | total capacitance at 100 kHz (pF) | 7.86 | 8.63 | 7.08 |
 | off leakage at vctrl = 0.2 V (pA) | | 26 | |
 
-The settling time adds to the output resistance of the vmid buffer in wincmp, which the wincmp bench reports.
+With vmid taken from the wincmp ladder, `python3 benches/wincmp.py CORNER` gives 0.75 us at tt, 0.96 us at slow
+and 0.59 us at fast for the same settling from the worse of 0.9 V and 0.2 V.
