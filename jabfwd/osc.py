@@ -1,0 +1,131 @@
+import numpy as np
+
+from jabfwd import measure
+
+
+# INPUT CHECKS
+
+def _curve(vctrl, freq):
+    vctrl = measure._vector(vctrl, "vctrl", 2)
+    freq = measure._vector(freq, "freq", 2)
+    if vctrl.size != freq.size:
+        raise ValueError(f"vctrl has {vctrl.size} points but freq has {freq.size}")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("vctrl must be strictly increasing")
+    if np.any(freq <= 0):
+        raise ValueError("a frequency is not positive")
+    return vctrl, freq
+
+
+def _table(table):
+    rows = sorted(((int(band), *_curve(vctrl, freq)) for band, vctrl, freq in table), key=lambda row: row[0])
+    if len(rows) < 2:
+        raise ValueError(f"the tuning table needs at least two bands, got {len(rows)}")
+    bands = [row[0] for row in rows]
+    if bands != list(range(bands[0], bands[0] + len(bands))):
+        raise ValueError(f"the bands are not consecutive: {bands}")
+    return rows
+
+
+def _at(vctrl, freq, volts):
+    if not vctrl[0] - 1e-9 <= volts <= vctrl[-1] + 1e-9:
+        raise ValueError(f"{volts} V is outside the swept {vctrl[0]:.3f} to {vctrl[-1]:.3f} V")
+    return float(np.interp(volts, vctrl, freq))
+
+
+def _span(vctrl, freq, low, high):
+    """Frequencies of one band at and between low and high."""
+    inside = (vctrl > low) & (vctrl < high)
+    return np.concatenate(([_at(vctrl, freq, low)], freq[inside], [_at(vctrl, freq, high)]))
+
+
+# CYCLES TO CURVE
+
+def cycle_frequencies(t, vdiff, vctrl, start):
+    """Frequency of each oscillation cycle after start, with the control voltage at its middle.
+
+    Cycles are taken between rising zero crossings of the differential output.
+    """
+    t, vdiff = measure._waveform(t, vdiff)
+    vctrl = measure._vector(vctrl, "vctrl", 2)
+    if vctrl.size != t.size:
+        raise ValueError(f"t has {t.size} points but vctrl has {vctrl.size}")
+    edges = measure.crossings(t, vdiff, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising zero crossings after {start} s, the oscillator did not run")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    return np.interp(middle, t, vctrl), 1.0 / np.diff(edges)
+
+
+def tuning_curve(vctrl, freq, grid, window=0.02):
+    """Frequency on a grid of control voltages by a local straight-line fit to the cycle points.
+
+    Each grid point takes the cycles within window volts of it, which averages out the
+    cycle-to-cycle scatter of the crossing times.
+    """
+    vctrl = measure._vector(vctrl, "vctrl", 3)
+    freq = measure._vector(freq, "freq", 3)
+    grid = measure._vector(grid, "grid", 2)
+    if vctrl.size != freq.size:
+        raise ValueError(f"vctrl has {vctrl.size} points but freq has {freq.size}")
+    if grid.min() < vctrl.min() or grid.max() > vctrl.max():
+        raise ValueError(f"the grid {grid.min():.3f} to {grid.max():.3f} V leaves the swept "
+                         f"{vctrl.min():.3f} to {vctrl.max():.3f} V")
+    curve = []
+    for volts in grid:
+        near = np.abs(vctrl - volts) <= window
+        if np.count_nonzero(near) < 3:
+            raise ValueError(f"fewer than three cycles within {window} V of {volts:.3f} V")
+        slope, offset = np.polyfit(vctrl[near] - volts, freq[near], 1)
+        curve.append(offset)
+    return np.asarray(curve)
+
+
+# FIGURES OF THE TABLE
+
+def frequency_range(table, low=0.2, high=0.9):
+    """Lowest frequency of the lowest band and highest of the highest band, control voltage in low to high."""
+    rows = _table(table)
+    _, vctrl, freq = rows[0]
+    bottom = float(_span(vctrl, freq, low, high).min())
+    _, vctrl, freq = rows[-1]
+    top = float(_span(vctrl, freq, low, high).max())
+    return bottom, top
+
+
+def band_steps(table, at=0.55):
+    """Relative step from each band to the next at one control voltage."""
+    rows = _table(table)
+    values = np.array([_at(vctrl, freq, at) for _, vctrl, freq in rows])
+    return np.diff(values) / values[:-1]
+
+
+def overlap_min_pct(table, low=0.2, high=0.9, at=0.55):
+    """Least overlap of adjacent bands over low to high, in percent of their step at the given voltage.
+
+    The overlap is the top of the lower band less the bottom of the upper band, so a gap comes out negative.
+    """
+    rows = _table(table)
+    worst = None
+    for (_, vlow, flow), (_, vup, fup) in zip(rows[:-1], rows[1:]):
+        step = _at(vup, fup, at) - _at(vlow, flow, at)
+        if step <= 0:
+            raise ValueError("a band is not above the one below it")
+        overlap = _span(vlow, flow, low, high).max() - _span(vup, fup, low, high).min()
+        share = 100.0 * overlap / step
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def kvco_range(table, low=0.22, high=0.88):
+    """Smallest and largest tuning slope in Hz/V over every band, control voltage in low to high."""
+    rows = _table(table)
+    slopes = []
+    for _, vctrl, freq in rows:
+        inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"fewer than two table points between {low} and {high} V")
+        slopes.append(np.diff(freq[inside]) / np.diff(vctrl[inside]))
+    slopes = np.concatenate(slopes)
+    return float(slopes.min()), float(slopes.max())

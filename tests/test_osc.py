@@ -1,0 +1,146 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from jabfwd import osc  # noqa: E402
+
+GRID = np.round(np.arange(0.20, 0.9001, 0.02), 3)
+
+
+def linear_table(bands=16, base=7.5e9, step=50e6, slope=300e6, slopes=None):
+    """Bands as straight lines, each one step above the last."""
+    table = []
+    for band in range(bands):
+        gain = slope if slopes is None else slopes[band]
+        table.append((band, GRID.copy(), base + band * step + gain * (GRID - 0.2)))
+    return table
+
+
+# CYCLES TO CURVE
+
+def test_cycle_frequencies_follow_a_chirp():
+    t = np.arange(0, 20e-9, 1e-12)
+    vctrl = 0.2 + 0.7 * t / t[-1]
+    freq = 7.6e9 + 400e6 * (vctrl - 0.2)
+    phase = 2 * np.pi * np.cumsum(freq) * 1e-12
+    volts, measured = osc.cycle_frequencies(t, 0.4 * np.sin(phase), vctrl, 1e-9)
+    expected = 7.6e9 + 400e6 * (volts - 0.2)
+    assert np.max(np.abs(measured - expected)) < 1e6
+    assert volts[0] < volts[-1]
+
+
+def test_cycle_frequencies_of_a_dead_oscillator_raise():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(ValueError):
+        osc.cycle_frequencies(t, np.full(t.size, 1e-3), np.full(t.size, 0.5), 1e-9)
+
+
+def test_tuning_curve_recovers_a_line():
+    volts = np.linspace(0.18, 0.92, 300)
+    curve = osc.tuning_curve(volts, 8e9 + 500e6 * volts, GRID)
+    assert np.allclose(curve, 8e9 + 500e6 * GRID, rtol=0, atol=1e3)
+
+
+def test_tuning_curve_outside_the_sweep_raises():
+    volts = np.linspace(0.3, 0.92, 300)
+    with pytest.raises(ValueError):
+        osc.tuning_curve(volts, 8e9 + 0 * volts, GRID)
+
+
+# FIGURES OF THE TABLE
+
+def test_frequency_range_takes_the_end_bands():
+    low, high = osc.frequency_range(linear_table())
+    assert low == pytest.approx(7.5e9)
+    assert high == pytest.approx(7.5e9 + 15 * 50e6 + 300e6 * 0.7)
+
+
+def test_overlap_of_equal_bands():
+    # each band spans 210 MHz and steps 50 MHz, so the overlap is 160 MHz
+    assert osc.overlap_min_pct(linear_table()) == pytest.approx(320.0)
+
+
+@pytest.mark.parametrize("wide", [0, 14])
+def test_overlap_takes_the_worst_pair_wherever_it_is(wide):
+    table = linear_table()
+    for band in range(wide + 1, 16):
+        table[band] = (band, GRID.copy(), table[band][2] + 150e6)
+    # the widened pair steps 200 MHz and overlaps 10 MHz
+    assert osc.overlap_min_pct(table) == pytest.approx(5.0)
+
+
+def test_a_gap_between_bands_is_negative():
+    table = linear_table(step=250e6)
+    assert osc.overlap_min_pct(table) == pytest.approx(-16.0)
+
+
+def test_kvco_range_in_both_orders():
+    slopes = [300e6] * 8 + [600e6] * 8
+    assert osc.kvco_range(linear_table(slopes=slopes)) == pytest.approx((300e6, 600e6))
+    assert osc.kvco_range(linear_table(slopes=slopes[::-1])) == pytest.approx((300e6, 600e6))
+
+
+def test_kvco_range_sees_a_slope_near_the_end():
+    table = linear_table(bands=2)
+    freq = table[0][2].copy()
+    freq[GRID >= 0.86] += 5e6 * (GRID[GRID >= 0.86] - 0.86) / 0.02
+    table[0] = (0, GRID.copy(), freq)
+    low, high = osc.kvco_range(table)
+    assert high == pytest.approx(300e6 + 250e6)
+    assert low == pytest.approx(300e6)
+
+
+def test_band_steps():
+    steps = osc.band_steps(linear_table(bands=3), at=0.2)
+    assert steps == pytest.approx([50e6 / 7.5e9, 50e6 / 7.55e9])
+
+
+# GARBLED TABLES
+
+def test_missing_band_raises():
+    table = linear_table()
+    del table[5]
+    with pytest.raises(ValueError):
+        osc.overlap_min_pct(table)
+
+
+def test_descending_vctrl_raises():
+    table = linear_table(bands=2)
+    table[1] = (1, GRID[::-1], table[1][2][::-1])
+    with pytest.raises(ValueError):
+        osc.frequency_range(table)
+
+
+def test_not_a_number_raises():
+    table = linear_table(bands=2)
+    freq = table[1][2].copy()
+    freq[3] = np.nan
+    table[1] = (1, GRID.copy(), freq)
+    with pytest.raises(ValueError):
+        osc.kvco_range(table)
+
+
+def test_sweep_short_of_0p2_volt_raises():
+    table = [(band, GRID[5:], freq[5:]) for band, _, freq in linear_table(bands=2)]
+    with pytest.raises(ValueError):
+        osc.frequency_range(table)
+
+
+def test_bands_out_of_order_raise():
+    table = linear_table(bands=3)
+    table[2] = (2, GRID.copy(), table[2][2] - 200e6)
+    with pytest.raises(ValueError):
+        osc.overlap_min_pct(table)
+
+
+# BENCH NETLIST
+
+def test_bench_refuses_a_netlist_without_the_oscillator(tmp_path):
+    import osc as bench
+    with pytest.raises(KeyError):
+        bench.compose(ROOT / "tests/cases/osc_no_vco.spice", tmp_path)
