@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from jabfwd import ldo, measure  # noqa: E402
+from jabfwd.spicetext import kit_cells, subcircuits  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CELLS = ["bias", "ldo"]
+CORNERS = {
+    "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
+    "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
+    "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
+}
+USERS = ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win", "ib_drv"]
+RAMP = 1e-6
+DEADLINE = 2e-6
+STOP = 4e-6
+VREGD_LOAD = 500  # ohm, about 2 mA of divider and buffer current
+VREG_LOAD = 170  # ohm, the oscillator's 6 mA once enabled
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setup(corner):
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner}")
+    c = CORNERS[corner]
+    folder = ROOT / "build" / "startup" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    models = KIT / "libs.tech/ngspice/models"
+    header = folder / "header.spice"
+    header.write_text(
+        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}\n"
+        f".lib {models}/cornerRES.lib res_{c['rc']}\n"
+        f".lib {models}/cornerCAP.lib cap_{c['rc']}\n"
+        f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vref={c['vref']}\n")
+    blocks = []
+    for cell in CELLS:
+        path = ROOT / "build/netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"no netlist {path}, run make netlist")
+        blocks.append(subcircuits(path.read_text())[cell])
+    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    return folder, header, "\n".join(blocks), c
+
+
+def run(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=1800, env=dict(os.environ, PDK="ihp-sg13g2"))
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice timed out") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
+
+
+def deck(header, blocks, vdd):
+    defined = subcircuits(blocks)
+    cells = kit_cells(["sg13g2_tiehi", "sg13g2_tielo"], defined)
+    probes = "\n".join(f"V{name} {name} {name}_load 0\n"
+                       f"X{name}_load {name}_load {name}_load 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"
+                       for name in USERS)
+    measured = " ".join(f"i(v{name})" for name in USERS)
+    return f"""* start-up of the bias and the vregd regulator from a supply ramp
+.include {header}
+{blocks}
+{cells}
+.option method=trap
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 pwl(0 0 {RAMP} {vdd})
+Vref vref 0 pwl(0 0 {RAMP} {{vref}})
+
+* TIE CELLS
+Xon on vdd 0 sg13g2_tiehi
+Xoff off vdd 0 sg13g2_tielo
+
+* BIAS AND REGULATORS
+Xbias vdd 0 on ib_reg ib_regd {' '.join(USERS)} bias
+Vib_regd ib_regd ib_regd_in 0
+Vib_reg ib_reg ib_reg_in 0
+Xregd vdd 0 on ib_regd_in vref vregd ldo
+Xreg vdd 0 off ib_reg_in vref vreg ldo
+Rregd vregd 0 {VREGD_LOAD}
+Rreg vreg 0 {VREG_LOAD}
+{probes}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {STOP} 0 1n
+wrdata startup.txt v(vdd) v(on) v(off) v(vregd) v(vreg) i(vib_regd) i(vib_reg) {measured}
+.endc
+.end
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser(description="start-up of bias and vregd from a supply ramp")
+    parser.add_argument("corner", nargs="?", default="tt")
+    args = parser.parse_args()
+
+    folder, header, blocks, c = setup(args.corner)
+    run(folder, "startup", deck(header, blocks, c["vdd"]))
+    data = {name.lower(): values for name, values in measure.read_wrdata(folder / "startup.txt").items()}
+    t = data["time"]
+    target = 2 * c["vref"]
+
+    if np.min(data["v(on)"][t > RAMP]) < 0.9 * c["vdd"] or np.max(data["v(off)"][t > RAMP]) > 0.1 * c["vdd"]:
+        raise BenchError("the tie cells do not hold their levels after the ramp")
+
+    vregd = data["v(vregd)"]
+    final = float(np.mean(vregd[t > STOP - 0.5e-6]))
+    if abs(final - target) > 0.02 * target:
+        raise BenchError(f"vregd ends at {final:.4f} V, outside 2 % of {target:.3f} V")
+    within = ldo.settle_time(t, vregd, 0.0, target, 0.02 * target)
+
+    # Bias outputs: the time each first reaches 90 % of its final current
+    names = USERS + ["ib_regd", "ib_reg"]
+    times, finals = [], []
+    for name in names:
+        current = data[f"i(v{name})"]
+        level = float(np.mean(current[t > STOP - 0.5e-6]))
+        if level < 5e-6:
+            raise BenchError(f"{name} carries only {level * 1e6:.2f} uA at the end")
+        rises = measure.crossings(t, current, 0.9 * level, "rise")
+        if rises.size == 0:
+            raise BenchError(f"{name} never rises through 90 % of its final current")
+        times.append(float(rises[0]))
+        finals.append(level)
+
+    vreg_peak = float(np.max(np.abs(data["v(vreg)"])))
+    print(f"vdd = {c['vdd']}")
+    print(f"vregd_final = {final:.4f}")
+    print(f"vregd_within_2pct_us = {within * 1e6:.3f}")
+    print(f"vregd_deadline_met = {int(within <= DEADLINE)}")
+    print(f"bias_90pct_us = {max(times) * 1e6:.3f}")
+    print(f"bias_min_ua = {min(finals) * 1e6:.2f}")
+    print(f"bias_max_ua = {max(finals) * 1e6:.2f}")
+    print(f"vreg_peak_mv = {vreg_peak * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, FileNotFoundError) as error:
+        print(f"start-up bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
