@@ -19,6 +19,8 @@ CORNERS = {
     "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
     "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
     "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
+    "slow_cold": dict(mos="ss", rc="wcs", vdd=1.14, temp=-40, vref=0.51),
+    "fast_hot": dict(mos="ff", rc="bcs", vdd=1.14, temp=125, vref=0.51),
 }
 UNUSED_BIAS = ["ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win", "ib_drv"]
 LOADS = [0.0, 0.1e-3, 1e-3, 3e-3, 6e-3, 10e-3]
@@ -157,14 +159,15 @@ Xdut vdd 0 en ib vref vreg ldo
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vreg) @{PASS}[gm] @{PASS}[gds] @{PASS}[vdss]
-dc vdd {target + 0.03:.3f} 1.3 0.005
+dc vdd 1.3 {target + 0.03:.3f} -0.005
 let headroom = v(vdd) - v(vreg)
 wrdata headroom.txt v(vreg) headroom @{PASS}[gm] @{PASS}[gds] @{PASS}[vdss]
 .endc
 .end
 """
     run(folder, "headroom", deck)
-    data = lower(measure.read_wrdata(folder / "headroom.txt"))
+    # The sweep runs downwards so that every point starts from a regulating one
+    data = {name: values[::-1] for name, values in lower(measure.read_wrdata(folder / "headroom.txt")).items()}
     supply = data["v-sweep"]
     left = data["headroom"]
     reg = data["v(vreg)"]

@@ -19,6 +19,8 @@ CORNERS = {
     "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
     "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
     "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
+    "slow_cold": dict(mos="ss", rc="wcs", vdd=1.14, temp=-40, vref=0.51),
+    "fast_hot": dict(mos="ff", rc="bcs", vdd=1.14, temp=125, vref=0.51),
 }
 USERS = ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win", "ib_drv"]
 RAMP = 1e-6
