@@ -12,7 +12,7 @@ C {ipin.sym} -400 -320 0 0 {name=p5 lab=ckn}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=qp}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=qn}
 T {BIAS AND CLOCK COUPLING} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mbias l=0.13u w=0.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mbias l=0.13u w=0.62u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}

@@ -5,6 +5,9 @@
 * CML STAGES ON VDD
 xdiv1 vdd vss ib_div1 ckp ckn d1p d1n cmldiv2
 xdiv2 vdd vss ib_div2 d1p d1n d2p d2n cmldiv2
+* The second stage runs at 4 GHz on half the current. This diode matches the
+* cell's own bias diode and takes half of ib_div2.
+XMsplit ib_div2 ib_div2 vss vss sg13_lv_nmos w=0.62u l=0.13u ng=1 m=1
 
 * CMOS STAGES ON VREGD
 * The converter inputs take the CML levels directly, so no coupling is needed here.
@@ -17,6 +20,7 @@ Cw_d1p d1p vss 6f
 Cw_d1n d1n vss 6f
 Cw_d2p d2p vss 8f
 Cw_d2n d2n vss 8f
+Cw_ib_div2 ib_div2 vss 2f
 Cw_c2c c2c vss 4f
 Cw_t2 t2 vss 4f
 
