@@ -115,6 +115,61 @@ wrdata startup.txt v(vdd) v(on) v(off) v(vregd) v(vreg) i(vib_regd) i(vib_reg) {
 """
 
 
+def bias_checks(folder, header, blocks, vdd):
+    """Bias alone: start from a 10 ns supply step, and one output swept over the users' diode voltages."""
+    cells = kit_cells(["sg13g2_tiehi"], subcircuits(blocks))
+    diodes = "\n".join(f"V{name} {name} {name}_load 0\n"
+                        f"X{name}_load {name}_load {name}_load 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"
+                        for name in USERS[:-1] + ["ib_reg", "ib_regd"])
+    head = f"""* bias start and compliance
+.include {header}
+{blocks}
+{cells}
+.option method=trap
+Xon on vdd 0 sg13g2_tiehi
+Xbias vdd 0 on ib_reg ib_regd {' '.join(USERS)} bias
+{diodes}
+"""
+    step = head + f"""Vdd vdd 0 pwl(0 0 10n {vdd})
+Vib_drv ib_drv ib_drv_load 0
+Xib_drv_load ib_drv_load ib_drv_load 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 1.5u 0 0.5n
+wrdata biasstep.txt {' '.join(f"i(v{name})" for name in USERS + ["ib_reg", "ib_regd"])}
+.endc
+.end
+"""
+    run(folder, "biasstep", step)
+    data = {name.lower(): values for name, values in measure.read_wrdata(folder / "biasstep.txt").items()}
+    t = data["time"]
+    starts = []
+    for name in USERS + ["ib_reg", "ib_regd"]:
+        current = data[f"i(v{name})"]
+        level = float(np.mean(current[t > 1.3e-6]))
+        rises = measure.crossings(t, current, 0.9 * level, "rise")
+        if level < 5e-6 or rises.size == 0:
+            raise BenchError(f"{name} does not start after the supply step")
+        starts.append(float(rises[0]))
+
+    sweep = head + f"""Vdd vdd 0 {vdd}
+Vib_drv ib_drv 0 0.6
+.control
+set wr_singlescale
+set wr_vecnames
+dc vib_drv 0.3 0.9 0.01
+wrdata compliance.txt i(vib_drv)
+.endc
+.end
+"""
+    run(folder, "compliance", sweep)
+    data = {name.lower(): values for name, values in measure.read_wrdata(folder / "compliance.txt").items()}
+    level, current = data["v-sweep"], data["i(vib_drv)"]
+    at = {v: float(np.interp(v, level, current)) for v in (0.3, 0.6, 0.9)}
+    return max(starts), at
+
+
 def main():
     parser = argparse.ArgumentParser(description="start-up of bias and vregd from a supply ramp")
     parser.add_argument("corner", nargs="?", default="tt")
@@ -158,6 +213,11 @@ def main():
     print(f"bias_min_ua = {min(finals) * 1e6:.2f}")
     print(f"bias_max_ua = {max(finals) * 1e6:.2f}")
     print(f"vreg_peak_mv = {vreg_peak * 1e3:.2f}")
+
+    start, at = bias_checks(folder, header, blocks, c["vdd"])
+    print(f"bias_step_start_ns = {start * 1e9:.1f}")
+    for level, current in at.items():
+        print(f"bias_ua_at_{level:g}v".replace(".", "p") + f" = {current * 1e6:.2f}")
 
 
 if __name__ == "__main__":
