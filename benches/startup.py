@@ -137,7 +137,7 @@ Xib_drv_load ib_drv_load ib_drv_load 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 1.5u 0 0.5n
-wrdata biasstep.txt {' '.join(f"i(v{name})" for name in USERS + ["ib_reg", "ib_regd"])}
+wrdata biasstep.txt i(vdd) {' '.join(f"i(v{name})" for name in USERS + ["ib_reg", "ib_regd"])}
 .endc
 .end
 """
@@ -152,6 +152,7 @@ wrdata biasstep.txt {' '.join(f"i(v{name})" for name in USERS + ["ib_reg", "ib_r
         if level < 5e-6 or rises.size == 0:
             raise BenchError(f"{name} does not start after the supply step")
         starts.append(float(rises[0]))
+    supply = -float(np.mean(data["i(vdd)"][t > 1.3e-6]))
 
     sweep = head + f"""Vdd vdd 0 {vdd}
 Vib_drv ib_drv 0 0.6
@@ -167,7 +168,7 @@ wrdata compliance.txt i(vib_drv)
     data = {name.lower(): values for name, values in measure.read_wrdata(folder / "compliance.txt").items()}
     level, current = data["v-sweep"], data["i(vib_drv)"]
     at = {v: float(np.interp(v, level, current)) for v in (0.3, 0.6, 0.9)}
-    return max(starts), at
+    return max(starts), at, supply
 
 
 def main():
@@ -214,7 +215,8 @@ def main():
     print(f"bias_max_ua = {max(finals) * 1e6:.2f}")
     print(f"vreg_peak_mv = {vreg_peak * 1e3:.2f}")
 
-    start, at = bias_checks(folder, header, blocks, c["vdd"])
+    start, at, supply = bias_checks(folder, header, blocks, c["vdd"])
+    print(f"bias_supply_ua = {supply * 1e6:.1f}")
     print(f"bias_step_start_ns = {start * 1e9:.1f}")
     for level, current in at.items():
         print(f"bias_ua_at_{level:g}v".replace(".", "p") + f" = {current * 1e6:.2f}")
