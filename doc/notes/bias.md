@@ -1,0 +1,72 @@
+# Bias (bias)
+
+The bias cell holds two self-biased current loops and sums one copy of each in every output. The first loop is a
+beta multiplier: a unit NMOS diode (M1) against four parallel copies (M2) with an rppd resistor R1 in their
+source, closed by a PMOS mirror on pbias. Its current rises with temperature. The second loop forces the gate-source
+voltage of Ma across the rppd resistor R2, closed by a PMOS mirror on pc. Its current falls with temperature, and
+it is higher in the slow process, where the beta multiplier is low. Each of the nine outputs is a pair of PMOS
+devices, one on pbias (about 9 uA) and one on pc (about 11 uA), so the sum stays close to 20 uA over process and
+temperature.
+
+Every user takes its ib into its own diode-connected NMOS, which sits between 0.3 and 0.9 V. The output devices are
+12 um wide and 2 um long, so they keep their current with 0.24 V across them at the slow corner's 1.14 V supply.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V supply |
+| en | in | 1 runs both loops, 0 turns them off (tied high in the top) |
+| ib_reg, ib_regd, ib_vco, ib_div1, ib_div2, ib_c2c, ib_cp, ib_win, ib_drv | out | 20 uA sourced from vdd into the user's diode |
+
+| device | size | role |
+|---|---|---|
+| M1, M2 (sg13_lv_nmos) | 2 um / 1 um, M2 m = 4 | beta multiplier pair |
+| R1 (rppd) | w = 1 um, l = 42 um | sets the PTAT share |
+| Ma, Mb (sg13_lv_nmos) | 2 um / 1 um | Vgs loop |
+| R2 (rppd) | w = 0.5 um, l = 73 um | sets the CTAT share |
+| M3, M4, Mc1, Mc2, outputs (sg13_lv_pmos) | 12 um / 2 um | mirrors and the 18 output devices |
+
+## Start-up and enable
+
+Each loop has its own kick node. A long PMOS (0.3 um / 10 um) pulls the kick node up with well under 1 uA, and
+the kick node turns on an NMOS that pulls the loop's PMOS gate down. Once the loop runs, an NMOS on nbias (or on va
+in the second loop) pulls its kick node back to ground, so the start-up devices carry no current in operation.
+Start-up needs no logic and no clock.
+
+When en is low, pbias and pc are pulled to vdd, nbias and va are grounded, and both kick pull-ups are off. Every
+output then carries leakage only.
+
+## Results
+
+The figures come from `python3 benches/startup.py CORNER` on the schematic netlists (after `make netlist`). The
+outputs are loaded by NMOS diodes of 2 um / 1 um. The start time is taken after a 10 ns supply step with en tied
+high through sg13g2_tiehi, to 90 % of each output's final current, worst output. The compliance rows sweep ib_drv
+into a voltage source. The slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.14 V, 125 C) columns are the
+crossings of the process and temperature corners, with resistors at the process's own side.
+
+| figure | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| output into a diode, all nine (uA) | 20.10 to 20.23 | 20.45 to 20.62 | 20.35 to 20.46 | 16.85 to 16.97 | 24.26 to 24.45 |
+| ib_drv at 0.3 V (uA) | 20.23 | 20.60 | 20.46 | 17.01 | 24.39 |
+| ib_drv at 0.6 V (uA) | 20.02 | 20.40 | 20.23 | 16.79 | 24.15 |
+| ib_drv at 0.9 V (uA) | 19.59 | 19.67 | 19.83 | 16.28 | 23.16 |
+| start after a 10 ns supply step (ns) | 25 | 240 | 20 | 25 | 227 |
+| supply current, outputs included (uA) | 223 | 226 | 227 | 185 | 268 |
+
+At the three sign-off corners every output stays within -2.1 % and +3.1 % of 20 uA between 0.3 and 0.9 V. At the
+crossings the spread is -19 % (slow_cold at 0.9 V) and +22 % (fast_hot at 0.3 V), inside the +-30 % budget.
+Output mismatch was not simulated.
+
+## Design failures
+
+The figures in this section come from design decks on earlier versions of the schematic, except the 2.07 us,
+which `python3 benches/startup.py slow_cold` gave on the beta multiplier alone.
+
+- The first outputs were 4 um / 2 um. At the slow corner with a 0.9 V load they dropped to 14.7 uA, because
+  0.24 V was left across them. They are now 12 um wide.
+- The beta multiplier alone gave 19.2 uA at tt but 12.2 uA at slow_cold and 31.8 uA at fast_hot (-39 % and
+  +59 %), because its current rises as the mobility falls with temperature. At slow_cold the low bias also made
+  vregd miss its 2 us start-up (2.07 us). The Vgs loop was added, and R1 and R2 were set for a 9 uA and 11 uA
+  split.
+- A first Vgs loop with Ma at 1 um / 2 um ran near its zero-temperature-coefficient point and gave no correction.
+  At 20 um / 1 um it sat in weak inversion at 0.18 V and collapsed at 125 C. Ma is now 2 um / 1 um, at about
+  0.41 V.
