@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from jabfwd import drv, measure, wincmp  # noqa: E402
+from jabfwd.spicetext import kit_cells, subcircuits  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CELLS = ["bias", "drv"]
+CORNERS = {
+    "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
+    "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
+    "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
+}
+FREQUENCY = 8e9
+AMPLITUDE = 0.3  # a side, the smallest oscillator swing (0.6 V pk differential)
+SOURCE_OHMS = 100
+RIPPLE = 0.01  # 20 mV pk-pk
+RIPPLE_HZ = 25e6
+SETTLE = 6e-9
+STEP = 1 / FREQUENCY / 200
+UNUSED_BIAS = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# SET-UP
+
+def design_setup(corner):
+    """Header and netlist for a run outside signoff, from the built schematics."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner}")
+    c = CORNERS[corner]
+    folder = ROOT / "build" / "drv" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    models = KIT / "libs.tech/ngspice/models"
+    header = folder / "header.spice"
+    header.write_text(
+        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}\n"
+        f".lib {models}/cornerRES.lib res_{c['rc']}\n"
+        f".lib {models}/cornerCAP.lib cap_{c['rc']}\n"
+        f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vref={c['vref']}\n")
+    blocks = []
+    for cell in CELLS:
+        path = ROOT / "build/netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"no netlist {path}, run make netlist")
+        blocks.append(subcircuits(path.read_text())[cell])
+    netlist = folder / "netlist.spice"
+    netlist.write_text("\n".join(blocks) + "\n")
+    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    return folder, header, netlist, c["vdd"], c["vref"]
+
+
+def setup():
+    if "SIGNOFF_HEADER" in os.environ:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_VREF"]))
+    return design_setup(sys.argv[1] if len(sys.argv) > 1 else "tt")
+
+
+def run(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=3600, env=dict(os.environ, PDK="ihp-sg13g2"))
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice timed out") from None
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines()
+           if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
+
+
+# DECK
+
+def copy(index, supply, vref, probe=False):
+    """One driver with its own bias cell, source and load.
+
+    With probe set, the source is a differential AC drive at vref with a current probe on inp.
+    """
+    unused = " ".join(f"{name}{index}" for name in UNUSED_BIAS)
+    loads = "\n".join(f"R{name}{index} {name}{index} 0 20k" for name in UNUSED_BIAS)
+    if probe:
+        source = f"""Vinp{index} srcp{index} 0 dc {vref} ac 1
+Vinn{index} inn{index} 0 dc {vref} ac 1 180
+Vprobe{index} srcp{index} inp{index} 0"""
+    else:
+        source = f"""Vinp{index} srcp{index} 0 sin({vref} {AMPLITUDE} {FREQUENCY} 0 0 0)
+Vinn{index} srcn{index} 0 sin({vref} {AMPLITUDE} {FREQUENCY} 0 0 180)
+Rsrcp{index} srcp{index} inp{index} {SOURCE_OHMS}
+Rsrcn{index} srcn{index} inn{index} {SOURCE_OHMS}"""
+    return f"""
+Vdd{index} vdd{index} 0 {supply}
+Vsense{index} vdd{index} vdut{index} 0
+Xbias{index} vdd{index} 0 vdd{index} {unused} ib{index} bias
+{loads}
+Xen{index} en{index} vdd{index} vdd{index} 0 sg13g2_buf_2
+{source}
+Xdut{index} vdut{index} 0 en{index} ib{index} inp{index} inn{index} outp{index} outn{index} drv
+Rload{index} outp{index} outn{index} 100
+Cloadp{index} outp{index} 0 250f
+Cloadn{index} outn{index} 0 250f
+"""
+
+
+def deck(header, netlist, copies, analysis):
+    text = Path(netlist).read_text()
+    defined = subcircuits(text)
+    for cell in CELLS:
+        if cell not in defined:
+            raise BenchError(f"netlist {netlist} has no subcircuit {cell}")
+    called = set(re.findall(r"(?im)^x\S*\s.*?\b(sg13g2_[a-z0-9_]+)\s*$", text))
+    cells = kit_cells(sorted(called | {"sg13g2_buf_2"}), defined)
+    return f"""* drv bench
+.include {header}
+.include {netlist}
+{cells}
+.option method=trap
+{"".join(copies)}
+.control
+set wr_singlescale
+set wr_vecnames
+{analysis}
+.endc
+.end
+"""
+
+
+def input_capacitance(folder, header, netlist, vdd, vref):
+    """Capacitance a side that the driver adds to the oscillator, for a differential drive at FREQUENCY."""
+    analysis = f"ac lin 1 {FREQUENCY} {FREQUENCY}\nwrdata cin.txt i(Vprobe0)"
+    run(folder, "cin", deck(header, netlist, [copy(0, vdd, vref, probe=True)], analysis))
+    data = {name.lower(): values for name, values in measure.read_wrdata(folder / "cin.txt").items()}
+    return wincmp.capacitance(data["frequency"][0], -data["i(vprobe0)"][0])
+
+
+def main():
+    folder, header, netlist, vdd, vref = setup()
+    stop = SETTLE + 1 / RIPPLE_HZ
+    copies = [copy(0, vdd, vref), copy(1, f"sin({vdd} {RIPPLE} {RIPPLE_HZ})", vref)]
+    analysis = (f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}\n"
+                "wrdata drv.txt v(outp0) v(outn0) v(outp1) v(outn1) i(Vsense0)")
+    run(folder, "drv", deck(header, netlist, copies, analysis))
+    data = {name.lower(): values for name, values in measure.read_wrdata(folder / "drv.txt").items()}
+    t = data["time"]
+    period = 1 / FREQUENCY
+
+    window = t >= SETTLE
+    tw = t[window]
+    clean = data["v(outp0)"][window] - data["v(outn0)"][window]
+    rippled = data["v(outp1)"][window] - data["v(outn1)"][window]
+    edges = measure.crossings(tw, clean, 0.0, "rise")
+    if edges.size < 0.9 * (stop - SETTLE) * FREQUENCY:
+        raise BenchError(f"only {edges.size} output cycles in the window")
+    if abs(1 / np.mean(np.diff(edges)) - FREQUENCY) > 1e-3 * FREQUENCY:
+        raise BenchError("the output does not follow the input frequency")
+
+    swing = min(drv.swing(tw, data[f"v({side}0)"][window], edges) for side in ("outp", "outn"))
+    transitions = [drv.transition_times(tw, data[f"v({side}0)"][window], edges) for side in ("outp", "outn")]
+    rise = max(r for r, _ in transitions)
+    fall = max(f for _, f in transitions)
+    differential = max(drv.transition_times(tw, clean, edges))
+    power = vdd * float(np.mean(data["i(vsense0)"][window]))
+    jitter_rise = drv.added_jitter(edges, measure.crossings(tw, rippled, 0.0, "rise"), period)
+    jitter_fall = drv.added_jitter(measure.crossings(tw, clean, 0.0, "fall"),
+                                   measure.crossings(tw, rippled, 0.0, "fall"), period)
+    common = 0.5 * (data["v(outp0)"][window] + data["v(outn0)"][window])
+
+    print(f"drv.swing_mv = {1e3 * swing:.1f}")
+    print(f"drv.rise_ps = {1e12 * rise:.2f}")
+    print(f"drv.fall_ps = {1e12 * fall:.2f}")
+    print(f"drv.edge_ps = {1e12 * max(rise, fall):.2f}")
+    print(f"drv.edge_diff_ps = {1e12 * differential:.2f}")
+    print(f"drv.power_mw = {1e3 * power:.2f}")
+    print(f"drv.dj_ps = {1e12 * max(jitter_rise, jitter_fall):.3f}")
+    print(f"drv.common_mode_v = {float(np.mean(common)):.3f}")
+    print(f"drv.cin_ff = {1e15 * input_capacitance(folder, header, netlist, vdd, vref):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, OSError) as problem:
+        print(f"drv bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
