@@ -151,11 +151,11 @@ T {vcn about 0.45 V} 300 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 600 0 0 {name=Rz w=1e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l105 lab=ez}
 C {lab_pin.sym} 520 630 0 0 {name=l106 lab=vss}
-T {zero at 1.1 MHz} 560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 600 0 0 {name=Cc model=cap_cmim w=30e-6 l=30e-6 m=28 spiceprefix=X}
+T {zero at 1.3 MHz} 560 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 600 0 0 {name=Cc model=cap_cmim w=30e-6 l=30e-6 m=24 spiceprefix=X}
 C {lab_pin.sym} 780 570 0 0 {name=l107 lab=ea}
 C {lab_pin.sym} 780 630 0 0 {name=l108 lab=ez}
-T {38 pF, bottom plate on ez} 820 640 0 0 0.2 0.2 {}
+T {32 pF, bottom plate on ez} 820 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=Mt l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 0 {name=l109 lab=pg}
 C {lab_pin.sym} 1020 600 0 0 {name=l110 lab=ea}
