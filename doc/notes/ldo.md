@@ -13,9 +13,9 @@ follows it, and the pass current is 20 times Mt's current. At 6 mA the gate driv
 
 ## Compensation and supply rejection
 
-Co makes the output pole dominant. The amplifier output has a series Cc (32 pF) and Rz (3.1 kOhm) to vss, which
-integrates at low frequency and adds a zero near 1.6 MHz. Since both the pass device's gm and the gate pole at pg
-scale with the load current, the loop keeps its margin from 0 to 10 mA. The crossover is 1.5 MHz at no load and 8.7
+Co makes the output pole dominant. The amplifier output has a series Cc (32 pF) and Rz (3.9 kOhm) to vss, which
+integrates at low frequency and adds a zero near 1.3 MHz. Since both the pass device's gm and the gate pole at pg
+scale with the load current, the loop keeps its margin from 0 to 10 mA. The crossover is 1.6 MHz at no load and 11.7
 MHz at 10 mA (tt).
 
 At 25 MHz the loop has little gain left, so the rejection comes from Co and from pg following vdd. Two paths remain:
@@ -46,7 +46,7 @@ from ground.
 | M1, M2 (sg13_lv_nmos) | 10 um / 0.5 um | input pair |
 | M3 to M8 and cascodes | PMOS 8 um / 0.5 um, NMOS 4 um / 0.5 um | OTA mirrors |
 | Co (cap_cmim) | 220 x 30 um x 30 um | 300 pF decap |
-| Cc, Rz | 24 x 30 um x 30 um, rppd 1 um x 12 um | compensation |
+| Cc, Rz | 24 x 30 um x 30 um, rppd 1 um x 15 um | compensation |
 | Cf (cap_cmim) | 36 um x 36 um | 1.9 pF feed-forward |
 | Rt, Rb (rppd) | 1 um x 8 um each | divider |
 
@@ -65,24 +65,24 @@ sg13g2_buf_2 (3 to 6 mA and back, 50 ps edges). The quiescent power is taken at 
 | vreg at 6 mA (V) | 0.9984 | 1.0165 | 1.0163 | 0.9792 | 1.0182 | 1.0162 |
 | error against 2 x vref (%) | -0.16 | -0.34 | -0.36 | -0.09 | -0.18 | -0.37 |
 | headroom at 6 mA (mV) | 201.6 | 123.5 | 113.7 | 280.8 | 121.8 | 123.8 |
-| PSRR at 25 MHz, 6 mA (dB) | 23.00 | 14.39 | 12.74 | 21.56 | 15.80 | 11.47 |
-| PSRR at 25 MHz, 10 mA (dB) | 16.26 | 9.68 | 8.34 | 15.93 | 10.79 | 8.10 |
+| PSRR at 25 MHz, 6 mA (dB) | 22.56 | 15.63 | 13.68 | 18.68 | 15.77 | 12.28 |
+| PSRR at 25 MHz, 10 mA (dB) | 16.19 | 10.35 | 8.89 | 14.76 | 11.30 | 8.70 |
 | vreg drop at 100 mV headroom, 10 mA (mV) | 1.99 | 3.76 | 3.76 | 1.49 | 1.52 | 2.26 |
 | pass gm/gds at 100 mV, 10 mA | 4.92 | 3.71 | 3.71 | 5.99 | 6.15 | 3.58 |
 | pass vdss from the model at 100 mV, 10 mA (mV) | 143.5 | 170.9 | 170.9 | 125.5 | 115.6 | 180.7 |
 | dropout (1 % low) at 10 mA (mV) | 40.9 | 71.7 | 71.7 | 35.6 | 38.8 | 48.0 |
-| least phase margin, 0 to 10 mA (deg) | 42.1 | 51.5 | 53.9 | 42.5 | 51.0 | 87.1 |
-| phase margin at 0.1 mA (deg) | 53.2 | 60.4 | 63.0 | 53.4 | 61.5 | 87.1 |
-| crossover at 6 mA (MHz) | 7.64 | 1.34 | 1.01 | 12.84 | 5.29 | 2.41 |
-| settling to 2 % after en (ns) | 418 | 664 | 683 | 276 | 619 | 375 |
-| dip for a 3 to 6 mA step (mV) | -108.2 | -130.1 | -127.0 | -88.0 | -90.2 | -128.6 |
-| peak for a 6 to 3 mA step (mV) | 96.8 | 72.7 | 66.2 | 81.0 | 68.2 | 72.5 |
-| recovery to 1 % after the step (ns) | 349 | 590 | 612 | 233 | 434 | 372 |
+| least phase margin, 0 to 10 mA (deg) | 48.9 | 57.4 | 59.6 | 48.9 | 58.0 | 91.6 |
+| phase margin at 0.1 mA (deg) | 59.8 | 66.7 | 69.1 | 59.3 | 67.9 | 91.6 |
+| crossover at 6 mA (MHz) | 9.85 | 1.94 | 1.24 | 16.12 | 7.96 | 3.70 |
+| settling to 2 % after en (ns) | 459 | 724 | 744 | 304 | 655 | 419 |
+| dip for a 3 to 6 mA step (mV) | -96.0 | -116.4 | -113.8 | -79.7 | -80.2 | -115.5 |
+| peak for a 6 to 3 mA step (mV) | 87.2 | 70.3 | 64.3 | 71.4 | 63.9 | 70.0 |
+| recovery to 1 % after the step (ns) | 386 | 640 | 660 | 257 | 469 | 408 |
 | supply current with en low (uA) | 0.12 | 2.12 | 2.10 | 0.04 | 0.00 | 35.40 |
 | quiescent power (mW) | 0.501 | 0.456 | 0.451 | 0.564 | 0.416 | 0.592 |
 
 The least margin is at no load, or at 0.1 mA at fast_hot. The comparator ladder on vreg draws about 100 uA, so the
-vreg instance sees at least 53 deg in use. The slow crossover is low at heavy load because the pass device is close
+vreg instance sees at least 59 deg in use. The slow crossover is low at heavy load because the pass device is close
 to triode with 120 mV across it.
 
 The start-up of vregd comes from `python3 benches/startup.py CORNER`. vdd ramps from 0 to the corner's supply in 1
@@ -90,7 +90,7 @@ us, the bias and vregd are enabled by sg13g2_tiehi, the vreg instance by sg13g2_
 
 | figure | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| vregd within 2 % of 2 x vref, from the start of the ramp (us) | 1.256 | 1.549 | 1.077 | 1.804 | 1.025 |
+| vregd within 2 % of 2 x vref, from the start of the ramp (us) | 1.310 | 1.625 | 1.119 | 1.850 | 1.052 |
 | highest vreg with its en low (mV) | 1.64 | 2.51 | 1.65 | 1.57 | 9.56 |
 
 ## Saturation of the pass device
@@ -103,33 +103,33 @@ is not met, and it is listed as such.
 
 ## Not met and not run
 
-- PSRR at 25 MHz is met at the oscillator's 6 mA (23.0 dB at tt, 12.7 dB at slow with vdd 1.13 V), but not at
-  10 mA (16.3 dB at tt against 20 dB, 8.3 dB at slow with vdd 1.13 V against 10 dB). The feed-forward
-  cancellation is tuned for 3 to 6 mA, and more decap is the remaining lever.
-- The phase margin at no load is 42 deg at tt and fast.
+- PSRR at 25 MHz is met at the oscillator's 6 mA (22.6 dB at tt, 13.7 dB at slow with vdd 1.13 V), but not at 10 mA
+  (16.2 dB at tt against 20 dB, 8.9 dB at slow with vdd 1.13 V against 10 dB). The feed-forward cancellation is
+  tuned for 3 to 6 mA, and more decap is the remaining lever.
 - The pass device's vdss, as above.
-- A load step of 3 mA dips vreg by about 110 mV, because the loop crosses over at a few MHz against 300 pF. The
+- A load step of 3 mA dips vreg by 80 to 116 mV, because the loop crosses over at a few MHz against 300 pF. The
   oscillator's enable is such a step.
 - Mismatch, noise and the supply current drawn at the oscillator's 16 GHz were not simulated. The input pair's
   offset appears doubled on vreg.
 
 ## Design failures
 
-These came from design decks on earlier versions of the schematic.
+These came from design decks and from the two benches, on earlier versions of the schematic.
 
-- Moff, which pulls pg high when disabled, was first driven by the inverted enable and stayed on in operation,
-  where Mt fought it with 270 uA. It is now driven by en.
-- In the first cascoded amplifier the input pair drained into the cascodes' sources, and vreg settled at 0.5 V.
-  The pair now drains into the cascode drains, which also drive the mirror gates.
+- Moff, which pulls pg high when disabled, was first driven by the inverted enable and stayed on in operation, where
+  Mt fought it with 270 uA. It is now driven by en.
+- In the first cascoded amplifier the input pair drained into the cascodes' sources, and vreg settled at 0.5 V. The
+  pair now drains into the cascode drains, which also drive the mirror gates.
 - With a plain symmetrical OTA (gain about 45) vreg fell by 2 % from 0 to 10 mA. The cascodes fixed it.
 - The rejection at 25 MHz was 11 to 15 dB at tt with 300 pF. The pass device's output conductance and its gate-drain
-  capacitance each passed about as much ripple as the decap stopped, and a larger gate bypass to vdd did
-  not help. Cf fixed it at the nominal load.
-- Raising the amplifier's high-frequency gain pushed the crossover to 25 to 30 MHz and the loop peaked at the
-  ripple frequency, where the rejection fell to 0 dB. The gain was brought back down.
+  capacitance each passed about as much ripple as the decap stopped, and a larger gate bypass to vdd did not help.
+  Cf fixed it at the nominal load.
+- Raising the amplifier's high-frequency gain pushed the crossover to 25 to 30 MHz and the loop peaked at the ripple
+  frequency, where the rejection fell to 0 dB. The gain was brought back down.
+- With the zero at 1.6 MHz the margin at no load was 42 deg at tt and fast. Rz was raised to 3.9 kOhm. A larger Cc
+  (38 pF) gave 53 deg but made vregd miss its 2 us start-up at slow_cold (2.03 us), so Cc stayed at 32 pF.
 - Start-up took 1.3 us at slow with 6 mA, because the amplifier had to slew ea up from ground through Cc. Mpre and
   Msw now hold ea at the ib diode voltage while disabled.
-- The headroom sweep failed to converge at slow_cold when run upwards from 1.05 V. The bench now sweeps down from
-  1.3 V. With Rz on the amplifier side of Cc, the operating point at fast needed gmin stepping, so Cc now sits
-  on ea and Rz on vss.
-
+- The headroom sweep stopped on singular-matrix warnings at slow_cold when run upwards from 1.05 V. The bench now
+  sweeps down from 1.3 V. With Rz on the amplifier side of Cc, the operating point at fast needed gmin stepping, so
+  Cc now sits on ea and Rz on vss.
