@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {sinks the 20 uA} 30 40 0 0 0.2 0.2 {}
+T {The slicers bias themselves, so ib only ends here.} 30 40 0 0 0.2 0.2 {}
 T {SELF-BIASED SLICERS} 0 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=Cin_p model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 130 0 0 {name=l5 lab=inp}

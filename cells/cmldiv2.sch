@@ -38,6 +38,7 @@ C {lab_pin.sym} 20 130 0 0 {name=l13 lab=sense_m}
 C {lab_pin.sym} -20 160 0 0 {name=l14 lab=ckp_g}
 C {lab_pin.sym} 20 190 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l16 lab=vss}
+T {No tail device. The clock pairs mirror ib themselves, because three stacked levels do not fit in 1.14 V.} 30 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=Mck_m2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=l17 lab=hold_m}
 C {lab_pin.sym} 180 160 0 0 {name=l18 lab=ckn_g}
@@ -48,7 +49,7 @@ C {lab_pin.sym} 420 130 0 0 {name=l21 lab=mn}
 C {lab_pin.sym} 380 160 0 0 {name=l22 lab=qn}
 C {lab_pin.sym} 420 190 0 0 {name=l23 lab=sense_m}
 C {lab_pin.sym} 420 160 0 0 {name=l24 lab=vss}
-T {inverting feedback} 430 200 0 0 0.2 0.2 {}
+T {wide for gm/Id, inverting feedback} 430 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=Md_m2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 130 0 0 {name=l25 lab=mp}
 C {lab_pin.sym} 580 160 0 0 {name=l26 lab=qp}
@@ -67,6 +68,7 @@ C {lab_pin.sym} 1020 160 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 160 0 0 {name=Rl_mp w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 130 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1200 190 0 0 {name=l38 lab=mp}
+T {450 Ohm loads} 1230 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 160 0 0 {name=Rl_mn w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 130 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1400 190 0 0 {name=l40 lab=mn}
@@ -135,6 +137,7 @@ C {lab_pin.sym} 1400 510 0 0 {name=l84 lab=vss}
 C {capa.sym} 0 640 0 0 {name=Cw_hold_s m=1 value=3f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 610 0 0 {name=l85 lab=hold_s}
 C {lab_pin.sym} 0 670 0 0 {name=l86 lab=vss}
+T {qn crosses over to the master, so its wire is longer. The imbalance also starts the divider in simulation.} 230 680 0 0 0.2 0.2 {}
 C {capa.sym} 200 640 0 0 {name=Cw_qn m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 200 610 0 0 {name=l87 lab=qn}
 C {lab_pin.sym} 200 670 0 0 {name=l88 lab=vss}

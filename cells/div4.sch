@@ -16,6 +16,7 @@ C {lab_pin.sym} -90 0 0 0 {name=l2 lab=q_n}
 C {lab_pin.sym} -90 20 0 0 {name=l3 lab=rst_n}
 C {lab_pin.sym} 90 -20 0 0 {name=l4 lab=half}
 C {lab_pin.sym} 90 0 0 0 {name=l5 lab=half_n}
+T {twisted ring of two} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 0 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 110 -20 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 110 0 0 0 {name=l7 lab=half}

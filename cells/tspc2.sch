@@ -14,6 +14,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=qb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=s1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {qb fed back as D} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=s1}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=ck}

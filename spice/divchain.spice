@@ -1,16 +1,13 @@
-* Divider chain, vco to fb, divide by 32
-
 .subckt divchain vdd vregd vss ib_div1 ib_div2 ib_c2c rst_n ckp ckn fb
 
 * CML STAGES ON VDD
 xdiv1 vdd vss ib_div1 ckp ckn d1p d1n cmldiv2
 xdiv2 vdd vss ib_div2 d1p d1n d2p d2n cmldiv2
 * The second stage runs at 4 GHz on half the current. This diode matches the
-* cell's own bias diode and takes half of ib_div2.
+* bias diode inside cmldiv2 and takes half of ib_div2.
 XMsplit ib_div2 ib_div2 vss vss sg13_lv_nmos w=0.62u l=0.13u ng=1 m=1
 
 * CMOS STAGES ON VREGD
-* The converter inputs take the CML levels directly, so no coupling is needed here.
 xc2c vregd vss ib_c2c d2p d2n c2c cml2cmos
 xtspc vregd vss c2c t2 tspc2
 xdiv4 vregd vss rst_n t2 fb div4

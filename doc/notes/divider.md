@@ -1,0 +1,111 @@
+# Divider chain (cmldiv2, cml2cmos, tspc2, div4, divchain)
+
+The chain divides the vco by 32 and delivers fb to the pfd. Two CML dividers run from vdd and take the vco at 7.68
+to 8.0 GHz, a converter turns the 2 GHz CML signal into a CMOS clock, and a TSPC divider and a static divider by 4
+finish the count. The CMOS stages run from vregd, so supply ripple on vdd does not move the fb edge.
+
+| stage | cell | supply | input | output |
+|---|---|---|---|---|
+| xdiv1 | cmldiv2 | vdd | ckp, ckn from the vco, 8 GHz | d1p, d1n |
+| xdiv2 | cmldiv2 | vdd | d1p, d1n, 4 GHz | d2p, d2n |
+| xc2c | cml2cmos | vregd | d2p, d2n, 2 GHz | c2c |
+| xtspc | tspc2 | vregd | c2c, 2 GHz | t2 |
+| xdiv4 | div4 | vregd | t2, 1 GHz | fb, 250 MHz |
+
+spice/divchain.spice holds the chain with its ports `vdd vregd vss ib_div1 ib_div2 ib_c2c rst_n ckp ckn fb`.
+
+## cmldiv2
+
+The cell is a master-slave pair of CML latches with the slave outputs fed back inverted to the master. It has no
+tail transistor. Three stacked devices do not fit in 1.14 V with a threshold near 0.5 V, so the clock pairs are the
+current sources themselves. They are mirror outputs of the ib diode through 20 kOhm rppd resistors, and the clock
+reaches their gates through cap_cmim coupling. The vco's 0.5 V common mode is therefore never seen by the latch, and
+the same cell can take the first cell's outputs at about 0.85 V.
+
+The data and hold pairs are 16 um wide. At about 40 uA/um their gm/Id is near 9, which gives each latch a loop gain
+well above 1 with a 450 Ohm load. Narrower pairs at 75 to 100 uA/um did not regenerate (see below).
+
+| device | size | role |
+|---|---|---|
+| Mbias | 0.62 um / 0.13 um | ib diode and mirror reference |
+| Mck_m1, Mck_m2, Mck_s1, Mck_s2 | 16 um / 0.13 um, ng = 4 | clock pairs, 26 times the diode |
+| Md_*, Mh_* | 16 um / 0.13 um, ng = 4 | data and hold pairs |
+| Rl_* (rppd) | w = 1 um, l = 1.5 um | 450 Ohm loads |
+| Ccp, Ccn (cap_cmim) | 7 um x 7 um | 75 fF clock coupling |
+| Rcp, Rcn (rppd) | w = 0.5 um, l = 38 um | 20 kOhm bias feed from ib |
+
+The wire estimate on qn is 5 fF against 3 fF on the other outputs, because qn crosses over to the master. The
+imbalance also starts the divider in simulation. A perfectly symmetric latch pair has a balanced operating point
+that a noiseless transient may keep for many cycles.
+
+The second instance runs at 4 GHz and needs less current. divchain places a copy of the bias diode (XMsplit) on
+ib_div2, so the second stage runs on half of it.
+
+## cml2cmos
+
+The converter couples d2p and d2n through 55 fF cap_cmim into two inverters, each held at its own trip point by a
+20 kOhm rppd from its output. The trip point then follows process, supply and temperature, and the duty does not
+depend on the CML common mode. Two inverter stages on each side bring the signals to the rails, and a weak
+cross-coupled pair on the last nodes (zp, zn) pulls the two sides' edges together. out is driven from zn, and an
+equal inverter on zp balances the load. ib only ends in the cell's diode, because the slicers need no bias current.
+
+| device | size (PMOS / NMOS, L = 0.13 um) |
+|---|---|
+| slicers | 6 um (ng = 2) / 3 um |
+| first rail inverters | 3 um / 1.5 um |
+| second rail inverters | 2 um / 1 um |
+| keepers | 0.5 um / 0.3 um |
+| output and balance inverters | 2 um / 1 um |
+
+## tspc2 and div4
+
+tspc2 is the nine-transistor TSPC flip-flop with its inverted output fed back as D, followed by an inverter that
+gives q. div4 is a twisted ring of two sg13g2_dfrbp_1 flip-flops, so q has 50 % duty and comes from a single clocked
+flip-flop. rst_n clears both flip-flops, and q is low during reset. The same cell serves for fb4 and clk.
+
+## Results
+
+We ran benches/divchain.sp through `python3 -m jabfwd.divider --corner CORNER --fin F` after `make netlist`. The
+bench drives the chain from a 0.8 V peak differential sine around 0.5 V behind 100 Ohm a side, takes ib_div1,
+ib_div2 and ib_c2c from the bias cell, sets vregd to twice vref from a source and loads fb with a copy of the pfd
+input devices and a second div4. The ratio counts input cycles per fb cycle. Power includes each stage's 20 uA of
+ib at vdd. Delay runs from the vco's clocking edge to the rising fb edge, summed over the stages.
+
+| corner | input (GHz) | ratio | c2c duty (%) | delay (ps) | div1 (mW) | div2 (mW) | c2c (mW) | tspc2 (mW) | div4 (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.0 | 32 | 50.7 | 911 | 3.81 | 2.19 | 0.25 | 0.046 | 0.056 |
+| slow | 8.1 | 32 | 51.1 | 1041 | 3.27 | 2.05 | 0.25 | 0.046 | 0.058 |
+| slow | 9.0 | 32 | 51.8 | 1050 | 3.20 | 1.98 | 0.26 | 0.050 | 0.065 |
+| fast | 7.6 | 32 | 50.5 | 761 | 4.48 | 2.56 | 0.26 | 0.044 | 0.052 |
+| fast | 8.1 | 32 | 50.7 | 766 | 4.45 | 2.51 | 0.26 | 0.046 | 0.056 |
+
+The stage delays at tt and 8 GHz are 38 ps (xdiv1), 44 ps (xdiv2), 287 ps (xc2c), 141 ps (xtspc) and 403 ps (xdiv4).
+
+At the slow corner we raised the input until a stage stopped dividing:
+
+| stage | works at | fails at |
+|---|---|---|
+| xdiv1 | 11.5 GHz | 12 GHz |
+| xdiv2 | 5.0 GHz (chain at 10 GHz) | 5.25 GHz (chain at 10.5 GHz) |
+| xc2c | 2.25 GHz (chain at 9 GHz) | 2.5 GHz (chain at 10 GHz), c2c reaches only 0.61 V |
+
+The chain therefore works to at least 9 GHz at slow, and the converter sets its limit. At tt the first stage draws
+3.8 mW, above the 3.6 mW planned, and the second draws 2.2 mW against 1.8 mW, so the two cmldiv2 take 6.0 mW
+against the 5.4 mW budget.
+
+Not run yet: mismatch samples, supply ripple on vregd, the ldo in place of the vregd source and the real pfd as load.
+
+## Failures met and fixed
+
+- The first cmldiv2 had an NMOS tail mirror under the clock pairs. The tail node sat at 37 mV at tt, the tails were
+  in triode and the cell drew half its current. The clock pairs now act as the current sources.
+- The latches then did not regenerate, and the outputs moved by less than 1 mV. The data and hold pairs ran at 75 to
+  100 uA/um with a gm/Id near 5, so the latch gain was about 1. Widening them to 16 um and raising the loads to
+  450 Ohm fixed it.
+- The first cml2cmos was a differential pair with a PMOS mirror load. Its duty fell to 43.6 % at tt once xdiv2 ran on
+  half current, and doubling its tail broke it entirely (13 %). It was replaced by the self-biased slicers.
+- The keepers first sat right after the slicers. At slow the slicer outputs swung only 0.3 to 0.8 V and the keepers
+  held their state, so c2c stopped. We moved them one inverter later and widened the slicers, and the slow duty went
+  from 55.8 % to 51.1 %.
+- The bench stopped with "timestep too small" at the last time point at 9 GHz, because the stop time was not on the
+  step grid. The step is now rounded down to 1 fs and the stop time up to 1 ps.
