@@ -1,0 +1,115 @@
+import numpy as np
+
+from jabfwd import measure
+
+PHASES = tuple(p * 1e-12 for p in (-100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100))
+SMALL = tuple(p * 1e-12 for p in (-10, -5, -2, 2, 5, 10))
+LARGE = (50e-12, 100e-12)
+
+
+# INPUT CHECKS
+
+def _pair(x, y, xname, yname, minimum=2):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or y.ndim != 1:
+        raise ValueError(f"{xname} and {yname} must be one-dimensional")
+    if x.size != y.size:
+        raise ValueError(f"{xname} has {x.size} points but {yname} has {y.size}")
+    if x.size < minimum:
+        raise ValueError(f"need at least {minimum} points, got {x.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{xname} or {yname} contains a value that is not finite")
+    return x, y
+
+
+def _table(phases, charges):
+    phases, charges = _pair(phases, charges, "phases", "charges")
+    table = {}
+    for phase, value in zip(phases, charges):
+        key = round(phase * 1e12, 3)
+        if key in table:
+            raise ValueError(f"phase {key} ps appears twice")
+        table[key] = value
+    needed = [round(p * 1e12, 3) for p in SMALL + LARGE + tuple(-p for p in LARGE) + (0.0,)]
+    missing = [p for p in needed if p not in table]
+    if missing:
+        raise ValueError(f"no charge at phase {', '.join(f'{p:g} ps' for p in missing)}")
+    return table
+
+
+# STATIC CURRENTS
+
+def value_at(x, y, point):
+    """y at x = point, linearly interpolated; x must rise and span the point."""
+    x, y = _pair(x, y, "x", "y")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x must be strictly increasing")
+    if not x[0] <= point <= x[-1]:
+        raise ValueError(f"{point} is outside [{x[0]}, {x[-1]}]")
+    return float(np.interp(point, x, y))
+
+
+def worst_mismatch(vout, iup, idn, low=0.2, high=0.9):
+    """Worst up/down mismatch in percent for vout in [low, high], both currents taken as magnitudes."""
+    vout, iup = _pair(vout, iup, "vout", "iup")
+    vout, idn = _pair(vout, idn, "vout", "idn")
+    step = np.max(np.abs(np.diff(vout)))
+    if vout.min() > low + 1e-9 or vout.max() < high - 1e-9:
+        raise ValueError(f"vout spans [{vout.min()}, {vout.max()}], not [{low}, {high}]")
+    if step > 0.05 * (high - low):
+        raise ValueError(f"vout steps of {step} V are too coarse for the range")
+    inside = (vout >= low - 1e-9) & (vout <= high + 1e-9)
+    return measure.mismatch_pct(np.abs(iup[inside]), np.abs(idn[inside]))
+
+
+# CHARGE PER CYCLE
+
+def cycle_charge(t, i, edges, cycles, tolerance, relative=0.0):
+    """Mean charge of the last `cycles` cycles between edges.
+
+    The cycles must agree within tolerance (coulombs) plus `relative` times the
+    largest of them, so a run that has not settled raises rather than give a number.
+    """
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, got {cycles}")
+    charges = measure.charge_per_cycle(t, i, edges)
+    if charges.size < cycles:
+        raise ValueError(f"{charges.size} whole cycles, need {cycles}")
+    last = charges[-cycles:]
+    if np.ptp(last) > tolerance + relative * np.max(np.abs(last)):
+        raise measure.NotSettled(f"charge per cycle spreads by {np.ptp(last):.3g} C over the last {cycles}")
+    return float(last.mean())
+
+
+def large_gain(phases, charges):
+    """Charge per unit phase from 50 to 100 ps, the mean of both signs, in amperes."""
+    table = _table(phases, charges)
+    rising = (table[100.0] - table[50.0]) / 50e-12
+    falling = (table[-50.0] - table[-100.0]) / 50e-12
+    if rising <= 0 or falling <= 0:
+        raise ValueError(f"gain from 50 to 100 ps is not positive ({rising:.3g} and {falling:.3g} A)")
+    return 0.5 * (rising + falling)
+
+
+def gain_ratio(phases, charges):
+    """Least gain within +-10 ps, taken from the charge at zero, over the gain from 50 to 100 ps."""
+    table = _table(phases, charges)
+    large = large_gain(phases, charges)
+    small = [(table[round(p * 1e12, 3)] - table[0.0]) / p for p in SMALL]
+    return float(min(small) / large)
+
+
+# PULSES
+
+def pulse_width(t, v, level, after):
+    """Width of the first whole high pulse of v that starts after `after`."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise ValueError(f"no rising crossing of {level} after {after}")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise ValueError(f"the pulse starting at {rises[0]} never falls")
+    return float(falls[0] - rises[0])

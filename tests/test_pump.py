@@ -1,0 +1,198 @@
+import numpy as np
+import pytest
+
+from jabfwd import measure, pump
+
+ICP = 200e-6
+
+
+def linear_charge(phases, current=ICP, kick=0.0):
+    return [current * p + kick for p in phases]
+
+
+def dead_zone_charge(phases, width, current=ICP, side=0):
+    """Pump charge with no gain within width of zero; side > 0 or < 0 limits it to one sign."""
+    charges = []
+    for p in phases:
+        inside = abs(p) < width and (side == 0 or np.sign(p) == side)
+        charges.append(0.0 if inside else current * p)
+    return charges
+
+
+# STATIC CURRENTS
+
+def test_worst_mismatch_of_known_currents():
+    vout = np.linspace(0.1, 1.0, 91)
+    iup = np.full(vout.size, 200e-6)
+    idn = 200e-6 * (1 + 0.02 * (vout - 0.55) / 0.35)
+    assert pump.worst_mismatch(vout, iup, idn) == pytest.approx(2.0, rel=0.02)
+
+
+def test_worst_mismatch_ignores_points_outside_the_range():
+    vout = np.linspace(0.1, 1.0, 91)
+    iup = np.full(vout.size, 200e-6)
+    idn = iup.copy()
+    idn[vout < 0.15] = 100e-6
+    idn[vout > 0.95] = 300e-6
+    assert pump.worst_mismatch(vout, iup, idn) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("where", [0.2, 0.9])
+def test_worst_mismatch_finds_either_end(where):
+    vout = np.round(np.linspace(0.2, 0.9, 71), 6)
+    iup = np.full(vout.size, 200e-6)
+    idn = iup.copy()
+    idn[vout == where] = 190e-6
+    assert pump.worst_mismatch(vout, iup, idn) == pytest.approx(100 * 10 / 195, rel=1e-6)
+
+
+def test_worst_mismatch_takes_magnitudes():
+    vout = np.linspace(0.2, 0.9, 71)
+    assert pump.worst_mismatch(vout, np.full(71, 200e-6), np.full(71, -204e-6)) == pytest.approx(1.98, rel=0.01)
+
+
+def test_worst_mismatch_needs_the_whole_range():
+    vout = np.linspace(0.3, 0.9, 61)
+    with pytest.raises(ValueError):
+        pump.worst_mismatch(vout, np.full(61, 200e-6), np.full(61, 200e-6))
+
+
+def test_worst_mismatch_rejects_garbled_input():
+    vout = np.linspace(0.2, 0.9, 71)
+    with pytest.raises(ValueError):
+        pump.worst_mismatch(vout, np.full(70, 200e-6), np.full(71, 200e-6))
+    bad = np.full(71, 200e-6)
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        pump.worst_mismatch(vout, bad, np.full(71, 200e-6))
+
+
+def test_value_at_interpolates_and_refuses_to_extrapolate():
+    x = np.array([0.5, 0.6])
+    assert pump.value_at(x, [100.0, 200.0], 0.55) == pytest.approx(150.0)
+    with pytest.raises(ValueError):
+        pump.value_at(x, [100.0, 200.0], 0.7)
+    with pytest.raises(ValueError):
+        pump.value_at(x[::-1], [100.0, 200.0], 0.55)
+
+
+# CHARGE PER CYCLE
+
+def pulse_current(cycles=6, period=4e-9, width=300e-12, level=200e-6, step=1e-12):
+    t = np.arange(0, cycles * period + step / 2, step)
+    i = np.where((t % period) < width, level, 0.0)
+    edges = np.arange(0, cycles * period + period / 2, period) - period / 2
+    return t, i, edges[(edges >= 0) & (edges <= t[-1])]
+
+
+def test_cycle_charge_of_a_known_pulse_train():
+    t, i, edges = pulse_current()
+    assert pump.cycle_charge(t, i, edges, 3, 0.5e-15) == pytest.approx(60e-15, rel=0.01)
+
+
+def test_cycle_charge_flips_with_the_current():
+    t, i, edges = pulse_current()
+    assert pump.cycle_charge(t, -i, edges, 3, 0.5e-15) == pytest.approx(-60e-15, rel=0.01)
+
+
+def test_cycle_charge_raises_when_cycles_differ():
+    t, i, edges = pulse_current()
+    i = i * (1 + t / t[-1])
+    with pytest.raises(measure.NotSettled):
+        pump.cycle_charge(t, i, edges, 3, 1e-15)
+
+
+def test_cycle_charge_allows_a_relative_spread():
+    t, i, edges = pulse_current()
+    i = i * (1 + 0.01 * np.floor(t / 4e-9))
+    with pytest.raises(measure.NotSettled):
+        pump.cycle_charge(t, i, edges, 3, 0.5e-15)
+    assert pump.cycle_charge(t, i, edges, 3, 0.5e-15, 0.05) == pytest.approx(60e-15 * 1.04, rel=0.01)
+
+
+def test_cycle_charge_needs_enough_cycles():
+    t, i, edges = pulse_current(cycles=2)
+    with pytest.raises(ValueError):
+        pump.cycle_charge(t, i, edges, 3, 1e-15)
+
+
+# GAIN AROUND ZERO
+
+def test_linear_pump_has_unit_ratio_and_its_current_as_gain():
+    charges = linear_charge(pump.PHASES, kick=3e-15)
+    assert pump.gain_ratio(pump.PHASES, charges) == pytest.approx(1.0)
+    assert pump.large_gain(pump.PHASES, charges) == pytest.approx(ICP)
+
+
+def test_dead_zone_lowers_the_ratio():
+    charges = dead_zone_charge(pump.PHASES, 6e-12)
+    assert pump.gain_ratio(pump.PHASES, charges) == pytest.approx(0.0, abs=1e-9)
+    # a 1 ps offset of both pulses halves the secant at 2 ps
+    charges = [ICP * max(abs(p) - 1e-12, 0) * np.sign(p) for p in pump.PHASES]
+    assert pump.gain_ratio(pump.PHASES, charges) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_dead_zone_on_either_side_is_found(side):
+    charges = dead_zone_charge(pump.PHASES, 3e-12, side=side)
+    assert pump.gain_ratio(pump.PHASES, charges) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ratio_takes_the_least_gain():
+    charges = dict(zip(pump.PHASES, linear_charge(pump.PHASES)))
+    charges[5e-12] = 0.7 * ICP * 5e-12
+    values = [charges[p] for p in pump.PHASES]
+    assert pump.gain_ratio(pump.PHASES, values) == pytest.approx(0.7)
+    charges[5e-12] = ICP * 5e-12
+    charges[-5e-12] = -0.6 * ICP * 5e-12
+    values = [charges[p] for p in pump.PHASES]
+    assert pump.gain_ratio(pump.PHASES, values) == pytest.approx(0.6)
+
+
+def test_large_gain_averages_both_signs():
+    charges = [(ICP if p > 0 else 0.5 * ICP) * p for p in pump.PHASES]
+    assert pump.large_gain(pump.PHASES, charges) == pytest.approx(0.75 * ICP)
+
+
+def test_reversed_pump_raises():
+    charges = linear_charge(pump.PHASES, current=-ICP)
+    with pytest.raises(ValueError):
+        pump.gain_ratio(pump.PHASES, charges)
+
+
+def test_missing_phase_raises():
+    phases = [p for p in pump.PHASES if p != -5e-12]
+    with pytest.raises(ValueError):
+        pump.gain_ratio(phases, linear_charge(phases))
+
+
+def test_repeated_phase_raises():
+    phases = list(pump.PHASES) + [0.0]
+    with pytest.raises(ValueError):
+        pump.gain_ratio(phases, linear_charge(phases))
+
+
+# PULSES
+
+def test_pulse_width_of_a_known_pulse():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t > 2e-9) & (t < 2.25e-9), 1.2, 0.0)
+    v = v + np.where((t > 6e-9) & (t < 6.4e-9), 1.2, 0.0)
+    assert pump.pulse_width(t, v, 0.6, 0) == pytest.approx(250e-12, abs=2e-12)
+    assert pump.pulse_width(t, v, 0.6, 3e-9) == pytest.approx(400e-12, abs=2e-12)
+
+
+def test_pulse_width_reads_a_high_pulse_not_a_low_one():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t > 2e-9) & (t < 2.25e-9), 0.0, 1.2)
+    v[t > 8e-9] = 0.0
+    assert pump.pulse_width(t, v, 0.6, 1e-9) == pytest.approx(5.75e-9, abs=2e-12)
+
+
+def test_pulse_width_raises_without_a_pulse():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        pump.pulse_width(t, np.zeros(101), 0.6, 0)
+    v = np.where(t > 5e-9, 1.2, 0.0)
+    with pytest.raises(ValueError):
+        pump.pulse_width(t, v, 0.6, 0)
