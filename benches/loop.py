@@ -21,11 +21,11 @@ VMID = 0.52
 ICP = 200e-6
 
 T_RESET = 2e-9
-T_ENABLE = 30e-9
-T_PRE = 40e-9
-LEAD = 100e-12          # ref leads fb by this much when the pump is enabled
-CYCLES = 150            # reference cycles after enable
-WINDOW = 25             # last cycles judged for lock
+T_ENABLE = 16e-9
+T_PRE = 24e-9
+LEAD = 60e-12           # ref leads fb by this much when the pump is enabled
+CYCLES = 90             # reference cycles after enable
+WINDOW = 20             # last cycles judged for lock
 SPREAD = 5e-12          # phase error held within this of its mean
 OFFSET = 50e-12         # static phase offset allowed in lock
 STEP = 1 / (50 * DIVIDE * FREF)
@@ -62,7 +62,8 @@ def compose(netlist, folder, behavioural):
                 raise KeyError(f"model/blocks.spice has no behavioural {name}")
             cells[name] = stand_ins[name]
         cards.append(spicetext.outside_subcircuits(model_text))
-    kit = spicetext.kit_cells(KIT_CELLS, cells)
+    used = set(re.findall(r"(?im)^x\S*\s.*?\s(sg13g2_\w+)\s*$", "\n".join(cells.values())))
+    kit = spicetext.kit_cells(sorted(used | set(KIT_CELLS)), cells)
     path = Path(folder) / "loop_cells.spice"
     path.write_text("\n".join(cards + list(cells.values()) + [kit]) + "\n")
     return path
@@ -194,9 +195,39 @@ def preset(tuning, target):
     return best
 
 
-def measured_tuning(header, netlist, folder):
+def band_curve(cells, present, header, vdd, vref, band, folder):
+    """Tuning curve of one band from the osc bench's deck."""
     import osc
-    return osc.tuning_table(header, netlist, folder)
+    from jabfwd import osc as tuning
+    data = Path(folder) / f"band{band:02d}.txt"
+    osc.simulate(folder, f"band{band:02d}", osc.deck(cells, present, header, vdd, vref, band, data))
+    wave = measure.read_wrdata(data)
+    volts, freq = tuning.cycle_frequencies(wave["time"], wave["vdiff"], wave["v(vctrl)"], osc.T_SETTLE - 1e-9)
+    return osc.GRID.copy(), tuning.tuning_curve(volts, freq, osc.GRID)
+
+
+def measured_tuning(header, netlist, folder, vdd, vref, target):
+    """Curves of the bands around the target: the middle band first, then the band it points to and its neighbours."""
+    import osc
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells, present = osc.compose(netlist, folder)
+    curves = {}
+
+    def curve(band):
+        if 0 <= band < 16 and band not in curves:
+            curves[band] = band_curve(cells, present, header, vdd, vref, band, folder)
+        return curves.get(band)
+
+    middle, next_up = curve(8), curve(9)
+    at_mid = float(np.interp(VMID, *middle))
+    step = float(np.interp(VMID, *next_up)) / at_mid - 1
+    if not step > 0:
+        raise ValueError(f"band 9 is not above band 8 at vmid ({step:+.4f})")
+    guess = int(np.clip(8 + round(np.log(target / at_mid) / np.log(1 + step)), 0, 15))
+    for band in (guess - 1, guess, guess + 1):
+        curve(band)
+    return [(band, volts, freq) for band, (volts, freq) in sorted(curves.items())]
 
 
 # MAIN
@@ -215,7 +246,7 @@ def main():
     if options.preset:
         band, vctrl, kvco = int(options.preset[0]), options.preset[1], options.preset[2]
     else:
-        band, vctrl, kvco = preset(measured_tuning(env["header"], env["netlist"], folder / "osc"), target)
+        band, vctrl, kvco = preset(measured_tuning(env["header"], env["netlist"], folder / "osc", vdd, vref, target), target)
     cells = compose(env["netlist"], folder, behavioural)
     r, c1, c2 = filter_values(cells, env["header"], folder)
     fc = loopfilter.crossover(ICP, kvco, r, c1, c2, DIVIDE)
@@ -237,10 +268,10 @@ def main():
     level = 0.5 * 2 * vref
     fb = measure.crossings(data["time"], data["v(xtop.fb)"], level, "rise")
     refi = measure.crossings(data["time"], data["v(xtop.refi)"], level, "rise")
-    late = refi[refi > 10e-9]
+    late = refi[refi > 5e-9]
     delay = float(np.median(late - ref_guess[np.searchsorted(ref_guess, late) - 1]))
     print(f"ref_path_delay_ps = {delay * 1e12:.1f}")
-    fb = fb[fb > T_ENABLE - 16e-9]
+    fb = fb[fb > T_ENABLE - 10e-9]
     if fb.size < 3:
         sys.exit(f"loop: {fb.size} fb edges in the open-loop run; the divider chain or oscillator did not start")
     slope, intercept = np.polyfit(np.arange(fb.size), fb, 1)
