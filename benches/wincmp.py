@@ -33,18 +33,22 @@ class BenchError(RuntimeError):
 
 # SET-UP
 
-def design_setup(corner):
-    """Header and netlist for a run outside signoff, from the built schematics."""
+def design_setup(corner, seed=None):
+    """Header and netlist for a run outside signoff, from the built schematics.
+
+    With a seed the kit's mismatch models are used, and the seed goes in the folder's .spiceinit.
+    """
     if corner not in CORNERS:
         raise BenchError(f"unknown corner {corner}")
     c = CORNERS[corner]
-    folder = ROOT / "build" / "wincmp" / corner
+    folder = ROOT / "build" / "wincmp" / (corner if seed is None else f"{corner}_seed{seed}")
     folder.mkdir(parents=True, exist_ok=True)
     models = KIT / "libs.tech/ngspice/models"
+    variant = "" if seed is None else "_mismatch"
     header = folder / "header.spice"
     header.write_text(
-        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}\n"
-        f".lib {models}/cornerRES.lib res_{c['rc']}\n"
+        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}{variant}\n"
+        f".lib {models}/cornerRES.lib res_{c['rc']}{variant}\n"
         f".lib {models}/cornerCAP.lib cap_{c['rc']}\n"
         f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vref={c['vref']}\n")
     blocks = []
@@ -56,7 +60,8 @@ def design_setup(corner):
     netlist = folder / "netlist.spice"
     netlist.write_text("\n".join(blocks) + "\n")
     init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    seeding = "" if seed is None else f"set rndseed={seed}\n"
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n" + seeding)
     return folder, header, netlist, c["vdd"], c["vref"]
 
 
@@ -65,7 +70,13 @@ def setup():
         return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
                 Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
                 float(os.environ["SIGNOFF_VREF"]))
-    return design_setup(sys.argv[1] if len(sys.argv) > 1 else "tt")
+    arguments = sys.argv[1:]
+    seed = None
+    if "--seed" in arguments:
+        index = arguments.index("--seed")
+        seed = int(arguments[index + 1])
+        del arguments[index:index + 2]
+    return design_setup(arguments[0] if arguments else "tt", seed)
 
 
 def common(header, netlist, vdd):

@@ -223,54 +223,54 @@ C {lab_pin.sym} 1220 1030 0 0 {name=l157 lab=thr_lo}
 C {lab_pin.sym} 1180 1000 0 0 {name=l158 lab=le}
 C {lab_pin.sym} 1220 970 0 0 {name=l159 lab=lo_up}
 C {lab_pin.sym} 1220 1000 0 0 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MH1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MH1 l=0.7u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 0 {name=l161 lab=ha}
 C {lab_pin.sym} 1480 1000 0 0 {name=l162 lab=vctrl}
 C {lab_pin.sym} 1520 1030 0 0 {name=l163 lab=ntail}
 C {lab_pin.sym} 1520 1000 0 0 {name=l164 lab=vss}
 T {NMOS pair for 0.65 and 0.88 V} 1540 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MH2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MH2 l=0.7u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 0 {name=l165 lab=hb}
 C {lab_pin.sym} 1780 1000 0 0 {name=l166 lab=thr_hi}
 C {lab_pin.sym} 1820 1030 0 0 {name=l167 lab=ntail}
 C {lab_pin.sym} 1820 1000 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MH3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MH3 l=1.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1030 0 0 {name=l169 lab=ha}
 C {lab_pin.sym} 2080 1000 0 0 {name=l170 lab=ha}
 C {lab_pin.sym} 2120 970 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 2120 1000 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MH4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MH4 l=1.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l173 lab=hb}
 C {lab_pin.sym} -20 1200 0 0 {name=l174 lab=hb}
 C {lab_pin.sym} 20 1170 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MH5 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MH5 l=1.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1230 0 0 {name=l177 lab=ha}
 C {lab_pin.sym} 280 1200 0 0 {name=l178 lab=hb}
 C {lab_pin.sym} 320 1170 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 320 1200 0 0 {name=l180 lab=vdd}
 T {Cross pair at 0.75 of the diode load. It raises the gain but stays short of latching.} 340 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MH6 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MH6 l=1.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l181 lab=hb}
 C {lab_pin.sym} 580 1200 0 0 {name=l182 lab=ha}
 C {lab_pin.sym} 620 1170 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 620 1200 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MH7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MH7 l=1.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1230 0 0 {name=l185 lab=hc}
 C {lab_pin.sym} 880 1200 0 0 {name=l186 lab=ha}
 C {lab_pin.sym} 920 1170 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 920 1200 0 0 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MH8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MH8 l=1.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=l189 lab=hd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l190 lab=hb}
 C {lab_pin.sym} 1220 1170 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MH9 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MH9 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 0 {name=l193 lab=hc}
 C {lab_pin.sym} 1480 1200 0 0 {name=l194 lab=hc}
 C {lab_pin.sym} 1520 1230 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} 1520 1200 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MH10 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MH10 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l197 lab=hd}
 C {lab_pin.sym} 1780 1200 0 0 {name=l198 lab=hc}
 C {lab_pin.sym} 1820 1230 0 0 {name=l199 lab=vss}
@@ -315,53 +315,53 @@ C {lab_pin.sym} 1820 1370 0 0 {name=l229 lab=hi}
 C {lab_pin.sym} 1780 1400 0 0 {name=l230 lab=en_n}
 C {lab_pin.sym} 1820 1430 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 1820 1400 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1400 0 0 {name=ML1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1400 0 0 {name=ML1 l=0.7u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1430 0 0 {name=l233 lab=la}
 C {lab_pin.sym} 2080 1400 0 0 {name=l234 lab=vctrl}
 C {lab_pin.sym} 2120 1370 0 0 {name=l235 lab=ptail}
 C {lab_pin.sym} 2120 1400 0 0 {name=l236 lab=ptail}
 T {PMOS pair for 0.22 and 0.39 V} 2140 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=ML2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=ML2 l=0.7u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l237 lab=lb}
 C {lab_pin.sym} -20 1600 0 0 {name=l238 lab=thr_lo}
 C {lab_pin.sym} 20 1570 0 0 {name=l239 lab=ptail}
 C {lab_pin.sym} 20 1600 0 0 {name=l240 lab=ptail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=ML3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=ML3 l=1.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 0 {name=l241 lab=la}
 C {lab_pin.sym} 280 1600 0 0 {name=l242 lab=la}
 C {lab_pin.sym} 320 1630 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 320 1600 0 0 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=ML4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=ML4 l=1.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 0 {name=l245 lab=lb}
 C {lab_pin.sym} 580 1600 0 0 {name=l246 lab=lb}
 C {lab_pin.sym} 620 1630 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 620 1600 0 0 {name=l248 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=ML5 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=ML5 l=1.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 0 {name=l249 lab=la}
 C {lab_pin.sym} 880 1600 0 0 {name=l250 lab=lb}
 C {lab_pin.sym} 920 1630 0 0 {name=l251 lab=vss}
 C {lab_pin.sym} 920 1600 0 0 {name=l252 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=ML6 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=ML6 l=1.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 0 {name=l253 lab=lb}
 C {lab_pin.sym} 1180 1600 0 0 {name=l254 lab=la}
 C {lab_pin.sym} 1220 1630 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 1220 1600 0 0 {name=l256 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=ML7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=ML7 l=1.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 0 {name=l257 lab=lc}
 C {lab_pin.sym} 1480 1600 0 0 {name=l258 lab=la}
 C {lab_pin.sym} 1520 1630 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 1520 1600 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=ML8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=ML8 l=1.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 0 {name=l261 lab=ld}
 C {lab_pin.sym} 1780 1600 0 0 {name=l262 lab=lb}
 C {lab_pin.sym} 1820 1630 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 1820 1600 0 0 {name=l264 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1600 0 0 {name=ML9 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1600 0 0 {name=ML9 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1630 0 0 {name=l265 lab=lc}
 C {lab_pin.sym} 2080 1600 0 0 {name=l266 lab=lc}
 C {lab_pin.sym} 2120 1570 0 0 {name=l267 lab=vdd}
 C {lab_pin.sym} 2120 1600 0 0 {name=l268 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=ML10 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=ML10 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l269 lab=ld}
 C {lab_pin.sym} -20 1800 0 0 {name=l270 lab=lc}
 C {lab_pin.sym} 20 1770 0 0 {name=l271 lab=vdd}

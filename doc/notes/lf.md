@@ -12,7 +12,8 @@ Kvco = 400 MHz/V, and they will be set again from the measured oscillator gain.
 | M1 (sg13_lv_nmos) | preset switch | w = 4 um, l = 0.3 um |
 
 C2 is drawn 0.15 pF below the loop value of 0.8 pF because the vco varactor and the wincmp inputs add to it.
-That allowance is an estimate and must be replaced by the measured input loads.
+That allowance is an estimate and must be replaced by the measured input loads. The wincmp bench measures 64 to
+67 fF for the two comparator inputs.
 
 ## Preset switch
 

@@ -23,8 +23,15 @@ source resistance at that tap is 2.5 kOhm, so no buffer offset is added to it.
 The upper comparator has an NMOS input pair, because its thresholds sit at 0.65 and 0.88 V. The lower one has a
 PMOS pair with its well tied to the tail, for 0.22 and 0.39 V. Each first stage has diode loads with a
 cross-coupled pair at 0.75 of their size, which raises the gain without latching. A self-biased second stage and
-two inverters follow, and a NOR with en_n drives the output. There is no clock, so the only charge put on vctrl
-is the gate-drain swing of one input device when the comparator changes state.
+two inverters follow, and a NOR with en_n drives the output. Each tail carries 10 uA. There is no clock, so the
+only charge put on vctrl is the gate-drain swing of one input device when the comparator changes state.
+
+| device | upper comparator | lower comparator |
+|---|---|---|
+| input pair | NMOS 12 um / 0.7 um | PMOS 12 um / 0.7 um |
+| diode loads | PMOS 12 um / 1.5 um | NMOS 6 um / 1.5 um |
+| cross-coupled loads | PMOS 9 um / 1.5 um | NMOS 4.5 um / 1.5 um |
+| second stage mirror | NMOS 4 um / 2 um | PMOS 8 um / 2 um |
 
 Each threshold is a pair of ladder taps 6 mV apart (at vreg = 1.0 V). The comparator switches its own reference
 input to the far tap of the pair when it changes state. The hysteresis is therefore a resistor ratio and tracks
@@ -40,21 +47,30 @@ The preset time is measured on the C1 node of lf from 0.9 V and 0.2 V, to within
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| upper threshold, tracking (V) | 0.8787 | 0.8965 | 0.8610 |
-| lower threshold, tracking (V) | 0.2202 | 0.2242 | 0.2159 |
-| upper threshold, calibration (V) | 0.6487 | 0.6619 | 0.6357 |
-| lower threshold, calibration (V) | 0.3900 | 0.3975 | 0.3825 |
-| worst threshold error (mV) | -1.31 | -1.13 | -1.44 |
-| worst trip point error, either edge (mV) | 4.48 | 4.26 | 4.80 |
-| hysteresis (mV) | 6.04 to 6.47 | 5.81 to 6.26 | 6.20 to 6.72 |
-| input capacitance on vctrl, 10 MHz (fF) | 29.3 | 29.7 | 29.8 |
+| upper threshold, tracking (V) | 0.8786 | 0.8953 | 0.8610 |
+| lower threshold, tracking (V) | 0.2206 | 0.2252 | 0.2161 |
+| upper threshold, calibration (V) | 0.6486 | 0.6614 | 0.6357 |
+| lower threshold, calibration (V) | 0.3904 | 0.3984 | 0.3827 |
+| worst threshold error (mV) | -1.45 | -2.31 | -1.41 |
+| worst trip point error, either edge (mV) | 4.68 | 5.31 | 4.82 |
+| hysteresis (mV) | 6.18 to 6.60 | 5.99 to 6.44 | 6.28 to 6.81 |
+| input capacitance on vctrl, 10 MHz (fF) | 65.3 | 63.8 | 67.4 |
 | vmid error (mV) | 0.00 | 0.11 | -0.11 |
-| preset of lf to 1 mV (us) | 0.75 | 0.96 | 0.59 |
-| current from vdd, ib excluded (uA) | 32.5 | 36.6 | 32.5 |
+| preset of lf to 1 mV (us) | 0.75 | 0.96 | 0.60 |
+| current from vdd, ib excluded (uA) | 34.1 | 33.5 | 36.2 |
 | current from vreg (uA) | 99.5 | 90.9 | 108.8 |
 
-The upper comparator keeps a systematic offset of about -1.3 mV from its second stage. The thresholds above are
-nominal. Random mismatch of the input pairs and ladder was not simulated.
+The upper comparator keeps a systematic offset of about -1.4 mV (-2.3 mV at slow) from its second stage.
+
+## Mismatch
+
+`python3 benches/wincmp.py tt --seed N` runs the same bench on the kit's mismatch models (mos_tt_mismatch and
+res_typ_mismatch) with the seed set in the run folder's .spiceinit. Eight seeds (1 to 8) gave a standard deviation
+of the threshold error of 2.6 mV for both comparators, with the worst trip point 8.4 mV from its target. The ladder
+adds under 0.7 mV, because both thresholds of one comparator move together from sample to sample. At three
+standard deviations the trip points can therefore reach about 11 mV, which is beyond the +-10 mV budget. The input
+pairs are the largest part (1.9 mV for the upper pair from the kit's threshold mismatch figure), so halving the
+offset needs about four times their area and would add well over 100 fF to vctrl. That trade is left open.
 
 ## Design failures
 
@@ -64,3 +80,6 @@ nominal. Random mismatch of the input pairs and ladder was not simulated.
   common mode. The fix is the tap pair in the ladder, with the cross pair kept below the latching ratio.
 - The upper output first came out inverted because of one inverter too many after the second stage. The bench
   caught it, since hi switched while the ramp was below the threshold.
+- With input pairs of 4 um / 0.5 um (NMOS) and 8 um / 0.5 um (PMOS) the mismatch runs gave a standard deviation of
+  3.7 mV on the upper threshold and 2.9 mV on the lower, and one sample in eight put a trip point 10.4 mV off. The
+  pairs and loads were enlarged to the sizes above, which raised the input capacitance from 29 fF to 65 fF.
