@@ -26,6 +26,7 @@ CYCLES = 8
 SETTLED = 4  # cycles averaged at the end
 MAX_STEP = 5e-12
 VOUT = 0.55
+EDGES = (0.2, 0.9)  # out levels where the kick is also taken
 UNUSED_BIAS = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_win", "ib_drv"]
 
 
@@ -114,7 +115,6 @@ Vsupply_pfd vdd vdd_pfd 0
 Vsupply_cp vdd vdd_cp 0
 Xpfd vdd_pfd 0 ref fb up upb dn dnb pfd
 Xcp vdd_cp 0 en ib up upb dn dnb out cp
-Vout out 0 {VOUT}
 """
 
 
@@ -132,14 +132,15 @@ def label(phase):
     return f"{'m' if phase < 0 else 'p'}{abs(round(phase * 1e12))}"
 
 
-def phase_run(folder, head, phase, vlogic):
-    name = f"phase_{label(phase)}"
+def phase_run(folder, head, phase, vlogic, vout=VOUT):
+    name = f"phase_{label(phase)}" if vout == VOUT else f"phase_{label(phase)}_out{round(vout * 100)}"
     stop = START + CYCLES * PERIOD
     deck = head + f"""
 Vref_in ref_in 0 pwl({clock(START, vlogic)})
 Vfb_in fb_in 0 pwl({clock(START + phase, vlogic)})
 Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
 Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
+Vout out 0 {vout}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -188,13 +189,21 @@ def main():
             power = {name: vdd * measure.charge(data["time"], data[f"i(vsupply_{name})"], after, after + span) / span
                      for name in ("pfd", "cp")}
 
+    kicks = {}
+    for vout in EDGES:
+        data = phase_run(folder, head, 0.0, vlogic, vout)
+        kicks[vout] = net_charge(data, 0.0, vlogic)[0]
+
     ratio = pump.gain_ratio(pump.PHASES, charges)
     gain = pump.large_gain(pump.PHASES, charges)
     for phase, charge in zip(pump.PHASES, charges):
         print(f"q_{label(phase)}_fc = {charge * 1e15:.4f}")
     print(f"dz_gain_ratio = {ratio:.4f}")
     print(f"kick_fc = {charges[pump.PHASES.index(0.0)] * 1e15:.4f}")
+    for vout, charge in kicks.items():
+        print(f"kick_out{round(vout * 100)}_fc = {charge * 1e15:.4f}")
     print(f"gain_ua = {gain * 1e6:.2f}")
+    print(f"gain_lock_ua = {pump.lock_gain(pump.PHASES, charges) * 1e6:.2f}")
     print(f"min_pulse_ps = {width['up'] * 1e12:.1f}")
     print(f"min_pulse_dn_ps = {width['dn'] * 1e12:.1f}")
     print(f"pfd_uw = {power['pfd'] * 1e6:.1f}")

@@ -92,6 +92,12 @@ def large_gain(phases, charges):
     return 0.5 * (rising + falling)
 
 
+def lock_gain(phases, charges):
+    """Charge per unit phase from -10 to +10 ps, the slope that the loop sees in lock, in amperes."""
+    table = _table(phases, charges)
+    return float((table[10.0] - table[-10.0]) / 20e-12)
+
+
 def gain_ratio(phases, charges):
     """Least gain within +-10 ps, taken from the charge at zero, over the gain from 50 to 100 ps."""
     table = _table(phases, charges)

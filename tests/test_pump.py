@@ -154,6 +154,13 @@ def test_large_gain_averages_both_signs():
     assert pump.large_gain(pump.PHASES, charges) == pytest.approx(0.75 * ICP)
 
 
+def test_lock_gain_is_the_slope_through_zero():
+    charges = [(ICP if p > 0 else 0.5 * ICP) * p + 1e-15 for p in pump.PHASES]
+    assert pump.lock_gain(pump.PHASES, charges) == pytest.approx(0.75 * ICP)
+    charges = [ICP * p if abs(p) <= 10e-12 else 0.8 * ICP * p for p in pump.PHASES]
+    assert pump.lock_gain(pump.PHASES, charges) == pytest.approx(ICP)
+
+
 def test_reversed_pump_raises():
     charges = linear_charge(pump.PHASES, current=-ICP)
     with pytest.raises(ValueError):

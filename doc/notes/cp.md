@@ -70,21 +70,28 @@ of 30 mismatch samples.
 | Idn at 0.55 V (uA) | 207.1 | 206.2 | 214.6 |
 | out leakage with en low, 0.2 to 0.9 V (nA) | 61 | 803 | 7 |
 
-Detector and pump bench, `python3 benches/pfdcp.py CORNER`, with out held at 0.55 V by a source. The net charge is
-the mean over the last four of eight reference cycles. The gain ratio is the least of (Q(p) - Q(0)) / p for
-p = +-2, +-5 and +-10 ps, over the mean slope between 50 and 100 ps on both sides.
+Detector and pump bench, `python3 benches/pfdcp.py CORNER` on the schematic netlists of bias, pfd and cp, with
+out held by a source at 0.55 V (and at 0.2 and 0.9 V for the kick at the ends of the range). The net charge is the
+mean over the last four of eight reference cycles. The gain ratio is the least of (Q(p) - Q(0)) / p for
+p = +-2, +-5 and +-10 ps, over the mean slope between 50 and 100 ps on both sides. The lock gain is the slope from
+-10 to +10 ps.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| dz_gain_ratio | 1.133 | 1.099 | 1.168 |
-| net charge at zero error, kick (fC) | -0.43 | -0.25 | -0.41 |
-| gain from 50 to 100 ps (uA) | 183.3 | 185.3 | 192.7 |
+| dz_gain_ratio | 1.142 | 1.102 | 1.180 |
+| net charge at zero error, kick (fC) | -0.42 | -0.11 | -0.55 |
+| kick with out at 0.2 V (fC) | 4.29 | 3.30 | 4.70 |
+| kick with out at 0.9 V (fC) | -0.28 | 0.07 | -0.65 |
+| gain from 50 to 100 ps (uA) | 183.9 | 186.0 | 193.1 |
+| lock gain, -10 to +10 ps (uA) | 210.6 | 205.1 | 230.1 |
 | pump supply power at zero error (uW) | 495 | 463 | 546 |
 
-Near zero the gain equals the static current (208 uA within +-10 ps at tt), and it falls by about 12 % between
-50 and 100 ps. A long unbalanced pulse moves vx by up to 20 mV, and the drain of the device that was dumping is
-pulled back to out when it is switched over. With the pfd, the pair takes 0.69 mW at tt, above the 0.5 mW that
-the plan allows for them. Most of it is the 200 uA pump and its 100 uA replica.
+The gain falls by about 12 % between 50 and 100 ps. A long unbalanced pulse moves vx by up to 20 mV, and the drain
+of the device that was dumping is pulled back to out when it is switched over. The kick grows to about 4 fC at
+out = 0.2 V. The buffer holds vx 6.6 mV above out there (tt, both switches off, DC), which accounts for about
+1 fC. The rest has not been traced. Only the NMOS halves of the steering gates conduct at that level, so their
+channel charge is the first suspect. With the pfd, the pair takes 0.69 mW at tt, above the 0.5 mW that the plan allows for them.
+Most of it is the 200 uA pump and its 100 uA replica.
 
 ## Design failures
 

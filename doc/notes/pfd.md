@@ -31,7 +31,11 @@ Each half is a dynamic set stage with a static output node qb:
 - rst discharges x, and x low turns on a PMOS that pulls qb high, which clears the half.
 - x stays low until the clock falls, so a clock that is still high after the reset cannot set the half again.
 
-Node x floats low for the rest of the clock high phase after a reset (up to 2 ns at 250 MHz). There is no keeper.
+After a reset, x would float low for the rest of the clock high phase, and leakage at 125 C could raise it
+far enough to set the half again. A weak keeper (two 0.3 um / 1 um NMOS in series, gated by the clock and qb)
+holds x low while the clock is high and the half is clear. It is off while x is charged, and too weak to pull x
+down in the 50 ps that qb takes to fall when the half is set. In a design deck at the slow corner with ref and fb
+at 10 MHz (50 ns high phases), x stayed below 1 mV and no extra pulse came out.
 
 ## Outputs and reset
 
@@ -49,9 +53,9 @@ in cp.md.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| minimum up pulse (ps) | 245.8 | 341.5 | 173.5 |
-| minimum dn pulse (ps) | 241.7 | 334.4 | 171.1 |
-| supply power at zero error (uW) | 191 | 169 | 217 |
+| minimum up pulse (ps) | 244.9 | 341.0 | 172.1 |
+| minimum dn pulse (ps) | 240.6 | 333.6 | 169.7 |
+| supply power at zero error (uW) | 195 | 172 | 222 |
 
 The minimum pulse is more than the 100 ps aimed at. It is the sum of the reset NOR, the discharge of x, the rise
 of qb and the two output stages, of which the last drives about 45 fF of switch gates. A wider pulse keeps both
