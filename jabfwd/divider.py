@@ -23,13 +23,7 @@ CORNERS = {
 }
 
 # Stage outputs in chain order, with the edge that clocks the next stage
-STAGES = [
-    ("cmldiv2 1", "d1", "fall"),
-    ("cmldiv2 2", "d2", "rise"),
-    ("cml2cmos", "c2c", "rise"),
-    ("tspc2", "t2", "rise"),
-    ("div4", "fb", "rise"),
-]
+STAGES = [("d1", "fall"), ("d2", "rise"), ("c2c", "rise"), ("t2", "rise"), ("fb", "rise")]
 
 
 # EDGE CHECKS
@@ -190,10 +184,11 @@ def figures(folder, log, corner, settle=10e-9):
     out["divchain.div2_ratio"] = ratio(rises["d1"], rises["d2"])
     out["divchain.c2c_duty_pct"] = 100 * duty(t, *waves["c2c"])
 
-    # Each stage is timed from the input edge that clocks it
+    # Each stage is timed from the input edge that clocks it. xdiv1 changes state on
+    # the falling edge of ckp - ckn, when its slave latch opens.
     total = 0.0
     previous, edge = "in", "fall"
-    for label, name, next_edge in STAGES:
+    for name, next_edge in STAGES:
         wave, level = waves[name]
         source, source_level = waves[previous]
         delay = stage_delay(crossings(t, source, source_level, edge), crossings(t, wave, level, next_edge))

@@ -22,7 +22,7 @@ current sources themselves. They are mirror outputs of the ib diode through 20 k
 reaches their gates through cap_cmim coupling. The vco's 0.5 V common mode is therefore never seen by the latch, and
 the same cell can take the first cell's outputs at about 0.85 V.
 
-The data and hold pairs are 16 um wide. At about 40 uA/um their gm/Id is near 9, which gives each latch a loop gain
+The data and hold pairs are 16 um wide. At about 40 uA/um their gm/Id is near 8, which gives each latch a loop gain
 well above 1 with a 450 Ohm load. Narrower pairs at 75 to 100 uA/um did not regenerate (see below).
 
 | device | size | role |
@@ -43,15 +43,21 @@ ib_div2, so the second stage runs on half of it.
 
 ## cml2cmos
 
-The converter couples d2p and d2n through 55 fF cap_cmim into two inverters, each held at its own trip point by a
-20 kOhm rppd from its output. The trip point then follows process, supply and temperature, and the duty does not
-depend on the CML common mode. Two inverter stages on each side bring the signals to the rails, and a weak
-cross-coupled pair on the last nodes (zp, zn) pulls the two sides' edges together. out is driven from zn, and an
-equal inverter on zp balances the load. ib only ends in the cell's diode, because the slicers need no bias current.
+The converter starts with an NMOS pair on a 200 uA tail mirrored from ib, with 2.5 kOhm rppd loads. The tail keeps
+ap + an constant, so each side is symmetric about its mean even though the CML outputs of xdiv2 are not. ap and an
+are coupled through 55 fF cap_cmim into two inverters, each held at its own trip point by a 20 kOhm rppd from its
+output. The trip point then follows process, supply and temperature. Two inverter stages on each side bring the
+signals to the rails, and a weak cross-coupled pair on the last nodes (zp, zn) pulls the two sides' edges together.
+out is driven from zn, and an equal inverter on zp balances the load.
 
-| device | size (PMOS / NMOS, L = 0.13 um) |
+| device | size |
 |---|---|
-| slicers | 6 um (ng = 2) / 3 um |
+| Mbias, Mtail | 1 um / 0.5 um, Mtail m = 10 |
+| Min_p, Min_n | 4 um / 0.13 um, ng = 2 |
+| Rload_p, Rload_n (rppd) | w = 0.5 um, l = 4.5 um (2.5 kOhm) |
+| Cin_p, Cin_n (cap_cmim) | 6 um x 6 um (55 fF) |
+| Rfb_p, Rfb_n (rppd) | w = 0.5 um, l = 38 um (20 kOhm) |
+| slicers (PMOS / NMOS, L = 0.13 um) | 6 um (ng = 2) / 3 um |
 | first rail inverters | 3 um / 1.5 um |
 | second rail inverters | 2 um / 1 um |
 | keepers | 0.5 um / 0.3 um |
@@ -98,14 +104,18 @@ Not run yet: mismatch samples, supply ripple on vregd, the ldo in place of the v
 ## Failures met and fixed
 
 - The first cmldiv2 had an NMOS tail mirror under the clock pairs. The tail node sat at 37 mV at tt, the tails were
-  in triode and the cell drew half its current. The clock pairs now act as the current sources.
+  in triode and the cell drew a third of its planned current. The clock pairs now act as the current sources.
 - The latches then did not regenerate, and the outputs moved by less than 1 mV. The data and hold pairs ran at 75 to
-  100 uA/um with a gm/Id near 5, so the latch gain was about 1. Widening them to 16 um and raising the loads to
+  100 uA/um with a gm/Id of 5 to 6, so the latch gain was about 1. Widening them to 16 um and raising the loads to
   450 Ohm fixed it.
 - The first cml2cmos was a differential pair with a PMOS mirror load. Its duty fell to 43.6 % at tt once xdiv2 ran on
   half current, and doubling its tail broke it entirely (13 %). It was replaced by the self-biased slicers.
 - The keepers first sat right after the slicers. At slow the slicer outputs swung only 0.3 to 0.8 V and the keepers
   held their state, so c2c stopped. We moved them one inverter later and widened the slicers, and the slow duty went
   from 55.8 % to 51.1 %.
+- With the slicers on d2p and d2n directly, the slow duty moved from 51 % to 58 % when the first stage's current was
+  cut by 6 %. Each single-ended CML output was high for 56 % of the cycle, because the clock pairs that set the CML
+  current also move the common mode. The input pair with a real tail restores the symmetry, and the slow duty now
+  moves by less than 1 % for a 12 % cut in the cmldiv2 current.
 - The bench stopped with "timestep too small" at the last time point at 9 GHz, because the stop time was not on the
   step grid. The step is now rounded down to 1 fs and the stop time up to 1 ps.
