@@ -81,10 +81,10 @@ sg13g2_buf_2 (3 to 6 mA and back, 50 ps edges). The quiescent power is taken at 
 | supply current with en low (uA) | 0.12 | 2.12 | 2.10 | 0.04 | 0.00 | 35.40 |
 | quiescent power (mW) | 0.501 | 0.456 | 0.451 | 0.564 | 0.416 | 0.592 |
 
-The oscillator now draws less than the 6 mA assumed above: `signoff sim signoff/jabfwd.toml osc` reports power_mw =
-1.82 at tt and 1.88 at slow with this regulator and bias, about 1.9 mA. With `--load 2e-3` the bench gives a PSRR at
-25 MHz of 27.83 dB at tt and 20.88 dB at slow with vdd 1.13 V. The osc rows (range_low, range_high, band_overlap)
-were met in both of those runs.
+The oscillator now draws less than the 6 mA assumed above: `signoff sim signoff/jabfwd.toml osc` with this regulator
+and bias reports power_mw = 1.73 at tt and 1.88 at slow, about 1.7 to 1.9 mA. With `--load 2e-3` the bench gives a
+PSRR at 25 MHz of 27.83 dB at tt and 20.88 dB at slow with vdd 1.13 V. The osc rows (range_low, range_high,
+band_overlap) were met in both of those runs.
 
 The least margin is at no load, or at 0.1 mA at fast_hot. The comparator ladder on vreg draws about 100 uA, so the
 vreg instance sees at least 59 deg in use. The slow crossover is low at heavy load because the pass device is close
