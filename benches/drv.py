@@ -21,6 +21,7 @@ CORNERS = {
 }
 FREQUENCY = 8e9
 AMPLITUDE = 0.3  # a side, the smallest oscillator swing (0.6 V pk differential)
+SHAPES = [(7.68e9, 0.3), (7.68e9, 0.5), (8e9, 0.5)]  # further runs for swing and edges only
 SOURCE_OHMS = 100
 RIPPLE = 0.01  # 20 mV pk-pk
 RIPPLE_HZ = 25e6
@@ -87,7 +88,7 @@ def run(folder, name, deck):
 
 # DECK
 
-def copy(index, supply, vref, probe=False):
+def copy(index, supply, vref, probe=False, frequency=FREQUENCY, amplitude=AMPLITUDE):
     """One driver with its own bias cell, source and load.
 
     With probe set, the source is a differential AC drive at vref with a current probe on inp.
@@ -99,8 +100,8 @@ def copy(index, supply, vref, probe=False):
 Vinn{index} inn{index} 0 dc {vref} ac 1 180
 Vprobe{index} srcp{index} inp{index} 0"""
     else:
-        source = f"""Vinp{index} srcp{index} 0 sin({vref} {AMPLITUDE} {FREQUENCY} 0 0 0)
-Vinn{index} srcn{index} 0 sin({vref} {AMPLITUDE} {FREQUENCY} 0 0 180)
+        source = f"""Vinp{index} srcp{index} 0 sin({vref} {amplitude} {frequency} 0 0 0)
+Vinn{index} srcn{index} 0 sin({vref} {amplitude} {frequency} 0 0 180)
 Rsrcp{index} srcp{index} inp{index} {SOURCE_OHMS}
 Rsrcn{index} srcn{index} inn{index} {SOURCE_OHMS}"""
     return f"""
@@ -148,6 +149,31 @@ def input_capacitance(folder, header, netlist, vdd, vref):
     return wincmp.capacitance(data["frequency"][0], -data["i(vprobe0)"][0])
 
 
+def output_shape(t, outp, outn, frequency):
+    """Swing a side, worst single-ended edge and differential edge over whole cycles."""
+    differential = outp - outn
+    edges = measure.crossings(t, differential, 0.0, "rise")
+    if edges.size < 0.9 * (t[-1] - t[0]) * frequency:
+        raise BenchError(f"only {edges.size} output cycles in the window")
+    if abs(1 / np.mean(np.diff(edges)) - frequency) > 1e-3 * frequency:
+        raise BenchError("the output does not follow the input frequency")
+    swing = min(drv.swing(t, side, edges) for side in (outp, outn))
+    single = max(max(drv.transition_times(t, side, edges)) for side in (outp, outn))
+    return swing, single, max(drv.transition_times(t, differential, edges)), edges
+
+
+def shape_run(folder, header, netlist, vdd, vref, frequency, amplitude):
+    name = f"shape_{frequency / 1e9:.2f}_{amplitude:.2f}".replace(".", "p")
+    step = 1 / frequency / 200
+    stop = SETTLE + 32 / frequency
+    analysis = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata {name}.txt v(outp0) v(outn0)"
+    source = copy(0, vdd, vref, frequency=frequency, amplitude=amplitude)
+    run(folder, name, deck(header, netlist, [source], analysis))
+    data = {key.lower(): values for key, values in measure.read_wrdata(folder / f"{name}.txt").items()}
+    window = data["time"] >= SETTLE
+    return output_shape(data["time"][window], data["v(outp0)"][window], data["v(outn0)"][window], frequency)[:3]
+
+
 def main():
     folder, header, netlist, vdd, vref = setup()
     stop = SETTLE + 1 / RIPPLE_HZ
@@ -163,28 +189,25 @@ def main():
     tw = t[window]
     clean = data["v(outp0)"][window] - data["v(outn0)"][window]
     rippled = data["v(outp1)"][window] - data["v(outn1)"][window]
-    edges = measure.crossings(tw, clean, 0.0, "rise")
-    if edges.size < 0.9 * (stop - SETTLE) * FREQUENCY:
-        raise BenchError(f"only {edges.size} output cycles in the window")
-    if abs(1 / np.mean(np.diff(edges)) - FREQUENCY) > 1e-3 * FREQUENCY:
-        raise BenchError("the output does not follow the input frequency")
-
-    swing = min(drv.swing(tw, data[f"v({side}0)"][window], edges) for side in ("outp", "outn"))
-    transitions = [drv.transition_times(tw, data[f"v({side}0)"][window], edges) for side in ("outp", "outn")]
-    rise = max(r for r, _ in transitions)
-    fall = max(f for _, f in transitions)
-    differential = max(drv.transition_times(tw, clean, edges))
+    swing, single, differential, edges = output_shape(tw, data["v(outp0)"][window], data["v(outn0)"][window],
+                                                      FREQUENCY)
+    shapes = {(FREQUENCY, AMPLITUDE): (swing, single, differential)}
+    for frequency, amplitude in SHAPES:
+        shapes[(frequency, amplitude)] = shape_run(folder, header, netlist, vdd, vref, frequency, amplitude)
     power = vdd * float(np.mean(data["i(vsense0)"][window]))
     jitter_rise = drv.added_jitter(edges, measure.crossings(tw, rippled, 0.0, "rise"), period)
     jitter_fall = drv.added_jitter(measure.crossings(tw, clean, 0.0, "fall"),
                                    measure.crossings(tw, rippled, 0.0, "fall"), period)
     common = 0.5 * (data["v(outp0)"][window] + data["v(outn0)"][window])
 
-    print(f"drv.swing_mv = {1e3 * swing:.1f}")
-    print(f"drv.rise_ps = {1e12 * rise:.2f}")
-    print(f"drv.fall_ps = {1e12 * fall:.2f}")
-    print(f"drv.edge_ps = {1e12 * max(rise, fall):.2f}")
-    print(f"drv.edge_diff_ps = {1e12 * differential:.2f}")
+    for (frequency, amplitude), (swing, single, differential) in shapes.items():
+        label = f"{frequency / 1e9:.2f}ghz_{2 * amplitude:.1f}v".replace(".", "p")
+        print(f"drv.swing_{label}_mv = {1e3 * swing:.1f}")
+        print(f"drv.edge_{label}_ps = {1e12 * single:.2f}")
+        print(f"drv.edge_diff_{label}_ps = {1e12 * differential:.2f}")
+    print(f"drv.swing_mv = {1e3 * min(shape[0] for shape in shapes.values()):.1f}")
+    print(f"drv.edge_ps = {1e12 * max(shape[1] for shape in shapes.values()):.2f}")
+    print(f"drv.edge_diff_ps = {1e12 * max(shape[2] for shape in shapes.values()):.2f}")
     print(f"drv.power_mw = {1e3 * power:.2f}")
     print(f"drv.dj_ps = {1e12 * max(jitter_rise, jitter_fall):.3f}")
     print(f"drv.common_mode_v = {float(np.mean(common)):.3f}")
