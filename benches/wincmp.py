@@ -246,7 +246,7 @@ Ven en_in 0 {vdd}
 Xen en en_in vdd 0 sg13g2_buf_2
 Vsel sel_in 0 0
 Xsel win_sel sel_in vdd 0 sg13g2_buf_2
-Vpre pre_in 0 pwl(0 {vdd} 2u {vdd} 2.00005u 0)
+Vpre pre_in 0 pwl(0 {vdd} 2u {vdd} 2.00005u 0 5u 0 5.00005u {vdd})
 Xpre preset pre_in vdd 0 sg13g2_inv_2
 Vsupply vdd vdd_dut 0
 Xdut vdd_dut 0 en ib vreg vctrl win_sel hi lo vmid wincmp
@@ -257,7 +257,7 @@ Xloadlo lo_n lo vdd 0 sg13g2_inv_2
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 6u 0 2n
+tran 2n 6.5u 0 2n
 wrdata preset_{int(start * 100)}.txt v(vctrl) v(xlf.vc1) v(vmid)
 .endc
 .end
@@ -267,9 +267,11 @@ wrdata preset_{int(start * 100)}.txt v(vctrl) v(xlf.vc1) v(vmid)
     t, node = data["time"], data["v(xlf.vc1)"]
     if abs(node[0] - start) > 0.01:
         raise BenchError(f"preset run did not start at {start} V")
-    after = t >= 2e-6
-    index = measure.settled(node[after], 1e-3, 200)
-    return float(t[after][index] - 2e-6)
+    held = (t >= 2e-6) & (t < 5e-6)
+    index = measure.settled(node[held], 1e-3, 200)
+    before = np.mean(data["v(vctrl)"][(t > 4.8e-6) & (t < 5e-6)])
+    after = np.mean(data["v(vctrl)"][(t > 6.3e-6) & (t < 6.5e-6)])
+    return float(t[held][index] - 2e-6), float(after - before)
 
 
 def main():
@@ -277,7 +279,9 @@ def main():
     head = common(header, netlist, vdd)
     results, vmid, idd, ireg = trips(folder, head, vdd, vref)
     cin = input_capacitance(folder, head, vdd)
-    settle = max(preset(folder, head, vdd, start) for start in (0.9, 0.2))
+    presets = [preset(folder, head, vdd, start) for start in (0.9, 0.2)]
+    settle = max(value[0] for value in presets)
+    injection = max((value[1] for value in presets), key=abs)
 
     for name, r in results.items():
         print(f"wincmp.{name}_v = {r['centre']:.5f}")
@@ -290,6 +294,7 @@ def main():
     print(f"wincmp.vmid_v = {vmid:.5f}")
     print(f"wincmp.vmid_err_mv = {1e3 * (vmid - VMID * 2 * vref):.2f}")
     print(f"wincmp.preset_us = {1e6 * settle:.3f}")
+    print(f"wincmp.preset_step_mv = {1e3 * injection:.2f}")
     print(f"wincmp.idd_ua = {1e6 * idd:.2f}")
     print(f"wincmp.ireg_ua = {1e6 * ireg:.2f}")
 

@@ -23,15 +23,21 @@ hold the off leakage down at 125 C, and small enough that its charge injection i
 
 ## Results
 
-These come from a design deck on the lf schematic netlist alone. Preset is driven by sg13g2_inv_2 from a PWL with
-50 ps edges, and vmid is an ideal source at 0.52 x vreg. vctrl and the C1 node start at 0.9 V.
+The preset figures come from `python3 benches/wincmp.py CORNER`, which runs lf with vmid taken from the wincmp
+ladder. Preset is driven by sg13g2_inv_2 from a PWL with 50 ps edges. vctrl and the C1 node start at 0.9 V or
+0.2 V, and the worse start is given. The step is the change of vctrl between the end of preset and 1.4 us after
+its release.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| preset, C1 node within 1 mV of vmid (ns) | 635 | 815 | 502 |
-| step on vctrl when preset falls (mV) | -0.54 | -0.42 | -0.71 |
-| total capacitance at 100 kHz (pF) | 7.86 | 8.63 | 7.08 |
-| off leakage at vctrl = 0.2 V (pA) | | 26 | |
+| preset, C1 node within 1 mV of vmid (us) | 0.75 | 0.96 | 0.60 |
+| step on vctrl when preset falls (mV) | -0.56 | -0.43 | -0.78 |
 
-With vmid taken from the wincmp ladder, `python3 benches/wincmp.py CORNER` gives 0.75 us at tt, 0.96 us at slow
-and 0.59 us at fast for the same settling from the worse of 0.9 V and 0.2 V.
+The capacitance and leakage come from a design deck on the lf netlist alone, which is not kept in the project. It
+drives vctrl with a 1 A AC current with preset low, and holds vctrl at 0.2 V and 0.9 V against vmid at 0.53 V for
+the leakage.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| total capacitance at 100 kHz (pF) | 7.86 | 8.63 | 7.08 |
+| off leakage of the preset switch (pA) | | 26 | |
