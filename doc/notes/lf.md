@@ -18,7 +18,7 @@ That allowance is an estimate and must be replaced by the measured input loads. 
 ## Preset switch
 
 The cell has no supply pin, so the switch is a single NMOS driven by preset. With the gate at vdd and the source
-at vmid (about 0.52 V) it still has 0.6 V of overdrive at the slow corner. The channel is kept at l = 0.3 um to
+at vmid (about 0.52 V) it still sees 0.6 V from gate to source at the slow corner. The channel is kept at l = 0.3 um to
 hold the off leakage down at 125 C, and small enough that its charge injection is below 1 mV.
 
 ## Results
