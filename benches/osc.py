@@ -14,13 +14,17 @@ from jabfwd import measure, osc, spicetext  # noqa: E402
 
 BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
-T_SETTLE = 8e-9
-T_RAMP = 20e-9
+T_START = 6e-9                  # start-up of the first band
+T_HOLD = 4e-9                   # band change and varactor bias settling before each ramp
+T_RAMP = 10e-9
+EDGE = 50e-12
 STEP = 2.5e-12                  # 50 steps a cycle at 8 GHz
 GRID = np.round(np.arange(0.20, 0.9001, 0.02), 3)
+VMID = 0.52
+DRIFT_BAND = 8
 LOAD_CAP = "15f"                # stand-in for the divider and driver inputs until those cells land
 
-KIT_CELLS = ["sg13g2_tiehi", "sg13g2_tielo"]
+KIT_CELLS = ["sg13g2_tiehi", "sg13g2_buf_2"]
 PROJECT = [ROOT / "spice/coil.spice"]
 
 
@@ -46,8 +50,41 @@ def compose(netlist, folder):
 
 # DECK
 
-def deck(cells, present, header, vdd, vref, band, data):
-    ties = "\n".join(f"xtie_b{bit} b{bit} vdd 0 {'sg13g2_tiehi' if band >> bit & 1 else 'sg13g2_tielo'}"
+def ramp_window(index):
+    """Start and end of the control-voltage ramp of the index-th band of a run."""
+    start = T_START + index * (T_HOLD + T_RAMP) + T_HOLD
+    return start, start + T_RAMP
+
+
+def pwl(points):
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def band_bit(bit, vdd, bands):
+    """Bit of the band code, changed at the start of each hold with 50 ps edges."""
+    level = bands[0] >> bit & 1
+    points = [(0.0, level * vdd)]
+    for index, band in enumerate(bands[1:], 1):
+        new = band >> bit & 1
+        if new != level:
+            change = T_START + index * (T_HOLD + T_RAMP)
+            points += [(change, level * vdd), (change + EDGE, new * vdd)]
+            level = new
+    points.append((1.0, level * vdd))
+    return pwl(points)
+
+
+def control_ramp(count):
+    """vctrl held at V_START through each hold, then ramped to V_STOP, band after band."""
+    points = [(0.0, V_START)]
+    for index in range(count):
+        start, stop = ramp_window(index)
+        points += [(start, V_START), (stop, V_STOP), (stop + 0.5e-9, V_START)]
+    return pwl(points)
+
+
+def deck(cells, present, header, vdd, vref, data, bands, temperature=None):
+    bits = "\n".join(f"Vb{bit} b{bit}src 0 PWL({band_bit(bit, vdd, bands)})\nxbuf_b{bit} b{bit} b{bit}src vdd 0 sg13g2_buf_2"
                      for bit in range(4))
     if "ldo" in present:
         regulator = "xldo vdd 0 en ib_reg vref vreg ldo"
@@ -63,19 +100,20 @@ def deck(cells, present, header, vdd, vref, band, data):
                   "Cdrvn outn 0 250f"]
     else:
         loads += [f"Cdrvp tp 0 {LOAD_CAP}", f"Cdrvn tn 0 {LOAD_CAP}"]
-    stop = T_SETTLE + T_RAMP
+    stop = ramp_window(len(bands) - 1)[1]
     loads = "\n".join(loads)
-    return f"""jabfwd oscillator band {band}
+    temperature = "" if temperature is None else f".temp {temperature}\n"
+    return f"""jabfwd oscillator bands {bands[0]} to {bands[-1]}
 .include {header}
 .include {cells}
-
+{temperature}
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 
-* LOGIC INPUTS HELD
+* LOGIC INPUTS
 xtie_en en vdd 0 sg13g2_tiehi
-{ties}
+{bits}
 
 * BIAS AND REGULATOR
 xbias vdd 0 en ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
@@ -85,12 +123,12 @@ xbias vdd 0 en ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv 
 Vsense vreg vreg_vco 0
 xvco vreg_vco 0 en ib_vco vctrl b0 b1 b2 b3 tp tn vco
 xcoil tp tn 0 coil
-Vctrl vctrl 0 PWL(0 {V_START} {T_SETTLE:.4e} {V_START} {stop:.4e} {V_STOP})
+Vctrl vctrl 0 PWL({control_ramp(len(bands))})
 
 * LOADS
 {loads}
 
-* The tank is started off balance so that every band starts at the same time.
+* The tank is started off balance so that the run does not wait on noise.
 .ic v(tp)={0.6 * vref * 2:.3f} v(tn)={0.3 * vref * 2:.3f}
 
 .save v(tp) v(tn) v(vctrl) v(vreg_vco) i(vsense)
@@ -115,7 +153,7 @@ def simulate(folder, name, text):
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=300)
+                              timeout=1800)
     output = log.read_text(errors="replace")
     fatal = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix).*$", output)
     if done.returncode != 0 or fatal:
@@ -124,48 +162,69 @@ def simulate(folder, name, text):
 
 # SWEEP
 
-def sweep(header, netlist, folder, vdd=1.2, vref=0.5):
-    """Run every band and return its curve on GRID with the run's swing and vco power."""
+def sweep(header, netlist, folder, vdd, vref, bands=tuple(range(BANDS)), temperature=None, name="bands"):
+    """Run the bands in turn and return each one's curve on GRID with its swing and vco power."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells, present = compose(netlist, folder)
+    data = folder / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    simulate(folder, name, deck(cells, present, header, vdd, vref, data, list(bands), temperature))
+    wave = measure.read_wrdata(data)
+    t, vdiff, vctrl, pvco = wave["time"], wave["vdiff"], wave["v(vctrl)"], wave["pvco"]
     runs = []
-    for band in range(BANDS):
-        data = folder / f"band{band:02d}.txt"
-        if data.exists():
-            data.unlink()
-        simulate(folder, f"band{band:02d}", deck(cells, present, header, vdd, vref, band, data))
-        wave = measure.read_wrdata(data)
-        t, vdiff, vctrl, pvco = wave["time"], wave["vdiff"], wave["v(vctrl)"], wave["pvco"]
-        volts, freq = osc.cycle_frequencies(t, vdiff, vctrl, T_SETTLE - 1e-9)
-        curve = osc.tuning_curve(volts, freq, GRID)
-        ramp = t >= T_SETTLE
-        runs.append({"band": band, "vctrl": GRID.copy(), "freq": curve,
-                     "swing": float(np.ptp(vdiff[ramp])),
-                     "power": float(np.mean(pvco[ramp]))})
+    for index, band in enumerate(bands):
+        start, stop = ramp_window(index)
+        window = (t >= start) & (t <= stop)
+        volts, freq = osc.cycle_frequencies(t[window], vdiff[window], vctrl[window], start)
+        runs.append({"band": band, "vctrl": GRID.copy(), "freq": osc.tuning_curve(volts, freq, GRID),
+                     "swing": float(np.ptp(vdiff[window])), "power": float(np.mean(pvco[window]))})
     return runs
+
+
+def drift(header, netlist, folder, vdd, vref, corner_temperature, table):
+    """Control-voltage drift at fixed frequency in V/C, between 27 C and the corner's temperature.
+
+    The typical corner is run at both ends of the range. Drift is taken on DRIFT_BAND, from the
+    frequency it reaches at VMID and 27 C.
+    """
+    ends = [-40.0, 125.0] if abs(corner_temperature - 27.0) < 1 else [corner_temperature]
+    temperatures = sorted(set(ends + [27.0]) - {corner_temperature})
+    curves = {corner_temperature: dict((band, (vctrl, freq)) for band, vctrl, freq in table)[DRIFT_BAND]}
+    for temperature in temperatures:
+        run = sweep(header, netlist, folder, vdd, vref, (DRIFT_BAND,), temperature, f"drift{temperature:+.0f}")
+        curves[temperature] = (run[0]["vctrl"], run[0]["freq"])
+    target = float(np.interp(VMID, *curves[27.0]))
+    worst = 0.0
+    for temperature in ends:
+        volts = osc.control_for(*curves[temperature], target)
+        worst = max(worst, abs(volts - VMID) / abs(temperature - 27.0))
+    return worst
 
 
 def tuning_table(header, netlist, folder):
     """(band, vctrl, frequency) for every band, vctrl in V and frequency in Hz.
 
-    header and netlist are the signoff corner's files, folder is where the decks are run.
+    header and netlist are the signoff corner's files, folder is where the decks are run. Supply and
+    reference come from SIGNOFF_VDD and SIGNOFF_VREF.
     """
-    vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
-    vref = float(os.environ.get("SIGNOFF_VREF", 0.5))
+    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
     return [(run["band"], run["vctrl"], run["freq"]) for run in sweep(header, netlist, folder, vdd, vref)]
 
 
 # MAIN
 
 def main():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         sys.exit(f"osc: {', '.join(missing)} not set; run through signoff")
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-    runs = sweep(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], vdd, vref)
+    header, netlist, folder = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+    runs = sweep(header, netlist, folder, vdd, vref)
     table = [(run["band"], run["vctrl"], run["freq"]) for run in runs]
+    drift_v_c = drift(header, netlist, folder, vdd, vref, float(os.environ["SIGNOFF_TEMP"]), table)
 
     low, high = osc.frequency_range(table)
     kvco_low, kvco_high = osc.kvco_range(table)
@@ -179,6 +238,7 @@ def main():
         "band_step_pct": 100 * float(steps.max()),
         "power_mw": 1e3 * max(run["power"] for run in runs),
         "swing_v": min(run["swing"] for run in runs),
+        "drift_mv_c": 1e3 * drift_v_c,
     }
     for name, value in figures.items():
         if not np.isfinite(value):

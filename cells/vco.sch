@@ -16,25 +16,25 @@ C {ipin.sym} -400 -240 0 0 {name=p9 lab=b3}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=tp}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=tn}
 T {BIAS AND ENABLE} -400 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MNd l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MNd l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -420 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} -380 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -380 0 0 0 {name=l4 lab=vss}
 T {ib diode} -340 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 120 0 0 {name=MNm l=1u w=6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 120 0 0 {name=MNm l=4u w=24u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 90 0 0 {name=l5 lab=nm}
 C {lab_pin.sym} -420 120 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} -380 150 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 120 0 0 {name=l8 lab=vss}
 T {x5 to 100 uA} -340 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 240 0 0 {name=MNe l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 240 0 0 {name=MNe l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 210 0 0 {name=l9 lab=pb}
 C {lab_pin.sym} -420 240 0 0 {name=l10 lab=en}
 C {lab_pin.sym} -380 270 0 0 {name=l11 lab=nm}
 C {lab_pin.sym} -380 240 0 0 {name=l12 lab=vss}
 T {enable} -340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 360 0 0 {name=MPd l=0.5u w=60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 360 0 0 {name=MPd l=0.2u w=60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 330 0 0 {name=l13 lab=vreg}
 C {lab_pin.sym} -420 360 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} -380 390 0 0 {name=l15 lab=pb}
@@ -47,7 +47,7 @@ C {lab_pin.sym} -380 510 0 0 {name=l19 lab=pb}
 C {lab_pin.sym} -380 480 0 0 {name=l20 lab=vreg}
 T {tail off when en low} -340 470 0 0 0.2 0.2 {}
 T {CORE} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPt l=0.5u w=60u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPt l=0.2u w=60u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l21 lab=vreg}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 20 30 0 0 {name=l23 lab=vtop}
@@ -57,29 +57,29 @@ C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=Ct model=cap_cmim w=20u l=20u m=1 spi
 C {lab_pin.sym} 0 90 0 0 {name=l25 lab=vtop}
 C {lab_pin.sym} 0 150 0 0 {name=l26 lab=vss}
 T {tail decoupling} 60 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MP1 l=0.13u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MP1 l=0.13u w=280u ng=140 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l27 lab=vtop}
 C {lab_pin.sym} -20 240 0 0 {name=l28 lab=tn}
 C {lab_pin.sym} 20 270 0 0 {name=l29 lab=tp}
 C {lab_pin.sym} 20 240 0 0 {name=l30 lab=vtop}
 T {Core PMOS n-wells sit on vtop, so the well junctions do not tie the tank to vreg.} 60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MP2 l=0.13u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MP2 l=0.13u w=280u ng=140 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l31 lab=vtop}
 C {lab_pin.sym} -20 360 0 0 {name=l32 lab=tp}
 C {lab_pin.sym} 20 390 0 0 {name=l33 lab=tn}
 C {lab_pin.sym} 20 360 0 0 {name=l34 lab=vtop}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MN1 l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MN1 l=0.13u w=140u ng=70 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l35 lab=tp}
 C {lab_pin.sym} -20 480 0 0 {name=l36 lab=tn}
 C {lab_pin.sym} 20 510 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l38 lab=vss}
 T {cross-coupled pair} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN2 l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN2 l=0.13u w=140u ng=70 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l39 lab=tn}
 C {lab_pin.sym} -20 600 0 0 {name=l40 lab=tp}
 C {lab_pin.sym} 20 630 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=Cf model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=Cf model=cap_cmim w=1u l=1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 690 0 0 {name=l43 lab=tp}
 C {lab_pin.sym} 0 750 0 0 {name=l44 lab=tn}
 T {centre frequency trim} 60 710 0 0 0.2 0.2 {}
@@ -98,26 +98,26 @@ T {Varactor gates are biased from vtop, which is set by the core current and not
 C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=Rgn w=0.5e-6 l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 330 0 0 {name=l51 lab=vtop}
 C {lab_pin.sym} 400 390 0 0 {name=l52 lab=gn}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 480 0 0 {name=MVp l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 480 0 0 {name=MVp l=0.3u w=50u ng=10 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 420 450 0 0 {name=l53 lab=vctrl}
 C {lab_pin.sym} 380 480 0 0 {name=l54 lab=gp}
 C {lab_pin.sym} 420 510 0 0 {name=l55 lab=vctrl}
 C {lab_pin.sym} 420 480 0 0 {name=l56 lab=vss}
 T {inversion-mode varactor} 460 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 600 0 0 {name=MVn l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 600 0 0 {name=MVn l=0.3u w=50u ng=10 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l57 lab=vctrl}
 C {lab_pin.sym} 380 600 0 0 {name=l58 lab=gn}
 C {lab_pin.sym} 420 630 0 0 {name=l59 lab=vctrl}
 C {lab_pin.sym} 420 600 0 0 {name=l60 lab=vss}
 T {CAPACITOR BANK} 800 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=Cbp0 model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=Cbp0 model=cap_cmim w=5.24u l=5.24u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l61 lab=tp}
 C {lab_pin.sym} 800 30 0 0 {name=l62 lab=xp0}
-T {bit 0, 1 units} 860 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=Cbn0 model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
+T {Bit 0 is drawn 6 % larger to make up for its share of the switch parasitics.} 860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=Cbn0 model=cap_cmim w=5.24u l=5.24u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 90 0 0 {name=l63 lab=tn}
 C {lab_pin.sym} 800 150 0 0 {name=l64 lab=xn0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=MS0 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=MS0 l=0.13u w=28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 210 0 0 {name=l65 lab=xp0}
 C {lab_pin.sym} 780 240 0 0 {name=l66 lab=s0}
 C {lab_pin.sym} 820 270 0 0 {name=l67 lab=xn0}
@@ -135,24 +135,24 @@ C {lab_pin.sym} 780 480 0 0 {name=l74 lab=s0}
 C {lab_pin.sym} 820 510 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 820 480 0 0 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MIp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l77 lab=vreg}
+C {lab_pin.sym} 820 570 0 0 {name=l77 lab=vtop}
 C {lab_pin.sym} 780 600 0 0 {name=l78 lab=b0}
 C {lab_pin.sym} 820 630 0 0 {name=l79 lab=s0}
-C {lab_pin.sym} 820 600 0 0 {name=l80 lab=vreg}
-T {A set bit opens its switch, so the frequency rises with the band code.} 860 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 600 0 0 {name=l80 lab=vtop}
+T {A set bit opens its switch, so the frequency rises with the band code. The inverters run from vtop, which does not follow vreg.} 860 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=MIn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 690 0 0 {name=l81 lab=s0}
 C {lab_pin.sym} 780 720 0 0 {name=l82 lab=b0}
 C {lab_pin.sym} 820 750 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 820 720 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cbp1 model=cap_cmim w=4.3u l=4.3u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cbp1 model=cap_cmim w=5.09u l=5.09u m=2 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l85 lab=tp}
 C {lab_pin.sym} 1200 30 0 0 {name=l86 lab=xp1}
 T {bit 1, 2 units} 1260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=Cbn1 model=cap_cmim w=4.3u l=4.3u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=Cbn1 model=cap_cmim w=5.09u l=5.09u m=2 spiceprefix=X}
 C {lab_pin.sym} 1200 90 0 0 {name=l87 lab=tn}
 C {lab_pin.sym} 1200 150 0 0 {name=l88 lab=xn1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MS1 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MS1 l=0.13u w=56u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 0 {name=l89 lab=xp1}
 C {lab_pin.sym} 1180 240 0 0 {name=l90 lab=s1}
 C {lab_pin.sym} 1220 270 0 0 {name=l91 lab=xn1}
@@ -168,23 +168,23 @@ C {lab_pin.sym} 1180 480 0 0 {name=l98 lab=s1}
 C {lab_pin.sym} 1220 510 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1220 480 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MIp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=vreg}
+C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=vtop}
 C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=b1}
 C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=s1}
-C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vreg}
+C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vtop}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MIn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 0 {name=l105 lab=s1}
 C {lab_pin.sym} 1180 720 0 0 {name=l106 lab=b1}
 C {lab_pin.sym} 1220 750 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1220 720 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cbp2 model=cap_cmim w=4.3u l=4.3u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cbp2 model=cap_cmim w=5.09u l=5.09u m=4 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l109 lab=tp}
 C {lab_pin.sym} 1600 30 0 0 {name=l110 lab=xp2}
 T {bit 2, 4 units} 1660 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 120 0 0 {name=Cbn2 model=cap_cmim w=4.3u l=4.3u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 120 0 0 {name=Cbn2 model=cap_cmim w=5.09u l=5.09u m=4 spiceprefix=X}
 C {lab_pin.sym} 1600 90 0 0 {name=l111 lab=tn}
 C {lab_pin.sym} 1600 150 0 0 {name=l112 lab=xn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MS2 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MS2 l=0.13u w=112u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 0 {name=l113 lab=xp2}
 C {lab_pin.sym} 1580 240 0 0 {name=l114 lab=s2}
 C {lab_pin.sym} 1620 270 0 0 {name=l115 lab=xn2}
@@ -200,23 +200,23 @@ C {lab_pin.sym} 1580 480 0 0 {name=l122 lab=s2}
 C {lab_pin.sym} 1620 510 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1620 480 0 0 {name=l124 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MIp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l125 lab=vreg}
+C {lab_pin.sym} 1620 570 0 0 {name=l125 lab=vtop}
 C {lab_pin.sym} 1580 600 0 0 {name=l126 lab=b2}
 C {lab_pin.sym} 1620 630 0 0 {name=l127 lab=s2}
-C {lab_pin.sym} 1620 600 0 0 {name=l128 lab=vreg}
+C {lab_pin.sym} 1620 600 0 0 {name=l128 lab=vtop}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=MIn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 690 0 0 {name=l129 lab=s2}
 C {lab_pin.sym} 1580 720 0 0 {name=l130 lab=b2}
 C {lab_pin.sym} 1620 750 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1620 720 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=Cbp3 model=cap_cmim w=4.3u l=4.3u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=Cbp3 model=cap_cmim w=5.09u l=5.09u m=8 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l133 lab=tp}
 C {lab_pin.sym} 2000 30 0 0 {name=l134 lab=xp3}
 T {bit 3, 8 units} 2060 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 120 0 0 {name=Cbn3 model=cap_cmim w=4.3u l=4.3u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 120 0 0 {name=Cbn3 model=cap_cmim w=5.09u l=5.09u m=8 spiceprefix=X}
 C {lab_pin.sym} 2000 90 0 0 {name=l135 lab=tn}
 C {lab_pin.sym} 2000 150 0 0 {name=l136 lab=xn3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 240 0 0 {name=MS3 l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 240 0 0 {name=MS3 l=0.13u w=224u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 210 0 0 {name=l137 lab=xp3}
 C {lab_pin.sym} 1980 240 0 0 {name=l138 lab=s3}
 C {lab_pin.sym} 2020 270 0 0 {name=l139 lab=xn3}
@@ -232,10 +232,10 @@ C {lab_pin.sym} 1980 480 0 0 {name=l146 lab=s3}
 C {lab_pin.sym} 2020 510 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 2020 480 0 0 {name=l148 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MIp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 0 {name=l149 lab=vreg}
+C {lab_pin.sym} 2020 570 0 0 {name=l149 lab=vtop}
 C {lab_pin.sym} 1980 600 0 0 {name=l150 lab=b3}
 C {lab_pin.sym} 2020 630 0 0 {name=l151 lab=s3}
-C {lab_pin.sym} 2020 600 0 0 {name=l152 lab=vreg}
+C {lab_pin.sym} 2020 600 0 0 {name=l152 lab=vtop}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MIn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 690 0 0 {name=l153 lab=s3}
 C {lab_pin.sym} 1980 720 0 0 {name=l154 lab=b3}

@@ -129,3 +129,21 @@ def kvco_range(table, low=0.22, high=0.88):
         slopes.append(np.diff(freq[inside]) / np.diff(vctrl[inside]))
     slopes = np.concatenate(slopes)
     return float(slopes.min()), float(slopes.max())
+
+
+def control_for(vctrl, freq, target):
+    """Control voltage at which a band reaches the target frequency, from its rising part.
+
+    Points past the band's maximum, and points that do not exceed every earlier one, are left out
+    so that scatter on the flat ends of the curve does not fold it.
+    """
+    vctrl, freq = _curve(vctrl, freq)
+    top = int(np.argmax(freq)) + 1
+    vctrl, freq = vctrl[:top], freq[:top]
+    rising = np.concatenate(([True], freq[1:] > np.maximum.accumulate(freq)[:-1]))
+    vctrl, freq = vctrl[rising], freq[rising]
+    if vctrl.size < 2:
+        raise ValueError("the band does not rise with the control voltage")
+    if not freq[0] <= target <= freq[-1]:
+        raise ValueError(f"{target / 1e9:.4f} GHz is outside the band's {freq[0] / 1e9:.4f} to {freq[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, freq, vctrl))

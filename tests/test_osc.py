@@ -144,3 +144,29 @@ def test_bench_refuses_a_netlist_without_the_oscillator(tmp_path):
     import osc as bench
     with pytest.raises(KeyError):
         bench.compose(ROOT / "tests/cases/osc_no_vco.spice", tmp_path)
+
+
+# CONTROL VOLTAGE FOR A FREQUENCY
+
+def test_control_for_a_frequency():
+    vctrl = GRID.copy()
+    assert osc.control_for(vctrl, 7.5e9 + 400e6 * vctrl, 7.5e9 + 400e6 * 0.61) == pytest.approx(0.61)
+
+
+def test_control_for_ignores_a_flat_top():
+    vctrl = GRID.copy()
+    freq = 7.5e9 + 400e6 * np.minimum(vctrl, 0.8)
+    assert osc.control_for(vctrl, freq, 7.5e9 + 400e6 * 0.3) == pytest.approx(0.3)
+
+
+def test_control_for_out_of_reach_raises():
+    vctrl = GRID.copy()
+    with pytest.raises(ValueError):
+        osc.control_for(vctrl, 7.5e9 + 400e6 * vctrl, 8.5e9)
+
+
+def test_control_for_rides_over_scatter_at_the_top():
+    vctrl = GRID.copy()
+    freq = 7.5e9 + 400e6 * np.minimum(vctrl, 0.8)
+    freq[-3:] += [1e5, -2e5, 3e4]
+    assert osc.control_for(vctrl, freq, 7.5e9 + 400e6 * 0.5) == pytest.approx(0.5)
