@@ -79,223 +79,219 @@ C {lab_pin.sym} 20 570 0 0 {name=l39 lab=tn}
 C {lab_pin.sym} -20 600 0 0 {name=l40 lab=tp}
 C {lab_pin.sym} 20 630 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=Cf model=cap_cmim w=1u l=1u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 690 0 0 {name=l43 lab=tp}
-C {lab_pin.sym} 0 750 0 0 {name=l44 lab=tn}
-T {centre frequency trim} 60 710 0 0 0.2 0.2 {}
 T {VARACTOR} 400 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Ccp model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l45 lab=tp}
-C {lab_pin.sym} 400 30 0 0 {name=l46 lab=gp}
+C {lab_pin.sym} 400 -30 0 0 {name=l43 lab=tp}
+C {lab_pin.sym} 400 30 0 0 {name=l44 lab=gp}
 T {gate coupling} 460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 120 0 0 {name=Ccn model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 90 0 0 {name=l47 lab=tn}
-C {lab_pin.sym} 400 150 0 0 {name=l48 lab=gn}
+C {lab_pin.sym} 400 90 0 0 {name=l45 lab=tn}
+C {lab_pin.sym} 400 150 0 0 {name=l46 lab=gn}
 C {sg13g2_pr/rppd.sym} 400 240 0 0 {name=Rgp w=0.5e-6 l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 210 0 0 {name=l49 lab=vtop}
-C {lab_pin.sym} 400 270 0 0 {name=l50 lab=gp}
+C {lab_pin.sym} 400 210 0 0 {name=l47 lab=vtop}
+C {lab_pin.sym} 400 270 0 0 {name=l48 lab=gp}
 T {Varactor gates are biased from vtop, which is set by the core current and not by vreg.} 460 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=Rgn w=0.5e-6 l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 330 0 0 {name=l51 lab=vtop}
-C {lab_pin.sym} 400 390 0 0 {name=l52 lab=gn}
+C {lab_pin.sym} 400 330 0 0 {name=l49 lab=vtop}
+C {lab_pin.sym} 400 390 0 0 {name=l50 lab=gn}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 480 0 0 {name=MVp l=0.3u w=50u ng=10 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-C {lab_pin.sym} 420 450 0 0 {name=l53 lab=vctrl}
-C {lab_pin.sym} 380 480 0 0 {name=l54 lab=gp}
-C {lab_pin.sym} 420 510 0 0 {name=l55 lab=vctrl}
-C {lab_pin.sym} 420 480 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 420 450 0 0 {name=l51 lab=vctrl}
+C {lab_pin.sym} 380 480 0 0 {name=l52 lab=gp}
+C {lab_pin.sym} 420 510 0 0 {name=l53 lab=vctrl}
+C {lab_pin.sym} 420 480 0 0 {name=l54 lab=vss}
 T {inversion-mode varactor} 460 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 600 0 0 {name=MVn l=0.3u w=50u ng=10 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l57 lab=vctrl}
-C {lab_pin.sym} 380 600 0 0 {name=l58 lab=gn}
-C {lab_pin.sym} 420 630 0 0 {name=l59 lab=vctrl}
-C {lab_pin.sym} 420 600 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 420 570 0 0 {name=l55 lab=vctrl}
+C {lab_pin.sym} 380 600 0 0 {name=l56 lab=gn}
+C {lab_pin.sym} 420 630 0 0 {name=l57 lab=vctrl}
+C {lab_pin.sym} 420 600 0 0 {name=l58 lab=vss}
 T {CAPACITOR BANK} 800 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=Cbp0 model=cap_cmim w=5.24u l=5.24u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l61 lab=tp}
-C {lab_pin.sym} 800 30 0 0 {name=l62 lab=xp0}
+C {lab_pin.sym} 800 -30 0 0 {name=l59 lab=tp}
+C {lab_pin.sym} 800 30 0 0 {name=l60 lab=xp0}
 T {Bit 0 is drawn 6 % larger to make up for its share of the switch parasitics.} 860 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=Cbn0 model=cap_cmim w=5.24u l=5.24u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 90 0 0 {name=l63 lab=tn}
-C {lab_pin.sym} 800 150 0 0 {name=l64 lab=xn0}
+C {lab_pin.sym} 800 90 0 0 {name=l61 lab=tn}
+C {lab_pin.sym} 800 150 0 0 {name=l62 lab=xn0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=MS0 l=0.13u w=28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 210 0 0 {name=l65 lab=xp0}
-C {lab_pin.sym} 780 240 0 0 {name=l66 lab=s0}
-C {lab_pin.sym} 820 270 0 0 {name=l67 lab=xn0}
-C {lab_pin.sym} 820 240 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 820 210 0 0 {name=l63 lab=xp0}
+C {lab_pin.sym} 780 240 0 0 {name=l64 lab=s0}
+C {lab_pin.sym} 820 270 0 0 {name=l65 lab=xn0}
+C {lab_pin.sym} 820 240 0 0 {name=l66 lab=vss}
 T {differential switch} 860 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=MDp0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 330 0 0 {name=l69 lab=xp0}
-C {lab_pin.sym} 780 360 0 0 {name=l70 lab=s0}
-C {lab_pin.sym} 820 390 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 820 360 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 820 330 0 0 {name=l67 lab=xp0}
+C {lab_pin.sym} 780 360 0 0 {name=l68 lab=s0}
+C {lab_pin.sym} 820 390 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 820 360 0 0 {name=l70 lab=vss}
 T {pull-down} 860 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 480 0 0 {name=MDn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 450 0 0 {name=l73 lab=xn0}
-C {lab_pin.sym} 780 480 0 0 {name=l74 lab=s0}
-C {lab_pin.sym} 820 510 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 820 480 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 820 450 0 0 {name=l71 lab=xn0}
+C {lab_pin.sym} 780 480 0 0 {name=l72 lab=s0}
+C {lab_pin.sym} 820 510 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 820 480 0 0 {name=l74 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MIp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l77 lab=vtop}
-C {lab_pin.sym} 780 600 0 0 {name=l78 lab=b0}
-C {lab_pin.sym} 820 630 0 0 {name=l79 lab=s0}
-C {lab_pin.sym} 820 600 0 0 {name=l80 lab=vtop}
+C {lab_pin.sym} 820 570 0 0 {name=l75 lab=vtop}
+C {lab_pin.sym} 780 600 0 0 {name=l76 lab=b0}
+C {lab_pin.sym} 820 630 0 0 {name=l77 lab=s0}
+C {lab_pin.sym} 820 600 0 0 {name=l78 lab=vtop}
 T {A set bit opens its switch, so the frequency rises with the band code. The inverters run from vtop, which does not follow vreg.} 860 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=MIn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 690 0 0 {name=l81 lab=s0}
-C {lab_pin.sym} 780 720 0 0 {name=l82 lab=b0}
-C {lab_pin.sym} 820 750 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 820 720 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 820 690 0 0 {name=l79 lab=s0}
+C {lab_pin.sym} 780 720 0 0 {name=l80 lab=b0}
+C {lab_pin.sym} 820 750 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 820 720 0 0 {name=l82 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cbp1 model=cap_cmim w=5.09u l=5.09u m=2 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l85 lab=tp}
-C {lab_pin.sym} 1200 30 0 0 {name=l86 lab=xp1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l83 lab=tp}
+C {lab_pin.sym} 1200 30 0 0 {name=l84 lab=xp1}
 T {bit 1, 2 units} 1260 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=Cbn1 model=cap_cmim w=5.09u l=5.09u m=2 spiceprefix=X}
-C {lab_pin.sym} 1200 90 0 0 {name=l87 lab=tn}
-C {lab_pin.sym} 1200 150 0 0 {name=l88 lab=xn1}
+C {lab_pin.sym} 1200 90 0 0 {name=l85 lab=tn}
+C {lab_pin.sym} 1200 150 0 0 {name=l86 lab=xn1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MS1 l=0.13u w=56u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 210 0 0 {name=l89 lab=xp1}
-C {lab_pin.sym} 1180 240 0 0 {name=l90 lab=s1}
-C {lab_pin.sym} 1220 270 0 0 {name=l91 lab=xn1}
-C {lab_pin.sym} 1220 240 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 1220 210 0 0 {name=l87 lab=xp1}
+C {lab_pin.sym} 1180 240 0 0 {name=l88 lab=s1}
+C {lab_pin.sym} 1220 270 0 0 {name=l89 lab=xn1}
+C {lab_pin.sym} 1220 240 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=MDp1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 0 {name=l93 lab=xp1}
-C {lab_pin.sym} 1180 360 0 0 {name=l94 lab=s1}
-C {lab_pin.sym} 1220 390 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1220 360 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 1220 330 0 0 {name=l91 lab=xp1}
+C {lab_pin.sym} 1180 360 0 0 {name=l92 lab=s1}
+C {lab_pin.sym} 1220 390 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 1220 360 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MDn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 450 0 0 {name=l97 lab=xn1}
-C {lab_pin.sym} 1180 480 0 0 {name=l98 lab=s1}
-C {lab_pin.sym} 1220 510 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 1220 480 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 1220 450 0 0 {name=l95 lab=xn1}
+C {lab_pin.sym} 1180 480 0 0 {name=l96 lab=s1}
+C {lab_pin.sym} 1220 510 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 1220 480 0 0 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MIp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=vtop}
-C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=b1}
-C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=s1}
-C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vtop}
+C {lab_pin.sym} 1220 570 0 0 {name=l99 lab=vtop}
+C {lab_pin.sym} 1180 600 0 0 {name=l100 lab=b1}
+C {lab_pin.sym} 1220 630 0 0 {name=l101 lab=s1}
+C {lab_pin.sym} 1220 600 0 0 {name=l102 lab=vtop}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MIn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 690 0 0 {name=l105 lab=s1}
-C {lab_pin.sym} 1180 720 0 0 {name=l106 lab=b1}
-C {lab_pin.sym} 1220 750 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 1220 720 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 1220 690 0 0 {name=l103 lab=s1}
+C {lab_pin.sym} 1180 720 0 0 {name=l104 lab=b1}
+C {lab_pin.sym} 1220 750 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 1220 720 0 0 {name=l106 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cbp2 model=cap_cmim w=5.09u l=5.09u m=4 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l109 lab=tp}
-C {lab_pin.sym} 1600 30 0 0 {name=l110 lab=xp2}
+C {lab_pin.sym} 1600 -30 0 0 {name=l107 lab=tp}
+C {lab_pin.sym} 1600 30 0 0 {name=l108 lab=xp2}
 T {bit 2, 4 units} 1660 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 120 0 0 {name=Cbn2 model=cap_cmim w=5.09u l=5.09u m=4 spiceprefix=X}
-C {lab_pin.sym} 1600 90 0 0 {name=l111 lab=tn}
-C {lab_pin.sym} 1600 150 0 0 {name=l112 lab=xn2}
+C {lab_pin.sym} 1600 90 0 0 {name=l109 lab=tn}
+C {lab_pin.sym} 1600 150 0 0 {name=l110 lab=xn2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MS2 l=0.13u w=112u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 210 0 0 {name=l113 lab=xp2}
-C {lab_pin.sym} 1580 240 0 0 {name=l114 lab=s2}
-C {lab_pin.sym} 1620 270 0 0 {name=l115 lab=xn2}
-C {lab_pin.sym} 1620 240 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 1620 210 0 0 {name=l111 lab=xp2}
+C {lab_pin.sym} 1580 240 0 0 {name=l112 lab=s2}
+C {lab_pin.sym} 1620 270 0 0 {name=l113 lab=xn2}
+C {lab_pin.sym} 1620 240 0 0 {name=l114 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 360 0 0 {name=MDp2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 330 0 0 {name=l117 lab=xp2}
-C {lab_pin.sym} 1580 360 0 0 {name=l118 lab=s2}
-C {lab_pin.sym} 1620 390 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 1620 360 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 1620 330 0 0 {name=l115 lab=xp2}
+C {lab_pin.sym} 1580 360 0 0 {name=l116 lab=s2}
+C {lab_pin.sym} 1620 390 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 1620 360 0 0 {name=l118 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 480 0 0 {name=MDn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 0 {name=l121 lab=xn2}
-C {lab_pin.sym} 1580 480 0 0 {name=l122 lab=s2}
-C {lab_pin.sym} 1620 510 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 1620 480 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 1620 450 0 0 {name=l119 lab=xn2}
+C {lab_pin.sym} 1580 480 0 0 {name=l120 lab=s2}
+C {lab_pin.sym} 1620 510 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 1620 480 0 0 {name=l122 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MIp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l125 lab=vtop}
-C {lab_pin.sym} 1580 600 0 0 {name=l126 lab=b2}
-C {lab_pin.sym} 1620 630 0 0 {name=l127 lab=s2}
-C {lab_pin.sym} 1620 600 0 0 {name=l128 lab=vtop}
+C {lab_pin.sym} 1620 570 0 0 {name=l123 lab=vtop}
+C {lab_pin.sym} 1580 600 0 0 {name=l124 lab=b2}
+C {lab_pin.sym} 1620 630 0 0 {name=l125 lab=s2}
+C {lab_pin.sym} 1620 600 0 0 {name=l126 lab=vtop}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=MIn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 690 0 0 {name=l129 lab=s2}
-C {lab_pin.sym} 1580 720 0 0 {name=l130 lab=b2}
-C {lab_pin.sym} 1620 750 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 1620 720 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 1620 690 0 0 {name=l127 lab=s2}
+C {lab_pin.sym} 1580 720 0 0 {name=l128 lab=b2}
+C {lab_pin.sym} 1620 750 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 1620 720 0 0 {name=l130 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=Cbp3 model=cap_cmim w=5.09u l=5.09u m=8 spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l133 lab=tp}
-C {lab_pin.sym} 2000 30 0 0 {name=l134 lab=xp3}
+C {lab_pin.sym} 2000 -30 0 0 {name=l131 lab=tp}
+C {lab_pin.sym} 2000 30 0 0 {name=l132 lab=xp3}
 T {bit 3, 8 units} 2060 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 120 0 0 {name=Cbn3 model=cap_cmim w=5.09u l=5.09u m=8 spiceprefix=X}
-C {lab_pin.sym} 2000 90 0 0 {name=l135 lab=tn}
-C {lab_pin.sym} 2000 150 0 0 {name=l136 lab=xn3}
+C {lab_pin.sym} 2000 90 0 0 {name=l133 lab=tn}
+C {lab_pin.sym} 2000 150 0 0 {name=l134 lab=xn3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 240 0 0 {name=MS3 l=0.13u w=224u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 210 0 0 {name=l137 lab=xp3}
-C {lab_pin.sym} 1980 240 0 0 {name=l138 lab=s3}
-C {lab_pin.sym} 2020 270 0 0 {name=l139 lab=xn3}
-C {lab_pin.sym} 2020 240 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 2020 210 0 0 {name=l135 lab=xp3}
+C {lab_pin.sym} 1980 240 0 0 {name=l136 lab=s3}
+C {lab_pin.sym} 2020 270 0 0 {name=l137 lab=xn3}
+C {lab_pin.sym} 2020 240 0 0 {name=l138 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 360 0 0 {name=MDp3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 0 {name=l141 lab=xp3}
-C {lab_pin.sym} 1980 360 0 0 {name=l142 lab=s3}
-C {lab_pin.sym} 2020 390 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 2020 360 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 2020 330 0 0 {name=l139 lab=xp3}
+C {lab_pin.sym} 1980 360 0 0 {name=l140 lab=s3}
+C {lab_pin.sym} 2020 390 0 0 {name=l141 lab=vss}
+C {lab_pin.sym} 2020 360 0 0 {name=l142 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=MDn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 450 0 0 {name=l145 lab=xn3}
-C {lab_pin.sym} 1980 480 0 0 {name=l146 lab=s3}
-C {lab_pin.sym} 2020 510 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 2020 480 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 2020 450 0 0 {name=l143 lab=xn3}
+C {lab_pin.sym} 1980 480 0 0 {name=l144 lab=s3}
+C {lab_pin.sym} 2020 510 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 2020 480 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MIp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 0 {name=l149 lab=vtop}
-C {lab_pin.sym} 1980 600 0 0 {name=l150 lab=b3}
-C {lab_pin.sym} 2020 630 0 0 {name=l151 lab=s3}
-C {lab_pin.sym} 2020 600 0 0 {name=l152 lab=vtop}
+C {lab_pin.sym} 2020 570 0 0 {name=l147 lab=vtop}
+C {lab_pin.sym} 1980 600 0 0 {name=l148 lab=b3}
+C {lab_pin.sym} 2020 630 0 0 {name=l149 lab=s3}
+C {lab_pin.sym} 2020 600 0 0 {name=l150 lab=vtop}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MIn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 690 0 0 {name=l153 lab=s3}
-C {lab_pin.sym} 1980 720 0 0 {name=l154 lab=b3}
-C {lab_pin.sym} 2020 750 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 2020 720 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 2020 690 0 0 {name=l151 lab=s3}
+C {lab_pin.sym} 1980 720 0 0 {name=l152 lab=b3}
+C {lab_pin.sym} 2020 750 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 2020 720 0 0 {name=l154 lab=vss}
 T {WIRE ESTIMATES} 800 840 0 0 0.3 0.3 {}
 C {capa.sym} 800 960 0 0 {name=Cw_tp m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 930 0 0 {name=l157 lab=tp}
-C {lab_pin.sym} 800 990 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 800 930 0 0 {name=l155 lab=tp}
+C {lab_pin.sym} 800 990 0 0 {name=l156 lab=vss}
 C {capa.sym} 920 960 0 0 {name=Cw_tn m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 920 930 0 0 {name=l159 lab=tn}
-C {lab_pin.sym} 920 990 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 920 930 0 0 {name=l157 lab=tn}
+C {lab_pin.sym} 920 990 0 0 {name=l158 lab=vss}
 C {capa.sym} 1040 960 0 0 {name=Cw_vtop m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 930 0 0 {name=l161 lab=vtop}
-C {lab_pin.sym} 1040 990 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 1040 930 0 0 {name=l159 lab=vtop}
+C {lab_pin.sym} 1040 990 0 0 {name=l160 lab=vss}
 C {capa.sym} 1160 960 0 0 {name=Cw_gp m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1160 930 0 0 {name=l163 lab=gp}
-C {lab_pin.sym} 1160 990 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 1160 930 0 0 {name=l161 lab=gp}
+C {lab_pin.sym} 1160 990 0 0 {name=l162 lab=vss}
 C {capa.sym} 1280 960 0 0 {name=Cw_gn m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1280 930 0 0 {name=l165 lab=gn}
-C {lab_pin.sym} 1280 990 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 1280 930 0 0 {name=l163 lab=gn}
+C {lab_pin.sym} 1280 990 0 0 {name=l164 lab=vss}
 C {capa.sym} 1400 960 0 0 {name=Cw_pb m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1400 930 0 0 {name=l167 lab=pb}
-C {lab_pin.sym} 1400 990 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 1400 930 0 0 {name=l165 lab=pb}
+C {lab_pin.sym} 1400 990 0 0 {name=l166 lab=vss}
 C {capa.sym} 1520 960 0 0 {name=Cw_nm m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1520 930 0 0 {name=l169 lab=nm}
-C {lab_pin.sym} 1520 990 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 1520 930 0 0 {name=l167 lab=nm}
+C {lab_pin.sym} 1520 990 0 0 {name=l168 lab=vss}
 C {capa.sym} 1640 960 0 0 {name=Cw_xp0 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1640 930 0 0 {name=l171 lab=xp0}
-C {lab_pin.sym} 1640 990 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1640 930 0 0 {name=l169 lab=xp0}
+C {lab_pin.sym} 1640 990 0 0 {name=l170 lab=vss}
 C {capa.sym} 800 1080 0 0 {name=Cw_xn0 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 1050 0 0 {name=l173 lab=xn0}
-C {lab_pin.sym} 800 1110 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 800 1050 0 0 {name=l171 lab=xn0}
+C {lab_pin.sym} 800 1110 0 0 {name=l172 lab=vss}
 C {capa.sym} 920 1080 0 0 {name=Cw_xp1 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 920 1050 0 0 {name=l175 lab=xp1}
-C {lab_pin.sym} 920 1110 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 920 1050 0 0 {name=l173 lab=xp1}
+C {lab_pin.sym} 920 1110 0 0 {name=l174 lab=vss}
 C {capa.sym} 1040 1080 0 0 {name=Cw_xn1 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 1050 0 0 {name=l177 lab=xn1}
-C {lab_pin.sym} 1040 1110 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 1040 1050 0 0 {name=l175 lab=xn1}
+C {lab_pin.sym} 1040 1110 0 0 {name=l176 lab=vss}
 C {capa.sym} 1160 1080 0 0 {name=Cw_xp2 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1160 1050 0 0 {name=l179 lab=xp2}
-C {lab_pin.sym} 1160 1110 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 1160 1050 0 0 {name=l177 lab=xp2}
+C {lab_pin.sym} 1160 1110 0 0 {name=l178 lab=vss}
 C {capa.sym} 1280 1080 0 0 {name=Cw_xn2 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1280 1050 0 0 {name=l181 lab=xn2}
-C {lab_pin.sym} 1280 1110 0 0 {name=l182 lab=vss}
+C {lab_pin.sym} 1280 1050 0 0 {name=l179 lab=xn2}
+C {lab_pin.sym} 1280 1110 0 0 {name=l180 lab=vss}
 C {capa.sym} 1400 1080 0 0 {name=Cw_xp3 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1400 1050 0 0 {name=l183 lab=xp3}
-C {lab_pin.sym} 1400 1110 0 0 {name=l184 lab=vss}
+C {lab_pin.sym} 1400 1050 0 0 {name=l181 lab=xp3}
+C {lab_pin.sym} 1400 1110 0 0 {name=l182 lab=vss}
 C {capa.sym} 1520 1080 0 0 {name=Cw_xn3 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1520 1050 0 0 {name=l185 lab=xn3}
-C {lab_pin.sym} 1520 1110 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 1520 1050 0 0 {name=l183 lab=xn3}
+C {lab_pin.sym} 1520 1110 0 0 {name=l184 lab=vss}
 C {capa.sym} 1640 1080 0 0 {name=Cw_s0 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1640 1050 0 0 {name=l187 lab=s0}
-C {lab_pin.sym} 1640 1110 0 0 {name=l188 lab=vss}
+C {lab_pin.sym} 1640 1050 0 0 {name=l185 lab=s0}
+C {lab_pin.sym} 1640 1110 0 0 {name=l186 lab=vss}
 C {capa.sym} 800 1200 0 0 {name=Cw_s1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 1170 0 0 {name=l189 lab=s1}
-C {lab_pin.sym} 800 1230 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 800 1170 0 0 {name=l187 lab=s1}
+C {lab_pin.sym} 800 1230 0 0 {name=l188 lab=vss}
 C {capa.sym} 920 1200 0 0 {name=Cw_s2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 920 1170 0 0 {name=l191 lab=s2}
-C {lab_pin.sym} 920 1230 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 920 1170 0 0 {name=l189 lab=s2}
+C {lab_pin.sym} 920 1230 0 0 {name=l190 lab=vss}
 C {capa.sym} 1040 1200 0 0 {name=Cw_s3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 1170 0 0 {name=l193 lab=s3}
-C {lab_pin.sym} 1040 1230 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 1040 1170 0 0 {name=l191 lab=s3}
+C {lab_pin.sym} 1040 1230 0 0 {name=l192 lab=vss}
