@@ -74,7 +74,7 @@ Detector and pump bench, `python3 benches/pfdcp.py CORNER` on the schematic netl
 out held by a source at 0.55 V (and at 0.2 and 0.9 V for the kick at the ends of the range). The net charge is the
 mean over the last four of eight reference cycles. The gain ratio is the least of (Q(p) - Q(0)) / p for
 p = +-2, +-5 and +-10 ps, over the mean slope between 50 and 100 ps on both sides. The lock gain is the slope from
--10 to +10 ps.
+-10 to +10 ps. `signoff sim signoff/jabfwd.toml pfdcp --corner CORNER` printed the same values at each corner.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
