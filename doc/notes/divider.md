@@ -2,7 +2,7 @@
 
 The chain divides the vco by 32 and delivers fb to the pfd. Two CML dividers run from vdd and take the vco at 7.68
 to 8.0 GHz, a converter turns the 2 GHz CML signal into a CMOS clock, and a TSPC divider and a static divider by 4
-finish the count. The CMOS stages run from vregd, so supply ripple on vdd does not move the fb edge.
+finish the count. The CMOS stages, whose delay moves most with supply, run from vregd.
 
 | stage | cell | supply | input | output |
 |---|---|---|---|---|
@@ -79,29 +79,37 @@ ib at vdd. Delay runs from the vco's clocking edge to the rising fb edge, summed
 
 | corner | input (GHz) | ratio | c2c duty (%) | delay (ps) | div1 (mW) | div2 (mW) | c2c (mW) | tspc2 (mW) | div4 (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8.0 | 32 | 50.7 | 911 | 3.81 | 2.19 | 0.25 | 0.046 | 0.056 |
-| slow | 8.1 | 32 | 51.1 | 1041 | 3.27 | 2.05 | 0.25 | 0.046 | 0.058 |
-| slow | 9.0 | 32 | 51.8 | 1050 | 3.20 | 1.98 | 0.26 | 0.050 | 0.065 |
-| fast | 7.6 | 32 | 50.5 | 761 | 4.48 | 2.56 | 0.26 | 0.044 | 0.052 |
-| fast | 8.1 | 32 | 50.7 | 766 | 4.45 | 2.51 | 0.26 | 0.046 | 0.056 |
+| tt | 7.6 | 32 | 50.6 | 949 | 3.91 | 2.32 | 0.43 | 0.044 | 0.053 |
+| tt | 8.0 | 32 | 50.8 | 947 | 3.88 | 2.27 | 0.44 | 0.046 | 0.056 |
+| tt | 8.1 | 32 | 50.9 | 946 | 3.87 | 2.26 | 0.44 | 0.046 | 0.057 |
+| slow | 7.6 | 32 | 51.3 | 1083 | 3.17 | 1.92 | 0.43 | 0.044 | 0.055 |
+| slow | 8.1 | 32 | 51.8 | 1082 | 3.13 | 1.88 | 0.44 | 0.046 | 0.058 |
+| slow | 9.0 | 32 | 54.2 | 1084 | 3.07 | 1.82 | 0.44 | 0.050 | 0.065 |
+| fast | 7.6 | 32 | 50.4 | 808 | 4.48 | 2.57 | 0.45 | 0.044 | 0.052 |
+| fast | 8.1 | 32 | 50.5 | 809 | 4.45 | 2.51 | 0.45 | 0.046 | 0.056 |
 
-The stage delays at tt and 8 GHz are 38 ps (xdiv1), 44 ps (xdiv2), 287 ps (xc2c), 141 ps (xtspc) and 403 ps (xdiv4).
+The stage delays at tt and 8 GHz are 38 ps (xdiv1), 43 ps (xdiv2), 322 ps (xc2c), 141 ps (xtspc) and 403 ps (xdiv4).
 
 At the slow corner we raised the input until a stage stopped dividing:
 
 | stage | works at | fails at |
 |---|---|---|
 | xdiv1 | 11.5 GHz | 12 GHz |
-| xdiv2 | 5.0 GHz (chain at 10 GHz) | 5.25 GHz (chain at 10.5 GHz) |
-| xc2c | 2.25 GHz (chain at 9 GHz) | 2.5 GHz (chain at 10 GHz), c2c reaches only 0.61 V |
+| xdiv2 | 5.25 GHz (chain at 10.5 GHz) | 5.5 GHz (chain at 11 GHz) |
+| xc2c | 2.25 GHz (chain at 9 GHz) | 2.5 GHz (chain at 10 GHz), c2c stays above 0.56 V |
 
-The chain therefore works to at least 9 GHz at slow, and the converter sets its limit. At tt the first stage draws
-3.8 mW, above the 3.6 mW planned, and the second draws 2.2 mW against 1.8 mW, so the two cmldiv2 take 6.0 mW
-against the 5.4 mW budget.
+The chain therefore works to at least 9 GHz at slow, and the converter sets its limit. At tt and 8 GHz the first
+stage draws 3.9 mW, above the 3.6 mW planned, and the second draws 2.3 mW against 1.8 mW, so the two cmldiv2 take
+6.2 mW against the 5.4 mW budget. Most of the excess comes from the large vco drive, which lifts the clock pairs'
+mean current well above their bias. Trimming the mirror by 6 % saved only 1.5 % and pushed the slow duty to 58 %
+with the converter of that time, so we kept the full current.
 
 Not run yet: mismatch samples, supply ripple on vregd, the ldo in place of the vregd source and the real pfd as load.
 
 ## Failures met and fixed
+
+The figures in this list come from design decks of the same chain with 20 uA sources in place of the bias cell,
+except the trimming run above, which used the bench.
 
 - The first cmldiv2 had an NMOS tail mirror under the clock pairs. The tail node sat at 37 mV at tt, the tails were
   in triode and the cell drew a third of its planned current. The clock pairs now act as the current sources.
