@@ -109,7 +109,7 @@ Not run yet: mismatch samples, supply ripple on vregd, the ldo in place of the v
 ## Failures met and fixed
 
 The figures in this list come from design decks of the same chain with 20 uA sources in place of the bias cell,
-except the trimming run above, which used the bench.
+except the 9 GHz duty figures of the fifth item, which come from the bench.
 
 - The first cmldiv2 had an NMOS tail mirror under the clock pairs. The tail node sat at 37 mV at tt, the tails were
   in triode and the cell drew a third of its planned current. The clock pairs now act as the current sources.
@@ -121,9 +121,9 @@ except the trimming run above, which used the bench.
 - The keepers first sat right after the slicers. At slow the slicer outputs swung only 0.3 to 0.8 V and the keepers
   held their state, so c2c stopped. We moved them one inverter later and widened the slicers, and the slow duty went
   from 55.8 % to 51.1 %.
-- With the slicers on d2p and d2n directly, the slow duty moved from 51 % to 58 % when the first stage's current was
-  cut by 6 %. Each single-ended CML output was high for 56 % of the cycle, because the clock pairs that set the CML
-  current also move the common mode. The input pair with a real tail restores the symmetry, and the slow duty now
-  moves by less than 1 % for a 12 % cut in the cmldiv2 current.
+- With the slicers on d2p and d2n directly, the slow duty at 9 GHz moved from 51.8 % to 58.3 % when the cmldiv2
+  current was cut by 6 %. Each single-ended CML output was high for 56 % of the cycle, because the clock pairs that set the CML
+  current also move the common mode. The input pair with a real tail restores the symmetry, and the slow duty at 8.1 GHz
+  now moves by less than 1 % for a 12 % cut in the cmldiv2 current.
 - The bench stopped with "timestep too small" at the last time point at 9 GHz, because the stop time was not on the
   step grid. The step is now rounded down to 1 fs and the stop time up to 1 ps.
