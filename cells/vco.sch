@@ -131,11 +131,11 @@ C {lab_pin.sym} 780 480 0 0 {name=l72 lab=s0}
 C {lab_pin.sym} 820 510 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 820 480 0 0 {name=l74 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MIp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l75 lab=vtop}
+C {lab_pin.sym} 820 570 0 0 {name=l75 lab=vreg}
 C {lab_pin.sym} 780 600 0 0 {name=l76 lab=b0}
 C {lab_pin.sym} 820 630 0 0 {name=l77 lab=s0}
-C {lab_pin.sym} 820 600 0 0 {name=l78 lab=vtop}
-T {A set bit opens its switch, so the frequency rises with the band code. The inverters run from vtop, which does not follow vreg.} 860 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 600 0 0 {name=l78 lab=vreg}
+T {A set bit opens its switch, so the frequency rises with the band code.} 860 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=MIn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 690 0 0 {name=l79 lab=s0}
 C {lab_pin.sym} 780 720 0 0 {name=l80 lab=b0}
@@ -164,10 +164,10 @@ C {lab_pin.sym} 1180 480 0 0 {name=l96 lab=s1}
 C {lab_pin.sym} 1220 510 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 1220 480 0 0 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MIp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l99 lab=vtop}
+C {lab_pin.sym} 1220 570 0 0 {name=l99 lab=vreg}
 C {lab_pin.sym} 1180 600 0 0 {name=l100 lab=b1}
 C {lab_pin.sym} 1220 630 0 0 {name=l101 lab=s1}
-C {lab_pin.sym} 1220 600 0 0 {name=l102 lab=vtop}
+C {lab_pin.sym} 1220 600 0 0 {name=l102 lab=vreg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MIn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 0 {name=l103 lab=s1}
 C {lab_pin.sym} 1180 720 0 0 {name=l104 lab=b1}
@@ -196,10 +196,10 @@ C {lab_pin.sym} 1580 480 0 0 {name=l120 lab=s2}
 C {lab_pin.sym} 1620 510 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 1620 480 0 0 {name=l122 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MIp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l123 lab=vtop}
+C {lab_pin.sym} 1620 570 0 0 {name=l123 lab=vreg}
 C {lab_pin.sym} 1580 600 0 0 {name=l124 lab=b2}
 C {lab_pin.sym} 1620 630 0 0 {name=l125 lab=s2}
-C {lab_pin.sym} 1620 600 0 0 {name=l126 lab=vtop}
+C {lab_pin.sym} 1620 600 0 0 {name=l126 lab=vreg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=MIn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 690 0 0 {name=l127 lab=s2}
 C {lab_pin.sym} 1580 720 0 0 {name=l128 lab=b2}
@@ -228,10 +228,10 @@ C {lab_pin.sym} 1980 480 0 0 {name=l144 lab=s3}
 C {lab_pin.sym} 2020 510 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 2020 480 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MIp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 0 {name=l147 lab=vtop}
+C {lab_pin.sym} 2020 570 0 0 {name=l147 lab=vreg}
 C {lab_pin.sym} 1980 600 0 0 {name=l148 lab=b3}
 C {lab_pin.sym} 2020 630 0 0 {name=l149 lab=s3}
-C {lab_pin.sym} 2020 600 0 0 {name=l150 lab=vtop}
+C {lab_pin.sym} 2020 600 0 0 {name=l150 lab=vreg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MIn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 690 0 0 {name=l151 lab=s3}
 C {lab_pin.sym} 1980 720 0 0 {name=l152 lab=b3}
