@@ -87,8 +87,12 @@ def pwl_clock(edges, period, vhigh, stop):
 
 
 def deck(cells, header, vdd, vref, band, vctrl, ref_edges, stop, pump, data):
-    enable = (f"Ven enablesrc 0 PWL(0 0 {T_ENABLE - 25e-12:.6e} 0 {T_ENABLE + 25e-12:.6e} {vdd})\n"
-              "xen cp_en enablesrc vdd 0 sg13g2_buf_2") if pump else "xtie_cp cp_en vdd 0 sg13g2_tielo"
+    if pump:
+        enable = (f"Ven enablesrc 0 PWL(0 0 {T_ENABLE - 25e-12:.6e} 0 {T_ENABLE + 25e-12:.6e} {vdd})\n"
+                  "xen cp_en enablesrc vdd 0 sg13g2_buf_2\n"
+                  "xpreset preset enablesrc vdd 0 sg13g2_inv_2")
+    else:
+        enable = "xtie_cp cp_en vdd 0 sg13g2_tielo\nxtie_preset preset vdd 0 sg13g2_tiehi"
     return f"""jabfwd transistor loop
 .include {header}
 .include {cells}
@@ -110,7 +114,6 @@ xrst rst_n rstsrc vdrv 0 sg13g2_buf_2
 * LOGIC OUTPUTS HELD
 xtie_ldo ldo_en vdd 0 sg13g2_tiehi
 xtie_vco vco_en vdd 0 sg13g2_tiehi
-xtie_preset preset vdd 0 sg13g2_tielo
 xtie_win win_sel vdd 0 sg13g2_tiehi
 {band_ties(band)}
 {enable}
@@ -124,7 +127,8 @@ Cloadp outp 0 250f
 Cloadn outn 0 250f
 
 * START NEAR LOCK
-.ic v(vctrl)={vctrl:.4f} v(xtop.xlf.vc1)={vctrl:.4f} v(xtop.tp)={0.55 * float(vref) * 2:.3f}
+* The filter is preset to vmid until the pump is enabled, and the tank starts off balance.
+.ic v(xtop.tp)={0.55 * float(vref) * 2:.3f}
 
 .tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}
 .control
@@ -151,17 +155,13 @@ def simulate(folder, name, text):
 
 # FILTER AT THE CORNER
 
-def filter_values(cells, header, folder):
-    """R, C1 and C2 of the lf cell at this corner, fitted to its simulated admittance."""
-    data = Path(folder) / "filter.txt"
-    text = f"""jabfwd loop filter admittance
+def admittance(folder, name, header, cells, body):
+    data = Path(folder) / f"{name}.txt"
+    simulate(folder, name, f"""jabfwd admittance at vctrl
 .include {header}
 .include {cells}
-Vdd vdd 0 1.2
 Vctrl vctrl 0 dc {VMID} ac 1
-Vmid vmid 0 {VMID}
-xtie preset vdd 0 sg13g2_tielo
-xlf vctrl 0 vmid preset lf
+{body}
 .ac dec 4 1k 1g
 .control
 set wr_singlescale
@@ -170,10 +170,39 @@ run
 wrdata {data} i(vctrl)
 .endc
 .end
-"""
-    simulate(folder, "filter", text)
+""")
     table = measure.read_wrdata(data)
-    return filterfit.fit_filter(table["frequency"].real, -table["i(vctrl)"])
+    return table["frequency"].real, -table["i(vctrl)"]
+
+
+def filter_values(cells, header, vdd, vref, band, folder):
+    """R and C1 of the lf cell fitted alone, and C2 as all the rest of the capacitance on vctrl.
+
+    The varactor, comparator and pump loads on vctrl add to C2, so C2 is the loaded node's low-frequency
+    capacitance less C1.
+    """
+    frequency, own = admittance(folder, "filter", header, cells, f"""Vdd vdd 0 {vdd}
+Vmid vmid 0 {VMID}
+xtie preset vdd 0 sg13g2_tielo
+xlf vctrl 0 vmid preset lf""")
+    r, c1, _ = filterfit.fit_filter(frequency, own)
+    frequency, loaded = admittance(folder, "loaded", header, cells, f"""Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Vref_in ref 0 0
+Vrst rst_n 0 {vdd}
+xtie_ldo ldo_en vdd 0 sg13g2_tiehi
+xtie_vco vco_en vdd 0 sg13g2_tiehi
+xtie_cp cp_en vdd 0 sg13g2_tiehi
+xtie_preset preset vdd 0 sg13g2_tielo
+xtie_win win_sel vdd 0 sg13g2_tiehi
+{band_ties(band)}
+xtop vdd 0 vref ref rst_n ldo_en vco_en cp_en preset win_sel b0 b1 b2 b3 clk fb4 hi lo outp outn vctrl jabfwd
+Rload outp outn 100""")
+    lowest = int(np.argmin(frequency))
+    c2 = loaded[lowest].imag / (2 * np.pi * frequency[lowest]) - c1
+    if not c2 > 0:
+        raise ValueError(f"the loaded vctrl node holds less than C1 ({c2:.3e} F left for C2)")
+    return r, c1, c2
 
 
 # PRESET
@@ -195,38 +224,25 @@ def preset(tuning, target):
     return best
 
 
-def band_curve(cells, present, header, vdd, vref, band, folder):
-    """Tuning curve of one band from the osc bench's deck."""
-    import osc
-    from jabfwd import osc as tuning
-    data = Path(folder) / f"band{band:02d}.txt"
-    osc.simulate(folder, f"band{band:02d}", osc.deck(cells, present, header, vdd, vref, band, data))
-    wave = measure.read_wrdata(data)
-    volts, freq = tuning.cycle_frequencies(wave["time"], wave["vdiff"], wave["v(vctrl)"], osc.T_SETTLE - 1e-9)
-    return osc.GRID.copy(), tuning.tuning_curve(volts, freq, osc.GRID)
-
-
 def measured_tuning(header, netlist, folder, vdd, vref, target):
-    """Curves of the bands around the target: the middle band first, then the band it points to and its neighbours."""
+    """Curves of the bands around the target, from the osc bench's deck: bands 8 and 9 first, then the band
+    they point to and its neighbours."""
     import osc
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    cells, present = osc.compose(netlist, folder)
     curves = {}
 
-    def curve(band):
-        if 0 <= band < 16 and band not in curves:
-            curves[band] = band_curve(cells, present, header, vdd, vref, band, folder)
-        return curves.get(band)
+    def run(bands, name):
+        for entry in osc.sweep(header, netlist, folder, vdd, vref, tuple(bands), name=name):
+            curves[entry["band"]] = (entry["vctrl"], entry["freq"])
 
-    middle, next_up = curve(8), curve(9)
-    at_mid = float(np.interp(VMID, *middle))
-    step = float(np.interp(VMID, *next_up)) / at_mid - 1
+    run((8, 9), "middle")
+    at_mid = float(np.interp(VMID, *curves[8]))
+    step = float(np.interp(VMID, *curves[9])) / at_mid - 1
     if not step > 0:
         raise ValueError(f"band 9 is not above band 8 at vmid ({step:+.4f})")
     guess = int(np.clip(8 + round(np.log(target / at_mid) / np.log(1 + step)), 0, 15))
-    for band in (guess - 1, guess, guess + 1):
-        curve(band)
+    more = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < 16 and band not in curves]
+    if more:
+        run(more, "near")
     return [(band, volts, freq) for band, (volts, freq) in sorted(curves.items())]
 
 
@@ -248,7 +264,7 @@ def main():
     else:
         band, vctrl, kvco = preset(measured_tuning(env["header"], env["netlist"], folder / "osc", vdd, vref, target), target)
     cells = compose(env["netlist"], folder, behavioural)
-    r, c1, c2 = filter_values(cells, env["header"], folder)
+    r, c1, c2 = filter_values(cells, env["header"], vdd, vref, band, folder)
     fc = loopfilter.crossover(ICP, kvco, r, c1, c2, DIVIDE)
     margin = loopfilter.margin_deg(ICP, kvco, r, c1, c2, DIVIDE, FREF)
     print(f"preset_band = {band}")
