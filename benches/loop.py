@@ -75,6 +75,14 @@ def band_ties(band):
     return "\n".join(f"xtie_b{bit} b{bit} vdd 0 {'sg13g2_tiehi' if band >> bit & 1 else 'sg13g2_tielo'}" for bit in range(4))
 
 
+def cml_kick(vdd):
+    nodes = []
+    for stage, (plus, minus) in (("xdiv1", ("d1p", "d1n")), ("xdiv2", ("d2p", "d2n"))):
+        for high, low in ((plus, minus), (f"{stage}.mp", f"{stage}.mn")):
+            nodes += [f"v(xtop.xchain.{high})={vdd - 0.1:.3f}", f"v(xtop.xchain.{low})={vdd - 0.4:.3f}"]
+    return ".ic " + " ".join(nodes)
+
+
 def pwl_clock(edges, period, vhigh, stop):
     """Square wave with 50 ps edges whose rising edges sit at the given times."""
     points = [(0.0, 0.0)]
@@ -127,8 +135,10 @@ Cloadp outp 0 250f
 Cloadn outn 0 250f
 
 * START NEAR LOCK
-* The filter is preset to vmid until the pump is enabled, and the tank starts off balance.
+* The filter is preset to vmid until the pump is enabled. The tank and both CML dividers start off
+* balance, because a simulation without noise can hold a symmetric latch at its balance point.
 .ic v(xtop.tp)={0.55 * float(vref) * 2:.3f}
+{cml_kick(vdd)}
 
 .tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}
 .control

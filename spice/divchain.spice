@@ -3,9 +3,9 @@
 * CML STAGES ON VDD
 xdiv1 vdd vss ib_div1 ckp ckn d1p d1n cmldiv2
 xdiv2 vdd vss ib_div2 d1p d1n d2p d2n cmldiv2
-* The second stage runs at 4 GHz on half the current. This diode matches the
-* bias diode inside cmldiv2 and takes half of ib_div2.
-XMsplit ib_div2 ib_div2 vss vss sg13_lv_nmos w=0.62u l=0.13u ng=1 m=1
+* The second stage keeps the full current. At half current it stopped dividing at the
+* slow corner on the oscillator's own 0.55 V swing, since its clock pairs' current follows the
+* first stage's output swing.
 
 * CMOS STAGES ON VREGD
 xc2c vregd vss ib_c2c d2p d2n c2c cml2cmos
@@ -17,7 +17,6 @@ Cw_d1p d1p vss 6f
 Cw_d1n d1n vss 6f
 Cw_d2p d2p vss 8f
 Cw_d2n d2n vss 8f
-Cw_ib_div2 ib_div2 vss 2f
 Cw_c2c c2c vss 4f
 Cw_t2 t2 vss 4f
 

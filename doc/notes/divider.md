@@ -127,3 +127,9 @@ except the 9 GHz duty figures of the fifth item, which come from the bench.
   now moves by less than 1 % for a 12 % cut in the cmldiv2 current.
 - The bench stopped with "timestep too small" at the last time point at 9 GHz, because the stop time was not on the
   step grid. The step is now rounded down to 1 fs and the stop time up to 1 ps.
+- In the whole transistor loop at slow (`signoff sim signoff/jabfwd.toml loop --corner slow`), the second cmldiv2
+  on half current stopped dividing a few cycles after start, and fb never toggled. The vco gives 0.55 V pk
+  differential there, less than the bench's source, and the first stage's output swing of 0.35 V pk then left the
+  second stage's clock pairs too little current. With the split diode taken out of divchain the second stage runs
+  on the full 20 uA reference and divides with 0.23 V pk at its output (a 10 ns design deck of the same loop at
+  slow). The two cmldiv2 now draw about 2 mW more than the figures above, which were taken at half current.
