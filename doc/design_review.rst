@@ -45,8 +45,9 @@ signoff/pending until it lands.
        reached the oscillator, about 4.6 ps pk-pk.
      - The slow corner takes vref 0.51 V. The pass device is sized to stay saturated at 100 mV of headroom and
        10 mA, and the oscillator core is current-biased.
-     - The ldo bench (benches/ldo.py) run at the slow corner prints headroom and PSRR. model.dj_ps carries it at
-       every corner (pending).
+     - The ldo bench (benches/ldo.py) run at the slow corner with vdd 1.13 V gave 114 mV of headroom and 13.7 dB of
+       PSRR at 25 MHz with 6 mA, 20.9 dB with the oscillator's 2 mA. At 10 mA the PSRR is 8.9 dB, which misses the
+       plan's 10 dB (pending). model.dj_ps carries it at every corner (pending).
    * - DR5
      - high
      - 20 mV of supply ripple moved the fb edge by 5 to 9 ps through div4, tspc2 and cml2cmos, which added 0.6 to
@@ -77,5 +78,5 @@ signoff/pending until it lands.
        the enable bit later would stop clk the same way.
      - The bias and the vregd ldo are tied on in the top (a kit tie cell on their enables), independent of the
        logic. ldo_en gates only the vreg instance. The model's clk must depend on vregd and its enable.
-     - benches/startup.sp ramps vdd with ldo_en low and shows vregd and the bias currents coming up. The model's
+     - benches/startup.py ramps vdd with ldo_en low and shows vregd within 2 % of 2 × vref at 1.31, 1.63 and 1.12 µs (tt, slow, fast) and the bias currents up, with vreg held off. The model's
        cold start comes with the model (pending).
