@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,16 +6,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jabfwd import drv, measure, wincmp  # noqa: E402
-from jabfwd.spicetext import kit_cells, subcircuits  # noqa: E402
+from jabfwd.bench import BenchError, kit, require, run, setup  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ["bias", "drv"]
-CORNERS = {
-    "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
-    "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
-    "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
-}
 FREQUENCY = 8e9
 AMPLITUDE = 0.3  # a side, the smallest oscillator swing (0.6 V pk differential)
 SHAPES = [(7.68e9, 0.3), (7.68e9, 0.5), (8e9, 0.5)]  # further runs for swing and edges only
@@ -28,62 +18,6 @@ RIPPLE_HZ = 25e6
 SETTLE = 6e-9
 STEP = 1 / FREQUENCY / 200
 UNUSED_BIAS = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win"]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# SET-UP
-
-def design_setup(corner):
-    """Header and netlist for a run outside signoff, from the built schematics."""
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner}")
-    c = CORNERS[corner]
-    folder = ROOT / "build" / "drv" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    models = KIT / "libs.tech/ngspice/models"
-    header = folder / "header.spice"
-    header.write_text(
-        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}\n"
-        f".lib {models}/cornerRES.lib res_{c['rc']}\n"
-        f".lib {models}/cornerCAP.lib cap_{c['rc']}\n"
-        f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vref={c['vref']}\n")
-    blocks = []
-    for cell in CELLS:
-        path = ROOT / "build/netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"no netlist {path}, run make netlist")
-        blocks.append(subcircuits(path.read_text())[cell])
-    netlist = folder / "netlist.spice"
-    netlist.write_text("\n".join(blocks) + "\n")
-    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    return folder, header, netlist, c["vdd"], c["vref"]
-
-
-def setup():
-    if "SIGNOFF_HEADER" in os.environ:
-        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
-                float(os.environ["SIGNOFF_VREF"]))
-    return design_setup(sys.argv[1] if len(sys.argv) > 1 else "tt")
-
-
-def run(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=3600, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
 
 
 # DECK
@@ -120,12 +54,8 @@ Cloadn{index} outn{index} 0 250f
 
 def deck(header, netlist, copies, analysis):
     text = Path(netlist).read_text()
-    defined = subcircuits(text)
-    for cell in CELLS:
-        if cell not in defined:
-            raise BenchError(f"netlist {netlist} has no subcircuit {cell}")
-    called = set(re.findall(r"(?im)^x\S*\s.*?\b(sg13g2_[a-z0-9_]+)\s*$", text))
-    cells = kit_cells(sorted(called | {"sg13g2_buf_2"}), defined)
+    require(text, CELLS, f"netlist {netlist}")
+    cells = kit(text, ["sg13g2_buf_2"])
     return f"""* drv bench
 .include {header}
 .include {netlist}
@@ -175,7 +105,7 @@ def shape_run(folder, header, netlist, vdd, vref, frequency, amplitude):
 
 
 def main():
-    folder, header, netlist, vdd, vref = setup()
+    folder, header, netlist, vdd, vref = setup("drv", CELLS, sys.argv[1] if len(sys.argv) > 1 else "tt")
     stop = SETTLE + 1 / RIPPLE_HZ
     copies = [copy(0, vdd, vref), copy(1, f"sin({vdd} {RIPPLE} {RIPPLE_HZ})", vref)]
     analysis = (f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}\n"

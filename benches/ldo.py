@@ -1,27 +1,17 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from jabfwd import ldo, measure  # noqa: E402
-from jabfwd.spicetext import kit_cells, subcircuits  # noqa: E402
+from jabfwd import bench, ldo, measure  # noqa: E402
+from jabfwd.bench import BenchError, kit, run  # noqa: E402
+from jabfwd.spicetext import subcircuits  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ["bias", "ldo"]
-CORNERS = {
-    "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
-    "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
-    "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
-    "slow_cold": dict(mos="ss", rc="wcs", vdd=1.14, temp=-40, vref=0.51),
-    "fast_hot": dict(mos="ff", rc="bcs", vdd=1.14, temp=125, vref=0.51),
-}
 UNUSED_BIAS = ["ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win", "ib_drv"]
 LOADS = [0.0, 0.1e-3, 1e-3, 3e-3, 6e-3, 10e-3]
 MIRROR = 100  # load sink copies its reference 100 times
@@ -29,34 +19,11 @@ RIPPLE_HZ = 25e6
 PASS = "n.xdut.xmp.nsg13_lv_pmos"  # the pass device's model instance inside the cell
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # SET-UP
 
 def setup(corner):
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner}")
-    c = CORNERS[corner]
-    folder = ROOT / "build" / "ldo" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    models = KIT / "libs.tech/ngspice/models"
-    header = folder / "header.spice"
-    header.write_text(
-        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}\n"
-        f".lib {models}/cornerRES.lib res_{c['rc']}\n"
-        f".lib {models}/cornerCAP.lib cap_{c['rc']}\n"
-        f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vref={c['vref']}\n")
-    blocks = []
-    for cell in CELLS:
-        path = ROOT / "build/netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"no netlist {path}, run make netlist")
-        blocks.append(subcircuits(path.read_text())[cell])
-    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    return folder, header, "\n".join(blocks), c
+    folder, header, c = bench.design_folder("ldo", corner, allowed=tuple(bench.CORNERS))
+    return folder, header, bench.cell_blocks(CELLS), c
 
 
 def open_loop(block):
@@ -73,31 +40,12 @@ def open_loop(block):
     return re.sub(r"(?im)^\.ends\b.*$", probe + ".ends", text, count=1)
 
 
-def run(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=1800, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
-    return log
-
-
 def lower(data):
     return {name.lower(): values for name, values in data.items()}
 
 
 def deck_head(header, blocks, vdd, extra=""):
-    defined = subcircuits(blocks)
-    called = set(re.findall(r"(?im)^x\S*\s.*?\b(sg13g2_[a-z0-9_]+)\s*$", blocks))
-    cells = kit_cells(sorted(called | {"sg13g2_buf_2"}), defined)
+    cells = kit(blocks, ["sg13g2_buf_2"])
     unused = "\n".join(f"R{name} {name} 0 20k" for name in UNUSED_BIAS)
     return f"""* ldo bench
 .include {header}

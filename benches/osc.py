@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jabfwd import measure, osc, spicetext  # noqa: E402
+from jabfwd.bench import kit, run  # noqa: E402
 
 BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
@@ -44,7 +43,7 @@ def compose(netlist, folder):
                 raise ValueError(f"{path.name} redefines {name}")
             cells[name] = block
     path = Path(folder) / "osc_cells.spice"
-    path.write_text("\n".join(blocks + list(cells.values()) + [spicetext.kit_cells(KIT_CELLS, cells)]) + "\n")
+    path.write_text("\n".join(blocks + list(cells.values()) + [kit(text, KIT_CELLS)]) + "\n")
     return path, set(cells)
 
 
@@ -147,19 +146,6 @@ wrdata {data} vdiff v(vctrl) pvco
 """
 
 
-def simulate(folder, name, text):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=1800)
-    output = log.read_text(errors="replace")
-    fatal = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix).*$", output)
-    if done.returncode != 0 or fatal:
-        raise RuntimeError(f"ngspice failed in {name}: {fatal.group(0) if fatal else done.returncode} (see {log})")
-
-
 # SWEEP
 
 def sweep(header, netlist, folder, vdd, vref, bands=tuple(range(BANDS)), temperature=None, name="bands"):
@@ -168,9 +154,7 @@ def sweep(header, netlist, folder, vdd, vref, bands=tuple(range(BANDS)), tempera
     folder.mkdir(parents=True, exist_ok=True)
     cells, present = compose(netlist, folder)
     data = folder / f"{name}.txt"
-    if data.exists():
-        data.unlink()
-    simulate(folder, name, deck(cells, present, header, vdd, vref, data, list(bands), temperature))
+    run(folder, name, deck(cells, present, header, vdd, vref, data, list(bands), temperature))
     wave = measure.read_wrdata(data)
     t, vdiff, vctrl, pvco = wave["time"], wave["vdiff"], wave["v(vctrl)"], wave["pvco"]
     runs = []
@@ -255,5 +239,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, KeyError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, KeyError, RuntimeError) as error:
         sys.exit(f"osc: {error}")

@@ -1,79 +1,14 @@
 #!/usr/bin/env python3
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jabfwd import measure, pump  # noqa: E402
-from jabfwd.spicetext import kit_cells, subcircuits  # noqa: E402
+from jabfwd.bench import BenchError, kit, require, run, setup  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ["bias", "cp"]
-CORNERS = {
-    "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
-    "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
-    "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
-}
 LOW, HIGH, MIDDLE = 0.2, 0.9, 0.55
 UNUSED_BIAS = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_win", "ib_drv"]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# SET-UP
-
-def design_setup(corner):
-    """Header and netlist for a run outside signoff, from the built schematics."""
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner}")
-    c = CORNERS[corner]
-    folder = ROOT / "build" / "pump" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    models = KIT / "libs.tech/ngspice/models"
-    header = folder / "header.spice"
-    header.write_text(
-        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}\n"
-        f".lib {models}/cornerRES.lib res_{c['rc']}\n"
-        f".lib {models}/cornerCAP.lib cap_{c['rc']}\n"
-        f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vref={c['vref']}\n")
-    blocks = []
-    for cell in CELLS:
-        path = ROOT / "build/netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"no netlist {path}, run make netlist")
-        blocks.append(subcircuits(path.read_text())[cell])
-    netlist = folder / "netlist.spice"
-    netlist.write_text("\n".join(blocks) + "\n")
-    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    return folder, header, netlist, c["vdd"]
-
-
-def setup():
-    if "SIGNOFF_HEADER" in os.environ:
-        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
-    return design_setup(sys.argv[1] if len(sys.argv) > 1 else "tt")
-
-
-def run(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=600, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
 
 
 def lower(data):
@@ -84,12 +19,8 @@ def lower(data):
 
 def deck(header, netlist, vdd):
     text = Path(netlist).read_text()
-    defined = subcircuits(text)
-    for cell in CELLS:
-        if cell not in defined:
-            raise BenchError(f"netlist {netlist} has no subcircuit {cell}")
-    called = set(re.findall(r"(?im)^x\S*\s.*?\b(sg13g2_[a-z0-9_]+)\s*$", text))
-    cells = kit_cells(sorted(called | {"sg13g2_inv_2", "sg13g2_tiehi"}), defined)
+    require(text, CELLS, f"netlist {netlist}")
+    cells = kit(text, ["sg13g2_inv_2", "sg13g2_tiehi"])
     unused = "\n".join(f"R{name} {name} 0 20k" for name in UNUSED_BIAS)
     return f"""* pump bench
 .include {header}
@@ -142,7 +73,7 @@ def sweep(folder, name, vdd, up_on):
 
 
 def main():
-    folder, header, netlist, vdd = setup()
+    folder, header, netlist, vdd, _ = setup("pump", CELLS, sys.argv[1] if len(sys.argv) > 1 else "tt")
     run(folder, "pump", deck(header, netlist, vdd))
     vout, iup = sweep(folder, "up", vdd, True)
     vout_dn, idn = sweep(folder, "dn", vdd, False)

@@ -1,27 +1,15 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from jabfwd import ldo, measure  # noqa: E402
-from jabfwd.spicetext import kit_cells, subcircuits  # noqa: E402
+from jabfwd import bench, ldo, measure  # noqa: E402
+from jabfwd.bench import BenchError, kit, run  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ["bias", "ldo"]
-CORNERS = {
-    "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
-    "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
-    "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
-    "slow_cold": dict(mos="ss", rc="wcs", vdd=1.14, temp=-40, vref=0.51),
-    "fast_hot": dict(mos="ff", rc="bcs", vdd=1.14, temp=125, vref=0.51),
-}
 USERS = ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win", "ib_drv"]
 RAMP = 1e-6
 DEADLINE = 2e-6
@@ -30,53 +18,13 @@ VREGD_LOAD = 500  # ohm, about 2 mA of divider and buffer current
 VREG_LOAD = 170  # ohm, the oscillator's 6 mA once enabled
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def setup(corner):
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner}")
-    c = CORNERS[corner]
-    folder = ROOT / "build" / "startup" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    models = KIT / "libs.tech/ngspice/models"
-    header = folder / "header.spice"
-    header.write_text(
-        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}\n"
-        f".lib {models}/cornerRES.lib res_{c['rc']}\n"
-        f".lib {models}/cornerCAP.lib cap_{c['rc']}\n"
-        f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vref={c['vref']}\n")
-    blocks = []
-    for cell in CELLS:
-        path = ROOT / "build/netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"no netlist {path}, run make netlist")
-        blocks.append(subcircuits(path.read_text())[cell])
-    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    return folder, header, "\n".join(blocks), c
-
-
-def run(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=1800, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
+    folder, header, c = bench.design_folder("startup", corner, allowed=tuple(bench.CORNERS))
+    return folder, header, bench.cell_blocks(CELLS), c
 
 
 def deck(header, blocks, vdd):
-    defined = subcircuits(blocks)
-    cells = kit_cells(["sg13g2_tiehi", "sg13g2_tielo"], defined)
+    cells = kit(blocks, ["sg13g2_tiehi", "sg13g2_tielo"])
     probes = "\n".join(f"V{name} {name} {name}_load 0\n"
                        f"X{name}_load {name}_load {name}_load 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"
                        for name in USERS)
@@ -117,7 +65,7 @@ wrdata startup.txt v(vdd) v(on) v(off) v(vregd) v(vreg) i(vib_regd) i(vib_reg) {
 
 def bias_checks(folder, header, blocks, vdd):
     """Bias alone: start from a 10 ns supply step, and one output swept over the users' diode voltages."""
-    cells = kit_cells(["sg13g2_tiehi"], subcircuits(blocks))
+    cells = kit(blocks, ["sg13g2_tiehi"])
     diodes = "\n".join(f"V{name} {name} {name}_load 0\n"
                         f"X{name}_load {name}_load {name}_load 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"
                         for name in USERS[:-1] + ["ib_reg", "ib_regd"])

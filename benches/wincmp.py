@@ -1,25 +1,14 @@
 #!/usr/bin/env python3
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from jabfwd import measure, wincmp  # noqa: E402
-from jabfwd.spicetext import kit_cells, subcircuits  # noqa: E402
+from jabfwd import bench, measure, wincmp  # noqa: E402
+from jabfwd.bench import BenchError, kit, require, run  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ["bias", "lf", "wincmp"]
-CORNERS = {
-    "tt": dict(mos="tt", rc="typ", vdd=1.2, temp=27, vref=0.5),
-    "slow": dict(mos="ss", rc="wcs", vdd=1.14, temp=125, vref=0.51),
-    "fast": dict(mos="ff", rc="bcs", vdd=1.26, temp=-40, vref=0.49),
-}
 THRESHOLDS = [("hi0", "hi", 0, 0.88), ("lo0", "lo", 0, 0.22), ("hi1", "hi", 1, 0.65), ("lo1", "lo", 1, 0.39)]
 VMID = 0.52
 SPAN = 0.04  # ramp reaches this far either side of a threshold
@@ -27,66 +16,22 @@ RATE = 2e3  # V/s, slow enough that the comparator delay adds under 0.1 mV
 UNUSED_BIAS = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_drv"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # SET-UP
 
-def design_setup(corner, seed=None):
-    """Header and netlist for a run outside signoff, from the built schematics.
-
-    With a seed the kit's mismatch models are used, and the seed goes in the folder's .spiceinit.
-    """
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner}")
-    c = CORNERS[corner]
-    folder = ROOT / "build" / "wincmp" / (corner if seed is None else f"{corner}_seed{seed}")
-    folder.mkdir(parents=True, exist_ok=True)
-    models = KIT / "libs.tech/ngspice/models"
-    variant = "" if seed is None else "_mismatch"
-    header = folder / "header.spice"
-    header.write_text(
-        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}{variant}\n"
-        f".lib {models}/cornerRES.lib res_{c['rc']}{variant}\n"
-        f".lib {models}/cornerCAP.lib cap_{c['rc']}\n"
-        f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vref={c['vref']}\n")
-    blocks = []
-    for cell in CELLS:
-        path = ROOT / "build/netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"no netlist {path}, run make netlist")
-        blocks.append(subcircuits(path.read_text())[cell])
-    netlist = folder / "netlist.spice"
-    netlist.write_text("\n".join(blocks) + "\n")
-    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
-    seeding = "" if seed is None else f"set rndseed={seed}\n"
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n" + seeding)
-    return folder, header, netlist, c["vdd"], c["vref"]
-
-
 def setup():
-    if "SIGNOFF_HEADER" in os.environ:
-        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
-                float(os.environ["SIGNOFF_VREF"]))
     arguments = sys.argv[1:]
     seed = None
     if "--seed" in arguments:
         index = arguments.index("--seed")
         seed = int(arguments[index + 1])
         del arguments[index:index + 2]
-    return design_setup(arguments[0] if arguments else "tt", seed)
+    return bench.setup("wincmp", CELLS, arguments[0] if arguments else "tt", seed)
 
 
 def common(header, netlist, vdd):
     text = Path(netlist).read_text()
-    defined = subcircuits(text)
-    for cell in CELLS:
-        if cell not in defined:
-            raise BenchError(f"netlist {netlist} has no subcircuit {cell}")
-    called = set(re.findall(r"(?im)^x\S*\s.*?\b(sg13g2_[a-z0-9_]+)\s*$", text))
-    cells = kit_cells(sorted(called | {"sg13g2_inv_2", "sg13g2_buf_2"}), defined)
+    require(text, CELLS, f"netlist {netlist}")
+    cells = kit(text, ["sg13g2_inv_2", "sg13g2_buf_2"])
     unused = "\n".join(f"R{name} {name} 0 20k" for name in UNUSED_BIAS)
     return f"""* wincmp bench
 .include {header}
@@ -98,21 +43,6 @@ Vreg vreg 0 {{2*vref}}
 Xbias vdd 0 vdd {' '.join(UNUSED_BIAS[:7])} ib ib_drv bias
 {unused}
 """
-
-
-def run(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=1800, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
 
 
 def lower(data):

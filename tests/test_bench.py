@@ -1,0 +1,96 @@
+import pytest
+
+from jabfwd import bench, measure
+
+DIVIDER = """* divider
+V1 top 0 1
+R1 top mid 3k
+R2 mid 0 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+{write}
+.endc
+.end
+"""
+
+
+# RUN
+
+def test_deck_runs_and_writes_its_data(tmp_path):
+    bench.run(tmp_path, "divider", DIVIDER.format(write="wrdata mid.txt v(mid)"))
+    data = measure.read_wrdata(tmp_path / "mid.txt")
+    assert data["v(mid)"][0] == pytest.approx(0.25, rel=1e-6)
+    assert (tmp_path / "divider.log").is_file()
+
+
+def test_deck_with_an_error_raises(tmp_path):
+    deck = DIVIDER.format(write="wrdata mid.txt v(mid)").replace("R2 mid 0 1k", "X2 mid 0 nosuch")
+    with pytest.raises(bench.BenchError):
+        bench.run(tmp_path, "broken", deck)
+    assert "nosuch" in (tmp_path / "broken.log").read_text().lower()
+
+
+def test_stale_output_is_not_taken_for_a_new_one(tmp_path):
+    (tmp_path / "mid.txt").write_text("time v(mid)\n0 0.25\n")
+    deck = DIVIDER.format(write="if 0\nwrdata mid.txt v(mid)\nend")
+    with pytest.raises(bench.BenchError, match="mid.txt"):
+        bench.run(tmp_path, "silent", deck)
+    assert not (tmp_path / "mid.txt").exists()
+
+
+# CORNERS
+
+def test_header_of_the_slow_corner(tmp_path):
+    bench.write_header(tmp_path / "header.spice", "slow")
+    text = (tmp_path / "header.spice").read_text()
+    assert "mos_ss\n" in text and "res_wcs\n" in text and "cap_wcs\n" in text
+    assert ".temp 125\n" in text and ".param vdd=1.14\n" in text and ".param vref=0.51\n" in text
+
+
+def test_mismatch_header(tmp_path):
+    bench.write_header(tmp_path / "header.spice", "fast", mismatch=True)
+    text = (tmp_path / "header.spice").read_text()
+    assert "mos_ff_mismatch\n" in text and "res_bcs_mismatch\n" in text and "cap_bcs\n" in text
+
+
+def test_unknown_corner_raises(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.write_header(tmp_path / "header.spice", "typical")
+    with pytest.raises(bench.BenchError):
+        bench.corner("slow_cold")
+    assert bench.corner("slow_cold", tuple(bench.CORNERS))["temp"] == -40
+
+
+# NETLIST
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(bench.BenchError, match="no netlist"):
+        bench.cell_blocks(["bias"], tmp_path)
+
+
+def test_netlist_without_its_cell_raises(tmp_path):
+    (tmp_path / "bias.spice").write_text("**.subckt other a b\nR1 a b 1k\n**.ends\n")
+    with pytest.raises(bench.BenchError, match="no subcircuit bias"):
+        bench.cell_blocks(["bias"], tmp_path)
+
+
+def test_missing_signoff_netlist_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.5")
+    with pytest.raises(bench.BenchError):
+        bench.setup("pump", ["bias", "cp"])
+
+
+def test_required_cells_and_kit_cells():
+    text = "**.subckt top a y vdd vss\nXinv y a vdd vss sg13g2_inv_2\n**.ends\n"
+    with pytest.raises(bench.BenchError, match="cp"):
+        bench.require(text, ["top", "cp"])
+    cells = bench.kit(text, ["sg13g2_tiehi"])
+    assert cells.lower().count(".subckt sg13g2_inv_2 ") == 1
+    assert cells.lower().count(".subckt sg13g2_tiehi ") == 1
