@@ -65,11 +65,11 @@ C {lab_pin.sym} 1020 130 0 0 {name=l33 lab=mp}
 C {lab_pin.sym} 980 160 0 0 {name=l34 lab=mn}
 C {lab_pin.sym} 1020 190 0 0 {name=l35 lab=hold_m}
 C {lab_pin.sym} 1020 160 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 160 0 0 {name=Rl_mp w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 160 0 0 {name=Rl_mp w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 130 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1200 190 0 0 {name=l38 lab=mp}
-T {450 Ohm loads} 1230 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 160 0 0 {name=Rl_mn w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {590 Ohm loads, for swing into the second stage at slow} 1230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 160 0 0 {name=Rl_mn w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 130 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1400 190 0 0 {name=l40 lab=mn}
 T {SLAVE LATCH} 0 260 0 0 0.3 0.3 {}
@@ -103,10 +103,10 @@ C {lab_pin.sym} 1020 290 0 0 {name=l61 lab=qp}
 C {lab_pin.sym} 980 320 0 0 {name=l62 lab=qn}
 C {lab_pin.sym} 1020 350 0 0 {name=l63 lab=hold_s}
 C {lab_pin.sym} 1020 320 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 320 0 0 {name=Rl_qp w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 320 0 0 {name=Rl_qp w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 290 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1200 350 0 0 {name=l66 lab=qp}
-C {sg13g2_pr/rppd.sym} 1400 320 0 0 {name=Rl_qn w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 320 0 0 {name=Rl_qn w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 290 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1400 350 0 0 {name=l68 lab=qn}
 T {WIRE ESTIMATES} 0 420 0 0 0.3 0.3 {}

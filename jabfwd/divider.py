@@ -139,7 +139,7 @@ def simulate(corner, fin, folder):
 
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "divchain.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "divchain.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", log, flags=re.M | re.I):

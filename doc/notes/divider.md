@@ -133,3 +133,7 @@ except the 9 GHz duty figures of the fifth item, which come from the bench.
   second stage's clock pairs too little current. With the split diode taken out of divchain the second stage runs
   on the full 20 uA reference and divides with 0.23 V pk at its output (a 10 ns design deck of the same loop at
   slow). The two cmldiv2 now draw about 2 mW more than the figures above, which were taken at half current.
+  On full current the second stage then ran free at about 3.4 GHz at slow instead of dividing its 4 GHz input,
+  because the first stage's swing could not pull it in. The loads of both latches went from 450 to 590 Ohm (rppd
+  l = 2.0 um). The first stage's swing rose to 0.38 V pk and the second stage divides with 0.58 V pk at its output
+  at slow, and fb comes every 4.0 ns at tt, slow and fast (16 ns design decks of the whole loop's open-loop run).
