@@ -94,13 +94,15 @@ def pwl_clock(edges, period, vhigh, stop):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(cells, header, vdd, vref, band, vctrl, ref_edges, stop, pump, data):
-    if pump:
-        enable = (f"Ven enablesrc 0 PWL(0 0 {T_ENABLE - 25e-12:.6e} 0 {T_ENABLE + 25e-12:.6e} {vdd})\n"
-                  "xen cp_en enablesrc vdd 0 sg13g2_buf_2\n"
-                  "xpreset preset enablesrc vdd 0 sg13g2_inv_2")
+def deck(cells, header, vdd, vref, band, vctrl, ref_edges, stop, release, data):
+    # The pump runs from the start, because after cp_en rises its replica loop takes about 100 ns to
+    # settle and sinks meanwhile. Preset holds vctrl at vmid until the loop is released.
+    enable = "xtie_cp cp_en vdd 0 sg13g2_tiehi\n"
+    if release:
+        enable += (f"Ven releasesrc 0 PWL(0 0 {T_ENABLE - 25e-12:.6e} 0 {T_ENABLE + 25e-12:.6e} {vdd})\n"
+                   "xpreset preset releasesrc vdd 0 sg13g2_inv_2")
     else:
-        enable = "xtie_cp cp_en vdd 0 sg13g2_tielo\nxtie_preset preset vdd 0 sg13g2_tiehi"
+        enable += "xtie_preset preset vdd 0 sg13g2_tiehi"
     return f"""jabfwd transistor loop
 .include {header}
 .include {cells}
@@ -286,26 +288,28 @@ def main():
     print(f"fc_design_mhz = {fc / 1e6:.2f}")
     print(f"pm_design_deg = {margin:.1f}")
 
-    # Open-loop run: where the fb edges fall
-    free = folder / "free.txt"
-    ref_guess = np.arange(1e-9, T_PRE, 1 / FREF)
-    simulate(folder, "free", deck(cells, env["header"], vdd, vref, band, vctrl, ref_guess, T_PRE, False, free))
-    data = measure.read_wrdata(free)
+    # Held runs: where the fb edges fall while preset holds vctrl. The second run aligns ref with
+    # the first run's fb, so that the pump's pulses in the held part match those of the loop run.
     level = 0.5 * 2 * vref
-    fb = measure.crossings(data["time"], data["v(xtop.fb)"], level, "rise")
-    refi = measure.crossings(data["time"], data["v(xtop.refi)"], level, "rise")
-    late = refi[refi > 5e-9]
-    delay = float(np.median(late - ref_guess[np.searchsorted(ref_guess, late) - 1]))
+    ref_edges = np.arange(1e-9, T_PRE, 1 / FREF)
+    for name in ("held", "aligned"):
+        held = folder / f"{name}.txt"
+        simulate(folder, name, deck(cells, env["header"], vdd, vref, band, vctrl, ref_edges, T_PRE, False, held))
+        data = measure.read_wrdata(held)
+        fb = measure.crossings(data["time"], data["v(xtop.fb)"], level, "rise")
+        refi = measure.crossings(data["time"], data["v(xtop.refi)"], level, "rise")
+        late = refi[refi > 5e-9]
+        delay = float(np.median(late - ref_edges[np.searchsorted(ref_edges, late) - 1]))
+        fb = fb[fb > T_ENABLE - 10e-9]
+        if fb.size < 3:
+            sys.exit(f"loop: {fb.size} fb edges in the {name} run; the divider chain or oscillator did not start")
+        slope, intercept = np.polyfit(np.arange(fb.size), fb, 1)
+        first = int(np.ceil((T_ENABLE + 1e-9 - intercept) / slope))
+        anchor = intercept + first * slope - LEAD - delay
+        ref_edges = anchor + (np.arange(-int(anchor * FREF), CYCLES + 2)) / FREF
+        ref_edges = ref_edges[ref_edges > 1e-9]
     print(f"ref_path_delay_ps = {delay * 1e12:.1f}")
-    fb = fb[fb > T_ENABLE - 10e-9]
-    if fb.size < 3:
-        sys.exit(f"loop: {fb.size} fb edges in the open-loop run; the divider chain or oscillator did not start")
-    slope, intercept = np.polyfit(np.arange(fb.size), fb, 1)
-    first = int(np.ceil((T_ENABLE + 1e-9 - intercept) / slope))
-    anchor = intercept + first * slope - LEAD - delay
     stop = T_ENABLE + CYCLES / FREF
-    ref_edges = anchor + (np.arange(-int(anchor * FREF), CYCLES + 2)) / FREF
-    ref_edges = ref_edges[ref_edges > 1e-9]
 
     # Closed-loop run
     run = folder / "loop.txt"
