@@ -14,7 +14,8 @@ loop started with ref leading fb).
 | 2 | + bias | locked, same figures; 615 s of CPU |
 | 3 | + cmldiv2, cml2cmos, tspc2, div4 (divchain, clk and fb4) | fb never toggled (see below); locked after the converter was mended |
 | 4 | + pfd, cp | vctrl fell at the start and the loop slewed through a 1.9 ns phase error before settling 187 ps off (see below) |
-| 5 | every block | see the README's results table |
+| 5 | every block, first sequence | not locked: the pump sank for about 100 ns after cp_en rose, then vctrl overshot into the varactor's flat region and slewed (see below) |
+| 6 | every block, pump running from the start | see the README's results table |
 
 ## What broke
 
@@ -33,6 +34,17 @@ loop started with ref leading fb).
   loaded vctrl node gave 0.53 pF of varactor, comparator and pump load. The filter was resized to R 18.5 kΩ, C1
   5.5 pF and an own C2 of 0.07 pF, for 0.61 pF in all, which puts the crossover at 5 MHz with 51° of margin at
   290 MHz/V and 210 µA. The loop bench now fits R and C1 on the lf cell alone and takes C2 from the loaded node.
+
+- Step 5. With every block on transistors and cp_en raised together with the release of preset, vctrl fell from
+  0.42 to 0.12 V in the first 80 ns although fb lagged by 61 ps. The pump's replica loop and dump buffer start from
+  nothing when en rises, and the sink runs before the source has its gate bias. The loop then slewed through a
+  1.9 ns phase error, drove vctrl up past 0.8 V where the varactor no longer tunes (the oscillator sat at
+  8.056 GHz), and had not settled after 90 cycles (`signoff sim signoff/jabfwd.toml loop --corner tt`, before the
+  change). The bench now runs the pump from the start with preset holding vctrl, aligns ref on a held run and
+  releases preset alone. The slow start of the pump stays open on the pending list (cp_start), with a rule for the
+  logic to hold preset for 150 ns after it raises cp_en.
+- At slow the second cmldiv2 first stopped on half current and then ran free at about 3.4 GHz. Both were mended in
+  the divider (see the divider notes), and fb then came every 4.0 ns at all three corners.
 
 ## Run time
 
