@@ -322,9 +322,11 @@ def main():
     edges, errors = lock.cycle_errors(refs[refs < t[-1] - 1 / FREF], fbs, T_ENABLE)
     locked, offset, spread = lock.lock_state(errors, WINDOW, SPREAD, OFFSET)
     settle_start = edges[-WINDOW] - 0.5 / FREF
-    count, counts = lock.cycles_per_ref(vcos, fbs, settle_start)
-    sign, move = lock.correction_sign(t, data["v(vctrl)"], T_ENABLE, errors[0], 1 / FREF)
     settle_end = edges[-1]
+    # The count stops at the last judged cycle, since the run can end between an fb edge and the next
+    # oscillator edge.
+    count, counts = lock.cycles_per_ref(vcos, fbs[fbs <= settle_end + 0.5 / FREF], settle_start)
+    sign, move = lock.correction_sign(t, data["v(vctrl)"], T_ENABLE, errors[0], 1 / FREF)
     window = (t >= settle_start) & (t <= settle_end)
     vctrl_end = data["v(vctrl)"][window]
     in_range = bool(vctrl_end.min() >= 0.2 and vctrl_end.max() <= 0.9)
