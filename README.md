@@ -31,20 +31,21 @@ junction areas and estimated wire loads). They come from `signoff sim signoff/ja
 | pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.72 | 4.15 | 2.47 | pump, schematic |
 | dead-zone gain ratio | ≥ 0.8 | 1.142 | 1.102 | 1.180 | pfdcp, schematic |
 | net charge kick a cycle at zero error (fC) | ≤ 10 (plan) | -0.42 | -0.11 | -0.55 | pfdcp, schematic |
-| transistor loop locked (1 = yes) | 1 | 0 | 0 | not run to its end | loop, schematic |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | not run to its end | loop, schematic |
-| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | not run to its end | loop, schematic |
+| transistor loop locked (1 = yes) | 1 | 0 | 0 | 1 | loop, schematic |
+| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop, schematic |
+| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | 32.000 | loop, schematic |
 | power of the locked loop, driver included (mW) | ≤ 48 at tt | 25.36 | | | loop, schematic |
-| starting phase error, fb after ref (ps) | | 52.7 | 56 | | loop, schematic |
-| phase error over the last 20 cycles (ps) | | -35.7 ± 18.3 | ringing ±90 | | loop, schematic |
+| starting phase error, fb after ref (ps) | | 52.7 | 56 | 55.1 | loop, schematic |
+| phase error over the last 20 cycles (ps) | | -35.7 ± 18.3 | ringing ±90 | -21.8 ± 1.5 | loop, schematic |
 | designed crossover at the preset point (MHz) | 4 to 6 (model row) | 7.43 | 7.49 | 4.88 | loop, schematic |
 | designed margin with the sampling delay (deg) | ≥ 45 (model row) | 47.3 | 45.8 | 49.6 | loop, schematic |
 
 The loop figures come from the CI run of the loop bench on commit ac55303. At slow that run stopped in the bench's
 own count window after the closed-loop run (since mended), and the slow figures were taken from its saved run with
-the mended measurement. The fast run had not ended when this table was written. The loop holds the division and
-corrects in the right sense, but it has not settled within the 90 cycles at tt and rings at slow, so lock_tt and
-lock stand on the pending list.
+the mended measurement. The loop holds the division and corrects in the right sense at every corner. It locks at
+fast, where the preset point's gain is 323 MHz/V and the designed margin 49.6°, but it has not settled within the
+90 cycles at tt and rings at slow, where the gain is 460 to 490 MHz/V. lock_tt and lock stand on the pending list
+until the filter is redone for the highest gain of the preset points.
 
 The model rows (bandwidth, margin, spur, jitter, lock time, drift and the model's agreement with the transistors)
 and the logic's rows come with the behavioural model and the logic, and stand in signoff/pending until then.
