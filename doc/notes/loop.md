@@ -12,7 +12,7 @@ loop started with ref leading fb).
 |---|---|---|
 | 1 | lf, coil | locked; first error +100.7 ps, vctrl moved +50 mV in three cycles, 435 s of CPU |
 | 2 | + bias | locked, same figures; 615 s of CPU |
-| 3 | + cmldiv2, cml2cmos, tspc2, div4 (divchain, clk and fb4) | fb never toggled (see below); locked after the converter was mended |
+| 3 | + cmldiv2, cml2cmos, tspc2, div4 (divchain, clk and fb4) | fb never toggled (see below). After the converter was mended the open-loop run found fb every 4 ns, but this step's closed-loop run was stopped before its end when the run length was cut, so it was not shown to lock on its own |
 | 4 | + pfd, cp | vctrl fell at the start and the loop slewed through a 1.9 ns phase error before settling 187 ps off (see below) |
 | 5 | every block, first sequence | not locked: the pump sank for about 100 ns after cp_en rose, then vctrl overshot into the varactor's flat region and slewed (see below) |
 | 6 | every block, pump running from the start | see the README's results table |
@@ -45,6 +45,10 @@ loop started with ref leading fb).
   logic to hold preset for 150 ns after it raises cp_en.
 - At slow the second cmldiv2 first stopped on half current and then ran free at about 3.4 GHz. Both were mended in
   the divider (see the divider notes), and fb then came every 4.0 ns at all three corners.
+
+The bench's deck function still takes the preset vctrl as an argument that it no longer uses, and its own ngspice
+call repeats what jabfwd/bench.py now does for the other benches. Both were left as they are because every change
+to the loop bench needs an hour-long run a corner to check.
 
 ## Run time
 
