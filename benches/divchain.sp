@@ -30,7 +30,8 @@ xcore supply vss rst_n ck q div4_core
 vvdd vdd 0 {vdd}
 vvregd vregd 0 {vregd}
 vvss vss 0 0
-xbias vdd vss vdd vss vss vss ib_div1 ib_div2 ib_c2c vss vss vss bias
+vvref vref 0 {vref}
+xbias vdd vss vdd vref vss vss vss ib_div1 ib_div2 ib_c2c vss vss vss bias
 
 * OSCILLATOR-LIKE SOURCE
 * 0.8 V peak differential around 0.5 V, behind 100 Ohm a side as the tank would be

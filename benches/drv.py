@@ -41,7 +41,7 @@ Rsrcn{index} srcn{index} inn{index} {SOURCE_OHMS}"""
     return f"""
 Vdd{index} vdd{index} 0 {supply}
 Vsense{index} vdd{index} vdut{index} 0
-Xbias{index} vdd{index} 0 vdd{index} {unused} ib{index} bias
+Xbias{index} vdd{index} 0 vdd{index} vref {unused} ib{index} bias
 {loads}
 Xen{index} en{index} vdd{index} vdd{index} 0 sg13g2_buf_2
 {source}
@@ -61,6 +61,7 @@ def deck(header, netlist, copies, analysis):
 .include {netlist}
 {cells}
 .option method=trap
+Vbias_ref vref 0 {{vref}}
 {"".join(copies)}
 .control
 set wr_singlescale

@@ -53,7 +53,7 @@ def deck_head(header, blocks, vdd, extra=""):
 {extra}
 {cells}
 .option method=trap
-Xbias vdd 0 vdd ib {' '.join(UNUSED_BIAS)} bias
+Xbias vdd 0 vdd vref ib {' '.join(UNUSED_BIAS)} bias
 {unused}
 Vref vref 0 {{vref}}
 """

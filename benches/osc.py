@@ -115,7 +115,7 @@ xtie_en en vdd 0 sg13g2_tiehi
 {bits}
 
 * BIAS AND REGULATOR
-xbias vdd 0 en ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
+xbias vdd 0 en vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
 {regulator}
 
 * OSCILLATOR

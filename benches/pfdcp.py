@@ -38,7 +38,8 @@ def common(header, netlist, vdd, vlogic):
 .option method=trap
 Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vlogic}
-Xbias vdd 0 en {' '.join(UNUSED_BIAS[:6])} ib ib_win ib_drv bias
+Vbias_ref vref 0 {{vref}}
+Xbias vdd 0 en vref {' '.join(UNUSED_BIAS[:6])} ib ib_win ib_drv bias
 {unused}
 Xen en vdd 0 sg13g2_tiehi
 Vsupply_pfd vdd vdd_pfd 0

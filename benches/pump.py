@@ -28,7 +28,8 @@ def deck(header, netlist, vdd):
 {cells}
 .option method=trap
 Vdd vdd 0 {vdd}
-Xbias vdd 0 bias_en {' '.join(UNUSED_BIAS[:6])} ib ib_win ib_drv bias
+Vbias_ref vref 0 {{vref}}
+Xbias vdd 0 bias_en vref {' '.join(UNUSED_BIAS[:6])} ib ib_win ib_drv bias
 {unused}
 Xbias_en bias_en vdd 0 sg13g2_tiehi
 Ven en_n 0 0

@@ -44,7 +44,7 @@ Xon on vdd 0 sg13g2_tiehi
 Xoff off vdd 0 sg13g2_tielo
 
 * BIAS AND REGULATORS
-Xbias vdd 0 on ib_reg ib_regd {' '.join(USERS)} bias
+Xbias vdd 0 on vref ib_reg ib_regd {' '.join(USERS)} bias
 Vib_regd ib_regd ib_regd_in 0
 Vib_reg ib_reg ib_reg_in 0
 Xregd vdd 0 on ib_regd_in vref vregd ldo
@@ -75,7 +75,8 @@ def bias_checks(folder, header, blocks, vdd):
 {cells}
 .option method=trap
 Xon on vdd 0 sg13g2_tiehi
-Xbias vdd 0 on ib_reg ib_regd {' '.join(USERS)} bias
+Vbias_ref vref 0 {{vref}}
+Xbias vdd 0 on vref ib_reg ib_regd {' '.join(USERS)} bias
 {diodes}
 """
     step = head + f"""Vdd vdd 0 pwl(0 0 10n {vdd})

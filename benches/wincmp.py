@@ -40,7 +40,8 @@ def common(header, netlist, vdd):
 .option method=trap
 Vdd vdd 0 {vdd}
 Vreg vreg 0 {{2*vref}}
-Xbias vdd 0 vdd {' '.join(UNUSED_BIAS[:7])} ib ib_drv bias
+Vbias_ref vref 0 {{vref}}
+Xbias vdd 0 vdd vref {' '.join(UNUSED_BIAS[:7])} ib ib_drv bias
 {unused}
 """
 

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=en}
+C {ipin.sym} -400 -160 0 0 {name=p13 lab=vref}
 C {opin.sym} -400 -340 0 0 {name=p4 lab=ib_reg}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=ib_regd}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=ib_vco}

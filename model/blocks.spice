@@ -12,7 +12,7 @@
 .model jb_one d_pullup(load=1e-15)
 
 * BIAS
-.subckt bias vdd vss en ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv
+.subckt bias vdd vss en vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv
 Ireg vdd ib_reg 20u
 Iregd vdd ib_regd 20u
 Ivco vdd ib_vco 20u

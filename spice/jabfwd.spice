@@ -9,7 +9,7 @@
 * Bias and the vregd regulator are tied on, not enabled by the logic, because the logic's clock
 * comes from refbuf and the clk divider on vregd. An enable from the logic would deadlock start-up.
 xtiehi on vdd vss sg13g2_tiehi
-xbias vdd vss on ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
+xbias vdd vss on vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
 xregd vdd vss on ib_regd vref vregd ldo
 
 * OSCILLATOR SUPPLY
