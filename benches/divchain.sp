@@ -1,5 +1,5 @@
 * Divider chain bench, vco-like drive into divchain with the bias cell
-* python3 -m jabfwd.divider writes both includes into the run folder.
+* benches/divchain.py writes both includes into the run folder.
 .include header.spice
 .include cells.spice
 

@@ -106,7 +106,7 @@ def shape_run(folder, header, netlist, vdd, vref, frequency, amplitude):
 
 
 def main():
-    folder, header, netlist, vdd, vref = setup("drv", CELLS, sys.argv[1] if len(sys.argv) > 1 else "tt")
+    folder, header, netlist, vdd, vref = setup("drv", CELLS)
     stop = SETTLE + 1 / RIPPLE_HZ
     copies = [copy(0, vdd, vref), copy(1, f"sin({vdd} {RIPPLE} {RIPPLE_HZ})", vref)]
     analysis = (f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}\n"

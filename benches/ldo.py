@@ -21,9 +21,9 @@ PASS = "n.xdut.xmp.nsg13_lv_pmos"  # the pass device's model instance inside the
 
 # SET-UP
 
-def setup(corner):
-    folder, header, c = bench.design_folder("ldo", corner, allowed=tuple(bench.CORNERS))
-    return folder, header, bench.cell_blocks(CELLS), c
+def setup():
+    folder, header, netlist, vdd, vref = bench.setup("ldo", CELLS)
+    return folder, header, netlist.read_text(), vdd, vref
 
 
 def open_loop(block):
@@ -231,14 +231,10 @@ wrdata quiescent.txt i(vsupply) v(vreg)
 
 def main():
     parser = argparse.ArgumentParser(description="ldo design bench")
-    parser.add_argument("corner", nargs="?", default="tt")
-    parser.add_argument("--vdd", type=float, help="supply instead of the corner's")
     parser.add_argument("--load", type=float, default=6e-3, help="nominal load in A")
     args = parser.parse_args()
 
-    folder, header, blocks, c = setup(args.corner)
-    vdd = args.vdd if args.vdd else c["vdd"]
-    vref = c["vref"]
+    folder, header, blocks, vdd, vref = setup()
     head = deck_head(header, blocks, vdd)
     open_head = deck_head(header, blocks, vdd, extra=open_loop(subcircuits(blocks)["ldo"]))
 

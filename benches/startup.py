@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from pathlib import Path
 
@@ -18,9 +17,9 @@ VREGD_LOAD = 500  # ohm, about 2 mA of divider and buffer current
 VREG_LOAD = 170  # ohm, the oscillator's 6 mA once enabled
 
 
-def setup(corner):
-    folder, header, c = bench.design_folder("startup", corner, allowed=tuple(bench.CORNERS))
-    return folder, header, bench.cell_blocks(CELLS), c
+def setup():
+    folder, header, netlist, vdd, vref = bench.setup("startup", CELLS)
+    return folder, header, netlist.read_text(), {"vdd": vdd, "vref": vref}
 
 
 def deck(header, blocks, vdd):
@@ -121,11 +120,7 @@ wrdata compliance.txt i(vib_drv)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="start-up of bias and vregd from a supply ramp")
-    parser.add_argument("corner", nargs="?", default="tt")
-    args = parser.parse_args()
-
-    folder, header, blocks, c = setup(args.corner)
+    folder, header, blocks, c = setup()
     run(folder, "startup", deck(header, blocks, c["vdd"]))
     data = {name.lower(): values for name, values in measure.read_wrdata(folder / "startup.txt").items()}
     t = data["time"]

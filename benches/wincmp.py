@@ -19,13 +19,7 @@ UNUSED_BIAS = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "i
 # SET-UP
 
 def setup():
-    arguments = sys.argv[1:]
-    seed = None
-    if "--seed" in arguments:
-        index = arguments.index("--seed")
-        seed = int(arguments[index + 1])
-        del arguments[index:index + 2]
-    return bench.setup("wincmp", CELLS, arguments[0] if arguments else "tt", seed)
+    return bench.setup("wincmp", CELLS)
 
 
 def common(header, netlist, vdd):

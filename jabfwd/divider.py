@@ -1,26 +1,9 @@
-import argparse
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from jabfwd.measure import crossings, read_wrdata
-
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["cmldiv2", "cml2cmos", "tspc2", "div4"]
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-
-# process, resistor, capacitor, vdd, temperature, vref
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27, 0.5),
-    "slow": ("mos_ss", "res_wcs", "cap_wcs", 1.14, 125, 0.51),
-    "fast": ("mos_ff", "res_bcs", "cap_bcs", 1.26, -40, 0.49),
-}
 
 # Stage outputs in chain order, with the edge that clocks the next stage
 STAGES = [("d1", "fall"), ("d2", "rise"), ("c2c", "rise"), ("t2", "rise"), ("fb", "rise")]
@@ -91,62 +74,6 @@ def stage_delay(in_edges, out_edges):
     return float(np.median(delays))
 
 
-# BENCH DECK
-
-def header(corner, fin):
-    process, res, cap, vdd, temp, vref = CORNERS[corner]
-    models = Path(os.environ["PDK_ROOT"]) / MODELS
-    return "\n".join([
-        f".lib {models}/cornerMOSlv.lib {process}",
-        f".lib {models}/cornerRES.lib {res}",
-        f".lib {models}/cornerCAP.lib {cap}",
-        f".temp {temp}",
-        f".param vdd={vdd} vref={vref} vregd={2 * vref} fin={fin:g}",
-        "",
-    ])
-
-
-def cells_netlist():
-    """The bench's cells, with the divider cells renamed to *_core for the bench's supply meters."""
-    pdk = Path(os.environ["PDK_ROOT"])
-    parts = []
-    for cell in ["bias"] + CELLS:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing, run make netlist")
-        text = path.read_text()
-        if f"**.subckt {cell} " not in text:
-            raise ValueError(f"{path} holds no subcircuit {cell}")
-        text = text.replace("**.subckt", ".subckt").replace("**.ends", ".ends")
-        text = re.sub(r"^\.end\s*$", "", text, flags=re.M)
-        if cell in CELLS:
-            text = text.replace(f".subckt {cell} ", f".subckt {cell}_core ")
-        parts.append(text)
-    parts.append((ROOT / "spice" / "divchain.spice").read_text())
-    parts.append(f".include {pdk / STDCELLS}\n")
-    return "\n".join(parts)
-
-
-def simulate(corner, fin, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    (folder / "header.spice").write_text(header(corner, fin))
-    (folder / "cells.spice").write_text(cells_netlist())
-    shutil.copy(ROOT / "benches" / "divchain.sp", folder)
-    for stale in ["divchain.dat", "divchain.log"]:
-        (folder / stale).unlink(missing_ok=True)
-
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "divchain.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "divchain.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, flags=re.M | re.I):
-        raise RuntimeError(f"ngspice failed, see {folder / 'divchain.log'}")
-    return log
-
-
 # FIGURES
 
 def measured(log, name):
@@ -156,8 +83,7 @@ def measured(log, name):
     return float(match.group(1))
 
 
-def figures(folder, log, corner, settle=10e-9):
-    process, res, cap, vdd, temp, vref = CORNERS[corner]
+def figures(folder, log, vdd, vref, settle=10e-9):
     vregd = 2 * vref
     data = read_wrdata(Path(folder) / "divchain.dat")
     t = data["time"]
@@ -204,30 +130,3 @@ def figures(folder, log, corner, settle=10e-9):
             power += vdd * measured(log, f"ib_{stage}")
         out[f"divchain.power_{stage}_mw"] = 1e3 * power
     return out
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the divider chain design bench.")
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
-    parser.add_argument("--fin", type=float, nargs="+", default=[8e9], help="input frequencies in Hz")
-    parser.add_argument("--out", default="build/divchain")
-    args = parser.parse_args(argv)
-
-    failed = False
-    for fin in args.fin:
-        folder = Path(args.out) / f"{args.corner}_{fin / 1e9:g}GHz"
-        print(f"# corner {args.corner}, input {fin / 1e9:g} GHz", flush=True)
-        try:
-            log = simulate(args.corner, fin, folder)
-            results = figures(folder, log, args.corner)
-        except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
-            print(f"# failed: {error}", file=sys.stderr)
-            failed = True
-            continue
-        for name, value in results.items():
-            print(f"{name} = {value:.6g}")
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -41,40 +41,39 @@ def test_stale_output_is_not_taken_for_a_new_one(tmp_path):
     assert not (tmp_path / "mid.txt").exists()
 
 
-# CORNERS
+# SET-UP FROM SIGNOFF
 
-def test_header_of_the_slow_corner(tmp_path):
-    bench.write_header(tmp_path / "header.spice", "slow")
-    text = (tmp_path / "header.spice").read_text()
-    assert "mos_ss\n" in text and "res_wcs\n" in text and "cap_wcs\n" in text
-    assert ".temp 125\n" in text and ".param vdd=1.14\n" in text and ".param vref=0.51\n" in text
+SIGNOFF = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF"]
 
 
-def test_mismatch_header(tmp_path):
-    bench.write_header(tmp_path / "header.spice", "fast", mismatch=True)
-    text = (tmp_path / "header.spice").read_text()
-    assert "mos_ff_mismatch\n" in text and "res_bcs_mismatch\n" in text and "cap_bcs\n" in text
+def signoff_files(tmp_path, monkeypatch, netlist_text):
+    (tmp_path / "header.spice").write_text(".temp 125\n")
+    (tmp_path / "cells.spice").write_text(netlist_text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.51")
 
 
-def test_unknown_corner_raises(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.write_header(tmp_path / "header.spice", "typical")
-    with pytest.raises(bench.BenchError):
-        bench.corner("slow_cold")
-    assert bench.corner("slow_cold", tuple(bench.CORNERS))["temp"] == -40
+def test_setup_takes_the_corner_from_signoff(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch, ".subckt bias a b\nR1 a b 1k\n.ends\n")
+    folder, header, netlist, vdd, vref = bench.setup("ldo", ["bias"])
+    assert (folder, header, netlist) == (tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert (vdd, vref) == (1.14, 0.51)
 
 
-# NETLIST
+def test_setup_outside_signoff_raises(monkeypatch):
+    for name in SIGNOFF:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError, match="signoff sim"):
+        bench.setup("ldo", ["bias"])
 
-def test_missing_netlist_raises(tmp_path):
-    with pytest.raises(bench.BenchError, match="no netlist"):
-        bench.cell_blocks(["bias"], tmp_path)
 
-
-def test_netlist_without_its_cell_raises(tmp_path):
-    (tmp_path / "bias.spice").write_text("**.subckt other a b\nR1 a b 1k\n**.ends\n")
-    with pytest.raises(bench.BenchError, match="no subcircuit bias"):
-        bench.cell_blocks(["bias"], tmp_path)
+def test_setup_with_a_cell_missing_raises(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch, ".subckt bias a b\nR1 a b 1k\n.ends\n")
+    with pytest.raises(bench.BenchError, match="ldo"):
+        bench.setup("ldo", ["bias", "ldo"])
 
 
 def test_missing_signoff_netlist_raises(tmp_path, monkeypatch):

@@ -140,7 +140,7 @@ def test_stage_delay_needs_a_following_edge():
 
 def test_figures_of_a_synthetic_chain(tmp_path):
     write_chain(tmp_path)
-    results = divider.figures(tmp_path, LOG, "tt", settle=2e-9)
+    results = divider.figures(tmp_path, LOG, 1.2, 0.5, settle=2e-9)
 
     assert results["divchain.ratio"] == 32
     assert results["divchain.div1_ratio"] == 2
@@ -161,9 +161,9 @@ def test_figures_fail_on_a_missing_measure(tmp_path):
     write_chain(tmp_path)
     log = LOG.replace("i_tspc2", "i_other")
     with pytest.raises(ValueError, match="i_tspc2"):
-        divider.figures(tmp_path, log, "tt", settle=2e-9)
+        divider.figures(tmp_path, log, 1.2, 0.5, settle=2e-9)
 
 
 def test_figures_fail_without_data(tmp_path):
     with pytest.raises(FileNotFoundError):
-        divider.figures(tmp_path, LOG, "tt")
+        divider.figures(tmp_path, LOG, 1.2, 0.5)
