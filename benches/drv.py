@@ -133,16 +133,16 @@ def main():
 
     for (frequency, amplitude), (swing, single, differential) in shapes.items():
         label = f"{frequency / 1e9:.2f}ghz_{2 * amplitude:.1f}v".replace(".", "p")
-        print(f"drv.swing_{label}_mv = {1e3 * swing:.1f}")
-        print(f"drv.edge_{label}_ps = {1e12 * single:.2f}")
-        print(f"drv.edge_diff_{label}_ps = {1e12 * differential:.2f}")
-    print(f"drv.swing_mv = {1e3 * min(shape[0] for shape in shapes.values()):.1f}")
-    print(f"drv.edge_ps = {1e12 * max(shape[1] for shape in shapes.values()):.2f}")
-    print(f"drv.edge_diff_ps = {1e12 * max(shape[2] for shape in shapes.values()):.2f}")
-    print(f"drv.power_mw = {1e3 * power:.2f}")
-    print(f"drv.dj_ps = {1e12 * max(jitter_rise, jitter_fall):.3f}")
-    print(f"drv.common_mode_v = {float(np.mean(common)):.3f}")
-    print(f"drv.cin_ff = {1e15 * input_capacitance(folder, header, netlist, vdd, vref):.1f}")
+        print(f"swing_{label}_mv = {1e3 * swing:.1f}")
+        print(f"edge_{label}_ps = {1e12 * single:.2f}")
+        print(f"edge_diff_{label}_ps = {1e12 * differential:.2f}")
+    print(f"swing_mv = {1e3 * min(shape[0] for shape in shapes.values()):.1f}")
+    print(f"edge_ps = {1e12 * max(shape[1] for shape in shapes.values()):.2f}")
+    print(f"edge_diff_ps = {1e12 * max(shape[2] for shape in shapes.values()):.2f}")
+    print(f"power_mw = {1e3 * power:.2f}")
+    print(f"dj_ps = {1e12 * max(jitter_rise, jitter_fall):.3f}")
+    print(f"common_mode_v = {float(np.mean(common)):.3f}")
+    print(f"cin_ff = {1e15 * input_capacitance(folder, header, netlist, vdd, vref):.1f}")
 
 
 if __name__ == "__main__":

@@ -209,19 +209,19 @@ def main():
     injection = max((value[1] for value in presets), key=abs)
 
     for name, r in results.items():
-        print(f"wincmp.{name}_v = {r['centre']:.5f}")
-        print(f"wincmp.{name}_err_mv = {1e3 * r['error']:.2f}")
-        print(f"wincmp.{name}_hyst_mv = {1e3 * r['width']:.2f}")
-    print(f"wincmp.edge_err_max_mv = {1e3 * max(r['worst'] for r in results.values()):.2f}")
-    print(f"wincmp.hyst_max_mv = {1e3 * max(r['width'] for r in results.values()):.2f}")
-    print(f"wincmp.hyst_min_mv = {1e3 * min(r['width'] for r in results.values()):.2f}")
-    print(f"wincmp.cin_ff = {1e15 * cin:.2f}")
-    print(f"wincmp.vmid_v = {vmid:.5f}")
-    print(f"wincmp.vmid_err_mv = {1e3 * (vmid - VMID * 2 * vref):.2f}")
-    print(f"wincmp.preset_us = {1e6 * settle:.3f}")
-    print(f"wincmp.preset_step_mv = {1e3 * injection:.2f}")
-    print(f"wincmp.idd_ua = {1e6 * idd:.2f}")
-    print(f"wincmp.ireg_ua = {1e6 * ireg:.2f}")
+        print(f"{name}_v = {r['centre']:.5f}")
+        print(f"{name}_err_mv = {1e3 * r['error']:.2f}")
+        print(f"{name}_hyst_mv = {1e3 * r['width']:.2f}")
+    print(f"edge_err_max_mv = {1e3 * max(r['worst'] for r in results.values()):.2f}")
+    print(f"hyst_max_mv = {1e3 * max(r['width'] for r in results.values()):.2f}")
+    print(f"hyst_min_mv = {1e3 * min(r['width'] for r in results.values()):.2f}")
+    print(f"cin_ff = {1e15 * cin:.2f}")
+    print(f"vmid_v = {vmid:.5f}")
+    print(f"vmid_err_mv = {1e3 * (vmid - VMID * 2 * vref):.2f}")
+    print(f"preset_us = {1e6 * settle:.3f}")
+    print(f"preset_step_mv = {1e3 * injection:.2f}")
+    print(f"idd_ua = {1e6 * idd:.2f}")
+    print(f"ireg_ua = {1e6 * ireg:.2f}")
 
 
 if __name__ == "__main__":
