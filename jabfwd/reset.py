@@ -1,0 +1,68 @@
+import re
+
+WIDTH = 20  # cfg_ack, cfg_rdata, ldo_en, vco_en, cp_en, preset, win_sel, band, lock, flag
+CHECKS = {
+    "driven": ["in_reset", "release", "run", "read"],
+    "unknown": ["in_reset", "release", "run"],
+}
+
+LINE = re.compile(r"^check (\w+) ([01xzXZ]+)$")
+
+
+def parse(text, scenario):
+    """Output vectors of one testbench run, by checkpoint name.
+
+    Every line must be a check line or the closing 'done', every expected checkpoint must
+    appear exactly once, and 'done' must come last.
+    """
+    expected = [f"{scenario}_{name}" for name in CHECKS[scenario]]
+    vectors = {}
+    done = False
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        if done:
+            raise ValueError(f"line {number} after done: {line!r}")
+        if line == "done":
+            done = True
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise ValueError(f"unparsed line {number}: {line!r}")
+        name, bits = match.groups()
+        if name not in expected:
+            raise ValueError(f"unexpected checkpoint {name}")
+        if name in vectors:
+            raise ValueError(f"checkpoint {name} printed twice")
+        if len(bits) != WIDTH:
+            raise ValueError(f"checkpoint {name} has {len(bits)} bits, not {WIDTH}")
+        vectors[name] = bits
+    missing = [name for name in expected if name not in vectors]
+    if missing:
+        raise ValueError(f"no checkpoint {', '.join(missing)}")
+    if not done:
+        raise ValueError("the testbench did not finish")
+    return vectors
+
+
+def unknown_bits(vectors):
+    """Output bits that are X or Z, summed over the checkpoints."""
+    return sum(sum(bit in "xzXZ" for bit in bits) for bits in vectors.values())
+
+
+CELL_COUNT = re.compile(r"^\s*(\d+)\s+cells\s*$", re.M)
+
+
+def synth_cells(log):
+    """Cell count of the last statistics in a Yosys log."""
+    counts = CELL_COUNT.findall(log)
+    if not counts:
+        raise ValueError("no cell count in the Yosys log")
+    return int(counts[-1])
+
+
+def latches(log):
+    """Latch cells left in the last statistics of a Yosys log."""
+    section = log.rsplit("Printing statistics", 1)[-1]
+    return sum(int(count) for count in re.findall(r"^\s*(\d+)\s+\$_?\w*DLATCH\w*", section, re.M))

@@ -1,0 +1,95 @@
+// Four-state reset check of jabfwd_ctrl, run once with every input driven and once with unknown inputs.
+`timescale 1ns / 1ps
+
+module jabfwd_ctrl_reset_tb;
+
+  localparam real CLK_HALF = 8.0;  // ns, 62.5 MHz
+
+  logic       clk, rst_n, fb4, link_idle, hi, lo;
+  logic       cfg_req, cfg_we;
+  logic [3:0] cfg_addr;
+  logic [7:0] cfg_wdata;
+  logic       cfg_ack;
+  logic [7:0] cfg_rdata;
+  logic       ldo_en, vco_en, cp_en, preset, win_sel, lock, flag;
+  logic [3:0] band;
+  logic       clk_run, fb4_run;
+  string      scenario;
+
+  jabfwd_ctrl dut (.*);
+
+  // CLOCKS
+  // fb4 runs at the clk rate, 3 ns behind, as it would in lock.
+  always begin
+    #CLK_HALF;
+    if (clk_run) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
+  end
+
+  always @(clk)
+    if (fb4_run) fb4 <= #3 clk;
+
+  task automatic report(input string name);
+    $display("check %s_%s %b", scenario, name,
+             {cfg_ack, cfg_rdata, ldo_en, vco_en, cp_en, preset, win_sel, band, lock, flag});
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) #(2 * CLK_HALF);
+  endtask
+
+  // STIMULUS
+  // rst_n starts unknown and falls at 1 ns, as at power-up, so that the asynchronous
+  // reset sees an edge even where no clock runs.
+  initial begin
+    if (!$value$plusargs("scenario=%s", scenario)) scenario = "driven";
+    rst_n = 1'bx;
+    #1 rst_n = 1'b0;
+
+    if (scenario == "driven") begin
+      {clk, fb4, link_idle, hi, lo} = 5'b00100;
+      {cfg_req, cfg_we, cfg_addr, cfg_wdata} = '0;
+      clk_run = 1'b1;
+      fb4_run = 1'b1;
+      cycles(10);
+      report("in_reset");
+      @(negedge clk) rst_n = 1'b1;
+      cycles(5);
+      report("release");
+      cycles(1500);
+      report("run");
+
+      // Status read through the toggle handshake
+      cfg_addr = 4'h2;
+      cfg_we   = 1'b0;
+      cycles(2);
+      cfg_req = ~cfg_req;
+      cycles(10);
+      report("read");
+    end else begin
+      // Every input but rst_n is unknown while reset is held. After release, clk runs and
+      // cfg_req is known, because the handshake acts on its first change. The analog inputs
+      // and the rest of the bus stay unknown until the sequencer could first read them.
+      {clk, fb4, link_idle, hi, lo} = 'x;
+      {cfg_req, cfg_we, cfg_addr, cfg_wdata} = 'x;
+      clk_run = 1'b0;
+      fb4_run = 1'b0;
+      cycles(10);
+      report("in_reset");
+      clk_run = 1'b1;
+      cfg_req = 1'b0;
+      cycles(10);
+      @(negedge clk) rst_n = 1'b1;
+      cycles(100);
+      report("release");
+      {link_idle, hi, lo} = 3'b100;
+      {cfg_we, cfg_addr, cfg_wdata} = '0;
+      fb4_run = 1'b1;
+      cycles(1500);
+      report("run");
+    end
+
+    $display("done");
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,73 @@
+from pathlib import Path
+
+import pytest
+
+from jabfwd import reset
+
+CASES = Path(__file__).parent / "cases" / "reset"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# TESTBENCH LOG
+
+def test_clean_runs_have_no_unknown_bits():
+    for scenario in reset.CHECKS:
+        vectors = reset.parse(read(f"{scenario}.log"), scenario)
+        assert list(vectors) == [f"{scenario}_{name}" for name in reset.CHECKS[scenario]]
+        assert reset.unknown_bits(vectors) == 0
+
+
+def test_one_unknown_output_counts_one():
+    assert reset.unknown_bits(reset.parse(read("one_x.log"), "driven")) == 1
+
+
+def test_unknown_and_floating_bits_add_up():
+    vectors = {"a": "x" + "0" * 19, "b": "zz" + "1" * 18}
+    assert reset.unknown_bits(vectors) == 3
+
+
+@pytest.mark.parametrize("name", ["garbled.log", "missing.log", "unfinished.log"])
+def test_bad_log_fails(name):
+    with pytest.raises(ValueError):
+        reset.parse(read(name), "driven")
+
+
+def test_empty_log_fails():
+    with pytest.raises(ValueError):
+        reset.parse("", "unknown")
+
+
+def test_log_of_the_other_scenario_fails():
+    with pytest.raises(ValueError):
+        reset.parse(read("driven.log"), "unknown")
+
+
+def test_short_vector_fails():
+    text = read("driven.log").replace("check driven_run 00000000011100000010", "check driven_run 0000000001110000001")
+    with pytest.raises(ValueError):
+        reset.parse(text, "driven")
+
+
+def test_line_after_done_fails():
+    with pytest.raises(ValueError):
+        reset.parse(read("driven.log") + "\nsome.sv:95: $finish called at 0 (1ps)\n", "driven")
+
+
+# YOSYS LOG
+
+def test_cell_count_and_no_latch():
+    log = read("yosys_stat.log")
+    assert reset.synth_cells(log) == 1955
+    assert reset.latches(log) == 0
+
+
+def test_latch_is_counted():
+    assert reset.latches(read("yosys_latch.log")) == 3
+
+
+def test_log_without_statistics_fails():
+    with pytest.raises(ValueError):
+        reset.synth_cells("ERROR: Module `jabfwd_ctrl' not found!\n")
