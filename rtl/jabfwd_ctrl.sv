@@ -421,8 +421,8 @@ module jabfwd_ctrl #(
             end
 
           // BAND SEARCH
-          // A trial bit is kept while the count is below 2W, so the search ends on the
-          // highest band that runs slower than the target at vmid.
+          // A trial bit is kept while the count is at most 2W. A count can read one high or
+          // low, so the search ends between 0.56 band steps above the target and one below.
           S_SEARCH:
             if (meas_fail || (meas_done && meas_count == '0)) begin
               state    <= S_FAIL;
@@ -438,10 +438,10 @@ module jabfwd_ctrl #(
                 state <= S_ACQUIRE;
                 timer <= '0;
                 cp_en <= 1'b1;
-                if (meas_count >= search_target) band_q <= band_q & ~trial;
+                if (meas_count > search_target) band_q <= band_q & ~trial;
               end else begin
                 trial       <= trial >> 1;
-                band_q      <= ((meas_count >= search_target) ? (band_q & ~trial) : band_q) | (trial >> 1);
+                band_q      <= ((meas_count > search_target) ? (band_q & ~trial) : band_q) | (trial >> 1);
                 meas_start  <= 1'b1;
                 meas_settle <= 8'(SETTLE);
                 meas_length <= search_window;
