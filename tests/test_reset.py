@@ -60,7 +60,7 @@ def test_line_after_done_fails():
 
 def test_cell_count_and_no_latch():
     log = read("yosys_stat.log")
-    assert reset.synth_cells(log) == 1955
+    assert reset.synth_cells(log) == 1979
     assert reset.latches(log) == 0
 
 

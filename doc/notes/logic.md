@@ -1,0 +1,203 @@
+# Control logic (jabfwd_ctrl)
+
+jabfwd_ctrl is one synthesisable SystemVerilog module in rtl/jabfwd_ctrl.sv, clocked by clk (ref/4, 60 to
+62.5 MHz). It brings the loop up, picks the capacitor band, declares lock and follows drift. Everything runs in the
+clk domain except two edge counters on fb4. rst_n resets every register asynchronously and is released through a
+two-flop synchroniser in each of the two domains. The logic never gates the bias or vregd, which are tied on in the
+analog top, so clk runs whatever the logic does.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | ref/4 |
+| rst_n | in | asynchronous reset, active low |
+| fb4 | in | fb/4, counted on both edges |
+| link_idle | in | 1 when a band step may disturb the link |
+| hi, lo | in | window comparator outputs |
+| cfg_req, cfg_we, cfg_addr[3:0], cfg_wdata[7:0] | in | register request (toggle handshake) |
+| cfg_ack, cfg_rdata[7:0] | out | acknowledge toggle and read data |
+| ldo_en, vco_en, cp_en, preset | out | regulator, oscillator and pump enables, filter preset to vmid |
+| win_sel | out | 1 calibration window, 0 tracking window |
+| band[3:0] | out | capacitor band B |
+| lock | out | lock |
+| flag | out | cal_fail or drift flag |
+
+Every output comes straight from a register, except band under override (a mux of two registers) and flag (an OR
+of two). hi, lo, link_idle and cfg_req each pass a two-flop synchroniser.
+
+## Sequencer
+
+The sequencer leaves off as soon as the enable bit is set, and that bit resets to 1, so the PLL starts on reset
+release without a register write. Clearing the enable bit returns it to off from any state. Times below are at
+62.5 MHz.
+
+| state | outputs | leaves when | time-out or bound |
+|---|---|---|---|
+| off | all enables low, preset high | enable set | none (waits for the register) |
+| ldo | ldo_en | after 64 clk | fixed, 1.0 us |
+| vco | ldo_en, vco_en, preset | after 64 clk | fixed, 1.0 us |
+| search | as vco | after four counts | 4 × (8 + 128 + drain) clk, about 9.1 us; a drain over 16 clk or a count of 0 ends in fail |
+| acquire | cp_en, preset for the first 10 clk, win_sel = 1 | after 10 + 128 clk (128 after a band step) | fixed, 2.2 us |
+| check | as acquire | at once | at most 4 steps, and a step beyond band 0 or 15 ends in fail |
+| compare | cp_en low, preset high | after at most two counts | drain over 16 clk ends in fail |
+| locking | win_sel = 0 | four good lock windows | 32 lock windows (about 20 us) end in fail |
+| track | lock | loss of lock, back to locking | none (locking bounds it) |
+| fail | ldo_en, vco_en, preset, flag | enable cleared | none |
+
+In fail, lock is low, flag is high and the pump is off with vctrl held at vmid. A dead oscillator gives a count of 0
+in the first search window and ends there. A target beyond the top or bottom band ends in the check.
+
+The pump sinks for about 100 ns after cp_en rises. We therefore raise cp_en with preset still high, and release
+preset 10 clk (160 ns at 62.5 MHz, 167 ns at 60 MHz) later, every time cp_en rises: after the search, after a
+compare, and after a band override. The pump's start never reaches vctrl.
+
+## Counting
+
+Two counters in the fb4 domain count rising and falling edges of fb4 while the window enable is high. The enable
+is a clk register that crosses through a two-flop synchroniser on fb4. The synchronised enable comes back through
+two clk flops, and the clk side takes the counters as a bus only when that returned enable is low and two successive
+samples agree. If fb4 stops inside a window, the returned enable never falls and the drain time-out ends the
+sequence in fail. Before each window a clk register clears the counters asynchronously, which is safe because the
+enable is low then.
+
+Both ends of the window are taken at an fb4 edge, so when fb4 runs exactly at the clk rate the count is 2W, with
+no phase dependence. A count is 11 bits, and each counter saturates. A measurement is a settle (8 clk after a band
+change, 32 clk for vctrl to return to vmid before a compare, 2 clk between lock windows), the window of W clk, and
+a drain of about 5 clk.
+
+## Band search
+
+The search is successive approximation over B with the filter preset to vmid and the pump off. Each of the four
+trials counts over the search window (W = 128 by default) after an 8-cycle settle. A trial bit is kept while the
+count is at most 2W, and dropped when it exceeds 2W. A count can read one high or low (1/256, 0.39 %, about 0.56
+band step), so the search ends on a band whose frequency at vmid lies between 0.56 step above the target and one
+step below it. The four counts and their bands are kept for the check.
+
+## Calibration-window check
+
+After the search the pump takes over, and after the fixed acquisition wait the check reads hi and lo of the
+calibration window, whether or not the loop has locked. With neither set, calibration is done. With hi set, B steps
+up by one (vctrl is high, so the band is slow); with lo set, it steps down. Each step is followed by another
+acquisition wait and check.
+
+The check never returns to a band it has just left. When a step is followed by the opposite answer (a reversal), the
+two bands are compared by their counts at vmid, and the band whose count lies nearer 2W is kept, the lower one on a
+tie. The logic can't see vctrl itself, but with Kvco alike in neighbouring bands the lock voltage lies from vmid in
+proportion to the band's frequency error at vmid, which the count measures. The search has usually counted both
+bands already (the search band, and the rejected trial just above it), so those counts are reused. A band without a
+count is counted with cp_en low and preset high, and the pump is then restarted under the preset rule above. After
+a reversal there is no further check, and the sequencer goes to lock detection.
+
+The choice is only as fine as one count. At the Kvco where reversals can happen at all (a band step wider than the
+window), both bands lie within about 0.15 V of vmid, so a near tie costs little.
+
+## Lock and loss of lock
+
+Lock detection counts fb4 over lock windows (W = 32 by default) with win_sel = 0. Lock is declared after four
+windows in a row whose count differs from 2W by at most 1 and in which neither hi nor lo of the tracking window
+held throughout. Lock is lost after two windows in a row whose count differs from 2W by more than 2, or two windows
+in a row with hi or lo held throughout. A loss sets the sticky loss bit, drops lock and returns to locking.
+
+## Drift tracker
+
+At the end of each lock window in locking or track, if hi or lo held throughout that window, the tracker steps B by
+one towards the window centre (up for hi, down for lo). It does so only while the tracker is enabled, no override is
+set, link_idle is high and B is not already at 0 or 15. Otherwise it raises the drift flag and waits, and the flag
+clears once a step is taken or vctrl is back inside. After a step the next two windows are not judged by the
+tracker or the loss rules, so the loop can settle.
+
+## Registers
+
+Requests use a toggle handshake. The host sets cfg_we, cfg_addr and cfg_wdata, then toggles cfg_req. While the
+synchronised cfg_req differs from cfg_ack, the logic performs the write, loads cfg_rdata with the addressed register
+one cycle later and then toggles cfg_ack. A write therefore reads back the new value. The bus must stay still from
+the toggle of cfg_req to the toggle of cfg_ack.
+
+| address | name | bits | access | reset |
+|---|---|---|---|---|
+| 0x0 | control | 0 enable, 1 band override, 2 tracker enable, 7:4 override band | read/write | 0x85 |
+| 0x1 | band | 3:0 band B as driven | read | 0x08 |
+| 0x2 | status | 0 lock, 1 sticky loss (write 1 to clear), 2 cal_fail, 3 drift flag, 4 hi, 5 lo | read | 0x00 |
+| 0x3 | count low | 7:0 of the last count | read | 0x00 |
+| 0x4 | count high | 2:0 of the last count, bits 10:8 | read | 0x00 |
+| 0x5 | search window | W of the search in clk, at least 8 | read/write | 128 |
+| 0x6 | lock window | W of lock detection in clk, at least 8 | read/write | 32 |
+| 0x7 | state | 3:0 sequencer state (table above, off = 0 to fail = 9) | read | 0x00 |
+
+A write below 8 to a window register is taken as 8. With override set, band[3:0] follows the override field at
+once, the sequencer skips the search and the check on its next start, and the tracker does not step.
+
+## Cosimulation top
+
+rtl/jabfwd_ctrl_cosim.sv wraps the module with one input vector in[19:0] and one output vector out[19:0], because
+vlnggen reorders ports. The bits are listed in the file. In a d_cosim instance the first node of each bracketed list
+is the most significant bit, so the input list starts with cfg_wdata[7] and ends with clk. A list in the other
+order gives a model whose outputs never move.
+
+The library was built with Verilator 5.046 through ngspice's vlnggen. vlnggen takes the library's name from an
+argument ending in .v, so the wrapper is passed through a link of that name:
+
+```
+mkdir -p build/cosim && cd build/cosim
+ln -sf ../../rtl/jabfwd_ctrl_cosim.sv jabfwd_ctrl_cosim.v
+ngspice -b /usr/local/share/ngspice/scripts/vlnggen +systemverilogext+v jabfwd_ctrl_cosim.v ../../rtl/jabfwd_ctrl.sv
+```
+
+It writes jabfwd_ctrl_cosim.so without a warning. ngspice must be given the script's full path, and an option with
+a leading dash (such as -sv) is taken by ngspice itself, hence the plus option. A short deck with ideal 62.5 MHz
+clk and fb4 through adc_bridge loaded the library and ran 20 us: ldo_en rose 3 clk after reset release, cp_en at
+11.28 us, preset fell 160 ns later and lock rose at 16.06 us.
+
+## Verification
+
+The reset bench (`signoff sim signoff/jabfwd.toml reset --out build/logic/reset`) compiles the module and
+rtl/tb/jabfwd_ctrl_reset_tb.sv with Icarus (iverilog -g2012) and runs the testbench twice.
+
+- driven: every input is known, clk and fb4 run during reset, and the testbench reads the status register at the
+  end.
+- unknown: every input but rst_n is X while reset is held, clk included. After release clk runs and cfg_req is
+  known, because the handshake acts on its first change. fb4, hi, lo, link_idle and the rest of the bus stay X for
+  100 clk, which is before the sequencer first reads them, and then become known.
+
+rst_n starts unknown and falls at 1 ns, as at power-up, so the asynchronous reset sees an edge even with no clock.
+Each run prints the 20 output bits in reset, shortly after release, after 1500 clk (by then locked) and after the
+read. The bench counts X and Z bits over all of them and prints unknown_outputs. A compile failure, a missing or
+extra checkpoint or any unparsed line fails the bench. It also runs `yosys -p "read_slang rtl/jabfwd_ctrl.sv;
+synth -top jabfwd_ctrl"` and fails on an error or an inferred latch.
+
+| run | result |
+|---|---|
+| reset bench, reset.unknown_outputs | 0 (both runs) |
+| Yosys synth, cells | 1979 (308 flip-flops), no latch |
+| Verilator --lint-only -Wall | no warning |
+| design check, failures of 269 cases | 0 |
+
+The design check, rtl/tb/jabfwd_ctrl_search_tb.sv, is a self-checking testbench with a counting stand-in of the
+loop. The stand-in oscillator runs at (1 + 0.007 (B - 8)) (1 + krel (vctrl - vmid)) of the target, and with the
+pump on vctrl settles to the band's lock voltage (limited to 0.2 to 0.9 V) with a 300 ns time constant. It is not
+the model, and its results are a design check only. It is run by hand:
+
+```
+iverilog -g2012 -o build/check/search.vvp rtl/jabfwd_ctrl.sv rtl/tb/jabfwd_ctrl_search_tb.sv
+vvp -n build/check/search.vvp
+```
+
+| cases | what is checked | result |
+|---|---|---|
+| DR3: target swept across every search boundary (bands 0.5 to 14.8) in 0.1 % steps at two fb4 phases, 202 | search band within one of the nearest band, lock within 1500 clk (25 us at 60 MHz), preset released at least 150 ns after cp_en | 0 failures, latest lock at 1128 clk |
+| DR2: 300 MHz/V, thresholds 10 mV inward, target across one band step in 5 MHz steps, 13 | as above | 0 failures, latest lock at 999 clk |
+| reversal: 200 MHz/V, so a step is wider than the window, 29 | as above, at most three band changes in the check, kept band nearest vmid to within one count | 3 reversals, 0 failures, latest lock at 1258 clk |
+| reversal choice: window narrowed to 20 mV, 21 | kept band nearest vmid to within one count | 17 reversals, 0 failures |
+| dead oscillator, target above band 15 | cal_fail, flag high, no lock | 0 failures |
+| tracker | steps up while link_idle is high; with it low, flag and loss of lock; steps again once idle | 0 failures |
+| registers | window write and read-back, sticky loss and its clear, band read-back, enable cleared turns every enable off | 0 failures |
+
+Two changes were seen to be caught: a preset hold of 9 clk (144 ns) failed 244 cases, and the reversal keeping the
+band farther from vmid failed 4 of the narrow-window cases. Keeping a search bit only below 2W (instead of at most
+2W) left the search up to two bands low in 36 of the DR3 cases, which is why the rule is at most 2W.
+
+At 60 MHz the latest lock seen, 1258 clk, is 21.0 us from reset release. Lock detection takes about 160 clk (four
+windows of 32 with their settle and drain), against the 2.1 us of the plan's budget.
+
+Not done here: the logic bench around the behavioural model (logic.failures, logic.cases, logic.cal_fail_caught),
+which needs the model, and the flow. The inputs clk and fb4 leave vregd with a 1.0 V swing and still need level
+shifting when the logic is placed.
