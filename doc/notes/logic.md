@@ -139,11 +139,11 @@ argument ending in .v, so the wrapper is passed through a link of that name:
 ```
 mkdir -p build/cosim && cd build/cosim
 ln -sf ../../rtl/jabfwd_ctrl_cosim.sv jabfwd_ctrl_cosim.v
-ngspice -b /usr/local/share/ngspice/scripts/vlnggen +systemverilogext+v jabfwd_ctrl_cosim.v ../../rtl/jabfwd_ctrl.sv
+ngspice vlnggen +systemverilogext+v jabfwd_ctrl_cosim.v ../../rtl/jabfwd_ctrl.sv
 ```
 
-It writes jabfwd_ctrl_cosim.so without a warning. ngspice must be given the script's full path, and an option with
-a leading dash (such as -sv) is taken by ngspice itself, hence the plus option. A short deck with ideal 62.5 MHz
+It writes jabfwd_ctrl_cosim.so without a warning. An option with a leading dash (such as -sv) is taken by ngspice
+itself and the script then does nothing, hence the plus option. A short deck with ideal 62.5 MHz
 clk and fb4 through adc_bridge loaded the library and ran 20 us: ldo_en rose 3 clk after reset release, cp_en at
 11.28 us, preset fell 160 ns later and lock rose at 16.06 us.
 
