@@ -3,7 +3,7 @@ import re
 WIDTH = 20  # cfg_ack, cfg_rdata, ldo_en, vco_en, cp_en, preset, win_sel, band, lock, flag
 CHECKS = {
     "driven": ["in_reset", "release", "run", "read"],
-    "unknown": ["in_reset", "release", "run"],
+    "x_inputs": ["in_reset", "release", "run"],
 }
 
 LINE = re.compile(r"^check (\w+) ([01xzXZ]+)$")

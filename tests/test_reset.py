@@ -37,12 +37,12 @@ def test_bad_log_fails(name):
 
 def test_empty_log_fails():
     with pytest.raises(ValueError):
-        reset.parse("", "unknown")
+        reset.parse("", "x_inputs")
 
 
 def test_log_of_the_other_scenario_fails():
     with pytest.raises(ValueError):
-        reset.parse(read("driven.log"), "unknown")
+        reset.parse(read("driven.log"), "x_inputs")
 
 
 def test_short_vector_fails():

@@ -65,7 +65,7 @@ module jabfwd_ctrl_reset_tb;
       cfg_req = ~cfg_req;
       cycles(10);
       report("read");
-    end else begin
+    end else if (scenario == "x_inputs") begin
       // Every input but rst_n is unknown while reset is held. After release, clk runs and
       // cfg_req is known, because the handshake acts on its first change. The analog inputs
       // and the rest of the bus stay unknown until the sequencer could first read them.
@@ -86,6 +86,9 @@ module jabfwd_ctrl_reset_tb;
       fb4_run = 1'b1;
       cycles(1500);
       report("run");
+    end else begin
+      $display("no scenario %s", scenario);
+      $finish(0);
     end
 
     $display("done");

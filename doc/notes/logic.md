@@ -154,7 +154,7 @@ rtl/tb/jabfwd_ctrl_reset_tb.sv with Icarus (iverilog -g2012) and runs the testbe
 
 - driven: every input is known, clk and fb4 run during reset, and the testbench reads the status register at the
   end.
-- unknown: every input but rst_n is X while reset is held, clk included. After release clk runs and cfg_req is
+- x_inputs: every input but rst_n is X while reset is held, clk included. After release clk runs and cfg_req is
   known, because the handshake acts on its first change. fb4, hi, lo, link_idle and the rest of the bus stay X for
   100 clk, which is before the sequencer first reads them, and then become known.
 
