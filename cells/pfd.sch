@@ -64,39 +64,41 @@ C {lab_pin.sym} 20 200 0 0 {name=l34 lab=vdd}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 200 0 0 {name=xfb_clk VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 200 0 0 {name=l35 lab=fb_n}
 C {lab_pin.sym} 340 200 0 0 {name=l36 lab=fb_ck}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=Mup_arm1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=l37 lab=up_xm}
-C {lab_pin.sym} 580 200 0 0 {name=l38 lab=rst}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=Mup_rst1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 230 0 0 {name=l37 lab=up_rm}
+C {lab_pin.sym} 580 200 0 0 {name=l38 lab=upb}
 C {lab_pin.sym} 620 170 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 620 200 0 0 {name=l40 lab=vdd}
-T {armed while clock low} 580 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=Mup_arm2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Reset pulls qb up from the final outputs, sized to win over the set stack before x has fallen.} 580 245 0 0 0.2 0.2 {}
+T {armed while clock low} 880 245 0 0 0.2 0.2 {}
+T {x discharged once up and dn are both high} 1180 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=Mup_arm l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 230 0 0 {name=l41 lab=up_x}
 C {lab_pin.sym} 880 200 0 0 {name=l42 lab=ref_ck}
-C {lab_pin.sym} 920 170 0 0 {name=l43 lab=up_xm}
+C {lab_pin.sym} 920 170 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 920 200 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mup_disarm l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mup_disarm l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l45 lab=up_x}
-C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=rst}
-C {lab_pin.sym} 1220 230 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=dn}
+C {lab_pin.sym} 1220 230 0 0 {name=l47 lab=up_r}
 C {lab_pin.sym} 1220 200 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=Mup_pre l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 0 {name=l49 lab=up_qb}
 C {lab_pin.sym} 1480 200 0 0 {name=l50 lab=ref_ck}
 C {lab_pin.sym} 1520 170 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1520 200 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mup_set1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mup_set1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l53 lab=up_qb}
 C {lab_pin.sym} 1780 200 0 0 {name=l54 lab=ref_ck}
 C {lab_pin.sym} 1820 230 0 0 {name=l55 lab=up_m}
 C {lab_pin.sym} 1820 200 0 0 {name=l56 lab=vss}
 T {sets on rising clock} 1780 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=Mup_set2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=Mup_set2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l57 lab=up_m}
 C {lab_pin.sym} 2080 200 0 0 {name=l58 lab=up_x}
 C {lab_pin.sym} 2120 230 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 2120 200 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mup_clear l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mup_clear l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l61 lab=up_qb}
 C {lab_pin.sym} -20 400 0 0 {name=l62 lab=up_x}
 C {lab_pin.sym} 20 370 0 0 {name=l63 lab=vdd}
@@ -112,39 +114,41 @@ C {lab_pin.sym} 620 370 0 0 {name=l69 lab=up_k}
 C {lab_pin.sym} 580 400 0 0 {name=l70 lab=up_qb}
 C {lab_pin.sym} 620 430 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=Mdn_arm1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 430 0 0 {name=l73 lab=dn_xm}
-C {lab_pin.sym} 880 400 0 0 {name=l74 lab=rst}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=Mdn_rst1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 430 0 0 {name=l73 lab=dn_rm}
+C {lab_pin.sym} 880 400 0 0 {name=l74 lab=dnb}
 C {lab_pin.sym} 920 370 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 920 400 0 0 {name=l76 lab=vdd}
-T {armed while clock low} 880 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=Mdn_arm2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Reset pulls qb up from the final outputs, sized to win over the set stack before x has fallen.} 880 445 0 0 0.2 0.2 {}
+T {armed while clock low} 1180 445 0 0 0.2 0.2 {}
+T {x discharged once up and dn are both high} 1480 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=Mdn_arm l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 430 0 0 {name=l77 lab=dn_x}
 C {lab_pin.sym} 1180 400 0 0 {name=l78 lab=fb_ck}
-C {lab_pin.sym} 1220 370 0 0 {name=l79 lab=dn_xm}
+C {lab_pin.sym} 1220 370 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1220 400 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=Mdn_disarm l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=Mdn_disarm l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=l81 lab=dn_x}
-C {lab_pin.sym} 1480 400 0 0 {name=l82 lab=rst}
-C {lab_pin.sym} 1520 430 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 1480 400 0 0 {name=l82 lab=up}
+C {lab_pin.sym} 1520 430 0 0 {name=l83 lab=dn_r}
 C {lab_pin.sym} 1520 400 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=Mdn_pre l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 430 0 0 {name=l85 lab=dn_qb}
 C {lab_pin.sym} 1780 400 0 0 {name=l86 lab=fb_ck}
 C {lab_pin.sym} 1820 370 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 1820 400 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=Mdn_set1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=Mdn_set1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 0 {name=l89 lab=dn_qb}
 C {lab_pin.sym} 2080 400 0 0 {name=l90 lab=fb_ck}
 C {lab_pin.sym} 2120 430 0 0 {name=l91 lab=dn_m}
 C {lab_pin.sym} 2120 400 0 0 {name=l92 lab=vss}
 T {sets on rising clock} 2080 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mdn_set2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mdn_set2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l93 lab=dn_m}
 C {lab_pin.sym} -20 600 0 0 {name=l94 lab=dn_x}
 C {lab_pin.sym} 20 630 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=Mdn_clear l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=Mdn_clear l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l97 lab=dn_qb}
 C {lab_pin.sym} 280 600 0 0 {name=l98 lab=dn_x}
 C {lab_pin.sym} 320 570 0 0 {name=l99 lab=vdd}
@@ -160,107 +164,107 @@ C {lab_pin.sym} 920 570 0 0 {name=l105 lab=dn_k}
 C {lab_pin.sym} 880 600 0 0 {name=l106 lab=dn_qb}
 C {lab_pin.sym} 920 630 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=Mrst_p1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 0 {name=l109 lab=rst_m}
-C {lab_pin.sym} 1180 600 0 0 {name=l110 lab=upb}
-C {lab_pin.sym} 1220 570 0 0 {name=l111 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=Mup_rst2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 0 {name=l109 lab=up_qb}
+C {lab_pin.sym} 1180 600 0 0 {name=l110 lab=dnb}
+C {lab_pin.sym} 1220 570 0 0 {name=l111 lab=up_rm}
 C {lab_pin.sym} 1220 600 0 0 {name=l112 lab=vdd}
-T {reset when both outputs high} 1180 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=Mrst_p2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 0 {name=l113 lab=rst}
-C {lab_pin.sym} 1480 600 0 0 {name=l114 lab=dnb}
-C {lab_pin.sym} 1520 570 0 0 {name=l115 lab=rst_m}
+T {second device of each reset stack} 1180 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=Mdn_rst2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 0 {name=l113 lab=dn_qb}
+C {lab_pin.sym} 1480 600 0 0 {name=l114 lab=upb}
+C {lab_pin.sym} 1520 570 0 0 {name=l115 lab=dn_rm}
 C {lab_pin.sym} 1520 600 0 0 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=Mrst_n1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 0 {name=l117 lab=rst}
-C {lab_pin.sym} 1780 600 0 0 {name=l118 lab=upb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=Mup_disarm2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 0 {name=l117 lab=up_r}
+C {lab_pin.sym} 1780 600 0 0 {name=l118 lab=up}
 C {lab_pin.sym} 1820 630 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=Mrst_n2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 0 {name=l121 lab=rst}
-C {lab_pin.sym} 2080 600 0 0 {name=l122 lab=dnb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=Mdn_disarm2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 0 {name=l121 lab=dn_r}
+C {lab_pin.sym} 2080 600 0 0 {name=l122 lab=dn}
 C {lab_pin.sym} 2120 630 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 2120 600 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=Mup_a_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=Mup_a_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l125 lab=up_a}
 C {lab_pin.sym} -20 800 0 0 {name=l126 lab=up_qb}
 C {lab_pin.sym} 20 830 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=Mup_a_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=Mup_a_p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 830 0 0 {name=l129 lab=up_a}
 C {lab_pin.sym} 280 800 0 0 {name=l130 lab=up_qb}
 C {lab_pin.sym} 320 770 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 320 800 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=Mupb_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=Mupb_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l133 lab=upb}
 C {lab_pin.sym} 580 800 0 0 {name=l134 lab=up_a}
 C {lab_pin.sym} 620 830 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l136 lab=vss}
 T {drives pump switches} 580 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=Mupb_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=Mupb_p l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 830 0 0 {name=l137 lab=upb}
 C {lab_pin.sym} 880 800 0 0 {name=l138 lab=up_a}
 C {lab_pin.sym} 920 770 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 920 800 0 0 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=Mup_tg_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=Mup_tg_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l141 lab=up_t}
 C {lab_pin.sym} 1180 800 0 0 {name=l142 lab=vdd}
 C {lab_pin.sym} 1220 830 0 0 {name=l143 lab=up_qb}
 C {lab_pin.sym} 1220 800 0 0 {name=l144 lab=vss}
 T {matches inverter delay} 1180 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=Mup_tg_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=Mup_tg_p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 830 0 0 {name=l145 lab=up_t}
 C {lab_pin.sym} 1480 800 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 1520 770 0 0 {name=l147 lab=up_qb}
 C {lab_pin.sym} 1520 800 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=Mup_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=Mup_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l149 lab=up}
 C {lab_pin.sym} 1780 800 0 0 {name=l150 lab=up_t}
 C {lab_pin.sym} 1820 830 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1820 800 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=Mup_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=Mup_p l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 830 0 0 {name=l153 lab=up}
 C {lab_pin.sym} 2080 800 0 0 {name=l154 lab=up_t}
 C {lab_pin.sym} 2120 770 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 2120 800 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mdn_a_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mdn_a_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l157 lab=dn_a}
 C {lab_pin.sym} -20 1000 0 0 {name=l158 lab=dn_qb}
 C {lab_pin.sym} 20 1030 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=Mdn_a_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=Mdn_a_p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1030 0 0 {name=l161 lab=dn_a}
 C {lab_pin.sym} 280 1000 0 0 {name=l162 lab=dn_qb}
 C {lab_pin.sym} 320 970 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 320 1000 0 0 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mdnb_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mdnb_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l165 lab=dnb}
 C {lab_pin.sym} 580 1000 0 0 {name=l166 lab=dn_a}
 C {lab_pin.sym} 620 1030 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l168 lab=vss}
 T {drives pump switches} 580 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=Mdnb_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=Mdnb_p l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1030 0 0 {name=l169 lab=dnb}
 C {lab_pin.sym} 880 1000 0 0 {name=l170 lab=dn_a}
 C {lab_pin.sym} 920 970 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 920 1000 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Mdn_tg_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Mdn_tg_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l173 lab=dn_t}
 C {lab_pin.sym} 1180 1000 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 1220 1030 0 0 {name=l175 lab=dn_qb}
 C {lab_pin.sym} 1220 1000 0 0 {name=l176 lab=vss}
 T {matches inverter delay} 1180 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=Mdn_tg_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=Mdn_tg_p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1030 0 0 {name=l177 lab=dn_t}
 C {lab_pin.sym} 1480 1000 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1520 970 0 0 {name=l179 lab=dn_qb}
 C {lab_pin.sym} 1520 1000 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=Mdn_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=Mdn_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 0 {name=l181 lab=dn}
 C {lab_pin.sym} 1780 1000 0 0 {name=l182 lab=dn_t}
 C {lab_pin.sym} 1820 1030 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 1820 1000 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=Mdn_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=Mdn_p l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1030 0 0 {name=l185 lab=dn}
 C {lab_pin.sym} 2080 1000 0 0 {name=l186 lab=dn_t}
 C {lab_pin.sym} 2120 970 0 0 {name=l187 lab=vdd}
@@ -283,17 +287,17 @@ C {lab_pin.sym} 1200 1230 0 0 {name=l198 lab=vss}
 C {capa.sym} 1500 1200 0 0 {name=Cw_fb_ck m=1 value=3f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1500 1170 0 0 {name=l199 lab=fb_ck}
 C {lab_pin.sym} 1500 1230 0 0 {name=l200 lab=vss}
-C {capa.sym} 1800 1200 0 0 {name=Cw_rst m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1170 0 0 {name=l201 lab=rst}
+C {capa.sym} 1800 1200 0 0 {name=Cw_up_r m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1800 1170 0 0 {name=l201 lab=up_r}
 C {lab_pin.sym} 1800 1230 0 0 {name=l202 lab=vss}
-C {capa.sym} 2100 1200 0 0 {name=Cw_rst_m m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2100 1170 0 0 {name=l203 lab=rst_m}
+C {capa.sym} 2100 1200 0 0 {name=Cw_dn_r m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2100 1170 0 0 {name=l203 lab=dn_r}
 C {lab_pin.sym} 2100 1230 0 0 {name=l204 lab=vss}
 C {capa.sym} 0 1400 0 0 {name=Cw_up_x m=1 value=3f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 1370 0 0 {name=l205 lab=up_x}
 C {lab_pin.sym} 0 1430 0 0 {name=l206 lab=vss}
-C {capa.sym} 300 1400 0 0 {name=Cw_up_xm m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1370 0 0 {name=l207 lab=up_xm}
+C {capa.sym} 300 1400 0 0 {name=Cw_up_rm m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 300 1370 0 0 {name=l207 lab=up_rm}
 C {lab_pin.sym} 300 1430 0 0 {name=l208 lab=vss}
 C {capa.sym} 600 1400 0 0 {name=Cw_up_qb m=1 value=3f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 600 1370 0 0 {name=l209 lab=up_qb}
@@ -307,8 +311,8 @@ C {lab_pin.sym} 1200 1430 0 0 {name=l214 lab=vss}
 C {capa.sym} 1500 1400 0 0 {name=Cw_dn_x m=1 value=3f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1500 1370 0 0 {name=l215 lab=dn_x}
 C {lab_pin.sym} 1500 1430 0 0 {name=l216 lab=vss}
-C {capa.sym} 1800 1400 0 0 {name=Cw_dn_xm m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1370 0 0 {name=l217 lab=dn_xm}
+C {capa.sym} 1800 1400 0 0 {name=Cw_dn_rm m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1800 1370 0 0 {name=l217 lab=dn_rm}
 C {lab_pin.sym} 1800 1430 0 0 {name=l218 lab=vss}
 C {capa.sym} 2100 1400 0 0 {name=Cw_dn_qb m=1 value=3f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2100 1370 0 0 {name=l219 lab=dn_qb}
