@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from jabfwd import measure, pump  # noqa: E402
+from jabfwd import measure, pump, spur  # noqa: E402
 from jabfwd.bench import BenchError, kit, require, run, setup  # noqa: E402
 
-CELLS = ["bias", "pfd", "cp"]
+CELLS = ["bias", "pfd", "cp", "lf"]
 PERIOD = 4e-9
 EDGE = 50e-12
 START = 1e-9  # first ref edge
@@ -17,6 +17,16 @@ SETTLED = 4  # cycles averaged at the end
 MAX_STEP = 5e-12
 VOUT = 0.55
 EDGES = (0.2, 0.9)  # out levels where the kick is also taken
+
+# SPUR RUN
+SPUR_PERIOD = 1 / 240e6  # lowest reference, where the spur is largest
+SPUR_CYCLES = 40
+SPUR_WINDOW = 8  # cycles in each DFT, the last two windows must agree
+VMID = 0.52
+# Oscillator and comparator load on vctrl beside the lf cell, 0.53 pF from the loop bench's AC fit of the loaded
+# node at tt. That fit also holds the pump's own output capacitance, which this bench therefore counts twice.
+C_VCTRL = 0.53e-12
+KVCO_MAX = 600e6  # top of the planned Kvco range, until the oscillator bench gives its own
 UNUSED_BIAS = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_win", "ib_drv"]
 
 
@@ -29,7 +39,7 @@ def lower(data):
 def common(header, netlist, vdd, vlogic):
     text = Path(netlist).read_text()
     require(text, CELLS, f"netlist {netlist}")
-    cells = kit(text, ["sg13g2_inv_2", "sg13g2_tiehi"])
+    cells = kit(text, ["sg13g2_inv_2", "sg13g2_tiehi", "sg13g2_tielo"])
     unused = "\n".join(f"R{name} {name} 0 20k" for name in UNUSED_BIAS)
     return f"""* pfd and cp bench
 .include {header}
@@ -49,13 +59,13 @@ Xcp vdd_cp 0 en ib up upb dn dnb out cp
 """
 
 
-def clock(delay, high):
-    """PWL for an inverter input whose output rises at delay + k * PERIOD."""
+def clock(delay, high, period=PERIOD, cycles=CYCLES):
+    """PWL for an inverter input whose output rises at delay + k * period."""
     points = [(0.0, high)]
-    for k in range(CYCLES + 1):
-        edge = delay + k * PERIOD
+    for k in range(cycles + 1):
+        edge = delay + k * period
         points += [(edge - EDGE / 2, high), (edge + EDGE / 2, 0.0),
-                   (edge + PERIOD / 2 - EDGE / 2, 0.0), (edge + PERIOD / 2 + EDGE / 2, high)]
+                   (edge + period / 2 - EDGE / 2, 0.0), (edge + period / 2 + EDGE / 2, high)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
@@ -82,6 +92,53 @@ wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(Vout) i(Vsupply_pfd) i(Vsupply_cp)
 """
     run(folder, name, deck)
     return lower(measure.read_wrdata(folder / f"{name}.txt"))
+
+
+def spur_run(folder, head, offset, vlogic):
+    name = "spur"
+    stop = START + SPUR_CYCLES * SPUR_PERIOD
+    deck = head + f"""
+Vref_in ref_in 0 pwl({clock(START, vlogic, SPUR_PERIOD, SPUR_CYCLES)})
+Vfb_in fb_in 0 pwl({clock(START + offset, vlogic, SPUR_PERIOD, SPUR_CYCLES)})
+Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
+Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
+Vmid vmid 0 {VMID}
+Xpreset preset vdd 0 sg13g2_tielo
+Xlf out 0 vmid preset lf
+Cload_vctrl out 0 {C_VCTRL:.4g}
+.ic v(out)={VOUT} v(xlf.vc1)={VOUT}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6e} 0 {MAX_STEP:.3g}
+wrdata {name}.txt v(ref) v(fb) v(out)
+.endc
+.end
+"""
+    run(folder, name, deck)
+    return lower(measure.read_wrdata(folder / f"{name}.txt"))
+
+
+def ripple(data, offset, vlogic):
+    """vctrl's component at fref over the last cycles, its peak-to-peak over the last cycle and its drift a cycle."""
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], vlogic / 2, "rise")
+    fb = measure.crossings(t, data["v(fb)"], vlogic / 2, "rise")
+    if ref.size < SPUR_CYCLES or fb.size < SPUR_CYCLES:
+        raise BenchError(f"spur run: {ref.size} ref and {fb.size} fb edges, expected {SPUR_CYCLES}")
+    error = measure.phase_error(ref, fb)
+    if np.max(np.abs(error - offset)) > 0.5e-12:
+        raise BenchError(f"spur run: offset {error.min() * 1e12:.2f} to {error.max() * 1e12:.2f} ps, "
+                         f"wanted {offset * 1e12:.2f} ps")
+    # windows end in the quiet half period before the last ref edge
+    stop = ref[-1] - SPUR_PERIOD / 2
+    # The offset nulls the charge with out held, not on the filter, so vctrl still drifts slowly and the
+    # ripple grows with it. The drift is taken off the DFT and printed, and the two windows may differ by 5 %.
+    amplitude = spur.settled_fundamental(t, data["v(out)"], 1 / SPUR_PERIOD, stop, SPUR_WINDOW, 0.05, 2e-6)
+    last = (t >= stop - SPUR_PERIOD) & (t <= stop)
+    start = stop - SPUR_WINDOW * SPUR_PERIOD
+    drift = (np.interp(stop, t, data["v(out)"]) - np.interp(start, t, data["v(out)"])) / SPUR_WINDOW
+    return amplitude, float(np.ptp(data["v(out)"][last])), float(drift)
 
 
 # MEASUREMENT
@@ -125,6 +182,9 @@ def main():
         data = phase_run(folder, head, 0.0, vlogic, vout)
         kicks[vout] = net_charge(data, 0.0, vlogic)[0]
 
+    offset = spur.zero_crossing(pump.PHASES, charges)
+    amplitude, peak, drift = ripple(spur_run(folder, head, offset, vlogic), offset, vlogic)
+
     ratio = pump.gain_ratio(pump.PHASES, charges)
     gain = pump.large_gain(pump.PHASES, charges)
     for phase, charge in zip(pump.PHASES, charges):
@@ -133,12 +193,20 @@ def main():
     print(f"kick_fc = {charges[pump.PHASES.index(0.0)] * 1e15:.4f}")
     for vout, charge in kicks.items():
         print(f"kick_out{round(vout * 100)}_fc = {charge * 1e15:.4f}")
+    worst = spur.largest_magnitude(list(kicks.values()) + [charges[pump.PHASES.index(0.0)]])
+    print(f"kick_worst_fc = {worst * 1e15:.4f}")
     print(f"gain_ua = {gain * 1e6:.2f}")
     print(f"gain_lock_ua = {pump.lock_gain(pump.PHASES, charges) * 1e6:.2f}")
     print(f"min_pulse_ps = {width['up'] * 1e12:.1f}")
     print(f"min_pulse_dn_ps = {width['dn'] * 1e12:.1f}")
     print(f"pfd_uw = {power['pfd'] * 1e6:.1f}")
     print(f"cp_uw = {power['cp'] * 1e6:.1f}")
+    print(f"lock_offset_ps = {offset * 1e12:.2f}")
+    print(f"vctrl_fref_mv = {amplitude * 1e3:.4f}")
+    print(f"vctrl_ripple_mv = {peak * 1e3:.3f}")
+    print(f"vctrl_drift_mv = {drift * 1e3:.4f}")
+    # provisional until the model takes the largest Kvco that the oscillator bench measures
+    print(f"spur_dbc_600 = {spur.spur_dbc(KVCO_MAX, amplitude, 1 / SPUR_PERIOD):.2f}")
 
 
 if __name__ == "__main__":

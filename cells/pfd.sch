@@ -206,13 +206,13 @@ C {lab_pin.sym} 920 830 0 0 {name=l137 lab=upb}
 C {lab_pin.sym} 880 800 0 0 {name=l138 lab=up_a}
 C {lab_pin.sym} 920 770 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 920 800 0 0 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=Mup_tg_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=Mup_tg_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l141 lab=up_t}
 C {lab_pin.sym} 1180 800 0 0 {name=l142 lab=vdd}
 C {lab_pin.sym} 1220 830 0 0 {name=l143 lab=up_qb}
 C {lab_pin.sym} 1220 800 0 0 {name=l144 lab=vss}
-T {matches inverter delay} 1180 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=Mup_tg_p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Sized a little slower than the first inverter, so that upb falls before up rises and the source and sink always have a path.} 1180 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=Mup_tg_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 830 0 0 {name=l145 lab=up_t}
 C {lab_pin.sym} 1480 800 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 1520 770 0 0 {name=l147 lab=up_qb}
@@ -248,13 +248,13 @@ C {lab_pin.sym} 920 1030 0 0 {name=l169 lab=dnb}
 C {lab_pin.sym} 880 1000 0 0 {name=l170 lab=dn_a}
 C {lab_pin.sym} 920 970 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 920 1000 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Mdn_tg_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Mdn_tg_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l173 lab=dn_t}
 C {lab_pin.sym} 1180 1000 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 1220 1030 0 0 {name=l175 lab=dn_qb}
 C {lab_pin.sym} 1220 1000 0 0 {name=l176 lab=vss}
-T {matches inverter delay} 1180 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=Mdn_tg_p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Sized a little slower than the first inverter, so that upb falls before up rises and the source and sink always have a path.} 1180 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=Mdn_tg_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1030 0 0 {name=l177 lab=dn_t}
 C {lab_pin.sym} 1480 1000 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1520 970 0 0 {name=l179 lab=dn_qb}
