@@ -2,11 +2,11 @@
 
 The pfd is a tri-state detector built from transistors on the 1.2 V supply. Each input has its own level
 shifter, set-reset stage and output pair, and the up and dn halves are drawn alike so that their delays match.
-The reset is taken from the final outputs, not from the set-reset stages. Every delay between a set-reset stage and
-its output is therefore inside the reset loop, and both outputs must have swung fully before either one is
-cleared. This places the pulse-forming delay in the forward path, as in the RF synthesizer thesis (section 5.2.3,
-Phase frequency detectors). A slower gate or a heavier load makes the minimum pulse longer and adds reference
-feedthrough, but it cannot open a dead zone.
+The reset is taken from the final outputs and acts straight on the set-reset stages, with no reset gate between.
+Every delay between a set-reset stage and its outputs is therefore inside the reset loop, and both outputs must
+have swung before either one is cleared. This places the pulse-forming delay in the forward path, as in the RF
+synthesizer thesis (section 5.2.3, Phase frequency detectors). A slower gate or a heavier load makes the minimum
+pulse longer, but it cannot open a dead zone.
 
 | port | direction | function |
 |---|---|---|
@@ -23,43 +23,124 @@ pull-down on one side of a weak cross-coupled PMOS latch, and an NMOS pass devic
 other side down when the input is low. At 1.0 V the pass device has 0.2 V of gate drive and is off. The latch
 output goes through one inverter to the clock of the set-reset stage.
 
-## Set-reset stage
+## Set-reset stage and reset
 
 Each half is a dynamic set stage with a static output node qb:
-- While the clock is low and rst is low, node x is charged through two series PMOS devices.
+- While the clock is low, node x is charged through one PMOS and qb is held high.
 - A rising clock discharges qb through the NMOS stack (clock and x), which sets the half.
-- rst discharges x, and x low turns on a PMOS that pulls qb high, which clears the half.
+- Once upb and dnb are both low, a PMOS stack gated by them pulls qb high. It is sized to win over the set stack
+  before x has fallen, so the end of the pulse is one stage after the later of upb and dnb.
+- Once up and dn are both high, an NMOS stack gated by them discharges x. x low releases the set stack and turns
+  on a PMOS that holds qb high after the reset stacks let go.
 - x stays low until the clock falls, so a clock that is still high after the reset cannot set the half again.
+
+A half that is set is also cleared when its own clock falls, because qb is held high while the clock is low.
+Pulses are far shorter than the 2 ns high phase, so this only limits the output for phase errors near half a
+period.
 
 After a reset, x would float low for the rest of the clock high phase, and leakage at 125 C could raise it
 far enough to set the half again. A weak keeper (two 0.3 um / 1 um NMOS in series, gated by the clock and qb)
-holds x low while the clock is high and the half is clear. It is off while x is charged, and too weak to pull x
-down in the 50 ps that qb takes to fall when the half is set. In a design deck at the slow corner with ref and fb
-at 10 MHz (50 ns high phases), x stayed below 1 mV and no extra pulse came out.
+holds x low while the clock is high and the half is clear. It is too weak to pull x down in the time qb takes to
+fall when the half is set.
 
-## Outputs and reset
+## Outputs
 
 upb is qb through two inverters, and up is qb through a transmission gate held on and one inverter. The gate is
-sized to match the first inverter, so up rises within about 10 ps of upb falling (tt). The output inverters
-(4 um / 8 um) drive the pump's steering switches. rst is NOR(upb, dnb), which is high only when both up and dn are
-high.
+made a little slower than the first inverter, so that upb falls about 12 ps before up rises and rises about 9 ps
+before up falls (tt). The pump steers each current with two transmission gates, to out (NMOS gate up, PMOS gate
+upb) and to its dump node (NMOS gate upb, PMOS gate up). With upb first, the PMOS path to out opens before the
+PMOS path to the dump node closes, so the source and sink always have a path, including near out = 0.9 V where
+the NMOS halves barely conduct. The output inverters (6 um / 12 um) drive the pump's switch gates, about 45 fF
+each, and the two reset stacks.
+
+## Devices
+
+Sizes are for one half. The other half is the same.
+
+| device | type | w / l (um) | note |
+|---|---|---|---|
+| Mref_pull, Mref_pass | NMOS | 2 / 0.13 | level shifter |
+| Mref_hold, Mref_hold2 | PMOS | 0.5 / 0.13 | weak latch |
+| xref_clk | sg13g2_inv_1 | | clock of the set stage |
+| Mup_arm | PMOS | 1 / 0.13 | charges x while the clock is low |
+| Mup_pre | PMOS | 1 / 0.13 | holds qb high while the clock is low |
+| Mup_set1, Mup_set2 | NMOS | 4 / 0.13 | set stack (clock, x) |
+| Mup_clear | PMOS | 8 / 0.13 | holds qb high while x is low |
+| Mup_rst1, Mup_rst2 | PMOS | 6 / 0.13 | reset stack on qb (upb, dnb) |
+| Mup_disarm, Mup_disarm2 | NMOS | 4 / 0.13 | reset stack on x (dn, up) |
+| Mup_keep1, Mup_keep2 | NMOS | 0.3 / 1 | keeper of x |
+| Mup_a_n, Mup_a_p | NMOS, PMOS | 3, 6 / 0.13 | first inverter of upb |
+| Mupb_n, Mupb_p | NMOS, PMOS | 6, 12 / 0.13 | upb driver |
+| Mup_tg_n, Mup_tg_p | NMOS, PMOS | 1.5, 3 / 0.13 | transmission gate, held on |
+| Mup_n, Mup_p | NMOS, PMOS | 6, 12 / 0.13 | up driver |
+
+Every internal net carries a 3 fF wire estimate and each output 8 fF.
+
+## Testbench
+
+`benches/pfdcp.py` runs the bias, pfd, cp and lf schematics. ref and fb are driven by sg13g2_inv_2 on a 2 x vref
+supply from PWLs with 50 ps edges.
+
+- Charge against phase error: at 250 MHz, with out held by a source at 0.55 V, for phase errors from -100 to
+  +100 ps, and at zero error with out at 0.2 and 0.9 V. The net charge is the mean over the last four of eight
+  reference cycles. The pulse widths are taken at vdd/2 on a settled cycle at zero error, and the pfd power over
+  four cycles there.
+- Ripple: at 240 MHz, the lowest reference, the pump drives the lf cell (preset held low by sg13g2_tielo) with
+  0.53 pF more on vctrl for the oscillator and comparator inputs. That value is the loop bench's AC fit of the
+  loaded node at tt and also holds the pump's own output capacitance, which is therefore counted twice. ref and
+  fb run at the fixed offset where the charge curve crosses zero (lock_offset_ps), from vctrl and C1 at 0.55 V,
+  for 40 cycles. vctrl's component at fref is the DFT over the last eight cycles, with the straight line between
+  the window's ends taken off, and it must agree with the eight cycles before within 5 %.
+- spur_dbc_600 is 20 log10(Kvco x Vfref / (2 fref)) with Kvco 600 MHz/V, the top of the planned range, and is
+  provisional. The model takes the largest Kvco that the oscillator bench measures over the tracking window.
 
 ## Results
 
-The figures come from `python3 benches/pfdcp.py CORNER` on the schematic netlists of bias, pfd and cp (after
-`make netlist`). ref and fb are driven by sg13g2_inv_2 on a 2 x vref supply from PWLs at 250 MHz with 50 ps
-edges. The pulse width is taken at vdd/2 on a settled cycle at zero phase error. Pump figures of the same runs are
-in cp.md.
+`signoff sim signoff/jabfwd.toml pfdcp --corner tt,slow,fast -j 2 --out build/pfd/pfdcp` on the schematic
+netlists of bias, pfd, cp and lf, and the same bench at two crossings, ss at -40 C and ff at 125 C, both at
+vdd 1.14 V (`--corner slow --at temp=-40 --at vdd=1.14` and `--corner fast --at temp=125 --at vdd=1.14`, out
+build/pfd/pfdcp_sscold and build/pfd/pfdcp_ffhot). The cp schematic is the one of this branch, before the pump's
+reference and replica loop were changed.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| minimum up pulse (ps) | 244.9 | 341.0 | 172.1 |
-| minimum dn pulse (ps) | 240.6 | 333.6 | 169.7 |
-| supply power at zero error (uW) | 195 | 172 | 222 |
+| figure | tt | slow | fast | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V |
+|---|---|---|---|---|---|
+| minimum up pulse (ps) | 151.5 | 211.7 | 108.0 | SSC_UP | FFH_UP |
+| minimum dn pulse (ps) | 149.4 | 208.3 | 106.8 | SSC_DN | FFH_DN |
+| dz_gain_ratio | 1.457 | 1.337 | 1.648 | SSC_DZ | FFH_DZ |
+| kick with out at 0.2 V (fC) | 1.75 | 2.16 | 1.06 | SSC_K20 | FFH_K20 |
+| kick with out at 0.55 V (fC) | -0.71 | 1.19 | -2.32 | SSC_K55 | FFH_K55 |
+| kick with out at 0.9 V (fC) | -1.65 | -1.57 | -2.52 | SSC_K90 | FFH_K90 |
+| gain from 50 to 100 ps (uA) | 223.7 | 215.8 | 237.3 | SSC_G | FFH_G |
+| lock gain, -10 to +10 ps (uA) | 328.1 | 288.5 | 400.6 | SSC_GL | FFH_GL |
+| lock offset (ps) | 2.08 | -4.06 | 5.52 | SSC_OFF | FFH_OFF |
+| vctrl at fref, 240 MHz (mV) | 0.893 | 1.007 | 0.900 | SSC_F | FFH_F |
+| vctrl peak-to-peak, last cycle (mV) | 14.5 | 12.4 | 16.0 | SSC_PP | FFH_PP |
+| vctrl drift a cycle (mV) | 0.240 | 0.147 | 0.351 | SSC_DR | FFH_DR |
+| spur at 600 MHz/V, provisional (dBc) | -59.1 | -58.0 | -59.0 | SSC_SP | FFH_SP |
+| pfd supply power at zero error (uW) | 249 | 221 | 283 | SSC_P | FFH_P |
+| pump supply power at zero error (uW) | 495 | 463 | 546 | SSC_CP | FFH_CP |
 
-The minimum pulse is more than the 100 ps aimed at. It is the sum of the reset NOR, the discharge of x, the rise
-of qb and the two output stages, of which the last drives about 45 fF of switch gates. A wider pulse keeps both
-pump currents on longer, which raises the pump noise in lock, while it leaves the dead zone closed.
+The minimum pulse fell from 245, 341 and 172 ps to 151, 212 and 108 ps. It is still above the 100 ps aimed at
+except at fast, and it scales with the gate delay, so a pulse of 100 ps at slow would leave about 50 ps at fast.
+The kick stays within 2.6 fC at every corner and level, against 10 fC.
+
+The gain near zero error is now 1.34 to 1.65 times the gain from 50 to 100 ps, against 1.10 to 1.18 before. The
+row only bounds it from below, but the loop sees the lock gain, which is up to 1.65 times the gain that the
+filter was sized for. The current into out during a pulse is not a clean 200 uA. At tt it swings between about
+-270 and +200 uA within the 150 ps, as the switches move the charge of the source and sink drains and of the dump
+node, and the net charge is a small difference of these transients. Their balance shifts with the skew between
+the up and dn pulses, and it shifts the more, the shorter the pulse. The pulse width and the pump's switching
+must therefore be set together.
+
+In the ripple run vctrl still drifts up by 0.15 to 0.35 mV a cycle at the offset taken from the held-out curve.
+With about 6.1 pF on the node that is 0.9 to 2.1 fC a cycle, or 3 to 5 ps at the lock gain. The pump therefore
+gives a different net charge on the filter than into a source, where the 15 mV steps of vctrl during each pulse
+reach the dump buffer and the replica loop. The true lock offset lies those few ps further out. The ripple at
+fref grows by about 4 % every eight cycles as vctrl rises, which is why the two DFT windows may differ by 5 %.
+
+The pfd takes 221 to 283 uW, up from 172 to 222 uW, because of the wider stages and the short overlap of the reset
+stack with the set stack. With the pump the pair takes 0.74 mW at tt, above the 0.5 mW of the plan. The pump's
+200 uA and its 100 uA replica take two thirds of it.
 
 ## Design failures
 
@@ -68,3 +149,12 @@ pump currents on longer, which raises the pump noise in lock, while it leaves th
   replaced by the set-reset stage above.
 - The first transistor version had an inverter after qb and two stages after that, which gave 351 ps. The
   outputs are now taken from qb through two stages, and the output stages were widened, which gave 237 ps.
+- The reset was then a NOR of upb and dnb that discharged x, and x low turned on the PMOS that clears qb. The loop
+  held five stages (two output stages, the NOR, the discharge of x and the rise of qb), and the minimum pulse was
+  245 ps at tt, 341 ps at slow and 172 ps at fast. The first loop on transistors rang at slow and tt, in the order
+  of these pulses. The NOR was removed and the reset stacks now act on qb and x straight from the outputs, with
+  the set, clear and output devices widened. That gave 145 ps at tt in a design deck.
+- In that version the transmission gate (3 um / 6 um) was faster than the first inverter, and up rose 16 ps
+  before upb fell. At out = 0.9 V the pump's dump path closed before its PMOS path to out opened, and the kick
+  at slow grew from 0.07 fC to -7.8 fC (-4.3 fC at 0.2 V). The gate was made 1.5 um / 3 um, so upb now leads,
+  which gave -1.6 fC and 2.2 fC there in the same deck and lengthened the pulse by about 8 ps.
