@@ -99,32 +99,34 @@ supply from PWLs with 50 ps edges.
 `signoff sim signoff/jabfwd.toml pfdcp --corner tt,slow,fast -j 2 --out build/pfd/pfdcp` on the schematic
 netlists of bias, pfd, cp and lf, and the same bench at two crossings, ss at -40 C and ff at 125 C, both at
 vdd 1.14 V (`--corner slow --at temp=-40 --at vdd=1.14` and `--corner fast --at temp=125 --at vdd=1.14`, out
-build/pfd/pfdcp_sscold and build/pfd/pfdcp_ffhot). The cp schematic is the one of this branch, before the pump's
-reference and replica loop were changed.
+build/pfd/pfdcp_sscold and build/pfd/pfdcp_ffhot). The runs used the
+bias, cp and lf schematics of commit 900390d.
 
 | figure | tt | slow | fast | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V |
 |---|---|---|---|---|---|
-| minimum up pulse (ps) | 151.5 | 211.7 | 108.0 | SSC_UP | FFH_UP |
-| minimum dn pulse (ps) | 149.4 | 208.3 | 106.8 | SSC_DN | FFH_DN |
-| dz_gain_ratio | 1.457 | 1.337 | 1.648 | SSC_DZ | FFH_DZ |
-| kick with out at 0.2 V (fC) | 1.75 | 2.16 | 1.06 | SSC_K20 | FFH_K20 |
-| kick with out at 0.55 V (fC) | -0.71 | 1.19 | -2.32 | SSC_K55 | FFH_K55 |
-| kick with out at 0.9 V (fC) | -1.65 | -1.57 | -2.52 | SSC_K90 | FFH_K90 |
-| gain from 50 to 100 ps (uA) | 223.7 | 215.8 | 237.3 | SSC_G | FFH_G |
-| lock gain, -10 to +10 ps (uA) | 328.1 | 288.5 | 400.6 | SSC_GL | FFH_GL |
-| lock offset (ps) | 2.08 | -4.06 | 5.52 | SSC_OFF | FFH_OFF |
-| vctrl at fref, 240 MHz (mV) | 0.893 | 1.007 | 0.900 | SSC_F | FFH_F |
-| vctrl peak-to-peak, last cycle (mV) | 14.5 | 12.4 | 16.0 | SSC_PP | FFH_PP |
-| vctrl drift a cycle (mV) | 0.240 | 0.147 | 0.351 | SSC_DR | FFH_DR |
-| spur at 600 MHz/V, provisional (dBc) | -59.1 | -58.0 | -59.0 | SSC_SP | FFH_SP |
-| pfd supply power at zero error (uW) | 249 | 221 | 283 | SSC_P | FFH_P |
-| pump supply power at zero error (uW) | 495 | 463 | 546 | SSC_CP | FFH_CP |
+| minimum up pulse (ps) | 151.5 | 211.7 | 108.0 | 208.2 | 134.6 |
+| minimum dn pulse (ps) | 149.4 | 208.3 | 106.8 | 205.7 | 132.3 |
+| dz_gain_ratio | 1.457 | 1.337 | 1.648 | 1.527 | 1.343 |
+| kick with out at 0.2 V (fC) | 1.75 | 2.16 | 1.06 | 2.76 | 1.38 |
+| kick with out at 0.55 V (fC) | -0.71 | 1.19 | -2.32 | 1.95 | -0.18 |
+| kick with out at 0.9 V (fC) | -1.65 | -1.57 | -2.52 | -0.78 | -1.55 |
+| gain from 50 to 100 ps (uA) | 223.7 | 215.8 | 237.3 | 211.3 | 253.6 |
+| lock gain, -10 to +10 ps (uA) | 328.1 | 288.5 | 400.6 | 324.1 | 342.0 |
+| lock offset (ps) | 2.08 | -4.06 | 5.52 | -5.76 | 0.51 |
+| vctrl at fref, 240 MHz (mV) | 0.893 | 1.007 | 0.900 | 0.903 | 0.959 |
+| vctrl peak-to-peak, last cycle (mV) | 14.5 | 12.4 | 16.0 | 14.8 | 13.6 |
+| vctrl drift a cycle (mV) | 0.240 | 0.147 | 0.351 | 0.054 | 0.298 |
+| spur at 600 MHz/V, provisional (dBc) | -59.1 | -58.0 | -59.0 | -59.0 | -58.4 |
+| pfd supply power at zero error (uW) | 249 | 221 | 283 | 220 | 240 |
+| pump supply power at zero error (uW) | 495 | 463 | 546 | 368 | 577 |
 
 The minimum pulse fell from 245, 341 and 172 ps to 151, 212 and 108 ps. It is still above the 100 ps aimed at
 except at fast, and it scales with the gate delay, so a pulse of 100 ps at slow would leave about 50 ps at fast.
-The kick stays within 2.6 fC at every corner and level, against 10 fC.
+The kick stays within 2.8 fC at every corner, crossing and level, against 10 fC.
 
-The gain near zero error is now 1.34 to 1.65 times the gain from 50 to 100 ps, against 1.10 to 1.18 before. The
+The gain near zero error is now 1.34 to 1.65 times the gain from 50 to 100 ps, against 1.10 to 1.18 before.
+The output drivers at their old size (4 um / 8 um) gave the same lock gain at fast in a design deck, so the edge
+rate is not the cause. The
 row only bounds it from below, but the loop sees the lock gain, which is up to 1.65 times the gain that the
 filter was sized for. The current into out during a pulse is not a clean 200 uA. At tt it swings between about
 -270 and +200 uA within the 150 ps, as the switches move the charge of the source and sink drains and of the dump
@@ -132,13 +134,13 @@ node, and the net charge is a small difference of these transients. Their balanc
 the up and dn pulses, and it shifts the more, the shorter the pulse. The pulse width and the pump's switching
 must therefore be set together.
 
-In the ripple run vctrl still drifts up by 0.15 to 0.35 mV a cycle at the offset taken from the held-out curve.
-With about 6.1 pF on the node that is 0.9 to 2.1 fC a cycle, or 3 to 5 ps at the lock gain. The pump therefore
+In the ripple run vctrl still drifts up by 0.05 to 0.35 mV a cycle at the offset taken from the held-out curve.
+With about 6.1 pF on the node that is 0.3 to 2.1 fC a cycle, or 1 to 5 ps at the lock gain. The pump therefore
 gives a different net charge on the filter than into a source, where the 15 mV steps of vctrl during each pulse
 reach the dump buffer and the replica loop. The true lock offset lies those few ps further out. The ripple at
 fref grows by about 4 % every eight cycles as vctrl rises, which is why the two DFT windows may differ by 5 %.
 
-The pfd takes 221 to 283 uW, up from 172 to 222 uW, because of the wider stages and the short overlap of the reset
+The pfd takes 220 to 283 uW, up from 172 to 222 uW, because of the wider stages and the short overlap of the reset
 stack with the set stack. With the pump the pair takes 0.74 mW at tt, above the 0.5 mW of the plan. The pump's
 200 uA and its 100 uA replica take two thirds of it.
 
