@@ -41,7 +41,8 @@ period.
 After a reset, x would float low for the rest of the clock high phase, and leakage at 125 C could raise it
 far enough to set the half again. A weak keeper (two 0.3 um / 1 um NMOS in series, gated by the clock and qb)
 holds x low while the clock is high and the half is clear. It is too weak to pull x down in the time qb takes to
-fall when the half is set.
+fall when the half is set. In a design deck at the slow corner with ref and fb at 10 MHz (50 ns high phases) and
+fb 2 ns late, each output gave one pulse a cycle and x stayed below 1 mV for the rest of the high phase.
 
 ## Outputs
 
