@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from jabfwd import measure
@@ -119,3 +121,87 @@ def pulse_width(t, v, level, after):
     if falls.size == 0:
         raise ValueError(f"the pulse starting at {rises[0]} never falls")
     return float(falls[0] - rises[0])
+
+
+# STEP RESPONSE
+
+def step_response(t, v, start, stop, band=0.02, tail=0.2, minimum=1e-4):
+    """Settling time to within band of the step and overshoot in percent, for a step at start.
+
+    The level before the step is v at start and the final level is the mean over the
+    last `tail` of the window. A window whose tail is not inside the band raises NotSettled.
+    """
+    t, v = _pair(t, v, "t", "v")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window [{start}, {stop}] is outside the data [{t[0]}, {t[-1]}]")
+    if not 0 < tail < 1 or not band > 0:
+        raise ValueError(f"tail {tail} and band {band} must lie in (0, 1) and above 0")
+
+    settle_from = stop - tail * (stop - start)
+    before = float(np.interp(start, t, v))
+    final = measure.charge(t, v, settle_from, stop) / (stop - settle_from)
+    step = final - before
+    if abs(step) < minimum:
+        raise ValueError(f"step of {step:.3g} is below {minimum:.3g}")
+
+    inside = (t > start) & (t <= stop)
+    times, values = t[inside], v[inside]
+    error = np.abs(values - final)
+    limit = band * abs(step)
+    if np.any(error[times >= settle_from] > limit):
+        raise measure.NotSettled(f"not within {100 * band:g} % of the step by {stop}")
+    outside = np.nonzero(error > limit)[0]
+    settle = 0.0 if outside.size == 0 else float(times[outside[-1] + 1] - start)
+    overshoot = max(0.0, float(np.max(np.sign(step) * (values - final)))) / abs(step)
+    return settle, 100.0 * overshoot
+
+
+def largest_move(t, v, start, stop):
+    """Largest deviation of v from its value at start, over [start, stop], with its sign."""
+    t, v = _pair(t, v, "t", "v")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window [{start}, {stop}] is outside the data [{t[0]}, {t[-1]}]")
+    reference = float(np.interp(start, t, v))
+    inside = (t >= start) & (t <= stop)
+    deviation = np.concatenate((v[inside], [np.interp(stop, t, v)])) - reference
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+# FILTER RESISTOR
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+RPPD = re.compile(r"(?im)^x\S*(?:\s+\S+){3}\s+rppd\s+(.*)$")
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5u, 71.3e-6, 2meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def resistor_size(block):
+    """Width and length in metres of the one rppd resistor in a subcircuit's text."""
+    found = RPPD.findall(block)
+    if len(found) != 1:
+        raise ValueError(f"expected one rppd resistor, found {len(found)}")
+    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", found[0]))
+    if "w" not in values or "l" not in values:
+        raise ValueError(f"rppd without w or l: {found[0].strip()}")
+    w, l = spice_number(values["w"]), spice_number(values["l"])
+    if w <= 0 or l <= 0:
+        raise ValueError(f"rppd size {w} x {l} is not positive")
+    return w, l
+
+
+def drift(times, values):
+    """Least-squares slope of values against times, in units of values per unit of time."""
+    times, values = _pair(times, values, "times", "values", minimum=3)
+    if np.ptp(times) <= 0:
+        raise ValueError("times must not all be equal")
+    return float(np.polyfit(times, values, 1)[0])

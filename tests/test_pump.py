@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -203,3 +205,132 @@ def test_pulse_width_raises_without_a_pulse():
     v = np.where(t > 5e-9, 1.2, 0.0)
     with pytest.raises(ValueError):
         pump.pulse_width(t, v, 0.6, 0)
+
+
+# STEP RESPONSE
+
+CASES = Path(__file__).parent / "cases"
+
+
+def second_order(t, start, step, zeta, f0, before=0.5):
+    """Unit-gain second-order step response, under-damped for zeta < 1."""
+    w = 2 * np.pi * f0
+    x = np.clip(t - start, 0, None)
+    wd = w * np.sqrt(1 - zeta**2)
+    shape = 1 - np.exp(-zeta * w * x) * (np.cos(wd * x) + zeta / np.sqrt(1 - zeta**2) * np.sin(wd * x))
+    return before + step * shape
+
+
+def test_step_response_of_a_first_order_node():
+    t = np.linspace(0, 60e-9, 60001)
+    v = 0.55 + 0.02 * (1 - np.exp(-np.clip(t - 10e-9, 0, None) / 2e-9))
+    settle, overshoot = pump.step_response(t, v, 10e-9, 60e-9)
+    assert settle == pytest.approx(2e-9 * np.log(50), rel=0.01)
+    assert overshoot == pytest.approx(0.0, abs=1e-6)
+
+
+def test_step_response_overshoot_of_a_known_damping():
+    t = np.linspace(0, 300e-9, 300001)
+    zeta = 0.5
+    v = second_order(t, 10e-9, 0.02, zeta, 100e6)
+    expected = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2))
+    _, overshoot = pump.step_response(t, v, 10e-9, 300e-9)
+    assert overshoot == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_response_takes_either_direction(sign):
+    t = np.linspace(0, 300e-9, 300001)
+    v = second_order(t, 10e-9, sign * 0.02, 0.5, 100e6)
+    rising = pump.step_response(t, second_order(t, 10e-9, 0.02, 0.5, 100e6), 10e-9, 300e-9)
+    assert pump.step_response(t, v, 10e-9, 300e-9) == pytest.approx(rising, rel=1e-6)
+
+
+def test_step_response_slower_node_takes_longer():
+    t = np.linspace(0, 100e-9, 100001)
+    fast = 0.02 * (1 - np.exp(-np.clip(t - 10e-9, 0, None) / 1e-9))
+    slow = 0.02 * (1 - np.exp(-np.clip(t - 10e-9, 0, None) / 2e-9))
+    assert pump.step_response(t, slow, 10e-9, 100e-9)[0] == pytest.approx(
+        2 * pump.step_response(t, fast, 10e-9, 100e-9)[0], rel=0.01)
+
+
+def test_step_response_raises_when_not_settled():
+    t = np.linspace(0, 60e-9, 6001)
+    v = 0.02 * (1 - np.exp(-np.clip(t - 10e-9, 0, None) / 20e-9))
+    with pytest.raises(measure.NotSettled):
+        pump.step_response(t, v, 10e-9, 60e-9)
+
+
+def test_step_response_rejects_bad_input():
+    t = np.linspace(0, 60e-9, 601)
+    with pytest.raises(ValueError):
+        pump.step_response(t, np.full(t.size, 0.5), 10e-9, 60e-9)
+    with pytest.raises(ValueError):
+        pump.step_response(t, np.ones(600), 10e-9, 60e-9)
+    with pytest.raises(ValueError):
+        pump.step_response(t, np.linspace(0, 1, 601), 10e-9, 70e-9)
+    bad = np.linspace(0, 1, 601)
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        pump.step_response(t, bad, 10e-9, 60e-9)
+
+
+# MOVES OF OUT
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largest_move_keeps_its_sign(sign):
+    t = np.linspace(0, 10, 101)
+    v = 0.5 + sign * 0.001 * np.sin(np.pi * t / 10)
+    assert pump.largest_move(t, v, 0, 10) == pytest.approx(sign * 0.001, rel=1e-3)
+
+
+def test_largest_move_picks_the_larger_of_unequal_swings():
+    t = np.linspace(0, 4, 401)
+    v = np.where(t < 2, 0.003 * np.sin(np.pi * t / 2), -0.005 * np.sin(np.pi * (t - 2) / 2))
+    assert pump.largest_move(t, v, 0, 4) == pytest.approx(-0.005, rel=1e-3)
+    assert pump.largest_move(t, -v, 0, 4) == pytest.approx(0.005, rel=1e-3)
+
+
+def test_largest_move_measures_from_the_start_of_its_window():
+    t = np.linspace(0, 10, 1001)
+    v = 0.1 * t
+    assert pump.largest_move(t, v, 5, 7) == pytest.approx(0.2, rel=1e-6)
+    with pytest.raises(ValueError):
+        pump.largest_move(t, v, 5, 11)
+
+
+def test_drift_of_a_ramp():
+    times = np.arange(25) * 4e-9
+    assert pump.drift(times, 0.55 - 2e4 * times) == pytest.approx(-2e4, rel=1e-9)
+    with pytest.raises(ValueError):
+        pump.drift(times[:2], times[:2])
+    with pytest.raises(ValueError):
+        pump.drift(np.zeros(5), np.arange(5.0))
+
+
+# FILTER RESISTOR
+
+def test_resistor_size_of_the_filter():
+    w, l = pump.resistor_size((CASES / "pump_lf.spice").read_text())
+    assert (w, l) == (pytest.approx(1e-6), pytest.approx(71.3e-6))
+
+
+def test_resistor_size_needs_exactly_one():
+    with pytest.raises(ValueError):
+        pump.resistor_size((CASES / "pump_lf_two.spice").read_text())
+    with pytest.raises(ValueError):
+        pump.resistor_size("XM1 a b c d sg13_lv_nmos w=1u l=1u\n")
+
+
+def test_resistor_size_rejects_a_garbled_size():
+    text = (CASES / "pump_lf.spice").read_text()
+    with pytest.raises(ValueError):
+        pump.resistor_size(text.replace("l=71.3e-6", "l=long"))
+    with pytest.raises(ValueError):
+        pump.resistor_size(text.replace(" l=71.3e-6", ""))
+
+
+@pytest.mark.parametrize("text, value", [("1u", 1e-6), ("71.3e-6", 71.3e-6), ("2meg", 2e6), ("0.5U", 0.5e-6),
+                                         ("3k", 3e3)])
+def test_spice_number(text, value):
+    assert pump.spice_number(text) == pytest.approx(value)
