@@ -260,13 +260,13 @@ C {lab_pin.sym} 20 1370 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} -20 1400 0 0 {name=l184 lab=pbias}
 C {lab_pin.sym} 20 1430 0 0 {name=l185 lab=vt}
 C {lab_pin.sym} 20 1400 0 0 {name=l186 lab=vdd}
-T {9 uA tail} -20 1445 0 0 0.2 0.2 {}
+T {9 uA tail from pbias} -20 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=Mv_a l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 0 {name=l187 lab=vt}
 C {lab_pin.sym} 280 1400 0 0 {name=l188 lab=vr}
 C {lab_pin.sym} 320 1430 0 0 {name=l189 lab=vn}
 C {lab_pin.sym} 320 1400 0 0 {name=l190 lab=vdd}
-T {vr on the diode side} 280 1445 0 0 0.2 0.2 {}
+T {PMOS pair for vref at 0.5 V; vr on the diode side} 280 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=Mv_b l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l191 lab=vt}
 C {lab_pin.sym} 580 1400 0 0 {name=l192 lab=vref}
@@ -277,6 +277,7 @@ C {lab_pin.sym} 920 1370 0 0 {name=l195 lab=vn}
 C {lab_pin.sym} 880 1400 0 0 {name=l196 lab=vn}
 C {lab_pin.sym} 920 1430 0 0 {name=l197 lab=vss}
 C {lab_pin.sym} 920 1400 0 0 {name=l198 lab=vss}
+T {l = 8 um sets vn near pcp against systematic offset} 880 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=Mv_no l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 0 {name=l199 lab=pcp}
 C {lab_pin.sym} 1180 1400 0 0 {name=l200 lab=vn}
@@ -287,27 +288,27 @@ C {lab_pin.sym} 1520 1370 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 1480 1400 0 0 {name=l204 lab=pcp}
 C {lab_pin.sym} 1520 1430 0 0 {name=l205 lab=vr}
 C {lab_pin.sym} 1520 1400 0 0 {name=l206 lab=vdd}
-T {vref / Rcp} 1480 1445 0 0 0.2 0.2 {}
+T {carries vref / Rcp} 1480 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=Rcp w=1e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1370 0 0 {name=l207 lab=vr}
 C {lab_pin.sym} 1800 1430 0 0 {name=l208 lab=vss}
-T {Rcp 25 kOhm, rppd 1 um wide as the filter's R} 1780 1445 0 0 0.2 0.2 {}
+T {25 kOhm, rppd 1 um wide as the filter R, so Icp x R follows vref alone} 1780 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1400 0 0 {name=Mo l=2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1370 0 0 {name=l209 lab=vdd}
 C {lab_pin.sym} 2080 1400 0 0 {name=l210 lab=pcp}
 C {lab_pin.sym} 2120 1430 0 0 {name=l211 lab=ib_cp}
 C {lab_pin.sym} 2120 1400 0 0 {name=l212 lab=vdd}
-T {ib_cp, copy of Mr} 2080 1445 0 0 0.2 0.2 {}
+T {ib_cp, a copy of Mr} 2080 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=Ccp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 0 1630 0 0 {name=l214 lab=pcp}
-T {dominant pole} -20 1645 0 0 0.2 0.2 {}
+T {0.5 pF, dominant pole of the vref loop} -20 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=Moff5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 280 1600 0 0 {name=l216 lab=en}
 C {lab_pin.sym} 320 1630 0 0 {name=l217 lab=pcp}
 C {lab_pin.sym} 320 1600 0 0 {name=l218 lab=vdd}
-T {off with en} 280 1645 0 0 0.2 0.2 {}
+T {pcp to vdd while en is low} 280 1645 0 0 0.2 0.2 {}
 C {capa.sym} 600 1600 0 0 {name=Cw_pcp m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 600 1570 0 0 {name=l219 lab=pcp}
 C {lab_pin.sym} 600 1630 0 0 {name=l220 lab=vss}

@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=en_n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {en inverter} -20 45 0 0 0.2 0.2 {}
+T {en inverter, static} -20 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Men_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=en}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=up}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=upbi}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {upbi = nand(up, en)} 580 45 0 0 0.2 0.2 {}
+T {upbi = nand(up, en), one gate from up} 580 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mup_na2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=en}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=en_n}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=up_no}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
-T {upi = nor(upb, en_n)} 1780 45 0 0 0.2 0.2 {}
+T {upi = nor(upb, en_n), one gate from upb; series PMOS 4 um to match the nand} 1780 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mup_no2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=up_no}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=upb}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 620 170 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l42 lab=dn}
 C {lab_pin.sym} 620 230 0 0 {name=l43 lab=dnbi}
 C {lab_pin.sym} 620 200 0 0 {name=l44 lab=vdd}
-T {dnbi = nand(dn, en)} 580 245 0 0 0.2 0.2 {}
+T {dnbi = nand(dn, en), one gate from dn} 580 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=Mdn_na2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l46 lab=en}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1820 170 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=en_n}
 C {lab_pin.sym} 1820 230 0 0 {name=l59 lab=dn_no}
 C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=vdd}
-T {dni = nor(dnb, en_n)} 1780 245 0 0 0.2 0.2 {}
+T {dni = nor(dnb, en_n), one gate from dnb; series PMOS 4 um to match the nand} 1780 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=Mdn_no2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l61 lab=dn_no}
 C {lab_pin.sym} 2080 200 0 0 {name=l62 lab=dnb}
@@ -113,12 +113,13 @@ C {lab_pin.sym} 620 370 0 0 {name=l73 lab=ib}
 C {lab_pin.sym} 580 400 0 0 {name=l74 lab=ib}
 C {lab_pin.sym} 620 430 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l76 lab=vss}
-T {20 uA in} 580 445 0 0 0.2 0.2 {}
+T {20 uA in, l = 2 um as the sink} 580 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=Mpt_n l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l77 lab=pt}
 C {lab_pin.sym} 880 400 0 0 {name=l78 lab=ib}
 C {lab_pin.sym} 920 430 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 920 400 0 0 {name=l80 lab=vss}
+T {20 uA for the PMOS tails} 880 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=Mpt_p l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1180 400 0 0 {name=l82 lab=pt}
@@ -129,19 +130,19 @@ C {lab_pin.sym} 1520 370 0 0 {name=l85 lab=ns}
 C {lab_pin.sym} 1480 400 0 0 {name=l86 lab=ib}
 C {lab_pin.sym} 1520 430 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l88 lab=vss}
-T {200 uA} 1480 445 0 0 0.2 0.2 {}
+T {200 uA, 10 x Mbias, l = 2 um for matching} 1480 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=Msource l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1780 400 0 0 {name=l90 lab=pb}
 C {lab_pin.sym} 1820 430 0 0 {name=l91 lab=ps}
 C {lab_pin.sym} 1820 400 0 0 {name=l92 lab=vdd}
-T {200 uA} 1780 445 0 0 0.2 0.2 {}
+T {200 uA, l = 0.5 um keeps pb light for a fast replica loop} 1780 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=Mrep_n l=2u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 0 {name=l93 lab=rn}
 C {lab_pin.sym} 2080 400 0 0 {name=l94 lab=ib}
 C {lab_pin.sym} 2120 430 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2120 400 0 0 {name=l96 lab=vss}
-T {replica} 2080 445 0 0 0.2 0.2 {}
+T {replica at half size} 2080 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mrep_p l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l98 lab=pb}
@@ -152,7 +153,7 @@ C {lab_pin.sym} 320 570 0 0 {name=l101 lab=rep}
 C {lab_pin.sym} 280 600 0 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 320 630 0 0 {name=l103 lab=rn}
 C {lab_pin.sym} 320 600 0 0 {name=l104 lab=vss}
-T {switches held on} 280 645 0 0 0.2 0.2 {}
+T {held on, half the steering gates} 280 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=Mrep_sp1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l105 lab=rep}
 C {lab_pin.sym} 580 600 0 0 {name=l106 lab=vss}
@@ -173,7 +174,7 @@ C {lab_pin.sym} 1520 570 0 0 {name=l117 lab=out}
 C {lab_pin.sym} 1480 600 0 0 {name=l118 lab=upi}
 C {lab_pin.sym} 1520 630 0 0 {name=l119 lab=ps}
 C {lab_pin.sym} 1520 600 0 0 {name=l120 lab=vss}
-T {steered, never off} 1480 645 0 0 0.2 0.2 {}
+T {steered, never off; NMOS and PMOS so both conduct from 0.2 to 0.9 V} 1480 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=Mup_out_p l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l121 lab=ps}
 C {lab_pin.sym} 1780 600 0 0 {name=l122 lab=upbi}
@@ -214,7 +215,7 @@ C {lab_pin.sym} 1520 770 0 0 {name=l149 lab=rep_ps}
 C {lab_pin.sym} 1480 800 0 0 {name=l150 lab=rep}
 C {lab_pin.sym} 1520 830 0 0 {name=l151 lab=rep_tn}
 C {lab_pin.sym} 1520 800 0 0 {name=l152 lab=vss}
-T {replica amplifier} 1480 845 0 0 0.2 0.2 {}
+T {replica amplifier, mirrors l = 0.6 um between speed and offset} 1480 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=Mrep_in2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l153 lab=rep_pb}
 C {lab_pin.sym} 1780 800 0 0 {name=l154 lab=out}
@@ -285,7 +286,7 @@ C {lab_pin.sym} 920 1170 0 0 {name=l205 lab=buf_ps}
 C {lab_pin.sym} 880 1200 0 0 {name=l206 lab=out}
 C {lab_pin.sym} 920 1230 0 0 {name=l207 lab=buf_tn}
 C {lab_pin.sym} 920 1200 0 0 {name=l208 lab=vss}
-T {dump buffer} 880 1245 0 0 0.2 0.2 {}
+T {dump buffer, mirrors l = 1 um for gain} 880 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=Mbuf_in2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l209 lab=buf_pb}
 C {lab_pin.sym} 1180 1200 0 0 {name=l210 lab=vx}
@@ -354,15 +355,15 @@ C {lab_pin.sym} 20 1600 0 0 {name=l260 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=Ccomp model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1570 0 0 {name=l261 lab=rz}
 C {lab_pin.sym} 300 1630 0 0 {name=l262 lab=pb}
-T {Miller} 280 1645 0 0 0.2 0.2 {}
+T {0.25 pF Miller; with Rz, rep settles in 4 to 8 ns} 280 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=Rz w=2e-6 l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1570 0 0 {name=l263 lab=rep}
 C {lab_pin.sym} 600 1630 0 0 {name=l264 lab=rz}
-T {zero} 580 1645 0 0 0.2 0.2 {}
+T {about 4 kOhm, puts the zero near the second pole} 580 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1600 0 0 {name=Cvx model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1570 0 0 {name=l265 lab=vx}
 C {lab_pin.sym} 900 1630 0 0 {name=l266 lab=vss}
-T {holds vx} 880 1645 0 0 0.2 0.2 {}
+T {1 pF holds vx through unbalanced pulses} 880 1645 0 0 0.2 0.2 {}
 C {capa.sym} 1200 1600 0 0 {name=Cw_en_n m=1 value=3f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1200 1570 0 0 {name=l267 lab=en_n}
 C {lab_pin.sym} 1200 1630 0 0 {name=l268 lab=vss}
