@@ -140,7 +140,8 @@ Xdn dn dnb vdd 0 sg13g2_inv_2
 Ven en_n 0 pwl(0 {vdd} {rise:.6e} {vdd} {rise + EDGE:.6e} 0)
 Xen en en_n vdd 0 sg13g2_inv_2
 
-Xdut vdd_cp 0 en ib up upb dn dnb out cp
+Xdut vdd_cp 0 en ib up upb dn dnb pump_out cp
+Vsense pump_out out 0
 Cvctrl out 0 {C2:.3g}
 Xfilter_r out c1 0 rppd w={width:.6g} l={length:.6g} m=1 b=0
 Cfilter c1 0 {C1:.3g}
@@ -149,7 +150,7 @@ Cfilter c1 0 {C1:.3g}
 set wr_singlescale
 set wr_vecnames
 tran 5p {stop:.6e} 0 10p
-wrdata enable.txt v(out) v(en) v(up) v(dn) i(Vsupply_cp)
+wrdata enable.txt v(out) v(en) v(up) v(dn) i(Vsupply_cp) i(Vsense)
 .endc
 .end
 """
@@ -201,17 +202,21 @@ def enable(folder, vdd):
     low_move = pump.largest_move(before, level, before[0], before[-1])
     edge = settled[0] - level[-1]
     total = settled[-1] - level[-1]
-    tail = after[-25:]
-    slope = pump.drift(tail, np.interp(tail, t, out))
-    kick = slope * PERIOD * (C1 + C2)
-    excess = total - slope * (after[-1] - rise)
+
+    # charge into out a cycle: the first after en against the steady one of the last 25
+    current = data["i(vsense)"]
+    low_charge = measure.charge_per_cycle(t, current, before)
+    high_charge = measure.charge_per_cycle(t, current, np.concatenate(([before[-1]], after)))
+    kick = pump.cycle_charge(t, current, np.concatenate(([before[-1]], after)), 25, 0.2e-15, 0.05)
 
     # supply of the pump alone, averaged over whole cycles with en high
     start = rise + 10 * PERIOD
     cycles = int((t[-1] - start) / PERIOD)
     power = vdd * measure.charge(t, data["i(vsupply_cp)"], start, start + cycles * PERIOD) / (cycles * PERIOD)
     return dict(en_low_move_mv=1e3 * low_move, en_edge_mv=1e3 * edge, en_rise_move_mv=1e3 * total,
-                lock_kick_fc=1e15 * kick, en_rise_excess_mv=1e3 * excess, cp_power_uw=1e6 * power)
+                en_low_charge_fc=1e15 * low_charge[np.argmax(np.abs(low_charge))],
+                en_first_excess_fc=1e15 * (high_charge[0] - kick), lock_kick_fc=1e15 * kick,
+                cp_power_uw=1e6 * power)
 
 
 def main():

@@ -198,10 +198,3 @@ def resistor_size(block):
         raise ValueError(f"rppd size {w} x {l} is not positive")
     return w, l
 
-
-def drift(times, values):
-    """Least-squares slope of values against times, in units of values per unit of time."""
-    times, values = _pair(times, values, "times", "values", minimum=3)
-    if np.ptp(times) <= 0:
-        raise ValueError("times must not all be equal")
-    return float(np.polyfit(times, values, 1)[0])

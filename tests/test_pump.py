@@ -299,15 +299,6 @@ def test_largest_move_measures_from_the_start_of_its_window():
         pump.largest_move(t, v, 5, 11)
 
 
-def test_drift_of_a_ramp():
-    times = np.arange(25) * 4e-9
-    assert pump.drift(times, 0.55 - 2e4 * times) == pytest.approx(-2e4, rel=1e-9)
-    with pytest.raises(ValueError):
-        pump.drift(times[:2], times[:2])
-    with pytest.raises(ValueError):
-        pump.drift(np.zeros(5), np.arange(5.0))
-
-
 # FILTER RESISTOR
 
 def test_resistor_size_of_the_filter():
