@@ -203,7 +203,7 @@ def enable(folder, vdd):
     edge = settled[0] - level[-1]
     total = settled[-1] - level[-1]
 
-    # charge into out a cycle: the first after en against the steady one of the last 25
+    # charge into out a cycle; the first span after en holds its edge and no pulse
     current = data["i(vsense)"]
     low_charge = measure.charge_per_cycle(t, current, before)
     high_charge = measure.charge_per_cycle(t, current, np.concatenate(([before[-1]], after)))
@@ -215,7 +215,8 @@ def enable(folder, vdd):
     power = vdd * measure.charge(t, data["i(vsupply_cp)"], start, start + cycles * PERIOD) / (cycles * PERIOD)
     return dict(en_low_move_mv=1e3 * low_move, en_edge_mv=1e3 * edge, en_rise_move_mv=1e3 * total,
                 en_low_charge_fc=1e15 * low_charge[np.argmax(np.abs(low_charge))],
-                en_first_excess_fc=1e15 * (high_charge[0] - kick), lock_kick_fc=1e15 * kick,
+                en_edge_charge_fc=1e15 * high_charge[0], en_first_pulse_fc=1e15 * high_charge[1],
+                en_second_pulse_fc=1e15 * high_charge[2], lock_kick_fc=1e15 * kick,
                 cp_power_uw=1e6 * power)
 
 
