@@ -8,6 +8,15 @@ it is higher in the slow process, where the beta multiplier is low. Each of the 
 devices, one on pbias (about 9 uA) and one on pc (about 11 uA), so the sum stays close to 20 uA over process and
 temperature.
 
+The pump's output, ib_cp, is made apart from the two loops. An amplifier forces vref across Rcp, an rppd resistor
+1 um wide like the filter's R, and a PMOS copy of the current through Rcp goes out as ib_cp (vref / 25 kOhm, about
+20 uA). The pump scales it by ten, so Icp x R depends on vref and the ratio of the two resistors only, and the sheet
+resistance and its temperature coefficient drop out of the loop gain. The amplifier is a PMOS pair with a 9 uA tail
+from pbias and an NMOS mirror load. Its output pcp drives the gates of Mr and Mo, and Ccp from pcp to vdd sets the
+dominant pole. The mirror is 1 um / 8 um, so its diode sits near pcp and the systematic offset stays under 0.7 %
+of vref at the three corners. The loop starts by itself once pbias runs, since vr at 0 V turns the pair fully to
+the diode side and pulls pcp down.
+
 Every user takes its ib into its own diode-connected NMOS, which sits between 0.3 and 0.9 V. The output devices are
 12 um wide and 2 um long, so they keep their current with 0.24 V across them at the slow corner's 1.14 V supply.
 
@@ -15,7 +24,9 @@ Every user takes its ib into its own diode-connected NMOS, which sits between 0.
 |---|---|---|
 | vdd, vss | supply | 1.2 V supply |
 | en | in | 1 runs both loops, 0 turns them off (tied high in the top) |
-| ib_reg, ib_regd, ib_vco, ib_div1, ib_div2, ib_c2c, ib_cp, ib_win, ib_drv | out | 20 uA sourced from vdd into the user's diode |
+| vref | in | 0.5 V reference, +-2 % |
+| ib_reg, ib_regd, ib_vco, ib_div1, ib_div2, ib_c2c, ib_win, ib_drv | out | 20 uA sourced from vdd into the user's diode |
+| ib_cp | out | vref / Rcp (20 uA at tt) sourced from vdd into the pump's diode |
 
 | device | size | role |
 |---|---|---|
@@ -23,7 +34,13 @@ Every user takes its ib into its own diode-connected NMOS, which sits between 0.
 | R1 (rppd) | w = 1 um, l = 42 um | sets the PTAT share |
 | Ma, Mb (sg13_lv_nmos) | 2 um / 1 um | Vgs loop |
 | R2 (rppd) | w = 0.5 um, l = 73 um | sets the CTAT share |
-| M3, M4, Mc1, Mc2, outputs (sg13_lv_pmos) | 12 um / 2 um | mirrors and the 18 output devices |
+| M3, M4, Mc1, Mc2, outputs (sg13_lv_pmos) | 12 um / 2 um | mirrors and the 16 output devices |
+| Mv_a, Mv_b (sg13_lv_pmos) | 4 um / 2 um | pump reference amplifier pair |
+| Mv_tail (sg13_lv_pmos) | 12 um / 2 um | its tail, on pbias |
+| Mv_nd, Mv_no (sg13_lv_nmos) | 1 um / 8 um | its mirror load |
+| Mr, Mo (sg13_lv_pmos) | 12 um / 2 um | current through Rcp, and its copy ib_cp |
+| Rcp (rppd) | w = 1 um, l = 96.5 um | 25 kOhm, the filter's R (w = 1 um, l = 71.3 um) scaled by length |
+| Ccp (cap_cmim) | 18 um x 18 um | 0.5 pF from pcp to vdd |
 
 ## Start-up and enable
 
@@ -32,7 +49,7 @@ the kick node turns on an NMOS that pulls the loop's PMOS gate down. Once the lo
 in the second loop) pulls its kick node back to ground, so the start-up devices carry no current in operation.
 Start-up needs no logic and no clock.
 
-When en is low, pbias and pc are pulled to vdd, nbias and va are grounded, and both kick pull-ups are off. Every
+When en is low, pbias, pc and pcp are pulled to vdd, nbias and va are grounded, and both kick pull-ups are off. Every
 output then carries leakage only.
 
 ## Results
@@ -56,6 +73,21 @@ At the three sign-off corners every output stays within -2.1 % and +3.1 % of 20 
 crossings the spread is -19 % (slow_cold at 0.9 V) and +22 % (fast_hot at 0.3 V), inside the +-30 % budget.
 Output mismatch was not simulated.
 
+The pump reference is measured in the pump bench with the cp, from the runs named in the cp notes
+(`signoff sim signoff/jabfwd.toml pump --corner tt,slow,fast -j 2 --samples 0 --out build/cp/pump_nominal` and the
+two crossings). An rppd resistor of the filter's w and l gives R at each corner.
+
+| figure | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| vref (V) | 0.50 | 0.51 | 0.49 | 0.51 | 0.51 |
+| Icp at 0.55 V, 10 x ib_cp (uA) | 206.5 | 184.1 | 232.8 | 184.5 | 222.1 |
+| filter R (kOhm) | 18.39 | 20.63 | 16.40 | 20.03 | 16.89 |
+| Icp x R over tt | 1 | 1.000 | 1.006 | 0.973 | 0.988 |
+
+The sheet resistance moves R by -10.8 % and +12.2 %, and Icp x R stays within 0.6 % over the three sign-off
+corners. At slow_cold it is 2.7 % low, outside vref's +-2 %. The cp notes give the likely cause, the pump's own
+diode, which is not mended.
+
 ## Design failures
 
 The figures in this section come from design decks on earlier versions of the schematic, except the 2.07 us,
@@ -70,3 +102,6 @@ which `python3 benches/startup.py slow_cold` gave on the beta multiplier alone.
 - A first Vgs loop with Ma at 1 um / 2 um ran near its zero-temperature-coefficient point and gave no correction.
   At 20 um / 1 um it sat in weak inversion at 0.18 V and collapsed at 125 C. Ma is now 2 um / 1 um, at about
   0.41 V.
+- The pump reference amplifier had first a 2 um / 1 um mirror and a pair 1 um long. vr stood 11 mV (2.3 %) above
+  vref at tt, a systematic offset from the 0.1 to 0.2 V between its diode and pcp. The mirror went to 1 um / 8 um
+  and the pair to 2 um, and the offset fell to -0.2 % (tt), -0.65 % (slow) and +0.4 % (fast) in a design deck.

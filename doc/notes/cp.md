@@ -12,11 +12,15 @@ middle node rep. An amplifier compares rep with out and sets the gate of both PM
 up and down currents are equal at the present voltage of out. The main pump copies them. Matching then no longer
 depends on output resistance, and both current devices may leave saturation near the ends of the range.
 
+The sink copies ib ten times. The bias cell makes ib_cp from vref across an rppd resistor 1 um wide, the kind and
+width of the filter's R, so Icp x R follows vref and not the sheet resistance or the temperature (see the bias
+notes). Icp is 206 uA at tt.
+
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.2 V supply |
-| en | in | 1 enables the pump, and 0 leaves out at high impedance |
-| ib | in | 20 uA from the bias cell into the cell's own diode |
+| en | in | 1 steers the currents by up and dn, 0 dumps both and leaves out alone |
+| ib | in | ib_cp of the bias cell (vref / 25 kOhm, about 20 uA) into the cell's own diode |
 | up, upb | in | source current to out while up is high |
 | dn, dnb | in | sink current from out while dn is high |
 | out | out | pump output to the loop filter |
@@ -25,73 +29,103 @@ depends on output resistance, and both current devices may leave saturation near
 
 | device | size | note |
 |---|---|---|
-| Mbias (diode) | 8 um / 2 um | takes the 20 uA of ib |
-| Msink | 80 um / 2 um, 10 fingers | 200 uA |
-| Msource | 80 um / 1 um, 10 fingers | 200 uA, gate pb from the replica loop |
-| Mrep_n, Mrep_p | 40 um / 2 um, 40 um / 1 um | replica at half current |
+| Mbias (diode) | 8 um / 2 um | takes ib |
+| Msink | 80 um / 2 um, 10 fingers | 10 x ib |
+| Msource | 40 um / 0.5 um, 8 fingers | gate pb from the replica loop |
+| Mrep_n, Mrep_p | 40 um / 2 um, 20 um / 0.5 um | replica at half current |
 | steering gates | NMOS 6 um, PMOS 16 um, l = 0.13 um | four gates |
 | replica gates | NMOS 3 um, PMOS 8 um | held on |
-| input pairs | NMOS 8 um / 1 um, PMOS 16 um / 1 um | both amplifiers |
-| Ccomp | cap_cmim 36 um x 36 um | Miller capacitor from rep to pb |
-| Cvx | cap_cmim 26 um x 26 um | holds vx between pulses |
+| enable gates | nand 2 um, nor 4 um PMOS and 1 um NMOS | one for each switch drive |
+| replica amplifier | pairs NMOS 4 um / 0.5 um, PMOS 8 um / 0.5 um; mirrors 2 and 4 um / 0.6 um | 10 uA tails |
+| dump buffer | pairs as above; mirrors 2 and 4 um / 1 um | 10 uA tails |
+| Ccomp, Rz | cap_cmim 13 um x 13 um (0.25 pF), rppd 2 um x 30 um (about 4 kOhm) | Miller capacitor with its zero, from rep to pb |
+| Cvx | cap_cmim 26 um x 26 um (1 pF) | holds vx through unbalanced pulses |
 
 The sink and its replica are drawn at l = 2 um because their mismatch sets most of the spread of the seeded runs.
-The NMOS has 1.8 times the threshold mismatch of the PMOS in the kit.
+The NMOS has 1.8 times the threshold mismatch of the PMOS in the kit. The source is drawn at l = 0.5 um with half
+the width of the first design, which cuts the gate load on pb by four and lets the replica loop run fast.
 
 ## Amplifiers
 
 Both amplifiers must work with inputs from 0.2 to 0.9 V on a 1.14 V supply, and the replica amplifier must drive
 pb down to about 0.4 V. Each has an NMOS and a PMOS input pair with 10 uA tails. The drain currents of both pairs
 are summed in two diode mirrors that feed one output branch, so the output range does not depend on the input
-common mode. Near 0.9 V only the NMOS pair works, and its PMOS diode loads are made wide (16 um) to keep the pair
-out of triode at the slow corner.
+common mode.
 
 The replica loop is a two-stage amplifier in effect, with the replica PMOS as its second stage. It is compensated
-by Ccomp between rep and pb. For a 20 mV step on out, in the pump bench deck with up held on, rep settles to 2 %
-in 41 ns at tt, 34 ns at slow and 42 ns at fast, with an overshoot of 12 %, 1 % and 21 %.
+by Ccomp in series with Rz between rep and pb. Its mirrors are 0.6 um long, so their poles lie well above the loop's
+crossover while their offset still keeps the seeded mismatch under 4 %. The dump buffer is a single stage whose
+dominant pole is Cvx. Its mirrors are 1 um long for gain, since any error of vx is charge shared at each switch-over.
 
 ## Enable
 
-en low pulls ib to vss through an NMOS, which stops every NMOS current source, and pulls pb and the PMOS tail bias
-to vdd. out is then left with the leakage of the off devices.
+en gates the switch drives inside the cell. Each drive is one gate from the pfd's signals: upbi = nand(up, en) and
+upi = nor(upb, en_n), and the same for dn. With en low both currents are dumped into vx, the out switches stay
+open whatever up and dn do, and the bias, replica loop and buffer keep running. When en rises the pump is already
+settled, so its first pulse is like any other. en_n drives only the static inputs of the gates.
 
 ## Results
 
-Pump bench, `signoff sim signoff/jabfwd.toml pump --corner tt,slow,fast` on the schematic netlists of bias and cp.
-up or dn is held on through sg13g2_inv_2, en through sg13g2_inv_2, and out is forced from 0.2 to 0.9 V in 10 mV
-steps. The mismatch is the worst of 100 x |Iup - Idn| / mean over that range. The seeded figures are the worst
-of 30 mismatch samples.
+All figures come from the pump bench, `signoff sim signoff/jabfwd.toml pump --corner tt,slow,fast -j 2 --samples 0
+--out build/cp/pump_nominal` on the schematic netlists of bias, cp and lf. The crossings are
+`signoff sim signoff/jabfwd.toml pump --corner slow --at temp=-40 --at vdd=1.14 --samples 0` (slow_cold) and
+`--corner fast --at temp=125 --at vdd=1.14` (fast_hot). The seeded figures come from
+`signoff sim signoff/jabfwd.toml pump --corner tt,slow,fast -j 2 --out build/cp/pump`, 30 samples a corner,
+which run the static part of the bench alone.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| mismatch, no mismatch models (%) | 0.75 | 1.73 | 0.40 |
-| mismatch, worst of 30 samples (%) | 2.72 | 4.15 | 2.47 |
-| Iup at 0.55 V (uA) | 206.6 | 205.5 | 214.5 |
-| Idn at 0.55 V (uA) | 207.1 | 206.2 | 214.6 |
-| out leakage with en low, 0.2 to 0.9 V (nA) | 61 | 803 | 7 |
+The static part holds up or dn on through sg13g2_inv_2 and forces out from 0.2 to 0.9 V in 10 mV steps. The
+mismatch is the worst of 100 x |Iup - Idn| / mean over that range, and Icp is the mean of both at 0.55 V. An rppd
+resistor with the filter's w and l, read from the lf netlist, gives R at the corner. With en low the bench reads
+the leakage into out and the largest |vx - out|.
 
-Detector and pump bench, `python3 benches/pfdcp.py CORNER` on the schematic netlists of bias, pfd and cp, with
-out held by a source at 0.55 V (and at 0.2 and 0.9 V for the kick at the ends of the range). The net charge is the
-mean over the last four of eight reference cycles. The gain ratio is the least of (Q(p) - Q(0)) / p for
-p = +-2, +-5 and +-10 ps, over the mean slope between 50 and 100 ps on both sides. The lock gain is the slope from
--10 to +10 ps. `signoff sim signoff/jabfwd.toml pfdcp --corner CORNER` printed the same values at each corner.
+| figure | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| mismatch, no mismatch models (%) | 0.51 | 0.80 | 0.35 | 1.33 | 1.59 |
+| mismatch, worst of 30 samples (%) | 2.74 | 3.98 | 2.81 | not run | not run |
+| Icp at 0.55 V (uA) | 206.5 | 184.1 | 232.8 | 184.5 | 222.1 |
+| filter R (kOhm) | 18.39 | 20.63 | 16.40 | 20.03 | 16.89 |
+| Icp x R (V) | 3.797 | 3.796 | 3.818 | 3.695 | 3.751 |
+| Icp x R over tt | 1 | 1.000 | 1.006 | 0.973 | 0.988 |
+| out leakage with en low, 0.2 to 0.9 V (nA) | 0.03 | 2.9 | 0.07 | 0.006 | 3.5 |
+| vx - out with en low, worst over 0.2 to 0.9 V (mV) | 4.1 | 6.5 | 6.3 | 11.5 | 3.8 |
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| dz_gain_ratio | 1.142 | 1.102 | 1.180 |
-| net charge at zero error, kick (fC) | -0.42 | -0.11 | -0.55 |
-| kick with out at 0.2 V (fC) | 4.29 | 3.30 | 4.70 |
-| kick with out at 0.9 V (fC) | -0.28 | 0.07 | -0.65 |
-| gain from 50 to 100 ps (uA) | 183.9 | 186.0 | 193.1 |
-| lock gain, -10 to +10 ps (uA) | 210.6 | 205.1 | 230.1 |
-| pump supply power at zero error (uW) | 495 | 463 | 546 |
+R spreads from -10.8 % (fast) to +12.2 % (slow), the kit's +-10 % of sheet resistance and its temperature
+coefficient, while Icp x R stays within -2.7 % and +0.6 % of tt. Over the three sign-off corners it stays within
+0.6 %. The -2.7 % at slow_cold is outside vref's +-2 %, see the design failures.
 
-The gain falls by about 12 % between 50 and 100 ps. A long unbalanced pulse moves vx by up to 20 mV, and the drain
-of the device that was dumping is pulled back to out when it is switched over. The kick grows to about 4 fC at
-out = 0.2 V. The buffer holds vx 6.6 mV above out there (tt, both switches off, DC), which accounts for about
-1 fC. The rest has not been traced. Only the NMOS halves of the steering gates conduct at that level, so their
-channel charge is the first suspect. With the pfd, the pair takes 0.69 mW at tt, above the 0.5 mW that the plan allows for them.
-Most of it is the 200 uA pump and its 100 uA replica.
+The step part forces out through 20 mV steps, up and back, at 0.2, 0.55 and 0.88 V with en low, and times rep
+and vx to 2 % of their own step. The enable part drives up and dn through kit inverters with one overlapping
+250 ps pulse on both every 4 ns, as in lock. out carries 0.6 pF to ground and the filter's rppd R in series with
+6 pF. en is low for 20 ns and then for 20 cycles, and high for the following 200 ns. out is read between pulses,
+because each pulse rings it by 10 to 20 mV on C2 alone. The charge into out is integrated each cycle.
+
+| figure | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| rep settling, steps at 0.55 V (ns) | 4.2 | 8.0 | 3.9 | 6.4 | 8.1 |
+| rep overshoot, steps at 0.55 V (%) | 0.6 | 1.1 | 5.1 | 0.2 | 5.2 |
+| rep settling, worst of the three levels (ns) | 11.8 | 29.3 | 7.3 | 15.0 | 21.4 |
+| vx settling, steps at 0.55 V (ns) | 6.6 | 14.9 | 3.4 | 9.0 | 5.2 |
+| vx settling, worst of the three levels (ns) | 10.9 | 28.9 | 10.7 | 15.3 | 21.0 |
+| move of out over 20 cycles, en low (mV) | -0.001 | 0.026 | 0.000 | -0.001 | 0.029 |
+| charge into out a cycle, largest with en low (fC) | -0.004 | 0.007 | 0.001 | -0.001 | 0.008 |
+| move of out at the en edge (mV) | -0.001 | -0.001 | -0.001 | -0.001 | 0.000 |
+| charge into out at the en edge, before the first pulse (fC) | 0.008 | 0.002 | 0.007 | 0.006 | 0.000 |
+| charge of the first and second pulse after en (fC) | -0.93, -0.90 | 0.78, 0.80 | -2.03, -2.06 | 1.16, 1.25 | -1.78, -1.82 |
+| charge a cycle, mean of the last 25 (fC) | -1.20 | 1.06 | -2.58 | 1.39 | -2.17 |
+| move of out in the 200 ns after en rises (mV) | -11.7 | 12.3 | -25.2 | 16.0 | -21.5 |
+| pump supply power, en high, pulsing (uW) | 539 | 454 | 640 | 444 | 551 |
+
+With en low out moves by tens of microvolts at most and takes under 0.01 fC a cycle, so no charge reaches it from
+vx or the switches. The edge of en moves out by about 1 uV, and the first pulse after it carries the same charge
+as the second. The move after en rises is the pump's own charge at zero phase error, which grows slowly as out
+drifts, and the loop takes it up as a static phase offset of 6 to 11 ps. It comes from the pump alone here, with
+ideal drive, and the detector and pump bench measures it with the pfd.
+
+At 0.55 V the replica loop settles in 4 to 8 ns with at most 5.2 % overshoot, against 34 to 42 ns and up to 21 %
+before. At the ends of the range only one input pair works, and the slow corner takes up to 29 ns at 0.88 V,
+overdamped. The dump buffer follows out to 2 % in 3.4 to 15 ns at 0.55 V.
+
+With the pfd, `python3 benches/pfdcp.py tt` printed PFDCP.
 
 ## Design failures
 
@@ -107,3 +141,25 @@ Most of it is the 200 uA pump and its 100 uA replica.
   drifted by 1.3 fC in the detector and pump bench. About 3 pF of PMOS gate and capacitor on pb put the second pole below the
   loop's unity gain. The PMOS sources went back to l = 1 um, the 0.6 pF capacitor on pb was removed, and Ccomp
   was raised from 0.3 pF to 2 pF.
+- That loop then settled in 34 to 42 ns with up to 21 % overshoot, inside the 5 MHz loop's band. Its mirrors
+  (16 um / 1 um at 10 uA) had poles near 80 MHz, and the 2 pF Ccomp with about 1 pF of gate on pb kept the
+  crossover near 10 MHz. The source went to 40 um / 0.5 um, the mirrors to 0.6 um, and Ccomp to 0.25 pF with
+  Rz for a zero near the second pole.
+- With the amplifier mirrors at 0.3 um the loop settled in 4.7 ns, but the worst seeded mismatch at slow rose to
+  6.2 % (0.9 V), from the amplifier's offset while the source works in triode. At 0.6 um it is 3.98 %.
+- A MOS transmission gate as Rz moved too much over the corners (fast 10 % overshoot, slow 20 ns). It is rppd.
+- With the rppd Rz ngspice reported a singular matrix at node rz (between Ccomp and Rz) at the first point of a
+  sweep in 1 to 2 of 90 seeded runs, then converged by gmin stepping. The bench decks now carry 10 TOhm from each
+  node to ground (rshunt), which adds under 0.1 pA.
+- With en low the first cell pulled ib to vss and pb to vdd, so the pump sank for about 100 ns after en rose,
+  and its steering switches still followed up and dn, so each pulse shared the dump node's charge with out (about
+  80 mV on vctrl at tt). en now gates the switch drives and the pump keeps running.
+- The dump buffer with 0.5 um mirrors had a gain of 0.96, which left vx up to about 14 mV from out at the ends
+  of the range, and with its output at twice the mirror current it rang by 35 to 58 %. It has 1 um mirrors and a
+  single output now.
+- Icp x R falls 2.7 % at slow_cold. Icp over 10 x vref / Rcp is 1.037 at tt and 0.989 there. The likely cause
+  is the ib diode, whose drain sits at its own Vgs while the sink's sits at out, so the ratio follows Vgs over
+  process and temperature. It has not been mended.
+- The dump buffer's closed-loop output resistance is about 1 / gm of its pairs (5 kOhm). With en low, or
+  between pulses, it absorbs the difference of the main source and sink, so in seeded runs vx stands up to
+  32 mV from out (tt). Each switch-over then shares about 2 fC. It has not been mended.
