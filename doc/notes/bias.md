@@ -54,7 +54,8 @@ output then carries leakage only.
 
 ## Results
 
-The figures come from `python3 benches/startup.py CORNER` on the schematic netlists (after `make netlist`). The
+The figures come from `python3 benches/startup.py CORNER` on the schematic netlists (after `make netlist`), run
+again with the pump reference in place. The
 outputs are loaded by NMOS diodes of 2 um / 1 um. The start time is taken after a 10 ns supply step with en tied
 high through sg13g2_tiehi, to 90 % of each output's final current, worst output. The compliance rows sweep ib_drv
 into a voltage source. The slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.14 V, 125 C) columns are the
@@ -62,15 +63,18 @@ crossings of the process and temperature corners, with resistors at the process'
 
 | figure | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| output into a diode, all nine (uA) | 20.10 to 20.23 | 20.45 to 20.62 | 20.35 to 20.46 | 16.85 to 16.97 | 24.26 to 24.45 |
+| output into a diode, all nine (uA) | 20.07 to 20.23 | 18.15 to 20.62 | 20.35 to 22.21 | 16.85 to 18.76 | 22.16 to 24.45 |
 | ib_drv at 0.3 V (uA) | 20.23 | 20.60 | 20.46 | 17.01 | 24.39 |
 | ib_drv at 0.6 V (uA) | 20.02 | 20.40 | 20.23 | 16.79 | 24.15 |
 | ib_drv at 0.9 V (uA) | 19.59 | 19.67 | 19.83 | 16.28 | 23.16 |
-| start after a 10 ns supply step (ns) | 25 | 240 | 20 | 25 | 227 |
-| supply current, outputs included (uA) | 223 | 226 | 227 | 185 | 268 |
+| start after a 10 ns supply step (ns) | 70 | 219 | 45 | 72 | 207 |
+| supply current, outputs included (uA) | 251 | 247 | 259 | 209 | 298 |
 
-At the three sign-off corners every output stays within -2.1 % and +3.1 % of 20 uA between 0.3 and 0.9 V. At the
-crossings the spread is -19 % (slow_cold at 0.9 V) and +22 % (fast_hot at 0.3 V), inside the +-30 % budget.
+At the three sign-off corners every output but ib_cp stays within -2.1 % and +3.1 % of 20 uA between 0.3 and
+0.9 V. At the crossings the spread is -19 % (slow_cold at 0.9 V) and +22 % (fast_hot at 0.3 V), inside the +-30 %
+budget. ib_cp follows vref / Rcp instead, from 18.2 uA (slow) to 22.2 uA (fast), and it is the outer value of the
+range at slow, fast, slow_cold and fast_hot. The reference loop adds about 29 uA of supply and lengthens the start
+at tt from 25 to 70 ns, inside the 0.5 us budget.
 Output mismatch was not simulated.
 
 The pump reference is measured in the pump bench with the cp, from the runs named in the cp notes
@@ -104,4 +108,5 @@ which `python3 benches/startup.py slow_cold` gave on the beta multiplier alone.
   0.41 V.
 - The pump reference amplifier had first a 2 um / 1 um mirror and a pair 1 um long. vr stood 11 mV (2.3 %) above
   vref at tt, a systematic offset from the 0.1 to 0.2 V between its diode and pcp. The mirror went to 1 um / 8 um
-  and the pair to 2 um, and the offset fell to -0.2 % (tt), -0.65 % (slow) and +0.4 % (fast) in a design deck.
+  and the pair to 2 um, and the offset fell to -0.2 % (tt), -0.65 % (slow) and +0.4 % (fast) in a design deck on the operating point
+  (not kept).
