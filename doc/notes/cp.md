@@ -125,7 +125,24 @@ At 0.55 V the replica loop settles in 4 to 8 ns with at most 5.2 % overshoot, ag
 before. At the ends of the range only one input pair works, and the slow corner takes up to 29 ns at 0.88 V,
 overdamped. The dump buffer follows out to 2 % in 3.4 to 15 ns at 0.55 V.
 
-With the pfd, `python3 benches/pfdcp.py tt` printed PFDCP.
+The detector and pump bench was run once at tt on this cell, `python3 benches/pfdcp.py tt`, with the pfd of
+this branch and out held at 0.55 V (0.2 and 0.9 V for the kicks at the ends).
+
+| figure | tt |
+|---|---|
+| dz_gain_ratio | 1.235 |
+| net charge at zero error, kick (fC) | -1.31 |
+| kick with out at 0.2 V (fC) | -1.66 |
+| kick with out at 0.9 V (fC) | -4.22 |
+| gain from 50 to 100 ps (uA) | 191.2 |
+| lock gain, -10 to +10 ps (uA) | 236.4 |
+| pfd supply power (uW) | 170 |
+| pump supply power at zero error (uW) | 539 |
+
+The pfd and pump take 0.71 mW at tt, against 0.5 mW planned and 0.69 mW before. The pump runs 200 uA, the
+replica 100 uA and the two amplifiers with their tail bias about 120 uA, and the enable gates add about 30 uW of
+switching. A replica at quarter size would save about 60 uW, at the cost of matching and of the replica loop's
+second pole. It was not tried.
 
 ## Design failures
 
