@@ -73,8 +73,8 @@ crossings of the process and temperature corners, with resistors at the process'
 At the three sign-off corners every output but ib_cp stays within -2.1 % and +3.1 % of 20 uA between 0.3 and
 0.9 V. At the crossings the spread is -19 % (slow_cold at 0.9 V) and +22 % (fast_hot at 0.3 V), inside the +-30 %
 budget. ib_cp follows vref / Rcp instead, from 18.2 uA (slow) to 22.2 uA (fast), and it is the outer value of the
-range at slow, fast, slow_cold and fast_hot. The reference loop adds about 29 uA of supply and lengthens the start
-at tt from 25 to 70 ns, inside the 0.5 us budget.
+range at slow, fast, slow_cold and fast_hot. The reference loop adds about 29 uA of supply, and the start
+at tt went from 25 to 70 ns, inside the 0.5 us budget.
 Output mismatch was not simulated.
 
 The pump reference is measured in the pump bench with the cp, from the runs named in the cp notes
@@ -83,14 +83,14 @@ two crossings). An rppd resistor of the filter's w and l gives R at each corner.
 
 | figure | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| vref (V) | 0.50 | 0.51 | 0.49 | 0.51 | 0.51 |
+| vref (V) | 0.50 | 0.51 | 0.49 | 0.51 | 0.49 |
 | Icp at 0.55 V, 10 x ib_cp (uA) | 206.5 | 184.1 | 232.8 | 184.5 | 222.1 |
 | filter R (kOhm) | 18.39 | 20.63 | 16.40 | 20.03 | 16.89 |
 | Icp x R over tt | 1 | 1.000 | 1.006 | 0.973 | 0.988 |
 
 The sheet resistance moves R by -10.8 % and +12.2 %, and Icp x R stays within 0.6 % over the three sign-off
-corners. At slow_cold it is 2.7 % low, outside vref's +-2 %. The cp notes give the likely cause, the pump's own
-diode, which is not mended.
+corners. At slow_cold it is 2.7 % low, outside vref's +-2 %. The bias side holds there (vr 0.2 % below vref,
+and the pump's diode takes vr / Rcp within 0.3 %), and the loss is in the pump's mirror (see the cp notes).
 
 ## Design failures
 

@@ -174,9 +174,9 @@ second pole. It was not tried.
 - The dump buffer with 0.5 um mirrors had a gain of 0.96, which left vx up to about 14 mV from out at the ends
   of the range, and with its output at twice the mirror current it rang by 35 to 58 %. It has 1 um mirrors and a
   single output now.
-- Icp x R falls 2.7 % at slow_cold. Icp over 10 x vref / Rcp is 1.037 at tt and 0.989 there. The likely cause
-  is the ib diode, whose drain sits at its own Vgs while the sink's sits at out, so the ratio follows Vgs over
-  process and temperature. It has not been mended.
+- Icp x R falls 2.7 % at slow_cold. The bias side holds there: vr is 0.2 % below vref, and Mbias takes vr / Rcp
+  within 0.3 % (operating point of the bench's static deck). The sink's copy of ib at 0.55 V is 10.26 at tt but
+  9.82 at slow_cold, with the diode at 0.37 and 0.42 V. The cause has not been traced and it is not mended.
 - The dump buffer's closed-loop output resistance is about 1 / gm of its pairs (5 kOhm). With en low, or
   between pulses, it absorbs the difference of the main source and sink, so in seeded runs vx stands up to
   32 mV from out (tt). Each switch-over then shares about 2 fC. It has not been mended.
