@@ -90,7 +90,7 @@ two crossings). An rppd resistor of the filter's w and l gives R at each corner.
 
 The sheet resistance moves R by -10.8 % and +12.2 %, and Icp x R stays within 0.6 % over the three sign-off
 corners. At slow_cold it is 2.7 % low, outside vref's +-2 %. The bias side holds there (vr 0.2 % below vref,
-and the pump's diode takes vr / Rcp within 0.3 %), and the loss is in the pump's mirror (see the cp notes).
+and the pump's diode takes vr / Rcp within 0.3 %), and the loss is in the pump, at the drop of its steering gate (see the cp notes).
 
 ## Design failures
 

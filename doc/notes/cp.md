@@ -176,7 +176,11 @@ second pole. It was not tried.
   single output now.
 - Icp x R falls 2.7 % at slow_cold. The bias side holds there: vr is 0.2 % below vref, and Mbias takes vr / Rcp
   within 0.3 % (operating point of the bench's static deck). The sink's copy of ib at 0.55 V is 10.26 at tt but
-  9.82 at slow_cold, with the diode at 0.37 and 0.42 V. The cause has not been traced and it is not mended.
+  9.82 at slow_cold. The steering gate drops 97 mV at tt and 176 mV at slow_cold, where both of its devices are
+  weak at mid-rail, so the sink's drain sits at 0.45 V against its diode's 0.37 V at tt, and at 0.37 V against
+  0.42 V at slow_cold. Steering and replica gates twice as wide would halve the drop, but in a design deck the
+  replica loop's overshoot at fast rose from 4.9 % to 8.5 % with them, so Ccomp and Rz must be set again. It is
+  not mended.
 - The dump buffer's closed-loop output resistance is about 1 / gm of its pairs (5 kOhm). With en low, or
   between pulses, it absorbs the difference of the main source and sink, so in seeded runs vx stands up to
   32 mV from out (tt). Each switch-over then shares about 2 fC. It has not been mended.
