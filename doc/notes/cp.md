@@ -91,7 +91,9 @@ the leakage into out and the largest |vx - out|.
 
 R spreads from -10.8 % (fast) to +12.2 % (slow), the kit's +-10 % of sheet resistance and its temperature
 coefficient, while Icp x R stays within -2.7 % and +0.6 % of tt. Over the three sign-off corners it stays within
-0.6 %. The -2.7 % at slow_cold is outside vref's +-2 %, see the design failures.
+0.6 %. The -2.7 % at slow_cold is outside vref's +-2 %, see the design failures. The crossings keep their
+corner's vref (0.51 V at slow_cold, 0.49 V at fast_hot). In the seeded runs |vx - out| reaches 32 mV (tt), 28 mV
+(slow) and 35 mV (fast), also among the design failures.
 
 The step part forces out through 20 mV steps, up and back, at 0.2, 0.55 and 0.88 V with en low, and times rep
 and vx to 2 % of their own step. The enable part drives up and dn through kit inverters with one overlapping
