@@ -161,7 +161,7 @@ def net_charge(data, phase, vlogic):
 
 
 def main():
-    folder, header, netlist, vdd, vref = setup("pfdcp", CELLS, sys.argv[1] if len(sys.argv) > 1 else "tt")
+    folder, header, netlist, vdd, vref = setup("pfdcp", CELLS)
     vlogic = 2 * vref
     head = common(header, netlist, vdd, vlogic)
 

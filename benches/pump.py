@@ -221,7 +221,7 @@ def enable(folder, vdd):
 
 
 def main():
-    folder, header, netlist, vdd, _ = setup("pump", CELLS, sys.argv[1] if len(sys.argv) > 1 else "tt")
+    folder, header, netlist, vdd, _ = setup("pump", CELLS)
     block = subcircuits(Path(netlist).read_text()).get("lf")
     if block is None:
         raise BenchError("the netlist has no lf")

@@ -32,7 +32,7 @@ def kit(text, extra=()):
     return kit_cells(sorted(called | set(extra)), subcircuits(text))
 
 
-def setup(bench=None, cells=None, name=None, seed=None):
+def setup(bench=None, cells=None):
     """Run folder, header, netlist file, vdd and vref of the corner that signoff runs.
 
     Corners, models and mismatch seeds are signoff's alone, so a bench run outside it fails.
