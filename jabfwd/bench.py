@@ -8,8 +8,10 @@ from jabfwd.spicetext import kit_cells, subcircuits
 KIT_CALL = re.compile(r"(?im)^x\S*\s.*?\b(sg13g2_[a-z0-9_]+)\s*$")
 WRDATA = re.compile(r"(?im)^\s*wrdata\s+(\S+)")
 
-# ngspice can print an error and still exit 0, so its log is scanned as well
+# ngspice can print an error and still exit 0, so its log is scanned as well. A failed gmin stepping is
+# only a warning, because ngspice goes on to source stepping, whose own failure is caught.
 FAILURE = re.compile(r"\berror|fatal|aborted|failed|singular|timestep too small", re.I)
+GMIN_WARNING = re.compile(r"^warning: (dynamic|true) gmin stepping failed$", re.I)
 
 
 class BenchError(RuntimeError):
@@ -54,6 +56,12 @@ def setup(bench=None, cells=None):
 
 # SIMULATION
 
+def failures(log):
+    """Lines of an ngspice log that void its run."""
+    lines = [line.strip() for line in log.splitlines()]
+    return [line for line in lines if FAILURE.search(line) and not GMIN_WARNING.match(line)]
+
+
 def run(folder, name, deck):
     """Write the deck, run ngspice on it in folder and keep its log.
 
@@ -72,7 +80,7 @@ def run(folder, name, deck):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
 
-    bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    bad = failures(log)
     if result.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])} (see {name}.log)")
     missing = [path.name for path in outputs if not path.is_file()]

@@ -41,6 +41,19 @@ def test_stale_output_is_not_taken_for_a_new_one(tmp_path):
     assert not (tmp_path / "mid.txt").exists()
 
 
+def test_gmin_warning_alone_does_not_void_a_run():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert bench.failures(log) == []
+
+
+def test_failed_source_stepping_voids_a_run():
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+           "Error: iteration limit reached\n")
+    assert bench.failures(log) == ["Warning: source stepping failed", "Error: iteration limit reached"]
+
+
 # SET-UP FROM SIGNOFF
 
 SIGNOFF = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF"]
