@@ -1,0 +1,473 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from jabfwd import filterfit, lock, measure, model, spicetext  # noqa: E402
+from jabfwd.bench import BenchError, kit, require, run  # noqa: E402
+
+CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
+DIVIDE = 32
+FREF_LOOP = 250e6       # phase step, as the transistor loop runs
+FREF_START = 240e6      # cold start and margin, the lowest reference
+VMID = 0.52
+SWEPT_BANDS = (0, 7, 8, 9, 15)
+PUMP_LEVELS = (0.22, 0.385, 0.55, 0.715, 0.88)
+LOAD_LEVELS = (0.22, 0.52, 0.88)
+LOAD_AT = 1e6           # frequency at which the vctrl load is read
+
+STEP = 20e-12           # time step bound of the model runs, about 200 a reference cycle
+PHASE_STEP = 50e-12     # ref advanced by this much
+BEFORE_STEP = 120       # reference cycles from the lock voltage to the step
+AFTER_STEP = 150
+SETTLE_TOLERANCE = 1e-12
+
+LOCK_STOP = 30e-6       # cold start run length
+RESET_RELEASE = 200e-9
+WINDOWS = {"tracking": (0.22, 0.88), "calibration": (0.39, 0.65)}   # at vref 0.5 V, scaled with 2 x vref
+
+UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run through signoff")
+    return {name[8:].lower(): os.environ[name] for name in names}
+
+
+def cells_file(netlist, folder, name, extra=()):
+    text = Path(netlist).read_text()
+    require(text, CELLS, f"netlist {netlist}")
+    cells = spicetext.subcircuits(text)
+    coil = spicetext.subcircuits((ROOT / "spice/coil.spice").read_text())
+    path = Path(folder) / f"{name}_cells.spice"
+    path.write_text("\n".join([spicetext.outside_subcircuits(text)] + list(cells.values()) + list(coil.values())
+                              + [kit(text, ["sg13g2_tiehi", "sg13g2_tielo", *extra])]) + "\n")
+    return path
+
+
+def bias_line(used):
+    """The bias cell with every output not in `used` loaded by a resistor."""
+    ports = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win", "ib_drv"]
+    unused = [port for port in ports if port not in used]
+    loads = "\n".join(f"R{port} {port} 0 20k" for port in unused)
+    return f"xbias vdd 0 on vref {' '.join(ports)} bias\n{loads}"
+
+
+# OSCILLATOR GAIN
+
+def oscillator(env, folder):
+    import osc
+    runs = osc.sweep(env["header"], env["netlist"], folder / "osc", float(env["vdd"]), float(env["vref"]),
+                     SWEPT_BANDS, name="bands")
+    curves = {entry["band"]: (entry["vctrl"], entry["freq"]) for entry in runs}
+    return curves
+
+
+# PUMP
+
+def pump(env, folder, cells):
+    vdd = float(env["vdd"])
+    levels = " ".join(f"{level}" for level in PUMP_LEVELS)
+    deck = f"""jabfwd model: pump current table
+.include {env['header']}
+.include {cells}
+Vdd vdd 0 {vdd}
+Vref vref 0 {env['vref']}
+xtie_on on vdd 0 sg13g2_tiehi
+{bias_line(['ib_cp'])}
+Vsel sel 0 {vdd}
+xupb upb sel vdd 0 sg13g2_inv_2
+xup up upb vdd 0 sg13g2_inv_2
+xdn dn sel vdd 0 sg13g2_inv_2
+xdnb dnb dn vdd 0 sg13g2_inv_2
+xcp vdd 0 on ib_cp up upb dn dnb out cp
+Vout out 0 0.55
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach level {levels}
+  alter Vout dc = $level
+  op
+  print v(out) i(Vout) v(up) v(dn)
+end
+alter Vsel dc = 0
+foreach level {levels}
+  alter Vout dc = $level
+  op
+  print v(out) i(Vout) v(up) v(dn)
+end
+.endc
+.end
+"""
+    log = run(folder, "pump", deck)
+    values = {key: [float(x) for x in re.findall(rf"(?im)^{re.escape(key)}\s*=\s*(\S+)\s*$", log)]
+              for key in ("v(out)", "i(vout)", "v(up)", "v(dn)")}
+    count = 2 * len(PUMP_LEVELS)
+    if any(len(found) != count for found in values.values()):
+        raise BenchError(f"pump: expected {count} operating points, read {[len(v) for v in values.values()]}")
+    half = len(PUMP_LEVELS)
+    for index in range(count):
+        up_on = index < half
+        on, off = (values["v(up)"][index], values["v(dn)"][index])[:: 1 if up_on else -1]
+        if on < 0.9 * vdd or off > 0.1 * vdd:
+            raise BenchError("pump: the switch controls are not at their levels")
+    # current into Vout's positive node is what the pump sources
+    iup = np.array(values["i(vout)"][:half])
+    idn = -np.array(values["i(vout)"][half:])
+    return np.array(values["v(out)"][:half]), iup, idn
+
+
+# FILTER AND LOAD
+
+def admittance(folder, name, env, cells, body, levels):
+    sweeps = []
+    for index, level in enumerate(levels):
+        sweeps.append(f"alter Vctrl dc = {level}\nac dec 8 100k 10g\nwrdata {name}{index}.txt i(Vctrl)")
+    run(folder, name, f"""jabfwd model: admittance at vctrl
+.include {env['header']}
+.include {cells}
+Vctrl vctrl 0 dc {VMID} ac 1
+{body}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(sweeps)}
+.endc
+.end
+""")
+    results = []
+    for index in range(len(levels)):
+        table = measure.read_wrdata(Path(folder) / f"{name}{index}.txt")
+        results.append((table["frequency"].real, -table["i(vctrl)"]))
+    return results
+
+
+def lf_geometry(netlist):
+    """Sizes of the lf cell's devices, read from its netlist."""
+    block = spicetext.subcircuits(Path(netlist).read_text())["lf"]
+    sizes = {}
+    for name in ("XR1", "XC1", "XC2"):
+        line = re.search(rf"(?im)^{name}\s.*$", block)
+        if not line:
+            raise BenchError(f"lf has no device {name}")
+        sizes[name] = {key: float(spicetext_value(value)) for key, value in re.findall(r"(\w+)=(\S+)", line.group(0))}
+    return sizes
+
+
+def spicetext_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)\w*", text)
+    if not match:
+        raise BenchError(f"unreadable value {text}")
+    return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
+
+
+def filter_values(env, folder, cells):
+    vdd = float(env["vdd"])
+    [(frequency, own)] = admittance(folder, "filter", env, cells, f"""Vdd vdd 0 {vdd}
+Vmid vmid 0 {VMID}
+xtie preset vdd 0 sg13g2_tielo
+xlf vctrl 0 vmid preset lf""", [VMID])
+    r, c1, c2 = filterfit.fit_filter(frequency, own)
+    loads = admittance(folder, "load", env, cells, f"""Vdd vdd 0 {vdd}
+Vref vref 0 {env['vref']}
+xtie_on on vdd 0 sg13g2_tiehi
+{bias_line(['ib_reg', 'ib_vco', 'ib_win'])}
+xldo vdd 0 on ib_reg vref vreg ldo
+xvco vreg 0 on ib_vco vctrl b0 b1 b2 b3 tp tn vco
+xcoil tp tn 0 coil
+xtie_b3 b3 vdd 0 sg13g2_tiehi
+xtie_b2 b2 vdd 0 sg13g2_tielo
+xtie_b1 b1 vdd 0 sg13g2_tielo
+xtie_b0 b0 vdd 0 sg13g2_tielo
+xtie_win win_sel vdd 0 sg13g2_tiehi
+xwin vdd 0 on ib_win vreg vctrl win_sel hi lo vmid wincmp""", LOAD_LEVELS)
+    load = [model.capacitance(f, y, LOAD_AT) for f, y in loads]
+    return r, c1, c2, load
+
+
+# MODEL DECK
+
+def osdi(folder):
+    if not shutil.which("openvaf"):
+        raise BenchError("openvaf is not installed; the model oscillator can't be compiled")
+    target = Path(folder) / "fbosc.osdi"
+    target.unlink(missing_ok=True)
+    done = subprocess.run(["openvaf", str(ROOT / "model/fbosc.va"), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise BenchError(f"openvaf failed: {done.stdout}{done.stderr}")
+    return target
+
+
+def oscillator_model(coefficients, temperature_coefficients=(0.0, 0.0)):
+    values = " ".join(f"a{i}{j}={coefficients[i][j]:.9e}" for i in range(3) for j in range(4))
+    return f".model fbosc fbosc {values} tc1={temperature_coefficients[0]:.4e} tc2={temperature_coefficients[1]:.4e} n={DIVIDE}"
+
+
+def pump_parameters(levels, iup, idn):
+    parts = [f"l{k + 1}={level:.4f}" for k, level in enumerate(levels)]
+    parts += [f"u{k + 1}={value:.5e}" for k, value in enumerate(iup)]
+    parts += [f"d{k + 1}={value:.5e}" for k, value in enumerate(idn)]
+    return " ".join(parts)
+
+
+def filter_parameters(geometry, c1, load):
+    """The lf cell's sizes, with the vctrl load as a square cap_cmim at the density of the fitted C1."""
+    resistor, first, second = geometry["XR1"], geometry["XC1"], geometry["XC2"]
+    density = c1 / (first["w"] * first["l"] * first.get("m", 1))
+    side = np.sqrt(load / density)
+    return (f"rlength={resistor['l']:.4e} c1side={first['w']:.4e} c1count={int(first.get('m', 1))} "
+            f"c2side={second['w']:.4e} loadside={side:.4e}")
+
+
+def ref_pwl(edges, period, high, stop):
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        if rise - 10e-12 <= points[-1][0] or rise > stop:
+            continue
+        points += [(rise - 10e-12, 0.0), (rise + 10e-12, high), (rise + period / 2 - 10e-12, high),
+                   (rise + period / 2 + 10e-12, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def band_sources(band):
+    return "\n".join(f"Vb{bit} b{bit} 0 {band >> bit & 1}" for bit in range(4))
+
+
+def phase_step(env, folder, compiled, parameters, band, vlock):
+    period = 1 / FREF_LOOP
+    step_time = (BEFORE_STEP + 0.75) * period
+    stop = (BEFORE_STEP + AFTER_STEP + 0.5) * period
+    # x = 1, y = 0 puts the first fb rising edge at 3/4 of a period
+    edges = (np.arange(BEFORE_STEP + AFTER_STEP + 1) + 0.75) * period
+    edges[edges > step_time - period / 2] -= PHASE_STEP
+    data = folder / "step.txt"
+    run(folder, "step", f"""jabfwd model: phase step from lock
+.include {env['header']}
+.include {ROOT / 'model/jabfwd_model.spice'}
+{parameters['osc']}
+Vtemp temp 0 {env['temp']}
+Vref ref 0 PWL({ref_pwl(edges, period, 1.2, stop)})
+Ven en 0 1
+{band_sources(band)}
+Nosc vctrl b0 b1 b2 b3 temp fb x y fbosc
+xpfd ref fb up dn pfdmodel
+xcp up dn vctrl en pumpmodel {parameters['pump']}
+xlf vctrl 0 filtermodel {parameters['filter']}
+.ic v(x)=1 v(y)=0 v(vctrl)={vlock:.5f} v(xlf.vc1)={vlock:.5f}
+.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+.control
+pre_osdi {compiled}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data.name} v(ref) v(fb) v(vctrl)
+.endc
+.end
+""")
+    wave = measure.read_wrdata(data)
+    t = wave["time"]
+    refs = measure.crossings(t, wave["v(ref)"], 0.6, "rise")
+    fbs = measure.crossings(t, wave["v(fb)"], 0.6, "rise")
+    edges, errors = lock.cycle_errors(refs[refs < t[-1] - period], fbs, 0.0)
+    np.savetxt(folder / "phase_step.txt", np.column_stack([edges - step_time, errors]),
+               header=f"time_from_step_s phase_error_s (fb minus ref), ref advanced {PHASE_STEP * 1e12:.0f} ps")
+    before = errors[(edges > step_time - 20 * period) & (edges < step_time - period / 2)]
+    if before.size < 10 or np.ptp(before) > SETTLE_TOLERANCE:
+        raise BenchError(f"the model was not settled before the step (spread {np.ptp(before) * 1e12:.2f} ps)")
+    after = edges > step_time - period / 2
+    first = float(errors[after][0] - before.mean())
+    if not first > 0.5 * PHASE_STEP:
+        raise BenchError(f"the step did not show as fb lagging ({first * 1e12:.1f} ps)")
+    settle = model.settle_time(edges, errors, step_time - period / 2, SETTLE_TOLERANCE)
+    return settle, first, float(before.mean()), float(np.abs(errors[after] - before.mean()).max())
+
+
+# COLD START
+
+def cosim_library(folder):
+    """Build the logic's d_cosim library with vlnggen in the run folder."""
+    build = Path(folder) / "cosim"
+    if build.exists():
+        shutil.rmtree(build)
+    build.mkdir(parents=True)
+    (build / "jabfwd_ctrl_cosim.v").symlink_to(ROOT / "rtl/jabfwd_ctrl_cosim.sv")
+    done = subprocess.run(["ngspice", "vlnggen", "+systemverilogext+v", "jabfwd_ctrl_cosim.v",
+                           str(ROOT / "rtl/jabfwd_ctrl.sv")], cwd=build, capture_output=True, text=True,
+                          env=dict(os.environ, MAKEFLAGS="-j1"))
+    (build / "vlnggen.log").write_text(done.stdout + done.stderr)
+    library = build / "jabfwd_ctrl_cosim.so"
+    if done.returncode != 0 or not library.is_file():
+        raise BenchError(f"vlnggen did not build the logic (see {build / 'vlnggen.log'})")
+    return library
+
+
+def cold_start(env, folder, compiled, parameters, library):
+    vref = float(env["vref"])
+    scale = 2 * vref
+    track, calibrate = ([low * scale, high * scale] for low, high in WINDOWS.values())
+    period = 1 / FREF_START
+    stop = LOCK_STOP
+    edges = np.arange(1, int(stop / period) + 1) * period
+    data = folder / "start.txt"
+    inputs = " ".join(["cfg0"] * 8 + ["cfg0"] * 4 + ["cfg0", "cfg0", "lod", "hid", "idled", "fb4d", "rstd", "clkd"])
+    outputs = " ".join(["flag", "lockd", "bd3", "bd2", "bd1", "bd0", "winseld", "presetd", "cpend", "vcoend",
+                        "ldoend"] + [f"rd{k}" for k in range(9)])
+    run(folder, "start", f"""jabfwd model: cold start with the logic
+.include {env['header']}
+.include {ROOT / 'model/jabfwd_model.spice'}
+{parameters['osc']}
+.model logic d_cosim(simulation="{library}")
+.model tolow adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
+.model level dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50e-12 t_fall=50e-12)
+.model zero d_pulldown(load=1e-15)
+.model one d_pullup(load=1e-15)
+
+* REFERENCE, RESET AND LOGIC
+Vtemp temp 0 {env['temp']}
+Vref ref 0 PWL({ref_pwl(edges, period, 1.2, stop)})
+Vrst rst 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} 1.2)
+xclk ref clk rst divclk
+xfb4 fb fb4 rst divfb
+acfg cfg0 zero
+aidle idled one
+ain [clk fb4 rst] [clkd fb4d rstd] tolow
+alogic [{inputs}] [{outputs}] logic
+aout [bd0 bd1 bd2 bd3 presetd cpend winseld lockd] [b0 b1 b2 b3 preset en winsel lock] level
+
+* WINDOW COMPARATORS AS THRESHOLDS
+* The plan's thresholds at 2 x vref, without hysteresis. win_sel high selects the calibration window.
+Bhi hia 0 V = v(vctrl) > ({track[1]:.4f} + v(winsel) * {calibrate[1] - track[1]:.4f}) ? 1.2 : 0
+Blo loa 0 V = v(vctrl) < ({track[0]:.4f} + v(winsel) * {calibrate[0] - track[0]:.4f}) ? 1.2 : 0
+awin [hia loa] [hid lod] tolow
+
+* LOOP
+Nosc vctrl b0 b1 b2 b3 temp fb x y fbosc
+xpfd ref fb up dn pfdmodel
+xcp up dn vctrl en pumpmodel {parameters['pump']}
+xlf vctrl 0 filtermodel {parameters['filter']}
+* preset to vmid, a switch of about 2 kOhm
+Bpreset vctrl 0 I = v(preset) * (v(vctrl) - {VMID * scale:.4f}) / 2k
+
+.subckt divclk in out rst_n
+xd in out rst_n div4model
+.ends divclk
+.subckt divfb in out rst_n
+xd in out rst_n div4model
+.ends divfb
+.ic v(x)=1 v(y)=0 v(vctrl)={VMID * scale:.4f} v(xlf.vc1)={VMID * scale:.4f}
+.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+.control
+pre_osdi {compiled}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data.name} v(lock) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(en) v(preset)
+.endc
+.end
+""")
+    wave = measure.read_wrdata(data)
+    when = model.rise_time(wave["time"], wave["v(lock)"], 0.5, RESET_RELEASE)
+    band = sum(int(round(wave[f"v(b{bit})"][-1])) << bit for bit in range(4))
+    return when - RESET_RELEASE, band
+
+
+# MAIN
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    figures = {}
+
+    curves = oscillator(env, folder)
+    kvco_low, kvco_high = model.kvco_window(list(curves.values()))
+    cells = cells_file(env["netlist"], folder, "model", ["sg13g2_inv_2"])
+    levels, iup, idn = pump(env, folder, cells)
+    icp = model.pump_current(levels, iup, idn)
+    r, c1, c2_cell, load = filter_values(env, folder, cells)
+    c2 = c2_cell + max(load)
+    loop = model.loop_figures(icp, kvco_low, kvco_high, r, c1, c2, FREF_START, DIVIDE)
+    figures.update({
+        "fc_mhz": loop["fc"] / 1e6,
+        "pm_deg": loop["pm"],
+        "pm_low_kvco_deg": loop["pm_low"],
+        "pm_high_kvco_deg": loop["pm_high"],
+        "kvco_min_mhz_v": kvco_low / 1e6,
+        "kvco_max_mhz_v": kvco_high / 1e6,
+        "icp_ua": icp * 1e6,
+        "r_kohm": r / 1e3,
+        "c1_pf": c1 * 1e12,
+        "c2_pf": c2 * 1e12,
+        "c2_cell_pf": c2_cell * 1e12,
+        "vctrl_load_min_ff": min(load) * 1e15,
+        "vctrl_load_max_ff": max(load) * 1e15,
+    })
+    print_figures(figures)
+
+    # Model fitted at the corner
+    coefficients, miss = model.fit_tuning(curves)
+    compiled = osdi(folder)
+    target = DIVIDE * FREF_LOOP
+    choices = []
+    for band in range(16):
+        try:
+            choices.append((abs(model.lock_voltage(coefficients, band, target) - VMID), band))
+        except ValueError:
+            continue
+    if not choices:
+        raise BenchError(f"no fitted band reaches {target / 1e9:.3f} GHz")
+    band = min(choices)[1]
+    vlock = model.lock_voltage(coefficients, band, target)
+    parameters = {"osc": oscillator_model(coefficients), "pump": pump_parameters(levels, iup, idn),
+                  "filter": filter_parameters(lf_geometry(env["netlist"]), c1, max(load))}
+    settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
+    step = {
+        "tuning_fit_miss_pct": 100 * miss,
+        "step_band": band,
+        "step_vlock_v": vlock,
+        "step_offset_ps": offset * 1e12,
+        "step_first_ps": first * 1e12,
+        "step_peak_ps": peak * 1e12,
+        "step_settle_ns": settle * 1e9,
+    }
+    print_figures(step)
+
+    # Cold start with the logic
+    library = cosim_library(folder)
+    lock_time, lock_band = cold_start(env, folder, compiled, parameters, library)
+    print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, OSError, measure.NotSettled) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,56 @@
+* jabfwd behavioural model: detector, pump, filter and divided oscillator
+
+* DIGITAL MODELS
+* Every XSPICE delay is stated, because the defaults are 1 ns.
+.model fromanalog adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
+.model toanalog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20e-12 t_fall=20e-12)
+.model detectorff d_dff(clk_delay=30e-12 set_delay=30e-12 reset_delay=30e-12 ic=0
++ rise_delay=10e-12 fall_delay=10e-12)
+* The reset path sets the minimum up and down pulse: and gate plus reset and output delays
+.model resetgate d_and(rise_delay=60e-12 fall_delay=60e-12 input_load=1e-15)
+.model tiehigh d_pullup(load=1e-15)
+.model divff d_dff(clk_delay=20e-12 set_delay=20e-12 reset_delay=20e-12 ic=0
++ rise_delay=10e-12 fall_delay=10e-12)
+.model inverter d_inverter(rise_delay=10e-12 fall_delay=10e-12 input_load=1e-15)
+
+* DETECTOR
+* up rises on ref, dn on fb, and both clear once both are high.
+.subckt pfdmodel ref fb up dn
+aref [ref] [refd] fromanalog
+afb [fb] [fbd] fromanalog
+aone one tiehigh
+aup one refd null clear upd upn detectorff
+adn one fbd null clear dnd dnn detectorff
+aclear [upd dnd] clear resetgate
+aout [upd dnd] [up dn] toanalog
+.ends pfdmodel
+
+* PUMP
+* Up and down currents at vctrl levels l1 to l5, held flat outside; up and dn are 0 to 1.
+.subckt pumpmodel up dn out en
++ l1=0.2 l2=0.375 l3=0.55 l4=0.725 l5=0.9
++ u1=200u u2=200u u3=200u u4=200u u5=200u
++ d1=200u d2=200u d3=200u d4=200u d5=200u
+Bpump 0 out I = v(en) * (v(up) * pwl(v(out), l1, u1, l2, u2, l3, u3, l4, u4, l5, u5)
++ - v(dn) * pwl(v(out), l1, d1, l2, d2, l3, d3, l4, d4, l5, d5))
+.ends pumpmodel
+
+* FILTER
+* The lf cell's kit devices, and the oscillator and comparator load on vctrl as one more cap_cmim.
+.subckt filtermodel vctrl vss rlength=71.3u c1side=30.2u c1count=4 c2side=7u loadside=5u
+XR1 vctrl vc1 vss rppd w=1e-6 l={rlength} m=1 b=0
+XC1 vc1 vss cap_cmim w={c1side} l={c1side} m={c1count}
+XC2 vctrl vss cap_cmim w={c2side} l={c2side} m=1
+Xload vctrl vss cap_cmim w={loadside} l={loadside} m=1
+.ends filtermodel
+
+* DIVIDE BY FOUR
+* clk from ref and fb4 from fb, as the two div4 of the top
+.subckt div4model in out rst_n
+ain [in] [ind] fromanalog
+arst [rst_n] [rstd] fromanalog
+aninv rstd rst inverter
+a1 q1n ind null rst q1 q1n divff
+a2 q2n q1n null rst q2 q2n divff
+aout [q2] [out] toanalog
+.ends div4model

@@ -1,0 +1,212 @@
+import math
+
+import numpy as np
+import pytest
+
+from jabfwd import loopfilter, measure, model
+
+GRID = np.round(np.arange(0.18, 0.9201, 0.02), 3)
+
+
+# OSCILLATOR GAIN
+
+def test_kvco_window_of_a_curved_band():
+    # slope 300e6 + 600e6 * (v - 0.22), taken between grid points: 306 MHz/V at 0.23 V, 690 MHz/V at 0.87 V
+    freq = 7.8e9 + 300e6 * (GRID - 0.22) + 300e6 * (GRID - 0.22) ** 2
+    low, high = model.kvco_window([(GRID, freq)])
+    assert low == pytest.approx(306e6, rel=1e-6)
+    assert high == pytest.approx(690e6, rel=1e-6)
+
+
+def test_kvco_window_takes_the_extremes_over_bands_in_either_order():
+    slow = (GRID, 7.8e9 + 250e6 * GRID)
+    fast = (GRID, 8.2e9 + 650e6 * GRID)
+    for curves in ([slow, fast], [fast, slow]):
+        assert model.kvco_window(curves) == pytest.approx((250e6, 650e6), rel=1e-6)
+
+
+def test_kvco_window_ignores_slopes_outside_the_window():
+    freq = np.where(GRID < 0.22, 7.8e9 + 5e9 * (GRID - 0.22), 7.8e9 + 400e6 * (GRID - 0.22))
+    assert model.kvco_window([(GRID, freq)]) == pytest.approx((400e6, 400e6), rel=1e-6)
+
+
+def test_kvco_window_rejects_short_or_garbled_curves():
+    with pytest.raises(ValueError):
+        model.kvco_window([])
+    with pytest.raises(ValueError):
+        model.kvco_window([(GRID[GRID > 0.3], 8e9 + 400e6 * GRID[GRID > 0.3])])
+    with pytest.raises(ValueError):
+        model.kvco_window([(GRID, np.full(GRID.size - 1, 8e9))])
+    freq = 8e9 + 400e6 * GRID
+    freq[5] = np.nan
+    with pytest.raises(ValueError):
+        model.kvco_window([(GRID, freq)])
+
+
+# PUMP
+
+def test_pump_current_is_the_mean_of_up_and_down_inside_the_window():
+    levels = [0.1, 0.22, 0.55, 0.88, 0.95]
+    iup = [50e-6, 210e-6, 210e-6, 210e-6, 50e-6]
+    idn = [50e-6, 190e-6, 190e-6, 190e-6, 50e-6]
+    assert model.pump_current(levels, iup, idn) == pytest.approx(200e-6, rel=1e-9)
+
+
+def test_pump_current_rejects_a_wrong_sign_or_missing_levels():
+    with pytest.raises(ValueError):
+        model.pump_current([0.22, 0.88], [200e-6, 200e-6], [-200e-6, 200e-6])
+    with pytest.raises(ValueError):
+        model.pump_current([0.1, 0.95], [200e-6, 200e-6], [200e-6, 200e-6])
+    with pytest.raises(ValueError):
+        model.pump_current([0.22, 0.55, 0.88], [200e-6, 200e-6], [200e-6, 200e-6, 200e-6])
+
+
+# LOADED CONTROL NODE
+
+def test_capacitance_read_near_the_requested_frequency():
+    f = np.logspace(5, 9, 33)
+    y = 1j * 2 * np.pi * f * 160e-15 + 1e-9
+    assert model.capacitance(f, y, 1e6) == pytest.approx(160e-15, rel=1e-9)
+
+
+def test_capacitance_rejects_an_inductive_or_missing_node():
+    f = np.logspace(5, 9, 33)
+    with pytest.raises(ValueError):
+        model.capacitance(f, 1 / (1j * 2 * np.pi * f * 1e-9), 1e6)
+    with pytest.raises(ValueError):
+        model.capacitance(f, np.full(f.size, np.nan), 1e6)
+
+
+# LOOP
+
+NOMINAL = dict(icp=200e-6, r=14e3, c1=7.2e-12, c2=0.8e-12)
+
+
+def test_loop_figures_at_nominal_values():
+    # The plan's filter at 400 MHz/V: 5 MHz and 55 degrees before the 250 MHz half-period delay (3.6 degrees)
+    figures = model.loop_figures(NOMINAL["icp"], 400e6, 400e6, NOMINAL["r"], NOMINAL["c1"], NOMINAL["c2"], 250e6)
+    assert figures["fc"] == pytest.approx(5.0e6, rel=0.05)
+    assert figures["pm"] == pytest.approx(55.0 - 3.6, abs=1.5)
+    assert figures["pm_low"] == figures["pm_high"] == figures["pm"]
+
+
+def test_loop_figures_crossover_at_the_geometric_mean():
+    figures = model.loop_figures(NOMINAL["icp"], 300e6, 600e6, NOMINAL["r"], NOMINAL["c1"], NOMINAL["c2"], 240e6)
+    centre = loopfilter.crossover(NOMINAL["icp"], math.sqrt(300e6 * 600e6), NOMINAL["r"], NOMINAL["c1"], NOMINAL["c2"])
+    assert figures["fc"] == pytest.approx(centre, rel=1e-9)
+
+
+def test_loop_figures_take_the_worse_end_whichever_it_is():
+    # a low R puts the worse margin at the low gain; a large C2 puts it at the high gain
+    low_worse = model.loop_figures(200e-6, 300e6, 600e6, 6e3, 7.2e-12, 0.2e-12, 240e6)
+    assert low_worse["pm_low"] < low_worse["pm_high"]
+    assert low_worse["pm"] == low_worse["pm_low"]
+    high_worse = model.loop_figures(200e-6, 300e6, 600e6, 14e3, 7.2e-12, 1.6e-12, 240e6)
+    assert high_worse["pm_high"] < high_worse["pm_low"]
+    assert high_worse["pm"] == high_worse["pm_high"]
+
+
+def test_loop_figures_count_the_sampling_delay():
+    with_delay = model.loop_figures(200e-6, 400e6, 400e6, 14e3, 7.2e-12, 0.8e-12, 240e6)
+    fc = with_delay["fc"]
+    assert loopfilter.margin_deg(200e-6, 400e6, 14e3, 7.2e-12, 0.8e-12) - with_delay["pm"] == \
+        pytest.approx(math.degrees(math.pi * fc / 240e6), rel=1e-6)
+
+
+def test_loop_figures_reject_a_reversed_or_negative_range():
+    with pytest.raises(ValueError):
+        model.loop_figures(200e-6, 600e6, 300e6, 14e3, 7.2e-12, 0.8e-12, 240e6)
+    with pytest.raises(ValueError):
+        model.loop_figures(200e-6, -300e6, 600e6, 14e3, 7.2e-12, 0.8e-12, 240e6)
+
+
+# TUNING FIT
+
+def synthetic(bands):
+    curves = {}
+    for band in bands:
+        base = 7.9e9 * 1.007 ** (band - 8)
+        curves[band] = (GRID, base + 420e6 * (GRID - 0.55) - 150e6 * (GRID - 0.55) ** 2)
+    return curves
+
+
+def test_fit_tuning_reproduces_bands_it_did_not_see():
+    coefficients, miss = model.fit_tuning(synthetic((0, 7, 8, 9, 15)))
+    assert miss < 2e-4
+    truth = synthetic((4, 12))
+    for band in (4, 12):
+        fitted = model.tuning(coefficients, band, GRID)
+        assert np.max(np.abs(fitted / truth[band][1] - 1)) < 5e-4
+
+
+def test_fit_tuning_gain_and_sign():
+    coefficients, _ = model.fit_tuning(synthetic((0, 7, 8, 9, 15)))
+    slope = np.gradient(model.tuning(coefficients, 8, GRID), GRID)
+    assert slope[np.argmin(np.abs(GRID - 0.55))] == pytest.approx(420e6, rel=0.02)
+    assert model.tuning(coefficients, 9, 0.55) > model.tuning(coefficients, 8, 0.55)
+
+
+def test_fit_tuning_fails_on_a_curve_it_cannot_follow_or_too_few_bands():
+    curves = synthetic((0, 7, 8, 9, 15))
+    jumpy = curves[8][1].copy()
+    jumpy[::2] *= 1.01
+    curves[8] = (GRID, jumpy)
+    with pytest.raises(ValueError):
+        model.fit_tuning(curves)
+    with pytest.raises(ValueError):
+        model.fit_tuning(synthetic((7, 8)))
+    broken = synthetic((0, 8, 15))
+    broken[8] = (GRID, broken[8][1][:-1])
+    with pytest.raises(ValueError):
+        model.fit_tuning(broken)
+
+
+def test_lock_voltage_finds_the_target_and_refuses_one_out_of_range():
+    coefficients, _ = model.fit_tuning(synthetic((0, 7, 8, 9, 15)))
+    target = float(model.tuning(coefficients, 8, 0.43))
+    assert model.lock_voltage(coefficients, 8, target) == pytest.approx(0.43, abs=1e-3)
+    with pytest.raises(ValueError):
+        model.lock_voltage(coefficients, 8, 9e9)
+
+
+# PHASE STEP AND LOCK
+
+def ringing(step_time=1e-7, period=4e-9, cycles=200, tau=60e-9, offset=-3e-12):
+    edges = np.arange(cycles) * period
+    errors = np.full(cycles, offset)
+    after = edges >= step_time
+    dt = edges[after] - step_time
+    errors[after] += 50e-12 * np.exp(-dt / tau) * np.cos(2 * np.pi * 10e6 * dt)
+    return edges, errors
+
+
+def test_settle_time_of_a_decaying_step():
+    edges, errors = ringing()
+    # 50 ps e^(-t / 60 ns) falls below 1 ps after 60 ns x ln 50 = 235 ns
+    settle = model.settle_time(edges, errors, 1e-7, 1e-12)
+    assert 200e-9 < settle <= 240e-9
+
+
+def test_settle_time_fails_when_the_error_never_settles():
+    edges, errors = ringing(tau=1e-3)
+    with pytest.raises(measure.NotSettled):
+        model.settle_time(edges, errors, 1e-7, 1e-12)
+    with pytest.raises(ValueError):
+        model.settle_time(edges[:5], errors[:5], 1e-7, 1e-12)
+    with pytest.raises(ValueError):
+        model.settle_time(edges, errors[:-1], 1e-7, 1e-12)
+
+
+def test_rise_time_finds_the_first_rise_after_the_release():
+    t = np.linspace(0, 30e-6, 3001)
+    flag = np.where((t > 1e-6) & (t < 2e-6) | (t > 17e-6), 1.0, 0.0)
+    assert model.rise_time(t, flag, 0.5, 5e-6) == pytest.approx(17e-6, abs=2e-8)
+    assert model.rise_time(t, flag, 0.5, 0.0) == pytest.approx(1e-6, abs=2e-8)
+
+
+def test_rise_time_fails_when_the_flag_never_rises():
+    t = np.linspace(0, 30e-6, 3001)
+    with pytest.raises(ValueError):
+        model.rise_time(t, np.zeros_like(t), 0.5, 0.0)
+    with pytest.raises(ValueError):
+        model.rise_time(t, np.zeros(10), 0.5, 0.0)
