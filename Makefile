@@ -29,3 +29,7 @@ test: netlist
 
 clean:
 	rm -rf build
+
+.PHONY: model
+model: netlist
+	signoff sim signoff/jabfwd.toml model --corner $(CORNER) --out build/model/$(CORNER)

@@ -21,12 +21,13 @@ DIVIDE = 32
 FREF_LOOP = 250e6       # phase step, as the transistor loop runs
 FREF_START = 240e6      # cold start and margin, the lowest reference
 VMID = 0.52
-SWEPT_BANDS = (0, 7, 8, 9, 15)
+SWEPT_BANDS = (0, 6, 7, 8, 9, 10, 15)   # each bit weight separable
 PUMP_LEVELS = (0.22, 0.385, 0.55, 0.715, 0.88)
 LOAD_LEVELS = (0.22, 0.52, 0.88)
 LOAD_AT = 1e6           # frequency at which the vctrl load is read
 
-STEP = 20e-12           # time step bound of the model runs, about 200 a reference cycle
+STEP = 20e-12           # time step bound of the cold start, about 200 a reference cycle
+FINE_STEP = 1e-12       # phase step run: adc_bridge places an edge up to one step late
 PHASE_STEP = 50e-12     # ref advanced by this much
 BEFORE_STEP = 120       # reference cycles from the lock voltage to the step
 AFTER_STEP = 150
@@ -136,7 +137,7 @@ end
 def admittance(folder, name, env, cells, body, levels):
     sweeps = []
     for index, level in enumerate(levels):
-        sweeps.append(f"alter Vctrl dc = {level}\nac dec 8 100k 10g\nwrdata {name}{index}.txt i(Vctrl)")
+        sweeps.append(f"alter Vctrl dc = {level}\nac dec 8 1k 1g\nwrdata {name}{index}.txt i(Vctrl)")
     run(folder, name, f"""jabfwd model: admittance at vctrl
 .include {env['header']}
 .include {cells}
@@ -152,21 +153,19 @@ set wr_vecnames
 """)
     results = []
     for index in range(len(levels)):
-        table = measure.read_wrdata(Path(folder) / f"{name}{index}.txt")
+        table = {key.lower(): values for key, values in measure.read_wrdata(Path(folder) / f"{name}{index}.txt").items()}
         results.append((table["frequency"].real, -table["i(vctrl)"]))
     return results
 
 
-def lf_geometry(netlist):
-    """Sizes of the lf cell's devices, read from its netlist."""
+def c1_area(netlist):
+    """Area of the lf cell's C1 in square metres, read from its netlist."""
     block = spicetext.subcircuits(Path(netlist).read_text())["lf"]
-    sizes = {}
-    for name in ("XR1", "XC1", "XC2"):
-        line = re.search(rf"(?im)^{name}\s.*$", block)
-        if not line:
-            raise BenchError(f"lf has no device {name}")
-        sizes[name] = {key: float(spicetext_value(value)) for key, value in re.findall(r"(\w+)=(\S+)", line.group(0))}
-    return sizes
+    line = re.search(r"(?im)^XC1\s.*$", block)
+    if not line:
+        raise BenchError("lf has no device XC1")
+    sizes = {key.lower(): spicetext_value(value) for key, value in re.findall(r"(\w+)=(\S+)", line.group(0))}
+    return sizes["w"] * sizes["l"] * sizes.get("m", 1.0)
 
 
 def spicetext_value(text):
@@ -187,8 +186,12 @@ xlf vctrl 0 vmid preset lf""", [VMID])
     loads = admittance(folder, "load", env, cells, f"""Vdd vdd 0 {vdd}
 Vref vref 0 {env['vref']}
 xtie_on on vdd 0 sg13g2_tiehi
-{bias_line(['ib_reg', 'ib_vco', 'ib_win'])}
+{bias_line(['ib_reg', 'ib_vco', 'ib_win', 'ib_cp'])}
 xldo vdd 0 on ib_reg vref vreg ldo
+* pump enabled with both switches off
+xtie_up upoff vdd 0 sg13g2_tielo
+xtie_upb upboff vdd 0 sg13g2_tiehi
+xcp vdd 0 on ib_cp upoff upboff upoff upboff vctrl cp
 xvco vreg 0 on ib_vco vctrl b0 b1 b2 b3 tp tn vco
 xcoil tp tn 0 coil
 xtie_b3 b3 vdd 0 sg13g2_tiehi
@@ -215,8 +218,9 @@ def osdi(folder):
 
 
 def oscillator_model(coefficients, temperature_coefficients=(0.0, 0.0)):
-    values = " ".join(f"a{i}{j}={coefficients[i][j]:.9e}" for i in range(3) for j in range(4))
-    return f".model fbosc fbosc {values} tc1={temperature_coefficients[0]:.4e} tc2={temperature_coefficients[1]:.4e} n={DIVIDE}"
+    names = [f"a{j}" for j in range(model.DEGREE + 1)] + [f"c{k}" for k in range(4)] + ["d1", "d2"]
+    values = " ".join(f"{name}={value:.9e}" for name, value in zip(names, coefficients, strict=True))
+    return f".model fbosc fbosc fscale={model.F_SCALE:.4e} {values} tc1={temperature_coefficients[0]:.4e} tc2={temperature_coefficients[1]:.4e} n={DIVIDE}"
 
 
 def pump_parameters(levels, iup, idn):
@@ -226,13 +230,9 @@ def pump_parameters(levels, iup, idn):
     return " ".join(parts)
 
 
-def filter_parameters(geometry, c1, load):
-    """The lf cell's sizes, with the vctrl load as a square cap_cmim at the density of the fitted C1."""
-    resistor, first, second = geometry["XR1"], geometry["XC1"], geometry["XC2"]
-    density = c1 / (first["w"] * first["l"] * first.get("m", 1))
-    side = np.sqrt(load / density)
-    return (f"rlength={resistor['l']:.4e} c1side={first['w']:.4e} c1count={int(first.get('m', 1))} "
-            f"c2side={second['w']:.4e} loadside={side:.4e}")
+def filter_parameters(area, c1, load):
+    """The vctrl load as a square cap_cmim at the density of the fitted C1."""
+    return f"loadside={np.sqrt(load * area / c1):.4e}"
 
 
 def ref_pwl(edges, period, high, stop):
@@ -259,18 +259,22 @@ def phase_step(env, folder, compiled, parameters, band, vlock):
     data = folder / "step.txt"
     run(folder, "step", f"""jabfwd model: phase step from lock
 .include {env['header']}
+.include {parameters['cells']}
 .include {ROOT / 'model/jabfwd_model.spice'}
 {parameters['osc']}
 Vtemp temp 0 {env['temp']}
 Vref ref 0 PWL({ref_pwl(edges, period, 1.2, stop)})
 Ven en 0 1
+Vpreset preset 0 0
+Vmid vmidsource 0 {VMID * 2 * float(env['vref']):.4f}
+Rmid vmidsource vmid 100
 {band_sources(band)}
 Nosc vctrl b0 b1 b2 b3 temp fb x y fbosc
 xpfd ref fb up dn pfdmodel
 xcp up dn vctrl en pumpmodel {parameters['pump']}
-xlf vctrl 0 filtermodel {parameters['filter']}
-.ic v(x)=1 v(y)=0 v(vctrl)={vlock:.5f} v(xlf.vc1)={vlock:.5f}
-.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+xlf vctrl 0 vmid preset filtermodel {parameters['filter']}
+.ic v(x)=1 v(y)=0 v(vctrl)={vlock:.5f} v(xlf.xlf.vc1)={vlock:.5f}
+.tran {FINE_STEP:.3e} {stop:.6e} 0 {FINE_STEP:.3e}
 .control
 pre_osdi {compiled}
 set num_threads=1
@@ -331,11 +335,13 @@ def cold_start(env, folder, compiled, parameters, library):
                         "ldoend"] + [f"rd{k}" for k in range(9)])
     run(folder, "start", f"""jabfwd model: cold start with the logic
 .include {env['header']}
+.include {parameters['cells']}
 .include {ROOT / 'model/jabfwd_model.spice'}
 {parameters['osc']}
 .model logic d_cosim(simulation="{library}")
 .model tolow adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 .model level dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50e-12 t_fall=50e-12)
+.model supplylevel dac_bridge(out_low=0 out_high={env['vdd']} out_undef=0 t_rise=50e-12 t_fall=50e-12)
 .model zero d_pulldown(load=1e-15)
 .model one d_pullup(load=1e-15)
 
@@ -349,21 +355,25 @@ acfg cfg0 zero
 aidle idled one
 ain [clk fb4 rst] [clkd fb4d rstd] tolow
 alogic [{inputs}] [{outputs}] logic
-aout [bd0 bd1 bd2 bd3 presetd cpend winseld lockd] [b0 b1 b2 b3 preset en winsel lock] level
+aout [bd0 bd1 bd2 bd3 cpend winseld lockd] [b0 b1 b2 b3 en winsel lock] level
+apreset [presetd] [presetdrive] supplylevel
+* the switch gate is driven through a resistance, as from a kit inverter
+Rpreset presetdrive preset 2k
 
 * WINDOW COMPARATORS AS THRESHOLDS
 * The plan's thresholds at 2 x vref, without hysteresis. win_sel high selects the calibration window.
-Bhi hia 0 V = v(vctrl) > ({track[1]:.4f} + v(winsel) * {calibrate[1] - track[1]:.4f}) ? 1.2 : 0
-Blo loa 0 V = v(vctrl) < ({track[0]:.4f} + v(winsel) * {calibrate[0] - track[0]:.4f}) ? 1.2 : 0
+Bhi hia 0 V = 0.6 * (1 + tanh((v(vctrl) - {track[1]:.4f} - v(winsel) * {calibrate[1] - track[1]:.4f}) / 2m))
+Blo loa 0 V = 0.6 * (1 - tanh((v(vctrl) - {track[0]:.4f} - v(winsel) * {calibrate[0] - track[0]:.4f}) / 2m))
 awin [hia loa] [hid lod] tolow
 
 * LOOP
 Nosc vctrl b0 b1 b2 b3 temp fb x y fbosc
 xpfd ref fb up dn pfdmodel
 xcp up dn vctrl en pumpmodel {parameters['pump']}
-xlf vctrl 0 filtermodel {parameters['filter']}
-* preset to vmid, a switch of about 2 kOhm
-Bpreset vctrl 0 I = v(preset) * (v(vctrl) - {VMID * scale:.4f}) / 2k
+xlf vctrl 0 vmid preset filtermodel {parameters['filter']}
+* vmid as a source of 100 Ohm; an ideal source stalls the time step when the switch closes
+Vmid vmidsource 0 {VMID * scale:.4f}
+Rmid vmidsource vmid 100
 
 .subckt divclk in out rst_n
 xd in out rst_n div4model
@@ -371,7 +381,7 @@ xd in out rst_n div4model
 .subckt divfb in out rst_n
 xd in out rst_n div4model
 .ends divfb
-.ic v(x)=1 v(y)=0 v(vctrl)={VMID * scale:.4f} v(xlf.vc1)={VMID * scale:.4f}
+.ic v(x)=1 v(y)=0 v(vctrl)={VMID * scale:.4f} v(xlf.xlf.vc1)={VMID * scale:.4f}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 .control
 pre_osdi {compiled}
@@ -435,8 +445,8 @@ def main():
         raise BenchError(f"no fitted band reaches {target / 1e9:.3f} GHz")
     band = min(choices)[1]
     vlock = model.lock_voltage(coefficients, band, target)
-    parameters = {"osc": oscillator_model(coefficients), "pump": pump_parameters(levels, iup, idn),
-                  "filter": filter_parameters(lf_geometry(env["netlist"]), c1, max(load))}
+    parameters = {"cells": cells, "osc": oscillator_model(coefficients), "pump": pump_parameters(levels, iup, idn),
+                  "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
     settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
     step = {
         "tuning_fit_miss_pct": 100 * miss,

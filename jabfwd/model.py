@@ -6,8 +6,9 @@ from jabfwd import loopfilter, measure
 
 N = 32
 WINDOW = (0.22, 0.88)
-B_CENTRE, B_SCALE = 7.5, 7.5
+F_SCALE = 8e9
 V_CENTRE, V_SCALE = 0.55, 0.35
+DEGREE = 5              # of the tank law in vctrl
 
 
 # OSCILLATOR GAIN
@@ -88,41 +89,51 @@ def loop_figures(icp, kvco_low, kvco_high, r, c1, c2, fref, n=N):
 # TUNING FIT
 
 def _basis(band, vctrl):
-    b = (np.asarray(band, dtype=float) - B_CENTRE) / B_SCALE
+    """Columns of (F_SCALE / f)^2: powers of v, the four band bits, and the band times v and v^2."""
+    band = np.asarray(band, dtype=float)
     v = (np.asarray(vctrl, dtype=float) - V_CENTRE) / V_SCALE
-    return np.stack([b ** i * v ** j for i in range(3) for j in range(4)], axis=-1)
+    band, v = np.broadcast_arrays(band, v)
+    bits = [np.floor(band / 2 ** k) % 2 for k in range(4)]
+    share = band / 15
+    return np.stack([v ** j for j in range(DEGREE + 1)] + bits + [share * v, share * v * v], axis=-1)
 
 
-def fit_tuning(curves, tolerance=2e-3):
-    """Coefficients a[i][j] of f = sum a_ij b^i v^j, b = (B - 7.5) / 7.5 and v = (vctrl - 0.55) / 0.35.
+def fit_tuning(curves, tolerance=1.5e-3):
+    """Coefficients of the tank law (F_SCALE / f)^2 = sum a_j v^j + sum c_k bit_k + B / 15 (d_1 v + d_2 v^2).
 
-    curves maps band to (vctrl, freq). Quadratic in the band and cubic in vctrl; a fit missing any point by
-    more than `tolerance` of its frequency fails.
+    v = (vctrl - 0.55) / 0.35. The capacitor bits add to the tank's capacitance, so they add to 1/f^2; the
+    cross terms let the varactor's share change with the band. curves maps band to (vctrl, freq). A fit that
+    misses any point by more than `tolerance` of its frequency, or bands that do not separate the four bit
+    weights, fail. Returns the coefficients in the order of the basis and the worst miss.
     """
     bands = sorted(curves)
-    if len(bands) < 3:
-        raise ValueError(f"a fit in the band needs at least three bands, got {len(bands)}")
     rows, values = [], []
     for band in bands:
+        if not 0 <= int(band) <= 15:
+            raise ValueError(f"band {band} is outside 0 to 15")
         vctrl, freq = curves[band]
         vctrl = measure._increasing(vctrl, "vctrl", 4)
         freq = measure._vector(freq, "freq", 4)
         if vctrl.size != freq.size or np.any(freq <= 0):
             raise ValueError(f"band {band}: the curve is garbled")
         rows.append(_basis(np.full(vctrl.size, band), vctrl))
-        values.append(freq)
+        values.append((F_SCALE / freq) ** 2)
     matrix, values = np.concatenate(rows), np.concatenate(values)
-    scale = values.mean()
-    coefficients, *_ = np.linalg.lstsq(matrix, values / scale, rcond=None)
-    worst = float(np.max(np.abs(matrix @ coefficients - values / scale) / (values / scale)))
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError(f"bands {bands} do not separate every coefficient of the fit")
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    worst = float(np.max(np.abs(np.sqrt(values / (matrix @ coefficients)) - 1)))
     if worst > tolerance:
         raise ValueError(f"the tuning fit misses a point by {worst:.3%}")
-    return (coefficients * scale).reshape(3, 4), worst
+    return coefficients, worst
 
 
 def tuning(coefficients, band, vctrl):
     """Frequency in Hz from fit_tuning's coefficients."""
-    return _basis(band, vctrl) @ np.asarray(coefficients, dtype=float).ravel()
+    inverse = _basis(band, vctrl) @ np.asarray(coefficients, dtype=float)
+    if np.any(inverse <= 0):
+        raise ValueError("the fit gives no frequency here")
+    return F_SCALE / np.sqrt(inverse)
 
 
 def lock_voltage(coefficients, band, target, low=0.2, high=0.9):

@@ -8,19 +8,22 @@ module fbosc(vctrl, b0, b1, b2, b3, temp, fb, x, y);
   inout x, y;
   electrical vctrl, b0, b1, b2, b3, temp, fb, x, y;
 
-  // f = sum a_ij b^i v^j, b = (B - 7.5) / 7.5, v = (vctrl - 0.55) / 0.35
-  parameter real a00 = 7.9e9;
-  parameter real a01 = 0;
-  parameter real a02 = 0;
-  parameter real a03 = 0;
-  parameter real a10 = 0;
-  parameter real a11 = 0;
-  parameter real a12 = 0;
-  parameter real a13 = 0;
-  parameter real a20 = 0;
-  parameter real a21 = 0;
-  parameter real a22 = 0;
-  parameter real a23 = 0;
+  // (fscale / f)^2 = sum a_j v^j + sum c_k b_k + B / 15 (d1 v + d2 v^2), v = (vctrl - 0.55) / 0.35
+  parameter real fscale = 8e9;
+  parameter real a0 = 1;
+  parameter real a1 = 0;
+  parameter real a2 = 0;
+  parameter real a3 = 0;
+  parameter real a4 = 0;
+  parameter real a5 = 0;
+  parameter real c0 = 0;
+  parameter real c1 = 0;
+  parameter real c2 = 0;
+  parameter real c3 = 0;
+  parameter real d1 = 0;
+  parameter real d2 = 0;
+  parameter real vlow = 0.18;     // fitted range of vctrl, held flat outside
+  parameter real vhigh = 0.92;
   parameter real tc1 = 0;         // 1/K about 27 C
   parameter real tc2 = 0;         // 1/K^2
   parameter real n = 32;
@@ -28,17 +31,16 @@ module fbosc(vctrl, b0, b1, b2, b3, temp, fb, x, y);
   parameter real sharpness = 20;  // fb edge per unit of x
   parameter real hold = 1;        // amplitude restoring rate, per radian
 
-  real band, b, v, dt, f, w, r2;
+  real band, v, dt, inverse, f, w, r2;
 
   analog begin
     band = V(b0) + 2 * V(b1) + 4 * V(b2) + 8 * V(b3);
-    b = (band - 7.5) / 7.5;
-    v = (V(vctrl) - 0.55) / 0.35;
+    v = (min(max(V(vctrl), vlow), vhigh) - 0.55) / 0.35;
     dt = V(temp) - 27;
-    f = (a00 + v * (a01 + v * (a02 + v * a03)))
-      + b * (a10 + v * (a11 + v * (a12 + v * a13)))
-      + b * b * (a20 + v * (a21 + v * (a22 + v * a23)));
-    f = f * (1 + dt * (tc1 + dt * tc2));
+    inverse = a0 + v * (a1 + v * (a2 + v * (a3 + v * (a4 + v * a5))))
+      + c0 * V(b0) + c1 * V(b1) + c2 * V(b2) + c3 * V(b3)
+      + band / 15 * v * (d1 + v * d2);
+    f = fscale / sqrt(max(inverse, 0.25)) * (1 + dt * (tc1 + dt * tc2));
     w = 2 * `M_PI * f / n;
 
     // Quadrature pair with its radius held at 1, so the state stays bounded

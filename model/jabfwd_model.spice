@@ -36,11 +36,10 @@ Bpump 0 out I = v(en) * (v(up) * pwl(v(out), l1, u1, l2, u2, l3, u3, l4, u4, l5,
 .ends pumpmodel
 
 * FILTER
-* The lf cell's kit devices, and the oscillator and comparator load on vctrl as one more cap_cmim.
-.subckt filtermodel vctrl vss rlength=71.3u c1side=30.2u c1count=4 c2side=7u loadside=5u
-XR1 vctrl vc1 vss rppd w=1e-6 l={rlength} m=1 b=0
-XC1 vc1 vss cap_cmim w={c1side} l={c1side} m={c1count}
-XC2 vctrl vss cap_cmim w={c2side} l={c2side} m=1
+* The lf cell itself (kit rppd, cap_cmim and its preset switch), and the oscillator and comparator load on
+* vctrl as one more cap_cmim.
+.subckt filtermodel vctrl vss vmid preset loadside=5u
+xlf vctrl vss vmid preset lf
 Xload vctrl vss cap_cmim w={loadside} l={loadside} m=1
 .ends filtermodel
 

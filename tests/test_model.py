@@ -122,51 +122,65 @@ def test_loop_figures_reject_a_reversed_or_negative_range():
 
 # TUNING FIT
 
-def synthetic(bands):
-    curves = {}
-    for band in bands:
-        base = 7.9e9 * 1.007 ** (band - 8)
-        curves[band] = (GRID, base + 420e6 * (GRID - 0.55) - 150e6 * (GRID - 0.55) ** 2)
-    return curves
+# tank law: (8 GHz / f)^2 falls with vctrl, each bit takes capacitance off, and Kvco grows with the band
+TRUTH = [1.0, -0.06, 0.01, 0.004, 0, 0, -0.0105, -0.021, -0.042, -0.084, -0.003, 0.001]
 
 
-def test_fit_tuning_reproduces_bands_it_did_not_see():
-    coefficients, miss = model.fit_tuning(synthetic((0, 7, 8, 9, 15)))
-    assert miss < 2e-4
-    truth = synthetic((4, 12))
-    for band in (4, 12):
+def synthetic(bands, truth=TRUTH):
+    return {band: (GRID, model.tuning(truth, band, GRID)) for band in bands}
+
+
+def test_fit_tuning_recovers_the_law_and_bands_it_did_not_see():
+    coefficients, miss = model.fit_tuning(synthetic((0, 6, 7, 8, 9, 10, 15)))
+    assert miss < 1e-9
+    assert np.allclose(coefficients, TRUTH, atol=1e-9)
+    for band in (3, 12):
         fitted = model.tuning(coefficients, band, GRID)
-        assert np.max(np.abs(fitted / truth[band][1] - 1)) < 5e-4
+        assert np.allclose(fitted, model.tuning(TRUTH, band, GRID), rtol=1e-9)
 
 
-def test_fit_tuning_gain_and_sign():
-    coefficients, _ = model.fit_tuning(synthetic((0, 7, 8, 9, 15)))
-    slope = np.gradient(model.tuning(coefficients, 8, GRID), GRID)
-    assert slope[np.argmin(np.abs(GRID - 0.55))] == pytest.approx(420e6, rel=0.02)
-    assert model.tuning(coefficients, 9, 0.55) > model.tuning(coefficients, 8, 0.55)
+def test_tuning_gain_and_sign():
+    # d f / d vctrl = f^3 (0.06 + 8 / 15 x 0.003) / (0.35 x 2 x 8e9^2) at 0.55 V, and each band code above is faster
+    f8 = float(model.tuning(TRUTH, 8, 0.55))
+    slope = (model.tuning(TRUTH, 8, 0.551) - model.tuning(TRUTH, 8, 0.549)) / 0.002
+    expected = f8 ** 3 * (0.06 + 8 / 15 * 0.003) / (0.35 * 2 * 8e9 ** 2)
+    assert slope == pytest.approx(expected, rel=0.01)
+    assert model.tuning(TRUTH, 9, 0.55) > f8 > model.tuning(TRUTH, 7, 0.55)
 
 
-def test_fit_tuning_fails_on_a_curve_it_cannot_follow_or_too_few_bands():
-    curves = synthetic((0, 7, 8, 9, 15))
+def test_fit_tuning_fails_on_a_curve_it_cannot_follow():
+    curves = synthetic((0, 6, 7, 8, 9, 10, 15))
     jumpy = curves[8][1].copy()
     jumpy[::2] *= 1.01
     curves[8] = (GRID, jumpy)
     with pytest.raises(ValueError):
         model.fit_tuning(curves)
+
+
+def test_fit_tuning_fails_when_the_bands_do_not_separate_the_bits():
+    # bands 7 and 15 with 0 and 8 leave bits 1 and 2 together
+    with pytest.raises(ValueError):
+        model.fit_tuning(synthetic((0, 7, 8, 9, 15)))
     with pytest.raises(ValueError):
         model.fit_tuning(synthetic((7, 8)))
-    broken = synthetic((0, 8, 15))
+
+
+def test_fit_tuning_fails_on_garbled_input():
+    broken = synthetic((0, 6, 7, 8, 9, 10, 15))
     broken[8] = (GRID, broken[8][1][:-1])
+    with pytest.raises(ValueError):
+        model.fit_tuning(broken)
+    broken = synthetic((0, 6, 7, 8, 9, 10, 15))
+    broken[16] = broken.pop(15)
     with pytest.raises(ValueError):
         model.fit_tuning(broken)
 
 
 def test_lock_voltage_finds_the_target_and_refuses_one_out_of_range():
-    coefficients, _ = model.fit_tuning(synthetic((0, 7, 8, 9, 15)))
-    target = float(model.tuning(coefficients, 8, 0.43))
-    assert model.lock_voltage(coefficients, 8, target) == pytest.approx(0.43, abs=1e-3)
+    target = float(model.tuning(TRUTH, 8, 0.43))
+    assert model.lock_voltage(TRUTH, 8, target) == pytest.approx(0.43, abs=1e-3)
     with pytest.raises(ValueError):
-        model.lock_voltage(coefficients, 8, 9e9)
+        model.lock_voltage(TRUTH, 8, 9e9)
 
 
 # PHASE STEP AND LOCK
