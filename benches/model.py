@@ -22,7 +22,7 @@ FREF_LOOP = 250e6       # phase step, as the transistor loop runs
 FREF_START = 240e6      # cold start and margin, the lowest reference
 VMID = 0.52
 SWEPT_BANDS = (0, 6, 7, 8, 9, 10, 15)   # each bit weight separable
-PUMP_LEVELS = (0.22, 0.385, 0.55, 0.715, 0.88)
+PUMP_LEVELS = (0.05, 0.22, 0.385, 0.55, 0.715, 0.88, 1.1)
 LOAD_LEVELS = (0.22, 0.52, 0.88)
 LOAD_AT = 1e6           # frequency at which the vctrl load is read
 
@@ -223,8 +223,8 @@ def oscillator_model(coefficients, temperature_coefficients=(0.0, 0.0)):
     return f".model fbosc fbosc fscale={model.F_SCALE:.4e} {values} tc1={temperature_coefficients[0]:.4e} tc2={temperature_coefficients[1]:.4e} n={DIVIDE}"
 
 
-def pump_parameters(levels, iup, idn):
-    parts = [f"l{k + 1}={level:.4f}" for k, level in enumerate(levels)]
+def pump_parameters(levels, iup, idn, vdd):
+    parts = [f"vtop={vdd}"] + [f"l{k + 1}={level:.4f}" for k, level in enumerate(levels)]
     parts += [f"u{k + 1}={value:.5e}" for k, value in enumerate(iup)]
     parts += [f"d{k + 1}={value:.5e}" for k, value in enumerate(idn)]
     return " ".join(parts)
@@ -388,6 +388,7 @@ pre_osdi {compiled}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+stop when v(lock) > 0.5
 run
 wrdata {data.name} v(lock) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(en) v(preset)
 .endc
@@ -445,7 +446,8 @@ def main():
         raise BenchError(f"no fitted band reaches {target / 1e9:.3f} GHz")
     band = min(choices)[1]
     vlock = model.lock_voltage(coefficients, band, target)
-    parameters = {"cells": cells, "osc": oscillator_model(coefficients), "pump": pump_parameters(levels, iup, idn),
+    parameters = {"cells": cells, "osc": oscillator_model(coefficients),
+                  "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
                   "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
     settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
     step = {

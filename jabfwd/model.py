@@ -39,18 +39,18 @@ def kvco_window(curves, low=WINDOW[0], high=WINDOW[1]):
 def pump_current(levels, iup, idn, low=WINDOW[0], high=WINDOW[1]):
     """Icp as the mean of the up and down currents over the levels inside low to high, in amperes.
 
-    Both currents are given as magnitudes; a negative or zero one is a wiring or sign fault.
+    Both currents are given as magnitudes; a negative or zero one inside the window is a wiring or sign fault.
     """
     levels = measure._vector(levels, "levels", 2)
     iup = measure._vector(iup, "iup", 2)
     idn = measure._vector(idn, "idn", 2)
     if not levels.size == iup.size == idn.size:
         raise ValueError("levels, iup and idn differ in length")
-    if np.any(iup <= 0) or np.any(idn <= 0):
-        raise ValueError("a pump current is not positive")
     inside = (levels >= low - 1e-9) & (levels <= high + 1e-9)
     if np.count_nonzero(inside) < 2:
         raise ValueError(f"fewer than two levels between {low} and {high} V")
+    if np.any(iup[inside] <= 0) or np.any(idn[inside] <= 0):
+        raise ValueError("a pump current inside the window is not positive")
     return float(0.5 * (iup[inside].mean() + idn[inside].mean()))
 
 
@@ -137,14 +137,18 @@ def tuning(coefficients, band, vctrl):
 
 
 def lock_voltage(coefficients, band, target, low=0.2, high=0.9):
-    """Control voltage at which the fitted band reaches the target, by bisection on the rising fit."""
-    volts = np.linspace(low, high, 141)
-    freq = tuning(coefficients, band, volts)
-    if np.any(np.diff(freq) <= 0):
-        raise ValueError(f"the fit of band {band} does not rise over {low} to {high} V")
-    if not freq[0] <= target <= freq[-1]:
-        raise ValueError(f"band {band} spans {freq[0] / 1e9:.4f} to {freq[-1] / 1e9:.4f} GHz, not {target / 1e9:.4f}")
-    return float(np.interp(target, freq, volts))
+    """Control voltage at which the fitted band reaches the target.
+
+    The band must cross the target exactly once between low and high, and rising.
+    """
+    volts = np.linspace(low, high, 701)
+    above = tuning(coefficients, band, volts) > target
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if changes.size != 1 or above[0]:
+        raise ValueError(f"band {band} does not rise through {target / 1e9:.4f} GHz once between {low} and {high} V")
+    index = int(changes[0])
+    freq = tuning(coefficients, band, volts[index:index + 2])
+    return float(np.interp(target, freq, volts[index:index + 2]))
 
 
 # PHASE STEP AND LOCK

@@ -26,13 +26,14 @@ aout [upd dnd] [up dn] toanalog
 .ends pfdmodel
 
 * PUMP
-* Up and down currents at vctrl levels l1 to l5, held flat outside; up and dn are 0 to 1.
-.subckt pumpmodel up dn out en
-+ l1=0.2 l2=0.375 l3=0.55 l4=0.725 l5=0.9
-+ u1=200u u2=200u u3=200u u4=200u u5=200u
-+ d1=200u d2=200u d3=200u d4=200u d5=200u
-Bpump 0 out I = v(en) * (v(up) * pwl(v(out), l1, u1, l2, u2, l3, u3, l4, u4, l5, u5)
-+ - v(dn) * pwl(v(out), l1, d1, l2, d2, l3, d3, l4, d4, l5, d5))
+* Up and down currents measured at vctrl levels l1 to l7, falling to nothing at ground and at vtop; up and dn
+* are 0 to 1.
+.subckt pumpmodel up dn out en vtop=1.2
++ l1=0.05 l2=0.22 l3=0.385 l4=0.55 l5=0.715 l6=0.88 l7=1.1
++ u1=200u u2=200u u3=200u u4=200u u5=200u u6=200u u7=200u
++ d1=200u d2=200u d3=200u d4=200u d5=200u d6=200u d7=200u
+Bpump 0 out I = v(en) * (v(up) * pwl(v(out), 0, 0, l1, u1, l2, u2, l3, u3, l4, u4, l5, u5, l6, u6, l7, u7, vtop, 0)
++ - v(dn) * pwl(v(out), 0, 0, l1, d1, l2, d2, l3, d3, l4, d4, l5, d5, l6, d6, l7, d7, vtop, 0))
 .ends pumpmodel
 
 * FILTER

@@ -181,6 +181,11 @@ def test_lock_voltage_finds_the_target_and_refuses_one_out_of_range():
     assert model.lock_voltage(TRUTH, 8, target) == pytest.approx(0.43, abs=1e-3)
     with pytest.raises(ValueError):
         model.lock_voltage(TRUTH, 8, 9e9)
+    # a band that falls through the target is refused
+    falling = list(TRUTH)
+    falling[1] = 0.06
+    with pytest.raises(ValueError):
+        model.lock_voltage(falling, 8, float(model.tuning(falling, 8, 0.43)))
 
 
 # PHASE STEP AND LOCK
