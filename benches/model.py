@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jabfwd import filterfit, lock, measure, model, spicetext  # noqa: E402
+from jabfwd import filterfit, lock, measure, model, osc, spicetext  # noqa: E402
 from jabfwd.bench import BenchError, kit, require, run  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
@@ -35,6 +35,9 @@ SETTLE_TOLERANCE = 1e-12
 
 LOCK_STOP = 30e-6       # cold start run length
 RESET_RELEASE = 200e-9
+RAMP_START = 26e-6      # the loop must be locked by then
+RAMP = ((27.0, 0.0), (125.0, 10e-6), (-40.0, 25e-6), (27.0, 32e-6), (27.0, 33e-6))   # C at time from RAMP_START
+DRIFT_TEMPERATURES = (-40.0, 27.0, 125.0)
 WINDOWS = {"tracking": (0.22, 0.88), "calibration": (0.39, 0.65)}   # at vref 0.5 V, scaled with 2 x vref
 
 UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
@@ -70,8 +73,8 @@ def bias_line(used):
 # OSCILLATOR GAIN
 
 def oscillator(env, folder):
-    import osc
-    runs = osc.sweep(env["header"], env["netlist"], folder / "osc", float(env["vdd"]), float(env["vref"]),
+    import osc as oscillator_bench
+    runs = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc", float(env["vdd"]), float(env["vref"]),
                      SWEPT_BANDS, name="bands")
     curves = {entry["band"]: (entry["vctrl"], entry["freq"]) for entry in runs}
     return curves
@@ -217,10 +220,11 @@ def osdi(folder):
     return target
 
 
-def oscillator_model(coefficients, temperature_coefficients=(0.0, 0.0)):
+def oscillator_model(coefficients, reference, temperature_coefficients=(0.0, 0.0)):
     names = [f"a{j}" for j in range(model.DEGREE + 1)] + [f"c{k}" for k in range(4)] + ["d1", "d2"]
     values = " ".join(f"{name}={value:.9e}" for name, value in zip(names, coefficients, strict=True))
-    return f".model fbosc fbosc fscale={model.F_SCALE:.4e} {values} tc1={temperature_coefficients[0]:.4e} tc2={temperature_coefficients[1]:.4e} n={DIVIDE}"
+    return (f".model fbosc fbosc fscale={model.F_SCALE:.4e} {values} tref={reference} "
+            f"tc1={temperature_coefficients[0]:.6e} tc2={temperature_coefficients[1]:.6e} n={DIVIDE}")
 
 
 def pump_parameters(levels, iup, idn, vdd):
@@ -322,18 +326,30 @@ def cosim_library(folder):
     return library
 
 
-def cold_start(env, folder, compiled, parameters, library):
+def temperature_pwl(start, ramp):
+    if not ramp:
+        return f"{start}"
+    points = [(0.0, start)] + [(RAMP_START + offset, temp) for temp, offset in RAMP]
+    return "PWL(" + " ".join(f"{t:.6e} {temp:g}" for t, temp in points) + ")"
+
+
+def cold_start(env, folder, compiled, parameters, library, temperature, ramp=False):
     vref = float(env["vref"])
     scale = 2 * vref
     track, calibrate = ([low * scale, high * scale] for low, high in WINDOWS.values())
     period = 1 / FREF_START
-    stop = LOCK_STOP
+    stop = RAMP_START + RAMP[-1][1] if ramp else LOCK_STOP
+    name = "drift" if ramp else "start"
     edges = np.arange(1, int(stop / period) + 1) * period
-    data = folder / "start.txt"
+    data = folder / f"{name}.txt"
     inputs = " ".join(["cfg0"] * 8 + ["cfg0"] * 4 + ["cfg0", "cfg0", "lod", "hid", "idled", "fb4d", "rstd", "clkd"])
     outputs = " ".join(["flag", "lockd", "bd3", "bd2", "bd1", "bd0", "winseld", "presetd", "cpend", "vcoend",
                         "ldoend"] + [f"rd{k}" for k in range(9)])
-    run(folder, "start", f"""jabfwd model: cold start with the logic
+    # The cold start stops at lock. The ramp runs to its end and is read on a 1 ns grid.
+    ending = "linearize v(lock) v(xlf.xlf.vc1) v(b0) v(b1) v(b2) v(b3)" if ramp else "stop when v(lock) > 0.5\nrun"
+    if ramp:
+        ending = "run\n" + ending
+    run(folder, name, f"""jabfwd model: cold start with the logic{', then the temperature ramp' if ramp else ''}
 .include {env['header']}
 .include {parameters['cells']}
 .include {ROOT / 'model/jabfwd_model.spice'}
@@ -346,7 +362,7 @@ def cold_start(env, folder, compiled, parameters, library):
 .model one d_pullup(load=1e-15)
 
 * REFERENCE, RESET AND LOGIC
-Vtemp temp 0 {env['temp']}
+Vtemp temp 0 {temperature_pwl(temperature, ramp)}
 Vref ref 0 PWL({ref_pwl(edges, period, 1.2, stop)})
 Vrst rst 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} 1.2)
 xclk ref clk rst divclk
@@ -382,22 +398,67 @@ xd in out rst_n div4model
 xd in out rst_n div4model
 .ends divfb
 .ic v(x)=1 v(y)=0 v(vctrl)={VMID * scale:.4f} v(xlf.xlf.vc1)={VMID * scale:.4f}
-.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+.tran {1e-9 if ramp else STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 .control
 pre_osdi {compiled}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-stop when v(lock) > 0.5
-run
-wrdata {data.name} v(lock) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(en) v(preset)
+{ending}
+wrdata {data.name} v(lock) v(xlf.xlf.vc1) v(b0) v(b1) v(b2) v(b3)
 .endc
 .end
 """)
     wave = measure.read_wrdata(data)
     when = model.rise_time(wave["time"], wave["v(lock)"], 0.5, RESET_RELEASE)
-    band = sum(int(round(wave[f"v(b{bit})"][-1])) << bit for bit in range(4))
-    return when - RESET_RELEASE, band
+    if when > RAMP_START - 1e-6 and ramp:
+        raise BenchError(f"lock came at {when * 1e6:.2f} us, too late for the ramp at {RAMP_START * 1e6:.0f} us")
+    index = int(np.searchsorted(wave["time"], when))
+    band = sum(int(wave[f"v(b{bit})"][min(index, wave["time"].size - 1)] > 0.5) << bit for bit in range(4))
+    drift = None
+    if ramp:
+        drift = model.drift_figures(wave["time"], wave["v(xlf.xlf.vc1)"], [wave[f"v(b{bit})"] for bit in range(4)],
+                                    wave["v(lock)"], RAMP_START)
+    return when - RESET_RELEASE, band, drift
+
+
+# TEMPERATURE
+
+def nearest_vmid(coefficients, target):
+    """The fitted band whose lock voltage for the target lies nearest vmid."""
+    choices = []
+    for band in range(16):
+        try:
+            choices.append((abs(model.lock_voltage(coefficients, band, target) - VMID), band))
+        except ValueError:
+            continue
+    if not choices:
+        raise BenchError(f"no fitted band reaches {target / 1e9:.3f} GHz")
+    return min(choices)[1]
+
+
+def temperature_law(env, folder, coefficients, corner_temperature, band):
+    """tc1 and tc2 about the corner temperature, from the band swept at the other two of -40, 27 and 125 C.
+
+    The ratios are taken at the control voltage at which the band reaches the lowest reference's target
+    at 27 C.
+    """
+    import osc as oscillator_bench
+    curves = {}
+    for temperature in DRIFT_TEMPERATURES:
+        if abs(temperature - corner_temperature) < 0.5:
+            continue
+        [entry] = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc", float(env["vdd"]), float(env["vref"]),
+                            (band,), temperature, f"band{band}_{temperature:+.0f}c")
+        curves[temperature] = (entry["vctrl"], entry["freq"])
+    target = DIVIDE * FREF_START
+    if 27.0 in curves:
+        volts = osc.control_for(*curves[27.0], target)
+    else:
+        volts = model.lock_voltage(coefficients, band, target)
+    at_corner = float(model.tuning(coefficients, band, volts))
+    ratios = {temperature: float(np.interp(volts, *curve)) / at_corner for temperature, curve in curves.items()}
+    return model.temperature_coefficients(corner_temperature, ratios), volts
 
 
 # MAIN
@@ -434,37 +495,47 @@ def main():
 
     # Model fitted at the corner
     coefficients, miss = model.fit_tuning(curves)
+    corner_temperature = float(env["temp"])
     compiled = osdi(folder)
-    target = DIVIDE * FREF_LOOP
-    choices = []
-    for band in range(16):
-        try:
-            choices.append((abs(model.lock_voltage(coefficients, band, target) - VMID), band))
-        except ValueError:
-            continue
-    if not choices:
-        raise BenchError(f"no fitted band reaches {target / 1e9:.3f} GHz")
-    band = min(choices)[1]
-    vlock = model.lock_voltage(coefficients, band, target)
-    parameters = {"cells": cells, "osc": oscillator_model(coefficients),
+    band = nearest_vmid(coefficients, DIVIDE * FREF_LOOP)
+    vlock = model.lock_voltage(coefficients, band, DIVIDE * FREF_LOOP)
+
+    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage
+    drift_band = nearest_vmid(coefficients, DIVIDE * FREF_START)
+    tc, tc_at = temperature_law(env, folder, coefficients, corner_temperature, drift_band)
+
+    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature, tc),
                   "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
                   "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
     settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
-    step = {
+    print_figures({
         "tuning_fit_miss_pct": 100 * miss,
+        "temp_tc1_ppm_c": tc[0] * 1e6,
+        "temp_tc2_ppm_c2": tc[1] * 1e6,
+        "temp_fit_vctrl_v": tc_at,
         "step_band": band,
         "step_vlock_v": vlock,
         "step_offset_ps": offset * 1e12,
         "step_first_ps": first * 1e12,
         "step_peak_ps": peak * 1e12,
         "step_settle_ns": settle * 1e9,
-    }
-    print_figures(step)
+    })
 
-    # Cold start with the logic
+    # Cold start with the logic, and the ramp from a lock at 27 C
     library = cosim_library(folder)
-    lock_time, lock_band = cold_start(env, folder, compiled, parameters, library)
-    print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
+    if abs(corner_temperature - 27.0) < 0.5:
+        lock_time, lock_band, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
+    else:
+        lock_time, lock_band, _ = cold_start(env, folder, compiled, parameters, library, corner_temperature)
+        _, _, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
+    print_figures({
+        "lock_us": lock_time * 1e6,
+        "lock_band": lock_band,
+        "drift_vmin_v": drift["vmin"],
+        "drift_vmax_v": drift["vmax"],
+        "drift_band_steps": drift["band_steps"],
+        "drift_lock_losses": drift["lock_losses"],
+    })
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")

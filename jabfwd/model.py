@@ -174,3 +174,73 @@ def rise_time(t, v, level, after):
     if edges.size == 0:
         raise ValueError(f"the signal never rises through {level} after {after:.3e} s")
     return float(edges[0])
+
+
+# TEMPERATURE
+
+def temperature_coefficients(reference, ratios):
+    """tc1 and tc2 of f(T) / f(reference) = 1 + tc1 (T - reference) + tc2 (T - reference)^2.
+
+    ratios maps two temperatures other than the reference to the frequency ratio measured there.
+    """
+    points = [(float(temp) - reference, float(ratio)) for temp, ratio in ratios.items()]
+    if len(points) != 2 or any(abs(dt) < 1 for dt, _ in points):
+        raise ValueError(f"need two temperatures away from {reference} C, got {sorted(ratios)}")
+    if not all(math.isfinite(ratio) and ratio > 0 for _, ratio in points):
+        raise ValueError("a frequency ratio is not positive and finite")
+    matrix = np.array([[dt, dt * dt] for dt, _ in points])
+    values = np.array([ratio - 1 for _, ratio in points])
+    tc1, tc2 = np.linalg.solve(matrix, values)
+    return float(tc1), float(tc2)
+
+
+# DRIFT RAMP
+
+def band_codes(t, bits, hold=1e-9):
+    """Times and values of the band code, from the four bit waveforms (0 to 1), least significant first.
+
+    A code held for less than `hold` is a passing state of the bits and is dropped.
+    """
+    if len(bits) != 4:
+        raise ValueError(f"need four band bits, got {len(bits)}")
+    t = measure._vector(t, "t", 2)
+    code = np.zeros(t.size, dtype=int)
+    for weight, bit in enumerate(bits):
+        bit = measure._vector(bit, "bit", 2)
+        if bit.size != t.size:
+            raise ValueError("a band bit and t differ in length")
+        code += (bit > 0.5).astype(int) << weight
+    starts = np.concatenate(([0], np.nonzero(np.diff(code))[0] + 1))
+    ends = np.concatenate((starts[1:], [t.size - 1]))
+    times, values = [], []
+    for start, end in zip(starts, ends):
+        if t[end] - t[start] < hold and end != t.size - 1:
+            continue
+        if not values or values[-1] != code[start]:
+            times.append(float(t[start]))
+            values.append(int(code[start]))
+    return np.array(times), np.array(values)
+
+
+def drift_figures(t, vctrl, bits, lock, start):
+    """Lowest and highest vctrl, band steps and lock losses from `start` to the end of the run.
+
+    Lock must be high at the start, because a ramp that begins out of lock tells nothing.
+    """
+    t, vctrl = measure._waveform(t, vctrl)
+    lock = measure._vector(lock, "lock", 2)
+    if lock.size != t.size:
+        raise ValueError("lock and t differ in length")
+    after = t >= start
+    if np.count_nonzero(after) < 2:
+        raise ValueError(f"the run ends before the ramp starts at {start:.3e} s")
+    if lock[after][0] < 0.5:
+        raise ValueError("the loop is not locked when the ramp starts")
+    times, codes = band_codes(t[after], [np.asarray(bit)[after] for bit in bits])
+    losses = measure.crossings(t[after], lock[after], 0.5, "fall").size
+    return {
+        "vmin": float(vctrl[after].min()),
+        "vmax": float(vctrl[after].max()),
+        "band_steps": int(codes.size - 1),
+        "lock_losses": int(losses),
+    }

@@ -24,7 +24,8 @@ module fbosc(vctrl, b0, b1, b2, b3, temp, fb, x, y);
   parameter real d2 = 0;
   parameter real vlow = 0.18;     // fitted range of vctrl, held flat outside
   parameter real vhigh = 0.92;
-  parameter real tc1 = 0;         // 1/K about 27 C
+  parameter real tref = 27;      // temperature of the fit, C
+  parameter real tc1 = 0;         // 1/K about tref
   parameter real tc2 = 0;         // 1/K^2
   parameter real n = 32;
   parameter real high = 1.2;      // fb level
@@ -36,7 +37,7 @@ module fbosc(vctrl, b0, b1, b2, b3, temp, fb, x, y);
   analog begin
     band = V(b0) + 2 * V(b1) + 4 * V(b2) + 8 * V(b3);
     v = (min(max(V(vctrl), vlow), vhigh) - 0.55) / 0.35;
-    dt = V(temp) - 27;
+    dt = V(temp) - tref;
     inverse = a0 + v * (a1 + v * (a2 + v * (a3 + v * (a4 + v * a5))))
       + c0 * V(b0) + c1 * V(b1) + c2 * V(b2) + c3 * V(b3)
       + band / 15 * v * (d1 + v * d2);

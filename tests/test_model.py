@@ -229,3 +229,72 @@ def test_rise_time_fails_when_the_flag_never_rises():
         model.rise_time(t, np.zeros_like(t), 0.5, 0.0)
     with pytest.raises(ValueError):
         model.rise_time(t, np.zeros(10), 0.5, 0.0)
+
+
+# TEMPERATURE
+
+def test_temperature_coefficients_recover_a_known_law():
+    def ratio(temp):
+        return 1 - 60e-6 * (temp - 27) + 1e-7 * (temp - 27) ** 2
+
+    tc1, tc2 = model.temperature_coefficients(27, {-40: ratio(-40), 125: ratio(125)})
+    assert tc1 == pytest.approx(-60e-6, rel=1e-6)
+    assert tc2 == pytest.approx(1e-7, rel=1e-6)
+    tc1, tc2 = model.temperature_coefficients(125, {-40: ratio(-40) / ratio(125), 27: ratio(27) / ratio(125)})
+    assert tc1 < 0
+
+
+def test_temperature_coefficients_fail_on_missing_or_bad_ratios():
+    with pytest.raises(ValueError):
+        model.temperature_coefficients(27, {125: 0.99})
+    with pytest.raises(ValueError):
+        model.temperature_coefficients(27, {27: 1.0, 125: 0.99})
+    with pytest.raises(ValueError):
+        model.temperature_coefficients(27, {-40: -1.0, 125: 0.99})
+
+
+# DRIFT RAMP
+
+def ramp_run():
+    t = np.linspace(0, 60e-6, 60001)
+    vctrl = 0.5 + 0.2 * np.sin(2 * np.pi * t / 60e-6)
+    lock = np.ones_like(t)
+    code = np.full(t.size, 7)
+    code[t > 40e-6] = 8                       # 7 to 8 passes through 15 or 0 for a moment
+    code[(t > 40e-6) & (t < 40.0004e-6)] = 15
+    bits = [(code >> k & 1).astype(float) for k in range(4)]
+    return t, vctrl, bits, lock
+
+
+def test_drift_figures_of_a_known_ramp():
+    t, vctrl, bits, lock = ramp_run()
+    figures = model.drift_figures(t, vctrl, bits, lock, 10e-6)
+    assert figures["vmin"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["vmax"] == pytest.approx(0.7, abs=1e-4)
+    assert figures["band_steps"] == 1
+    assert figures["lock_losses"] == 0
+
+
+def test_drift_figures_count_losses_and_steps_in_either_direction():
+    t, vctrl, bits, lock = ramp_run()
+    lock[(t > 20e-6) & (t < 21e-6)] = 0
+    lock[(t > 50e-6) & (t < 51e-6)] = 0
+    code = np.full(t.size, 8)
+    code[t > 30e-6] = 7
+    code[t > 45e-6] = 8
+    bits = [(code >> k & 1).astype(float) for k in range(4)]
+    figures = model.drift_figures(t, vctrl, bits, lock, 10e-6)
+    assert figures["lock_losses"] == 2
+    assert figures["band_steps"] == 2
+
+
+def test_drift_figures_fail_without_lock_or_ramp():
+    t, vctrl, bits, lock = ramp_run()
+    lock[t < 15e-6] = 0
+    with pytest.raises(ValueError):
+        model.drift_figures(t, vctrl, bits, lock, 10e-6)
+    t, vctrl, bits, lock = ramp_run()
+    with pytest.raises(ValueError):
+        model.drift_figures(t, vctrl, bits, lock, 70e-6)
+    with pytest.raises(ValueError):
+        model.drift_figures(t, vctrl, bits[:3], lock, 10e-6)

@@ -1,0 +1,94 @@
+# Behavioural model
+
+The model is the loop written as its equations, with every value fitted to the transistor blocks at the corner
+being judged. One script, benches/model.py, is the command bench model: it measures the blocks through the
+corner's header and netlist, fits them, computes the loop's crossover and margin, and then runs the model deck
+for a phase step, the cold start with the logic and the temperature ramp.
+
+## Model
+
+| block | model | file |
+|---|---|---|
+| vco and feedback divider | Verilog-A phase-domain oscillator at f / 32, compiled with OpenVAF | model/fbosc.va |
+| pfd | two XSPICE d_dff cleared by a d_and, stated delays | model/jabfwd_model.spice |
+| cp | B source with the measured up and down currents as tables in vctrl, gated by en | model/jabfwd_model.spice |
+| lf | the lf cell itself (kit rppd, cap_cmim and its preset switch) and one more cap_cmim for the vctrl load | model/jabfwd_model.spice |
+| div4 (clk and fb4) | two XSPICE d_dff with reset | model/jabfwd_model.spice |
+| wincmp | two smooth B-source thresholds at the plan's 0.22/0.88 V and 0.39/0.65 V, scaled by 2 × vref | benches/model.py |
+| jabfwd_ctrl | the RTL through d_cosim, built with vlnggen (Verilator) in the run folder | rtl/ |
+
+### Oscillator
+
+The tank obeys 1/f² ∝ L (C_fixed + C_var(vctrl) + C_bank(B)), so the fit is made in 1/f²:
+
+(f_s / f)² = Σ_{j=0..5} a_j v^j + Σ_{k=0..3} c_k b_k + (B / 15)(d_1 v + d_2 v²), with v = (vctrl − 0.55) / 0.35 and f_s = 8 GHz.
+
+Each capacitor bit b_k adds its own weight, because the bank is binary but its switches are not exactly so. The
+cross terms let the varactor's share change with the band. Kvco then rises about as f³ across the bands, as the
+plan expects. Temperature enters as a factor 1 + tc1 (T − tref) + tc2 (T − tref)², where T is the voltage of
+the node temp in °C, so a run can ramp it. vctrl is held to the fitted 0.18-0.92 V.
+
+The oscillator integrates a quadrature pair at ω = 2π f / 32:
+
+dx/dt = −ω y + ω (1 − x² − y²) x / 2, dy/dt = ω x + ω (1 − x² − y²) y / 2
+
+with ddt only, and with its radius held at 1, so the state stays bounded (OpenVAF has no working
+cross, timer or idtmod). fb is 0.6 (1 + tanh(20 x)) V and rises once a divided cycle. The time step therefore
+follows the detector and the pump, about 200 steps a reference cycle, instead of the 8 GHz carrier.
+
+### Detector, pump and filter
+
+| element | delay |
+|---|---|
+| adc_bridge of ref and fb (0.6 V) | 1 ps |
+| d_dff clock to up or dn | 30 ps, outputs 10 ps |
+| d_and reset gate | 60 ps, reset to output 30 ps |
+| dac_bridge of up and dn (0 to 1) | 20 ps edges |
+| div4 flip-flops | 20 ps, outputs 10 ps |
+
+The pump current is I = en (up · I_up(vctrl) − dn · I_dn(vctrl)). The tables hold the currents measured at seven
+levels (0.05 to 1.1 V) and fall to zero at 0 V and at vdd. The filter is the lf cell from the corner's netlist,
+with a square cap_cmim added on vctrl for the vco, wincmp and cp load. Its side is set from the fitted C1's
+density. vmid is a 100 Ω source: an ideal source stalls the time step when the NMOS preset switch closes.
+
+An adc_bridge places an edge up to one time step late (up to 20 ps in the cold start), so the phase-step run
+bounds the step to 1 ps.
+
+## Fits and runs
+
+| figure | run | what is fitted |
+|---|---|---|
+| kvco_min_mhz_v, kvco_max_mhz_v, tuning law | benches/osc.py's sweep of bands 0, 6, 7, 8, 9, 10 and 15 at the corner | slopes between grid points over 0.22-0.88 V; the tank law (these bands separate each bit weight) |
+| tc1, tc2 | the same sweep of one band at the other two of -40, 27 and 125 °C | frequency ratio at the band's 27 °C lock voltage for 240 MHz |
+| icp_ua, pump tables | bias and cp, DC operating points with out held at seven levels, up on, then dn on | Icp = mean of up and down over 0.22-0.88 V |
+| r_kohm, c1_pf, c2_cell_pf | AC of the lf cell alone, 1 kHz to 1 GHz | jabfwd/filterfit.py |
+| vctrl_load_min_ff, vctrl_load_max_ff | AC of vctrl with bias, ldo, vco (band 8) with its coil, wincmp and cp (enabled, switches off) at 0.22, 0.52 and 0.88 V | Im(Y)/ω at 1 MHz |
+
+c2_pf is the cell's C2 plus the largest load. fc_mhz is the crossover at the geometric mean of kvco_min and
+kvco_max. pm_low_kvco_deg and pm_high_kvco_deg are the margins at the two ends of that range, with the
+half-period delay at 240 MHz, and pm_deg is the lesser.
+
+The phase step starts the model at the lock voltage of the band nearest vmid for 250 MHz (8 GHz), runs 120
+reference cycles, then advances ref by 50 ps and runs 150 more. The error of each cycle (fb minus ref) is written to
+phase_step.txt in the run folder, for the comparison with the transistor loop. step_settle_ns is the time from the
+step until the error stays within 1 ps of its final value. The bench fails if the model was not settled before
+the step, if the step does not show as fb lagging, or if the error never settles.
+
+The cold start runs from reset release at 200 ns to the lock flag at 240 MHz, band search included, with link_idle
+high. The ramp run locks at 27 °C and, from 26 µs, ramps the temp node 27 → 125 °C in 10 µs, to -40 °C in 15 µs
+and back to 27 °C in 7 µs. drift_vmin_v and drift_vmax_v are read on the C1 node, because vctrl carries the
+adc_bridge's time-step ripple, which is not the circuit's. At the typical corner one run gives both.
+
+## Not modelled yet
+
+- Noise of any block, so no rj_ps. The noise budget (make noise) is not built.
+- Supply ripple through the ldo, vco, drv and the ref and fb paths, so no dj_ps.
+- The reference spur. spur_dbc needs the pfdcp bench's vctrl component at fref, which is not on main yet.
+- The window comparators' measured thresholds and hysteresis; the plan's thresholds are used.
+- The oscillator's dynamic gain (vctrl modulated from 1 to 25 MHz through the bias network); the fit is static.
+- The detector's and dividers' measured delays and minimum pulse; the delays above are stated, not fitted.
+- The pump's start after cp_en rises and its charge kick; the table is static.
+- The startup of the ldo and oscillator; vco_en and ldo_en are not used, and the oscillator runs from the start.
+- Temperature in the filter's devices, which stay at the corner's temperature during the ramp.
+
+## Results
