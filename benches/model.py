@@ -35,8 +35,8 @@ SETTLE_TOLERANCE = 1e-12
 
 LOCK_STOP = 30e-6       # cold start run length
 RESET_RELEASE = 200e-9
-RAMP_START = 26e-6      # the loop must be locked by then
-RAMP = ((27.0, 0.0), (125.0, 10e-6), (-40.0, 25e-6), (27.0, 32e-6), (27.0, 33e-6))   # C at time from RAMP_START
+RAMP_START = 22e-6      # the loop must be locked by then
+RAMP = ((27.0, 0.0), (125.0, 5e-6), (-40.0, 13e-6), (27.0, 17e-6), (27.0, 18e-6))   # C at time from RAMP_START
 DRIFT_TEMPERATURES = (-40.0, 27.0, 125.0)
 WINDOWS = {"tracking": (0.22, 0.88), "calibration": (0.39, 0.65)}   # at vref 0.5 V, scaled with 2 x vref
 
@@ -500,19 +500,23 @@ def main():
     band = nearest_vmid(coefficients, DIVIDE * FREF_LOOP)
     vlock = model.lock_voltage(coefficients, band, DIVIDE * FREF_LOOP)
 
-    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage
+    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage. An oscillator
+    # that does not run at one of the temperatures leaves the ramp out, and its rows unmeasured.
     drift_band = nearest_vmid(coefficients, DIVIDE * FREF_START)
-    tc, tc_at = temperature_law(env, folder, coefficients, corner_temperature, drift_band)
+    try:
+        tc, tc_at = temperature_law(env, folder, coefficients, corner_temperature, drift_band)
+    except ValueError as problem:
+        print(f"model: no temperature ramp, band {drift_band}: {problem}", file=sys.stderr)
+        tc, tc_at = None, None
 
-    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature, tc),
+    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature, tc or (0.0, 0.0)),
                   "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
                   "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
     settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
+    if tc:
+        print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6, "temp_fit_vctrl_v": tc_at})
     print_figures({
         "tuning_fit_miss_pct": 100 * miss,
-        "temp_tc1_ppm_c": tc[0] * 1e6,
-        "temp_tc2_ppm_c2": tc[1] * 1e6,
-        "temp_fit_vctrl_v": tc_at,
         "step_band": band,
         "step_vlock_v": vlock,
         "step_offset_ps": offset * 1e12,
@@ -523,19 +527,21 @@ def main():
 
     # Cold start with the logic, and the ramp from a lock at 27 C
     library = cosim_library(folder)
-    if abs(corner_temperature - 27.0) < 0.5:
+    drift = None
+    if tc and abs(corner_temperature - 27.0) < 0.5:
         lock_time, lock_band, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
     else:
         lock_time, lock_band, _ = cold_start(env, folder, compiled, parameters, library, corner_temperature)
-        _, _, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
-    print_figures({
-        "lock_us": lock_time * 1e6,
-        "lock_band": lock_band,
-        "drift_vmin_v": drift["vmin"],
-        "drift_vmax_v": drift["vmax"],
-        "drift_band_steps": drift["band_steps"],
-        "drift_lock_losses": drift["lock_losses"],
-    })
+        if tc:
+            _, _, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
+    print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
+    if drift:
+        print_figures({
+            "drift_vmin_v": drift["vmin"],
+            "drift_vmax_v": drift["vmax"],
+            "drift_band_steps": drift["band_steps"],
+            "drift_lock_losses": drift["lock_losses"],
+        })
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
