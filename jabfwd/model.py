@@ -98,13 +98,15 @@ def _basis(band, vctrl):
     return np.stack([v ** j for j in range(DEGREE + 1)] + bits + [share * v, share * v * v], axis=-1)
 
 
-def fit_tuning(curves, tolerance=1.5e-3):
+def fit_tuning(curves, tolerance=3e-3):
     """Coefficients of the tank law (F_SCALE / f)^2 = sum a_j v^j + sum c_k bit_k + B / 15 (d_1 v + d_2 v^2).
 
     v = (vctrl - 0.55) / 0.35. The capacitor bits add to the tank's capacitance, so they add to 1/f^2; the
-    cross terms let the varactor's share change with the band. curves maps band to (vctrl, freq). A fit that
-    misses any point by more than `tolerance` of its frequency, or bands that do not separate the four bit
-    weights, fail. Returns the coefficients in the order of the basis and the worst miss.
+    cross terms let the varactor's share change with the band, but not its turn to move along vctrl, so a
+    varactor whose turn shifts with the band leaves a miss of a few tenths of a percent. curves maps band to
+    (vctrl, freq). A fit that misses any point by more than `tolerance` (about half a band step), or bands that
+    do not separate the four bit weights, fail. Returns the coefficients in the order of the basis and the
+    worst miss.
     """
     bands = sorted(curves)
     rows, values = [], []
