@@ -92,3 +92,45 @@ adc_bridge's time-step ripple, which is not the circuit's. At the typical corner
 - Temperature in the filter's devices, which stay at the corner's temperature during the ramp.
 
 ## Results
+The runs below were made with `signoff sim signoff/jabfwd.toml model --corner C --out build/model/C` on the
+schematic netlists of main at commit 3267498, so with the oscillator before its Kvco rework (R3), the pump
+before its vref reference and the lf cell of the first loop. They are the model of those blocks, not of the
+designs being reworked.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| fc_mhz | 2.13 | SLOW_FC | 2.14 | 4 to 6 at tt |
+| pm_deg (lesser end) | 19.4 | SLOW_PM | 15.9 | ≥ 45 |
+| pm_low_kvco_deg | 19.4 | SLOW_PML | 15.9 | |
+| pm_high_kvco_deg | 38.4 | SLOW_PMH | 38.8 | |
+| kvco_min_mhz_v | 15.2 | SLOW_KMIN | 14.3 | |
+| kvco_max_mhz_v | 704.8 | SLOW_KMAX | 762.2 | |
+| icp_ua | 207.1 | SLOW_ICP | 214.2 | |
+| r_kohm | 18.32 | SLOW_R | 16.35 | |
+| c1_pf | 5.50 | SLOW_C1 | 4.95 | |
+| c2_pf (cell and largest load) | 0.706 | SLOW_C2 | 0.716 | |
+| vctrl load over 0.22-0.88 V (fF) | 370 to 622 | SLOW_LOAD | 380 to 640 | |
+| tuning_fit_miss_pct | 0.084 | SLOW_MISS | 0.211 | ≤ 0.3 (fit) |
+| step_band, step_vlock_v | 10, 0.546 | SLOW_SB | 11, 0.532 | |
+| step_settle_ns (to 1 ps) | 250.0 | SLOW_SETTLE | 202.0 | |
+| lock_us at 240 MHz | 16.63 | SLOW_LOCK | FAST_LOCK | ≤ 25 |
+| lock_band | 5 | SLOW_LB | FAST_LB | |
+| temp_tc1_ppm_c, temp_tc2_ppm_c2 | -17.2, -0.171 | not run | 86.5, -0.834 | |
+| drift_vmin_v | 0.507 | not run | FAST_VMIN | ≥ 0.2 |
+| drift_vmax_v | 0.570 | not run | FAST_VMAX | ≤ 0.9 |
+| drift_band_steps | 0 | not run | FAST_STEPS | 0 |
+| drift_lock_losses | 0 | not run | FAST_LOSSES | 0 |
+| cpu_s | 926 | SLOW_CPU | FAST_CPU | |
+
+The margin is lost at the low end of the gain range. The oscillator stops tuning above about 0.62 V (14 to
+18 MHz/V there), so the crossover at the geometric-mean gain is about 2.1 MHz and the margin at 15 MHz/V is under
+20°. At the high end (705 to 762 MHz/V) the margin is 38 to 39°, below 45° as well, because the loaded C2
+(0.71 pF, of which 0.37 to 0.64 pF is the vco, wincmp and cp load) is large against C1. Both ends need the
+reworked oscillator (Kvco 300 to 600 MHz/V) and a filter set again from it.
+
+At tt the phase step from the lock of band 10 at 0.546 V (Kvco about 530 MHz/V there) overshoots to -13.0 ps,
+about a quarter of the step, 60 ns after it, and settles to 1 ps in 250 ns (phase_step.txt of the run). The
+cold start searched bands 8, 4, 6 and 5 in turn, raised cp_en with preset high, released preset and locked in
+band 5. During the ramp at tt vctrl stays within 0.51 to 0.57 V, because the band's drift at its lock voltage is
+small at typical. The slow corner's ramp was not run: the oscillator does not start at ss and -40 °C (R4), so the
+temperature law there could not be measured, and the four drift rows have no value at slow.
