@@ -128,9 +128,9 @@ The margin is lost at the low end of the gain range. The oscillator stops tuning
 (0.71 pF, of which 0.37 to 0.64 pF is the vco, wincmp and cp load) is large against C1. Both ends need the
 reworked oscillator (Kvco 300 to 600 MHz/V) and a filter set again from it.
 
-At tt the phase step from the lock of band 10 at 0.546 V (Kvco about 530 MHz/V there) overshoots to -13.0 ps,
+At tt the phase step from the lock of band 10 at 0.546 V (486 MHz/V between 0.54 and 0.56 V in the sweep) overshoots to -13.0 ps,
 about a quarter of the step, 60 ns after it, and settles to 1 ps in 250 ns (phase_step.txt of the run). The
-cold start searched bands 8, 4, 6 and 5 in turn, raised cp_en with preset high, released preset and locked in
-band 5. During the ramp at tt vctrl stays within 0.51 to 0.57 V, because the band's drift at its lock voltage is
+cold start tried bands 8, 4, 6 and 5 in its search (band code changes at 0.21, 4.74, 7.11 and 9.48 µs of
+drift.txt) and locked in band 5. During the ramp at tt vctrl stays within 0.51 to 0.57 V, because the band's drift at its lock voltage is
 small at typical. The slow corner's ramp was not run: the oscillator does not start at ss and -40 °C (R4), so the
 temperature law there could not be measured, and the four drift rows have no value at slow.
