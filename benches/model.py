@@ -167,11 +167,11 @@ def c1_area(netlist):
     line = re.search(r"(?im)^XC1\s.*$", block)
     if not line:
         raise BenchError("lf has no device XC1")
-    sizes = {key.lower(): spicetext_value(value) for key, value in re.findall(r"(\w+)=(\S+)", line.group(0))}
+    sizes = {key.lower(): spice_number(value) for key, value in re.findall(r"(\w+)=(\S+)", line.group(0))}
     return sizes["w"] * sizes["l"] * sizes.get("m", 1.0)
 
 
-def spicetext_value(text):
+def spice_number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)\w*", text)
     if not match:
