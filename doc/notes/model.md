@@ -99,28 +99,28 @@ designs being reworked.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| fc_mhz | 2.13 | SLOW_FC | 2.14 | 4 to 6 at tt |
-| pm_deg (lesser end) | 19.4 | SLOW_PM | 15.9 | ≥ 45 |
-| pm_low_kvco_deg | 19.4 | SLOW_PML | 15.9 | |
-| pm_high_kvco_deg | 38.4 | SLOW_PMH | 38.8 | |
-| kvco_min_mhz_v | 15.2 | SLOW_KMIN | 14.3 | |
-| kvco_max_mhz_v | 704.8 | SLOW_KMAX | 762.2 | |
-| icp_ua | 207.1 | SLOW_ICP | 214.2 | |
-| r_kohm | 18.32 | SLOW_R | 16.35 | |
-| c1_pf | 5.50 | SLOW_C1 | 4.95 | |
-| c2_pf (cell and largest load) | 0.706 | SLOW_C2 | 0.716 | |
-| vctrl load over 0.22-0.88 V (fF) | 370 to 622 | SLOW_LOAD | 380 to 640 | |
-| tuning_fit_miss_pct | 0.084 | SLOW_MISS | 0.211 | ≤ 0.3 (fit) |
-| step_band, step_vlock_v | 10, 0.546 | SLOW_SB | 11, 0.532 | |
-| step_settle_ns (to 1 ps) | 250.0 | SLOW_SETTLE | 202.0 | |
-| lock_us at 240 MHz | 16.63 | SLOW_LOCK | FAST_LOCK | ≤ 25 |
-| lock_band | 5 | SLOW_LB | FAST_LB | |
+| fc_mhz | 2.13 | 2.24 | 2.14 | 4 to 6 at tt |
+| pm_deg (lesser end) | 19.4 | 24.8 | 15.9 | ≥ 45 |
+| pm_low_kvco_deg | 19.4 | 24.8 | 15.9 | |
+| pm_high_kvco_deg | 38.4 | 38.0 | 38.8 | |
+| kvco_min_mhz_v | 15.2 | 17.9 | 14.3 | |
+| kvco_max_mhz_v | 704.8 | 618.4 | 762.2 | |
+| icp_ua | 207.1 | 205.2 | 214.2 | |
+| r_kohm | 18.32 | 20.51 | 16.35 | |
+| c1_pf | 5.50 | 6.05 | 4.95 | |
+| c2_pf (cell and largest load) | 0.706 | 0.704 | 0.716 | |
+| vctrl load over 0.22-0.88 V (fF) | 370 to 622 | 394 to 613 | 380 to 640 | |
+| tuning_fit_miss_pct | 0.084 | 0.065 | 0.211 | ≤ 0.3 (fit) |
+| step_band, step_vlock_v | 10, 0.546 | 10, 0.570 | 11, 0.532 | |
+| step_settle_ns (to 1 ps) | 250.0 | 326.0 | 202.0 | |
+| lock_us at 240 MHz | 16.63 | 16.64 | 16.69 | ≤ 25 |
+| lock_band | 5 | 5 | 5 | |
 | temp_tc1_ppm_c, temp_tc2_ppm_c2 | -17.2, -0.171 | not run | 86.5, -0.834 | |
-| drift_vmin_v | 0.507 | not run | FAST_VMIN | ≥ 0.2 |
-| drift_vmax_v | 0.570 | not run | FAST_VMAX | ≤ 0.9 |
-| drift_band_steps | 0 | not run | FAST_STEPS | 0 |
-| drift_lock_losses | 0 | not run | FAST_LOSSES | 0 |
-| cpu_s | 926 | SLOW_CPU | FAST_CPU | |
+| drift_vmin_v | 0.507 | not run | 0.388 | ≥ 0.2 |
+| drift_vmax_v | 0.570 | not run | 1.256 | ≤ 0.9 |
+| drift_band_steps | 0 | not run | 1 | 0 |
+| drift_lock_losses | 0 | not run | 0 | 0 |
+| cpu_s | 926 | 592 | 1117 | |
 
 The margin is lost at the low end of the gain range. The oscillator stops tuning above about 0.62 V (14 to
 18 MHz/V there), so the crossover at the geometric-mean gain is about 2.1 MHz and the margin at 15 MHz/V is under
@@ -134,3 +134,14 @@ cold start tried bands 8, 4, 6 and 5 in its search (band code changes at 0.21, 4
 drift.txt) and locked in band 5. During the ramp at tt vctrl stays within 0.51 to 0.57 V, because the band's drift at its lock voltage is
 small at typical. The slow corner's ramp was not run: the oscillator does not start at ss and -40 °C (R4), so the
 temperature law there could not be measured, and the four drift rows have no value at slow.
+
+At slow and fast the step overshoots to -13.7 and -14.3 ps and settles in 326 and 202 ns. At fast the cold start
+(at -40 °C) locks in band 5 at 16.69 µs. The ramp at fast, locked at 27 °C in band 5, drives the C1 node to
+1.14 V near 110 °C, because the fitted law loses 0.8 % of frequency at 125 °C (tc2 is large) and the band can no
+longer reach the target, as R8 found on the osc bench. The tracker then steps to band 6 (at 27.49 µs of
+drift.txt), vctrl falls back to 0.39 V at 27 °C, and the lock flag holds throughout. The temperature law is one
+factor fitted on one band at one vctrl, so these drift figures are an estimate of the shape of the problem more
+than of its size.
+
+Each corner takes 10 to 19 minutes of CPU (cpu_s), of which the osc sweep of seven bands is about 5 minutes, the
+phase step about 1.5 and the cold start and ramp the rest.
