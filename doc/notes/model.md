@@ -71,12 +71,14 @@ half-period delay at 240 MHz, and pm_deg is the lesser.
 The phase step starts the model at the lock voltage of the band nearest vmid for 250 MHz (8 GHz), runs 120
 reference cycles, then advances ref by 50 ps and runs 150 more. The error of each cycle (fb minus ref) is written to
 phase_step.txt in the run folder, for the comparison with the transistor loop. step_settle_ns is the time from the
-step until the error stays within 1 ps of its final value. The bench fails if the model was not settled before
+step until the error stays within 1 ps of its final value. The 1 ps step leaves the same order of scatter
+in the static offset (0.4 to 0.5 ps before the step, about -0.5 ps after it). The bench fails if the model was not settled before
 the step, if the step does not show as fb lagging, or if the error never settles.
 
 The cold start runs from reset release at 200 ns to the lock flag at 240 MHz, band search included, with link_idle
-high. The ramp run locks at 27 °C and, from 26 µs, ramps the temp node 27 → 125 °C in 10 µs, to -40 °C in 15 µs
-and back to 27 °C in 7 µs. drift_vmin_v and drift_vmax_v are read on the C1 node, because vctrl carries the
+high. The ramp run locks at 27 °C and, from 22 µs, ramps the temp node 27 → 125 °C in 5 µs, to -40 °C in 8 µs
+and back to 27 °C in 4 µs. The loop's time constant is about 100 ns, so the ramp is slow for the loop, and the
+logic's lock windows (about 0.6 µs) see each temperature for several windows. drift_vmin_v and drift_vmax_v are read on the C1 node, because vctrl carries the
 adc_bridge's time-step ripple, which is not the circuit's. At the typical corner one run gives both.
 
 ## Not modelled yet
@@ -123,25 +125,26 @@ designs being reworked.
 | cpu_s | 926 | 592 | 1117 | |
 
 The margin is lost at the low end of the gain range. The oscillator stops tuning above about 0.62 V (14 to
-18 MHz/V there), so the crossover at the geometric-mean gain is about 2.1 MHz and the margin at 15 MHz/V is under
+18 MHz/V there, design review R3), so the crossover at the geometric-mean gain is about 2.1 MHz and the margin at 15 MHz/V is under
 20°. At the high end (705 to 762 MHz/V) the margin is 38 to 39°, below 45° as well, because the loaded C2
 (0.71 pF, of which 0.37 to 0.64 pF is the vco, wincmp and cp load) is large against C1. Both ends need the
 reworked oscillator (Kvco 300 to 600 MHz/V) and a filter set again from it.
 
 At tt the phase step from the lock of band 10 at 0.546 V (486 MHz/V between 0.54 and 0.56 V in the sweep) overshoots to -13.0 ps,
-about a quarter of the step, 60 ns after it, and settles to 1 ps in 250 ns (phase_step.txt of the run). The
+about a quarter of the step, 64 ns after it, and settles to 1 ps in 250 ns (phase_step.txt of the run). The
 cold start tried bands 8, 4, 6 and 5 in its search (band code changes at 0.21, 4.74, 7.11 and 9.48 µs of
 drift.txt) and locked in band 5. During the ramp at tt vctrl stays within 0.51 to 0.57 V, because the band's drift at its lock voltage is
-small at typical. The slow corner's ramp was not run: the oscillator does not start at ss and -40 °C (R4), so the
+small at typical. The slow corner's ramp was not run: the oscillator does not start at ss and -40 °C (design review R4), so the
 temperature law there could not be measured, and the four drift rows have no value at slow.
 
 At slow and fast the step overshoots to -13.7 and -14.3 ps and settles in 326 and 202 ns. At fast the cold start
-(at -40 °C) locks in band 5 at 16.69 µs. The ramp at fast, locked at 27 °C in band 5, drives the C1 node to
-1.14 V near 110 °C, because the fitted law loses 0.8 % of frequency at 125 °C (tc2 is large) and the band can no
-longer reach the target, as R8 found on the osc bench. The tracker then steps to band 6 (at 27.49 µs of
-drift.txt), vctrl falls back to 0.39 V at 27 °C, and the lock flag holds throughout. The temperature law is one
+(at -40 °C) locks in band 5 at 16.69 µs. The ramp at fast, locked at 27 °C in band 5, drives the C1 node above
+0.9 V from 26.8 to 27.6 µs of drift.txt (about 120 °C, through 125 °C and back to about 112 °C), up to 1.256 V.
+The fitted law loses 0.8 % of frequency at 125 °C (tc2 is large), so the band can no longer reach the target, as
+design review R8 found on the osc bench. The tracker steps to band 6 at 27.49 µs, the C1 node reaches its lowest,
+0.388 V, near 13 °C on the way back, and the lock flag holds throughout. The temperature law is one
 factor fitted on one band at one vctrl, so these drift figures are an estimate of the shape of the problem more
 than of its size.
 
-Each corner takes 10 to 19 minutes of CPU (cpu_s), of which the osc sweep of seven bands is about 5 minutes, the
+Each corner takes 10 to 19 minutes of CPU (cpu_s), of which the osc sweep of seven bands is under 5 minutes, the
 phase step about 1.5 and the cold start and ramp the rest.
