@@ -72,7 +72,7 @@ The phase step starts the model at the lock voltage of the band nearest vmid for
 reference cycles, then advances ref by 50 ps and runs 150 more. The error of each cycle (fb minus ref) is written to
 phase_step.txt in the run folder, for the comparison with the transistor loop. step_settle_ns is the time from the
 step until the error stays within 1 ps of its final value. The 1 ps step leaves the same order of scatter
-in the static offset (0.4 to 0.5 ps before the step, about -0.5 ps after it). The bench fails if the model was not settled before
+in the static offset (at tt 0.49 ps before the step and -0.47 ps after it). The bench fails if the model was not settled before
 the step, if the step does not show as fb lagging, or if the error never settles.
 
 The cold start runs from reset release at 200 ns to the lock flag at 240 MHz, band search included, with link_idle
