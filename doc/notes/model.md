@@ -1,0 +1,150 @@
+# Behavioural model
+
+The model is the loop written as its equations, with every value fitted to the transistor blocks at the corner
+being judged. One script, benches/model.py, is the command bench model: it measures the blocks through the
+corner's header and netlist, fits them, computes the loop's crossover and margin, and then runs the model deck
+for a phase step, the cold start with the logic and the temperature ramp.
+
+## Model
+
+| block | model | file |
+|---|---|---|
+| vco and feedback divider | Verilog-A phase-domain oscillator at f / 32, compiled with OpenVAF | model/fbosc.va |
+| pfd | two XSPICE d_dff cleared by a d_and, stated delays | model/jabfwd_model.spice |
+| cp | B source with the measured up and down currents as tables in vctrl, gated by en | model/jabfwd_model.spice |
+| lf | the lf cell itself (kit rppd, cap_cmim and its preset switch) and one more cap_cmim for the vctrl load | model/jabfwd_model.spice |
+| div4 (clk and fb4) | two XSPICE d_dff with reset | model/jabfwd_model.spice |
+| wincmp | two smooth B-source thresholds at the plan's 0.22/0.88 V and 0.39/0.65 V, scaled by 2 × vref | benches/model.py |
+| jabfwd_ctrl | the RTL through d_cosim, built with vlnggen (Verilator) in the run folder | rtl/ |
+
+### Oscillator
+
+The tank obeys 1/f² ∝ L (C_fixed + C_var(vctrl) + C_bank(B)), so the fit is made in 1/f²:
+
+(f_s / f)² = Σ_{j=0..5} a_j v^j + Σ_{k=0..3} c_k b_k + (B / 15)(d_1 v + d_2 v²), with v = (vctrl − 0.55) / 0.35 and f_s = 8 GHz.
+
+Each capacitor bit b_k adds its own weight, because the bank is binary but its switches are not exactly so. The
+cross terms let the varactor's share change with the band. Kvco then rises about as f³ across the bands, as the
+plan expects. Temperature enters as a factor 1 + tc1 (T − tref) + tc2 (T − tref)², where T is the voltage of
+the node temp in °C, so a run can ramp it. vctrl is held to the fitted 0.18-0.92 V.
+
+The oscillator integrates a quadrature pair at ω = 2π f / 32:
+
+dx/dt = −ω y + ω (1 − x² − y²) x / 2, dy/dt = ω x + ω (1 − x² − y²) y / 2
+
+with ddt only, and with its radius held at 1, so the state stays bounded (OpenVAF has no working
+cross, timer or idtmod). fb is 0.6 (1 + tanh(20 x)) V and rises once a divided cycle. The time step therefore
+follows the detector and the pump, about 200 steps a reference cycle, instead of the 8 GHz carrier.
+
+### Detector, pump and filter
+
+| element | delay |
+|---|---|
+| adc_bridge of ref and fb (0.6 V) | 1 ps |
+| d_dff clock to up or dn | 30 ps, outputs 10 ps |
+| d_and reset gate | 60 ps, reset to output 30 ps |
+| dac_bridge of up and dn (0 to 1) | 20 ps edges |
+| div4 flip-flops | 20 ps, outputs 10 ps |
+
+The pump current is I = en (up · I_up(vctrl) − dn · I_dn(vctrl)). The tables hold the currents measured at seven
+levels (0.05 to 1.1 V) and fall to zero at 0 V and at vdd. The filter is the lf cell from the corner's netlist,
+with a square cap_cmim added on vctrl for the vco, wincmp and cp load. Its side is set from the fitted C1's
+density. vmid is a 100 Ω source: an ideal source stalls the time step when the NMOS preset switch closes.
+
+An adc_bridge places an edge up to one time step late (up to 20 ps in the cold start), so the phase-step run
+bounds the step to 1 ps.
+
+## Fits and runs
+
+| figure | run | what is fitted |
+|---|---|---|
+| kvco_min_mhz_v, kvco_max_mhz_v, tuning law | benches/osc.py's sweep of bands 0, 6, 7, 8, 9, 10 and 15 at the corner | slopes between grid points over 0.22-0.88 V; the tank law (these bands separate each bit weight) |
+| tc1, tc2 | the same sweep of one band at the other two of -40, 27 and 125 °C | frequency ratio at the band's 27 °C lock voltage for 240 MHz |
+| icp_ua, pump tables | bias and cp, DC operating points with out held at seven levels, up on, then dn on | Icp = mean of up and down over 0.22-0.88 V |
+| r_kohm, c1_pf, c2_cell_pf | AC of the lf cell alone, 1 kHz to 1 GHz | jabfwd/filterfit.py |
+| vctrl_load_min_ff, vctrl_load_max_ff | AC of vctrl with bias, ldo, vco (band 8) with its coil, wincmp and cp (enabled, switches off) at 0.22, 0.52 and 0.88 V | Im(Y)/ω at 1 MHz |
+
+c2_pf is the cell's C2 plus the largest load. fc_mhz is the crossover at the geometric mean of kvco_min and
+kvco_max. pm_low_kvco_deg and pm_high_kvco_deg are the margins at the two ends of that range, with the
+half-period delay at 240 MHz, and pm_deg is the lesser.
+
+The phase step starts the model at the lock voltage of the band nearest vmid for 250 MHz (8 GHz), runs 120
+reference cycles, then advances ref by 50 ps and runs 150 more. The error of each cycle (fb minus ref) is written to
+phase_step.txt in the run folder, for the comparison with the transistor loop. step_settle_ns is the time from the
+step until the error stays within 1 ps of its final value. The 1 ps step leaves the same order of scatter
+in the static offset (at tt 0.49 ps before the step and -0.47 ps after it). The bench fails if the model was not settled before
+the step, if the step does not show as fb lagging, or if the error never settles.
+
+The cold start runs from reset release at 200 ns to the lock flag at 240 MHz, band search included, with link_idle
+high. The ramp run locks at 27 °C and, from 22 µs, ramps the temp node 27 → 125 °C in 5 µs, to -40 °C in 8 µs
+and back to 27 °C in 4 µs. The loop's time constant is about 100 ns, so the ramp is slow for the loop, and the
+logic's lock windows (about 0.6 µs) see each temperature for several windows. drift_vmin_v and drift_vmax_v are read on the C1 node, because vctrl carries the
+adc_bridge's time-step ripple, which is not the circuit's. At the typical corner one run gives both.
+
+## Not modelled yet
+
+- Noise of any block, so no rj_ps. The noise budget (make noise) is not built.
+- Supply ripple through the ldo, vco, drv and the ref and fb paths, so no dj_ps.
+- The reference spur. spur_dbc needs the pfdcp bench's vctrl component at fref, which is not on main yet.
+- The window comparators' measured thresholds and hysteresis; the plan's thresholds are used.
+- The oscillator's dynamic gain (vctrl modulated from 1 to 25 MHz through the bias network); the fit is static.
+- The detector's and dividers' measured delays and minimum pulse; the delays above are stated, not fitted.
+- The pump's start after cp_en rises and its charge kick; the table is static.
+- The startup of the ldo and oscillator; vco_en and ldo_en are not used, and the oscillator runs from the start.
+- Temperature in the filter's devices, which stay at the corner's temperature during the ramp.
+
+## Results
+The runs below were made with `signoff sim signoff/jabfwd.toml model --corner C --out build/model/C` on the
+schematic netlists of main at commit 3267498, so with the oscillator before its Kvco rework (R3), the pump
+before its vref reference and the lf cell of the first loop. They are the model of those blocks, not of the
+designs being reworked.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| fc_mhz | 2.13 | 2.24 | 2.14 | 4 to 6 at tt |
+| pm_deg (lesser end) | 19.4 | 24.8 | 15.9 | ≥ 45 |
+| pm_low_kvco_deg | 19.4 | 24.8 | 15.9 | |
+| pm_high_kvco_deg | 38.4 | 38.0 | 38.8 | |
+| kvco_min_mhz_v | 15.2 | 17.9 | 14.3 | |
+| kvco_max_mhz_v | 704.8 | 618.4 | 762.2 | |
+| icp_ua | 207.1 | 205.2 | 214.2 | |
+| r_kohm | 18.32 | 20.51 | 16.35 | |
+| c1_pf | 5.50 | 6.05 | 4.95 | |
+| c2_pf (cell and largest load) | 0.706 | 0.704 | 0.716 | |
+| vctrl load over 0.22-0.88 V (fF) | 370 to 622 | 394 to 613 | 380 to 640 | |
+| tuning_fit_miss_pct | 0.084 | 0.065 | 0.211 | ≤ 0.3 (fit) |
+| step_band, step_vlock_v | 10, 0.546 | 10, 0.570 | 11, 0.532 | |
+| step_settle_ns (to 1 ps) | 250.0 | 326.0 | 202.0 | |
+| lock_us at 240 MHz | 16.63 | 16.64 | 16.69 | ≤ 25 |
+| lock_band | 5 | 5 | 5 | |
+| temp_tc1_ppm_c, temp_tc2_ppm_c2 | -17.2, -0.171 | not run | 86.5, -0.834 | |
+| drift_vmin_v | 0.507 | not run | 0.388 | ≥ 0.2 |
+| drift_vmax_v | 0.570 | not run | 1.256 | ≤ 0.9 |
+| drift_band_steps | 0 | not run | 1 | 0 |
+| drift_lock_losses | 0 | not run | 0 | 0 |
+| cpu_s | 926 | 592 | 1117 | |
+
+The margin is lost at the low end of the gain range. The oscillator stops tuning above about 0.62 V (14 to
+18 MHz/V there, design review R3), so the crossover at the geometric-mean gain is about 2.1 MHz and the margin at 15 MHz/V is under
+20°. At the high end (705 to 762 MHz/V) the margin is 38 to 39°, below 45° as well, because the loaded C2
+(0.71 pF, of which 0.37 to 0.64 pF is the vco, wincmp and cp load) is large against C1. Both ends need the
+reworked oscillator (Kvco 300 to 600 MHz/V) and a filter set again from it.
+
+At tt the phase step from the lock of band 10 at 0.546 V (486 MHz/V between 0.54 and 0.56 V in the sweep) overshoots to -13.0 ps,
+about a quarter of the step, 64 ns after it, and settles to 1 ps in 250 ns (phase_step.txt of the run). The
+cold start tried bands 8, 4, 6 and 5 in its search (band code changes at 0.21, 4.74, 7.11 and 9.48 µs of
+drift.txt) and locked in band 5. During the ramp at tt vctrl stays within 0.51 to 0.57 V, because the band's drift at its lock voltage is
+small at typical. The slow corner's ramp was not run: the oscillator does not start at ss and -40 °C (design review R4), so the
+temperature law there could not be measured, and the four drift rows have no value at slow.
+
+At slow and fast the step overshoots to -13.7 and -14.3 ps and settles in 326 and 202 ns. At fast the cold start
+(at -40 °C) locks in band 5 at 16.69 µs. The ramp at fast, locked at 27 °C in band 5, drives the C1 node above
+0.9 V from 26.8 to 27.6 µs of drift.txt (about 120 °C, through 125 °C and back to about 112 °C), up to 1.256 V.
+The fitted law loses 0.8 % of frequency at 125 °C (tc2 is large), so the band can no longer reach the target, as
+design review R8 found on the osc bench. The tracker steps to band 6 at 27.49 µs, the C1 node reaches its lowest,
+0.388 V, near 13 °C on the way back, and the lock flag holds throughout. The temperature law is one
+factor fitted on one band at one vctrl, so these drift figures are an estimate of the shape of the problem more
+than of its size.
+
+Each corner takes 10 to 19 minutes of CPU (cpu_s), of which the osc sweep of seven bands is under 5 minutes, the
+phase step about 1.5 and the cold start and ramp the rest.
