@@ -21,6 +21,9 @@ STEP = 2.5e-12                  # 50 steps a cycle at 8 GHz
 GRID = np.round(np.arange(0.20, 0.9001, 0.02), 3)
 VMID = 0.52
 DRIFT_BAND = 8
+RIPPLE_HZ = 25e6                # the supply ripple of the deterministic jitter budget
+RIPPLE_V = 10e-3
+T_RIPPLE = 8e-9                 # ripple starts once the core has settled, and runs one period
 LOAD_CAP = "15f"                # stand-in for the divider and driver inputs until those cells land
 
 KIT_CELLS = ["sg13g2_tiehi", "sg13g2_buf_2"]
@@ -29,11 +32,11 @@ PROJECT = [ROOT / "spice/coil.spice"]
 
 # NETLIST OF THE RUN
 
-def compose(netlist, folder):
+def compose(netlist, folder, needed=("bias", "vco")):
     """One file with the cells, the coil and the kit tie cells, and the names of the cells it holds."""
     text = Path(netlist).read_text()
     cells = spicetext.subcircuits(text)
-    for needed in ("bias", "vco"):
+    for needed in needed:
         if needed not in cells:
             raise KeyError(f"{netlist} has no subcircuit {needed}")
     blocks = [spicetext.outside_subcircuits(text)]
@@ -43,11 +46,27 @@ def compose(netlist, folder):
                 raise ValueError(f"{path.name} redefines {name}")
             cells[name] = block
     path = Path(folder) / "osc_cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(blocks + list(cells.values()) + [kit(text, KIT_CELLS)]) + "\n")
     return path, set(cells)
 
 
 # DECK
+
+def loads(present):
+    """The first divider and the driver on the tank, or capacitors where those cells are missing."""
+    lines = []
+    if "cmldiv2" in present:
+        lines += ["xdiv1 vdd 0 ib_div1 tp tn q1p q1n cmldiv2", "xdiv2 vdd 0 ib_div2 q1p q1n q2p q2n cmldiv2"]
+    else:
+        lines += [f"Cdivp tp 0 {LOAD_CAP}", f"Cdivn tn 0 {LOAD_CAP}"]
+    if "drv" in present:
+        lines += ["xdrv vdd 0 en ib_drv tp tn outp outn drv", "Rdrv outp outn 100", "Cdrvp outp 0 250f",
+                  "Cdrvn outn 0 250f"]
+    else:
+        lines += [f"Cdrvp tp 0 {LOAD_CAP}", f"Cdrvn tn 0 {LOAD_CAP}"]
+    return "\n".join(lines)
+
 
 def ramp_window(index):
     """Start and end of the control-voltage ramp of the index-th band of a run."""
@@ -82,25 +101,17 @@ def control_ramp(count):
     return pwl(points)
 
 
-def deck(cells, present, header, vdd, vref, data, bands, temperature=None):
+def deck(cells, present, header, vdd, vref, data, bands, temperature=None, ripple=False):
     bits = "\n".join(f"Vb{bit} b{bit}src 0 PWL({band_bit(bit, vdd, bands)})\nxbuf_b{bit} b{bit} b{bit}src vdd 0 sg13g2_buf_2"
                      for bit in range(4))
-    if "ldo" in present:
+    if ripple:
+        regulator = f"Vreg vreg 0 SIN({2 * vref:g} {RIPPLE_V:g} {RIPPLE_HZ:g} {T_RIPPLE:.3e})"
+    elif "ldo" in present:
         regulator = "xldo vdd 0 en ib_reg vref vreg ldo"
     else:
         regulator = f"Vreg vreg 0 {2 * vref}"
-    loads = []
-    if "cmldiv2" in present:
-        loads += ["xdiv1 vdd 0 ib_div1 tp tn q1p q1n cmldiv2", "xdiv2 vdd 0 ib_div2 q1p q1n q2p q2n cmldiv2"]
-    else:
-        loads += [f"Cdivp tp 0 {LOAD_CAP}", f"Cdivn tn 0 {LOAD_CAP}"]
-    if "drv" in present:
-        loads += ["xdrv vdd 0 en ib_drv tp tn outp outn drv", "Rdrv outp outn 100", "Cdrvp outp 0 250f",
-                  "Cdrvn outn 0 250f"]
-    else:
-        loads += [f"Cdrvp tp 0 {LOAD_CAP}", f"Cdrvn tn 0 {LOAD_CAP}"]
-    stop = ramp_window(len(bands) - 1)[1]
-    loads = "\n".join(loads)
+    control = f"{VMID:g}" if ripple else f"PWL({control_ramp(len(bands))})"
+    stop = T_RIPPLE + 1 / RIPPLE_HZ if ripple else ramp_window(len(bands) - 1)[1]
     temperature = "" if temperature is None else f".temp {temperature}\n"
     return f"""jabfwd oscillator bands {bands[0]} to {bands[-1]}
 .include {header}
@@ -122,10 +133,10 @@ xbias vdd 0 en vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib
 Vsense vreg vreg_vco 0
 xvco vreg_vco 0 en ib_vco vctrl b0 b1 b2 b3 tp tn vco
 xcoil tp tn 0 coil
-Vctrl vctrl 0 PWL({control_ramp(len(bands))})
+Vctrl vctrl 0 {control}
 
 * LOADS
-{loads}
+{loads(present)}
 
 * The tank is started off balance so that the run does not wait on noise.
 .ic v(tp)={0.6 * vref * 2:.3f} v(tn)={0.3 * vref * 2:.3f}
@@ -165,6 +176,20 @@ def sweep(header, netlist, folder, vdd, vref, bands=tuple(range(BANDS)), tempera
         runs.append({"band": band, "vctrl": GRID.copy(), "freq": osc.tuning_curve(volts, freq, GRID),
                      "swing": float(np.ptp(vdiff[window])), "power": float(np.mean(pvco[window]))})
     return runs
+
+
+def supply_pushing(header, netlist, folder, vdd, vref):
+    """Pushing in Hz/V of DRIFT_BAND at VMID, from a sine on vreg at the ripple frequency.
+
+    vreg comes from a source at the regulator's level for this run, so the figure is the oscillator's
+    own and leaves out the regulator's rejection.
+    """
+    folder = Path(folder)
+    cells, present = compose(netlist, folder)
+    data = folder / "pushing.txt"
+    run(folder, "pushing", deck(cells, present, header, vdd, vref, data, [DRIFT_BAND], ripple=True))
+    wave = measure.read_wrdata(data)
+    return osc.pushing(wave["time"], wave["vdiff"], RIPPLE_HZ, RIPPLE_V, T_RIPPLE, T_RIPPLE + 1 / RIPPLE_HZ)
 
 
 def drift(header, netlist, folder, vdd, vref, corner_temperature, table):
@@ -209,17 +234,20 @@ def main():
     runs = sweep(header, netlist, folder, vdd, vref)
     table = [(run["band"], run["vctrl"], run["freq"]) for run in runs]
     drift_v_c = drift(header, netlist, folder, vdd, vref, float(os.environ["SIGNOFF_TEMP"]), table)
+    push = supply_pushing(header, netlist, folder, vdd, vref)
 
     low, high = osc.frequency_range(table)
     kvco_low, kvco_high = osc.kvco_range(table)
-    steps = osc.band_steps(table)
+    step_low, step_high = osc.band_step_range(table)
     figures = {
         "f_min_ghz": low / 1e9,
         "f_max_ghz": high / 1e9,
         "overlap_min_pct": osc.overlap_min_pct(table),
         "kvco_min_mhz_v": kvco_low / 1e6,
         "kvco_max_mhz_v": kvco_high / 1e6,
-        "band_step_pct": 100 * float(steps.max()),
+        "band_step_min_pct": 100 * step_low,
+        "band_step_pct": 100 * step_high,
+        "pushing_mhz_v": push / 1e6,
         "power_mw": 1e3 * max(run["power"] for run in runs),
         "swing_v": min(run["swing"] for run in runs),
         "drift_mv_c": 1e3 * drift_v_c,

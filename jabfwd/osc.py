@@ -147,3 +147,50 @@ def control_for(vctrl, freq, target):
     if not freq[0] <= target <= freq[-1]:
         raise ValueError(f"{target / 1e9:.4f} GHz is outside the band's {freq[0] / 1e9:.4f} to {freq[-1] / 1e9:.4f} GHz")
     return float(np.interp(target, freq, vctrl))
+
+
+def band_step_range(table, at=0.55):
+    """Least and largest relative step between adjacent bands, negative where a band lies below the one under it."""
+    steps = band_steps(table, at)
+    return float(steps.min()), float(steps.max())
+
+
+# SUPPLY PUSHING
+
+def pushing(t, vdiff, ripple_hz, ripple_v, start, stop):
+    """Frequency change per volt of a sine on the supply, signed, from the cycles between start and stop.
+
+    The supply is taken as sin(2 pi ripple_hz (t - start)) times ripple_v. Each cycle's frequency is
+    fitted with an offset, a straight-line drift and the sine and cosine at ripple_hz, and the figure is
+    the amplitude of the sine and cosine with the sign of the part in phase with the supply. The window
+    must hold whole ripple periods.
+    """
+    t, vdiff = measure._waveform(t, vdiff)
+    if ripple_hz <= 0 or ripple_v <= 0:
+        raise ValueError("the ripple needs a positive frequency and amplitude")
+    periods = (stop - start) * ripple_hz
+    if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-3:
+        raise ValueError(f"the window holds {periods:.3f} ripple periods, not a whole number")
+    edges = measure.crossings(t, vdiff, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 20:
+        raise ValueError(f"{edges.size} rising zero crossings in the window, the oscillator did not run")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    freq = 1.0 / np.diff(edges)
+    phase = 2 * np.pi * ripple_hz * (middle - start)
+    basis = np.column_stack((np.ones(middle.size), middle - start, np.sin(phase), np.cos(phase)))
+    offset, slope, in_phase, quadrature = np.linalg.lstsq(basis, freq, rcond=None)[0]
+    return float(np.copysign(np.hypot(in_phase, quadrature), in_phase) / ripple_v)
+
+
+# START-UP
+
+def amplitude_at(t, vdiff, at, window=1e-9):
+    """Half the peak-to-peak differential swing over the window that ends at the given time."""
+    t, vdiff = measure._waveform(t, vdiff)
+    if not t[0] <= at - window or at > t[-1] + 1e-15:
+        raise ValueError(f"the run from {t[0]} to {t[-1]} s does not hold {window} s before {at} s")
+    inside = (t >= at - window) & (t <= at)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"fewer than ten points between {at - window} and {at} s")
+    return 0.5 * float(np.ptp(vdiff[inside]))

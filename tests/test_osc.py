@@ -170,3 +170,94 @@ def test_control_for_rides_over_scatter_at_the_top():
     freq = 7.5e9 + 400e6 * np.minimum(vctrl, 0.8)
     freq[-3:] += [1e5, -2e5, 3e4]
     assert osc.control_for(vctrl, freq, 7.5e9 + 400e6 * 0.5) == pytest.approx(0.5)
+
+
+# BAND STEPS
+
+def test_band_step_range_in_both_orders():
+    steps = [50e6] * 8 + [100e6] * 7
+    for order in (steps, steps[::-1]):
+        base = 7.5e9 + np.concatenate(([0.0], np.cumsum(order)))
+        table = [(band, GRID.copy(), base[band] + 300e6 * (GRID - 0.2)) for band in range(16)]
+        low, high = osc.band_step_range(table, at=0.2)
+        relative = np.array(order) / base[:-1]
+        assert low == pytest.approx(relative.min())
+        assert high == pytest.approx(relative.max())
+        assert high > 1.9 * low
+
+
+def test_a_band_below_the_one_under_it_gives_a_negative_least_step():
+    table = linear_table(bands=4)
+    table[2] = (2, GRID.copy(), table[2][2] - 80e6)
+    low, high = osc.band_step_range(table, at=0.2)
+    assert low == pytest.approx(-30e6 / 7.55e9)
+    assert high == pytest.approx(130e6 / 7.52e9)
+
+
+# SUPPLY PUSHING
+
+def frequency_modulated(gain, ripple_hz=25e6, ripple_v=10e-3, start=8e-9, stop=48e-9, step=1e-12, drift=0.0):
+    t = np.arange(0, stop + 1e-9, step)
+    supply = np.where(t >= start, ripple_v * np.sin(2 * np.pi * ripple_hz * (t - start)), 0.0)
+    freq = 8e9 + gain * supply + drift * t
+    return t, 0.4 * np.sin(2 * np.pi * np.cumsum(freq) * step)
+
+
+@pytest.mark.parametrize("gain", [-150e6, 60e6])
+def test_pushing_known_answer_with_its_sign(gain):
+    t, vdiff = frequency_modulated(gain)
+    assert osc.pushing(t, vdiff, 25e6, 10e-3, 8e-9, 48e-9) == pytest.approx(gain, rel=0.03)
+
+
+def test_pushing_rides_over_a_slow_drift():
+    # 20 MHz of drift over the window, as the core settles
+    t, vdiff = frequency_modulated(-80e6, drift=0.5e15)
+    assert osc.pushing(t, vdiff, 25e6, 10e-3, 8e-9, 48e-9) == pytest.approx(-80e6, rel=0.05)
+
+
+def test_pushing_of_a_clean_oscillator_is_near_zero():
+    t, vdiff = frequency_modulated(0.0)
+    assert abs(osc.pushing(t, vdiff, 25e6, 10e-3, 8e-9, 48e-9)) < 2e6
+
+
+def test_pushing_needs_whole_ripple_periods():
+    t, vdiff = frequency_modulated(100e6)
+    with pytest.raises(ValueError):
+        osc.pushing(t, vdiff, 25e6, 10e-3, 8e-9, 38e-9)
+
+
+def test_pushing_of_a_dead_oscillator_raises():
+    t = np.arange(0, 50e-9, 1e-12)
+    with pytest.raises(ValueError):
+        osc.pushing(t, np.full(t.size, 1e-3), 25e6, 10e-3, 8e-9, 48e-9)
+
+
+def test_pushing_of_a_garbled_wave_raises():
+    t, vdiff = frequency_modulated(100e6)
+    vdiff[1000] = np.nan
+    with pytest.raises(ValueError):
+        osc.pushing(t, vdiff, 25e6, 10e-3, 8e-9, 48e-9)
+
+
+# START-UP
+
+def test_amplitude_at_a_known_time():
+    t = np.arange(0, 40e-9, 1e-12)
+    envelope = 0.5 * t / t[-1]
+    vdiff = envelope * np.sin(2 * np.pi * 8e9 * t)
+    assert osc.amplitude_at(t, vdiff, 20e-9, 0.5e-9) == pytest.approx(0.25, rel=0.02)
+    assert osc.amplitude_at(t, vdiff, 40e-9 - 1e-12, 0.5e-9) == pytest.approx(0.5, rel=0.02)
+
+
+def test_amplitude_outside_the_run_raises():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(ValueError):
+        osc.amplitude_at(t, np.sin(2 * np.pi * 8e9 * t), 20e-9)
+
+
+def test_amplitude_of_a_garbled_wave_raises():
+    t = np.arange(0, 10e-9, 1e-12)
+    vdiff = np.sin(2 * np.pi * 8e9 * t)
+    vdiff[-5] = np.inf
+    with pytest.raises(ValueError):
+        osc.amplitude_at(t, vdiff, 9e-9)
