@@ -13,7 +13,7 @@ from osc import compose, loads  # noqa: E402
 
 BANDS = (0, 15)
 T_ENABLE = 1e-9                 # en rises here, with the regulator and bias already settled
-T_MEASURE = 31e-9               # 30 ns after en
+T_MEASURE = 41e-9               # 40 ns after en
 WINDOW = 1e-9
 STEP = 2.5e-12
 VCTRL = 0.2                     # the bottom of the range, where the varactor loads the tank most
