@@ -36,9 +36,9 @@ def compose(netlist, folder, needed=("bias", "vco")):
     """One file with the cells, the coil and the kit tie cells, and the names of the cells it holds."""
     text = Path(netlist).read_text()
     cells = spicetext.subcircuits(text)
-    for needed in needed:
-        if needed not in cells:
-            raise KeyError(f"{netlist} has no subcircuit {needed}")
+    for cell in needed:
+        if cell not in cells:
+            raise KeyError(f"{netlist} has no subcircuit {cell}")
     blocks = [spicetext.outside_subcircuits(text)]
     for path in PROJECT:
         for name, block in spicetext.subcircuits(path.read_text()).items():
