@@ -1,19 +1,40 @@
 # Oscillator (vco) and coil
 
 The oscillator is a complementary cross-coupled LC core on vreg. A PMOS tail (MPt) feeds the common source node
-vtop of the PMOS pair, and the NMOS pair sits on vss. The tail copies the 20 uA on ib five times through an NMOS
-mirror and then twenty times from the PMOS diode MPd, so the core runs on about 2 mA. The core PMOS devices have
-their n-wells on vtop, so no junction of the tank is tied to vreg.
+vtop of the PMOS pair, and the NMOS pair sits on vss. The tail copies 400 uA from the reference diode MPd five
+times, so the core runs on 2 mA. The reference is 20 times the 20 uA on ib, through the NMOS mirror MNm, so that
+pb holds to vreg up to the ripple frequency. The PMOS pair shares one n-well, biased at half of vtop by Rw1 and Rw2.
+That forward body bias lowers the pair's threshold, and the NMOS pair is drawn 0.3 um long because its threshold is
+lower there than at 0.13 um. Both are needed for the core to start at ss and -40 C on 0.98 V.
 
-The varactor is an inversion-mode sg13_lv_nmos with rfmode=1 on each side. Its source and drain sit on vctrl, and
-its gate is coupled to the tank through cap_cmim and biased from vtop through rppd. The capacitance falls as vctrl
-rises, so the frequency rises with vctrl. The gate bias must be close to 1 V to centre the curve, and vtop is the
-only node near that level that is set by the core current and not by vreg.
+The varactor is split into five segments of sg13_lv_nmos with rfmode=1 on each side. Each segment's gate is
+coupled to the tank through cap_cmim and biased through 20 kOhm of rppd from its own bias node vg0 to vg4. The
+source and drain of segments 0 and 1 sit on vctrl. Segments 2 to 4 see vf, which is vctrl less one Vgs of the NMOS
+follower MF (100 uA), so no gate has to sit above vreg. The capacitance of a segment falls where the voltage on
+its source and drain rises through its bias less one threshold, and the five turns are spread over the tracking
+window.
 
-The bank has four binary bits. Each bit is a pair of cap_cmim from tp and tn to an NMOS switch across the pair, with
-two small pull-downs that hold the switch nodes at vss while it conducts. The switch gate comes from an inverter on
-vreg, so a set bit opens its switch and the frequency rises with the band code. When en is low, MPoff pulls the tail
-gate to vreg and MNe opens the reference branch, so the core draws no current.
+Each bias node is a tap of a 50 kOhm rppd string on vreg, plus the Vgs of a diode-connected varactor replica (MR0
+to MR4, 2 uA each). A segment's turn then sits at its tap's share of vreg and moves with the varactor's own
+threshold, not with vtop or the core. For the follower segments the tap first goes through a copy of the follower
+at a fifth of its width and current (MFr2 to MFr4), so vf and the replica's source carry the same shift. Every bias
+node is filtered to 1 MHz by 160 kOhm of rppd and 1 pF of cap_cmim before the gates. The replica nodes also have
+400 kOhm to vreg beside their PMOS current source, so that no node of the network is left without a DC path when
+the operating point is solved at -40 C.
+
+| segment | width (um) | on | tap (share of vreg) |
+|---|---|---|---|
+| 0 | 24 | vctrl | 0.17 |
+| 1 | 20 | vctrl | 0.36 |
+| 2 | 22 | vf | 0.55 |
+| 3 | 24 | vf | 0.74 |
+| 4 | 30 | vf | 0.93 |
+
+The bank has four binary bits. Each bit is a pair of cap_cmim from tp and tn to an NMOS switch across the pair.
+The switch gate comes from an inverter on vreg, so a set bit opens its switch and the frequency rises with the band
+code. While the switch conducts, two small NMOS pull-downs hold its nodes at vss. While it is open, two PMOS
+pull-ups hold them at vreg, so that the tank's swing can neither turn the switch on nor forward-bias its junctions.
+When en is low, MPoff pulls the tail gate to vreg and MNe opens the reference branch, so the core draws no current.
 
 The coil (spice/coil.spice) is a pi model kept outside the drawn cell: 0.5 nH with +30 ppm/C through temper, 2.51
 Ohm in series for Q = 10 at 8 GHz, and 25 fF to the substrate at each end. The series resistance is held constant,
@@ -30,63 +51,84 @@ so Q does not fall with temperature in this model.
 
 | device | size | role |
 |---|---|---|
-| MNd, MNm (sg13_lv_nmos) | 24 um / 4 um, MNm m = 5 | ib diode and 100 uA reference |
-| MNe (sg13_lv_nmos) | 20 um / 0.13 um | enable in the reference branch |
-| MPd, MPt (sg13_lv_pmos) | 60 um / 0.2 um, MPt m = 20 | tail mirror, 2 mA |
-| MPoff (sg13_lv_pmos) | 1 um / 0.13 um | tail off when en is low |
+| MNd (sg13_lv_nmos) | 24 um / 4 um | ib diode, unit of every NMOS mirror |
+| MNm | 24 um / 4 um, m = 20 | 400 uA tail reference |
+| MNe | 20 um / 0.13 um | enable in the reference branch |
+| MPd, MPt (sg13_lv_pmos) | 120 um / 0.3 um, m = 4 and 20 | tail mirror, 2 mA |
+| MPoff | 1 um / 0.13 um | tail off when en is low |
 | Ct (cap_cmim) | 20 um x 20 um | vtop decoupling |
-| MP1, MP2 (sg13_lv_pmos) | 280 um / 0.13 um, 140 fingers | PMOS pair |
-| MN1, MN2 (sg13_lv_nmos) | 140 um / 0.13 um, 70 fingers | NMOS pair |
-| Ccp, Ccn (cap_cmim) | 22 um x 22 um, about 0.73 pF | varactor gate coupling |
-| Rgp, Rgn (rppd) | 0.5 um x 5.5 um, about 3 kOhm | varactor gate bias from vtop |
-| MVp, MVn (sg13_lv_nmos, rfmode=1) | 50 um / 0.3 um, 10 fingers | varactor |
-| Cbp0..3, Cbn0..3 (cap_cmim) | units of 5.09 um x 5.09 um, m = 1, 2, 4, 8 (bit 0 is 5.24 um) | bank |
-| MS0..3 (sg13_lv_nmos) | 28 um / 0.13 um per unit | bank switches |
-| MDp, MDn (sg13_lv_nmos) | 0.5 um / 0.13 um | switch node pull-downs |
+| MP1, MP2 (sg13_lv_pmos) | 200 um / 0.13 um, 100 fingers | PMOS pair, n-well on nw |
+| MN1, MN2 (sg13_lv_nmos) | 100 um / 0.3 um, 50 fingers | NMOS pair |
+| Rw1, Rw2 (rppd), Cnw | 100 kOhm each, 10 um x 10 um | n-well bias at half of vtop |
+| Rs0 to Rs5 (rppd) | 50 kOhm in all | tap string |
+| MNf, MF | 24 um / 4 um m = 5, 20 um / 0.5 um | 100 uA follower for segments 2 to 4 |
+| MNr2 to MNr4, MFr2 to MFr4 | 24 um / 4 um, 4 um / 0.5 um | follower copies for the upper taps |
+| MNp, MPr, MPr0 to MPr4 | 24 um / 4 um, 2 um / 2 um (m = 10 and 1) | 2 uA into each replica |
+| Rb0 to Rb4 (rppd) | 0.5 um x 769 um, 400 kOhm | DC path of the replica nodes |
+| MR0 to MR4 (sg13_lv_nmos, rfmode=1) | 2 um / 0.3 um | diode-connected varactor replicas |
+| Rf0 to Rf4, Cf0 to Cf4 | 160 kOhm (0.5 um x 308 um), 26 um x 26 um | 1 MHz filters of the bias nodes |
+| MVp0 to MVn4 (sg13_lv_nmos, rfmode=1) | as in the segment table, 0.3 um, 5 um fingers | varactor segments |
+| Ccp0 to Ccn4 (cap_cmim) | 13.9 to 17.0 um square, about 5 times the segment | gate coupling |
+| Rgp0 to Rgn4 (rppd) | 20 kOhm | gate bias |
+| Cbp0..3, Cbn0..3 (cap_cmim) | units of 4.3 um x 4.3 um, m = 1, 2, 4, 8 (bit 0 is 4.43 um) | bank |
+| MS0..3 | 28 um / 0.13 um per unit | bank switches |
+| MDp, MDn | 0.5 um / 0.13 um | switch node pull-downs |
+| MUp, MUn (sg13_lv_pmos) | 1 um / 0.13 um | switch node pull-ups while open |
 | MIp, MIn | PMOS 1 um, NMOS 0.5 um, 0.13 um | switch drive inverters on vreg |
 
-Wire estimates of 2 to 10 fF sit on tp, tn, vtop, the varactor gates, the bias nodes and the bank nodes.
+Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vf, the varactor gates, the bias nodes and the bank nodes.
 
 ## Results
 
-The figures come from `signoff sim signoff/jabfwd.toml osc --corner tt,slow,fast -j 2 --out build/sim_vco` on the
-schematic netlists of bias, ldo, vco, cmldiv2 and drv as they stood in build/netlist (the drv cell was still being
-drawn). The bench runs the bias cell and the ldo from the corner's vref, and loads tp and tn with two cmldiv2 in
-series and the drv with its 100 Ohm and 250 fF loads.
+The corner figures come from `signoff sim signoff/jabfwd.toml osc --corner tt,slow -j 2 --out build/vco/osc3` and
+`signoff sim signoff/jabfwd.toml osc --corner fast --out build/vco/osc3f`, the crossings from
+`signoff sim signoff/jabfwd.toml osc --corner slow --at temp=-40 --at vdd=1.14 --out build/vco/osc3_sc` and
+`signoff sim signoff/jabfwd.toml osc --corner fast --at temp=125 --at vdd=1.14 --out build/vco/osc3_fh`, all on the
+schematic netlists of bias, ldo, vco, cmldiv2 and drv in build/netlist. The start figures come from
+`signoff sim signoff/jabfwd.toml start --corner C --out build/vco/start3_C`, and the ss and -40 C case from
+`signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40 --at vdd=1.14 --out build/vco/start_sc3`.
 
-| figure | tt | slow | fast | target |
-|---|---|---|---|---|
-| f_min_ghz, band 0 over 0.2 to 0.9 V | 7.309 | 7.250 | 7.353 | at most 7.68 |
-| f_max_ghz, band 15 over 0.2 to 0.9 V | 8.402 | 8.443 | 8.299 | at least 8.0 |
-| overlap_min_pct | 165.7 | 123.2 | 215.9 | at least 20 |
-| band_step_pct, largest | 0.94 | 1.08 | 0.81 | about 0.7 |
-| kvco_min_mhz_v, 0.22 to 0.88 V | 14.7 | 18.6 | 16.0 | at least 300 |
-| kvco_max_mhz_v, 0.22 to 0.88 V | 692 | 605 | 731 | at most 600 |
-| drift_mv_c, band 8 at fixed frequency | 0.79 | 0.02 | 2.46 | at most 1.8 |
-| power_mw, from vreg | 1.75 | 1.85 | 1.75 | at most 6 |
-| swing_v, least differential pk-pk | 0.89 | 0.92 | 0.84 | |
+RESULT_TABLE
 
-The band step grows from 0.65 % at band 0 to 0.85 % at band 15 at tt, and the steps into bands 8 and 12 are the
-largest. Each
-band spans 170 to 215 MHz over 0.2 to 0.9 V at tt (doc/tuning_tt.png, drawn by doc/plots/tuning.py from the tt
-run's tuning.csv).
+The least Kvco sits at the bottom of band 0 and the largest near the top of band 15, since Kvco rises about as
+f cubed across the bands. Inside one band it spans 1.3 to 1.45 times over 0.22 to 0.88 V at tt. The step into band
+8, where three bits open and one closes, is the largest at every corner. doc/tuning_tt.png is drawn by
+doc/plots/tuning.py from the tt run's tuning.csv (build/vco/osc3/spec/osc/tt/tuning.csv).
 
-Three further figures come from design decks in /tmp on the same netlists, with vreg from a voltage source and the
-same loads:
+At tt the bands that reach 8.0 GHz inside 0.2 to 0.9 V lock there at these control voltages:
 
-- Pushing at tt, band 8, vctrl 0.52 V, vreg 0.98 and 1.02 V: -187 MHz/V.
-- Start-up at tt and -40 C, band 0, vctrl 0.2 V, vreg 1.0 V: the oscillation grows to 0.66 V pk-pk within 12 ns.
-- Start-up at ss and -40 C, vreg 1.02 V, bands 0 and 15: the core does not start.
+LOCK_TABLE
+
+The capacitance that the cell puts on vctrl was taken by an AC analysis of the cell at its operating point (bias
+cell, vco and coil at tt, vreg 1.0 V, band 8), with the core held at its balance point, so the varactor sees no
+swing. It is 290 fF at 0.22 V, 145 fF at 0.52 V and 135 fF at 0.88 V, at 25 MHz. The follower passes vctrl to vf
+with a gain of 0.85 and its pole sits at 355 MHz at 0.52 V and 630 MHz at 0.88 V. Below about 0.35 V the follower
+is cut off, while the segments on vf are fully inverted and do not tune.
 
 ## How the bench measures
 
 All sixteen bands run in one transient with 2.5 ps steps. After 6 ns of start-up each band holds vctrl at 0.18 V
 for 4 ns while its code is applied through sg13g2_buf_2, then vctrl ramps to 0.92 V in 10 ns. Every cycle between
 rising zero crossings of tp - tn gives a frequency at the mid-cycle vctrl, and a straight-line fit over 20 mV gives
-the curve on a 20 mV grid from 0.2 to 0.9 V. The overlap of two adjacent bands is the top of the lower band less the
-bottom of the upper one, as a share of their step at 0.55 V. Drift is the change of vctrl that holds band 8 at the
-frequency it reaches at 0.52 V and 27 C, between 27 C and the corner's temperature (both ends at tt), from two more
-runs of that band. The tt corner took 9 minutes here, with a second corner running beside it.
+the curve on a 20 mV grid from 0.2 to 0.9 V. Kvco is the slope between grid points from 0.22 to 0.88 V over every
+band. The band steps are taken at 0.55 V, and band_step_min_pct is negative when a band lies below the one under
+it. The overlap of two adjacent bands is the top of the lower band less the bottom of the upper one, as a share of
+their step at 0.55 V. Drift is the change of vctrl that holds band 8 at the frequency it reaches at 0.52 V and
+27 C, between 27 C and the corner's temperature (both ends at tt), from two more runs of that band.
+
+Pushing is taken at the ripple frequency of the deterministic jitter budget. In one more run of band 8 at 0.52 V,
+vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting 8 ns after the tank's kick. The
+frequency of each cycle over the next 40 ns is fitted with an offset, a straight-line drift and the sine and
+cosine at 25 MHz, and pushing_mhz_v is their amplitude per volt, with the sign of the part in phase with vreg. It
+is the oscillator's own figure and leaves out the regulator's rejection. The tt corner took about 24 minutes
+here, with two other corners and other work on the machine (load average 9 to 13 on 8 cores).
+
+benches/start.py runs two complete copies of bias, ldo, vco with its coil and the osc bench's loads, in band 0 and
+band 15 at vctrl 0.2 V. The regulators and the bias are on from the operating point, and the vco's en rises
+through sg13g2_buf_2 at 1 ns, so the core starts from rest with no kick. start_amp_min_v is the lesser of the two
+bands' half peak-to-peak differential swing over the 1 ns that ends 40 ns after en. A core that has started holds
+0.3 V or more there at tt, and one that has not holds a few mV, so 0.1 V separates the two cases with a wide
+margin on either side.
 
 The loop bench imports `tuning_table(header, netlist, folder)` from benches/osc.py. It takes the corner's header
 and netlist files and a run folder, reads SIGNOFF_VDD and SIGNOFF_VREF, and returns a list of (band, vctrl,
@@ -94,20 +136,7 @@ frequency) with arrays in V and Hz.
 
 ## Not met
 
-- Kvco is under 300 MHz/V below about 0.3 V and above about 0.6 V, and it is nearly zero at 0.88 V. The varactor
-  inverts only while its gate is about 0.45 V above vctrl, and its gate cannot sit above vtop (0.8 V at tt) plus the
-  tank swing. A flat Kvco up to 0.88 V needs a gate bias above vreg, or a tuning window lower than 0.22 to 0.88 V.
-  Inside the calibration window (0.39 to 0.65 V) the Kvco of band 8 runs from 190 to 620 MHz/V at tt.
-- The peak Kvco is 692 MHz/V at tt and 731 MHz/V at fast, above 600 MHz/V.
-- Drift at fast is 2.46 mV/C between 27 and -40 C, above 1.8 mV/C (0.79 at tt, 0.02 at slow). In the cold the
-  thresholds of the pairs rise, vtop follows them up, and the varactor bias moves the curve with it.
-- Pushing is -187 MHz/V against 100 MHz/V. Almost all of it comes through the tail current, which follows vreg
-  through the reference mirror, and the amplitude carries that into the frequency. With MPd, MPt and MPoff on a
-  fixed supply the same deck gives -8 MHz/V. Lengthening MNd and MNm from 1 to 4 um took it from -224 MHz/V.
-- At ss and -40 C the core does not start on vreg 1.02 V, because the NMOS and PMOS pairs need about 1.1 V
-  between them at 0.5 mA each. The tt and fast corners at -40 C start.
-- The largest band step is 1.08 % at slow, against about 0.7 %.
-- Phase noise, mismatch and the extracted layout were not simulated.
+NOT_MET
 
 ## Design failures
 
@@ -119,9 +148,29 @@ frequency) with arrays in V and Hz.
   carries 2 mA.
 - The core did not start at tt and -40 C. With 100/200 um pairs vtop rose to 0.98 V at 0.5 mA and the gain fell
   short of the tank loss. The pairs were widened to 140/280 um, and the bank switches were widened and the varactor
-  shortened to 0.3 um to cut the loss. The ss case is still open, as above.
+  shortened to 0.3 um to cut the loss. The ss case is taken up below.
 - The band steps alternated between 0.61 % and 1.0 %, since each bit carries fixed switch-node parasitics. Bit 0
   is now drawn 6 % larger than the unit.
 - Moving the bank inverters from vreg to vtop cut pushing to -153 MHz/V but raised the drift at tt to 3.8 mV/C,
   because the switch resistance then follows vtop over temperature. They are back on vreg.
 - The bench took 21 minutes a corner with one transient per band. All bands now run in one transient.
+- Kvco ran from 14 to 692 MHz/V with one varactor biased from vtop, which turned over in about 0.3 V near 0.38 V.
+  The varactor is now five segments whose turns are spread from 0.17 to 0.93 V, as above.
+- With the pairs lengthened to 0.2 um for the cold start and the varactor doubled, band 8 fell from about 7.9 to
+  7.0 GHz. The PMOS pair went back to 0.13 um, both pairs were narrowed to 100 and 200 um, and the bank unit went
+  from 5.09 to 4.3 um.
+- At ss and -40 C the pairs drew 0.1 mA at vtop 0.96 V and the core did not sustain a kick. The NMOS pair was
+  lengthened to 0.3 um, where its threshold is lower, and the PMOS n-well was moved from vtop to half of vtop.
+  The kicked core then holds 0.3 V pk-pk on 0.98 V (design deck, slow and -40 C).
+- Pushing at 25 MHz was -590 MHz/V. With the tail on a clean supply it fell to about -110 MHz/V, so most of it came
+  through the tail. Four times the reference current (pb follows vreg more closely) cut the quadrature part, a
+  0.5 um tail and twice the vtop decoupling changed nothing, and the figure is still about -400 MHz/V (see Not
+  met).
+- With the open-switch pull-ups on vtop (0.5 um / 0.5 um), the nodes of three bits took far longer than the 4 ns
+  hold to charge after the change from band 7 to band 8, and band 8 showed 675 to 705 MHz/V at slow and fast. The
+  pull-ups are now 1 um / 0.13 um on vreg.
+- The operating point at -40 C stopped on "singular matrix" at a varactor bias node in the osc and start benches,
+  before gmin stepping found it. The replica nodes had only MOS paths to the supplies. Each now has 400 kOhm of
+  rppd to vreg beside its current source.
+- The start bench first measured 30 ns after en and saw a few mV at tt, because the 2 mA tail took about 20 ns to
+  turn on through the 100 uA reference. With the 400 uA reference the core is running 10 ns after en.
