@@ -165,9 +165,10 @@ frequency) with arrays in V and Hz.
   180 MHz per mA of core current. A tail with that little headroom can't be made stiffer without a cascode, so the
   fix is a change of topology (an NMOS tail referenced to vss, or a tail whose gate tracks vreg through a replica).
 - Drift is 3.41 mV/C at tt (between 27 and 125 C, 1.29 between 27 and -40 C), 1.85 at slow and 3.05 at fast,
-  against 1.8 mV/C. Band 8 falls by about 2 % from 27 to 125 C at tt. The cause was not isolated here. The forward
-  bias of the PMOS n-well and the junctions of the open bank switches are the first suspects, since both grow with
-  temperature and both are new in this version.
+  against 1.8 mV/C. Band 8 at 0.5 V falls by 1.7 % from 27 to 125 C at tt. With the PMOS n-well back on vtop a
+  design deck of band 8 (tt, vreg 1.0 V, vctrl ramped 0.4 to 0.65 V in 4 ns) still falls by 1.5 %, so the forward
+  bias is not the main cause. The cause was not isolated here. The junctions of the open bank switches, now held
+  at vreg, and the varactor turns moving against the coil are left to check.
 - The largest band step is 0.88 % at tt and 0.91 % at slow (the step into band 8), against about 0.7 %.
 - At ss and -40 C the core does not start within 40 ns of en (start_amp_min_v 1.3 mV). In band 15 it grows from
   rest to 70 mV within 30 ns and then dies while the regulator droops under the core's 2 mA. Band 0 never passes
