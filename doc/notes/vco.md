@@ -67,7 +67,7 @@ so Q does not fall with temperature in this model.
 | Rb0 to Rb4 (rppd) | 0.5 um x 769 um, 400 kOhm | DC path of the replica nodes |
 | MR0 to MR4 (sg13_lv_nmos, rfmode=1) | 2 um / 0.3 um | diode-connected varactor replicas |
 | Rf0 to Rf4, Cf0 to Cf4 | 160 kOhm (0.5 um x 308 um), 26 um x 26 um | 1 MHz filters of the bias nodes |
-| MVp0 to MVn4 (sg13_lv_nmos, rfmode=1) | as in the segment table, 0.3 um, 5 um fingers | varactor segments |
+| MVp0 to MVn4 (sg13_lv_nmos, rfmode=1) | as in the segment table, 0.3 um, about 5 um a finger | varactor segments |
 | Ccp0 to Ccn4 (cap_cmim) | 13.9 to 17.0 um square, about 5 times the segment | gate coupling |
 | Rgp0 to Rgn4 (rppd) | 20 kOhm | gate bias |
 | Cbp0..3, Cbn0..3 (cap_cmim) | units of 4.3 um x 4.3 um, m = 1, 2, 4, 8 (bit 0 is 4.43 um) | bank |
@@ -85,7 +85,7 @@ The corner figures come from `signoff sim signoff/jabfwd.toml osc --corner tt,sl
 `signoff sim signoff/jabfwd.toml osc --corner slow --at temp=-40 --at vdd=1.14 --out build/vco/osc3_sc` and
 `signoff sim signoff/jabfwd.toml osc --corner fast --at temp=125 --at vdd=1.14 --out build/vco/osc3_fh`, all on the
 schematic netlists of bias, ldo, vco, cmldiv2 and drv in build/netlist. The start figures come from
-`signoff sim signoff/jabfwd.toml start --corner C --out build/vco/start3_C`, and the ss and -40 C case from
+`signoff sim signoff/jabfwd.toml start --corner tt,slow,fast -j 1 --out build/vco/start3`, and the ss and -40 C case from
 `signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40 --at vdd=1.14 --out build/vco/start_sc3`.
 
 | figure | tt | slow | fast | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V | target |
@@ -101,7 +101,7 @@ schematic netlists of bias, ldo, vco, cmldiv2 and drv in build/netlist. The star
 | drift_mv_c, band 8 at fixed frequency | 3.41 | 1.85 | 3.05 | 0.01 | 2.96 | at most 1.8 |
 | power_mw, from vreg | 2.51 | 2.60 | 2.52 | 1.91 | 3.15 | at most 6 |
 | swing_v, least differential pk-pk | 1.12 | 1.07 | 1.12 | 0.93 | 1.11 | |
-| start_amp_min_v, 40 ns after en | START_TT | 0.070 | START_FAST | 0.0013 | | at least 0.1 |
+| start_amp_min_v, 40 ns after en | 0.295 | 0.070 | 0.459 | 0.0013 | not run | at least 0.1 |
 
 At the ss and -40 C crossing every band lies above the one under it, but the curves after the larger bank changes
 (into bands 4, 8 and 12) are still settling during their ramps, and Kvco runs to about 1000 MHz/V at the top of the window,
