@@ -105,12 +105,12 @@ schematic netlists of bias, ldo, vco, cmldiv2 and drv in build/netlist. The star
 
 At the ss and -40 C crossing every band lies above the one under it, but the curves after the larger bank changes
 (into bands 4, 8 and 12) are still settling during their ramps, and Kvco runs to about 1000 MHz/V at the top of the window,
-so the Kvco and drift figures there are not a clean measurement. The open-switch pull-ups on vreg are weakest in
-that case. At the ff, 125 C crossing the bands are in order and Kvco falls to 283 MHz/V at the bottom of band 0.
+so the Kvco and drift figures there are not a clean measurement. The open-switch pull-ups, which are weakest
+there, are the likely cause. At the ff, 125 C crossing the bands are in order and Kvco falls to 283 MHz/V at the bottom of band 0.
 
 The least Kvco sits at the bottom of band 0 and the largest near the top of band 15, since Kvco rises about as
-f cubed across the bands. Inside one band it spans 1.3 to 1.45 times over 0.22 to 0.88 V at tt. The step into band
-8, where three bits open and one closes, is the largest at every corner. doc/tuning_tt.png is drawn by
+f cubed across the bands. Inside one band it spans 1.27 to 1.43 times over 0.22 to 0.88 V at tt. The step into band
+8, where three bits open and one closes, is the largest at tt and slow. doc/tuning_tt.png is drawn by
 doc/plots/tuning.py from the tt run's tuning.csv (build/vco/osc3/spec/osc/tt/tuning.csv).
 
 At tt the bands that reach 8.0 GHz inside 0.2 to 0.9 V lock there at these control voltages:
