@@ -103,6 +103,10 @@ schematic netlists of bias, ldo, vco, cmldiv2 and drv in build/netlist. The star
 | swing_v, least differential pk-pk | 1.12 | 1.07 | 1.12 | 0.93 | 1.11 | |
 | start_amp_min_v, 40 ns after en | 0.295 | 0.070 | 0.459 | 0.0013 | not run | at least 0.1 |
 
+The start bench also ran at tt and fast at both ends of the temperature range (`signoff sim signoff/jabfwd.toml
+start --corner tt,fast --at temp=-40,125 -j 3 --out build/vco/start3_temps`): 0.273 V at tt and -40 C, 0.301 V at
+tt and 125 C, 0.459 V at fast and -40 C and 0.388 V at fast and 125 C.
+
 At the ss and -40 C crossing every band lies above the one under it, but the curves after the larger bank changes
 (into bands 4, 8 and 12) are still settling during their ramps, and Kvco runs to about 1000 MHz/V at the top of the window,
 so the Kvco and drift figures there are not a clean measurement. The open-switch pull-ups, which are weakest
@@ -121,8 +125,8 @@ At tt the bands that reach 8.0 GHz inside 0.2 to 0.9 V lock there at these contr
 
 The capacitance that the cell puts on vctrl was taken by an AC analysis of the cell at its operating point (bias
 cell, vco and coil at tt, vreg 1.0 V, band 8), with the core held at its balance point, so the varactor sees no
-swing. It is 290 fF at 0.22 V, 145 fF at 0.52 V and 135 fF at 0.88 V, at 25 MHz. The follower passes vctrl to vf
-with a gain of 0.85 and its pole sits at 355 MHz at 0.52 V and 630 MHz at 0.88 V. Below about 0.35 V the follower
+swing. It is 311 fF at 0.22 V, 147 fF at 0.52 V and 136 fF at 0.88 V, at 25 MHz. The follower passes vctrl to vf
+with a gain of 0.85 and its pole sits at 316 MHz at 0.52 V and 631 MHz at 0.88 V. Below about 0.35 V the follower
 is cut off, while the segments on vf are fully inverted and do not tune.
 
 ## How the bench measures
