@@ -1,4 +1,5 @@
 CORNER ?= tt
+LEAD ?= -60
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export PDK ?= ihp-sg13g2
@@ -16,11 +17,13 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(notdir $@) $< > build/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (build/netlist/$*.log)"; exit 1; }
 
+# The whole transistor deck settles here, started with fb leading when LEAD is negative, while CI
+# runs the split with ref leading.
 loop: netlist
-	signoff sim signoff/jabfwd.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
 
 corners: netlist
-	signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast -j $(JOBS) --out build/corners
+	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast -j $(JOBS) --out build/corners
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

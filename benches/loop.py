@@ -3,6 +3,7 @@ import argparse
 import os
 import re
 import resource
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -19,16 +20,21 @@ FREF = 250e6
 DIVIDE = 32
 VMID = 0.52
 ICP = 200e-6
+TRACK = (0.22, 0.88)    # tracking window, for the spread of Kvco
 
-T_RESET = 2e-9
-T_ENABLE = 16e-9
-T_PRE = 24e-9
-LEAD = 60e-12           # ref leads fb by this much when the pump is enabled
-CYCLES = 90             # reference cycles after enable
+T_RESET = 4e-9          # dividers released once the tank has grown
+T_PROBE = 6e-9          # probe run: ref edges this long after the reset, for the ref path delay
+LEAD = 60e-12           # ref leads fb by this much at the first edge
+SETTLE_CYCLES = 48
+STEP_CYCLES = 30
+EARLY = 10              # first cycles of the step run, for the sign and the count
 WINDOW = 20             # last cycles judged for lock
 SPREAD = 5e-12          # phase error held within this of its mean
 OFFSET = 50e-12         # static phase offset allowed in lock
 STEP = 1 / (50 * DIVIDE * FREF)
+SPLIT = ["vco", "divchain"]
+CHAIN = ["tp", "xchain.d1", "xchain.d2", "xchain.c2c", "xchain.t2", "fb"]
+STAND_IN_DELAY = 86e-12  # bridges and flip-flops of the behavioural chain
 
 KIT_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_2", "sg13g2_buf_2"]
 PROJECT = [ROOT / "spice/coil.spice", ROOT / "spice/divchain.spice", ROOT / "spice/jabfwd.spice"]
@@ -44,27 +50,49 @@ def environment():
 
 # NETLIST OF THE RUN
 
-def compose(netlist, folder, behavioural):
+def fitted_stand_ins(curve=None, load=None, chain_delay=None):
+    """The behavioural vco and divchain with the corner's measured curve, load and delay."""
+    blocks = spicetext.subcircuits((ROOT / "model/blocks.spice").read_text())
+    if curve is not None:
+        volts, freq = curve
+        points = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(volts, freq))
+        text, count = re.subn(r"(?m)^Bf f vss V = .*$", f"Bf f vss V = pwl(v(vctrl), {points})", blocks["vco"])
+        if count != 1:
+            raise ValueError("the behavioural vco has no line Bf to replace")
+        blocks["vco"] = re.sub(r"cload=\S+", f"cload={max(load, 1e-16):.4e}", text)
+    if chain_delay is not None:
+        extra = chain_delay - STAND_IN_DELAY
+        if extra < 1e-12:
+            raise ValueError(f"the transistor chain's delay ({chain_delay * 1e12:.1f} ps) is below the stand-in's own")
+        text, count = re.subn(r"jb_chain d_buffer\(rise_delay=\S+ fall_delay=\S+",
+                              f"jb_chain d_buffer(rise_delay={extra:.4e} fall_delay={extra:.4e}", blocks["divchain"])
+        if count != 1:
+            raise ValueError("the behavioural divchain has no delay buffer to set")
+        blocks["divchain"] = text
+    return blocks
+
+
+def compose(netlist, folder, behavioural, name="loop_cells", stand_ins=None):
     """One file with every subcircuit of the loop: the cells, the levels above them and the kit cells the bench uses."""
     text = Path(netlist).read_text()
     cells = spicetext.subcircuits(text)
     cards = [spicetext.outside_subcircuits(text)]
     for path in PROJECT:
-        for name, block in spicetext.subcircuits(path.read_text()).items():
-            if name in cells:
-                raise ValueError(f"{path.name} redefines {name}")
-            cells[name] = block
+        for block_name, block in spicetext.subcircuits(path.read_text()).items():
+            if block_name in cells:
+                raise ValueError(f"{path.name} redefines {block_name}")
+            cells[block_name] = block
     if behavioural:
         model_text = (ROOT / "model/blocks.spice").read_text()
-        stand_ins = spicetext.subcircuits(model_text)
-        for name in behavioural:
-            if name not in stand_ins:
-                raise KeyError(f"model/blocks.spice has no behavioural {name}")
-            cells[name] = stand_ins[name]
+        blocks = stand_ins or spicetext.subcircuits(model_text)
+        for cell in behavioural:
+            if cell not in blocks:
+                raise KeyError(f"model/blocks.spice has no behavioural {cell}")
+            cells[cell] = blocks[cell]
         cards.append(spicetext.outside_subcircuits(model_text))
     used = set(re.findall(r"(?im)^x\S*\s.*?\s(sg13g2_\w+)\s*$", "\n".join(cells.values())))
     kit = spicetext.kit_cells(sorted(used | set(KIT_CELLS)), cells)
-    path = Path(folder) / "loop_cells.spice"
+    path = Path(folder) / f"{name}.spice"
     path.write_text("\n".join(cards + list(cells.values()) + [kit]) + "\n")
     return path
 
@@ -75,12 +103,17 @@ def band_ties(band):
     return "\n".join(f"xtie_b{bit} b{bit} vdd 0 {'sg13g2_tiehi' if band >> bit & 1 else 'sg13g2_tielo'}" for bit in range(4))
 
 
-def cml_kick(vdd):
+def start_kick(vdd, vref, behavioural):
+    """Tank and CML dividers off balance, because a run without noise can hold a symmetric latch at its
+    balance point."""
     nodes = []
-    for stage, (plus, minus) in (("xdiv1", ("d1p", "d1n")), ("xdiv2", ("d2p", "d2n"))):
-        for high, low in ((plus, minus), (f"{stage}.mp", f"{stage}.mn")):
-            nodes += [f"v(xtop.xchain.{high})={vdd - 0.1:.3f}", f"v(xtop.xchain.{low})={vdd - 0.4:.3f}"]
-    return ".ic " + " ".join(nodes)
+    if "vco" not in behavioural:
+        nodes.append(f"v(xtop.tp)={0.55 * float(vref) * 2:.3f}")
+    if "divchain" not in behavioural:
+        for stage, (plus, minus) in (("xdiv1", ("d1p", "d1n")), ("xdiv2", ("d2p", "d2n"))):
+            for high, low in ((plus, minus), (f"{stage}.mp", f"{stage}.mn")):
+                nodes += [f"v(xtop.xchain.{high})={vdd - 0.1:.3f}", f"v(xtop.xchain.{low})={vdd - 0.4:.3f}"]
+    return ".ic " + " ".join(nodes) if nodes else ""
 
 
 def pwl_clock(edges, period, vhigh, stop):
@@ -94,15 +127,14 @@ def pwl_clock(edges, period, vhigh, stop):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(cells, header, vdd, vref, band, vctrl, ref_edges, stop, release, data):
-    # The pump runs from the start, because after cp_en rises its replica loop takes about 100 ns to
-    # settle and sinks meanwhile. Preset holds vctrl at vmid until the loop is released.
-    enable = "xtie_cp cp_en vdd 0 sg13g2_tiehi\n"
-    if release:
-        enable += (f"Ven releasesrc 0 PWL(0 0 {T_ENABLE - 25e-12:.6e} 0 {T_ENABLE + 25e-12:.6e} {vdd})\n"
-                   "xpreset preset releasesrc vdd 0 sg13g2_inv_2")
-    else:
-        enable += "xtie_preset preset vdd 0 sg13g2_tiehi"
+def deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain=False):
+    # The deck starts from its operating point with vctrl and the C1 node at the lock voltage, the pump
+    # enabled and preset low, so the phase error at the first ref edge is the only disturbance.
+    probes = ["v(xtop.refi)", "v(xtop.fb)", "v(vctrl)", "v(xtop.tp)", "v(xtop.tn)", "i(vdd)"]
+    if chain:
+        probes += [f"v(xtop.{node}{side})" for node in CHAIN[1:3] for side in "pn"]
+        probes += [f"v(xtop.{node})" for node in CHAIN[3:5]]
+    source = f"PWL({pwl_clock(ref_edges, 1 / FREF, vdd, stop)})" if len(ref_edges) else "0"
     return f"""jabfwd transistor loop
 .include {header}
 .include {cells}
@@ -113,7 +145,7 @@ Vref vref 0 {vref}
 Vdrv vdrv 0 {vdd}
 
 * REFERENCE INPUT
-Vrefsrc refsrc 0 PWL({pwl_clock(ref_edges, 1 / FREF, vdd, stop)})
+Vrefsrc refsrc 0 {source}
 xrefdrv1 refdrvb refsrc vdrv 0 sg13g2_inv_2
 xrefdrv2 ref refdrvb vdrv 0 sg13g2_inv_2
 
@@ -125,8 +157,9 @@ xrst rst_n rstsrc vdrv 0 sg13g2_buf_2
 xtie_ldo ldo_en vdd 0 sg13g2_tiehi
 xtie_vco vco_en vdd 0 sg13g2_tiehi
 xtie_win win_sel vdd 0 sg13g2_tiehi
+xtie_cp cp_en vdd 0 sg13g2_tiehi
+xtie_preset preset vdd 0 sg13g2_tielo
 {band_ties(band)}
-{enable}
 
 * IP
 xtop vdd 0 vref ref rst_n ldo_en vco_en cp_en preset win_sel b0 b1 b2 b3 clk fb4 hi lo outp outn vctrl jabfwd
@@ -136,18 +169,18 @@ Rload outp outn 100
 Cloadp outp 0 250f
 Cloadn outn 0 250f
 
-* START NEAR LOCK
-* The filter is preset to vmid until the pump is enabled. The tank and both CML dividers start off
-* balance, because a simulation without noise can hold a symmetric latch at its balance point.
-.ic v(xtop.tp)={0.55 * float(vref) * 2:.3f}
-{cml_kick(vdd)}
+* START AT THE LOCK VOLTAGE
+.ic v(vctrl)={vlock:.4f} v(xtop.xlf.vc1)={vlock:.4f}
+{start_kick(vdd, vref, behavioural)}
 
+.save {' '.join(probes)}
 .tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {data} v(xtop.refi) v(xtop.fb) v(vctrl) v(xtop.tp) v(xtop.tn) i(vdd)
+wrdata {data} {' '.join(probes)}
 .endc
 .end
 """
@@ -165,14 +198,19 @@ def simulate(folder, name, text):
         sys.exit(f"loop: ngspice failed in {name}: {fatal.group(0) if fatal else done.returncode} (see {log})")
 
 
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in usage)
+
+
 # FILTER AT THE CORNER
 
-def admittance(folder, name, header, cells, body):
+def admittance(folder, name, header, cells, vlock, body):
     data = Path(folder) / f"{name}.txt"
     simulate(folder, name, f"""jabfwd admittance at vctrl
 .include {header}
 .include {cells}
-Vctrl vctrl 0 dc {VMID} ac 1
+Vctrl vctrl 0 dc {vlock:.4f} ac 1
 {body}
 .ac dec 4 1k 1g
 .control
@@ -187,18 +225,9 @@ wrdata {data} i(vctrl)
     return table["frequency"].real, -table["i(vctrl)"]
 
 
-def filter_values(cells, header, vdd, vref, band, folder):
-    """R and C1 of the lf cell fitted alone, and C2 as all the rest of the capacitance on vctrl.
-
-    The varactor, comparator and pump loads on vctrl add to C2, so C2 is the loaded node's low-frequency
-    capacitance less C1.
-    """
-    frequency, own = admittance(folder, "filter", header, cells, f"""Vdd vdd 0 {vdd}
-Vmid vmid 0 {VMID}
-xtie preset vdd 0 sg13g2_tielo
-xlf vctrl 0 vmid preset lf""")
-    r, c1, _ = filterfit.fit_filter(frequency, own)
-    frequency, loaded = admittance(folder, "loaded", header, cells, f"""Vdd vdd 0 {vdd}
+def node_capacitance(folder, name, header, cells, vdd, vref, band, vlock):
+    """Capacitance on vctrl at the lowest frequency, with every block of the top in place."""
+    frequency, loaded = admittance(folder, name, header, cells, vlock, f"""Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vref_in ref 0 0
 Vrst rst_n 0 {vdd}
@@ -211,16 +240,31 @@ xtie_win win_sel vdd 0 sg13g2_tiehi
 xtop vdd 0 vref ref rst_n ldo_en vco_en cp_en preset win_sel b0 b1 b2 b3 clk fb4 hi lo outp outn vctrl jabfwd
 Rload outp outn 100""")
     lowest = int(np.argmin(frequency))
-    c2 = loaded[lowest].imag / (2 * np.pi * frequency[lowest]) - c1
+    return float(loaded[lowest].imag / (2 * np.pi * frequency[lowest]))
+
+
+def filter_values(cells, header, vdd, vref, band, vlock, folder):
+    """R and C1 of the lf cell fitted alone, and C2 as all the rest of the capacitance on vctrl.
+
+    The varactor, comparator and pump loads on vctrl add to C2, so C2 is the loaded node's low-frequency
+    capacitance less C1.
+    """
+    frequency, own = admittance(folder, "filter", header, cells, vlock, f"""Vdd vdd 0 {vdd}
+Vmid vmid 0 {VMID}
+xtie preset vdd 0 sg13g2_tielo
+xlf vctrl 0 vmid preset lf""")
+    r, c1, c2_own = filterfit.fit_filter(frequency, own)
+    c2 = node_capacitance(folder, "loaded", header, cells, vdd, vref, band, vlock) - c1
     if not c2 > 0:
         raise ValueError(f"the loaded vctrl node holds less than C1 ({c2:.3e} F left for C2)")
-    return r, c1, c2
+    return r, c1, c2, c2_own
 
 
 # PRESET
 
 def preset(tuning, target):
-    """The band whose control voltage for the target lies nearest vmid, and that voltage."""
+    """The band whose control voltage for the target lies nearest vmid, that voltage, the gain there and
+    the band's curve."""
     best = None
     for band, vctrl, freq in tuning:
         order = np.argsort(vctrl)
@@ -228,9 +272,9 @@ def preset(tuning, target):
         if not freq[0] <= target <= freq[-1]:
             continue
         volts = float(np.interp(target, freq, vctrl))
-        gain = float(np.gradient(freq, vctrl)[np.argmin(abs(vctrl - volts))])
+        gain = float(np.interp(volts, vctrl, np.gradient(freq, vctrl)))
         if best is None or abs(volts - VMID) < abs(best[1] - VMID):
-            best = (band, volts, gain)
+            best = (band, volts, gain, (vctrl, freq))
     if best is None:
         raise ValueError(f"no band reaches {target / 1e9:.3f} GHz")
     return best
@@ -258,92 +302,215 @@ def measured_tuning(header, netlist, folder, vdd, vref, target):
     return [(band, volts, freq) for band, (volts, freq) in sorted(curves.items())]
 
 
+def gain_range(curve):
+    """Least and largest Kvco of a band's curve over the tracking window."""
+    volts, freq = (np.asarray(values, dtype=float) for values in curve)
+    gain = np.gradient(freq, volts)
+    inside = (volts >= TRACK[0] - 1e-9) & (volts <= TRACK[1] + 1e-9)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("the band's curve has too few points in the tracking window")
+    return float(gain[inside].min()), float(gain[inside].max())
+
+
+# RUNS
+
+def fb_after_reset(name, cells, header, vdd, vref, band, vlock, folder, behavioural):
+    """First fb edge after the reset, and the delay from the ref source to refi.
+
+    The probe run has ref low until well after the first fb edge, so it matches the loop run up to the
+    ref edge that is placed from it.
+    """
+    probe_edges = T_RESET + T_PROBE + np.arange(2) / FREF
+    stop = probe_edges[-1] + 0.75 / FREF
+    data = Path(folder) / f"{name}_probe.txt"
+    simulate(folder, f"{name}_probe", deck(cells, header, vdd, vref, band, vlock, probe_edges, stop, data, behavioural))
+    wave = measure.read_wrdata(data)
+    level = 0.5 * 2 * vref
+    fb = measure.crossings(wave["time"], wave["v(xtop.fb)"], level, "rise")
+    refi = measure.crossings(wave["time"], wave["v(xtop.refi)"], level, "rise")
+    fb = fb[fb > T_RESET]
+    if fb.size == 0 or fb[0] > probe_edges[0] - 0.2e-9:
+        sys.exit("loop: no fb edge in the probe run before its ref edges; the oscillator or dividers did not start")
+    if refi.size < 2:
+        sys.exit("loop: refi did not follow the probe run's ref edges")
+    delay = float(np.median(refi[:2] - probe_edges[:refi[:2].size]))
+    return float(fb[0]), delay
+
+
+def closed_loop(name, cells, header, vdd, vref, band, vlock, folder, behavioural, lead, cycles, chain=False):
+    """One run from the lock voltage with ref placed lead ahead of the first fb edge; its waveform."""
+    first_fb, ref_delay = fb_after_reset(name, cells, header, vdd, vref, band, vlock, folder, behavioural)
+    first_ref = first_fb - lead - ref_delay
+    ref_edges = first_ref + np.arange(cycles + 2) / FREF
+    stop = first_ref + (cycles + 0.6) / FREF
+    data = Path(folder) / f"{name}.txt"
+    simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain))
+    wave = measure.read_wrdata(data)
+    level = 0.5 * 2 * vref
+    t = wave["time"]
+    refs = measure.crossings(t, wave["v(xtop.refi)"], level, "rise")
+    fbs = measure.crossings(t, wave["v(xtop.fb)"], level, "rise")
+    start = min(first_fb, first_ref + ref_delay) - 0.25 / FREF
+    edges, errors = lock.cycle_errors(refs[refs < t[-1] - 0.5 / FREF], fbs, start)
+    return dict(wave=wave, refs=refs, fbs=fbs, edges=edges, errors=errors, start=start, ref_delay=ref_delay)
+
+
+def linear_gap(errors, static, loop, delay=0.0):
+    """Largest gap between the run's errors and the linear loop's from the same first error, as a share of
+    the step, taken about the run's static error."""
+    step = errors[0] - static
+    linear = static + loopfilter.step_response(step, errors.size, **loop, n=DIVIDE, fref=FREF, delay=delay)
+    return 100 * float(np.max(np.abs(errors - linear)) / abs(step)), linear
+
+
+def fitted_delay(errors, static, loop):
+    """The extra pump delay that brings the linear loop nearest the run, in 0.25 ns steps up to 20 ns."""
+    delays = np.arange(0, 20.01e-9, 0.25e-9)
+    gaps = [linear_gap(errors, static, loop, delay)[0] for delay in delays]
+    return float(delays[int(np.argmin(gaps))]), float(min(gaps))
+
+
+def chain_delay(run):
+    """Delay of the transistor divider chain, stage by stage, from the oscillator edge to fb."""
+    wave, t = run["wave"], run["wave"]["time"]
+    late = t > run["start"]
+    signals = {"tp": wave["v(xtop.tp)"] - wave["v(xtop.tn)"]}
+    for node in CHAIN[1:3]:
+        signals[node] = wave[f"v(xtop.{node}p)"] - wave[f"v(xtop.{node}n)"]
+    for node in CHAIN[3:]:
+        values = wave[f"v(xtop.{node})"]
+        signals[node] = values - 0.5 * (values[late].min() + values[late].max())
+    total = 0.0
+    for before, after in zip(CHAIN[:-1], CHAIN[1:]):
+        both = np.sort(np.concatenate([measure.crossings(t[late], signals[before][late], 0.0, edge)
+                                       for edge in ("rise", "fall")]))
+        total += lock.stage_delay(both, measure.crossings(t[late], signals[after][late], 0.0, "rise"))
+    return total
+
+
 # MAIN
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="", help="cells replaced by their behavioural models, comma-separated")
-    parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTRL", "KVCO"), help="skip the oscillator sweep")
-    options = parser.parse_args()
+    parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck in place of the split")
+    parser.add_argument("--lead", type=float, default=LEAD * 1e12, help="ps by which ref leads fb at the start")
+    parser.add_argument("--behavioural", default="", help="more cells on their stand-ins in the settling run")
+    parser.add_argument("--settle-only", action="store_true", help="leave out the step run (design runs)")
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="reference cycles of the settling run")
+    parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTRL", "KVCO"),
+                        help="skip the oscillator sweep and take a straight tuning line (design runs)")
+    options = parser.parse_args(sys.argv[1:] + shlex.split(os.environ.get("JABFWD_LOOP", "")))
     env = environment()
     folder = Path(env["dir"])
-    behavioural = [name for name in options.behavioural.split(",") if name]
     vdd, vref = float(env["vdd"]), float(env["vref"])
+    lead = options.lead * 1e-12
     target = DIVIDE * FREF
+    if options.lead == 0:
+        sys.exit("loop: a zero lead gives no step to settle")
 
+    # Tuning and filter at the corner
     if options.preset:
-        band, vctrl, kvco = int(options.preset[0]), options.preset[1], options.preset[2]
+        band, vlock, kvco = int(options.preset[0]), options.preset[1], options.preset[2] * 1e6
+        grid = np.round(np.arange(0.20, 0.9001, 0.02), 3)
+        curve = (grid, target + kvco * (grid - vlock))
     else:
-        band, vctrl, kvco = preset(measured_tuning(env["header"], env["netlist"], folder / "osc", vdd, vref, target), target)
-    cells = compose(env["netlist"], folder, behavioural)
-    r, c1, c2 = filter_values(cells, env["header"], vdd, vref, band, folder)
-    fc = loopfilter.crossover(ICP, kvco, r, c1, c2, DIVIDE)
-    margin = loopfilter.margin_deg(ICP, kvco, r, c1, c2, DIVIDE, FREF)
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
-    print(f"filter_r_kohm = {r / 1e3:.3f}")
-    print(f"filter_c1_pf = {c1 * 1e12:.3f}")
-    print(f"filter_c2_pf = {c2 * 1e12:.3f}")
-    print(f"fc_design_mhz = {fc / 1e6:.2f}")
-    print(f"pm_design_deg = {margin:.1f}")
-
-    # Held runs: where the fb edges fall while preset holds vctrl. The second run aligns ref with
-    # the first run's fb, so that the pump's pulses in the held part match those of the loop run.
+        tuning = measured_tuning(env["header"], env["netlist"], folder / "osc", vdd, vref, target)
+        band, vlock, kvco, curve = preset(tuning, target)
+    kvco_low, kvco_high = gain_range(curve)
+    transistors = compose(env["netlist"], folder, [], "transistor_cells")
+    r, c1, c2, c2_own = filter_values(transistors, env["header"], vdd, vref, band, vlock, folder)
+    loop = dict(icp=ICP, kvco=kvco, r=r, c1=c1, c2=c2)
+    centre = float(np.sqrt(kvco_low * kvco_high))
+    figures = {
+        "preset_band": band, "lock_vctrl_v": vlock, "kvco_mhz_v": kvco / 1e6,
+        "kvco_low_mhz_v": kvco_low / 1e6, "kvco_high_mhz_v": kvco_high / 1e6,
+        "filter_r_kohm": r / 1e3, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12, "filter_c2_own_pf": c2_own * 1e12,
+        "fc_mhz": loopfilter.crossover(ICP, centre, r, c1, c2, DIVIDE) / 1e6,
+        "fc_lock_mhz": loopfilter.crossover(ICP, kvco, r, c1, c2, DIVIDE) / 1e6,
+        "pm_lock_deg": loopfilter.margin_deg(ICP, kvco, r, c1, c2, DIVIDE, FREF),
+        "pm_low_deg": loopfilter.margin_deg(ICP, kvco_low, r, c1, c2, DIVIDE, FREF),
+        "pm_high_deg": loopfilter.margin_deg(ICP, kvco_high, r, c1, c2, DIVIDE, FREF),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    tuning_cpu = cpu_seconds()
+    print(f"tuning_cpu_s = {tuning_cpu:.1f}")
     level = 0.5 * 2 * vref
-    ref_edges = np.arange(1e-9, T_PRE, 1 / FREF)
-    for name in ("held", "aligned"):
-        held = folder / f"{name}.txt"
-        simulate(folder, name, deck(cells, env["header"], vdd, vref, band, vctrl, ref_edges, T_PRE, False, held))
-        data = measure.read_wrdata(held)
-        fb = measure.crossings(data["time"], data["v(xtop.fb)"], level, "rise")
-        refi = measure.crossings(data["time"], data["v(xtop.refi)"], level, "rise")
-        late = refi[refi > 5e-9]
-        delay = float(np.median(late - ref_edges[np.searchsorted(ref_edges, late) - 1]))
-        fb = fb[fb > T_ENABLE - 10e-9]
-        if fb.size < 3:
-            sys.exit(f"loop: {fb.size} fb edges in the {name} run; the divider chain or oscillator did not start")
-        slope, intercept = np.polyfit(np.arange(fb.size), fb, 1)
-        first = int(np.ceil((T_ENABLE + 1e-9 - intercept) / slope))
-        anchor = intercept + first * slope - LEAD - delay
-        ref_edges = anchor + (np.arange(-int(anchor * FREF), CYCLES + 2)) / FREF
-        ref_edges = ref_edges[ref_edges > 1e-9]
-    print(f"ref_path_delay_ps = {delay * 1e12:.1f}")
-    stop = T_ENABLE + CYCLES / FREF
+    extra = [name for name in options.behavioural.split(",") if name]
 
-    # Closed-loop run
-    run = folder / "loop.txt"
-    simulate(folder, "loop", deck(cells, env["header"], vdd, vref, band, vctrl, ref_edges, stop, True, run))
-    data = measure.read_wrdata(run)
-    t = data["time"]
-    refs = measure.crossings(t, data["v(xtop.refi)"], level, "rise")
-    fbs = measure.crossings(t, data["v(xtop.fb)"], level, "rise")
-    vcos = measure.crossings(t, data["v(xtop.tp)"] - data["v(xtop.tn)"], 0.0, "rise")
-    edges, errors = lock.cycle_errors(refs[refs < t[-1] - 1 / FREF], fbs, T_ENABLE)
-    locked, offset, spread = lock.lock_state(errors, WINDOW, SPREAD, OFFSET)
-    settle_start = edges[-WINDOW] - 0.5 / FREF
-    settle_end = edges[-1]
-    # The count stops at the last judged cycle, since the run can end between an fb edge and the next
-    # oscillator edge.
-    count, counts = lock.cycles_per_ref(vcos, fbs[fbs <= settle_end + 0.5 / FREF], settle_start)
-    sign, move = lock.correction_sign(t, data["v(vctrl)"], T_ENABLE, errors[0], 1 / FREF)
-    window = (t >= settle_start) & (t <= settle_end)
-    vctrl_end = data["v(vctrl)"][window]
+    # Step run on transistors: sign, count and power, and the chain's delay for the stand-in
+    step_run, delay = None, None
+    if not options.whole and not options.settle_only:
+        step_run = closed_loop("step", transistors, env["header"], vdd, vref, band, vlock, folder, [], lead,
+                               STEP_CYCLES, chain=True)
+        delay = chain_delay(step_run)
+        step_cpu = cpu_seconds() - tuning_cpu
+        print(f"chain_delay_ps = {delay * 1e12:.1f}")
+        print(f"step_cpu_s = {step_cpu:.1f}")
+
+    # Settling run: the stand-ins fitted at the corner, or the whole transistor deck
+    behavioural = [] if options.whole else SPLIT + extra
+    if behavioural:
+        behavioural_cells = compose(env["netlist"], folder, behavioural, "bare_cells")
+        bare = node_capacitance(folder, "loaded_bare", env["header"], behavioural_cells, vdd, vref, band, vlock)
+        vco_load = c1 + c2 - bare
+        print(f"vco_load_pf = {vco_load * 1e12:.4f}")
+        stand_ins = fitted_stand_ins(curve, vco_load, delay)
+        settle_cells = compose(env["netlist"], folder, behavioural, "settle_cells", stand_ins)
+        print(f"settle_behavioural = {'+'.join(behavioural)}")
+    else:
+        settle_cells = transistors
+    before = cpu_seconds()
+    settle = closed_loop("settle", settle_cells, env["header"], vdd, vref, band, vlock, folder, behavioural,
+                         lead, options.cycles)
+    settle_cpu = cpu_seconds() - before
+    errors = settle["errors"]
+    locked, static, spread = lock.lock_state(errors, WINDOW, SPREAD, OFFSET)
+    wave = settle["wave"]
+    t = wave["time"]
+    window = t >= settle["edges"][-WINDOW] - 0.5 / FREF
+    vctrl_end = wave["v(vctrl)"][window]
     in_range = bool(vctrl_end.min() >= 0.2 and vctrl_end.max() <= 0.9)
-    power = -vdd * measure.charge(t, data["i(vdd)"], settle_start, settle_end) / (settle_end - settle_start)
+    gap, linear = linear_gap(errors, static, loop)
+    shift, shifted_gap = fitted_delay(errors, static, loop)
+    np.savetxt(folder / "phase_error.txt", np.column_stack([settle["edges"], errors, linear]),
+               header="ref_edge_s phase_error_s linear_s")
 
-    np.savetxt(folder / "phase_error.txt", np.column_stack([edges, errors]), header="ref_edge_s phase_error_s")
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"final_error_ps = {offset * 1e12:.2f}")
+    print(f"static_error_ps = {static * 1e12:.2f}")
     print(f"final_spread_ps = {spread * 1e12:.2f}")
-    print(f"vctrl_move_mv = {move * 1e3:.3f}")
     print(f"vctrl_final_v = {vctrl_end.mean():.4f}")
-    print(f"locked = {int(locked and in_range and np.all(counts == DIVIDE))}")
+    print(f"linear_gap_pct = {gap:.1f}")
+    print(f"fitted_delay_ns = {shift * 1e9:.2f}")
+    print(f"fitted_delay_gap_pct = {shifted_gap:.1f}")
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
+
+    # Sign, count and power: from the step run, or from the whole deck's settling run
+    run = settle if step_run is None else step_run
+    if options.settle_only and not options.whole:
+        print(f"locked = {int(locked and in_range)}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return
+    wave, t = run["wave"], run["wave"]["time"]
+    vcos = measure.crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0, "rise")
+    early_end = run["edges"][min(EARLY, run["edges"].size - 1)]
+    count, counts = lock.cycles_per_ref(vcos, run["fbs"][run["fbs"] <= early_end + 0.25 / FREF], run["start"])
+    sign, move = lock.correction_sign(t, wave["v(vctrl)"], run["start"], run["errors"][0], 1 / FREF)
+    power_start = run["edges"][EARLY] if step_run is not None else run["edges"][-WINDOW]
+    power_end = run["edges"][-1]
+    power = -vdd * measure.charge(t, wave["i(vdd)"], power_start, power_end) / (power_end - power_start)
+    if step_run is not None:
+        step_static = float(np.mean(step_run["errors"][-WINDOW // 2:]))
+        step_gap, _ = linear_gap(step_run["errors"], step_static, loop)
+        print(f"step_first_error_ps = {step_run['errors'][0] * 1e12:.2f}")
+        print(f"step_linear_gap_pct = {step_gap:.1f}")
+    count_ok = bool(np.all(counts == DIVIDE))
+    print(f"vctrl_move_mv = {move * 1e3:.3f}")
+    print(f"locked = {int(locked and in_range and (count_ok or step_run is not None))}")
     print(f"sign_ok = {sign}")
     print(f"vco_cycles_per_ref = {count:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -58,3 +58,22 @@ def correction_sign(t, vctrl, t_enable, first_error, ref_period, cycles=3):
     after = np.interp(end, t, vctrl)
     move = after - before
     return int(np.sign(move) == np.sign(first_error) and move != 0), float(move)
+
+
+def stage_delay(input_edges, output_edges):
+    """Median time from each output edge back to the last input edge before it.
+
+    Give the input's crossings of both directions, so the answer holds for a stage whose delay is below half
+    its input period whichever input edge drives it.
+    """
+    input_edges = np.sort(np.asarray(input_edges, dtype=float))
+    output_edges = np.asarray(output_edges, dtype=float)
+    if input_edges.size < 2 or output_edges.size < 2:
+        raise ValueError("need at least two input and two output edges")
+    if not (np.all(np.isfinite(input_edges)) and np.all(np.isfinite(output_edges))):
+        raise ValueError("edges must be finite")
+    output_edges = output_edges[output_edges > input_edges[0]]
+    if output_edges.size < 2:
+        raise ValueError("fewer than two output edges follow an input edge")
+    last = input_edges[np.searchsorted(input_edges, output_edges) - 1]
+    return float(np.median(output_edges - last))

@@ -97,3 +97,83 @@ def design(fc, pm_deg, icp, kvco, n=N):
     c1 = total - c2
     r = root / (omega * c1)
     return r, c1, c2
+
+
+def centred(kvco_low, kvco_high, fc, pm_deg, icp, n=N, load=0.0):
+    """design() at the geometric mean of a Kvco range, with C2 less the load already on vctrl.
+
+    Returns R, C1, the C2 to draw, and the geometric-mean Kvco.
+    """
+    if not (0 < kvco_low <= kvco_high and math.isfinite(kvco_high)):
+        raise ValueError(f"need 0 < kvco_low <= kvco_high, got {kvco_low} and {kvco_high}")
+    if not (math.isfinite(load) and load >= 0):
+        raise ValueError(f"load must be zero or positive, got {load}")
+    kvco = math.sqrt(kvco_low * kvco_high)
+    r, c1, c2 = design(fc, pm_deg, icp, kvco, n)
+    if c2 <= load:
+        raise ValueError(f"the load on vctrl ({load:.3e} F) already exceeds C2 ({c2:.3e} F)")
+    return r, c1, c2 - load, kvco
+
+
+# PHASE STEP IN REFERENCE CYCLES
+
+def step_response(error, cycles, icp, kvco, r, c1, c2, n=N, fref=250e6, delay=0.0):
+    """Phase error at each reference edge after a phase step, positive when fb lags.
+
+    Each cycle's error becomes a pump pulse of icp for |error| seconds, which starts at the ref edge plus
+    delay and drives the filter exactly (C2 at vctrl, R and C1 from vctrl to ground). The oscillator
+    integrates vctrl, and the fb edge moves by kvco / (n * fref) seconds for every volt-second. The
+    sampling of the detector is in the sequence itself, so no half-period delay is added to it.
+    """
+    from scipy.linalg import expm
+
+    for value, name in ((icp, "icp"), (kvco, "kvco"), (r, "r"), (c1, "c1"), (c2, "c2"), (n, "n"), (fref, "fref")):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive and finite, got {value}")
+    if not (math.isfinite(delay) and delay >= 0):
+        raise ValueError(f"delay must be zero or positive, got {delay}")
+    if not math.isfinite(error):
+        raise ValueError("the step must be finite")
+    cycles = int(cycles)
+    if cycles < 1:
+        raise ValueError("need at least one cycle")
+    period = 1 / fref
+    if abs(error) >= period / 2:
+        raise ValueError(f"a step of {error:.3e} s is not inside half a reference period")
+
+    # State: vctrl, the C1 node and the integral of vctrl; input: pump current
+    system = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
+                       [1 / (r * c1), -1 / (r * c1), 0.0],
+                       [1.0, 0.0, 0.0]])
+    drive = np.array([1 / c2, 0.0, 0.0])
+
+    def advance(state, span, current):
+        if span <= 0:
+            return state
+        block = np.zeros((4, 4))
+        block[:3, :3] = system * span
+        block[:3, 3] = drive * span
+        step = expm(block)
+        return step[:3, :3] @ state + step[:3, 3] * current
+
+    state = np.zeros(3)
+    gain = kvco / (n * fref)
+    errors = np.empty(cycles)
+    pulses = []
+    for k in range(cycles):
+        start = k * period
+        errors[k] = error - gain * state[2]
+        pulses.append((start + delay, start + delay + abs(errors[k]), icp * np.sign(errors[k])))
+
+        # Pulses that overlap this cycle, in time order
+        stop = start + period
+        marks = {start, stop}
+        for begin, end, _ in pulses:
+            marks.update(t for t in (begin, end) if start < t < stop)
+        marks = sorted(marks)
+        for left, right in zip(marks[:-1], marks[1:]):
+            middle = 0.5 * (left + right)
+            current = sum(amps for begin, end, amps in pulses if begin <= middle < end)
+            state = advance(state, right - left, current)
+        pulses = [pulse for pulse in pulses if pulse[1] > stop]
+    return errors

@@ -34,15 +34,21 @@ Cdec vreg vss 20p
 
 * OSCILLATOR
 * A quadrature pair of integrators with amplitude control, so the phase stays exact over long runs
-* where a phase integrator would lose it to the node tolerance.
-.subckt vco vreg vss en ib vctrl b0 b1 b2 b3 tp tn params: f0=7.63e9 fstep=0.0072 kvco=400e6 v0=0.52
+* where a phase integrator would lose it to the node tolerance. The loop bench replaces the line of Bf
+* with the measured curve of one band (in GHz) and sets cload to the cell's measured load on vctrl.
+.subckt vco vreg vss en ib vctrl b0 b1 b2 b3 tp tn params: f0=7.63e9 fstep=0.0072 kvco=400e6 v0=0.52 cload=1f
 Rib ib vss 25k
+Cload vctrl vss {cload}
 Bband band vss V = (v(b0) > 0.6) + 2 * (v(b1) > 0.6) + 4 * (v(b2) > 0.6) + 8 * (v(b3) > 0.6)
-Bw w vss V = 6.283185307e-9 * (f0 * (1 + fstep * v(band)) + kvco * (v(vctrl) - v0))
+Bf f vss V = 1e-9 * (f0 * (1 + fstep * v(band)) + kvco * (v(vctrl) - v0))
+Bw w vss V = 6.283185307 * v(f)
 Bx vss x I = 1e-9 * (-v(w) * 1e9 * v(y) + 2e9 * (1 - v(x) * v(x) - v(y) * v(y)) * v(x))
 Cx x vss 1e-9
 By vss y I = 1e-9 * (v(w) * 1e9 * v(x) + 2e9 * (1 - v(x) * v(x) - v(y) * v(y)) * v(y))
 Cy y vss 1e-9
+* DC paths for the operating point of an AC run, too weak to damp the oscillation
+Rx x vss 1e12
+Ry y vss 1e12
 .ic v(x)=1 v(y)=0
 Btp tp vss V = 0.5 * v(vreg) + 0.35 * v(x) * (v(en) > 0.6)
 Btn tn vss V = 0.5 * v(vreg) - 0.35 * v(x) * (v(en) > 0.6)
@@ -62,8 +68,12 @@ A2 q2b q1b null rst q2 q2b jb_dff
 A3 q3b q2b null rst q3 q3b jb_dff
 A4 q4b q3b null rst q4 q4b jb_dff
 A5 q5b q4b null rst q5 q5b jb_dff
-Aout [q5] [fb] jb_dac10
+Adelay q5 q5d jb_chain
+Aout [q5d] [fb] jb_dac10
 .model jb_inv d_inverter(rise_delay=5e-12 fall_delay=5e-12 input_load=1e-15)
+* The bridges and flip-flops above take about 86 ps, and the loop bench sets this buffer's delay so
+* that the whole chain matches the transistor chain's measured delay.
+.model jb_chain d_buffer(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .ends divchain
 
 .subckt div4 vdd vss rst_n ck q

@@ -129,3 +129,26 @@ def test_correction_outside_the_run_raises():
         lock.correction_sign(t, v, 55e-9, 100e-12, PERIOD)
     with pytest.raises(ValueError):
         lock.correction_sign(t, v, 30e-9, 0.0, PERIOD)
+
+
+# STAGE DELAY
+
+def test_stage_delay_of_a_divider():
+    clock = np.arange(0, 20e-9, 62.5e-12)
+    divided = clock[1::2][::2] + 30e-12
+    assert lock.stage_delay(clock, divided) == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_stage_delay_is_measured_back_not_forward():
+    clock = np.arange(0, 20e-9, 500e-12)
+    assert lock.stage_delay(clock, clock[3:] + 120e-12) == pytest.approx(120e-12, abs=1e-15)
+    assert lock.stage_delay(clock, clock[3:] + 380e-12) == pytest.approx(380e-12, abs=1e-15)
+
+
+def test_stage_delay_without_edges_raises():
+    with pytest.raises(ValueError):
+        lock.stage_delay(np.array([1e-9]), np.array([1.1e-9, 2.1e-9]))
+    with pytest.raises(ValueError):
+        lock.stage_delay(np.array([5e-9, 6e-9]), np.array([1e-9, 2e-9]))
+    with pytest.raises(ValueError):
+        lock.stage_delay(np.array([1e-9, np.nan]), np.array([1.1e-9, 2.1e-9]))

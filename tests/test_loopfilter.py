@@ -132,3 +132,77 @@ def test_crossover_rejects_bad_values(name, value):
 def test_design_rejects_bad_values(arguments):
     with pytest.raises(ValueError):
         loopfilter.design(*arguments)
+
+
+# PHASE STEP
+
+def test_first_correction_of_an_integrator():
+    # With R and C2 negligible the filter is one capacitor, and a pulse of 50 ps moves fb by a known amount
+    loop = dict(icp=200e-6, kvco=400e6, r=1.0, c1=8e-12, c2=1e-16)
+    errors = loopfilter.step_response(50e-12, 2, **loop, fref=FREF)
+    volts = 200e-6 * 50e-12 / 8e-12
+    moved = 400e6 / (32 * FREF) * volts * (1 / FREF - 25e-12)
+    assert errors[0] == 50e-12
+    assert errors[1] == pytest.approx(50e-12 - moved, rel=1e-4)
+
+
+def test_nominal_step_settles_with_overshoot():
+    errors = loopfilter.step_response(60e-12, 120, **NOMINAL, fref=FREF)
+    assert errors[0] == pytest.approx(60e-12)
+    assert errors[1] < errors[0]
+    assert -0.3 * 60e-12 < errors.min() < -0.15 * 60e-12
+    assert np.all(np.abs(errors[100:]) < 1e-12)
+
+
+def test_step_response_is_odd():
+    lead = loopfilter.step_response(60e-12, 40, **NOMINAL, fref=FREF)
+    lag = loopfilter.step_response(-60e-12, 40, **NOMINAL, fref=FREF)
+    assert lag == pytest.approx(-lead, abs=1e-18)
+
+
+def test_delay_of_one_period_holds_the_first_error():
+    errors = loopfilter.step_response(60e-12, 3, **NOMINAL, fref=FREF, delay=1 / FREF)
+    assert errors[1] == pytest.approx(60e-12, abs=1e-18)
+    assert errors[2] < errors[1]
+
+
+def test_delay_deepens_the_overshoot():
+    prompt = loopfilter.step_response(60e-12, 60, **NOMINAL, fref=FREF)
+    late = loopfilter.step_response(60e-12, 60, **NOMINAL, fref=FREF, delay=10e-9)
+    assert late.min() < 1.6 * prompt.min()
+
+
+def test_step_response_rejects_bad_input():
+    with pytest.raises(ValueError):
+        loopfilter.step_response(60e-12, 10, **dict(NOMINAL, c2=-1e-12), fref=FREF)
+    with pytest.raises(ValueError):
+        loopfilter.step_response(60e-12, 0, **NOMINAL, fref=FREF)
+    with pytest.raises(ValueError):
+        loopfilter.step_response(3e-9, 10, **NOMINAL, fref=FREF)
+    with pytest.raises(ValueError):
+        loopfilter.step_response(60e-12, 10, **NOMINAL, fref=FREF, delay=-1e-9)
+
+
+# DESIGN ON A KVCO RANGE
+
+def test_centred_design_sits_on_the_geometric_mean():
+    r, c1, c2, kvco = loopfilter.centred(300e6, 600e6, 5e6, 55.0, 200e-6)
+    assert kvco == pytest.approx(424.26e6, rel=1e-4)
+    assert (r, c1, c2) == pytest.approx(loopfilter.design(5e6, 55.0, 200e-6, kvco), rel=1e-12)
+    low = loopfilter.margin_deg(200e-6, 300e6, r, c1, c2, fref=FREF)
+    high = loopfilter.margin_deg(200e-6, 600e6, r, c1, c2, fref=FREF)
+    assert low == pytest.approx(51.2, abs=0.2)
+    assert high == pytest.approx(49.0, abs=0.2)
+
+
+def test_centred_design_takes_the_load_off_c2():
+    _, _, bare, _ = loopfilter.centred(300e6, 600e6, 5e6, 55.0, 200e-6)
+    _, _, drawn, _ = loopfilter.centred(300e6, 600e6, 5e6, 55.0, 200e-6, load=0.3e-12)
+    assert bare - drawn == pytest.approx(0.3e-12, rel=1e-9)
+
+
+def test_centred_design_rejects_bad_ranges():
+    with pytest.raises(ValueError):
+        loopfilter.centred(600e6, 300e6, 5e6, 55.0, 200e-6)
+    with pytest.raises(ValueError):
+        loopfilter.centred(300e6, 600e6, 5e6, 55.0, 200e-6, load=2e-12)
