@@ -127,10 +127,11 @@ def pwl_clock(edges, period, vhigh, stop):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain=False):
-    # The deck starts from its operating point with vctrl and the C1 node at the lock voltage, the pump
-    # enabled and preset low, so the phase error at the first ref edge is the only disturbance.
-    probes = ["v(xtop.refi)", "v(xtop.fb)", "v(vctrl)", "v(xtop.tp)", "v(xtop.tn)", "i(vdd)"]
+def deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain=False, lift=0.0):
+    # The deck starts from its operating point with the C1 node at the lock voltage, the pump enabled and
+    # preset low, so the phase error at the first ref edge is the only disturbance. vctrl starts higher by
+    # lift, the drop that the varactor's charge causes as the tank's swing grows.
+    probes = ["v(xtop.refi)", "v(xtop.fb)", "v(vctrl)", "v(xtop.xlf.vc1)", "v(xtop.tp)", "v(xtop.tn)", "i(vdd)"]
     if chain:
         probes += [f"v(xtop.{node}{side})" for node in CHAIN[1:3] for side in "pn"]
         probes += [f"v(xtop.{node})" for node in CHAIN[3:5]]
@@ -170,7 +171,7 @@ Cloadp outp 0 250f
 Cloadn outn 0 250f
 
 * START AT THE LOCK VOLTAGE
-.ic v(vctrl)={vlock:.4f} v(xtop.xlf.vc1)={vlock:.4f}
+.ic v(vctrl)={vlock + lift:.4f} v(xtop.xlf.vc1)={vlock:.4f}
 {start_kick(vdd, vref, behavioural)}
 
 .save {' '.join(probes)}
@@ -314,37 +315,55 @@ def gain_range(curve):
 
 # RUNS
 
-def fb_after_reset(name, cells, header, vdd, vref, band, vlock, folder, behavioural):
-    """First fb edge after the reset, and the delay from the ref source to refi.
-
-    The probe run has ref low until well after the first fb edge, so it matches the loop run up to the
-    ref edge that is placed from it.
-    """
-    probe_edges = T_RESET + T_PROBE + np.arange(2) / FREF
-    stop = probe_edges[-1] + 0.75 / FREF
-    data = Path(folder) / f"{name}_probe.txt"
-    simulate(folder, f"{name}_probe", deck(cells, header, vdd, vref, band, vlock, probe_edges, stop, data, behavioural))
+def probe(name, cells, header, vdd, vref, band, vlock, folder, behavioural, lift, stop, ref_edges=()):
+    """Run of the loop's deck with ref held low up to its own edges, and the edges and voltages of it."""
+    data = Path(folder) / f"{name}.txt"
+    simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, np.asarray(ref_edges), stop, data, behavioural,
+                                lift=lift))
     wave = measure.read_wrdata(data)
     level = 0.5 * 2 * vref
     fb = measure.crossings(wave["time"], wave["v(xtop.fb)"], level, "rise")
-    refi = measure.crossings(wave["time"], wave["v(xtop.refi)"], level, "rise")
     fb = fb[fb > T_RESET]
-    if fb.size == 0 or fb[0] > probe_edges[0] - 0.2e-9:
-        sys.exit("loop: no fb edge in the probe run before its ref edges; the oscillator or dividers did not start")
+    if fb.size == 0:
+        sys.exit(f"loop: no fb edge in {name}; the oscillator or dividers did not start")
+    return wave, fb, measure.crossings(wave["time"], wave["v(xtop.refi)"], level, "rise")
+
+
+def start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural):
+    """First fb edge after the reset, the delay from the ref source to refi, and the lift of vctrl.
+
+    The probe runs hold ref low until after the first fb edge, so each matches the loop run up to the ref
+    edge that is placed from it. The first probe gives the charge that the tank's start takes from the
+    filter, the second the fb edge with vctrl lifted by that charge over C2.
+    """
+    probe_edges = T_RESET + T_PROBE + np.arange(2) / FREF
+    wave, fb, refi = probe(f"{name}_probe", cells, header, vdd, vref, band, vlock, folder, behavioural, 0.0,
+                           probe_edges[-1] + 0.75 / FREF, probe_edges)
+    if fb[0] > probe_edges[0] - 0.2e-9:
+        sys.exit(f"loop: the first fb edge of {name}_probe comes after its ref edges")
     if refi.size < 2:
-        sys.exit("loop: refi did not follow the probe run's ref edges")
-    delay = float(np.median(refi[:2] - probe_edges[:refi[:2].size]))
-    return float(fb[0]), delay
+        sys.exit(f"loop: refi did not follow the ref edges of {name}_probe")
+    delay = float(np.median(refi[:2] - probe_edges[:2]))
+    t = wave["time"]
+    before = fb[0] - 0.1e-9
+    taken = (c2 * (np.interp(before, t, wave["v(vctrl)"]) - vlock)
+             + c1 * (np.interp(before, t, wave["v(xtop.xlf.vc1)"]) - vlock))
+    lift = float(-taken / c2)
+    if abs(lift) < 1e-3:
+        return float(fb[0]), delay, 0.0
+    _, fb, _ = probe(f"{name}_lifted", cells, header, vdd, vref, band, vlock, folder, behavioural, lift,
+                     fb[0] + 0.3e-9 + 0.2 / FREF)
+    return float(fb[0]), delay, lift
 
 
-def closed_loop(name, cells, header, vdd, vref, band, vlock, folder, behavioural, lead, cycles, chain=False):
+def closed_loop(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, lead, cycles, chain=False):
     """One run from the lock voltage with ref placed lead ahead of the first fb edge; its waveform."""
-    first_fb, ref_delay = fb_after_reset(name, cells, header, vdd, vref, band, vlock, folder, behavioural)
+    first_fb, ref_delay, lift = start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural)
     first_ref = first_fb - lead - ref_delay
     ref_edges = first_ref + np.arange(cycles + 2) / FREF
     stop = first_ref + (cycles + 0.6) / FREF
     data = Path(folder) / f"{name}.txt"
-    simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain))
+    simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain, lift))
     wave = measure.read_wrdata(data)
     level = 0.5 * 2 * vref
     t = wave["time"]
@@ -352,7 +371,8 @@ def closed_loop(name, cells, header, vdd, vref, band, vlock, folder, behavioural
     fbs = measure.crossings(t, wave["v(xtop.fb)"], level, "rise")
     start = min(first_fb, first_ref + ref_delay) - 0.25 / FREF
     edges, errors = lock.cycle_errors(refs[refs < t[-1] - 0.5 / FREF], fbs, start)
-    return dict(wave=wave, refs=refs, fbs=fbs, edges=edges, errors=errors, start=start, ref_delay=ref_delay)
+    return dict(wave=wave, refs=refs, fbs=fbs, edges=edges, errors=errors, start=start, ref_delay=ref_delay,
+                lift=lift)
 
 
 def linear_gap(errors, static, loop, delay=0.0):
@@ -395,7 +415,8 @@ def main():
     parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck in place of the split")
     parser.add_argument("--lead", type=float, default=LEAD * 1e12, help="ps by which ref leads fb at the start")
     parser.add_argument("--behavioural", default="", help="more cells on their stand-ins in the settling run")
-    parser.add_argument("--settle-only", action="store_true", help="leave out the step run (design runs)")
+    parser.add_argument("--runs", choices=["both", "settle", "step"], default="both", help="runs of the split (design runs)")
+    parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES, help="reference cycles of the step run")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="reference cycles of the settling run")
     parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTRL", "KVCO"),
                         help="skip the oscillator sweep and take a straight tuning line (design runs)")
@@ -440,13 +461,19 @@ def main():
 
     # Step run on transistors: sign, count and power, and the chain's delay for the stand-in
     step_run, delay = None, None
-    if not options.whole and not options.settle_only:
-        step_run = closed_loop("step", transistors, env["header"], vdd, vref, band, vlock, folder, [], lead,
-                               STEP_CYCLES, chain=True)
+    if not options.whole and options.runs != "settle":
+        step_run = closed_loop("step", transistors, env["header"], vdd, vref, band, vlock, c1, c2, folder, [], lead,
+                               options.step_cycles, chain=True)
         delay = chain_delay(step_run)
         step_cpu = cpu_seconds() - tuning_cpu
         print(f"chain_delay_ps = {delay * 1e12:.1f}")
+        print(f"step_lift_mv = {step_run['lift'] * 1e3:.2f}")
         print(f"step_cpu_s = {step_cpu:.1f}")
+
+    if options.runs == "step":
+        report_step(step_run, vdd, loop)
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return
 
     # Settling run: the stand-ins fitted at the corner, or the whole transistor deck
     behavioural = [] if options.whole else SPLIT + extra
@@ -461,7 +488,7 @@ def main():
     else:
         settle_cells = transistors
     before = cpu_seconds()
-    settle = closed_loop("settle", settle_cells, env["header"], vdd, vref, band, vlock, folder, behavioural,
+    settle = closed_loop("settle", settle_cells, env["header"], vdd, vref, band, vlock, c1, c2, folder, behavioural,
                          lead, options.cycles)
     settle_cpu = cpu_seconds() - before
     errors = settle["errors"]
@@ -476,6 +503,7 @@ def main():
     np.savetxt(folder / "phase_error.txt", np.column_stack([settle["edges"], errors, linear]),
                header="ref_edge_s phase_error_s linear_s")
 
+    print(f"settle_lift_mv = {settle['lift'] * 1e3:.2f}")
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
     print(f"static_error_ps = {static * 1e12:.2f}")
     print(f"final_spread_ps = {spread * 1e12:.2f}")
@@ -486,31 +514,36 @@ def main():
     print(f"settle_cpu_s = {settle_cpu:.1f}")
 
     # Sign, count and power: from the step run, or from the whole deck's settling run
-    run = settle if step_run is None else step_run
-    if options.settle_only and not options.whole:
+    if options.runs == "settle" and not options.whole:
         print(f"locked = {int(locked and in_range)}")
         print(f"cpu_s = {cpu_seconds():.1f}")
         return
+    if step_run is None:
+        count_ok = report_step(settle, vdd, loop, static, power_from=-WINDOW)
+        print(f"locked = {int(locked and in_range and count_ok)}")
+    else:
+        report_step(step_run, vdd, loop, static)
+        print(f"locked = {int(locked and in_range)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def report_step(run, vdd, loop, static=0.0, power_from=EARLY):
+    """Sign of the first correction and the count over the first cycles, and the power from power_from on."""
     wave, t = run["wave"], run["wave"]["time"]
     vcos = measure.crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0, "rise")
-    early_end = run["edges"][min(EARLY, run["edges"].size - 1)]
+    early_end = run["edges"][EARLY]
     count, counts = lock.cycles_per_ref(vcos, run["fbs"][run["fbs"] <= early_end + 0.25 / FREF], run["start"])
     sign, move = lock.correction_sign(t, wave["v(vctrl)"], run["start"], run["errors"][0], 1 / FREF)
-    power_start = run["edges"][EARLY] if step_run is not None else run["edges"][-WINDOW]
-    power_end = run["edges"][-1]
+    power_start, power_end = run["edges"][power_from], run["edges"][-1]
     power = -vdd * measure.charge(t, wave["i(vdd)"], power_start, power_end) / (power_end - power_start)
-    if step_run is not None:
-        step_static = float(np.mean(step_run["errors"][-WINDOW // 2:]))
-        step_gap, _ = linear_gap(step_run["errors"], step_static, loop)
-        print(f"step_first_error_ps = {step_run['errors'][0] * 1e12:.2f}")
-        print(f"step_linear_gap_pct = {step_gap:.1f}")
-    count_ok = bool(np.all(counts == DIVIDE))
+    gap, _ = linear_gap(run["errors"], static, loop)
+    print(f"step_first_error_ps = {run['errors'][0] * 1e12:.2f}")
+    print(f"step_linear_gap_pct = {gap:.1f}")
     print(f"vctrl_move_mv = {move * 1e3:.3f}")
-    print(f"locked = {int(locked and in_range and (count_ok or step_run is not None))}")
     print(f"sign_ok = {sign}")
     print(f"vco_cycles_per_ref = {count:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    return bool(np.all(counts == DIVIDE))
 
 
 if __name__ == "__main__":
