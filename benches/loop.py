@@ -533,7 +533,9 @@ def report_step(run, vdd, loop, static=0.0, power_from=EARLY):
     vcos = measure.crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0, "rise")
     early_end = run["edges"][EARLY]
     count, counts = lock.cycles_per_ref(vcos, run["fbs"][run["fbs"] <= early_end + 0.25 / FREF], run["start"])
-    sign, move = lock.correction_sign(t, wave["v(vctrl)"], run["start"], run["errors"][0], 1 / FREF)
+    # The sign is taken over the first cycle, because vctrl still drifts by a few mV a cycle after the
+    # tank's start, which would swamp the 2 mV that a 60 ps error leaves once C2 has shared its charge.
+    sign, move = lock.correction_sign(t, wave["v(vctrl)"], run["start"], run["errors"][0], 1 / FREF, cycles=1)
     power_start, power_end = run["edges"][power_from], run["edges"][-1]
     power = -vdd * measure.charge(t, wave["i(vdd)"], power_start, power_end) / (power_end - power_start)
     gap, _ = linear_gap(run["errors"], static, loop)
