@@ -531,8 +531,9 @@ def report_step(run, vdd, loop, static=0.0, power_from=EARLY):
     """Sign of the first correction and the count over the first cycles, and the power from power_from on."""
     wave, t = run["wave"], run["wave"]["time"]
     vcos = measure.crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0, "rise")
-    early_end = run["edges"][EARLY]
-    count, counts = lock.cycles_per_ref(vcos, run["fbs"][run["fbs"] <= early_end + 0.25 / FREF], run["start"])
+    # The first fb edge after the reset comes about 12 ps early at tt, so the count starts at the second.
+    fbs = run["fbs"][run["fbs"] > run["start"] + 0.5 / FREF]
+    count, counts = lock.cycles_per_ref(vcos, fbs[:EARLY + 1], run["start"])
     # The sign is taken over the first cycle, because vctrl still drifts by a few mV a cycle after the
     # tank's start, which would swamp the 2 mV that a 60 ps error leaves once C2 has shared its charge.
     sign, move = lock.correction_sign(t, wave["v(vctrl)"], run["start"], run["errors"][0], 1 / FREF, cycles=1)
