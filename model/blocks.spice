@@ -33,15 +33,17 @@ Cdec vreg vss 20p
 .ends ldo
 
 * OSCILLATOR
-* A quadrature pair of integrators with amplitude control, so the phase stays exact over long runs
-* where a phase integrator would lose it to the node tolerance. The loop bench replaces the line of Bf
-* with the measured curve of one band (in GHz) and sets cload to the cell's measured load on vctrl.
+* A quadrature pair of integrators with amplitude control runs at a 32nd of the frequency, and the tank's
+* phase is 32 times theirs, by five doublings of the cosine. The phase stays exact over long runs, where a
+* phase integrator would lose it to the node tolerance, and the slow pair keeps the trapezoidal rule's
+* frequency error below 1e-5 at 2.5 ps steps (at the full frequency it is 0.13 %). The loop bench replaces
+* the line of Bf with the measured curve of one band (in GHz) and sets cload to the cell's load on vctrl.
 .subckt vco vreg vss en ib vctrl b0 b1 b2 b3 tp tn params: f0=7.63e9 fstep=0.0072 kvco=400e6 v0=0.52 cload=1f
 Rib ib vss 25k
 Cload vctrl vss {cload}
 Bband band vss V = (v(b0) > 0.6) + 2 * (v(b1) > 0.6) + 4 * (v(b2) > 0.6) + 8 * (v(b3) > 0.6)
 Bf f vss V = 1e-9 * (f0 * (1 + fstep * v(band)) + kvco * (v(vctrl) - v0))
-Bw w vss V = 6.283185307 * v(f)
+Bw w vss V = 6.283185307 * v(f) / 32
 Bx vss x I = 1e-9 * (-v(w) * 1e9 * v(y) + 2e9 * (1 - v(x) * v(x) - v(y) * v(y)) * v(x))
 Cx x vss 1e-9
 By vss y I = 1e-9 * (v(w) * 1e9 * v(x) + 2e9 * (1 - v(x) * v(x) - v(y) * v(y)) * v(y))
@@ -50,8 +52,13 @@ Cy y vss 1e-9
 Rx x vss 1e12
 Ry y vss 1e12
 .ic v(x)=1 v(y)=0
-Btp tp vss V = 0.5 * v(vreg) + 0.35 * v(x) * (v(en) > 0.6)
-Btn tn vss V = 0.5 * v(vreg) - 0.35 * v(x) * (v(en) > 0.6)
+Bc1 c1 vss V = 2 * v(x) * v(x) / (v(x) * v(x) + v(y) * v(y) + 1e-12) - 1
+Bc2 c2 vss V = 2 * v(c1) * v(c1) - 1
+Bc3 c3 vss V = 2 * v(c2) * v(c2) - 1
+Bc4 c4 vss V = 2 * v(c3) * v(c3) - 1
+Bc5 c5 vss V = 2 * v(c4) * v(c4) - 1
+Btp tp vss V = 0.5 * v(vreg) + 0.35 * v(c5) * (v(en) > 0.6)
+Btn tn vss V = 0.5 * v(vreg) - 0.35 * v(c5) * (v(en) > 0.6)
 .ends vco
 
 * DIVIDER CHAIN

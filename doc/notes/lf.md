@@ -1,19 +1,38 @@
 # Loop filter (lf)
 
 The filter is a series rppd resistor R with C1 from vctrl to vss, and C2 from vctrl to vss. All three are kit
-devices and carry their own process corners. The values follow the first-cut loop at Icp = 200 uA and
-Kvco = 400 MHz/V, and they will be set again from the measured oscillator gain.
+devices and carry their own process corners. The cell now holds R 18.5 kOhm, C1 5.5 pF and an own C2 of 0.07 pF,
+sized for the first oscillator (see the loop notes). It will be resized for the segmented varactor as set out
+below.
 
 | device | value | size |
 |---|---|---|
-| R1 (rppd) | 14 kOhm | w = 1 um, l = 54.2 um |
-| C1 (cap_cmim) | 7.2 pF | 4 x 34.6 um x 34.6 um |
-| C2 (cap_cmim) | 0.65 pF | 20.8 um x 20.8 um |
+| R1 (rppd) | 18.5 kOhm | w = 1 um, l = 71.3 um |
+| C1 (cap_cmim) | 5.5 pF | 4 x 30.2 um x 30.2 um |
+| C2 (cap_cmim) | 0.07 pF | 7 um x 7 um |
 | M1 (sg13_lv_nmos) | preset switch | w = 4 um, l = 0.3 um |
 
-C2 is drawn 0.15 pF below the loop value of 0.8 pF because the vco varactor and the wincmp inputs add to it.
-That allowance is an estimate and must be replaced by the measured input loads. The wincmp bench measures 64 to
-67 fF for the two comparator inputs.
+## Design for the segmented varactor
+
+Kvco varies along vctrl inside one band, so the filter is centred on the geometric mean of the Kvco range over
+the tracking window, and Icp × R is held by the pump's reference (vref across an rppd like R). Only Kvco then moves
+the loop. We design for 55° before the sampling delay (C1/C2 = 9.06) and a 5 MHz crossover at the centre, with
+Icp = 200 uA. `loopfilter.centred()` does the sums.
+
+| Kvco range (MHz/V) | centre (MHz/V) | R (kOhm) | C1 (pF) | C2 in all (pF) |
+|---|---|---|---|---|
+| 300 to 600 | 424 | 13.16 | 7.67 | 0.85 |
+
+With the half-period delay at 240 MHz the margin is 51.1° at 300 MHz/V (fc 3.7 MHz) and 48.8° at 600 MHz/V
+(fc 6.7 MHz). With R and both capacitors 10 % high, and Icp 10 % low as Icp × R holds, the margin at 600 MHz/V is
+47.5°. fref/fc stays above 35.
+
+C2 in all includes every load on vctrl: the varactor, the two comparator inputs, the pump's output and the wire.
+The drawn C2 is what is left after the loads measured at the lock voltage. The loop bench measures them on the
+loaded node at each corner (loop.filter_c2_pf, loop.vco_load_pf). With the first oscillator at tt they came to
+0.60 pF at 0.44 V, of which the varactor took 0.37 pF, which would leave only 0.25 pF to draw. The drawn sizes
+follow once the segmented oscillator's load is measured. At about 258 Ohm a square for rppd at w = 1 um and
+1.5 fF/um² for cap_cmim, R is l = 50.9 um and C1 is 4 x 35.7 um x 35.7 um.
 
 ## Preset switch
 
@@ -26,7 +45,7 @@ hold the off leakage down at 125 C, and small enough that its charge injection i
 The preset figures come from `python3 benches/wincmp.py CORNER`, which runs lf with vmid taken from the wincmp
 ladder. Preset is driven by sg13g2_inv_2 from a PWL with 50 ps edges. vctrl and the C1 node start at 0.9 V or
 0.2 V, and the worse start is given. The step is the change of vctrl between the end of preset and 1.4 us after
-its release.
+its release. These figures were taken with the first-cut sizes (14 kOhm, 7.2 pF, 0.65 pF).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
