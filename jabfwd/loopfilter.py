@@ -117,23 +117,22 @@ def centred(kvco_low, kvco_high, fc, pm_deg, icp, n=N, load=0.0):
 
 # PHASE STEP IN REFERENCE CYCLES
 
-def step_response(error, cycles, icp, kvco, r, c1, c2, n=N, fref=250e6, delay=0.0):
+def step_response(error, cycles, icp, kvco, r, c1, c2, n=N, fref=250e6, delay=0.0, drift=0.0):
     """Phase error at each reference edge after a phase step, positive when fb lags.
 
     Each cycle's error becomes a pump pulse of icp for |error| seconds, which starts at the ref edge plus
     delay and drives the filter exactly (C2 at vctrl, R and C1 from vctrl to ground). The oscillator
     integrates vctrl, and the fb edge moves by kvco / (n * fref) seconds for every volt-second. The
-    sampling of the detector is in the sequence itself, so no half-period delay is added to it.
+    sampling of the detector is in the sequence itself, so no half-period delay is added to it. drift is
+    how far fb falls behind each cycle at the starting vctrl, for a start off frequency.
     """
-    from scipy.linalg import expm
-
     for value, name in ((icp, "icp"), (kvco, "kvco"), (r, "r"), (c1, "c1"), (c2, "c2"), (n, "n"), (fref, "fref")):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive and finite, got {value}")
     if not (math.isfinite(delay) and delay >= 0):
         raise ValueError(f"delay must be zero or positive, got {delay}")
-    if not math.isfinite(error):
-        raise ValueError("the step must be finite")
+    if not (math.isfinite(error) and math.isfinite(drift)):
+        raise ValueError("the step and the drift must be finite")
     cycles = int(cycles)
     if cycles < 1:
         raise ValueError("need at least one cycle")
@@ -141,20 +140,20 @@ def step_response(error, cycles, icp, kvco, r, c1, c2, n=N, fref=250e6, delay=0.
     if abs(error) >= period / 2:
         raise ValueError(f"a step of {error:.3e} s is not inside half a reference period")
 
-    # State: vctrl, the C1 node and the integral of vctrl; input: pump current
-    system = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
-                       [1 / (r * c1), -1 / (r * c1), 0.0],
-                       [1.0, 0.0, 0.0]])
-    drive = np.array([1 / c2, 0.0, 0.0])
+    # State: the charge-weighted mean of vctrl and the C1 node, their difference, and the integral of
+    # vctrl. Over a span of constant pump current each has a closed form.
+    total = c1 + c2
+    rate = (c1 + c2) / (r * c1 * c2)
 
     def advance(state, span, current):
         if span <= 0:
             return state
-        block = np.zeros((4, 4))
-        block[:3, :3] = system * span
-        block[:3, 3] = drive * span
-        step = expm(block)
-        return step[:3, :3] @ state + step[:3, 3] * current
+        mean, difference, area = state
+        final = current / (c2 * rate)
+        decay = math.exp(-rate * span)
+        area = (area + mean * span + current * span ** 2 / (2 * total)
+                + c1 / total * (final * span + (difference - final) * (1 - decay) / rate))
+        return np.array([mean + current * span / total, final + (difference - final) * decay, area])
 
     state = np.zeros(3)
     gain = kvco / (n * fref)
@@ -162,7 +161,7 @@ def step_response(error, cycles, icp, kvco, r, c1, c2, n=N, fref=250e6, delay=0.
     pulses = []
     for k in range(cycles):
         start = k * period
-        errors[k] = error - gain * state[2]
+        errors[k] = error + k * drift - gain * state[2]
         pulses.append((start + delay, start + delay + abs(errors[k]), icp * np.sign(errors[k])))
 
         # Pulses that overlap this cycle, in time order

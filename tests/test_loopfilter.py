@@ -206,3 +206,11 @@ def test_centred_design_rejects_bad_ranges():
         loopfilter.centred(600e6, 300e6, 5e6, 55.0, 200e-6)
     with pytest.raises(ValueError):
         loopfilter.centred(300e6, 600e6, 5e6, 55.0, 200e-6, load=2e-12)
+
+
+def test_drift_is_pulled_in_to_zero():
+    # A slow start is a frequency step, which a type-2 loop takes to zero phase error
+    errors = loopfilter.step_response(1e-15, 200, **NOMINAL, fref=FREF, drift=2e-12)
+    assert errors[1] == pytest.approx(1e-15 + 2e-12, rel=1e-3)
+    assert errors.max() > 5e-12
+    assert abs(errors[-1]) < 0.1e-12
