@@ -1,58 +1,96 @@
 # Closing the loop
 
-The loop was first closed with behavioural stand-ins for every block but the filter and the coil, and the blocks
-were then swapped for their transistor cells. The stand-ins are in model/blocks.spice and have the ports of the
-cells, and `benches/loop.py --behavioural NAMES --preset BAND VCTRL KVCO` swaps them in by name. All runs below
-were made at the typical corner with the loop bench's deck (open-loop run to find the fb phase, then the closed
-loop started with ref leading fb).
+The loop bench (benches/loop.py) measures the oscillator around the target, fits the filter at the corner and
+then runs the closed loop from lock with a phase step. The whole transistor deck costs about an hour of CPU a
+corner for a settling run, so CI uses the split run that the specification allows, and `make loop` keeps the
+whole deck.
 
-## Order of the swaps
+## Runs and figures
 
-| step | transistor blocks | result |
-|---|---|---|
-| 1 | lf, coil | locked; first error +100.7 ps, vctrl moved +50 mV in three cycles, 435 s of CPU |
-| 2 | + bias | locked, same figures; 615 s of CPU |
-| 3 | + cmldiv2, cml2cmos, tspc2, div4 (divchain, clk and fb4) | fb never toggled (see below). After the converter was mended the open-loop run found fb every 4 ns, but this step's closed-loop run was stopped before its end when the run length was cut, so it was not shown to lock on its own |
-| 4 | + pfd, cp | vctrl fell at the start and the loop slewed through a 1.9 ns phase error before settling 187 ps off (see below) |
-| 5 | every block, first sequence | not locked: the pump sank for about 100 ns after cp_en rose, then vctrl overshot into the varactor's flat region and slewed (see below) |
-| 6 | every block, pump running from the start | see the README's results table |
+| run | blocks | length | figures |
+|---|---|---|---|
+| tuning | the osc bench's deck, bands 8 and 9 and then the band they point to with its neighbours | | preset_band, lock_vctrl_v, kvco_mhz_v, kvco_low_mhz_v, kvco_high_mhz_v, tuning_cpu_s |
+| filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
+| step | every block on transistors | 30 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 30, chain_delay_ps, step_cpu_s |
+| settle | vco and divchain behavioural, fitted at the corner, every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, settle_cpu_s |
+| whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run |
+
+- The margins are those of the linear loop with R and C fitted at the corner, Icp at 200 uA and the half-period
+  sampling delay. fc_mhz is taken at the geometric mean of the band's Kvco over the tracking window, pm_low_deg
+  and pm_high_deg at its two ends, and fc_lock_mhz and pm_lock_deg at the lock voltage.
+- linear_gap_pct is the largest gap between the settling run's phase error and the linear loop's response in
+  reference cycles to the same first error, taken about the run's static error, as a share of the step.
+  fitted_delay_ns is the extra pump delay that brings the linear loop nearest the run.
+- locked needs the last 20 cycles within 5 ps of their mean, that mean within 50 ps, and vctrl within 0.2 to
+  0.9 V. In the whole deck it also needs 32 oscillator cycles in each of those cycles.
+
+## Start point
+
+Every run starts from its operating point with vctrl and the lf cell's C1 node (xtop.xlf.vc1) set by .ic to the
+lock voltage that the tuning run gives for the chosen band, preset low and cp_en high. The dividers are held in
+reset for the first 4 ns while the tank grows. The only disturbance is then the phase of the first ref edge
+against the first fb edge.
+
+- A probe run of the same deck holds ref low until 6 ns after the reset. Up to the first fb edge it is the loop
+  run itself, so it gives that edge's time, and its two late ref edges give the delay of the reference buffer.
+  The loop run then places the first ref edge ahead of the first fb edge by `--lead` (60 ps in CI, so fb lags).
+  `make loop LEAD=-60` starts with fb leading instead.
+- The varactor's charge changes as the tank's swing grows, and at tt it took 36 fC from the filter in the first
+  6 ns, which left vctrl 37 mV low. The bench measures that charge in the probe, starts vctrl higher by the charge
+  over C2 (58 mV at tt), and runs a second, shorter probe for the first fb edge. About 11 mV is left, because the
+  varactor's charge depends on vctrl.
+- The first fb edge after the reset comes about 12 ps early, so the count starts at the second one.
+- The sign is taken over the first cycle. The 60 ps step leaves only 2 mV on vctrl once C2 has shared its charge
+  with C1, and the residue of the start drifts by a few mV a cycle.
+
+## Behavioural stand-ins
+
+The stand-ins in model/blocks.spice have the ports of the cells. `--behavioural NAMES` swaps more of them into the
+settling run, which is how the damping below was traced.
+
+- vco: a quadrature pair of integrators at a 32nd of the frequency, whose cosine is doubled five times for the
+  tank. At the full frequency the trapezoidal rule ran the pair 0.13 % slow at 2.5 ps steps (10 MHz at 8 GHz),
+  which started every settling run off frequency. The settling run takes the chosen band's f(vctrl) from the
+  tuning run as a table, and adds the cell's load on vctrl (the loaded node with the transistor vco less the node
+  with the stand-in) as a capacitor.
+- divchain: XSPICE flip-flops with a buffer whose delay makes up the transistor chain's, measured stage by stage
+  in the step run (730.8 ps at tt). The adc bridge places each edge on a time step, so fb carries up to 2.5 ps of
+  quantisation.
+
+## Damping
+
+The first transistor loop rang at about 12 MHz where its linear equations settle. We traced it with settling runs
+at tt from 0.440 V in band 10, with a straight tuning line of 490.7 MHz/V through 8 GHz there, R 18.3 kOhm,
+C1 5.5 pF and C2 0.686 pF fitted at the corner, and a 60 ps step. The linear loop has 45.5° at 7.25 MHz with the
+sampling delay, and its step response does not ring. These runs used the first vco stand-in, which ran 10 MHz
+slow, so each starts with fb drifting about 5 ps a cycle.
+
+| run | transistor blocks | static error (ps) | ringing |
+|---|---|---|---|
+| A | pfd, cp, lf, bias, ldo, wincmp, drv, refbuf, div4 | +39.9 | about 84 ns (11.9 MHz), ±10 ps after 48 cycles |
+| B | as A, pfd behavioural | -4.3 | about 84 ns, ±12 ps after 48 cycles |
+| C | as B, cp behavioural | | |
 
 ## What broke
 
-- Step 3. The first cml2cmos reached only 0.71 V on its 1.0 V supply at 2 GHz, so tspc2 never toggled and fb
-  stayed low. The converter was rebuilt with a differential input pair, coupled self-biased inverters and a
-  keeper, and the chain then divided by 32.
-- Step 4. The bench held cp_en low during the open-loop run and let the detector run. With en low the pump's
-  dump node vx is not driven, so it sits near ground. Every detector pulse then connected vx's 1 pF and the
-  current devices' drains to out through the steering switches, and vctrl fell by about 80 mV a reference cycle
-  before the pump was ever enabled. The loop started far from lock and in the wrong direction. In the IP's own
-  sequence preset holds vctrl at vmid whenever cp_en is low, so the bench now does the same: preset is held until
-  the pump is enabled, and both change on one edge. The disturbance itself stays open on the pending list
-  (cp_disable), since an idle pump should leave out alone.
-- Step 4 also showed that the first filter, sized for 400 MHz/V and a 0.15 pF allowance on vctrl, was wrong for
-  the measured oscillator. The osc bench gave 290 to 490 MHz/V at the typical preset points, and an AC run of the
-  loaded vctrl node gave 0.53 pF of varactor, comparator and pump load. The filter was resized to R 18.5 kΩ, C1
-  5.5 pF and an own C2 of 0.07 pF, for 0.61 pF in all, which puts the crossover at 5 MHz with 51° of margin at
-  290 MHz/V and 210 µA. The loop bench now fits R and C1 on the lf cell alone and takes C2 from the loaded node.
-
-- Step 5. With every block on transistors and cp_en raised together with the release of preset, vctrl fell from
-  0.42 to 0.12 V in the first 80 ns although fb lagged by 61 ps. The pump's replica loop and dump buffer start from
-  nothing when en rises, and the sink runs before the source has its gate bias. The loop then slewed through a
-  1.9 ns phase error, drove vctrl up past 0.8 V where the varactor no longer tunes (the oscillator sat at
-  8.056 GHz), and had not settled after 90 cycles (`signoff sim signoff/jabfwd.toml loop --corner tt`, before the
-  change). The bench now runs the pump from the start with preset holding vctrl, aligns ref on a held run and
-  releases preset alone. The slow start of the pump stays open on the pending list (cp_start), with a rule for the
-  logic to hold preset for 150 ns after it raises cp_en.
-- At slow the second cmldiv2 first stopped on half current and then ran free at about 3.4 GHz. Both were mended in
-  the divider (see the divider notes), and fb then came every 4.0 ns at all three corners.
-
-The bench's deck function still takes the preset vctrl as an argument that it no longer uses, and its own ngspice
-call repeats what jabfwd/bench.py now does for the other benches. Both were left as they are because every change
-to the loop bench needs an hour-long run a corner to check.
+- The first converter (cml2cmos) reached only 0.71 V on its 1.0 V supply at 2 GHz, so tspc2 never toggled. It was
+  rebuilt with a differential pair, coupled self-biased inverters and a keeper (see the divider notes).
+- With cp_en low the pump still steers its dump node onto out at every detector pulse, and vctrl fell by about
+  80 mV a cycle. After cp_en rises the pump sinks for about 100 ns while its replica loop settles. The first bench
+  worked round both with preset held until the release. Both are pump defects (cp_disable, cp_start), and the
+  bench now runs the pump from the operating point, which the real sequence does not.
+- The first filter was sized for 400 MHz/V and a 0.15 pF allowance on vctrl. The oscillator gave 290 to 490 MHz/V
+  at the preset points and 0.53 pF of load, and the filter was resized to 18.5 kOhm, 5.5 pF and 0.07 pF of own C2.
+- The first bench started at vmid (0.52 V), while band 10 locks at 0.44 V at tt, so the release was a frequency
+  step of about 40 MHz with the phase error, and 90 cycles were too few to judge. The runs now start at the lock
+  voltage.
+- In the loop the transistor oscillator runs about 40 MHz below the osc bench's curve at the same vctrl (4.018 ns
+  between the first fb edges at about 0.45 V at tt). vctrl carries 22 mV pk-pk at 16 GHz from the varactors,
+  whose sources and drains sit on it behind only C2, while the osc bench drives vctrl from an ideal source. The
+  step run therefore starts off frequency although the settling run, built on the osc bench's curve, does not.
 
 ## Run time
 
-A whole transistor deck of about 590 devices costs about 17 ms of CPU a time step at 2.5 ps steps (50 a cycle
-at 8 GHz), almost all of it in loading the PSP models. The closed-loop run of 376 ns therefore takes close to an
-hour a corner on one core, over the 30 minutes at which the specification allows the split run. The split comes
-with the behavioural model. Until then the whole deck runs at every corner in CI.
+The whole transistor deck of about 610 devices takes 2.5 ps steps (50 a cycle at 8 GHz) and about 15 s of CPU a
+nanosecond when the machine is busy, almost all in the PSP models. With the oscillator and dividers behavioural
+it takes about 10.5 s a nanosecond.
