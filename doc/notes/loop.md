@@ -61,15 +61,40 @@ settling run, which is how the damping below was traced.
 
 The first transistor loop rang at about 12 MHz where its linear equations settle. We traced it with settling runs
 at tt from 0.440 V in band 10, with a straight tuning line of 490.7 MHz/V through 8 GHz there, R 18.3 kOhm,
-C1 5.5 pF and C2 0.686 pF fitted at the corner, and a 60 ps step. The linear loop has 45.5° at 7.25 MHz with the
-sampling delay, and its step response does not ring. These runs used the first vco stand-in, which ran 10 MHz
-slow, so each starts with fb drifting about 5 ps a cycle.
+C1 5.5 pF and C2 0.686 pF fitted at the corner, and a 60 ps step
+(`JABFWD_LOOP="--runs settle --preset 10 0.4401 490.7 --behavioural NAMES" signoff sim signoff/jabfwd.toml loop
+--corner tt`). The linear loop has 45.5° at 7.25 MHz with the sampling delay, and its step response does not
+ring. These three runs used the first vco stand-in, which ran 10 MHz slow, so each starts with fb drifting about
+5 ps a cycle. The fit adds that drift and a static error to the linear response.
 
-| run | transistor blocks | static error (ps) | ringing |
-|---|---|---|---|
-| A | pfd, cp, lf, bias, ldo, wincmp, drv, refbuf, div4 | +39.9 | about 84 ns (11.9 MHz), ±10 ps after 48 cycles |
-| B | as A, pfd behavioural | -4.3 | about 84 ns, ±12 ps after 48 cycles |
-| C | as B, cp behavioural | | |
+| run | blocks on transistors (besides lf, bias, ldo, wincmp, drv and the CMOS dividers) | static error (ps) | after 48 cycles | linear loop with the fitted values, rms gap (ps) |
+|---|---|---|---|---|
+| A | pfd, cp | +39.9 | rings at about 84 ns (11.9 MHz), ±10 ps | 6.7 |
+| B | cp | -4.3 | rings at about 84 ns, ±12 ps | 7.8 |
+| C | none | +6.0, locked with 2.3 ps of spread | settled | 0.9 (the edges carry 2.5 ps steps) |
+
+The pump is the block that adds the lag. With the pump behavioural the loop follows its linear equations to
+within the step quantisation. With the transistor pump it rings, whichever detector drives it. The charge that
+reaches vctrl in each cycle shows why. Regressed on the phase errors of that cycle and the two before it (C2
+times the jump of vctrl across the pulse), it gives:
+
+| run | present error | previous error | error before that | fixed part |
+|---|---|---|---|---|
+| A | -20 uA | 193 uA | 58 uA | -9.2 fC |
+| B | -42 uA | 264 uA | -57 uA | +0.2 fC |
+| C | 243 uA | -20 uA | -53 uA | -0.7 fC |
+
+The behavioural pump puts its charge on vctrl in the cycle of the error. The transistor pump puts it there one
+reference cycle (4 ns) later and about 1.3 times as large, and the best linear fit to run B is a pump 1.55 times
+as strong with 3.4 ns of delay. At 12 MHz a 4 ns delay costs 17°, and the larger gain moves the crossover up to
+where the filter's lead is falling, which leaves the loop ringing. The pump's own memory is the likely carrier:
+its replica loop and its dump buffer both settle in tens of ns and both act on the next pulse. Across a pulse
+vctrl first moves by the pulse's charge and then jumps again as the switches return, about 0.2 ns after ref.
+
+The fixed part of run A (-9.2 fC a cycle) is the static error: the transistor detector's 245 ps of overlap on
+the transistor pump sinks more than it sources, and the loop settles with fb 40 ps late to make it up. On the
+pfdcp bench, where a source holds out, the same pair gives -0.42 fC at zero error, so the difference comes from
+out moving during the overlap.
 
 ## What broke
 
