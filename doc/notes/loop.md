@@ -85,11 +85,12 @@ times the jump of vctrl across the pulse), it gives:
 | C | 243 uA | -20 uA | -53 uA | -0.7 fC |
 
 The behavioural pump puts its charge on vctrl in the cycle of the error. The transistor pump puts it there one
-reference cycle (4 ns) later and about 1.3 times as large, and the best linear fit to run B is a pump 1.55 times
-as strong with 3.4 ns of delay. At 12 MHz a 4 ns delay costs 17°, and the larger gain moves the crossover up to
+reference cycle (4 ns) later and about 1.3 times as large. The best linear fit to run B is a pump 1.55 times
+as strong with 3.4 ns of delay, which brings the rms gap from 7.8 to 4.6 ps. At 12 MHz a 4 ns delay costs 17°, and the larger gain moves the crossover up to
 where the filter's lead is falling, which leaves the loop ringing. The pump's own memory is the likely carrier:
-its replica loop and its dump buffer both settle in tens of ns and both act on the next pulse. Across a pulse
-vctrl first moves by the pulse's charge and then jumps again as the switches return, about 0.2 ns after ref.
+its replica loop and its dump buffer both settle in tens of ns and both act on the next pulse. In run B, for a
+60 ps error, vctrl rises 7 mV during the pulse, falls back to 3 mV, and then jumps to 14 mV about 0.3 ns after
+ref, where the behavioural pump gives one step of 17 mV.
 
 The fixed part of run A (-9.2 fC a cycle) is the static error: the transistor detector's 245 ps of overlap on
 the transistor pump sinks more than it sources, and the loop settles with fb 40 ps late to make it up. On the
