@@ -115,6 +115,33 @@ out moving during the overlap.
   whose sources and drains sit on it behind only C2, while the osc bench drives vctrl from an ideal source. The
   step run therefore starts off frequency although the settling run, built on the osc bench's curve, does not.
 
+## Results
+
+From `signoff sim signoff/jabfwd.toml loop --corner tt --out build/loop/tt` and the same at slow, on the
+schematics of the branch before the new pfd and cp were merged (first pfd and cp, first oscillator), with the
+split run and ref leading by 60 ps. The fast corner was not run.
+
+| figure | run | tt | slow |
+|---|---|---|---|
+| preset band, lock voltage (V) | tuning | 10, 0.440 | 10, 0.463 |
+| Kvco at lock, over the window (MHz/V) | tuning | 491, 21 to 515 | 456, 22 to 475 |
+| R, C1, C2 in all (kOhm, pF, pF) | filter | 18.31, 5.50, 0.686 | 20.51, 6.05, 0.676 |
+| fc at the window's mean Kvco, at lock (MHz) | filter | 2.10, 7.25 | 2.15, 7.36 |
+| margin at the window's ends, at lock (deg) | filter | 22.5 and 44.9, 45.5 | 27.1 and 44.2, 44.8 |
+| first error, ps | step | 60.9 | 60.9 |
+| sign_ok | step | 1 | 1 |
+| vco_cycles_per_ref | step | 32.000 | 32.000 |
+| power_mw | step | 25.31 | 22.48 |
+| chain delay (ps) | step | 749 | 885 |
+| locked | settle | TT_LOCKED | SLOW_LOCKED |
+| static_error_ps | settle | TT_STATIC | SLOW_STATIC |
+| step_cpu_s, settle_cpu_s | both | TT_CPU | SLOW_CPU |
+
+The step run shows the ringing of the transistor pump at both corners. At tt the error rises from 61 to 85 ps
+while the oscillator runs below the osc bench's curve, swings to -84 ps at cycle 17 and is still at -34 ps after
+30 cycles. The tt settling run is in doc/lock_tt.png beside the linear loop with the same values
+(`python3 doc/plots/lock.py build/loop/tt/spec/loop/tt`).
+
 ## Run time
 
 The whole transistor deck of about 610 devices takes 2.5 ps steps (50 a cycle at 8 GHz) and about 15 s of CPU a
