@@ -133,17 +133,24 @@ split run and ref leading by 60 ps. The fast corner was not run.
 | vco_cycles_per_ref | step | 32.000 | 32.000 |
 | power_mw | step | 25.31 | 22.48 |
 | chain delay (ps) | step | 749 | 885 |
-| locked | settle | TT_LOCKED | SLOW_LOCKED |
-| static_error_ps | settle | TT_STATIC | SLOW_STATIC |
-| step_cpu_s, settle_cpu_s | both | TT_CPU | SLOW_CPU |
+| locked | settle | 0 (spread 8.2 ps) | 0 (spread 17.0 ps) |
+| static_error_ps | settle | 31.6 | 33.6 |
+| step_cpu_s, settle_cpu_s | both | 1657, 1857 | 1650, 1833 |
 
 The step run shows the ringing of the transistor pump at both corners. At tt the error rises from 61 to 85 ps
 while the oscillator runs below the osc bench's curve, swings to -84 ps at cycle 17 and is still at -34 ps after
 30 cycles. The tt settling run is in doc/lock_tt.png beside the linear loop with the same values
 (`python3 doc/plots/lock.py build/loop/tt/spec/loop/tt`).
 
+With the new pfd and cp from main (run E, settling run at tt with the preset above and 0.600 pF of C2 in all),
+the loop no longer rings: the last 20 cycles hold within 1.6 ps. The charge on vctrl follows the present error
+and not the previous one, but a fixed part of about -20 fC a cycle holds fb 56 ps late, over the 50 ps that lock
+allows, so locked is still 0. The offset belongs to the new detector and pump pair in the loop and was not traced
+further here.
+
 ## Run time
 
-The whole transistor deck of about 610 devices takes 2.5 ps steps (50 a cycle at 8 GHz) and about 15 s of CPU a
-nanosecond when the machine is busy, almost all in the PSP models. With the oscillator and dividers behavioural
-it takes about 10.5 s a nanosecond.
+The whole transistor deck of about 610 devices takes 2.5 ps steps (50 a cycle at 8 GHz), almost all of the time
+in the PSP models. At tt the tuning took 184 s of CPU, the step run 1657 s and the settling run 1857 s, 3707 s in
+all (loop.cpu_s), with every core of the machine busy. The settling run is over the 30 minutes a corner by about
+a minute, and the step run under it. Both would need fewer cycles or a cheaper deck to hold the limit with margin.
