@@ -72,6 +72,7 @@ ring. These three runs used the first vco stand-in, which ran 10 MHz slow, so ea
 | A | pfd, cp | +39.9 | rings at about 84 ns (11.9 MHz), ±10 ps | 6.7 |
 | B | cp | -4.3 | rings at about 84 ns, ±12 ps | 7.8 |
 | C | none | +6.0, locked with 2.3 ps of spread | settled | 0.9 (the edges carry 2.5 ps steps) |
+| E | new pfd, new cp (from main), exact vco stand-in | +56.2 | settled within 1.6 ps, not locked (offset over 50 ps) | |
 
 The pump is the block that adds the lag. With the pump behavioural the loop follows its linear equations to
 within the step quantisation. With the transistor pump it rings, whichever detector drives it. The charge that
