@@ -26,7 +26,7 @@ T_RESET = 4e-9          # dividers released once the tank has grown
 T_PROBE = 6e-9          # probe run: ref edges this long after the reset, for the ref path delay
 LEAD = 60e-12           # ref leads fb by this much at the first edge
 SETTLE_CYCLES = 48
-STEP_CYCLES = 30
+STEP_CYCLES = 14         # the first ten for the sign and the count, the rest for power
 EARLY = 10              # first cycles of the step run, for the sign and the count
 WINDOW = 20             # last cycles judged for lock
 SPREAD = 5e-12          # phase error held within this of its mean
@@ -34,7 +34,7 @@ OFFSET = 50e-12         # static phase offset allowed in lock
 STEP = 1 / (50 * DIVIDE * FREF)
 SPLIT = ["vco", "divchain"]
 CHAIN = ["tp", "xchain.d1", "xchain.d2", "xchain.c2c", "xchain.t2", "fb"]
-STAND_IN_DELAY = 86e-12  # bridges and flip-flops of the behavioural chain
+STAND_IN_DELAY = 115e-12  # bridges, flip-flops and output inverters of the behavioural chain
 
 KIT_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_2", "sg13g2_buf_2"]
 PROJECT = [ROOT / "spice/coil.spice", ROOT / "spice/divchain.spice", ROOT / "spice/jabfwd.spice"]

@@ -8,18 +8,18 @@ C {iopin.sym} -300 -200 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=vmid}
 C {ipin.sym} -300 -140 0 0 {name=p4 lab=preset}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=71.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=50.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vc1}
-T {R 18.5 kOhm} 20 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=30.2e-6 l=30.2e-6 m=4 spiceprefix=X}
+T {R 13.2 kOhm, with Icp from vref across the same rppd} 20 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=35.7e-6 l=35.7e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l3 lab=vc1}
 C {lab_pin.sym} 0 180 0 0 {name=l4 lab=vss}
-T {C1 5.5 pF} 20 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+T {C1 7.67 pF, for 55 deg before the sampling delay at 424 MHz/V} 20 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C2 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 150 -30 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 150 30 0 0 {name=l6 lab=vss}
-T {C2 0.07 pF. The varactor, comparator and pump loads on vctrl add 0.53 pF, measured, for 0.6 pF in all.} 170 -10 0 0 0.2 0.2 {}
+T {C2 0.5 pF. The varactor, comparator and pump loads on vctrl add about 0.35 pF at the lock voltages, for 0.85 pF in all.} 170 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=vctrl}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=preset}

@@ -76,10 +76,14 @@ A3 q3b q2b null rst q3 q3b jb_dff
 A4 q4b q3b null rst q4 q4b jb_dff
 A5 q5b q4b null rst q5 q5b jb_dff
 Adelay q5 q5d jb_chain
-Aout [q5d] [fb] jb_dac10
+Aout [q5d] [fbi] jb_dac10
+* Kit inverters on vregd give fb the edge of the transistor div4, because the detector's input threshold
+* turns an edge-rate difference between ref and fb into a static phase offset.
+xout1 fbb fbi vregd vss sg13g2_inv_2
+xout2 fb fbb vregd vss sg13g2_inv_2
 .model jb_inv d_inverter(rise_delay=5e-12 fall_delay=5e-12 input_load=1e-15)
-* The bridges and flip-flops above take about 86 ps, and the loop bench sets this buffer's delay so
-* that the whole chain matches the transistor chain's measured delay.
+* The bridges, flip-flops and output inverters take about 115 ps, and the loop bench sets this buffer's
+* delay so that the whole chain matches the transistor chain's measured delay.
 .model jb_chain d_buffer(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .ends divchain
 
