@@ -110,3 +110,10 @@ which `python3 benches/startup.py slow_cold` gave on the beta multiplier alone.
   vref at tt, a systematic offset from the 0.1 to 0.2 V between its diode and pcp. The mirror went to 1 um / 8 um
   and the pair to 2 um, and the offset fell to -0.2 % (tt), -0.65 % (slow) and +0.4 % (fast) in a design deck on the operating point
   (not kept).
+
+## Running the bench now
+
+The figures above that name a `python3 benches/...` or `python3 -m jabfwd.divider` command were made with the
+project's own table of corners, which has since been removed so that signoff alone sets the corners and models.
+The bench now runs only through signoff, as `signoff sim signoff/jabfwd.toml startup --corner tt` (tt, slow or
+fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing), and CI runs it at the three corners.

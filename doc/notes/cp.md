@@ -127,7 +127,7 @@ At 0.55 V the replica loop settles in 4 to 8 ns with at most 5.2 % overshoot, ag
 before. At the ends of the range only one input pair works, and the slow corner takes up to 29 ns at 0.88 V,
 overdamped. The dump buffer follows out to 2 % in 3.4 to 15 ns at 0.55 V.
 
-The detector and pump bench was run once at tt on this cell, `python3 benches/pfdcp.py tt`, with the pfd of
+The detector and pump bench was run once at tt on this cell, `python3 benches/pfdcp.py tt` through the table of corners since removed (the bench now runs as `signoff sim signoff/jabfwd.toml pfdcp --corner tt`), with the pfd of
 this branch and out held at 0.55 V (0.2 and 0.9 V for the kicks at the ends).
 
 | figure | tt |

@@ -137,3 +137,10 @@ except the 9 GHz duty figures of the fifth item, which come from the bench.
   because the first stage's swing could not pull it in. The loads of both latches went from 450 to 590 Ohm (rppd
   l = 2.0 um). The first stage's swing rose to 0.38 V pk and the second stage divides with 0.58 V pk at its output
   at slow, and fb comes every 4.0 ns at tt, slow and fast (16 ns design decks of the whole loop's open-loop run).
+
+## Running the bench now
+
+The figures above that name a `python3 benches/...` or `python3 -m jabfwd.divider` command were made with the
+project's own table of corners, which has since been removed so that signoff alone sets the corners and models.
+The bench now runs only through signoff, as `signoff sim signoff/jabfwd.toml divchain --corner tt` (tt, slow or
+fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing), and CI runs it at the three corners.

@@ -69,3 +69,10 @@ oscillator tank and reaches the osc bench through this cell.
   raised its tail to 0.16 V at slow, and the first stage was given 5 mA into 90 Ohm to charge that gate faster.
   A cross-coupled pair on the first stage load, a larger output current, lower output loads (50 and 60 Ohm), more
   first stage current and smaller tail mirrors were also tried, and none moved the edge by more than 1 ps.
+
+## Running the bench now
+
+The figures above that name a `python3 benches/...` or `python3 -m jabfwd.divider` command were made with the
+project's own table of corners, which has since been removed so that signoff alone sets the corners and models.
+The bench now runs only through signoff, as `signoff sim signoff/jabfwd.toml drv --corner tt` (tt, slow or
+fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing), and CI runs it at the three corners.

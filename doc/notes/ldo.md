@@ -138,3 +138,10 @@ These came from design decks and from the two benches, on earlier versions of th
 - The headroom sweep stopped on singular-matrix warnings at slow_cold when run upwards from 1.05 V. The bench now
   sweeps down from 1.3 V. With Rz on the amplifier side of Cc, the operating point at fast needed gmin stepping, so
   Cc now sits on ea and Rz on vss.
+
+## Running the bench now
+
+The figures above that name a `python3 benches/...` or `python3 -m jabfwd.divider` command were made with the
+project's own table of corners, which has since been removed so that signoff alone sets the corners and models.
+The bench now runs only through signoff, as `signoff sim signoff/jabfwd.toml ldo --corner tt` (tt, slow or
+fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing), and CI runs it at the three corners.

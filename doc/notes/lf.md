@@ -60,3 +60,10 @@ the leakage.
 |---|---|---|---|
 | total capacitance at 100 kHz (pF) | 7.86 | 8.63 | 7.08 |
 | off leakage of the preset switch (pA) | | 26 | |
+
+## Running the bench now
+
+The figures above that name a `python3 benches/...` or `python3 -m jabfwd.divider` command were made with the
+project's own table of corners, which has since been removed so that signoff alone sets the corners and models.
+The bench now runs only through signoff, as `signoff sim signoff/jabfwd.toml wincmp --corner tt` (tt, slow or
+fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing), and CI runs it at the three corners.

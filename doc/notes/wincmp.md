@@ -83,3 +83,10 @@ offset needs about four times their area and would add well over 100 fF to vctrl
 - With input pairs of 4 um / 0.5 um (NMOS) and 8 um / 0.5 um (PMOS) the mismatch runs gave a standard deviation of
   3.7 mV on the upper threshold and 2.9 mV on the lower, and one sample in eight put a trip point 10.4 mV off. The
   pairs and loads were enlarged to the sizes above, which raised the input capacitance from 29 fF to 65 fF.
+
+## Running the bench now
+
+The figures above that name a `python3 benches/...` or `python3 -m jabfwd.divider` command were made with the
+project's own table of corners, which has since been removed so that signoff alone sets the corners and models.
+The bench now runs only through signoff, as `signoff sim signoff/jabfwd.toml wincmp --corner tt` (tt, slow or
+fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing), and CI runs it at the three corners.
