@@ -1,4 +1,6 @@
 CORNER ?= tt
+# ss and ff name the slow and fast corners too
+SIM_CORNER = $(patsubst ss,slow,$(patsubst ff,fast,$(CORNER)))
 LEAD ?= -60
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -20,7 +22,7 @@ build/netlist/%.spice: cells/%.sch
 # The whole transistor deck settles here, started with fb leading when LEAD is negative, while CI
 # runs the split with ref leading.
 loop: netlist
-	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner $(SIM_CORNER) --out build/loop/$(SIM_CORNER)
 
 corners: netlist
 	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast -j $(JOBS) --out build/corners
@@ -35,4 +37,4 @@ clean:
 
 .PHONY: model
 model: netlist
-	signoff sim signoff/jabfwd.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/model/$(SIM_CORNER)

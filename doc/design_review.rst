@@ -80,3 +80,120 @@ signoff/pending until it lands.
        logic. ldo_en gates only the vreg instance. The model's clk must depend on vregd and its enable.
      - benches/startup.py ramps vdd with ldo_en low and shows vregd within 2 % of 2 × vref at 1.31, 1.63 and 1.12 µs (tt, slow, fast) and the bias currents up, with vreg held off. The model's
        cold start comes with the model (pending).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first all-transistor loop was read netlist by netlist, its pump and oscillator benches were rerun at more
+seeds and at two crossings, and its linear equations were solved with the bench's own fitted values. The changed
+plan that followed was read again by a second reviewer (C1 to C5). Figures below name their runs. Where a row is
+still missed, it is on the pending list with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - high
+     - The transistor loop rang at about 12 MHz where its linear equations settle (45° with the sampling
+       delay), and it rang undamped at slow.
+     - Settling runs at tt with the oscillator and dividers behavioural, swapping the detector and the pump in
+       turn, showed the first pump putting each cycle's charge on vctrl one reference cycle late and about 1.3
+       times as large (regression on the present and two earlier errors: -42, 264 and -57 µA). With both stand-ins
+       the loop followed its equations to within 0.9 ps rms. The pump was rebuilt with a replica loop that settles
+       in 3.9 to 8.1 ns at 0.55 V with at most 5.2 % overshoot, against 34 to 42 ns and 21 %. On the new detector
+       and pump the settling run settles within 1.6 ps. The detector's minimum pulse came down from 245/341/172 ps
+       to 151/212/108 ps (tt/slow/fast).
+     - The loop bench's settling run at every corner prints loop.locked, loop.static_error_ps and
+       loop.linear_gap_pct against the linear response with the fitted values. The runs of the search are in the
+       loop notes.
+   * - R2
+     - high
+     - The bench released preset at vmid while the chosen band locked at 0.46 V, a frequency step on top of the
+       phase error.
+     - Every transistor run starts with vctrl and the C1 node at the band's lock voltage from the tuning run at
+       the corner, lifted by the charge the tank's start takes, with preset low and cp_en high.
+     - CI's loop bench starts with ref leading fb by 60 ps, and make loop (the whole deck) with fb leading by
+       60 ps (LEAD=-60).
+   * - R3
+     - high
+     - The varactor stopped tuning above about 0.62 V (Kvco 14 to 692 MHz/V over 0.22 to 0.88 V).
+     - Five varactor segments with turns at 0.17 to 0.93 of vreg. The upper three see vctrl through an NMOS
+       source follower, and each gate is a vreg tap plus a diode-connected varactor replica, filtered to about
+       1 MHz.
+     - The osc bench's kvco_min_mhz_v and kvco_max_mhz_v as the project rows kvco_min and kvco_max at every
+       corner. kvco_max is missed at fast (pending).
+   * - R4
+     - high
+     - The core did not start at ss and -40 °C on the lowest vreg.
+     - The NMOS pair went to 0.3 µm, whose threshold is lower in this kit, and the PMOS pair's n-well to vtop/2.
+       The core starts at tt and fast at both ends of the temperature range, but not yet at slow silicon in the
+       cold, where it dies as the regulator droops under its turn-on.
+     - The start bench (benches/start.py) as the project row cold_start, at -40 and 125 °C at every corner
+       (pending).
+   * - R5
+     - medium
+     - The whole transistor loop took 74 minutes of CPU a corner and CI 85 minutes.
+     - CI runs the split that the specification allows: a settling run with the oscillator and dividers
+       behavioural and fitted at the corner (48 reference cycles) and a step run of 14 cycles with every block on
+       transistors, whose first ten give the count and the sign. make loop keeps the whole deck.
+     - The loop bench prints tuning_cpu_s, step_cpu_s, settle_cpu_s and cpu_s. The 30-cycle step run of the
+       plan comes with the model comparison (pending).
+   * - R6
+     - medium
+     - The spur came from the fref component of vctrl on the real filter, which the net charge alone does not
+       give.
+     - The detector and pump bench also drives the lf cell with the loaded node's extra capacitance at the
+       offset where the net charge a cycle is zero, and takes vctrl's fref component by a DFT over whole cycles.
+     - pfdcp.vctrl_fref_mv and the provisional pfdcp.spur_dbc_600 at every corner. model.spur_dbc with the
+       largest measured Kvco is pending.
+   * - R7
+     - medium
+     - With cp_en low every detector pulse moved vctrl by about 80 mV, and after cp_en rose the pump sank for
+       about 100 ns.
+     - With en low the pump dumps both currents and keeps its bias, replica loop and dump buffer running, so out
+       is left alone and the edge of en disturbs nothing. The logic also holds preset for 10 clk after it raises
+       cp_en. The loop bench no longer works round the pump.
+     - The pump bench's enable run: out moves by 0.03 mV or less over 20 cycles with en low, and the first pulse
+       after en carries the same charge as the second (tt, slow, fast and both crossings).
+   * - R8
+     - high
+     - At ff, 125 °C and 1.14 V the bands lost their order and band 8 could not hold its 27 °C frequency.
+     - Open bank switches are pulled to vreg by small PMOS devices, so their nodes have a DC level.
+     - The project row band_step_min (osc.band_step_min_pct at least 0.1 %) at every corner. The bands are in
+       order at both crossings. Drift of about 3 mV/°C is still over the plan's 1.8 (pending).
+   * - C1
+     - high
+     - A fixed gate bias could not reach the top of the window and moved with the threshold.
+     - The follower and replica taps of R3. No gate sits above vreg.
+     - As R3.
+   * - C2
+     - high
+     - The loop gain spread 3.7 times with Icp and Kvco.
+     - ib_cp is vref across an rppd of the filter's width, so Icp × R stays within +0.6 % of tt over the three
+       corners while R spreads -10.8 to +12.2 %. The filter (13.2 kΩ, 7.67 pF, 0.85 pF with the loads) is
+       centred on 424 MHz/V with 55° before the sampling delay.
+     - model.pm_deg at both ends of the fitted Kvco range at every corner (model.pm_low_kvco_deg,
+       model.pm_high_kvco_deg). Icp × R is 2.7 % low at the slow and cold crossing (pending).
+   * - C3
+     - high
+     - Bias taps carried vreg's ripple onto the varactor.
+     - Every tap is filtered by 160 kΩ of rppd and 1 pF inside the vco cell.
+     - The osc bench prints pushing at every corner. It is -330 to -500 MHz/V, set by the tail, against
+       100 MHz/V (pending).
+   * - C4
+     - high
+     - Dropping the tail for headroom would give up the current bias.
+     - The tail stays (2 mA from a 400 µA reference), but its output conductance lets vreg move the core current.
+     - Pushing on the osc bench (pending, as C3).
+   * - C5
+     - high
+     - Ten transistor cycles could not show a ringing loop whose cause is in the oscillator.
+     - The settling run takes the oscillator's tuning curve at the corner and its measured load on vctrl. The
+       dynamic fit (vctrl modulated from 1 to 25 MHz) and the 30-cycle comparison with the model are not built.
+     - Pending (model_agreement, vco_dynamic_fit).
