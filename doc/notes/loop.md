@@ -11,7 +11,7 @@ whole deck.
 |---|---|---|---|
 | tuning | the osc bench's deck, bands 8 and 9 and then the band they point to with its neighbours | | preset_band, lock_vctrl_v, kvco_mhz_v, kvco_low_mhz_v, kvco_high_mhz_v, tuning_cpu_s |
 | filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
-| step | every block on transistors | 30 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 30, chain_delay_ps, step_cpu_s |
+| step | every block on transistors | 14 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 14, chain_delay_ps, step_cpu_s |
 | settle | vco and divchain behavioural, fitted at the corner, every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, settle_cpu_s |
 | whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run |
 
@@ -23,6 +23,9 @@ whole deck.
   fitted_delay_ns is the extra pump delay that brings the linear loop nearest the run.
 - locked needs the last 20 cycles within 5 ps of their mean, that mean within 50 ps, and vctrl within 0.2 to
   0.9 V. In the whole deck it also needs 32 oscillator cycles in each of those cycles.
+- The step run was 30 cycles while the loop was being traced. It is 14 in CI, the specification's ten for the
+  count and the sign and four more for power, because the 30-cycle run of the plan serves the comparison with
+  the model, which is not built yet.
 
 ## Start point
 
@@ -55,7 +58,10 @@ settling run, which is how the damping below was traced.
   with the stand-in) as a capacitor.
 - divchain: XSPICE flip-flops with a buffer whose delay makes up the transistor chain's, measured stage by stage
   in the step run (730.8 ps at tt). The adc bridge places each edge on a time step, so fb carries up to 2.5 ps of
-  quantisation.
+  quantisation. fb leaves through two kit inverters on vregd, as the transistor div4's output does. With the
+  bridge's own 20 ps edge on fb, the settling run on the new detector and pump sat 56 ps late at tt while ref,
+  from the kit inverters of the reference buffer, rose over about 200 ps. The detector's inputs switch at their
+  own threshold, so a difference in edge rate shows as a static offset that the transistor loop does not have.
 
 ## Damping
 
