@@ -61,7 +61,8 @@ settling run, which is how the damping below was traced.
   quantisation. fb leaves through two kit inverters on vregd, as the transistor div4's output does. With the
   bridge's own 20 ps edge on fb, the settling run on the new detector and pump sat 56 ps late at tt while ref,
   from the kit inverters of the reference buffer, rose over about 200 ps. The detector's inputs switch at their
-  own threshold, so a difference in edge rate shows as a static offset that the transistor loop does not have.
+  own threshold, so a difference in edge rate between ref and fb shows as a static offset, and the stand-in's
+  output must have the transistor chain's edge for that offset to mean the same.
 
 ## Damping
 
