@@ -11,18 +11,18 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=inp}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=inn}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=out}
 T {INPUT PAIR} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mbias l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mbias l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {20 uA diode} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mtail l=0.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mtail l=0.5u w=4u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {200 uA tail} 230 40 0 0 0.2 0.2 {}
+T {280 uA tail. Wide for a low overdrive, because the tail sits near 0.1 V at the input crossing at ss and -40 C.} 230 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Min_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=an}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=inp}
@@ -34,11 +34,11 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=ap}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rload_p w=0.5u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rload_p w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l18 lab=ap}
-T {2.5 kOhm loads} 830 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rload_n w=0.5u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3 kOhm loads. The slicers need about 0.4 V pk-pk at gp to leave subthreshold at ss and -40 C on 1.02 V.} 830 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rload_n w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1000 30 0 0 {name=l20 lab=an}
 T {SELF-BIASED SLICERS} 0 100 0 0 0.3 0.3 {}
