@@ -43,18 +43,24 @@ ib_div2, so the second stage runs on half of it.
 
 ## cml2cmos
 
-The converter starts with an NMOS pair on a 200 uA tail mirrored from ib, with 2.5 kOhm rppd loads. The tail keeps
+The converter starts with an NMOS pair on a 280 uA tail mirrored from ib, with 3 kOhm rppd loads. The tail keeps
 ap + an constant, so each side is symmetric about its mean even though the CML outputs of xdiv2 are not. ap and an
 are coupled through 55 fF cap_cmim into two inverters, each held at its own trip point by a 20 kOhm rppd from its
 output. The trip point then follows process, supply and temperature. Two inverter stages on each side bring the
 signals to the rails, and a weak cross-coupled pair on the last nodes (zp, zn) pulls the two sides' edges together.
 out is driven from zn, and an equal inverter on zp balances the load.
 
+At ss and -40 C the two thresholds add up to about vregd (1.02 V). The slicers then sit at their trip point with
+about 3 uA each, and a slicer or a rail inverter has a gain of only about 1 at 2 GHz. The converter works there
+only with a large swing at gp and gn, at least about 0.4 V pk-pk, so the loads and the tail are sized for about
+0.55 V pk-pk at ap and an at that crossing. The mirror runs at about 0.1 V of overdrive, because the tail node
+falls to about 0.1 V at the input crossing in the cold.
+
 | device | size |
 |---|---|
-| Mbias, Mtail | 1 um / 0.5 um, Mtail m = 10 |
+| Mbias, Mtail | 4 um / 0.5 um, Mtail m = 14 |
 | Min_p, Min_n | 4 um / 0.13 um, ng = 2 |
-| Rload_p, Rload_n (rppd) | w = 0.5 um, l = 4.5 um (2.5 kOhm) |
+| Rload_p, Rload_n (rppd) | w = 0.5 um, l = 5.5 um (2.9 kOhm at tt) |
 | Cin_p, Cin_n (cap_cmim) | 6 um x 6 um (55 fF) |
 | Rfb_p, Rfb_n (rppd) | w = 0.5 um, l = 38 um (20 kOhm) |
 | slicers (PMOS / NMOS, L = 0.13 um) | 6 um (ng = 2) / 3 um |
@@ -104,6 +110,53 @@ stage draws 3.9 mW, above the 3.6 mW planned, and the second draws 2.3 mW agains
 mean current well above their bias. Trimming the mirror by 6 % saved only 1.5 % and pushed the slow duty to 58 %
 with the converter of that time, so we kept the full current.
 
+### divchain bench after the converter fix
+
+The table above predates the present cmldiv2 loads and converter. The figures below come from the divchain bench
+of signoff/jabfwd.toml on the schematics, with the converter as changed in commit 95cdf8b. It runs the chain as
+above at 8 and 9 GHz, with powers taken the same way.
+
+| run | corner | input (GHz) | ratio | c2c duty (%) | delay (ps) | div1 (mW) | div2 (mW) | c2c (mW) | tspc2 (mW) | div4 (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sscold | slow, -40 C, 1.14 V | 8 | 32 | 49.4 | 1173 | 2.69 | 2.67 | 0.423 | 0.045 | 0.057 |
+| sscold | slow, -40 C, 1.14 V | 9 | 32 | 54.8 | 1192 | 2.60 | 2.60 | 0.417 | 0.049 | 0.065 |
+| corners | tt | 8 | 32 | 49.7 | 909 | 3.56 | 3.40 | 0.529 | 0.046 | 0.056 |
+| corners | tt | 9 | 32 | 49.9 | 905 | 3.46 | 3.32 | 0.552 | 0.051 | 0.063 |
+| corners | slow | 8 | 32 | 49.9 | 1042 | 2.82 | 2.82 | 0.522 | 0.046 | 0.057 |
+| corners | slow | 9 | 32 | 49.9 | 1044 | 2.74 | 2.78 | 0.542 | 0.050 | 0.065 |
+| corners | fast | 8 | 32 | 49.6 | 778 | 4.20 | 3.91 | 0.539 | 0.046 | 0.055 |
+| corners | fast | 9 | 32 | 49.8 | 777 | 4.11 | 3.80 | 0.564 | 0.051 | 0.062 |
+| ffhot | fast, 125 C, 1.14 V | 8 | 32 | 49.5 | 710 | 3.55 | 3.38 | 0.614 | 0.047 | 0.056 |
+| ffhot | fast, 125 C, 1.14 V | 9 | 32 | 49.6 | 708 | 3.48 | 3.35 | 0.643 | 0.052 | 0.063 |
+
+The stage delays (ps), each from the input edge that clocks the stage, are:
+
+| run | corner | input (GHz) | xdiv1 | xdiv2 | xc2c | xtspc | xdiv4 |
+|---|---|---|---|---|---|---|---|
+| sscold | slow, -40 C, 1.14 V | 8 | 45 | 48 | 409 | 163 | 509 |
+| sscold | slow, -40 C, 1.14 V | 9 | 44 | 47 | 409 | 166 | 526 |
+| corners | tt | 8 | 42 | 45 | 279 | 140 | 403 |
+| corners | tt | 9 | 41 | 45 | 281 | 135 | 403 |
+| corners | slow | 8 | 46 | 44 | 318 | 158 | 476 |
+| corners | slow | 9 | 44 | 43 | 319 | 150 | 488 |
+| corners | fast | 8 | 40 | 44 | 239 | 124 | 330 |
+| corners | fast | 9 | 39 | 44 | 243 | 122 | 330 |
+| ffhot | fast, 125 C, 1.14 V | 8 | 41 | 39 | 207 | 118 | 305 |
+| ffhot | fast, 125 C, 1.14 V | 9 | 39 | 38 | 209 | 116 | 306 |
+
+The runs are:
+
+| run | command |
+|---|---|
+| sscold | `signoff sim signoff/jabfwd.toml divchain --corner slow --at temp=-40 --at vdd=1.14` |
+| ffhot | `signoff sim signoff/jabfwd.toml divchain --corner fast --at temp=125 --at vdd=1.14` |
+| corners | `signoff sim signoff/jabfwd.toml divchain --corner tt,slow,fast -j 2` |
+
+Before the fix (commit 810eb9d) the sscold run stopped at 8 GHz with no fb edge. The same bench at tt gave ratio
+32, a c2c duty of 49.5 % (8 GHz) and 49.9 % (9 GHz), 316 ps in xc2c and 0.438 mW (8 GHz) and 0.453 mW (9 GHz) for
+the converter, so the fix costs 0.09 mW at tt. The c2c duty of 54.8 % at 9 GHz in the cold is the closest to the
+45 to 55 % window. At 8 GHz, the top of the band, every run holds 49.4 to 49.9 %.
+
 Not run yet: mismatch samples, supply ripple on vregd, the ldo in place of the vregd source and the real pfd as load.
 
 ## Failures met and fixed
@@ -137,3 +190,19 @@ except the 9 GHz duty figures of the fifth item, which come from the bench.
   because the first stage's swing could not pull it in. The loads of both latches went from 450 to 590 Ohm (rppd
   l = 2.0 um). The first stage's swing rose to 0.38 V pk and the second stage divides with 0.58 V pk at its output
   at slow, and fb comes every 4.0 ns at tt, slow and fast (16 ns design decks of the whole loop's open-loop run).
+- At the slow and cold crossing (ss, -40 C, vdd 1.14 V, vregd 1.02 V) c2c stayed at 1.02 V while both cmldiv2
+  divided (d2p and d2n 0.44 to 1.095 V), so fb never toggled (divchain bench, run sscold of the results). We
+  found the cause in 12 ns design decks at that crossing, with the bias cell, xdiv2 driven by a 4 GHz sine like its
+  bench input d1 (0.53 to 1.02 V) behind 590 Ohm, the converter, and tspc2 as its load:
+  - The slicers' trip point was 0.51 V against thresholds of 0.51 V (NMOS) and 0.52 V (PMOS). Each slicer ran on
+    3 uA, and its gain at 2 GHz was about 1.2, with the rail inverters no better.
+  - The tail mirror (1 um / 0.5 um at 0.2 V overdrive) was in triode at the input crossing, where the tail sat at
+    0.11 V, and passed 118 uA of its 168 uA. ap and an swung 0.36 V pk-pk, gp and gn 0.29 V pk-pk.
+  - The signal reached only 0.43 to 0.80 V at yp and yn, too little to overturn the zp, zn keepers, so they held.
+  - Neither the 0.77 V input common mode from xdiv2 nor the keepers alone were the cause. With the keepers cut
+    to 0.15 um, zn still swung only 0.47 to 0.90 V and c2c did not toggle.
+
+  The mirror is now 4 um wide (about 0.1 V overdrive), the tail 280 uA (m = 14) and the loads 2.9 kOhm. In the
+  deck gp then swings 0.44 V pk-pk, and c2c has 49.2 % duty at 8 GHz and 52.1 % at 9 GHz. The wider mirror alone
+  left c2c stuck, and the larger tail and loads on the old mirror gave 65.5 % duty at 9 GHz. The tail costs about
+  0.1 mW more at tt.
