@@ -1,0 +1,50 @@
+# Crossing runs
+
+Before the corners count as closed, each block's shortest bench was run once, outside CI, at two crossings of
+the specification's ranges: slow silicon in the cold (ss, -40 °C, vdd 1.14 V, vref 0.51 V) and fast silicon hot
+at the low supply (ff, 125 °C, vdd 1.14 V, vref 0.49 V). Each is the corner's own models with `--at` for
+temperature and supply, for example
+`signoff sim signoff/jabfwd.toml osc --corner slow --at temp=-40 --at vdd=1.14`. The third crossing of the
+specification, passives at the opposite side of the transistors, can't be set with `--at` and was not run. It
+stands on the pending list.
+
+All runs are on the schematic netlists with junction areas and estimated wire loads.
+
+| bench | figure | ss, -40 °C, 1.14 V | ff, 125 °C, 1.14 V | target | run |
+|---|---|---|---|---|---|
+| osc | f_min_ghz / f_max_ghz | 7.504 / 8.796 | 7.406 / 8.225 | ≤ 7.68 / ≥ 8.0 | build/vco/osc3_sc, osc3_fh |
+| osc | overlap_min_pct | 405 | 458 | ≥ 20 | as above |
+| osc | kvco_min / kvco_max (MHz/V) | not a clean measurement (bands still settling) | 282.5 / 501.4 | 300 to 600 | as above |
+| osc | band_step_min_pct | 0.48 | 0.41 | > 0.1 | as above |
+| osc | pushing_mhz_v | +305 | -329 | within ±100 | as above |
+| osc | drift_mv_c | not a clean measurement | 2.96 | ≤ 1.8 | as above |
+| start | start_amp_min_v, 40 ns after enable | 0.0013 | not run | ≥ 0.1 | build/vco/start_sc3 |
+| pump | mismatch, no mismatch models (%) | 1.33 | 1.59 | ≤ 5 | build/cp/pump_slow_cold, pump_fast_hot |
+| pump | Icp × R over tt | 0.973 | 0.988 | within ±2 % | as above |
+| pump | rep settling at 0.55 V (ns) / overshoot (%) | 6.4 / 0.2 | 8.1 / 5.2 | | as above |
+| pfdcp | dz_gain_ratio | 1.527 | 1.343 | ≥ 0.8 | build/pfd/pfdcp_sscold, pfdcp_ffhot |
+| pfdcp | kick at 0.2 / 0.55 / 0.9 V (fC) | 2.76 / 1.95 / -0.78 | 1.38 / -0.18 / -1.55 | ≤ 10 | as above |
+| pfdcp | minimum pulse up / dn (ps) | 208 / 206 | 135 / 132 | about 100 | as above |
+| divchain | ratio at 8 and 9 GHz | 32, 32 | 32, 32 | 32 | build/c2c/sscold_fix, build/cross/ffhot |
+| divchain | c2c duty at 8 / 9 GHz (%) | 49.4 / 54.8 | 49.7 / 49.7 | 45 to 55 | as above |
+| ldo | vreg (V) / headroom (mV) | 1.018 / 122 | 0.977 / 164 | | build/cross/sscold, ffhot |
+| ldo | PSRR at 25 MHz, 6 mA / 10 mA (dB) | 15.8 / 11.3 | 17.1 / 13.0 | ≥ 10 at slow | as above |
+| ldo | least phase margin (deg) | 58.0 | 74.2 | | as above |
+| ldo | step dip (mV) | -80 | -121 | | as above |
+| startup | vregd within 2 % (µs) | 1.85 | 1.04 | ≤ 2 | as above |
+| startup | bias outputs (µA) | 16.9 to 18.8 | 21.2 to 24.5 | 20 ± 30 % | as above |
+| wincmp | worst trip error / largest hysteresis (mV) | 6.6 / 10.0 | 5.4 / 6.2 | ±10 / ≤ 10 | build/cross/sscold2, ffhot |
+| drv | edge, single-ended 20-80 % (ps) | 30.5 | 24.6 | ≤ 25 | build/cross/sscold, ffhot |
+| drv | swing a side (mV) / power (mW) | 191 / 10.3 | 231 / 16.3 | 200 / ≤ 15 | as above |
+
+## What failed and what was done
+
+- The divider chain stopped at ss and -40 °C: cml2cmos stuck at vregd while both CML stages divided. Its slicers
+  ran in subthreshold and its tail mirror in triode. The converter was mended (see the divider notes), and the
+  chain divides by 32 at both crossings and the three corners.
+- The oscillator does not start at ss and -40 °C within 40 ns, and the tuning curves there are not clean. This is
+  the project row cold_start, pending with its figures.
+- At the ss and -40 °C crossing the driver's edge is 30.5 ps and its swing 191 mV, and at ff and 125 °C it takes
+  16.3 mW. The driver is still open against its budget (pending).
+- The oscillator's pushing, drift and Kvco miss at the crossings as at the corners (pending).
+- Icp × R is 2.7 % low at ss and -40 °C (pending).
