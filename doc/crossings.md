@@ -25,8 +25,8 @@ All runs are on the schematic netlists with junction areas and estimated wire lo
 | pfdcp | dz_gain_ratio | 1.527 | 1.343 | ≥ 0.8 | build/pfd/pfdcp_sscold, pfdcp_ffhot |
 | pfdcp | kick at 0.2 / 0.55 / 0.9 V (fC) | 2.76 / 1.95 / -0.78 | 1.38 / -0.18 / -1.55 | ≤ 10 | as above |
 | pfdcp | minimum pulse up / dn (ps) | 208 / 206 | 135 / 132 | about 100 | as above |
-| divchain | ratio at 8 and 9 GHz | 32, 32 | 32, 32 | 32 | build/c2c/sscold_fix, build/cross/ffhot |
-| divchain | c2c duty at 8 / 9 GHz (%) | 49.4 / 54.8 | 49.7 / 49.7 | 45 to 55 | as above |
+| divchain | ratio at 8 and 9 GHz | 32, 32 | 32, 32 | 32 | build/c2c/sscold_fix, build/c2c/ffhot_fix (after the converter was mended) |
+| divchain | c2c duty at 8 / 9 GHz (%) | 49.4 / 54.8 | 49.5 / 49.6 | 45 to 55 | as above |
 | ldo | vreg (V) / headroom (mV) | 1.018 / 122 | 0.977 / 164 | | build/cross/sscold, ffhot |
 | ldo | PSRR at 25 MHz, 6 mA / 10 mA (dB) | 15.8 / 11.3 | 17.1 / 13.0 | ≥ 10 at slow | as above |
 | ldo | least phase margin (deg) | 58.0 | 74.2 | | as above |
