@@ -20,59 +20,37 @@ oscillator and one for the reference and feedback paths.
 
 ## Results
 
-Each figure names its run: the bench, the corner and the netlist (schematic: transistor-level xschem cells with
-junction areas and estimated wire loads). They come from `signoff sim signoff/jabfwd.toml BENCH --corner C`.
+Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
+and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
+those cells at the same corner. They are from the CI run of `signoff run signoff/jabfwd.toml` RESULTS_RUN.
 
-| row of the specification | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | ≤ 7.68 | 7.309 | 7.250 | 7.353 | osc, schematic |
-| highest frequency, highest band (GHz) | ≥ 8.0 | 8.402 | 8.443 | 8.299 | osc, schematic |
-| least band overlap (% of a step) | ≥ 20 | 165.7 | 123.2 | 215.9 | osc, schematic |
-| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.72 | 4.15 | 2.47 | pump, schematic |
-| dead-zone gain ratio | ≥ 0.8 | 1.142 | 1.102 | 1.180 | pfdcp, schematic |
-| net charge kick a cycle at zero error (fC) | ≤ 10 (plan) | -0.42 | -0.11 | -0.55 | pfdcp, schematic |
-| transistor loop locked (1 = yes) | 1 | 0 | 0 | 1 | loop, schematic |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop, schematic |
-| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | 32.000 | loop, schematic |
-| power of the locked loop, driver included (mW) | ≤ 48 at tt | 25.36 | | | loop, schematic |
-| starting phase error, fb after ref (ps) | | 52.7 | 56 | 55.1 | loop, schematic |
-| phase error over the last 20 cycles (ps) | | -35.7 ± 18.3 | ringing ±90 | -21.8 ± 1.5 | loop, schematic |
-| designed crossover at the preset point (MHz) | 4 to 6 (model row) | 7.43 | 7.49 | 4.88 | loop, schematic |
-| designed margin with the sampling delay (deg) | ≥ 45 (model row) | 47.3 | 45.8 | 49.6 | loop, schematic |
+RESULTS_TABLE
 
-The loop figures come from the CI run of the loop bench on commit ac55303. At slow that run stopped in the bench's
-own count window after the closed-loop run (since mended), and the slow figures were taken from its saved run with
-the mended measurement. The loop holds the division and corrects in the right sense at every corner. It locks at
-fast, where the preset point's gain is 323 MHz/V and the designed margin 49.6°, but it has not settled within the
-90 cycles at tt and rings at slow, where the gain is 460 to 490 MHz/V. lock_tt and lock stand on the pending list
-until the filter is redone for the highest gain of the preset points.
+The loop bench runs the split that the specification allows, because the whole transistor deck takes about an
+hour of CPU a corner. Its settling run has the oscillator and the divider chain behavioural, fitted at the corner
+(the chosen band's tuning curve and load on vctrl from the osc bench's deck, and the chain's delay from the step
+run), and every other block on transistors. It starts at the band's lock voltage with ref leading fb by 60 ps and
+runs 48 reference cycles, and gives loop.locked and the static phase error. The step run has every block on
+transistors for 14 reference cycles from the same start. Its first ten cycles give the count and the sign of the
+correction, and it gives the power. `make loop` runs the whole transistor deck with fb leading instead.
 
-The model rows (bandwidth, margin, spur, jitter, lock time, drift and the model's agreement with the transistors)
-and the logic's rows come with the behavioural model and the logic, and stand in signoff/pending until then.
-
-Figures marked schematic come from transistor-level schematics with junction areas and estimated wire loads. No
-block is drawn yet. The rows of the specification that are not met or not built yet are listed, with their
-figures and reasons, in signoff/pending, which CI prints.
+Rows not met yet, and the parts of the specification not built yet, are listed with their figures and reasons in
+signoff/pending, which CI prints. The crossing runs of each block (slow silicon in the cold, fast silicon hot at
+the low supply) are in doc/crossings.md, and the design review with the test behind each finding in
+doc/design_review.rst.
 
 ## Set-up and use
 
-On a fresh machine of this kind (ngspice, xschem, the `signoff` command and the IHP SG13G2 PDK under `$PDK_ROOT`
-installed), two commands do all the set-up and run:
+On a fresh machine of this kind (ngspice, xschem, Icarus Verilog, Yosys, Verilator, OpenVAF, the `signoff`
+command and the IHP SG13G2 PDK under `$PDK_ROOT` installed), two commands do all the set-up and run:
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt` | netlists the schematics and runs the whole transistor loop at one corner (tt, slow or fast), printing lock, the sign of the first correction, the division count and power |
-| `bash .ci/run` | installs the Python packages and any missing Debian packages, then runs `make test`: pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make loop CORNER=tt` | netlists the schematics and runs the whole transistor loop at one corner (tt, slow or fast; ss and ff also name the slow and fast corners), started at the lock voltage with fb leading by 60 ps, and prints lock, the static phase error, the sign of the first correction, the division count and power |
+| `bash .ci/run` | installs the Python packages and any missing Debian packages, then runs `make test`: pytest, then `signoff run` on signoff/jabfwd.toml, then prints signoff/pending and the run time |
 
-The loop bench measures the oscillator around the target to choose the preset band, fits the loop filter on the
-loaded vctrl node, runs the deck twice with preset holding vctrl to find where the fb edges fall, and then runs the
-closed loop for 90 reference cycles from the release of preset, with ref leading fb by 60 ps. The whole transistor
-loop takes 74 minutes of CPU a corner on one core (loop.cpu_s). That is over the 30 minutes a corner at
-which the specification allows the loop to be split into a behavioural settling run and ten transistor cycles. The
-split comes with the behavioural model, and until then the whole deck runs at every corner, so CI takes about
-80 minutes on 8 cores.
-
-Other targets: `make netlist`, `make corners` (the loop at all three corners).
+Other targets: `make netlist`, `make corners` (the whole loop at the three corners), `make model CORNER=tt`
+(the model bench alone).
 
 ## Ports
 
@@ -91,7 +69,9 @@ Other targets: `make netlist`, `make corners` (the loop at all three corners).
 | vctrl | out | control voltage, for test |
 | outp, outn | out | forwarded clock, CML into 100 Ω differential |
 
-The logic's own ports come with the logic.
+The logic, jabfwd_ctrl in rtl/, has the ports of the plan's Logic section, listed with its register map in
+doc/notes/logic.md. It is not yet placed above the analog top, and clk and fb4 still need level shifting to its
+1.2 V supply.
 
 ## Tools
 
@@ -99,7 +79,9 @@ The logic's own ports come with the logic.
 |---|---|
 | ngspice 45 with the PDK's OSDI models | every bench |
 | xschem | netlists the leaf schematics in cells/ |
-| Python 3.11 with numpy, scipy, pytest and matplotlib | bench scripts, measurements (the jabfwd package), tests and plots |
+| Python 3.11 with numpy, scipy, pytest and matplotlib | bench scripts, measurements and fits (the jabfwd package), tests and plots |
+| Icarus Verilog, Yosys (read_slang) and Verilator | the logic's reset test, its synthesis check and its cosimulation build |
+| OpenVAF | compiles the model's Verilog-A oscillator |
 | `signoff` | the project's sign-off command. It runs the benches at the corners and judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list |
 
 ## Layout of the project
@@ -108,9 +90,10 @@ The logic's own ports come with the logic.
 |---|---|
 | cells/ | leaf xschem schematics |
 | spice/ | divchain, the coil model and the jabfwd top |
-| model/ | behavioural stand-ins for the blocks |
+| rtl/ | the logic, jabfwd_ctrl, with its cosimulation wrapper and testbenches |
+| model/ | the behavioural model (Verilog-A oscillator and deck) and the stand-ins of the loop's settling run |
 | benches/ | bench scripts and design decks |
 | jabfwd/ | Python package of measurements and the loop-filter calculation |
 | tests/ | pytest, with cases/ |
 | signoff/ | configuration, the copy of the locked limits, and pending |
-| doc/ | design review table, design notes and plots |
+| doc/ | design review table, crossing runs, design notes and plots |
