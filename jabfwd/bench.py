@@ -8,10 +8,11 @@ from jabfwd.spicetext import kit_cells, subcircuits
 KIT_CALL = re.compile(r"(?im)^x\S*\s.*?\b(sg13g2_[a-z0-9_]+)\s*$")
 WRDATA = re.compile(r"(?im)^\s*wrdata\s+(\S+)")
 
-# ngspice can print an error and still exit 0, so its log is scanned as well. A failed gmin stepping is
-# only a warning, because ngspice goes on to source stepping, whose own failure is caught.
+# ngspice can print an error and still exit 0, so its log is scanned as well. A singular matrix at the
+# first operating-point try and a failed gmin stepping are only warnings, because ngspice goes on to gmin
+# or source stepping, whose own failure is caught.
 FAILURE = re.compile(r"\berror|fatal|aborted|failed|singular|timestep too small", re.I)
-GMIN_WARNING = re.compile(r"^warning: (dynamic|true) gmin stepping failed$", re.I)
+RECOVERED = re.compile(r"warning: ((dynamic|true) gmin stepping failed|singular matrix:\s+check node \S+)", re.I)
 
 
 class BenchError(RuntimeError):
@@ -59,7 +60,7 @@ def setup(bench=None, cells=None):
 def failures(log):
     """Lines of an ngspice log that void its run."""
     lines = [line.strip() for line in log.splitlines()]
-    return [line for line in lines if FAILURE.search(line) and not GMIN_WARNING.match(line)]
+    return [line for line in lines if FAILURE.search(RECOVERED.sub("", line))]
 
 
 def run(folder, name, deck):

@@ -48,6 +48,27 @@ def test_gmin_warning_alone_does_not_void_a_run():
     assert bench.failures(log) == []
 
 
+def test_singular_matrix_before_gmin_stepping_does_not_void_a_run():
+    log = ("Warning: singular matrix:  check node xvco.vg0\n\nNote: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\n")
+    assert bench.failures(log) == []
+
+
+def test_singular_matrix_in_the_transient_voids_a_run():
+    log = "Warning: singular matrix:  check node xvco.vg0\nError: singular matrix, simulation aborted\n"
+    assert bench.failures(log) == ["Error: singular matrix, simulation aborted"]
+
+
+def test_recovered_warning_glued_to_a_model_warning_does_not_void_a_run():
+    log = "OSDI(debug) n.x1: WARNING: V(i1,c) voltage is greater than specified by vmaxWarning: Dynamic gmin stepping failed\n"
+    assert bench.failures(log) == []
+
+
+def test_error_on_the_line_of_a_recovered_warning_voids_a_run():
+    log = "Error: no convergence Warning: Dynamic gmin stepping failed\n"
+    assert bench.failures(log) == [log.strip()]
+
+
 def test_failed_source_stepping_voids_a_run():
     log = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
            "Error: iteration limit reached\n")
