@@ -22,9 +22,41 @@ oscillator and one for the reference and feedback paths.
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
-those cells at the same corner. They are from the CI run of `signoff run signoff/jabfwd.toml` RESULTS_RUN.
+those cells at the same corner. They come from the full `signoff run signoff/jabfwd.toml` of commit f6f7ef6 in the working tree (run A), and the
+model bench's figures at tt and fast from `signoff sim signoff/jabfwd.toml model --corner tt,fast` of commit
+95f3b35 (run B), whose model bench had failed in run A on a warning that the benches now pass over. Run A
+predates the repair of the CML-to-CMOS converter for the slow and cold crossing, which run B's cells include.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.548 | 7.474 | 7.568 | osc, schematic, A |
+| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.559 | 8.562 | 8.473 | osc, schematic, A |
+| least band overlap (% of a step) | ≥ 20 | 401 | 369 | 469 | osc, schematic, A |
+| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 333.8 | 304.4 | 303.7 | osc, schematic, A |
+| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 582.6 | 575.3 | 609.3 (pending) | osc, schematic, A |
+| least band step (%, project row) | ≥ 0.1 | 0.49 | 0.54 | 0.44 | osc, schematic, A |
+| start, least swing 40 ns after enable at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.273 / 0.301 | 0.001 / 0.070 (pending) | 0.459 / 0.388 | start, schematic, A |
+| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, A |
+| dead-zone gain ratio | ≥ 0.8 | 2.29 | 2.08 | 2.38 | pfdcp, schematic, A |
+| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | 1.64 | -1.44 | 6.45 | pfdcp, schematic, A |
+| crossover at the centre Kvco (MHz) | 4 to 6 at tt | 5.15 | 4.86 | 5.22 | model, A (slow), B |
+| phase margin, lesser end of the Kvco range (deg) | ≥ 45 | 47.6 | 47.0 | 47.0 | model, A (slow), B |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.6 | 16.6 | 18.7 | model, A (slow), B |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.454 / 0.816 | 0.498 / 0.639 | 0.331 / 0.809 | model, A (slow), B |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, A (slow), B |
+| loop locked (1 = yes) | 1 | 1 | 1 | 1 | loop settling run, schematic, A |
+| static phase error in lock, fb after ref (ps) | | 7.6 | -3.0 | 8.9 | loop settling run, schematic, A |
+| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, A |
+| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | 32.000 | loop step run, schematic, A |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.1 | 23.3 | 29.5 | loop step run, schematic, A |
+| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, A |
+| reference spur, random and deterministic jitter, model against transistors, logic bench, flow | | pending | | | not built |
+
+The loop bench fits the filter at each corner and gives, with Icp at 200 µA and the half-period sampling delay,
+52.2 and 51.3° at the two ends of the chosen band's Kvco at tt (53.1 and 50.3° at slow, 49.9 and 50.9° at fast),
+with the crossover at 5.0, 5.2 and 4.8 MHz. Each loop run took 3036, 2932 and 3030 s of CPU at tt, slow and fast
+in run A, with every core of the machine busy: the settling run 1627, 1646 and 1581 s and the step run 1152, 1052
+and 1216 s, each under 30 minutes.
 
 The loop bench runs the split that the specification allows, because the whole transistor deck takes about an
 hour of CPU a corner. Its settling run has the oscillator and the divider chain behavioural, fitted at the corner

@@ -125,40 +125,43 @@ out moving during the overlap.
 
 ## Results
 
-From `signoff sim signoff/jabfwd.toml loop --corner tt --out build/loop/tt` and the same at slow, on the
-schematics of the branch before the new pfd and cp were merged (first pfd and cp, first oscillator), with the
-split run and ref leading by 60 ps. The fast corner was not run.
+The loop now locks at the three corners. The figures come from the full `signoff run signoff/jabfwd.toml` of
+commit f6f7ef6 (segmented varactor, new pfd and cp, the filter resized for the new oscillator, the fb stand-in's
+kit-inverter output), with the split run and ref leading by 60 ps. That run predates the repair of cml2cmos for
+the slow and cold crossing.
 
-| figure | run | tt | slow |
-|---|---|---|---|
-| preset band, lock voltage (V) | tuning | 10, 0.440 | 10, 0.463 |
-| Kvco at lock, over the window (MHz/V) | tuning | 491, 21 to 515 | 456, 22 to 475 |
-| R, C1, C2 in all (kOhm, pF, pF) | filter | 18.31, 5.50, 0.686 | 20.51, 6.05, 0.676 |
-| fc at the window's mean Kvco, at lock (MHz) | filter | 2.10, 7.25 | 2.15, 7.36 |
-| margin at the window's ends, at lock (deg) | filter | 22.5 and 44.9, 45.5 | 27.1 and 44.2, 44.8 |
-| first error, ps | step | 60.9 | 60.9 |
-| sign_ok | step | 1 | 1 |
-| vco_cycles_per_ref | step | 32.000 | 32.000 |
-| power_mw | step | 25.31 | 22.48 |
-| chain delay (ps) | step | 749 | 885 |
-| locked | settle | 0 (spread 8.2 ps) | 0 (spread 17.0 ps) |
-| static_error_ps | settle | 31.6 | 33.6 |
-| step_cpu_s, settle_cpu_s | both | 1657, 1857 | 1650, 1833 |
+| figure | run | tt | slow | fast |
+|---|---|---|---|---|
+| preset band, lock voltage (V) | tuning | 8, 0.487 | 8, 0.571 | 9, 0.474 |
+| Kvco at lock, over the window (MHz/V) | tuning | 370, 352 to 507 | 404, 334 to 493 | 372, 369 to 522 |
+| R, C1, C2 in all (kOhm, pF, pF) | filter | 13.02, 7.68, 0.808 | 14.55, 8.45, 0.853 | 11.65, 6.91, 0.756 |
+| fc at the mean Kvco (MHz) | filter | 4.98 | 5.16 | 4.82 |
+| margin at the ends of the Kvco range (deg) | filter | 52.2, 51.3 | 53.1, 50.3 | 49.9, 50.9 |
+| first error (ps) | step | 61.0 | 60.9 | 60.8 |
+| sign_ok | step | 1 | 1 | 1 |
+| vco_cycles_per_ref | step | 32.000 | 32.000 | 32.000 |
+| power_mw | step | 26.1 | 23.3 | 29.5 |
+| chain delay (ps) | step | 737 | 856 | 593 |
+| locked | settle | 1 | 1 | 1 |
+| static_error_ps | settle | 7.6 | -3.0 | 8.9 |
+| linear_gap_pct | settle | 47.1 | 47.0 | 35.0 |
+| step_cpu_s, settle_cpu_s | both | 1152, 1627 | 1052, 1646 | 1216, 1581 |
 
-The step run shows the ringing of the transistor pump at both corners. At tt the error rises from 61 to 85 ps
-while the oscillator runs below the osc bench's curve, swings to -84 ps at cycle 17 and is still at -34 ps after
-30 cycles. The tt settling run is in doc/lock_tt.png beside the linear loop with the same values
-(`python3 doc/plots/lock.py build/loop/tt/spec/loop/tt`).
+doc/lock_tt.png shows the tt settling run beside the linear loop with the same fitted values
+(`python3 doc/plots/lock.py build/signoff/jabfwd/spec/loop/tt`). The loop settles in about 100 ns, faster than
+the linear loop, and holds about 8 ps from there. The gap to the linear response (47 % of the step at tt) comes
+from the detector and pump's gain near lock, which the pfdcp bench puts at about twice its large-signal gain
+(616 against 264 uA at tt). The linear equations use the large-signal Icp, so they understate the loop's gain in
+lock. The comparison with the model's own phase-step response is not built yet.
 
-With the new pfd and cp from main (run E, settling run at tt with the preset above and 0.600 pF of C2 in all),
-the loop no longer rings: the last 20 cycles hold within 1.6 ps. The charge on vctrl follows the present error
-and not the previous one, but a fixed part of about -20 fC a cycle holds fb 56 ps late, over the 50 ps that lock
-allows, so locked is still 0. The offset belongs to the new detector and pump pair in the loop and was not traced
-further here.
+Before these changes, on the first pfd and cp and the first oscillator (`signoff sim signoff/jabfwd.toml loop
+--corner tt` and slow on the loop branch), the settling run rang and gave locked = 0 with 31.6 and 33.6 ps of
+static error at tt and slow. On the new pfd and cp with the bridge's 20 ps edge on fb (run E) it held within
+1.6 ps but 56 ps late, which the stand-in's kit-inverter output took away.
 
 ## Run time
 
 The whole transistor deck of about 610 devices takes 2.5 ps steps (50 a cycle at 8 GHz), almost all of the time
-in the PSP models. At tt the tuning took 184 s of CPU, the step run 1657 s and the settling run 1857 s, 3707 s in
-all (loop.cpu_s), with every core of the machine busy. The settling run is over the 30 minutes a corner by about
-a minute, and the step run under it. Both would need fewer cycles or a cheaper deck to hold the limit with margin.
+in the PSP models. In the full run of f6f7ef6, with every core of the machine busy, the loop bench took 3036, 2932
+and 3030 s of CPU at tt, slow and fast (loop.cpu_s). The settling run of 48 cycles took 1581 to 1646 s and the step
+run of 14 cycles 1052 to 1216 s, each under the 30 minutes a corner at which the specification allows the split.
