@@ -1,16 +1,20 @@
 # Loop filter (lf)
 
 The filter is a series rppd resistor R with C1 from vctrl to vss, and C2 from vctrl to vss. All three are kit
-devices and carry their own process corners. The cell now holds R 18.5 kOhm, C1 5.5 pF and an own C2 of 0.07 pF,
-sized for the first oscillator (see the loop notes). It will be resized for the segmented varactor as set out
-below.
+devices and carry their own process corners. The cell holds R 13.2 kOhm, C1 7.67 pF and an own C2 of 0.5 pF,
+sized for the segmented varactor as set out below.
 
 | device | value | size |
 |---|---|---|
-| R1 (rppd) | 18.5 kOhm | w = 1 um, l = 71.3 um |
-| C1 (cap_cmim) | 5.5 pF | 4 x 30.2 um x 30.2 um |
-| C2 (cap_cmim) | 0.07 pF | 7 um x 7 um |
+| R1 (rppd) | 13.2 kOhm | w = 1 um, l = 50.9 um |
+| C1 (cap_cmim) | 7.67 pF | 4 x 35.7 um x 35.7 um |
+| C2 (cap_cmim) | 0.5 pF | 18.2 um x 18.2 um |
 | M1 (sg13_lv_nmos) | preset switch | w = 4 um, l = 0.3 um |
+
+The loop bench fits R, C1 and the loaded node at each corner. In the full signoff run of f6f7ef6 they came to
+13.02, 14.55 and 11.65 kOhm, 7.68, 8.45 and 6.91 pF, and 0.808, 0.853 and 0.756 pF of C2 in all at tt, slow and
+fast, of which the cell's own C2 is 0.507, 0.557 and 0.457 pF. The first cell held R 18.5 kOhm, C1 5.5 pF and
+0.07 pF of own C2 for the first oscillator.
 
 ## Design for the segmented varactor
 
@@ -31,8 +35,9 @@ C2 in all includes every load on vctrl: the varactor, the two comparator inputs,
 The drawn C2 is what is left after the loads measured at the lock voltage. The loop bench measures them on the
 loaded node at each corner (loop.filter_c2_pf, loop.vco_load_pf). With the first oscillator at tt they came to
 0.60 pF at 0.44 V, of which the varactor took 0.37 pF, which would leave only 0.25 pF to draw. The drawn sizes
-follow once the segmented oscillator's load is measured. At about 258 Ohm a square for rppd at w = 1 um and
-1.5 fF/um² for cap_cmim, R is l = 50.9 um and C1 is 4 x 35.7 um x 35.7 um.
+were set for about 0.35 pF of load at the lock voltages (the segmented varactor's 0.14 to 0.31 pF, the
+comparators' 65 fF, the pump and the wire), which leaves 0.5 pF to draw. At about 258 Ohm a square for rppd at
+w = 1 um and 1.5 fF/um² for cap_cmim, R is l = 50.9 um and C1 is 4 x 35.7 um x 35.7 um.
 
 ## Preset switch
 
