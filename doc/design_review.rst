@@ -108,10 +108,14 @@ still missed, it is on the pending list with its figure.
        the loop followed its equations to within 0.9 ps rms. The pump was rebuilt with a replica loop that settles
        in 3.9 to 8.1 ns at 0.55 V with at most 5.2 % overshoot, against 34 to 42 ns and 21 %. On the new detector
        and pump the settling run settles within 1.6 ps. The detector's minimum pulse came down from 245/341/172 ps
-       to 151/212/108 ps (tt/slow/fast).
+       to 138/192/98 ps (tt/slow/fast). The settling run's fb stand-in now leaves through kit inverters on
+       vregd, because its 20 ps bridge edge against ref's CMOS edge had held fb 56 ps late at the detector's
+       input threshold.
      - The loop bench's settling run at every corner prints loop.locked, loop.static_error_ps and
-       loop.linear_gap_pct against the linear response with the fitted values. The runs of the search are in the
-       loop notes.
+       loop.linear_gap_pct against the linear response with the fitted values. In the full signoff run of
+       f6f7ef6 it locks at tt, slow and fast with 7.6, -3.0 and 8.9 ps of static error. It settles faster than
+       the linear loop (gap 35 to 47 % of the step), because the detector and pump's gain near lock is about
+       twice their large-signal gain (pending). The runs of the search are in the loop notes.
    * - R2
      - high
      - The bench released preset at vmid while the chosen band locked at 0.46 V, a frequency step on top of the
@@ -142,8 +146,9 @@ still missed, it is on the pending list with its figure.
      - CI runs the split that the specification allows: a settling run with the oscillator and dividers
        behavioural and fitted at the corner (48 reference cycles) and a step run of 14 cycles with every block on
        transistors, whose first ten give the count and the sign. make loop keeps the whole deck.
-     - The loop bench prints tuning_cpu_s, step_cpu_s, settle_cpu_s and cpu_s. The 30-cycle step run of the
-       plan comes with the model comparison (pending).
+     - The loop bench prints tuning_cpu_s, step_cpu_s, settle_cpu_s and cpu_s: 1052 to 1216 s for the step
+       run and 1581 to 1646 s for the settling run in the full run of f6f7ef6. The 30-cycle step run of the plan
+       comes with the model comparison (pending).
    * - R6
      - medium
      - The spur came from the fref component of vctrl on the real filter, which the net charge alone does not
