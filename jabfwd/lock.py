@@ -28,15 +28,24 @@ def lock_state(errors, window, spread, offset):
 
 
 def cycles_per_ref(vco_edges, fb_edges, start):
-    """Oscillator edges counted between the first and last fb edge after start, per fb cycle."""
+    """Oscillator edges counted between the first and last fb edge after start, per fb cycle.
+
+    Each fb edge is moved back by the same time, so that the first one falls midway between two oscillator
+    edges. An fb edge that lands within a few ps of an oscillator edge would otherwise count 31 or 33 as the
+    divider's delay drifts by a few ps a cycle, though the chain still divides by 32.
+    """
     vco_edges = np.asarray(vco_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
     fb_edges = fb_edges[fb_edges >= start]
     if fb_edges.size < 2:
         raise ValueError(f"{fb_edges.size} fb edges after {start}, need 2")
-    if vco_edges.size == 0 or vco_edges[0] > fb_edges[0] or vco_edges[-1] < fb_edges[-1]:
+    if vco_edges.size < 2 or vco_edges[1] > fb_edges[0] or vco_edges[-1] < fb_edges[-1]:
         raise ValueError("the oscillator edges do not span the fb cycles")
-    counts = np.diff(np.searchsorted(vco_edges, fb_edges))
+    after = int(np.searchsorted(vco_edges, fb_edges[0]))
+    before = vco_edges[after - 1]
+    period = vco_edges[after] - before
+    shift = (fb_edges[0] - before) - 0.5 * period
+    counts = np.diff(np.searchsorted(vco_edges, fb_edges - shift))
     return float(counts.mean()), counts
 
 

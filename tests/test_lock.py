@@ -90,6 +90,23 @@ def test_count_catches_a_wrong_ratio():
     assert lock.cycles_per_ref(vco, fb, 0.0)[0] == 16
 
 
+def test_count_holds_when_fb_lands_on_an_oscillator_edge_and_drifts():
+    vco = np.arange(0, 100e-9, 125e-12)
+    fb = np.arange(10e-9, 90e-9, 32 * 125e-12) - 1e-12 + 3e-12 * np.arange(20)
+    mean, counts = lock.cycles_per_ref(vco, fb, 0.0)
+    assert np.all(counts == 32)
+    assert mean == 32
+
+
+def test_count_catches_one_long_cycle():
+    vco = np.arange(0, 100e-9, 125e-12)
+    fb = np.arange(10e-9, 90e-9, 32 * 125e-12) + 10e-12
+    fb[5:] += 125e-12
+    mean, counts = lock.cycles_per_ref(vco, fb, 0.0)
+    assert list(counts[3:6]) == [32, 33, 32]
+    assert mean == pytest.approx(32 + 1 / 19)
+
+
 def test_count_without_enough_oscillator_raises():
     with pytest.raises(ValueError):
         lock.cycles_per_ref(np.arange(20e-9, 30e-9, 125e-12), np.array([10e-9, 14e-9]), 0.0)

@@ -123,6 +123,13 @@ out moving during the overlap.
   whose sources and drains sit on it behind only C2, while the osc bench drives vctrl from an ideal source. The
   step run therefore starts off frequency although the settling run, built on the osc bench's curve, does not.
 
+- The CI run of 95f3b35 on a clean clone gave vco_cycles_per_ref = 32.100 at tt and slow, and failed the row
+  divide_count. Each fb period there was 32 oscillator periods within a few ps, but the fb edges fell within
+  about 4 ps of an oscillator edge while the chain's delay drifted by about 4 ps a cycle after the start, so one
+  interval counted 33 edges. The count now moves every fb edge back by one time that puts the first one midway
+  between two oscillator edges. On that run's own step waveforms it gives 32 in each of the ten cycles at tt,
+  slow and fast, where the old count gave one 33 at each corner. The whole CI has not been run again since.
+
 ## Results
 
 The loop now locks at the three corners. The figures come from the full `signoff run signoff/jabfwd.toml` of
