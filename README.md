@@ -26,6 +26,11 @@ those cells at the same corner. They come from the full `signoff run signoff/jab
 model bench's figures at tt and fast from `signoff sim signoff/jabfwd.toml model --corner tt,fast` of commit
 95f3b35 (run B), whose model bench had failed in run A on a warning that the benches now pass over. Run A
 predates the repair of the CML-to-CMOS converter for the slow and cold crossing, which run B's cells include.
+The CI run of 95f3b35 on a clean clone (3697 s) gave the same model figures and locked the loop at every corner
+(static error 7.7 and -3.0 ps at tt and slow, power 26.2 mW at tt), but it ended SIGNOFF FAIL: the division count
+read 32.100 at tt and slow, where one of the ten fb cycles counted 33 oscillator edges because fb fell within a
+few ps of an oscillator edge while the divider's delay drifted. The count was mended in b2264ff and gives 32 in
+every cycle on that run's own waveforms (loop notes), but CI has not been run on it yet.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
