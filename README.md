@@ -30,7 +30,8 @@ The CI run of 95f3b35 on a clean clone (3697 s) gave the same model figures and 
 (static error 7.7 and -3.0 ps at tt and slow, power 26.2 mW at tt), but it ended SIGNOFF FAIL: the division count
 read 32.100 at tt and slow, where one of the ten fb cycles counted 33 oscillator edges because fb fell within a
 few ps of an oscillator edge while the divider's delay drifted. The count was mended in b2264ff and gives 32 in
-every cycle on that run's own waveforms (loop notes), but CI has not been run on it yet.
+every cycle on that run's own waveforms (loop notes). The step run alone on b2264ff gives 32.000 at every corner,
+but the whole CI has not been run on it yet.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|

@@ -128,7 +128,9 @@ out moving during the overlap.
   about 4 ps of an oscillator edge while the chain's delay drifted by about 4 ps a cycle after the start, so one
   interval counted 33 edges. The count now moves every fb edge back by one time that puts the first one midway
   between two oscillator edges. On that run's own step waveforms it gives 32 in each of the ten cycles at tt,
-  slow and fast, where the old count gave one 33 at each corner. The whole CI has not been run again since.
+  slow and fast, where the old count gave one 33 at each corner. The step run alone on b2264ff
+  (`JABFWD_LOOP="--runs step" signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast`) gives 32.000 and
+  sign_ok 1 at every corner. The whole CI has not been run again since.
 
 ## Results
 
