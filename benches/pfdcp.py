@@ -119,17 +119,24 @@ wrdata {name}.txt v(ref) v(fb) v(out)
     return lower(measure.read_wrdata(folder / f"{name}.txt"))
 
 
-def ripple(data, offset, vlogic):
-    """vctrl's component at fref over the last cycles, its peak-to-peak over the last cycle and its drift a cycle."""
+def held_edges(data, phase, vlogic, cycles, label):
+    """ref rising edges of a run, after checking that fb followed them at the wanted phase every cycle."""
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], vlogic / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], vlogic / 2, "rise")
-    if ref.size < SPUR_CYCLES or fb.size < SPUR_CYCLES:
-        raise BenchError(f"spur run: {ref.size} ref and {fb.size} fb edges, expected {SPUR_CYCLES}")
+    if ref.size < cycles or fb.size < cycles:
+        raise BenchError(f"{label}: {ref.size} ref and {fb.size} fb edges, expected {cycles}")
     error = measure.phase_error(ref, fb)
-    if np.max(np.abs(error - offset)) > 0.5e-12:
-        raise BenchError(f"spur run: offset {error.min() * 1e12:.2f} to {error.max() * 1e12:.2f} ps, "
-                         f"wanted {offset * 1e12:.2f} ps")
+    if np.max(np.abs(error - phase)) > 0.5e-12:
+        raise BenchError(f"{label}: measured {error.min() * 1e12:.2f} to {error.max() * 1e12:.2f} ps, "
+                         f"wanted {phase * 1e12:.2f} ps")
+    return ref
+
+
+def ripple(data, offset, vlogic):
+    """vctrl's component at fref over the last cycles, its peak-to-peak over the last cycle and its drift a cycle."""
+    t = data["time"]
+    ref = held_edges(data, offset, vlogic, SPUR_CYCLES, "spur run")
     # windows end in the quiet half period before the last ref edge
     stop = ref[-1] - SPUR_PERIOD / 2
     # The offset nulls the charge with out held, not on the filter, so vctrl still drifts slowly and the
@@ -145,13 +152,7 @@ def ripple(data, offset, vlogic):
 
 def net_charge(data, phase, vlogic):
     t = data["time"]
-    ref = measure.crossings(t, data["v(ref)"], vlogic / 2, "rise")
-    fb = measure.crossings(t, data["v(fb)"], vlogic / 2, "rise")
-    if ref.size < CYCLES or fb.size < CYCLES:
-        raise BenchError(f"phase {phase * 1e12:g} ps: {ref.size} ref and {fb.size} fb edges, expected {CYCLES}")
-    error = measure.phase_error(ref, fb)
-    if np.max(np.abs(error - phase)) > 0.5e-12:
-        raise BenchError(f"phase {phase * 1e12:g} ps: measured {error.min() * 1e12:.2f} to {error.max() * 1e12:.2f} ps")
+    ref = held_edges(data, phase, vlogic, CYCLES, f"phase {phase * 1e12:g} ps")
     # cycles are cut in the quiet half period, well clear of both pulses
     bounds = ref - PERIOD / 2
     bounds = np.append(bounds, bounds[-1] + PERIOD)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import measure, osc  # noqa: E402
-from jabfwd.bench import run  # noqa: E402
+from jabfwd.bench import run, setup  # noqa: E402
 from osc import compose, loads  # noqa: E402
 
 BANDS = (0, 15)
@@ -78,15 +77,10 @@ wrdata {data} {names}
 # MAIN
 
 def main():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"start: {', '.join(missing)} not set; run through signoff")
-    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    cells, present = compose(os.environ["SIGNOFF_NETLIST"], folder, ("bias", "ldo", "vco"))
+    folder, header, netlist, vdd, vref = setup("start")
+    cells, present = compose(netlist, folder, ("bias", "ldo", "vco"))
     data = folder / "start.txt"
-    run(folder, "start", deck(cells, present, os.environ["SIGNOFF_HEADER"], vdd, vref, data))
+    run(folder, "start", deck(cells, present, header, vdd, vref, data))
     wave = measure.read_wrdata(data)
     amplitudes = {band: osc.amplitude_at(wave["time"], wave[f"vdiff{band}"], T_MEASURE, WINDOW) for band in BANDS}
     for band, value in amplitudes.items():
