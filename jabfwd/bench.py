@@ -51,8 +51,29 @@ def setup(bench=None, cells=None):
             raise BenchError(f"no file {path}")
     if cells:
         require(netlist.read_text(), cells, f"netlist {netlist}")
-    return (Path(os.environ["SIGNOFF_DIR"]), header, netlist,
-            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    passives = os.environ.get("JABFWD_PASSIVES")
+    if passives:
+        header = folder / f"header_passives_{passives}.spice"
+        header.write_text(passive_corner(Path(os.environ["SIGNOFF_HEADER"]).read_text(), passives))
+    return folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
+
+
+def passive_corner(header, side):
+    """The header with the resistors' and capacitors' model sections set to side (typ, wcs or bcs).
+
+    signoff's --at res=... sets a parameter but leaves the .lib sections of the corner, so the crossing
+    with the passives opposite the transistors is made here, for design runs.
+    """
+    if side not in ("typ", "wcs", "bcs"):
+        raise BenchError(f"no passive corner {side!r}; typ, wcs or bcs")
+    text = header
+    for library, prefix in (("cornerRES.lib", "res"), ("cornerCAP.lib", "cap")):
+        text, count = re.subn(rf"(?m)^(\.lib\s+\S*{re.escape(library)}\s+){prefix}_\w+\s*$",
+                              rf"\g<1>{prefix}_{side}", text)
+        if count != 1:
+            raise BenchError(f"the header has {count} .lib lines of {library}, not one")
+    return text
 
 
 # SIMULATION

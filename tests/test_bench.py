@@ -127,3 +127,36 @@ def test_required_cells_and_kit_cells():
     cells = bench.kit(text, ["sg13g2_tiehi"])
     assert cells.lower().count(".subckt sg13g2_inv_2 ") == 1
     assert cells.lower().count(".subckt sg13g2_tiehi ") == 1
+
+
+# PASSIVE CORNER
+
+HEADER = """* fast
+.lib /kit/models/cornerMOSlv.lib mos_ff
+.lib /kit/models/cornerRES.lib res_bcs
+.lib /kit/models/cornerCAP.lib cap_bcs
+.lib /kit/models/cornerHBT.lib hbt_bcs
+.temp -40
+"""
+
+
+def test_passives_move_to_the_other_side_alone():
+    text = bench.passive_corner(HEADER, "wcs")
+    assert ".lib /kit/models/cornerRES.lib res_wcs\n" in text
+    assert ".lib /kit/models/cornerCAP.lib cap_wcs\n" in text
+    assert "mos_ff" in text and "hbt_bcs" in text and "res_bcs" not in text
+
+
+def test_passives_back_to_their_own_side():
+    text = bench.passive_corner(HEADER.replace("bcs", "wcs"), "bcs")
+    assert "res_bcs" in text and "cap_bcs" in text and "hbt_wcs" in text
+
+
+def test_passives_of_a_header_without_their_lines_fail():
+    with pytest.raises(bench.BenchError, match="cornerCAP"):
+        bench.passive_corner(HEADER.replace(".lib /kit/models/cornerCAP.lib cap_bcs\n", ""), "wcs")
+
+
+def test_unknown_passive_corner_fails():
+    with pytest.raises(bench.BenchError):
+        bench.passive_corner(HEADER, "slow")
