@@ -90,6 +90,18 @@ command and the IHP SG13G2 PDK under `$PDK_ROOT` installed), two commands do all
 Other targets: `make netlist`, `make corners` (the whole loop at the three corners), `make model CORNER=tt`
 (the model bench alone).
 
+## Planted faults
+
+`signoff run` applies each patch in tests/faults/ to a copy of the project, rebuilds the netlists and reruns the
+row named, which must then fail. Each patch begins by saying it is a deliberate test bug.
+
+| patch | slip | row that catches it | figure with the slip |
+|---|---|---|---|
+| cp_replica_finger | the pump's replica sink drawn with six fingers where it needs five | pump_mismatch | 16.6 to 22.3 % over the 90 samples, slow worst |
+| lf_half_resistor | the filter's R drawn at half its length | loop_bandwidth | R 6.58 kΩ, crossover 3.51 MHz at tt (margin 35.0°) |
+
+The figures come from signoff's faults check run alone on commit bde9798.
+
 ## Ports
 
 | port | direction | function |
@@ -132,6 +144,6 @@ doc/notes/logic.md. It is not yet placed above the analog top, and clk and fb4 s
 | model/ | the behavioural model (Verilog-A oscillator and deck) and the stand-ins of the loop's settling run |
 | benches/ | bench scripts and design decks |
 | jabfwd/ | Python package of measurements and the loop-filter calculation |
-| tests/ | pytest, with cases/ |
+| tests/ | pytest, with cases/ and the planted faults in faults/ |
 | signoff/ | configuration, the copy of the locked limits, and pending |
 | doc/ | design review table, crossing runs, design notes and plots |
