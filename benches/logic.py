@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from jabfwd import logic, measure  # noqa: E402
+from jabfwd.bench import BenchError, run  # noqa: E402
+from model import cosim_library, osdi  # noqa: E402
+
+# STATED LOOP
+# The logic is judged once, so the loop around it is the model with stated values rather than one corner's
+# fit: the model's detector, dividers and 200 uA pump, this tuning law, and the plan's filter as plain R and C
+# with a behavioural preset switch. The kit's lf cell in its place doubled the bench's CPU time.
+CENTRE = 7.84e9          # band 8 at vmid
+BAND_STEP = 0.007
+KVCO = 300e6             # the least gain the oscillator may have, where a band step is widest
+TRACKING = (0.22, 0.88)
+CALIBRATION = (0.39, 0.65)
+INWARD = 0.010           # every threshold moved into its window
+HYSTERESIS = 0.010
+SEARCH_SLACK = 1e-3      # beyond one count, for the integration error and the last edge
+FILTER = {"r": 14e3, "c1": 7.2e-12, "c2": 0.8e-12}
+PRESET_ON = 2e-3         # S, the switch's conductance
+
+RELEASE = 200e-9
+LOCK_LIMIT = 25e-6
+STEP = 60e-12            # trap slows fbosc by (w h)^2 / 12, 0.07 % at this bound
+GRID = 5e-9
+READS = (("band", 1), ("status", 2), ("state", 7))
+READ_SPACING = 300e-9
+
+DRIFT = -0.0135          # oscillator change over the ramp, vctrl from 0.55 to 0.90 V
+DRIFT_START, DRIFT_END = 18e-6, 21e-6
+JUMP = -0.05
+JUMP_AT = 18.5e-6
+SLOW = 0.92              # the cal_fail case's oscillator against the stated law
+
+
+def cases(law):
+    """Every case as (name, kind, fref, start phase, settings)."""
+    listed = []
+
+    # DR2: one band step above band 8 at vmid, in 5 MHz steps
+    base = logic.frequency(law, 8, logic.VMID)
+    for offset in range(0, 55, 5):
+        listed.append((f"dr2_{offset:02d}mhz", "calibrate", (base + offset * 1e6) / 32, 0.0, {}))
+
+    # DR3: 0.1 % either side of the search boundaries at bands 6 and 10, one side at each start phase
+    for band in (6, 10):
+        edge = logic.frequency(law, band, logic.VMID)
+        for sign, phase in ((-1, 0.0), (1, math.pi)):
+            listed.append((f"dr3_b{band}{'+' if sign > 0 else '-'}_p{int(phase > 0)}", "calibrate",
+                           edge * (1 + sign * 1e-3) / 32, phase, {}))
+
+    # Calibration can't succeed: the oscillator runs 8 % slow, so no band reaches 8.0 GHz
+    listed.append(("cal_fail_slow", "cal_fail", 250e6, 0.0, {"scale": SLOW, "end": 16e-6}))
+
+    # Drift after lock, link idle and busy, then a jump beyond the pump's reach. The target puts band 8's
+    # lock voltage at 0.55 V, so lock comes without a check step and well before the ramp.
+    settled = logic.frequency(law, 8, 0.55)
+    drift = {"ramp": (DRIFT_START, DRIFT_END, DRIFT), "end": 25.5e-6}
+    listed.append(("drift_idle", "drift_idle", settled / 32, 0.0, dict(drift, idle=True)))
+    listed.append(("drift_busy", "drift_busy", settled / 32, 0.0, dict(drift, idle=False)))
+    listed.append(("loss_jump", "loss", settled / 32, 0.0,
+                   {"ramp": (JUMP_AT, JUMP_AT + 10e-9, JUMP), "end": 22e-6, "idle": True}))
+    return listed
+
+
+# DECK
+
+def thresholds(window):
+    low, high = window
+    return low + INWARD, high - INWARD
+
+
+def source_pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def read_sources(end):
+    """cfg_req toggles and cfg_addr for the reads at the end of a run."""
+    times = [end - (len(READS) - index) * READ_SPACING for index in range(len(READS))]
+    request = [(0.0, 0.0)]
+    address = {bit: [(0.0, 0.0)] for bit in range(4)}
+    level = 0.0
+    for when, (_, register) in zip(times, READS, strict=True):
+        for bit in range(4):
+            value = 1.2 * (register >> bit & 1)
+            address[bit] += [(when - 100e-9, address[bit][-1][1]), (when - 100e-9 + 50e-12, value)]
+        level = 1.2 - level
+        request += [(when, 1.2 - level), (when + 50e-12, level)]
+    lines = [f"Vreq req 0 {source_pwl(request)}"]
+    lines += [f"Vaddr{bit} addr{bit} 0 {source_pwl(points)}" for bit, points in address.items()]
+    return "\n".join(lines)
+
+
+def deck(name, kind, fref, phase, settings, law, library, compiled):
+    period = 1 / fref
+    end = settings.get("end", LOCK_LIMIT + RELEASE + len(READS) * READ_SPACING + 300e-9)
+    scale = settings.get("scale", 1.0)
+    track_low, track_high = thresholds(TRACKING)
+    cal_low, cal_high = thresholds(CALIBRATION)
+
+    # A change of the oscillator is written as a temperature that fbosc turns into tc1 x (T - 27)
+    ramp = settings.get("ramp")
+    if ramp:
+        start, stop, change = ramp
+        temperature = source_pwl([(0.0, 27.0), (start, 27.0), (stop, 28.0)])
+        tc1 = change
+    else:
+        temperature, tc1 = "27", 0.0
+    idle = settings.get("idle", True)
+    idle_source = "1.2" if idle else source_pwl([(0.0, 1.2), (ramp[0] - 1e-6, 1.2), (ramp[0] - 1e-6 + 50e-12, 0.0)])
+
+    inputs = " ".join(["low"] * 8 + ["addr3d", "addr2d", "addr1d", "addr0d", "low", "reqd", "lod", "hid",
+                                     "idled", "fb4d", "rstd", "clkd"])
+    outputs = " ".join(["flagd", "lockd", "bd3", "bd2", "bd1", "bd0", "winseld", "presetd", "cpend", "vcoend",
+                        "ldoend"] + [f"rdd{bit}" for bit in range(7, -1, -1)] + ["ackd"])
+    saved = "v(lock) v(flag) v(en) v(preset) v(vctrl) v(ack) " + " ".join(
+        [f"v(b{bit})" for bit in range(4)] + [f"v(rd{bit})" for bit in range(8)])
+    return f"""jabfwd logic bench: {name}
+.include {ROOT / 'model/jabfwd_model.spice'}
+.model fbosc fbosc {law.parameters(scale)} tref=27 tc1={tc1:.6e} n=32
+.model logic d_cosim(simulation="{library}")
+.model tolow adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
+.model level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50e-12 t_fall=50e-12)
+.model supplylevel dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50e-12 t_fall=50e-12)
+.model lowtie d_pulldown(load=1e-15)
+
+* REFERENCE, RESET AND HOST
+Vref ref 0 PULSE(0 1.2 {period / 2:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
+Vrst rst 0 PWL(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} 1.2)
+Vtemp temp 0 {temperature}
+Vidle idle 0 {idle_source}
+{read_sources(end)}
+
+* LOGIC
+xclk ref clk rst div4model
+xfb4 fb fb4 rst div4model
+alow low lowtie
+ain [clk fb4 rst idle req addr0 addr1 addr2 addr3] [clkd fb4d rstd idled reqd addr0d addr1d addr2d addr3d] tolow
+alogic [{inputs}] [{outputs}] logic
+aout [bd0 bd1 bd2 bd3 cpend winseld lockd flagd ackd] [b0 b1 b2 b3 en winsel lock flag ack] level
+ardata [{' '.join(f'rdd{bit}' for bit in range(8))}] [{' '.join(f'rd{bit}' for bit in range(8))}] level
+apreset [presetd] [presetdrive] supplylevel
+* the switch gate is driven through a resistance, as from a kit inverter
+Rpreset presetdrive preset 2k
+
+* WINDOW COMPARATORS
+* Thresholds {1e3 * INWARD:.0f} mV inside each window, and {1e3 * HYSTERESIS:.0f} mV of hysteresis through
+* the delayed output (10 ps), so that an output once high holds until vctrl is back by the hysteresis.
+Bhi hia 0 V = 0.6 * (1 + tanh((v(vctrl) - {track_high:.4f} - v(winsel) * {cal_high - track_high:.4f} + {HYSTERESIS} * v(hidelay) / 1.2) / 1m))
+Rhi hia hidelay 1k
+Chi hidelay 0 10f
+Blo loa 0 V = 0.6 * (1 - tanh((v(vctrl) - {track_low:.4f} - v(winsel) * {cal_low - track_low:.4f} - {HYSTERESIS} * v(lodelay) / 1.2) / 1m))
+Rlo loa lodelay 1k
+Clo lodelay 0 10f
+awin [hia loa] [hid lod] tolow
+
+* LOOP
+Nosc vctrl b0 b1 b2 b3 temp fb x y fbosc
+xpfd ref fb up dn pfdmodel
+xcp up dn vctrl en pumpmodel
+R1 vctrl vc1 {FILTER['r']:.4g}
+C1 vc1 0 {FILTER['c1']:.4g}
+C2 vctrl 0 {FILTER['c2']:.4g}
+Bpreset vctrl vmid I = (v(vctrl) - v(vmid)) * {PRESET_ON:g} * 0.5 * (1 + tanh((v(preset) - 0.6) / 50m))
+* vmid as a source of 100 Ohm; an ideal source stalls the time step when the switch closes
+Vmid vmidsource 0 {logic.VMID}
+Rmid vmidsource vmid 100
+
+.ic v(x)={math.cos(phase):.6f} v(y)={math.sin(phase):.6f} v(vctrl)={logic.VMID} v(vc1)={logic.VMID}
+.save {saved}
+.tran {GRID:.3e} {end:.6e} 0 {STEP:.3e}
+.control
+pre_osdi {compiled}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+linearize {saved}
+wrdata {name}.txt {saved}
+.endc
+.end
+"""
+
+
+def expectations(kind, fref, law, settings):
+    expect = {"release": RELEASE, "lock_limit": LOCK_LIMIT, "reads": [name for name, _ in READS]}
+    target = 32 * fref
+    if kind in ("calibrate", "drift_idle", "drift_busy", "loss"):
+        expect["ideal"] = logic.ideal_band(law, target)
+    if "ideal" in expect:
+        # One count is 1/(2W) of the search window, so the search must end on a band whose frequency at vmid
+        # lies from one count above the target down to a band step and one count below it.
+        count = 1 / (2 * 128)
+        expect["search"] = [band for band in range(logic.BANDS)
+                            if -(BAND_STEP + count + SEARCH_SLACK)
+                            <= logic.frequency(law, band, logic.VMID) / target - 1 <= count + SEARCH_SLACK]
+    if "ramp" in settings:
+        expect["event"] = settings["ramp"][0]
+    if kind == "drift_idle":
+        expect["band"] = expect["ideal"]
+        expect["direction"] = 1 if settings["ramp"][2] < 0 else -1
+    if kind == "loss":
+        expect["loss_limit"] = 3e-6
+    return expect
+
+
+# MAIN
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("SIGNOFF_DIR not set; run through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    law = logic.make_law(CENTRE, BAND_STEP, KVCO)
+    library = cosim_library(folder)
+    compiled = osdi(folder)
+    print(f"stated loop: band 8 at {CENTRE / 1e9:.3f} GHz at vmid, band step {100 * BAND_STEP:.2f} %, "
+          f"{KVCO / 1e6:.0f} MHz/V, thresholds {1e3 * INWARD:.0f} mV inward, {1e3 * HYSTERESIS:.0f} mV hysteresis",
+          flush=True)
+
+    failures = 0
+    count = 0
+    cal_fail_caught = 0
+    latest = 0.0
+    for name, kind, fref, phase, settings in cases(law):
+        run(folder, name, deck(name, kind, fref, phase, settings, law, library, compiled))
+        try:
+            result = logic.read_run(measure.read_wrdata(folder / f"{name}.txt"))
+            expect = expectations(kind, fref, law, settings)
+            misses = logic.check(kind, result, expect)
+        except (ValueError, KeyError) as problem:
+            raise BenchError(f"{name}: unreadable run: {problem}")
+        count += 1
+        lock_at = logic.first_rise(result.t, result.lock, RELEASE)
+        if lock_at is not None:
+            latest = max(latest, lock_at - RELEASE)
+        summary = (f"case {name} ({kind}, fref {fref / 1e6:.3f} MHz): band {int(result.band[-1])}"
+                   f"{', ideal ' + str(expect['ideal']) if 'ideal' in expect else ''}, "
+                   f"lock {'at %.2f us' % (1e6 * (lock_at - RELEASE)) if lock_at else 'none'}")
+        if misses:
+            failures += len(misses)
+            print(f"{summary}: MISS {'; '.join(misses)}", flush=True)
+        else:
+            print(f"{summary}: pass", flush=True)
+            if kind == "cal_fail":
+                cal_fail_caught = 1
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"lock_us_max = {1e6 * latest:.3f}")
+    print(f"cases = {count}")
+    print(f"cal_fail_caught = {cal_fail_caught}")
+    print(f"failures = {failures}")
+    print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as problem:
+        print(f"logic bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

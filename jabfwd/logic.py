@@ -1,0 +1,226 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+F_SCALE = 8e9
+V_CENTRE, V_SCALE = 0.55, 0.35     # fbosc's normalised control voltage
+V_LOW, V_HIGH = 0.18, 0.92         # fbosc holds its law flat outside
+VMID = 0.52
+BANDS = 16
+LEVEL = 0.5                        # logic outputs are written 0 to 1
+
+STATE_TRACK = 8
+STATE_FAIL = 9
+STATUS_LOCK, STATUS_LOSS, STATUS_CAL_FAIL, STATUS_DRIFT = 0x01, 0x02, 0x04, 0x08
+
+
+# TUNING LAW
+
+@dataclass(frozen=True)
+class Law:
+    """fbosc's tank law (F_SCALE / f)^2 = a0 + a1 v + sum c_k bit_k, with no cross terms."""
+    a0: float
+    a1: float
+    c: tuple
+
+    def parameters(self, scale=1.0):
+        """fbosc's parameters, with every frequency multiplied by scale."""
+        bits = " ".join(f"c{k}={value:.9e}" for k, value in enumerate(self.c))
+        return f"fscale={F_SCALE * scale:.6e} a0={self.a0:.9e} a1={self.a1:.9e} {bits}"
+
+
+def make_law(centre, step, kvco, band=8, vmid=VMID):
+    """A law whose band `band` runs at `centre` at vmid, with a fractional band step `step` and slope `kvco` there."""
+    if not (centre > 0 and 0 < step < 0.05 and kvco > 0):
+        raise ValueError("the law needs a positive frequency, band step and gain")
+    inverse = (F_SCALE / centre) ** 2
+    per_band = -2 * step * inverse
+    a1 = -2 * V_SCALE * kvco * inverse / centre
+    a0 = inverse - a1 * (vmid - V_CENTRE) / V_SCALE - per_band * band
+    return Law(a0, a1, tuple(per_band * 2 ** k for k in range(4)))
+
+
+def _band_term(law, band):
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is outside 0 to 15")
+    return sum(law.c[k] for k in range(4) if band >> k & 1)
+
+
+def frequency(law, band, vctrl):
+    v = (min(max(vctrl, V_LOW), V_HIGH) - V_CENTRE) / V_SCALE
+    inverse = law.a0 + law.a1 * v + _band_term(law, band)
+    return F_SCALE / math.sqrt(max(inverse, 0.25))
+
+
+def lock_voltage(law, band, target):
+    """vctrl at which `band` runs at `target`; ValueError if the band can't reach it."""
+    inverse = (F_SCALE / target) ** 2
+    v = (inverse - law.a0 - _band_term(law, band)) / law.a1
+    vctrl = V_CENTRE + V_SCALE * v
+    if not V_LOW <= vctrl <= V_HIGH:
+        raise ValueError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+    return vctrl
+
+
+def ideal_band(law, target, vmid=VMID):
+    """The band whose lock voltage for `target` lies nearest vmid."""
+    choices = []
+    for band in range(BANDS):
+        try:
+            choices.append((abs(lock_voltage(law, band, target) - vmid), band))
+        except ValueError:
+            continue
+    if not choices:
+        raise ValueError(f"no band reaches {target / 1e9:.4f} GHz")
+    return min(choices)[1]
+
+
+# READING A RUN
+
+@dataclass
+class Run:
+    t: np.ndarray
+    lock: np.ndarray
+    flag: np.ndarray
+    band: np.ndarray
+    cp_en: np.ndarray
+    preset: np.ndarray
+    vctrl: np.ndarray
+    ack: np.ndarray
+    rdata: np.ndarray
+
+
+def read_run(table):
+    """A Run from a wrdata table (name to array) on a uniform grid."""
+    names = ["time", "v(lock)", "v(flag)", "v(en)", "v(preset)", "v(vctrl)", "v(ack)"]
+    names += [f"v(b{bit})" for bit in range(4)] + [f"v(rd{bit})" for bit in range(8)]
+    table = {key.lower(): value for key, value in table.items()}
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise ValueError(f"the run has no {', '.join(missing)}")
+    t = np.asarray(table["time"], dtype=float)
+    if t.size < 10 or np.any(np.diff(t) <= 0):
+        raise ValueError("the run's time is too short or not increasing")
+    high = {name: np.asarray(table[name], dtype=float) > LEVEL for name in names[1:] if name != "v(vctrl)"}
+    band = sum(high[f"v(b{bit})"].astype(int) << bit for bit in range(4))
+    rdata = sum(high[f"v(rd{bit})"].astype(int) << bit for bit in range(8))
+    return Run(t, high["v(lock)"], high["v(flag)"], band, high["v(en)"], np.asarray(table["v(preset)"]) > 0.6,
+               np.asarray(table["v(vctrl)"], dtype=float), high["v(ack)"], rdata)
+
+
+def first_rise(t, high, after=0.0):
+    """Time of the first rise of `high` after `after`, or None."""
+    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    rises = rises[t[rises] > after]
+    return float(t[rises[0]]) if rises.size else None
+
+
+def band_changes(t, band, after=0.0, hold=3):
+    """(time, band) of every change after `after` to a code held for at least `hold` samples.
+
+    The four bits reach the bench through separate bridges, so a sample inside their edges can show a
+    code that the logic never drove; a code must be held to count.
+    """
+    changes = []
+    current = None
+    start = int(np.searchsorted(t, after))
+    index = start
+    while index < band.size:
+        end = index
+        while end < band.size and band[end] == band[index]:
+            end += 1
+        if end - index >= hold or end == band.size:
+            if current is not None and band[index] != current:
+                changes.append((float(t[index]), int(band[index])))
+            current = int(band[index])
+        index = end
+    return changes
+
+
+def register_reads(t, ack, rdata, delay=20e-9):
+    """Read data `delay` after each toggle of cfg_ack, in order."""
+    toggles = np.nonzero(ack[1:] != ack[:-1])[0] + 1
+    values = []
+    for index in toggles:
+        sample = int(np.searchsorted(t, t[index] + delay))
+        if sample >= t.size:
+            raise ValueError("a read came too close to the end of the run")
+        values.append(int(rdata[sample]))
+    return values
+
+
+# CHECKS
+
+def check(kind, run, expect):
+    """Failed checks of one case, as sentences. expect holds the case's numbers (see each kind)."""
+    misses = []
+    release = expect["release"]
+    lock_at = first_rise(run.t, run.lock, release)
+    reads = register_reads(run.t, run.ack, run.rdata)
+    if len(reads) != len(expect["reads"]):
+        return [f"{len(reads)} register reads, not {len(expect['reads'])}"]
+    value = dict(zip(expect["reads"], reads, strict=True))
+
+    if kind == "cal_fail":
+        if run.lock.any():
+            misses.append("lock rose")
+        if not run.flag[-1]:
+            misses.append("flag is low at the end")
+        if run.cp_en[-1] or not run.preset[-1]:
+            misses.append("the pump is not off with preset high at the end")
+        if not value["status"] & STATUS_CAL_FAIL or value["status"] & STATUS_LOCK:
+            misses.append(f"status reads {value['status']:#04x}, not cal_fail without lock")
+        if value["state"] != STATE_FAIL:
+            misses.append(f"state reads {value['state']}, not fail")
+        return misses
+
+    if lock_at is None:
+        return misses + ["no lock"]
+    if lock_at - release > expect["lock_limit"]:
+        misses.append(f"lock {1e6 * (lock_at - release):.2f} us after release, over {1e6 * expect['lock_limit']:.0f} us")
+    event = expect.get("event")
+    if event is not None and lock_at > event:
+        misses.append(f"lock came at {1e6 * lock_at:.2f} us, after the disturbance at {1e6 * event:.2f} us")
+    enabled = first_rise(run.t, run.cp_en, release)
+    if enabled is None:
+        return misses + ["the pump was never enabled"]
+    searched = int(run.band[int(np.searchsorted(run.t, enabled))])
+    if searched not in expect["search"]:
+        misses.append(f"search ended on band {searched}, not one of {expect['search']}")
+    steps = band_changes(run.t, run.band, lock_at)
+    end_band = int(run.band[-1])
+    if value["band"] != end_band:
+        misses.append(f"band register reads {value['band']}, outputs drive {end_band}")
+
+    if kind == "calibrate":
+        if steps:
+            misses.append(f"band changed after lock: {steps}")
+        if abs(end_band - expect["ideal"]) > 1:
+            misses.append(f"band {end_band}, ideal {expect['ideal']}")
+        if not run.lock[-1] or run.flag[-1]:
+            misses.append("not locked with flag low at the end")
+        if value["status"] & (STATUS_LOSS | STATUS_CAL_FAIL | STATUS_DRIFT) or value["state"] != STATE_TRACK:
+            misses.append(f"status {value['status']:#04x}, state {value['state']}")
+    elif kind == "drift_idle":
+        if [band for _, band in steps] != [expect["band"] + expect["direction"]]:
+            misses.append(f"band steps after lock {steps}, expected exactly one from {expect['band']} "
+                          f"by {expect['direction']:+d}")
+        if not run.lock[-1] or run.flag[-1]:
+            misses.append("not locked with flag low at the end")
+        if value["status"] & (STATUS_LOSS | STATUS_CAL_FAIL):
+            misses.append(f"status {value['status']:#04x} shows a loss or a failure")
+    elif kind == "drift_busy":
+        if steps:
+            misses.append(f"band changed while the link was busy: {steps}")
+        if not run.flag[-1] or not value["status"] & STATUS_DRIFT:
+            misses.append(f"drift flag not raised (status {value['status']:#04x})")
+    elif kind == "loss":
+        lost = np.nonzero(~run.lock & (run.t > event))[0]
+        if not lost.size or run.t[lost[0]] - event > expect["loss_limit"]:
+            misses.append(f"lock not lost within {1e6 * expect['loss_limit']:.1f} us of the jump")
+        if not value["status"] & STATUS_LOSS:
+            misses.append(f"sticky loss not set (status {value['status']:#04x})")
+    else:
+        raise ValueError(f"unknown case kind {kind}")
+    return misses
