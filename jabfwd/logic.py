@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from jabfwd import measure
+
 F_SCALE = 8e9
 V_CENTRE, V_SCALE = 0.55, 0.35     # fbosc's normalised control voltage
 V_LOW, V_HIGH = 0.18, 0.92         # fbosc holds its law flat outside
@@ -139,15 +141,15 @@ def band_changes(t, band, after=0.0, hold=3):
 
 
 def register_reads(t, ack, rdata, delay=20e-9):
-    """Read data `delay` after each toggle of cfg_ack, in order."""
+    """(index, value) of the read data `delay` after each toggle of cfg_ack, in order."""
     toggles = np.nonzero(ack[1:] != ack[:-1])[0] + 1
-    values = []
+    reads = []
     for index in toggles:
         sample = int(np.searchsorted(t, t[index] + delay))
         if sample >= t.size:
             raise ValueError("a read came too close to the end of the run")
-        values.append(int(rdata[sample]))
-    return values
+        reads.append((int(index), int(rdata[sample])))
+    return reads
 
 
 # CHECKS
@@ -160,7 +162,8 @@ def check(kind, run, expect):
     reads = register_reads(run.t, run.ack, run.rdata)
     if len(reads) != len(expect["reads"]):
         return [f"{len(reads)} register reads, not {len(expect['reads'])}"]
-    value = dict(zip(expect["reads"], reads, strict=True))
+    value = {name: read for name, (_, read) in zip(expect["reads"], reads, strict=True)}
+    when = {name: index for name, (index, _) in zip(expect["reads"], reads, strict=True)}
 
     if kind == "cal_fail":
         if run.lock.any():
@@ -190,8 +193,9 @@ def check(kind, run, expect):
         misses.append(f"search ended on band {searched}, not one of {expect['search']}")
     steps = band_changes(run.t, run.band, lock_at)
     end_band = int(run.band[-1])
-    if value["band"] != end_band:
-        misses.append(f"band register reads {value['band']}, outputs drive {end_band}")
+    driven = int(run.band[when["band"]])
+    if value["band"] != driven:
+        misses.append(f"band register reads {value['band']}, outputs drive {driven}")
 
     if kind == "calibrate":
         if steps:
@@ -224,3 +228,47 @@ def check(kind, run, expect):
     else:
         raise ValueError(f"unknown case kind {kind}")
     return misses
+
+
+# LEVEL SHIFTER
+
+def _paired_delays(inputs, outputs, limit):
+    """Delay from each input edge to the first output edge after it, which must come within limit."""
+    delays = []
+    for edge in inputs:
+        later = outputs[outputs > edge]
+        if not later.size or later[0] - edge > limit:
+            raise ValueError(f"no output edge within {limit:.3e} s of the input edge at {edge:.4e} s")
+        delays.append(later[0] - edge)
+    return np.array(delays)
+
+
+def _duty(rises, falls):
+    """Mean high time over mean period from rising and falling crossings."""
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+    if len(highs) < 2:
+        raise ValueError("fewer than two whole high phases")
+    return float(np.mean(highs) / np.mean(np.diff(rises)))
+
+
+def shifter_figures(t, vin, vout, in_level, out_level, period, settle=2):
+    """Delays of both edges and the duty cycles of a non-inverting stage, skipping `settle` periods."""
+    start = settle * period
+    edges = {}
+    for name, wave, level in (("in", vin, in_level), ("out", vout, out_level)):
+        for edge in ("rise", "fall"):
+            found = measure.crossings(t, wave, level, edge)
+            edges[name, edge] = found[found > start]
+    if min(edges["in", "rise"].size, edges["in", "fall"].size) < 2:
+        raise ValueError("fewer than two input edges of each kind after the settle")
+    rise = _paired_delays(edges["in", "rise"], edges["out", "rise"], period / 2)
+    fall = _paired_delays(edges["in", "fall"], edges["out", "fall"], period / 2)
+    duty_in = _duty(edges["in", "rise"], edges["in", "fall"])
+    duty_out = _duty(edges["out", "rise"], edges["out", "fall"])
+    return {
+        "delay_rise_ps": 1e12 * float(rise.mean()),
+        "delay_fall_ps": 1e12 * float(fall.mean()),
+        "duty_in_pct": 100 * duty_in,
+        "duty_out_pct": 100 * duty_out,
+        "duty_shift_pct": 100 * (duty_out - duty_in),
+    }

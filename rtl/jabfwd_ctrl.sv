@@ -120,9 +120,11 @@ module jabfwd_ctrl #(
   // FEEDBACK COUNTERS (fb4 domain)
   // The clear comes straight from a clk register and acts asynchronously. It is only raised
   // while the window enable is low, so the counters hold their value when it is released.
+  // Each counter takes the window through its own synchroniser on its own edge. With one
+  // window for both, the two counts were always equal and the sum resolved a whole period.
   logic                 count_clear;
   logic                 window_en;
-  logic [1:0]           window_sync;
+  logic [1:0]           window_sync, window_sync_fall;
   logic                 count_rst_n;
   logic [EDGE_BITS-1:0] rise_count, fall_count;
 
@@ -132,13 +134,17 @@ module jabfwd_ctrl #(
     if (!fb_rst_n) window_sync <= 2'b00;
     else           window_sync <= {window_sync[0], window_en};
 
+  always_ff @(negedge fb4 or negedge fb_rst_n)
+    if (!fb_rst_n) window_sync_fall <= 2'b00;
+    else           window_sync_fall <= {window_sync_fall[0], window_en};
+
   always_ff @(posedge fb4 or negedge count_rst_n)
-    if (!count_rst_n)                          rise_count <= '0;
-    else if (window_sync[1] && ~&rise_count)   rise_count <= rise_count + 1'b1;
+    if (!count_rst_n)                             rise_count <= '0;
+    else if (window_sync[1] && ~&rise_count)      rise_count <= rise_count + 1'b1;
 
   always_ff @(negedge fb4 or negedge count_rst_n)
-    if (!count_rst_n)                          fall_count <= '0;
-    else if (window_sync[1] && ~&fall_count)   fall_count <= fall_count + 1'b1;
+    if (!count_rst_n)                             fall_count <= '0;
+    else if (window_sync_fall[1] && ~&fall_count) fall_count <= fall_count + 1'b1;
 
   // COUNT READ-BACK
   // The counters are read as a bus in the clk domain only after the returned window enable
@@ -154,7 +160,7 @@ module jabfwd_ctrl #(
       rise_last   <= '0;
       fall_last   <= '0;
     end else begin
-      window_back <= {window_back[0], window_sync[1]};
+      window_back <= {window_back[0], window_sync[1] | window_sync_fall[1]};
       rise_sample <= rise_count;
       fall_sample <= fall_count;
       rise_last   <= rise_sample;

@@ -1,0 +1,299 @@
+import numpy as np
+import pytest
+
+from jabfwd import logic
+
+LAW = logic.make_law(7.84e9, 0.007, 300e6)
+GRID = 5e-9
+RELEASE = 200e-9
+
+
+# TUNING LAW
+
+def test_law_meets_its_centre_step_and_gain():
+    assert logic.frequency(LAW, 8, 0.52) == pytest.approx(7.84e9, rel=1e-9)
+    step = logic.frequency(LAW, 9, 0.52) / logic.frequency(LAW, 8, 0.52) - 1
+    assert step == pytest.approx(0.007, rel=0.02)
+    slope = (logic.frequency(LAW, 8, 0.53) - logic.frequency(LAW, 8, 0.51)) / 0.02
+    assert slope == pytest.approx(300e6, rel=0.01)
+
+
+def test_frequency_rises_with_band_and_vctrl():
+    assert logic.frequency(LAW, 15, 0.52) > logic.frequency(LAW, 0, 0.52)
+    assert logic.frequency(LAW, 8, 0.7) > logic.frequency(LAW, 8, 0.3)
+
+
+def test_lock_voltage_inverts_frequency():
+    target = logic.frequency(LAW, 5, 0.61)
+    assert logic.lock_voltage(LAW, 5, target) == pytest.approx(0.61, abs=1e-9)
+
+
+def test_band_that_cannot_reach_fails():
+    with pytest.raises(ValueError):
+        logic.lock_voltage(LAW, 0, 8.5e9)
+    with pytest.raises(ValueError):
+        logic.ideal_band(LAW, 9.5e9)
+
+
+def test_ideal_band_is_nearest_vmid():
+    # 20 MHz above band 8 at vmid: band 8 sits 67 mV up, band 9 about 120 mV down
+    assert logic.ideal_band(LAW, logic.frequency(LAW, 8, 0.52) + 20e6) == 8
+    assert logic.ideal_band(LAW, logic.frequency(LAW, 9, 0.52) - 20e6) == 9
+
+
+# READING A RUN
+
+def table(events, end=10e-6, **analog):
+    """A wrdata table on a 5 ns grid. events maps a signal to [(time, level)] steps from 0."""
+    t = np.arange(0.0, end, GRID)
+    columns = {"time": t}
+    names = ["lock", "flag", "en", "preset", "ack"] + [f"b{bit}" for bit in range(4)] + [f"rd{bit}" for bit in range(8)]
+    for name in names:
+        level = np.zeros_like(t)
+        for when, value in sorted(events.get(name, [])):
+            level[t >= when] = value
+        columns[f"v({name})"] = level
+    columns["v(vctrl)"] = np.full_like(t, analog.get("vctrl", 0.52))
+    return columns
+
+
+def band_events(changes):
+    """Band codes [(time, band)] as bit events."""
+    return {f"b{bit}": [(when, band >> bit & 1) for when, band in changes] for bit in range(4)}
+
+
+def reads_events(values, start=9e-6, spacing=300e-9):
+    """Acknowledge toggles with their read data, one after another."""
+    events = {"ack": []}
+    for index, value in enumerate(values):
+        when = start + index * spacing
+        events["ack"].append((when, (index + 1) % 2))
+        for bit in range(8):
+            events.setdefault(f"rd{bit}", []).append((when, value >> bit & 1))
+    return events
+
+
+def merge(*parts):
+    merged = {}
+    for part in parts:
+        for key, value in part.items():
+            merged.setdefault(key, []).extend(value)
+    return merged
+
+
+def calibrated(lock_at=6e-6, final=8, extra=(), reads=None):
+    events = merge(band_events([(0, 8), (1e-6, 12), (2e-6, 10), (3e-6, 9), (4.5e-6, final), *extra]),
+                   {"en": [(4e-6, 1)], "lock": [(lock_at, 1)], "preset": [(0, 1.2), (4.2e-6, 0)]},
+                   reads_events(reads if reads is not None else [final, 0x01, 8]))
+    return logic.read_run(table(events))
+
+
+def expect(**changes):
+    values = {"release": RELEASE, "lock_limit": 25e-6, "reads": ["band", "status", "state"], "ideal": 8,
+              "search": [8, 9]}
+    values.update(changes)
+    return values
+
+
+def test_first_rise_after_a_time():
+    t = np.arange(10) * 1.0
+    high = np.array([0, 1, 1, 0, 0, 1, 1, 1, 0, 0], dtype=bool)
+    assert logic.first_rise(t, high) == 1.0
+    assert logic.first_rise(t, high, after=2.0) == 5.0
+    assert logic.first_rise(t, high, after=6.0) is None
+
+
+def test_band_changes_ignore_a_glitch_between_codes():
+    t = np.arange(12) * GRID
+    band = np.array([8, 8, 8, 8, 12, 9, 9, 9, 9, 9, 9, 9])
+    assert logic.band_changes(t, band) == [(5 * GRID, 9)]
+
+
+def test_band_changes_keep_order_and_direction():
+    t = np.arange(12) * GRID
+    down_up = np.array([8] * 4 + [7] * 4 + [8] * 4)
+    assert [band for _, band in logic.band_changes(t, down_up)] == [7, 8]
+    assert [band for _, band in logic.band_changes(t, down_up[::-1])] == [7, 8]
+
+
+def test_register_reads_follow_each_toggle():
+    run = logic.read_run(table(reads_events([0x09, 0x21, 0x07])))
+    reads = logic.register_reads(run.t, run.ack, run.rdata)
+    assert [value for _, value in reads] == [0x09, 0x21, 0x07]
+    assert [run.t[index] for index, _ in reads] == pytest.approx([9e-6, 9.3e-6, 9.6e-6])
+
+
+def test_read_at_the_very_end_fails():
+    run = logic.read_run(table(reads_events([3], start=10e-6 - 2 * GRID)))
+    with pytest.raises(ValueError):
+        logic.register_reads(run.t, run.ack, run.rdata)
+
+
+def test_missing_column_fails():
+    columns = table({})
+    del columns["v(b2)"]
+    with pytest.raises(ValueError):
+        logic.read_run(columns)
+
+
+def test_time_going_back_fails():
+    columns = table({})
+    columns["time"] = columns["time"][::-1]
+    with pytest.raises(ValueError):
+        logic.read_run(columns)
+
+
+# CHECKS
+
+def test_clean_calibration_passes():
+    assert logic.check("calibrate", calibrated(), expect()) == []
+
+
+def test_late_lock_fails():
+    misses = logic.check("calibrate", calibrated(), expect(lock_limit=5e-6))
+    assert any("over 5 us" in miss for miss in misses)
+
+
+def test_missing_lock_fails():
+    run = calibrated()
+    run.lock[:] = False
+    assert logic.check("calibrate", run, expect()) == ["no lock"]
+
+
+def test_band_two_from_ideal_fails():
+    assert logic.check("calibrate", calibrated(final=8, reads=[8, 0x01, 8]), expect(ideal=10))
+    assert logic.check("calibrate", calibrated(final=8, reads=[8, 0x01, 8]), expect(ideal=6))
+    assert logic.check("calibrate", calibrated(final=8, reads=[8, 0x01, 8]), expect(ideal=9)) == []
+
+
+def test_search_outside_its_bounds_fails():
+    misses = logic.check("calibrate", calibrated(), expect(search=[7, 8]))
+    assert any("search ended on band 9" in miss for miss in misses)
+
+
+def test_band_read_back_must_match():
+    misses = logic.check("calibrate", calibrated(reads=[9, 0x01, 8]), expect())
+    assert any("band register" in miss for miss in misses)
+
+
+def test_band_read_back_is_compared_at_the_read():
+    # the band moves on after the read, which is no mismatch
+    run = calibrated(extra=[(9.5e-6, 9)], reads=[8, 0x01, 8])
+    misses = logic.check("calibrate", run, expect())
+    assert not any("band register" in miss for miss in misses)
+    assert any("changed after lock" in miss for miss in misses)
+
+
+def test_step_after_lock_fails_calibration():
+    run = calibrated(extra=[(8e-6, 9)], reads=[9, 0x01, 8])
+    assert any("changed after lock" in miss for miss in logic.check("calibrate", run, expect()))
+
+
+def drifted(changes, flag_end=False, status=0x01, idle=True):
+    events = merge(band_events([(0, 8), (4e-6, 8), *changes]),
+                   {"en": [(4e-6, 1)], "lock": [(6e-6, 1)], "flag": [(8.5e-6, 1 if flag_end else 0)]},
+                   reads_events([changes[-1][1] if changes else 8, status, 8]))
+    return logic.read_run(table(events))
+
+
+def drift_expect(**changes):
+    return expect(event=7e-6, band=8, direction=1, search=[8], **changes)
+
+
+def test_drift_idle_takes_exactly_one_step_up():
+    assert logic.check("drift_idle", drifted([(8e-6, 9)]), drift_expect()) == []
+
+
+def test_drift_idle_fails_on_two_steps_or_a_wrong_sign():
+    assert logic.check("drift_idle", drifted([(8e-6, 9), (8.6e-6, 10)]), drift_expect())
+    assert logic.check("drift_idle", drifted([(8e-6, 7)]), drift_expect())
+    assert logic.check("drift_idle", drifted([]), drift_expect())
+
+
+def test_drift_busy_needs_the_flag_and_no_step():
+    assert logic.check("drift_busy", drifted([], flag_end=True, status=0x0a), drift_expect()) == []
+    assert logic.check("drift_busy", drifted([], flag_end=False, status=0x02), drift_expect())
+    assert logic.check("drift_busy", drifted([(8e-6, 9)], flag_end=True, status=0x0a), drift_expect())
+
+
+def test_loss_needs_the_lock_to_fall_and_the_sticky_bit():
+    def lost(fall, status):
+        events = merge(band_events([(0, 8)]), {"en": [(4e-6, 1)], "lock": [(6e-6, 1), (fall, 0)]},
+                       reads_events([8, status, 7]))
+        return logic.read_run(table(events))
+    assert logic.check("loss", lost(7.5e-6, 0x02), drift_expect(loss_limit=1e-6)) == []
+    assert logic.check("loss", lost(8.5e-6, 0x02), drift_expect(loss_limit=1e-6))
+    assert logic.check("loss", lost(7.5e-6, 0x00), drift_expect(loss_limit=1e-6))
+
+
+def failed_run(lock_rises=False, status=0x04, state=9):
+    events = merge(band_events([(0, 8), (4e-6, 15)]),
+                   {"en": [(4e-6, 1), (7e-6, 0)], "flag": [(7e-6, 1)], "preset": [(0, 1.2)],
+                    "lock": [(5e-6, 1), (5.5e-6, 0)] if lock_rises else []},
+                   reads_events([15, status, state]))
+    return logic.read_run(table(events))
+
+
+def test_cal_fail_case_passes_when_flagged_without_lock():
+    assert logic.check("cal_fail", failed_run(), expect()) == []
+
+
+def test_cal_fail_case_fails_on_a_lock_or_a_wrong_state():
+    assert logic.check("cal_fail", failed_run(lock_rises=True), expect())
+    assert logic.check("cal_fail", failed_run(status=0x00), expect())
+    assert logic.check("cal_fail", failed_run(state=8), expect())
+
+
+def test_wrong_number_of_reads_fails():
+    misses = logic.check("calibrate", calibrated(reads=[8, 1]), expect())
+    assert misses == ["2 register reads, not 3"]
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(ValueError):
+        logic.check("sideways", calibrated(), expect())
+
+
+# LEVEL SHIFTER
+
+def square(t, period, delay, high, duty=0.5, edge=20e-12):
+    phase = np.mod(t - delay, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - duty * period) / edge, 0, 1)
+    return high * (rising - falling)
+
+
+PERIOD = 16e-9
+TIME = np.arange(0, 8 * PERIOD, 2e-12)
+
+
+def test_shifter_delays_and_duty_of_a_known_stage():
+    vin = square(TIME, PERIOD, 1e-9, 1.0)
+    # output 100 ps later on the rise and 300 ps later on the fall
+    vout = square(TIME, PERIOD, 1.1e-9, 1.2, duty=0.5 + 200e-12 / PERIOD)
+    figures = logic.shifter_figures(TIME, vin, vout, 0.5, 0.6, PERIOD)
+    assert figures["delay_rise_ps"] == pytest.approx(100, abs=2)
+    assert figures["delay_fall_ps"] == pytest.approx(300, abs=2)
+    assert figures["duty_shift_pct"] == pytest.approx(100 * 200e-12 / PERIOD, abs=0.02)
+
+
+def test_shifter_swapped_edges_swap_the_delays():
+    vin = square(TIME, PERIOD, 1e-9, 1.0)
+    vout = square(TIME, PERIOD, 1.3e-9, 1.2, duty=0.5 - 200e-12 / PERIOD)
+    figures = logic.shifter_figures(TIME, vin, vout, 0.5, 0.6, PERIOD)
+    assert figures["delay_rise_ps"] == pytest.approx(300, abs=2)
+    assert figures["delay_fall_ps"] == pytest.approx(100, abs=2)
+    assert figures["duty_shift_pct"] < 0
+
+
+def test_shifter_with_a_dead_output_fails():
+    vin = square(TIME, PERIOD, 1e-9, 1.0)
+    with pytest.raises(ValueError):
+        logic.shifter_figures(TIME, vin, np.zeros_like(TIME), 0.5, 0.6, PERIOD)
+
+
+def test_shifter_output_that_never_reaches_its_level_fails():
+    vin = square(TIME, PERIOD, 1e-9, 1.0)
+    vout = square(TIME, PERIOD, 1.1e-9, 1.0)
+    with pytest.raises(ValueError):
+        logic.shifter_figures(TIME, vin, vout, 0.5, 1.1, PERIOD)

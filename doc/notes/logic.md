@@ -53,14 +53,16 @@ compare, and after a band override. The pump's start never reaches vctrl.
 ## Counting
 
 Two counters in the fb4 domain count rising and falling edges of fb4 while the window enable is high. The enable
-is a clk register that crosses through a two-flop synchroniser on fb4. The synchronised enable comes back through
-two clk flops, and the clk side takes the counters as a bus only when that returned enable is low and two successive
+is a clk register that crosses through two two-flop synchronisers, one on each edge of fb4, and each counter takes
+its window from the synchroniser on its own edge. The two synchronised enables come back, ORed, through two clk
+flops, and the clk side takes the counters as a bus only when that returned enable is low and two successive
 samples agree. If fb4 stops inside a window, the returned enable never falls and the drain time-out ends the
 sequence in fail. Before each window a clk register clears the counters asynchronously, which is safe because the
 enable is low then.
 
-Both ends of the window are taken at an fb4 edge, so when fb4 runs exactly at the clk rate the count is 2W, with
-no phase dependence. A count is 11 bits, and each counter saturates. A measurement is a settle (8 clk after a band
+Both ends of each counter's window are taken at an edge of its own kind, so when fb4 runs exactly at the clk rate
+the count is 2W, with no phase dependence. Off that rate the two windows end on different edges, and the sum
+resolves half a period of fb4 (1/2W). A count is 11 bits, and each counter saturates. A measurement is a settle (8 clk after a band
 change, 32 clk for vctrl to return to vmid before a compare, 2 clk between lock windows), the window of W clk, and
 a drain of about 5 clk.
 
