@@ -39,6 +39,10 @@ DRIFT = -0.0135          # oscillator change over the ramp, vctrl from 0.55 to 0
 DRIFT_START, DRIFT_END = 18e-6, 21e-6
 JUMP = -0.05
 JUMP_AT = 18.5e-6
+# Loss is declared on the second out-of-window lock window, and a tracker step between them holds the rules off
+# for two windows: the window of the jump, two judged, two held off, and one for the drain and the settle.
+LOSS_WINDOWS = 6
+LOCK_WINDOW_CLK = 2 + 32 + 8      # settle, window, longest drain
 SLOW = 0.92              # the cal_fail case's oscillator against the stated law
 
 
@@ -68,7 +72,7 @@ def cases(law):
     listed.append(("drift_idle", "drift_idle", settled / 32, 0.0, dict(drift, idle=True)))
     listed.append(("drift_busy", "drift_busy", settled / 32, 0.0, dict(drift, idle=False)))
     listed.append(("loss_jump", "loss", settled / 32, 0.0,
-                   {"ramp": (JUMP_AT, JUMP_AT + 10e-9, JUMP), "end": 22e-6, "idle": True}))
+                   {"ramp": (JUMP_AT, JUMP_AT + 10e-9, JUMP), "end": 23.5e-6, "idle": True}))
     return listed
 
 
@@ -209,7 +213,7 @@ def expectations(kind, fref, law, settings):
         expect["band"] = expect["ideal"]
         expect["direction"] = 1 if settings["ramp"][2] < 0 else -1
     if kind == "loss":
-        expect["loss_limit"] = 3e-6
+        expect["loss_limit"] = LOSS_WINDOWS * LOCK_WINDOW_CLK * 4 / fref
     return expect
 
 
