@@ -36,8 +36,11 @@ xlf vctrl vss vmid preset lf
 xwin vdd vss on ib_win vreg vctrl win_sel hi lo vmid wincmp
 
 * LOGIC CLOCKS
-xclk vregd vss rst_n refi clk div4
-xfb4 vregd vss rst_n fb fb4 div4
+* Both dividers run on vregd, and their 1.0 V outputs are shifted to vdd for the logic.
+xclk vregd vss rst_n refi clk_low div4
+xfb4 vregd vss rst_n fb fb4_low div4
+xclk_shift vdd vregd vss clk_low clk lvlshift
+xfb4_shift vdd vregd vss fb4_low fb4 lvlshift
 
 * OUTPUT DRIVER
 xdrv vdd vss on ib_drv tp tn outp outn drv
@@ -52,6 +55,8 @@ Cw_dnb dnb vss 4f
 Cw_vctrl vctrl vss 10f
 Cw_tp tp vss 12f
 Cw_tn tn vss 12f
+Cw_clk_low clk_low vss 3f
+Cw_fb4_low fb4_low vss 3f
 Cw_clk clk vss 15f
 Cw_fb4 fb4 vss 15f
 .ends jabfwd
