@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 130 0 0 {name=l9 lab=xb}
 C {lab_pin.sym} -20 160 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 20 190 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l12 lab=vss}
-T {pulldowns six times the PMOS, so that a 0.98 V gate wins at ss and -40 C} 30 200 0 0 0.2 0.2 {}
+T {pulldowns 2 um against 0.3 um of PMOS, so that a 0.98 V gate wins at ss and -40 C} 30 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=Mn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=l13 lab=x}
 C {lab_pin.sym} 180 160 0 0 {name=l14 lab=inb}

@@ -168,8 +168,8 @@ synth -top jabfwd_ctrl"` and fails on an error or an inferred latch.
 
 | run | result |
 |---|---|
-| reset bench, reset.unknown_outputs | 0 (both runs) |
-| Yosys synth, cells | 1979 (308 flip-flops), no latch |
+| reset bench, reset.unknown_outputs | 0 (both runs, 43ff482) |
+| Yosys synth, cells | 1967 (310 flip-flops), no latch |
 | Verilator --lint-only -Wall | no warning |
 | design check, failures of 269 cases | 0 |
 
@@ -185,10 +185,10 @@ vvp -n build/check/search.vvp
 
 | cases | what is checked | result |
 |---|---|---|
-| DR3: target swept across every search boundary (bands 0.5 to 14.8) in 0.1 % steps at two fb4 phases, 202 | search band within one of the nearest band, lock within 1500 clk (25 us at 60 MHz), preset released at least 150 ns after cp_en | 0 failures, latest lock at 1128 clk |
+| DR3: target swept across every search boundary (bands 0.5 to 14.8) in 0.1 % steps at two fb4 phases, 202 | search band within one of the nearest band, lock within 1500 clk (25 us at 60 MHz), preset released at least 150 ns after cp_en | 0 failures, latest lock at 1129 clk |
 | DR2: 300 MHz/V, thresholds 10 mV inward, target across one band step in 5 MHz steps, 13 | as above | 0 failures, latest lock at 999 clk |
 | reversal: 200 MHz/V, so a step is wider than the window, 29 | as above, at most three band changes in the check, kept band nearest vmid to within one count | 3 reversals, 0 failures, latest lock at 1258 clk |
-| reversal choice: window narrowed to 20 mV, 21 | kept band nearest vmid to within one count | 17 reversals, 0 failures |
+| reversal choice: window narrowed to 20 mV, 21 | kept band nearest vmid to within one count | 17 reversals, 0 failures, latest lock at 1259 clk |
 | dead oscillator, target above band 15 | cal_fail, flag high, no lock | 0 failures |
 | tracker | steps up while link_idle is high; with it low, flag and loss of lock; steps again once idle | 0 failures |
 | registers | window write and read-back, sticky loss and its clear, band read-back, enable cleared turns every enable off | 0 failures |
@@ -197,9 +197,102 @@ Two changes were seen to be caught: a preset hold of 9 clk (144 ns) failed 244 c
 band farther from vmid failed 4 of the narrow-window cases. Keeping a search bit only below 2W (instead of at most
 2W) left the search up to two bands low in 36 of the DR3 cases, which is why the rule is at most 2W.
 
-At 60 MHz the latest lock seen, 1258 clk, is 21.0 us from reset release. Lock detection takes about 160 clk (four
+The results are those of the run at 43ff482. At 60 MHz the latest lock seen, 1259 clk, is 21.0 us from reset
+release. Lock detection takes about 160 clk (four
 windows of 32 with their settle and drain), against the 2.1 us of the plan's budget.
 
-Not done here: the logic bench around the behavioural model (logic.failures, logic.cases, logic.cal_fail_caught),
-which needs the model, and the flow. The inputs clk and fb4 leave vregd with a 1.0 V swing and still need level
-shifting when the logic is placed.
+The flow is not built yet.
+
+## Logic bench
+
+The logic bench (`signoff sim signoff/jabfwd.toml logic --corner tt`) runs jabfwd_ctrl through d_cosim with
+Verilator, built by vlnggen at the start of the run, in a loop of the model. Each case is one ngspice run from
+reset release (200 ns) with a fixed start, so the bench has no seed. The loop is the model with stated values,
+not one corner's fit, because the logic is judged once:
+
+- the model's detector (pfdmodel), its pump (pumpmodel, 200 uA flat) and two div4model for clk and fb4
+- fbosc with the tuning law (8e9 / f)^2 = a0 + a1 v + sum c_k b_k, set for band 8 at 7.840 GHz at vmid, a band
+  step of 0.70 % and 300 MHz/V there, the least gain the oscillator may have
+- the plan's filter as plain elements (14 kohm, 7.2 pF, 0.8 pF) with a behavioural preset switch of 2 mS
+- the comparators as thresholds 10 mV inside each window (0.23 and 0.87 V tracking, 0.40 and 0.64 V calibration)
+  with 10 mV of hysteresis
+
+No kit device is in the loop. In a trial of the drift case, the lf cell in place of the plain filter doubled the
+CPU time (73 s against 35 s for 25.5 us). The time step is bounded at 60 ps, at which the trapezoidal rule runs
+fbosc 0.07 % slow, so the search's bound below has 0.1 % of slack. The host reads the band, status and state
+registers (addresses 1, 2 and 7) through the toggle handshake at the end of every run.
+
+| case | runs | what is checked |
+|---|---|---|
+| dr2 | 11: target from band 8 at vmid up to 50 MHz above it (one band step is 55.5 MHz) in 5 MHz steps | search ends on a band whose frequency at vmid lies from one count plus 0.1 % above the target down to a band step below it, lock within 25 us of release, final band within one of the band nearest vmid, no band change after lock, flag low, status clean, state track, band read-back |
+| dr3 | 4: 0.1 % below and above the search boundaries at bands 6 and 10, the two sides at oscillator start phases half an fb period apart | as dr2 |
+| cal_fail | 1: oscillator 8 % slow at 250 MHz, so no band reaches 8.0 GHz | no lock, flag high, pump off with preset high, status cal_fail, state fail |
+| drift_idle | 1: after lock the oscillator falls 1.35 % over 3 us (vctrl from 0.55 to 0.90 V), link idle | search and lock as dr2, before the ramp, then exactly one band step up, lock and flag low at the end, no loss or failure in status |
+| drift_busy | 1: as drift_idle, link busy from 1 us before the ramp | no band step, flag high and the drift bit set |
+| loss | 1: after lock the oscillator falls 5 % in 10 ns, beyond the pump's reach, link idle | lock falls within six lock windows of the jump, sticky loss set |
+
+The search boundaries of DR3 are taken at two bands only, and the sweep of every boundary in 0.1 % steps at
+two phases stays in the design check above, because each case here costs about 35 s of CPU.
+
+The bench prints each case with its result and the figures below. A failed check adds one to logic.failures and
+its case is printed with MISS and the reason. A run that ngspice ends with an error, or a table that can't be
+read, stops the bench with a non-zero exit. The loss case's bound comes from the loss rules: the window of the
+jump, two judged windows with a tracker step between them, two windows held off after that step, and one more
+for the drain.
+
+| run | failures | cases | cal_fail_caught | latest lock after release | CPU |
+|---|---|---|---|---|---|
+| 549ffdb, first RTL | 8 | 19 | 1 | 18.39 us | 749 s |
+| 43ff482, counters mended | 2 | 19 | 1 | 18.39 us | 664 s |
+| 82e9438, loss bound from the rules | 0 | 19 | 1 | 18.39 us | 666 s |
+
+At 549ffdb the search ended a band high in dr2_10mhz and in the three drift and loss cases (see the failure
+below), and there the extra check step put lock after the disturbance. The loss case also read the band register
+while the tracker was still stepping. At 43ff482 only the loss case failed. Its lock fell 3.25 us after the jump,
+five lock windows, as the rules allow, while the first bound was 3 us and the reads came before the loss. At
+82e9438 every case passes. The bench takes about 11 minutes of CPU, over the 10 that were aimed at, because every
+case runs the whole start from reset.
+
+## Failure met: a count resolved only whole fb4 periods
+
+The logic bench's first run found the search ending on a band 0.6 % above the target at vmid, where the plan
+allows one count (0.39 %). Both fb4 counters took the window enable from one synchroniser clocked on the rising
+edge, so the falling-edge counter counted exactly as many edges as the rising one, and the sum was always even.
+A search window of 128 clk therefore resolved 1/128 and not 1/256, and a band up to 0.78 % fast could be kept.
+The design check did not see it, since it only asks for a band within one of the nearest.
+
+The falling-edge counter now takes the window through its own two-flop synchroniser on the falling edge, and the
+clk side waits for both returned enables to fall before it reads the counters. In lock the count is still 2W.
+The reset bench, the design check and Verilator's lint pass on the mended module (43ff482).
+
+## Level shifter
+
+clk and fb4 leave their div4 on vregd with a 1.0 V swing. Each passes a lvlshift leaf (cells/lvlshift.sch) on its
+way to the logic's ports in the analog top. The leaf has an inverter on vregd for the complement, a cross-coupled
+PMOS pair on vdd with NMOS pulldowns nearly seven times as wide, so that a 0.98 V gate overcomes the PMOS at ss and
+-40 C, and an output inverter on vdd. It draws only leakage when still.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V logic supply |
+| vregd | supply | the divider's 1.0 V supply, for the input inverter |
+| in | in | 1.0 V swing from div4 |
+| out | out | 1.2 V swing to the logic |
+
+The design bench (benches/lvlshift.py) drives the leaf from a kit inverter on vregd at 62.5 MHz with 50 ps edges
+into it, loads it with 15 fF of wire and a kit buffer on vdd, and takes the delays at half of each supply, the
+duty cycles, and the static current from both of the leaf's supplies with the input held low and high. It has
+no row. The runs are of the schematic at 82e9438.
+
+| run | rising delay (ps) | falling delay (ps) | duty in (%) | duty out (%) | static current (nA) |
+|---|---|---|---|---|---|
+| tt | 109.9 | 320.2 | 49.99 | 51.30 | 0.18 |
+| slow | 141.8 | 434.5 | 49.99 | 51.82 | 1.06 |
+| fast | 84.5 | 236.5 | 50.00 | 50.95 | 0.16 |
+| ss, -40 C, 1.14 V | 139.5 | 434.4 | 49.99 | 51.83 | 0.008 |
+| ff, 125 C, 1.14 V | 91.3 | 269.7 | 50.01 | 51.12 | 35.8 |
+
+The falling output is the slower edge, because the node that drives the output inverter rises through the weak
+PMOS. The duty cycle moves by at most 1.84 % (295 ps of a 16 ns period). Both edges of fb4 are counted, but a
+count depends only on how many edges fall in the window, so the shift does not change it. The logic uses only
+the rising edge of clk.
