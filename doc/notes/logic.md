@@ -253,6 +253,10 @@ five lock windows, as the rules allow, while the first bound was 3 us and the re
 82e9438 every case passes. The bench takes about 11 minutes of CPU, over the 10 that were aimed at, because every
 case runs the whole start from reset.
 
+The planted slip tests/faults/tracker_ignores_link_idle.patch drops link_idle from the tracker's condition. Applied
+to a copy of the project at 0f3684e, the logic bench gave logic.failures = 2, both in drift_busy (a band step while
+the link was busy, and no drift flag), and every other case passed.
+
 ## Failure met: a count resolved only whole fb4 periods
 
 The logic bench's first run found the search ending on a band 0.6 % above the target at vmid, where the plan
