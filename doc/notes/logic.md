@@ -254,7 +254,7 @@ five lock windows, as the rules allow, while the first bound was 3 us and the re
 case runs the whole start from reset.
 
 The planted slip tests/faults/tracker_ignores_link_idle.patch drops link_idle from the tracker's condition. Applied
-to a copy of the project at 0f3684e, the logic bench gave logic.failures = 2, both in drift_busy (a band step while
+to a copy of the project at 82e9438, the logic bench gave logic.failures = 2, both in drift_busy (a band step while
 the link was busy, and no drift flag), and every other case passed.
 
 ## Failure met: a count resolved only whole fb4 periods
