@@ -31,14 +31,18 @@ signoff/pending until it lands.
        and end in cal_fail on a good reference.
      - The window is 0.26 V wide, wider than a step plus twice the offset plus hysteresis. The check never returns
        to a band it has just left.
-     - Logic bench case at 300 MHz/V with thresholds 10 mV inward, sweeping the target across a band step
-       (comes with the logic, pending).
+     - The logic bench (benches/logic.py) sweeps the target across one band step in 11 cases at 300 MHz/V with
+       the thresholds 10 mV inward, each ending in lock without a return to a band just left (19 cases, 0
+       failures, at 82e9438). The planted fault tracker_ignores_link_idle is caught by the same bench.
    * - DR3
      - high
      - One count in a 64-cycle window was 2.2 band steps, so the search could end 3.3 bands off and lock took
        25.2 µs.
      - Count both edges of fb4 in four windows of 128 clk. The search ends within -0.56 to +1.0 step.
-     - Logic bench cases across every search boundary, and model.lock_us at the slow corner (pending).
+     - Four logic bench cases at 0.1 % either side of the search boundaries of bands 6 and 10, and
+       rtl/tb/jabfwd_ctrl_search_tb.sv across every boundary in 0.1 % steps (269 cases). The logic bench found
+       both edge counters sharing one window, which halved the count's resolution, and the logic was mended
+       (logic notes). model.lock_us is 16.6, 16.6 and 18.7 µs at tt, slow and fast.
    * - DR4
      - high
      - At vdd 1.13 V and vref 0.51 V the regulator kept 110 mV of headroom. In dropout 87 % of the 25 MHz ripple
