@@ -5,8 +5,7 @@ the specification's ranges: slow silicon in the cold (ss, -40 °C, vdd 1.14 V, v
 at the low supply (ff, 125 °C, vdd 1.14 V, vref 0.49 V). Each is the corner's own models with `--at` for
 temperature and supply, for example
 `signoff sim signoff/jabfwd.toml osc --corner slow --at temp=-40 --at vdd=1.14`. The third crossing of the
-specification, passives at the opposite side of the transistors, can't be set with `--at` and was not run. It
-stands on the pending list.
+specification, passives at the opposite side of the transistors, is in its own section below.
 
 All runs are on the schematic netlists with junction areas and estimated wire loads.
 
