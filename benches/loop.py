@@ -6,6 +6,7 @@ import resource
 import shlex
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jabfwd import filterfit, lock, loopfilter, measure, spicetext  # noqa: E402
+from jabfwd import filterfit, lock, loopfilter, measure, spicetext, stepmodel  # noqa: E402
+from jabfwd.bench import failures  # noqa: E402
 
 FREF = 250e6
 DIVIDE = 32
@@ -26,7 +28,7 @@ T_RESET = 4e-9          # dividers released once the tank has grown
 T_PROBE = 6e-9          # probe run: ref edges this long after the reset, for the ref path delay
 LEAD = 60e-12           # ref leads fb by this much at the first edge
 SETTLE_CYCLES = 48
-STEP_CYCLES = 14         # the first ten for the sign and the count, the rest for power
+STEP_CYCLES = 30        # the first ten for the sign and the count, all for the model and power
 EARLY = 10              # first cycles of the step run, for the sign and the count
 WINDOW = 20             # last cycles judged for lock
 SPREAD = 5e-12          # phase error held within this of its mean
@@ -34,10 +36,21 @@ OFFSET = 50e-12         # static phase offset allowed in lock
 STEP = 1 / (50 * DIVIDE * FREF)
 SPLIT = ["vco", "divchain"]
 CHAIN = ["tp", "xchain.d1", "xchain.d2", "xchain.c2c", "xchain.t2", "fb"]
+SOLVER = "klu"          # sparse for comparison runs
+T_GROW = 5e-9           # held run: the tank grows at the first level
+T_HOLD = 2.5e-9         # each later level
+T_COUNT = 1.5e-9        # end of each hold over which the frequency is taken
+HELD_BELOW = 6          # grid points held below the swept lock voltage, and above it
+HELD_ABOVE = 2
+MODEL_STEP = 1e-12      # the model's adc bridges place an edge up to one step late
 STAND_IN_DELAY = 115e-12  # bridges, flip-flops and output inverters of the behavioural chain
 
 KIT_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_2", "sg13g2_buf_2"]
 PROJECT = [ROOT / "spice/coil.spice", ROOT / "spice/divchain.spice", ROOT / "spice/jabfwd.spice"]
+
+
+class RunError(Exception):
+    pass
 
 
 def environment():
@@ -175,6 +188,7 @@ Cloadn outn 0 250f
 {start_kick(vdd, vref, behavioural)}
 
 .save {' '.join(probes)}
+{'.options klu' if SOLVER == 'klu' else ''}
 .tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}
 .control
 set num_threads=1
@@ -188,15 +202,19 @@ wrdata {data} {' '.join(probes)}
 
 
 def simulate(folder, name, text):
+    """Run one deck and return the CPU seconds of its ngspice process."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace")
-    fatal = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix).*$", output)
-    if done.returncode != 0 or fatal:
-        sys.exit(f"loop: ngspice failed in {name}: {fatal.group(0) if fatal else done.returncode} (see {log})")
+    bad = failures(output)
+    if process.returncode != 0 or bad:
+        raise RunError(f"ngspice failed in {name}: {bad[0] if bad else process.returncode} (see {log})")
+    return usage.ru_utime + usage.ru_stime
 
 
 def cpu_seconds():
@@ -303,6 +321,94 @@ def measured_tuning(header, netlist, folder, vdd, vref, target):
     return [(band, volts, freq) for band, (volts, freq) in sorted(curves.items())]
 
 
+def held_run(header, netlist, folder, vdd, vref, band, levels, name):
+    """Frequency of the band with vctrl held at each level in turn, on the osc bench's circuit and loads.
+
+    The osc bench sweeps vctrl at about 74 mV/ns, and the varactor's bias follows that ramp late, so the swept
+    curve runs below the held frequency on the way up (40 MHz at 0.49 V in band 8 at tt). The loop holds its
+    vctrl near one level, so its start is taken from held points.
+    """
+    import osc
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells, present = osc.compose(netlist, folder)
+    times = T_GROW + np.arange(len(levels)) * T_HOLD
+    points = [(0.0, levels[0])]
+    for time, level in zip(times[1:], levels[1:]):
+        points += [(time, points[-1][1]), (time + 50e-12, level)]
+    control = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    bits = "\n".join(f"Vb{bit} b{bit}src 0 {vdd * (band >> bit & 1):g}\nxbuf_b{bit} b{bit} b{bit}src vdd 0 sg13g2_buf_2"
+                     for bit in range(4))
+    data = folder / f"{name}.txt"
+    stop = times[-1] + T_HOLD
+    cpu = simulate(folder, name, f"""jabfwd oscillator band {band} held at {len(levels)} control voltages
+.include {header}
+.include {cells}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+
+* LOGIC INPUTS
+xtie_en en vdd 0 sg13g2_tiehi
+{bits}
+
+* BIAS, REGULATOR AND OSCILLATOR
+xbias vdd 0 en vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
+xldo vdd 0 en ib_reg vref vreg ldo
+xvco vreg 0 en ib_vco vctrl b0 b1 b2 b3 tp tn vco
+xcoil tp tn 0 coil
+Vctrl vctrl 0 PWL({control})
+
+* LOADS
+{osc.loads(present)}
+
+.ic v(tp)={1.2 * vref:.3f} v(tn)={0.6 * vref:.3f}
+.save v(tp) v(tn)
+{'.options klu' if SOLVER == 'klu' else ''}
+.tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let vdiff = v(tp) - v(tn)
+wrdata {data} vdiff
+.endc
+.end
+""")
+    wave = measure.read_wrdata(data)
+    ends = times + T_HOLD
+    frequencies = [stepmodel.held_frequency(wave["time"], wave["vdiff"], end - T_COUNT, end) for end in ends]
+    return np.asarray(frequencies), cpu
+
+
+def held_tuning(header, netlist, folder, vdd, vref, band, curve, target):
+    """The band's swept curve moved onto held frequencies at its grid points about the swept lock voltage.
+
+    Between held points the curve takes the held frequencies and beyond them the swept shape, moved by the
+    end point's shift. The held lock voltage must lie inside the held span.
+    """
+    volts, freq = (np.asarray(values, dtype=float) for values in curve)
+    guess = osc_control(volts, freq, target)
+    nearest = int(np.argmin(np.abs(volts - guess)))
+    inside = slice(max(nearest - HELD_BELOW, 0), min(nearest + HELD_ABOVE + 1, volts.size))
+    levels = volts[inside]
+    held, cpu = held_run(header, netlist, folder, vdd, vref, band, list(levels), "held")
+    shifted = freq + np.interp(volts, levels, held - freq[inside])
+    vlock = osc_control(volts, shifted, target)
+    if not levels[0] <= vlock <= levels[-1]:
+        raise ValueError(f"the held lock voltage {vlock:.3f} V lies outside the held levels "
+                         f"{levels[0]:.2f} to {levels[-1]:.2f} V")
+    return (volts, shifted), levels, held, cpu
+
+
+def osc_control(volts, freq, target):
+    if not freq[0] <= target <= freq[-1] or np.any(np.diff(freq) <= 0):
+        raise ValueError(f"the curve does not rise through {target / 1e9:.3f} GHz")
+    return float(np.interp(target, freq, volts))
+
+
 def gain_range(curve):
     """Least and largest Kvco of a band's curve over the tracking window."""
     volts, freq = (np.asarray(values, dtype=float) for values in curve)
@@ -315,21 +421,21 @@ def gain_range(curve):
 
 # RUNS
 
-def probe(name, cells, header, vdd, vref, band, vlock, folder, behavioural, lift, stop, ref_edges=()):
-    """Run of the loop's deck with ref held low up to its own edges, and the edges and voltages of it."""
+def probe(name, cells, header, vdd, vref, band, vlock, folder, behavioural, lift, stop, ref_edges=(), chain=False):
+    """Run of the loop's deck with ref held low up to its own edges; its waveform, edges and CPU seconds."""
     data = Path(folder) / f"{name}.txt"
-    simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, np.asarray(ref_edges), stop, data, behavioural,
-                                lift=lift))
+    cpu = simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, np.asarray(ref_edges), stop, data,
+                                      behavioural, chain, lift))
     wave = measure.read_wrdata(data)
     level = 0.5 * 2 * vref
     fb = measure.crossings(wave["time"], wave["v(xtop.fb)"], level, "rise")
     fb = fb[fb > T_RESET]
     if fb.size == 0:
-        sys.exit(f"loop: no fb edge in {name}; the oscillator or dividers did not start")
-    return wave, fb, measure.crossings(wave["time"], wave["v(xtop.refi)"], level, "rise")
+        raise RunError(f"no fb edge in {name}; the oscillator or dividers did not start")
+    return wave, fb, measure.crossings(wave["time"], wave["v(xtop.refi)"], level, "rise"), cpu
 
 
-def start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural):
+def start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, chain=False):
     """First fb edge after the reset, the delay from the ref source to refi, and the lift of vctrl.
 
     The probe runs hold ref low until after the first fb edge, so each matches the loop run up to the ref
@@ -337,33 +443,40 @@ def start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, beh
     filter, the second the fb edge with vctrl lifted by that charge over C2.
     """
     probe_edges = T_RESET + T_PROBE + np.arange(2) / FREF
-    wave, fb, refi = probe(f"{name}_probe", cells, header, vdd, vref, band, vlock, folder, behavioural, 0.0,
-                           probe_edges[-1] + 0.75 / FREF, probe_edges)
+    wave, fb, refi, cpu = probe(f"{name}_probe", cells, header, vdd, vref, band, vlock, folder, behavioural, 0.0,
+                                probe_edges[-1] + 0.75 / FREF, probe_edges, chain)
     if fb[0] > probe_edges[0] - 0.2e-9:
-        sys.exit(f"loop: the first fb edge of {name}_probe comes after its ref edges")
+        raise RunError(f"the first fb edge of {name}_probe comes after its ref edges")
     if refi.size < 2:
-        sys.exit(f"loop: refi did not follow the ref edges of {name}_probe")
+        raise RunError(f"refi did not follow the ref edges of {name}_probe")
     delay = float(np.median(refi[:2] - probe_edges[:2]))
     t = wave["time"]
     before = fb[0] - 0.1e-9
     taken = (c2 * (np.interp(before, t, wave["v(vctrl)"]) - vlock)
              + c1 * (np.interp(before, t, wave["v(xtop.xlf.vc1)"]) - vlock))
     lift = float(-taken / c2)
-    if abs(lift) < 1e-3:
-        return float(fb[0]), delay, 0.0
-    _, fb, _ = probe(f"{name}_lifted", cells, header, vdd, vref, band, vlock, folder, behavioural, lift,
-                     fb[0] + 0.3e-9 + 0.2 / FREF)
-    return float(fb[0]), delay, lift
+    point = dict(first_fb=float(fb[0]), ref_delay=delay, lift=0.0, cpu=cpu,
+                 probe=dict(wave=wave, start=float(fb[0]) + 0.1e-9))
+    if abs(lift) >= 1e-3:
+        _, fb, _, more = probe(f"{name}_lifted", cells, header, vdd, vref, band, vlock, folder, behavioural, lift,
+                               fb[0] + 0.3e-9 + 0.2 / FREF)
+        point.update(first_fb=float(fb[0]), lift=lift, cpu=cpu + more)
+    return point
 
 
-def closed_loop(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, lead, cycles, chain=False):
-    """One run from the lock voltage with ref placed lead ahead of the first fb edge; its waveform."""
-    first_fb, ref_delay, lift = start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural)
+def closed_loop(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, lead, cycles, chain=False,
+                point=None):
+    """One run from the lock voltage with ref placed lead ahead of the first fb edge; its waveform, edges,
+    errors and CPU seconds, probes included."""
+    if point is None:
+        point = start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural)
+    first_fb, ref_delay, lift = point["first_fb"], point["ref_delay"], point["lift"]
     first_ref = first_fb - lead - ref_delay
     ref_edges = first_ref + np.arange(cycles + 2) / FREF
     stop = first_ref + (cycles + 0.6) / FREF
     data = Path(folder) / f"{name}.txt"
-    simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain, lift))
+    cpu = simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain,
+                                      lift))
     wave = measure.read_wrdata(data)
     level = 0.5 * 2 * vref
     t = wave["time"]
@@ -372,7 +485,117 @@ def closed_loop(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, beh
     start = min(first_fb, first_ref + ref_delay) - 0.25 / FREF
     edges, errors = lock.cycle_errors(refs[refs < t[-1] - 0.5 / FREF], fbs, start)
     return dict(wave=wave, refs=refs, fbs=fbs, edges=edges, errors=errors, start=start, ref_delay=ref_delay,
-                lift=lift)
+                lift=lift, cpu=cpu + point["cpu"])
+
+
+# MODEL OF THE STEP
+
+def net_charge_table(header, netlist, folder, vdd, vref):
+    """Net charge per cycle of the transistor detector and pump against phase error, on the pfdcp bench's deck."""
+    import pfdcp
+    from jabfwd import pump
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vlogic = 2 * vref
+    head = pfdcp.common(header, netlist, vdd, vlogic)
+    charges, cpu = [], 0.0
+    for phase in pump.PHASES:
+        name = f"charge_{pfdcp.label(phase)}"
+        stop = pfdcp.START + pfdcp.CYCLES * pfdcp.PERIOD
+        cpu += simulate(folder, name, head + f"""
+Vref_in ref_in 0 pwl({pfdcp.clock(pfdcp.START, vlogic)})
+Vfb_in fb_in 0 pwl({pfdcp.clock(pfdcp.START + phase, vlogic)})
+Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
+Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
+Vout out 0 {pfdcp.VOUT}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6e} 0 {pfdcp.MAX_STEP:.3g}
+wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(Vout)
+.endc
+.end
+""")
+        data = pfdcp.lower(measure.read_wrdata(folder / f"{name}.txt"))
+        charges.append(pfdcp.net_charge(data, phase, vlogic)[0])
+    return np.asarray(pump.PHASES), np.asarray(charges), cpu
+
+
+def pump_table(header, netlist, folder, vdd, vref):
+    """The model bench's pump current table at the corner, as its pumpmodel parameters."""
+    import model as model_bench
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    env = {"header": header, "vref": f"{vref}"}
+    cells = model_bench.cells_file(netlist, folder, "model", ["sg13g2_inv_2"])
+    levels, iup, idn = model_bench.pump(env, folder, cells)
+    return model_bench.pump_parameters(levels, iup, idn, vdd)
+
+
+def charge_parameters(phases, charges):
+    errors, slopes, kick = stepmodel.charge_slopes(phases, charges)
+    if errors.size != 13:
+        raise ValueError(f"netchargepump takes 13 phases, got {errors.size}")
+    parts = [f"fref={FREF:g}", f"q0={kick:.5e}"]
+    parts += [f"e{k + 1}={error * 1e9:.6f}" for k, error in enumerate(errors)]
+    parts += [f"g{k + 1}={slope:.5e}" for k, slope in enumerate(slopes)]
+    return " ".join(parts)
+
+
+def model_step(name, header, cells, folder, vref, curve, pump, loadside, start, cycles):
+    """The behavioural loop from the transistor run's first error and filter voltages; its errors per cycle.
+
+    pump is the pumpmodel's current table or netchargepump's net charge, as a parameter line.
+    """
+    volts, freq = curve
+    points = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(volts, freq))
+    period = 1 / FREF
+    first_fb = 0.75 * DIVIDE / float(np.interp(start["vctrl"], volts, freq))
+    edges = first_fb - start["error"] + np.arange(cycles + 2) * period
+    stop = edges[0] + (cycles + 0.6) * period
+    data = Path(folder) / f"{name}.txt"
+    pump_line = (f"xcp up dn vctrl en pumpmodel {pump}" if pump.startswith("vtop") else
+                 f"xcp up dn vctrl netchargepump {pump}")
+    cpu = simulate(folder, name, f"""jabfwd model: phase step from the transistor run's start
+.include {header}
+.include {cells}
+.include {ROOT / 'model/jabfwd_model.spice'}
+.include {ROOT / 'model/step_model.spice'}
+
+* REFERENCE
+Vref ref 0 PWL({pwl_clock(edges, period, 1.2, stop)})
+
+* OSCILLATOR ON THE HELD CURVE
+Bf f 0 V = pwl(v(vctrl), {points})
+xosc f fb x y dividedosc n={DIVIDE}
+
+* DETECTOR, PUMP AND FILTER
+Ven en 0 1
+xpfd ref fb up dn pfdmodel
+{pump_line}
+Vpreset preset 0 0
+Vmid vmidsource 0 {VMID * 2 * vref:.4f}
+Rmid vmidsource vmid 100
+xlf vctrl 0 vmid preset filtermodel loadside={loadside:.4e}
+
+.ic v(x)=1 v(y)=0 v(vctrl)={start['vctrl']:.5f} v(xlf.xlf.vc1)={start['vc1']:.5f}
+.tran {MODEL_STEP:.3e} {stop:.6e} 0 {MODEL_STEP:.3e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data} v(ref) v(fb) v(vctrl)
+.endc
+.end
+""")
+    wave = measure.read_wrdata(data)
+    t = wave["time"]
+    refs = measure.crossings(t, wave["v(ref)"], 0.6, "rise")
+    fbs = measure.crossings(t, wave["v(fb)"], 0.6, "rise")
+    _, errors = lock.cycle_errors(refs[refs < t[-1] - 0.5 * period], fbs, 0.0)
+    return errors, cpu
 
 
 def linear_gap(errors, static, loop, delay=0.0):
@@ -411,6 +634,7 @@ def chain_delay(run):
 # MAIN
 
 def main():
+    global SOLVER
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck in place of the split")
     parser.add_argument("--lead", type=float, default=LEAD * 1e12, help="ps by which ref leads fb at the start")
@@ -418,28 +642,42 @@ def main():
     parser.add_argument("--runs", choices=["both", "settle", "step"], default="both", help="runs of the split (design runs)")
     parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES, help="reference cycles of the step run")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="reference cycles of the settling run")
+    parser.add_argument("--solver", choices=["klu", "sparse"], default=SOLVER, help="ngspice's linear solver")
     parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTRL", "KVCO"),
                         help="skip the oscillator sweep and take a straight tuning line (design runs)")
     options = parser.parse_args(sys.argv[1:] + shlex.split(os.environ.get("JABFWD_LOOP", "")))
+    SOLVER = options.solver
     env = environment()
     folder = Path(env["dir"])
     vdd, vref = float(env["vdd"]), float(env["vref"])
+    header, netlist = env["header"], env["netlist"]
     lead = options.lead * 1e-12
     target = DIVIDE * FREF
     if options.lead == 0:
         sys.exit("loop: a zero lead gives no step to settle")
+    if options.whole and options.runs != "both":
+        sys.exit("loop: the whole deck has one run, so --runs does not apply")
 
-    # Tuning and filter at the corner
+    # Tuning at the corner: the swept band, moved to its held frequencies
     if options.preset:
         band, vlock, kvco = int(options.preset[0]), options.preset[1], options.preset[2] * 1e6
         grid = np.round(np.arange(0.20, 0.9001, 0.02), 3)
         curve = (grid, target + kvco * (grid - vlock))
     else:
-        tuning = measured_tuning(env["header"], env["netlist"], folder / "osc", vdd, vref, target)
-        band, vlock, kvco, curve = preset(tuning, target)
+        tuning = measured_tuning(header, netlist, folder / "osc", vdd, vref, target)
+        band, swept_lock, _, swept = preset(tuning, target)
+        curve, levels, held, _ = held_tuning(header, netlist, folder / "osc", vdd, vref, band, swept, target)
+        vlock = osc_control(*curve, target)
+        kvco = float(np.interp(vlock, curve[0], np.gradient(curve[1], curve[0])))
+        print(f"swept_lock_vctrl_v = {swept_lock:.4f}")
+        print(f"held_shift_mhz = {(np.interp(vlock, *curve) - np.interp(vlock, *swept)) / 1e6:.2f}")
+        for level, frequency in zip(levels, held):
+            print(f"held_{round(level * 1000)}mv_ghz = {frequency / 1e9:.5f}")
     kvco_low, kvco_high = gain_range(curve)
-    transistors = compose(env["netlist"], folder, [], "transistor_cells")
-    r, c1, c2, c2_own = filter_values(transistors, env["header"], vdd, vref, band, vlock, folder)
+
+    # Filter at the corner
+    transistors = compose(netlist, folder, [], "transistor_cells")
+    r, c1, c2, c2_own = filter_values(transistors, header, vdd, vref, band, vlock, folder)
     loop = dict(icp=ICP, kvco=kvco, r=r, c1=c1, c2=c2)
     centre = float(np.sqrt(kvco_low * kvco_high))
     figures = {
@@ -454,43 +692,60 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    tuning_cpu = cpu_seconds()
-    print(f"tuning_cpu_s = {tuning_cpu:.1f}")
-    level = 0.5 * 2 * vref
+    print(f"tuning_cpu_s = {cpu_seconds():.1f}")
     extra = [name for name in options.behavioural.split(",") if name]
+    model = dict(header=header, netlist=netlist, folder=folder, vdd=vdd, vref=vref, curve=curve,
+                 load=c2 - c2_own, c1=c1)
 
-    # Step run on transistors: sign, count and power, and the chain's delay for the stand-in
-    step_run, delay = None, None
+    # Step run on transistors: its probes first, which give the chain's delay for the settling run's stand-in
+    step_point, delay = None, None
     if not options.whole and options.runs != "settle":
-        step_run = closed_loop("step", transistors, env["header"], vdd, vref, band, vlock, c1, c2, folder, [], lead,
-                               options.step_cycles, chain=True)
-        delay = chain_delay(step_run)
-        step_cpu = cpu_seconds() - tuning_cpu
-        print(f"chain_delay_ps = {delay * 1e12:.1f}")
-        print(f"step_lift_mv = {step_run['lift'] * 1e3:.2f}")
-        print(f"step_cpu_s = {step_cpu:.1f}")
+        step_point = start_point("step", transistors, header, vdd, vref, band, vlock, c1, c2, folder, [], chain=True)
+        delay = chain_delay(step_point["probe"])
+        print(f"probe_chain_delay_ps = {delay * 1e12:.1f}")
 
+    def step_job():
+        run = closed_loop("step", transistors, header, vdd, vref, band, vlock, c1, c2, folder, [], lead,
+                          options.step_cycles, chain=True, point=step_point)
+        return run, compare(run, options.step_cycles, **model)
+
+    # Settling run: the stand-ins fitted at the corner, or the whole transistor deck
+    behavioural = [] if options.whole else SPLIT + extra
+    settle_cells = transistors
+    if behavioural and options.runs != "step":
+        behavioural_cells = compose(netlist, folder, behavioural, "bare_cells")
+        bare = node_capacitance(folder, "loaded_bare", header, behavioural_cells, vdd, vref, band, vlock)
+        vco_load = c1 + c2 - bare
+        print(f"vco_load_pf = {vco_load * 1e12:.4f}")
+        settle_cells = compose(netlist, folder, behavioural, "settle_cells", fitted_stand_ins(curve, vco_load, delay))
+        print(f"settle_behavioural = {'+'.join(behavioural)}")
+
+    def settle_job():
+        run = closed_loop("settle", settle_cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, lead,
+                          options.cycles)
+        return run, compare(run, options.step_cycles, **model) if options.whole else None
+
+    # The step and settling runs go side by side, one ngspice process each
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        if step_point is not None:
+            jobs["step"] = pool.submit(step_job)
+        if options.runs != "step":
+            jobs["settle"] = pool.submit(settle_job)
+        results = {name: job.result() for name, job in jobs.items()}
+
+    if "step" in results:
+        step_run, comparison = results["step"]
+        print(f"chain_delay_ps = {chain_delay(step_run) * 1e12:.1f}")
+        print(f"step_lift_mv = {step_run['lift'] * 1e3:.2f}")
+        print(f"step_cpu_s = {step_run['cpu']:.1f}")
+        report_comparison(comparison)
     if options.runs == "step":
         report_step(step_run, vdd, loop)
         print(f"cpu_s = {cpu_seconds():.1f}")
         return
 
-    # Settling run: the stand-ins fitted at the corner, or the whole transistor deck
-    behavioural = [] if options.whole else SPLIT + extra
-    if behavioural:
-        behavioural_cells = compose(env["netlist"], folder, behavioural, "bare_cells")
-        bare = node_capacitance(folder, "loaded_bare", env["header"], behavioural_cells, vdd, vref, band, vlock)
-        vco_load = c1 + c2 - bare
-        print(f"vco_load_pf = {vco_load * 1e12:.4f}")
-        stand_ins = fitted_stand_ins(curve, vco_load, delay)
-        settle_cells = compose(env["netlist"], folder, behavioural, "settle_cells", stand_ins)
-        print(f"settle_behavioural = {'+'.join(behavioural)}")
-    else:
-        settle_cells = transistors
-    before = cpu_seconds()
-    settle = closed_loop("settle", settle_cells, env["header"], vdd, vref, band, vlock, c1, c2, folder, behavioural,
-                         lead, options.cycles)
-    settle_cpu = cpu_seconds() - before
+    settle, comparison = results["settle"]
     errors = settle["errors"]
     locked, static, spread = lock.lock_state(errors, WINDOW, SPREAD, OFFSET)
     wave = settle["wave"]
@@ -511,20 +766,59 @@ def main():
     print(f"linear_gap_pct = {gap:.1f}")
     print(f"fitted_delay_ns = {shift * 1e9:.2f}")
     print(f"fitted_delay_gap_pct = {shifted_gap:.1f}")
-    print(f"settle_cpu_s = {settle_cpu:.1f}")
+    print(f"settle_cpu_s = {settle['cpu']:.1f}")
+    if comparison:
+        report_comparison(comparison)
 
     # Sign, count and power: from the step run, or from the whole deck's settling run
     if options.runs == "settle" and not options.whole:
         print(f"locked = {int(locked and in_range)}")
         print(f"cpu_s = {cpu_seconds():.1f}")
         return
-    if step_run is None:
+    if options.whole:
         count_ok = report_step(settle, vdd, loop, static, power_from=-WINDOW)
         print(f"locked = {int(locked and in_range and count_ok)}")
     else:
         report_step(step_run, vdd, loop, static)
         print(f"locked = {int(locked and in_range)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def compare(run, cycles, header, netlist, folder, vdd, vref, curve, load, c1):
+    """The model's response to the transistor run's step, with the pump as its current table and as the
+    transistor detector and pump's net charge, and the largest gap of each to the run."""
+    import model as model_bench
+    errors = run["errors"][:cycles]
+    if errors.size < cycles:
+        raise RunError(f"the transistor run has {errors.size} cycles, the comparison needs {cycles}")
+    wave, first = run["wave"], run["edges"][0]
+    start = {"error": float(errors[0]), "vctrl": float(np.interp(first, wave["time"], wave["v(vctrl)"])),
+             "vc1": float(np.interp(first, wave["time"], wave["v(xtop.xlf.vc1)"]))}
+    cells = compose(netlist, folder, [], "model_cells")
+    loadside = float(model_bench.filter_parameters(model_bench.c1_area(netlist), c1, load).split("=")[1])
+    phases, charges, cpu = net_charge_table(header, netlist, folder / "charge", vdd, vref)
+    table = pump_table(header, netlist, folder / "pump", vdd, vref)
+    runs = {}
+    for name, pump in (("charge", charge_parameters(phases, charges)), ("table", table)):
+        model_errors, more = model_step(f"model_{name}", header, cells, folder, vref, curve, pump, loadside, start,
+                                        cycles)
+        cpu += more
+        runs[name] = model_errors[:cycles]
+    np.savetxt(folder / "step_model.txt", np.column_stack([run["edges"][:cycles], errors, runs["charge"],
+                                                           runs["table"]]),
+               header="ref_edge_s transistor_s model_net_charge_s model_current_table_s (fb minus ref)")
+    return dict(gap=stepmodel.largest_gap(errors, runs["charge"], cycles),
+                table_gap=stepmodel.largest_gap(errors, runs["table"], cycles), cycles=cycles,
+                gain_lock=float((np.interp(10e-12, phases, charges) - np.interp(-10e-12, phases, charges)) / 20e-12),
+                kick=float(np.interp(0.0, phases, charges)), cpu=cpu)
+
+
+def report_comparison(comparison):
+    print(f"model_gain_lock_ua = {comparison['gain_lock'] * 1e6:.1f}")
+    print(f"model_kick_fc = {comparison['kick'] * 1e15:.3f}")
+    print(f"step_error_table_pct = {comparison['table_gap']:.1f}")
+    print(f"step_error_pct = {comparison['gap']:.1f}")
+    print(f"model_cpu_s = {comparison['cpu']:.1f}")
 
 
 def report_step(run, vdd, loop, static=0.0, power_from=EARLY):
@@ -550,4 +844,7 @@ def report_step(run, vdd, loop, static=0.0, power_from=EARLY):
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RunError, ValueError, KeyError, OSError) as problem:
+        sys.exit(f"loop: {problem}")
