@@ -527,7 +527,7 @@ def pump_table(header, netlist, folder, vdd, vref):
     import model as model_bench
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    env = {"header": header, "vref": f"{vref}"}
+    env = {"header": header, "vdd": f"{vdd}", "vref": f"{vref}"}
     cells = model_bench.cells_file(netlist, folder, "model", ["sg13g2_inv_2"])
     levels, iup, idn = model_bench.pump(env, folder, cells)
     return model_bench.pump_parameters(levels, iup, idn, vdd)
