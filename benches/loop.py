@@ -643,6 +643,7 @@ def main():
     parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES, help="reference cycles of the step run")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="reference cycles of the settling run")
     parser.add_argument("--solver", choices=["klu", "sparse"], default=SOLVER, help="ngspice's linear solver")
+    parser.add_argument("--chain-delay", type=float, help="ps of the transistor chain for the settling run alone")
     parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTRL", "KVCO"),
                         help="skip the oscillator sweep and take a straight tuning line (design runs)")
     options = parser.parse_args(sys.argv[1:] + shlex.split(os.environ.get("JABFWD_LOOP", "")))
@@ -698,7 +699,8 @@ def main():
                  load=c2 - c2_own, c1=c1)
 
     # Step run on transistors: its probes first, which give the chain's delay for the settling run's stand-in
-    step_point, delay = None, None
+    step_point = None
+    delay = options.chain_delay * 1e-12 if options.chain_delay else None
     if not options.whole and options.runs != "settle":
         step_point = start_point("step", transistors, header, vdd, vref, band, vlock, c1, c2, folder, [], chain=True)
         delay = chain_delay(step_point["probe"])

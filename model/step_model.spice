@@ -19,14 +19,16 @@ Bfb fb 0 V = 0.5 * high * (1 + tanh(sharpness * v(x)))
 * so far, and the pump gives dQ/de at s, which adds up to Q(e) - Q(0) over the pulse. s returns to zero once
 * both pulses have ended. Q(0), the kick at zero error, is given as its mean current q0 * fref.
 * The slopes g1 to g12 hold between the errors e1 to e13 (ns), and the end slopes carry on beyond them.
+* pwl leads its expression, because ngspice refuses brace values in a pwl that follows an operator.
 .subckt netchargepump up dn out params: fref=250e6 q0=0 d=5e-5
 + e1=-0.1 e2=-0.05 e3=-0.02 e4=-0.01 e5=-0.005 e6=-0.002 e7=0 e8=0.002 e9=0.005 e10=0.01 e11=0.02 e12=0.05 e13=0.1
 + g1=200u g2=200u g3=200u g4=200u g5=200u g6=200u g7=200u g8=200u g9=200u g10=200u g11=200u g12=200u
 Bs 0 s I = 1e-3 * (v(up) - v(dn)) - 0.1 * v(s) * (1 - v(up)) * (1 - v(dn))
 Cs s 0 1p
-Bpump 0 out I = (v(up) - v(dn)) * pwl(v(s), e1 - 1, g1, e2 - d, g1, e2 + d, g2, e3 - d, g2, e3 + d, g3,
-+ e4 - d, g3, e4 + d, g4, e5 - d, g4, e5 + d, g5, e6 - d, g5, e6 + d, g6, e7 - d, g6, e7 + d, g7,
-+ e8 - d, g7, e8 + d, g8, e9 - d, g8, e9 + d, g9, e10 - d, g9, e10 + d, g10, e11 - d, g10, e11 + d, g11,
-+ e12 - d, g11, e12 + d, g12, e13 + 1, g12)
+Bpump 0 out I = pwl(v(s), {e1 - 1}, {g1}, {e2 - d}, {g1}, {e2 + d}, {g2}, {e3 - d}, {g2},
++ {e3 + d}, {g3}, {e4 - d}, {g3}, {e4 + d}, {g4}, {e5 - d}, {g4}, {e5 + d}, {g5}, {e6 - d}, {g5}, {e6 + d},
++ {g6}, {e7 - d}, {g6}, {e7 + d}, {g7}, {e8 - d}, {g7}, {e8 + d}, {g8}, {e9 - d}, {g8}, {e9 + d}, {g9},
++ {e10 - d}, {g9}, {e10 + d}, {g10}, {e11 - d}, {g10}, {e11 + d}, {g11}, {e12 - d}, {g11}, {e12 + d}, {g12},
++ {e13 + 1}, {g12}) * (v(up) - v(dn))
 Ikick 0 out {q0 * fref}
 .ends netchargepump

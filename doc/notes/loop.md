@@ -9,11 +9,13 @@ whole deck.
 
 | run | blocks | length | figures |
 |---|---|---|---|
-| tuning | the osc bench's deck, bands 8 and 9 and then the band they point to with its neighbours | | preset_band, lock_vctrl_v, kvco_mhz_v, kvco_low_mhz_v, kvco_high_mhz_v, tuning_cpu_s |
+| tuning | the osc bench's deck, bands 8 and 9 and then the band they point to with its neighbours | | preset_band, swept_lock_vctrl_v, tuning_cpu_s |
+| held | the osc bench's circuit on the chosen band, vctrl held at nine grid points about the swept lock voltage | 2.5 ns a point | held_NNNmv_ghz, held_shift_mhz, lock_vctrl_v, kvco_mhz_v, kvco_low_mhz_v, kvco_high_mhz_v |
 | filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
-| step | every block on transistors | 14 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 14, chain_delay_ps, step_cpu_s |
+| step | every block on transistors | 30 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 30, chain_delay_ps, step_cpu_s |
+| model | the behavioural loop of model/step_model.spice from the step run's start, with the pump's net charge from the pfdcp deck at the corner | 30 reference cycles | step_error_pct, step_error_table_pct, model_gain_lock_ua, model_kick_fc, model_cpu_s |
 | settle | vco and divchain behavioural, fitted at the corner, every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, settle_cpu_s |
-| whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run |
+| whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run, the model compared with its first 30 cycles |
 
 - The margins are those of the linear loop with R and C fitted at the corner, Icp at 200 uA and the half-period
   sampling delay. fc_mhz is taken at the geometric mean of the band's Kvco over the tracking window, pm_low_deg
@@ -23,17 +25,23 @@ whole deck.
   fitted_delay_ns is the extra pump delay that brings the linear loop nearest the run.
 - locked needs the last 20 cycles within 5 ps of their mean, that mean within 50 ps, and vctrl within 0.2 to
   0.9 V. In the whole deck it also needs 32 oscillator cycles in each of those cycles.
-- The step run was 30 cycles while the loop was being traced. It is 14 in CI, the specification's ten for the
-  count and the sign and four more for power, because the 30-cycle run of the plan serves the comparison with
-  the model, which is not built yet.
+- step_error_pct is the largest gap, cycle by cycle, between the step run's phase error and the model's, as a
+  share of the first error. Both start from that error, so no static error is taken off either.
+- The step and settling runs go side by side as two ngspice processes once the step run's probes have given the
+  chain's delay. step_cpu_s and settle_cpu_s are the CPU seconds of each run's own processes, probes included.
 
 ## Start point
 
 Every run starts from its operating point with vctrl and the lf cell's C1 node (xtop.xlf.vc1) set by .ic to the
-lock voltage that the tuning run gives for the chosen band, preset low and cp_en high. The dividers are held in
-reset for the first 4 ns while the tank grows. The only disturbance is then the phase of the first ref edge
-against the first fb edge.
+lock voltage of the chosen band, preset low and cp_en high. The dividers are held in reset for the first 4 ns
+while the tank grows. The only disturbance is then the phase of the first ref edge against the first fb edge.
 
+- The lock voltage comes from held frequencies. The osc bench ramps vctrl at 74 mV/ns, and the varactor gates,
+  which sit behind about 20 kOhm (Rgp, Rgn) and 160 kOhm with 1 pF (Rf, Cf) from their bias, follow the ramp
+  late. In band 8 at tt its swept curve gives 8.000 GHz at 0.487 V, where the oscillator held at that voltage
+  runs at 8.04 GHz. The held run steps vctrl through nine grid points of the swept curve (six below the swept
+  lock voltage, two above) and takes the frequency over the last 1.5 ns of each 2.5 ns hold. The curve used
+  from then on has the held frequencies at those points and the swept shape beyond them.
 - A probe run of the same deck holds ref low until 6 ns after the reset. Up to the first fb edge it is the loop
   run itself, so it gives that edge's time, and its two late ref edges give the delay of the reference buffer.
   The loop run then places the first ref edge ahead of the first fb edge by `--lead` (60 ps in CI, so fb lags).
@@ -57,7 +65,7 @@ settling run, which is how the damping below was traced.
   tuning run as a table, and adds the cell's load on vctrl (the loaded node with the transistor vco less the node
   with the stand-in) as a capacitor.
 - divchain: XSPICE flip-flops with a buffer whose delay makes up the transistor chain's, measured stage by stage
-  in the step run (730.8 ps at tt). The adc bridge places each edge on a time step, so fb carries up to 2.5 ps of
+  in the step run's first probe (669 ps at tt, where the whole step run gives about 700 ps). The adc bridge places each edge on a time step, so fb carries up to 2.5 ps of
   quantisation. fb leaves through two kit inverters on vregd, as the transistor div4's output does. With the
   bridge's own 20 ps edge on fb, the settling run on the new detector and pump sat 56 ps late at tt while ref,
   from the kit inverters of the reference buffer, rose over about 200 ps. The detector's inputs switch at their
