@@ -771,6 +771,10 @@ def main():
     print(f"settle_cpu_s = {settle['cpu']:.1f}")
     if comparison:
         report_comparison(comparison)
+    elif "step" in results:
+        # The same model against the settling run, whose oscillator and dividers are the model's own kind
+        again = compare(settle, options.step_cycles, **model, tables=results["step"][1]["tables"], name="settle")
+        print(f"settle_model_error_pct = {again['gap']:.1f}")
 
     # Sign, count and power: from the step run, or from the whole deck's settling run
     if options.runs == "settle" and not options.whole:
@@ -786,9 +790,10 @@ def main():
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
-def compare(run, cycles, header, netlist, folder, vdd, vref, curve, load, c1):
-    """The model's response to the transistor run's step, with the pump as its current table and as the
-    transistor detector and pump's net charge, and the largest gap of each to the run."""
+def compare(run, cycles, header, netlist, folder, vdd, vref, curve, load, c1, tables=None, name="step"):
+    """The model's response to the run's step, with the pump as its current table and as the transistor
+    detector and pump's net charge, and the largest gap of each to the run. tables holds the pump's two
+    fits from an earlier comparison at the corner."""
     import model as model_bench
     errors = run["errors"][:cycles]
     if errors.size < cycles:
@@ -798,21 +803,24 @@ def compare(run, cycles, header, netlist, folder, vdd, vref, curve, load, c1):
              "vc1": float(np.interp(first, wave["time"], wave["v(xtop.xlf.vc1)"]))}
     cells = compose(netlist, folder, [], "model_cells")
     loadside = float(model_bench.filter_parameters(model_bench.c1_area(netlist), c1, load).split("=")[1])
-    phases, charges, cpu = net_charge_table(header, netlist, folder / "charge", vdd, vref)
-    table = pump_table(header, netlist, folder / "pump", vdd, vref)
+    cpu = 0.0
+    if tables is None:
+        phases, charges, cpu = net_charge_table(header, netlist, folder / "charge", vdd, vref)
+        tables = dict(phases=phases, charges=charges, table=pump_table(header, netlist, folder / "pump", vdd, vref))
+    phases, charges = tables["phases"], tables["charges"]
     runs = {}
-    for name, pump in (("charge", charge_parameters(phases, charges)), ("table", table)):
-        model_errors, more = model_step(f"model_{name}", header, cells, folder, vref, curve, pump, loadside, start,
-                                        cycles)
+    for pump_name, pump in (("charge", charge_parameters(phases, charges)), ("table", tables["table"])):
+        model_errors, more = model_step(f"model_{name}_{pump_name}", header, cells, folder, vref, curve, pump,
+                                        loadside, start, cycles)
         cpu += more
-        runs[name] = model_errors[:cycles]
-    np.savetxt(folder / "step_model.txt", np.column_stack([run["edges"][:cycles], errors, runs["charge"],
-                                                           runs["table"]]),
-               header="ref_edge_s transistor_s model_net_charge_s model_current_table_s (fb minus ref)")
+        runs[pump_name] = model_errors[:cycles]
+    np.savetxt(folder / f"{name}_model.txt", np.column_stack([run["edges"][:cycles], errors, runs["charge"],
+                                                              runs["table"]]),
+               header="ref_edge_s run_s model_net_charge_s model_current_table_s (fb minus ref)")
     return dict(gap=stepmodel.largest_gap(errors, runs["charge"], cycles),
                 table_gap=stepmodel.largest_gap(errors, runs["table"], cycles), cycles=cycles,
                 gain_lock=float((np.interp(10e-12, phases, charges) - np.interp(-10e-12, phases, charges)) / 20e-12),
-                kick=float(np.interp(0.0, phases, charges)), cpu=cpu)
+                kick=float(np.interp(0.0, phases, charges)), cpu=cpu, tables=tables)
 
 
 def report_comparison(comparison):
