@@ -113,6 +113,49 @@ the transistor pump sinks more than it sources, and the loop settles with fb 40 
 pfdcp bench, where a source holds out, the same pair gives -0.42 fC at zero error, so the difference comes from
 out moving during the overlap.
 
+## Model of the step
+
+The model deck runs the loop on the behavioural blocks from the step run's own start: vctrl and the C1 node at
+their values at the first ref edge, and ref placed for the same first error. model/step_model.spice holds the
+divided oscillator and the net-charge pump, and model/jabfwd_model.spice the detector and the filter.
+
+| block | model |
+|---|---|
+| vco and divchain | quadrature pair at f / 32 on the held curve of the chosen band, fb rising as x crosses zero |
+| pfd | pfdmodel, two XSPICE flip-flops with the stated delays |
+| cp | either the model bench's current table (pumpmodel) or netchargepump, which delivers the transistor detector and pump's net charge per cycle Q(e) from the pfdcp deck at the corner (13 errors from -100 to 100 ps) |
+| lf | the lf cell with a cap_cmim for the rest of the loaded vctrl node (C2 less the cell's own) |
+
+netchargepump integrates up - dn over each pair of pulses and gives dQ/de at the error reached so far, so the
+charge of a cycle is Q(e) - Q(0). Q(0), the kick at zero error, is its mean current. At tt its slope within
+10 ps of lock is 616 uA, where the current table gives about 200 uA. The model runs at 1 ps steps and costs
+seconds. Running the 13 pfdcp decks costs about 6 minutes of CPU, in the step run's thread after the step.
+
+The tt run of 0e9d307 with the sparse solver (`JABFWD_LOOP="--solver sparse" signoff sim signoff/jabfwd.toml loop
+--corner tt`, step_model.txt of the run) gives, in ps:
+
+| cycle | 0 | 1 | 3 | 5 | 7 | 9 | 11 | 13 | 17 | 21 | 25 | 29 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistor step run | 61.0 | 64.1 | 48.8 | 24.3 | -2.2 | -25.3 | -39.6 | -43.7 | -33.3 | -20.3 | -14.9 | -14.7 |
+| model, net charge | 61.1 | 56.4 | 39.0 | 18.2 | 0.7 | -9.6 | -12.3 | -10.5 | -3.7 | -0.5 | -0.8 | -1.0 |
+| model, current table | 61.1 | 58.4 | 48.9 | 37.2 | 25.7 | 15.5 | 7.1 | 0.4 | -8.5 | -12.8 | -14.0 | -13.5 |
+| settling run (its own start, 60.2 ps) | 60.2 | 56.8 | 49.4 | 37.1 | 22.2 | 12.4 | 5.1 | 2.7 | 6.4 | 12.7 | 14.8 | 15.1 |
+
+step_error_pct is 55.2 with the net charge and 76.5 with the current table. The net-charge model follows the
+transistor run to within 10 ps for the first eight cycles, where the current table is 28 ps behind at the
+eighth. After
+that the transistor run keeps falling to -43.7 ps while the model turns at -12.3 ps, and it ends 14 ps below
+the model. The settling run, with the same transistor detector and pump but the behavioural oscillator and
+dividers, settles without that undershoot. The difference therefore lies in the transistor oscillator or the
+divider chain, not in the pump.
+
+Against the held curve at the same mean vctrl, the transistor oscillator in the step run runs -4, +8, +7, +3,
+-1, -3, -4 and -5 MHz off in successive 16 ns spans (128 oscillator cycles each), high after vctrl has been high and low after it has been
+low. The oscillator follows vctrl late, which adds phase lag at the loop's crossover that the static curve does
+not have. The varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias behind 160 kOhm and 1 pF
+(Rf, Cf), which fits the time scale, but the path has not been measured on its own. The oscillator's dynamic fit
+(its gain for vctrl modulated through the bias network) is what the model lacks, and it is not built.
+
 ## What broke
 
 - The first converter (cml2cmos) reached only 0.71 V on its 1.0 V supply at 2 GHz, so tspc2 never toggled. It was
@@ -130,6 +173,11 @@ out moving during the overlap.
   between the first fb edges at about 0.45 V at tt). vctrl carries 22 mV pk-pk at 16 GHz from the varactors,
   whose sources and drains sit on it behind only C2, while the osc bench drives vctrl from an ideal source. The
   step run therefore starts off frequency although the settling run, built on the osc bench's curve, does not.
+
+- The step run started 40 MHz off frequency. The lock voltage came from the osc bench's swept curve, which at
+  74 mV/ns lags the held oscillator, so at tt the transistor loop started at 0.487 V where it runs at 8.04 GHz,
+  and the phase error swung from +61 ps to -92 ps within ten cycles (the CI run of 95f3b35). The bench now takes
+  the lock voltage from held frequencies (0.440 V at tt).
 
 - The CI run of 95f3b35 on a clean clone gave vco_cycles_per_ref = 32.100 at tt and slow, and failed the row
   divide_count. Each fb period there was 32 oscillator periods within a few ps, but the fb edges fell within
