@@ -40,8 +40,8 @@ SOLVER = "klu"          # sparse for comparison runs
 T_GROW = 5e-9           # held run: the tank grows at the first level
 T_HOLD = 2.5e-9         # each later level
 T_COUNT = 1.5e-9        # end of each hold over which the frequency is taken
-HELD_BELOW = 6          # grid points held below the swept lock voltage, and above it
-HELD_ABOVE = 2
+HELD_BELOW = 6          # grid points held below the swept lock voltage
+HELD_ABOVE = 2          # and above it
 MODEL_STEP = 1e-12      # the model's adc bridges place an edge up to one step late
 STAND_IN_DELAY = 115e-12  # bridges, flip-flops and output inverters of the behavioural chain
 
