@@ -190,10 +190,33 @@ not have. The varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias 
 
 ## Results
 
-The loop now locks at the three corners. The figures come from the full `signoff run signoff/jabfwd.toml` of
-commit f6f7ef6 (segmented varactor, new pfd and cp, the filter resized for the new oscillator, the fb stand-in's
-kit-inverter output), with the split run and ref leading by 60 ps. That run predates the repair of cml2cmos for
-the slow and cold crossing.
+The runs below start at the held lock voltage. The tt row is the full bench of 0e9d307 with the sparse solver,
+both runs side by side (`JABFWD_LOOP="--solver sparse" signoff sim signoff/jabfwd.toml loop --corner tt`). At
+slow and fast only the settling run was made, with KLU and the chain delay of the CI run of 95f3b35
+(`JABFWD_LOOP="--runs settle --chain-delay 826"` and `560`), so the step run, its count and sign and the model
+comparison have not been run at slow and fast from the held start.
+
+| figure | run | tt | slow | fast |
+|---|---|---|---|---|
+| swept and held lock voltage of the preset band (V) | tuning, held | 0.487, 0.440 (band 8) | SLOW_LOCK | FAST_LOCK |
+| Kvco at lock (MHz/V) | held | 372 | SLOW_KVCO | FAST_KVCO |
+| R, C1, C2 in all (kOhm, pF, pF) | filter | 13.02, 7.68, 0.840 | SLOW_RC | FAST_RC |
+| margin at the ends of the Kvco range (deg) | filter | 51.1, 50.7 | SLOW_PM | FAST_PM |
+| first error (ps) | step | 61.0 | not run | not run |
+| sign_ok | step | 1 | not run | not run |
+| vco_cycles_per_ref | step | 32.000 | not run | not run |
+| power_mw | step | 26.3 | not run | not run |
+| chain delay, whole run and probe (ps) | step | 709, 669 | not run | not run |
+| step_error_pct, with the current table | model | 55.2, 76.5 | not run | not run |
+| locked | settle | 1 | SLOW_LOCKED | FAST_LOCKED |
+| static_error_ps | settle | 14.8 | SLOW_STATIC | FAST_STATIC |
+| linear_gap_pct | settle | 39.2 | SLOW_GAP | FAST_GAP |
+| step_cpu_s, settle_cpu_s | both | 1605, 1587 (sparse) | SLOW_CPU | FAST_CPU |
+
+The figures below come from the full `signoff run signoff/jabfwd.toml` of commit f6f7ef6, before the held start
+(segmented varactor, new pfd and cp, the filter resized for the new oscillator, the fb stand-in's kit-inverter
+output), with the split run and ref leading by 60 ps. That run predates the repair of cml2cmos for the slow and
+cold crossing.
 
 | figure | run | tt | slow | fast |
 |---|---|---|---|---|
@@ -217,7 +240,7 @@ doc/lock_tt.png shows the tt settling run beside the linear loop with the same f
 the linear loop, and holds about 8 ps from there. The gap to the linear response (47 % of the step at tt) comes
 from the detector and pump's gain near lock, which the pfdcp bench puts at about twice its large-signal gain
 (616 against 264 uA at tt). The linear equations use the large-signal Icp, so they understate the loop's gain in
-lock. The comparison with the model's own phase-step response is not built yet.
+lock.
 
 Before these changes, on the first pfd and cp and the first oscillator (`signoff sim signoff/jabfwd.toml loop
 --corner tt` and slow on the loop branch), the settling run rang and gave locked = 0 with 31.6 and 33.6 ps of
@@ -227,6 +250,20 @@ static error at tt and slow. On the new pfd and cp with the bridge's 20 ps edge 
 ## Run time
 
 The whole transistor deck of about 610 devices takes 2.5 ps steps (50 a cycle at 8 GHz), almost all of the time
-in the PSP models. In the full run of f6f7ef6, with every core of the machine busy, the loop bench took 3036, 2932
-and 3030 s of CPU at tt, slow and fast (loop.cpu_s). The settling run of 48 cycles took 1581 to 1646 s and the step
-run of 14 cycles 1052 to 1216 s, each under the 30 minutes a corner at which the specification allows the split.
+in the PSP models. The cap is binding: in the tt run of 0e9d307, 98.7 % of the step run's time points and 98.1 %
+of the settling run's sit at it. We kept it, because the trapezoidal rule's frequency error on the tank grows with
+the square of the step (0.13 % at 50 steps a cycle), and no run with a longer step was made.
+
+The step and settling runs go side by side as two ngspice processes, each on one thread. In the tt run of 0e9d307
+with the sparse solver, the bench took 38 minutes and 3858 s of CPU: 290 s for the tuning and held runs, 1605 s
+for the 30-cycle step run with its probes, 1587 s for the settling run, and 363 s for the pfdcp decks and the
+model, which follow the step run in its thread. Each run stays under the 30 minutes a corner at which the
+specification allows the split.
+
+- KLU: this ngspice is built with KLU (`.options klu`). On the step run's first probe deck of the CI run of
+  95f3b35 at tt, cut to 3 ns, KLU took 46.9 s of CPU against 56.6 s with the sparse solver, and every saved node
+  agreed within 4 nV. KLU_RESULT
+- The settling run's stand-in oscillator already runs its pair at f / 32 and only doubles the cosine up to 8 GHz
+  for the divchain stand-in and the driver. Handing the pair to the divchain stand-in directly would remove the
+  8 GHz waveform, but the time points would still be set by the 2.5 ps cap, and the adc bridges place each fb
+  edge on a time point, so a longer cap in that run also coarsens fb (2.5 ps now). This was not built or run.
