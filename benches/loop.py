@@ -324,9 +324,9 @@ def measured_tuning(header, netlist, folder, vdd, vref, target):
 def held_run(header, netlist, folder, vdd, vref, band, levels, name):
     """Frequency of the band with vctrl held at each level in turn, on the osc bench's circuit and loads.
 
-    The osc bench sweeps vctrl at about 74 mV/ns, and the varactor's bias follows that ramp late, so the swept
-    curve runs below the held frequency on the way up (40 MHz at 0.49 V in band 8 at tt). The loop holds its
-    vctrl near one level, so its start is taken from held points.
+    The osc bench sweeps vctrl at about 74 mV/ns and the oscillator follows that ramp late, so the swept curve
+    runs below the held frequency on the way up (17 MHz at the held lock voltage of band 8 at tt). The loop holds
+    its vctrl near one level, so its start is taken from held points.
     """
     import osc
     folder = Path(folder)
