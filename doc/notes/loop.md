@@ -26,7 +26,9 @@ whole deck.
 - locked needs the last 20 cycles within 5 ps of their mean, that mean within 50 ps, and vctrl within 0.2 to
   0.9 V. In the whole deck it also needs 32 oscillator cycles in each of those cycles.
 - step_error_pct is the largest gap, cycle by cycle, between the step run's phase error and the model's, as a
-  share of the first error. Both start from that error, so no static error is taken off either.
+  share of the first error. Both start from that error, so no static error is taken off either. In a full run
+  settle_model_error_pct gives the same model against the first 30 cycles of the settling run. It was added after
+  the runs in the results below and has not been run.
 - The step and settling runs go side by side as two ngspice processes once the step run's probes have given the
   chain's delay. step_cpu_s and settle_cpu_s are the CPU seconds of each run's own processes, probes included.
 
@@ -36,12 +38,14 @@ Every run starts from its operating point with vctrl and the lf cell's C1 node (
 lock voltage of the chosen band, preset low and cp_en high. The dividers are held in reset for the first 4 ns
 while the tank grows. The only disturbance is then the phase of the first ref edge against the first fb edge.
 
-- The lock voltage comes from held frequencies. The osc bench ramps vctrl at 74 mV/ns, and the varactor gates,
-  which sit behind about 20 kOhm (Rgp, Rgn) and 160 kOhm with 1 pF (Rf, Cf) from their bias, follow the ramp
-  late. In band 8 at tt its swept curve gives 8.000 GHz at 0.487 V, where the oscillator held at that voltage
-  runs at 8.04 GHz. The held run steps vctrl through nine grid points of the swept curve (six below the swept
-  lock voltage, two above) and takes the frequency over the last 1.5 ns of each 2.5 ns hold. The curve used
-  from then on has the held frequencies at those points and the swept shape beyond them.
+- The lock voltage comes from held frequencies. The osc bench ramps vctrl at 74 mV/ns and the oscillator follows
+  the ramp late, most likely because the varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias
+  behind 160 kOhm and 1 pF (Rf, Cf). In band 8 at tt the swept curve gives 8.000 GHz at 0.487 V, where the
+  oscillator held at 0.487 V from its start ran at 8.04 GHz (a run of the osc bench's deck with vctrl held,
+  made outside the bench), and the held run of the bench gives 8.02 GHz. The held run steps vctrl up through nine
+  grid points of the swept curve (six below the swept lock voltage, two above) and takes the frequency over the
+  last 1.5 ns of each 2.5 ns hold. The curve used from then on has the held frequencies at those points and the
+  swept shape beyond them. At tt it puts the lock voltage at 0.440 V, where the swept curve is 17 MHz low.
 - A probe run of the same deck holds ref low until 6 ns after the reset. Up to the first fb edge it is the loop
   run itself, so it gives that edge's time, and its two late ref edges give the delay of the reference buffer.
   The loop run then places the first ref edge ahead of the first fb edge by `--lead` (60 ps in CI, so fb lags).
@@ -61,12 +65,13 @@ settling run, which is how the damping below was traced.
 
 - vco: a quadrature pair of integrators at a 32nd of the frequency, whose cosine is doubled five times for the
   tank. At the full frequency the trapezoidal rule ran the pair 0.13 % slow at 2.5 ps steps (10 MHz at 8 GHz),
-  which started every settling run off frequency. The settling run takes the chosen band's f(vctrl) from the
-  tuning run as a table, and adds the cell's load on vctrl (the loaded node with the transistor vco less the node
-  with the stand-in) as a capacitor.
+  which started every settling run off frequency. The settling run takes the chosen band's held curve as a
+  table, and adds the cell's load on vctrl (the loaded node with the transistor vco less the node with the
+  stand-in) as a capacitor.
 - divchain: XSPICE flip-flops with a buffer whose delay makes up the transistor chain's, measured stage by stage
-  in the step run's first probe (669 ps at tt, where the whole step run gives about 700 ps). The adc bridge places each edge on a time step, so fb carries up to 2.5 ps of
-  quantisation. fb leaves through two kit inverters on vregd, as the transistor div4's output does. With the
+  in the step run's first probe (669 ps at tt, where the whole step run gives about 700 ps). The adc bridge
+  places each edge on a time step, so fb carries up to 2.5 ps of quantisation. fb leaves through two kit
+  inverters on vregd, as the transistor div4's output does. With the
   bridge's own 20 ps edge on fb, the settling run on the new detector and pump sat 56 ps late at tt while ref,
   from the kit inverters of the reference buffer, rose over about 200 ps. The detector's inputs switch at their
   own threshold, so a difference in edge rate between ref and fb shows as a static offset, and the stand-in's
@@ -142,19 +147,18 @@ The tt run of 0e9d307 with the sparse solver (`JABFWD_LOOP="--solver sparse" sig
 | settling run (its own start, 60.2 ps) | 60.2 | 56.8 | 49.4 | 37.1 | 22.2 | 12.4 | 5.1 | 2.7 | 6.4 | 12.7 | 14.8 | 15.1 |
 
 step_error_pct is 55.2 with the net charge and 76.5 with the current table. The net-charge model follows the
-transistor run to within 10 ps for the first eight cycles, where the current table is 28 ps behind at the
-eighth. After
-that the transistor run keeps falling to -43.7 ps while the model turns at -12.3 ps, and it ends 14 ps below
+transistor run to within 10 ps for the first eight cycles, where the current table is 28 ps behind at the eighth.
+After that the transistor run keeps falling to -43.7 ps while the model turns at -12.3 ps, and it ends 14 ps below
 the model. The settling run, with the same transistor detector and pump but the behavioural oscillator and
-dividers, settles without that undershoot. The difference therefore lies in the transistor oscillator or the
-divider chain, not in the pump.
+dividers, settles without that undershoot. The difference therefore lies most likely in the transistor oscillator
+or divider chain rather than in the pump.
 
-Against the held curve at the same mean vctrl, the transistor oscillator in the step run runs -4, +8, +7, +3,
--1, -3, -4 and -5 MHz off in successive 16 ns spans (128 oscillator cycles each), high after vctrl has been high and low after it has been
-low. The oscillator follows vctrl late, which adds phase lag at the loop's crossover that the static curve does
-not have. The varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias behind 160 kOhm and 1 pF
-(Rf, Cf), which fits the time scale, but the path has not been measured on its own. The oscillator's dynamic fit
-(its gain for vctrl modulated through the bias network) is what the model lacks, and it is not built.
+Against the held curve at the same mean vctrl, the transistor oscillator in the step run runs -4, +8, +7, +3, -1,
+-3, -4 and -5 MHz off in successive 16 ns spans (128 oscillator cycles each), high after vctrl has been high and
+low after it has been low. The oscillator follows vctrl late, which adds phase lag at the loop's crossover that
+the static curve does not have. The varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias behind 160
+kOhm and 1 pF (Rf, Cf), which fits the time scale, but the path has not been measured on its own. The oscillator's
+dynamic fit (its gain for vctrl modulated through the bias network) is what the model lacks, and it is not built.
 
 ## What broke
 
@@ -192,26 +196,26 @@ not have. The varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias 
 
 The runs below start at the held lock voltage. The tt row is the full bench of 0e9d307 with the sparse solver,
 both runs side by side (`JABFWD_LOOP="--solver sparse" signoff sim signoff/jabfwd.toml loop --corner tt`). At
-slow and fast only the settling run was made, with KLU and the chain delay of the CI run of 95f3b35
-(`JABFWD_LOOP="--runs settle --chain-delay 826"` and `560`), so the step run, its count and sign and the model
-comparison have not been run at slow and fast from the held start.
+slow and fast only the settling run was made, on 9d7605a with the sparse solver and the chain delay of the CI run
+of 95f3b35 (`JABFWD_LOOP="--runs settle --chain-delay 826"` and `560`), so the step run, its count and sign and the
+model comparison have not been run at slow and fast from the held start.
 
 | figure | run | tt | slow | fast |
 |---|---|---|---|---|
-| swept and held lock voltage of the preset band (V) | tuning, held | 0.487, 0.440 (band 8) | SLOW_LOCK | FAST_LOCK |
-| Kvco at lock (MHz/V) | held | 372 | SLOW_KVCO | FAST_KVCO |
-| R, C1, C2 in all (kOhm, pF, pF) | filter | 13.02, 7.68, 0.840 | SLOW_RC | FAST_RC |
-| margin at the ends of the Kvco range (deg) | filter | 51.1, 50.7 | SLOW_PM | FAST_PM |
+| swept and held lock voltage of the preset band (V) | tuning, held | 0.487, 0.440 (band 8) | 0.571, 0.482 (band 8) | 0.474, 0.434 (band 9) |
+| Kvco at lock (MHz/V) | held | 372 | 310 | 372 |
+| R, C1, C2 in all (kOhm, pF, pF) | filter | 13.02, 7.68, 0.840 | 14.55, 8.45, 0.877 | 11.65, 6.91, 0.786 |
+| margin at the ends of the Kvco range (deg) | filter | 51.1, 50.7 | 53.0, 49.2 | 47.4, 50.4 |
 | first error (ps) | step | 61.0 | not run | not run |
 | sign_ok | step | 1 | not run | not run |
 | vco_cycles_per_ref | step | 32.000 | not run | not run |
 | power_mw | step | 26.3 | not run | not run |
 | chain delay, whole run and probe (ps) | step | 709, 669 | not run | not run |
 | step_error_pct, with the current table | model | 55.2, 76.5 | not run | not run |
-| locked | settle | 1 | SLOW_LOCKED | FAST_LOCKED |
-| static_error_ps | settle | 14.8 | SLOW_STATIC | FAST_STATIC |
-| linear_gap_pct | settle | 39.2 | SLOW_GAP | FAST_GAP |
-| step_cpu_s, settle_cpu_s | both | 1605, 1587 (sparse) | SLOW_CPU | FAST_CPU |
+| locked | settle | 1 | 1 | 1 |
+| static_error_ps | settle | 14.8 | 6.6 | 6.6 |
+| linear_gap_pct | settle | 39.2 | 46.8 | 31.6 |
+| step_cpu_s, settle_cpu_s | both | 1605, 1587 | not run, 1396 | not run, 1368 |
 
 The figures below come from the full `signoff run signoff/jabfwd.toml` of commit f6f7ef6, before the held start
 (segmented varactor, new pfd and cp, the filter resized for the new oscillator, the fb stand-in's kit-inverter
@@ -240,7 +244,7 @@ doc/lock_tt.png shows the tt settling run beside the linear loop with the same f
 the linear loop, and holds about 8 ps from there. The gap to the linear response (47 % of the step at tt) comes
 from the detector and pump's gain near lock, which the pfdcp bench puts at about twice its large-signal gain
 (616 against 264 uA at tt). The linear equations use the large-signal Icp, so they understate the loop's gain in
-lock.
+lock. From the held start the gap is 39.2, 46.8 and 31.6 % at tt, slow and fast.
 
 Before these changes, on the first pfd and cp and the first oscillator (`signoff sim signoff/jabfwd.toml loop
 --corner tt` and slow on the loop branch), the settling run rang and gave locked = 0 with 31.6 and 33.6 ps of
@@ -258,11 +262,17 @@ The step and settling runs go side by side as two ngspice processes, each on one
 with the sparse solver, the bench took 38 minutes and 3858 s of CPU: 290 s for the tuning and held runs, 1605 s
 for the 30-cycle step run with its probes, 1587 s for the settling run, and 363 s for the pfdcp decks and the
 model, which follow the step run in its thread. Each run stays under the 30 minutes a corner at which the
-specification allows the split.
+specification allows the split on this machine with two runs at a time. With every core busy, as in CI, the
+14-cycle step run took up to 1216 s in the run of f6f7ef6, so the 30-cycle run may come near 1800 s there.
 
 - KLU: this ngspice is built with KLU (`.options klu`). On the step run's first probe deck of the CI run of
   95f3b35 at tt, cut to 3 ns, KLU took 46.9 s of CPU against 56.6 s with the sparse solver, and every saved node
-  agreed within 4 nV. KLU_RESULT
+  agreed within 4 nV. The 30-cycle step run at tt on 0e9d307 with KLU (`JABFWD_LOOP="--runs step"`) gave every
+  phase error within 0.001 ps of the sparse run, the same count, sign and power (26.282 mW), and took 1462 s of
+  CPU for the step against 1605 s. The settling run at slow with KLU, from the held start, stopped at 118.9 ns
+  with "timestep too small" after singular-matrix warnings during the transient, where the same deck with the
+  sparse solver locked. The sparse solver therefore
+  stays the default, and `--solver klu` is kept for design runs.
 - The settling run's stand-in oscillator already runs its pair at f / 32 and only doubles the cosine up to 8 GHz
   for the divchain stand-in and the driver. Handing the pair to the divchain stand-in directly would remove the
   8 GHz waveform, but the time points would still be set by the 2.5 ps cap, and the adc bridges place each fb
