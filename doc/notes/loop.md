@@ -9,11 +9,13 @@ whole deck.
 
 | run | blocks | length | figures |
 |---|---|---|---|
-| tuning | the osc bench's deck, bands 8 and 9 and then the band they point to with its neighbours | | preset_band, lock_vctrl_v, kvco_mhz_v, kvco_low_mhz_v, kvco_high_mhz_v, tuning_cpu_s |
+| tuning | the osc bench's deck, bands 8 and 9 and then the band they point to with its neighbours | | preset_band, swept_lock_vctrl_v, tuning_cpu_s |
+| held | the osc bench's circuit on the chosen band, vctrl held at nine grid points about the swept lock voltage | 2.5 ns a point | held_NNNmv_ghz, held_shift_mhz, lock_vctrl_v, kvco_mhz_v, kvco_low_mhz_v, kvco_high_mhz_v |
 | filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
-| step | every block on transistors | 14 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 14, chain_delay_ps, step_cpu_s |
+| step | every block on transistors | 30 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 30, chain_delay_ps, step_cpu_s |
+| model | the behavioural loop of model/step_model.spice from the step run's start, with the pump's net charge from the pfdcp deck at the corner | 30 reference cycles | step_error_pct, step_error_table_pct, model_gain_lock_ua, model_kick_fc, model_cpu_s |
 | settle | vco and divchain behavioural, fitted at the corner, every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, settle_cpu_s |
-| whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run |
+| whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run, the model compared with its first 30 cycles |
 
 - The margins are those of the linear loop with R and C fitted at the corner, Icp at 200 uA and the half-period
   sampling delay. fc_mhz is taken at the geometric mean of the band's Kvco over the tracking window, pm_low_deg
@@ -23,17 +25,27 @@ whole deck.
   fitted_delay_ns is the extra pump delay that brings the linear loop nearest the run.
 - locked needs the last 20 cycles within 5 ps of their mean, that mean within 50 ps, and vctrl within 0.2 to
   0.9 V. In the whole deck it also needs 32 oscillator cycles in each of those cycles.
-- The step run was 30 cycles while the loop was being traced. It is 14 in CI, the specification's ten for the
-  count and the sign and four more for power, because the 30-cycle run of the plan serves the comparison with
-  the model, which is not built yet.
+- step_error_pct is the largest gap, cycle by cycle, between the step run's phase error and the model's, as a
+  share of the first error. Both start from that error, so no static error is taken off either. In a full run
+  settle_model_error_pct gives the same model against the first 30 cycles of the settling run. It was added after
+  the runs in the results below and has not been run.
+- The step and settling runs go side by side as two ngspice processes once the step run's probes have given the
+  chain's delay. step_cpu_s and settle_cpu_s are the CPU seconds of each run's own processes, probes included.
 
 ## Start point
 
 Every run starts from its operating point with vctrl and the lf cell's C1 node (xtop.xlf.vc1) set by .ic to the
-lock voltage that the tuning run gives for the chosen band, preset low and cp_en high. The dividers are held in
-reset for the first 4 ns while the tank grows. The only disturbance is then the phase of the first ref edge
-against the first fb edge.
+lock voltage of the chosen band, preset low and cp_en high. The dividers are held in reset for the first 4 ns
+while the tank grows. The only disturbance is then the phase of the first ref edge against the first fb edge.
 
+- The lock voltage comes from held frequencies. The osc bench ramps vctrl at 74 mV/ns and the oscillator follows
+  the ramp late, most likely because the varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias
+  behind 160 kOhm and 1 pF (Rf, Cf). In band 8 at tt the swept curve gives 8.000 GHz at 0.487 V, where the
+  oscillator held at 0.487 V from its start ran at 8.04 GHz (a run of the osc bench's deck with vctrl held,
+  made outside the bench), and the held run of the bench gives 8.02 GHz. The held run steps vctrl up through nine
+  grid points of the swept curve (six below the swept lock voltage, two above) and takes the frequency over the
+  last 1.5 ns of each 2.5 ns hold. The curve used from then on has the held frequencies at those points and the
+  swept shape beyond them. At tt it puts the lock voltage at 0.440 V, where the swept curve is 17 MHz low.
 - A probe run of the same deck holds ref low until 6 ns after the reset. Up to the first fb edge it is the loop
   run itself, so it gives that edge's time, and its two late ref edges give the delay of the reference buffer.
   The loop run then places the first ref edge ahead of the first fb edge by `--lead` (60 ps in CI, so fb lags).
@@ -53,12 +65,13 @@ settling run, which is how the damping below was traced.
 
 - vco: a quadrature pair of integrators at a 32nd of the frequency, whose cosine is doubled five times for the
   tank. At the full frequency the trapezoidal rule ran the pair 0.13 % slow at 2.5 ps steps (10 MHz at 8 GHz),
-  which started every settling run off frequency. The settling run takes the chosen band's f(vctrl) from the
-  tuning run as a table, and adds the cell's load on vctrl (the loaded node with the transistor vco less the node
-  with the stand-in) as a capacitor.
+  which started every settling run off frequency. The settling run takes the chosen band's held curve as a
+  table, and adds the cell's load on vctrl (the loaded node with the transistor vco less the node with the
+  stand-in) as a capacitor.
 - divchain: XSPICE flip-flops with a buffer whose delay makes up the transistor chain's, measured stage by stage
-  in the step run (730.8 ps at tt). The adc bridge places each edge on a time step, so fb carries up to 2.5 ps of
-  quantisation. fb leaves through two kit inverters on vregd, as the transistor div4's output does. With the
+  in the step run's first probe (669 ps at tt, where the whole step run gives about 700 ps). The adc bridge
+  places each edge on a time step, so fb carries up to 2.5 ps of quantisation. fb leaves through two kit
+  inverters on vregd, as the transistor div4's output does. With the
   bridge's own 20 ps edge on fb, the settling run on the new detector and pump sat 56 ps late at tt while ref,
   from the kit inverters of the reference buffer, rose over about 200 ps. The detector's inputs switch at their
   own threshold, so a difference in edge rate between ref and fb shows as a static offset, and the stand-in's
@@ -105,6 +118,48 @@ the transistor pump sinks more than it sources, and the loop settles with fb 40 
 pfdcp bench, where a source holds out, the same pair gives -0.42 fC at zero error, so the difference comes from
 out moving during the overlap.
 
+## Model of the step
+
+The model deck runs the loop on the behavioural blocks from the step run's own start: vctrl and the C1 node at
+their values at the first ref edge, and ref placed for the same first error. model/step_model.spice holds the
+divided oscillator and the net-charge pump, and model/jabfwd_model.spice the detector and the filter.
+
+| block | model |
+|---|---|
+| vco and divchain | quadrature pair at f / 32 on the held curve of the chosen band, fb rising as x crosses zero |
+| pfd | pfdmodel, two XSPICE flip-flops with the stated delays |
+| cp | either the model bench's current table (pumpmodel) or netchargepump, which delivers the transistor detector and pump's net charge per cycle Q(e) from the pfdcp deck at the corner (13 errors from -100 to 100 ps) |
+| lf | the lf cell with a cap_cmim for the rest of the loaded vctrl node (C2 less the cell's own) |
+
+netchargepump integrates up - dn over each pair of pulses and gives dQ/de at the error reached so far, so the
+charge of a cycle is Q(e) - Q(0). Q(0), the kick at zero error, is its mean current. At tt its slope within
+10 ps of lock is 616 uA, where the current table gives about 200 uA. The model runs at 1 ps steps and costs
+seconds. Running the 13 pfdcp decks costs about 6 minutes of CPU, in the step run's thread after the step.
+
+The tt run of 0e9d307 with the sparse solver (`JABFWD_LOOP="--solver sparse" signoff sim signoff/jabfwd.toml loop
+--corner tt`, step_model.txt of the run) gives, in ps:
+
+| cycle | 0 | 1 | 3 | 5 | 7 | 9 | 11 | 13 | 17 | 21 | 25 | 29 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistor step run | 61.0 | 64.1 | 48.8 | 24.3 | -2.2 | -25.3 | -39.6 | -43.7 | -33.3 | -20.3 | -14.9 | -14.7 |
+| model, net charge | 61.1 | 56.4 | 39.0 | 18.2 | 0.7 | -9.6 | -12.3 | -10.5 | -3.7 | -0.5 | -0.8 | -1.0 |
+| model, current table | 61.1 | 58.4 | 48.9 | 37.2 | 25.7 | 15.5 | 7.1 | 0.4 | -8.5 | -12.8 | -14.0 | -13.5 |
+| settling run (its own start, 60.2 ps) | 60.2 | 56.8 | 49.4 | 37.1 | 22.2 | 12.4 | 5.1 | 2.7 | 6.4 | 12.7 | 14.8 | 15.1 |
+
+step_error_pct is 55.2 with the net charge and 76.5 with the current table. The net-charge model follows the
+transistor run to within 10 ps for the first eight cycles, where the current table is 28 ps behind at the eighth.
+After that the transistor run keeps falling to -43.7 ps while the model turns at -12.3 ps, and it ends 14 ps below
+the model. The settling run, with the same transistor detector and pump but the behavioural oscillator and
+dividers, settles without that undershoot. The difference therefore lies most likely in the transistor oscillator
+or divider chain rather than in the pump.
+
+Against the held curve at the same mean vctrl, the transistor oscillator in the step run runs -4, +8, +7, +3, -1,
+-3, -4 and -5 MHz off in successive 16 ns spans (128 oscillator cycles each), high after vctrl has been high and
+low after it has been low. The oscillator follows vctrl late, which adds phase lag at the loop's crossover that
+the static curve does not have. The varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias behind 160
+kOhm and 1 pF (Rf, Cf), which fits the time scale, but the path has not been measured on its own. The oscillator's
+dynamic fit (its gain for vctrl modulated through the bias network) is what the model lacks, and it is not built.
+
 ## What broke
 
 - The first converter (cml2cmos) reached only 0.71 V on its 1.0 V supply at 2 GHz, so tspc2 never toggled. It was
@@ -123,6 +178,11 @@ out moving during the overlap.
   whose sources and drains sit on it behind only C2, while the osc bench drives vctrl from an ideal source. The
   step run therefore starts off frequency although the settling run, built on the osc bench's curve, does not.
 
+- The step run started 40 MHz off frequency. The lock voltage came from the osc bench's swept curve, which at
+  74 mV/ns lags the held oscillator, so at tt the transistor loop started at 0.487 V where it runs at 8.04 GHz,
+  and the phase error swung from +61 ps to -92 ps within ten cycles (the CI run of 95f3b35). The bench now takes
+  the lock voltage from held frequencies (0.440 V at tt).
+
 - The CI run of 95f3b35 on a clean clone gave vco_cycles_per_ref = 32.100 at tt and slow, and failed the row
   divide_count. Each fb period there was 32 oscillator periods within a few ps, but the fb edges fell within
   about 4 ps of an oscillator edge while the chain's delay drifted by about 4 ps a cycle after the start, so one
@@ -134,10 +194,33 @@ out moving during the overlap.
 
 ## Results
 
-The loop now locks at the three corners. The figures come from the full `signoff run signoff/jabfwd.toml` of
-commit f6f7ef6 (segmented varactor, new pfd and cp, the filter resized for the new oscillator, the fb stand-in's
-kit-inverter output), with the split run and ref leading by 60 ps. That run predates the repair of cml2cmos for
-the slow and cold crossing.
+The runs below start at the held lock voltage. The tt row is the full bench of 0e9d307 with the sparse solver,
+both runs side by side (`JABFWD_LOOP="--solver sparse" signoff sim signoff/jabfwd.toml loop --corner tt`). At
+slow and fast only the settling run was made, on 9d7605a with the sparse solver and the chain delay of the CI run
+of 95f3b35 (`JABFWD_LOOP="--runs settle --chain-delay 826"` and `560`), so the step run, its count and sign and the
+model comparison have not been run at slow and fast from the held start.
+
+| figure | run | tt | slow | fast |
+|---|---|---|---|---|
+| swept and held lock voltage of the preset band (V) | tuning, held | 0.487, 0.440 (band 8) | 0.571, 0.482 (band 8) | 0.474, 0.434 (band 9) |
+| Kvco at lock (MHz/V) | held | 372 | 310 | 372 |
+| R, C1, C2 in all (kOhm, pF, pF) | filter | 13.02, 7.68, 0.840 | 14.55, 8.45, 0.877 | 11.65, 6.91, 0.786 |
+| margin at the ends of the Kvco range (deg) | filter | 51.1, 50.7 | 53.0, 49.2 | 47.4, 50.4 |
+| first error (ps) | step | 61.0 | not run | not run |
+| sign_ok | step | 1 | not run | not run |
+| vco_cycles_per_ref | step | 32.000 | not run | not run |
+| power_mw | step | 26.3 | not run | not run |
+| chain delay, whole run and probe (ps) | step | 709, 669 | not run | not run |
+| step_error_pct, with the current table | model | 55.2, 76.5 | not run | not run |
+| locked | settle | 1 | 1 | 1 |
+| static_error_ps | settle | 14.8 | 6.6 | 6.6 |
+| linear_gap_pct | settle | 39.2 | 46.8 | 31.6 |
+| step_cpu_s, settle_cpu_s | both | 1605, 1587 | not run, 1396 | not run, 1368 |
+
+The figures below come from the full `signoff run signoff/jabfwd.toml` of commit f6f7ef6, before the held start
+(segmented varactor, new pfd and cp, the filter resized for the new oscillator, the fb stand-in's kit-inverter
+output), with the split run and ref leading by 60 ps. That run predates the repair of cml2cmos for the slow and
+cold crossing.
 
 | figure | run | tt | slow | fast |
 |---|---|---|---|---|
@@ -161,7 +244,7 @@ doc/lock_tt.png shows the tt settling run beside the linear loop with the same f
 the linear loop, and holds about 8 ps from there. The gap to the linear response (47 % of the step at tt) comes
 from the detector and pump's gain near lock, which the pfdcp bench puts at about twice its large-signal gain
 (616 against 264 uA at tt). The linear equations use the large-signal Icp, so they understate the loop's gain in
-lock. The comparison with the model's own phase-step response is not built yet.
+lock. From the held start the gap is 39.2, 46.8 and 31.6 % at tt, slow and fast.
 
 Before these changes, on the first pfd and cp and the first oscillator (`signoff sim signoff/jabfwd.toml loop
 --corner tt` and slow on the loop branch), the settling run rang and gave locked = 0 with 31.6 and 33.6 ps of
@@ -171,6 +254,26 @@ static error at tt and slow. On the new pfd and cp with the bridge's 20 ps edge 
 ## Run time
 
 The whole transistor deck of about 610 devices takes 2.5 ps steps (50 a cycle at 8 GHz), almost all of the time
-in the PSP models. In the full run of f6f7ef6, with every core of the machine busy, the loop bench took 3036, 2932
-and 3030 s of CPU at tt, slow and fast (loop.cpu_s). The settling run of 48 cycles took 1581 to 1646 s and the step
-run of 14 cycles 1052 to 1216 s, each under the 30 minutes a corner at which the specification allows the split.
+in the PSP models. The cap is binding: in the tt run of 0e9d307, 98.7 % of the step run's time points and 98.1 %
+of the settling run's sit at it. We kept it, because the trapezoidal rule's frequency error on the tank grows with
+the square of the step (0.13 % at 50 steps a cycle), and no run with a longer step was made.
+
+The step and settling runs go side by side as two ngspice processes, each on one thread. In the tt run of 0e9d307
+with the sparse solver, the bench took 38 minutes and 3858 s of CPU: 290 s for the tuning and held runs, 1605 s
+for the 30-cycle step run with its probes, 1587 s for the settling run, and 363 s for the pfdcp decks and the
+model, which follow the step run in its thread. Each run stays under the 30 minutes a corner at which the
+specification allows the split on this machine with two runs at a time. With every core busy, as in CI, the
+14-cycle step run took up to 1216 s in the run of f6f7ef6, so the 30-cycle run may come near 1800 s there.
+
+- KLU: this ngspice is built with KLU (`.options klu`). On the step run's first probe deck of the CI run of
+  95f3b35 at tt, cut to 3 ns, KLU took 46.9 s of CPU against 56.6 s with the sparse solver, and every saved node
+  agreed within 4 nV. The 30-cycle step run at tt on 0e9d307 with KLU (`JABFWD_LOOP="--runs step"`) gave every
+  phase error within 0.001 ps of the sparse run, the same count, sign and power (26.282 mW), and took 1462 s of
+  CPU for the step against 1605 s. The settling run at slow with KLU, from the held start, stopped at 118.9 ns
+  with "timestep too small" after singular-matrix warnings during the transient, where the same deck with the
+  sparse solver locked. The sparse solver therefore
+  stays the default, and `--solver klu` is kept for design runs.
+- The settling run's stand-in oscillator already runs its pair at f / 32 and only doubles the cosine up to 8 GHz
+  for the divchain stand-in and the driver. Handing the pair to the divchain stand-in directly would remove the
+  8 GHz waveform, but the time points would still be set by the 2.5 ps cap, and the adc bridges place each fb
+  edge on a time point, so a longer cap in that run also coarsens fb (2.5 ps now). This was not built or run.
