@@ -38,3 +38,11 @@ clean:
 .PHONY: model
 model: netlist
 	signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/model/$(SIM_CORNER)
+
+# The fit, then the spur and jitter parts alone, or the temperature law and the drift ramp alone
+.PHONY: noise drift
+noise: netlist
+	JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/noise/$(SIM_CORNER)
+
+drift: netlist
+	JABFWD_MODEL=drift signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/drift/$(SIM_CORNER)

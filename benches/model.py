@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jabfwd import filterfit, lock, measure, model, osc, spicetext  # noqa: E402
+from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd.bench import BenchError, kit, require, run  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
@@ -41,6 +42,15 @@ DRIFT_TEMPERATURES = (-40.0, 27.0, 125.0)
 WINDOWS = {"tracking": (0.22, 0.88), "calibration": (0.39, 0.65)}   # at vref 0.5 V, scaled with 2 x vref
 
 UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
+
+# SPUR AND RIPPLE
+SPUR_FREF = 240e6
+SPUR_PHASES = tuple(p * 1e-12 for p in (-10, -5, 0, 5, 10, 20))   # bracket the lock's offset at every corner
+RIPPLE_HZ = 25e6
+RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
+RIPPLE_START = 10e-9    # the tank and the dividers run before the ripple starts
+RIPPLE_STEP = 2.5e-12   # 50 steps a cycle at 8 GHz
+PARTS = ("step", "drift", "noise")   # JABFWD_MODEL selects some, as make noise and make drift do
 
 
 def environment():
@@ -461,11 +471,279 @@ def temperature_law(env, folder, coefficients, corner_temperature, band):
     return model.temperature_coefficients(corner_temperature, ratios), volts
 
 
+# REFERENCE SPUR
+
+def detector_deck(head, name, phase, vlogic, period, cycles, load, vlock, outputs):
+    """The pfdcp bench's detector and pump at a fixed phase, with `load` on out and a stop after the last cycle."""
+    import pfdcp
+    stop = pfdcp.START + cycles * period
+    return head + f"""
+Vref_in ref_in 0 pwl({pfdcp.clock(pfdcp.START, vlogic, period, cycles)})
+Vfb_in fb_in 0 pwl({pfdcp.clock(pfdcp.START + phase, vlogic, period, cycles)})
+Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
+Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
+{load}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6e} 0 {pfdcp.MAX_STEP:.3g}
+wrdata {name}.txt {outputs}
+.endc
+.end
+"""
+
+
+def lock_offset(folder, head, vlogic, vlock):
+    """Phase at which the pump's net charge a cycle is zero with out held at the lock voltage."""
+    import pfdcp
+    charges = []
+    for phase in SPUR_PHASES:
+        name = f"phase_{pfdcp.label(phase)}"
+        run(folder, name, detector_deck(head, name, phase, vlogic, pfdcp.PERIOD, pfdcp.CYCLES,
+                                        f"Vout out 0 {vlock:.4f}", vlock, "v(ref) v(fb) i(Vout)"))
+        data = pfdcp.lower(measure.read_wrdata(folder / f"{name}.txt"))
+        charges.append(pfdcp.net_charge(data, phase, vlogic)[0])
+    return spur.zero_crossing(SPUR_PHASES, charges), charges
+
+
+def reference_spur(env, folder, vlock, load):
+    """vctrl's component at fref with the pump on the lf cell and the loop's load, at the lock's offset."""
+    import pfdcp
+    if abs(1 / pfdcp.SPUR_PERIOD - SPUR_FREF) > 1.0:
+        raise BenchError("the pfdcp bench's spur period is not the lowest reference")
+    folder = Path(folder) / "spur"
+    folder.mkdir(parents=True, exist_ok=True)
+    vlogic = 2 * float(env["vref"])
+    head = pfdcp.common(env["header"], env["netlist"], float(env["vdd"]), vlogic)
+    offset, charges = lock_offset(folder, head, vlogic, vlock)
+    filter_load = f"""Vmid vmid 0 {VMID * vlogic:.4f}
+Xpreset preset vdd 0 sg13g2_tielo
+Xlf out 0 vmid preset lf
+Cload_vctrl out 0 {load:.4e}
+.ic v(out)={vlock:.4f} v(xlf.vc1)={vlock:.4f}"""
+    run(folder, "spur", detector_deck(head, "spur", offset, vlogic, pfdcp.SPUR_PERIOD, pfdcp.SPUR_CYCLES,
+                                      filter_load, vlock, "v(ref) v(fb) v(out)"))
+    data = pfdcp.lower(measure.read_wrdata(folder / "spur.txt"))
+    amplitude, peak, _ = pfdcp.ripple(data, offset, vlogic)
+    return offset, amplitude, peak
+
+
+# SUPPLY RIPPLE
+
+def ripple_deck(env, cells, band, vctrl, data):
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    period = 1 / FREF_LOOP
+    stop = RIPPLE_START + 1 / RIPPLE_HZ + 2 * period
+    bands = "\n".join(f"xtie_b{bit} b{bit} vdd 0 sg13g2_{'tiehi' if band >> bit & 1 else 'tielo'}" for bit in range(4))
+    return f"""jabfwd model: 25 MHz ripple on vdd through the regulators, oscillator, driver, ref and fb paths
+.include {env['header']}
+.include {cells}
+
+* SUPPLY WITH RIPPLE
+Vdd vdd 0 SIN({vdd} {RIPPLE_PEAK} {RIPPLE_HZ:g} {RIPPLE_START:.3e})
+Vref vref 0 {vref}
+Vclean clean 0 {2 * vref}
+
+* BIAS AND REGULATORS
+xtie_on on vdd 0 sg13g2_tiehi
+xbias vdd 0 on vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
+Rib_cp ib_cp 0 20k
+Rib_win ib_win 0 20k
+xregd vdd 0 on ib_regd vref vregd ldo
+xreg vdd 0 on ib_reg vref vreg ldo
+
+* OSCILLATOR HELD AT THE LOCK VOLTAGE
+xvco vreg 0 on ib_vco vctrl b0 b1 b2 b3 tp tn vco
+xcoil tp tn 0 coil
+Vctrl vctrl 0 {vctrl:.4f}
+{bands}
+
+* REFERENCE FROM A CLEAN OUTSIDE CLOCK
+Vref_in ref_in 0 PULSE({2 * vref} 0 {period / 4:.4e} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})
+xref_src ref ref_in clean 0 sg13g2_inv_2
+xref1 refb ref vregd 0 sg13g2_inv_2
+xref2 refi refb vregd 0 sg13g2_inv_2
+
+* FEEDBACK PATH, DETECTOR AND LOGIC CLOCKS AS LOADS
+xtie_rst rst_n vregd 0 sg13g2_tiehi
+xchain vdd vregd 0 ib_div1 ib_div2 ib_c2c rst_n tp tn fb divchain
+xpfd vdd 0 refi fb up upb dn dnb pfd
+xclk vregd 0 rst_n refi clk div4
+xfb4 vregd 0 rst_n fb fb4 div4
+
+* DRIVER INTO ITS LOAD
+xdrv vdd 0 on ib_drv tp tn outp outn drv
+Rdrv outp outn 100
+Cdrvp outp 0 250f
+Cdrvn outn 0 250f
+
+* WIRE ESTIMATES
+Cw_refi refi 0 8f
+Cw_fb fb 0 8f
+Cw_tp tp 0 12f
+Cw_tn tn 0 12f
+Cw_clk clk 0 15f
+Cw_fb4 fb4 0 15f
+
+* The tank is started off balance so that the run does not wait on noise.
+.ic v(tp)={1.2 * vref:.3f} v(tn)={0.6 * vref:.3f}
+.save v(tp) v(tn) v(outp) v(outn) v(ref) v(refi) v(fb) v(vreg) v(vregd)
+.tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let vdiff = v(tp) - v(tn)
+let vout = v(outp) - v(outn)
+wrdata {data.name} vdiff vout v(ref) v(refi) v(fb) v(vreg) v(vregd)
+.endc
+.end
+"""
+
+
+def supply_ripple(env, folder, band, vctrl):
+    """Complex amplitudes in seconds at the ripple frequency of the oscillator's edges and of the driver, ref
+    and fb delays, and the ripple left on vreg and vregd."""
+    folder = Path(folder) / "ripple"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(env["netlist"]).read_text()
+    require(text, ["bias", "ldo", "vco", "cmldiv2", "cml2cmos", "tspc2", "div4", "pfd", "drv"], "netlist")
+    cells = cells_file(env["netlist"], folder, "ripple", ["sg13g2_inv_2"])
+    with open(cells, "a") as out:
+        out.write((ROOT / "spice/divchain.spice").read_text())
+    data = folder / "ripple.txt"
+    run(folder, "ripple", ripple_deck(env, cells, band, vctrl, data))
+    wave = {key.lower(): value for key, value in measure.read_wrdata(data).items()}
+    t = wave["time"]
+    start, stop = RIPPLE_START, RIPPLE_START + 1 / RIPPLE_HZ + 1 / FREF_LOOP
+    vlogic = 2 * float(env["vref"])
+
+    def inside(edges):
+        return edges[(edges >= start) & (edges <= stop)]
+
+    tank = measure.crossings(t, wave["vdiff"], 0.0, "rise")
+    output = measure.crossings(t, wave["vout"], 0.0, "rise")
+    ref = measure.crossings(t, wave["v(ref)"], vlogic / 2, "rise")
+    refi = measure.crossings(t, wave["v(refi)"], vlogic / 2, "rise")
+    fb = measure.crossings(t, wave["v(fb)"], vlogic / 2, "rise")
+
+    vco = noise.edge_tone(inside(tank), RIPPLE_HZ)
+    amplitudes = {"vco": vco}
+    for name, (early, late, ratio) in {"driver": (tank, output, 1), "ref": (ref, refi, 1),
+                                       "fb": (tank, fb, DIVIDE)}.items():
+        # fb is taken against the tank edge that it divides, so the oscillator's own phase drops out
+        times, delays = noise.paired_delays(early, late, ratio)
+        keep = (times >= start) & (times <= stop)
+        amplitudes[name] = noise.tone(times[keep], delays[keep], RIPPLE_HZ, 1)
+    window = (t >= start) & (t <= stop)
+    levels = {name: float(np.ptp(wave[f"v({name})"][window])) for name in ("vreg", "vregd")}
+    return amplitudes, levels
+
+
 # MAIN
+
+def selected_parts():
+    """Parts named in JABFWD_MODEL (make noise and make drift), or every part."""
+    named = set(os.environ.get("JABFWD_MODEL", "").split())
+    unknown = named - set(PARTS)
+    if unknown:
+        raise BenchError(f"JABFWD_MODEL names no part {', '.join(sorted(unknown))}; parts are {', '.join(PARTS)}")
+    return named or set(PARTS)
+
+
+def model_runs(env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn, c1, load, band, vlock,
+               drift_band):
+    compiled = osdi(folder)
+
+    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage. An oscillator
+    # that does not run at one of the temperatures leaves the ramp out, and its rows unmeasured.
+    tc, tc_at = None, None
+    if "drift" in parts:
+        try:
+            tc, tc_at = temperature_law(env, folder, coefficients, corner_temperature, drift_band)
+        except ValueError as problem:
+            print(f"model: no temperature ramp, band {drift_band}: {problem}", file=sys.stderr)
+        if tc:
+            print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6, "temp_fit_vctrl_v": tc_at})
+
+    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature, tc or (0.0, 0.0)),
+                  "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
+                  "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
+    if "step" in parts:
+        settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
+        print_figures({
+            "step_band": band,
+            "step_vlock_v": vlock,
+            "step_offset_ps": offset * 1e12,
+            "step_first_ps": first * 1e12,
+            "step_peak_ps": peak * 1e12,
+            "step_settle_ns": settle * 1e9,
+        })
+
+    # Cold start with the logic, and the ramp from a lock at 27 C
+    library = cosim_library(folder)
+    drift = None
+    if tc and abs(corner_temperature - 27.0) < 0.5:
+        lock_time, lock_band, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
+    else:
+        lock_time, lock_band = None, None
+        if "step" in parts:
+            lock_time, lock_band, _ = cold_start(env, folder, compiled, parameters, library, corner_temperature)
+        if tc:
+            _, _, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
+    if "step" in parts:
+        print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
+    if drift:
+        print_figures({
+            "drift_vmin_v": drift["vmin"],
+            "drift_vmax_v": drift["vmax"],
+            "drift_band_steps": drift["band_steps"],
+            "drift_lock_losses": drift["lock_losses"],
+        })
+
+
+def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):
+    """Reference spur and deterministic jitter, with their parts."""
+    # The spur chain and the ripple run are independent, so they run side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        spur_job = pool.submit(reference_spur, env, folder, spur_vlock, load)
+        ripple_job = pool.submit(supply_ripple, env, folder, band, vlock)
+        offset, amplitude, peak = spur_job.result()
+        amplitudes, levels = ripple_job.result()
+
+    kvco_high = kvco_range[1]
+    print_figures({
+        "spur_band": spur_band,
+        "spur_vlock_v": spur_vlock,
+        "spur_offset_ps": offset * 1e12,
+        "spur_vctrl_fref_mv": amplitude * 1e3,
+        "spur_vctrl_ripple_mv": peak * 1e3,
+        "spur_kvco_mhz_v": kvco_high / 1e6,
+        "spur_dbc": spur.spur_dbc(kvco_high, amplitude, SPUR_FREF),
+    })
+
+    # The worse of the two ends of the gain range, since the loop's transfer at 25 MHz depends on it
+    results = [noise.ripple_jitter(RIPPLE_HZ, amplitudes["vco"], amplitudes["ref"], amplitudes["fb"],
+                                   amplitudes["driver"], kvco=kvco, fref=SPUR_FREF, **loop) for kvco in kvco_range]
+    total, parts = max(results, key=lambda result: result[0])
+    print_figures({
+        "dj_vreg_ripple_mv": levels["vreg"] * 1e3,
+        "dj_vregd_ripple_mv": levels["vregd"] * 1e3,
+        "dj_vco_open_ps": 2 * abs(amplitudes["vco"]) * 1e12,
+        "dj_supply_ps": parts["vco"] * 1e12,
+        "dj_driver_ps": parts["driver"] * 1e12,
+        "dj_ref_ps": parts["ref"] * 1e12,
+        "dj_fb_ps": parts["fb"] * 1e12,
+        "dj_ps": total * 1e12,
+    })
+
 
 def main():
     env = environment()
     folder = Path(env["dir"])
+    parts = selected_parts()
     figures = {}
 
     curves = oscillator(env, folder)
@@ -496,52 +774,19 @@ def main():
     # Model fitted at the corner
     coefficients, miss = model.fit_tuning(curves)
     corner_temperature = float(env["temp"])
-    compiled = osdi(folder)
     band = nearest_vmid(coefficients, DIVIDE * FREF_LOOP)
     vlock = model.lock_voltage(coefficients, band, DIVIDE * FREF_LOOP)
-
-    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage. An oscillator
-    # that does not run at one of the temperatures leaves the ramp out, and its rows unmeasured.
     drift_band = nearest_vmid(coefficients, DIVIDE * FREF_START)
-    try:
-        tc, tc_at = temperature_law(env, folder, coefficients, corner_temperature, drift_band)
-    except ValueError as problem:
-        print(f"model: no temperature ramp, band {drift_band}: {problem}", file=sys.stderr)
-        tc, tc_at = None, None
+    print_figures({"tuning_fit_miss_pct": 100 * miss})
 
-    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature, tc or (0.0, 0.0)),
-                  "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
-                  "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
-    settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
-    if tc:
-        print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6, "temp_fit_vctrl_v": tc_at})
-    print_figures({
-        "tuning_fit_miss_pct": 100 * miss,
-        "step_band": band,
-        "step_vlock_v": vlock,
-        "step_offset_ps": offset * 1e12,
-        "step_first_ps": first * 1e12,
-        "step_peak_ps": peak * 1e12,
-        "step_settle_ns": settle * 1e9,
-    })
+    if parts & {"step", "drift"}:
+        model_runs(env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn, c1, load,
+                   band, vlock, drift_band)
 
-    # Cold start with the logic, and the ramp from a lock at 27 C
-    library = cosim_library(folder)
-    drift = None
-    if tc and abs(corner_temperature - 27.0) < 0.5:
-        lock_time, lock_band, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
-    else:
-        lock_time, lock_band, _ = cold_start(env, folder, compiled, parameters, library, corner_temperature)
-        if tc:
-            _, _, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
-    print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
-    if drift:
-        print_figures({
-            "drift_vmin_v": drift["vmin"],
-            "drift_vmax_v": drift["vmax"],
-            "drift_band_steps": drift["band_steps"],
-            "drift_lock_losses": drift["lock_losses"],
-        })
+    if "noise" in parts:
+        spur_vlock = model.lock_voltage(coefficients, drift_band, DIVIDE * FREF_START)
+        noise_figures(env, folder, drift_band, spur_vlock, band, vlock, min(load),
+                      dict(icp=icp, r=r, c1=c1, c2=c2), (kvco_low, kvco_high))
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
