@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
+from jabfwd import pump as pump_module  # noqa: E402
 from jabfwd.bench import BenchError, kit, require, run  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
@@ -50,6 +51,13 @@ RIPPLE_HZ = 25e6
 RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
 RIPPLE_START = 10e-9    # the tank and the dividers run before the ripple starts
 RIPPLE_STEP = 2.5e-12   # 50 steps a cycle at 8 GHz
+KICKS = 24
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 5e-12
+KICK_SPACING = 20.05    # oscillator cycles, so that each kick lands 1/20 of a cycle later than the last
+KICK_START = 8e-9
+BIAS_POINTS = 8         # of the oscillator's cycle, for .noise
+NOISE_BAND = (100e3, 100e6)
 PARTS = ("step", "drift", "noise")   # JABFWD_MODEL selects some, as make noise and make drift do
 
 
@@ -494,17 +502,23 @@ wrdata {name}.txt {outputs}
 """
 
 
-def lock_offset(folder, head, vlogic, vlock):
-    """Phase at which the pump's net charge a cycle is zero with out held at the lock voltage."""
+def lock_offset(folder, head, vlogic, vlock, vdd):
+    """Phase at which the pump's net charge a cycle is zero with out held at the lock voltage, and the
+    detector's pulse width at zero phase."""
     import pfdcp
     charges = []
     for phase in SPUR_PHASES:
         name = f"phase_{pfdcp.label(phase)}"
         run(folder, name, detector_deck(head, name, phase, vlogic, pfdcp.PERIOD, pfdcp.CYCLES,
-                                        f"Vout out 0 {vlock:.4f}", vlock, "v(ref) v(fb) i(Vout)"))
+                                        f"Vout out 0 {vlock:.4f}", vlock, "v(ref) v(fb) v(up) v(dn) i(Vout)"))
         data = pfdcp.lower(measure.read_wrdata(folder / f"{name}.txt"))
-        charges.append(pfdcp.net_charge(data, phase, vlogic)[0])
-    return spur.zero_crossing(SPUR_PHASES, charges), charges
+        charge, ref = pfdcp.net_charge(data, phase, vlogic)
+        charges.append(charge)
+        if phase == 0:
+            after = ref[-pfdcp.SETTLED - 1] - pfdcp.PERIOD / 4
+            width = np.mean([pump_module.pulse_width(data["time"], data[f"v({node})"], vdd / 2, after)
+                             for node in ("up", "dn")])
+    return spur.zero_crossing(SPUR_PHASES, charges), float(width)
 
 
 def reference_spur(env, folder, vlock, load):
@@ -516,7 +530,7 @@ def reference_spur(env, folder, vlock, load):
     folder.mkdir(parents=True, exist_ok=True)
     vlogic = 2 * float(env["vref"])
     head = pfdcp.common(env["header"], env["netlist"], float(env["vdd"]), vlogic)
-    offset, charges = lock_offset(folder, head, vlogic, vlock)
+    offset, width = lock_offset(folder, head, vlogic, vlock, float(env["vdd"]))
     filter_load = f"""Vmid vmid 0 {VMID * vlogic:.4f}
 Xpreset preset vdd 0 sg13g2_tielo
 Xlf out 0 vmid preset lf
@@ -526,7 +540,7 @@ Cload_vctrl out 0 {load:.4e}
                                       filter_load, vlock, "v(ref) v(fb) v(out)"))
     data = pfdcp.lower(measure.read_wrdata(folder / "spur.txt"))
     amplitude, peak, _ = pfdcp.ripple(data, offset, vlogic)
-    return offset, amplitude, peak
+    return offset, amplitude, peak, width
 
 
 # SUPPLY RIPPLE
@@ -642,6 +656,171 @@ def supply_ripple(env, folder, band, vctrl):
     return amplitudes, levels
 
 
+# RANDOM JITTER
+
+def oscillator_lines(env, band, vctrl):
+    """Bias, regulator, oscillator with its coil and loads, held at vctrl in the given band."""
+    import osc as oscillator_bench
+    bands = "\n".join(f"xtie_b{bit} b{bit} vdd 0 sg13g2_{'tiehi' if band >> bit & 1 else 'tielo'}" for bit in range(4))
+    return f"""Vdd vdd 0 {env['vdd']}
+Vref vref 0 {env['vref']}
+xtie_en en vdd 0 sg13g2_tiehi
+xbias vdd 0 en vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
+Rib_regd ib_regd 0 20k
+Rib_c2c ib_c2c 0 20k
+Rib_cp ib_cp 0 20k
+Rib_win ib_win 0 20k
+xldo vdd 0 en ib_reg vref vreg ldo
+xvco vreg 0 en ib_vco vctrl b0 b1 b2 b3 tp tn vco
+xcoil tp tn 0 coil
+Vctrl vctrl 0 {vctrl:.4f}
+{bands}
+{oscillator_bench.loads({"cmldiv2", "drv"})}"""
+
+
+def kick_times():
+    period = 1 / (DIVIDE * FREF_LOOP)
+    return KICK_START + np.arange(KICKS) * KICK_SPACING * period
+
+
+def kick_run(env, folder, cells, band, vctrl):
+    """Charge kicks into tp, one every KICK_SPACING cycles, each at a later point of the cycle."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = [(0.0, 0.0)]
+    for kick in kick_times():
+        points += [(kick, 0.0), (kick + KICK_WIDTH / 2, peak), (kick + KICK_WIDTH, 0.0)]
+    stop = kick_times()[-1] + (KICK_SPACING + 2) / (DIVIDE * FREF_LOOP)
+    data = folder / "kicks.txt"
+    run(folder, "kicks", f"""jabfwd model: charge kicks into the tank
+.include {env['header']}
+.include {cells}
+{oscillator_lines(env, band, vctrl)}
+Ikick 0 tp PWL({' '.join(f'{t:.6e} {v:.6g}' for t, v in points)})
+.ic v(tp)={1.2 * float(env['vref']):.3f} v(tn)={0.6 * float(env['vref']):.3f}
+.save v(tp) v(tn)
+.tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data.name} v(tp) v(tn)
+.endc
+.end
+""")
+    wave = {key.lower(): value for key, value in measure.read_wrdata(data).items()}
+    t = wave["time"]
+    tank = measure.crossings(t, wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
+    phases, sensitivity = noise.kick_response(tank, kick_times() + KICK_WIDTH / 2, KICK_CHARGE)
+
+    # the cycle before the first kick gives the bias points
+    first = tank[tank < kick_times()[0]][-2:]
+    if first.size < 2:
+        raise BenchError("the tank has no whole cycle before the first kick")
+    points = first[0] + (first[1] - first[0]) * np.arange(BIAS_POINTS) / BIAS_POINTS
+    bias = [(float(np.interp(at, t, wave["v(tp)"])), float(np.interp(at, t, wave["v(tn)"]))) for at in points]
+    return phases, sensitivity, np.arange(BIAS_POINTS) / BIAS_POINTS, bias
+
+
+def noise_deck(env, cells, title, body, output, source, data):
+    low, high = NOISE_BAND
+    return f"""jabfwd model: {title}
+.include {env['header']}
+.include {cells}
+* KLU gives wrong .noise results, so the sparse solver is used here.
+.option sparse
+{body}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v({output}) {source} dec 10 {low:g} {high:g}
+setplot noise1
+wrdata {data} onoise_spectrum
+.endc
+.end
+"""
+
+
+def current_noise(folder, name, deck):
+    """Noise current in A^2/Hz through a noiseless 1 Ohm probe, read from its voltage."""
+    run(folder, name, deck)
+    table = {key.lower(): value for key, value in measure.read_wrdata(folder / f"{name}.txt").items()}
+    return table["frequency"].real, np.abs(table["onoise_spectrum"]) ** 2
+
+
+def tank_noise(env, folder, cells, band, vctrl, bias):
+    """Noise current into tp at each bias point of the cycle, with both tank nodes held there."""
+    frequencies, rows = None, []
+    for index, (vtp, vtn) in enumerate(bias):
+        body = f"""{oscillator_lines(env, band, vctrl)}
+Vtp tp_hold 0 {vtp:.5f}
+Rtp tp_hold tp 1 noisy=0
+Vtn tn_hold 0 {vtn:.5f}
+Rtn tn_hold tn 1 noisy=0"""
+        name = f"tank{index}"
+        frequencies, psd = current_noise(folder, name, noise_deck(env, cells, f"tank held at bias point {index}",
+                                                                  body, "tp", "Vtp", f"{name}.txt"))
+        rows.append(psd)
+    return frequencies, np.array(rows)
+
+
+def pump_noise_density(env, folder, cells, vctrl):
+    """Output noise current of the pump with both switches on and out held at vctrl."""
+    body = f"""Vdd vdd 0 {env['vdd']}
+Vref vref 0 {env['vref']}
+xtie_on on vdd 0 sg13g2_tiehi
+{bias_line(['ib_cp'])}
+xtie_up up vdd 0 sg13g2_tiehi
+xtie_upb upb vdd 0 sg13g2_tielo
+xtie_dn dn vdd 0 sg13g2_tiehi
+xtie_dnb dnb vdd 0 sg13g2_tielo
+xcp vdd 0 on ib_cp up upb dn dnb out cp
+Vout hold 0 {vctrl:.4f}
+Rout hold out 1 noisy=0"""
+    return current_noise(folder, "pump_noise", noise_deck(env, cells, "pump noise with both switches on", body,
+                                                           "out", "Vout", "pump_noise.txt"))
+
+
+def noise_sources(env, folder, band, vctrl):
+    """The oscillator's sensitivity and noise currents and the pump's noise current, from their runs."""
+    folder = Path(folder) / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = cells_file(env["netlist"], folder, "noise", ["sg13g2_inv_2", "sg13g2_buf_2"])
+    phases, sensitivity, bias_phases, bias = kick_run(env, folder, cells, band, vctrl)
+    frequencies, tank = tank_noise(env, folder, cells, band, vctrl, bias)
+    pump_frequencies, pump_psd = pump_noise_density(env, folder, cells, vctrl)
+    if not np.allclose(pump_frequencies, frequencies):
+        raise BenchError("the pump's and the tank's noise runs have different frequencies")
+    return dict(frequencies=frequencies, phases=phases, sensitivity=sensitivity, bias_phases=bias_phases,
+                tank=tank, pump=pump_psd)
+
+
+def random_jitter(folder, measured, temperature, width, loop, kvco_range):
+    """Output phase noise by source and its rms jitter over NOISE_BAND, at the worse end of the gain range."""
+    frequencies = measured["frequencies"]
+    free = noise.oscillator_noise(frequencies, measured["phases"], measured["sensitivity"], measured["bias_phases"],
+                                  measured["tank"])
+    duty = width * SPUR_FREF
+    carrier = DIVIDE * SPUR_FREF
+    results = []
+    for kvco in kvco_range:
+        sources = {
+            "vco": noise.shaped_oscillator_noise(frequencies, free, kvco=kvco, fref=SPUR_FREF, **loop),
+            "pump": noise.pump_noise(frequencies, measured["pump"], duty, kvco=kvco, fref=SPUR_FREF, **loop),
+            "r": noise.resistor_noise(frequencies, temperature, kvco=kvco, fref=SPUR_FREF, **loop),
+        }
+        total = sum(sources.values())
+        jitter = {name: noise.jitter_rms(frequencies, value, carrier, *NOISE_BAND) for name, value in sources.items()}
+        results.append((noise.jitter_rms(frequencies, total, carrier, *NOISE_BAND), kvco, jitter, sources, total))
+    rms, kvco, jitter, sources, total = max(results, key=lambda result: result[0])
+    np.savetxt(Path(folder) / "phase_noise.txt",
+               np.column_stack([frequencies, free] + list(sources.values()) + [total]),
+               header="frequency_hz vco_free " + " ".join(sources) + " total"
+               + f" (one-sided phase noise in rad^2/Hz at the output, Kvco {kvco / 1e6:.1f} MHz/V)")
+    return rms, jitter, kvco, duty
+
+
 # MAIN
 
 def selected_parts():
@@ -705,13 +884,15 @@ def model_runs(env, folder, parts, coefficients, corner_temperature, cells, leve
 
 
 def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):
-    """Reference spur and deterministic jitter, with their parts."""
-    # The spur chain and the ripple run are independent, so they run side by side.
+    """Reference spur, deterministic and random jitter, with their parts."""
+    # Three independent chains of runs, two at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         spur_job = pool.submit(reference_spur, env, folder, spur_vlock, load)
         ripple_job = pool.submit(supply_ripple, env, folder, band, vlock)
-        offset, amplitude, peak = spur_job.result()
+        noise_job = pool.submit(noise_sources, env, folder, band, vlock)
+        offset, amplitude, peak, width = spur_job.result()
         amplitudes, levels = ripple_job.result()
+        measured = noise_job.result()
 
     kvco_high = kvco_range[1]
     print_figures({
@@ -737,6 +918,17 @@ def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, k
         "dj_ref_ps": parts["ref"] * 1e12,
         "dj_fb_ps": parts["fb"] * 1e12,
         "dj_ps": total * 1e12,
+    })
+
+    rms, jitter, kvco, duty = random_jitter(folder, measured, float(env["temp"]), width, loop, kvco_range)
+    print_figures({
+        "rj_isf_max_rad_fc": float(np.max(np.abs(measured["sensitivity"]))) * 1e-15,
+        "rj_pump_duty_pct": 100 * duty,
+        "rj_kvco_mhz_v": kvco / 1e6,
+        "rj_vco_ps": jitter["vco"] * 1e12,
+        "rj_pump_ps": jitter["pump"] * 1e12,
+        "rj_r_ps": jitter["r"] * 1e12,
+        "rj_ps": rms * 1e12,
     })
 
 

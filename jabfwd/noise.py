@@ -103,3 +103,128 @@ def ripple_jitter(frequency, vco, ref, fb, driver, icp, kvco, r, c1, c2, fref, n
     parts = {"vco": error * vco, "ref": follow * ref, "fb": -follow * fb, "driver": driver}
     total = sum(parts.values())
     return 2 * abs(total), {name: 2 * abs(value) for name, value in parts.items()}
+
+
+# IMPULSE SENSITIVITY
+
+def kick_response(edges, kicks, charge, count=6, gap=6):
+    """Phase in the cycle of each kick (0 to 1 from a rising crossing) and the phase it moves the oscillator by, per coulomb.
+
+    Lines are fitted to the `count` crossings before each kick and to `count` crossings starting `gap`
+    crossings after it, so that the tank's amplitude has settled again. The phase moves forward
+    (positive) when the edges come earlier.
+    """
+    edges = measure._increasing(edges, "edges", 2 * count + gap)
+    kicks = measure._increasing(kicks, "kicks", 1)
+    charge = float(charge)
+    if not (math.isfinite(charge) and charge != 0):
+        raise ValueError(f"charge must be finite and not zero, got {charge}")
+    phases, shifts = [], []
+    for kick in kicks:
+        after = int(np.searchsorted(edges, kick))
+        if after < count or after + gap + count > edges.size:
+            raise ValueError(f"the kick at {kick:.4e} s has too few crossings around it")
+        before_index = np.arange(after - count, after)
+        after_index = np.arange(after + gap, after + gap + count)
+        early = np.polyfit(before_index, edges[before_index], 1)
+        late = np.polyfit(after_index, edges[after_index], 1)
+        period = early[0]
+        if abs(late[0] / period - 1) > 0.01:
+            raise ValueError(f"the period changed by {100 * (late[0] / period - 1):.2f} % over a kick")
+        # both lines at the index of the first crossing after the kick
+        shift = np.polyval(late, after) - np.polyval(early, after)
+        phases.append((kick - edges[after - 1]) / period % 1.0)
+        shifts.append(-2 * math.pi * shift / period / charge)
+    return np.array(phases), np.array(shifts)
+
+
+def oscillator_noise(f, phases, sensitivity, current_phases, current_psd, nodes=2):
+    """One-sided phase noise in rad^2/Hz of a free-running oscillator from its sensitivity and its noise currents.
+
+    sensitivity (rad/C) is known at `phases` of the cycle and current_psd (A^2/Hz, one row for each of
+    `current_phases`, one column for each f) at the cycle's bias points. The mean over the cycle of their
+    product is taken, and `nodes` equal tank nodes, half a cycle apart, add their shares.
+    """
+    f = measure._increasing(f, "f", 1)
+    if f[0] <= 0:
+        raise ValueError("frequencies must be positive")
+    phases = measure._vector(phases, "phases", 2)
+    sensitivity = measure._vector(sensitivity, "sensitivity", 2)
+    current_phases = measure._vector(current_phases, "current_phases", 2)
+    current_psd = np.asarray(current_psd, dtype=float)
+    if phases.size != sensitivity.size:
+        raise ValueError("phases and sensitivity differ in length")
+    if current_psd.shape != (current_phases.size, f.size) or not np.all(np.isfinite(current_psd)):
+        raise ValueError(f"current_psd must be finite with shape {(current_phases.size, f.size)}")
+    if np.any(current_psd < 0):
+        raise ValueError("a noise density is negative")
+    if np.any((phases < 0) | (phases >= 1)) or np.any((current_phases < 0) | (current_phases >= 1)):
+        raise ValueError("phases must lie in [0, 1)")
+
+    # the sensitivity is taken at each bias point's phase, wrapping round the cycle
+    order = np.argsort(phases)
+    squared = np.interp(current_phases, phases[order], sensitivity[order] ** 2, period=1.0)
+    mean = np.mean(squared[:, None] * current_psd, axis=0)
+    return nodes * mean / (2 * math.pi * f) ** 2
+
+
+# LOOP SHAPING
+
+def pump_noise(f, current_psd, duty, icp, kvco, r, c1, c2, fref, n=loopfilter.N):
+    """Output phase noise in rad^2/Hz from the pump's noise current while it is on for `duty` of each cycle."""
+    f = measure._increasing(f, "f", 1)
+    current_psd = measure._vector(current_psd, "current_psd", f.size)
+    if current_psd.size != f.size or np.any(current_psd < 0):
+        raise ValueError("current_psd must have one value for each f, none negative")
+    if not 0 < duty <= 1:
+        raise ValueError(f"duty must be in (0, 1], got {duty}")
+    follow = np.abs(loopfilter.phase_transfer(f, icp, kvco, r, c1, c2, n, fref))
+    return current_psd * duty * (2 * math.pi * n / icp) ** 2 * follow ** 2
+
+
+def resistor_noise(f, temperature, icp, kvco, r, c1, c2, fref, n=loopfilter.N):
+    """Output phase noise in rad^2/Hz from the thermal noise of the filter's R, at temperature in C."""
+    f = measure._increasing(f, "f", 1)
+    kelvin = float(temperature) + 273.15
+    if not kelvin > 0:
+        raise ValueError(f"temperature {temperature} C is below absolute zero")
+    s = 2j * math.pi * f
+    to_vctrl = c1 / (c1 + c2 + s * r * c1 * c2)
+    error = loopfilter.error_transfer(f, icp, kvco, r, c1, c2, n, fref)
+    return 4 * 1.380649e-23 * kelvin * r * np.abs(to_vctrl) ** 2 * (kvco / f) ** 2 * error ** 2
+
+
+def shaped_oscillator_noise(f, open_loop_noise, icp, kvco, r, c1, c2, fref, n=loopfilter.N):
+    """The free-running oscillator's phase noise as the loop leaves it at the output."""
+    f = measure._increasing(f, "f", 1)
+    open_loop_noise = measure._vector(open_loop_noise, "open_loop_noise", f.size)
+    return open_loop_noise * loopfilter.error_transfer(f, icp, kvco, r, c1, c2, n, fref) ** 2
+
+
+# INTEGRATION
+
+def jitter_rms(f, phase_noise, carrier, low, high):
+    """rms jitter in seconds of a one-sided phase noise (rad^2/Hz) integrated from low to high.
+
+    The spectrum is interpolated linearly in log-log between its points, which must cover low to high.
+    """
+    f = measure._increasing(f, "f", 2)
+    phase_noise = measure._vector(phase_noise, "phase_noise", 2)
+    if phase_noise.size != f.size:
+        raise ValueError(f"f has {f.size} points but phase_noise has {phase_noise.size}")
+    if np.any(phase_noise <= 0) or f[0] <= 0:
+        raise ValueError("frequencies and noise must be positive")
+    carrier = _positive(carrier, "carrier")
+    low, high = _positive(low, "low"), _positive(high, "high")
+    if not (f[0] <= low < high <= f[-1] * (1 + 1e-12)):
+        raise ValueError(f"the spectrum spans {f[0]:.3g} to {f[-1]:.3g} Hz, not {low:.3g} to {high:.3g} Hz")
+
+    grid = np.geomspace(low, high, 2000)
+    values = np.exp(np.interp(np.log(grid), np.log(f), np.log(phase_noise)))
+    # exact integral of a power law between neighbouring grid points
+    slope = np.log(values[1:] / values[:-1]) / np.log(grid[1:] / grid[:-1])
+    flat = np.abs(slope + 1) < 1e-9
+    area = np.where(flat, values[:-1] * grid[:-1] * np.log(grid[1:] / grid[:-1]),
+                    values[:-1] * grid[:-1] / np.where(flat, 1.0, slope + 1)
+                    * ((grid[1:] / grid[:-1]) ** (slope + 1) - 1))
+    return math.sqrt(float(np.sum(area))) / (2 * math.pi * carrier)
