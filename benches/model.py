@@ -46,15 +46,16 @@ UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
 
 # SPUR AND RIPPLE
 SPUR_FREF = 240e6
-SPUR_PHASES = tuple(p * 1e-12 for p in (-10, -5, 0, 5, 10, 20))   # bracket the lock's offset at every corner
+SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10))   # bracket the lock offset at every corner
 RIPPLE_HZ = 25e6
 RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
-RIPPLE_START = 10e-9    # the tank and the dividers run before the ripple starts
+RIPPLE_START = 8e-9     # the tank runs before the ripple starts
+RIPPLE_SETTLE = 60e-9   # vregd settles to the CMOS dividers' load before the ripple starts
 RIPPLE_STEP = 2.5e-12   # 50 steps a cycle at 8 GHz
-KICKS = 24
+KICKS = 20
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 5e-12
-KICK_SPACING = 20.05    # oscillator cycles, so that each kick lands 1/20 of a cycle later than the last
+KICK_SPACING = 16.05    # oscillator cycles, so that each kick lands 1/20 of a cycle later than the last
 KICK_START = 8e-9
 BIAS_POINTS = 8         # of the oscillator's cycle, for .noise
 NOISE_BAND = (100e3, 100e6)
@@ -545,33 +546,97 @@ Cload_vctrl out 0 {load:.4e}
 
 # SUPPLY RIPPLE
 
-def ripple_deck(env, cells, band, vctrl, data):
-    vdd, vref = float(env["vdd"]), float(env["vref"])
-    period = 1 / FREF_LOOP
-    stop = RIPPLE_START + 1 / RIPPLE_HZ + 2 * period
-    bands = "\n".join(f"xtie_b{bit} b{bit} vdd 0 sg13g2_{'tiehi' if band >> bit & 1 else 'tielo'}" for bit in range(4))
-    return f"""jabfwd model: 25 MHz ripple on vdd through the regulators, oscillator, driver, ref and fb paths
+def ripple_source(vdd, start):
+    return f"Vdd vdd 0 SIN({vdd} {RIPPLE_PEAK} {RIPPLE_HZ:g} {start:.3e})"
+
+
+def ripple_control(data, vectors, stop):
+    """Transient to stop and the named vectors, each given as an expression, written to data."""
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in vectors.items())
+    return f""".tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+{lets}
+wrdata {data} {' '.join(vectors)}
+.endc
+.end
+"""
+
+
+def oscillator_ripple(env, folder, cells, band, vctrl):
+    """Ripple on vdd through the ldo into the oscillator, the two CML dividers on its tank and the driver."""
+    stop = RIPPLE_START + 1 / RIPPLE_HZ + 2 / FREF_LOOP
+    vectors = {"tank": "v(tp) - v(tn)", "output": "v(outp) - v(outn)", "cml": "v(q2p) - v(q2n)", "cmlp": "v(q2p)",
+               "supply": "v(vreg)"}
+    run(folder, "ripple_osc", f"""jabfwd model: 25 MHz ripple on vdd through the ldo, oscillator, CML dividers and driver
 .include {env['header']}
 .include {cells}
+{oscillator_lines(env, band, vctrl).replace(f"Vdd vdd 0 {env['vdd']}", ripple_source(env['vdd'], RIPPLE_START))}
+Cw_tp tp 0 12f
+Cw_tn tn 0 12f
+* The tank is started off balance so that the run does not wait on noise.
+.ic v(tp)={1.2 * float(env['vref']):.3f} v(tn)={0.6 * float(env['vref']):.3f}
+.save v(tp) v(tn) v(outp) v(outn) v(q2p) v(q2n) v(vreg)
+{ripple_control("ripple_osc.txt", vectors, stop)}""")
+    wave = {key.lower(): value for key, value in measure.read_wrdata(folder / "ripple_osc.txt").items()}
+    t = wave["time"]
+    start, stop = RIPPLE_START, RIPPLE_START + 1 / RIPPLE_HZ + 1 / FREF_LOOP
+    tank = measure.crossings(t, wave["tank"], 0.0, "rise")
+    inside = (tank >= start) & (tank <= stop)
+    amplitudes = {"vco": noise.edge_tone(tank[inside] - start, RIPPLE_HZ)}
+    for name, column, ratio in (("driver", "output", 1), ("cml", "cml", 4)):
+        times, delays = noise.paired_delays(tank, measure.crossings(t, wave[column], 0.0, "rise"), ratio)
+        keep = (times >= start) & (times <= stop)
+        amplitudes[name] = noise.tone(times[keep] - start, delays[keep], RIPPLE_HZ, 2 if ratio == 1 else 1)
 
-* SUPPLY WITH RIPPLE
-Vdd vdd 0 SIN({vdd} {RIPPLE_PEAK} {RIPPLE_HZ:g} {RIPPLE_START:.3e})
+    # the CML output's level and swing before the ripple, for the CMOS stages' own run
+    before = (t > start - 2e-9) & (t < start)
+    level = dict(mean=float(np.mean(wave["cmlp"][before])), amplitude=float(np.ptp(wave["cmlp"][before]) / 2),
+                 frequency=1 / float(np.mean(np.diff(tank[tank < start][-17:]))) / 4)
+    window = (t >= start) & (t <= stop)
+    return amplitudes, level, float(np.ptp(wave["supply"][window]))
+
+
+def divider_ripple(env, folder, cells, level):
+    """Ripple on vdd through the vregd ldo into the CMOS dividers and the reference buffer.
+
+    The CMOS stages take a clean 2 GHz signal at the CML divider's level through its 450 Ohm load. The
+    ripple starts once vregd has settled to the dividers' load, because vregd falls by about 25 mV over
+    the first 50 ns after they start to switch.
+    """
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    period = 1 / FREF_LOOP
+    stop = RIPPLE_SETTLE + 1 / RIPPLE_HZ + 2 * period
+    sine = f"{level['mean']:.4f} {level['amplitude']:.4f} {level['frequency']:.6e}"
+    vectors = {"clock": "v(d2p_src) - v(d2n_src)", "fbout": "v(fb)", "refin": "v(ref)", "refout": "v(refi)",
+               "supply": "v(vregd)"}
+    run(folder, "ripple_fb", f"""jabfwd model: 25 MHz ripple on vdd through the vregd ldo, the CMOS dividers and the reference buffer
+.include {env['header']}
+.include {cells}
+{ripple_source(vdd, RIPPLE_SETTLE)}
 Vref vref 0 {vref}
 Vclean clean 0 {2 * vref}
 
-* BIAS AND REGULATORS
+* BIAS AND REGULATOR
 xtie_on on vdd 0 sg13g2_tiehi
 xbias vdd 0 on vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
-Rib_cp ib_cp 0 20k
-Rib_win ib_win 0 20k
+{chr(10).join(f"R{name} {name} 0 20k" for name in ("ib_reg", "ib_vco", "ib_div1", "ib_div2", "ib_cp", "ib_win", "ib_drv"))}
 xregd vdd 0 on ib_regd vref vregd ldo
-xreg vdd 0 on ib_reg vref vreg ldo
 
-* OSCILLATOR HELD AT THE LOCK VOLTAGE
-xvco vreg 0 on ib_vco vctrl b0 b1 b2 b3 tp tn vco
-xcoil tp tn 0 coil
-Vctrl vctrl 0 {vctrl:.4f}
-{bands}
+* CML DIVIDER OUTPUT AS A CLEAN SOURCE
+Vd2p d2p_src 0 SIN({sine} 0 0)
+Vd2n d2n_src 0 SIN({sine} 0 180)
+Rd2p d2p_src d2p 450
+Rd2n d2n_src d2n 450
+
+* CMOS DIVIDERS
+xtie_rst rst_n vregd 0 sg13g2_tiehi
+xc2c vregd 0 ib_c2c d2p d2n c2c cml2cmos
+xtspc vregd 0 c2c t2 tspc2
+xdiv4 vregd 0 rst_n t2 fb div4
 
 * REFERENCE FROM A CLEAN OUTSIDE CLOCK
 Vref_in ref_in 0 PULSE({2 * vref} 0 {period / 4:.4e} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})
@@ -579,81 +644,55 @@ xref_src ref ref_in clean 0 sg13g2_inv_2
 xref1 refb ref vregd 0 sg13g2_inv_2
 xref2 refi refb vregd 0 sg13g2_inv_2
 
-* FEEDBACK PATH, DETECTOR AND LOGIC CLOCKS AS LOADS
-xtie_rst rst_n vregd 0 sg13g2_tiehi
-xchain vdd vregd 0 ib_div1 ib_div2 ib_c2c rst_n tp tn fb divchain
+* DETECTOR AND LOGIC CLOCKS AS LOADS
 xpfd vdd 0 refi fb up upb dn dnb pfd
 xclk vregd 0 rst_n refi clk div4
 xfb4 vregd 0 rst_n fb fb4 div4
 
-* DRIVER INTO ITS LOAD
-xdrv vdd 0 on ib_drv tp tn outp outn drv
-Rdrv outp outn 100
-Cdrvp outp 0 250f
-Cdrvn outn 0 250f
-
 * WIRE ESTIMATES
+Cw_d2p d2p 0 8f
+Cw_d2n d2n 0 8f
+Cw_c2c c2c 0 4f
+Cw_t2 t2 0 4f
 Cw_refi refi 0 8f
 Cw_fb fb 0 8f
-Cw_tp tp 0 12f
-Cw_tn tn 0 12f
 Cw_clk clk 0 15f
 Cw_fb4 fb4 0 15f
-
-* The tank is started off balance so that the run does not wait on noise.
-.ic v(tp)={1.2 * vref:.3f} v(tn)={0.6 * vref:.3f}
-.save v(tp) v(tn) v(outp) v(outn) v(ref) v(refi) v(fb) v(vreg) v(vregd)
-.tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-let vdiff = v(tp) - v(tn)
-let vout = v(outp) - v(outn)
-wrdata {data.name} vdiff vout v(ref) v(refi) v(fb) v(vreg) v(vregd)
-.endc
-.end
-"""
+.save v(d2p_src) v(d2n_src) v(fb) v(ref) v(refi) v(vregd)
+{ripple_control("ripple_fb.txt", vectors, stop)}""")
+    wave = {key.lower(): value for key, value in measure.read_wrdata(folder / "ripple_fb.txt").items()}
+    t = wave["time"]
+    start, stop = RIPPLE_SETTLE, RIPPLE_SETTLE + 1 / RIPPLE_HZ + period
+    vlogic = 2 * vref
+    clock = measure.crossings(t, wave["clock"], 0.0, "rise")
+    amplitudes = {}
+    reference = measure.crossings(t, wave["refin"], vlogic / 2, "rise")
+    for name, early, late, ratio in (("cmos", clock, wave["fbout"], 8), ("ref", reference, wave["refout"], 1)):
+        times, delays = noise.paired_delays(early, measure.crossings(t, late, vlogic / 2, "rise"), ratio)
+        keep = (times >= start) & (times <= stop)
+        amplitudes[name] = noise.tone(times[keep] - start, delays[keep], RIPPLE_HZ, 1)
+    window = (t >= start) & (t <= stop)
+    return amplitudes, float(np.ptp(wave["supply"][window]))
 
 
 def supply_ripple(env, folder, band, vctrl):
-    """Complex amplitudes in seconds at the ripple frequency of the oscillator's edges and of the driver, ref
-    and fb delays, and the ripple left on vreg and vregd."""
+    """Complex amplitudes in seconds, from the start of the ripple, of the oscillator's edges and of the driver,
+    ref and fb delays, and the ripple left on vreg and vregd.
+
+    fb's delay is the CML dividers' (taken against the tank edge that they divide, so the oscillator's own
+    phase drops out) and the CMOS dividers' from their own run.
+    """
     folder = Path(folder) / "ripple"
     folder.mkdir(parents=True, exist_ok=True)
-    text = Path(env["netlist"]).read_text()
-    require(text, ["bias", "ldo", "vco", "cmldiv2", "cml2cmos", "tspc2", "div4", "pfd", "drv"], "netlist")
+    require(Path(env["netlist"]).read_text(), ["bias", "ldo", "vco", "cmldiv2", "cml2cmos", "tspc2", "div4", "pfd",
+                                               "drv"], "netlist")
     cells = cells_file(env["netlist"], folder, "ripple", ["sg13g2_inv_2"])
-    with open(cells, "a") as out:
-        out.write((ROOT / "spice/divchain.spice").read_text())
-    data = folder / "ripple.txt"
-    run(folder, "ripple", ripple_deck(env, cells, band, vctrl, data))
-    wave = {key.lower(): value for key, value in measure.read_wrdata(data).items()}
-    t = wave["time"]
-    start, stop = RIPPLE_START, RIPPLE_START + 1 / RIPPLE_HZ + 1 / FREF_LOOP
-    vlogic = 2 * float(env["vref"])
-
-    def inside(edges):
-        return edges[(edges >= start) & (edges <= stop)]
-
-    tank = measure.crossings(t, wave["vdiff"], 0.0, "rise")
-    output = measure.crossings(t, wave["vout"], 0.0, "rise")
-    ref = measure.crossings(t, wave["v(ref)"], vlogic / 2, "rise")
-    refi = measure.crossings(t, wave["v(refi)"], vlogic / 2, "rise")
-    fb = measure.crossings(t, wave["v(fb)"], vlogic / 2, "rise")
-
-    vco = noise.edge_tone(inside(tank), RIPPLE_HZ)
-    amplitudes = {"vco": vco}
-    for name, (early, late, ratio) in {"driver": (tank, output, 1), "ref": (ref, refi, 1),
-                                       "fb": (tank, fb, DIVIDE)}.items():
-        # fb is taken against the tank edge that it divides, so the oscillator's own phase drops out
-        times, delays = noise.paired_delays(early, late, ratio)
-        keep = (times >= start) & (times <= stop)
-        amplitudes[name] = noise.tone(times[keep], delays[keep], RIPPLE_HZ, 1)
-    window = (t >= start) & (t <= stop)
-    levels = {name: float(np.ptp(wave[f"v({name})"][window])) for name in ("vreg", "vregd")}
-    return amplitudes, levels
+    oscillator_part, level, vreg = oscillator_ripple(env, folder, cells, band, vctrl)
+    divider_part, vregd = divider_ripple(env, folder, cells, level)
+    amplitudes = {"vco": oscillator_part["vco"], "driver": oscillator_part["driver"], "ref": divider_part["ref"],
+                  "fb": oscillator_part["cml"] + divider_part["cmos"], "cml": oscillator_part["cml"],
+                  "cmos": divider_part["cmos"]}
+    return amplitudes, {"vreg": vreg, "vregd": vregd}
 
 
 # RANDOM JITTER
@@ -711,7 +750,7 @@ wrdata {data.name} v(tp) v(tn)
     wave = {key.lower(): value for key, value in measure.read_wrdata(data).items()}
     t = wave["time"]
     tank = measure.crossings(t, wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
-    phases, sensitivity = noise.kick_response(tank, kick_times() + KICK_WIDTH / 2, KICK_CHARGE)
+    phases, sensitivity = noise.kick_response(tank, kick_times() + KICK_WIDTH / 2, KICK_CHARGE, count=6, gap=8)
 
     # the cycle before the first kick gives the bias points
     first = tank[tank < kick_times()[0]][-2:]
@@ -917,6 +956,8 @@ def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, k
         "dj_driver_ps": parts["driver"] * 1e12,
         "dj_ref_ps": parts["ref"] * 1e12,
         "dj_fb_ps": parts["fb"] * 1e12,
+        "dj_fb_cml_open_ps": 2 * abs(amplitudes["cml"]) * 1e12,
+        "dj_fb_cmos_open_ps": 2 * abs(amplitudes["cmos"]) * 1e12,
         "dj_ps": total * 1e12,
     })
 

@@ -55,8 +55,8 @@ def edge_tone(edges, frequency, degree=2):
 def paired_delays(early, late, ratio=1):
     """Delay of each late edge after its own early edge, when every late edge follows ratio early ones.
 
-    The first late edge is paired with the last early edge before it. A pair count that changes
-    along the run (a divider that skips or a pairing that slips by an edge) is an error.
+    The first late edge is paired with the last early edge before it, and each later one with the
+    early edge ratio edges on. A divider that skips shows as a jump and is an error.
     """
     early = measure._increasing(early, "early", 2)
     late = measure._increasing(late, "late", 2)
@@ -72,13 +72,13 @@ def paired_delays(early, late, ratio=1):
     index = index[index < early.size]
     if late.size < 2:
         raise ValueError("too few early edges to pair")
-    between = np.searchsorted(early, late[1:]) - np.searchsorted(early, late[:-1])
-    if np.any(between != ratio):
-        raise ValueError(f"early edges between late ones run {between.min()} to {between.max()}, not {ratio}")
     delays = late - early[index]
     period = (early[-1] - early[0]) / (early.size - 1)
-    if np.ptp(delays) > period / 2:
-        raise ValueError(f"the delay moves by {np.ptp(delays) * 1e12:.1f} ps, half a period or more")
+    # A skipped or extra edge moves the delay by a whole period at once, while a drifting delay may
+    # cross from one early edge to the next.
+    jumps = np.abs(np.diff(delays))
+    if np.any(jumps > period / 2):
+        raise ValueError(f"the delay jumps by {jumps.max() * 1e12:.1f} ps between neighbouring edges")
     return late, delays
 
 

@@ -255,3 +255,11 @@ def test_jitter_needs_the_whole_band():
 def test_jitter_rejects_garbled_input(f, values):
     with pytest.raises(ValueError):
         noise.jitter_rms(f, values, 8e9, 1e5, 1e8)
+
+
+def test_paired_delays_follow_a_delay_drifting_past_an_edge():
+    tank = clock(0.0, count=800)
+    fb = tank[5::32][:20]
+    drift = 100e-12 + 5e-12 * np.arange(fb.size)
+    times, delays = noise.paired_delays(tank, fb + drift, 32)
+    assert delays - delays[0] == pytest.approx(drift - drift[0], abs=1e-16)
