@@ -50,8 +50,9 @@ SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10))   # bracket the lock offs
 RIPPLE_HZ = 25e6
 RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
 RIPPLE_START = 8e-9     # the tank runs before the ripple starts
-RIPPLE_SETTLE = 60e-9   # vregd settles to the CMOS dividers' load before the ripple starts
+RIPPLE_SETTLE = 40e-9   # vregd settles to the CMOS dividers' load before the ripple starts
 RIPPLE_STEP = 2.5e-12   # 50 steps a cycle at 8 GHz
+DIVIDER_STEP = 5e-12    # 100 steps a cycle of the CMOS dividers' 2 GHz input
 KICKS = 20
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 5e-12
@@ -550,10 +551,10 @@ def ripple_source(vdd, start):
     return f"Vdd vdd 0 SIN({vdd} {RIPPLE_PEAK} {RIPPLE_HZ:g} {start:.3e})"
 
 
-def ripple_control(data, vectors, stop):
+def ripple_control(data, vectors, stop, step=RIPPLE_STEP):
     """Transient to stop and the named vectors, each given as an expression, written to data."""
     lets = "\n".join(f"let {name} = {expression}" for name, expression in vectors.items())
-    return f""".tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
+    return f""".tran {step:.3e} {stop:.4e} 0 {step:.3e}
 .control
 set num_threads=1
 set wr_singlescale
@@ -564,6 +565,12 @@ wrdata {data} {' '.join(vectors)}
 .endc
 .end
 """
+
+
+def supply_tone(t, v, start, stop):
+    """Peak-to-peak of a regulated supply's component at the ripple frequency, in volts."""
+    keep = (t >= start) & (t <= stop) & (np.diff(t, prepend=-1.0) > 0)
+    return 2 * abs(noise.tone(t[keep] - start, v[keep], RIPPLE_HZ))
 
 
 def oscillator_ripple(env, folder, cells, band, vctrl):
@@ -596,16 +603,15 @@ Cw_tn tn 0 12f
     before = (t > start - 2e-9) & (t < start)
     level = dict(mean=float(np.mean(wave["cmlp"][before])), amplitude=float(np.ptp(wave["cmlp"][before]) / 2),
                  frequency=1 / float(np.mean(np.diff(tank[tank < start][-17:]))) / 4)
-    window = (t >= start) & (t <= stop)
-    return amplitudes, level, float(np.ptp(wave["supply"][window]))
+    return amplitudes, level, supply_tone(t, wave["supply"], start, stop)
 
 
 def divider_ripple(env, folder, cells, level):
     """Ripple on vdd through the vregd ldo into the CMOS dividers and the reference buffer.
 
-    The CMOS stages take a clean 2 GHz signal at the CML divider's level through its 450 Ohm load. The
-    ripple starts once vregd has settled to the dividers' load, because vregd falls by about 25 mV over
-    the first 50 ns after they start to switch.
+    The CMOS stages take a clean 2 GHz signal at the CML divider's level through its 450 Ohm load. vregd
+    falls by about 27 mV over the first 50 ns after the dividers start to switch, so the ripple starts
+    only after RIPPLE_SETTLE, and the fit takes out what is left of that settling.
     """
     vdd, vref = float(env["vdd"]), float(env["vref"])
     period = 1 / FREF_LOOP
@@ -627,8 +633,8 @@ xbias vdd 0 on vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib
 xregd vdd 0 on ib_regd vref vregd ldo
 
 * CML DIVIDER OUTPUT AS A CLEAN SOURCE
-Vd2p d2p_src 0 SIN({sine} 0 0)
-Vd2n d2n_src 0 SIN({sine} 0 180)
+Vd2p d2p_src 0 SIN({sine} 0 0 0)
+Vd2n d2n_src 0 SIN({sine} 0 0 180)
 Rd2p d2p_src d2p 450
 Rd2n d2n_src d2n 450
 
@@ -659,7 +665,7 @@ Cw_fb fb 0 8f
 Cw_clk clk 0 15f
 Cw_fb4 fb4 0 15f
 .save v(d2p_src) v(d2n_src) v(fb) v(ref) v(refi) v(vregd)
-{ripple_control("ripple_fb.txt", vectors, stop)}""")
+{ripple_control("ripple_fb.txt", vectors, stop, DIVIDER_STEP)}""")
     wave = {key.lower(): value for key, value in measure.read_wrdata(folder / "ripple_fb.txt").items()}
     t = wave["time"]
     start, stop = RIPPLE_SETTLE, RIPPLE_SETTLE + 1 / RIPPLE_HZ + period
@@ -670,9 +676,8 @@ Cw_fb4 fb4 0 15f
     for name, early, late, ratio in (("cmos", clock, wave["fbout"], 8), ("ref", reference, wave["refout"], 1)):
         times, delays = noise.paired_delays(early, measure.crossings(t, late, vlogic / 2, "rise"), ratio)
         keep = (times >= start) & (times <= stop)
-        amplitudes[name] = noise.tone(times[keep] - start, delays[keep], RIPPLE_HZ, 1)
-    window = (t >= start) & (t <= stop)
-    return amplitudes, float(np.ptp(wave["supply"][window]))
+        amplitudes[name] = noise.tone(times[keep] - start, delays[keep], RIPPLE_HZ, 2)
+    return amplitudes, supply_tone(t, wave["supply"], start, stop)
 
 
 def supply_ripple(env, folder, band, vctrl):
@@ -793,9 +798,9 @@ def tank_noise(env, folder, cells, band, vctrl, bias):
     frequencies, rows = None, []
     for index, (vtp, vtn) in enumerate(bias):
         body = f"""{oscillator_lines(env, band, vctrl)}
-Vtp tp_hold 0 {vtp:.5f}
+Vtp tp_hold 0 dc {vtp:.5f} ac 1
 Rtp tp_hold tp 1 noisy=0
-Vtn tn_hold 0 {vtn:.5f}
+Vtn tn_hold 0 dc {vtn:.5f}
 Rtn tn_hold tn 1 noisy=0"""
         name = f"tank{index}"
         frequencies, psd = current_noise(folder, name, noise_deck(env, cells, f"tank held at bias point {index}",
@@ -815,7 +820,7 @@ xtie_upb upb vdd 0 sg13g2_tielo
 xtie_dn dn vdd 0 sg13g2_tiehi
 xtie_dnb dnb vdd 0 sg13g2_tielo
 xcp vdd 0 on ib_cp up upb dn dnb out cp
-Vout hold 0 {vctrl:.4f}
+Vout hold 0 dc {vctrl:.4f} ac 1
 Rout hold out 1 noisy=0"""
     return current_noise(folder, "pump_noise", noise_deck(env, cells, "pump noise with both switches on", body,
                                                            "out", "Vout", "pump_noise.txt"))

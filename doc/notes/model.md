@@ -3,7 +3,10 @@
 The model is the loop written as its equations, with every value fitted to the transistor blocks at the corner
 being judged. One script, benches/model.py, is the command bench model: it measures the blocks through the
 corner's header and netlist, fits them, computes the loop's crossover and margin, and then runs the model deck
-for a phase step, the cold start with the logic and the temperature ramp.
+for a phase step, the cold start with the logic and the temperature ramp. Last it measures the reference spur and the
+deterministic and random jitter on the blocks and carries them through the fitted loop (notes "Spur,
+deterministic and random jitter"). `make noise` runs the fit with those parts alone, and `make drift` the fit with
+the temperature law and the ramp.
 
 ## Model
 
@@ -83,9 +86,8 @@ adc_bridge's time-step ripple, which is not the circuit's. At the typical corner
 
 ## Not modelled yet
 
-- Noise of any block, so no rj_ps. The noise budget (make noise) is not built.
-- Supply ripple through the ldo, vco, drv and the ref and fb paths, so no dj_ps.
-- The reference spur. spur_dbc needs the pfdcp bench's vctrl component at fref, which is not on main yet.
+- Noise and supply ripple inside the model deck itself. spur_dbc, dj_ps and rj_ps are measured on the blocks and
+  carried through the loop's fitted transfers instead.
 - The window comparators' measured thresholds and hysteresis; the plan's thresholds are used.
 - The oscillator's dynamic gain (vctrl modulated from 1 to 25 MHz through the bias network); the fit is static.
 - The detector's and dividers' measured delays and minimum pulse; the delays above are stated, not fitted.

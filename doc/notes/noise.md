@@ -1,0 +1,72 @@
+# Spur, deterministic and random jitter
+
+The model bench measures the three noise rows of the specification on the blocks at the corner and carries them
+through the loop fitted at the same corner (Icp, Kvco, R, C1 and C2 from the model's own fit, N = 32). The
+transfers are those of the loop equations in jabfwd/loopfilter.py, with the half-period sampling delay at
+240 MHz. The measurements themselves are in jabfwd/noise.py and jabfwd/spur.py, with their tests.
+`make noise CORNER=tt` runs the fit and these parts alone.
+
+## Reference spur
+
+The spur comes from the component of vctrl at fref with the detector and pump driving the real filter, not from
+the net charge. The bench reuses the pfdcp bench's deck (bias, pfd and cp, with ref and fb through kit inverters)
+in two steps:
+
+- The net charge a cycle is measured at -5, 0, 5 and 10 ps of phase with out held at the lock voltage, and the
+  lock's own offset is taken where it crosses zero.
+- The pump then drives the lf cell at that offset for 40 cycles at 240 MHz, with the smallest vctrl load that the
+  model's AC fit measures (0.22 to 0.88 V) as one capacitor beside the cell.
+
+spur_dbc = 20 log(Kvco_max × A / (2 fref)), with A the component at fref of the last eight cycles (checked against
+the eight before), Kvco_max the largest slope over the tracking window (0.22 to 0.88 V) of the swept bands, and
+fref 240 MHz. The lock voltage is that of the band nearest vmid for 7.68 GHz.
+
+Note that the vctrl load from the AC fit includes the pump's own output capacitance, which the deck also holds,
+so about that much capacitance is counted twice. The smallest load of the window is used to keep the error on
+the pessimistic side.
+
+## Deterministic jitter
+
+A 20 mV pk-pk sine at 25 MHz is put on vdd in two transient runs, and each path's edge displacement or delay is
+fitted as a tone at 25 MHz over one ripple period, with a low-order polynomial for any drift.
+
+| run | blocks | measured |
+|---|---|---|
+| ripple_osc | bias, ldo (vreg), vco at the lock voltage with its coil, both cmldiv2 and drv into 100 Ω and 250 fF a side | tank edges (vco), outp-outn against the tank (driver), the second cmldiv2's output against every fourth tank edge (CML part of fb) |
+| ripple_fb | bias, ldo (vregd), cml2cmos, tspc2 and div4 from a clean 2 GHz source at the CML output's level through 450 Ω, refbuf from a clean 250 MHz clock, pfd and both logic div4 as loads | fb against every eighth input edge (CMOS part of fb), refi against ref |
+
+The CMOS run lets vregd settle for 40 ns before the ripple starts, and the fit's quadratic takes out the rest of
+the settling. In a first run with the whole chain on the oscillator, vregd fell by 27 mV over the first 50 ns
+after the dividers began to switch, and the fb delay moved by 40 ps with it, which hid the ripple and slipped the
+edge pairing. The split also lets the CMOS stages run with a 5 ps step instead of the oscillator's 2.5 ps.
+
+The paths reach the output as phasors of the same ripple:
+
+out = E(f) × vco + H(f) × (ref − fb) + driver, with E = 1/(1+G) and H = G/(1+G) at 25 MHz,
+
+and dj_ps is twice the magnitude of their sum, taken at the end of the gain range that gives the larger value.
+vctrl is held by a source in the oscillator run, so ripple coupled into vctrl through the varactors, the pump and
+the comparators is not counted.
+
+## Random jitter (an estimate)
+
+ngspice has no periodic noise analysis, so the estimate is built from the oscillator's impulse sensitivity and
+the blocks' stationary noise at their bias points.
+
+- Oscillator. Twenty kicks of 10 fC (5 ps triangles into tp) in one transient, each 16.05 cycles after the last,
+  give the phase moved per coulomb at twenty points of the cycle. The tank nodes are then held by ideal sources
+  through noiseless 1 Ω resistors at eight points of one cycle, and .noise gives the noise current into tp at
+  each, which includes the core devices, the tail, the ldo and the bias. The free-running phase noise is
+  2 × mean(Γ² S_i) / (2πf)², with tn taken as tp half a cycle later.
+- Pump. .noise of the cp with both switches on and out held at the lock voltage gives its output noise current,
+  which flows for the detector's pulse width in each cycle (the reset pulse at zero phase).
+- Filter R. 4kTR at the corner temperature, divided onto vctrl by C1 and C2.
+
+The oscillator's noise is shaped by |E|², the pump's by |N H|² (2π/Icp)², and R's by its division onto vctrl
+and the oscillator's gain, then |E|². The sum is integrated from 100 kHz to 100 MHz.
+
+The estimate leaves out the reference's own noise, the noise of the divider chain and reference buffer, and the
+varactor's response to vreg noise. Flicker noise is weighted by the rms sensitivity rather than its mean, which
+overstates its upconversion.
+
+## Results
