@@ -52,6 +52,7 @@ RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
 RIPPLE_START = 8e-9     # the tank runs before the ripple starts
 RIPPLE_SETTLE = 40e-9   # vregd settles to the CMOS dividers' load before the ripple starts
 RIPPLE_STEP = 2.5e-12   # 50 steps a cycle at 8 GHz
+PAIR_AFTER = 2e-9       # edge pairs start this long before the ripple
 DIVIDER_STEP = 5e-12    # 100 steps a cycle of the CMOS dividers' 2 GHz input
 KICKS = 20
 KICK_CHARGE = 10e-15
@@ -595,7 +596,9 @@ Cw_tn tn 0 12f
     inside = (tank >= start) & (tank <= stop)
     amplitudes = {"vco": noise.edge_tone(tank[inside] - start, RIPPLE_HZ)}
     for name, column, ratio in (("driver", "output", 1), ("cml", "cml", 4)):
-        times, delays = noise.paired_delays(tank, measure.crossings(t, wave[column], 0.0, "rise"), ratio)
+        late = measure.crossings(t, wave[column], 0.0, "rise")
+        # the dividers make short pulses while they start, so edges well before the ripple are left out
+        times, delays = noise.paired_delays(tank, late[late > start - PAIR_AFTER], ratio)
         keep = (times >= start) & (times <= stop)
         amplitudes[name] = noise.tone(times[keep] - start, delays[keep], RIPPLE_HZ, 2 if ratio == 1 else 1)
 
@@ -674,7 +677,8 @@ Cw_fb4 fb4 0 15f
     amplitudes = {}
     reference = measure.crossings(t, wave["refin"], vlogic / 2, "rise")
     for name, early, late, ratio in (("cmos", clock, wave["fbout"], 8), ("ref", reference, wave["refout"], 1)):
-        times, delays = noise.paired_delays(early, measure.crossings(t, late, vlogic / 2, "rise"), ratio)
+        edges = measure.crossings(t, late, vlogic / 2, "rise")
+        times, delays = noise.paired_delays(early, edges[edges > start - PAIR_AFTER], ratio)
         keep = (times >= start) & (times <= stop)
         amplitudes[name] = noise.tone(times[keep] - start, delays[keep], RIPPLE_HZ, 2)
     return amplitudes, supply_tone(t, wave["supply"], start, stop)
@@ -927,10 +931,17 @@ def model_runs(env, folder, parts, coefficients, corner_temperature, cells, leve
         })
 
 
+def workers():
+    text = os.environ.get("JABFWD_MODEL_JOBS", "2")
+    if not text.isdigit() or not 1 <= int(text) <= 2:
+        raise BenchError(f"JABFWD_MODEL_JOBS must be 1 or 2, got {text!r}")
+    return int(text)
+
+
 def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):
     """Reference spur, deterministic and random jitter, with their parts."""
-    # Three independent chains of runs, two at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Three independent chains of runs, two at a time unless JABFWD_MODEL_JOBS says otherwise
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         spur_job = pool.submit(reference_spur, env, folder, spur_vlock, load)
         ripple_job = pool.submit(supply_ripple, env, folder, band, vlock)
         noise_job = pool.submit(noise_sources, env, folder, band, vlock)

@@ -35,7 +35,7 @@ def main():
         if name == "vco_free":
             style["linestyle"] = ":"
         axes.semilogx(data["frequency"], 10 * np.log10(data[name] / 2), label=label, **style)
-    axes.set_xlabel("offset from 7.68 GHz (Hz)")
+    axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(options.title, fontsize=9)
     axes.legend(fontsize=7)
