@@ -263,3 +263,24 @@ def test_paired_delays_follow_a_delay_drifting_past_an_edge():
     drift = 100e-12 + 5e-12 * np.arange(fb.size)
     times, delays = noise.paired_delays(tank, fb + drift, 32)
     assert delays - delays[0] == pytest.approx(drift - drift[0], abs=1e-16)
+
+
+def test_shaping_rejects_garbled_input():
+    f = np.array([1e6, 1e7])
+    with pytest.raises(ValueError):
+        noise.pump_noise(f, [1e-22], 0.05, 200e-6, 450e6, 13e3, 7.7e-12, 0.93e-12, 240e6)
+    with pytest.raises(ValueError):
+        noise.pump_noise(f, [1e-22, 1e-22], 0.0, 200e-6, 450e6, 13e3, 7.7e-12, 0.93e-12, 240e6)
+    with pytest.raises(ValueError):
+        noise.pump_noise(f, [1e-22, -1e-22], 0.05, 200e-6, 450e6, 13e3, 7.7e-12, 0.93e-12, 240e6)
+    with pytest.raises(ValueError):
+        noise.shaped_oscillator_noise(f, [1.0, np.nan], **LOOP)
+    with pytest.raises(ValueError):
+        noise.shaped_oscillator_noise(f[::-1], [1.0, 1.0], **LOOP)
+
+
+def test_edge_tone_rejects_edges_out_of_order():
+    edges = clock(0.5e-12)
+    edges[10], edges[11] = edges[11], edges[10]
+    with pytest.raises(ValueError):
+        noise.edge_tone(edges, RIPPLE)
