@@ -46,7 +46,7 @@ UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
 
 # SPUR AND RIPPLE
 SPUR_FREF = 240e6
-SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10))   # bracket the lock offset at every corner
+SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))   # the lock offset reaches 10 ps at fast
 RIPPLE_HZ = 25e6
 RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
 RIPPLE_START = 8e-9     # the tank runs before the ripple starts
