@@ -66,7 +66,51 @@ The oscillator's noise is shaped by |E|², the pump's by |N H|² (2π/Icp)², an
 and the oscillator's gain, then |E|². The sum is integrated from 100 kHz to 100 MHz.
 
 The estimate leaves out the reference's own noise, the noise of the divider chain and reference buffer, and the
-varactor's response to vreg noise. Flicker noise is weighted by the rms sensitivity rather than its mean, which
-overstates its upconversion.
+varactor's response to vreg noise. The tank's noise current is taken at the offset frequency, not near the
+carrier. That counts the coil's loss at its low-frequency value, about Q² times its share near the carrier, and
+weights flicker noise by the rms sensitivity rather than its mean, so the oscillator's share is an upper
+estimate. Jitter is converted at 7.68 GHz, the lowest carrier, although the oscillator is measured at 8 GHz.
 
 ## Results
+
+The figures come from the model bench on the schematic netlists. tt is the whole bench
+(`signoff sim signoff/jabfwd.toml model --corner tt`) at commit d562cf0. slow and fast are the fit and the noise
+parts alone (`JABFWD_MODEL=noise JABFWD_MODEL_JOBS=1`, as `make noise` with one run at a time), fast at d562cf0
+and slow at 8813faf, which differs only in the spur's phase list (the added 20 ps point lies outside slow's
+bracket).
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| spur_dbc (dBc) | -61.2 | -60.7 | -63.9 | ≤ -42 |
+| spur_vctrl_fref_mv | 0.730 | 0.780 | 0.510 | |
+| spur_offset_ps (lock offset) | -0.20 | 3.45 | 10.25 | |
+| spur_kvco_mhz_v | 571.1 | 567.8 | 604.3 | |
+| dj_ps (pk-pk) | 3.50 | 4.27 | 3.31 | ≤ 1.5 |
+| dj_supply_ps (oscillator through E) | 1.94 | 3.04 | 1.58 | |
+| dj_vco_open_ps (oscillator, open loop) | 1.67 | 2.68 | 1.33 | |
+| dj_driver_ps | 1.13 | 1.05 | 1.10 | |
+| dj_fb_ps (through H) | 0.68 | 0.61 | 0.82 | |
+| dj_fb_cml_open_ps, dj_fb_cmos_open_ps | 0.18, 4.33 | 0.68, 5.10 | 0.15, 4.07 | |
+| dj_ref_ps | 0.04 | 0.04 | 0.05 | |
+| dj_vreg_ripple_mv, dj_vregd_ripple_mv (pk-pk at 25 MHz) | 1.22, 1.65 | 1.68, 1.61 | 1.11, 1.85 | |
+| rj_ps (rms, 100 kHz to 100 MHz, estimate) | 0.473 | 0.487 | 0.508 | ≤ 1.5 |
+| rj_vco_ps, rj_pump_ps, rj_r_ps | 0.415, 0.218, 0.063 | 0.397, 0.272, 0.074 | 0.476, 0.168, 0.050 | |
+| cpu_s of the run | 1560 (whole bench) | 1052 (noise parts) | 1096 (noise parts) | |
+
+The spur meets its row with about 19 dB to spare at every corner, and the random jitter estimate with a factor
+of three. The phase noise by source at tt is in doc/phase_noise_tt.png (written by doc/plots/noise.py from the
+tt run's phase_noise.txt). The pump sets the in-band floor and the oscillator the rest.
+
+### Deterministic jitter misses its row
+
+dj_ps is over 1.5 ps at every corner, and the oscillator's share alone reaches the limit. Its edges move by
+1.3 to 2.7 ps pk-pk open loop, while vreg carries only 1.1 to 1.7 mV pk-pk of the ripple. The osc bench's
+pushing on vreg (-404 MHz/V at tt) would give about 0.4 ps pk-pk for that, so most of the modulation reaches the
+tank from vdd by other paths. The candidates are the bias cell's ib_vco, the band and enable tie cells on vdd
+that drive the bank switches' gates, and the CML dividers' and the driver's inputs on the tank, all of which run
+from vdd. These paths have not been separated yet. Slow is worst because its oscillator has the least headroom.
+
+The driver adds about 1.1 ps pk-pk at every corner by its own delay change, which the loop can't correct. The fb
+path adds 0.6 to 0.8 ps through H. Its CMOS stages on vregd move by 4 to 5 ps pk-pk for under 2 mV pk-pk of
+vregd ripple, with the full 20 mV on the bias cell that feeds cml2cmos. That is more than the 0.25 to 0.44 ps/mV
+of design review DR5 would give for vregd alone, so the bias path is the likely cause, again not yet separated.
