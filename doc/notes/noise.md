@@ -114,3 +114,15 @@ The driver adds about 1.1 ps pk-pk at every corner by its own delay change, whic
 path adds 0.6 to 0.8 ps through H. Its CMOS stages on vregd move by 4 to 5 ps pk-pk for under 2 mV pk-pk of
 vregd ripple, with the full 20 mV on the bias cell that feeds cml2cmos. That is more than the 0.25 to 0.44 ps/mV
 of design review DR5 would give for vregd alone, so the bias path is the likely cause, again not yet separated.
+
+## Bench failures met
+
+- The first ripple run held the whole divider chain on the oscillator. vregd fell by 27 mV in the 50 ns after
+  the dividers began to switch, the fb delay drifted by 40 ps across a tank period, and the edge pairing stopped
+  with 33 tank edges between two fb edges. The CMOS stages now have their own run that waits 40 ns before the
+  ripple, and the pairing follows a delay that drifts past an edge while it still stops on a jump of half a
+  period or more.
+- At slow the CML dividers make short pulses for the first 2 ns, which broke the pairing of their output with the
+  tank. Pairs now start 2 ns before the ripple.
+- At fast the lock offset at the spur's lock voltage is 10.2 ps, outside the phases of -5 to 10 ps first used, so
+  the bench stopped with no zero crossing. A 20 ps phase was added.
