@@ -484,7 +484,7 @@ def temperature_law(env, folder, coefficients, corner_temperature, band):
 
 # REFERENCE SPUR
 
-def detector_deck(head, name, phase, vlogic, period, cycles, load, vlock, outputs):
+def detector_deck(head, name, phase, vlogic, period, cycles, load, outputs):
     """The pfdcp bench's detector and pump at a fixed phase, with `load` on out and a stop after the last cycle."""
     import pfdcp
     stop = pfdcp.START + cycles * period
@@ -513,7 +513,7 @@ def lock_offset(folder, head, vlogic, vlock, vdd):
     for phase in SPUR_PHASES:
         name = f"phase_{pfdcp.label(phase)}"
         run(folder, name, detector_deck(head, name, phase, vlogic, pfdcp.PERIOD, pfdcp.CYCLES,
-                                        f"Vout out 0 {vlock:.4f}", vlock, "v(ref) v(fb) v(up) v(dn) i(Vout)"))
+                                        f"Vout out 0 {vlock:.4f}", "v(ref) v(fb) v(up) v(dn) i(Vout)"))
         data = pfdcp.lower(measure.read_wrdata(folder / f"{name}.txt"))
         charge, ref = pfdcp.net_charge(data, phase, vlogic)
         charges.append(charge)
@@ -540,7 +540,7 @@ Xlf out 0 vmid preset lf
 Cload_vctrl out 0 {load:.4e}
 .ic v(out)={vlock:.4f} v(xlf.vc1)={vlock:.4f}"""
     run(folder, "spur", detector_deck(head, "spur", offset, vlogic, pfdcp.SPUR_PERIOD, pfdcp.SPUR_CYCLES,
-                                      filter_load, vlock, "v(ref) v(fb) v(out)"))
+                                      filter_load, "v(ref) v(fb) v(out)"))
     data = pfdcp.lower(measure.read_wrdata(folder / "spur.txt"))
     amplitude, peak, _ = pfdcp.ripple(data, offset, vlogic)
     return offset, amplitude, peak, width
