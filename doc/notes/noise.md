@@ -4,7 +4,8 @@ The model bench measures the three noise rows of the specification on the blocks
 through the loop fitted at the same corner (Icp, Kvco, R, C1 and C2 from the model's own fit, N = 32). The
 transfers are those of the loop equations in jabfwd/loopfilter.py, with the half-period sampling delay at
 240 MHz. The measurements themselves are in jabfwd/noise.py and jabfwd/spur.py, with their tests.
-`make noise CORNER=tt` runs the fit and these parts alone.
+`make noise CORNER=tt` runs the fit and these parts alone. Note that it then ends with an error from signoff
+sim, because the model's other rows go unmeasured, and `make drift` does the same for its own part.
 
 ## Reference spur
 
