@@ -38,3 +38,18 @@ clean:
 .PHONY: model
 model: netlist
 	signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/model/$(SIM_CORNER)
+
+# The fit, then the spur and jitter parts alone, or the temperature law and the drift ramp alone. signoff sim
+# fails on the model rows that a part leaves unmeasured, so the part's own figures and the bench's last line
+# decide instead.
+.PHONY: noise drift
+PART_LOG = build/$@/$(SIM_CORNER)/spec/model/$(SIM_CORNER)/command.log
+noise: netlist
+	-JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/noise/$(SIM_CORNER)
+	@grep -q '^spur_dbc = ' $(PART_LOG) && grep -q '^rj_ps = ' $(PART_LOG) && grep -q '^dj_ps = ' $(PART_LOG) \
+	  && grep -q '^cpu_s = ' $(PART_LOG) || { echo "noise: the model bench did not finish (see $(PART_LOG))"; exit 1; }
+
+drift: netlist
+	-JABFWD_MODEL=drift signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/drift/$(SIM_CORNER)
+	@grep -q '^drift_vmin_v = ' $(PART_LOG) && grep -q '^drift_lock_losses = ' $(PART_LOG) \
+	  && grep -q '^cpu_s = ' $(PART_LOG) || { echo "drift: the model bench did not finish (see $(PART_LOG))"; exit 1; }

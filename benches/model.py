@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jabfwd import filterfit, lock, measure, model, osc, spicetext  # noqa: E402
+from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
+from jabfwd import pump as pump_module  # noqa: E402
 from jabfwd.bench import BenchError, kit, require, run  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
@@ -41,6 +43,25 @@ DRIFT_TEMPERATURES = (-40.0, 27.0, 125.0)
 WINDOWS = {"tracking": (0.22, 0.88), "calibration": (0.39, 0.65)}   # at vref 0.5 V, scaled with 2 x vref
 
 UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
+
+# SPUR AND RIPPLE
+SPUR_FREF = 240e6
+SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))   # the lock offset reaches 10 ps at fast
+RIPPLE_HZ = 25e6
+RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
+RIPPLE_START = 8e-9     # the tank runs before the ripple starts
+RIPPLE_SETTLE = 40e-9   # vregd settles to the CMOS dividers' load before the ripple starts
+RIPPLE_STEP = 2.5e-12   # 50 steps a cycle at 8 GHz
+PAIR_AFTER = 2e-9       # edge pairs start this long before the ripple
+DIVIDER_STEP = 5e-12    # 100 steps a cycle of the CMOS dividers' 2 GHz input
+KICKS = 20
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 5e-12
+KICK_SPACING = 16.05    # oscillator cycles, so that each kick lands 1/20 of a cycle later than the last
+KICK_START = 8e-9
+BIAS_POINTS = 8         # of the oscillator's cycle, for .noise
+NOISE_BAND = (100e3, 100e6)
+PARTS = ("step", "drift", "noise")   # JABFWD_MODEL selects some, as make noise and make drift do
 
 
 def environment():
@@ -461,11 +482,517 @@ def temperature_law(env, folder, coefficients, corner_temperature, band):
     return model.temperature_coefficients(corner_temperature, ratios), volts
 
 
+# REFERENCE SPUR
+
+def detector_deck(head, name, phase, vlogic, period, cycles, load, outputs):
+    """The pfdcp bench's detector and pump at a fixed phase, with `load` on out and a stop after the last cycle."""
+    import pfdcp
+    stop = pfdcp.START + cycles * period
+    return head + f"""
+Vref_in ref_in 0 pwl({pfdcp.clock(pfdcp.START, vlogic, period, cycles)})
+Vfb_in fb_in 0 pwl({pfdcp.clock(pfdcp.START + phase, vlogic, period, cycles)})
+Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
+Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
+{load}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6e} 0 {pfdcp.MAX_STEP:.3g}
+wrdata {name}.txt {outputs}
+.endc
+.end
+"""
+
+
+def lock_offset(folder, head, vlogic, vlock, vdd):
+    """Phase at which the pump's net charge a cycle is zero with out held at the lock voltage, and the
+    detector's pulse width at zero phase."""
+    import pfdcp
+    charges = []
+    for phase in SPUR_PHASES:
+        name = f"phase_{pfdcp.label(phase)}"
+        run(folder, name, detector_deck(head, name, phase, vlogic, pfdcp.PERIOD, pfdcp.CYCLES,
+                                        f"Vout out 0 {vlock:.4f}", "v(ref) v(fb) v(up) v(dn) i(Vout)"))
+        data = pfdcp.lower(measure.read_wrdata(folder / f"{name}.txt"))
+        charge, ref = pfdcp.net_charge(data, phase, vlogic)
+        charges.append(charge)
+        if phase == 0:
+            after = ref[-pfdcp.SETTLED - 1] - pfdcp.PERIOD / 4
+            width = np.mean([pump_module.pulse_width(data["time"], data[f"v({node})"], vdd / 2, after)
+                             for node in ("up", "dn")])
+    return spur.zero_crossing(SPUR_PHASES, charges), float(width)
+
+
+def reference_spur(env, folder, vlock, load):
+    """vctrl's component at fref with the pump on the lf cell and the loop's load, at the lock's offset."""
+    import pfdcp
+    if abs(1 / pfdcp.SPUR_PERIOD - SPUR_FREF) > 1.0:
+        raise BenchError("the pfdcp bench's spur period is not the lowest reference")
+    folder = Path(folder) / "spur"
+    folder.mkdir(parents=True, exist_ok=True)
+    vlogic = 2 * float(env["vref"])
+    head = pfdcp.common(env["header"], env["netlist"], float(env["vdd"]), vlogic)
+    offset, width = lock_offset(folder, head, vlogic, vlock, float(env["vdd"]))
+    filter_load = f"""Vmid vmid 0 {VMID * vlogic:.4f}
+Xpreset preset vdd 0 sg13g2_tielo
+Xlf out 0 vmid preset lf
+Cload_vctrl out 0 {load:.4e}
+.ic v(out)={vlock:.4f} v(xlf.vc1)={vlock:.4f}"""
+    run(folder, "spur", detector_deck(head, "spur", offset, vlogic, pfdcp.SPUR_PERIOD, pfdcp.SPUR_CYCLES,
+                                      filter_load, "v(ref) v(fb) v(out)"))
+    data = pfdcp.lower(measure.read_wrdata(folder / "spur.txt"))
+    amplitude, peak, _ = pfdcp.ripple(data, offset, vlogic)
+    return offset, amplitude, peak, width
+
+
+# SUPPLY RIPPLE
+
+def ripple_source(vdd, start):
+    return f"Vdd vdd 0 SIN({vdd} {RIPPLE_PEAK} {RIPPLE_HZ:g} {start:.3e})"
+
+
+def ripple_control(data, vectors, stop, step=RIPPLE_STEP):
+    """Transient to stop and the named vectors, each given as an expression, written to data."""
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in vectors.items())
+    return f""".tran {step:.3e} {stop:.4e} 0 {step:.3e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+{lets}
+wrdata {data} {' '.join(vectors)}
+.endc
+.end
+"""
+
+
+def supply_tone(t, v, start, stop):
+    """Peak-to-peak of a regulated supply's component at the ripple frequency, in volts."""
+    keep = (t >= start) & (t <= stop) & (np.diff(t, prepend=-1.0) > 0)
+    return 2 * abs(noise.tone(t[keep] - start, v[keep], RIPPLE_HZ))
+
+
+def oscillator_ripple(env, folder, cells, band, vctrl):
+    """Ripple on vdd through the ldo into the oscillator, the two CML dividers on its tank and the driver."""
+    stop = RIPPLE_START + 1 / RIPPLE_HZ + 2 / FREF_LOOP
+    vectors = {"tank": "v(tp) - v(tn)", "output": "v(outp) - v(outn)", "cml": "v(q2p) - v(q2n)", "cmlp": "v(q2p)",
+               "supply": "v(vreg)"}
+    run(folder, "ripple_osc", f"""jabfwd model: 25 MHz ripple on vdd through the ldo, oscillator, CML dividers and driver
+.include {env['header']}
+.include {cells}
+{oscillator_lines(env, band, vctrl).replace(f"Vdd vdd 0 {env['vdd']}", ripple_source(env['vdd'], RIPPLE_START))}
+Cw_tp tp 0 12f
+Cw_tn tn 0 12f
+* The tank is started off balance so that the run does not wait on noise.
+.ic v(tp)={1.2 * float(env['vref']):.3f} v(tn)={0.6 * float(env['vref']):.3f}
+.save v(tp) v(tn) v(outp) v(outn) v(q2p) v(q2n) v(vreg)
+{ripple_control("ripple_osc.txt", vectors, stop)}""")
+    wave = {key.lower(): value for key, value in measure.read_wrdata(folder / "ripple_osc.txt").items()}
+    t = wave["time"]
+    start, stop = RIPPLE_START, RIPPLE_START + 1 / RIPPLE_HZ + 1 / FREF_LOOP
+    tank = measure.crossings(t, wave["tank"], 0.0, "rise")
+    inside = (tank >= start) & (tank <= stop)
+    amplitudes = {"vco": noise.edge_tone(tank[inside] - start, RIPPLE_HZ)}
+    for name, column, ratio in (("driver", "output", 1), ("cml", "cml", 4)):
+        late = measure.crossings(t, wave[column], 0.0, "rise")
+        # the dividers make short pulses while they start, so edges well before the ripple are left out
+        times, delays = noise.paired_delays(tank, late[late > start - PAIR_AFTER], ratio)
+        keep = (times >= start) & (times <= stop)
+        amplitudes[name] = noise.tone(times[keep] - start, delays[keep], RIPPLE_HZ, 2 if ratio == 1 else 1)
+
+    # the CML output's level and swing before the ripple, for the CMOS stages' own run
+    before = (t > start - 2e-9) & (t < start)
+    level = dict(mean=float(np.mean(wave["cmlp"][before])), amplitude=float(np.ptp(wave["cmlp"][before]) / 2),
+                 frequency=1 / float(np.mean(np.diff(tank[tank < start][-17:]))) / 4)
+    return amplitudes, level, supply_tone(t, wave["supply"], start, stop)
+
+
+def divider_ripple(env, folder, cells, level):
+    """Ripple on vdd through the vregd ldo into the CMOS dividers and the reference buffer.
+
+    The CMOS stages take a clean 2 GHz signal at the CML divider's level through its 450 Ohm load. vregd
+    falls by about 27 mV over the first 50 ns after the dividers start to switch, so the ripple starts
+    only after RIPPLE_SETTLE, and the fit takes out what is left of that settling.
+    """
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    period = 1 / FREF_LOOP
+    stop = RIPPLE_SETTLE + 1 / RIPPLE_HZ + 2 * period
+    sine = f"{level['mean']:.4f} {level['amplitude']:.4f} {level['frequency']:.6e}"
+    vectors = {"clock": "v(d2p_src) - v(d2n_src)", "fbout": "v(fb)", "refin": "v(ref)", "refout": "v(refi)",
+               "supply": "v(vregd)"}
+    run(folder, "ripple_fb", f"""jabfwd model: 25 MHz ripple on vdd through the vregd ldo, the CMOS dividers and the reference buffer
+.include {env['header']}
+.include {cells}
+{ripple_source(vdd, RIPPLE_SETTLE)}
+Vref vref 0 {vref}
+Vclean clean 0 {2 * vref}
+
+* BIAS AND REGULATOR
+xtie_on on vdd 0 sg13g2_tiehi
+xbias vdd 0 on vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
+{chr(10).join(f"R{name} {name} 0 20k" for name in ("ib_reg", "ib_vco", "ib_div1", "ib_div2", "ib_cp", "ib_win", "ib_drv"))}
+xregd vdd 0 on ib_regd vref vregd ldo
+
+* CML DIVIDER OUTPUT AS A CLEAN SOURCE
+Vd2p d2p_src 0 SIN({sine} 0 0 0)
+Vd2n d2n_src 0 SIN({sine} 0 0 180)
+Rd2p d2p_src d2p 450
+Rd2n d2n_src d2n 450
+
+* CMOS DIVIDERS
+xtie_rst rst_n vregd 0 sg13g2_tiehi
+xc2c vregd 0 ib_c2c d2p d2n c2c cml2cmos
+xtspc vregd 0 c2c t2 tspc2
+xdiv4 vregd 0 rst_n t2 fb div4
+
+* REFERENCE FROM A CLEAN OUTSIDE CLOCK
+Vref_in ref_in 0 PULSE({2 * vref} 0 {period / 4:.4e} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})
+xref_src ref ref_in clean 0 sg13g2_inv_2
+xref1 refb ref vregd 0 sg13g2_inv_2
+xref2 refi refb vregd 0 sg13g2_inv_2
+
+* DETECTOR AND LOGIC CLOCKS AS LOADS
+xpfd vdd 0 refi fb up upb dn dnb pfd
+xclk vregd 0 rst_n refi clk div4
+xfb4 vregd 0 rst_n fb fb4 div4
+
+* WIRE ESTIMATES
+Cw_d2p d2p 0 8f
+Cw_d2n d2n 0 8f
+Cw_c2c c2c 0 4f
+Cw_t2 t2 0 4f
+Cw_refi refi 0 8f
+Cw_fb fb 0 8f
+Cw_clk clk 0 15f
+Cw_fb4 fb4 0 15f
+.save v(d2p_src) v(d2n_src) v(fb) v(ref) v(refi) v(vregd)
+{ripple_control("ripple_fb.txt", vectors, stop, DIVIDER_STEP)}""")
+    wave = {key.lower(): value for key, value in measure.read_wrdata(folder / "ripple_fb.txt").items()}
+    t = wave["time"]
+    start, stop = RIPPLE_SETTLE, RIPPLE_SETTLE + 1 / RIPPLE_HZ + period
+    vlogic = 2 * vref
+    clock = measure.crossings(t, wave["clock"], 0.0, "rise")
+    amplitudes = {}
+    reference = measure.crossings(t, wave["refin"], vlogic / 2, "rise")
+    for name, early, late, ratio in (("cmos", clock, wave["fbout"], 8), ("ref", reference, wave["refout"], 1)):
+        edges = measure.crossings(t, late, vlogic / 2, "rise")
+        times, delays = noise.paired_delays(early, edges[edges > start - PAIR_AFTER], ratio)
+        keep = (times >= start) & (times <= stop)
+        amplitudes[name] = noise.tone(times[keep] - start, delays[keep], RIPPLE_HZ, 2)
+    return amplitudes, supply_tone(t, wave["supply"], start, stop)
+
+
+def supply_ripple(env, folder, band, vctrl):
+    """Complex amplitudes in seconds, from the start of the ripple, of the oscillator's edges and of the driver,
+    ref and fb delays, and the ripple left on vreg and vregd.
+
+    fb's delay is the CML dividers' (taken against the tank edge that they divide, so the oscillator's own
+    phase drops out) and the CMOS dividers' from their own run.
+    """
+    folder = Path(folder) / "ripple"
+    folder.mkdir(parents=True, exist_ok=True)
+    require(Path(env["netlist"]).read_text(), ["bias", "ldo", "vco", "cmldiv2", "cml2cmos", "tspc2", "div4", "pfd",
+                                               "drv"], "netlist")
+    cells = cells_file(env["netlist"], folder, "ripple", ["sg13g2_inv_2"])
+    oscillator_part, level, vreg = oscillator_ripple(env, folder, cells, band, vctrl)
+    divider_part, vregd = divider_ripple(env, folder, cells, level)
+    amplitudes = {"vco": oscillator_part["vco"], "driver": oscillator_part["driver"], "ref": divider_part["ref"],
+                  "fb": oscillator_part["cml"] + divider_part["cmos"], "cml": oscillator_part["cml"],
+                  "cmos": divider_part["cmos"]}
+    return amplitudes, {"vreg": vreg, "vregd": vregd}
+
+
+# RANDOM JITTER
+
+def oscillator_lines(env, band, vctrl):
+    """Bias, regulator, oscillator with its coil and loads, held at vctrl in the given band."""
+    import osc as oscillator_bench
+    bands = "\n".join(f"xtie_b{bit} b{bit} vdd 0 sg13g2_{'tiehi' if band >> bit & 1 else 'tielo'}" for bit in range(4))
+    return f"""Vdd vdd 0 {env['vdd']}
+Vref vref 0 {env['vref']}
+xtie_en en vdd 0 sg13g2_tiehi
+xbias vdd 0 en vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
+Rib_regd ib_regd 0 20k
+Rib_c2c ib_c2c 0 20k
+Rib_cp ib_cp 0 20k
+Rib_win ib_win 0 20k
+xldo vdd 0 en ib_reg vref vreg ldo
+xvco vreg 0 en ib_vco vctrl b0 b1 b2 b3 tp tn vco
+xcoil tp tn 0 coil
+Vctrl vctrl 0 {vctrl:.4f}
+{bands}
+{oscillator_bench.loads({"cmldiv2", "drv"})}"""
+
+
+def kick_times():
+    period = 1 / (DIVIDE * FREF_LOOP)
+    return KICK_START + np.arange(KICKS) * KICK_SPACING * period
+
+
+def kick_run(env, folder, cells, band, vctrl):
+    """Charge kicks into tp, one every KICK_SPACING cycles, each at a later point of the cycle."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = [(0.0, 0.0)]
+    for kick in kick_times():
+        points += [(kick, 0.0), (kick + KICK_WIDTH / 2, peak), (kick + KICK_WIDTH, 0.0)]
+    stop = kick_times()[-1] + (KICK_SPACING + 2) / (DIVIDE * FREF_LOOP)
+    data = folder / "kicks.txt"
+    run(folder, "kicks", f"""jabfwd model: charge kicks into the tank
+.include {env['header']}
+.include {cells}
+{oscillator_lines(env, band, vctrl)}
+Ikick 0 tp PWL({' '.join(f'{t:.6e} {v:.6g}' for t, v in points)})
+.ic v(tp)={1.2 * float(env['vref']):.3f} v(tn)={0.6 * float(env['vref']):.3f}
+.save v(tp) v(tn)
+.tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data.name} v(tp) v(tn)
+.endc
+.end
+""")
+    wave = {key.lower(): value for key, value in measure.read_wrdata(data).items()}
+    t = wave["time"]
+    tank = measure.crossings(t, wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
+    phases, sensitivity = noise.kick_response(tank, kick_times() + KICK_WIDTH / 2, KICK_CHARGE, count=6, gap=8)
+
+    # the cycle before the first kick gives the bias points
+    first = tank[tank < kick_times()[0]][-2:]
+    if first.size < 2:
+        raise BenchError("the tank has no whole cycle before the first kick")
+    points = first[0] + (first[1] - first[0]) * np.arange(BIAS_POINTS) / BIAS_POINTS
+    bias = [(float(np.interp(at, t, wave["v(tp)"])), float(np.interp(at, t, wave["v(tn)"]))) for at in points]
+    return phases, sensitivity, np.arange(BIAS_POINTS) / BIAS_POINTS, bias
+
+
+def noise_deck(env, cells, title, body, output, source, data):
+    low, high = NOISE_BAND
+    return f"""jabfwd model: {title}
+.include {env['header']}
+.include {cells}
+* KLU gives wrong .noise results, so the sparse solver is used here.
+.option sparse
+{body}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v({output}) {source} dec 10 {low:g} {high:g}
+setplot noise1
+wrdata {data} onoise_spectrum
+.endc
+.end
+"""
+
+
+def current_noise(folder, name, deck):
+    """Noise current in A^2/Hz through a noiseless 1 Ohm probe, read from its voltage."""
+    run(folder, name, deck)
+    table = {key.lower(): value for key, value in measure.read_wrdata(folder / f"{name}.txt").items()}
+    return table["frequency"].real, np.abs(table["onoise_spectrum"]) ** 2
+
+
+def tank_noise(env, folder, cells, band, vctrl, bias):
+    """Noise current into tp at each bias point of the cycle, with both tank nodes held there."""
+    frequencies, rows = None, []
+    for index, (vtp, vtn) in enumerate(bias):
+        body = f"""{oscillator_lines(env, band, vctrl)}
+Vtp tp_hold 0 dc {vtp:.5f} ac 1
+Rtp tp_hold tp 1 noisy=0
+Vtn tn_hold 0 dc {vtn:.5f}
+Rtn tn_hold tn 1 noisy=0"""
+        name = f"tank{index}"
+        frequencies, psd = current_noise(folder, name, noise_deck(env, cells, f"tank held at bias point {index}",
+                                                                  body, "tp", "Vtp", f"{name}.txt"))
+        rows.append(psd)
+    return frequencies, np.array(rows)
+
+
+def pump_noise_density(env, folder, cells, vctrl):
+    """Output noise current of the pump with both switches on and out held at vctrl."""
+    body = f"""Vdd vdd 0 {env['vdd']}
+Vref vref 0 {env['vref']}
+xtie_on on vdd 0 sg13g2_tiehi
+{bias_line(['ib_cp'])}
+xtie_up up vdd 0 sg13g2_tiehi
+xtie_upb upb vdd 0 sg13g2_tielo
+xtie_dn dn vdd 0 sg13g2_tiehi
+xtie_dnb dnb vdd 0 sg13g2_tielo
+xcp vdd 0 on ib_cp up upb dn dnb out cp
+Vout hold 0 dc {vctrl:.4f} ac 1
+Rout hold out 1 noisy=0"""
+    return current_noise(folder, "pump_noise", noise_deck(env, cells, "pump noise with both switches on", body,
+                                                           "out", "Vout", "pump_noise.txt"))
+
+
+def noise_sources(env, folder, band, vctrl):
+    """The oscillator's sensitivity and noise currents and the pump's noise current, from their runs."""
+    folder = Path(folder) / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = cells_file(env["netlist"], folder, "noise", ["sg13g2_inv_2", "sg13g2_buf_2"])
+    phases, sensitivity, bias_phases, bias = kick_run(env, folder, cells, band, vctrl)
+    frequencies, tank = tank_noise(env, folder, cells, band, vctrl, bias)
+    pump_frequencies, pump_psd = pump_noise_density(env, folder, cells, vctrl)
+    if not np.allclose(pump_frequencies, frequencies):
+        raise BenchError("the pump's and the tank's noise runs have different frequencies")
+    return dict(frequencies=frequencies, phases=phases, sensitivity=sensitivity, bias_phases=bias_phases,
+                tank=tank, pump=pump_psd)
+
+
+def random_jitter(folder, measured, temperature, width, loop, kvco_range):
+    """Output phase noise by source and its rms jitter over NOISE_BAND, at the worse end of the gain range."""
+    frequencies = measured["frequencies"]
+    free = noise.oscillator_noise(frequencies, measured["phases"], measured["sensitivity"], measured["bias_phases"],
+                                  measured["tank"])
+    duty = width * SPUR_FREF
+    carrier = DIVIDE * SPUR_FREF
+    results = []
+    for kvco in kvco_range:
+        sources = {
+            "vco": noise.shaped_oscillator_noise(frequencies, free, kvco=kvco, fref=SPUR_FREF, **loop),
+            "pump": noise.pump_noise(frequencies, measured["pump"], duty, kvco=kvco, fref=SPUR_FREF, **loop),
+            "r": noise.resistor_noise(frequencies, temperature, kvco=kvco, fref=SPUR_FREF, **loop),
+        }
+        total = sum(sources.values())
+        jitter = {name: noise.jitter_rms(frequencies, value, carrier, *NOISE_BAND) for name, value in sources.items()}
+        results.append((noise.jitter_rms(frequencies, total, carrier, *NOISE_BAND), kvco, jitter, sources, total))
+    rms, kvco, jitter, sources, total = max(results, key=lambda result: result[0])
+    np.savetxt(Path(folder) / "phase_noise.txt",
+               np.column_stack([frequencies, free] + list(sources.values()) + [total]),
+               header="frequency_hz vco_free " + " ".join(sources) + " total"
+               + f" (one-sided phase noise in rad^2/Hz at the output, Kvco {kvco / 1e6:.1f} MHz/V)")
+    return rms, jitter, kvco, duty
+
+
 # MAIN
+
+def selected_parts():
+    """Parts named in JABFWD_MODEL (make noise and make drift), or every part."""
+    named = set(os.environ.get("JABFWD_MODEL", "").split())
+    unknown = named - set(PARTS)
+    if unknown:
+        raise BenchError(f"JABFWD_MODEL names no part {', '.join(sorted(unknown))}; parts are {', '.join(PARTS)}")
+    return named or set(PARTS)
+
+
+def model_runs(env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn, c1, load, band, vlock,
+               drift_band):
+    compiled = osdi(folder)
+
+    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage. An oscillator
+    # that does not run at one of the temperatures leaves the ramp out, and its rows unmeasured.
+    tc, tc_at = None, None
+    if "drift" in parts:
+        try:
+            tc, tc_at = temperature_law(env, folder, coefficients, corner_temperature, drift_band)
+        except ValueError as problem:
+            print(f"model: no temperature ramp, band {drift_band}: {problem}", file=sys.stderr)
+        if tc:
+            print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6, "temp_fit_vctrl_v": tc_at})
+
+    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature, tc or (0.0, 0.0)),
+                  "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
+                  "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
+    if "step" in parts:
+        settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
+        print_figures({
+            "step_band": band,
+            "step_vlock_v": vlock,
+            "step_offset_ps": offset * 1e12,
+            "step_first_ps": first * 1e12,
+            "step_peak_ps": peak * 1e12,
+            "step_settle_ns": settle * 1e9,
+        })
+
+    # Cold start with the logic, and the ramp from a lock at 27 C
+    library = cosim_library(folder)
+    drift = None
+    if tc and abs(corner_temperature - 27.0) < 0.5:
+        lock_time, lock_band, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
+    else:
+        lock_time, lock_band = None, None
+        if "step" in parts:
+            lock_time, lock_band, _ = cold_start(env, folder, compiled, parameters, library, corner_temperature)
+        if tc:
+            _, _, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
+    if "step" in parts:
+        print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
+    if drift:
+        print_figures({
+            "drift_vmin_v": drift["vmin"],
+            "drift_vmax_v": drift["vmax"],
+            "drift_band_steps": drift["band_steps"],
+            "drift_lock_losses": drift["lock_losses"],
+        })
+
+
+def workers():
+    text = os.environ.get("JABFWD_MODEL_JOBS", "2")
+    if not text.isdigit() or not 1 <= int(text) <= 2:
+        raise BenchError(f"JABFWD_MODEL_JOBS must be 1 or 2, got {text!r}")
+    return int(text)
+
+
+def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):
+    """Reference spur, deterministic and random jitter, with their parts."""
+    # Three independent chains of runs, two at a time unless JABFWD_MODEL_JOBS says otherwise
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        spur_job = pool.submit(reference_spur, env, folder, spur_vlock, load)
+        ripple_job = pool.submit(supply_ripple, env, folder, band, vlock)
+        noise_job = pool.submit(noise_sources, env, folder, band, vlock)
+        offset, amplitude, peak, width = spur_job.result()
+        amplitudes, levels = ripple_job.result()
+        measured = noise_job.result()
+
+    kvco_high = kvco_range[1]
+    print_figures({
+        "spur_band": spur_band,
+        "spur_vlock_v": spur_vlock,
+        "spur_offset_ps": offset * 1e12,
+        "spur_vctrl_fref_mv": amplitude * 1e3,
+        "spur_vctrl_ripple_mv": peak * 1e3,
+        "spur_kvco_mhz_v": kvco_high / 1e6,
+        "spur_dbc": spur.spur_dbc(kvco_high, amplitude, SPUR_FREF),
+    })
+
+    # The worse of the two ends of the gain range, since the loop's transfer at 25 MHz depends on it
+    results = [noise.ripple_jitter(RIPPLE_HZ, amplitudes["vco"], amplitudes["ref"], amplitudes["fb"],
+                                   amplitudes["driver"], kvco=kvco, fref=SPUR_FREF, **loop) for kvco in kvco_range]
+    total, parts = max(results, key=lambda result: result[0])
+    print_figures({
+        "dj_vreg_ripple_mv": levels["vreg"] * 1e3,
+        "dj_vregd_ripple_mv": levels["vregd"] * 1e3,
+        "dj_vco_open_ps": 2 * abs(amplitudes["vco"]) * 1e12,
+        "dj_supply_ps": parts["vco"] * 1e12,
+        "dj_driver_ps": parts["driver"] * 1e12,
+        "dj_ref_ps": parts["ref"] * 1e12,
+        "dj_fb_ps": parts["fb"] * 1e12,
+        "dj_fb_cml_open_ps": 2 * abs(amplitudes["cml"]) * 1e12,
+        "dj_fb_cmos_open_ps": 2 * abs(amplitudes["cmos"]) * 1e12,
+        "dj_ps": total * 1e12,
+    })
+
+    rms, jitter, kvco, duty = random_jitter(folder, measured, float(env["temp"]), width, loop, kvco_range)
+    print_figures({
+        "rj_isf_max_rad_fc": float(np.max(np.abs(measured["sensitivity"]))) * 1e-15,
+        "rj_pump_duty_pct": 100 * duty,
+        "rj_kvco_mhz_v": kvco / 1e6,
+        "rj_vco_ps": jitter["vco"] * 1e12,
+        "rj_pump_ps": jitter["pump"] * 1e12,
+        "rj_r_ps": jitter["r"] * 1e12,
+        "rj_ps": rms * 1e12,
+    })
+
 
 def main():
     env = environment()
     folder = Path(env["dir"])
+    parts = selected_parts()
     figures = {}
 
     curves = oscillator(env, folder)
@@ -496,52 +1023,19 @@ def main():
     # Model fitted at the corner
     coefficients, miss = model.fit_tuning(curves)
     corner_temperature = float(env["temp"])
-    compiled = osdi(folder)
     band = nearest_vmid(coefficients, DIVIDE * FREF_LOOP)
     vlock = model.lock_voltage(coefficients, band, DIVIDE * FREF_LOOP)
-
-    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage. An oscillator
-    # that does not run at one of the temperatures leaves the ramp out, and its rows unmeasured.
     drift_band = nearest_vmid(coefficients, DIVIDE * FREF_START)
-    try:
-        tc, tc_at = temperature_law(env, folder, coefficients, corner_temperature, drift_band)
-    except ValueError as problem:
-        print(f"model: no temperature ramp, band {drift_band}: {problem}", file=sys.stderr)
-        tc, tc_at = None, None
+    print_figures({"tuning_fit_miss_pct": 100 * miss})
 
-    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature, tc or (0.0, 0.0)),
-                  "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
-                  "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
-    settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
-    if tc:
-        print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6, "temp_fit_vctrl_v": tc_at})
-    print_figures({
-        "tuning_fit_miss_pct": 100 * miss,
-        "step_band": band,
-        "step_vlock_v": vlock,
-        "step_offset_ps": offset * 1e12,
-        "step_first_ps": first * 1e12,
-        "step_peak_ps": peak * 1e12,
-        "step_settle_ns": settle * 1e9,
-    })
+    if parts & {"step", "drift"}:
+        model_runs(env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn, c1, load,
+                   band, vlock, drift_band)
 
-    # Cold start with the logic, and the ramp from a lock at 27 C
-    library = cosim_library(folder)
-    drift = None
-    if tc and abs(corner_temperature - 27.0) < 0.5:
-        lock_time, lock_band, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
-    else:
-        lock_time, lock_band, _ = cold_start(env, folder, compiled, parameters, library, corner_temperature)
-        if tc:
-            _, _, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
-    print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
-    if drift:
-        print_figures({
-            "drift_vmin_v": drift["vmin"],
-            "drift_vmax_v": drift["vmax"],
-            "drift_band_steps": drift["band_steps"],
-            "drift_lock_losses": drift["lock_losses"],
-        })
+    if "noise" in parts:
+        spur_vlock = model.lock_voltage(coefficients, drift_band, DIVIDE * FREF_START)
+        noise_figures(env, folder, drift_band, spur_vlock, band, vlock, min(load),
+                      dict(icp=icp, r=r, c1=c1, c2=c2), (kvco_low, kvco_high))
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
