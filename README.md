@@ -99,8 +99,10 @@ row named, which must then fail. Each patch begins by saying it is a deliberate 
 |---|---|---|---|
 | cp_replica_finger | the pump's replica sink drawn with six fingers where it needs five | pump_mismatch | 16.6 to 22.3 % over the 90 samples, slow worst |
 | lf_half_resistor | the filter's R drawn at half its length | loop_bandwidth | R 6.58 kΩ, crossover 3.51 MHz at tt (margin 35.0°) |
+| tracker_ignores_link_idle | the drift tracker steps the band without looking at link_idle | logic_bench | 2 failures, both in the busy-link drift case |
 
-The figures come from signoff's faults check run alone on commit bde9798.
+The first two figures come from signoff's faults check run alone on commit bde9798, the third from the logic
+bench run through `signoff sim` on a patched copy of 82e9438.
 
 ## Ports
 
@@ -114,14 +116,14 @@ The figures come from signoff's faults check run alone on commit bde9798.
 | preset | in | ties vctrl to vmid (0.52 V) while high |
 | win_sel | in | 1 selects the calibration window (0.39 to 0.65 V), 0 the tracking window (0.22 to 0.88 V) |
 | b0 to b3 | in | capacitor band B, 0 to 15 |
-| clk, fb4 | out | ref/4 and fb/4 for the logic, 1.0 V swing from vregd |
+| clk, fb4 | out | ref/4 and fb/4 for the logic, level shifted from vregd to 1.2 V |
 | hi, lo | out | vctrl above or below the selected window |
 | vctrl | out | control voltage, for test |
 | outp, outn | out | forwarded clock, CML into 100 Ω differential |
 
 The logic, jabfwd_ctrl in rtl/, has the ports of the plan's Logic section, listed with its register map in
-doc/notes/logic.md. It is not yet placed above the analog top, and clk and fb4 still need level shifting to its
-1.2 V supply.
+doc/notes/logic.md. It is not yet placed above the analog top in one netlist. Its bench (benches/logic.py)
+closes its loops around the model through d_cosim.
 
 ## Tools
 
