@@ -23,29 +23,34 @@ C {lab_pin.sym} -380 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -380 0 0 0 {name=l4 lab=vss}
 T {ib diode, 4 um long for matching} -340 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 120 0 0 {name=MNm l=4u w=24u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 90 0 0 {name=l5 lab=nm}
+C {lab_pin.sym} -380 90 0 0 {name=l5 lab=pb}
 C {lab_pin.sym} -420 120 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} -380 150 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 120 0 0 {name=l8 lab=vss}
 T {x20, 400 uA, so pb holds to vreg at the ripple frequency} -340 110 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 240 0 0 {name=MNe l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 210 0 0 {name=l9 lab=pb}
-C {lab_pin.sym} -420 240 0 0 {name=l10 lab=en}
-C {lab_pin.sym} -380 270 0 0 {name=l11 lab=nm}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 240 0 0 {name=MNdump l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 210 0 0 {name=l9 lab=vtop}
+C {lab_pin.sym} -420 240 0 0 {name=l10 lab=enb}
+C {lab_pin.sym} -380 270 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -380 240 0 0 {name=l12 lab=vss}
-T {enable} -340 230 0 0 0 0.2 0.2 {}
+T {While en is low the tail runs into vss through this 40 um switch (vtop about 30 mV) instead of the core. The regulator then already carries the core's current, so vreg does not droop at enable.} -340 230 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 360 0 0 {name=MPd l=0.3u w=120u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 330 0 0 {name=l13 lab=vreg}
 C {lab_pin.sym} -420 360 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} -380 390 0 0 {name=l15 lab=pb}
 C {lab_pin.sym} -380 360 0 0 {name=l16 lab=vreg}
 T {tail reference diode, 1/5 of the tail} -340 350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 480 0 0 {name=MPoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 480 0 0 {name=MIep l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 450 0 0 {name=l17 lab=vreg}
 C {lab_pin.sym} -420 480 0 0 {name=l18 lab=en}
-C {lab_pin.sym} -380 510 0 0 {name=l19 lab=pb}
+C {lab_pin.sym} -380 510 0 0 {name=l19 lab=enb}
 C {lab_pin.sym} -380 480 0 0 {name=l20 lab=vreg}
-T {tail off when en low} -340 470 0 0 0 0.2 0.2 {}
+T {enable inverter on vreg} -340 470 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 600 0 0 {name=MIen l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 570 0 0 {name=l447 lab=enb}
+C {lab_pin.sym} -420 600 0 0 {name=l448 lab=en}
+C {lab_pin.sym} -380 630 0 0 {name=l449 lab=vss}
+C {lab_pin.sym} -380 600 0 0 {name=l450 lab=vss}
 T {CORE} 0 -120 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPt l=0.3u w=120u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l21 lab=vreg}
@@ -408,7 +413,7 @@ C {lab_pin.sym} 1820 570 0 0 {name=l267 lab=vreg}
 C {lab_pin.sym} 1780 600 0 0 {name=l268 lab=s0}
 C {lab_pin.sym} 1820 630 0 0 {name=l269 lab=xp0}
 C {lab_pin.sym} 1820 600 0 0 {name=l270 lab=vreg}
-T {weak pull-up to vtop while open, so the swing cannot turn the switch on} 1860 590 0 0 0 0.2 0.2 {}
+T {weak pull-up to vreg while open, so the swing cannot turn the switch on. A wider one loads the tank} 1860 590 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 720 0 0 {name=MUn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 690 0 0 {name=l271 lab=vreg}
 C {lab_pin.sym} 1780 720 0 0 {name=l272 lab=s0}
@@ -419,7 +424,7 @@ C {lab_pin.sym} 1820 810 0 0 {name=l275 lab=vreg}
 C {lab_pin.sym} 1780 840 0 0 {name=l276 lab=b0}
 C {lab_pin.sym} 1820 870 0 0 {name=l277 lab=s0}
 C {lab_pin.sym} 1820 840 0 0 {name=l278 lab=vreg}
-T {switch drive, a set bit opens the switch} 1860 830 0 0 0 0.2 0.2 {}
+T {switch drive sized with its bit, so a band change settles in about 4 ns} 1860 830 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 960 0 0 {name=MIn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 930 0 0 {name=l279 lab=s0}
 C {lab_pin.sym} 1780 960 0 0 {name=l280 lab=b0}
@@ -454,19 +459,19 @@ C {lab_pin.sym} 2220 570 0 0 {name=l299 lab=vreg}
 C {lab_pin.sym} 2180 600 0 0 {name=l300 lab=s1}
 C {lab_pin.sym} 2220 630 0 0 {name=l301 lab=xp1}
 C {lab_pin.sym} 2220 600 0 0 {name=l302 lab=vreg}
-T {weak pull-up to vtop while open, so the swing cannot turn the switch on} 2260 590 0 0 0 0.2 0.2 {}
+T {weak pull-up to vreg while open, so the swing cannot turn the switch on. A wider one loads the tank} 2260 590 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 720 0 0 {name=MUn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 690 0 0 {name=l303 lab=vreg}
 C {lab_pin.sym} 2180 720 0 0 {name=l304 lab=s1}
 C {lab_pin.sym} 2220 750 0 0 {name=l305 lab=xn1}
 C {lab_pin.sym} 2220 720 0 0 {name=l306 lab=vreg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 840 0 0 {name=MIp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 840 0 0 {name=MIp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 810 0 0 {name=l307 lab=vreg}
 C {lab_pin.sym} 2180 840 0 0 {name=l308 lab=b1}
 C {lab_pin.sym} 2220 870 0 0 {name=l309 lab=s1}
 C {lab_pin.sym} 2220 840 0 0 {name=l310 lab=vreg}
-T {switch drive, a set bit opens the switch} 2260 830 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 960 0 0 {name=MIn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch drive sized with its bit, so a band change settles in about 4 ns} 2260 830 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 960 0 0 {name=MIn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 930 0 0 {name=l311 lab=s1}
 C {lab_pin.sym} 2180 960 0 0 {name=l312 lab=b1}
 C {lab_pin.sym} 2220 990 0 0 {name=l313 lab=vss}
@@ -500,19 +505,19 @@ C {lab_pin.sym} 2620 570 0 0 {name=l331 lab=vreg}
 C {lab_pin.sym} 2580 600 0 0 {name=l332 lab=s2}
 C {lab_pin.sym} 2620 630 0 0 {name=l333 lab=xp2}
 C {lab_pin.sym} 2620 600 0 0 {name=l334 lab=vreg}
-T {weak pull-up to vtop while open, so the swing cannot turn the switch on} 2660 590 0 0 0 0.2 0.2 {}
+T {weak pull-up to vreg while open, so the swing cannot turn the switch on. A wider one loads the tank} 2660 590 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 720 0 0 {name=MUn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 690 0 0 {name=l335 lab=vreg}
 C {lab_pin.sym} 2580 720 0 0 {name=l336 lab=s2}
 C {lab_pin.sym} 2620 750 0 0 {name=l337 lab=xn2}
 C {lab_pin.sym} 2620 720 0 0 {name=l338 lab=vreg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 840 0 0 {name=MIp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 840 0 0 {name=MIp2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 810 0 0 {name=l339 lab=vreg}
 C {lab_pin.sym} 2580 840 0 0 {name=l340 lab=b2}
 C {lab_pin.sym} 2620 870 0 0 {name=l341 lab=s2}
 C {lab_pin.sym} 2620 840 0 0 {name=l342 lab=vreg}
-T {switch drive, a set bit opens the switch} 2660 830 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 960 0 0 {name=MIn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch drive sized with its bit, so a band change settles in about 4 ns} 2660 830 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 960 0 0 {name=MIn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 930 0 0 {name=l343 lab=s2}
 C {lab_pin.sym} 2580 960 0 0 {name=l344 lab=b2}
 C {lab_pin.sym} 2620 990 0 0 {name=l345 lab=vss}
@@ -546,19 +551,19 @@ C {lab_pin.sym} 3020 570 0 0 {name=l363 lab=vreg}
 C {lab_pin.sym} 2980 600 0 0 {name=l364 lab=s3}
 C {lab_pin.sym} 3020 630 0 0 {name=l365 lab=xp3}
 C {lab_pin.sym} 3020 600 0 0 {name=l366 lab=vreg}
-T {weak pull-up to vtop while open, so the swing cannot turn the switch on} 3060 590 0 0 0 0.2 0.2 {}
+T {weak pull-up to vreg while open, so the swing cannot turn the switch on. A wider one loads the tank} 3060 590 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 720 0 0 {name=MUn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 690 0 0 {name=l367 lab=vreg}
 C {lab_pin.sym} 2980 720 0 0 {name=l368 lab=s3}
 C {lab_pin.sym} 3020 750 0 0 {name=l369 lab=xn3}
 C {lab_pin.sym} 3020 720 0 0 {name=l370 lab=vreg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 840 0 0 {name=MIp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 840 0 0 {name=MIp3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 810 0 0 {name=l371 lab=vreg}
 C {lab_pin.sym} 2980 840 0 0 {name=l372 lab=b3}
 C {lab_pin.sym} 3020 870 0 0 {name=l373 lab=s3}
 C {lab_pin.sym} 3020 840 0 0 {name=l374 lab=vreg}
-T {switch drive, a set bit opens the switch} 3060 830 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 960 0 0 {name=MIn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch drive sized with its bit, so a band change settles in about 4 ns} 3060 830 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 960 0 0 {name=MIn3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 930 0 0 {name=l375 lab=s3}
 C {lab_pin.sym} 2980 960 0 0 {name=l376 lab=b3}
 C {lab_pin.sym} 3020 990 0 0 {name=l377 lab=vss}
@@ -576,8 +581,8 @@ C {lab_pin.sym} 3600 270 0 0 {name=l384 lab=vss}
 C {capa.sym} 3600 360 0 0 {name=Cw_pb m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 3600 330 0 0 {name=l385 lab=pb}
 C {lab_pin.sym} 3600 390 0 0 {name=l386 lab=vss}
-C {capa.sym} 3600 480 0 0 {name=Cw_nm m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3600 450 0 0 {name=l387 lab=nm}
+C {capa.sym} 3600 480 0 0 {name=Cw_enb m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3600 450 0 0 {name=l387 lab=enb}
 C {lab_pin.sym} 3600 510 0 0 {name=l388 lab=vss}
 C {capa.sym} 3600 600 0 0 {name=Cw_vf m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 3600 570 0 0 {name=l389 lab=vf}

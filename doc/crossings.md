@@ -18,7 +18,7 @@ All runs are on the schematic netlists with junction areas and estimated wire lo
 | osc | band_step_min_pct | 0.48 | 0.41 | > 0.1 | as above |
 | osc | pushing_mhz_v | +305 | -329 | within ±100 | as above |
 | osc | drift_mv_c | not a clean measurement | 2.96 | ≤ 1.8 | as above |
-| start | start_amp_min_v, 40 ns after enable | 0.0013 | not run | ≥ 0.1 | build/vco/start_sc3 |
+| start | start_amp_min_v, 40 ns after enable | 0.0013, before the tail was steered | not run | ≥ 0.1 | build/vco/start_sc3 |
 | pump | mismatch, no mismatch models (%) | 1.33 | 1.59 | ≤ 5 | build/cp/pump_slow_cold, pump_fast_hot |
 | pump | Icp × R over tt | 0.973 | 0.988 | within ±2 % | as above |
 | pump | rep settling at 0.55 V (ns) / overshoot (%) | 6.4 / 0.2 | 8.1 / 5.2 | | as above |
@@ -42,8 +42,10 @@ All runs are on the schematic netlists with junction areas and estimated wire lo
 - The divider chain stopped at ss and -40 °C: cml2cmos stuck at vregd while both CML stages divided. Its slicers
   ran in subthreshold and its tail mirror in triode. The converter was mended (see the divider notes), and the
   chain divides by 32 at both crossings and the three corners.
-- The oscillator does not start at ss and -40 °C within 40 ns, and the tuning curves there are not clean. This is
-  the project row cold_start, pending with its figures.
+- The oscillator did not start at ss and -40 °C within 40 ns, because the regulator drooped under the core's turn-on.
+  The tail is now steered into vss while the oscillator is disabled, and the start row (cold_start) is met at the
+  three corners at -40 and 125 °C. The osc rows above are from the schematic before that change and before the
+  bank inverters were sized with their bit, and the tuning curves at ss and -40 °C were not clean (pending).
 - At the ss and -40 °C crossing the driver's edge is 30.5 ps and its swing 191 mV, and at ff and 125 °C it takes
   16.3 mW. The driver is still open against its budget (pending).
 - The oscillator's pushing, drift and Kvco miss at the crossings as at the corners (pending).

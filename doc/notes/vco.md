@@ -32,9 +32,17 @@ the operating point is solved at -40 C.
 
 The bank has four binary bits. Each bit is a pair of cap_cmim from tp and tn to an NMOS switch across the pair.
 The switch gate comes from an inverter on vreg, so a set bit opens its switch and the frequency rises with the band
-code. While the switch conducts, two small NMOS pull-downs hold its nodes at vss. While it is open, two PMOS
-pull-ups hold them at vreg, so that the tank's swing can neither turn the switch on nor forward-bias its junctions.
-When en is low, MPoff pulls the tail gate to vreg and MNe opens the reference branch, so the core draws no current.
+code. The inverters are sized with their bit (1 um PMOS and 0.5 um NMOS for bit 0, eight times that for bit 3), so
+every switch turns off within about 0.5 ns. While the switch conducts, two small NMOS pull-downs hold its nodes at
+vss. While it is open, two PMOS pull-ups hold them at vreg, so that the tank's swing can neither turn the switch on
+nor forward-bias its junctions. The pull-ups stay at 1 um for every bit. Wider ones settle sooner but load the
+tank (see Design failures).
+
+The tail and its reference run whenever vreg is up. While en is low, MNdump holds vtop near vss, so the tail's
+current flows to vss and the pairs are off. When en rises, MNdump opens and the current moves into the core, so the
+regulator's load hardly changes at enable. This is needed because the regulator takes some 300 ns to carry a 2 mA
+step (see Design failures). The vco therefore draws its tail current from the time vreg is enabled, and the
+start-up sequence holds it there for about 1 us before vco_en rises.
 
 The coil (spice/coil.spice) is a pi model kept outside the drawn cell: 0.5 nH with +30 ppm/C through temper, 2.51
 Ohm in series for Q = 10 at 8 GHz, and 25 fF to the substrate at each end. The series resistance is held constant,
@@ -43,7 +51,7 @@ so Q does not fall with temperature in this model.
 | port | direction | function |
 |---|---|---|
 | vreg, vss | supply | 1.0 V from the ldo |
-| en | in | 1 runs the core, 0 turns it off (1.2 V logic) |
+| en | in | 1 runs the core, 0 sends the tail current to vss and stops the core (1.2 V logic) |
 | ib | in | 20 uA from the bias cell into MNd |
 | vctrl | in | tuning voltage, 0.2 to 0.9 V |
 | b0, b1, b2, b3 | in | band code B (1.2 V logic), frequency rises with B |
@@ -53,9 +61,9 @@ so Q does not fall with temperature in this model.
 |---|---|---|
 | MNd (sg13_lv_nmos) | 24 um / 4 um | ib diode, unit of every NMOS mirror |
 | MNm | 24 um / 4 um, m = 20 | 400 uA tail reference |
-| MNe | 20 um / 0.13 um | enable in the reference branch |
 | MPd, MPt (sg13_lv_pmos) | 120 um / 0.3 um, m = 4 and 20 | tail mirror, 2 mA |
-| MPoff | 1 um / 0.13 um | tail off when en is low |
+| MNdump | 40 um / 0.13 um, 4 fingers | tail into vss while en is low |
+| MIep, MIen | PMOS 1 um, NMOS 0.5 um, 0.13 um | enable inverter on vreg |
 | Ct (cap_cmim) | 20 um x 20 um | vtop decoupling |
 | MP1, MP2 (sg13_lv_pmos) | 200 um / 0.13 um, 100 fingers | PMOS pair, n-well on nw |
 | MN1, MN2 (sg13_lv_nmos) | 100 um / 0.3 um, 50 fingers | NMOS pair |
@@ -74,54 +82,57 @@ so Q does not fall with temperature in this model.
 | MS0..3 | 28 um / 0.13 um per unit | bank switches |
 | MDp, MDn | 0.5 um / 0.13 um | switch node pull-downs |
 | MUp, MUn (sg13_lv_pmos) | 1 um / 0.13 um | switch node pull-ups while open |
-| MIp, MIn | PMOS 1 um, NMOS 0.5 um, 0.13 um | switch drive inverters on vreg |
+| MIp0..3, MIn0..3 | PMOS 1 to 8 um, NMOS 0.5 to 4 um, 0.13 um | switch drive inverters on vreg, sized with the bit |
 
 Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vf, the varactor gates, the bias nodes and the bank nodes.
 
 ## Results
 
-The corner figures come from `signoff sim signoff/jabfwd.toml osc --corner tt,slow -j 2 --out build/vco/osc3` and
-`signoff sim signoff/jabfwd.toml osc --corner fast --out build/vco/osc3f`, the crossings from
-`signoff sim signoff/jabfwd.toml osc --corner slow --at temp=-40 --at vdd=1.14 --out build/vco/osc3_sc` and
-`signoff sim signoff/jabfwd.toml osc --corner fast --at temp=125 --at vdd=1.14 --out build/vco/osc3_fh`, all on the
-schematic netlists of bias, ldo, vco, cmldiv2 and drv in build/netlist. The start figures come from
-`signoff sim signoff/jabfwd.toml start --corner tt,slow,fast -j 1 --out build/vco/start3`, and the ss and -40 C case from
-`signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40 --at vdd=1.14 --out build/vco/start_sc3`.
+The corner figures come from `signoff sim signoff/jabfwd.toml osc --corner tt,slow -j 2 --out build/osc_c1` and
+`signoff sim signoff/jabfwd.toml osc --corner fast --out build/osc_c1f`, and the start figures from `signoff sim
+signoff/jabfwd.toml start --corner slow,tt,fast -j 1 --out build/start_c1`, all on the schematic netlists of bias,
+ldo, vco, cmldiv2 and drv in build/netlist, with the sized bank inverters and the steered tail. The crossing
+columns are from the schematic before those two changes (commit 17a30e3, runs build/vco/osc3_sc, osc3_fh and
+start_sc3).
 
 | figure | tt | slow | fast | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V | target |
 |---|---|---|---|---|---|---|
-| f_min_ghz, band 0 over 0.2 to 0.9 V | 7.548 | 7.474 | 7.568 | 7.504 | 7.406 | at most 7.68 |
-| f_max_ghz, band 15 over 0.2 to 0.9 V | 8.559 | 8.562 | 8.473 | 8.796 | 8.225 | at least 8.0 |
-| overlap_min_pct | 401 | 369 | 469 | 405 | 458 | at least 20 |
-| kvco_min_mhz_v, 0.22 to 0.88 V | 333.8 | 304.4 | 303.7 | -765 | 282.5 | at least 300 |
-| kvco_max_mhz_v, 0.22 to 0.88 V | 582.8 | 575.4 | 609.3 | 1019 | 501.4 | at most 600 |
-| band_step_min_pct | 0.49 | 0.54 | 0.44 | 0.48 | 0.41 | above 0 |
-| band_step_pct, largest | 0.88 | 0.91 | 0.75 | 1.17 | 0.69 | about 0.7 |
-| pushing_mhz_v, 25 MHz on vreg | -404 | -327 | -501 | +305 | -329 | within 100 |
-| drift_mv_c, band 8 at fixed frequency | 3.41 | 1.85 | 3.05 | 0.01 | 2.96 | at most 1.8 |
-| power_mw, from vreg | 2.51 | 2.60 | 2.52 | 1.91 | 3.15 | at most 6 |
-| swing_v, least differential pk-pk | 1.12 | 1.07 | 1.12 | 0.93 | 1.11 | |
-| start_amp_min_v, 40 ns after en | 0.295 | 0.070 | 0.459 | 0.0013 | not run | at least 0.1 |
+| f_min_ghz, band 0 over 0.2 to 0.9 V | 7.547 | 7.473 | 7.567 | 7.504 | 7.406 | at most 7.68 |
+| f_max_ghz, band 15 over 0.2 to 0.9 V | 8.556 | 8.558 | 8.470 | 8.796 | 8.225 | at least 8.0 |
+| overlap_min_pct | 377 | 322 | 447 | 405 | 458 | at least 20 |
+| kvco_min_mhz_v, 0.22 to 0.88 V | 331.5 | 304.9 | 300.0 | -765 | 282.5 | at least 300 |
+| kvco_max_mhz_v, 0.22 to 0.88 V | 581.7 | 571.4 | 578.8 | 1019 | 501.4 | at most 600 |
+| band_step_min_pct | 0.49 | 0.54 | 0.44 | 0.48 | 0.41 | at least 0.1 |
+| band_step_pct, largest | 0.89 | 1.00 | 0.75 | 1.17 | 0.69 | about 0.7 |
+| pushing_mhz_v, 25 MHz on vreg | -409 | -328 | -504 | +305 | -329 | within 100 |
+| drift_mv_c, band 8 at fixed frequency | 3.48 | 1.85 | 3.24 | 0.01 | 2.96 | at most 1.8 |
+| power_mw, from vreg | 2.53 | 2.62 | 2.53 | 1.91 | 3.15 | at most 6 |
+| swing_v, least differential pk-pk | 1.12 | 1.08 | 1.13 | 0.93 | 1.11 | |
 
-The start bench also ran at tt and fast at both ends of the temperature range (`signoff sim signoff/jabfwd.toml
-start --corner tt,fast --at temp=-40,125 -j 3 --out build/vco/start3_temps`): 0.273 V at tt and -40 C, 0.301 V at
-tt and 125 C, 0.459 V at fast and -40 C and 0.388 V at fast and 125 C.
+The start bench runs at -40 and 125 C at each corner. start_amp_min_v, 40 ns after en, must be at least 0.1 V.
 
-At the ss and -40 C crossing every band lies above the one under it, but the curves after the larger bank changes
-(into bands 4, 8 and 12) are still settling during their ramps, and Kvco runs to about 1000 MHz/V at the top of the window,
-so the Kvco and drift figures there are not a clean measurement. The open-switch pull-ups, which are weakest
-there, are the likely cause. At the ff, 125 C crossing the bands are in order and Kvco falls to 283 MHz/V at the bottom of band 0.
+| start_amp_min_v (V) | tt | slow | fast | ss, -40 C, 1.14 V |
+|---|---|---|---|---|
+| -40 C | 0.398 | 0.305 | 0.461 | 0.0013 (before the steered tail) |
+| 125 C | 0.459 | 0.405 | 0.483 | |
+
+At the ss and -40 C crossing every band lay above the one under it, but the curves after the larger bank changes
+(into bands 4, 8 and 12) were still settling during their ramps, and Kvco ran to about 1000 MHz/V at the top of the
+window, so the Kvco and drift figures there are not a clean measurement. The switch inverters were then all of one
+size, which left the larger switches slow to open (see Design failures), and the crossing has not been run since
+they were sized with their bit. At the ff, 125 C crossing the bands are in order and Kvco falls to 283 MHz/V at
+the bottom of band 0.
 
 The least Kvco sits at the bottom of band 0 and the largest near the top of band 15, since Kvco rises about as
 f cubed across the bands. Inside one band it spans 1.27 to 1.43 times over 0.22 to 0.88 V at tt. The step into band
 8, where three bits open and one closes, is the largest at tt and slow. doc/tuning_tt.png is drawn by
-doc/plots/tuning.py from the tt run's tuning.csv (build/vco/osc3/spec/osc/tt/tuning.csv).
+doc/plots/tuning.py from the tt run's tuning.csv (build/osc_c1/spec/osc/tt/tuning.csv).
 
 At tt the bands that reach 8.0 GHz inside 0.2 to 0.9 V lock there at these control voltages:
 
 | band | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|
-| vctrl for 8.0 GHz (V) | 0.869 | 0.784 | 0.696 | 0.612 | 0.462 | 0.363 | 0.271 |
+| vctrl for 8.0 GHz (V) | 0.874 | 0.788 | 0.700 | 0.615 | 0.457 | 0.366 | 0.274 |
 
 The capacitance that the cell puts on vctrl was taken by an AC analysis of the cell at its operating point (bias
 cell, vco and coil at tt, vreg 1.0 V, band 8), with the core held at its balance point, so the varactor sees no
@@ -159,31 +170,27 @@ frequency) with arrays in V and Hz.
 
 ## Not met
 
-- Kvco reaches 609 MHz/V at fast, at the top of band 15, against 600 MHz/V (583 at tt, 575 at slow). The least
-  Kvco is 304 MHz/V at slow and fast, at the bottom of band 0, so the f cubed spread across the bands leaves no room
-  to scale the varactor down. Flattening it needs the segments graded by band, or fewer bands over the same range.
-- Pushing at 25 MHz is -404 MHz/V at tt, -327 at slow and -501 at fast, against 100 MHz/V. The tail's current
-  follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of the tail mirror alone at tt): half
-  of it is the tail's own output conductance with about 0.27 V across it, and half is the reference diode's
-  current, whose NMOS mirror sits at 0.25 V because the PMOS diode needs 0.73 V. The frequency moves about
-  180 MHz per mA of core current. A tail with that little headroom can't be made stiffer without a cascode, so the
-  fix is a change of topology (an NMOS tail referenced to vss, or a tail whose gate tracks vreg through a replica).
-- Drift is 3.41 mV/C at tt (between 27 and 125 C, 1.29 between 27 and -40 C), 1.85 at slow and 3.05 at fast,
-  against 1.8 mV/C. Band 8 at 0.5 V falls by 1.7 % from 27 to 125 C at tt. With the PMOS n-well back on vtop a
-  design deck of band 8 (tt, vreg 1.0 V, vctrl ramped 0.4 to 0.65 V in 4 ns) still falls by 1.5 %, so the forward
-  bias is not the main cause. The cause was not isolated here. The junctions of the open bank switches, now held
-  at vreg, and the varactor turns moving against the coil are left to check.
-- The largest band step is 0.88 % at tt and 0.91 % at slow (the step into band 8), against about 0.7 %.
-- At ss and -40 C the core does not start within 40 ns of en (start_amp_min_v 1.3 mV). In band 15 it grows from
-  rest to 70 mV within 30 ns and then dies while the regulator droops under the core's 2 mA. Band 0 never passes
-  7 mV. Kicked on a 0.98 V source, the same core (design deck with the previous tail reference) holds 0.3 V pk-pk,
-  so it has gain there but too little margin to ride out the droop. Start-up over the regulator's whole recovery
-  (about 0.5 us) was not simulated.
-- At slow (125 C) the core reaches 0.49 V in band 0 within 17 ns of en and then decays with the regulator's droop
-  to 0.07 V at 40 ns, under the 0.1 V bound. The regulator's response to the vco's 2.5 mA load step, not the
-  core, sets the start figure there.
-- Whether the tail stays saturated on each corner's lowest vreg was not checked on its own. The tail has 0.22 to
-  0.27 V across it at 0.98 to 1.0 V, and its reference diode needs 0.73 V at tt.
+- kvco_min is 300.0 MHz/V at fast, exactly at the bound, at 0.44 V in band 0, where the turns of segments 1 and 2
+  overlap least.
+- Pushing at 25 MHz is -409 MHz/V at tt, -328 at slow and -504 at fast, against 100 MHz/V. The tail's current
+  follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of the tail mirror alone at tt, with
+  the earlier enable device in the reference branch): half of it is the tail's own output conductance with about
+  0.27 V across it, and half is the reference diode's current, whose NMOS mirror has little headroom because the
+  PMOS diode needs 0.73 V. The frequency moves about 180 MHz per mA of core current. A tail with that little
+  headroom can't be made stiffer without a cascode, so the fix is a change of topology (an NMOS tail referenced to
+  vss, or a tail whose gate tracks vreg through a replica).
+- Drift is 3.48 mV/C at tt, 1.85 at slow and 3.24 at fast, against 1.8 mV/C. Band 8 at 0.5 V falls by 1.7 % from
+  27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl ramped 0.4 to
+  0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not isolated here.
+  The junctions of the open bank switches, held at vreg, and the varactor turns moving against the coil are left
+  to check.
+- The largest band step is 0.89 % at tt and 1.00 % at slow (the step into band 8), against about 0.7 %. It grew
+  at slow once band 8 was measured settled.
+- The tail is in triode at ss and -40 C (vtop about 20 mV below vreg in the start deck). Whether it stays
+  saturated on each corner's lowest vreg was not checked on its own. The tail has 0.22 to 0.27 V across it at 0.98
+  to 1.0 V at tt, and its reference diode needs 0.73 V.
+- The osc and start benches were not rerun at the two crossings after the bank inverters were sized and the tail
+  steered.
 - Phase noise, mismatch and the extracted layout were not simulated.
 
 ## Design failures
@@ -222,3 +229,19 @@ frequency) with arrays in V and Hz.
   rppd to vreg beside its current source.
 - The start bench first measured 30 ns after en and saw a few mV at tt, because the 2 mA tail took about 20 ns to
   turn on through the 100 uA reference. With the 400 uA reference the core is running 10 ns after en.
+- Kvco read 609 MHz/V at fast (574 at tt) at the bottom of band 8, above the f cubed trend of the other bands. All
+  four switch inverters were 1 um / 0.5 um, so bit 3's gate took about 3 ns to fall and its nodes reached vreg about
+  6 ns after the code changed, while the bench's band 8 ramp had begun. A design deck at fast (bands 7, 8 and 8
+  again, vctrl ramped as in the osc bench) gave 601 MHz/V on band 8 just after the change and 518 MHz/V on the
+  settled band 8. With the inverters sized with their bit the first band 8 peaks at 527 MHz/V. Pull-ups eight times
+  wider as well settled completely, but cut the swing by 7 % and raised the settled Kvco at the top of the window by
+  9 % (567 MHz/V), since the smaller swing averages the varactor's C-V curve less. They stay at 1 um.
+- The core did not start within 40 ns of en at ss and -40 C (1.3 mV), and at slow and 125 C band 0 grew to 0.49 V
+  and fell back to 0.07 V. The tail switched 2 mA on at enable, and vreg fell from 1.021 V to 0.929 V over the next
+  60 ns (start deck at ss and -40 C with vreg, vtop and pb saved). The tail is in triode there (vtop about 20 mV
+  below vreg), and the core stops once vreg falls below about 0.95 V. A regulator deck at ss and -40 C with a 2 mA
+  step on a 0.46 mA load dipped 136 mV at 60 ns and took about 300 ns to recover, because the amplifier slews ea
+  through Cc with about 20 uA. The n-well at a third of vtop instead of half, and twice the decap on vreg, only
+  slowed the decay (0.22 V and falling at 40 ns). The tail is now steered into vss while en is low, so the
+  regulator already carries the current when the core starts. In the same deck the core then holds 0.31 V (band 0)
+  and 0.34 V (band 15) from 16 ns after en, and vreg rises by 20 mV instead of falling.
