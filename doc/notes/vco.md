@@ -25,7 +25,7 @@ the operating point is solved at -40 C.
 | segment | width (um) | on | tap (share of vreg) |
 |---|---|---|---|
 | 0 | 24 | vctrl | 0.17 |
-| 1 | 20 | vctrl | 0.36 |
+| 1 | 22 | vctrl | 0.36 |
 | 2 | 22 | vf | 0.55 |
 | 3 | 24 | vf | 0.74 |
 | 4 | 30 | vf | 0.93 |
@@ -76,7 +76,7 @@ so Q does not fall with temperature in this model.
 | MR0 to MR4 (sg13_lv_nmos, rfmode=1) | 2 um / 0.3 um | diode-connected varactor replicas |
 | Rf0 to Rf4, Cf0 to Cf4 | 160 kOhm (0.5 um x 308 um), 26 um x 26 um | 1 MHz filters of the bias nodes |
 | MVp0 to MVn4 (sg13_lv_nmos, rfmode=1) | as in the segment table, 0.3 um, about 5 um a finger | varactor segments |
-| Ccp0 to Ccn4 (cap_cmim) | 13.9 to 17.0 um square, about 5 times the segment | gate coupling |
+| Ccp0 to Ccn4 (cap_cmim) | 14.6 to 17.0 um square, about 5 times the segment | gate coupling |
 | Rgp0 to Rgn4 (rppd) | 20 kOhm | gate bias |
 | Cbp0..3, Cbn0..3 (cap_cmim) | units of 4.3 um x 4.3 um, m = 1, 2, 4, 8 (bit 0 is 4.43 um) | bank |
 | MS0..3 | 28 um / 0.13 um per unit | bank switches |
@@ -88,24 +88,24 @@ Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vf, the varactor gates, the bi
 
 ## Results
 
-The corner figures come from `signoff sim signoff/jabfwd.toml osc --corner tt,slow -j 2 --out build/osc_c1` and
-`signoff sim signoff/jabfwd.toml osc --corner fast --out build/osc_c1f`, and the start figures from `signoff sim
-signoff/jabfwd.toml start --corner slow,tt,fast -j 1 --out build/start_c1`, all on the schematic netlists of bias,
-ldo, vco, cmldiv2 and drv in build/netlist, with the sized bank inverters and the steered tail. The crossing
-columns are from the schematic before those two changes (commit 17a30e3, runs build/vco/osc3_sc, osc3_fh and
-start_sc3).
+The corner figures come from `signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_c2t`, and the same
+with `--corner slow --out build/osc_c2s` and `--corner fast --out build/osc_c2f`, on the schematic netlists of bias,
+ldo, vco, cmldiv2 and drv in build/netlist. The start figures come from `signoff sim signoff/jabfwd.toml start
+--corner slow,tt,fast -j 1 --out build/start_c1`, on the schematic of commit 630a83e, which differs only in
+segment 1 (20 um). The crossing columns are from the schematic before the bank inverters were sized and the tail
+steered (commit 17a30e3, runs build/vco/osc3_sc, osc3_fh and start_sc3).
 
 | figure | tt | slow | fast | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V | target |
 |---|---|---|---|---|---|---|
-| f_min_ghz, band 0 over 0.2 to 0.9 V | 7.547 | 7.473 | 7.567 | 7.504 | 7.406 | at most 7.68 |
-| f_max_ghz, band 15 over 0.2 to 0.9 V | 8.556 | 8.558 | 8.470 | 8.796 | 8.225 | at least 8.0 |
-| overlap_min_pct | 377 | 322 | 447 | 405 | 458 | at least 20 |
-| kvco_min_mhz_v, 0.22 to 0.88 V | 331.5 | 304.9 | 300.0 | -765 | 282.5 | at least 300 |
-| kvco_max_mhz_v, 0.22 to 0.88 V | 581.7 | 571.4 | 578.8 | 1019 | 501.4 | at most 600 |
+| f_min_ghz, band 0 over 0.2 to 0.9 V | 7.536 | 7.463 | 7.557 | 7.504 | 7.406 | at most 7.68 |
+| f_max_ghz, band 15 over 0.2 to 0.9 V | 8.551 | 8.553 | 8.464 | 8.796 | 8.225 | at least 8.0 |
+| overlap_min_pct | 387 | 331 | 457 | 405 | 458 | at least 20 |
+| kvco_min_mhz_v, 0.22 to 0.88 V | 341.4 | 309.9 | 317.4 | -765 | 282.5 | at least 300 |
+| kvco_max_mhz_v, 0.22 to 0.88 V | 582.5 | 577.7 | 578.9 | 1019 | 501.4 | at most 600 |
 | band_step_min_pct | 0.49 | 0.54 | 0.44 | 0.48 | 0.41 | at least 0.1 |
 | band_step_pct, largest | 0.89 | 1.00 | 0.75 | 1.17 | 0.69 | about 0.7 |
-| pushing_mhz_v, 25 MHz on vreg | -409 | -328 | -504 | +305 | -329 | within 100 |
-| drift_mv_c, band 8 at fixed frequency | 3.48 | 1.85 | 3.24 | 0.01 | 2.96 | at most 1.8 |
+| pushing_mhz_v, 25 MHz on vreg | -405 | -323 | -504 | +305 | -329 | within 100 |
+| drift_mv_c, band 8 at fixed frequency | 3.43 | 1.79 | 3.13 | 0.01 | 2.96 | at most 1.8 |
 | power_mw, from vreg | 2.53 | 2.62 | 2.53 | 1.91 | 3.15 | at most 6 |
 | swing_v, least differential pk-pk | 1.12 | 1.08 | 1.13 | 0.93 | 1.11 | |
 
@@ -123,19 +123,20 @@ size, which left the larger switches slow to open (see Design failures), and the
 they were sized with their bit. At the ff, 125 C crossing the bands are in order and Kvco falls to 283 MHz/V at
 the bottom of band 0.
 
-The least Kvco sits at the bottom of band 0 and the largest near the top of band 15, since Kvco rises about as
-f cubed across the bands. Inside one band it spans 1.27 to 1.43 times over 0.22 to 0.88 V at tt. The step into band
-8, where three bits open and one closes, is the largest at tt and slow. doc/tuning_tt.png is drawn by
-doc/plots/tuning.py from the tt run's tuning.csv (build/osc_c1/spec/osc/tt/tuning.csv).
+The least Kvco sits at the bottom of band 0 or 1, or at fast near 0.44 V in band 0, where the turns of segments 1
+and 2 overlap least. The largest sits near 0.76 V in band 15, since Kvco rises about as f cubed across the bands.
+Inside one band it spans 1.27 to 1.39 times over 0.22 to 0.88 V at tt. The step into band 8, where three bits open
+and one closes, is the largest at tt and slow. doc/tuning_tt.png is drawn by doc/plots/tuning.py from the tt
+run's tuning.csv (build/osc_c2t/spec/osc/tt/tuning.csv).
 
 At tt the bands that reach 8.0 GHz inside 0.2 to 0.9 V lock there at these control voltages:
 
 | band | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|
-| vctrl for 8.0 GHz (V) | 0.874 | 0.788 | 0.700 | 0.615 | 0.457 | 0.366 | 0.274 |
+| vctrl for 8.0 GHz (V) | 0.884 | 0.797 | 0.710 | 0.627 | 0.475 | 0.386 | 0.297 |
 
 The capacitance that the cell puts on vctrl was taken by an AC analysis of the cell at its operating point (bias
-cell, vco and coil at tt, vreg 1.0 V, band 8), with the core held at its balance point, so the varactor sees no
+cell, vco and coil at tt, vreg 1.0 V, band 8, with segment 1 still 20 um wide), with the core held at its balance point, so the varactor sees no
 swing. It is 311 fF at 0.22 V, 147 fF at 0.52 V and 136 fF at 0.88 V, at 25 MHz. The follower passes vctrl to vf
 with a gain of 0.85 and its pole sits at 316 MHz at 0.52 V and 631 MHz at 0.88 V. Below about 0.35 V the follower
 is cut off, while the segments on vf are fully inverted and do not tune.
@@ -170,16 +171,14 @@ frequency) with arrays in V and Hz.
 
 ## Not met
 
-- kvco_min is 300.0 MHz/V at fast, exactly at the bound, at 0.44 V in band 0, where the turns of segments 1 and 2
-  overlap least.
-- Pushing at 25 MHz is -409 MHz/V at tt, -328 at slow and -504 at fast, against 100 MHz/V. The tail's current
+- Pushing at 25 MHz is -405 MHz/V at tt, -323 at slow and -504 at fast, against 100 MHz/V. The tail's current
   follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of the tail mirror alone at tt, with
   the earlier enable device in the reference branch): half of it is the tail's own output conductance with about
   0.27 V across it, and half is the reference diode's current, whose NMOS mirror has little headroom because the
   PMOS diode needs 0.73 V. The frequency moves about 180 MHz per mA of core current. A tail with that little
   headroom can't be made stiffer without a cascode, so the fix is a change of topology (an NMOS tail referenced to
   vss, or a tail whose gate tracks vreg through a replica).
-- Drift is 3.48 mV/C at tt, 1.85 at slow and 3.24 at fast, against 1.8 mV/C. Band 8 at 0.5 V falls by 1.7 % from
+- Drift is 3.43 mV/C at tt and 3.13 at fast, against 1.8 mV/C (1.79 at slow). Band 8 at 0.5 V falls by 1.7 % from
   27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl ramped 0.4 to
   0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not isolated here.
   The junctions of the open bank switches, held at vreg, and the varactor turns moving against the coil are left
@@ -245,3 +244,6 @@ frequency) with arrays in V and Hz.
   slowed the decay (0.22 V and falling at 40 ns). The tail is now steered into vss while en is low, so the
   regulator already carries the current when the core starts. In the same deck the core then holds 0.31 V (band 0)
   and 0.34 V (band 15) from 16 ns after en, and vreg rises by 20 mV instead of falling.
+- With the steered tail kvco_min fell from 303.7 to 300.0 MHz/V at fast, at 0.44 V in band 0, between the turns of
+  segments 1 and 2. Segment 1 was widened from 20 to 22 um, with its coupling capacitors from 13.9 to 14.6 um
+  square. In a design deck of band 0 at fast the least Kvco rose to 317 MHz/V and the largest stayed at 476 MHz/V.
