@@ -112,8 +112,11 @@ is not met, and it is listed as such.
   (16.2 dB at tt against 20 dB, 8.9 dB at slow with vdd 1.13 V against 10 dB). The feed-forward cancellation is
   tuned for 3 to 6 mA, and more decap is the remaining lever.
 - The pass device's vdss, as above.
-- A load step of 3 mA dips vreg by 80 to 116 mV, because the loop crosses over at a few MHz against 300 pF. The
-  oscillator's enable is such a step.
+- A load step of 3 mA dips vreg by 80 to 116 mV, because the loop crosses over at a few MHz against 300 pF. From
+  a light load it is worse. A design deck at ss and -40 C (bias and this cell, 0.46 mA, then 2 mA more in 0.5 ns)
+  dipped 136 mV at 60 ns and took about 300 ns to recover, while ea slewed through Cc with about 20 uA. That dip
+  stopped the oscillator's start, so the oscillator now keeps its tail current flowing while disabled and no
+  longer steps this load at enable (oscillator notes, Design failures).
 - Mismatch, noise and the supply current drawn at the oscillator's 16 GHz were not simulated. The input pair's
   offset appears doubled on vreg.
 
