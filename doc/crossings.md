@@ -18,7 +18,7 @@ All runs are on the schematic netlists with junction areas and estimated wire lo
 | osc | band_step_min_pct | 0.48 | 0.41 | > 0.1 | as above |
 | osc | pushing_mhz_v | +301 | -329 | within ±100 | as above |
 | osc | drift_mv_c | 0.18, not a clean measurement | 2.96 | ≤ 1.8 | as above |
-| start | start_amp_min_v, 40 ns after enable | 0.301 | not run | ≥ 0.1 | build/start_c2_sc (commit c1f735e) |
+| start | start_amp_min_v, 40 ns after enable | 0.301 | 0.470 | ≥ 0.1 | build/start_c2_sc, start_c2_fh (commit c1f735e) |
 | pump | mismatch, no mismatch models (%) | 1.33 | 1.59 | ≤ 5 | build/cp/pump_slow_cold, pump_fast_hot |
 | pump | Icp × R over tt | 0.973 | 0.988 | within ±2 % | as above |
 | pump | rep settling at 0.55 V (ns) / overshoot (%) | 6.4 / 0.2 | 8.1 / 5.2 | | as above |

@@ -90,7 +90,7 @@ Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vf, the varactor gates, the bi
 
 The corner figures come from `signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_c2t`, and the same
 with `--corner slow --out build/osc_c2s` and `--corner fast --out build/osc_c2f`, on the schematic netlists of bias,
-ldo, vco, cmldiv2 and drv in build/netlist. The start figures come from `signoff sim signoff/jabfwd.toml start
+ldo, vco, cmldiv2 and drv in build/netlist (vco of commit c1f735e). The start figures come from `signoff sim signoff/jabfwd.toml start
 --corner slow,tt,fast -j 1 --out build/start_c1`, on the schematic of commit 630a83e, which differs only in
 segment 1 (20 um). The ss, -40 C column is from build/osc_c2_sc on this schematic (see below), and the ff, 125 C
 column from the schematic before the bank inverters were sized and the tail steered (commit 17a30e3, run
@@ -112,21 +112,23 @@ build/vco/osc3_fh).
 
 The start bench runs at -40 and 125 C at each corner. start_amp_min_v, 40 ns after en, must be at least 0.1 V.
 
-| start_amp_min_v (V) | tt | slow | fast | ss, -40 C, 1.14 V |
-|---|---|---|---|---|
-| -40 C | 0.398 | 0.305 | 0.461 | 0.301 |
-| 125 C | 0.459 | 0.405 | 0.483 | |
+| start_amp_min_v (V) | tt | slow | fast | ss, 1.14 V | ff, 1.14 V |
+|---|---|---|---|---|---|
+| -40 C | 0.398 | 0.305 | 0.461 | 0.301 | |
+| 125 C | 0.459 | 0.405 | 0.483 | | 0.470 |
 
 The start figure at ss, -40 C and 1.14 V is from `signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40
---at vdd=1.14 --out build/start_c2_sc` on this schematic. It was 0.0013 V before the tail was steered.
+--at vdd=1.14 --out build/start_c2_sc`, and the one at ff, 125 C and 1.14 V from the same with `--corner fast --at
+temp=125 --at vdd=1.14 --out build/start_c2_fh`, both on this schematic. The first was 0.0013 V before the tail was
+steered.
 
 The ss and -40 C crossing was run again on this schematic (`signoff sim signoff/jabfwd.toml osc --corner slow --at
 temp=-40 --at vdd=1.14 --out build/osc_c2_sc`). Every band lies above the one under it (band_step_min_pct 0.48),
 the range is 7.491 to 8.789 GHz and the overlap 444 %. Band 8 is still settling during its ramp (227 to
 1160 MHz/V), since the 1 um pull-ups are weakest there, so the Kvco and drift figures are not a clean measurement.
 The settled bands run from 351 to 1001 MHz/V, with the largest slope near 0.62 V, so the varactor's turns crowd in
-the cold. Pushing there is +301 MHz/V. At the
-ff, 125 C crossing (earlier schematic) the bands are in order and Kvco falls to 283 MHz/V at the bottom of band 0.
+the cold. Pushing there is +301 MHz/V. At the ff, 125 C crossing (earlier schematic) the bands are in order and
+Kvco falls to 283 MHz/V at the bottom of band 0.
 
 The least Kvco sits at the bottom of band 0 or 1, or at fast near 0.44 V in band 0, where the turns of segments 1
 and 2 overlap least. The largest sits near 0.76 V in band 15, since Kvco rises about as f cubed across the bands.
