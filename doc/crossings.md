@@ -12,12 +12,12 @@ All runs are on the schematic netlists with junction areas and estimated wire lo
 
 | bench | figure | ss, -40 °C, 1.14 V | ff, 125 °C, 1.14 V | target | run |
 |---|---|---|---|---|---|
-| osc | f_min_ghz / f_max_ghz | 7.491 / 8.789 | 7.406 / 8.225 | ≤ 7.68 / ≥ 8.0 | build/osc_c2_sc (commit c1f735e), build/vco/osc3_fh (commit 17a30e3) |
-| osc | overlap_min_pct | 444 | 458 | ≥ 20 | as above |
-| osc | kvco_min / kvco_max (MHz/V) | 226.9 / 1160, band 8 still settling; 351 / 1001 in the other bands | 282.5 / 501.4 | 300 to 600 | as above |
+| osc | f_min_ghz / f_max_ghz | 7.491 / 8.789 | 7.395 / 8.217 | ≤ 7.68 / ≥ 8.0 | build/osc_c2_sc, osc_c2_fh (commit c1f735e) |
+| osc | overlap_min_pct | 444 | 441 | ≥ 20 | as above |
+| osc | kvco_min / kvco_max (MHz/V) | 226.9 / 1160, band 8 still settling; 351 / 1001 in the other bands | 288.1 / 486.1 | 300 to 600 | as above |
 | osc | band_step_min_pct | 0.48 | 0.41 | > 0.1 | as above |
-| osc | pushing_mhz_v | +301 | -329 | within ±100 | as above |
-| osc | drift_mv_c | 0.18, not a clean measurement | 2.96 | ≤ 1.8 | as above |
+| osc | pushing_mhz_v | +301 | -330 | within ±100 | as above |
+| osc | drift_mv_c | 0.18, not a clean measurement | 2.92 | ≤ 1.8 | as above |
 | start | start_amp_min_v, 40 ns after enable | 0.301 | 0.470 | ≥ 0.1 | build/start_c2_sc, start_c2_fh (commit c1f735e) |
 | pump | mismatch, no mismatch models (%) | 1.33 | 1.59 | ≤ 5 | build/cp/pump_slow_cold, pump_fast_hot |
 | pump | Icp × R over tt | 0.973 | 0.988 | within ±2 % | as above |
@@ -47,8 +47,8 @@ All runs are on the schematic netlists with junction areas and estimated wire lo
   core holds 0.301 V there 40 ns after enable.
 - At ss and -40 °C band 8 is still settling during its ramp (226.9 to 1160 MHz/V), since the open-switch pull-ups
   are weakest there. The settled bands run from 351 to 1001 MHz/V, with the largest slope near 0.62 V, so the
-  varactor's turns crowd in the cold. These are outside the 300 to 600 MHz/V of the corners (pending). The ff and
-  125 °C osc column is from the schematic before the bank inverters were sized and the tail steered.
+  varactor's turns crowd in the cold. These are outside the 300 to 600 MHz/V of the corners (pending). At ff and
+  125 °C the least Kvco is 288 MHz/V, at the bottom of band 0.
 - At the ss and -40 °C crossing the driver's edge is 30.5 ps and its swing 191 mV, and at ff and 125 °C it takes
   16.3 mW. The driver is still open against its budget (pending).
 - The oscillator's pushing, drift and Kvco miss at the crossings as at the corners (pending).

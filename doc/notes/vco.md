@@ -92,22 +92,20 @@ The corner figures come from `signoff sim signoff/jabfwd.toml osc --corner tt --
 with `--corner slow --out build/osc_c2s` and `--corner fast --out build/osc_c2f`, on the schematic netlists of bias,
 ldo, vco, cmldiv2 and drv in build/netlist (vco of commit c1f735e). The start figures come from `signoff sim signoff/jabfwd.toml start
 --corner slow,tt,fast -j 1 --out build/start_c1`, on the schematic of commit 630a83e, which differs only in
-segment 1 (20 um). The ss, -40 C column is from build/osc_c2_sc on this schematic (see below), and the ff, 125 C
-column from the schematic before the bank inverters were sized and the tail steered (commit 17a30e3, run
-build/vco/osc3_fh).
+segment 1 (20 um). The crossing columns are from build/osc_c2_sc and build/osc_c2_fh on this schematic (see below).
 
 | figure | tt | slow | fast | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V | target |
 |---|---|---|---|---|---|---|
-| f_min_ghz, band 0 over 0.2 to 0.9 V | 7.536 | 7.463 | 7.557 | 7.491 | 7.406 | at most 7.68 |
-| f_max_ghz, band 15 over 0.2 to 0.9 V | 8.551 | 8.553 | 8.464 | 8.789 | 8.225 | at least 8.0 |
-| overlap_min_pct | 387 | 331 | 457 | 444 | 458 | at least 20 |
-| kvco_min_mhz_v, 0.22 to 0.88 V | 341.4 | 309.9 | 317.4 | 226.9 | 282.5 | at least 300 |
-| kvco_max_mhz_v, 0.22 to 0.88 V | 582.5 | 577.7 | 578.9 | 1160 | 501.4 | at most 600 |
+| f_min_ghz, band 0 over 0.2 to 0.9 V | 7.536 | 7.463 | 7.557 | 7.491 | 7.395 | at most 7.68 |
+| f_max_ghz, band 15 over 0.2 to 0.9 V | 8.551 | 8.553 | 8.464 | 8.789 | 8.217 | at least 8.0 |
+| overlap_min_pct | 387 | 331 | 457 | 444 | 441 | at least 20 |
+| kvco_min_mhz_v, 0.22 to 0.88 V | 341.4 | 309.9 | 317.4 | 226.9 | 288.1 | at least 300 |
+| kvco_max_mhz_v, 0.22 to 0.88 V | 582.5 | 577.7 | 578.9 | 1160 | 486.1 | at most 600 |
 | band_step_min_pct | 0.49 | 0.54 | 0.44 | 0.48 | 0.41 | at least 0.1 |
-| band_step_pct, largest | 0.89 | 1.00 | 0.75 | 1.12 | 0.69 | about 0.7 |
-| pushing_mhz_v, 25 MHz on vreg | -405 | -323 | -504 | +301 | -329 | within 100 |
-| drift_mv_c, band 8 at fixed frequency | 3.43 | 1.79 | 3.13 | 0.18 | 2.96 | at most 1.8 |
-| power_mw, from vreg | 2.53 | 2.62 | 2.53 | 1.93 | 3.15 | at most 6 |
+| band_step_pct, largest | 0.89 | 1.00 | 0.75 | 1.12 | 0.70 | about 0.7 |
+| pushing_mhz_v, 25 MHz on vreg | -405 | -323 | -504 | +301 | -330 | within 100 |
+| drift_mv_c, band 8 at fixed frequency | 3.43 | 1.79 | 3.13 | 0.18 | 2.92 | at most 1.8 |
+| power_mw, from vreg | 2.53 | 2.62 | 2.53 | 1.93 | 3.18 | at most 6 |
 | swing_v, least differential pk-pk | 1.12 | 1.08 | 1.13 | 0.93 | 1.11 | |
 
 The start bench runs at -40 and 125 C at each corner. start_amp_min_v, 40 ns after en, must be at least 0.1 V.
@@ -127,8 +125,8 @@ temp=-40 --at vdd=1.14 --out build/osc_c2_sc`). Every band lies above the one un
 the range is 7.491 to 8.789 GHz and the overlap 444 %. Band 8 is still settling during its ramp (227 to
 1160 MHz/V), since the 1 um pull-ups are weakest there, so the Kvco and drift figures are not a clean measurement.
 The settled bands run from 351 to 1001 MHz/V, with the largest slope near 0.62 V, so the varactor's turns crowd in
-the cold. Pushing there is +301 MHz/V. At the ff, 125 C crossing (earlier schematic) the bands are in order and
-Kvco falls to 283 MHz/V at the bottom of band 0.
+the cold. Pushing there is +301 MHz/V. At the ff, 125 C crossing (`--corner fast --at temp=125 --at vdd=1.14 --out
+build/osc_c2_fh`) the bands are in order and Kvco falls to 288 MHz/V at the bottom of band 0.
 
 The least Kvco sits at the bottom of band 0 or 1, or at fast near 0.44 V in band 0, where the turns of segments 1
 and 2 overlap least. The largest sits near 0.76 V in band 15, since Kvco rises about as f cubed across the bands.
@@ -195,8 +193,8 @@ frequency) with arrays in V and Hz.
 - The tail is in triode at ss and -40 C (vtop about 20 mV below vreg in the start deck). Whether it stays
   saturated on each corner's lowest vreg was not checked on its own. The tail has 0.22 to 0.27 V across it at 0.98
   to 1.0 V at tt, and its reference diode needs 0.73 V.
-- At ss, -40 C and 1.14 V Kvco spans 351 to 1001 MHz/V in the settled bands, and band 8 is still settling. The osc
-  bench was not rerun at the ff, 125 C crossing after the bank inverters were sized and the tail steered.
+- At ss, -40 C and 1.14 V Kvco spans 351 to 1001 MHz/V in the settled bands, and band 8 is still settling. At ff,
+  125 C and 1.14 V the least Kvco is 288 MHz/V.
 - Phase noise, mismatch and the extracted layout were not simulated.
 
 ## Design failures
