@@ -23,8 +23,8 @@ signoff/pending until it lands.
      - Tracking window 0.22 to 0.88 V, calibration window 0.39 to 0.65 V around vmid 0.52 V, comparators within
        ±10 mV with at most 10 mV of hysteresis, oscillator drift at most 1.8 mV/°C of vctrl, Kvco at least
        300 MHz/V.
-     - The osc bench prints the drift of vctrl at fixed frequency. make drift and the model's drift rows come with
-       the model (pending).
+     - The osc bench prints the drift of vctrl at fixed frequency. The model's drift rows hold vctrl within 0.33
+       to 0.82 V with no band step or lock loss over the ramp at every corner (model bench, and make drift).
    * - DR2
      - high
      - A calibration window narrower than one band step let the check hunt between two bands until its time-out
@@ -51,21 +51,24 @@ signoff/pending until it lands.
        10 mA, and the oscillator core is current-biased.
      - The ldo bench (benches/ldo.py) run at the slow corner with vdd 1.13 V gave 114 mV of headroom and 13.7 dB of
        PSRR at 25 MHz with 6 mA, 20.9 dB with the oscillator's 2 mA. At 10 mA the PSRR is 8.9 dB, which misses the
-       plan's 10 dB (pending). model.dj_ps carries it at every corner (pending).
+       plan's 10 dB (pending). model.dj_ps is 3.50, 4.27 and 3.31 ps pk-pk at tt, slow and fast against 1.5 ps
+       (pending). The oscillator's share sets it, and more ripple reaches its edges than vreg's own ripple
+       explains (noise notes).
    * - DR5
      - high
      - 20 mV of supply ripple moved the fb edge by 5 to 9 ps through div4, tspc2 and cml2cmos, which added 0.6 to
        1.0 ps pk-pk of deterministic jitter.
      - refbuf, cml2cmos, tspc2 and every div4 run from vregd, a second ldo instance.
-     - spice/jabfwd.spice wires them to vregd, and the loop bench runs that deck. The extended ripple bench and a
-       transistor loop run with ripple come with the model (pending).
+     - spice/jabfwd.spice wires them to vregd, and the loop bench runs that deck. The model bench's ripple run of
+       the ref and fb paths gives 0.68, 0.61 and 0.82 ps of the model.dj_ps figure at tt, slow and fast. A
+       transistor loop run with ripple is not built (pending).
    * - DR6
      - medium
      - The spur held only at 400 MHz/V and 250 MHz. A 15 fC kick into a 0.72 pF C2 gave -41.2 dBc at 600 MHz/V
        and 240 MHz.
      - The net charge kick is held at 10 fC or less at every corner.
-     - The pfdcp bench prints the net kick a cycle (pfdcp.kick_fc) at every corner. model.spur_dbc comes with the
-       model (pending).
+     - The pfdcp bench prints the net kick a cycle (pfdcp.kick_fc) at every corner. model.spur_dbc is -61.2,
+       -60.7 and -63.9 dBc at tt, slow and fast (model bench, see R6).
    * - DR7
      - medium
      - The loop equation was off by 2π and its spread understated. With Icp +30 %, Kvco 600 MHz/V and R and C 10 %
@@ -74,7 +77,8 @@ signoff/pending until it lands.
        corner and band, fref/fc of 25 or more.
      - tests/test_loopfilter.py checks the filter calculation at 8.0 pF, 7.2 pF, 0.8 pF and 14 kΩ. The loop bench
        prints the crossover and margin it was designed to (loop.fc_design_mhz, loop.pm_design_deg) from the
-       filter it fits at the corner. model.fc_mhz and model.pm_deg come with the model (pending).
+       filter it fits at the corner. model.fc_mhz and model.pm_deg are the rows loop_bandwidth and
+       phase_margin, and the planted fault lf_half_resistor moves the first out of its range.
    * - SU1
      - high
      - Released from power-up with the sequencer off, ldo_en is 0, so vregd would be 0 V. Refbuf and the div4 that
@@ -135,32 +139,38 @@ still missed, it is on the pending list with its figure.
        source follower, and each gate is a vreg tap plus a diode-connected varactor replica, filtered to about
        1 MHz.
      - The osc bench's kvco_min_mhz_v and kvco_max_mhz_v as the project rows kvco_min and kvco_max at every
-       corner. kvco_max is missed at fast (pending).
+       corner: 341 to 583, 310 to 578 and 317 to 579 MHz/V at tt, slow and fast (osc bench on c1f735e). The
+       609 MHz/V once read at fast was band 8 still settling from its slow bank switch, whose inverters are now
+       sized with their bit (vco notes).
    * - R4
      - high
      - The core did not start at ss and -40 °C on the lowest vreg.
      - The NMOS pair went to 0.3 µm, whose threshold is lower in this kit, and the PMOS pair's n-well to vtop/2.
-       The core starts at tt and fast at both ends of the temperature range, but not yet at slow silicon in the
-       cold, where it dies as the regulator droops under its turn-on.
-     - The start bench (benches/start.py) as the project row cold_start, at -40 and 125 °C at every corner
-       (pending).
+       The regulator still drooped 90 mV under the tail's 2 mA turn-on, so the tail now runs all the time,
+       into vss while en is low, and moves into the core when en rises.
+     - The start bench (benches/start.py) as the project row cold_start, at -40 and 125 °C at every corner:
+       0.398/0.459, 0.305/0.405 and 0.461/0.483 V at tt, slow and fast, 40 ns after enable (start bench on
+       630a83e).
    * - R5
      - medium
      - The whole transistor loop took 74 minutes of CPU a corner and CI 85 minutes.
      - CI runs the split that the specification allows: a settling run with the oscillator and dividers
-       behavioural and fitted at the corner (48 reference cycles) and a step run of 14 cycles with every block on
-       transistors, whose first ten give the count and the sign. make loop keeps the whole deck.
-     - The loop bench prints tuning_cpu_s, step_cpu_s, settle_cpu_s and cpu_s: 1052 to 1216 s for the step
-       run and 1581 to 1646 s for the settling run in the full run of f6f7ef6. The 30-cycle step run of the plan
-       comes with the model comparison (pending).
+       behavioural and fitted at the corner (48 reference cycles) and a step run of 30 cycles with every block on
+       transistors, whose first ten give the count and the sign. The two run side by side. make loop keeps the
+       whole deck.
+     - The loop bench prints tuning_cpu_s, step_cpu_s, settle_cpu_s, model_cpu_s and cpu_s. At tt on 0e9d307
+       the 30-cycle step run took 1605 s and the settling run 1587 s, 38 minutes of wall time for the bench.
+       The step run at slow is expected near the 30 minutes of CPU. KLU gave the same figures 9 % faster but
+       stopped the slow settling run, so the sparse solver stays (loop notes).
    * - R6
      - medium
      - The spur came from the fref component of vctrl on the real filter, which the net charge alone does not
        give.
      - The detector and pump bench also drives the lf cell with the loaded node's extra capacitance at the
        offset where the net charge a cycle is zero, and takes vctrl's fref component by a DFT over whole cycles.
-     - pfdcp.vctrl_fref_mv and the provisional pfdcp.spur_dbc_600 at every corner. model.spur_dbc with the
-       largest measured Kvco is pending.
+     - The model bench measures the lock's offset and vctrl's fref component on the loaded lf cell at 240 MHz and
+       takes them with the largest Kvco over the tracking window: model.spur_dbc -61.2, -60.7 and -63.9 dBc at
+       tt, slow and fast (noise notes).
    * - R7
      - medium
      - With cp_en low every detector pulse moved vctrl by about 80 mV, and after cp_en rose the pump sank for
@@ -203,6 +213,9 @@ still missed, it is on the pending list with its figure.
    * - C5
      - high
      - Ten transistor cycles could not show a ringing loop whose cause is in the oscillator.
-     - The settling run takes the oscillator's tuning curve at the corner and its measured load on vctrl. The
-       dynamic fit (vctrl modulated from 1 to 25 MHz) and the 30-cycle comparison with the model are not built.
-     - Pending (model_agreement, vco_dynamic_fit).
+     - The settling run takes the oscillator's tuning curve at the corner, from held frequencies, and its
+       measured load on vctrl. The 30-cycle step run is compared with the model cycle by cycle, and the dynamic
+       fit (vctrl modulated from 1 to 25 MHz) is not built.
+     - loop.step_error_pct is 55.2 % at tt against 20 % (pending, model_agreement). The model follows the
+       transistors within 10 ps for eight cycles and then the transistor loop undershoots further, which points
+       to the oscillator following vctrl late, the part that the dynamic fit would carry (model_parts).
