@@ -3,6 +3,7 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,6 +33,7 @@ RELEASE = 200e-9
 LOCK_LIMIT = 25e-6
 STEP = 60e-12            # trap slows fbosc by (w h)^2 / 12, 0.07 % at this bound
 GRID = 5e-9
+SIDE_BY_SIDE = 3          # ngspice runs at once, one thread each
 READS = (("band", 1), ("status", 2), ("state", 7))
 READ_SPACING = 300e-9
 
@@ -231,12 +233,16 @@ def main():
           f"{KVCO / 1e6:.0f} MHz/V, thresholds {1e3 * INWARD:.0f} mV inward, {1e3 * HYSTERESIS:.0f} mV hysteresis",
           flush=True)
 
+    # Cases run side by side, read in order
+    plan = list(cases(law))
+    with ThreadPoolExecutor(max_workers=SIDE_BY_SIDE) as pool:
+        list(pool.map(lambda case: run(folder, case[0], deck(*case, law, library, compiled)), plan))
+
     failures = 0
     count = 0
     cal_fail_caught = 0
     latest = 0.0
-    for name, kind, fref, phase, settings in cases(law):
-        run(folder, name, deck(name, kind, fref, phase, settings, law, library, compiled))
+    for name, kind, fref, phase, settings in plan:
         try:
             result = logic.read_run(measure.read_wrdata(folder / f"{name}.txt"))
             expect = expectations(kind, fref, law, settings)

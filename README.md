@@ -22,73 +22,67 @@ oscillator and one for the reference and feedback paths.
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
-those cells at the same corner. They come from the full `signoff run signoff/jabfwd.toml` of commit f6f7ef6 in the working tree (run A), and the
-model bench's figures at tt and fast from `signoff sim signoff/jabfwd.toml model --corner tt,fast` of commit
-95f3b35 (run B), whose model bench had failed in run A on a warning that the benches now pass over. Run A
-predates the repair of the CML-to-CMOS converter for the slow and cold crossing, which run B's cells include.
-The CI run of 95f3b35 on a clean clone (3697 s) gave the same model figures and locked the loop at every corner
-(static error 7.7 and -3.0 ps at tt and slow, power 26.2 mW at tt), but it ended SIGNOFF FAIL: the division count
-read 32.100 at tt and slow, where one of the ten fb cycles counted 33 oscillator edges because fb fell within a
-few ps of an oscillator edge while the divider's delay drifted. The count was mended in b2264ff and gives 32 in
-every cycle on that run's own waveforms (loop notes). The step run alone on b2264ff gives 32.000 at every corner,
-but the whole CI has not been run on it yet.
+those cells at the same corner. Run C is `bash .ci/run` of commit 929fc76 on a clean clone with an empty HOME,
+whose `signoff run` gave every figure below except where another run is named. In run C the logic bench and the
+model bench at fast ran out of their time-outs (20 and 45 minutes) with every core busy, so run C ended SIGNOFF
+FAIL. The time-outs were raised and the logic bench now runs three cases side by side; the logic figures come
+from its own run on that change (run D), and the model's fast noise figures from the model bench alone on
+d562cf0 (run E).
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.548 | 7.474 | 7.568 | osc, schematic, A |
-| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.559 | 8.562 | 8.473 | osc, schematic, A |
-| least band overlap (% of a step) | ≥ 20 | 401 | 369 | 469 | osc, schematic, A |
-| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 333.8 | 304.4 | 303.7 | osc, schematic, A |
-| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 582.6 | 575.3 | 609.3 (pending) | osc, schematic, A |
-| least band step (%, project row) | ≥ 0.1 | 0.49 | 0.54 | 0.44 | osc, schematic, A |
-| start, least swing 40 ns after enable at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.273 / 0.301 | 0.001 / 0.070 (pending) | 0.459 / 0.388 | start, schematic, A |
-| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, A |
-| dead-zone gain ratio | ≥ 0.8 | 2.29 | 2.08 | 2.38 | pfdcp, schematic, A |
-| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | 1.64 | -1.44 | 6.45 | pfdcp, schematic, A |
-| crossover at the centre Kvco (MHz) | 4 to 6 at tt | 5.15 | 4.86 | 5.22 | model, A (slow), B |
-| phase margin, lesser end of the Kvco range (deg) | ≥ 45 | 47.6 | 47.0 | 47.0 | model, A (slow), B |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.6 | 16.6 | 18.7 | model, A (slow), B |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.454 / 0.816 | 0.498 / 0.639 | 0.331 / 0.809 | model, A (slow), B |
-| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, A (slow), B |
-| loop locked (1 = yes) | 1 | 1 | 1 | 1 | loop settling run, schematic, A |
-| static phase error in lock, fb after ref (ps) | | 7.6 | -3.0 | 8.9 | loop settling run, schematic, A |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, A |
-| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | 32.000 | loop step run, schematic, A |
-| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.1 | 23.3 | 29.5 | loop step run, schematic, A |
-| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, A |
-| reference spur, random and deterministic jitter, model against transistors, logic bench, flow | | pending | | | not built |
+| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.536 | 7.463 | 7.557 | osc, schematic, C |
+| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.551 | 8.553 | 8.464 | osc, schematic, C |
+| least band overlap (% of a step) | ≥ 20 | 387 | 331 | 457 | osc, schematic, C |
+| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 341.4 | 309.9 | 317.4 | osc, schematic, C |
+| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 582.5 | 577.7 | 578.9 | osc, schematic, C |
+| least band step (%, project row) | ≥ 0.1 | 0.49 | 0.54 | 0.44 | osc, schematic, C |
+| start, least swing 40 ns after enable at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.394 / 0.455 | 0.301 / 0.401 | 0.458 / 0.480 | start, schematic, C |
+| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, C |
+| dead-zone gain ratio | ≥ 0.8 | 2.29 | 2.08 | 2.38 | pfdcp, schematic, C |
+| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | 1.64 | -1.44 | 6.45 | pfdcp, schematic, C |
+| crossover at the centre Kvco (MHz) | 4 to 6 at tt | 5.18 | 4.89 | 5.19 | model, C |
+| phase margin, lesser end of the Kvco range (deg) | ≥ 45 | 47.4 | 46.8 | 47.2 | model, C |
+| reference spur at 240 MHz, largest Kvco (dBc) | ≤ -42 | -60.9 | -60.6 | -63.9 | model, C (fast: E) |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.46 | 0.48 | 0.51 | model, C (fast: E) |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 3.45 (pending) | 3.78 (pending) | 3.31 (pending) | model, C (fast: E) |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.6 | 16.6 | 16.6 | model, C |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.500 / 0.829 | 0.514 / 0.662 | 0.279 / 0.755 | model, C |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, C |
+| loop locked (1 = yes) | 1 | 1 | 1 | 1 | loop settling run, schematic, C |
+| static phase error in lock, fb after ref (ps) | | 14.3 | 14.2 | 7.7 | loop settling run, schematic, C |
+| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, C |
+| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | 32.000 | loop step run, schematic, C |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.3 | 23.5 | 29.6 | loop step run, schematic, C |
+| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 49.6 (pending) | 51.9 (pending) | 62.7 (pending) | loop step run and model, C |
+| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 19 / 1 | | | logic, model with stated values, D |
+| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, C |
+| flow rows (the logic placed and routed) | | pending | | | not built |
 
 The loop bench fits the filter at each corner and gives, with Icp at 200 µA and the half-period sampling delay,
-52.2 and 51.3° at the two ends of the chosen band's Kvco at tt (53.1 and 50.3° at slow, 49.9 and 50.9° at fast),
-with the crossover at 5.0, 5.2 and 4.8 MHz. Each loop run took 3036, 2932 and 3030 s of CPU at tt, slow and fast
-in run A, with every core of the machine busy: the settling run 1627, 1646 and 1581 s and the step run 1152, 1052
-and 1216 s, each under 30 minutes.
+51.3 and 50.1° at the two ends of the chosen band's Kvco at tt (52.1 and 48.4° at slow, 48.4 and 50.4° at fast),
+with the crossover at 4.9, 5.1 and 4.6 MHz. In run C, with every core busy, the 30-cycle step run took 2098, 2006
+and 2240 s of CPU at tt, slow and fast, and the settling run 2251, 2161 and 2219 s, each over the 30 minutes a
+corner that the specification sets for a run. The same runs took 1605 and 1587 s at tt with the machine less busy
+(loop notes).
 
 The loop bench runs the split that the specification allows, because the whole transistor deck takes about an
-hour of CPU a corner. Its settling run has the oscillator and the divider chain behavioural, fitted at the corner
-(the chosen band's tuning curve and load on vctrl from the osc bench's deck, and the chain's delay from the step
-run), and every other block on transistors. It starts at the band's lock voltage with ref leading fb by 60 ps and
-runs 48 reference cycles, and gives loop.locked and the static phase error. The step run has every block on
-transistors for 14 reference cycles from the same start. Its first ten cycles give the count and the sign of the
-correction, and it gives the power. `make loop` runs the whole transistor deck with fb leading instead.
+hour of CPU a corner. It takes the lock voltage from frequencies held at nine control voltages, since the osc
+bench's ramp reads the curve low. Its settling run has the oscillator and the divider chain behavioural, fitted
+at the corner, and every other block on transistors; it starts at the band's lock voltage with ref leading fb by
+60 ps and runs 48 reference cycles. The step run has every block on transistors for 30 reference cycles from the
+same start. Its first ten cycles give the count and the sign of the correction, and it gives the power. The model
+runs the same step and is compared with it cycle by cycle. The two transistor runs go side by side.
+
+`make loop` runs the whole transistor deck with fb leading instead. On commit 929fc76 at tt (`make corners`,
+build/corners) it locked with -9.1 ps of static error, sign 1, 32.000 cycles a divided cycle and 26.3 mW, the model
+within 38.9 % of its first 30 cycles, in 3036 s of CPU for the 48 cycles. Its runs at slow and fast were stopped to
+keep the machine free for run C and have no result yet.
 
 Rows not met yet, and the parts of the specification not built yet, are listed with their figures and reasons in
 signoff/pending, which CI prints. The crossing runs of each block (slow silicon in the cold, fast silicon hot at
-the low supply) are in doc/crossings.md, and the design review with the test behind each finding in
-doc/design_review.rst.
-
-## Set-up and use
-
-On a fresh machine of this kind (ngspice, xschem, Icarus Verilog, Yosys, Verilator, OpenVAF, the `signoff`
-command and the IHP SG13G2 PDK under `$PDK_ROOT` installed), two commands do all the set-up and run:
-
-| command | what it does |
-|---|---|
-| `make loop CORNER=tt` | netlists the schematics and runs the whole transistor loop at one corner (tt, slow or fast; ss and ff also name the slow and fast corners), started at the lock voltage with fb leading by 60 ps, and prints lock, the static phase error, the sign of the first correction, the division count and power |
-| `bash .ci/run` | installs the Python packages and any missing Debian packages, then runs `make test`: pytest, then `signoff run` on signoff/jabfwd.toml, then prints signoff/pending and the run time |
-
-Other targets: `make netlist`, `make corners` (the whole loop at the three corners), `make model CORNER=tt`
-(the model bench alone).
+the low supply, and passives at the opposite side of the transistors) are in doc/crossings.md, and the design
+review with the test behind each finding in doc/design_review.rst.
 
 ## Planted faults
 
@@ -102,7 +96,9 @@ row named, which must then fail. Each patch begins by saying it is a deliberate 
 | tracker_ignores_link_idle | the drift tracker steps the band without looking at link_idle | logic_bench | 2 failures, both in the busy-link drift case |
 
 The first two figures come from signoff's faults check run alone on commit bde9798, the third from the logic
-bench run through `signoff sim` on a patched copy of 82e9438.
+bench run through `signoff sim` on a patched copy of 82e9438. lf_half_resistor is planted at release runs only
+(`release = true`), because its row reruns the model bench, 25 to 40 minutes a run, which CI's 120 minutes can't
+hold after the corners.
 
 ## Ports
 
