@@ -26,7 +26,7 @@ those cells at the same corner. Run C is `bash .ci/run` of commit 929fc76 on a c
 whose `signoff run` gave every figure below except where another run is named. In run C the logic bench and the
 model bench at fast ran out of their time-outs (20 and 45 minutes) with every core busy, so run C ended SIGNOFF
 FAIL. The time-outs were raised and the logic bench now runs three cases side by side; the logic figures come
-from its own run on that change (run D), and the model's fast noise figures from the model bench alone on
+from its own run through `signoff sim` on that change, committed as 0b9b53a (run D, 5.5 minutes), and the model's fast noise figures from the model bench alone on
 d562cf0 (run E).
 
 | row | limit | tt | slow | fast | run |
