@@ -4,6 +4,9 @@ SIM_CORNER = $(patsubst ss,slow,$(patsubst ff,fast,$(CORNER)))
 LEAD ?= -60
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+# signoff starts benches in the order of the specification's rows, and the loop bench, which sets CI's length,
+# comes late, so the test run takes half as many benches again as there are cores
+TEST_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
@@ -29,7 +32,7 @@ corners: netlist
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/jabfwd.toml -j $(JOBS)
+	signoff run signoff/jabfwd.toml -j $(TEST_JOBS)
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
