@@ -300,3 +300,10 @@ The falling output is the slower edge, because the node that drives the output i
 PMOS. The duty cycle moves by at most 1.84 % (295 ps of a 16 ns period). Both edges of fb4 are counted, but a
 count depends only on how many edges fall in the window, so the shift does not change it. The logic uses only
 the rising edge of clk.
+
+## Bench time in CI
+
+In CI's run of 929fc76 the logic bench ran its cases one after another and ran out of its 20-minute time-out after
+16 of 19 cases, with every core busy (each case took about 35 s of CPU and about a minute of wall time). The bench
+now runs three cases side by side and reads them in order, and its time-out is 60 minutes. Its own run on the
+change took 5.5 minutes with 0 failures in 19 cases.
