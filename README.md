@@ -25,7 +25,8 @@ and estimated wire loads (no block is drawn yet), and figures marked model from 
 those cells at the same corner. Run C is `bash .ci/run` of commit 929fc76 on a clean clone with an empty HOME,
 whose `signoff run` gave every figure below except where another run is named. In run C the logic bench and the
 model bench at fast ran out of their time-outs (20 and 45 minutes) with every core busy, so run C ended SIGNOFF
-FAIL. The time-outs were raised and the logic bench now runs three cases side by side; the logic figures come
+FAIL after 7008 s. Its faults check caught the pump and filter faults but could not judge the logic fault,
+because the logic bench had failed without it. Every other row was met or on the pending list. The time-outs were raised and the logic bench now runs three cases side by side; the logic figures come
 from its own run through `signoff sim` on that change, committed as 0b9b53a (run D, 5.5 minutes), and the model's fast noise figures from the model bench alone on
 d562cf0 (run E).
 
