@@ -150,3 +150,10 @@ than of its size.
 
 Each corner takes 10 to 19 minutes of CPU (cpu_s), of which the osc sweep of seven bands is under 5 minutes, the
 phase step about 1.5 and the cold start and ramp the rest.
+
+## Bench time in CI
+
+In CI's run of 929fc76 the model bench at fast ran out of its 45-minute time-out during its ripple and noise
+runs, because it was started late and shared the machine with every loop run. Its figures printed before then
+(margin, lock time, drift) were not taken. The time-out is now 90 minutes, about twice the 42 minutes the slow
+corner took in that run.
