@@ -42,6 +42,9 @@ T_HOLD = 2.5e-9         # each later level
 T_COUNT = 1.5e-9        # end of each hold over which the frequency is taken
 HELD_BELOW = 6          # grid points held below the swept lock voltage
 HELD_ABOVE = 2          # and above it
+DYNAMIC_STEP = 20e-3    # dynamic run: vctrl steps up and down by this about the lock voltage
+DYNAMIC_HOLD = 100e-9   # and holds each level this long
+DYNAMIC_SPAN = 2e-9     # frequency taken over spans of 16 oscillator cycles
 MODEL_STEP = 1e-12      # the model's adc bridges place an edge up to one step late
 STAND_IN_DELAY = 115e-12  # bridges, flip-flops and output inverters of the behavioural chain
 
@@ -321,27 +324,18 @@ def measured_tuning(header, netlist, folder, vdd, vref, target):
     return [(band, volts, freq) for band, (volts, freq) in sorted(curves.items())]
 
 
-def held_run(header, netlist, folder, vdd, vref, band, levels, name):
-    """Frequency of the band with vctrl held at each level in turn, on the osc bench's circuit and loads.
-
-    The osc bench sweeps vctrl at about 74 mV/ns and the oscillator follows that ramp late, so the swept curve
-    runs below the held frequency on the way up (17 MHz at the held lock voltage of band 8 at tt). The loop holds
-    its vctrl near one level, so its start is taken from held points.
-    """
+def oscillator_run(header, netlist, folder, vdd, vref, band, points, stop, name, saves=()):
+    """The osc bench's circuit and loads on one band with vctrl on a PWL of (time, volts) points; its wave
+    (vdiff and the saved vectors) and CPU seconds."""
     import osc
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells, present = osc.compose(netlist, folder)
-    times = T_GROW + np.arange(len(levels)) * T_HOLD
-    points = [(0.0, levels[0])]
-    for time, level in zip(times[1:], levels[1:]):
-        points += [(time, points[-1][1]), (time + 50e-12, level)]
     control = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
     bits = "\n".join(f"Vb{bit} b{bit}src 0 {vdd * (band >> bit & 1):g}\nxbuf_b{bit} b{bit} b{bit}src vdd 0 sg13g2_buf_2"
                      for bit in range(4))
     data = folder / f"{name}.txt"
-    stop = times[-1] + T_HOLD
-    cpu = simulate(folder, name, f"""jabfwd oscillator band {band} held at {len(levels)} control voltages
+    cpu = simulate(folder, name, f"""jabfwd oscillator band {band} with vctrl driven
 .include {header}
 .include {cells}
 
@@ -364,7 +358,7 @@ Vctrl vctrl 0 PWL({control})
 {osc.loads(present)}
 
 .ic v(tp)={1.2 * vref:.3f} v(tn)={0.6 * vref:.3f}
-.save v(tp) v(tn)
+.save v(tp) v(tn) {" ".join(saves)}
 {'.options klu' if SOLVER == 'klu' else ''}
 .tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
 .control
@@ -373,14 +367,59 @@ set wr_singlescale
 set wr_vecnames
 run
 let vdiff = v(tp) - v(tn)
-wrdata {data} vdiff
+wrdata {data} vdiff {" ".join(saves)}
 .endc
 .end
 """)
-    wave = measure.read_wrdata(data)
+    return measure.read_wrdata(data), cpu
+
+
+def held_run(header, netlist, folder, vdd, vref, band, levels, name):
+    """Frequency of the band with vctrl held at each level in turn, on the osc bench's circuit and loads.
+
+    The osc bench sweeps vctrl at about 74 mV/ns and the oscillator follows that ramp late, so the swept curve
+    runs below the held frequency on the way up (17 MHz at the held lock voltage of band 8 at tt). The loop holds
+    its vctrl near one level, so its start is taken from held points.
+    """
+    times = T_GROW + np.arange(len(levels)) * T_HOLD
+    points = [(0.0, levels[0])]
+    for time, level in zip(times[1:], levels[1:]):
+        points += [(time, points[-1][1]), (time + 50e-12, level)]
+    wave, cpu = oscillator_run(header, netlist, folder, vdd, vref, band, points, times[-1] + T_HOLD, name)
     ends = times + T_HOLD
     frequencies = [stepmodel.held_frequency(wave["time"], wave["vdiff"], end - T_COUNT, end) for end in ends]
     return np.asarray(frequencies), cpu
+
+
+def dynamic_run(header, netlist, folder, vdd, vref, band, vlock, name="dynamic"):
+    """The oscillator's answer to steps of vctrl about the lock voltage (design runs): the frequency in
+    spans of DYNAMIC_SPAN after each step, against its settled value, and the current vctrl feeds the vco."""
+    low, high = vlock - DYNAMIC_STEP / 2, vlock + DYNAMIC_STEP / 2
+    up, down = T_GROW + DYNAMIC_HOLD, T_GROW + 2 * DYNAMIC_HOLD
+    points = [(0.0, low), (up, low), (up + 50e-12, high), (down, high), (down + 50e-12, low)]
+    saves = ["i(Vctrl)"] + [f"v(xvco.vg{k})" for k in range(5)] + ["v(xvco.vf)"]
+    wave, cpu = oscillator_run(header, netlist, folder, vdd, vref, band, points, down + DYNAMIC_HOLD, name, saves)
+    t = wave["time"]
+    edges = measure.crossings(t, wave["vdiff"], 0.0, "rise")
+    for label, start in (("up", up), ("down", down)):
+        ends = start + DYNAMIC_SPAN * np.arange(1, int(DYNAMIC_HOLD / DYNAMIC_SPAN) + 1)
+        freq = np.array([stepmodel.held_frequency(t, wave["vdiff"], end - DYNAMIC_SPAN, end) for end in ends])
+        before = stepmodel.held_frequency(t, wave["vdiff"], start - 4 * DYNAMIC_SPAN, start)
+        settled = freq[-4:].mean()
+        share = (freq - before) / (settled - before)
+        np.savetxt(Path(folder) / f"{name}_{label}.txt", np.column_stack([ends - start, freq, share]),
+                   header="span_end_after_step_s frequency_hz share_of_settled_step")
+        print(f"dynamic_{label}_step_mhz = {(settled - before) / 1e6:.3f}")
+        for end, value in zip(ends - start, share):
+            print(f"dynamic_{label}_{end * 1e9:.0f}ns = {value:.4f}")
+        window = (t > start - 4 * DYNAMIC_SPAN) & (t < start)
+        print(f"dynamic_{label}_ivctrl_ua = {-np.mean(wave['i(Vctrl)'][window]) * 1e6:.4f}")
+        for k in range(5):
+            node = f"v(xvco.vg{k})"
+            print(f"dynamic_{label}_vg{k}_mv = {(np.interp(start + 4e-9, t, wave[node]) - np.interp(start, t, wave[node])) * 1e3:.3f}"
+                  f" {(np.interp(start + DYNAMIC_HOLD - 1e-9, t, wave[node]) - np.interp(start, t, wave[node])) * 1e3:.3f}")
+    print(f"dynamic_edges = {edges.size}")
+    print(f"dynamic_cpu_s = {cpu:.1f}")
 
 
 def held_tuning(header, netlist, folder, vdd, vref, band, curve, target):
@@ -639,7 +678,7 @@ def main():
     parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck in place of the split")
     parser.add_argument("--lead", type=float, default=LEAD * 1e12, help="ps by which ref leads fb at the start")
     parser.add_argument("--behavioural", default="", help="more cells on their stand-ins in the settling run")
-    parser.add_argument("--runs", choices=["both", "settle", "step"], default="both", help="runs of the split (design runs)")
+    parser.add_argument("--runs", choices=["both", "settle", "step", "dynamic"], default="both", help="runs of the split (design runs)")
     parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES, help="reference cycles of the step run")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="reference cycles of the settling run")
     parser.add_argument("--solver", choices=["klu", "sparse"], default=SOLVER, help="ngspice's linear solver")
@@ -675,6 +714,9 @@ def main():
         for level, frequency in zip(levels, held):
             print(f"held_{round(level * 1000)}mv_ghz = {frequency / 1e9:.5f}")
     kvco_low, kvco_high = gain_range(curve)
+    if options.runs == "dynamic":
+        dynamic_run(header, netlist, folder / "osc", vdd, vref, band, vlock)
+        return
 
     # Filter at the corner
     transistors = compose(netlist, folder, [], "transistor_cells")

@@ -155,11 +155,11 @@ C {lab_pin.sym} 380 1440 0 0 {name=l84 lab=rg0}
 C {lab_pin.sym} 420 1470 0 0 {name=l85 lab=tap0}
 C {lab_pin.sym} 420 1440 0 0 {name=l86 lab=vss}
 T {varactor replica diode, adds its threshold to the tap} 460 1430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1560 0 0 {name=Rf0 w=0.5e-6 l=308u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1560 0 0 {name=Rf0 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1530 0 0 {name=l87 lab=rg0}
 C {lab_pin.sym} 400 1590 0 0 {name=l88 lab=vg0}
-T {160 kOhm and 1 pF, 1 MHz, so vreg ripple stays off the gates} 460 1550 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1680 0 0 {name=Cf0 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {34 kOhm and 8 pF: the 0.5 MHz corner of 160 kOhm and 1 pF with the gates' 0.9 pF on vg, so vreg ripple stays off the gates, while the charge the gates bring at the tank's start or with a step of vctrl moves vg a fifth as far} 460 1550 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1680 0 0 {name=Cf0 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1650 0 0 {name=l89 lab=vg0}
 C {lab_pin.sym} 400 1710 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MPr1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -175,10 +175,10 @@ C {lab_pin.sym} 420 2010 0 0 {name=l97 lab=rg1}
 C {lab_pin.sym} 380 2040 0 0 {name=l98 lab=rg1}
 C {lab_pin.sym} 420 2070 0 0 {name=l99 lab=tap1}
 C {lab_pin.sym} 420 2040 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 2160 0 0 {name=Rf1 w=0.5e-6 l=308u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 2160 0 0 {name=Rf1 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2130 0 0 {name=l101 lab=rg1}
 C {lab_pin.sym} 400 2190 0 0 {name=l102 lab=vg1}
-C {sg13g2_pr/cap_cmim.sym} 400 2280 0 0 {name=Cf1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 2280 0 0 {name=Cf1 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 2250 0 0 {name=l103 lab=vg1}
 C {lab_pin.sym} 400 2310 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MNr2 l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -206,10 +206,10 @@ C {lab_pin.sym} 420 2850 0 0 {name=l119 lab=rg2}
 C {lab_pin.sym} 380 2880 0 0 {name=l120 lab=rg2}
 C {lab_pin.sym} 420 2910 0 0 {name=l121 lab=fr2}
 C {lab_pin.sym} 420 2880 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 3000 0 0 {name=Rf2 w=0.5e-6 l=308u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 3000 0 0 {name=Rf2 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2970 0 0 {name=l123 lab=rg2}
 C {lab_pin.sym} 400 3030 0 0 {name=l124 lab=vg2}
-C {sg13g2_pr/cap_cmim.sym} 400 3120 0 0 {name=Cf2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 3120 0 0 {name=Cf2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 3090 0 0 {name=l125 lab=vg2}
 C {lab_pin.sym} 400 3150 0 0 {name=l126 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3240 0 0 {name=MNr3 l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -235,10 +235,10 @@ C {lab_pin.sym} 420 3690 0 0 {name=l141 lab=rg3}
 C {lab_pin.sym} 380 3720 0 0 {name=l142 lab=rg3}
 C {lab_pin.sym} 420 3750 0 0 {name=l143 lab=fr3}
 C {lab_pin.sym} 420 3720 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 3840 0 0 {name=Rf3 w=0.5e-6 l=308u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 3840 0 0 {name=Rf3 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 3810 0 0 {name=l145 lab=rg3}
 C {lab_pin.sym} 400 3870 0 0 {name=l146 lab=vg3}
-C {sg13g2_pr/cap_cmim.sym} 400 3960 0 0 {name=Cf3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 3960 0 0 {name=Cf3 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 3930 0 0 {name=l147 lab=vg3}
 C {lab_pin.sym} 400 3990 0 0 {name=l148 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4080 0 0 {name=MNr4 l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -264,10 +264,10 @@ C {lab_pin.sym} 420 4530 0 0 {name=l163 lab=rg4}
 C {lab_pin.sym} 380 4560 0 0 {name=l164 lab=rg4}
 C {lab_pin.sym} 420 4590 0 0 {name=l165 lab=fr4}
 C {lab_pin.sym} 420 4560 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 4680 0 0 {name=Rf4 w=0.5e-6 l=308u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 4680 0 0 {name=Rf4 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 4650 0 0 {name=l167 lab=rg4}
 C {lab_pin.sym} 400 4710 0 0 {name=l168 lab=vg4}
-C {sg13g2_pr/cap_cmim.sym} 400 4800 0 0 {name=Cf4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 4800 0 0 {name=Cf4 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 4770 0 0 {name=l169 lab=vg4}
 C {lab_pin.sym} 400 4830 0 0 {name=l170 lab=vss}
 T {VARACTOR} 1000 -120 0 0 0 0.3 0.3 {}

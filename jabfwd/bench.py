@@ -12,7 +12,7 @@ WRDATA = re.compile(r"(?im)^\s*wrdata\s+(\S+)")
 # first operating-point try and a failed gmin stepping are only warnings, because ngspice goes on to gmin
 # or source stepping, whose own failure is caught.
 FAILURE = re.compile(r"\berror|fatal|aborted|failed|singular|timestep too small", re.I)
-RECOVERED = re.compile(r"warning: ((dynamic|true) gmin stepping failed|singular matrix:\s+check node \S+)", re.I)
+RECOVERED = re.compile(r"warning: ((dynamic|true) gmin stepping failed|singular matrix:\s+check nodes? \S+( and \S+)?)", re.I)
 
 
 class BenchError(RuntimeError):

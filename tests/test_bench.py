@@ -54,6 +54,12 @@ def test_singular_matrix_before_gmin_stepping_does_not_void_a_run():
     assert bench.failures(log) == []
 
 
+def test_singular_matrix_naming_two_nodes_before_gmin_stepping_does_not_void_a_run():
+    log = ("Warning: singular matrix:  check nodes xvco.vg3 and xvco.vg4\n\nNote: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\n")
+    assert bench.failures(log) == []
+
+
 def test_singular_matrix_in_the_transient_voids_a_run():
     log = "Warning: singular matrix:  check node xvco.vg0\nError: singular matrix, simulation aborted\n"
     assert bench.failures(log) == ["Error: singular matrix, simulation aborted"]
