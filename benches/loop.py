@@ -751,7 +751,7 @@ def main():
     def step_job():
         run = closed_loop("step", transistors, header, vdd, vref, band, vlock, c1, c2, folder, [], lead,
                           options.step_cycles, chain=True, point=step_point)
-        return run, compare(run, options.step_cycles, **model)
+        return run, compare(run, options.step_cycles, **model, tables=jobs["tables"].result())
 
     # Settling run: the stand-ins fitted at the corner, or the whole transistor deck
     behavioural = [] if options.whole else SPLIT + extra
@@ -767,11 +767,15 @@ def main():
     def settle_job():
         run = closed_loop("settle", settle_cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, lead,
                           options.cycles)
-        return run, compare(run, options.step_cycles, **model) if options.whole else None
+        return run, (compare(run, options.step_cycles, **model, tables=jobs["tables"].result())
+                     if options.whole else None)
 
-    # The step and settling runs go side by side, one ngspice process each
+    # The step and settling runs go side by side, one ngspice process each, and the pump's fits for the
+    # model beside them
     jobs = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        if step_point is not None or options.whole:
+            jobs["tables"] = pool.submit(model_tables, header, netlist, folder, vdd, vref)
         if step_point is not None:
             jobs["step"] = pool.submit(step_job)
         if options.runs != "step":
@@ -832,10 +836,17 @@ def main():
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
-def compare(run, cycles, header, netlist, folder, vdd, vref, curve, load, c1, tables=None, name="step"):
+def model_tables(header, netlist, folder, vdd, vref):
+    """The pump's two fits at the corner for the model of the step: the transistor detector and pump's net
+    charge against phase error, and the pump's current table; with their CPU seconds."""
+    phases, charges, cpu = net_charge_table(header, netlist, folder / "charge", vdd, vref)
+    return dict(phases=phases, charges=charges, table=pump_table(header, netlist, folder / "pump", vdd, vref), cpu=cpu)
+
+
+def compare(run, cycles, header, netlist, folder, vdd, vref, curve, load, c1, tables, name="step"):
     """The model's response to the run's step, with the pump as its current table and as the transistor
     detector and pump's net charge, and the largest gap of each to the run. tables holds the pump's two
-    fits from an earlier comparison at the corner."""
+    fits at the corner (model_tables)."""
     import model as model_bench
     errors = run["errors"][:cycles]
     if errors.size < cycles:
@@ -845,10 +856,7 @@ def compare(run, cycles, header, netlist, folder, vdd, vref, curve, load, c1, ta
              "vc1": float(np.interp(first, wave["time"], wave["v(xtop.xlf.vc1)"]))}
     cells = compose(netlist, folder, [], "model_cells")
     loadside = float(model_bench.filter_parameters(model_bench.c1_area(netlist), c1, load).split("=")[1])
-    cpu = 0.0
-    if tables is None:
-        phases, charges, cpu = net_charge_table(header, netlist, folder / "charge", vdd, vref)
-        tables = dict(phases=phases, charges=charges, table=pump_table(header, netlist, folder / "pump", vdd, vref))
+    cpu = tables["cpu"] if name == "step" else 0.0
     phases, charges = tables["phases"], tables["charges"]
     runs = {}
     for pump_name, pump in (("charge", charge_parameters(phases, charges)), ("table", tables["table"])):
