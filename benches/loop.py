@@ -24,7 +24,7 @@ VMID = 0.52
 ICP = 200e-6
 TRACK = (0.22, 0.88)    # tracking window, for the spread of Kvco
 
-T_RESET = 4e-9          # dividers released once the tank has grown
+T_RESET = 12e-9         # dividers released once the tank has grown and its varactor gates have settled
 T_PROBE = 6e-9          # probe run: ref edges this long after the reset, for the ref path delay
 LEAD = 60e-12           # ref leads fb by this much at the first edge
 SETTLE_CYCLES = 48
@@ -37,13 +37,13 @@ STEP = 1 / (50 * DIVIDE * FREF)
 SPLIT = ["vco", "divchain"]
 CHAIN = ["tp", "xchain.d1", "xchain.d2", "xchain.c2c", "xchain.t2", "fb"]
 SOLVER = "sparse"       # klu for comparison runs
-T_GROW = 5e-9           # held run: the tank grows at the first level
-T_HOLD = 2.5e-9         # each later level
+T_GROW = 12e-9          # held run: the tank grows and its varactor gates settle at the first level
+T_HOLD = 4e-9           # each later level, after which the frequency is within 5 % of its step
 T_COUNT = 1.5e-9        # end of each hold over which the frequency is taken
 HELD_BELOW = 6          # grid points held below the swept lock voltage
 HELD_ABOVE = 2          # and above it
 DYNAMIC_STEP = 20e-3    # dynamic run: vctrl steps up and down by this about the lock voltage
-DYNAMIC_HOLD = 100e-9   # and holds each level this long
+DYNAMIC_HOLD = 60e-9    # and holds each level this long
 DYNAMIC_SPAN = 2e-9     # frequency taken over spans of 16 oscillator cycles
 MODEL_STEP = 1e-12      # the model's adc bridges place an edge up to one step late
 STAND_IN_DELAY = 115e-12  # bridges, flip-flops and output inverters of the behavioural chain
@@ -377,9 +377,9 @@ wrdata {data} vdiff {" ".join(saves)}
 def held_run(header, netlist, folder, vdd, vref, band, levels, name):
     """Frequency of the band with vctrl held at each level in turn, on the osc bench's circuit and loads.
 
-    The osc bench sweeps vctrl at about 74 mV/ns and the oscillator follows that ramp late, so the swept curve
-    runs below the held frequency on the way up (17 MHz at the held lock voltage of band 8 at tt). The loop holds
-    its vctrl near one level, so its start is taken from held points.
+    The osc bench sweeps vctrl at about 74 mV/ns and takes the mean of a rising and a falling ramp, which cancels
+    the varactor gates' lag to first order only. The loop holds its vctrl near one level, so its start is taken
+    from held points.
     """
     times = T_GROW + np.arange(len(levels)) * T_HOLD
     points = [(0.0, levels[0])]

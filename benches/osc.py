@@ -15,7 +15,7 @@ BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
 T_START = 6e-9                  # start-up of the first band
 T_HOLD = 4e-9                   # band change and varactor bias settling before each ramp
-T_RAMP = 10e-9
+T_RAMP = 10e-9                  # each way: vctrl rises to V_STOP and falls back to V_START
 EDGE = 50e-12
 STEP = 2.5e-12                  # 50 steps a cycle at 8 GHz
 GRID = np.round(np.arange(0.20, 0.9001, 0.02), 3)
@@ -69,9 +69,9 @@ def loads(present):
 
 
 def ramp_window(index):
-    """Start and end of the control-voltage ramp of the index-th band of a run."""
-    start = T_START + index * (T_HOLD + T_RAMP) + T_HOLD
-    return start, start + T_RAMP
+    """Start, turn and end of the control-voltage ramp of the index-th band of a run."""
+    start = T_START + index * (T_HOLD + 2 * T_RAMP) + T_HOLD
+    return start, start + T_RAMP, start + 2 * T_RAMP
 
 
 def pwl(points):
@@ -85,7 +85,7 @@ def band_bit(bit, vdd, bands):
     for index, band in enumerate(bands[1:], 1):
         new = band >> bit & 1
         if new != level:
-            change = T_START + index * (T_HOLD + T_RAMP)
+            change = T_START + index * (T_HOLD + 2 * T_RAMP)
             points += [(change, level * vdd), (change + EDGE, new * vdd)]
             level = new
     points.append((1.0, level * vdd))
@@ -93,11 +93,15 @@ def band_bit(bit, vdd, bands):
 
 
 def control_ramp(count):
-    """vctrl held at V_START through each hold, then ramped to V_STOP, band after band."""
+    """vctrl held at V_START through each hold, then ramped to V_STOP and back, band after band.
+
+    The varactor gates follow vctrl a few ns late, so a rising ramp reads each frequency at a vctrl that is
+    too high and a falling ramp at one too low; the mean of the two cancels that lag to first order.
+    """
     points = [(0.0, V_START)]
     for index in range(count):
-        start, stop = ramp_window(index)
-        points += [(start, V_START), (stop, V_STOP), (stop + 0.5e-9, V_START)]
+        start, turn, stop = ramp_window(index)
+        points += [(start, V_START), (turn, V_STOP), (stop, V_START)]
     return pwl(points)
 
 
@@ -111,7 +115,7 @@ def deck(cells, present, header, vdd, vref, data, bands, temperature=None, rippl
     else:
         regulator = f"Vreg vreg 0 {2 * vref}"
     control = f"{VMID:g}" if ripple else f"PWL({control_ramp(len(bands))})"
-    stop = T_RIPPLE + 1 / RIPPLE_HZ if ripple else ramp_window(len(bands) - 1)[1]
+    stop = T_RIPPLE + 1 / RIPPLE_HZ if ripple else ramp_window(len(bands) - 1)[2]
     temperature = "" if temperature is None else f".temp {temperature}\n"
     return f"""jabfwd oscillator bands {bands[0]} to {bands[-1]}
 .include {header}
@@ -170,10 +174,15 @@ def sweep(header, netlist, folder, vdd, vref, bands=tuple(range(BANDS)), tempera
     t, vdiff, vctrl, pvco = wave["time"], wave["vdiff"], wave["v(vctrl)"], wave["pvco"]
     runs = []
     for index, band in enumerate(bands):
-        start, stop = ramp_window(index)
+        start, turn, stop = ramp_window(index)
+        curves = []
+        for begin, end in ((start, turn), (turn, stop)):
+            window = (t >= begin) & (t <= end)
+            volts, freq = osc.cycle_frequencies(t[window], vdiff[window], vctrl[window], begin)
+            curves.append(osc.tuning_curve(volts, freq, GRID))
         window = (t >= start) & (t <= stop)
-        volts, freq = osc.cycle_frequencies(t[window], vdiff[window], vctrl[window], start)
-        runs.append({"band": band, "vctrl": GRID.copy(), "freq": osc.tuning_curve(volts, freq, GRID),
+        runs.append({"band": band, "vctrl": GRID.copy(), "freq": 0.5 * (curves[0] + curves[1]),
+                     "lag_mhz": float(np.max(np.abs(curves[0] - curves[1]))) / 2e6,
                      "swing": float(np.ptp(vdiff[window])), "power": float(np.mean(pvco[window]))})
     return runs
 
@@ -251,6 +260,7 @@ def main():
         "power_mw": 1e3 * max(run["power"] for run in runs),
         "swing_v": min(run["swing"] for run in runs),
         "drift_mv_c": 1e3 * drift_v_c,
+        "ramp_lag_mhz": max(run["lag_mhz"] for run in runs),
     }
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -275,10 +275,10 @@ C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Ccp0 model=cap_cmim w=15.24u l=15.24
 C {lab_pin.sym} 1000 -30 0 0 {name=l171 lab=tp}
 C {lab_pin.sym} 1000 30 0 0 {name=l172 lab=gp0}
 T {gate coupling, about 5 times the segment} 1060 -10 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 120 0 0 {name=Rgp0 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 120 0 0 {name=Rgp0 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 90 0 0 {name=l173 lab=vg0}
 C {lab_pin.sym} 1000 150 0 0 {name=l174 lab=gp0}
-T {20 kOhm, high enough to keep the tank's Q} 1060 110 0 0 0 0.2 0.2 {}
+T {6 kOhm: the gate settles in about 3 ns, and the tank loses about 7 % of its Q} 1060 110 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 240 0 0 {name=MVp0 l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 210 0 0 {name=l175 lab=vctrl}
 C {lab_pin.sym} 980 240 0 0 {name=l176 lab=gp0}
@@ -288,7 +288,7 @@ T {inversion-mode segment, 0.3 um for Q, turns where vctrl or vf meets its tap} 
 C {sg13g2_pr/cap_cmim.sym} 1000 360 0 0 {name=Ccn0 model=cap_cmim w=15.24u l=15.24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 330 0 0 {name=l179 lab=tn}
 C {lab_pin.sym} 1000 390 0 0 {name=l180 lab=gn0}
-C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=Rgn0 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=Rgn0 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 450 0 0 {name=l181 lab=vg0}
 C {lab_pin.sym} 1000 510 0 0 {name=l182 lab=gn0}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 600 0 0 {name=MVn0 l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
@@ -299,7 +299,7 @@ C {lab_pin.sym} 1020 600 0 0 {name=l186 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 720 0 0 {name=Ccp1 model=cap_cmim w=14.59u l=14.59u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 690 0 0 {name=l187 lab=tp}
 C {lab_pin.sym} 1000 750 0 0 {name=l188 lab=gp1}
-C {sg13g2_pr/rppd.sym} 1000 840 0 0 {name=Rgp1 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 840 0 0 {name=Rgp1 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 810 0 0 {name=l189 lab=vg1}
 C {lab_pin.sym} 1000 870 0 0 {name=l190 lab=gp1}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 960 0 0 {name=MVp1 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 1020 960 0 0 {name=l194 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 1080 0 0 {name=Ccn1 model=cap_cmim w=14.59u l=14.59u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1050 0 0 {name=l195 lab=tn}
 C {lab_pin.sym} 1000 1110 0 0 {name=l196 lab=gn1}
-C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=Rgn1 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=Rgn1 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1170 0 0 {name=l197 lab=vg1}
 C {lab_pin.sym} 1000 1230 0 0 {name=l198 lab=gn1}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 1320 0 0 {name=MVn1 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 1020 1320 0 0 {name=l202 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 1440 0 0 {name=Ccp2 model=cap_cmim w=14.59u l=14.59u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1410 0 0 {name=l203 lab=tp}
 C {lab_pin.sym} 1000 1470 0 0 {name=l204 lab=gp2}
-C {sg13g2_pr/rppd.sym} 1000 1560 0 0 {name=Rgp2 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1560 0 0 {name=Rgp2 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1530 0 0 {name=l205 lab=vg2}
 C {lab_pin.sym} 1000 1590 0 0 {name=l206 lab=gp2}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 1680 0 0 {name=MVp2 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 1020 1680 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=Ccn2 model=cap_cmim w=14.59u l=14.59u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1770 0 0 {name=l211 lab=tn}
 C {lab_pin.sym} 1000 1830 0 0 {name=l212 lab=gn2}
-C {sg13g2_pr/rppd.sym} 1000 1920 0 0 {name=Rgn2 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1920 0 0 {name=Rgn2 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1890 0 0 {name=l213 lab=vg2}
 C {lab_pin.sym} 1000 1950 0 0 {name=l214 lab=gn2}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2040 0 0 {name=MVn2 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
@@ -341,46 +341,47 @@ C {lab_pin.sym} 1020 2010 0 0 {name=l215 lab=vf}
 C {lab_pin.sym} 980 2040 0 0 {name=l216 lab=gn2}
 C {lab_pin.sym} 1020 2070 0 0 {name=l217 lab=vf}
 C {lab_pin.sym} 1020 2040 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 2160 0 0 {name=Ccp3 model=cap_cmim w=15.24u l=15.24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2160 0 0 {name=Ccp3 model=cap_cmim w=14.26u l=14.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2130 0 0 {name=l219 lab=tp}
 C {lab_pin.sym} 1000 2190 0 0 {name=l220 lab=gp3}
-C {sg13g2_pr/rppd.sym} 1000 2280 0 0 {name=Rgp3 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2280 0 0 {name=Rgp3 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2250 0 0 {name=l221 lab=vg3}
 C {lab_pin.sym} 1000 2310 0 0 {name=l222 lab=gp3}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2400 0 0 {name=MVp3 l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2400 0 0 {name=MVp3 l=0.3u w=21u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+T {segments 3 and 4 at 21 and 26 um: with the gates settling in 3 ns the ramp no longer hides their slope, which reached 660 MHz/V at 0.78 V in band 15 at 30 um} 1060 2390 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 2370 0 0 {name=l223 lab=vf}
 C {lab_pin.sym} 980 2400 0 0 {name=l224 lab=gp3}
 C {lab_pin.sym} 1020 2430 0 0 {name=l225 lab=vf}
 C {lab_pin.sym} 1020 2400 0 0 {name=l226 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 2520 0 0 {name=Ccn3 model=cap_cmim w=15.24u l=15.24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2520 0 0 {name=Ccn3 model=cap_cmim w=14.26u l=14.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2490 0 0 {name=l227 lab=tn}
 C {lab_pin.sym} 1000 2550 0 0 {name=l228 lab=gn3}
-C {sg13g2_pr/rppd.sym} 1000 2640 0 0 {name=Rgn3 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2640 0 0 {name=Rgn3 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2610 0 0 {name=l229 lab=vg3}
 C {lab_pin.sym} 1000 2670 0 0 {name=l230 lab=gn3}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2760 0 0 {name=MVn3 l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2760 0 0 {name=MVn3 l=0.3u w=21u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 2730 0 0 {name=l231 lab=vf}
 C {lab_pin.sym} 980 2760 0 0 {name=l232 lab=gn3}
 C {lab_pin.sym} 1020 2790 0 0 {name=l233 lab=vf}
 C {lab_pin.sym} 1020 2760 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 2880 0 0 {name=Ccp4 model=cap_cmim w=17.04u l=17.04u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2880 0 0 {name=Ccp4 model=cap_cmim w=15.86u l=15.86u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2850 0 0 {name=l235 lab=tp}
 C {lab_pin.sym} 1000 2910 0 0 {name=l236 lab=gp4}
-C {sg13g2_pr/rppd.sym} 1000 3000 0 0 {name=Rgp4 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 3000 0 0 {name=Rgp4 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2970 0 0 {name=l237 lab=vg4}
 C {lab_pin.sym} 1000 3030 0 0 {name=l238 lab=gp4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3120 0 0 {name=MVp4 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3120 0 0 {name=MVp4 l=0.3u w=26u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3090 0 0 {name=l239 lab=vf}
 C {lab_pin.sym} 980 3120 0 0 {name=l240 lab=gp4}
 C {lab_pin.sym} 1020 3150 0 0 {name=l241 lab=vf}
 C {lab_pin.sym} 1020 3120 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 3240 0 0 {name=Ccn4 model=cap_cmim w=17.04u l=17.04u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 3240 0 0 {name=Ccn4 model=cap_cmim w=15.86u l=15.86u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 3210 0 0 {name=l243 lab=tn}
 C {lab_pin.sym} 1000 3270 0 0 {name=l244 lab=gn4}
-C {sg13g2_pr/rppd.sym} 1000 3360 0 0 {name=Rgn4 w=0.5e-6 l=38.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 3360 0 0 {name=Rgn4 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3330 0 0 {name=l245 lab=vg4}
 C {lab_pin.sym} 1000 3390 0 0 {name=l246 lab=gn4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3480 0 0 {name=MVn4 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3480 0 0 {name=MVn4 l=0.3u w=26u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3450 0 0 {name=l247 lab=vf}
 C {lab_pin.sym} 980 3480 0 0 {name=l248 lab=gn4}
 C {lab_pin.sym} 1020 3510 0 0 {name=l249 lab=vf}

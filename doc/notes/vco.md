@@ -88,6 +88,27 @@ Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vf, the varactor gates, the bi
 
 ## Results
 
+After the varactor gates were made fast (gate bias 6 kOhm, bias filters 34 kOhm and 8 pF, segments 3 and 4 at 21
+and 26 um; see Design failures) the osc bench, now taking the mean of a rising and a falling ramp, gave at tt,
+slow and fast (`signoff sim signoff/jabfwd.toml osc --corner tt,slow,fast -j 3`, and start the same way, on the
+schematic of the commit that made the change):
+
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| f_min_ghz | 7.576 | 7.506 | 7.592 | at most 7.68 |
+| f_max_ghz | 8.618 | 8.620 | 8.533 | at least 8.0 |
+| overlap_min_pct | 392 | 326 | 474 | at least 20 |
+| kvco_min_mhz_v | 339.1 | 325.0 | 344.0 | at least 300 |
+| kvco_max_mhz_v | 593.1 | 576.6 | 579.7 | at most 600 |
+| band_step_min_pct / band_step_pct | 0.50 / 0.88 | 0.55 / 1.00 | 0.44 / 0.73 | above 0.1 / about 0.7 |
+| pushing_mhz_v | -336 | -255 | -444 | about 100 |
+| drift_mv_c | 3.46 | 1.87 | 2.92 | 1.8 |
+| ramp_lag_mhz | 18.5 | 20.6 | 16.3 | |
+| swing_v, power_mw | 1.099, 2.53 | 1.059, 2.63 | 1.106, 2.53 | |
+| start_amp_min_v at -40 / 125 C | 0.401 / 0.460 | 0.308 / 0.408 | 0.462 / 0.482 | at least 0.1 |
+
+The crossings below were not run again on this change. The rest of this section is from the schematic before it.
+
 The corner figures come from `signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_c2t`, and the same
 with `--corner slow --out build/osc_c2s` and `--corner fast --out build/osc_c2f`, on the schematic netlists of bias,
 ldo, vco, cmldiv2 and drv in build/netlist (vco of commit c1f735e). The start figures come from `signoff sim signoff/jabfwd.toml start
@@ -252,3 +273,19 @@ frequency) with arrays in V and Hz.
 - With the steered tail kvco_min fell from 303.7 to 300.0 MHz/V at fast, at 0.44 V in band 0, between the turns of
   segments 1 and 2. Segment 1 was widened from 20 to 22 um, with its coupling capacitors from 13.9 to 14.6 um
   square. In a design deck of band 0 at fast the least Kvco rose to 317 MHz/V and the largest stayed at 476 MHz/V.
+- The varactor gates followed vctrl, and the tank's start, late, and every tuning figure and the loop's comparison
+  with its model carried it. Each gate sat behind 20 kOhm with about 0.5 pF, and the gate bias nodes (vg) behind
+  160 kOhm and 1 pF, which the gates' own charge could move. In the loop bench's dynamic run (a design mode,
+  `JABFWD_LOOP="--runs dynamic --preset 8 0.4435 352" signoff sim signoff/jabfwd.toml loop --corner tt`: band 8
+  held at 0.4335 V, then stepped up and down by 20 mV) vg0 fell from 571 to 543 mV in the 20 ns after the tank
+  started and came back over some 300 ns, so the free-running frequency fell 13 MHz in 150 ns; after a step of
+  vctrl the frequency made 90 % of its move in 4 ns and the rest over some 40 ns. The loop bench's held points,
+  taken 5 to 27 ns after the start, read 10 to 17 MHz high with a slope near 240 MHz/V where the settled slope is
+  about 500, and the osc bench's 74 mV/ns ramp read every curve low by 16 to 21 MHz. The bias filters are now 34
+  kOhm and 8 pF, the same corner, and the start moves vg by 6 mV; the gates have 6 kOhm, so the start settles in
+  about 12 ns and a step of vctrl makes 95 % of its move in 4 ns (the same dynamic run on each change), at the
+  cost of 4.5 % of the swing at that point (0.471 against 0.493 V). With the gates fast the ramp showed Kvco up to
+  664 MHz/V at 0.78 V in band 15 at tt, so segments 3 and 4 went from 24 and 30 um to 21 and 26 um. The osc bench
+  now ramps vctrl up and back down and takes the mean of the two curves, which cancels the lag to first order, and
+  prints half their largest difference as ramp_lag_mhz (18.5, 20.6 and 16.3 MHz at tt, slow and fast); the loop
+  bench releases the dividers 12 ns after the start and holds each level 4 ns.
