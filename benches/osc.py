@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -53,9 +54,22 @@ def compose(netlist, folder, needed=("bias", "vco")):
 
 # DECK
 
-def loads(present):
-    """The first divider and the driver on the tank, or capacitors where those cells are missing."""
+def tank_wires():
+    """The top level's wire estimates on tp and tn (spice/jabfwd.spice), which load the tank in the IP."""
+    text = (ROOT / "spice/jabfwd.spice").read_text()
     lines = []
+    for node in ("tp", "tn"):
+        found = re.findall(rf"(?m)^Cw_{node}\s+{node}\s+vss\s+(\S+)\s*$", text)
+        if len(found) != 1:
+            raise ValueError(f"spice/jabfwd.spice has {len(found)} wire estimates Cw_{node} on {node}, not one")
+        lines.append(f"Cw_{node} {node} 0 {found[0]}")
+    return lines
+
+
+def loads(present):
+    """The first divider and the driver on the tank, or capacitors where those cells are missing, and the top
+    level's wires."""
+    lines = tank_wires()
     if "cmldiv2" in present:
         lines += ["xdiv1 vdd 0 ib_div1 tp tn q1p q1n cmldiv2", "xdiv2 vdd 0 ib_div2 q1p q1n q2p q2n cmldiv2"]
     else:
