@@ -202,7 +202,8 @@ still missed, it is on the pending list with its figure.
    * - C3
      - high
      - Bias taps carried vreg's ripple onto the varactor.
-     - Every tap is filtered by 160 kΩ of rppd and 1 pF inside the vco cell.
+     - Every tap is filtered inside the vco cell by 34 kΩ of rppd and 8 pF, the corner that 160 kΩ and 1 pF gave
+       with the varactor gates on the node, so that the gates' own charge moves the tap a fifth as far (vco notes).
      - The osc bench prints pushing at every corner. It is -330 to -500 MHz/V, set by the tail, against
        100 MHz/V (pending).
    * - C4

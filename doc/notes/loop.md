@@ -35,17 +35,21 @@ whole deck.
 ## Start point
 
 Every run starts from its operating point with vctrl and the lf cell's C1 node (xtop.xlf.vc1) set by .ic to the
-lock voltage of the chosen band, preset low and cp_en high. The dividers are held in reset for the first 4 ns
-while the tank grows. The only disturbance is then the phase of the first ref edge against the first fb edge.
+lock voltage of the chosen band, preset low and cp_en high. The dividers are held in reset for the first 12 ns
+while the tank grows and its varactor gates settle. The only disturbance is then the phase of the first ref edge
+against the first fb edge.
 
-- The lock voltage comes from held frequencies. The osc bench ramps vctrl at 74 mV/ns and the oscillator follows
-  the ramp late, most likely because the varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias
-  behind 160 kOhm and 1 pF (Rf, Cf). In band 8 at tt the swept curve gives 8.000 GHz at 0.487 V, where the
-  oscillator held at 0.487 V from its start ran at 8.04 GHz (a run of the osc bench's deck with vctrl held,
-  made outside the bench), and the held run of the bench gives 8.02 GHz. The held run steps vctrl up through nine
-  grid points of the swept curve (six below the swept lock voltage, two above) and takes the frequency over the
-  last 1.5 ns of each 2.5 ns hold. The curve used from then on has the held frequencies at those points and the
-  swept shape beyond them. At tt it puts the lock voltage at 0.440 V, where the swept curve is 17 MHz low.
+- The lock voltage comes from held frequencies. The held run steps vctrl up through nine grid points of the swept
+  curve (six below the swept lock voltage, two above), starting 12 ns after the tank, and takes the frequency over
+  the last 1.5 ns of each 4 ns hold; a step of vctrl makes 95 % of its move in 4 ns (vco notes). The curve used
+  from then on has the held frequencies at those points and the swept shape beyond them. The osc bench's deck
+  carries the top level's wire estimates on tp and tn (12 fF each), as the loop does. Before it did, the
+  transistor oscillator in the step run ran 16 to 18 MHz below the held curve at the same vctrl over all 30
+  cycles (step run at tt on 396ca82, frequency over each reference cycle against the held curve at the cycle's
+  mean vctrl). Two dynamic runs of the oscillator (the bench's design mode, `--runs dynamic`) at 0.4824 V, one
+  with vctrl on its source and one with a change to the deck, not kept, that fed vctrl through 1 kOhm onto 0.5
+  pF as the filter's C2 holds it, agreed within 0.1 MHz, so the impedance of vctrl at twice the oscillator
+  frequency is not the cause; the 12 fF on each tank node, about 0.4 % of its capacitance, is.
 - A probe run of the same deck holds ref low until 6 ns after the reset. Up to the first fb edge it is the loop
   run itself, so it gives that edge's time, and its two late ref edges give the delay of the reference buffer.
   The loop run then places the first ref edge ahead of the first fb edge by `--lead` (60 ps in CI, so fb lags).
@@ -159,6 +163,17 @@ low after it has been low. The oscillator follows vctrl late, which adds phase l
 the static curve does not have. The varactor gates sit behind about 20 kOhm (Rgp, Rgn) and their bias behind 160
 kOhm and 1 pF (Rf, Cf), which fits the time scale, but the path has not been measured on its own. The oscillator's
 dynamic fit (its gain for vctrl modulated through the bias network) is what the model lacks, and it is not built.
+
+### After the varactor gates were made fast
+
+The loop bench at tt on 396ca82 (`signoff sim signoff/jabfwd.toml loop --corner tt`, before the osc deck carried
+the tank's wire estimates) chose band 7 with the held lock voltage at 0.4924 V and Kvco 537 MHz/V there (383 to
+592 over the window), fc_lock 6.1 MHz and 50.9° at lock. The settling run locked with 7.6 ps of static error
+(14.3 before) and 2.3 ps of spread, and the model of the step against the settling run's first 30 cycles missed
+by 19.8 % (settle_model_error_pct), so the model follows a loop whose oscillator is the fitted stand-in. Against
+the step run it missed by 75.0 %: the transistor oscillator ran 17 MHz below its held curve from the first cycle,
+so the step run's error first grew to 72.8 ps and swung to -46.7 ps, where the model turns at -13.7 ps. That
+offset is the tank's missing wire load above, mended after this run.
 
 ## What broke
 

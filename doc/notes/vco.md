@@ -289,3 +289,7 @@ frequency) with arrays in V and Hz.
   now ramps vctrl up and back down and takes the mean of the two curves, which cancels the lag to first order, and
   prints half their largest difference as ramp_lag_mhz (18.5, 20.6 and 16.3 MHz at tt, slow and fast); the loop
   bench releases the dividers 12 ns after the start and holds each level 4 ns.
+- The osc bench loaded the tank with the first divider and the driver but not with the top level's wire estimates
+  on tp and tn (12 fF each, spice/jabfwd.spice), so the oscillator in the loop ran 16 to 18 MHz below the curve
+  the osc bench and the loop bench's held run gave at the same vctrl (loop notes), and every transistor loop run
+  started that far off frequency. The osc deck now reads those two estimates from the top level and carries them.
