@@ -10,11 +10,12 @@ whole deck.
 | run | blocks | length | figures |
 |---|---|---|---|
 | tuning | the osc bench's deck, bands 8 and 9 and then the band they point to with its neighbours | | preset_band, swept_lock_vctrl_v, tuning_cpu_s |
-| held | the osc bench's circuit on the chosen band, vctrl held at nine grid points about the swept lock voltage | 2.5 ns a point | held_NNNmv_ghz, held_shift_mhz, lock_vctrl_v, kvco_mhz_v, kvco_low_mhz_v, kvco_high_mhz_v |
+| held | the osc bench's circuit on the chosen band, vctrl held at nine grid points about the swept lock voltage | 12 ns, then 4 ns a point | held_NNNmv_ghz, held_shift_mhz, lock_vctrl_v, kvco_mhz_v, kvco_low_mhz_v, kvco_high_mhz_v |
 | filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
 | step | every block on transistors | 30 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 30, chain_delay_ps, step_cpu_s |
 | model | the behavioural loop of model/step_model.spice from the step run's start, with the pump's net charge from the pfdcp deck at the corner | 30 reference cycles | step_error_pct, step_error_table_pct, model_gain_lock_ua, model_kick_fc, model_cpu_s |
 | settle | vco and divchain behavioural, fitted at the corner, every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, settle_cpu_s |
+| dynamic (design runs, `--runs dynamic`) | the osc bench's circuit on the preset band, vctrl stepped 20 mV up and back down about the lock voltage | 12 ns, then 60 ns a level | dynamic_up_NNns and dynamic_down_NNns (the share of the settled step reached in each 2 ns span), dynamic_*_step_mhz, dynamic_*_ivctrl_ua, dynamic_*_vgK_mv |
 | whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run, the model compared with its first 30 cycles |
 
 - The margins are those of the linear loop with R and C fitted at the corner, Icp at 200 uA and the half-period
@@ -27,10 +28,9 @@ whole deck.
   0.9 V. In the whole deck it also needs 32 oscillator cycles in each of those cycles.
 - step_error_pct is the largest gap, cycle by cycle, between the step run's phase error and the model's, as a
   share of the first error. Both start from that error, so no static error is taken off either. In a full run
-  settle_model_error_pct gives the same model against the first 30 cycles of the settling run. It was added after
-  the runs in the results below and has not been run.
+  settle_model_error_pct gives the same model against the first 30 cycles of the settling run.
 - The step and settling runs go side by side as two ngspice processes once the step run's probes have given the
-  chain's delay. step_cpu_s and settle_cpu_s are the CPU seconds of each run's own processes, probes included.
+  chain's delay, and the pump's fits for the model (the 13 pfdcp decks and the current table) run beside them. step_cpu_s and settle_cpu_s are the CPU seconds of each run's own processes, probes included.
 
 ## Start point
 
