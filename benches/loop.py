@@ -867,8 +867,8 @@ def compare(run, cycles, header, netlist, folder, vdd, vref, curve, load, c1, ta
     np.savetxt(folder / f"{name}_model.txt", np.column_stack([run["edges"][:cycles], errors, runs["charge"],
                                                               runs["table"]]),
                header="ref_edge_s run_s model_net_charge_s model_current_table_s (fb minus ref)")
-    return dict(gap=stepmodel.largest_gap(errors, runs["charge"], cycles),
-                table_gap=stepmodel.largest_gap(errors, runs["table"], cycles), cycles=cycles,
+    return dict(gap=stepmodel.largest_gap(errors, runs["charge"], cycles, MODEL_STEP),
+                table_gap=stepmodel.largest_gap(errors, runs["table"], cycles, MODEL_STEP), cycles=cycles,
                 gain_lock=float((np.interp(10e-12, phases, charges) - np.interp(-10e-12, phases, charges)) / 20e-12),
                 kick=float(np.interp(0.0, phases, charges)), cpu=cpu, tables=tables)
 

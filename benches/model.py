@@ -583,8 +583,6 @@ def oscillator_ripple(env, folder, cells, band, vctrl):
 .include {env['header']}
 .include {cells}
 {oscillator_lines(env, band, vctrl).replace(f"Vdd vdd 0 {env['vdd']}", ripple_source(env['vdd'], RIPPLE_START))}
-Cw_tp tp 0 12f
-Cw_tn tn 0 12f
 * The tank is started off balance so that the run does not wait on noise.
 .ic v(tp)={1.2 * float(env['vref']):.3f} v(tn)={0.6 * float(env['vref']):.3f}
 .save v(tp) v(tn) v(outp) v(outn) v(q2p) v(q2n) v(vreg)

@@ -56,10 +56,11 @@ def charge_slopes(phases, charges):
 
 # COMPARISON
 
-def largest_gap(transistor, model, cycles):
+def largest_gap(transistor, model, cycles, resolution=0.0):
     """Largest gap between two phase-step responses over the first cycles, in percent of the first error.
 
-    Both start from the same first error, so a start that differs by more than 1 % of it is refused.
+    Both start from the same first error, so a start that differs by more than 1 % of it, or by more than
+    resolution (the model's time step, which places its first edge) where that is larger, is refused.
     """
     transistor = np.asarray(transistor, dtype=float)
     model = np.asarray(model, dtype=float)
@@ -73,6 +74,6 @@ def largest_gap(transistor, model, cycles):
     step = transistor[0]
     if step == 0:
         raise ValueError("a zero first error is no step")
-    if abs(model[0] - step) > 0.01 * abs(step):
+    if abs(model[0] - step) > max(0.01 * abs(step), resolution):
         raise ValueError(f"the model starts at {model[0]:.4g}, the transistors at {step:.4g}")
     return float(100 * np.max(np.abs(transistor - model)) / abs(step))

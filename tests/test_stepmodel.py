@@ -115,6 +115,16 @@ def test_largest_gap_keeps_the_sign_of_a_negative_step():
     assert stepmodel.largest_gap(transistor, model, 3) == pytest.approx(10.0)
 
 
+def test_largest_gap_takes_a_start_within_the_model_step():
+    transistor = np.array([60.68, 30.0, 0.0]) * 1e-12
+    model = np.array([61.33, 36.0, 0.0]) * 1e-12
+    with pytest.raises(ValueError):
+        stepmodel.largest_gap(transistor, model, 3)
+    assert stepmodel.largest_gap(transistor, model, 3, 1e-12) == pytest.approx(100 * 6.0 / 60.68)
+    with pytest.raises(ValueError):
+        stepmodel.largest_gap(transistor, np.array([62.8, 36.0, 0.0]) * 1e-12, 3, 1e-12)
+
+
 def test_largest_gap_refuses_bad_input():
     transistor = np.array([60.0, 30.0, 0.0]) * 1e-12
     with pytest.raises(ValueError):
