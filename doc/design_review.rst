@@ -131,7 +131,9 @@ still missed, it is on the pending list with its figure.
      - Every transistor run starts with vctrl and the C1 node at the band's lock voltage from the tuning run at
        the corner, lifted by the charge the tank's start takes, with preset low and cp_en high.
      - CI's loop bench starts with ref leading fb by 60 ps, and make loop (the whole deck) with fb leading by
-       60 ps (LEAD=-60).
+       60 ps (LEAD=-60). Not yet met in full: in CI's run F the step run's transistor oscillator ran 10 to 23 MHz
+       off the lock voltage's held frequency, a frequency step on top of the phase error (model_agreement,
+       pending); the settling run, whose oscillator is the fitted stand-in, starts at its lock voltage.
    * - R3
      - high
      - The varactor stopped tuning above about 0.62 V (Kvco 14 to 692 MHz/V over 0.22 to 0.88 V).
@@ -215,8 +217,12 @@ still missed, it is on the pending list with its figure.
      - high
      - Ten transistor cycles could not show a ringing loop whose cause is in the oscillator.
      - The settling run takes the oscillator's tuning curve at the corner, from held frequencies, and its
-       measured load on vctrl. The 30-cycle step run is compared with the model cycle by cycle, and the dynamic
-       fit (vctrl modulated from 1 to 25 MHz) is not built.
-     - loop.step_error_pct is 55.2 % at tt against 20 % (pending, model_agreement). The model follows the
-       transistors within 10 ps for eight cycles and then the transistor loop undershoots further, which points
-       to the oscillator following vctrl late, the part that the dynamic fit would carry (model_parts).
+       measured load on vctrl. The 30-cycle step run is compared with the model cycle by cycle. A dynamic run of
+       the oscillator (the loop bench's design mode) showed the varactor gates following vctrl and the tank's
+       start over 10 to 300 ns; the gates now settle in about 4 ns (6 kΩ gate bias, 8 pF bias filters), so the
+       static fit holds within 5 % of a step after 4 ns. The dynamic fit itself (vctrl modulated from 1 to
+       25 MHz) is not built.
+     - loop.step_error_pct is 112.9 and 103.6 % at tt and slow against 20 % in CI's run F (pending,
+       model_agreement), while the same model follows the settling run within 12.8 and 17.7 %. The step run's
+       transistor oscillator runs 10 to 23 MHz off the held curve taken on the osc deck, a difference between
+       that deck and the loop's not yet found (loop notes).

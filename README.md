@@ -22,54 +22,55 @@ oscillator and one for the reference and feedback paths.
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
-those cells at the same corner. Run C is `bash .ci/run` of commit 929fc76 on a clean clone with an empty HOME,
-whose `signoff run` gave every figure below except where another run is named. In run C the logic bench and the
-model bench at fast ran out of their time-outs (20 and 45 minutes) with every core busy, so run C ended SIGNOFF
-FAIL after 7008 s. Its faults check caught the pump and filter faults but could not judge the logic fault,
-because the logic bench had failed without it. Every other row was met or on the pending list. The time-outs were raised and the logic bench now runs three cases side by side; the logic figures come
-from its own run through `signoff sim` on that change, committed as 0b9b53a (run D, 5.5 minutes), and the model's fast noise figures from the model bench alone on
-d562cf0 (run E).
+those cells at the same corner. Run F is `bash .ci/run` of commit 5e5a4bf on a clean clone with an empty HOME. It
+took 5446 s and ended SIGNOFF FAIL: the model bench stopped at every corner because its ripple deck wrote the
+tank's wire estimates a second time once the osc bench's loads carried them, and the loop bench stopped at fast
+after its runs, when the model's comparison refused a start 0.65 ps off the run's. Both are mended in 7f4bfb0,
+whose model bench at tt (run G) and loop bench at fast (run H) were run alone through `signoff sim`; no whole CI
+run was made on it. The model rows at slow and fast are therefore still those of run C, `bash .ci/run` of
+929fc76 (before the varactor gates were made fast), and the model's fast noise figures those of run E, the model
+bench alone on d562cf0. The logic figures of run F match run D, the logic bench's own run on 0b9b53a.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.536 | 7.463 | 7.557 | osc, schematic, C |
-| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.551 | 8.553 | 8.464 | osc, schematic, C |
-| least band overlap (% of a step) | ≥ 20 | 387 | 331 | 457 | osc, schematic, C |
-| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 341.4 | 309.9 | 317.4 | osc, schematic, C |
-| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 582.5 | 577.7 | 578.9 | osc, schematic, C |
-| least band step (%, project row) | ≥ 0.1 | 0.49 | 0.54 | 0.44 | osc, schematic, C |
-| start, least swing 40 ns after enable at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.394 / 0.455 | 0.301 / 0.401 | 0.458 / 0.480 | start, schematic, C |
-| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, C |
-| dead-zone gain ratio | ≥ 0.8 | 2.29 | 2.08 | 2.38 | pfdcp, schematic, C |
-| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | 1.64 | -1.44 | 6.45 | pfdcp, schematic, C |
-| crossover at the centre Kvco (MHz) | 4 to 6 at tt | 5.18 | 4.89 | 5.19 | model, C |
-| phase margin, lesser end of the Kvco range (deg) | ≥ 45 | 47.4 | 46.8 | 47.2 | model, C |
-| reference spur at 240 MHz, largest Kvco (dBc) | ≤ -42 | -60.9 | -60.6 | -63.9 | model, C (fast: E) |
-| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.46 | 0.48 | 0.51 | model, C (fast: E) |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 3.45 (pending) | 3.78 (pending) | 3.31 (pending) | model, C (fast: E) |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.6 | 16.6 | 16.6 | model, C |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.500 / 0.829 | 0.514 / 0.662 | 0.279 / 0.755 | model, C |
-| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, C |
-| loop locked (1 = yes) | 1 | 1 | 1 | 1 | loop settling run, schematic, C |
-| static phase error in lock, fb after ref (ps) | | 14.3 | 14.2 | 7.7 | loop settling run, schematic, C |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, C |
-| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | 32.000 | loop step run, schematic, C |
-| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.3 | 23.5 | 29.6 | loop step run, schematic, C |
-| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 49.6 (pending) | 51.9 (pending) | 62.7 (pending) | loop step run and model, C |
-| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 19 / 1 | | | logic, model with stated values, D |
-| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, C |
+| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.550 | 7.480 | 7.566 | osc, schematic, F |
+| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.581 | 8.583 | 8.497 | osc, schematic, F |
+| least band overlap (% of a step) | ≥ 20 | 393 | 327 | 474 | osc, schematic, F |
+| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 338.6 | 320.9 | 342.9 | osc, schematic, F |
+| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 587.8 | 573.2 | 575.7 | osc, schematic, F |
+| least band step (%, project row) | ≥ 0.1 | 0.50 | 0.55 | 0.44 | osc, schematic, F |
+| start, least swing 40 ns after enable at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.399 / 0.458 | 0.306 / 0.405 | 0.460 / 0.481 | start, schematic, F |
+| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, F |
+| dead-zone gain ratio | ≥ 0.8 | 2.29 | 2.08 | 2.38 | pfdcp, schematic, F |
+| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | 1.64 | -1.44 | 6.45 | pfdcp, schematic, F |
+| crossover at the centre Kvco (MHz) | 4 to 6 at tt | RUNG_FC | 4.89 | 5.19 | model, G (slow, fast: C) |
+| phase margin, lesser end of the Kvco range (deg) | ≥ 45 | RUNG_PM | 46.8 | 47.2 | model, G (slow, fast: C) |
+| reference spur at 240 MHz, largest Kvco (dBc) | ≤ -42 | RUNG_SPUR | -60.6 | -63.9 | model, G (slow: C, fast: E) |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | RUNG_RJ | 0.48 | 0.51 | model, G (slow: C, fast: E) |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | RUNG_DJ (pending) | 3.78 (pending) | 3.31 (pending) | model, G (slow: C, fast: E) |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | RUNG_LOCK | 16.6 | 16.6 | model, G (slow, fast: C) |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | RUNG_DRIFT | 0.514 / 0.662 | 0.279 / 0.755 | model, G (slow, fast: C) |
+| band steps / lock losses during that ramp | 0 / 0 | RUNG_STEPS | 0 / 0 | 0 / 0 | model, G (slow, fast: C) |
+| loop locked (1 = yes) | 1 | 1 | 1 | RUNH_LOCKED | loop settling run, schematic, F (fast: H) |
+| static phase error in lock, fb after ref (ps) | | 0.93 | 4.79 | RUNH_STATIC | loop settling run, schematic, F (fast: H) |
+| first correction against the phase error (1 = yes) | 1 | 1 | 1 | RUNH_SIGN | loop step run, schematic, F (fast: H) |
+| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | RUNH_COUNT | loop step run, schematic, F (fast: H) |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.3 | 23.5 | RUNH_POWER | loop step run, schematic, F (fast: H) |
+| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 112.9 (pending) | 103.6 (pending) | RUNH_GAP (pending) | loop step run and model, F (fast: H) |
+| the same model against the settling run's first 30 cycles (%) | | 12.8 | 17.7 | RUNH_SETTLEGAP | loop settling run and model, F (fast: H) |
+| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 19 / 1 | | | logic, model with stated values, F |
+| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, F |
 | flow rows (the logic placed and routed) | | pending | | | not built |
 
 The loop bench fits the filter at each corner and gives, with Icp at 200 µA and the half-period sampling delay,
-51.3 and 50.1° at the two ends of the chosen band's Kvco at tt (52.1 and 48.4° at slow, 48.4 and 50.4° at fast),
-with the crossover at 4.9, 5.1 and 4.6 MHz. In run C, with every core busy, the 30-cycle step run took 2098, 2006
-and 2240 s of CPU at tt, slow and fast, and the settling run 2251, 2161 and 2219 s, each over the 30 minutes a
-corner that the specification sets for a run. The same runs took 1605 and 1587 s at tt with the machine less busy
-(loop notes).
+52.2 and 50.4° at the two ends of the chosen band's Kvco at tt (52.9 and 49.7° at slow, 49.3 and 50.7° at fast),
+with the crossover at 5.2, 5.0 and 4.9 MHz (run F). In run F, with every core busy, the 30-cycle step run took
+2364 and 2073 s of CPU at tt and slow and the settling run 2190 and 2168 s, each over the 30 minutes a corner that
+the specification sets for a run (loop notes).
 
 The loop bench runs the split that the specification allows, because the whole transistor deck takes about an
-hour of CPU a corner. It takes the lock voltage from frequencies held at nine control voltages, since the osc
-bench's ramp reads the curve low. Its settling run has the oscillator and the divider chain behavioural, fitted
+hour of CPU a corner. It takes the lock voltage from frequencies held at nine control voltages on the osc
+bench's deck, since a ramp, even taken both ways, reads the curve a few MHz off. Its settling run has the oscillator and the divider chain behavioural, fitted
 at the corner, and every other block on transistors; it starts at the band's lock voltage with ref leading fb by
 60 ps and runs 48 reference cycles. The step run has every block on transistors for 30 reference cycles from the
 same start. Its first ten cycles give the count and the sign of the correction, and it gives the power. The model

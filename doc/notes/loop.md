@@ -42,14 +42,17 @@ against the first fb edge.
 - The lock voltage comes from held frequencies. The held run steps vctrl up through nine grid points of the swept
   curve (six below the swept lock voltage, two above), starting 12 ns after the tank, and takes the frequency over
   the last 1.5 ns of each 4 ns hold; a step of vctrl makes 95 % of its move in 4 ns (vco notes). The curve used
-  from then on has the held frequencies at those points and the swept shape beyond them. The osc bench's deck
-  carries the top level's wire estimates on tp and tn (12 fF each), as the loop does. Before it did, the
-  transistor oscillator in the step run ran 16 to 18 MHz below the held curve at the same vctrl over all 30
-  cycles (step run at tt on 396ca82, frequency over each reference cycle against the held curve at the cycle's
-  mean vctrl). Two dynamic runs of the oscillator (the bench's design mode, `--runs dynamic`) at 0.4824 V, one
-  with vctrl on its source and one with a change to the deck, not kept, that fed vctrl through 1 kOhm onto 0.5
-  pF as the filter's C2 holds it, agreed within 0.1 MHz, so the impedance of vctrl at twice the oscillator
-  frequency is not the cause; the 12 fF on each tank node, about 0.4 % of its capacitance, is.
+  from then on has the held frequencies at those points and the swept shape beyond them.
+- The held curve is not yet the loop's own. Without the top level's wire estimates on tp and tn (12 fF each) in
+  the osc deck, the transistor oscillator in the step run ran 16 to 18 MHz below the held curve at the same
+  vctrl over all 30 cycles (step run at tt on 396ca82, frequency over each reference cycle against the held curve
+  at the cycle's mean vctrl). With them, in CI's run F (5e5a4bf), it ran 10 to 14 MHz above at tt and 14 to 23
+  MHz above at slow. Two dynamic runs of the oscillator (the bench's design mode, `--runs dynamic`) at 0.4824 V,
+  one with vctrl on its source and one with a change to the deck, not kept, that fed vctrl through 1 kOhm onto
+  0.5 pF as the filter's C2 holds it, agreed within 0.1 MHz, so the impedance of vctrl at twice the oscillator
+  frequency is not the cause. The rest of the difference between the osc deck and the loop's is not found; the
+  mend that needs no search is to take the held frequencies in the loop's own deck, with the pump disabled and
+  vctrl forced, which is not built.
 - A probe run of the same deck holds ref low until 6 ns after the reset. Up to the first fb edge it is the loop
   run itself, so it gives that edge's time, and its two late ref edges give the delay of the reference buffer.
   The loop run then places the first ref edge ahead of the first fb edge by `--lead` (60 ps in CI, so fb lags).
@@ -172,8 +175,15 @@ the tank's wire estimates) chose band 7 with the held lock voltage at 0.4924 V a
 (14.3 before) and 2.3 ps of spread, and the model of the step against the settling run's first 30 cycles missed
 by 19.8 % (settle_model_error_pct), so the model follows a loop whose oscillator is the fitted stand-in. Against
 the step run it missed by 75.0 %: the transistor oscillator ran 17 MHz below its held curve from the first cycle,
-so the step run's error first grew to 72.8 ps and swung to -46.7 ps, where the model turns at -13.7 ps. That
-offset is the tank's missing wire load above, mended after this run.
+so the step run's error first grew to 72.8 ps and swung to -46.7 ps, where the model turns at -13.7 ps. The
+tank's wire estimates were then put in the osc deck (start point above).
+
+In CI's run F (5e5a4bf) the settling runs locked at tt and slow with 0.9 and 4.8 ps of static error and the model
+followed their first 30 cycles within 12.8 and 17.7 %, while against the step runs it missed by 112.9 and 103.6 %:
+the step runs' oscillator now ran 10 to 23 MHz above the held curve, so their error swung to -75 ps at slow. At
+fast the comparison stopped the bench: the model's first error was 0.65 ps off the run's, over the 1 % of the
+step that the comparison allowed, though the model places its first edge only to its 1 ps time step. The
+comparison now allows the larger of the two.
 
 ## What broke
 

@@ -89,23 +89,27 @@ Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vf, the varactor gates, the bi
 ## Results
 
 After the varactor gates were made fast (gate bias 6 kOhm, bias filters 34 kOhm and 8 pF, segments 3 and 4 at 21
-and 26 um; see Design failures) the osc bench, now taking the mean of a rising and a falling ramp, gave at tt,
-slow and fast (`signoff sim signoff/jabfwd.toml osc --corner tt,slow,fast -j 3`, and start the same way, on the
-schematic of the commit that made the change):
+and 26 um; see Design failures), with the osc bench taking the mean of a rising and a falling ramp and carrying
+the top level's wire estimates on the tank, CI's run of commit 5e5a4bf (`bash .ci/run` on a clean clone, run F in
+the README) gave:
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
-| f_min_ghz | 7.576 | 7.506 | 7.592 | at most 7.68 |
-| f_max_ghz | 8.618 | 8.620 | 8.533 | at least 8.0 |
-| overlap_min_pct | 392 | 326 | 474 | at least 20 |
-| kvco_min_mhz_v | 339.1 | 325.0 | 344.0 | at least 300 |
-| kvco_max_mhz_v | 593.1 | 576.6 | 579.7 | at most 600 |
-| band_step_min_pct / band_step_pct | 0.50 / 0.88 | 0.55 / 1.00 | 0.44 / 0.73 | above 0.1 / about 0.7 |
-| pushing_mhz_v | -336 | -255 | -444 | about 100 |
-| drift_mv_c | 3.46 | 1.87 | 2.92 | 1.8 |
-| ramp_lag_mhz | 18.5 | 20.6 | 16.3 | |
-| swing_v, power_mw | 1.099, 2.53 | 1.059, 2.63 | 1.106, 2.53 | |
-| start_amp_min_v at -40 / 125 C | 0.401 / 0.460 | 0.308 / 0.408 | 0.462 / 0.482 | at least 0.1 |
+| f_min_ghz | 7.550 | 7.480 | 7.566 | at most 7.68 |
+| f_max_ghz | 8.581 | 8.583 | 8.497 | at least 8.0 |
+| overlap_min_pct | 393 | 327 | 474 | at least 20 |
+| kvco_min_mhz_v | 338.6 | 320.9 | 342.9 | at least 300 |
+| kvco_max_mhz_v | 587.8 | 573.2 | 575.7 | at most 600 |
+| band_step_min_pct / band_step_pct | 0.50 / 0.88 | 0.55 / 0.99 | 0.44 / 0.73 | above 0.1 / about 0.7 |
+| pushing_mhz_v | -328 | -248 | -436 | about 100 |
+| drift_mv_c | 3.45 | 1.85 | 2.91 | 1.8 |
+| ramp_lag_mhz | 18.4 | 20.5 | 16.3 | |
+| swing_v, power_mw | 1.095, 2.53 | 1.055, 2.63 | 1.102, 2.53 | |
+| start_amp_min_v at -40 / 125 C | 0.399 / 0.458 | 0.306 / 0.405 | 0.460 / 0.481 | at least 0.1 |
+
+The same change without the tank's wire estimates in the osc deck (`signoff sim signoff/jabfwd.toml osc --corner
+tt,slow,fast -j 3` on 396ca82) gave kvco 339.1 to 593.1, 325.0 to 576.6 and 344.0 to 579.7 MHz/V and f_min 7.576,
+7.506 and 7.592 GHz.
 
 The crossings below were not run again on this change. The rest of this section is from the schematic before it.
 
@@ -290,6 +294,9 @@ frequency) with arrays in V and Hz.
   prints half their largest difference as ramp_lag_mhz (18.5, 20.6 and 16.3 MHz at tt, slow and fast); the loop
   bench releases the dividers 12 ns after the start and holds each level 4 ns.
 - The osc bench loaded the tank with the first divider and the driver but not with the top level's wire estimates
-  on tp and tn (12 fF each, spice/jabfwd.spice), so the oscillator in the loop ran 16 to 18 MHz below the curve
-  the osc bench and the loop bench's held run gave at the same vctrl (loop notes), and every transistor loop run
-  started that far off frequency. The osc deck now reads those two estimates from the top level and carries them.
+  on tp and tn (12 fF each, spice/jabfwd.spice), while the oscillator in the loop ran 16 to 18 MHz below the curve
+  that the loop bench's held run gave at the same vctrl (loop notes). The osc deck now reads those two estimates
+  from the top level and carries them, which moved the held curve down by about 28 MHz; in CI's run F the
+  oscillator in the step run then ran 10 to 14 MHz above the held curve at tt and 14 to 23 MHz above at slow. The
+  wires are part of the IP and stay, but the rest of the offset comes from some other difference between the osc
+  deck and the loop's (the divider chain's own loads and wires are the next to check), not yet found.
