@@ -43,14 +43,14 @@ bench alone on d562cf0. The logic figures of run F match run D, the logic bench'
 | pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, F |
 | dead-zone gain ratio | ≥ 0.8 | 2.29 | 2.08 | 2.38 | pfdcp, schematic, F |
 | net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | 1.64 | -1.44 | 6.45 | pfdcp, schematic, F |
-| crossover at the centre Kvco (MHz) | 4 to 6 at tt | RUNG_FC | 4.89 | 5.19 | model, G (slow, fast: C) |
-| phase margin, lesser end of the Kvco range (deg) | ≥ 45 | RUNG_PM | 46.8 | 47.2 | model, G (slow, fast: C) |
-| reference spur at 240 MHz, largest Kvco (dBc) | ≤ -42 | RUNG_SPUR | -60.6 | -63.9 | model, G (slow: C, fast: E) |
-| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | RUNG_RJ | 0.48 | 0.51 | model, G (slow: C, fast: E) |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | RUNG_DJ (pending) | 3.78 (pending) | 3.31 (pending) | model, G (slow: C, fast: E) |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | RUNG_LOCK | 16.6 | 16.6 | model, G (slow, fast: C) |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | RUNG_DRIFT | 0.514 / 0.662 | 0.279 / 0.755 | model, G (slow, fast: C) |
-| band steps / lock losses during that ramp | 0 / 0 | RUNG_STEPS | 0 / 0 | 0 / 0 | model, G (slow, fast: C) |
+| crossover at the centre Kvco (MHz) | 4 to 6 at tt | 5.19 | 4.89 | 5.19 | model, G (slow, fast: C) |
+| phase margin, lesser end of the Kvco range (deg) | ≥ 45 | 47.0 | 46.8 | 47.2 | model, G (slow, fast: C) |
+| reference spur at 240 MHz, largest Kvco (dBc) | ≤ -42 | -60.9 | -60.6 | -63.9 | model, G (slow: C, fast: E) |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.47 | 0.48 | 0.51 | model, G (slow: C, fast: E) |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 2.20 (pending) | 3.78 (pending) | 3.31 (pending) | model, G (slow: C, fast: E) |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.6 | 16.6 | 16.6 | model, G (slow, fast: C) |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.410 / 0.753 | 0.514 / 0.662 | 0.279 / 0.755 | model, G (slow, fast: C) |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, G (slow, fast: C) |
 | loop locked (1 = yes) | 1 | 1 | 1 | RUNH_LOCKED | loop settling run, schematic, F (fast: H) |
 | static phase error in lock, fb after ref (ps) | | 0.93 | 4.79 | RUNH_STATIC | loop settling run, schematic, F (fast: H) |
 | first correction against the phase error (1 = yes) | 1 | 1 | 1 | RUNH_SIGN | loop step run, schematic, F (fast: H) |
