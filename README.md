@@ -51,13 +51,13 @@ bench alone on d562cf0. The logic figures of run F match run D, the logic bench'
 | lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.6 | 16.6 | 16.6 | model, G (slow, fast: C) |
 | lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.410 / 0.753 | 0.514 / 0.662 | 0.279 / 0.755 | model, G (slow, fast: C) |
 | band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, G (slow, fast: C) |
-| loop locked (1 = yes) | 1 | 1 | 1 | RUNH_LOCKED | loop settling run, schematic, F (fast: H) |
-| static phase error in lock, fb after ref (ps) | | 0.93 | 4.79 | RUNH_STATIC | loop settling run, schematic, F (fast: H) |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | RUNH_SIGN | loop step run, schematic, F (fast: H) |
-| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | RUNH_COUNT | loop step run, schematic, F (fast: H) |
-| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.3 | 23.5 | RUNH_POWER | loop step run, schematic, F (fast: H) |
-| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 112.9 (pending) | 103.6 (pending) | RUNH_GAP (pending) | loop step run and model, F (fast: H) |
-| the same model against the settling run's first 30 cycles (%) | | 12.8 | 17.7 | RUNH_SETTLEGAP | loop settling run and model, F (fast: H) |
+| loop locked (1 = yes) | 1 | 1 | 1 | 1 | loop settling run, schematic, F (fast: H) |
+| static phase error in lock, fb after ref (ps) | | 0.93 | 4.79 | 9.68 | loop settling run, schematic, F (fast: H) |
+| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, F (fast: H) |
+| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | 32.000 | loop step run, schematic, F (fast: H) |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.3 | 23.5 | 29.5 | loop step run, schematic, F (fast: H) |
+| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 112.9 (pending) | 103.6 (pending) | 101.1 (pending) | loop step run and model, F (fast: H) |
+| the same model against the settling run's first 30 cycles (%) | | 12.8 | 17.7 | 16.9 | loop settling run and model, F (fast: H) |
 | logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 19 / 1 | | | logic, model with stated values, F |
 | unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, F |
 | flow rows (the logic placed and routed) | | pending | | | not built |
