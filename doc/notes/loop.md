@@ -183,7 +183,9 @@ followed their first 30 cycles within 12.8 and 17.7 %, while against the step ru
 the step runs' oscillator now ran 10 to 23 MHz above the held curve, so their error swung to -75 ps at slow. At
 fast the comparison stopped the bench: the model's first error was 0.65 ps off the run's, over the 1 % of the
 step that the comparison allowed, though the model places its first edge only to its 1 ps time step. The
-comparison now allows the larger of the two.
+comparison now allows the larger of the two. The loop bench alone at fast on 7f4bfb0 (`signoff sim signoff/jabfwd.toml
+loop --corner fast`) then gave: locked, 9.68 ps of static error, the model within 16.9 % of the settling run and
+101.1 % of the step run, 29.5 mW, and 1948 and 1823 s of CPU for the step and settling runs.
 
 ## What broke
 
