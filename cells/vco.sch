@@ -158,7 +158,7 @@ T {varactor replica diode, adds its threshold to the tap} 460 1430 0 0 0 0.2 0.2
 C {sg13g2_pr/rppd.sym} 400 1560 0 0 {name=Rf0 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1530 0 0 {name=l87 lab=rg0}
 C {lab_pin.sym} 400 1590 0 0 {name=l88 lab=vg0}
-T {34 kOhm and 8 pF: the 0.5 MHz corner of 160 kOhm and 1 pF with the gates' 0.9 pF on vg, so vreg ripple stays off the gates, while the charge the gates bring at the tank's start or with a step of vctrl moves vg a fifth as far} 460 1550 0 0 0 0.2 0.2 {}
+T {about 34 kOhm and 8 pF: the corner of 160 kOhm and 1 pF with the gates' estimated 0.9 pF on vg, so vreg ripple stays off the gates, while the charge the gates bring at the tank's start or with a step of vctrl moves vg a fifth as far} 460 1550 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1680 0 0 {name=Cf0 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1650 0 0 {name=l89 lab=vg0}
 C {lab_pin.sym} 400 1710 0 0 {name=l90 lab=vss}
@@ -278,7 +278,7 @@ T {gate coupling, about 5 times the segment} 1060 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 120 0 0 {name=Rgp0 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 90 0 0 {name=l173 lab=vg0}
 C {lab_pin.sym} 1000 150 0 0 {name=l174 lab=gp0}
-T {6 kOhm: the gate settles in about 3 ns, and the tank loses about 7 % of its Q} 1060 110 0 0 0 0.2 0.2 {}
+T {about 6 kOhm: a step of vctrl makes 95 % of its frequency move in 4 ns (20 kOhm: 90 %, the rest over 40 ns), for 4.5 % less swing at tt} 1060 110 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 240 0 0 {name=MVp0 l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 210 0 0 {name=l175 lab=vctrl}
 C {lab_pin.sym} 980 240 0 0 {name=l176 lab=gp0}
@@ -348,7 +348,7 @@ C {sg13g2_pr/rppd.sym} 1000 2280 0 0 {name=Rgp3 w=0.5e-6 l=11.5u model=rppd body
 C {lab_pin.sym} 1000 2250 0 0 {name=l221 lab=vg3}
 C {lab_pin.sym} 1000 2310 0 0 {name=l222 lab=gp3}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2400 0 0 {name=MVp3 l=0.3u w=21u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-T {segments 3 and 4 at 21 and 26 um: with the gates settling in 3 ns the ramp no longer hides their slope, which reached 660 MHz/V at 0.78 V in band 15 at 30 um} 1060 2390 0 0 0 0.2 0.2 {}
+T {segments 3 and 4 at 21 and 26 um: with the gates fast the ramp no longer hides their slope, which reached 664 MHz/V at 0.78 V in band 15 at tt at 24 and 30 um} 1060 2390 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 2370 0 0 {name=l223 lab=vf}
 C {lab_pin.sym} 980 2400 0 0 {name=l224 lab=gp3}
 C {lab_pin.sym} 1020 2430 0 0 {name=l225 lab=vf}

@@ -27,8 +27,8 @@ the operating point is solved at -40 C.
 | 0 | 24 | vctrl | 0.17 |
 | 1 | 22 | vctrl | 0.36 |
 | 2 | 22 | vf | 0.55 |
-| 3 | 24 | vf | 0.74 |
-| 4 | 30 | vf | 0.93 |
+| 3 | 21 | vf | 0.74 |
+| 4 | 26 | vf | 0.93 |
 
 The bank has four binary bits. Each bit is a pair of cap_cmim from tp and tn to an NMOS switch across the pair.
 The switch gate comes from an inverter on vreg, so a set bit opens its switch and the frequency rises with the band
@@ -74,10 +74,10 @@ so Q does not fall with temperature in this model.
 | MNp, MPr, MPr0 to MPr4 | 24 um / 4 um, 2 um / 2 um (m = 10 and 1) | 2 uA into each replica |
 | Rb0 to Rb4 (rppd) | 0.5 um x 769 um, 400 kOhm | DC path of the replica nodes |
 | MR0 to MR4 (sg13_lv_nmos, rfmode=1) | 2 um / 0.3 um | diode-connected varactor replicas |
-| Rf0 to Rf4, Cf0 to Cf4 | 160 kOhm (0.5 um x 308 um), 26 um x 26 um | 1 MHz filters of the bias nodes |
+| Rf0 to Rf4, Cf0 to Cf4 | about 34 kOhm (0.5 um x 66.2 um, scaled from 308 um for 160 kOhm), 73 um x 73 um (8 pF; 26,600 um2 for the five) | filters of the bias nodes, corner estimated at 0.5 MHz with the gates on the node |
 | MVp0 to MVn4 (sg13_lv_nmos, rfmode=1) | as in the segment table, 0.3 um, about 5 um a finger | varactor segments |
-| Ccp0 to Ccn4 (cap_cmim) | 14.6 to 17.0 um square, about 5 times the segment | gate coupling |
-| Rgp0 to Rgn4 (rppd) | 20 kOhm | gate bias |
+| Ccp0 to Ccn4 (cap_cmim) | 14.3 to 15.9 um square, about 5 times the segment | gate coupling |
+| Rgp0 to Rgn4 (rppd) | about 6 kOhm (0.5 um x 11.5 um, scaled from 38.3 um for 20 kOhm) | gate bias |
 | Cbp0..3, Cbn0..3 (cap_cmim) | units of 4.3 um x 4.3 um, m = 1, 2, 4, 8 (bit 0 is 4.43 um) | bank |
 | MS0..3 | 28 um / 0.13 um per unit | bank switches |
 | MDp, MDn | 0.5 um / 0.13 um | switch node pull-downs |
