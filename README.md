@@ -18,6 +18,18 @@ oscillator and one for the reference and feedback paths.
             └─► ldo ──► vregd 1.0 V (refbuf, cml2cmos, tspc2, div4)   bias ──► every analog block
 ```
 
+## Getting started
+
+On a fresh machine with the tools listed under Tools, two commands do all the set-up and the main job:
+
+```
+bash .ci/run           # installs what is missing, builds the netlists, runs make test (pytest, then signoff run)
+make loop CORNER=tt    # the whole transistor loop at typical, started near lock with a phase error
+```
+
+`make test` is the test command that CI calls. Its last line comes from `signoff`, and only SIGNOFF PASS is
+signed off.
+
 ## Results
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
