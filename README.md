@@ -27,8 +27,8 @@ bash .ci/run           # installs what is missing, builds the netlists, runs mak
 make loop CORNER=tt    # the whole transistor loop at typical, started near lock with a phase error
 ```
 
-`make test` is the test command that CI calls. Its last line comes from `signoff`, and only SIGNOFF PASS is
-signed off.
+`make test` is the test command that CI calls. The verdict is the last line that `signoff run` prints, and only
+SIGNOFF PASS is signed off.
 
 ## Results
 
