@@ -45,6 +45,7 @@ def main():
     if not image.is_file():
         raise BenchError("iverilog wrote no image")
     unknown = 0
+    misses = []
     for scenario in reset.CHECKS:
         output, _ = tool(folder, f"vvp_{scenario}", ["vvp", "-n", image.name, f"+scenario={scenario}"])
         try:
@@ -54,6 +55,10 @@ def main():
         count = reset.unknown_bits(vectors)
         print(f"{scenario}_unknown_outputs = {count}")
         unknown += count
+        misses += reset.handshake_misses(vectors, scenario)
+    for miss in misses:
+        print(f"handshake miss: {miss}")
+    print(f"handshake_failures = {len(misses)}")
 
     # SYNTHESIS
     script = f"read_slang {RTL}; synth -top jabfwd_ctrl"
@@ -70,6 +75,8 @@ def main():
 
     print(f"synth_cells = {cells}")
     print(f"unknown_outputs = {unknown}")
+    if misses:
+        raise BenchError(f"{len(misses)} handshake checks failed after reset")
 
 
 if __name__ == "__main__":

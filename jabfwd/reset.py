@@ -4,7 +4,19 @@ WIDTH = 20  # cfg_ack, cfg_rdata, ldo_en, vco_en, cp_en, preset, win_sel, band, 
 CHECKS = {
     "driven": ["in_reset", "release", "run", "read"],
     "x_inputs": ["in_reset", "release", "run"],
+    "request_held": ["in_reset", "release", "run"],
+    "request_edge1": ["in_reset", "release", "run"],
+    "request_edge2": ["in_reset", "release", "run"],
+    "request_edge3": ["in_reset", "release", "run"],
+    "request_edge4": ["in_reset", "release", "run"],
 }
+
+# The request runs carry a write of 0x84 (enable 0) through reset. A request that reaches the logic
+# before it has synchronised one must be acknowledged without the write; a later one is served and
+# turns the PLL off. Each gives cfg_ack, cfg_rdata and ldo_en at the run checkpoint.
+WRITE = 0x84
+SERVED = {"request_held": False, "request_edge1": False, "request_edge2": False,
+          "request_edge3": True, "request_edge4": True}
 
 LINE = re.compile(r"^check (\w+) ([01xzXZ]+)$")
 
@@ -66,3 +78,24 @@ def latches(log):
     """Latch cells left in the last statistics of a Yosys log."""
     section = log.rsplit("Printing statistics", 1)[-1]
     return sum(int(count) for count in re.findall(r"^\s*(\d+)\s+\$_?\w*DLATCH\w*", section, re.M))
+
+
+def handshake_misses(vectors, scenario):
+    """Failed handshake checks of a request run at its run checkpoint, as sentences."""
+    if scenario not in SERVED:
+        return []
+    bits = vectors[f"{scenario}_run"]
+    if any(bit in "xzXZ" for bit in bits[:10]):
+        return [f"{scenario}: cfg_ack, cfg_rdata or ldo_en unknown ({bits[:10]})"]
+    ack, rdata, ldo_en = int(bits[0]), int(bits[1:9], 2), int(bits[9])
+    request = 1 if scenario == "request_held" else 0
+    misses = []
+    if ack != request:
+        misses.append(f"{scenario}: cfg_ack {ack} left unequal to cfg_req {request}")
+    if SERVED[scenario]:
+        if rdata != WRITE or ldo_en:
+            misses.append(f"{scenario}: the request was not served (cfg_rdata {rdata:#04x}, ldo_en {ldo_en})")
+    elif rdata != 0 or not ldo_en:
+        misses.append(f"{scenario}: a request made before the logic could see it was served "
+                      f"(cfg_rdata {rdata:#04x}, ldo_en {ldo_en})")
+    return misses

@@ -11,7 +11,9 @@ module jabfwd_ctrl #(
   parameter int DRAIN_LIMIT   = 16,   // clk for a count to stand still after its window
   parameter int CHECK_STEPS   = 4,    // band steps allowed to the calibration window
   parameter int LOCK_LIMIT    = 32,   // lock windows allowed to declare lock
-  parameter int HOLDOFF       = 2,    // lock windows ignored after a tracker step
+  parameter int HOLDOFF       = 2,    // lock windows ignored after a tracker step or a reference outage
+  parameter int QUIET_LIMIT   = 16,   // fb4 cycles without a clk heartbeat before the reference counts as lost
+  parameter int CFG_SETTLE    = 3,    // clk after reset in which cfg_ack follows the request unserved
   parameter int SEARCH_WINDOW = 128,  // reset value of the search window register
   parameter int LOCK_WINDOW   = 32    // reset value of the lock window register
 ) (
@@ -72,9 +74,14 @@ module jabfwd_ctrl #(
   logic                  drift_flag;
   logic [3:0]            band_q;
   logic                  lock_q;
+  logic                  cp_en_q;
+  logic                  relock;         // locking again after a loss in track
+  logic                  reference_lost; // fb4 domain
+  logic                  lost_s;         // reference_lost in the clk domain
   state_t                state;
   logic [COUNT_BITS-1:0] last_count;
   logic                  serving;
+  logic [1:0]            cfg_settle;
   logic                  loss_event;
   logic [7:0]            read_value;
 
@@ -167,6 +174,47 @@ module jabfwd_ctrl #(
       fall_last   <= fall_sample;
     end
 
+  // REFERENCE WATCHDOG (fb4 domain)
+  // clk toggles a heartbeat. Once 16 fb4 cycles pass without a change of its synchronised
+  // copy while vco_en is high, reference_lost is set; it gates cp_en and lock at the outputs,
+  // since nothing in the clk domain runs then. It clears only after the clk domain has seen
+  // it and the heartbeat is back, so that the sequencer always learns of an outage.
+  logic       heartbeat;
+  logic [2:0] beat_sync;
+  logic [1:0] vco_sync, seen_sync;
+  logic [4:0] quiet;
+
+  always_ff @(posedge clk or negedge clk_rst_n)
+    if (!clk_rst_n) heartbeat <= 1'b0;
+    else            heartbeat <= ~heartbeat;
+
+  always_ff @(posedge fb4 or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      beat_sync      <= '0;
+      vco_sync       <= '0;
+      seen_sync      <= '0;
+      quiet          <= '0;
+      reference_lost <= 1'b0;
+    end else begin
+      beat_sync <= {beat_sync[1:0], heartbeat};
+      vco_sync  <= {vco_sync[0], vco_en};
+      seen_sync <= {seen_sync[0], lost_s};
+      if (beat_sync[2] != beat_sync[1]) quiet <= '0;
+      else if (quiet != 5'(QUIET_LIMIT))  quiet <= quiet + 1'b1;
+      if (vco_sync[1] && quiet == 5'(QUIET_LIMIT - 1) && beat_sync[2] == beat_sync[1])
+        reference_lost <= 1'b1;
+      else if (seen_sync[1] && quiet < 5'd4)
+        reference_lost <= 1'b0;
+    end
+
+  logic [1:0] lost_sync;
+
+  always_ff @(posedge clk or negedge clk_rst_n)
+    if (!clk_rst_n) lost_sync <= 2'b00;
+    else            lost_sync <= {lost_sync[0], reference_lost};
+
+  assign lost_s = lost_sync[1];
+
   // MEASUREMENT
   meas_t                 meas;
   logic                  meas_start;
@@ -192,7 +240,7 @@ module jabfwd_ctrl #(
     end else begin
       meas_done <= 1'b0;
       meas_fail <= 1'b0;
-      if (!enable) begin
+      if (!enable || lost_s) begin
         meas        <= M_IDLE;
         count_clear <= 1'b0;
         window_en   <= 1'b0;
@@ -246,7 +294,7 @@ module jabfwd_ctrl #(
     case (cfg_addr)
       4'h0:    read_value = {override_band, 1'b0, tracker_en, override, enable};
       4'h1:    read_value = {4'b0, band};
-      4'h2:    read_value = {2'b0, lo_s, hi_s, drift_flag, cal_fail, sticky_loss, lock_q};
+      4'h2:    read_value = {1'b0, lost_s, lo_s, hi_s, drift_flag, cal_fail, sticky_loss, lock_q};
       4'h3:    read_value = count_low;
       4'h4:    read_value = count_high;
       4'h5:    read_value = search_window;
@@ -263,6 +311,7 @@ module jabfwd_ctrl #(
       cfg_ack       <= 1'b0;
       cfg_rdata     <= 8'h00;
       serving       <= 1'b0;
+      cfg_settle    <= '0;
       enable        <= 1'b1;
       override      <= 1'b0;
       tracker_en    <= 1'b1;
@@ -271,9 +320,12 @@ module jabfwd_ctrl #(
       lock_window   <= 8'(LOCK_WINDOW);
       sticky_loss   <= 1'b0;
     end else begin
-      if (loss_event) sticky_loss <= 1'b1;
-
-      if (serving) begin
+      // A request held through reset reaches req_s two cycles late, so it is taken
+      // as already served.
+      if (cfg_settle != 2'(CFG_SETTLE)) begin
+        cfg_settle <= cfg_settle + 1'b1;
+        cfg_ack    <= req_s;
+      end else if (serving) begin
         cfg_rdata <= read_value;
         cfg_ack   <= ~cfg_ack;
         serving   <= 1'b0;
@@ -282,12 +334,15 @@ module jabfwd_ctrl #(
         if (cfg_we)
           case (cfg_addr)
             4'h0: {override_band, tracker_en, override, enable} <= {cfg_wdata[7:4], cfg_wdata[2:0]};
-            4'h2: if (cfg_wdata[1]) sticky_loss <= 1'b0;
+            4'h2: if (cfg_wdata[1] && !loss_event) sticky_loss <= 1'b0;
             4'h5: search_window <= (cfg_wdata < 8'd8) ? 8'd8 : cfg_wdata;
             4'h6: lock_window   <= (cfg_wdata < 8'd8) ? 8'd8 : cfg_wdata;
             default: ;
           endcase
       end
+
+      // set wins over a clear in the same cycle
+      if (loss_event) sticky_loss <= 1'b1;
     end
 
   // SEQUENCER
@@ -296,6 +351,8 @@ module jabfwd_ctrl #(
   logic signed [1:0]     last_step;      // +1 up, -1 down, 0 none
   logic [2:0]            steps;
   logic                  skip_check;
+  logic                  final_try;      // the one band tried after a reversal
+  logic                  resume;         // restart the lock windows after an outage
   logic [1:0]            compare_phase;
   logic [1:0][3:0]       compare_band;
   logic [1:0][COUNT_BITS-1:0] compare_error;
@@ -328,10 +385,14 @@ module jabfwd_ctrl #(
   endfunction
 
   logic [COUNT_BITS:0] known_low, known_high;
-  logic [3:0]          chosen;
+  logic                keep_upper;
+  logic [3:0]          far_band;
+  logic                far_valid;
   assign known_low  = known_count(compare_band[0]);
   assign known_high = known_count(compare_band[1]);
-  assign chosen     = (compare_error[1] < compare_error[0]) ? compare_band[1] : compare_band[0];
+  assign keep_upper = compare_error[1] < compare_error[0];
+  assign far_band   = keep_upper ? compare_band[1] + 1'b1 : compare_band[0] - 1'b1;
+  assign far_valid  = keep_upper ? compare_band[1] != 4'd15 : compare_band[0] != 4'd0;
 
   always_ff @(posedge clk or negedge clk_rst_n)
     if (!clk_rst_n) begin
@@ -339,7 +400,7 @@ module jabfwd_ctrl #(
       timer         <= '0;
       ldo_en        <= 1'b0;
       vco_en        <= 1'b0;
-      cp_en         <= 1'b0;
+      cp_en_q       <= 1'b0;
       preset        <= 1'b1;
       win_sel       <= 1'b1;
       band_q        <= 4'd8;
@@ -350,6 +411,9 @@ module jabfwd_ctrl #(
       last_step     <= 2'sd0;
       steps         <= '0;
       skip_check    <= 1'b0;
+      final_try     <= 1'b0;
+      resume        <= 1'b0;
+      relock        <= 1'b0;
       compare_phase <= '0;
       compare_band  <= '0;
       compare_error <= '0;
@@ -377,11 +441,41 @@ module jabfwd_ctrl #(
         state      <= S_OFF;
         ldo_en     <= 1'b0;
         vco_en     <= 1'b0;
-        cp_en      <= 1'b0;
+        cp_en_q    <= 1'b0;
         preset     <= 1'b1;
         win_sel    <= 1'b1;
         lock_q     <= 1'b0;
         drift_flag <= 1'b0;
+        relock     <= 1'b0;
+        resume     <= 1'b0;
+      end else if (lost_s) begin
+
+        // REFERENCE OUTAGE
+        // clk has just come back. A calibration that the outage cut is started again from the
+        // search, with vctrl first returned to vmid. Lock detection starts again once the outage
+        // has cleared, and the tracker ignores the first windows while the loop re-acquires.
+        case (state)
+          S_SEARCH, S_ACQUIRE, S_CHECK, S_COMPARE: begin
+            state   <= S_VCO;
+            timer   <= 8'(VCO_WAIT - PRESET_SETTLE);
+            cp_en_q <= 1'b0;
+            preset  <= 1'b1;
+            win_sel <= 1'b1;
+          end
+          S_LOCKING, S_TRACK: begin
+            state      <= S_LOCKING;
+            lock_q     <= 1'b0;
+            windows    <= '0;
+            good_run   <= '0;
+            holdoff    <= 2'(HOLDOFF);
+            resume     <= 1'b1;
+            if (state == S_TRACK) begin
+              relock     <= 1'b1;
+              loss_event <= 1'b1;
+            end
+          end
+          default: ;
+        endcase
       end else begin
         case (state)
 
@@ -409,10 +503,12 @@ module jabfwd_ctrl #(
               steps       <= '0;
               last_step   <= 2'sd0;
               trial_valid <= '0;
+              final_try   <= 1'b0;
+              relock      <= 1'b0;
               if (override) begin
                 state      <= S_ACQUIRE;
                 skip_check <= 1'b1;
-                cp_en      <= 1'b1;
+                cp_en_q    <= 1'b1;
               end else begin
                 state       <= S_SEARCH;
                 skip_check  <= 1'b0;
@@ -443,7 +539,7 @@ module jabfwd_ctrl #(
               if (trial[0]) begin
                 state <= S_ACQUIRE;
                 timer <= '0;
-                cp_en <= 1'b1;
+                cp_en_q <= 1'b1;
                 if (meas_count > search_target) band_q <= band_q & ~trial;
               end else begin
                 trial       <= trial >> 1;
@@ -455,7 +551,7 @@ module jabfwd_ctrl #(
             end
 
           // ACQUISITION
-          // Preset stays high for PRESET_HOLD cycles after cp_en rises, because the pump sinks
+          // Preset stays high for PRESET_HOLD cycles after cp_en_q rises, because the pump sinks
           // while its replica loop settles after enable. A band step enters with the timer
           // already past the hold, so preset stays low.
           S_ACQUIRE: begin
@@ -492,8 +588,11 @@ module jabfwd_ctrl #(
               meas_length <= lock_window;
               hi_held     <= 1'b1;
               lo_held     <= 1'b1;
+            end else if (final_try) begin
+              state    <= S_FAIL;
+              cal_fail <= 1'b1;
             end else if ((hi_s && last_step == -2'sd1) || (lo_s && last_step == 2'sd1)) begin
-              // Reversal: choose between the band just left and this one by their counts at vmid
+              // Reversal: neither band holds vctrl inside the window
               state            <= S_COMPARE;
               compare_phase    <= 2'd0;
               compare_band[0]  <= hi_s ? band_q : band_q - 1'b1;
@@ -510,12 +609,15 @@ module jabfwd_ctrl #(
             end
 
           // REVERSAL COMPARE
-          // Phase 0 and 1 count the lower and upper band at vmid where the search did not,
-          // phase 2 keeps the band whose count lies nearer 2W (the lower one on a tie).
+          // Phase 0 and 1 count the lower and upper band at vmid where the search did not.
+          // Phase 2 keeps the band whose count lies nearer 2W (the lower one on a tie) and
+          // tries its neighbour away from the other band once, since a band table out of
+          // order can hide the right band there. That try is checked once more, and ends in
+          // fail unless vctrl lies inside the window.
           S_COMPARE:
             case (compare_phase)
               2'd0, 2'd1:
-                if (meas_fail) begin
+                if (meas_fail || (meas_done && meas_count == '0)) begin
                   state    <= S_FAIL;
                   cal_fail <= 1'b1;
                 end else if (meas_done) begin
@@ -529,37 +631,49 @@ module jabfwd_ctrl #(
                     compare_error[1] <= distance(known_high[COUNT_BITS-1:0], search_target);
                     compare_phase    <= 2'd2;
                   end else begin
-                    cp_en       <= 1'b0;
+                    cp_en_q     <= 1'b0;
                     preset      <= 1'b1;
                     band_q      <= compare_band[compare_phase[0]];
                     meas_start  <= 1'b1;
-                    meas_settle <= cp_en ? 8'(PRESET_SETTLE) : 8'(SETTLE);
+                    meas_settle <= cp_en_q ? 8'(PRESET_SETTLE) : 8'(SETTLE);
                     meas_length <= search_window;
                   end
                 end
-              default: begin
-                state      <= S_ACQUIRE;
-                skip_check <= 1'b1;
-                band_q     <= chosen;
-                if (!cp_en) begin
-                  timer <= '0;
-                  cp_en <= 1'b1;
-                end else if (chosen != band_q) begin
-                  timer <= 8'(PRESET_HOLD);
+              default:
+                if (!far_valid) begin
+                  state    <= S_FAIL;
+                  cal_fail <= 1'b1;
                 end else begin
-                  timer <= 8'(PRESET_HOLD + ACQUIRE_WAIT - 1);
+                  state     <= S_ACQUIRE;
+                  final_try <= 1'b1;
+                  band_q    <= far_band;
+                  if (!cp_en_q) begin
+                    timer   <= '0;
+                    cp_en_q <= 1'b1;
+                  end else begin
+                    timer <= 8'(PRESET_HOLD);
+                  end
                 end
-              end
             endcase
 
           // LOCK DETECTION AND TRACKING
+          // A dead oscillator (drain time-out or a count of 0) ends in fail, and counts as a
+          // loss when it comes in track.
           S_LOCKING, S_TRACK: begin
             hi_held <= hi_held & hi_s;
             lo_held <= lo_held & lo_s;
-            if (meas_fail) begin
-              state    <= S_FAIL;
-              cal_fail <= 1'b1;
-              lock_q   <= 1'b0;
+            if (resume) begin
+              resume      <= 1'b0;
+              meas_start  <= 1'b1;
+              meas_settle <= 8'(GAP);
+              meas_length <= lock_window;
+              hi_held     <= 1'b1;
+              lo_held     <= 1'b1;
+            end else if (meas_fail || (meas_done && meas_count == '0)) begin
+              state      <= S_FAIL;
+              cal_fail   <= 1'b1;
+              lock_q     <= 1'b0;
+              loss_event <= state == S_TRACK;
             end else if (meas_done) begin
               meas_start  <= 1'b1;
               meas_settle <= 8'(GAP);
@@ -586,12 +700,15 @@ module jabfwd_ctrl #(
               if (state == S_LOCKING) begin
                 windows  <= windows + 1'b1;
                 good_run <= (lock_error <= 1 && !hi_held && !lo_held) ? good_run + 1'b1 : '0;
+                // The window limit holds for the first lock after calibration only. After a
+                // loss the pump stays on and the tracker waits for the link.
                 if (lock_error <= 1 && !hi_held && !lo_held && good_run == 3'd3) begin
                   state   <= S_TRACK;
                   lock_q  <= 1'b1;
+                  relock  <= 1'b0;
                   bad_run <= '0;
                   out_run <= '0;
-                end else if (windows == 6'(LOCK_LIMIT - 1)) begin
+                end else if (!relock && windows == 6'(LOCK_LIMIT - 1)) begin
                   state    <= S_FAIL;
                   cal_fail <= 1'b1;
                 end
@@ -601,6 +718,7 @@ module jabfwd_ctrl #(
                 if ((lock_error > 2 && bad_run == 2'd1) || ((hi_held || lo_held) && out_run == 2'd1)) begin
                   state      <= S_LOCKING;
                   lock_q     <= 1'b0;
+                  relock     <= 1'b1;
                   loss_event <= 1'b1;
                   windows    <= '0;
                   good_run   <= '0;
@@ -610,9 +728,10 @@ module jabfwd_ctrl #(
           end
 
           S_FAIL: begin
-            lock_q <= 1'b0;
-            cp_en  <= 1'b0;
-            preset <= 1'b1;
+            lock_q  <= 1'b0;
+            cp_en_q <= 1'b0;
+            preset  <= 1'b1;
+            relock  <= 1'b0;
           end
 
           default: begin
@@ -624,8 +743,10 @@ module jabfwd_ctrl #(
     end
 
   // OUTPUTS
-  assign band = override ? override_band : band_q;
-  assign lock = lock_q;
-  assign flag = cal_fail | drift_flag;
+  // reference_lost is an fb4 register, so these gates act while clk is stopped
+  assign band  = override ? override_band : band_q;
+  assign cp_en = cp_en_q & ~reference_lost;
+  assign lock  = lock_q & ~reference_lost;
+  assign flag  = cal_fail | drift_flag | relock | reference_lost;
 
 endmodule

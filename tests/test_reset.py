@@ -71,3 +71,42 @@ def test_latch_is_counted():
 def test_log_without_statistics_fails():
     with pytest.raises(ValueError):
         reset.synth_cells("ERROR: Module `jabfwd_ctrl' not found!\n")
+
+
+# REQUEST HELD THROUGH RESET
+
+def run_vector(ack, rdata, ldo_en):
+    return f"{ack}{rdata:08b}{ldo_en}" + "0" * 10
+
+
+def test_held_request_left_unserved_passes():
+    vectors = {"request_held_run": run_vector(1, 0x00, 1)}
+    assert reset.handshake_misses(vectors, "request_held") == []
+
+
+def test_held_request_served_fails():
+    vectors = {"request_held_run": run_vector(1, 0x84, 0)}
+    assert len(reset.handshake_misses(vectors, "request_held")) == 1
+
+
+def test_late_toggle_served_passes_and_early_one_absorbed():
+    assert reset.handshake_misses({"request_edge3_run": run_vector(0, 0x84, 0)}, "request_edge3") == []
+    assert reset.handshake_misses({"request_edge1_run": run_vector(0, 0x00, 1)}, "request_edge1") == []
+
+
+def test_served_and_unserved_swapped_fail():
+    assert reset.handshake_misses({"request_edge1_run": run_vector(0, 0x84, 0)}, "request_edge1")
+    assert reset.handshake_misses({"request_edge4_run": run_vector(0, 0x00, 1)}, "request_edge4")
+
+
+def test_acknowledge_left_pending_fails():
+    assert reset.handshake_misses({"request_edge4_run": run_vector(1, 0x84, 0)}, "request_edge4")
+
+
+def test_unknown_handshake_bits_fail():
+    vectors = {"request_held_run": "x" + "0" * 8 + "1" + "0" * 10}
+    assert reset.handshake_misses(vectors, "request_held")
+
+
+def test_other_scenarios_have_no_handshake_check():
+    assert reset.handshake_misses({"driven_run": "0" * 20}, "driven") == []

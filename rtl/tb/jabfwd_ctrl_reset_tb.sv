@@ -1,4 +1,4 @@
-// Four-state reset check of jabfwd_ctrl, run once with every input driven and once with unknown inputs.
+// Four-state reset check of jabfwd_ctrl with driven inputs, unknown inputs and a request pending through reset.
 `timescale 1ns / 1ps
 
 module jabfwd_ctrl_reset_tb;
@@ -85,6 +85,31 @@ module jabfwd_ctrl_reset_tb;
       {cfg_we, cfg_addr, cfg_wdata} = '0;
       fb4_run = 1'b1;
       cycles(1500);
+      report("run");
+    end else if (scenario.substr(0, 7) == "request_") begin
+      // cfg_req is high through reset with a write of enable 0 on the bus. It stays high
+      // (held) or falls just after the given clk edge from the release of rst_n (edge1 to
+      // edge4). A request made before the logic has synchronised it is acknowledged unserved.
+      int toggle_edge;
+      toggle_edge = 0;
+      if (scenario != "request_held" && $sscanf(scenario, "request_edge%d", toggle_edge) != 1) begin
+        $display("no scenario %s", scenario);
+        $finish(0);
+      end
+      {clk, fb4, link_idle, hi, lo} = 5'b00100;
+      {cfg_req, cfg_we, cfg_addr, cfg_wdata} = {1'b1, 1'b1, 4'h0, 8'h84};
+      clk_run = 1'b1;
+      fb4_run = 1'b1;
+      cycles(10);
+      report("in_reset");
+      @(negedge clk) rst_n = 1'b1;
+      for (int edge_count = 1; edge_count <= 4; edge_count++) begin
+        @(posedge clk);
+        if (edge_count == toggle_edge) #1 cfg_req = 1'b0;
+      end
+      cycles(1);
+      report("release");
+      cycles(200);
       report("run");
     end else begin
       $display("no scenario %s", scenario);

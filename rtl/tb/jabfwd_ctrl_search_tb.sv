@@ -25,18 +25,25 @@ module jabfwd_ctrl_search_tb;
   // target is 1. With the pump on and preset low, vctrl settles to the band's lock voltage
   // within the pump's 0.2 to 0.9 V.
   real target = 1.0, krel = 0.0375, inward = 0.010, v = VMID, phase = 0.0;
-  bit  dead = 0;
+  bit  dead = 0, swapped = 0, clk_stop = 0;
   int  failures = 0, cases = 0;
 
+  // With swapped set, bands 7 and 8 trade places in the table
+  function automatic int position(input int which);
+    if (swapped && which == 7) return 8;
+    if (swapped && which == 8) return 7;
+    return which;
+  endfunction
+
   function automatic real ratio_at(input int which, input real vctrl);
-    return (1.0 + STEP * (which - 8)) * (1.0 + krel * (vctrl - VMID)) / target;
+    return (1.0 + STEP * (position(which) - 8)) * (1.0 + krel * (vctrl - VMID)) / target;
   endfunction
 
   function automatic real lock_voltage(input int which);
-    return VMID + (target / (1.0 + STEP * (which - 8)) - 1.0) / krel;
+    return VMID + (target / (1.0 + STEP * (position(which) - 8)) - 1.0) / krel;
   endfunction
 
-  always #CLK_HALF clk = ~clk;
+  always #CLK_HALF if (!clk_stop) clk = ~clk;
 
   always #1 begin
     real goal;
@@ -131,6 +138,26 @@ module jabfwd_ctrl_search_tb;
       fail($sformatf("search ended on band %0d, ideal %0d", search_band, ideal_band()));
   endtask
 
+  // A band whose lock voltage lies inside the calibration window as the comparators see it
+  function automatic bit band_in_window();
+    for (int candidate = 0; candidate < 16; candidate++)
+      if (lock_voltage(candidate) > 0.39 + inward && lock_voltage(candidate) < 0.65 - inward) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // After a reversal the check ends on a band inside the window, or in fail when there is none
+  task automatic expect_window();
+    cases++;
+    settle(LOCK_LIMIT + 200);
+    if (band_in_window()) begin
+      if (!lock || lock_at > LOCK_LIMIT) fail($sformatf("no lock within %0d clk (lock at %0d)", LOCK_LIMIT, lock_at));
+      else if (lock_voltage(band) < 0.39 + inward || lock_voltage(band) > 0.65 - inward)
+        fail($sformatf("locked on band %0d with vctrl %.3f V, outside the window", band, lock_voltage(band)));
+    end else if (lock || !flag || !dut.cal_fail) begin
+      fail($sformatf("no band inside the window, but lock %b flag %b", lock, flag));
+    end
+  endtask
+
   // REGISTER ACCESS
   task automatic access(input bit write, input logic [3:0] address, input logic [7:0] data,
                         output logic [7:0] value);
@@ -174,49 +201,43 @@ module jabfwd_ctrl_search_tb;
     end
     $display("dr2 cases=%0d failures=%0d worst_lock_clk=%0d", cases, failures, worst_lock);
 
-    // Reversal: a band step wider than the window (200 MHz/V) must not hunt, and keeps the
-    // band whose lock voltage lies nearer vmid
+    // Reversal: a band step wider than the window (200 MHz/V) must not hunt. It locks on a
+    // band inside the window, or ends in fail when no band lies there.
     krel = 0.025;
     inward = 0.010;
     worst_lock = 0;
     for (int index = 0; index <= 28; index++) begin
       start(1.0 + 0.00025 * index, 0.0);
-      expect_lock();
-      if (lock_at > worst_lock) worst_lock = lock_at;
-      if (compares > 0) begin
-        reversals++;
-        // The counts decide to one count, 1/256 of the frequency
-        nearest = abs(lock_voltage(band) - VMID) - 1.0 / (256.0 * krel);
-        if (abs(lock_voltage(band + 1) - VMID) < nearest || abs(lock_voltage(band - 1) - VMID) < nearest) begin
-          wrong_choice++;
-          fail($sformatf("kept band %0d with vctrl %.3f V", band, lock_voltage(band)));
-        end
-      end
-      if (steps > 3) fail($sformatf("%0d band steps in the check", steps));
+      expect_window();
+      if (lock && lock_at > worst_lock) worst_lock = lock_at;
+      if (compares > 0) reversals++;
+      if (steps > 4) fail($sformatf("%0d band changes in the check", steps));
     end
-    $display("reversal cases=%0d failures=%0d reversals=%0d wrong_choice=%0d worst_lock_clk=%0d", cases, failures, reversals, wrong_choice, worst_lock);
+    $display("reversal cases=%0d failures=%0d reversals=%0d worst_lock_clk=%0d", cases, failures, reversals, worst_lock);
 
-    // Reversal choice: a window only 20 mV wide makes every target reverse, and most cases
-    // have one band clearly nearer vmid than the other
+    // A window only 20 mV wide makes most targets reverse
     krel = 0.0375;
     inward = 0.120;
     worst_lock = 0;
     reversals = 0;
-    wrong_choice = 0;
     for (int index = 0; index <= 20; index++) begin
       start(1.0 + 0.00035 * index, 0.0);
-      expect_lock();
-      if (lock_at > worst_lock) worst_lock = lock_at;
-      if (compares > 0) begin
-        reversals++;
-        nearest = abs(lock_voltage(band) - VMID) - 1.0 / (256.0 * krel);
-        if (abs(lock_voltage(band + 1) - VMID) < nearest || abs(lock_voltage(band - 1) - VMID) < nearest) begin
-          wrong_choice++;
-          fail($sformatf("kept band %0d with vctrl %.3f V", band, lock_voltage(band)));
-        end
-      end
+      expect_window();
+      if (lock && lock_at > worst_lock) worst_lock = lock_at;
+      if (compares > 0) reversals++;
     end
-    $display("narrow cases=%0d failures=%0d reversals=%0d wrong_choice=%0d worst_lock_clk=%0d", cases, failures, reversals, wrong_choice, worst_lock);
+    $display("narrow cases=%0d failures=%0d reversals=%0d worst_lock_clk=%0d", cases, failures, reversals, worst_lock);
+
+    // Bands 7 and 8 out of order, target at band 7's frequency at vmid: the search ends on
+    // band 8, the check reverses between 8 and 9 and must find band 7
+    krel = 0.0375;
+    inward = 0.010;
+    swapped = 1;
+    start(1.0, 0.0);
+    expect_window();
+    if (!lock || band != 7) fail($sformatf("swapped bands: band %0d, lock %b", band, lock));
+    swapped = 0;
+    $display("swapped cases=%0d failures=%0d", cases, failures);
 
     // Dead oscillator and a target beyond the top band end flagged, without lock
     krel = 0.0375;
@@ -254,6 +275,54 @@ module jabfwd_ctrl_search_tb;
     end
     $display("tracker cases=%0d failures=%0d", cases, failures);
 
+    // Reference outage of 1 us in track: lock low, flag high and the pump off while clk is
+    // stopped, then lock again on the same band
+    inward = 0.0;
+    start(1.0, 0.0);
+    cases++;
+    settle(LOCK_LIMIT);
+    begin
+      first_band = band;
+      repeat (10) @(posedge clk);
+      #3 clk_stop = 1'b1;
+      #500;
+      if (lock || !flag || cp_en) fail($sformatf("outage in track: lock %b, flag %b, cp_en %b", lock, flag, cp_en));
+      #500 clk_stop = 1'b0;
+      repeat (400) @(posedge clk);
+      if (!lock || flag || band != first_band || !dut.sticky_loss)
+        fail($sformatf("after the outage: lock %b, flag %b, band %0d from %0d", lock, flag, band, first_band));
+    end
+
+    // Reference outage of 1 us in the second search window: the search starts again
+    start(1.0 + STEP * 2.3, 0.0);
+    cases++;
+    repeat (330) @(posedge clk);
+    #3 clk_stop = 1'b1;
+    #1000 clk_stop = 1'b0;
+    settle(LOCK_LIMIT + 200);
+    if (!lock || search_band - ideal_band() > 1 || ideal_band() - search_band > 1 || flag)
+      fail($sformatf("outage in search: lock %b, search band %0d, ideal %0d", lock, search_band, ideal_band()));
+    $display("outage cases=%0d failures=%0d", cases, failures);
+
+    // Link busy for 30 us with vctrl past the tracking window: the pump stays on, lock low and
+    // flag high, and one band step once the link is idle
+    start(1.0, 0.0);
+    cases++;
+    settle(LOCK_LIMIT);
+    begin
+      first_band = band;
+      link_idle = 1'b0;
+      target = target * (1.0 + 0.40 * krel);
+      repeat (1875) @(posedge clk);
+      if (band != first_band || lock || !flag || !cp_en || dut.state != 4'd7 || !dut.sticky_loss)
+        fail($sformatf("busy 30 us: band %0d, lock %b, flag %b, cp_en %b, state %0d", band, lock, flag, cp_en, dut.state));
+      link_idle = 1'b1;
+      repeat (600) @(posedge clk);
+      if (band != first_band + 1 || !lock || flag)
+        fail($sformatf("idle after 30 us: band %0d from %0d, lock %b, flag %b", band, first_band, lock, flag));
+    end
+    $display("busy cases=%0d failures=%0d", cases, failures);
+
     // Registers: window write and read-back, sticky loss cleared by a write of 1
     cases++;
     access(1'b1, 4'h6, 8'd40, value);
@@ -262,6 +331,20 @@ module jabfwd_ctrl_search_tb;
     if (value[1] != 1'b1) fail("sticky loss not set");
     access(1'b1, 4'h2, 8'h02, value);
     if (value[1] != 1'b0) fail("sticky loss not cleared");
+
+    // A loss in the cycle of a clear leaves the bit set
+    cfg_we = 1'b1;
+    cfg_addr = 4'h2;
+    cfg_wdata = 8'h02;
+    repeat (2) @(posedge clk);
+    cfg_req = ~cfg_req;
+    while (dut.req_s == dut.cfg_ack) @(posedge clk);
+    force dut.loss_event = 1'b1;
+    @(posedge clk);
+    #1 release dut.loss_event;
+    while (cfg_ack != cfg_req) @(posedge clk);
+    if (cfg_rdata[1] != 1'b1) fail("a loss in the cycle of a clear was lost");
+    access(1'b1, 4'h2, 8'h02, value);
     access(1'b0, 4'h1, 8'h00, value);
     if (value[3:0] != band) fail("band read-back");
     access(1'b1, 4'h0, 8'h00, value);
