@@ -18,6 +18,7 @@ def test_clean_runs_have_no_unknown_bits():
         vectors = reset.parse(read(f"{scenario}.log"), scenario)
         assert list(vectors) == [f"{scenario}_{name}" for name in reset.CHECKS[scenario]]
         assert reset.unknown_bits(vectors) == 0
+        assert reset.handshake_misses(vectors, scenario) == []
 
 
 def test_one_unknown_output_counts_one():
