@@ -3,6 +3,7 @@ import math
 import os
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,13 +29,21 @@ HYSTERESIS = 0.010
 SEARCH_SLACK = 1e-3      # beyond one count, for the integration error and the last edge
 FILTER = {"r": 14e3, "c1": 7.2e-12, "c2": 0.8e-12}
 PRESET_ON = 2e-3         # S, the switch's conductance
+# The pump's start and kick from its bench's enable run (cp notes, every corner and crossing): the en edge
+# puts at most 0.008 fC on out, the first pulses carry the steady charge, and the largest steady charge is
+# -2.58 fC a cycle (fast).
+START_CHARGE = 0.008e-15
+KICK_CHARGE = -2.58e-15
+REGULATOR_TAU = 150e-9   # vreg after ldo_en
+TANK_START = 20e-9       # the tank's swing after vco_en, once vreg is up
 
 RELEASE = 200e-9
 LOCK_LIMIT = 25e-6
 STEP = 60e-12            # trap slows fbosc by (w h)^2 / 12, 0.07 % at this bound
 GRID = 5e-9
-SIDE_BY_SIDE = 3          # ngspice runs at once, one thread each
+SIDE_BY_SIDE = int(os.environ.get("LOGIC_BENCH_JOBS", "3"))   # ngspice runs at once, one thread each
 READS = (("band", 1), ("status", 2), ("state", 7))
+COUNT_READS = (("count_low", 3), ("count_high", 4))
 READ_SPACING = 300e-9
 
 DRIFT = -0.0135          # oscillator change over the ramp, vctrl from 0.55 to 0.90 V
@@ -46,6 +55,11 @@ JUMP_AT = 18.5e-6
 LOSS_WINDOWS = 6
 LOCK_WINDOW_CLK = 2 + 32 + 8      # settle, window, longest drain
 SLOW = 0.92              # the cal_fail case's oscillator against the stated law
+BUSY = (16e-6, 46e-6)    # link busy for 30 us around the drift ramp
+OUTAGE = 1e-6
+REACT = 0.5e-6           # 16 fb4 cycles, the synchroniser and the bridges, with margin
+REVERSE_KVCO = 200e-6 * 1e12   # 200 MHz/V: a band step of 0.27 V, wider than the window
+SWAPPED = tuple(range(7)) + (8, 7) + tuple(range(9, 16))
 
 
 def cases(law):
@@ -75,7 +89,60 @@ def cases(law):
     listed.append(("drift_busy", "drift_busy", settled / 32, 0.0, dict(drift, idle=False)))
     listed.append(("loss_jump", "loss", settled / 32, 0.0,
                    {"ramp": (JUMP_AT, JUMP_AT + 10e-9, JUMP), "end": 23.5e-6, "idle": True}))
+
+    # A loss in track while the link is busy for 30 us: the pump stays on, and one step follows once it is idle
+    busy_reads = [("state_busy", 7, BUSY[1] - 3e-6), ("status_busy", 2, BUSY[1] - 2.7e-6)]
+    listed.append(("busy_30us", "busy", settled / 32, 0.0,
+                   dict(drift, idle=BUSY, end=BUSY[1] + 6e-6, extra_reads=busy_reads)))
+
+    # The reference stops for 1 us in track, and in the second search window
+    listed.append(("reference_track", "reference_track", settled / 32, 0.0,
+                   {"outage": 19e-6, "end": 26e-6}))
+    below = logic.frequency(law, 6, logic.VMID) + 10e6
+    listed.append(("reference_search", "reference_search", below / 32, 0.0,
+                   {"outage": 5.5e-6, "end": 30e-6}))
+
+    # Time-outs: a dead oscillator (a count of 0), an oscillator that stops inside a search window and in
+    # track (the drain), a target that runs off four check steps, and the first lock's window limit
+    listed.append(("dead_oscillator", "cal_fail", 250e6, 0.0, {"dead": True, "end": 6.5e-6, "flag_by": 5.5e-6}))
+    listed.append(("stop_in_search", "cal_fail", below / 32, 0.0,
+                   {"stop": 5.5e-6, "end": 9e-6, "count": True, "extra_reads": "count"}))
+    listed.append(("stop_in_track", "stop_track", settled / 32, 0.0,
+                   {"stop": 19.3e-6, "end": 22e-6, "extra_reads": "count"}))
+    listed.append(("check_steps", "cal_fail", settled / 32, 0.0,
+                   {"shift": ("en", -0.045), "end": 24.5e-6, "steps": [1, 1, 1, 1]}))
+    listed.append(("lock_limit", "cal_fail", settled / 32, 0.0,
+                   {"shift": ("winsel", DRIFT), "idle": False, "end": 36e-6}))
+
+    # Reversals: at 200 MHz/V a target between two bands' windows has no band inside, and with bands 7 and 8
+    # out of order the check must find band 7 beyond the reversal
+    slow_law = logic.make_law(CENTRE, BAND_STEP, REVERSE_KVCO)
+    between = straddle(slow_law)
+    listed.append(("reverse_no_band", "cal_fail", between / 32, 0.0,
+                   {"law": slow_law, "reversal": True, "end": 22e-6}))
+    swapped = logic.make_law(CENTRE, BAND_STEP, KVCO, order=SWAPPED)
+    listed.append(("bands_swapped", "calibrate", logic.frequency(swapped, 7, logic.VMID) / 32, 0.0,
+                   {"law": swapped, "exact": True}))
     return listed
+
+
+def straddle(law):
+    """A target for which band 8 lies as far above the calibration window's upper threshold as band 9 lies
+    below its lower one.
+
+    The trapezoidal rule runs fbosc slow by (w h)^2 / 12 at the step bound, which at 200 MHz/V puts the loop
+    about 27 mV above the law's lock voltage, so the target is taken on the slowed oscillator.
+    """
+    low, high = thresholds(CALIBRATION)
+    best = None
+    for step in range(601):
+        upper = high + 1e-4 * step
+        target = logic.frequency(law, 8, upper)
+        slow = (2 * math.pi * target / 32 * STEP) ** 2 / 12
+        balance = abs((upper - high) - (low - logic.lock_voltage(law, 9, target)))
+        if best is None or balance < best[0]:
+            best = (balance, target * (1 - slow))
+    return best[1]
 
 
 # DECK
@@ -89,13 +156,22 @@ def source_pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def read_sources(end):
-    """cfg_req toggles and cfg_addr for the reads at the end of a run."""
-    times = [end - (len(READS) - index) * READ_SPACING for index in range(len(READS))]
+def read_plan(settings, end):
+    """(name, register, time) of every register read of a run: its own reads, then the closing ones."""
+    extra = settings.get("extra_reads", [])
+    closing = list(READS) + (list(COUNT_READS) if extra == "count" else [])
+    plan = [] if extra == "count" else list(extra)
+    plan += [(name, register, end - (len(closing) - index) * READ_SPACING)
+             for index, (name, register) in enumerate(closing)]
+    return plan
+
+
+def read_sources(plan):
+    """cfg_req toggles and cfg_addr for the reads of a run."""
     request = [(0.0, 0.0)]
     address = {bit: [(0.0, 0.0)] for bit in range(4)}
     level = 0.0
-    for when, (_, register) in zip(times, READS, strict=True):
+    for _, register, when in plan:
         for bit in range(4):
             value = 1.2 * (register >> bit & 1)
             address[bit] += [(when - 100e-9, address[bit][-1][1]), (when - 100e-9 + 50e-12, value)]
@@ -106,23 +182,88 @@ def read_sources(end):
     return "\n".join(lines)
 
 
+def case_end(settings):
+    return settings.get("end", LOCK_LIMIT + RELEASE + len(READS) * READ_SPACING + 300e-9)
+
+
+def outage(fref, settings):
+    """Stop and return of the reference, each a quarter period into a low half, or None."""
+    if "outage" not in settings:
+        return None
+    period = 1 / fref
+    stop = (math.floor(settings["outage"] / period) + 0.25) * period
+    return stop, stop + round(OUTAGE / period) * period
+
+
+def band_nodes(law):
+    """The band bits fbosc sees: the logic's, or the two codes of a swapped pair traded."""
+    if law.order == logic.IDENTITY:
+        return "b0 b1 b2 b3", ""
+    swapped = [band for band in range(logic.BANDS) if law.order[band] != band]
+    if len(swapped) != 2 or law.order[swapped[0]] != swapped[1]:
+        raise BenchError("the deck trades one pair of band codes only")
+    first, second = swapped
+    terms = []
+    for name, code in (("isfirst", first), ("issecond", second)):
+        factors = [f"v(b{bit})" if code >> bit & 1 else f"(1 - v(b{bit}))" for bit in range(4)]
+        terms.append(f"B{name} {name} 0 V = {' * '.join(factors)}")
+    for bit in range(4):
+        change = (second >> bit & 1) - (first >> bit & 1)
+        terms.append(f"Bsb{bit} sb{bit} 0 V = v(b{bit}) + {change} * (v(isfirst) - v(issecond))")
+    return "sb0 sb1 sb2 sb3", "\n".join(terms)
+
+
 def deck(name, kind, fref, phase, settings, law, library, compiled):
     period = 1 / fref
-    end = settings.get("end", LOCK_LIMIT + RELEASE + len(READS) * READ_SPACING + 300e-9)
+    end = case_end(settings)
     scale = settings.get("scale", 1.0)
+    law = settings.get("law", law)
     track_low, track_high = thresholds(TRACKING)
     cal_low, cal_high = thresholds(CALIBRATION)
 
-    # A change of the oscillator is written as a temperature that fbosc turns into tc1 x (T - 27)
+    # A change of the oscillator is written as a temperature that fbosc turns into tc1 x (T - 27): a ramp at
+    # stated times, or a step once a logic output has moved (latched, and only after the first microsecond)
     ramp = settings.get("ramp")
+    shift = settings.get("shift")
+    latch = ""
     if ramp:
         start, stop, change = ramp
-        temperature = source_pwl([(0.0, 27.0), (start, 27.0), (stop, 28.0)])
+        temperature = f"Vtemp temp 0 {source_pwl([(0.0, 27.0), (start, 27.0), (stop, 28.0)])}"
         tc1 = change
+    elif shift:
+        trigger, tc1 = shift
+        level = {"en": "v(en)", "winsel": "(1 - v(winsel))"}[trigger]
+        temperature = "Btemp temp 0 V = 27 + v(latch)"
+        latch = (f"Blatch 0 latch I = 1e-5 * u({level} - 0.5) * u(1 - v(latch)) * u(time - 1e-6)\n"
+                 f"Clatch latch 0 1p\nRlatch latch 0 1e12")
     else:
-        temperature, tc1 = "27", 0.0
+        temperature, tc1 = "Vtemp temp 0 27", 0.0
     idle = settings.get("idle", True)
-    idle_source = "1.2" if idle else source_pwl([(0.0, 1.2), (ramp[0] - 1e-6, 1.2), (ramp[0] - 1e-6 + 50e-12, 0.0)])
+    if idle is True:
+        idle_source = "1.2"
+    elif idle is False:
+        idle_source = "0"
+    elif isinstance(idle, tuple):
+        busy_from, busy_to = idle
+        idle_source = source_pwl([(0.0, 1.2), (busy_from, 1.2), (busy_from + 50e-12, 0.0), (busy_to, 0.0),
+                                  (busy_to + 50e-12, 1.2)])
+    else:
+        idle_source = source_pwl([(0.0, 1.2), (ramp[0] - 1e-6, 1.2), (ramp[0] - 1e-6 + 50e-12, 0.0)])
+
+    # Reference, with its outage
+    stopped = outage(fref, settings)
+    gate = source_pwl([(0.0, 1.0), (stopped[0], 1.0), (stopped[0] + 1e-12, 0.0), (stopped[1], 0.0),
+                       (stopped[1] + 1e-12, 1.0)]) if stopped else "1"
+
+    # The oscillator runs while it is enabled, vreg is up and it has not been stopped
+    if settings.get("dead"):
+        alive = "0"
+    elif "stop" in settings:
+        alive = source_pwl([(0.0, 1.0), (settings["stop"], 1.0), (settings["stop"] + 1e-9, 0.0)])
+    else:
+        alive = "1"
+    bands, band_map = band_nodes(law)
+    kick = -KICK_CHARGE * fref
 
     inputs = " ".join(["low"] * 8 + ["addr3d", "addr2d", "addr1d", "addr0d", "low", "reqd", "lod", "hid",
                                      "idled", "fb4d", "rstd", "clkd"])
@@ -140,11 +281,14 @@ def deck(name, kind, fref, phase, settings, law, library, compiled):
 .model lowtie d_pulldown(load=1e-15)
 
 * REFERENCE, RESET AND HOST
-Vref ref 0 PULSE(0 1.2 {period / 2:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
+Vrefraw refraw 0 PULSE(0 1.2 {period / 2:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
+Vrefgate refgate 0 {gate}
+Bref ref 0 V = v(refraw) * v(refgate)
 Vrst rst 0 PWL(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} 1.2)
-Vtemp temp 0 {temperature}
+{temperature}
+{latch}
 Vidle idle 0 {idle_source}
-{read_sources(end)}
+{read_sources(read_plan(settings, end))}
 
 * LOGIC
 xclk ref clk rst div4model
@@ -152,7 +296,7 @@ xfb4 fb fb4 rst div4model
 alow low lowtie
 ain [clk fb4 rst idle req addr0 addr1 addr2 addr3] [clkd fb4d rstd idled reqd addr0d addr1d addr2d addr3d] tolow
 alogic [{inputs}] [{outputs}] logic
-aout [bd0 bd1 bd2 bd3 cpend winseld lockd flagd ackd] [b0 b1 b2 b3 en winsel lock flag ack] level
+aout [bd0 bd1 bd2 bd3 cpend winseld lockd flagd ackd vcoend ldoend] [b0 b1 b2 b3 en winsel lock flag ack vcoen ldoen] level
 ardata [{' '.join(f'rdd{bit}' for bit in range(8))}] [{' '.join(f'rd{bit}' for bit in range(8))}] level
 apreset [presetd] [presetdrive] supplylevel
 * the switch gate is driven through a resistance, as from a kit inverter
@@ -169,10 +313,25 @@ Rlo loa lodelay 1k
 Clo lodelay 0 10f
 awin [hia loa] [hid lod] tolow
 
+* REGULATOR AND OSCILLATOR ENABLES
+* vreg follows ldo_en ({1e9 * REGULATOR_TAU:.0f} ns), and the tank's swing builds over {1e9 * TANK_START:.0f} ns once vco_en is
+* high with vreg up; fb carries edges only while it swings.
+Rreg ldoen vreg {REGULATOR_TAU / 100e-12:.4g}
+Creg vreg 0 100p
+Valive alive 0 {alive}
+Bswing swingaim 0 V = v(vcoen) * v(alive) * 0.5 * (1 + tanh((v(vreg) - 0.9) / 0.02))
+Rswing swingaim swing {TANK_START / 10e-12:.4g}
+Cswing swing 0 10p
+Bfb fb 0 V = v(fbraw) * 0.5 * (1 + tanh((v(swing) - 0.5) / 0.05))
+
 * LOOP
-Nosc vctrl b0 b1 b2 b3 temp fb x y fbosc
+{band_map}
+Nosc vctrl {bands} temp fbraw x y fbosc
 xpfd ref fb up dn pfdmodel
 xcp up dn vctrl en pumpmodel
+* the pump's start charge at the en edge and its steady kick
+Cstart en vctrl {START_CHARGE:.3e}
+Bkick vctrl 0 I = {kick:.4e} * v(en)
 R1 vctrl vc1 {FILTER['r']:.4g}
 C1 vc1 0 {FILTER['c1']:.4g}
 C2 vctrl 0 {FILTER['c2']:.4g}
@@ -198,24 +357,48 @@ wrdata {name}.txt {saved}
 
 
 def expectations(kind, fref, law, settings):
-    expect = {"release": RELEASE, "lock_limit": LOCK_LIMIT, "reads": [name for name, _ in READS]}
+    law = settings.get("law", law)
+    end = case_end(settings)
+    expect = {"release": RELEASE, "lock_limit": LOCK_LIMIT, "calibration": CALIBRATION,
+              "reads": [name for name, _, _ in read_plan(settings, end)]}
     target = 32 * fref
-    if kind in ("calibrate", "drift_idle", "drift_busy", "loss"):
+    if kind != "cal_fail":
         expect["ideal"] = logic.ideal_band(law, target)
-    if "ideal" in expect:
         # One count is 1/(2W) of the search window, so the search must end on a band whose frequency at vmid
         # lies from one count above the target down to a band step and one count below it.
         count = 1 / (2 * 128)
         expect["search"] = [band for band in range(logic.BANDS)
                             if -(BAND_STEP + count + SEARCH_SLACK)
                             <= logic.frequency(law, band, logic.VMID) / target - 1 <= count + SEARCH_SLACK]
+    if settings.get("exact"):
+        expect["band_tolerance"] = 0
     if "ramp" in settings:
         expect["event"] = settings["ramp"][0]
-    if kind == "drift_idle":
+    if kind in ("drift_idle", "busy"):
         expect["band"] = expect["ideal"]
         expect["direction"] = 1 if settings["ramp"][2] < 0 else -1
+    if kind == "busy":
+        expect["busy"] = settings["idle"]
+        expect["step_limit"] = 4 * LOCK_WINDOW_CLK * 4 / fref
     if kind == "loss":
         expect["loss_limit"] = LOSS_WINDOWS * LOCK_WINDOW_CLK * 4 / fref
+    stopped = outage(fref, settings)
+    if stopped:
+        expect["outage"] = stopped
+        expect["react"] = REACT
+    if kind == "reference_track":
+        expect["event"] = stopped[0]
+        expect["held"] = 0.010
+        expect["relock_limit"] = 5e-6
+    if kind == "reference_search":
+        # The search starts again from band 8 after vctrl's return to vmid (32 clk), and is judged from there
+        expect["lock_from"] = stopped[1]
+        expect["restart_at"] = stopped[1] + 0.9e-6
+    if kind == "stop_track":
+        expect["stop"] = settings["stop"]
+    for key in ("steps", "reversal", "count", "flag_by"):
+        if key in settings:
+            expect[key] = settings[key]
     return expect
 
 
@@ -233,10 +416,13 @@ def main():
           f"{KVCO / 1e6:.0f} MHz/V, thresholds {1e3 * INWARD:.0f} mV inward, {1e3 * HYSTERESIS:.0f} mV hysteresis",
           flush=True)
 
-    # Cases run side by side, read in order
+    # Cases run side by side, longest first, and are read in order
     plan = list(cases(law))
+    started = time.monotonic()
+    longest = sorted(plan, key=lambda case: -case_end(case[4]))
     with ThreadPoolExecutor(max_workers=SIDE_BY_SIDE) as pool:
-        list(pool.map(lambda case: run(folder, case[0], deck(*case, law, library, compiled)), plan))
+        list(pool.map(lambda case: run(folder, case[0], deck(*case, law, library, compiled)), longest))
+    wall = time.monotonic() - started
 
     failures = 0
     count = 0
@@ -261,7 +447,7 @@ def main():
             print(f"{summary}: MISS {'; '.join(misses)}", flush=True)
         else:
             print(f"{summary}: pass", flush=True)
-            if kind == "cal_fail":
+            if name == "cal_fail_slow":
                 cal_fail_caught = 1
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -270,6 +456,8 @@ def main():
     print(f"cal_fail_caught = {cal_fail_caught}")
     print(f"failures = {failures}")
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
+    print(f"wall_s = {wall:.1f}")
+    print(f"side_by_side = {SIDE_BY_SIDE}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,10 @@ VMID = 0.52
 BANDS = 16
 LEVEL = 0.5                        # logic outputs are written 0 to 1
 
+CALIBRATION = (0.39, 0.65)
+IDENTITY = tuple(range(BANDS))
+
+STATE_LOCKING = 7
 STATE_TRACK = 8
 STATE_FAIL = 9
 STATUS_LOCK, STATUS_LOSS, STATUS_CAL_FAIL, STATUS_DRIFT = 0x01, 0x02, 0x04, 0x08
@@ -21,10 +25,15 @@ STATUS_LOCK, STATUS_LOSS, STATUS_CAL_FAIL, STATUS_DRIFT = 0x01, 0x02, 0x04, 0x08
 
 @dataclass(frozen=True)
 class Law:
-    """fbosc's tank law (F_SCALE / f)^2 = a0 + a1 v + sum c_k bit_k, with no cross terms."""
+    """fbosc's tank law (F_SCALE / f)^2 = a0 + a1 v + sum c_k bit_k, with no cross terms.
+
+    order[B] is the code whose capacitance band B switches in, so a table out of order is written
+    as a permutation of the codes.
+    """
     a0: float
     a1: float
     c: tuple
+    order: tuple = IDENTITY
 
     def parameters(self, scale=1.0):
         """fbosc's parameters, with every frequency multiplied by scale."""
@@ -32,21 +41,24 @@ class Law:
         return f"fscale={F_SCALE * scale:.6e} a0={self.a0:.9e} a1={self.a1:.9e} {bits}"
 
 
-def make_law(centre, step, kvco, band=8, vmid=VMID):
+def make_law(centre, step, kvco, band=8, vmid=VMID, order=IDENTITY):
     """A law whose band `band` runs at `centre` at vmid, with a fractional band step `step` and slope `kvco` there."""
     if not (centre > 0 and 0 < step < 0.05 and kvco > 0):
         raise ValueError("the law needs a positive frequency, band step and gain")
+    if sorted(order) != list(IDENTITY):
+        raise ValueError("the band order must be a permutation of 0 to 15")
     inverse = (F_SCALE / centre) ** 2
     per_band = -2 * step * inverse
     a1 = -2 * V_SCALE * kvco * inverse / centre
     a0 = inverse - a1 * (vmid - V_CENTRE) / V_SCALE - per_band * band
-    return Law(a0, a1, tuple(per_band * 2 ** k for k in range(4)))
+    return Law(a0, a1, tuple(per_band * 2 ** k for k in range(4)), tuple(order))
 
 
 def _band_term(law, band):
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} is outside 0 to 15")
-    return sum(law.c[k] for k in range(4) if band >> k & 1)
+    code = law.order[band]
+    return sum(law.c[k] for k in range(4) if code >> k & 1)
 
 
 def frequency(law, band, vctrl):
@@ -154,16 +166,46 @@ def register_reads(t, ack, rdata, delay=20e-9):
 
 # CHECKS
 
+def vctrl_at(run, when, span=100e-9):
+    """Mean vctrl over `span` before `when`."""
+    mask = (run.t >= when - span) & (run.t <= when)
+    if not mask.any():
+        raise ValueError(f"no vctrl sample before {when:.4e} s")
+    return float(run.vctrl[mask].mean())
+
+
+def _level_at(run, signal, when):
+    return bool(signal[min(int(np.searchsorted(run.t, when)), run.t.size - 1)])
+
+
+def _held(run, signal, start, stop):
+    """True when `signal` is high on every sample from start to stop."""
+    mask = (run.t >= start) & (run.t <= stop)
+    return bool(mask.any() and signal[mask].all())
+
+
+def _never(run, signal, start, stop):
+    mask = (run.t >= start) & (run.t <= stop)
+    return bool(mask.any() and not signal[mask].any())
+
+
+FAILING = ("cal_fail",)
+LOCKING = ("calibrate", "drift_idle", "drift_busy", "loss", "busy", "reference_track", "reference_search",
+           "stop_track")
+
+
 def check(kind, run, expect):
     """Failed checks of one case, as sentences. expect holds the case's numbers (see each kind)."""
+    if kind not in FAILING + LOCKING:
+        raise ValueError(f"unknown case kind {kind}")
     misses = []
     release = expect["release"]
-    lock_at = first_rise(run.t, run.lock, release)
     reads = register_reads(run.t, run.ack, run.rdata)
     if len(reads) != len(expect["reads"]):
         return [f"{len(reads)} register reads, not {len(expect['reads'])}"]
     value = {name: read for name, (_, read) in zip(expect["reads"], reads, strict=True)}
     when = {name: index for name, (index, _) in zip(expect["reads"], reads, strict=True)}
+    enabled = first_rise(run.t, run.cp_en, release)
 
     if kind == "cal_fail":
         if run.lock.any():
@@ -176,36 +218,68 @@ def check(kind, run, expect):
             misses.append(f"status reads {value['status']:#04x}, not cal_fail without lock")
         if value["state"] != STATE_FAIL:
             misses.append(f"state reads {value['state']}, not fail")
+        steps = band_changes(run.t, run.band, enabled) if enabled is not None else []
+        if "steps" in expect:
+            searched = int(run.band[int(np.searchsorted(run.t, enabled))]) if enabled is not None else -1
+            moves = np.diff([searched] + [band for _, band in steps]).tolist()
+            if enabled is None or moves != list(expect["steps"]):
+                misses.append(f"band steps in the check {steps}, expected moves {list(expect['steps'])}")
+        if expect.get("reversal"):
+            moves = [band for _, band in steps]
+            directions = {np.sign(b - a) for a, b in zip(moves, moves[1:])}
+            if len(moves) < 3 or len(directions) < 2:
+                misses.append(f"the check did not reverse and try a third band: {steps}")
+        if "count" in expect:
+            count = value["count_low"] + 256 * value["count_high"]
+            if (count != 0) != expect["count"]:
+                misses.append(f"last count {count}, {'a' if expect['count'] else 'no'} count expected before the stop")
+        if "flag_by" in expect:
+            raised = first_rise(run.t, run.flag, release)
+            if raised is None or raised > expect["flag_by"]:
+                misses.append(f"flag not raised by {1e6 * expect['flag_by']:.2f} us")
         return misses
 
+    lock_from = expect.get("lock_from", release)
+    lock_at = first_rise(run.t, run.lock, lock_from if "lock_from" in expect else release)
     if lock_at is None:
         return misses + ["no lock"]
-    if lock_at - release > expect["lock_limit"]:
-        misses.append(f"lock {1e6 * (lock_at - release):.2f} us after release, over {1e6 * expect['lock_limit']:.0f} us")
+    if lock_at - lock_from > expect["lock_limit"]:
+        misses.append(f"lock {1e6 * (lock_at - lock_from):.2f} us after {'release' if lock_from == release else 'the restart'}, "
+                      f"over {1e6 * expect['lock_limit']:.0f} us")
     event = expect.get("event")
     if event is not None and lock_at > event:
         misses.append(f"lock came at {1e6 * lock_at:.2f} us, after the disturbance at {1e6 * event:.2f} us")
-    enabled = first_rise(run.t, run.cp_en, release)
+    enabled = first_rise(run.t, run.cp_en, lock_from)
     if enabled is None:
         return misses + ["the pump was never enabled"]
     searched = int(run.band[int(np.searchsorted(run.t, enabled))])
     if searched not in expect["search"]:
         misses.append(f"search ended on band {searched}, not one of {expect['search']}")
+    low, high = expect.get("calibration", CALIBRATION)
+    at_lock = vctrl_at(run, lock_at)
+    if not low <= at_lock <= high:
+        misses.append(f"vctrl {at_lock:.3f} V at lock, outside the calibration window {low}-{high} V")
     steps = band_changes(run.t, run.band, lock_at)
     end_band = int(run.band[-1])
     driven = int(run.band[when["band"]])
     if value["band"] != driven:
         misses.append(f"band register reads {value['band']}, outputs drive {driven}")
 
-    if kind == "calibrate":
+    if kind in ("calibrate", "reference_search"):
         if steps:
             misses.append(f"band changed after lock: {steps}")
-        if abs(end_band - expect["ideal"]) > 1:
+        if abs(end_band - expect["ideal"]) > expect.get("band_tolerance", 1):
             misses.append(f"band {end_band}, ideal {expect['ideal']}")
         if not run.lock[-1] or run.flag[-1]:
             misses.append("not locked with flag low at the end")
         if value["status"] & (STATUS_LOSS | STATUS_CAL_FAIL | STATUS_DRIFT) or value["state"] != STATE_TRACK:
             misses.append(f"status {value['status']:#04x}, state {value['state']}")
+        if kind == "reference_search":
+            stop, back = expect["outage"]
+            if not _held(run, run.flag, stop + expect["react"], back):
+                misses.append("flag not high through the outage")
+            if int(run.band[int(np.searchsorted(run.t, expect["restart_at"]))]) != 8:
+                misses.append(f"the search did not start again from band 8 after the outage")
     elif kind == "drift_idle":
         if [band for _, band in steps] != [expect["band"] + expect["direction"]]:
             misses.append(f"band steps after lock {steps}, expected exactly one from {expect['band']} "
@@ -225,8 +299,65 @@ def check(kind, run, expect):
             misses.append(f"lock not lost within {1e6 * expect['loss_limit']:.1f} us of the jump")
         if not value["status"] & STATUS_LOSS:
             misses.append(f"sticky loss not set (status {value['status']:#04x})")
-    else:
-        raise ValueError(f"unknown case kind {kind}")
+    elif kind == "busy":
+        busy_from, busy_to = expect["busy"]
+        early = [step for step in steps if step[0] < busy_to]
+        late = [band for when_step, band in steps if when_step >= busy_to]
+        if early:
+            misses.append(f"band changed while the link was busy: {early}")
+        lost = np.nonzero(~run.lock & (run.t > event))[0]
+        if not lost.size or run.t[lost[0]] >= busy_to:
+            misses.append("lock not lost while the link was busy")
+        else:
+            fall = run.t[lost[0]]
+            if not _never(run, run.lock, fall, busy_to) or not _held(run, run.flag, fall + 50e-9, busy_to):
+                misses.append("lock low and flag high not held from the loss to the end of the busy time")
+            if not _held(run, run.cp_en, lock_at, busy_to):
+                misses.append("the pump was turned off while the link was busy")
+        if value["state_busy"] != STATE_LOCKING:
+            misses.append(f"state reads {value['state_busy']} while busy, not locking")
+        if (value["status_busy"] & (STATUS_LOCK | STATUS_CAL_FAIL | STATUS_LOSS | STATUS_DRIFT)
+                != STATUS_LOSS | STATUS_DRIFT):
+            misses.append(f"status reads {value['status_busy']:#04x} while busy, not loss and drift alone")
+        if late != [expect["band"] + expect["direction"]]:
+            misses.append(f"band steps after the link went idle {late}, expected exactly one to "
+                          f"{expect['band'] + expect['direction']}")
+        elif steps[-1][0] - busy_to > expect["step_limit"]:
+            misses.append(f"the step came {1e6 * (steps[-1][0] - busy_to):.2f} us after idle")
+        if not run.lock[-1] or run.flag[-1] or value["state"] != STATE_TRACK:
+            misses.append(f"not locked in track with flag low at the end (state {value['state']})")
+    elif kind == "reference_track":
+        stop, back = expect["outage"]
+        react = expect["react"]
+        if _level_at(run, run.lock, stop + react) or not _held(run, run.flag, stop + react, back):
+            misses.append(f"lock not low and flag not high within {1e9 * react:.0f} ns of the stop")
+        if not _never(run, run.cp_en, stop + react, back):
+            misses.append("the pump stayed on through the outage")
+        mask = (run.t >= stop + react + 50e-9) & (run.t <= back)
+        if mask.any() and np.ptp(run.vctrl[mask]) > expect["held"]:
+            misses.append(f"vctrl moved {1e3 * np.ptp(run.vctrl[mask]):.1f} mV while the pump was off")
+        again = first_rise(run.t, run.lock, back)
+        if again is None or again - back > expect["relock_limit"]:
+            misses.append(f"no lock within {1e6 * expect['relock_limit']:.0f} us of the reference's return")
+        if steps:
+            misses.append(f"band changed after lock: {steps}")
+        if not run.lock[-1] or run.flag[-1]:
+            misses.append("not locked with flag low at the end")
+        if value["status"] & (STATUS_LOSS | STATUS_CAL_FAIL) != STATUS_LOSS or value["state"] != STATE_TRACK:
+            misses.append(f"status {value['status']:#04x}, state {value['state']}: not track with the loss kept")
+    elif kind == "stop_track":
+        stop = expect["stop"]
+        if lock_at > stop:
+            misses.append("lock came after the oscillator stopped")
+        if run.lock[-1] or not run.flag[-1] or run.cp_en[-1] or not run.preset[-1]:
+            misses.append("not failed at the end (lock low, flag high, pump off, preset high)")
+        if value["status"] & (STATUS_LOSS | STATUS_CAL_FAIL) != STATUS_LOSS | STATUS_CAL_FAIL:
+            misses.append(f"status {value['status']:#04x}: loss and cal_fail not both set")
+        if value["state"] != STATE_FAIL:
+            misses.append(f"state reads {value['state']}, not fail")
+        count = value["count_low"] + 256 * value["count_high"]
+        if count == 0:
+            misses.append("last count 0: the stop ended in a count of 0, not the drain time-out")
     return misses
 
 
