@@ -225,9 +225,10 @@ def check(kind, run, expect):
             if enabled is None or moves != list(expect["steps"]):
                 misses.append(f"band steps in the check {steps}, expected moves {list(expect['steps'])}")
         if expect.get("reversal"):
-            moves = [band for _, band in steps]
-            directions = {np.sign(b - a) for a, b in zip(moves, moves[1:])}
-            if len(moves) < 3 or len(directions) < 2:
+            searched = int(run.band[int(np.searchsorted(run.t, enabled))]) if enabled is not None else -1
+            bands = [searched] + [band for _, band in steps]
+            directions = {np.sign(b - a) for a, b in zip(bands, bands[1:])}
+            if len(set(bands)) < 3 or len(directions) < 2:
                 misses.append(f"the check did not reverse and try a third band: {steps}")
         if "count" in expect:
             count = value["count_low"] + 256 * value["count_high"]

@@ -35,6 +35,19 @@ def test_band_that_cannot_reach_fails():
         logic.ideal_band(LAW, 9.5e9)
 
 
+def test_swapped_order_trades_two_bands():
+    swapped = logic.make_law(7.84e9, 0.007, 300e6, order=tuple(range(7)) + (8, 7) + tuple(range(9, 16)))
+    assert logic.frequency(swapped, 7, 0.6) == pytest.approx(logic.frequency(LAW, 8, 0.6), rel=1e-12)
+    assert logic.frequency(swapped, 8, 0.6) == pytest.approx(logic.frequency(LAW, 7, 0.6), rel=1e-12)
+    assert logic.frequency(swapped, 9, 0.6) == pytest.approx(logic.frequency(LAW, 9, 0.6), rel=1e-12)
+    assert logic.ideal_band(swapped, logic.frequency(LAW, 8, 0.52)) == 7
+
+
+def test_order_that_is_no_permutation_fails():
+    with pytest.raises(ValueError):
+        logic.make_law(7.84e9, 0.007, 300e6, order=(0,) * 16)
+
+
 def test_ideal_band_is_nearest_vmid():
     # 20 MHz above band 8 at vmid: band 8 sits 67 mV up, band 9 about 120 mV down
     assert logic.ideal_band(LAW, logic.frequency(LAW, 8, 0.52) + 20e6) == 8
@@ -254,6 +267,146 @@ def test_unknown_kind_fails():
         logic.check("sideways", calibrated(), expect())
 
 
+def test_vctrl_at_lock_outside_the_calibration_window_fails():
+    assert logic.check("calibrate", calibrated(), expect(calibration=(0.39, 0.65))) == []
+    events = merge(band_events([(0, 8), (1e-6, 12), (2e-6, 10), (3e-6, 9), (4.5e-6, 8)]),
+                   {"en": [(4e-6, 1)], "lock": [(6e-6, 1)], "preset": [(0, 1.2), (4.2e-6, 0)]},
+                   reads_events([8, 0x01, 8]))
+    for level in (0.70, 0.35):
+        run = logic.read_run(table(events, vctrl=level))
+        misses = logic.check("calibrate", run, expect())
+        assert any("outside the calibration window" in miss for miss in misses)
+
+
+def test_vctrl_at_is_the_mean_before_the_time():
+    t = np.arange(0, 1e-6, GRID)
+    columns = table({}, end=1e-6)
+    columns["v(vctrl)"] = np.where(t < 0.5e-6, 0.4, 0.6)
+    run = logic.read_run(columns)
+    assert logic.vctrl_at(run, 0.45e-6) == pytest.approx(0.4)
+    assert logic.vctrl_at(run, 0.7e-6) == pytest.approx(0.6)
+    with pytest.raises(ValueError):
+        logic.vctrl_at(run, -1e-6)
+
+
+# M7: a loss while the link is busy, one step once idle
+
+def busy_run(step_at=13.5e-6, pump_off=None, state_busy=7, status_busy=0x0a, relock=True):
+    en = [(4e-6, 1)] + ([(pump_off, 0)] if pump_off else [])
+    lock = [(6e-6, 1), (8e-6, 0)] + ([(15e-6, 1)] if relock else [])
+    flag = [(7.5e-6, 1)] + ([(15e-6, 0)] if relock else [])
+    events = merge(band_events([(0, 8), (4e-6, 8), (step_at, 9)]), {"en": en, "lock": lock, "flag": flag},
+                   reads_events([state_busy, status_busy], start=11e-6),
+                   reads_events([9, 0x03, 8], start=17e-6))
+    events["ack"] = [(11e-6, 1), (11.3e-6, 0), (17e-6, 1), (17.3e-6, 0), (17.6e-6, 1)]
+    return logic.read_run(table(events, end=20e-6))
+
+
+def busy_expect(**changes):
+    values = drift_expect(reads=["state_busy", "status_busy", "band", "status", "state"], busy=(7e-6, 13e-6),
+                          step_limit=1e-6)
+    values.update(changes)
+    return values
+
+
+def test_busy_case_passes_with_one_step_after_idle():
+    assert logic.check("busy", busy_run(), busy_expect()) == []
+
+
+def test_busy_case_fails_on_a_step_while_busy_or_a_late_one():
+    assert any("while the link was busy" in miss for miss in logic.check("busy", busy_run(step_at=12e-6), busy_expect()))
+    assert any("after idle" in miss for miss in logic.check("busy", busy_run(step_at=14.5e-6), busy_expect()))
+
+
+def test_busy_case_fails_when_the_pump_stops_or_the_state_is_wrong():
+    assert any("pump" in miss for miss in logic.check("busy", busy_run(pump_off=10e-6), busy_expect()))
+    assert any("not locking" in miss for miss in logic.check("busy", busy_run(state_busy=9), busy_expect()))
+    assert any("while busy" in miss for miss in logic.check("busy", busy_run(status_busy=0x0e), busy_expect()))
+    assert logic.check("busy", busy_run(relock=False), busy_expect())
+
+
+# M8 and P4: reference outage in track
+
+def outage_run(pump_on=False, move=0.0, relock_at=12e-6, status=0x03):
+    t_end = 16e-6
+    en = [(4e-6, 1)] + ([] if pump_on else [(8.3e-6, 0), (9.1e-6, 1)])
+    events = merge(band_events([(0, 8), (4e-6, 8)]),
+                   {"en": en, "lock": [(6e-6, 1), (8.3e-6, 0), (relock_at, 1)], "flag": [(8.3e-6, 1), (relock_at, 0)]},
+                   reads_events([8, status, 8], start=14e-6))
+    columns = table(events, end=t_end)
+    t = columns["time"]
+    columns["v(vctrl)"] = np.where((t > 8.4e-6) & (t < 9.05e-6), 0.03 + move * (t - 8.4e-6) / 0.6e-6, 0.55)
+    return logic.read_run(columns)
+
+
+def outage_expect(**changes):
+    values = expect(outage=(8e-6, 9e-6), react=0.5e-6, event=8e-6, held=0.010, relock_limit=5e-6)
+    values.update(changes)
+    return values
+
+
+def test_outage_in_track_passes_when_held_and_relocked():
+    assert logic.check("reference_track", outage_run(), outage_expect()) == []
+
+
+def test_outage_fails_on_pump_left_on_vctrl_moving_or_no_relock():
+    assert any("pump" in miss for miss in logic.check("reference_track", outage_run(pump_on=True), outage_expect()))
+    assert any("moved" in miss for miss in logic.check("reference_track", outage_run(move=0.05), outage_expect()))
+    assert any("no lock within" in miss for miss in logic.check("reference_track", outage_run(relock_at=15e-6),
+                                                                 outage_expect()))
+    assert logic.check("reference_track", outage_run(status=0x01), outage_expect())
+
+
+# TIME-OUTS
+
+def stepped_failure(moves, status=0x04):
+    changes, band, when = [(0, 8), (4e-6, 8)], 8, 4.5e-6
+    for move in moves:
+        band += move
+        changes.append((when, band))
+        when += 0.5e-6
+    events = merge(band_events(changes),
+                   {"en": [(4e-6, 1), (when, 0)], "flag": [(when, 1)], "preset": [(0, 1.2)]},
+                   reads_events([band, status, 9]))
+    return logic.read_run(table(events))
+
+
+def test_check_steps_case_counts_its_steps():
+    assert logic.check("cal_fail", stepped_failure([1, 1, 1, 1]), expect(steps=[1, 1, 1, 1])) == []
+    assert logic.check("cal_fail", stepped_failure([1, 1, 1]), expect(steps=[1, 1, 1, 1]))
+    assert logic.check("cal_fail", stepped_failure([-1, -1, -1, -1]), expect(steps=[1, 1, 1, 1]))
+
+
+def test_reversal_needs_both_directions_and_a_third_band():
+    assert logic.check("cal_fail", stepped_failure([1, -2]), expect(reversal=True)) == []
+    assert logic.check("cal_fail", stepped_failure([-1, 3]), expect(reversal=True)) == []
+    assert logic.check("cal_fail", stepped_failure([1, 1]), expect(reversal=True))
+    assert logic.check("cal_fail", stepped_failure([1, -1]), expect(reversal=True))
+
+
+def test_drain_time_out_is_told_from_a_count_of_zero():
+    def stopped(count_low):
+        events = merge(band_events([(0, 8), (4e-6, 12)]), {"flag": [(6e-6, 1)], "preset": [(0, 1.2)]},
+                       reads_events([12, 0x04, 9, count_low, 1], start=8e-6))
+        return logic.read_run(table(events))
+    names = ["band", "status", "state", "count_low", "count_high"]
+    assert logic.check("cal_fail", stopped(3), expect(reads=names, count=True)) == []
+    assert logic.check("cal_fail", stopped(3), expect(reads=names, count=False))
+
+
+def test_stop_in_track_needs_loss_and_cal_fail():
+    def stopped(status, count_low=64):
+        events = merge(band_events([(0, 8), (4e-6, 8)]),
+                       {"en": [(4e-6, 1), (8e-6, 0)], "lock": [(6e-6, 1), (8e-6, 0)], "flag": [(8e-6, 1)],
+                        "preset": [(0, 1.2), (4.2e-6, 0), (8e-6, 1.2)]},
+                       reads_events([8, status, 9, count_low, 0], start=8.5e-6))
+        return logic.read_run(table(events))
+    names = ["band", "status", "state", "count_low", "count_high"]
+    assert logic.check("stop_track", stopped(0x06), expect(reads=names, stop=7.5e-6)) == []
+    assert logic.check("stop_track", stopped(0x04), expect(reads=names, stop=7.5e-6))
+    assert logic.check("stop_track", stopped(0x06, count_low=0), expect(reads=names, stop=7.5e-6))
+
+
 # LEVEL SHIFTER
 
 def square(t, period, delay, high, duty=0.5, edge=20e-12):
@@ -297,3 +450,65 @@ def test_shifter_output_that_never_reaches_its_level_fails():
     vout = square(TIME, PERIOD, 1.1e-9, 1.0)
     with pytest.raises(ValueError):
         logic.shifter_figures(TIME, vin, vout, 0.5, 1.1, PERIOD)
+
+
+# BENCH DECK
+
+def bench_module():
+    import importlib.util
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "benches"))
+    spec = importlib.util.spec_from_file_location("logic_bench", root / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_outage_starts_in_a_low_half_and_lasts_whole_periods():
+    bench = bench_module()
+    fref = 245.28e6
+    stop, back = bench.outage(fref, {"outage": 19e-6})
+    assert (stop * fref) % 1 == pytest.approx(0.25, abs=1e-6)
+    assert (back - stop) * fref == pytest.approx(round(bench.OUTAGE * fref), abs=1e-6)
+    assert 19e-6 - 1 / fref < stop < 19e-6 + 1 / fref
+    assert bench.outage(fref, {}) is None
+
+
+def test_read_plan_puts_the_case_reads_first_and_the_count_last():
+    bench = bench_module()
+    plan = bench.read_plan({"extra_reads": [("state_busy", 7, 5e-6)]}, 10e-6)
+    assert [name for name, _, _ in plan] == ["state_busy", "band", "status", "state"]
+    assert [when for _, _, when in plan] == pytest.approx([5e-6, 9.1e-6, 9.4e-6, 9.7e-6])
+    counted = bench.read_plan({"extra_reads": "count"}, 10e-6)
+    assert [register for _, register, _ in counted] == [1, 2, 7, 3, 4]
+
+
+def test_swapped_band_nodes_trade_the_two_codes():
+    import re
+    bench = bench_module()
+    assert bench.band_nodes(LAW)[0] == "b0 b1 b2 b3"
+    nodes, text = bench.band_nodes(logic.make_law(7.84e9, 0.007, 300e6, order=bench.SWAPPED))
+    assert nodes == "sb0 sb1 sb2 sb3"
+    expressions = {line.split()[1]: line.split("V = ", 1)[1] for line in text.splitlines()}
+
+    def evaluate(code):
+        values = {f"b{bit}": float(code >> bit & 1) for bit in range(4)}
+        for name in ("isfirst", "issecond"):
+            values[name] = eval(re.sub(r"v\((\w+)\)", r"values['\1']", expressions[name]), {}, {"values": values})
+        return sum(round(eval(re.sub(r"v\((\w+)\)", r"values['\1']", expressions[f"sb{bit}"]), {},
+                              {"values": values})) << bit for bit in range(4))
+
+    assert [evaluate(code) for code in (6, 7, 8, 9)] == [6, 8, 7, 9]
+
+
+def test_straddle_centres_the_two_bands_on_the_window():
+    bench = bench_module()
+    law = logic.make_law(7.84e9, 0.007, bench.REVERSE_KVCO)
+    target = bench.straddle(law)
+    slow = (2 * np.pi * target / 32 * bench.STEP) ** 2 / 12
+    upper = logic.lock_voltage(law, 8, target * (1 + slow)) - 0.64
+    lower = 0.40 - logic.lock_voltage(law, 9, target * (1 + slow))
+    assert upper > 0.01 and lower > 0.01
+    assert upper == pytest.approx(lower, abs=1e-3)

@@ -2,8 +2,8 @@
 
 jabfwd_ctrl is one synthesisable SystemVerilog module in rtl/jabfwd_ctrl.sv, clocked by clk (ref/4, 60 to
 62.5 MHz). It brings the loop up, picks the capacitor band, declares lock and follows drift. Everything runs in the
-clk domain except two edge counters on fb4. rst_n resets every register asynchronously and is released through a
-two-flop synchroniser in each of the two domains. The logic never gates the bias or vregd, which are tied on in the
+clk domain except two edge counters and a reference watchdog on fb4. rst_n resets every register asynchronously
+and is released through a two-flop synchroniser in each of the two domains. The logic never gates the bias or vregd, which are tied on in the
 analog top, so clk runs whatever the logic does.
 
 | port | direction | function |
@@ -19,10 +19,11 @@ analog top, so clk runs whatever the logic does.
 | win_sel | out | 1 calibration window, 0 tracking window |
 | band[3:0] | out | capacitor band B |
 | lock | out | lock |
-| flag | out | cal_fail or drift flag |
+| flag | out | cal_fail, drift flag, locking again after a loss, or reference lost |
 
-Every output comes straight from a register, except band under override (a mux of two registers) and flag (an OR
-of two). hi, lo, link_idle and cfg_req each pass a two-flop synchroniser.
+Every output comes straight from a register, except band under override (a mux of two registers), cp_en and lock
+(each a clk register gated by the fb4 register reference_lost) and flag (an OR of four). hi, lo, link_idle and
+cfg_req each pass a two-flop synchroniser.
 
 ## Sequencer
 
@@ -39,12 +40,17 @@ release without a register write. Clearing the enable bit returns it to off from
 | acquire | cp_en, preset for the first 10 clk, win_sel = 1 | after 10 + 128 clk (128 after a band step) | fixed, 2.2 us |
 | check | as acquire | at once | at most 4 steps, and a step beyond band 0 or 15 ends in fail |
 | compare | cp_en low, preset high | after at most two counts | drain over 16 clk ends in fail |
-| locking | win_sel = 0 | four good lock windows | 32 lock windows (about 20 us) end in fail |
-| track | lock | loss of lock, back to locking | none (locking bounds it) |
+| locking | win_sel = 0 | four good lock windows | 32 lock windows (about 20 us) end in fail, for the first lock after calibration only |
+| track | lock | loss of lock, back to locking with flag high | none |
 | fail | ldo_en, vco_en, preset, flag | enable cleared | none |
 
 In fail, lock is low, flag is high and the pump is off with vctrl held at vmid. A dead oscillator gives a count of 0
-in the first search window and ends there. A target beyond the top or bottom band ends in the check.
+in the first search window and ends there. An oscillator that stops inside a counting window leaves the returned
+window enable high, and the drain time-out ends the sequence in fail, in every state that counts. A count of 0 in
+lock detection also ends in fail. A target beyond the top or bottom band ends in the check.
+
+The time-outs are therefore the count of 0, the drain of 16 clk, the four check steps (or a step beyond band 0 or
+15), the 32 windows of the first lock, and the reference watchdog below.
 
 The pump sinks for about 100 ns after cp_en rises. We therefore raise cp_en with preset still high, and release
 preset 10 clk (160 ns at 62.5 MHz, 167 ns at 60 MHz) later, every time cp_en rises: after the search, after a
@@ -81,16 +87,19 @@ calibration window, whether or not the loop has locked. With neither set, calibr
 up by one (vctrl is high, so the band is slow); with lo set, it steps down. Each step is followed by another
 acquisition wait and check.
 
-The check never returns to a band it has just left. When a step is followed by the opposite answer (a reversal), the
-two bands are compared by their counts at vmid, and the band whose count lies nearer 2W is kept, the lower one on a
-tie. The logic can't see vctrl itself, but with Kvco alike in neighbouring bands the lock voltage lies from vmid in
-proportion to the band's frequency error at vmid, which the count measures. The search has usually counted both
-bands already (the search band, and the rejected trial just above it), so those counts are reused. A band without a
-count is counted with cp_en low and preset high, and the pump is then restarted under the preset rule above. After
-a reversal there is no further check, and the sequencer goes to lock detection.
+The check never returns to a band it has just left. When a step is followed by the opposite answer (a reversal),
+neither of the two bands holds vctrl inside the window. In a band table in order no other band can, but a table
+out of order (two bands exchanged) can hide the right band one step further out. The two bands are therefore
+compared by their counts at vmid, the band whose count lies nearer 2W is kept (the lower one on a tie), and its
+neighbour on the far side from the other band is tried once. The search has usually counted both bands already
+(the search band, and the rejected trial just above it), so those counts are reused. A band without a count is
+counted with cp_en low and preset high, and the pump is then restarted under the preset rule above. The tried band
+gets one more acquisition wait and check. With neither hi nor lo the sequencer goes to lock detection, and
+otherwise, or when the far neighbour would lie beyond band 0 or 15, it ends in fail with flag high. So every lock
+starts with vctrl inside the calibration window.
 
-The choice is only as fine as one count. At the Kvco where reversals can happen at all (a band step wider than the
-window), both bands lie within about 0.15 V of vmid, so a near tie costs little.
+With the bands in order a reversal happens only when a band step is wider than the window, at a Kvco below the
+plan's 300 MHz/V, and it ends in fail after about 17 us.
 
 ## Lock and loss of lock
 
@@ -98,6 +107,11 @@ Lock detection counts fb4 over lock windows (W = 32 by default) with win_sel = 0
 windows in a row whose count differs from 2W by at most 1 and in which neither hi nor lo of the tracking window
 held throughout. Lock is lost after two windows in a row whose count differs from 2W by more than 2, or two windows
 in a row with hi or lo held throughout. A loss sets the sticky loss bit, drops lock and returns to locking.
+
+The limit of 32 windows applies to the first lock after calibration only. After a loss in track the pump stays on,
+lock is low and flag is high until lock is declared again, with no limit, because the loop is still running and a
+busy link may hold the tracker off for as long as the host needs. The host reads the loss in the status register.
+A dead oscillator is the exception and ends in fail as above, with the sticky loss bit set when it comes in track.
 
 ## Drift tracker
 
@@ -107,6 +121,35 @@ set, link_idle is high and B is not already at 0 or 15. Otherwise it raises the 
 clears once a step is taken or vctrl is back inside. After a step the next two windows are not judged by the
 tracker or the loss rules, so the loop can settle.
 
+With the link busy, drift past the tracking window therefore raises flag at once and drops lock two windows later.
+The loop stays closed on the same band, and the first whole window with hi or lo after link_idle rises takes one
+step, after which lock returns.
+
+## Reference watchdog
+
+Every time-out and lock rule runs on clk, which stops with the reference. The watchdog runs on fb4 instead. clk
+toggles a heartbeat register, which crosses into the fb4 domain through two flops. When 16 fb4 cycles pass without
+a change while vco_en (synchronised) is high, reference_lost is set. It gates cp_en and lock at the outputs and
+raises flag, because no clk register can act while clk is stopped. It clears only after its copy in the clk domain
+has come back through two fb4 flops and the heartbeat has changed within the last four fb4 cycles, so the clk
+domain sees every outage, however short.
+
+When clk returns, the clk domain sees reference_lost and aborts any counting window, whose count ran through the
+outage. A search, acquisition, check or compare starts again from the search, 32 clk after preset has returned
+vctrl to vmid. Lock detection and tracking go back to locking with the loss bit set (when the outage came in
+track), and restart their windows once reference_lost has cleared. The tracker and the loss rules then ignore the
+first two windows, so that hi or lo counts only when held through a whole window after the loop has re-acquired.
+
+The pump's detector sees fb edges alone during the 16 cycles before the gate, so the pump sinks at full current and
+vctrl reaches the floor in about 20 ns, and C1 follows through R. The gate then holds vctrl where it is. In the
+logic bench's outage in track vctrl stood at 29 mV through the outage, the loop re-acquired within 0.5 us of the
+reference's return and lock came back 2.7 us after it, on the same band.
+
+fb4 runs only with the tank, and clk only with the reference. The logic leaves reset only on clk edges, so with no
+reference at power-up every output keeps its reset value (flag and lock low) and the watchdog never starts. The host
+must time out lock itself at start-up, after the 25 us of the lock time plus its own margin, and treat a missing
+lock as a missing reference or a failed calibration.
+
 ## Registers
 
 Requests use a toggle handshake. The host sets cfg_we, cfg_addr and cfg_wdata, then toggles cfg_req. While the
@@ -114,18 +157,24 @@ synchronised cfg_req differs from cfg_ack, the logic performs the write, loads c
 one cycle later and then toggles cfg_ack. A write therefore reads back the new value. The bus must stay still from
 the toggle of cfg_req to the toggle of cfg_ack.
 
+The logic leaves reset on the second rising clk edge after rst_n rises. For the next three edges cfg_ack is loaded
+from the synchronised request and nothing is served, so a request left high through reset, or toggled before the
+third edge after rst_n rises, is acknowledged without an access. Accesses start on the fourth edge after the logic
+leaves reset, and a request toggled after the third edge after rst_n rises is served.
+
 | address | name | bits | access | reset |
 |---|---|---|---|---|
 | 0x0 | control | 0 enable, 1 band override, 2 tracker enable, 7:4 override band | read/write | 0x85 |
 | 0x1 | band | 3:0 band B as driven | read | 0x08 |
-| 0x2 | status | 0 lock, 1 sticky loss (write 1 to clear), 2 cal_fail, 3 drift flag, 4 hi, 5 lo | read | 0x00 |
+| 0x2 | status | 0 lock, 1 sticky loss (write 1 to clear), 2 cal_fail, 3 drift flag, 4 hi, 5 lo, 6 reference lost | read | 0x00 |
 | 0x3 | count low | 7:0 of the last count | read | 0x00 |
 | 0x4 | count high | 2:0 of the last count, bits 10:8 | read | 0x00 |
 | 0x5 | search window | W of the search in clk, at least 8 | read/write | 128 |
 | 0x6 | lock window | W of lock detection in clk, at least 8 | read/write | 32 |
 | 0x7 | state | 3:0 sequencer state (table above, off = 0 to fail = 9) | read | 0x00 |
 
-A write below 8 to a window register is taken as 8. With override set, band[3:0] follows the override field at
+A loss in the same cycle as a write that clears the sticky loss bit leaves it set. A write below 8 to a window
+register is taken as 8. With override set, band[3:0] follows the override field at
 once, the sequencer skips the search and the check on its next start, and the tracker does not step.
 
 ## Cosimulation top
@@ -152,13 +201,18 @@ clk and fb4 through adc_bridge loaded the library and ran 20 us: ldo_en rose 3 c
 ## Verification
 
 The reset bench (`signoff sim signoff/jabfwd.toml reset --out build/logic/reset`) compiles the module and
-rtl/tb/jabfwd_ctrl_reset_tb.sv with Icarus (iverilog -g2012) and runs the testbench twice.
+rtl/tb/jabfwd_ctrl_reset_tb.sv with Icarus (iverilog -g2012) and runs the testbench seven times.
 
 - driven: every input is known, clk and fb4 run during reset, and the testbench reads the status register at the
   end.
 - x_inputs: every input but rst_n is X while reset is held, clk included. After release clk runs and cfg_req is
   known, because the handshake acts on its first change. fb4, hi, lo, link_idle and the rest of the bus stay X for
   100 clk, which is before the sequencer first reads them, and then become known.
+- request_held and request_edge1 to request_edge4: cfg_req is high through reset with a write of 0x84 (enable 0)
+  on the bus. It stays high, or falls 1 ns after the first, second, third or fourth clk edge after rst_n rises.
+  The bench checks at the run checkpoint that cfg_ack equals cfg_req, and that the write was left out (held,
+  edge1, edge2: cfg_rdata 0x00 and ldo_en high) or served once (edge3, edge4: cfg_rdata 0x84 and ldo_en low).
+  Any other result fails the bench.
 
 rst_n starts unknown and falls at 1 ns, as at power-up, so the asynchronous reset sees an edge even with no clock.
 Each run prints the 20 output bits in reset, shortly after release, after 1500 clk (by then locked) and after the
@@ -168,10 +222,11 @@ synth -top jabfwd_ctrl"` and fails on an error or an inferred latch.
 
 | run | result |
 |---|---|
-| reset bench, reset.unknown_outputs | 0 (both runs, 43ff482) |
-| Yosys synth, cells | 1967 (310 flip-flops), no latch |
-| Verilator --lint-only -Wall | no warning |
-| design check, failures of 269 cases | 0 |
+| reset bench, reset.unknown_outputs | 0 (all seven runs, 7193057) |
+| reset bench, handshake_failures | 0 (7193057); the module before that change served the request held through reset |
+| Yosys synth, cells | 2153 (331 flip-flops), no latch (7193057) |
+| Verilator --lint-only -Wall | no warning (7193057) |
+| design check, failures of 273 cases | 0 (7193057) |
 
 The design check, rtl/tb/jabfwd_ctrl_search_tb.sv, is a self-checking testbench with a counting stand-in of the
 loop. The stand-in oscillator runs at (1 + 0.007 (B - 8)) (1 + krel (vctrl - vmid)) of the target, and with the
@@ -187,18 +242,22 @@ vvp -n build/check/search.vvp
 |---|---|---|
 | DR3: target swept across every search boundary (bands 0.5 to 14.8) in 0.1 % steps at two fb4 phases, 202 | search band within one of the nearest band, lock within 1500 clk (25 us at 60 MHz), preset released at least 150 ns after cp_en | 0 failures, latest lock at 1129 clk |
 | DR2: 300 MHz/V, thresholds 10 mV inward, target across one band step in 5 MHz steps, 13 | as above | 0 failures, latest lock at 999 clk |
-| reversal: 200 MHz/V, so a step is wider than the window, 29 | as above, at most three band changes in the check, kept band nearest vmid to within one count | 3 reversals, 0 failures, latest lock at 1258 clk |
-| reversal choice: window narrowed to 20 mV, 21 | kept band nearest vmid to within one count | 17 reversals, 0 failures, latest lock at 1259 clk |
+| reversal: 200 MHz/V, so a step is wider than the window, 29 | lock with vctrl inside the window when a band lies there, otherwise fail with flag and no lock; at most four band changes in the check | 3 reversals, 0 failures, latest lock at 1127 clk |
+| narrow window: 20 mV wide, 21 | as above | 17 reversals, 0 failures, latest lock at 999 clk |
+| bands 7 and 8 exchanged, target at band 7's frequency at vmid | lock on band 7 | 0 failures |
 | dead oscillator, target above band 15 | cal_fail, flag high, no lock | 0 failures |
 | tracker | steps up while link_idle is high; with it low, flag and loss of lock; steps again once idle | 0 failures |
-| registers | window write and read-back, sticky loss and its clear, band read-back, enable cleared turns every enable off | 0 failures |
+| clk stopped for 1 us in track | lock low, flag high and cp_en low 500 ns into the stop; lock again on the same band with flag low and the sticky loss set 400 clk after | 0 failures |
+| clk stopped for 1 us in the second search window | lock, search within one band of the nearest, flag low | 0 failures |
+| link busy for 1875 clk (30 us) after vctrl has left the tracking window | no step, lock low, flag high, cp_en high, state locking, sticky loss set; one step and lock again 600 clk after idle | 0 failures |
+| registers | window write and read-back, sticky loss and its clear, a loss forced in the cycle of a clear leaves the bit set, band read-back, enable cleared turns every enable off | 0 failures |
 
-Two changes were seen to be caught: a preset hold of 9 clk (144 ns) failed 244 cases, and the reversal keeping the
-band farther from vmid failed 4 of the narrow-window cases. Keeping a search bit only below 2W (instead of at most
-2W) left the search up to two bands low in 36 of the DR3 cases, which is why the rule is at most 2W.
+Two changes were seen to be caught at 43ff482: a preset hold of 9 clk (144 ns) failed 244 cases, and the reversal
+keeping the band farther from vmid failed 4 of the narrow-window cases. Keeping a search bit only below 2W (instead
+of at most 2W) left the search up to two bands low in 36 of the DR3 cases, which is why the rule is at most 2W.
 
-The results are those of the run at 43ff482. At 60 MHz the latest lock seen, 1259 clk, is 21.0 us from reset
-release. Lock detection takes about 160 clk (four
+The results are those of the run at 7193057. At 60 MHz the latest lock seen, 1259 clk at 43ff482, is 21.0 us from
+reset release. Lock detection takes about 160 clk (four
 windows of 32 with their settle and drain), against the 2.1 us of the plan's budget.
 
 The flow is not built yet.
@@ -211,16 +270,24 @@ reset release (200 ns) with a fixed start, so the bench has no seed. The loop is
 not one corner's fit, because the logic is judged once:
 
 - the model's detector (pfdmodel), its pump (pumpmodel, 200 uA flat) and two div4model for clk and fb4
+- the pump's start and kick as its bench's enable run measured them (cp notes): 0.008 fC onto vctrl at the edge of
+  cp_en, through a capacitor from the enable, and the largest steady charge of any corner, -2.58 fC a cycle, as a
+  current while cp_en is high
 - fbosc with the tuning law (8e9 / f)^2 = a0 + a1 v + sum c_k b_k, set for band 8 at 7.840 GHz at vmid, a band
   step of 0.70 % and 300 MHz/V there, the least gain the oscillator may have
+- fb gated by the enables: vreg follows ldo_en with 150 ns, and the tank's swing builds over 20 ns once vco_en
+  is high with vreg above 0.9 V, so the logic's order of enables is part of every case
 - the plan's filter as plain elements (14 kohm, 7.2 pF, 0.8 pF) with a behavioural preset switch of 2 mS
 - the comparators as thresholds 10 mV inside each window (0.23 and 0.87 V tracking, 0.40 and 0.64 V calibration)
   with 10 mV of hysteresis
 
 No kit device is in the loop. In a trial of the drift case, the lf cell in place of the plain filter doubled the
 CPU time (73 s against 35 s for 25.5 us). The time step is bounded at 60 ps, at which the trapezoidal rule runs
-fbosc 0.07 % slow, so the search's bound below has 0.1 % of slack. The host reads the band, status and state
-registers (addresses 1, 2 and 7) through the toggle handshake at the end of every run.
+fbosc 0.07 % slow, so the search's bound below has 0.1 % of slack, and the loop settles about 18 mV (27 mV at
+200 MHz/V) above the law's lock voltage. The host reads the band, status and state registers (addresses 1, 2 and
+7) through the toggle handshake at the end of every run, and some cases read more. Every case that locks must
+have vctrl, averaged over the 100 ns before the first rise of lock, inside the calibration window (0.39 to
+0.65 V).
 
 | case | runs | what is checked |
 |---|---|---|
@@ -230,6 +297,16 @@ registers (addresses 1, 2 and 7) through the toggle handshake at the end of ever
 | drift_idle | 1: after lock the oscillator falls 1.35 % over 3 us (vctrl from 0.55 to 0.90 V), link idle | search and lock as dr2, before the ramp, then exactly one band step up, lock and flag low at the end, no loss or failure in status |
 | drift_busy | 1: as drift_idle, link busy from 1 us before the ramp | no band step, flag high and the drift bit set |
 | loss | 1: after lock the oscillator falls 5 % in 10 ns, beyond the pump's reach, link idle | lock falls within six lock windows of the jump, sticky loss set |
+| busy_30us | 1: as drift_idle, link busy from 16 to 46 us, around the ramp | no band change while busy; lock falls while busy and stays low with flag high and cp_en high until idle; state locking and status loss and drift (read at 43 us); exactly one step up, within four lock windows of idle; locked in track with flag low at the end |
+| reference_track | 1: the reference stops for 1 us at 19 us, in track | lock low and flag high from 0.5 us after the stop to the return, cp_en low through that time, vctrl within 10 mV from 50 ns later to the return, lock again within 5 us of the return, no band change, status loss without cal_fail, state track |
+| reference_search | 1: target 10 MHz above band 6 at vmid, the reference stops for 1 us at 5.5 us, in the second search window | flag high through the outage, band 8 again 0.9 us after the return, then as dr2 with the 25 us counted from the return |
+| dead_oscillator | 1: the tank never starts | as cal_fail, flag high by 5.5 us |
+| stop_in_search | 1: the tank stops at 5.5 us, inside the second search window | as cal_fail, with the first window's count kept (the drain time-out, not a count of 0) |
+| stop_in_track | 1: the tank stops at 19.3 us, in track | lock before the stop; at the end lock low, flag high, pump off, preset high, status loss and cal_fail, state fail, and a non-zero count kept (the drain time-out) |
+| check_steps | 1: the oscillator falls 4.5 % once cp_en rises, 6.4 band steps | as cal_fail, after exactly four steps up in the check |
+| lock_limit | 1: the oscillator falls 1.35 % once win_sel falls, so hi holds through the first lock detection, link busy throughout | as cal_fail, after the 32 windows |
+| reverse_no_band | 1: 200 MHz/V (a band step of 0.27 V), target putting band 8 as far above the window as band 9 lies below it | as cal_fail, after a reversal and a third band tried |
+| bands_swapped | 1: bands 7 and 8 exchanged in the table, target at band 7's frequency at vmid | as dr2, ending on band 7 exactly |
 
 The search boundaries of DR3 are taken at two bands only, and the sweep of every boundary in 0.1 % steps at
 two phases stays in the design check above, because each case here costs about 35 s of CPU.
@@ -268,6 +345,49 @@ The design check did not see it, since it only asks for a band within one of the
 The falling-edge counter now takes the window through its own two-flop synchroniser on the falling edge, and the
 clk side waits for both returned enables to fall before it reads the counters. In lock the count is still 2W.
 The reset bench, the design check and Verilator's lint pass on the mended module (43ff482).
+
+## Failure met: a busy link ended in fail
+
+A loss of lock in track sent the sequencer back to locking, whose limit of 32 windows was meant for the first
+lock. With vctrl past the tracking window and link_idle low, the tracker could not step, lock could not be
+declared while hi held, and after 32 windows the sequencer entered fail with the pump off and preset high, where it
+stayed after the link went idle. A testbench with vctrl held at 0.882 V reached fail about 21 us after the loss.
+The limit now holds for the first lock after calibration only, and a loss leaves the pump on with lock low and
+flag high until lock returns (busy_30us).
+
+## Failure met: nothing timed out without a reference
+
+Every time-out and lock rule ran on clk, which is ref/4. A reference that stopped in track left lock high and flag
+low, and a 40 us stop inside the first search window saturated both counters and ended in fail one band off. A
+stop in track also let the pump sink on fb edges alone, so lo held when the reference returned and the tracker
+stepped a good band. The reference watchdog above mends both, with the tracker held off for two windows after
+the return (reference_track, reference_search).
+
+## Failure met: a request held through reset was served
+
+cfg_ack reset to 0 while the request's synchroniser followed cfg_req, so a request left high through reset looked
+pending two cycles after release and its write was applied (a write of enable 0 this way left the PLL off). With
+cfg_ack and the synchroniser on one reset, loading cfg_ack from the synchronised request at release alone was too
+early, because the synchroniser catches the request only on its second edge. cfg_ack now follows the synchronised
+request for three cycles after release (request_held and request_edge1 to request_edge4 in the reset bench).
+
+## Failure met: a loss lost in the cycle of a clear, and a dead oscillator in track
+
+A write that cleared the sticky loss bit in the same cycle as a loss cleared it, because the write came last in
+the register block. A drain time-out in track dropped lock and entered fail without a loss event, so the sticky
+bit stayed clear, and a count of 0 in lock detection counted only as a bad window, so a dead oscillator there
+would have looped through locking with the pump on. The set now comes after the write, and a drain time-out or a
+count of 0 in locking or track ends in fail, with a loss event when it comes in track (the design check's forced
+loss, stop_in_track).
+
+## Failure met: a band table out of order locked outside the window
+
+With bands 7 and 8 exchanged in the tuning law and a target at band 7's frequency at vmid, the search ended on
+band 8 (vctrl 0.720 V, hi), the check stepped to 9 (0.354 V, lo), returned to 8 by the search counts and locked
+there with flag low and vctrl outside the calibration window, without trying band 7. The logic bench passed it,
+since it asked only for a final band within one of the nearest. The reversal now tries the kept band's far
+neighbour once and ends in fail unless vctrl lies inside the window, and every case that locks checks vctrl at
+lock (bands_swapped).
 
 ## Level shifter
 
