@@ -39,6 +39,9 @@ TANK_START = 20e-9       # the tank's swing after vco_en, once vreg is up
 
 RELEASE = 200e-9
 LOCK_LIMIT = 25e-6
+# A calibration case ends 3 us after the latest lock seen (18.3 us), so a lock after about 20.5 us, though
+# inside the limit, shows as none.
+CALIBRATED_END = 21.5e-6
 STEP = 60e-12            # trap slows fbosc by (w h)^2 / 12, 0.07 % at this bound
 GRID = 5e-9
 SIDE_BY_SIDE = int(os.environ.get("LOGIC_BENCH_JOBS", "3"))   # ngspice runs at once, one thread each
@@ -93,14 +96,14 @@ def cases(law):
     # A loss in track while the link is busy for 30 us: the pump stays on, and one step follows once it is idle
     busy_reads = [("state_busy", 7, BUSY[1] - 3e-6), ("status_busy", 2, BUSY[1] - 2.7e-6)]
     listed.append(("busy_30us", "busy", settled / 32, 0.0,
-                   dict(drift, idle=BUSY, end=BUSY[1] + 6e-6, extra_reads=busy_reads)))
+                   dict(drift, idle=BUSY, end=BUSY[1] + 5e-6, extra_reads=busy_reads)))
 
     # The reference stops for 1 us in track, and in the second search window
     listed.append(("reference_track", "reference_track", settled / 32, 0.0,
-                   {"outage": 19e-6, "end": 26e-6}))
+                   {"outage": 19e-6, "end": 25e-6}))
     below = logic.frequency(law, 6, logic.VMID) + 10e6
     listed.append(("reference_search", "reference_search", below / 32, 0.0,
-                   {"outage": 5.5e-6, "end": 30e-6}))
+                   {"outage": 5.5e-6, "end": 24.5e-6}))
 
     # Time-outs: a dead oscillator (a count of 0), an oscillator that stops inside a search window and in
     # track (the drain), a target that runs off four check steps, and the first lock's window limit
@@ -110,7 +113,7 @@ def cases(law):
     listed.append(("stop_in_track", "stop_track", settled / 32, 0.0,
                    {"stop": 19.3e-6, "end": 22e-6, "extra_reads": "count"}))
     listed.append(("check_steps", "cal_fail", settled / 32, 0.0,
-                   {"shift": ("en", -0.045), "end": 24.5e-6, "steps": [1, 1, 1, 1]}))
+                   {"shift": ("en", -0.045), "end": 23.5e-6, "steps": [1, 1, 1, 1]}))
     listed.append(("lock_limit", "cal_fail", settled / 32, 0.0,
                    {"shift": ("winsel", DRIFT), "idle": False, "end": 36e-6}))
 
@@ -119,10 +122,10 @@ def cases(law):
     slow_law = logic.make_law(CENTRE, BAND_STEP, REVERSE_KVCO)
     between = straddle(slow_law)
     listed.append(("reverse_no_band", "cal_fail", between / 32, 0.0,
-                   {"law": slow_law, "reversal": True, "end": 22e-6}))
+                   {"law": slow_law, "reversal": True, "end": 19.5e-6}))
     swapped = logic.make_law(CENTRE, BAND_STEP, KVCO, order=SWAPPED)
     listed.append(("bands_swapped", "calibrate", logic.frequency(swapped, 7, logic.VMID) / 32, 0.0,
-                   {"law": swapped, "exact": True}))
+                   {"law": swapped, "exact": True, "end": 23.5e-6}))
     return listed
 
 
@@ -183,7 +186,7 @@ def read_sources(plan):
 
 
 def case_end(settings):
-    return settings.get("end", LOCK_LIMIT + RELEASE + len(READS) * READ_SPACING + 300e-9)
+    return settings.get("end", CALIBRATED_END)
 
 
 def outage(fref, settings):
@@ -251,9 +254,14 @@ def deck(name, kind, fref, phase, settings, law, library, compiled):
         idle_source = source_pwl([(0.0, 1.2), (ramp[0] - 1e-6, 1.2), (ramp[0] - 1e-6 + 50e-12, 0.0)])
 
     # Reference, with its outage
+    pulse = f"PULSE(0 1.2 {period / 2:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})"
     stopped = outage(fref, settings)
-    gate = source_pwl([(0.0, 1.0), (stopped[0], 1.0), (stopped[0] + 1e-12, 0.0), (stopped[1], 0.0),
-                       (stopped[1] + 1e-12, 1.0)]) if stopped else "1"
+    if stopped:
+        gate = source_pwl([(0.0, 1.0), (stopped[0], 1.0), (stopped[0] + 1e-12, 0.0), (stopped[1], 0.0),
+                           (stopped[1] + 1e-12, 1.0)])
+        reference = f"Vrefraw refraw 0 {pulse}\nVrefgate refgate 0 {gate}\nBref ref 0 V = v(refraw) * v(refgate)"
+    else:
+        reference = f"Vref ref 0 {pulse}"
 
     # The oscillator runs while it is enabled, vreg is up and it has not been stopped
     if settings.get("dead"):
@@ -281,9 +289,7 @@ def deck(name, kind, fref, phase, settings, law, library, compiled):
 .model lowtie d_pulldown(load=1e-15)
 
 * REFERENCE, RESET AND HOST
-Vrefraw refraw 0 PULSE(0 1.2 {period / 2:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
-Vrefgate refgate 0 {gate}
-Bref ref 0 V = v(refraw) * v(refgate)
+{reference}
 Vrst rst 0 PWL(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} 1.2)
 {temperature}
 {latch}
