@@ -309,7 +309,7 @@ have vctrl, averaged over the 100 ns before the first rise of lock, inside the c
 | bands_swapped | 1: bands 7 and 8 exchanged in the table, target at band 7's frequency at vmid | as dr2, ending on band 7 exactly |
 
 The search boundaries of DR3 are taken at two bands only, and the sweep of every boundary in 0.1 % steps at
-two phases stays in the design check above, because each case here costs about 35 s of CPU.
+two phases stays in the design check above, because each case here costs 35 to 50 s of CPU.
 
 The bench prints each case with its result and the figures below. A failed check adds one to logic.failures and
 its case is printed with MISS and the reason. A run that ngspice ends with an error, or a table that can't be
@@ -322,6 +322,7 @@ for the drain.
 | 549ffdb, first RTL | 8 | 19 | 1 | 18.39 us | 749 s |
 | 43ff482, counters mended | 2 | 19 | 1 | 18.39 us | 664 s |
 | 82e9438, loss bound from the rules | 0 | 19 | 1 | 18.39 us | 666 s |
+| de33169, watchdog, relock, far neighbour, 10 cases added | 0 | 29 | 1 | 21.30 us (18.32 us without an outage) | 1411 s |
 
 At 549ffdb the search ended a band high in dr2_10mhz and in the three drift and loss cases (see the failure
 below), and there the extra check step put lock after the disturbance. The loss case also read the band register
@@ -329,6 +330,21 @@ while the tracker was still stepping. At 43ff482 only the loss case failed. Its 
 five lock windows, as the rules allow, while the first bound was 3 us and the reads came before the loss. At
 82e9438 every case passes. The bench takes about 11 minutes of CPU, over the 10 that were aimed at, because every
 case runs the whole start from reset.
+
+At de33169 every case passes. The latest lock is that of reference_search, 14.8 us after the reference returned
+(it stopped at 5.5 us), and bands_swapped locks at 20.55 us after its reversal and the try of band 7. Some figures
+of that run:
+
+| case | figure |
+|---|---|
+| busy_30us | flag high at 21.68 us and lock low at 22.34 us, with cp_en high throughout, state locking and status 0x1a read at 43 us, one step to band 9 at 46.48 us (0.48 us after idle), lock again at 49.08 us |
+| reference_track | lock low and flag high 0.30 us after the stop, vctrl held at 29 mV while the pump was off, lock again 2.72 us after the return, band 8 throughout, status 0x03 |
+| reference_search | flag high 0.31 us after the stop, band 8 again 0.66 us after the return, lock on band 6 |
+| dead_oscillator, stop_in_search | fail with flag at 4.56 us and 7.26 us, the second with the first window's count (259) kept |
+| stop_in_track | fail with flag 0.64 us after the stop, status 0x06 (loss and cal_fail), count 64 kept |
+| check_steps, lock_limit | fail after four steps (band 8 to 12) at 22.27 us, and after the 32 windows at 34.7 us |
+| reverse_no_band | bands 8, 9 and 7, fail at 18.08 us |
+| bands_swapped | bands 8, 9 and 7, lock on band 7 with vctrl 0.537 V |
 
 The planted slip tests/faults/tracker_ignores_link_idle.patch drops link_idle from the tracker's condition. Applied
 to a copy of the project at 82e9438, the logic bench gave logic.failures = 2, both in drift_busy (a band step while
@@ -427,3 +443,11 @@ In CI's run of 929fc76 the logic bench ran its cases one after another and ran o
 16 of 19 cases, with every core busy (each case took about 35 s of CPU and about a minute of wall time). The bench
 now runs three cases side by side and reads them in order, and its time-out is 60 minutes. Its own run on the
 change took 5.5 minutes with 0 failures in 19 cases.
+
+The 29 cases of de33169 simulate 653.5 us in all, against 486.5 us for the 19 cases before, because each
+calibration case now ends 3 us after the latest lock seen (21.5 us) and every other case a few microseconds after
+its last event. The bench starts the longest cases first. Run by hand with two cases side by side
+(LOGIC_BENCH_JOBS=2, on a machine where other benches kept every core busy), it took 1411 s of CPU and 737 s of
+wall time. With the three side by side of CI that is about 8 minutes of wall time on free cores. On the same busy
+machine one calibration case of 21.5 us took 47.6 s of CPU with the deck before these cases and 52.6 s with the
+enables, the pump's start and the band map, so the deck's additions cost about 10 %.
