@@ -348,7 +348,11 @@ of that run:
 
 The planted slip tests/faults/tracker_ignores_link_idle.patch drops link_idle from the tracker's condition. Applied
 to a copy of the project at 82e9438, the logic bench gave logic.failures = 2, both in drift_busy (a band step while
-the link was busy, and no drift flag), and every other case passed.
+the link was busy, and no drift flag), and every other case passed. Applied to a copy at de33169 it gave
+logic.failures = 12 in three cases: drift_busy (2, as before), busy_30us (5: the step came while the link was
+busy, so lock was never lost and the status read while busy was track with lock) and lock_limit (5: the tracker
+stepped to band 9 during the first lock detection, which then locked at 17.57 us instead of ending in fail).
+Every other case passed.
 
 ## Failure met: a count resolved only whole fb4 periods
 
