@@ -9,6 +9,7 @@ CHECKS = {
     "request_edge2": ["in_reset", "release", "run"],
     "request_edge3": ["in_reset", "release", "run"],
     "request_edge4": ["in_reset", "release", "run"],
+    "sticky_clear": ["in_reset", "release", "run"],
 }
 
 # The request runs carry a write of 0x84 (enable 0) through reset. A request that reaches the logic
@@ -81,7 +82,15 @@ def latches(log):
 
 
 def handshake_misses(vectors, scenario):
-    """Failed handshake checks of a request run at its run checkpoint, as sentences."""
+    """Failed handshake checks of a request run, or of the clear run, at its run checkpoint, as sentences."""
+    if scenario == "sticky_clear":
+        bits = vectors[f"{scenario}_run"]
+        if any(bit in "xzXZ" for bit in bits[:9]):
+            return [f"{scenario}: cfg_ack or cfg_rdata unknown ({bits[:9]})"]
+        if bits[0] != "1" or not int(bits[1:9], 2) & 0x02:
+            return [f"{scenario}: a loss in the cycle of a clear left the sticky bit clear "
+                    f"(cfg_ack {bits[0]}, status {int(bits[1:9], 2):#04x})"]
+        return []
     if scenario not in SERVED:
         return []
     bits = vectors[f"{scenario}_run"]

@@ -111,3 +111,17 @@ def test_unknown_handshake_bits_fail():
 
 def test_other_scenarios_have_no_handshake_check():
     assert reset.handshake_misses({"driven_run": "0" * 20}, "driven") == []
+
+
+# LOSS IN THE CYCLE OF A CLEAR
+
+def test_sticky_bit_kept_passes_and_cleared_fails():
+    kept = {"sticky_clear_run": "1" + "00000010" + "1" + "0" * 10}
+    cleared = {"sticky_clear_run": "1" + "00000000" + "1" + "0" * 10}
+    assert reset.handshake_misses(kept, "sticky_clear") == []
+    assert len(reset.handshake_misses(cleared, "sticky_clear")) == 1
+
+
+def test_sticky_run_with_the_write_unanswered_fails():
+    assert reset.handshake_misses({"sticky_clear_run": "0" + "00000010" + "1" + "0" * 10}, "sticky_clear")
+    assert reset.handshake_misses({"sticky_clear_run": "1" + "000000x0" + "1" + "0" * 10}, "sticky_clear")

@@ -1,4 +1,4 @@
-// Four-state reset check of jabfwd_ctrl with driven inputs, unknown inputs and a request pending through reset.
+// Four-state reset check of jabfwd_ctrl with driven inputs, unknown inputs, a request pending through reset and a clear.
 `timescale 1ns / 1ps
 
 module jabfwd_ctrl_reset_tb;
@@ -85,6 +85,29 @@ module jabfwd_ctrl_reset_tb;
       {cfg_we, cfg_addr, cfg_wdata} = '0;
       fb4_run = 1'b1;
       cycles(1500);
+      report("run");
+    end else if (scenario == "sticky_clear") begin
+      // A write that clears the sticky loss bit is served in the cycle of a loss, forced
+      // here, and the status it reads back must keep the bit.
+      {clk, fb4, link_idle, hi, lo} = 5'b00100;
+      {cfg_req, cfg_we, cfg_addr, cfg_wdata} = '0;
+      clk_run = 1'b1;
+      fb4_run = 1'b1;
+      cycles(10);
+      report("in_reset");
+      @(negedge clk) rst_n = 1'b1;
+      cycles(20);
+      report("release");
+      {cfg_we, cfg_addr, cfg_wdata} = {1'b1, 4'h2, 8'h02};
+      cycles(2);
+      cfg_req = ~cfg_req;
+      // Sampled mid-cycle, so that the next rising edge is the one that serves the write
+      @(negedge clk);
+      while (dut.req_s == dut.cfg_ack) @(negedge clk);
+      force dut.loss_event = 1'b1;
+      @(posedge clk);
+      #1 release dut.loss_event;
+      cycles(10);
       report("run");
     end else if (scenario.substr(0, 7) == "request_") begin
       // cfg_req is high through reset with a write of enable 0 on the bus. It stays high

@@ -201,7 +201,7 @@ clk and fb4 through adc_bridge loaded the library and ran 20 us: ldo_en rose 3 c
 ## Verification
 
 The reset bench (`signoff sim signoff/jabfwd.toml reset --out build/logic/reset`) compiles the module and
-rtl/tb/jabfwd_ctrl_reset_tb.sv with Icarus (iverilog -g2012) and runs the testbench seven times.
+rtl/tb/jabfwd_ctrl_reset_tb.sv with Icarus (iverilog -g2012) and runs the testbench eight times.
 
 - driven: every input is known, clk and fb4 run during reset, and the testbench reads the status register at the
   end.
@@ -213,6 +213,8 @@ rtl/tb/jabfwd_ctrl_reset_tb.sv with Icarus (iverilog -g2012) and runs the testbe
   The bench checks at the run checkpoint that cfg_ack equals cfg_req, and that the write was left out (held,
   edge1, edge2: cfg_rdata 0x00 and ldo_en high) or served once (edge3, edge4: cfg_rdata 0x84 and ldo_en low).
   Any other result fails the bench.
+- sticky_clear: 20 clk after release a write clears the sticky loss bit, and a loss is forced in the cycle that
+  serves it. The status read back by that write must show the bit set, or the bench fails.
 
 rst_n starts unknown and falls at 1 ns, as at power-up, so the asynchronous reset sees an edge even with no clock.
 Each run prints the 20 output bits in reset, shortly after release, after 1500 clk (by then locked) and after the
@@ -222,8 +224,8 @@ synth -top jabfwd_ctrl"` and fails on an error or an inferred latch.
 
 | run | result |
 |---|---|
-| reset bench, reset.unknown_outputs | 0 (all seven runs, 7193057) |
-| reset bench, handshake_failures | 0 (7193057); the module before that change served the request held through reset |
+| reset bench, reset.unknown_outputs | 0 (all eight runs) |
+| reset bench, handshake_failures | 0; the module before 7193057 served the request held through reset and cleared the bit in sticky_clear |
 | Yosys synth, cells | 2153 (331 flip-flops), no latch (7193057) |
 | Verilator --lint-only -Wall | no warning (7193057) |
 | design check, failures of 273 cases | 0 (7193057) |
@@ -397,8 +399,8 @@ A write that cleared the sticky loss bit in the same cycle as a loss cleared it,
 the register block. A drain time-out in track dropped lock and entered fail without a loss event, so the sticky
 bit stayed clear, and a count of 0 in lock detection counted only as a bad window, so a dead oscillator there
 would have looped through locking with the pump on. The set now comes after the write, and a drain time-out or a
-count of 0 in locking or track ends in fail, with a loss event when it comes in track (the design check's forced
-loss, stop_in_track).
+count of 0 in locking or track ends in fail, with a loss event when it comes in track (sticky_clear in the reset
+bench, stop_in_track in the logic bench).
 
 ## Failure met: a band table out of order locked outside the window
 
