@@ -3,8 +3,8 @@
 jabfwd_ctrl is one synthesisable SystemVerilog module in rtl/jabfwd_ctrl.sv, clocked by clk (ref/4, 60 to
 62.5 MHz). It brings the loop up, picks the capacitor band, declares lock and follows drift. Everything runs in the
 clk domain except two edge counters and a reference watchdog on fb4. rst_n resets every register asynchronously
-and is released through a two-flop synchroniser in each of the two domains. The logic never gates the bias or vregd, which are tied on in the
-analog top, so clk runs whatever the logic does.
+and is released through a two-flop synchroniser in each of the two domains. The logic never gates the bias or
+vregd, which are tied on in the analog top, so clk runs whatever the logic does.
 
 | port | direction | function |
 |---|---|---|
@@ -38,8 +38,8 @@ release without a register write. Clearing the enable bit returns it to off from
 | vco | ldo_en, vco_en, preset | after 64 clk | fixed, 1.0 us |
 | search | as vco | after four counts | 4 × (8 + 128 + drain) clk, about 9.1 us; a drain over 16 clk or a count of 0 ends in fail |
 | acquire | cp_en, preset for the first 10 clk, win_sel = 1 | after 10 + 128 clk (128 after a band step) | fixed, 2.2 us |
-| check | as acquire | at once | at most 4 steps, and a step beyond band 0 or 15 ends in fail |
-| compare | cp_en low, preset high | after at most two counts | drain over 16 clk ends in fail |
+| check | as acquire | at once | at most 4 steps; a step beyond band 0 or 15, or hi or lo on the band tried after a reversal, ends in fail |
+| compare | cp_en low, preset high | after at most two counts, to acquire on the band tried | drain over 16 clk or a count of 0 ends in fail |
 | locking | win_sel = 0 | four good lock windows | 32 lock windows (about 20 us) end in fail, for the first lock after calibration only |
 | track | lock | loss of lock, back to locking with flag high | none |
 | fail | ldo_en, vco_en, preset, flag | enable cleared | none |
@@ -52,8 +52,8 @@ lock detection also ends in fail. A target beyond the top or bottom band ends in
 The time-outs are therefore the count of 0, the drain of 16 clk, the four check steps (or a step beyond band 0 or
 15), the 32 windows of the first lock, and the reference watchdog below.
 
-The pump sinks for about 100 ns after cp_en rises. We therefore raise cp_en with preset still high, and release
-preset 10 clk (160 ns at 62.5 MHz, 167 ns at 60 MHz) later, every time cp_en rises: after the search, after a
+The pump's first cut sank for about 100 ns after cp_en rose. We therefore raise cp_en with preset still high, and
+release preset 10 clk (160 ns at 62.5 MHz, 167 ns at 60 MHz) later, every time cp_en rises: after the search, after a
 compare, and after a band override. The pump's start never reaches vctrl.
 
 ## Counting
@@ -228,7 +228,7 @@ synth -top jabfwd_ctrl"` and fails on an error or an inferred latch.
 | reset bench, handshake_failures | 0; the module before 7193057 served the request held through reset and cleared the bit in sticky_clear |
 | Yosys synth, cells | 2153 (331 flip-flops), no latch (7193057) |
 | Verilator --lint-only -Wall | no warning (7193057) |
-| design check, failures of 273 cases | 0 (7193057) |
+| design check, failures of 273 cases | 0 (313f202) |
 
 The design check, rtl/tb/jabfwd_ctrl_search_tb.sv, is a self-checking testbench with a counting stand-in of the
 loop. The stand-in oscillator runs at (1 + 0.007 (B - 8)) (1 + krel (vctrl - vmid)) of the target, and with the
@@ -258,7 +258,7 @@ Two changes were seen to be caught at 43ff482: a preset hold of 9 clk (144 ns) f
 keeping the band farther from vmid failed 4 of the narrow-window cases. Keeping a search bit only below 2W (instead
 of at most 2W) left the search up to two bands low in 36 of the DR3 cases, which is why the rule is at most 2W.
 
-The results are those of the run at 7193057. At 60 MHz the latest lock seen, 1259 clk at 43ff482, is 21.0 us from
+The results are those of the run at 313f202. At 60 MHz the latest lock seen, 1259 clk at 43ff482, is 21.0 us from
 reset release. Lock detection takes about 160 clk (four
 windows of 32 with their settle and drain), against the 2.1 us of the plan's budget.
 
