@@ -551,7 +551,7 @@ module jabfwd_ctrl #(
             end
 
           // ACQUISITION
-          // Preset stays high for PRESET_HOLD cycles after cp_en_q rises, because the pump sinks
+          // Preset stays high for PRESET_HOLD cycles after cp_en rises, because the pump sinks
           // while its replica loop settles after enable. A band step enters with the timer
           // already past the hold, so preset stays low.
           S_ACQUIRE: begin
