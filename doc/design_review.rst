@@ -226,3 +226,76 @@ still missed, it is on the pending list with its figure.
        model_agreement), while the same model follows the settling run within 12.8 and 17.7 %. The step run's
        transistor oscillator runs 10 to 23 MHz off the held curve taken on the osc deck, a difference between
        that deck and the loop's not yet found (loop notes).
+
+Review after the corners and the model
+--------------------------------------
+
+Three reviewers read one side each (circuits, benches and model, logic) after the corners and the model landed,
+worked their cases by hand or in small testbenches and ran held-out benches at more seeds, crossings and a
+reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures below name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - M7
+     - high
+     - A busy link turned drift into cal_fail. After a loss in track the window limit of the first lock ran out
+       while hi held, and the sequencer stayed in fail with the pump off after link_idle rose.
+     - After a loss in track the sequencer returns to locking with the pump on, lock low and flag high, and has
+       no window limit. The 32-window limit applies to the first lock after calibration only.
+     - Logic bench case busy_30us (link busy from 16 to 46 µs with vctrl past its threshold): no step while
+       busy, state locking with the pump on and flag high, one step 0.48 µs after idle and lock again at
+       49.08 µs (logic bench on de33169, 0 failures in 29 cases).
+   * - M8
+     - medium
+     - Without a reference nothing timed out, because every time-out runs on clk.
+     - A watchdog in the fb4 domain sets reference_lost after 16 fb4 cycles with no synchronised clk heartbeat
+       while vco_en is high. It gates lock and cp_en in the fb4 domain and raises flag. An interrupted search,
+       acquisition, check or compare starts again from the search. The host must time out lock itself at
+       start-up without a reference (logic notes).
+     - Logic bench cases reference_track and reference_search (the reference stopped for 1 µs in track and at
+       5.5 µs in the search), both passing on de33169.
+   * - M9
+     - medium
+     - A reset with cfg_req high performed an access that was never asked for.
+     - For three cycles after release cfg_ack is loaded from the synchronised request and nothing is served.
+       Accesses start on the fourth cycle (register table in the logic notes).
+     - Reset test scenario request_held. The module before the fix fails it, the fixed one gives 0 unknown
+       outputs and 0 handshake failures over eight scenarios.
+   * - M10
+     - medium
+     - The logic bench could not reach the check's reversal, the enables, the pump's start or any time-out, and
+       the sticky loss bit missed a loss in the cycle of a clear.
+     - The bench model's oscillator is gated by vco_en and by a regulator node that follows ldo_en, and the pump
+       carries its fitted start. A loss in the cycle of a clear leaves the sticky bit set, and a drain time-out
+       in track ends in fail with a loss event.
+     - Logic bench cases reverse_no_band (200 MHz/V), dead_oscillator, stop_in_search, stop_in_track,
+       check_steps and lock_limit. The loss in the cycle of a clear is covered by the reset test's scenario
+       sticky_clear, with the loss forced. The drain time-out inside compare has no case of its own.
+   * - M17
+     - medium
+     - With two bands out of order the check locked on a band whose vctrl lay outside the calibration window,
+       with flag low.
+     - After a reversal the check tries the kept band's far neighbour once, and locks only with vctrl inside the
+       calibration window, else it ends in cal_fail with flag.
+     - Logic bench case bands_swapped (bands 7 and 8 exchanged, lock on band 7 at 0.537 V). Every case that
+       locks checks vctrl within 0.39 to 0.65 V.
+   * - P4
+     - medium
+     - A reference outage in track stepped a good band, because lo still held at clk's first edge on return.
+     - reference_lost drops cp_en in the fb4 domain, and the tracker ignores the first two windows after the
+       reference returns. During the 16 fb4 cycles before the watchdog acts (about 0.3 µs) the pump still sees
+       fb edges alone and pulls vctrl down, which the hold-off covers.
+     - Logic bench case reference_track: same band, lock back 2.72 µs after the return.
+   * - P5
+     - medium
+     - cfg_ack loaded before the synchroniser had caught a request held through reset.
+     - As M9, three cycles of loading from the synchronised request.
+     - Reset test scenarios with a toggle after each of the first four clk edges after release (edges 1 and 2
+       are absorbed, 3 and 4 served).
