@@ -191,6 +191,7 @@ def main():
     for phase, charge in zip(pump.PHASES, charges):
         print(f"q_{label(phase)}_fc = {charge * 1e15:.4f}")
     print(f"dz_gain_ratio = {ratio:.4f}")
+    print(f"lock_gain_ratio = {pump.lock_gain_ratio(pump.PHASES, charges):.4f}")
     print(f"kick_fc = {charges[pump.PHASES.index(0.0)] * 1e15:.4f}")
     for vout, charge in kicks.items():
         print(f"kick_out{round(vout * 100)}_fc = {charge * 1e15:.4f}")

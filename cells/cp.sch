@@ -24,86 +24,86 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=en_n}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mup_na1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mup_na1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=up}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=upbi}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {upbi = nand(up, en), one gate from up} 580 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mup_na2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {upbi = nand(up, en), one gate from up; 10 um so the steering gates are fully on within the shortest pulse} 580 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mup_na2 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=upbi}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mup_na3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mup_na3 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=upbi}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=up}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=up_na}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mup_na4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mup_na4 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=up_na}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mup_no1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mup_no1 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=en_n}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=up_no}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
-T {upi = nor(upb, en_n), one gate from upb; series PMOS 4 um to match the nand} 1780 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mup_no2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {upi = nor(upb, en_n), one gate from upb; series PMOS 20 um to match the nand} 1780 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mup_no2 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=up_no}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=upb}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=upi}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mup_no3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mup_no3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=upi}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=upb}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mup_no4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mup_no4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l37 lab=upi}
 C {lab_pin.sym} 280 200 0 0 {name=l38 lab=en_n}
 C {lab_pin.sym} 320 230 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=Mdn_na1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=Mdn_na1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l42 lab=dn}
 C {lab_pin.sym} 620 230 0 0 {name=l43 lab=dnbi}
 C {lab_pin.sym} 620 200 0 0 {name=l44 lab=vdd}
-T {dnbi = nand(dn, en), one gate from dn} 580 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=Mdn_na2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dnbi = nand(dn, en), one gate from dn; 10 um so the steering gates are fully on within the shortest pulse} 580 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=Mdn_na2 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 920 230 0 0 {name=l47 lab=dnbi}
 C {lab_pin.sym} 920 200 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mdn_na3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mdn_na3 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l49 lab=dnbi}
 C {lab_pin.sym} 1180 200 0 0 {name=l50 lab=dn}
 C {lab_pin.sym} 1220 230 0 0 {name=l51 lab=dn_na}
 C {lab_pin.sym} 1220 200 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=Mdn_na4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=Mdn_na4 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l53 lab=dn_na}
 C {lab_pin.sym} 1480 200 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 1520 230 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 200 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=Mdn_no1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=Mdn_no1 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=en_n}
 C {lab_pin.sym} 1820 230 0 0 {name=l59 lab=dn_no}
 C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=vdd}
-T {dni = nor(dnb, en_n), one gate from dnb; series PMOS 4 um to match the nand} 1780 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=Mdn_no2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dni = nor(dnb, en_n), one gate from dnb; series PMOS 20 um to match the nand} 1780 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=Mdn_no2 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l61 lab=dn_no}
 C {lab_pin.sym} 2080 200 0 0 {name=l62 lab=dnb}
 C {lab_pin.sym} 2120 230 0 0 {name=l63 lab=dni}
 C {lab_pin.sym} 2120 200 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mdn_no3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mdn_no3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l65 lab=dni}
 C {lab_pin.sym} -20 400 0 0 {name=l66 lab=dnb}
 C {lab_pin.sym} 20 430 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=Mdn_no4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=Mdn_no4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l69 lab=dni}
 C {lab_pin.sym} 280 400 0 0 {name=l70 lab=en_n}
 C {lab_pin.sym} 320 430 0 0 {name=l71 lab=vss}

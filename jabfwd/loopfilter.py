@@ -15,25 +15,33 @@ def impedance(f, r, c1, c2):
     return (1 + s * r * c1) / (s * total * (1 + s * r * c1 * c2 / total))
 
 
-def open_loop(f, icp, kvco, r, c1, c2, n=N, fref=None):
+def _delay(delay):
+    if not (math.isfinite(delay) and delay >= 0):
+        raise ValueError(f"delay must be zero or positive, got {delay}")
+    return delay
+
+
+def open_loop(f, icp, kvco, r, c1, c2, n=N, fref=None, delay=0.0):
     """Open-loop gain G(f), with Kvco in Hz/V.
 
-    With fref given, the half-period sampling delay exp(-s / (2 fref)) is included.
+    With fref given, the half-period sampling delay exp(-s / (2 fref)) is included. delay is any
+    further loop delay in seconds, such as the divider chain's.
     """
     s = 2j * np.pi * np.asarray(f, dtype=float)
     gain = icp / (2 * np.pi) * impedance(f, r, c1, c2) * 2 * np.pi * kvco / s / n
     if fref is not None:
         gain = gain * np.exp(-s / (2 * fref))
-    return gain
+    return gain * np.exp(-s * _delay(delay))
 
 
-def phase_deg(f, r, c1, c2, fref=None):
+def phase_deg(f, r, c1, c2, fref=None, delay=0.0):
     """Unwrapped phase of G(f) in degrees, from -180 at low frequency."""
     omega = 2 * np.pi * np.asarray(f, dtype=float)
     series = c1 * c2 / (c1 + c2)
     phase = -np.pi + np.arctan(omega * r * c1) - np.arctan(omega * r * series)
     if fref is not None:
         phase = phase - omega / (2 * fref)
+    phase = phase - omega * _delay(delay)
     return np.degrees(phase)
 
 
@@ -54,10 +62,33 @@ def crossover(icp, kvco, r, c1, c2, n=N):
     return math.exp(brentq(log_gain, low, high, xtol=1e-12, rtol=1e-12))
 
 
-def margin_deg(icp, kvco, r, c1, c2, n=N, fref=None):
+def margin_deg(icp, kvco, r, c1, c2, n=N, fref=None, delay=0.0):
     """Phase margin in degrees at the crossover, with the sampling delay when fref is given."""
     fc = crossover(icp, kvco, r, c1, c2, n)
-    return float(180.0 + phase_deg(fc, r, c1, c2, fref))
+    return float(180.0 + phase_deg(fc, r, c1, c2, fref, delay))
+
+
+def worst_margin(products, r, c1, c2, n=N, fref=None, delay=0.0, r_spread=0.0, c_spread=0.0):
+    """Least phase margin, with the lowest and highest crossover, over a spread of loop gain.
+
+    products are pump gain times Kvco (A Hz/V), and only the lowest and highest are taken. R and
+    both capacitors are each moved by their relative spread either way, every combination tried.
+    Returns the least margin in degrees and the crossover range in Hz.
+    """
+    products = np.asarray(products, dtype=float)
+    if products.ndim != 1 or products.size == 0 or not np.all(np.isfinite(products)) or products.min() <= 0:
+        raise ValueError("products must be positive and finite")
+    for value, name in ((r_spread, "r_spread"), (c_spread, "c_spread")):
+        if not (math.isfinite(value) and 0 <= value < 1):
+            raise ValueError(f"{name} must lie in [0, 1), got {value}")
+    margins, crossovers = [], []
+    for product in (products.min(), products.max()):
+        for r_factor in {1 - r_spread, 1 + r_spread}:
+            for c_factor in {1 - c_spread, 1 + c_spread}:
+                loop = (product, 1.0, r * r_factor, c1 * c_factor, c2 * c_factor, n)
+                margins.append(margin_deg(*loop, fref, delay))
+                crossovers.append(crossover(*loop))
+    return min(margins), min(crossovers), max(crossovers)
 
 
 # CLOSED LOOP
@@ -113,6 +144,23 @@ def centred(kvco_low, kvco_high, fc, pm_deg, icp, n=N, load=0.0):
     if c2 <= load:
         raise ValueError(f"the load on vctrl ({load:.3e} F) already exceeds C2 ({c2:.3e} F)")
     return r, c1, c2 - load, kvco
+
+
+def centred_on_products(products, fc, pm_deg, n=N, load=0.0):
+    """design() at the geometric mean of the lowest and highest pump gain times Kvco (A Hz/V).
+
+    Returns R, C1, the C2 to draw (less the load already on vctrl) and the centre product.
+    """
+    products = np.asarray(products, dtype=float)
+    if products.ndim != 1 or products.size == 0 or not np.all(np.isfinite(products)) or products.min() <= 0:
+        raise ValueError("products must be positive and finite")
+    if not (math.isfinite(load) and load >= 0):
+        raise ValueError(f"load must be zero or positive, got {load}")
+    centre = math.sqrt(products.min() * products.max())
+    r, c1, c2 = design(fc, pm_deg, centre, 1.0, n)
+    if c2 <= load:
+        raise ValueError(f"the load on vctrl ({load:.3e} F) already exceeds C2 ({c2:.3e} F)")
+    return r, c1, c2 - load, centre
 
 
 # PHASE STEP IN REFERENCE CYCLES

@@ -65,6 +65,15 @@ def worst_mismatch(vout, iup, idn, low=0.2, high=0.9):
     return measure.mismatch_pct(np.abs(iup[inside]), np.abs(idn[inside]))
 
 
+def signed_mismatch(vout, iup, idn, point):
+    """100 * (|Iup| - |Idn|) / mean at vout = point, positive when the source is the stronger."""
+    up = abs(value_at(vout, iup, point))
+    down = abs(value_at(vout, idn, point))
+    if up + down == 0:
+        raise ValueError(f"both currents are zero at {point}")
+    return 100.0 * (up - down) / (0.5 * (up + down))
+
+
 # CHARGE PER CYCLE
 
 def cycle_charge(t, i, edges, cycles, tolerance, relative=0.0):
@@ -106,6 +115,14 @@ def gain_ratio(phases, charges):
     large = large_gain(phases, charges)
     small = [(table[round(p * 1e12, 3)] - table[0.0]) / p for p in SMALL]
     return float(min(small) / large)
+
+
+def lock_gain_ratio(phases, charges):
+    """Largest gain within +-10 ps, taken from the charge at zero, over the gain from 50 to 100 ps."""
+    table = _table(phases, charges)
+    large = large_gain(phases, charges)
+    small = [(table[round(p * 1e12, 3)] - table[0.0]) / p for p in SMALL]
+    return float(max(small) / large)
 
 
 # PULSES

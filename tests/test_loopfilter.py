@@ -214,3 +214,76 @@ def test_drift_is_pulled_in_to_zero():
     assert errors[1] == pytest.approx(1e-15 + 2e-12, rel=1e-3)
     assert errors.max() > 5e-12
     assert abs(errors[-1]) < 0.1e-12
+
+
+# CHAIN DELAY AND GAIN SPREAD
+
+CHAIN = 0.7e-9
+
+
+def test_chain_delay_takes_its_phase_at_the_crossover():
+    fc = loopfilter.crossover(**NOMINAL)
+    sampled = loopfilter.margin_deg(**NOMINAL, fref=FREF)
+    chained = loopfilter.margin_deg(**NOMINAL, fref=FREF, delay=CHAIN)
+    assert sampled - chained == pytest.approx(360 * fc * CHAIN, rel=1e-9)
+    doubled = loopfilter.margin_deg(**NOMINAL, fref=FREF, delay=2 * CHAIN)
+    assert sampled - doubled == pytest.approx(2 * (sampled - chained), rel=1e-9)
+    gain = loopfilter.open_loop(fc, **NOMINAL, fref=FREF, delay=CHAIN)
+    assert abs(gain) == pytest.approx(1.0, rel=1e-9)
+    assert 180 + math.degrees(np.angle(gain)) == pytest.approx(chained)
+
+
+def test_negative_delay_raises():
+    with pytest.raises(ValueError):
+        loopfilter.margin_deg(**NOMINAL, fref=FREF, delay=-1e-9)
+    with pytest.raises(ValueError):
+        loopfilter.open_loop(1e6, **NOMINAL, delay=float("nan"))
+
+
+def test_centred_design_on_products_hits_its_margin_at_the_centre():
+    products = [200e-6 * 300e6, 300e-6 * 600e6, 250e-6 * 450e6]
+    r, c1, c2, centre = loopfilter.centred_on_products(products, 5e6, 60.0)
+    assert centre == pytest.approx(math.sqrt(200e-6 * 300e6 * 300e-6 * 600e6))
+    assert c1 / c2 == pytest.approx((math.tan(math.radians(60)) + 2) ** 2 - 1, rel=1e-9)
+    assert loopfilter.crossover(centre, 1.0, r, c1, c2) == pytest.approx(5e6, rel=1e-9)
+    assert loopfilter.margin_deg(centre, 1.0, r, c1, c2) == pytest.approx(60.0, abs=1e-9)
+    _, _, drawn, _ = loopfilter.centred_on_products(products, 5e6, 60.0, load=0.3e-12)
+    assert c2 - drawn == pytest.approx(0.3e-12)
+
+
+def test_centred_design_refuses_a_load_above_c2_and_bad_products():
+    with pytest.raises(ValueError):
+        loopfilter.centred_on_products([1e5, 2e5], 5e6, 60.0, load=1e-9)
+    with pytest.raises(ValueError):
+        loopfilter.centred_on_products([1e5, -2e5], 5e6, 60.0)
+    with pytest.raises(ValueError):
+        loopfilter.centred_on_products([], 5e6, 60.0)
+
+
+def test_worst_margin_is_at_an_end_of_the_spread_in_either_order():
+    products = [0.6e5, 1.8e5]
+    r, c1, c2, centre = loopfilter.centred_on_products(products, 5e6, 60.0)
+    ends = [loopfilter.margin_deg(p, 1.0, r, c1, c2) for p in products]
+    for order in (products, products[::-1], [1.0e5] + products):
+        worst, low, high = loopfilter.worst_margin(order, r, c1, c2)
+        assert worst == pytest.approx(min(ends), abs=1e-9)
+        assert low == pytest.approx(loopfilter.crossover(products[0], 1.0, r, c1, c2))
+        assert high == pytest.approx(loopfilter.crossover(products[1], 1.0, r, c1, c2))
+    assert worst < 60.0
+    assert low < 5e6 < high
+
+
+def test_worst_margin_counts_delays_and_component_spread():
+    products = [0.8e5, 1.2e5]
+    r, c1, c2, _ = loopfilter.centred_on_products(products, 5e6, 60.0)
+    bare, _, _ = loopfilter.worst_margin(products, r, c1, c2)
+    delayed, _, high = loopfilter.worst_margin(products, r, c1, c2, fref=FREF, delay=CHAIN)
+    assert bare - delayed >= 360 * loopfilter.crossover(products[0], 1.0, r, c1, c2) * (0.5 / FREF + CHAIN) - 1e-9
+    spread, low_spread, high_spread = loopfilter.worst_margin(products, r, c1, c2, fref=FREF, delay=CHAIN,
+                                                             r_spread=0.1, c_spread=0.1)
+    assert spread < delayed
+    assert high_spread > high
+    with pytest.raises(ValueError):
+        loopfilter.worst_margin(products, r, c1, c2, r_spread=1.5)
+    with pytest.raises(ValueError):
+        loopfilter.worst_margin([], r, c1, c2)

@@ -69,6 +69,28 @@ def test_worst_mismatch_rejects_garbled_input():
         pump.worst_mismatch(vout, bad, np.full(71, 200e-6))
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_signed_mismatch_keeps_its_sign(sign):
+    vout = np.linspace(0.2, 0.9, 71)
+    iup = np.full(71, 200e-6 * (1 + sign * 0.02))
+    idn = np.full(71, -200e-6)
+    expected = sign * 100 * 4 / (200 + sign * 2)
+    assert pump.signed_mismatch(vout, iup, idn, 0.55) == pytest.approx(expected, rel=1e-6)
+    assert pump.signed_mismatch(vout, idn, iup, 0.55) == pytest.approx(-expected, rel=1e-6)
+
+
+def test_signed_mismatch_reads_its_own_level():
+    vout = np.linspace(0.2, 0.9, 71)
+    iup = np.full(71, 200e-6)
+    idn = 200e-6 * (1 + 0.1 * (vout - 0.55))
+    assert pump.signed_mismatch(vout, iup, idn, 0.55) == pytest.approx(0.0, abs=1e-9)
+    assert pump.signed_mismatch(vout, iup, idn, 0.9) == pytest.approx(-100 * 7e-6 / 203.5e-6, rel=1e-6)
+    with pytest.raises(ValueError):
+        pump.signed_mismatch(vout, iup, idn, 1.0)
+    with pytest.raises(ValueError):
+        pump.signed_mismatch(vout, np.zeros(71), np.zeros(71), 0.55)
+
+
 def test_value_at_interpolates_and_refuses_to_extrapolate():
     x = np.array([0.5, 0.6])
     assert pump.value_at(x, [100.0, 200.0], 0.55) == pytest.approx(150.0)
@@ -149,6 +171,41 @@ def test_ratio_takes_the_least_gain():
     charges[-5e-12] = -0.6 * ICP * 5e-12
     values = [charges[p] for p in pump.PHASES]
     assert pump.gain_ratio(pump.PHASES, values) == pytest.approx(0.6)
+
+
+def test_lock_gain_ratio_of_a_linear_pump_is_one():
+    charges = linear_charge(pump.PHASES, kick=-2e-15)
+    assert pump.lock_gain_ratio(pump.PHASES, charges) == pytest.approx(1.0)
+
+
+def test_lock_gain_ratio_takes_the_largest_gain():
+    charges = dict(zip(pump.PHASES, linear_charge(pump.PHASES)))
+    charges[2e-12] = 2.3 * ICP * 2e-12
+    charges[-5e-12] = -1.4 * ICP * 5e-12
+    values = [charges[p] for p in pump.PHASES]
+    assert pump.lock_gain_ratio(pump.PHASES, values) == pytest.approx(2.3)
+    charges[2e-12] = ICP * 2e-12
+    values = [charges[p] for p in pump.PHASES]
+    assert pump.lock_gain_ratio(pump.PHASES, values) == pytest.approx(1.4)
+
+
+def test_lock_gain_ratio_is_steep_near_lock_and_flat_far_out():
+    # twice the slope within 10 ps and the pump's own outside it, as switching transients give
+    charges = [2 * ICP * p if abs(p) <= 10e-12 else ICP * (p + np.sign(p) * 10e-12) for p in pump.PHASES]
+    assert pump.lock_gain_ratio(pump.PHASES, charges) == pytest.approx(2.0)
+    assert pump.gain_ratio(pump.PHASES, charges) == pytest.approx(2.0)
+
+
+def test_lock_gain_ratio_rejects_a_reversed_or_short_table():
+    with pytest.raises(ValueError):
+        pump.lock_gain_ratio(pump.PHASES, linear_charge(pump.PHASES, current=-ICP))
+    phases = [p for p in pump.PHASES if p != 10e-12]
+    with pytest.raises(ValueError):
+        pump.lock_gain_ratio(phases, linear_charge(phases))
+    charges = linear_charge(pump.PHASES)
+    charges[3] = float("nan")
+    with pytest.raises(ValueError):
+        pump.lock_gain_ratio(pump.PHASES, charges)
 
 
 def test_large_gain_averages_both_signs():
