@@ -246,7 +246,8 @@ def main():
 
     icp = 0.5 * (pump.value_at(vout, iup, MIDDLE) + pump.value_at(vout, idn, MIDDLE))
     print(f"mismatch_pct = {pump.worst_mismatch(vout, iup, idn, LOW, HIGH):.3f}")
-    print(f"mismatch_mid_pct = {pump.signed_mismatch(vout, iup, idn, MIDDLE):.3f}")
+    for name, level in (("low", LOW), ("mid", MIDDLE), ("high", HIGH)):
+        print(f"mismatch_{name}_pct = {pump.signed_mismatch(vout, iup, idn, level):.3f}")
     print(f"icp_up_ua = {1e6 * pump.value_at(vout, iup, MIDDLE):.2f}")
     print(f"icp_dn_ua = {1e6 * pump.value_at(vout, idn, MIDDLE):.2f}")
     print(f"ioff_na = {1e9 * leakage:.3f}")

@@ -35,7 +35,7 @@ notes). Icp is 206 uA at tt.
 | Mrep_n, Mrep_p | 40 um / 2 um, 20 um / 0.5 um | replica at half current |
 | steering gates | NMOS 6 um, PMOS 16 um, l = 0.13 um | four gates |
 | replica gates | NMOS 3 um, PMOS 8 um | held on |
-| enable gates | nand 2 um, nor 4 um PMOS and 1 um NMOS | one for each switch drive |
+| enable gates | nand 10 um, nor 20 um PMOS and 5 um NMOS | one for each switch drive |
 | replica amplifier | pairs NMOS 4 um / 0.5 um, PMOS 8 um / 0.5 um; mirrors 2 and 4 um / 0.6 um | 10 uA tails |
 | dump buffer | pairs as above; mirrors 2 and 4 um / 1 um | 10 uA tails |
 | Ccomp, Rz | cap_cmim 13 um x 13 um (0.25 pF), rppd 2 um x 30 um (about 4 kOhm) | Miller capacitor with its zero, from rep to pb |
@@ -63,6 +63,34 @@ en gates the switch drives inside the cell. Each drive is one gate from the pfd'
 upi = nor(upb, en_n), and the same for dn. With en low both currents are dumped into vx, the out switches stay
 open whatever up and dn do, and the bias, replica loop and buffer keep running. When en rises the pump is already
 settled, so its first pulse is like any other. en_n drives only the static inputs of the gates.
+
+## Switch drive and the gain near lock
+
+In lock both pulses last only the detector's minimum pulse (about 100 ps at fast), and the enable gates are the
+last stage before the four steering gates (about 45 fF each side). With the first gates (nand 2 um, nor 4 um and
+1 um) the drives upi and upbi were triangles that peaked near the end of the pulse, and the switches were never
+fully on. The source then charged its own drain ps from 0.68 V to about 1.0 V during the pulse and gave that charge
+to out after it, and the sink did the same at ns. The charge that reached out grew faster than the pulse width, so
+near lock each extra picosecond of skew moved 2.3 times the pump current (616 uA against 264 uA from 50 to
+100 ps, pfdcp at tt on c8e97f5).
+
+The gates are now five times wider (nand 10 um, nor 20 um PMOS and 5 um NMOS). The drives reach the rails within
+about 50 ps and hold a flat top for most of the pulse, so ps and ns stay within about 0.15 V of their idle levels
+and the charge moves with the skew at close to the pump current. The pfd's output drivers carry the added load with
+a few ps more of pulse.
+
+We measured the net charge against skew with design decks that run the pfdcp bench's phase runs on the cells
+alone, at -100 to +100 ps. The ratio is the largest gain within 10 ps, taken from the charge at zero, over the gain
+from 50 to 100 ps.
+
+| enable gates | tt | slow | fast |
+|---|---|---|---|
+| first size: gain near lock, -10 to +10 ps (uA) | 616 | 529 | 698 |
+| first size: gain from 50 to 100 ps (uA) | 264 | 250 | 283 |
+| three times wider: gain near lock (uA) | 251 | 217 | 289 |
+| three times wider: gain from 50 to 100 ps (uA) | 219 | 195 | 244 |
+| three times wider: largest gain within 10 ps over that gain | | | 1.24 |
+| five times wider: largest gain within 10 ps over that gain | | | 1.18 |
 
 ## Results
 
