@@ -214,3 +214,27 @@ second pole. It was not tried.
 - The dump buffer's closed-loop output resistance is about 1 / gm of its pairs (5 kOhm). With en low, or
   between pulses, it absorbs the difference of the main source and sink, so in seeded runs vx stands up to
   32 mV from out (tt). Each switch-over then shares about 2 fC. It has not been mended.
+- The enable gates at their first size (nand 2 um, nor 4 um and 1 um) left the steering gates half on during the
+  minimum pulse, and the gain near lock was 2.1 to 2.5 times the gain from 50 to 100 ps (see Switch drive). Three
+  times wider gates gave 1.15 at tt and 1.24 at fast, too close to the 1.25 of the project row. They are now five
+  times wider (1.14, 1.10 and 1.18 at tt, slow and fast).
+- With the three-times gates, Cvx was raised from 1 pF to 2 pF in a design deck at fast, to hold vx through the
+  one-sided part of a long pulse. lock_gain_ratio went from 1.24 to 1.22 only, so Cvx was kept at 1 pF.
+- The seeded mismatch at slow holds the 5 % limit with little margin (worst 3.98 % of CI's 30 samples, 5.28 % on a
+  third draw of 60). The pump bench prints the signed mismatch at 0.2, 0.55 and 0.9 V, and on CI's draw at slow
+  (signoff sim with --samples 30) its sigma is 1.34, 0.81 and 1.55 % with a mean of +1.1 % at 0.9 V, so the limit
+  lies about three sigma out at the ends of the range, where the amplifier's offset meets the source in triode.
+  Four sizings were tried on the same draw at slow, each as a netlist of its own:
+  - Sink, replica sink, Mbias, source and replica source at twice the area (w and l by 1.41), both amplifiers'
+    pairs 16 um / 1 um and 32 um / 1 um and the replica amplifier's mirrors at 1.2 um: sigma 0.67, 0.52 and
+    1.14 %, but the mean at 0.9 V rose to +2.8 % and the worst to 5.01 %. The wider pairs sit at a lower
+    gate-source voltage, which leaves the NMOS pair less drain headroom at 0.9 V on 1.14 V.
+  - The current devices at twice the area and the replica amplifier's pairs at 8 um / 1 um and 16 um / 1 um
+    (same w/l as drawn): worst 4.79 %, sigma at 0.9 V 1.45 % with a mean of +1.7 %.
+  - The same with the PMOS source and its replica as drawn: worst 5.11 %.
+  - The replica amplifier's pairs alone at 8 um / 1 um and 16 um / 1 um: worst 5.10 %, sigma at 0.9 V 1.65 %.
+  In every case the longer devices moved Icp at slow from 184 to 170 uA or moved the mean at 0.9 V up, and
+  none brought the ends' spread down without a larger offset. The cell keeps its sizes, and the spread rows stay
+  pending. Area is not the limit at the ends. The headroom of the source and the amplifier's NMOS pair at 0.9 V
+  on 1.14 V is, and a fix needs an amplifier whose input pair keeps its drain headroom there.
+

@@ -97,6 +97,36 @@ supply from PWLs with 50 ps edges.
 
 ## Results
 
+### Gain through lock
+
+The pump's enable gates were made five times wider so that the steering gates are fully on within the shortest
+pulse (cp notes). The table gives the pfdcp bench before (c8e97f5 at tt, and at slow and fast a design deck that
+runs the bench's phase runs on the same cells) and after (`signoff sim signoff/jabfwd.toml pfdcp --corner C` on
+2be3669 at tt and slow, and on 52422b1 at fast). lock_gain_ratio is the largest gain within 10 ps, taken from the
+charge at zero, over the gain from 50 to 100 ps, and dz_gain_ratio the least.
+
+| figure | tt before | tt | slow before | slow | fast before | fast |
+|---|---|---|---|---|---|---|
+| gain from 50 to 100 ps (uA) | 263.6 | 215.6 | 250.0 | 192.1 | 282.6 | 241.4 |
+| gain near lock, -10 to +10 ps (uA) | 615.9 | 240.7 | 529.3 | 209.8 | 698.1 | 276.3 |
+| lock_gain_ratio (project row, at most 1.25) | 2.47 | 1.139 | | 1.103 | | 1.181 |
+| dz_gain_ratio (at least 0.8) | 2.29 | 1.116 | | 1.092 | | 1.138 |
+| kick at 0.55 V (fC) | -0.74 | 0.21 | -0.56 | -0.26 | -5.97 | 0.18 |
+| kick at 0.2 V (fC) | -1.39 | -1.11 | | -0.52 | | -1.28 |
+| kick at 0.9 V (fC) | 1.64 | -1.89 | | -2.73 | | -1.03 |
+| minimum up pulse (ps) | 137.8 | 157.0 | | 218.6 | | 112.4 |
+| pfd supply power at zero error (uW) | 220.8 | 275.3 | | 242.9 | | 313.9 |
+| pump supply power at zero error (uW) | 533.2 | 575.6 | | 488.4 | | 681.6 |
+| spur at 600 MHz/V, provisional (dBc) | -63.18 | -61.08 | | -60.11 | | -63.12 |
+
+The gain near lock is now 1.10 to 1.18 times the gain from 50 to 100 ps, against 2.1 to 2.5 before, and the gain
+near lock is 241, 210 and 276 uA at tt, slow and fast. The loop and the model take pfdcp.gain_lock_ua as the pump's
+gain. The wider enable gates load the pfd's outputs, which lengthens the minimum pulse by about 20 ps and adds
+about 50 uW to the pfd. The ripple rows of the runs at tt and slow were made with the previous filter, and the run
+at fast with the present one.
+
+### Earlier runs
+
 `signoff sim signoff/jabfwd.toml pfdcp --corner tt,slow,fast -j 2 --out build/pfd/pfdcp` on the schematic
 netlists of bias, pfd, cp and lf, and the same bench at two crossings, ss at -40 C and ff at 125 C, both at
 vdd 1.14 V (`--corner slow --at temp=-40 --at vdd=1.14` and `--corner fast --at temp=125 --at vdd=1.14`, out
@@ -161,3 +191,10 @@ stack with the set stack. With the pump the pair takes 0.74 mW at tt, above the 
   before upb fell. At out = 0.9 V the pump's dump path closed before its PMOS path to out opened, and the kick
   at slow grew from 0.07 fC to -7.8 fC (-4.3 fC at 0.2 V). The gate was made 1.5 um / 3 um, so upb now leads,
   which gave -1.6 fC and 2.2 fC there in the same deck and lengthened the pulse by about 8 ps.
+- Near lock the net charge moved 2.3 times the pump current for each ps of skew (pfdcp.gain_lock_ua 616 against
+  gain_ua 264 at tt on c8e97f5), because the pump's switches were never fully on within the minimum pulse. The
+  cause and the fix are in the cp notes. As a second step, two inverters (l = 0.3 um) were put before each reset
+  gate to lengthen the pulse. In a design deck at fast with enable gates three times wider, this lowered
+  lock_gain_ratio from 1.24 to 1.20, but it made the pulse longer at every corner. Five times wider gates alone
+  gave 1.18, so the reset was left as it was.
+
