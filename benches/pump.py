@@ -117,6 +117,10 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Xdut vdd_cp 0 en ib up upb dn dnb out cp
 Vout out 0 pwl({pwl})
+* Trap stalled at the falling corner of the 0.55 V step (timestep too small at vout's branch) once the enable
+* gates were widened, so this deck alone runs gear. Its steps of 20 ps at most are short against the settling
+* times of nanoseconds that it measures.
+.option method=gear
 .control
 set wr_singlescale
 set wr_vecnames

@@ -224,7 +224,8 @@ second pole. It was not tried.
   third draw of 60). The pump bench prints the signed mismatch at 0.2, 0.55 and 0.9 V, and on CI's draw at slow
   (signoff sim with --samples 30) its sigma is 1.34, 0.81 and 1.55 % with a mean of +1.1 % at 0.9 V, so the limit
   lies about three sigma out at the ends of the range, where the amplifier's offset meets the source in triode.
-  Four sizings were tried on the same draw at slow, each as a netlist of its own:
+  On a second draw (--samples 60 --seed 7) at slow the worst is 4.66 % and the sigma 1.39, 0.88 and 1.51 %.
+  Five sizings were tried on the same draw at slow, each as a netlist of its own:
   - Sink, replica sink, Mbias, source and replica source at twice the area (w and l by 1.41), both amplifiers'
     pairs 16 um / 1 um and 32 um / 1 um and the replica amplifier's mirrors at 1.2 um: sigma 0.67, 0.52 and
     1.14 %, but the mean at 0.9 V rose to +2.8 % and the worst to 5.01 %. The wider pairs sit at a lower
@@ -235,6 +236,10 @@ second pole. It was not tried.
   - The replica amplifier's pairs alone at 8 um / 1 um and 16 um / 1 um: worst 5.10 %, sigma at 0.9 V 1.65 %.
   In every case the longer devices moved Icp at slow from 184 to 170 uA or moved the mean at 0.9 V up, and
   none brought the ends' spread down without a larger offset. The cell keeps its sizes, and the spread rows stay
-  pending. Area is not the limit at the ends. The headroom of the source and the amplifier's NMOS pair at 0.9 V
+  pending.
+  - A fifth try widened the four steering gates and the replica's gates twice (NMOS 12 um and 6 um, PMOS 32 um and
+    16 um): worst 4.78 %, sigma at 0.9 V 1.19 %, but the mean there went to -2.5 %. The drop across the gates
+    sets the source's drain voltage in triode, so their sizes move the mean at 0.9 V by several percent.
+  Area is not the limit at the ends. The headroom of the source and the amplifier's NMOS pair at 0.9 V
   on 1.14 V is, and a fix needs an amplifier whose input pair keeps its drain headroom there.
 
