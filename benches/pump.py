@@ -43,7 +43,7 @@ def is_sample(header):
 def head(header, netlist, vdd, title):
     text = Path(netlist).read_text()
     require(text, CELLS, f"netlist {netlist}")
-    cells = kit(text, ["sg13g2_inv_2", "sg13g2_tiehi"])
+    cells = kit(text, ["sg13g2_inv_2", "sg13g2_inv_8", "sg13g2_tiehi"])
     unused = "\n".join(f"R{name} {name} 0 20k" for name in UNUSED_BIAS)
     return f"""* {title}
 .include {header}
@@ -136,11 +136,12 @@ def enable_deck(header, netlist, vdd, width, length):
     stop = rise + AFTER
     return head(header, netlist, vdd, "pump bench, enable") + f"""
 * up and dn overlap in every cycle, as in lock; the first pulse comes 2 ns in
+* inv_8 is about the pfd's own output drivers (6 um / 12 um), which the enable gates' load was sized for
 Vpulse pulse 0 pulse(0 {vdd} {PERIOD / 2 - EDGE:.6e} {EDGE:.3g} {EDGE:.3g} {PULSE:.3g} {PERIOD:.6e})
-Xupb upb pulse vdd 0 sg13g2_inv_2
-Xup up upb vdd 0 sg13g2_inv_2
-Xdnb dnb pulse vdd 0 sg13g2_inv_2
-Xdn dn dnb vdd 0 sg13g2_inv_2
+Xupb upb pulse vdd 0 sg13g2_inv_8
+Xup up upb vdd 0 sg13g2_inv_8
+Xdnb dnb pulse vdd 0 sg13g2_inv_8
+Xdn dn dnb vdd 0 sg13g2_inv_8
 Ven en_n 0 pwl(0 {vdd} {rise:.6e} {vdd} {rise + EDGE:.6e} 0)
 Xen en en_n vdd 0 sg13g2_inv_2
 
