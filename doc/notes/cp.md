@@ -174,6 +174,34 @@ replica 100 uA and the two amplifiers with their tail bias about 120 uA, and the
 switching. A replica at quarter size would save about 60 uW, at the cost of matching and of the replica loop's
 second pole. It was not tried.
 
+### With the wider enable gates and the present filter
+
+`signoff sim signoff/jabfwd.toml pump --corner C --samples 0` on 18d309b (tt, slow, fast), and the seeded runs with
+`--samples 30` (CI's draw) on 2be3669, whose static part is the same. The enable run now drives up and dn through
+sg13g2_inv_8, about the pfd's own output drivers, because inv_2 could not drive the wider enable gates and left
+the pulses' edges slow and skewed. The step run uses gear (see the bench). Icp x R is lower than above because R is
+the present filter's 10.5 kOhm.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| mismatch, no mismatch models (%) | 0.51 | 0.80 | 0.35 |
+| mismatch, worst of 30 samples (%) | 2.74 | 3.98 | 2.81 |
+| sigma at 0.2, 0.55 and 0.9 V over 30 samples (%) | 1.13, 0.92, 0.99 | 1.34, 0.81, 1.55 | 1.16, 1.03, 1.01 |
+| Icp at 0.55 V (uA) | 206.5 | 184.1 | 232.8 |
+| filter R (kOhm) | 10.58 | 11.86 | 9.44 |
+| Icp x R (V) | 2.184 | 2.183 | 2.198 |
+| rep settling, steps at 0.55 V, and worst of the three levels (ns) | 4.16, 11.8 | 8.02, 29.3 | 3.94, 7.28 |
+| vx settling, steps at 0.55 V, and worst of the three levels (ns) | 6.64, 10.9 | 14.9, 28.9 | 3.40, 10.7 |
+| move of out over 20 cycles, en low (mV) | -0.001 | 0.022 | 0.000 |
+| charge into out a cycle, largest with en low (fC) | -0.008 | 0.007 | 0.006 |
+| charge into out at the en edge, before the first pulse (fC) | 0.021 | 0.006 | -0.003 |
+| charge of the first and second pulse after en (fC) | -0.42, -0.41 | 0.76, 0.82 | -2.10, -2.13 |
+| charge a cycle, mean of the last 25 (fC) | -0.40 | 0.88 | -2.34 |
+| pump supply power, en high, pulsing (uW) | 577 | 490 | 681 |
+
+With en low out still moves by microvolts and takes under 0.01 fC a cycle, so the enable keeps the output alone.
+On a second draw at slow (`--samples 60 --seed 7`) the worst mismatch is 4.66 %.
+
 ## Design failures
 
 - The replica amplifier was first a plain NMOS-input stage with a mirror load. At out = 0.9 V its input pair
