@@ -177,7 +177,7 @@ second pole. It was not tried.
 ### With the wider enable gates and the present filter
 
 `signoff sim signoff/jabfwd.toml pump --corner C --samples 0` on 18d309b (tt, slow, fast), and the seeded runs with
-`--samples 30` (CI's draw) on 2be3669, whose static part is the same. The enable run now drives up and dn through
+`--samples 30` (CI's draw) on 52422b1 at slow, acdbf57 at tt and 18d309b at fast, all with the same cell. The enable run now drives up and dn through
 sg13g2_inv_8, about the pfd's own output drivers, because inv_2 could not drive the wider enable gates and left
 the pulses' edges slow and skewed. The step run uses gear (see the bench). Icp x R is lower than above because R is
 the present filter's 10.5 kOhm.
@@ -200,7 +200,9 @@ the present filter's 10.5 kOhm.
 | pump supply power, en high, pulsing (uW) | 577 | 490 | 681 |
 
 With en low out still moves by microvolts and takes under 0.01 fC a cycle, so the enable keeps the output alone.
-On a second draw at slow (`--samples 60 --seed 7`) the worst mismatch is 4.66 %.
+On a second draw at slow (`--samples 60 --seed 7`) the worst mismatch is 4.66 %. The planted fault (the replica
+sink drawn with six fingers) still applies to the cell, and on a patched copy at slow two samples give 19.0 and
+22.3 %, so pump_mismatch catches it.
 
 ## Design failures
 

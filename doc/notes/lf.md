@@ -29,8 +29,7 @@ sampling delay and the divider chain's 0.7 ns counted.
 | slow | 209.8 | 320.9 to 573.2 | 6.73e4 to 1.203e5 |
 | fast | 276.3 | 342.9 to 575.7 | 9.47e4 to 1.591e5 |
 
-The gains are those of the pfdcp bench on 2be3669 at tt and slow, and at fast that of a design deck that runs the
-bench's phase runs on the same cells. Kvco is the osc bench's in CI's run F. The product spans 6.73e4 to 1.591e5
+The gains are those of the pfdcp bench on 2be3669 at tt and slow and on 52422b1 at fast. Kvco is the osc bench's in CI's run F. The product spans 6.73e4 to 1.591e5
 (2.36 times), with its centre at 1.035e5. For that centre the sums give R 10.47 kOhm, C1 11.35 pF and 0.878 pF of
 C2 in all, of which about 0.3 pF is the load on vctrl (the varactor, the comparator inputs, the pump's output and
 the wire), which leaves 0.58 pF to draw. At 255.8 Ohm a um for rppd at w = 1 um and 1.51 fF/um² for cap_cmim, R
