@@ -117,13 +117,13 @@ charge at zero, over the gain from 50 to 100 ps, and dz_gain_ratio the least.
 | minimum up pulse (ps) | 137.8 | 157.0 | | 218.6 | | 112.4 |
 | pfd supply power at zero error (uW) | 220.8 | 275.3 | | 242.9 | | 313.9 |
 | pump supply power at zero error (uW) | 533.2 | 575.6 | | 488.4 | | 681.6 |
-| spur at 600 MHz/V, provisional (dBc) | -63.18 | -61.08 | | -60.11 | | -63.12 |
+| spur at 600 MHz/V, provisional (dBc) | -63.18 | -61.63 | | -60.66 | | -63.12 |
 
 The gain near lock is now 1.10 to 1.18 times the gain from 50 to 100 ps, against 2.1 to 2.5 before, and the gain
 near lock is 241, 210 and 276 uA at tt, slow and fast. The loop and the model take pfdcp.gain_lock_ua as the pump's
 gain. The wider enable gates load the pfd's outputs, which lengthens the minimum pulse by about 20 ps and adds
-about 50 uW to the pfd. The ripple rows of the runs at tt and slow were made with the previous filter, and the run
-at fast with the present one.
+about 50 uW to the pfd. The runs at tt and slow were made again on 7b1d078 with the present filter, and gave the same
+charges and the spur given here (-61.08 and -60.11 dBc with the previous filter).
 
 ### Earlier runs
 
