@@ -29,8 +29,8 @@ sampling delay and the divider chain's 0.7 ns counted.
 | slow | 209.8 | 320.9 to 573.2 | 6.73e4 to 1.203e5 |
 | fast | 276.3 | 342.9 to 575.7 | 9.47e4 to 1.591e5 |
 
-The gains are those of the pfdcp bench on 2be3669 at tt and slow and on 52422b1 at fast. Kvco is the osc bench's in CI's run F. The product spans 6.73e4 to 1.591e5
-(2.36 times), with its centre at 1.035e5. For that centre the sums give R 10.47 kOhm, C1 11.35 pF and 0.878 pF of
+The gains are those of the pfdcp bench on 2be3669 at tt and slow and on 52422b1 at fast, and Kvco is the osc
+bench's in CI's run F. The product spans 6.73e4 to 1.591e5 (2.36 times), with its centre at 1.035e5. For that centre the sums give R 10.47 kOhm, C1 11.35 pF and 0.878 pF of
 C2 in all, of which about 0.3 pF is the load on vctrl (the varactor, the comparator inputs, the pump's output and
 the wire), which leaves 0.58 pF to draw. At 255.8 Ohm a um for rppd at w = 1 um and 1.51 fF/um² for cap_cmim, R
 is l = 40.9 um and C1 is 4 x 43.4 um x 43.4 um.
@@ -47,8 +47,9 @@ The loop and the model must take pfdcp.gain_lock_ua at the corner as the pump's 
 With 200 uA the crossover at tt would be 4.40 MHz. The filter fault (R drawn at half length) puts the crossover at
 3.33 MHz with the gain near lock at tt, below the 4 MHz of the bandwidth row.
 
-The reference spur scales with the ripple on vctrl, and C2 in all is 0.88 pF, about the 0.85 pF of the previous
-cell, so the spur is not expected to move by more than a fraction of a dB. The pfdcp bench's ripple run gives it.
+C2 in all is 0.88 pF, about the 0.85 pF of the previous cell, so the ripple on vctrl hardly moves. The pfdcp
+bench's ripple run gives a spur of -61.63, -60.66 and -63.12 dBc at 600 MHz/V at tt, slow and fast (7b1d078 at
+tt and slow, 52422b1 at fast), against -61.08 and -60.11 dBc with the previous filter.
 
 ## Preset switch
 
