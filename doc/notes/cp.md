@@ -35,7 +35,7 @@ notes). Icp is 206 uA at tt.
 | Mrep_n, Mrep_p | 40 um / 2 um, 20 um / 0.5 um | replica at half current |
 | steering gates | NMOS 6 um, PMOS 16 um, l = 0.13 um | four gates |
 | replica gates | NMOS 3 um, PMOS 8 um | held on |
-| enable gates | nand 2 um, nor 4 um PMOS and 1 um NMOS | one for each switch drive |
+| enable gates | nand 10 um, nor 20 um PMOS and 5 um NMOS | one for each switch drive |
 | replica amplifier | pairs NMOS 4 um / 0.5 um, PMOS 8 um / 0.5 um; mirrors 2 and 4 um / 0.6 um | 10 uA tails |
 | dump buffer | pairs as above; mirrors 2 and 4 um / 1 um | 10 uA tails |
 | Ccomp, Rz | cap_cmim 13 um x 13 um (0.25 pF), rppd 2 um x 30 um (about 4 kOhm) | Miller capacitor with its zero, from rep to pb |
@@ -63,6 +63,34 @@ en gates the switch drives inside the cell. Each drive is one gate from the pfd'
 upi = nor(upb, en_n), and the same for dn. With en low both currents are dumped into vx, the out switches stay
 open whatever up and dn do, and the bias, replica loop and buffer keep running. When en rises the pump is already
 settled, so its first pulse is like any other. en_n drives only the static inputs of the gates.
+
+## Switch drive and the gain near lock
+
+In lock both pulses last only the detector's minimum pulse (about 100 ps at fast), and the enable gates are the
+last stage before the four steering gates (about 45 fF each side). With the first gates (nand 2 um, nor 4 um and
+1 um) the drives upi and upbi were triangles that peaked near the end of the pulse, and the switches were never
+fully on. The source then charged its own drain ps from 0.68 V to about 1.0 V during the pulse and gave that charge
+to out after it, and the sink did the same at ns. The charge that reached out grew faster than the pulse width, so
+near lock each extra picosecond of skew moved 2.3 times the pump current (616 uA against 264 uA from 50 to
+100 ps, pfdcp at tt on c8e97f5).
+
+The gates are now five times wider (nand 10 um, nor 20 um PMOS and 5 um NMOS). The drives reach the rails within
+about 50 ps and hold a flat top for most of the pulse, so ps and ns stay within about 0.15 V of their idle levels
+and the charge moves with the skew at close to the pump current. The pfd's output drivers carry the added load with
+a few ps more of pulse.
+
+We measured the net charge against skew with design decks that run the pfdcp bench's phase runs on the cells
+alone, at -100 to +100 ps. The ratio is the largest gain within 10 ps, taken from the charge at zero, over the gain
+from 50 to 100 ps.
+
+| enable gates | tt | slow | fast |
+|---|---|---|---|
+| first size: gain near lock, -10 to +10 ps (uA) | 616 | 529 | 698 |
+| first size: gain from 50 to 100 ps (uA) | 264 | 250 | 283 |
+| three times wider: gain near lock (uA) | 251 | 217 | 289 |
+| three times wider: gain from 50 to 100 ps (uA) | 219 | 195 | 244 |
+| three times wider: largest gain within 10 ps over that gain | | | 1.24 |
+| five times wider: largest gain within 10 ps over that gain | | | 1.18 |
 
 ## Results
 
@@ -146,6 +174,36 @@ replica 100 uA and the two amplifiers with their tail bias about 120 uA, and the
 switching. A replica at quarter size would save about 60 uW, at the cost of matching and of the replica loop's
 second pole. It was not tried.
 
+### With the wider enable gates and the present filter
+
+`signoff sim signoff/jabfwd.toml pump --corner C --samples 0` on 18d309b (tt, slow, fast), and the seeded runs with
+`--samples 30` (CI's draw) on 52422b1 at slow, acdbf57 at tt and 18d309b at fast, all with the same cell. The enable run now drives up and dn through
+sg13g2_inv_8, about the pfd's own output drivers, because inv_2 could not drive the wider enable gates and left
+the pulses' edges slow and skewed. The step run uses gear (see the bench). Icp x R is lower than above because R is
+the present filter's 10.5 kOhm.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| mismatch, no mismatch models (%) | 0.51 | 0.80 | 0.35 |
+| mismatch, worst of 30 samples (%) | 2.74 | 3.98 | 2.81 |
+| sigma at 0.2, 0.55 and 0.9 V over 30 samples (%) | 1.13, 0.92, 0.99 | 1.34, 0.81, 1.55 | 1.16, 1.03, 1.01 |
+| Icp at 0.55 V (uA) | 206.5 | 184.1 | 232.8 |
+| filter R (kOhm) | 10.58 | 11.86 | 9.44 |
+| Icp x R (V) | 2.184 | 2.183 | 2.198 |
+| rep settling, steps at 0.55 V, and worst of the three levels (ns) | 4.16, 11.8 | 8.02, 29.3 | 3.94, 7.28 |
+| vx settling, steps at 0.55 V, and worst of the three levels (ns) | 6.64, 10.9 | 14.9, 28.9 | 3.40, 10.7 |
+| move of out over 20 cycles, en low (mV) | -0.001 | 0.022 | 0.000 |
+| charge into out a cycle, largest with en low (fC) | -0.008 | 0.007 | 0.006 |
+| charge into out at the en edge, before the first pulse (fC) | 0.021 | 0.006 | -0.003 |
+| charge of the first and second pulse after en (fC) | -0.42, -0.41 | 0.76, 0.82 | -2.10, -2.13 |
+| charge a cycle, mean of the last 25 (fC) | -0.40 | 0.88 | -2.34 |
+| pump supply power, en high, pulsing (uW) | 577 | 490 | 681 |
+
+With en low out still moves by microvolts and takes under 0.01 fC a cycle, so the enable keeps the output alone.
+On a second draw at slow (`--samples 60 --seed 7`) the worst mismatch is 4.66 %. The planted fault (the replica
+sink drawn with six fingers) still applies to the cell, and on a patched copy at slow two samples give 19.0 and
+22.3 %, so pump_mismatch catches it.
+
 ## Design failures
 
 - The replica amplifier was first a plain NMOS-input stage with a mirror load. At out = 0.9 V its input pair
@@ -186,3 +244,32 @@ second pole. It was not tried.
 - The dump buffer's closed-loop output resistance is about 1 / gm of its pairs (5 kOhm). With en low, or
   between pulses, it absorbs the difference of the main source and sink, so in seeded runs vx stands up to
   32 mV from out (tt). Each switch-over then shares about 2 fC. It has not been mended.
+- The enable gates at their first size (nand 2 um, nor 4 um and 1 um) left the steering gates half on during the
+  minimum pulse, and the gain near lock was 2.1 to 2.5 times the gain from 50 to 100 ps (see Switch drive). Three
+  times wider gates gave 1.15 at tt and 1.24 at fast, too close to the 1.25 of the project row. They are now five
+  times wider (1.14, 1.10 and 1.18 at tt, slow and fast).
+- With the three-times gates, Cvx was raised from 1 pF to 2 pF in a design deck at fast, to hold vx through the
+  one-sided part of a long pulse. lock_gain_ratio went from 1.24 to 1.22 only, so Cvx was kept at 1 pF.
+- The seeded mismatch at slow holds the 5 % limit with little margin (worst 3.98 % of CI's 30 samples, 5.28 % on a
+  third draw of 60). The pump bench prints the signed mismatch at 0.2, 0.55 and 0.9 V, and on CI's draw at slow
+  (signoff sim with --samples 30) its sigma is 1.34, 0.81 and 1.55 % with a mean of +1.1 % at 0.9 V, so the limit
+  lies about three sigma out at the ends of the range, where the amplifier's offset meets the source in triode.
+  On a second draw (--samples 60 --seed 7) at slow the worst is 4.66 % and the sigma 1.39, 0.88 and 1.51 %.
+  Five sizings were tried on the same draw at slow, each as a netlist of its own:
+  - Sink, replica sink, Mbias, source and replica source at twice the area (w and l by 1.41), both amplifiers'
+    pairs 16 um / 1 um and 32 um / 1 um and the replica amplifier's mirrors at 1.2 um: sigma 0.67, 0.52 and
+    1.14 %, but the mean at 0.9 V rose to +2.8 % and the worst to 5.01 %. The wider pairs sit at a lower
+    gate-source voltage, which leaves the NMOS pair less drain headroom at 0.9 V on 1.14 V.
+  - The current devices at twice the area and the replica amplifier's pairs at 8 um / 1 um and 16 um / 1 um
+    (same w/l as drawn): worst 4.79 %, sigma at 0.9 V 1.45 % with a mean of +1.7 %.
+  - The same with the PMOS source and its replica as drawn: worst 5.11 %.
+  - The replica amplifier's pairs alone at 8 um / 1 um and 16 um / 1 um: worst 5.10 %, sigma at 0.9 V 1.65 %.
+  In every case the longer devices moved Icp at slow from 184 to 170 uA or moved the mean at 0.9 V up, and
+  none brought the ends' spread down without a larger offset. The cell keeps its sizes, and the spread rows stay
+  pending.
+  - A fifth try widened the four steering gates and the replica's gates twice (NMOS 12 um and 6 um, PMOS 32 um and
+    16 um): worst 4.78 %, sigma at 0.9 V 1.19 %, but the mean there went to -2.5 %. The drop across the gates
+    sets the source's drain voltage in triode, so their sizes move the mean at 0.9 V by several percent.
+  Area is not the limit at the ends. The headroom of the source and the amplifier's NMOS pair at 0.9 V
+  on 1.14 V is, and a fix needs an amplifier whose input pair keeps its drain headroom there.
+
