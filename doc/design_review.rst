@@ -299,3 +299,34 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
      - As M9, three cycles of loading from the synchronised request.
      - Reset test scenarios with a toggle after each of the first four clk edges after release (edges 1 and 2
        are absorbed, 3 and 4 served).
+   * - M1
+     - high
+     - The detector and pump gave 616 µA of net-charge gain within ±10 ps of lock at tt, 2.3 times their gain from
+       50 to 100 ps, while the filter and the model assumed 200 µA, so the loop's crossover and margin at lock
+       were not the ones judged.
+     - The en-gating gates in front of the steering switches drove triangles that peaked near the end of the
+       shortest pulse, so the switches never turned fully on and the drains swung ±0.3 V. The gates are five
+       times wider (nand 10 µm, nor 20 µm and 5 µm), so the switches are fully on within the shortest pulse.
+       Three and five times wider, a larger dump capacitor and a delayed detector reset were tried (pfd and cp
+       notes).
+     - Project row pfd_lock_gain (pfdcp.lock_gain_ratio at most 1.25) at every corner: 1.139, 1.103 and 1.181
+       at tt, slow and fast on 2be3669, with dead_zone 1.116, 1.092 and 1.138.
+   * - M15
+     - medium
+     - On a third draw of 60 samples the pump's worst mismatch was 5.28 % at slow, so CI's 30 samples held the
+       limit with little margin.
+     - The pump bench prints the signed mismatch at 0.2, 0.55 and 0.9 V, and signoff prints the spread of each.
+       Five sizings of the current devices, amplifier and switches were tried. Each moved Icp or the mean at
+       0.9 V by 1.5 to 2.8 %, because at 0.9 V on 1.14 V the source sits in triode and the amplifier's pair loses
+       headroom, so device area is not what limits the spread (cp notes).
+     - Project rows pump_spread_low, _mid and _high (three sigma within ±3.75 %, the limit at four sigma).
+       pump_spread_mid is met at every corner, the two ends are pending with their figures (5.79 % at 0.9 V at
+       slow).
+   * - P1
+     - high
+     - A filter designed at tt's near-lock gain left 42.4° at slow once the chain's delay was counted.
+     - The filter is centred on the geometric mean of near-lock gain × Kvco over the three corners for 60°
+       before delays: R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt. With the 240 MHz half-period and
+       0.7 ns of chain delay, R ±12.2 % and C ±10 %, the equations keep at least 47.1° with fref/fc of 29.9 or
+       more (lf notes).
+     - model.fc_mhz and model.pm_deg at the near-lock gain with the chain's delay at every corner.
