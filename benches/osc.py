@@ -26,6 +26,8 @@ RIPPLE_HZ = 25e6                # the supply ripple of the deterministic jitter 
 RIPPLE_V = 10e-3
 T_RIPPLE = 8e-9                 # ripple starts once the core has settled, and runs one period
 LOAD_CAP = "15f"                # stand-in for the divider and driver inputs until those cells land
+WELL = "xvco.nw"                # the PMOS pair's n-well
+P_DIFFUSIONS = ("xvco.vtop", "tp", "tn")
 
 KIT_CELLS = ["sg13g2_tiehi", "sg13g2_buf_2"]
 PROJECT = [ROOT / "spice/coil.spice"]
@@ -159,7 +161,7 @@ Vctrl vctrl 0 {control}
 * TANK START
 {osc.tank_start(vref)}
 
-.save v(tp) v(tn) v(vctrl) v(vreg_vco) i(vsense)
+.save v(tp) v(tn) v(vctrl) v(vreg_vco) i(vsense) {" ".join(sorted({f"v({node})" for node in (WELL, *P_DIFFUSIONS)} - {"v(tp)", "v(tn)"}))}
 .tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
 .control
 set num_threads=1
@@ -169,7 +171,7 @@ run
 let vdiff = v(tp) - v(tn)
 let ivco = i(vsense)
 let pvco = v(vreg_vco) * ivco
-wrdata {data} vdiff v(vctrl) pvco
+wrdata {data} vdiff v(vctrl) pvco {" ".join(dict.fromkeys(f"v({node})" for node in (WELL, *P_DIFFUSIONS)))}
 .endc
 .end
 """
@@ -195,7 +197,9 @@ def sweep(header, netlist, folder, vdd, vref, bands=tuple(range(BANDS)), tempera
             volts, freq = osc.cycle_frequencies(t[window], vdiff[window], vctrl[window], begin)
             curves.append(osc.tuning_curve(volts, freq, GRID))
         window = (t >= start) & (t <= stop)
-        runs.append({"band": band, "vctrl": GRID.copy(), "freq": 0.5 * (curves[0] + curves[1]),
+        forward = osc.well_forward_bias(wave[f"v({WELL})"][window],
+                                        {node: wave[f"v({node})"][window] for node in P_DIFFUSIONS})
+        runs.append({"forward": forward, "band": band, "vctrl": GRID.copy(), "freq": 0.5 * (curves[0] + curves[1]),
                      "lag_mhz": float(np.max(np.abs(curves[0] - curves[1]))) / 2e6,
                      "swing": float(np.ptp(vdiff[window])), "power": float(np.mean(pvco[window]))})
     return runs
@@ -247,6 +251,30 @@ def tuning_table(header, netlist, folder):
 
 # MAIN
 
+def report(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            sys.exit(f"osc: {name} is not a number")
+        print(f"{name} = {value:.4f}")
+
+
+def ends(header, netlist, folder, vdd, vref):
+    """Range, Kvco and well bias from bands 0 and 15 alone, a short run for the crossings."""
+    runs = sweep(header, netlist, folder, vdd, vref, (0, BANDS - 1), name="ends")
+    table = [(run["band"], run["vctrl"], run["freq"]) for run in runs]
+    low, high = osc.frequency_range(table, consecutive=False)
+    kvco_low, kvco_high = osc.kvco_range(table, consecutive=False)
+    report({
+        "f_min_ghz": low / 1e9,
+        "f_max_ghz": high / 1e9,
+        "kvco_min_mhz_v": kvco_low / 1e6,
+        "kvco_max_mhz_v": kvco_high / 1e6,
+        "swing_v": min(run["swing"] for run in runs),
+        "ramp_lag_mhz": max(run["lag_mhz"] for run in runs),
+        "nwell_forward_v": max(run["forward"] for run in runs),
+    })
+
+
 def main():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -254,6 +282,11 @@ def main():
         sys.exit(f"osc: {', '.join(missing)} not set; run through signoff")
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
     header, netlist, folder = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+    if sys.argv[1:] not in ([], ["--ends"]):
+        sys.exit(f"osc: unknown arguments {' '.join(sys.argv[1:])}; --ends runs bands 0 and 15 alone")
+    if sys.argv[1:] == ["--ends"]:
+        ends(header, netlist, folder, vdd, vref)
+        return
     runs = sweep(header, netlist, folder, vdd, vref)
     table = [(run["band"], run["vctrl"], run["freq"]) for run in runs]
     drift_v_c = drift(header, netlist, folder, vdd, vref, float(os.environ["SIGNOFF_TEMP"]), table)
@@ -275,11 +308,9 @@ def main():
         "swing_v": min(run["swing"] for run in runs),
         "drift_mv_c": 1e3 * drift_v_c,
         "ramp_lag_mhz": max(run["lag_mhz"] for run in runs),
+        "nwell_forward_v": max(run["forward"] for run in runs),
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            sys.exit(f"osc: {name} is not a number")
-        print(f"{name} = {value:.4f}")
+    report(figures)
 
     with open(Path(os.environ["SIGNOFF_DIR"]) / "tuning.csv", "w") as out:
         out.write("band,vctrl_v,freq_hz\n")

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import measure, osc  # noqa: E402
 from jabfwd.bench import run, setup  # noqa: E402
-from osc import compose, loads  # noqa: E402
+from osc import P_DIFFUSIONS, WELL, compose, loads  # noqa: E402
 
 BANDS = (0, 15)
 T_MEASURE = 40e-9
@@ -41,7 +41,8 @@ def instance(band):
 
 def deck(cells, present, header, vdd, vref, data):
     copies = "\n".join(instance(band) for band in BANDS)
-    saved = " ".join(f"v(x{band}.tp) v(x{band}.tn)" for band in BANDS)
+    probes = [f"v(x{band}.{node})" for band in BANDS for node in dict.fromkeys((WELL, *P_DIFFUSIONS))]
+    saved = " ".join(probes)
     diffs = "\n".join(f"let vdiff{band} = v(x{band}.tp) - v(x{band}.tn)" for band in BANDS)
     starts = "\n".join(osc.tank_start(vref, f"x{band}.") for band in BANDS)
     names = " ".join(f"vdiff{band}" for band in BANDS)
@@ -72,7 +73,7 @@ set wr_singlescale
 set wr_vecnames
 run
 {diffs}
-wrdata {data} {names}
+wrdata {data} {names} {" ".join(probes)}
 .endc
 .end
 """
@@ -90,6 +91,9 @@ def main():
     for band, value in amplitudes.items():
         print(f"start_amp_b{band}_v = {value:.4f}")
     print(f"start_amp_min_v = {min(amplitudes.values()):.4f}")
+    forward = max(osc.well_forward_bias(wave[f"v(x{band}.{WELL})"],
+                                        {node: wave[f"v(x{band}.{node})"] for node in P_DIFFUSIONS}) for band in BANDS)
+    print(f"nwell_forward_v = {forward:.4f}")
 
 
 if __name__ == "__main__":

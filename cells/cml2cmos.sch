@@ -37,11 +37,11 @@ C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rload_p w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l18 lab=ap}
-T {3 kOhm loads. The slicers need about 0.4 V pk-pk at gp to leave subthreshold at ss and -40 C on 1.02 V.} 830 40 0 0 0.2 0.2 {}
+T {3 kOhm loads, about 0.45 V pk-pk at ap and an at ss and -40 C} 830 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rload_n w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1000 30 0 0 {name=l20 lab=an}
-T {SELF-BIASED SLICERS} 0 100 0 0 0.3 0.3 {}
+T {SLICERS, EACH GATE COUPLED AND BIASED ON ITS OWN} 0 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=Cin_p model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 130 0 0 {name=l21 lab=ap}
 C {lab_pin.sym} 0 190 0 0 {name=l22 lab=gp}
@@ -52,13 +52,13 @@ C {lab_pin.sym} 200 190 0 0 {name=l24 lab=gn}
 C {sg13g2_pr/rppd.sym} 400 160 0 0 {name=Rfb_p w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 130 0 0 {name=l25 lab=xn}
 C {lab_pin.sym} 400 190 0 0 {name=l26 lab=gp}
-T {20 kOhm, holds gp at the trip point} 430 200 0 0 0.2 0.2 {}
+T {20 kOhm holds gp where the NMOS sinks the PMOS bias current. An inverter slicer with one gate needed Vtn + |Vtp| below vregd, which ss at -40 C and 0.98 V does not give.} 430 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 160 0 0 {name=Rfb_n w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 130 0 0 {name=l27 lab=xp}
 C {lab_pin.sym} 600 190 0 0 {name=l28 lab=gn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=Mslice_p1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 130 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 780 160 0 0 {name=l30 lab=gp}
+C {lab_pin.sym} 780 160 0 0 {name=l30 lab=gpp}
 C {lab_pin.sym} 820 190 0 0 {name=l31 lab=xn}
 C {lab_pin.sym} 820 160 0 0 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 160 0 0 {name=Mslice_n1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1020 190 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 160 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 160 0 0 {name=Mslice_p2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 1180 160 0 0 {name=l38 lab=gn}
+C {lab_pin.sym} 1180 160 0 0 {name=l38 lab=gpn}
 C {lab_pin.sym} 1220 190 0 0 {name=l39 lab=xp}
 C {lab_pin.sym} 1220 160 0 0 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 160 0 0 {name=Mslice_n2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -76,22 +76,22 @@ C {lab_pin.sym} 1420 130 0 0 {name=l41 lab=xp}
 C {lab_pin.sym} 1380 160 0 0 {name=l42 lab=gn}
 C {lab_pin.sym} 1420 190 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1420 160 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=Mrail_p1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=Mrail_p1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 320 0 0 {name=l46 lab=xn}
 C {lab_pin.sym} 20 350 0 0 {name=l47 lab=yp}
 C {lab_pin.sym} 20 320 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 320 0 0 {name=Mrail_n1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 320 0 0 {name=Mrail_n1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l49 lab=yp}
 C {lab_pin.sym} 180 320 0 0 {name=l50 lab=xn}
 C {lab_pin.sym} 220 350 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 220 320 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=Mrail_p2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=Mrail_p2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 380 320 0 0 {name=l54 lab=xp}
 C {lab_pin.sym} 420 350 0 0 {name=l55 lab=yn}
 C {lab_pin.sym} 420 320 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=Mrail_n2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=Mrail_n2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 0 {name=l57 lab=yn}
 C {lab_pin.sym} 580 320 0 0 {name=l58 lab=xp}
 C {lab_pin.sym} 620 350 0 0 {name=l59 lab=vss}
@@ -139,23 +139,23 @@ C {lab_pin.sym} 580 480 0 0 {name=l90 lab=zn}
 C {lab_pin.sym} 620 510 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 620 480 0 0 {name=l92 lab=vss}
 T {OUTPUT DRIVER} 0 580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=Mout_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=Mout_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} -20 640 0 0 {name=l94 lab=zn}
 C {lab_pin.sym} 20 670 0 0 {name=l95 lab=out}
 C {lab_pin.sym} 20 640 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=Mout_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=Mout_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 610 0 0 {name=l97 lab=out}
 C {lab_pin.sym} 180 640 0 0 {name=l98 lab=zn}
 C {lab_pin.sym} 220 670 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 220 640 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=Mbal_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=Mbal_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 610 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 380 640 0 0 {name=l102 lab=zp}
 C {lab_pin.sym} 420 670 0 0 {name=l103 lab=bal}
 C {lab_pin.sym} 420 640 0 0 {name=l104 lab=vdd}
 T {balances the load on zp} 430 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=Mbal_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=Mbal_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 610 0 0 {name=l105 lab=bal}
 C {lab_pin.sym} 580 640 0 0 {name=l106 lab=zp}
 C {lab_pin.sym} 620 670 0 0 {name=l107 lab=vss}
@@ -200,3 +200,39 @@ C {lab_pin.sym} 600 990 0 0 {name=l132 lab=vss}
 C {capa.sym} 800 960 0 0 {name=Cw_ib m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 800 930 0 0 {name=l133 lab=ib}
 C {lab_pin.sym} 800 990 0 0 {name=l134 lab=vss}
+T {SLICER LOAD BIAS} 0 1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=Mpb_n l=0.5u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1090 0 0 {name=l135 lab=pbias}
+C {lab_pin.sym} -20 1120 0 0 {name=l136 lab=ib}
+C {lab_pin.sym} 20 1150 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 20 1120 0 0 {name=l138 lab=vss}
+T {60 uA from ib} 30 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=Mpb_p l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1090 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 180 1120 0 0 {name=l140 lab=pbias}
+C {lab_pin.sym} 220 1150 0 0 {name=l141 lab=pbias}
+C {lab_pin.sym} 220 1120 0 0 {name=l142 lab=vdd}
+T {The PMOS slicer gates are biased from this diode, so each slicer idles at 60 uA.} 230 1160 0 0 0.2 0.2 {}
+C {capa.sym} 400 1120 0 0 {name=Cw_pbias m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 400 1090 0 0 {name=l143 lab=pbias}
+C {lab_pin.sym} 400 1150 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 1120 0 0 {name=Cinq_p model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1090 0 0 {name=l145 lab=ap}
+C {lab_pin.sym} 600 1150 0 0 {name=l146 lab=gpp}
+T {PMOS gate coupling, as Cin} 630 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1120 0 0 {name=Cinq_n model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1090 0 0 {name=l147 lab=an}
+C {lab_pin.sym} 800 1150 0 0 {name=l148 lab=gpn}
+C {sg13g2_pr/rppd.sym} 1000 1120 0 0 {name=Rpb_p w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1090 0 0 {name=l149 lab=pbias}
+C {lab_pin.sym} 1000 1150 0 0 {name=l150 lab=gpp}
+T {20 kOhm bias feed} 1030 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1120 0 0 {name=Rpb_n w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1090 0 0 {name=l151 lab=pbias}
+C {lab_pin.sym} 1200 1150 0 0 {name=l152 lab=gpn}
+C {capa.sym} 1400 1120 0 0 {name=Cw_gpp m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1400 1090 0 0 {name=l153 lab=gpp}
+C {lab_pin.sym} 1400 1150 0 0 {name=l154 lab=vss}
+C {capa.sym} 1600 1120 0 0 {name=Cw_gpn m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1600 1090 0 0 {name=l155 lab=gpn}
+C {lab_pin.sym} 1600 1150 0 0 {name=l156 lab=vss}

@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 210 0 0 {name=l27 lab=vtop}
 C {lab_pin.sym} -20 240 0 0 {name=l28 lab=tn}
 C {lab_pin.sym} 20 270 0 0 {name=l29 lab=tp}
 C {lab_pin.sym} 20 240 0 0 {name=l30 lab=nw}
-T {The PMOS n-well sits at vtop/2. The forward body bias lowers the threshold, so the core starts at ss and -40 C.} 60 230 0 0 0 0.2 0.2 {}
+T {The n-well sits at 0.8 vreg, at most 0.2 V below vtop at every corner. The small forward body bias lowers the threshold, so the core starts at ss and -40 C on 0.98 V. The pair sits in its own guard ring.} 60 230 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MP2 l=0.13u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l31 lab=vtop}
 C {lab_pin.sym} -20 360 0 0 {name=l32 lab=tp}
@@ -84,35 +84,24 @@ C {lab_pin.sym} 20 570 0 0 {name=l39 lab=tn}
 C {lab_pin.sym} -20 600 0 0 {name=l40 lab=tp}
 C {lab_pin.sym} 20 630 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=Rw1 w=0.5e-6 l=192.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 690 0 0 {name=l43 lab=vtop}
-C {lab_pin.sym} 0 750 0 0 {name=l44 lab=nw}
-T {n-well bias at half of vtop} 60 710 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 840 0 0 {name=Rw2 w=0.5e-6 l=192.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 810 0 0 {name=l45 lab=nw}
-C {lab_pin.sym} 0 870 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=Cnw model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 930 0 0 {name=l47 lab=nw}
-C {lab_pin.sym} 0 990 0 0 {name=l48 lab=vss}
-T {n-well decoupling} 60 950 0 0 0 0.2 0.2 {}
 T {VARACTOR BIAS} 400 -120 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rs0 w=0.5e-6 l=16.21u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rs0 w=0.5e-6 l=19.64u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 -30 0 0 {name=l49 lab=tap0}
 C {lab_pin.sym} 400 30 0 0 {name=l50 lab=vss}
-T {tap string, 50 kOhm from vreg} 460 -10 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=Rs1 w=0.5e-6 l=18.13u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {tap string, 5 kOhm from vreg at 200 uA, so the replica currents of segments 0 and 1 move the taps by under 5 mV. The shares are those the 50 kOhm string gave with its replica load at tt.} 460 -10 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=Rs1 w=0.5e-6 l=19.08u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 90 0 0 {name=l51 lab=tap1}
 C {lab_pin.sym} 400 150 0 0 {name=l52 lab=tap0}
-C {sg13g2_pr/rppd.sym} 400 240 0 0 {name=Rs2 w=0.5e-6 l=18.13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 240 0 0 {name=Rs2 w=0.5e-6 l=16.78u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 210 0 0 {name=l53 lab=tap2}
 C {lab_pin.sym} 400 270 0 0 {name=l54 lab=tap1}
-C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=Rs3 w=0.5e-6 l=18.13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=Rs3 w=0.5e-6 l=16.78u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 330 0 0 {name=l55 lab=tap3}
 C {lab_pin.sym} 400 390 0 0 {name=l56 lab=tap2}
-C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=Rs4 w=0.5e-6 l=18.13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=Rs4 w=0.5e-6 l=16.78u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 450 0 0 {name=l57 lab=tap4}
 C {lab_pin.sym} 400 510 0 0 {name=l58 lab=tap3}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=Rs5 w=0.5e-6 l=6.60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=Rs5 w=0.5e-6 l=6.27u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 570 0 0 {name=l59 lab=vreg}
 C {lab_pin.sym} 400 630 0 0 {name=l60 lab=tap4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=MNf l=4u w=24u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
@@ -673,3 +662,20 @@ C {lab_pin.sym} 3600 3870 0 0 {name=l444 lab=vss}
 C {capa.sym} 3600 3960 0 0 {name=Cw_s3 m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 3600 3930 0 0 {name=l445 lab=s3}
 C {lab_pin.sym} 3600 3990 0 0 {name=l446 lab=vss}
+T {N-WELL BIAS} 0 660 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=Rw1 w=1e-6 l=7.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 690 0 0 {name=l43 lab=vreg}
+C {lab_pin.sym} 0 750 0 0 {name=l44 lab=nw}
+T {2 kOhm over 8 kOhm: 0.8 vreg from about 1.6 kOhm at 100 uA} 60 710 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 840 0 0 {name=Rw2 w=1e-6 l=30.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 810 0 0 {name=l45 lab=nw}
+C {lab_pin.sym} 0 870 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=Cnw model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 930 0 0 {name=l47 lab=nw}
+C {lab_pin.sym} 0 990 0 0 {name=l48 lab=vss}
+T {n-well decoupling} 60 950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 0 1080 0 0 {name=Qwell model=pnpMPA spiceprefix=X w=400u l=0.3u m=1}
+C {lab_pin.sym} 20 1110 0 0 {name=l491 lab=vss}
+C {lab_pin.sym} -20 1080 0 0 {name=l492 lab=nw}
+C {lab_pin.sym} 20 1050 0 0 {name=l493 lab=vtop}
+T {the pair's p+ sources, n-well and substrate as the vertical PNP, with its emitter junction as the well's diode} 60 1070 0 0 0 0.2 0.2 {}

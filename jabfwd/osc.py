@@ -23,12 +23,14 @@ def _curve(vctrl, freq):
     return vctrl, freq
 
 
-def _table(table):
+def _table(table, consecutive=True):
     rows = sorted(((int(band), *_curve(vctrl, freq)) for band, vctrl, freq in table), key=lambda row: row[0])
     if len(rows) < 2:
         raise ValueError(f"the tuning table needs at least two bands, got {len(rows)}")
     bands = [row[0] for row in rows]
-    if bands != list(range(bands[0], bands[0] + len(bands))):
+    if len(set(bands)) != len(bands):
+        raise ValueError(f"a band appears twice: {bands}")
+    if consecutive and bands != list(range(bands[0], bands[0] + len(bands))):
         raise ValueError(f"the bands are not consecutive: {bands}")
     return rows
 
@@ -90,9 +92,12 @@ def tuning_curve(vctrl, freq, grid, window=0.02):
 
 # FIGURES OF THE TABLE
 
-def frequency_range(table, low=0.2, high=0.9):
-    """Lowest frequency of the lowest band and highest of the highest band, control voltage in low to high."""
-    rows = _table(table)
+def frequency_range(table, low=0.2, high=0.9, consecutive=True):
+    """Lowest frequency of the lowest band and highest of the highest band, control voltage in low to high.
+
+    With consecutive False the table may hold the end bands alone.
+    """
+    rows = _table(table, consecutive)
     _, vctrl, freq = rows[0]
     bottom = float(_span(vctrl, freq, low, high).min())
     _, vctrl, freq = rows[-1]
@@ -124,9 +129,9 @@ def overlap_min_pct(table, low=0.2, high=0.9, at=0.55):
     return worst
 
 
-def kvco_range(table, low=0.22, high=0.88):
+def kvco_range(table, low=0.22, high=0.88, consecutive=True):
     """Smallest and largest tuning slope in Hz/V over every band, control voltage in low to high."""
-    rows = _table(table)
+    rows = _table(table, consecutive)
     slopes = []
     for _, vctrl, freq in rows:
         inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
@@ -221,3 +226,23 @@ def tank_start(vref, prefix=""):
     common = TANK_COMMON * vref
     high, low = common + TANK_SPLIT / 2, common - TANK_SPLIT / 2
     return f".ic v({prefix}tp)={high:.4f} v({prefix}tn)={low:.4f}"
+
+
+# N-WELL
+
+def well_forward_bias(well, diffusions):
+    """Largest voltage of any p+ diffusion above its n-well over a run, in V (negative while all are reverse-biased).
+
+    well is the n-well's waveform and diffusions maps each p+ node's name to its waveform on the same time points.
+    """
+    well = measure._vector(well, "well", 2)
+    if not diffusions:
+        raise ValueError("no p+ diffusion given")
+    worst = None
+    for name, wave in diffusions.items():
+        wave = measure._vector(wave, name, 2)
+        if wave.size != well.size:
+            raise ValueError(f"{name} has {wave.size} points but the well has {well.size}")
+        value = float(np.max(wave - well))
+        worst = value if worst is None else max(worst, value)
+    return worst

@@ -293,3 +293,53 @@ def test_tank_start_refuses_a_bad_vref(vref):
 def test_tank_start_refuses_a_bad_prefix(prefix):
     with pytest.raises(ValueError):
         osc.tank_start(0.5, prefix)
+
+
+# N-WELL
+
+def test_well_forward_bias_takes_the_worst_diffusion_in_either_order():
+    well = np.full(5, 0.9)
+    source = np.full(5, 0.9)
+    drain = np.array([0.3, 0.6, 0.95, 0.6, 0.3])
+    assert osc.well_forward_bias(well, {"vtop": source, "tp": drain}) == pytest.approx(0.05)
+    assert osc.well_forward_bias(well, {"tp": drain, "vtop": source}) == pytest.approx(0.05)
+
+
+def test_well_forward_bias_of_a_well_at_half_its_source():
+    source = np.full(4, 0.88)
+    assert osc.well_forward_bias(source / 2, {"vtop": source}) == pytest.approx(0.44)
+
+
+def test_well_forward_bias_is_negative_while_reverse_biased():
+    assert osc.well_forward_bias(np.full(3, 1.0), {"tp": np.full(3, 0.7)}) == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("diffusions", [{}, {"tp": np.ones(3)}, {"tp": np.array([1.0, np.nan, 1.0, 1.0])}])
+def test_well_forward_bias_refuses_garbled_input(diffusions):
+    with pytest.raises(ValueError):
+        osc.well_forward_bias(np.ones(4), diffusions)
+
+
+# END BANDS ALONE
+
+def test_frequency_range_of_the_end_bands_alone():
+    table = linear_table()
+    ends = [table[0], table[15]]
+    assert osc.frequency_range(ends, consecutive=False) == pytest.approx(osc.frequency_range(table))
+    assert osc.frequency_range([table[15], table[0]], consecutive=False) == pytest.approx(osc.frequency_range(table))
+    with pytest.raises(ValueError):
+        osc.frequency_range(ends)
+
+
+def test_kvco_range_of_the_end_bands_alone():
+    slopes = [300e6] * 15 + [550e6]
+    table = linear_table(slopes=slopes)
+    low, high = osc.kvco_range([table[0], table[15]], consecutive=False)
+    assert low == pytest.approx(300e6)
+    assert high == pytest.approx(550e6)
+
+
+def test_a_band_given_twice_is_refused():
+    table = linear_table()
+    with pytest.raises(ValueError):
+        osc.frequency_range([table[0], table[0]], consecutive=False)

@@ -44,27 +44,29 @@ ib_div2, so the second stage runs on half of it.
 ## cml2cmos
 
 The converter starts with an NMOS pair on a 280 uA tail mirrored from ib, with 3 kOhm rppd loads. The tail keeps
-ap + an constant, so each side is symmetric about its mean even though the CML outputs of xdiv2 are not. ap and an
-are coupled through 55 fF cap_cmim into two inverters, each held at its own trip point by a 20 kOhm rppd from its
-output. The trip point then follows process, supply and temperature. Two inverter stages on each side bring the
-signals to the rails, and a weak cross-coupled pair on the last nodes (zp, zn) pulls the two sides' edges together.
-out is driven from zn, and an equal inverter on zp balances the load.
+ap + an constant, so each side is symmetric about its mean even though the CML outputs of xdiv2 are not. Each side
+then has a slicer made of an NMOS and a PMOS whose gates are coupled and biased on their own. The NMOS gate (gp)
+takes ap through 55 fF of cap_cmim and is held by 20 kOhm of rppd from the slicer's output, so it sits where the
+NMOS sinks the PMOS's idle current. The PMOS gate (gpp) takes ap through a second 55 fF and is biased through
+20 kOhm from pbias, a PMOS diode that carries 60 uA from ib. No stage therefore needs both devices on at one gate
+voltage, and the slicer works where Vtn + |Vtp| exceeds vregd (ss and -40 C on 0.98 V). The slicer outputs swing
+0.15 to 0.94 V there.
 
-At ss and -40 C the two thresholds add up to about vregd (1.02 V). The slicers then sit at their trip point with
-about 3 uA each, and a slicer or a rail inverter has a gain of only about 1 at 2 GHz. The converter works there
-only with a large swing at gp and gn, at least about 0.4 V pk-pk, so the loads and the tail are sized for about
-0.55 V pk-pk at ap and an at that crossing. The mirror runs at about 0.1 V of overdrive, because the tail node
-falls to about 0.1 V at the input crossing in the cold.
+The first rail inverters (6 um PMOS, 1 um NMOS) have their trip point near the slicer's idle level, about 0.58 V at
+that crossing, so that the slicer's duty reaches the rails unchanged. A second inverter on each side brings the
+signals to zp and zn, and a weak cross-coupled pair there pulls the two sides' edges together. out is driven from
+zn, and an equal inverter on zp balances the load.
 
 | device | size |
 |---|---|
 | Mbias, Mtail | 4 um / 0.5 um, Mtail m = 14 |
 | Min_p, Min_n | 4 um / 0.13 um, ng = 2 |
 | Rload_p, Rload_n (rppd) | w = 0.5 um, l = 5.5 um (2.9 kOhm at tt) |
-| Cin_p, Cin_n (cap_cmim) | 6 um x 6 um (55 fF) |
-| Rfb_p, Rfb_n (rppd) | w = 0.5 um, l = 38 um (20 kOhm) |
+| Cin_p, Cin_n, Cinq_p, Cinq_n (cap_cmim) | 6 um x 6 um (55 fF) |
+| Rfb_p, Rfb_n, Rpb_p, Rpb_n (rppd) | w = 0.5 um, l = 38 um (20 kOhm) |
 | slicers (PMOS / NMOS, L = 0.13 um) | 6 um (ng = 2) / 3 um |
-| first rail inverters | 3 um / 1.5 um |
+| Mpb_n, Mpb_p | 4 um / 0.5 um m = 3 (60 uA), 6 um / 0.13 um ng = 2 (the slicer PMOS's diode) |
+| first rail inverters | 6 um (ng = 2) / 1 um |
 | second rail inverters | 2 um / 1 um |
 | keepers | 0.5 um / 0.3 um |
 | output and balance inverters | 2 um / 1 um |
