@@ -209,6 +209,28 @@ except the 9 GHz duty figures of the fifth item, which come from the bench.
   left c2c stuck, and the larger tail and loads on the old mirror gave 65.5 % duty at 9 GHz. The tail costs about
   0.1 mW more at tt.
 
+- Slow silicon never met the lowest vregd at the corners, since the slow corner carries vref 0.51 V. At ss,
+  -40 C, vdd 1.14 V and vref 0.49 V (vregd 0.98 V) the chain counted 64 and 75 vco cycles an fb cycle at 8 GHz
+  (`signoff sim signoff/jabfwd.toml divchain --corner slow --at temp=-40 --at vdd=1.14 --at vref=0.49`, on
+  c8e97f5). There Vtn + |Vtp| exceeds vregd, and the self-biased slicers sat at a trip point where both devices
+  were nearly off. We tried, in 8 to 16 ns design decks of the bench at that crossing:
+  - An NMOS slicer on a 60 uA PMOS current load, held by its 20 kOhm feedback. xn swung only 0.30 to 0.73 V and
+    the keepers held c2c at 0.
+  - The PMOS gate coupled from ap through its own 55 fF and biased from a 60 uA diode. xn then swung 0.11 to
+    0.96 V, but c2c had about 37 % duty and tspc2 did not divide.
+  - The PMOS bias taken from a replica slicer NMOS whose gate sat at a self-biased copy of the rail inverter, so
+    that the slicer idles at that inverter's trip point. At the crossing that point is near Vtn, the slicers idled
+    on a few uA, and xn swung only 0.23 to 0.74 V.
+  - A set-reset latch on zn and zp pulled down from yp and yn, so that only the slicers' falling edges count. Each
+    rising edge then waited on the latch's PMOS against the pull-down, and zn was high for 29 % of the cycle.
+
+  The converter now has the second version's slicers with the first rail inverters at 6 um / 1 um, whose trip
+  point sits near the slicer's idle level, and c2c has 50.5 % duty. tspc2 then still divided wrongly (48 counts,
+  t2 high 67 % of the time), since its 1 um devices were too slow at 0.98 V in the cold. Its devices and the
+  converter's output inverter are now twice as wide, and the chain counts 32 at 8 GHz (c2c duty 50.3 %, 1207 ps
+  in all, converter 0.535 mW; `--out build/div_sc4` on 8630046). At 9 GHz it still counts 64 there, so the chain
+  keeps no toggle margin above the band at that crossing (pending).
+
 ## Running the bench now
 
 The figures above that name a `python3 benches/...` or `python3 -m jabfwd.divider` command were made with the

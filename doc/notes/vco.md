@@ -3,9 +3,12 @@
 The oscillator is a complementary cross-coupled LC core on vreg. A PMOS tail (MPt) feeds the common source node
 vtop of the PMOS pair, and the NMOS pair sits on vss. The tail copies 400 uA from the reference diode MPd five
 times, so the core runs on 2 mA. The reference is 20 times the 20 uA on ib, through the NMOS mirror MNm, so that
-pb holds to vreg up to the ripple frequency. The PMOS pair shares one n-well, biased at half of vtop by Rw1 and Rw2.
-That forward body bias lowers the pair's threshold, and the NMOS pair is drawn 0.3 um long because its threshold is
-lower there than at 0.13 um. Both are needed for the core to start at ss and -40 C on 0.98 V.
+pb holds to vreg up to the ripple frequency. The PMOS pair shares one n-well in its own guard ring, held at 0.8
+vreg by Rw1 and Rw2 (2 and 8 kOhm of rppd) with 0.6 pF of cap_cmim. The p+ sources then stand at most 0.2 V above
+the well at every corner, and that small forward body bias lowers the pair's threshold. The kit's vertical PNP
+(pnpMPA, emitter at vtop, base on the well, collector on vss) sits in the cell as the well's diode and parasitic
+transistor, so every bench carries it. The NMOS pair is drawn 0.3 um long because its threshold is lower there than
+at 0.13 um.
 
 The varactor is split into five segments of sg13_lv_nmos with rfmode=1 on each side. Each segment's gate is
 coupled to the tank through cap_cmim and biased through 20 kOhm of rppd from its own bias node vg0 to vg4. The
@@ -14,8 +17,9 @@ follower MF (100 uA), so no gate has to sit above vreg. The capacitance of a seg
 its source and drain rises through its bias less one threshold, and the five turns are spread over the tracking
 window.
 
-Each bias node is a tap of a 50 kOhm rppd string on vreg, plus the Vgs of a diode-connected varactor replica (MR0
-to MR4, 2 uA each). A segment's turn then sits at its tap's share of vreg and moves with the varactor's own
+Each bias node is a tap of a 5 kOhm rppd string on vreg (200 uA), plus the Vgs of a diode-connected varactor
+replica (MR0 to MR4, 2 uA each). The replicas of segments 0 and 1 return their current into taps 0 and 1, and the
+string is stiff enough that this moves the taps by under 5 mV. A segment's turn then sits at its tap's share of vreg and moves with the varactor's own
 threshold, not with vtop or the core. For the follower segments the tap first goes through a copy of the follower
 at a fifth of its width and current (MFr2 to MFr4), so vf and the replica's source carry the same shift. Every bias
 node is filtered to 1 MHz by 160 kOhm of rppd and 1 pF of cap_cmim before the gates. The replica nodes also have
@@ -67,8 +71,9 @@ so Q does not fall with temperature in this model.
 | Ct (cap_cmim) | 20 um x 20 um | vtop decoupling |
 | MP1, MP2 (sg13_lv_pmos) | 200 um / 0.13 um, 100 fingers | PMOS pair, n-well on nw |
 | MN1, MN2 (sg13_lv_nmos) | 100 um / 0.3 um, 50 fingers | NMOS pair |
-| Rw1, Rw2 (rppd), Cnw | 100 kOhm each, 10 um x 10 um | n-well bias at half of vtop |
-| Rs0 to Rs5 (rppd) | 50 kOhm in all | tap string |
+| Rw1, Rw2 (rppd), Cnw | 1 um x 7.63 um and 1 um x 30.5 um (2 and 8 kOhm), 20 um x 20 um | n-well at 0.8 vreg |
+| Qwell (pnpMPA) | 400 um x 0.3 um emitter | the pair's p+ sources, well and substrate |
+| Rs0 to Rs5 (rppd) | w = 0.5 um, m = 10, l = 19.64, 19.08, 16.78, 16.78, 16.78 and 6.27 um (5 kOhm in all) | tap string |
 | MNf, MF | 24 um / 4 um m = 5, 20 um / 0.5 um | 100 uA follower for segments 2 to 4 |
 | MNr2 to MNr4, MFr2 to MFr4 | 24 um / 4 um, 4 um / 0.5 um | follower copies for the upper taps |
 | MNp, MPr, MPr0 to MPr4 | 24 um / 4 um, 2 um / 2 um (m = 10 and 1) | 2 uA into each replica |
@@ -173,6 +178,13 @@ is cut off, while the segments on vf are fully inverted and do not tune.
 
 ## How the bench measures
 
+Every oscillator deck starts the tank the same way, with the .ic line that `tank_start(vref, prefix)` in
+jabfwd/osc.py writes: tp and tn 10 mV apart about 0.88 vref. Op runs of the osc deck with no .ic put the enabled
+core's balanced point at 0.440, 0.451 and 0.419 V at tt, slow and fast (0.88, 0.88 and 0.86 vref) and 0.379 to
+0.473 V at the crossings, so the slow nodes start near where the running core holds them. The coil shorts tp and
+tn at DC, so the split drives 4 mA through it (about 4 fJ against the 0.12 pJ of the running tank), and the tank
+rings up from about a fifth of its running swing.
+
 All sixteen bands run in one transient with 2.5 ps steps. After 6 ns of start-up each band holds vctrl at 0.18 V
 for 4 ns while its code is applied through sg13g2_buf_2, then vctrl ramps to 0.92 V in 10 ns. Every cycle between
 rising zero crossings of tp - tn gives a frequency at the mid-cycle vctrl, and a straight-line fit over 20 mV gives
@@ -190,10 +202,15 @@ is the oscillator's own figure and leaves out the regulator's rejection. The tt 
 here, with two other corners and other work on the machine (load average 9 to 13 on 8 cores).
 
 benches/start.py runs two complete copies of bias, ldo, vco with its coil and the osc bench's loads, in band 0 and
-band 15 at vctrl 0.2 V. The regulators and the bias are on from the operating point, and the vco's en rises
-through sg13g2_buf_2 at 1 ns, so the core starts from rest with no kick. start_amp_min_v is the lesser of the two
-bands' half peak-to-peak differential swing over the 1 ns that ends 40 ns after en. The least bound is 0.1 V,
-about 15 times the largest swing left by a core that did not start (6.4 mV at ss and -40 C).
+band 15 at vctrl 0.2 V. The core is enabled from the operating point and the tank takes the same start as the osc
+deck, so the run no longer rests on the solver's rounding to leave the balanced point. start_amp_min_v is the
+lesser of the two bands' half peak-to-peak differential swing over the 1 ns that ends 40 ns after the start. The
+least bound is 0.1 V; the start itself rings at up to 0.1 V and a core that does not grow falls to about 1 mV
+within 10 ns (ss, -40 C, 0.98 V).
+
+Both benches print nwell_forward_v, the largest voltage of any of the pair's p+ diffusions (the sources at vtop,
+the drains at tp and tn) above the n-well over the run. `python3 benches/osc.py --ends` (bench osc_ends) runs bands
+0 and 15 alone and prints the range, their Kvco and the well's bias; the crossing rows use it.
 
 The loop bench imports `tuning_table(header, netlist, folder)` from benches/osc.py. It takes the corner's header
 and netlist files and a run folder, reads SIGNOFF_VDD and SIGNOFF_VREF, and returns a list of (band, vctrl,
