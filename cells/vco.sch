@@ -285,47 +285,47 @@ C {lab_pin.sym} 1020 570 0 0 {name=l183 lab=vctrl}
 C {lab_pin.sym} 980 600 0 0 {name=l184 lab=gn0}
 C {lab_pin.sym} 1020 630 0 0 {name=l185 lab=vctrl}
 C {lab_pin.sym} 1020 600 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 720 0 0 {name=Ccp1 model=cap_cmim w=14.59u l=14.59u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 720 0 0 {name=Ccp1 model=cap_cmim w=14.26u l=14.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 690 0 0 {name=l187 lab=tp}
 C {lab_pin.sym} 1000 750 0 0 {name=l188 lab=gp1}
 C {sg13g2_pr/rppd.sym} 1000 840 0 0 {name=Rgp1 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 810 0 0 {name=l189 lab=vg1}
 C {lab_pin.sym} 1000 870 0 0 {name=l190 lab=gp1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 960 0 0 {name=MVp1 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-T {22 um, so Kvco stays above 300 MHz/V at fast between the turns of segments 1 and 2} 1060 950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 960 0 0 {name=MVp1 l=0.3u w=21u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+T {segments 1 and 2 at 21 um: with the n-well at 0.8 vreg band 15 reached 617 MHz/V at 0.36 V and 606 at 0.56 V at tt at 22 um} 1060 950 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 930 0 0 {name=l191 lab=vctrl}
 C {lab_pin.sym} 980 960 0 0 {name=l192 lab=gp1}
 C {lab_pin.sym} 1020 990 0 0 {name=l193 lab=vctrl}
 C {lab_pin.sym} 1020 960 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 1080 0 0 {name=Ccn1 model=cap_cmim w=14.59u l=14.59u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1080 0 0 {name=Ccn1 model=cap_cmim w=14.26u l=14.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1050 0 0 {name=l195 lab=tn}
 C {lab_pin.sym} 1000 1110 0 0 {name=l196 lab=gn1}
 C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=Rgn1 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1170 0 0 {name=l197 lab=vg1}
 C {lab_pin.sym} 1000 1230 0 0 {name=l198 lab=gn1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 1320 0 0 {name=MVn1 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 1320 0 0 {name=MVn1 l=0.3u w=21u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1290 0 0 {name=l199 lab=vctrl}
 C {lab_pin.sym} 980 1320 0 0 {name=l200 lab=gn1}
 C {lab_pin.sym} 1020 1350 0 0 {name=l201 lab=vctrl}
 C {lab_pin.sym} 1020 1320 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 1440 0 0 {name=Ccp2 model=cap_cmim w=14.59u l=14.59u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1440 0 0 {name=Ccp2 model=cap_cmim w=14.26u l=14.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1410 0 0 {name=l203 lab=tp}
 C {lab_pin.sym} 1000 1470 0 0 {name=l204 lab=gp2}
 C {sg13g2_pr/rppd.sym} 1000 1560 0 0 {name=Rgp2 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1530 0 0 {name=l205 lab=vg2}
 C {lab_pin.sym} 1000 1590 0 0 {name=l206 lab=gp2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 1680 0 0 {name=MVp2 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 1680 0 0 {name=MVp2 l=0.3u w=21u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1650 0 0 {name=l207 lab=vf}
 C {lab_pin.sym} 980 1680 0 0 {name=l208 lab=gp2}
 C {lab_pin.sym} 1020 1710 0 0 {name=l209 lab=vf}
 C {lab_pin.sym} 1020 1680 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=Ccn2 model=cap_cmim w=14.59u l=14.59u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=Ccn2 model=cap_cmim w=14.26u l=14.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1770 0 0 {name=l211 lab=tn}
 C {lab_pin.sym} 1000 1830 0 0 {name=l212 lab=gn2}
 C {sg13g2_pr/rppd.sym} 1000 1920 0 0 {name=Rgn2 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1890 0 0 {name=l213 lab=vg2}
 C {lab_pin.sym} 1000 1950 0 0 {name=l214 lab=gn2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2040 0 0 {name=MVn2 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2040 0 0 {name=MVn2 l=0.3u w=21u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 2010 0 0 {name=l215 lab=vf}
 C {lab_pin.sym} 980 2040 0 0 {name=l216 lab=gn2}
 C {lab_pin.sym} 1020 2070 0 0 {name=l217 lab=vf}

@@ -53,6 +53,37 @@ All runs are on the schematic netlists with junction areas and estimated wire lo
 - The oscillator's pushing, drift and Kvco miss at the crossings as at the corners (pending).
 - Icp × R is 2.7 % low at ss and -40 °C (pending).
 
+## Slow silicon on the lowest regulated supply
+
+The slow corner carries vref 0.51 V, so vreg and vregd never fall to their lowest 0.98 V on ss silicon. This
+crossing (ss, -40 °C, vdd 1.14 V, vref 0.49 V) is set with `--at vref=0.49` as well, for example
+`signoff sim signoff/jabfwd.toml divchain --corner slow --at temp=-40 --at vdd=1.14 --at vref=0.49`, and it is kept
+as project rows (start_low_supply, divide_low_supply, range_low_low_supply, range_high_low_supply) on the start,
+divchain and osc_ends benches.
+
+| bench | figure | before the repairs (c8e97f5) | now | target | run |
+|---|---|---|---|---|---|
+| divchain | vco cycles an fb cycle at 8 / 9 GHz | 64 and 75 / not run | 32 / 64 | 32 | build/div_sc0, build/div_sc4 (8630046) |
+| divchain | c2c duty at 8 GHz (%) / delay (ps) | | 50.3 / 1207 | 45 to 55 | build/div_sc4 |
+| start | start_amp_min_v, 40 ns after the start (V) | 0.273 from rest (the review's run) | 0.0009 | ≥ 0.1 | build/start_sc2 (8630046) |
+| start | nwell_forward_v (V) | about 0.48 (n-well at half of vtop) | 0.184 | ≤ 0.2 | as above |
+
+- The chain miscounted because the converter's self-biased slicers needed Vtn + |Vtp| below vregd, and tspc2's
+  1 um devices were too slow at 0.98 V in the cold. Both were mended (divider notes). At 9 GHz the chain still
+  counts 64 there, so it keeps no toggle margin above the band at this crossing.
+- With the n-well at 0.8 vreg (at most 0.2 V of forward bias) the core does not start here: the tank start
+  decays to about 1 mV within 10 ns. vtop sits 17 mV below vreg, the tail is in triode, and the pairs' gm at the
+  balance point (4.8 and 5.4 mS) falls short of the tank's loss. With the well tied to vtop it gave 0.0009 V too,
+  and the well at half of vtop (0.48 V of forward bias) had started. The range rows can't be measured while the
+  core does not run, so start_low_supply and both range rows stand pending.
+
+## Slow silicon at the top of the supply
+
+At ss, 27 °C and vdd 1.26 V the osc bench gave 366 to 685 MHz/V on the schematic of the last review, above the
+600 MHz/V that every corner meets. The project row kvco_max_high_supply reruns bands 0 and 15 there (osc_ends,
+`signoff sim signoff/jabfwd.toml osc_ends --corner slow --at temp=27 --at vdd=1.26`), since band 15 holds the
+largest slope.
+
 ## Passives at the opposite side
 
 signoff's `--at res=wcs` sets a parameter and the header's title but leaves the corner's own `.lib` sections of

@@ -218,6 +218,10 @@ frequency) with arrays in V and Hz.
 
 ## Not met
 
+- At ss, -40 C, vdd 1.14 V and vref 0.49 V (vreg 0.98 V) the core does not start with the n-well at most 0.2 V
+  below vtop (0.0009 V, start bench). The core needs more drive there, from wider pairs with the varactor and bank
+  retuned for the added capacitance, or a well bias whose forward voltage falls with temperature, since the
+  vertical PNP's turn-on rises about 0.3 V from 125 to -40 C. Neither was tried here.
 - Pushing at 25 MHz is -405 MHz/V at tt, -323 at slow and -504 at fast, against 100 MHz/V. The tail's current
   follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of the tail mirror alone at tt, with
   the earlier enable device in the reference branch): half of it is the tail's own output conductance with about
@@ -310,6 +314,25 @@ frequency) with arrays in V and Hz.
   now ramps vctrl up and back down and takes the mean of the two curves, which cancels the lag to first order, and
   prints half their largest difference as ramp_lag_mhz (18.5, 20.6 and 16.3 MHz at tt, slow and fast); the loop
   bench releases the dividers 12 ns after the start and holds each level 4 ns.
+- The osc and held decks forced tp and tn 0.3 V apart (about 120 mA through the coil's 2.51 Ohm, 3.6 pJ into a
+  tank that holds 0.12 pJ), and the slow nodes then carried that start for some 0.3 us. Every deck now takes the
+  tank start described under How the bench measures.
+- The PMOS pair's n-well sat at half of vtop through 2 x 100 kOhm, so each p+ source was forward-biased by 0.37 to
+  0.5 V, near the vertical PNP's turn-on at 125 C, with neither the well's diode nor the PNP in the netlist. With
+  the well tied to vtop, vtop rose to 0.968 V on 0.98 V at ss and -40 C (the tail then has 12 mV across it), the
+  pairs' gm at the balance point fell to 3.95 and 4.44 mS, and the start bench at ss, -40 C, vdd 1.14 V and vref
+  0.49 V gave 0.0009 V (build/start_sc1). With the well at 0.8 vreg from 1.6 kOhm (0.184 V of forward bias there,
+  -5 mV at ff and 125 C) the gm rose to 4.8 and 5.4 mS, and the same run still gave 0.0009 V (build/start_sc2),
+  while slow at -40 C on 1.02 V gives 0.119 V. The well stays at 0.8 vreg with the PNP in the cell, and the start
+  at the lowest supply is pending (see Not met).
+- The replicas of segments 0 and 1 returned about 3 uA each into taps 0 and 1 of the 50 kOhm string, which then
+  stood 5 to 41 mV above their shares (op runs at tt). The string is now 5 kOhm, with its shares set to the taps
+  that the old string gave at tt, so the varactor's turns stay where the tuning was fitted and no longer follow
+  ib and rppd.
+- With the well at 0.8 vreg, band 15 reached 617 MHz/V at 0.36 V and 606 MHz/V at 0.56 V at tt (osc bench, the
+  bands run of build/osc_tt1), since the drains' junctions to the well now carry more reverse bias and the tank
+  less fixed capacitance (the range rose by about 40 MHz). Segments 1 and 2 went from 22 to 21 um with their
+  coupling capacitors from 14.59 to 14.26 um square.
 - The osc bench loaded the tank with the first divider and the driver but not with the top level's wire estimates
   on tp and tn (12 fF each, spice/jabfwd.spice), while the oscillator in the loop ran 16 to 18 MHz below the curve
   that the loop bench's held run gave at the same vctrl (loop notes). The osc deck now reads those two estimates
