@@ -285,25 +285,25 @@ C {lab_pin.sym} 1020 570 0 0 {name=l183 lab=vctrl}
 C {lab_pin.sym} 980 600 0 0 {name=l184 lab=gn0}
 C {lab_pin.sym} 1020 630 0 0 {name=l185 lab=vctrl}
 C {lab_pin.sym} 1020 600 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 720 0 0 {name=Ccp1 model=cap_cmim w=14.26u l=14.26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 720 0 0 {name=Ccp1 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 690 0 0 {name=l187 lab=tp}
 C {lab_pin.sym} 1000 750 0 0 {name=l188 lab=gp1}
 C {sg13g2_pr/rppd.sym} 1000 840 0 0 {name=Rgp1 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 810 0 0 {name=l189 lab=vg1}
 C {lab_pin.sym} 1000 870 0 0 {name=l190 lab=gp1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 960 0 0 {name=MVp1 l=0.3u w=21u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-T {segments 1 and 2 at 21 um: with the n-well at 0.8 vreg band 15 reached 617 MHz/V at 0.36 V and 606 at 0.56 V at tt at 22 um} 1060 950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 960 0 0 {name=MVp1 l=0.3u w=20.5u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+T {segments 1 and 2 at 20.5 and 21 um: with the n-well at 0.8 vreg band 15 reached 617 MHz/V at 0.36 V and 606 at 0.56 V at tt at 22 um, and 601 at 0.36 V with segment 1 at 21 um} 1060 950 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 930 0 0 {name=l191 lab=vctrl}
 C {lab_pin.sym} 980 960 0 0 {name=l192 lab=gp1}
 C {lab_pin.sym} 1020 990 0 0 {name=l193 lab=vctrl}
 C {lab_pin.sym} 1020 960 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 1080 0 0 {name=Ccn1 model=cap_cmim w=14.26u l=14.26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1080 0 0 {name=Ccn1 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1050 0 0 {name=l195 lab=tn}
 C {lab_pin.sym} 1000 1110 0 0 {name=l196 lab=gn1}
 C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=Rgn1 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1170 0 0 {name=l197 lab=vg1}
 C {lab_pin.sym} 1000 1230 0 0 {name=l198 lab=gn1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 1320 0 0 {name=MVn1 l=0.3u w=21u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 1320 0 0 {name=MVn1 l=0.3u w=20.5u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1290 0 0 {name=l199 lab=vctrl}
 C {lab_pin.sym} 980 1320 0 0 {name=l200 lab=gn1}
 C {lab_pin.sym} 1020 1350 0 0 {name=l201 lab=vctrl}

@@ -84,6 +84,15 @@ At ss, 27 °C and vdd 1.26 V the osc bench gave 366 to 685 MHz/V on the schemati
 `signoff sim signoff/jabfwd.toml osc_ends --corner slow --at temp=27 --at vdd=1.26`), since band 15 holds the
 largest slope.
 
+| bench | figure | ss, 27 °C, 1.26 V | target | run |
+|---|---|---|---|---|
+| osc_ends | kvco_min / kvco_max, bands 0 and 15 (MHz/V) | 384.6 / 719.0 | 300 to 600 | build/ends_m16 (segment 1 at 20.5 um, after 6f75e6a) |
+| osc_ends | f_min / f_max (GHz) | 7.554 / 8.774 | ≤ 7.68 / ≥ 8.0 | as above |
+| osc_ends | ramp_lag_mhz / nwell_forward_v (V) | 28.9 / 0.128 | | as above |
+
+The slope there is 20 % above every corner's and the row stands pending. The varactor's taps follow vreg and not
+vdd, and the cause of the rise was not found. The loop's margin at 719 MHz/V was not worked out.
+
 ## Passives at the opposite side
 
 signoff's `--at res=wcs` sets a parameter and the header's title but leaves the corner's own `.lib` sections of

@@ -26,13 +26,16 @@ node is filtered to 1 MHz by 160 kOhm of rppd and 1 pF of cap_cmim before the ga
 400 kOhm to vreg beside their PMOS current source, so that no node of the network is left without a DC path when
 the operating point is solved at -40 C.
 
-| segment | width (um) | on | tap (share of vreg) |
+| segment | width (um) | on | tap at tt / slow / fast (V) |
 |---|---|---|---|
-| 0 | 24 | vctrl | 0.17 |
-| 1 | 22 | vctrl | 0.36 |
-| 2 | 22 | vf | 0.55 |
-| 3 | 21 | vf | 0.74 |
-| 4 | 26 | vf | 0.93 |
+| 0 | 24 | vctrl | 0.209 / 0.214 / 0.205 |
+| 1 | 20.5 | vctrl | 0.410 / 0.418 / 0.401 |
+| 2 | 21 | vf | 0.584 / 0.596 / 0.572 |
+| 3 | 21 | vf | 0.759 / 0.774 / 0.743 |
+| 4 | 26 | vf | 0.933 / 0.951 / 0.914 |
+
+The taps are from op runs of the osc deck with no tank start (band 8, vctrl 0.55 V) on the 5 kOhm string, with
+vreg at 1.000, 1.019 and 0.980 V.
 
 The bank has four binary bits. Each bit is a pair of cap_cmim from tp and tn to an NMOS switch across the pair.
 The switch gate comes from an inverter on vreg, so a set bit opens its switch and the frequency rises with the band
@@ -92,6 +95,43 @@ so Q does not fall with temperature in this model.
 Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vf, the varactor gates, the bias nodes and the bank nodes.
 
 ## Results
+
+With the n-well at 0.8 vreg, the 5 kOhm tap string and segments 1 and 2 at 21 um, the osc bench on commit
+6f75e6a (`signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt2`, and the same at slow into
+build/osc_slow2) gave the figures below. The fast corner's full bench was not run on this schematic.
+
+| figure | tt | slow | target |
+|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.590 / 8.643 | 7.520 / 8.649 | at most 7.68 / at least 8.0 |
+| overlap_min_pct | 386 | 323 | at least 20 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 342.8 / 601.0 | 329.4 / 584.8 | 300 to 600 |
+| band_step_min_pct / band_step_pct | 0.50 / 0.90 | 0.55 / 1.02 | above 0.1 / about 0.7 |
+| pushing_mhz_v | -262 | -202 | about 100 |
+| drift_mv_c | 3.18 | 1.50 | 1.8 |
+| ramp_lag_mhz | 20.9 | 22.8 | |
+| swing_v, power_mw | 1.099, 2.71 | 1.043, 2.77 | |
+| nwell_forward_v | 0.030 | 0.069 | at most 0.2 |
+
+The largest slope at tt sat at 0.36 V in band 15 (601 MHz/V), at the turn of segment 1, so segment 1 went on to
+20.5 um (the schematic of the next commit). Bands 0 and 15 alone on that schematic (osc_ends) are in the crossing
+table and below.
+
+| band | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|
+| vctrl for 8.0 GHz at tt (V) | 0.821 | 0.703 | 0.621 | 0.535 | 0.457 | 0.320 | 0.240 |
+| vctrl for 8.0 GHz at slow (V) | | 0.836 | 0.734 | 0.633 | 0.542 | 0.380 | 0.289 |
+
+Bands 0 and 15 alone on the schematic with segment 1 at 20.5 um (`signoff sim signoff/jabfwd.toml osc_ends
+--corner tt --at temp=27 --at vdd=1.2 --at vref=0.5 --out build/ends_tt4`, and the same at the fast corner into
+build/ends_fast4) gave:
+
+| figure, bands 0 and 15 | tt | fast | target |
+|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.593 / 8.624 | 7.610 / 8.534 | at most 7.68 / at least 8.0 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 341.0 / 586.7 | 346.8 / 555.4 | 300 to 600 |
+| nwell_forward_v | 0.025 | -0.023 | at most 0.2 |
+
+The results below are from the schematics before these changes.
 
 After the varactor gates were made fast (gate bias 6 kOhm, bias filters 34 kOhm and 8 pF, segments 3 and 4 at 21
 and 26 um; see Design failures), with the osc bench taking the mean of a rising and a falling ramp and carrying
@@ -222,13 +262,16 @@ frequency) with arrays in V and Hz.
   below vtop (0.0009 V, start bench). The core needs more drive there, from wider pairs with the varactor and bank
   retuned for the added capacitance, or a well bias whose forward voltage falls with temperature, since the
   vertical PNP's turn-on rises about 0.3 V from 125 to -40 C. Neither was tried here.
-- Pushing at 25 MHz is -405 MHz/V at tt, -323 at slow and -504 at fast, against 100 MHz/V. The tail's current
+- Pushing at 25 MHz is -262 MHz/V at tt and -202 at slow on 6f75e6a (-328, -248 and -436 at tt, slow and fast in CI's run F), against 100 MHz/V. Earlier it was -405 MHz/V at tt, -323 at slow and -504 at fast. The tail's current
   follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of the tail mirror alone at tt, with
   the earlier enable device in the reference branch): half of it is the tail's own output conductance with about
   0.27 V across it, and half is the reference diode's current, whose NMOS mirror has little headroom because the
   PMOS diode needs 0.73 V. The frequency moves about 180 MHz per mA of core current. A tail with that little
   headroom can't be made stiffer without a cascode, so the fix is a change of topology (an NMOS tail referenced to
-  vss, or a tail whose gate tracks vreg through a replica).
+  vss, or a tail whose gate tracks vreg through a replica). The attempts so far are under Design failures: four
+  times the reference current, a 0.5 um tail with twice the vtop decoupling, and the bank inverters on vtop
+  (-153 MHz/V, but 3.8 mV/C of drift). With the n-well at 0.8 vreg vtop sits higher, yet pushing fell to -262 and
+  -202 MHz/V at tt and slow; the cause of that drop was not isolated.
 - Drift is 3.43 mV/C at tt and 3.13 at fast, against 1.8 mV/C (1.79 at slow). Band 8 at 0.5 V falls by 1.7 % from
   27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl ramped 0.4 to
   0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not isolated here.
