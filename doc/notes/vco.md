@@ -131,6 +131,12 @@ build/ends_fast4) gave:
 | kvco_min_mhz_v / kvco_max_mhz_v | 341.0 / 586.7 | 346.8 / 555.4 | 300 to 600 |
 | nwell_forward_v | 0.025 | -0.023 | at most 0.2 |
 
+The start bench on the same schematic at -40 C (`signoff sim signoff/jabfwd.toml start --corner tt --at
+temp=-40 --out build/start_tt5`, and at slow and fast into build/start_slow5 and build/start_fast5) gave
+start_amp_min_v 0.375, 0.128 and 0.455 V at tt, slow and fast, with nwell_forward_v 0.143, 0.179 and 0.107 V. The
+starts at 125 C were not run on it. At slow the margin is thin (band 0), since the well now gives less than half
+of its old forward bias.
+
 The results below are from the schematics before these changes.
 
 After the varactor gates were made fast (gate bias 6 kOhm, bias filters 34 kOhm and 8 pF, segments 3 and 4 at 21
