@@ -1,6 +1,12 @@
+import math
+import re
+
 import numpy as np
 
 from jabfwd import measure
+
+TANK_COMMON = 0.88              # tp and tn over vref at the enabled core's unforced operating point
+TANK_SPLIT = 10e-3              # tp above tn at the start
 
 
 # INPUT CHECKS
@@ -17,12 +23,14 @@ def _curve(vctrl, freq):
     return vctrl, freq
 
 
-def _table(table):
+def _table(table, consecutive=True):
     rows = sorted(((int(band), *_curve(vctrl, freq)) for band, vctrl, freq in table), key=lambda row: row[0])
     if len(rows) < 2:
         raise ValueError(f"the tuning table needs at least two bands, got {len(rows)}")
     bands = [row[0] for row in rows]
-    if bands != list(range(bands[0], bands[0] + len(bands))):
+    if len(set(bands)) != len(bands):
+        raise ValueError(f"a band appears twice: {bands}")
+    if consecutive and bands != list(range(bands[0], bands[0] + len(bands))):
         raise ValueError(f"the bands are not consecutive: {bands}")
     return rows
 
@@ -84,9 +92,12 @@ def tuning_curve(vctrl, freq, grid, window=0.02):
 
 # FIGURES OF THE TABLE
 
-def frequency_range(table, low=0.2, high=0.9):
-    """Lowest frequency of the lowest band and highest of the highest band, control voltage in low to high."""
-    rows = _table(table)
+def frequency_range(table, low=0.2, high=0.9, consecutive=True):
+    """Lowest frequency of the lowest band and highest of the highest band, control voltage in low to high.
+
+    With consecutive False the table may hold the end bands alone.
+    """
+    rows = _table(table, consecutive)
     _, vctrl, freq = rows[0]
     bottom = float(_span(vctrl, freq, low, high).min())
     _, vctrl, freq = rows[-1]
@@ -118,9 +129,9 @@ def overlap_min_pct(table, low=0.2, high=0.9, at=0.55):
     return worst
 
 
-def kvco_range(table, low=0.22, high=0.88):
+def kvco_range(table, low=0.22, high=0.88, consecutive=True):
     """Smallest and largest tuning slope in Hz/V over every band, control voltage in low to high."""
-    rows = _table(table)
+    rows = _table(table, consecutive)
     slopes = []
     for _, vctrl, freq in rows:
         inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
@@ -194,3 +205,44 @@ def amplitude_at(t, vdiff, at, window=1e-9):
     if np.count_nonzero(inside) < 10:
         raise ValueError(f"fewer than ten points between {at - window} and {at} s")
     return 0.5 * float(np.ptp(vdiff[inside]))
+
+
+# TANK START
+
+def tank_start(vref, prefix=""):
+    """The .ic line that starts the tank a little off balance about its own operating point.
+
+    The coil shorts tp and tn at DC, so the split drives split / 2.51 ohm through it (4 mA, about 4 fJ
+    against the 0.12 pJ of the running tank) and the start rings up from about a fifth of the running
+    swing. The operating point follows vreg, so it is taken from vref (0.84 to 0.92 vref over tt, slow
+    and fast, 0.77 to 0.96 at the supply and temperature crossings).
+    """
+    if isinstance(vref, bool) or not isinstance(vref, (int, float)) or not math.isfinite(vref):
+        raise ValueError(f"vref {vref!r} is not a number")
+    if not 0.3 <= vref <= 0.7:
+        raise ValueError(f"vref {vref} V is outside 0.3 to 0.7 V")
+    if not isinstance(prefix, str) or not re.fullmatch(r"([A-Za-z0-9_]+\.)*", prefix):
+        raise ValueError(f"prefix {prefix!r} is not an instance path such as 'xtop.'")
+    common = TANK_COMMON * vref
+    high, low = common + TANK_SPLIT / 2, common - TANK_SPLIT / 2
+    return f".ic v({prefix}tp)={high:.4f} v({prefix}tn)={low:.4f}"
+
+
+# N-WELL
+
+def well_forward_bias(well, diffusions):
+    """Largest voltage of any p+ diffusion above its n-well over a run, in V (negative while all are reverse-biased).
+
+    well is the n-well's waveform and diffusions maps each p+ node's name to its waveform on the same time points.
+    """
+    well = measure._vector(well, "well", 2)
+    if not diffusions:
+        raise ValueError("no p+ diffusion given")
+    worst = None
+    for name, wave in diffusions.items():
+        wave = measure._vector(wave, name, 2)
+        if wave.size != well.size:
+            raise ValueError(f"{name} has {wave.size} points but the well has {well.size}")
+        value = float(np.max(wave - well))
+        worst = value if worst is None else max(worst, value)
+    return worst

@@ -3,9 +3,12 @@
 The oscillator is a complementary cross-coupled LC core on vreg. A PMOS tail (MPt) feeds the common source node
 vtop of the PMOS pair, and the NMOS pair sits on vss. The tail copies 400 uA from the reference diode MPd five
 times, so the core runs on 2 mA. The reference is 20 times the 20 uA on ib, through the NMOS mirror MNm, so that
-pb holds to vreg up to the ripple frequency. The PMOS pair shares one n-well, biased at half of vtop by Rw1 and Rw2.
-That forward body bias lowers the pair's threshold, and the NMOS pair is drawn 0.3 um long because its threshold is
-lower there than at 0.13 um. Both are needed for the core to start at ss and -40 C on 0.98 V.
+pb holds to vreg up to the ripple frequency. The PMOS pair shares one n-well in its own guard ring, held at 0.8
+vreg by Rw1 and Rw2 (2 and 8 kOhm of rppd) with 0.6 pF of cap_cmim. The p+ sources then stand at most 0.2 V above
+the well at every corner, and that small forward body bias lowers the pair's threshold. The kit's vertical PNP
+(pnpMPA, emitter at vtop, base on the well, collector on vss) sits in the cell as the well's diode and parasitic
+transistor, so every bench carries it. The NMOS pair is drawn 0.3 um long because its threshold is lower there than
+at 0.13 um.
 
 The varactor is split into five segments of sg13_lv_nmos with rfmode=1 on each side. Each segment's gate is
 coupled to the tank through cap_cmim and biased through 20 kOhm of rppd from its own bias node vg0 to vg4. The
@@ -14,21 +17,25 @@ follower MF (100 uA), so no gate has to sit above vreg. The capacitance of a seg
 its source and drain rises through its bias less one threshold, and the five turns are spread over the tracking
 window.
 
-Each bias node is a tap of a 50 kOhm rppd string on vreg, plus the Vgs of a diode-connected varactor replica (MR0
-to MR4, 2 uA each). A segment's turn then sits at its tap's share of vreg and moves with the varactor's own
+Each bias node is a tap of a 5 kOhm rppd string on vreg (200 uA), plus the Vgs of a diode-connected varactor
+replica (MR0 to MR4, 2 uA each). The replicas of segments 0 and 1 return their current into taps 0 and 1, and the
+string is stiff enough that this moves the taps by under 5 mV. A segment's turn then sits at its tap's share of vreg and moves with the varactor's own
 threshold, not with vtop or the core. For the follower segments the tap first goes through a copy of the follower
 at a fifth of its width and current (MFr2 to MFr4), so vf and the replica's source carry the same shift. Every bias
 node is filtered to 1 MHz by 160 kOhm of rppd and 1 pF of cap_cmim before the gates. The replica nodes also have
 400 kOhm to vreg beside their PMOS current source, so that no node of the network is left without a DC path when
 the operating point is solved at -40 C.
 
-| segment | width (um) | on | tap (share of vreg) |
+| segment | width (um) | on | tap at tt / slow / fast (V) |
 |---|---|---|---|
-| 0 | 24 | vctrl | 0.17 |
-| 1 | 22 | vctrl | 0.36 |
-| 2 | 22 | vf | 0.55 |
-| 3 | 21 | vf | 0.74 |
-| 4 | 26 | vf | 0.93 |
+| 0 | 24 | vctrl | 0.209 / 0.214 / 0.205 |
+| 1 | 20.5 | vctrl | 0.410 / 0.418 / 0.401 |
+| 2 | 21 | vf | 0.584 / 0.596 / 0.572 |
+| 3 | 21 | vf | 0.759 / 0.774 / 0.743 |
+| 4 | 26 | vf | 0.933 / 0.951 / 0.914 |
+
+The taps are from op runs of the osc deck with no tank start (band 8, vctrl 0.55 V) on the 5 kOhm string, with
+vreg at 1.000, 1.019 and 0.980 V.
 
 The bank has four binary bits. Each bit is a pair of cap_cmim from tp and tn to an NMOS switch across the pair.
 The switch gate comes from an inverter on vreg, so a set bit opens its switch and the frequency rises with the band
@@ -67,8 +74,9 @@ so Q does not fall with temperature in this model.
 | Ct (cap_cmim) | 20 um x 20 um | vtop decoupling |
 | MP1, MP2 (sg13_lv_pmos) | 200 um / 0.13 um, 100 fingers | PMOS pair, n-well on nw |
 | MN1, MN2 (sg13_lv_nmos) | 100 um / 0.3 um, 50 fingers | NMOS pair |
-| Rw1, Rw2 (rppd), Cnw | 100 kOhm each, 10 um x 10 um | n-well bias at half of vtop |
-| Rs0 to Rs5 (rppd) | 50 kOhm in all | tap string |
+| Rw1, Rw2 (rppd), Cnw | 1 um x 7.63 um and 1 um x 30.5 um (2 and 8 kOhm), 20 um x 20 um | n-well at 0.8 vreg |
+| Qwell (pnpMPA) | 400 um x 0.3 um emitter | the pair's p+ sources, well and substrate |
+| Rs0 to Rs5 (rppd) | w = 0.5 um, m = 10, l = 19.64, 19.08, 16.78, 16.78, 16.78 and 6.27 um (5 kOhm in all) | tap string |
 | MNf, MF | 24 um / 4 um m = 5, 20 um / 0.5 um | 100 uA follower for segments 2 to 4 |
 | MNr2 to MNr4, MFr2 to MFr4 | 24 um / 4 um, 4 um / 0.5 um | follower copies for the upper taps |
 | MNp, MPr, MPr0 to MPr4 | 24 um / 4 um, 2 um / 2 um (m = 10 and 1) | 2 uA into each replica |
@@ -87,6 +95,49 @@ so Q does not fall with temperature in this model.
 Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vf, the varactor gates, the bias nodes and the bank nodes.
 
 ## Results
+
+With the n-well at 0.8 vreg, the 5 kOhm tap string and segments 1 and 2 at 21 um, the osc bench on commit
+6f75e6a (`signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt2`, and the same at slow into
+build/osc_slow2) gave the figures below. The fast corner's full bench was not run on this schematic.
+
+| figure | tt | slow | target |
+|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.590 / 8.643 | 7.520 / 8.649 | at most 7.68 / at least 8.0 |
+| overlap_min_pct | 386 | 323 | at least 20 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 342.8 / 601.0 | 329.4 / 584.8 | 300 to 600 |
+| band_step_min_pct / band_step_pct | 0.50 / 0.90 | 0.55 / 1.02 | above 0.1 / about 0.7 |
+| pushing_mhz_v | -262 | -202 | about 100 |
+| drift_mv_c | 3.18 | 1.50 | 1.8 |
+| ramp_lag_mhz | 20.9 | 22.8 | |
+| swing_v, power_mw | 1.099, 2.71 | 1.043, 2.77 | |
+| nwell_forward_v | 0.030 | 0.069 | at most 0.2 |
+
+The largest slope at tt sat at 0.36 V in band 15 (601 MHz/V), at the turn of segment 1, so segment 1 went on to
+20.5 um (the schematic of the next commit). Bands 0 and 15 alone on that schematic (osc_ends) are in the crossing
+table and below.
+
+| band | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|
+| vctrl for 8.0 GHz at tt (V) | 0.821 | 0.703 | 0.621 | 0.535 | 0.457 | 0.320 | 0.240 |
+| vctrl for 8.0 GHz at slow (V) | | 0.836 | 0.734 | 0.633 | 0.542 | 0.380 | 0.289 |
+
+Bands 0 and 15 alone on the schematic with segment 1 at 20.5 um (`signoff sim signoff/jabfwd.toml osc_ends
+--corner tt --at temp=27 --at vdd=1.2 --at vref=0.5 --out build/ends_tt4`, and the same at the fast corner into
+build/ends_fast4) gave:
+
+| figure, bands 0 and 15 | tt | fast | target |
+|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.593 / 8.624 | 7.610 / 8.534 | at most 7.68 / at least 8.0 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 341.0 / 586.7 | 346.8 / 555.4 | 300 to 600 |
+| nwell_forward_v | 0.025 | -0.023 | at most 0.2 |
+
+The start bench on the same schematic at -40 C (`signoff sim signoff/jabfwd.toml start --corner tt --at
+temp=-40 --out build/start_tt5`, and at slow and fast into build/start_slow5 and build/start_fast5) gave
+start_amp_min_v 0.375, 0.128 and 0.455 V at tt, slow and fast, with nwell_forward_v 0.143, 0.179 and 0.107 V. The
+starts at 125 C were not run on it. At slow the margin is thin (band 0), since the well now gives less than half
+of its old forward bias.
+
+The results below are from the schematics before these changes.
 
 After the varactor gates were made fast (gate bias 6 kOhm, bias filters 34 kOhm and 8 pF, segments 3 and 4 at 21
 and 26 um; see Design failures), with the osc bench taking the mean of a rising and a falling ramp and carrying
@@ -173,6 +224,13 @@ is cut off, while the segments on vf are fully inverted and do not tune.
 
 ## How the bench measures
 
+Every oscillator deck starts the tank the same way, with the .ic line that `tank_start(vref, prefix)` in
+jabfwd/osc.py writes: tp and tn 10 mV apart about 0.88 vref. Op runs of the osc deck with no .ic put the enabled
+core's balanced point at 0.440, 0.451 and 0.419 V at tt, slow and fast (0.88, 0.88 and 0.86 vref) and 0.379 to
+0.473 V at the crossings, so the slow nodes start near where the running core holds them. The coil shorts tp and
+tn at DC, so the split drives 4 mA through it (about 4 fJ against the 0.12 pJ of the running tank), and the tank
+rings up from about a fifth of its running swing.
+
 All sixteen bands run in one transient with 2.5 ps steps. After 6 ns of start-up each band holds vctrl at 0.18 V
 for 4 ns while its code is applied through sg13g2_buf_2, then vctrl ramps to 0.92 V in 10 ns. Every cycle between
 rising zero crossings of tp - tn gives a frequency at the mid-cycle vctrl, and a straight-line fit over 20 mV gives
@@ -190,10 +248,15 @@ is the oscillator's own figure and leaves out the regulator's rejection. The tt 
 here, with two other corners and other work on the machine (load average 9 to 13 on 8 cores).
 
 benches/start.py runs two complete copies of bias, ldo, vco with its coil and the osc bench's loads, in band 0 and
-band 15 at vctrl 0.2 V. The regulators and the bias are on from the operating point, and the vco's en rises
-through sg13g2_buf_2 at 1 ns, so the core starts from rest with no kick. start_amp_min_v is the lesser of the two
-bands' half peak-to-peak differential swing over the 1 ns that ends 40 ns after en. The least bound is 0.1 V,
-about 15 times the largest swing left by a core that did not start (6.4 mV at ss and -40 C).
+band 15 at vctrl 0.2 V. The core is enabled from the operating point and the tank takes the same start as the osc
+deck, so the run no longer rests on the solver's rounding to leave the balanced point. start_amp_min_v is the
+lesser of the two bands' half peak-to-peak differential swing over the 1 ns that ends 40 ns after the start. The
+least bound is 0.1 V; the start itself rings at up to 0.1 V and a core that does not grow falls to about 1 mV
+within 10 ns (ss, -40 C, 0.98 V).
+
+Both benches print nwell_forward_v, the largest voltage of any of the pair's p+ diffusions (the sources at vtop,
+the drains at tp and tn) above the n-well over the run. `python3 benches/osc.py --ends` (bench osc_ends) runs bands
+0 and 15 alone and prints the range, their Kvco and the well's bias; the crossing rows use it.
 
 The loop bench imports `tuning_table(header, netlist, folder)` from benches/osc.py. It takes the corner's header
 and netlist files and a run folder, reads SIGNOFF_VDD and SIGNOFF_VREF, and returns a list of (band, vctrl,
@@ -201,13 +264,20 @@ frequency) with arrays in V and Hz.
 
 ## Not met
 
-- Pushing at 25 MHz is -405 MHz/V at tt, -323 at slow and -504 at fast, against 100 MHz/V. The tail's current
+- At ss, -40 C, vdd 1.14 V and vref 0.49 V (vreg 0.98 V) the core does not start with the n-well at most 0.2 V
+  below vtop (0.0009 V, start bench). The core needs more drive there, from wider pairs with the varactor and bank
+  retuned for the added capacitance, or a well bias whose forward voltage falls with temperature, since the
+  vertical PNP's turn-on rises about 0.3 V from 125 to -40 C. Neither was tried here.
+- Pushing at 25 MHz is -262 MHz/V at tt and -202 at slow on 6f75e6a (-328, -248 and -436 at tt, slow and fast in CI's run F), against 100 MHz/V. Earlier it was -405 MHz/V at tt, -323 at slow and -504 at fast. The tail's current
   follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of the tail mirror alone at tt, with
   the earlier enable device in the reference branch): half of it is the tail's own output conductance with about
   0.27 V across it, and half is the reference diode's current, whose NMOS mirror has little headroom because the
   PMOS diode needs 0.73 V. The frequency moves about 180 MHz per mA of core current. A tail with that little
   headroom can't be made stiffer without a cascode, so the fix is a change of topology (an NMOS tail referenced to
-  vss, or a tail whose gate tracks vreg through a replica).
+  vss, or a tail whose gate tracks vreg through a replica). The attempts so far are under Design failures: four
+  times the reference current, a 0.5 um tail with twice the vtop decoupling, and the bank inverters on vtop
+  (-153 MHz/V, but 3.8 mV/C of drift). With the n-well at 0.8 vreg vtop sits higher, yet pushing fell to -262 and
+  -202 MHz/V at tt and slow; the cause of that drop was not isolated.
 - Drift is 3.43 mV/C at tt and 3.13 at fast, against 1.8 mV/C (1.79 at slow). Band 8 at 0.5 V falls by 1.7 % from
   27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl ramped 0.4 to
   0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not isolated here.
@@ -293,6 +363,25 @@ frequency) with arrays in V and Hz.
   now ramps vctrl up and back down and takes the mean of the two curves, which cancels the lag to first order, and
   prints half their largest difference as ramp_lag_mhz (18.5, 20.6 and 16.3 MHz at tt, slow and fast); the loop
   bench releases the dividers 12 ns after the start and holds each level 4 ns.
+- The osc and held decks forced tp and tn 0.3 V apart (about 120 mA through the coil's 2.51 Ohm, 3.6 pJ into a
+  tank that holds 0.12 pJ), and the slow nodes then carried that start for some 0.3 us. Every deck now takes the
+  tank start described under How the bench measures.
+- The PMOS pair's n-well sat at half of vtop through 2 x 100 kOhm, so each p+ source was forward-biased by 0.37 to
+  0.5 V, near the vertical PNP's turn-on at 125 C, with neither the well's diode nor the PNP in the netlist. With
+  the well tied to vtop, vtop rose to 0.968 V on 0.98 V at ss and -40 C (the tail then has 12 mV across it), the
+  pairs' gm at the balance point fell to 3.95 and 4.44 mS, and the start bench at ss, -40 C, vdd 1.14 V and vref
+  0.49 V gave 0.0009 V (build/start_sc1). With the well at 0.8 vreg from 1.6 kOhm (0.184 V of forward bias there,
+  -5 mV at ff and 125 C) the gm rose to 4.8 and 5.4 mS, and the same run still gave 0.0009 V (build/start_sc2),
+  while slow at -40 C on 1.02 V gives 0.119 V. The well stays at 0.8 vreg with the PNP in the cell, and the start
+  at the lowest supply is pending (see Not met).
+- The replicas of segments 0 and 1 returned about 3 uA each into taps 0 and 1 of the 50 kOhm string, which then
+  stood 5 to 41 mV above their shares (op runs at tt). The string is now 5 kOhm, with its shares set to the taps
+  that the old string gave at tt, so the varactor's turns stay where the tuning was fitted and no longer follow
+  ib and rppd.
+- With the well at 0.8 vreg, band 15 reached 617 MHz/V at 0.36 V and 606 MHz/V at 0.56 V at tt (osc bench, the
+  bands run of build/osc_tt1), since the drains' junctions to the well now carry more reverse bias and the tank
+  less fixed capacitance (the range rose by about 40 MHz). Segments 1 and 2 went from 22 to 21 um with their
+  coupling capacitors from 14.59 to 14.26 um square.
 - The osc bench loaded the tank with the first divider and the driver but not with the top level's wire estimates
   on tp and tn (12 fF each, spice/jabfwd.spice), while the oscillator in the loop ran 16 to 18 MHz below the curve
   that the loop bench's held run gave at the same vctrl (loop notes). The osc deck now reads those two estimates
