@@ -15,13 +15,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jabfwd import filterfit, lock, loopfilter, measure, spicetext, stepmodel  # noqa: E402
+from jabfwd import filterfit, lock, loopfilter, measure, spicetext  # noqa: E402
+from jabfwd import model as fitmodel  # noqa: E402
 from jabfwd.bench import failures  # noqa: E402
 
 FREF = 250e6
+LOW_END = {"slow": 240e6}   # corners run at the low end of the reference range, the others at FREF
 DIVIDE = 32
 VMID = 0.52
-ICP = 200e-6
+GAIN = 200e-6           # detector and pump gain of --preset design runs, which fit no model
 TRACK = (0.22, 0.88)    # tracking window, for the spread of Kvco
 
 T_RESET = 12e-9         # dividers released once the tank has grown and its varactor gates have settled
@@ -33,7 +35,7 @@ EARLY = 10              # first cycles of the step run, for the sign and the cou
 WINDOW = 20             # last cycles judged for lock
 SPREAD = 5e-12          # phase error held within this of its mean
 OFFSET = 50e-12         # static phase offset allowed in lock
-STEP = 1 / (50 * DIVIDE * FREF)
+STEP = 1 / (50 * DIVIDE * 250e6)
 SPLIT = ["vco", "divchain"]
 CHAIN = ["tp", "xchain.d1", "xchain.d2", "xchain.c2c", "xchain.t2", "fb"]
 SOLVER = "sparse"       # klu for comparison runs
@@ -57,7 +59,8 @@ class RunError(Exception):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_CORNER",
+             "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         sys.exit(f"loop: {', '.join(missing)} not set; run through signoff")
@@ -247,12 +250,17 @@ wrdata {data} i(vctrl)
     return table["frequency"].real, -table["i(vctrl)"]
 
 
-def node_capacitance(folder, name, header, cells, vdd, vref, band, vlock):
-    """Capacitance on vctrl at the lowest frequency, with every block of the top in place."""
-    frequency, loaded = admittance(folder, name, header, cells, vlock, f"""Vdd vdd 0 {vdd}
+def held_top(vdd, vref, band, latches=True):
+    """The whole top with ref low and the dividers held in reset, and the CML latches set to one state by
+    nodesets, so that its operating point has one answer."""
+    nodes = []
+    for stage, (plus, minus) in (("xdiv1", ("d1p", "d1n")), ("xdiv2", ("d2p", "d2n"))):
+        for high, low in ((plus, minus), (f"{stage}.mp", f"{stage}.mn")):
+            nodes += [f"v(xtop.xchain.{high})={vdd - 0.1:.3f}", f"v(xtop.xchain.{low})={vdd - 0.4:.3f}"]
+    return f"""Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vref_in ref 0 0
-Vrst rst_n 0 {vdd}
+Vrst rst_n 0 0
 xtie_ldo ldo_en vdd 0 sg13g2_tiehi
 xtie_vco vco_en vdd 0 sg13g2_tiehi
 xtie_cp cp_en vdd 0 sg13g2_tiehi
@@ -260,7 +268,13 @@ xtie_preset preset vdd 0 sg13g2_tielo
 xtie_win win_sel vdd 0 sg13g2_tiehi
 {band_ties(band)}
 xtop vdd 0 vref ref rst_n ldo_en vco_en cp_en preset win_sel b0 b1 b2 b3 clk fb4 hi lo outp outn vctrl jabfwd
-Rload outp outn 100""")
+Rload outp outn 100
+{'.nodeset ' + ' '.join(nodes) if latches else ''}"""
+
+
+def node_capacitance(folder, name, header, cells, vdd, vref, band, vlock, latches=True):
+    """Capacitance on vctrl at the lowest frequency, with every block of the top in place."""
+    frequency, loaded = admittance(folder, name, header, cells, vlock, held_top(vdd, vref, band, latches))
     lowest = int(np.argmin(frequency))
     return float(loaded[lowest].imag / (2 * np.pi * frequency[lowest]))
 
@@ -283,46 +297,6 @@ xlf vctrl 0 vmid preset lf""")
 
 
 # PRESET
-
-def preset(tuning, target):
-    """The band whose control voltage for the target lies nearest vmid, that voltage, the gain there and
-    the band's curve."""
-    best = None
-    for band, vctrl, freq in tuning:
-        order = np.argsort(vctrl)
-        vctrl, freq = np.asarray(vctrl)[order], np.asarray(freq)[order]
-        if not freq[0] <= target <= freq[-1]:
-            continue
-        volts = float(np.interp(target, freq, vctrl))
-        gain = float(np.interp(volts, vctrl, np.gradient(freq, vctrl)))
-        if best is None or abs(volts - VMID) < abs(best[1] - VMID):
-            best = (band, volts, gain, (vctrl, freq))
-    if best is None:
-        raise ValueError(f"no band reaches {target / 1e9:.3f} GHz")
-    return best
-
-
-def measured_tuning(header, netlist, folder, vdd, vref, target):
-    """Curves of the bands around the target, from the osc bench's deck: bands 8 and 9 first, then the band
-    they point to and its neighbours."""
-    import osc
-    curves = {}
-
-    def run(bands, name):
-        for entry in osc.sweep(header, netlist, folder, vdd, vref, tuple(bands), name=name):
-            curves[entry["band"]] = (entry["vctrl"], entry["freq"])
-
-    run((8, 9), "middle")
-    at_mid = float(np.interp(VMID, *curves[8]))
-    step = float(np.interp(VMID, *curves[9])) / at_mid - 1
-    if not step > 0:
-        raise ValueError(f"band 9 is not above band 8 at vmid ({step:+.4f})")
-    guess = int(np.clip(8 + round(np.log(target / at_mid) / np.log(1 + step)), 0, 15))
-    more = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < 16 and band not in curves]
-    if more:
-        run(more, "near")
-    return [(band, volts, freq) for band, (volts, freq) in sorted(curves.items())]
-
 
 def oscillator_run(header, netlist, folder, vdd, vref, band, points, stop, name, saves=()):
     """The osc bench's circuit and loads on one band with vctrl on a PWL of (time, volts) points; its wave
@@ -387,7 +361,7 @@ def held_run(header, netlist, folder, vdd, vref, band, levels, name):
         points += [(time, points[-1][1]), (time + 50e-12, level)]
     wave, cpu = oscillator_run(header, netlist, folder, vdd, vref, band, points, times[-1] + T_HOLD, name)
     ends = times + T_HOLD
-    frequencies = [stepmodel.held_frequency(wave["time"], wave["vdiff"], end - T_COUNT, end) for end in ends]
+    frequencies = [fitmodel.held_frequency(wave["time"], wave["vdiff"], end - T_COUNT, end) for end in ends]
     return np.asarray(frequencies), cpu
 
 
@@ -403,8 +377,8 @@ def dynamic_run(header, netlist, folder, vdd, vref, band, vlock, name="dynamic")
     edges = measure.crossings(t, wave["vdiff"], 0.0, "rise")
     for label, start in (("up", up), ("down", down)):
         ends = start + DYNAMIC_SPAN * np.arange(1, int(DYNAMIC_HOLD / DYNAMIC_SPAN) + 1)
-        freq = np.array([stepmodel.held_frequency(t, wave["vdiff"], end - DYNAMIC_SPAN, end) for end in ends])
-        before = stepmodel.held_frequency(t, wave["vdiff"], start - 4 * DYNAMIC_SPAN, start)
+        freq = np.array([fitmodel.held_frequency(t, wave["vdiff"], end - DYNAMIC_SPAN, end) for end in ends])
+        before = fitmodel.held_frequency(t, wave["vdiff"], start - 4 * DYNAMIC_SPAN, start)
         settled = freq[-4:].mean()
         share = (freq - before) / (settled - before)
         np.savetxt(Path(folder) / f"{name}_{label}.txt", np.column_stack([ends - start, freq, share]),
@@ -422,24 +396,20 @@ def dynamic_run(header, netlist, folder, vdd, vref, band, vlock, name="dynamic")
     print(f"dynamic_cpu_s = {cpu:.1f}")
 
 
-def held_tuning(header, netlist, folder, vdd, vref, band, curve, target):
-    """The band's swept curve moved onto held frequencies at its grid points about the swept lock voltage.
+def held_curve(curve, levels, held, target):
+    """The band's swept curve moved onto its held frequencies.
 
-    Between held points the curve takes the held frequencies and beyond them the swept shape, moved by the
-    end point's shift. The held lock voltage must lie inside the held span.
+    Between held levels the curve takes the held frequencies and beyond them the swept shape, moved by the
+    end level's shift. The held lock voltage must lie inside the held span.
     """
     volts, freq = (np.asarray(values, dtype=float) for values in curve)
-    guess = osc_control(volts, freq, target)
-    nearest = int(np.argmin(np.abs(volts - guess)))
-    inside = slice(max(nearest - HELD_BELOW, 0), min(nearest + HELD_ABOVE + 1, volts.size))
-    levels = volts[inside]
-    held, cpu = held_run(header, netlist, folder, vdd, vref, band, list(levels), "held")
-    shifted = freq + np.interp(volts, levels, held - freq[inside])
+    levels, held = np.asarray(levels, dtype=float), np.asarray(held, dtype=float)
+    shifted = freq + np.interp(volts, levels, held - np.interp(levels, volts, freq))
     vlock = osc_control(volts, shifted, target)
     if not levels[0] <= vlock <= levels[-1]:
         raise ValueError(f"the held lock voltage {vlock:.3f} V lies outside the held levels "
                          f"{levels[0]:.2f} to {levels[-1]:.2f} V")
-    return (volts, shifted), levels, held, cpu
+    return (volts, shifted), vlock
 
 
 def osc_control(volts, freq, target):
@@ -529,112 +499,35 @@ def closed_loop(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, beh
 
 # MODEL OF THE STEP
 
-def net_charge_table(header, netlist, folder, vdd, vref):
-    """Net charge per cycle of the transistor detector and pump against phase error, on the pfdcp bench's deck."""
-    import pfdcp
-    from jabfwd import pump
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    vlogic = 2 * vref
-    head = pfdcp.common(header, netlist, vdd, vlogic)
-    charges, cpu = [], 0.0
-    for phase in pump.PHASES:
-        name = f"charge_{pfdcp.label(phase)}"
-        stop = pfdcp.START + pfdcp.CYCLES * pfdcp.PERIOD
-        cpu += simulate(folder, name, head + f"""
-Vref_in ref_in 0 pwl({pfdcp.clock(pfdcp.START, vlogic)})
-Vfb_in fb_in 0 pwl({pfdcp.clock(pfdcp.START + phase, vlogic)})
-Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
-Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
-Vout out 0 {pfdcp.VOUT}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.6e} 0 {pfdcp.MAX_STEP:.3g}
-wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(Vout)
-.endc
-.end
-""")
-        data = pfdcp.lower(measure.read_wrdata(folder / f"{name}.txt"))
-        charges.append(pfdcp.net_charge(data, phase, vlogic)[0])
-    return np.asarray(pump.PHASES), np.asarray(charges), cpu
+def model_step(name, fitted, start, cycles, folder):
+    """The model bench's loop at the corner from the transistor run's vctrl, C1 node and first error; its
+    errors per cycle and CPU seconds.
 
-
-def pump_table(header, netlist, folder, vdd, vref):
-    """The model bench's pump current table at the corner, as its pumpmodel parameters."""
-    import model as model_bench
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    env = {"header": header, "vdd": f"{vdd}", "vref": f"{vref}"}
-    cells = model_bench.cells_file(netlist, folder, "model", ["sg13g2_inv_2"])
-    levels, iup, idn = model_bench.pump(env, folder, cells)
-    return model_bench.pump_parameters(levels, iup, idn, vdd)
-
-
-def charge_parameters(phases, charges):
-    errors, slopes, kick = stepmodel.charge_slopes(phases, charges)
-    if errors.size != 13:
-        raise ValueError(f"netchargepump takes 13 phases, got {errors.size}")
-    parts = [f"fref={FREF:g}", f"q0={kick:.5e}"]
-    parts += [f"e{k + 1}={error * 1e9:.6f}" for k, error in enumerate(errors)]
-    parts += [f"g{k + 1}={slope:.5e}" for k, slope in enumerate(slopes)]
-    return " ".join(parts)
-
-
-def model_step(name, header, cells, folder, vref, curve, pump, loadside, start, cycles):
-    """The behavioural loop from the transistor run's first error and filter voltages; its errors per cycle.
-
-    pump is the pumpmodel's current table or netchargepump's net charge, as a parameter line.
+    A probe of the model with ref held low gives its first fb edge, so the model starts from the same error.
     """
-    volts, freq = curve
-    points = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(volts, freq))
+    import model as model_bench
     period = 1 / FREF
-    first_fb = 0.75 * DIVIDE / float(np.interp(start["vctrl"], volts, freq))
-    edges = first_fb - start["error"] + np.arange(cycles + 2) * period
+    env, band = fitted["env"], fitted["band"]
+    parameters = dict(fitted["parameters"], osc=model_bench.oscillator_line(fitted, float(env["temp"])))
+    probe_stop = 0.9 * DIVIDE / float(model_bench.model_frequency(fitted, band, start["vctrl"]))
+    data = Path(folder) / f"{name}_probe.txt"
+    model_bench.run(folder, f"{name}_probe", model_bench.step_deck(env, fitted["compiled"], parameters, band, start,
+                                                                    [], period, probe_stop, data))
+    wave = measure.read_wrdata(data)
+    first_fb = measure.crossings(wave["time"], wave["v(fb)"], 0.6, "rise")
+    if first_fb.size == 0:
+        raise RunError(f"the model's probe {name}_probe gave no fb edge")
+    edges = first_fb[0] - start["error"] + np.arange(cycles + 2) * period
     stop = edges[0] + (cycles + 0.6) * period
     data = Path(folder) / f"{name}.txt"
-    pump_line = (f"xcp up dn vctrl en pumpmodel {pump}" if pump.startswith("vtop") else
-                 f"xcp up dn vctrl netchargepump {pump}")
-    cpu = simulate(folder, name, f"""jabfwd model: phase step from the transistor run's start
-.include {header}
-.include {cells}
-.include {ROOT / 'model/jabfwd_model.spice'}
-.include {ROOT / 'model/step_model.spice'}
-
-* REFERENCE
-Vref ref 0 PWL({pwl_clock(edges, period, 1.2, stop)})
-
-* OSCILLATOR ON THE HELD CURVE
-Bf f 0 V = pwl(v(vctrl), {points})
-xosc f fb x y dividedosc n={DIVIDE}
-
-* DETECTOR, PUMP AND FILTER
-Ven en 0 1
-xpfd ref fb up dn pfdmodel
-{pump_line}
-Vpreset preset 0 0
-Vmid vmidsource 0 {VMID * 2 * vref:.4f}
-Rmid vmidsource vmid 100
-xlf vctrl 0 vmid preset filtermodel loadside={loadside:.4e}
-
-.ic v(x)=1 v(y)=0 v(vctrl)={start['vctrl']:.5f} v(xlf.xlf.vc1)={start['vc1']:.5f}
-.tran {MODEL_STEP:.3e} {stop:.6e} 0 {MODEL_STEP:.3e}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {data} v(ref) v(fb) v(vctrl)
-.endc
-.end
-""")
+    model_bench.run(folder, name, model_bench.step_deck(env, fitted["compiled"], parameters, band, start, edges,
+                                                        period, stop, data))
     wave = measure.read_wrdata(data)
     t = wave["time"]
     refs = measure.crossings(t, wave["v(ref)"], 0.6, "rise")
     fbs = measure.crossings(t, wave["v(fb)"], 0.6, "rise")
     _, errors = lock.cycle_errors(refs[refs < t[-1] - 0.5 * period], fbs, 0.0)
-    return errors, cpu
+    return errors, sum(model_bench.RUN_CPU[f"{Path(folder).name}/{run}"] for run in (f"{name}_probe", name))
 
 
 def linear_gap(errors, static, loop, delay=0.0):
@@ -656,24 +549,18 @@ def chain_delay(run):
     """Delay of the transistor divider chain, stage by stage, from the oscillator edge to fb."""
     wave, t = run["wave"], run["wave"]["time"]
     late = t > run["start"]
-    signals = {"tp": wave["v(xtop.tp)"] - wave["v(xtop.tn)"]}
-    for node in CHAIN[1:3]:
-        signals[node] = wave[f"v(xtop.{node}p)"] - wave[f"v(xtop.{node}n)"]
+    signals = [wave["v(xtop.tp)"][late] - wave["v(xtop.tn)"][late]]
+    signals += [wave[f"v(xtop.{node}p)"][late] - wave[f"v(xtop.{node}n)"][late] for node in CHAIN[1:3]]
     for node in CHAIN[3:]:
-        values = wave[f"v(xtop.{node})"]
-        signals[node] = values - 0.5 * (values[late].min() + values[late].max())
-    total = 0.0
-    for before, after in zip(CHAIN[:-1], CHAIN[1:]):
-        both = np.sort(np.concatenate([measure.crossings(t[late], signals[before][late], 0.0, edge)
-                                       for edge in ("rise", "fall")]))
-        total += lock.stage_delay(both, measure.crossings(t[late], signals[after][late], 0.0, "rise"))
-    return total
+        values = wave[f"v(xtop.{node})"][late]
+        signals.append(values - 0.5 * (values.min() + values.max()))
+    return lock.chain_delay(t[late], signals)
 
 
 # MAIN
 
 def main():
-    global SOLVER
+    global SOLVER, FREF
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck in place of the split")
     parser.add_argument("--lead", type=float, default=LEAD * 1e12, help="ps by which ref leads fb at the start")
@@ -685,7 +572,9 @@ def main():
     parser.add_argument("--chain-delay", type=float, help="ps of the transistor chain for the settling run alone")
     parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTRL", "KVCO"),
                         help="skip the oscillator sweep and take a straight tuning line (design runs)")
+    parser.add_argument("--fref", type=float, help="reference frequency in MHz, in place of the corner's")
     options = parser.parse_args(sys.argv[1:] + shlex.split(os.environ.get("JABFWD_LOOP", "")))
+    FREF = options.fref * 1e6 if options.fref else LOW_END.get(os.environ.get("SIGNOFF_CORNER", ""), FREF)
     SOLVER = options.solver
     env = environment()
     folder = Path(env["dir"])
@@ -698,21 +587,25 @@ def main():
     if options.whole and options.runs != "both":
         sys.exit("loop: the whole deck has one run, so --runs does not apply")
 
-    # Tuning at the corner: the swept band, moved to its held frequencies
+    # The model fitted at the corner, whose oscillator sweep and held levels give the band's curve
+    import model as model_bench
+    fitted = None
     if options.preset:
         band, vlock, kvco = int(options.preset[0]), options.preset[1], options.preset[2] * 1e6
         grid = np.round(np.arange(0.20, 0.9001, 0.02), 3)
         curve = (grid, target + kvco * (grid - vlock))
     else:
-        tuning = measured_tuning(header, netlist, folder / "osc", vdd, vref, target)
-        band, swept_lock, _, swept = preset(tuning, target)
-        curve, levels, held, _ = held_tuning(header, netlist, folder / "osc", vdd, vref, band, swept, target)
-        vlock = osc_control(*curve, target)
+        model_env = {"header": header, "netlist": netlist, "vdd": env["vdd"], "vref": env["vref"], "temp": env["temp"]}
+        fitted = model_bench.fit(model_env, folder / "model", target)
+        band = fitted["band"]
+        levels, held = fitted["held"]
+        curve, vlock = held_curve(fitted["curves"][band], levels, held, target)
         kvco = float(np.interp(vlock, curve[0], np.gradient(curve[1], curve[0])))
-        print(f"swept_lock_vctrl_v = {swept_lock:.4f}")
+        swept = fitted["curves"][band]
+        print(f"swept_lock_vctrl_v = {osc_control(*swept, target):.4f}")
         print(f"held_shift_mhz = {(np.interp(vlock, *curve) - np.interp(vlock, *swept)) / 1e6:.2f}")
-        for level, frequency in zip(levels, held):
-            print(f"held_{round(level * 1000)}mv_ghz = {frequency / 1e9:.5f}")
+        print(f"model_vlock_v = {fitted['vlock']:.4f}")
+        fitted.update(env=model_env, compiled=model_bench.osdi(folder / "model"))
     kvco_low, kvco_high = gain_range(curve)
     if options.runs == "dynamic":
         dynamic_run(header, netlist, folder / "osc", vdd, vref, band, vlock)
@@ -721,24 +614,28 @@ def main():
     # Filter at the corner
     transistors = compose(netlist, folder, [], "transistor_cells")
     r, c1, c2, c2_own = filter_values(transistors, header, vdd, vref, band, vlock, folder)
-    loop = dict(icp=ICP, kvco=kvco, r=r, c1=c1, c2=c2)
-    centre = float(np.sqrt(kvco_low * kvco_high))
+    # The detector and pump's gain near lock, as the model's net-charge table gives it
+    gain = fitted["gain_lock"] if fitted else GAIN
+    delay = fitted["chain"] if fitted else 0.0
+    loop = dict(icp=gain, kvco=kvco, r=r, c1=c1, c2=c2)
+    ends = fitmodel.loop_figures(gain, kvco_low, kvco_high, r, c1, c2, FREF, DIVIDE, delay)
+    at_lock = fitmodel.loop_figures(gain, kvco, kvco, r, c1, c2, FREF, DIVIDE, delay)
     figures = {
         "preset_band": band, "lock_vctrl_v": vlock, "kvco_mhz_v": kvco / 1e6,
         "kvco_low_mhz_v": kvco_low / 1e6, "kvco_high_mhz_v": kvco_high / 1e6,
         "filter_r_kohm": r / 1e3, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12, "filter_c2_own_pf": c2_own * 1e12,
-        "fc_mhz": loopfilter.crossover(ICP, centre, r, c1, c2, DIVIDE) / 1e6,
-        "fc_lock_mhz": loopfilter.crossover(ICP, kvco, r, c1, c2, DIVIDE) / 1e6,
-        "pm_lock_deg": loopfilter.margin_deg(ICP, kvco, r, c1, c2, DIVIDE, FREF),
-        "pm_low_deg": loopfilter.margin_deg(ICP, kvco_low, r, c1, c2, DIVIDE, FREF),
-        "pm_high_deg": loopfilter.margin_deg(ICP, kvco_high, r, c1, c2, DIVIDE, FREF),
+        "gain_lock_ua": gain * 1e6, "fref_mhz": FREF / 1e6,
+        "fc_mhz": ends["fc"] / 1e6,
+        "fc_lock_mhz": at_lock["fc"] / 1e6,
+        "pm_lock_deg": at_lock["pm"],
+        "pm_low_deg": ends["pm_low"],
+        "pm_high_deg": ends["pm_high"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"tuning_cpu_s = {cpu_seconds():.1f}")
     extra = [name for name in options.behavioural.split(",") if name]
-    model = dict(header=header, netlist=netlist, folder=folder, vdd=vdd, vref=vref, curve=curve,
-                 load=c2 - c2_own, c1=c1)
+    model = dict(fitted=fitted, folder=folder, curve=curve)
 
     # Step run on transistors: its probes first, which give the chain's delay for the settling run's stand-in
     step_point = None
@@ -751,14 +648,15 @@ def main():
     def step_job():
         run = closed_loop("step", transistors, header, vdd, vref, band, vlock, c1, c2, folder, [], lead,
                           options.step_cycles, chain=True, point=step_point)
-        return run, compare(run, options.step_cycles, **model, tables=jobs["tables"].result())
+        return run, compare(run, options.step_cycles, **model)
 
     # Settling run: the stand-ins fitted at the corner, or the whole transistor deck
     behavioural = [] if options.whole else SPLIT + extra
     settle_cells = transistors
     if behavioural and options.runs != "step":
         behavioural_cells = compose(netlist, folder, behavioural, "bare_cells")
-        bare = node_capacitance(folder, "loaded_bare", header, behavioural_cells, vdd, vref, band, vlock)
+        bare = node_capacitance(folder, "loaded_bare", header, behavioural_cells, vdd, vref, band, vlock,
+                                "divchain" not in behavioural)
         vco_load = c1 + c2 - bare
         print(f"vco_load_pf = {vco_load * 1e12:.4f}")
         settle_cells = compose(netlist, folder, behavioural, "settle_cells", fitted_stand_ins(curve, vco_load, delay))
@@ -767,15 +665,13 @@ def main():
     def settle_job():
         run = closed_loop("settle", settle_cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, lead,
                           options.cycles)
-        return run, (compare(run, options.step_cycles, **model, tables=jobs["tables"].result())
-                     if options.whole else None)
+        return run, (compare(run, options.step_cycles, **model) if options.whole else None)
 
-    # The step and settling runs go side by side, one ngspice process each, and the pump's fits for the
-    # model beside them
+    # The step and settling runs go side by side, one ngspice process each
+    if fitted is None and (step_point is not None or options.whole):
+        raise RunError("the comparison with the model needs the oscillator's sweep, not --preset")
     jobs = {}
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        if step_point is not None or options.whole:
-            jobs["tables"] = pool.submit(model_tables, header, netlist, folder, vdd, vref)
+    with ThreadPoolExecutor(max_workers=2) as pool:
         if step_point is not None:
             jobs["step"] = pool.submit(step_job)
         if options.runs != "step":
@@ -788,9 +684,10 @@ def main():
         print(f"step_lift_mv = {step_run['lift'] * 1e3:.2f}")
         print(f"step_cpu_s = {step_run['cpu']:.1f}")
         report_comparison(comparison)
+        report_offset(step_run, curve, folder)
     if options.runs == "step":
         report_step(step_run, vdd, loop)
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        finish()
         return
 
     settle, comparison = results["settle"]
@@ -819,13 +716,13 @@ def main():
         report_comparison(comparison)
     elif "step" in results:
         # The same model against the settling run, whose oscillator and dividers are the model's own kind
-        again = compare(settle, options.step_cycles, **model, tables=results["step"][1]["tables"], name="settle")
+        again = compare(settle, options.step_cycles, **model, name="settle")
         print(f"settle_model_error_pct = {again['gap']:.1f}")
 
     # Sign, count and power: from the step run, or from the whole deck's settling run
     if options.runs == "settle" and not options.whole:
         print(f"locked = {int(locked and in_range)}")
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        finish()
         return
     if options.whole:
         count_ok = report_step(settle, vdd, loop, static, power_from=-WINDOW)
@@ -833,52 +730,53 @@ def main():
     else:
         report_step(step_run, vdd, loop, static)
         print(f"locked = {int(locked and in_range)}")
+    finish()
+
+
+def finish():
+    """Each ngspice run's CPU seconds that the model's fit and comparison made, and the bench's own."""
+    import model as model_bench
+    model_bench.print_run_cpu()
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
-def model_tables(header, netlist, folder, vdd, vref):
-    """The pump's two fits at the corner for the model of the step: the transistor detector and pump's net
-    charge against phase error, and the pump's current table; with their CPU seconds."""
-    phases, charges, cpu = net_charge_table(header, netlist, folder / "charge", vdd, vref)
-    return dict(phases=phases, charges=charges, table=pump_table(header, netlist, folder / "pump", vdd, vref), cpu=cpu)
-
-
-def compare(run, cycles, header, netlist, folder, vdd, vref, curve, load, c1, tables, name="step"):
-    """The model's response to the run's step, with the pump as its current table and as the transistor
-    detector and pump's net charge, and the largest gap of each to the run. tables holds the pump's two
-    fits at the corner (model_tables)."""
-    import model as model_bench
+def compare(run, cycles, fitted, folder, curve, name="step"):
+    """The model's response to the run's step, started from the run's vctrl and C1 node, and its largest gap
+    to the run."""
     errors = run["errors"][:cycles]
     if errors.size < cycles:
         raise RunError(f"the transistor run has {errors.size} cycles, the comparison needs {cycles}")
     wave, first = run["wave"], run["edges"][0]
     start = {"error": float(errors[0]), "vctrl": float(np.interp(first, wave["time"], wave["v(vctrl)"])),
              "vc1": float(np.interp(first, wave["time"], wave["v(xtop.xlf.vc1)"]))}
-    cells = compose(netlist, folder, [], "model_cells")
-    loadside = float(model_bench.filter_parameters(model_bench.c1_area(netlist), c1, load).split("=")[1])
-    cpu = tables["cpu"] if name == "step" else 0.0
-    phases, charges = tables["phases"], tables["charges"]
-    runs = {}
-    for pump_name, pump in (("charge", charge_parameters(phases, charges)), ("table", tables["table"])):
-        model_errors, more = model_step(f"model_{name}_{pump_name}", header, cells, folder, vref, curve, pump,
-                                        loadside, start, cycles)
-        cpu += more
-        runs[pump_name] = model_errors[:cycles]
-    np.savetxt(folder / f"{name}_model.txt", np.column_stack([run["edges"][:cycles], errors, runs["charge"],
-                                                              runs["table"]]),
-               header="ref_edge_s run_s model_net_charge_s model_current_table_s (fb minus ref)")
-    return dict(gap=stepmodel.largest_gap(errors, runs["charge"], cycles, MODEL_STEP),
-                table_gap=stepmodel.largest_gap(errors, runs["table"], cycles, MODEL_STEP), cycles=cycles,
-                gain_lock=float((np.interp(10e-12, phases, charges) - np.interp(-10e-12, phases, charges)) / 20e-12),
-                kick=float(np.interp(0.0, phases, charges)), cpu=cpu, tables=tables)
+    model_folder = Path(folder) / "model"
+    model_errors, cpu = model_step(f"model_{name}", fitted, start, cycles, model_folder)
+    model_errors = model_errors[:cycles]
+    np.savetxt(Path(folder) / f"{name}_model.txt", np.column_stack([run["edges"][:cycles], errors, model_errors]),
+               header="ref_edge_s run_s model_s (fb minus ref)")
+    return dict(gap=fitmodel.largest_gap(errors, model_errors, cycles, MODEL_STEP), cycles=cycles, cpu=cpu,
+                start=start)
 
 
 def report_comparison(comparison):
-    print(f"model_gain_lock_ua = {comparison['gain_lock'] * 1e6:.1f}")
-    print(f"model_kick_fc = {comparison['kick'] * 1e15:.3f}")
-    print(f"step_error_table_pct = {comparison['table_gap']:.1f}")
+    print(f"model_start_vctrl_v = {comparison['start']['vctrl']:.4f}")
+    print(f"model_start_vc1_v = {comparison['start']['vc1']:.4f}")
     print(f"step_error_pct = {comparison['gap']:.1f}")
     print(f"model_cpu_s = {comparison['cpu']:.1f}")
+
+
+def report_offset(run, curve, folder):
+    """The transistor oscillator's frequency over each reference cycle of the run against the held curve at
+    the cycle's mean vctrl."""
+    wave, t = run["wave"], run["wave"]["time"]
+    vcos = measure.crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0, "rise")
+    offsets, means = fitmodel.cycle_offsets(vcos, run["edges"], t, wave["v(vctrl)"], curve)
+    np.savetxt(Path(folder) / "held_offset.txt", np.column_stack([run["edges"][:-1], means, offsets]),
+               header="ref_edge_s mean_vctrl_v offset_hz (run less held curve)")
+    for index in range(min(offsets.size, 10)):
+        print(f"held_offset_{index}_mhz = {offsets[index] / 1e6:.2f}")
+    print(f"held_offset_mean_mhz = {offsets.mean() / 1e6:.2f}")
+    print(f"held_offset_mhz = {np.abs(offsets).max() / 1e6:.2f}")
 
 
 def report_step(run, vdd, loop, static=0.0, power_from=EARLY):

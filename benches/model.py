@@ -6,6 +6,7 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd import pump as pump_module  # noqa: E402
-from jabfwd.bench import BenchError, kit, require, run  # noqa: E402
+from jabfwd.bench import WRDATA, BenchError, failures, kit, require  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
 DIVIDE = 32
@@ -62,6 +63,43 @@ KICK_START = 8e-9
 BIAS_POINTS = 8         # of the oscillator's cycle, for .noise
 NOISE_BAND = (100e3, 100e6)
 PARTS = ("step", "drift", "noise")   # JABFWD_MODEL selects some, as make noise and make drift do
+HELD_LEVELS = (-0.06, -0.04, -0.02, 0.0, 0.02, 0.04)   # about the lock voltage, for the settled curve
+CHAIN = ["xchain.d1", "xchain.d2", "xchain.c2c", "xchain.t2", "fb"]
+T_CHAIN = 12e-9         # dividers released once the tank has grown
+SPUR_ENDS = WINDOWS["tracking"]   # the spur is also taken at the tracking window's ends
+
+RUN_CPU = {}
+RUN_LOCK = threading.Lock()
+
+
+def run(folder, name, deck):
+    """Write the deck, run ngspice on it in folder and keep its log and its CPU seconds (RUN_CPU).
+
+    Files named by wrdata are removed first, so that a run which fails to write one cannot leave an older
+    copy behind to be read.
+    """
+    folder = Path(folder)
+    outputs = [folder / target for target in WRDATA.findall(deck)]
+    for path in outputs:
+        path.unlink(missing_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, PDK="ihp-sg13g2"))
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    with RUN_LOCK:
+        RUN_CPU[f"{folder.name}/{name}"] = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
+    bad = failures(log)
+    if code != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {code}: {'; '.join(bad[:3])} (see {name}.log)")
+    missing = [path.name for path in outputs if not path.is_file()]
+    if missing:
+        raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}")
+    return log
 
 
 def environment():
@@ -72,13 +110,14 @@ def environment():
     return {name[8:].lower(): os.environ[name] for name in names}
 
 
-def cells_file(netlist, folder, name, extra=()):
+def cells_file(netlist, folder, name, extra=(), project=("coil",)):
     text = Path(netlist).read_text()
     require(text, CELLS, f"netlist {netlist}")
     cells = spicetext.subcircuits(text)
-    coil = spicetext.subcircuits((ROOT / "spice/coil.spice").read_text())
+    levels = [block for level in project
+              for block in spicetext.subcircuits((ROOT / f"spice/{level}.spice").read_text()).values()]
     path = Path(folder) / f"{name}_cells.spice"
-    path.write_text("\n".join([spicetext.outside_subcircuits(text)] + list(cells.values()) + list(coil.values())
+    path.write_text("\n".join([spicetext.outside_subcircuits(text)] + list(cells.values()) + levels
                               + [kit(text, ["sg13g2_tiehi", "sg13g2_tielo", *extra])]) + "\n")
     return path
 
@@ -156,6 +195,24 @@ end
     return np.array(values["v(out)"][:half]), iup, idn
 
 
+def net_charge_table(env, folder):
+    """Net charge per cycle of the transistor detector and pump against phase error, on the pfdcp bench's
+    deck at the corner with out held at its level."""
+    import pfdcp
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vlogic = 2 * float(env["vref"])
+    head = pfdcp.common(env["header"], env["netlist"], float(env["vdd"]), vlogic)
+    charges = []
+    for phase in pump_module.PHASES:
+        name = f"charge_{pfdcp.label(phase)}"
+        run(folder, name, detector_deck(head, name, phase, vlogic, pfdcp.PERIOD, pfdcp.CYCLES,
+                                        f"Vout out 0 {pfdcp.VOUT}", "v(ref) v(fb) v(up) v(dn) i(Vout)"))
+        data = pfdcp.lower(measure.read_wrdata(folder / f"{name}.txt"))
+        charges.append(pfdcp.net_charge(data, phase, vlogic)[0])
+    return np.asarray(pump_module.PHASES), np.asarray(charges), pfdcp.VOUT
+
+
 # FILTER AND LOAD
 
 def admittance(folder, name, env, cells, body, levels):
@@ -228,6 +285,87 @@ xwin vdd 0 on ib_win vreg vctrl win_sel hi lo vmid wincmp""", LOAD_LEVELS)
     return r, c1, c2, load
 
 
+# SETTLED OSCILLATOR AND DIVIDER DELAY
+
+def settled_oscillator(env, folder, coefficients, band, vlock):
+    """Frequencies of the band held at levels about the lock voltage once its slow nodes have settled, and the
+    correction of the fitted law that meets them."""
+    import loop as loop_bench
+    levels = np.clip(np.round(vlock + np.array(HELD_LEVELS), 4), 0.2, 0.9)
+    held, cpu = loop_bench.held_run(env["header"], env["netlist"], Path(folder) / "held", float(env["vdd"]),
+                                    float(env["vref"]), band, list(levels), "held")
+    with RUN_LOCK:
+        RUN_CPU["held/held"] = cpu
+    fitted = model.tuning(coefficients, band, levels)
+    return levels, held, model.settled_correction(levels, held, fitted, vlock)
+
+
+def divider_delay(env, folder, band, vctrl):
+    """Delay of the transistor divider chain from the tank to fb, with the oscillator held at vctrl."""
+    import osc as oscillator_bench
+    folder = Path(folder) / "chain"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    cells = cells_file(env["netlist"], folder, "chain", ["sg13g2_inv_2", "sg13g2_buf_2"], ("coil", "divchain"))
+    stop = T_CHAIN + 3 / FREF_LOOP
+    bands = "\n".join(f"xtie_b{bit} b{bit} vdd 0 sg13g2_{'tiehi' if band >> bit & 1 else 'tielo'}" for bit in range(4))
+    probes = ["v(tp)", "v(tn)"] + [f"v({node}{side})" for node in CHAIN[:2] for side in "pn"]
+    probes += [f"v({node})" for node in CHAIN[2:]]
+    data = folder / "chain.txt"
+    run(folder, "chain", f"""jabfwd model: divider chain delay
+.include {env['header']}
+.include {cells}
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+xtie_en en vdd 0 sg13g2_tiehi
+xbias vdd 0 en vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
+Rib_cp ib_cp 0 20k
+Rib_win ib_win 0 20k
+xldo vdd 0 en ib_reg vref vreg ldo
+xregd vdd 0 en ib_regd vref vregd ldo
+xvco vreg 0 en ib_vco vctrl b0 b1 b2 b3 tp tn vco
+xcoil tp tn 0 coil
+Vctrl vctrl 0 {vctrl:.4f}
+{bands}
+Vrst rstsrc 0 PWL(0 0 {T_CHAIN:.4e} 0 {T_CHAIN + 50e-12:.4e} {vdd})
+xrst rst_n rstsrc vdd 0 sg13g2_buf_2
+xchain vdd vregd 0 ib_div1 ib_div2 ib_c2c rst_n tp tn fb divchain
+xdrv vdd 0 en ib_drv tp tn outp outn drv
+Rdrv outp outn 100
+Cdrvp outp 0 250f
+Cdrvn outn 0 250f
+{chr(10).join(oscillator_bench.tank_wires())}
+* the detector's and fb4 divider's inputs as one kit inverter, and the top level's wire estimate
+xfb_load fbb fb vregd 0 sg13g2_inv_2
+Cw_fb fb 0 8f
+{tank_start(vref)}
+.save {' '.join(probes)}
+.tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data.name} {' '.join(probes)}
+.endc
+.end
+""")
+    wave = {key.lower(): value for key, value in measure.read_wrdata(data).items()}
+    late = wave["time"] > T_CHAIN + 1e-9
+    t = wave["time"][late]
+    signals = [wave["v(tp)"][late] - wave["v(tn)"][late]]
+    signals += [wave[f"v({node}p)"][late] - wave[f"v({node}n)"][late] for node in CHAIN[:2]]
+    for node in CHAIN[2:]:
+        values = wave[f"v({node})"][late]
+        signals.append(values - 0.5 * (values.min() + values.max()))
+    return lock.chain_delay(t, signals)
+
+
+def tank_start(vref):
+    """The tank's start: tp and tn apart, as the osc bench starts it."""
+    return f".ic v(tp)={1.2 * vref:.3f} v(tn)={0.6 * vref:.3f}"
+
+
 # MODEL DECK
 
 def osdi(folder):
@@ -248,11 +386,18 @@ def oscillator_model(coefficients, reference, temperature_coefficients=(0.0, 0.0
             f"tc1={temperature_coefficients[0]:.6e} tc2={temperature_coefficients[1]:.6e} n={DIVIDE}")
 
 
-def pump_parameters(levels, iup, idn, vdd):
-    parts = [f"vtop={vdd}"] + [f"l{k + 1}={level:.4f}" for k, level in enumerate(levels)]
-    parts += [f"u{k + 1}={value:.5e}" for k, value in enumerate(iup)]
-    parts += [f"d{k + 1}={value:.5e}" for k, value in enumerate(idn)]
-    return " ".join(parts)
+def oscillator_line(fitted, reference, temperature_coefficients=(0.0, 0.0)):
+    """The fitted law with its settled correction about the lock voltage."""
+    k0, k1 = fitted["correction"]
+    return (oscillator_model(fitted["coefficients"], reference, temperature_coefficients)
+            + f" k0={k0:.6e} k1={k1:.6e} vk={fitted['vlock']:.5f}")
+
+
+def model_frequency(fitted, band, vctrl):
+    """The model oscillator's frequency in Hz at the corner temperature."""
+    k0, k1 = fitted["correction"]
+    volts = np.clip(vctrl, 0.18, 0.92)
+    return model.tuning(fitted["coefficients"], band, volts) * (1 + k0 + k1 * (volts - fitted["vlock"]))
 
 
 def filter_parameters(area, c1, load):
@@ -274,15 +419,10 @@ def band_sources(band):
     return "\n".join(f"Vb{bit} b{bit} 0 {band >> bit & 1}" for bit in range(4))
 
 
-def phase_step(env, folder, compiled, parameters, band, vlock):
-    period = 1 / FREF_LOOP
-    step_time = (BEFORE_STEP + 0.75) * period
-    stop = (BEFORE_STEP + AFTER_STEP + 0.5) * period
-    # x = 1, y = 0 puts the first fb rising edge at 3/4 of a period
-    edges = (np.arange(BEFORE_STEP + AFTER_STEP + 1) + 0.75) * period
-    edges[edges > step_time - period / 2] -= PHASE_STEP
-    data = folder / "step.txt"
-    run(folder, "step", f"""jabfwd model: phase step from lock
+def step_deck(env, compiled, parameters, band, start, edges, period, stop, data):
+    """The model loop from vctrl and the C1 node at start, with ref rising at edges; fb first rises 3/4 of a
+    divided period after the start."""
+    return f"""jabfwd model: phase step
 .include {env['header']}
 .include {parameters['cells']}
 .include {ROOT / 'model/jabfwd_model.spice'}
@@ -296,9 +436,9 @@ Rmid vmidsource vmid 100
 {band_sources(band)}
 Nosc vctrl b0 b1 b2 b3 temp fb x y fbosc
 xpfd ref fb up dn pfdmodel
-xcp up dn vctrl en pumpmodel {parameters['pump']}
+xcp up dn vctrl en netchargepump {parameters['pump']} fref={1 / period:.6g}
 xlf vctrl 0 vmid preset filtermodel {parameters['filter']}
-.ic v(x)=1 v(y)=0 v(vctrl)={vlock:.5f} v(xlf.xlf.vc1)={vlock:.5f}
+.ic v(x)=1 v(y)=0 v(vctrl)={start['vctrl']:.5f} v(xlf.xlf.vc1)={start['vc1']:.5f}
 .tran {FINE_STEP:.3e} {stop:.6e} 0 {FINE_STEP:.3e}
 .control
 pre_osdi {compiled}
@@ -306,10 +446,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {data.name} v(ref) v(fb) v(vctrl)
+wrdata {Path(data).name} v(ref) v(fb) v(vctrl)
 .endc
 .end
-""")
+"""
+
+
+def phase_step(env, folder, compiled, parameters, band, vlock):
+    period = 1 / FREF_LOOP
+    step_time = (BEFORE_STEP + 0.75) * period
+    stop = (BEFORE_STEP + AFTER_STEP + 0.5) * period
+    # x = 1, y = 0 puts the first fb rising edge at 3/4 of a period
+    edges = (np.arange(BEFORE_STEP + AFTER_STEP + 1) + 0.75) * period
+    edges[edges > step_time - period / 2] -= PHASE_STEP
+    data = folder / "step.txt"
+    run(folder, "step", step_deck(env, compiled, parameters, band, {"vctrl": vlock, "vc1": vlock}, edges, period,
+                                  stop, data))
     wave = measure.read_wrdata(data)
     t = wave["time"]
     refs = measure.crossings(t, wave["v(ref)"], 0.6, "rise")
@@ -366,10 +518,12 @@ def cold_start(env, folder, compiled, parameters, library, temperature, ramp=Fal
     inputs = " ".join(["cfg0"] * 8 + ["cfg0"] * 4 + ["cfg0", "cfg0", "lod", "hid", "idled", "fb4d", "rstd", "clkd"])
     outputs = " ".join(["flag", "lockd", "bd3", "bd2", "bd1", "bd0", "winseld", "presetd", "cpend", "vcoend",
                         "ldoend"] + [f"rd{k}" for k in range(9)])
-    # The cold start stops at lock. The ramp runs to its end and is read on a 1 ns grid.
-    ending = "linearize v(lock) v(xlf.xlf.vc1) v(b0) v(b1) v(b2) v(b3)" if ramp else "stop when v(lock) > 0.5\nrun"
+    # The cold start stops at lock. The ramp runs to its end, and is read on a 1 ns grid except for vctrl,
+    # whose extremes are taken on the raw time points.
+    ending = "stop when v(lock) > 0.5\nrun"
     if ramp:
-        ending = "run\n" + ending
+        ending = (f"run\nwrdata {name}_vctrl.txt v(vctrl)\n"
+                  "linearize v(lock) v(xlf.xlf.vc1) v(b0) v(b1) v(b2) v(b3)")
     run(folder, name, f"""jabfwd model: cold start with the logic{', then the temperature ramp' if ramp else ''}
 .include {env['header']}
 .include {parameters['cells']}
@@ -406,7 +560,7 @@ awin [hia loa] [hid lod] tolow
 * LOOP
 Nosc vctrl b0 b1 b2 b3 temp fb x y fbosc
 xpfd ref fb up dn pfdmodel
-xcp up dn vctrl en pumpmodel {parameters['pump']}
+xcp up dn vctrl en netchargepump {parameters['pump']} fref={FREF_START:.6g}
 xlf vctrl 0 vmid preset filtermodel {parameters['filter']}
 * vmid as a source of 100 Ohm; an ideal source stalls the time step when the switch closes
 Vmid vmidsource 0 {VMID * scale:.4f}
@@ -440,6 +594,8 @@ wrdata {data.name} v(lock) v(xlf.xlf.vc1) v(b0) v(b1) v(b2) v(b3)
     if ramp:
         drift = model.drift_figures(wave["time"], wave["v(xlf.xlf.vc1)"], [wave[f"v(b{bit})"] for bit in range(4)],
                                     wave["v(lock)"], RAMP_START)
+        raw = measure.read_wrdata(folder / f"{name}_vctrl.txt")
+        drift.update(model.raw_extremes(raw["time"], raw["v(vctrl)"], RAMP_START))
     return when - RESET_RELEASE, band, drift
 
 
@@ -524,12 +680,12 @@ def lock_offset(folder, head, vlogic, vlock, vdd):
     return spur.zero_crossing(SPUR_PHASES, charges), float(width)
 
 
-def reference_spur(env, folder, vlock, load):
+def reference_spur(env, folder, vlock, load, name="spur"):
     """vctrl's component at fref with the pump on the lf cell and the loop's load, at the lock's offset."""
     import pfdcp
     if abs(1 / pfdcp.SPUR_PERIOD - SPUR_FREF) > 1.0:
         raise BenchError("the pfdcp bench's spur period is not the lowest reference")
-    folder = Path(folder) / "spur"
+    folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     vlogic = 2 * float(env["vref"])
     head = pfdcp.common(env["header"], env["netlist"], float(env["vdd"]), vlogic)
@@ -544,6 +700,14 @@ Cload_vctrl out 0 {load:.4e}
     data = pfdcp.lower(measure.read_wrdata(folder / "spur.txt"))
     amplitude, peak, _ = pfdcp.ripple(data, offset, vlogic)
     return offset, amplitude, peak, width
+
+
+def spur_levels(env, folder, vlock, load):
+    """The spur's runs at the lock voltage and at the tracking window's ends, where the pump's kick is largest."""
+    scale = 2 * float(env["vref"])
+    levels = {"lock": vlock, "low": SPUR_ENDS[0] * scale, "high": SPUR_ENDS[1] * scale}
+    return {label: (level, *reference_spur(env, folder, level, load, f"spur_{label}"))
+            for label, level in levels.items()}
 
 
 # SUPPLY RIPPLE
@@ -878,9 +1042,10 @@ def selected_parts():
     return named or set(PARTS)
 
 
-def model_runs(env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn, c1, load, band, vlock,
-               drift_band):
+def model_runs(env, folder, parts, fitted):
     compiled = osdi(folder)
+    coefficients, band, vlock, drift_band = (fitted[key] for key in ("coefficients", "band", "vlock", "drift_band"))
+    corner_temperature = float(env["temp"])
 
     # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage. An oscillator
     # that does not run at one of the temperatures leaves the ramp out, and its rows unmeasured.
@@ -893,9 +1058,7 @@ def model_runs(env, folder, parts, coefficients, corner_temperature, cells, leve
         if tc:
             print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6, "temp_fit_vctrl_v": tc_at})
 
-    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature, tc or (0.0, 0.0)),
-                  "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
-                  "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
+    parameters = dict(fitted["parameters"], osc=oscillator_line(fitted, corner_temperature, tc or (0.0, 0.0)))
     if "step" in parts:
         settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
         print_figures({
@@ -940,23 +1103,26 @@ def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, k
     """Reference spur, deterministic and random jitter, with their parts."""
     # Three independent chains of runs, two at a time unless JABFWD_MODEL_JOBS says otherwise
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        spur_job = pool.submit(reference_spur, env, folder, spur_vlock, load)
+        spur_job = pool.submit(spur_levels, env, folder, spur_vlock, load)
         ripple_job = pool.submit(supply_ripple, env, folder, band, vlock)
         noise_job = pool.submit(noise_sources, env, folder, band, vlock)
-        offset, amplitude, peak, width = spur_job.result()
+        spurs = spur_job.result()
         amplitudes, levels = ripple_job.result()
         measured = noise_job.result()
 
     kvco_high = kvco_range[1]
-    print_figures({
-        "spur_band": spur_band,
-        "spur_vlock_v": spur_vlock,
-        "spur_offset_ps": offset * 1e12,
-        "spur_vctrl_fref_mv": amplitude * 1e3,
-        "spur_vctrl_ripple_mv": peak * 1e3,
-        "spur_kvco_mhz_v": kvco_high / 1e6,
-        "spur_dbc": spur.spur_dbc(kvco_high, amplitude, SPUR_FREF),
-    })
+    figures = {"spur_band": spur_band, "spur_kvco_mhz_v": kvco_high / 1e6}
+    for label, (level, offset, amplitude, peak, _) in spurs.items():
+        figures.update({
+            f"spur_{label}_vctrl_v": level,
+            f"spur_{label}_offset_ps": offset * 1e12,
+            f"spur_{label}_vctrl_fref_mv": amplitude * 1e3,
+            f"spur_{label}_vctrl_ripple_mv": peak * 1e3,
+            f"spur_{label}_dbc": spur.spur_dbc(kvco_high, amplitude, SPUR_FREF),
+        })
+    figures["spur_dbc"] = max(figures[f"spur_{label}_dbc"] for label in spurs)
+    print_figures(figures)
+    width = spurs["lock"][4]
 
     # The worse of the two ends of the gain range, since the loop's transfer at 25 MHz depends on it
     results = [noise.ripple_jitter(RIPPLE_HZ, amplitudes["vco"], amplitudes["ref"], amplitudes["fb"],
@@ -987,25 +1153,54 @@ def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, k
     })
 
 
-def main():
-    env = environment()
-    folder = Path(env["dir"])
-    parts = selected_parts()
-    figures = {}
+def fit(env, folder, target=DIVIDE * FREF_LOOP):
+    """The blocks measured at the corner and the model fitted to them, with the figures that describe it.
 
-    curves = oscillator(env, folder)
+    The band nearest vmid for target is the one held about its lock voltage, and swept as well if the sweep
+    left it out.
+    """
+    vdd = float(env["vdd"])
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        charge_job = pool.submit(net_charge_table, env, folder / "charge")
+        curves = oscillator(env, folder)
+        phases, charges, at = charge_job.result()
     kvco_low, kvco_high = model.kvco_window(list(curves.values()))
     cells = cells_file(env["netlist"], folder, "model", ["sg13g2_inv_2"])
     levels, iup, idn = pump(env, folder, cells)
     icp = model.pump_current(levels, iup, idn)
+    gain_lock = pump_module.lock_gain(phases, charges)
     r, c1, c2_cell, load = filter_values(env, folder, cells)
     c2 = c2_cell + max(load)
-    loop = model.loop_figures(icp, kvco_low, kvco_high, r, c1, c2, FREF_START, DIVIDE)
-    figures.update({
+
+    # Tuning law, then the step band held about its lock voltage and the divider chain's delay there
+    coefficients, miss = model.fit_tuning(curves)
+    band = nearest_vmid(coefficients, target)
+    vlock = model.lock_voltage(coefficients, band, target)
+    if band not in curves:
+        import osc as oscillator_bench
+        [entry] = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc", vdd, float(env["vref"]),
+                                         (band,), name=f"band{band}")
+        curves[band] = (entry["vctrl"], entry["freq"])
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        chain_job = pool.submit(divider_delay, env, folder, band, vlock)
+        held_levels, held, correction = settled_oscillator(env, folder, coefficients, band, vlock)
+        chain = chain_job.result()
+    fitted = dict(coefficients=coefficients, correction=correction, band=band, vlock=vlock)
+    for _ in range(4):
+        gain = (model_frequency(fitted, band, vlock + 1e-3) - model_frequency(fitted, band, vlock - 1e-3)) / 2e-3
+        vlock = float(vlock + (target - model_frequency(fitted, band, vlock)) / gain)
+
+    loop = model.loop_figures(gain_lock, kvco_low, kvco_high, r, c1, c2, FREF_START, DIVIDE, chain)
+    print_figures({
         "fc_mhz": loop["fc"] / 1e6,
         "pm_deg": loop["pm"],
         "pm_low_kvco_deg": loop["pm_low"],
         "pm_high_kvco_deg": loop["pm_high"],
+        "gain_lock_ua": gain_lock * 1e6,
+        "gain_large_ua": pump_module.large_gain(phases, charges) * 1e6,
+        "kick_fc": float(charges[list(phases).index(0.0)]) * 1e15,
+        "chain_delay_ps": chain * 1e12,
         "kvco_min_mhz_v": kvco_low / 1e6,
         "kvco_max_mhz_v": kvco_high / 1e6,
         "icp_ua": icp * 1e6,
@@ -1015,28 +1210,48 @@ def main():
         "c2_cell_pf": c2_cell * 1e12,
         "vctrl_load_min_ff": min(load) * 1e15,
         "vctrl_load_max_ff": max(load) * 1e15,
+        "tuning_fit_miss_pct": 100 * miss,
+        "settled_band": band,
+        "settled_k0_pct": 100 * correction[0],
+        "settled_k1_pct_v": 100 * correction[1],
     })
-    print_figures(figures)
+    for level, frequency in zip(held_levels, held):
+        print_figures({f"held_{round(level * 1000)}mv_ghz": frequency / 1e9})
 
-    # Model fitted at the corner
-    coefficients, miss = model.fit_tuning(curves)
-    corner_temperature = float(env["temp"])
-    band = nearest_vmid(coefficients, DIVIDE * FREF_LOOP)
-    vlock = model.lock_voltage(coefficients, band, DIVIDE * FREF_LOOP)
-    drift_band = nearest_vmid(coefficients, DIVIDE * FREF_START)
-    print_figures({"tuning_fit_miss_pct": 100 * miss})
+    parameters = {"cells": cells,
+                  "pump": model.net_charge_parameters(phases, charges, levels, iup, idn, vdd, at),
+                  "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
+    return dict(fitted, curves=curves, kvco=(kvco_low, kvco_high), levels=levels, iup=iup, idn=idn, icp=icp,
+                phases=phases, charges=charges, gain_lock=gain_lock, r=r, c1=c1, c2=c2, load=load, chain=chain,
+                vlock=vlock, drift_band=nearest_vmid(coefficients, DIVIDE * FREF_START), parameters=parameters,
+                held=(held_levels, held))
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    parts = selected_parts()
+    fitted = fit(env, folder)
 
     if parts & {"step", "drift"}:
-        model_runs(env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn, c1, load,
-                   band, vlock, drift_band)
+        model_runs(env, folder, parts, fitted)
 
     if "noise" in parts:
-        spur_vlock = model.lock_voltage(coefficients, drift_band, DIVIDE * FREF_START)
-        noise_figures(env, folder, drift_band, spur_vlock, band, vlock, min(load),
-                      dict(icp=icp, r=r, c1=c1, c2=c2), (kvco_low, kvco_high))
+        spur_vlock = model.lock_voltage(fitted["coefficients"], fitted["drift_band"], DIVIDE * FREF_START)
+        noise_figures(env, folder, fitted["drift_band"], spur_vlock, fitted["band"], fitted["vlock"],
+                      min(fitted["load"]), dict(icp=fitted["gain_lock"], r=fitted["r"], c1=fitted["c1"],
+                                                c2=fitted["c2"]), fitted["kvco"])
 
+    print_run_cpu()
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
+
+
+def print_run_cpu():
+    """CPU seconds of each ngspice run, named by its folder and deck."""
+    for name, seconds in sorted(RUN_CPU.items()):
+        label = re.sub(r"\W", "_", name).strip("_")
+        print(f"run_cpu_{label}_s = {seconds:.1f}")
 
 
 def print_figures(figures):

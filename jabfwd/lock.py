@@ -86,3 +86,18 @@ def stage_delay(input_edges, output_edges):
         raise ValueError("fewer than two output edges follow an input edge")
     last = input_edges[np.searchsorted(input_edges, output_edges) - 1]
     return float(np.median(output_edges - last))
+
+
+def chain_delay(t, signals):
+    """Delay of a divider chain, stage by stage, from a list of its signals in order (each centred on zero).
+
+    Each stage's delay is taken from its output's rising edges back to the last input edge of either
+    direction, so a divider's delay below half its input period counts whichever input edge drives it.
+    """
+    if len(signals) < 2:
+        raise ValueError("a chain needs at least an input and an output")
+    total = 0.0
+    for before, after in zip(signals[:-1], signals[1:]):
+        both = np.sort(np.concatenate([measure.crossings(t, before, 0.0, edge) for edge in ("rise", "fall")]))
+        total += stage_delay(both, measure.crossings(t, after, 0.0, "rise"))
+    return total

@@ -71,19 +71,87 @@ def capacitance(f, admittance, at):
 
 # LOOP
 
-def loop_figures(icp, kvco_low, kvco_high, r, c1, c2, fref, n=N):
-    """Crossover at the geometric-mean gain and the margin at each end of the gain range, with the sampling delay."""
+def loop_figures(gain, kvco_low, kvco_high, r, c1, c2, fref, n=N, delay=0.0):
+    """Crossover at the geometric-mean gain and the margin at each end of the gain range.
+
+    gain is the detector and pump's charge per unit phase near lock, in amperes. The half-period sampling
+    delay is counted, and delay (the divider chain's) adds its own phase lag at the crossover.
+    """
     if not 0 < kvco_low <= kvco_high:
         raise ValueError(f"the gain range {kvco_low:.3e} to {kvco_high:.3e} Hz/V is not ordered and positive")
+    if not (math.isfinite(delay) and delay >= 0):
+        raise ValueError(f"the chain's delay must be zero or positive, got {delay}")
     centre = math.sqrt(kvco_low * kvco_high)
-    low = loopfilter.margin_deg(icp, kvco_low, r, c1, c2, n, fref)
-    high = loopfilter.margin_deg(icp, kvco_high, r, c1, c2, n, fref)
+
+    def margin(kvco):
+        fc = loopfilter.crossover(gain, kvco, r, c1, c2, n)
+        return float(180.0 + loopfilter.phase_deg(fc, r, c1, c2, fref) - 360.0 * fc * delay)
+
+    low, high = margin(kvco_low), margin(kvco_high)
     return {
-        "fc": loopfilter.crossover(icp, centre, r, c1, c2, n),
+        "fc": loopfilter.crossover(gain, centre, r, c1, c2, n),
         "pm_low": low,
         "pm_high": high,
         "pm": min(low, high),
     }
+
+
+# NET CHARGE OF THE DETECTOR AND PUMP
+
+def charge_slopes(phases, charges):
+    """Phase errors in rising order, the slope of Q(e) between each pair, and Q(0).
+
+    The slopes must all be positive: a net charge that falls as the error grows has no place in a pump model.
+    """
+    phases = np.asarray(phases, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if phases.size < 3 or phases.size != charges.size:
+        raise ValueError(f"{phases.size} phases and {charges.size} charges, need at least 3 of each")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
+        raise ValueError("a phase or charge is not finite")
+    order = np.argsort(phases)
+    phases, charges = phases[order], charges[order]
+    if np.any(np.diff(phases) <= 0):
+        raise ValueError("a phase appears twice")
+    if not phases[0] < 0 < phases[-1] or not np.any(phases == 0):
+        raise ValueError("the phases must span zero and hold it")
+    slopes = np.diff(charges) / np.diff(phases)
+    if np.any(slopes <= 0):
+        raise ValueError(f"the net charge falls with the error between {phases[np.argmin(slopes)] * 1e12:g} ps "
+                         "and the next phase")
+    return phases, slopes, float(charges[phases == 0][0])
+
+
+def pump_shape(levels, iup, idn, at):
+    """The pump's mean current at each level over its value at `at`, the level of the net-charge runs."""
+    levels = measure._increasing(levels, "levels", 2)
+    iup = measure._vector(iup, "iup", 2)
+    idn = measure._vector(idn, "idn", 2)
+    if not levels.size == iup.size == idn.size:
+        raise ValueError("levels, iup and idn differ in length")
+    if not levels[0] <= at <= levels[-1]:
+        raise ValueError(f"{at} V lies outside the levels {levels[0]} to {levels[-1]} V")
+    mean = 0.5 * (iup + idn)
+    reference = float(np.interp(at, levels, mean))
+    if not reference > 0:
+        raise ValueError(f"the pump gives no current at {at} V")
+    return mean / reference
+
+
+def net_charge_parameters(phases, charges, levels, iup, idn, vtop, at):
+    """netchargepump's parameter line, less fref, from the net charge table and the pump's current table."""
+    errors, slopes, kick = charge_slopes(phases, charges)
+    if errors.size != 13:
+        raise ValueError(f"netchargepump takes 13 phases, got {errors.size}")
+    if len(levels) != 7:
+        raise ValueError(f"netchargepump takes 7 pump levels, got {len(levels)}")
+    shape = pump_shape(levels, iup, idn, at)
+    parts = [f"q0={kick:.5e}", f"vtop={vtop:g}"]
+    parts += [f"e{k + 1}={error * 1e9:.6f}" for k, error in enumerate(errors)]
+    parts += [f"g{k + 1}={slope:.5e}" for k, slope in enumerate(slopes)]
+    parts += [f"l{k + 1}={level:.4f}" for k, level in enumerate(levels)]
+    parts += [f"h{k + 1}={value:.5f}" for k, value in enumerate(shape)]
+    return " ".join(parts)
 
 
 # TUNING FIT
@@ -153,6 +221,81 @@ def lock_voltage(coefficients, band, target, low=0.2, high=0.9):
     return float(np.interp(target, freq, volts[index:index + 2]))
 
 
+# SETTLED OSCILLATOR
+
+def held_frequency(t, vdiff, start, stop, minimum=8):
+    """Mean frequency between the first and last rising zero crossings of vdiff inside [start, stop]."""
+    edges = measure.crossings(t, vdiff, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < minimum:
+        raise ValueError(f"{edges.size} oscillator cycles from {start:.3e} to {stop:.3e} s, need {minimum}")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def settled_correction(levels, held, fitted, centre):
+    """k0 and k1 of held / fitted = 1 + k0 + k1 (v - centre), a straight line through the held levels."""
+    levels = measure._vector(levels, "levels", 2)
+    held = measure._vector(held, "held", 2)
+    fitted = measure._vector(fitted, "fitted", 2)
+    if not levels.size == held.size == fitted.size:
+        raise ValueError("levels, held and fitted frequencies differ in length")
+    if np.any(held <= 0) or np.any(fitted <= 0):
+        raise ValueError("a frequency is not positive")
+    if np.ptp(levels) <= 0:
+        raise ValueError("the held levels must differ")
+    k1, k0 = np.polyfit(levels - centre, held / fitted - 1, 1)
+    return float(k0), float(k1)
+
+
+def cycle_offsets(vco_edges, spans, t, vctrl, curve):
+    """The oscillator's frequency over each span less the curve's at the span's mean vctrl, in Hz.
+
+    spans holds the edges that bound each span (reference edges of the run). A span with fewer than eight
+    oscillator edges is refused.
+    """
+    vco_edges = measure._increasing(vco_edges, "vco_edges", 2)
+    spans = measure._increasing(spans, "spans", 2)
+    t, vctrl = measure._waveform(t, vctrl)
+    volts, freq = (np.asarray(values, dtype=float) for values in curve)
+    offsets, means = [], []
+    for begin, end in zip(spans[:-1], spans[1:]):
+        inside = vco_edges[(vco_edges >= begin) & (vco_edges <= end)]
+        if inside.size < 8:
+            raise ValueError(f"{inside.size} oscillator edges from {begin:.3e} to {end:.3e} s, need 8")
+        keep = (t >= inside[0]) & (t <= inside[-1])
+        mean = float(np.trapezoid(vctrl[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+        if not volts.min() <= mean <= volts.max():
+            raise ValueError(f"vctrl {mean:.3f} V lies outside the curve")
+        offsets.append((inside.size - 1) / (inside[-1] - inside[0]) - float(np.interp(mean, volts, freq)))
+        means.append(mean)
+    return np.asarray(offsets), np.asarray(means)
+
+
+# COMPARISON
+
+def largest_gap(transistor, model, cycles, resolution=0.0):
+    """Largest gap between two phase-step responses over the first cycles, in percent of the first error.
+
+    Both start from the same first error, so a start that differs by more than 1 % of it, or by more than
+    resolution (the model's time step, which places its first edge) where that is larger, is refused.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if cycles < 2:
+        raise ValueError("need at least two cycles")
+    if transistor.size < cycles or model.size < cycles:
+        raise ValueError(f"{transistor.size} transistor and {model.size} model cycles, need {cycles}")
+    transistor, model = transistor[:cycles], model[:cycles]
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise ValueError("a phase error is not finite")
+    step = transistor[0]
+    if step == 0:
+        raise ValueError("a zero first error is no step")
+    if abs(model[0] - step) > max(0.01 * abs(step), resolution):
+        raise ValueError(f"the model starts at {model[0]:.4g}, the transistors at {step:.4g}")
+    return float(100 * np.max(np.abs(transistor - model)) / abs(step))
+
+
 # PHASE STEP AND LOCK
 
 def settle_time(edges, errors, step_time, tolerance, count=10):
@@ -176,6 +319,15 @@ def rise_time(t, v, level, after):
     if edges.size == 0:
         raise ValueError(f"the signal never rises through {level} after {after:.3e} s")
     return float(edges[0])
+
+
+def raw_extremes(t, v, start):
+    """Lowest and highest v from start on, on the run's own time points."""
+    t, v = measure._waveform(t, v)
+    after = t >= start
+    if np.count_nonzero(after) < 2:
+        raise ValueError(f"the run ends before {start:.3e} s")
+    return {"vmin": float(v[after].min()), "vmax": float(v[after].max())}
 
 
 # TEMPERATURE

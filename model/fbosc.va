@@ -27,6 +27,9 @@ module fbosc(vctrl, b0, b1, b2, b3, temp, fb, x, y);
   parameter real tref = 27;      // temperature of the fit, C
   parameter real tc1 = 0;         // 1/K about tref
   parameter real tc2 = 0;         // 1/K^2
+  parameter real k0 = 0;         // settled frequency over the fitted law: 1 + k0 + k1 (vctrl - vk)
+  parameter real k1 = 0;
+  parameter real vk = 0.55;
   parameter real n = 32;
   parameter real high = 1.2;      // fb level
   parameter real sharpness = 20;  // fb edge per unit of x
@@ -41,7 +44,8 @@ module fbosc(vctrl, b0, b1, b2, b3, temp, fb, x, y);
     inverse = a0 + v * (a1 + v * (a2 + v * (a3 + v * (a4 + v * a5))))
       + c0 * V(b0) + c1 * V(b1) + c2 * V(b2) + c3 * V(b3)
       + band / 15 * v * (d1 + v * d2);
-    f = fscale / sqrt(max(inverse, 0.25)) * (1 + dt * (tc1 + dt * tc2));
+    f = fscale / sqrt(max(inverse, 0.25)) * (1 + dt * (tc1 + dt * tc2))
+      * (1 + k0 + k1 * (min(max(V(vctrl), vlow), vhigh) - vk));
     w = 2 * `M_PI * f / n;
 
     // Quadrature pair with its radius held at 1, so the state stays bounded

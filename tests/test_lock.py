@@ -169,3 +169,28 @@ def test_stage_delay_without_edges_raises():
         lock.stage_delay(np.array([5e-9, 6e-9]), np.array([1e-9, 2e-9]))
     with pytest.raises(ValueError):
         lock.stage_delay(np.array([1e-9, np.nan]), np.array([1.1e-9, 2.1e-9]))
+
+
+def test_chain_delay_adds_each_stage():
+    # a square wave at 8 GHz, halved with 30 ps of delay, then halved again with 50 ps
+    t = np.arange(0, 8e-9, 0.5e-12)
+    tank = np.sign(np.sin(2 * np.pi * 8e9 * t + 0.1))
+    first = np.sign(np.sin(2 * np.pi * 4e9 * (t - 30e-12) + 0.05))
+    second = np.sign(np.sin(2 * np.pi * 2e9 * (t - 80e-12) + 0.025))
+    assert lock.chain_delay(t, [tank, first, second]) == pytest.approx(80e-12, abs=2e-12)
+    assert lock.chain_delay(t, [tank, first]) == pytest.approx(30e-12, abs=2e-12)
+    with pytest.raises(ValueError):
+        lock.chain_delay(t, [tank])
+
+
+def test_operating_point_is_read_from_the_log():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import operating
+    log = "v(vctrl) = 5.500000e-01\nv(xtop.vregd) = 1.001000e+00\n"
+    assert operating.converged(log, 1.0) == 1
+    # a regulator far off its target, a missing line or a garbled value is no operating point
+    assert operating.converged(log.replace("1.001000e+00", "4.0e-01"), 1.0) == 0
+    assert operating.converged("v(vctrl) = 5.5e-01\n", 1.0) == 0
+    assert operating.converged(log.replace("1.001000e+00", "nan?x"), 1.0) == 0

@@ -113,6 +113,33 @@ def test_loop_figures_count_the_sampling_delay():
         pytest.approx(math.degrees(math.pi * fc / 240e6), rel=1e-6)
 
 
+def test_loop_figures_count_the_chain_delay():
+    bare = model.loop_figures(600e-6, 400e6, 400e6, 14e3, 7.2e-12, 0.8e-12, 240e6)
+    delayed = model.loop_figures(600e-6, 400e6, 400e6, 14e3, 7.2e-12, 0.8e-12, 240e6, delay=0.7e-9)
+    assert delayed["fc"] == bare["fc"]
+    assert bare["pm"] - delayed["pm"] == pytest.approx(360 * bare["fc"] * 0.7e-9, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.loop_figures(600e-6, 400e6, 400e6, 14e3, 7.2e-12, 0.8e-12, 240e6, delay=-1e-9)
+
+
+def test_loop_figures_follow_the_gain():
+    # three times the charge per unit phase moves the crossover up
+    low = model.loop_figures(200e-6, 400e6, 400e6, 14e3, 7.2e-12, 0.8e-12, 240e6)
+    high = model.loop_figures(600e-6, 400e6, 400e6, 14e3, 7.2e-12, 0.8e-12, 240e6)
+    assert high["fc"] > 2 * low["fc"]
+
+
+def test_raw_extremes_after_the_start():
+    t = np.linspace(0, 10e-6, 1001)
+    v = 0.5 + 0.1 * np.sin(2 * np.pi * t / 4e-6)
+    v[10] = 2.0
+    extremes = model.raw_extremes(t, v, 1e-6)
+    assert extremes["vmax"] == pytest.approx(0.6, abs=1e-3)
+    assert extremes["vmin"] == pytest.approx(0.4, abs=1e-3)
+    with pytest.raises(ValueError):
+        model.raw_extremes(t, v, 11e-6)
+
+
 def test_loop_figures_reject_a_reversed_or_negative_range():
     with pytest.raises(ValueError):
         model.loop_figures(200e-6, 600e6, 300e6, 14e3, 7.2e-12, 0.8e-12, 240e6)

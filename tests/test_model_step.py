@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jabfwd import stepmodel
+from jabfwd import model as stepmodel
 
 
 # HELD FREQUENCY
@@ -30,29 +30,6 @@ def test_held_frequency_needs_cycles():
         stepmodel.held_frequency(t, v, 1e-9, 1.5e-9)
     with pytest.raises(ValueError):
         stepmodel.held_frequency(t, np.zeros_like(t) + 0.2, 0.0, 4e-9)
-
-
-# SHIFT OF THE SWEPT CURVE
-
-CURVE = (np.array([0.3, 0.4, 0.5, 0.6]), np.array([7.9e9, 7.95e9, 8.0e9, 8.05e9]))
-
-
-def test_curve_shift_is_the_held_excess():
-    levels = [0.42, 0.45, 0.48]
-    held = np.interp(levels, *CURVE) + 40e6
-    assert stepmodel.curve_shift(levels, held, CURVE) == pytest.approx(40e6, rel=1e-9)
-    assert stepmodel.curve_shift(levels, held - 80e6, CURVE) == pytest.approx(-40e6, rel=1e-9)
-
-
-def test_curve_shift_refuses_bad_input():
-    with pytest.raises(ValueError):
-        stepmodel.curve_shift([0.2], [8e9], CURVE)
-    with pytest.raises(ValueError):
-        stepmodel.curve_shift([0.4, 0.5], [8e9], CURVE)
-    with pytest.raises(ValueError):
-        stepmodel.curve_shift([0.4], [np.nan], CURVE)
-    with pytest.raises(ValueError):
-        stepmodel.curve_shift([], [], CURVE)
 
 
 # NET CHARGE
@@ -135,3 +112,89 @@ def test_largest_gap_refuses_bad_input():
         stepmodel.largest_gap(transistor, np.array([60e-12, np.nan, 0.0]), 3)
     with pytest.raises(ValueError):
         stepmodel.largest_gap(np.zeros(3), np.zeros(3), 3)
+
+
+# PUMP SHAPE AND PARAMETERS
+
+LEVELS = [0.05, 0.22, 0.385, 0.55, 0.715, 0.88, 1.1]
+
+
+def test_pump_shape_is_the_mean_current_over_its_value_at_the_level():
+    iup = np.array([100, 190, 200, 200, 200, 180, 60]) * 1e-6
+    idn = np.array([60, 170, 200, 220, 200, 200, 100]) * 1e-6
+    shape = stepmodel.pump_shape(LEVELS, iup, idn, 0.55)
+    assert shape[3] == pytest.approx(1.0)
+    assert shape[0] == pytest.approx(80 / 210)
+    assert shape[5] == pytest.approx(190 / 210)
+    # swapping up and down gives the same mean
+    assert np.allclose(stepmodel.pump_shape(LEVELS, idn, iup, 0.55), shape)
+
+
+def test_pump_shape_refuses_a_level_outside_or_a_dead_pump():
+    with pytest.raises(ValueError):
+        stepmodel.pump_shape(LEVELS, np.ones(7), np.ones(7), 1.2)
+    with pytest.raises(ValueError):
+        stepmodel.pump_shape(LEVELS, np.zeros(7), np.zeros(7), 0.55)
+    with pytest.raises(ValueError):
+        stepmodel.pump_shape(LEVELS, np.ones(6), np.ones(7), 0.55)
+
+
+def test_net_charge_parameters_carry_the_table_and_the_shape():
+    line = stepmodel.net_charge_parameters(PHASES, charges(), LEVELS, np.full(7, 2e-4), np.full(7, 2e-4), 1.2, 0.55)
+    values = dict(item.split("=") for item in line.split())
+    assert "fref" not in values
+    assert float(values["q0"]) == pytest.approx(charges()[PHASES == 0][0])
+    assert float(values["e1"]) == pytest.approx(-0.1)
+    assert float(values["e13"]) == pytest.approx(0.1)
+    assert float(values["h4"]) == pytest.approx(1.0)
+    assert len([key for key in values if key.startswith("g")]) == 12
+    with pytest.raises(ValueError):
+        stepmodel.net_charge_parameters(PHASES[1:], charges()[1:], LEVELS, np.ones(7), np.ones(7), 1.2, 0.55)
+
+
+# SETTLED CORRECTION
+
+def test_settled_correction_recovers_a_known_line():
+    levels = np.array([0.40, 0.42, 0.44, 0.46])
+    fitted = 8e9 + 400e6 * (levels - 0.44)
+    held = fitted * (1 + 0.002 - 0.01 * (levels - 0.44))
+    k0, k1 = stepmodel.settled_correction(levels, held, fitted, 0.44)
+    assert k0 == pytest.approx(0.002, abs=1e-9)
+    assert k1 == pytest.approx(-0.01, abs=1e-8)
+    # held below the law gives a negative k0
+    k0, _ = stepmodel.settled_correction(levels, fitted * 0.999, fitted, 0.44)
+    assert k0 == pytest.approx(-0.001, abs=1e-9)
+
+
+def test_settled_correction_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        stepmodel.settled_correction([0.4, 0.4], [8e9, 8e9], [8e9, 8e9], 0.4)
+    with pytest.raises(ValueError):
+        stepmodel.settled_correction([0.4, 0.5], [8e9], [8e9, 8e9], 0.4)
+    with pytest.raises(ValueError):
+        stepmodel.settled_correction([0.4, 0.5], [8e9, -1.0], [8e9, 8e9], 0.4)
+
+
+# OFFSET FROM THE HELD CURVE
+
+def test_cycle_offsets_of_a_known_oscillator():
+    # 8.01 GHz for 4 ns, then 7.99 GHz, with vctrl at 0.45 V on a curve that gives 8 GHz there
+    curve = (np.array([0.4, 0.5]), np.array([7.98e9, 8.02e9]))
+    first = np.arange(0, 32) / 8.01e9
+    second = first[-1] + np.arange(1, 33) / 7.99e9
+    edges = np.concatenate([first, second])
+    t = np.linspace(0, 9e-9, 1001)
+    vctrl = np.full(t.size, 0.45)
+    offsets, means = stepmodel.cycle_offsets(edges, [0.0, first[-1], second[-1]], t, vctrl, curve)
+    assert offsets == pytest.approx([10e6, -10e6], abs=0.05e6)
+    assert means == pytest.approx([0.45, 0.45])
+
+
+def test_cycle_offsets_refuse_a_short_span_or_a_vctrl_off_the_curve():
+    curve = (np.array([0.4, 0.5]), np.array([7.98e9, 8.02e9]))
+    edges = np.arange(0, 64) / 8e9
+    t = np.linspace(0, 9e-9, 1001)
+    with pytest.raises(ValueError):
+        stepmodel.cycle_offsets(edges, [0.0, 0.5e-9], t, np.full(t.size, 0.45), curve)
+    with pytest.raises(ValueError):
+        stepmodel.cycle_offsets(edges, [0.0, 4e-9], t, np.full(t.size, 0.6), curve)
