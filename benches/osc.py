@@ -156,8 +156,8 @@ Vctrl vctrl 0 {control}
 * LOADS
 {loads(present)}
 
-* The tank is started off balance so that the run does not wait on noise.
-.ic v(tp)={0.6 * vref * 2:.3f} v(tn)={0.3 * vref * 2:.3f}
+* TANK START
+{osc.tank_start(vref)}
 
 .save v(tp) v(tn) v(vctrl) v(vreg_vco) i(vsense)
 .tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}

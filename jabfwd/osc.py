@@ -1,6 +1,12 @@
+import math
+import re
+
 import numpy as np
 
 from jabfwd import measure
+
+TANK_COMMON = 0.88              # tp and tn over vref at the enabled core's unforced operating point
+TANK_SPLIT = 10e-3              # tp above tn at the start
 
 
 # INPUT CHECKS
@@ -194,3 +200,24 @@ def amplitude_at(t, vdiff, at, window=1e-9):
     if np.count_nonzero(inside) < 10:
         raise ValueError(f"fewer than ten points between {at - window} and {at} s")
     return 0.5 * float(np.ptp(vdiff[inside]))
+
+
+# TANK START
+
+def tank_start(vref, prefix=""):
+    """The .ic line that starts the tank a little off balance about its own operating point.
+
+    The coil shorts tp and tn at DC, so the split drives split / 2.51 ohm through it (4 mA, about 4 fJ
+    against the 0.12 pJ of the running tank) and the start rings up from about a fifth of the running
+    swing. The operating point follows vreg, so it is taken from vref (0.84 to 0.92 vref over tt, slow
+    and fast, 0.77 to 0.96 at the supply and temperature crossings).
+    """
+    if isinstance(vref, bool) or not isinstance(vref, (int, float)) or not math.isfinite(vref):
+        raise ValueError(f"vref {vref!r} is not a number")
+    if not 0.3 <= vref <= 0.7:
+        raise ValueError(f"vref {vref} V is outside 0.3 to 0.7 V")
+    if not isinstance(prefix, str) or not re.fullmatch(r"([A-Za-z0-9_]+\.)*", prefix):
+        raise ValueError(f"prefix {prefix!r} is not an instance path such as 'xtop.'")
+    common = TANK_COMMON * vref
+    high, low = common + TANK_SPLIT / 2, common - TANK_SPLIT / 2
+    return f".ic v({prefix}tp)={high:.4f} v({prefix}tn)={low:.4f}"

@@ -261,3 +261,35 @@ def test_amplitude_of_a_garbled_wave_raises():
     vdiff[-5] = np.inf
     with pytest.raises(ValueError):
         osc.amplitude_at(t, vdiff, 9e-9)
+
+
+# TANK START
+
+def test_tank_start_splits_the_tank_about_its_operating_point():
+    assert osc.tank_start(0.5) == ".ic v(tp)=0.4450 v(tn)=0.4350"
+
+
+def test_tank_start_follows_vref_and_names_the_instance():
+    low = osc.tank_start(0.49, "xtop.")
+    high = osc.tank_start(0.51, "xtop.")
+    assert low == ".ic v(xtop.tp)=0.4362 v(xtop.tn)=0.4262"
+    assert high == ".ic v(xtop.tp)=0.4538 v(xtop.tn)=0.4438"
+
+
+def test_tank_start_forces_little_current_through_the_coil():
+    values = [float(part.split("=")[1]) for part in osc.tank_start(0.5, "x0.").split()[1:]]
+    split = values[0] - values[1]
+    assert 5e-3 <= split <= 30e-3
+    assert split / 2.51 < 0.015
+
+
+@pytest.mark.parametrize("vref", [0.0, -0.5, 1.0, float("nan"), "0.5", None, True])
+def test_tank_start_refuses_a_bad_vref(vref):
+    with pytest.raises(ValueError):
+        osc.tank_start(vref)
+
+
+@pytest.mark.parametrize("prefix", ["xtop", "xtop. ", ".", "x top.", None])
+def test_tank_start_refuses_a_bad_prefix(prefix):
+    with pytest.raises(ValueError):
+        osc.tank_start(0.5, prefix)
