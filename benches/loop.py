@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jabfwd import filterfit, lock, loopfilter, measure, spicetext  # noqa: E402
+from jabfwd import filterfit, lock, loopfilter, measure, osc, spicetext  # noqa: E402
 from jabfwd import model as fitmodel  # noqa: E402
 from jabfwd.bench import failures  # noqa: E402
 
@@ -124,15 +124,16 @@ def band_ties(band):
 
 def start_kick(vdd, vref, behavioural):
     """Tank and CML dividers off balance, because a run without noise can hold a symmetric latch at its
-    balance point."""
-    nodes = []
+    balance point. The tank starts as every oscillator deck starts it."""
+    lines, nodes = [], []
     if "vco" not in behavioural:
-        nodes.append(f"v(xtop.tp)={0.55 * float(vref) * 2:.3f}")
+        lines.append(osc.tank_start(float(vref), "xtop."))
     if "divchain" not in behavioural:
         for stage, (plus, minus) in (("xdiv1", ("d1p", "d1n")), ("xdiv2", ("d2p", "d2n"))):
             for high, low in ((plus, minus), (f"{stage}.mp", f"{stage}.mn")):
                 nodes += [f"v(xtop.xchain.{high})={vdd - 0.1:.3f}", f"v(xtop.xchain.{low})={vdd - 0.4:.3f}"]
-    return ".ic " + " ".join(nodes) if nodes else ""
+        lines.append(".ic " + " ".join(nodes))
+    return "\n".join(lines)
 
 
 def pwl_clock(edges, period, vhigh, stop):
@@ -301,10 +302,10 @@ xlf vctrl 0 vmid preset lf""")
 def oscillator_run(header, netlist, folder, vdd, vref, band, points, stop, name, saves=()):
     """The osc bench's circuit and loads on one band with vctrl on a PWL of (time, volts) points; its wave
     (vdiff and the saved vectors) and CPU seconds."""
-    import osc
+    import osc as oscillator_bench
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cells, present = osc.compose(netlist, folder)
+    cells, present = oscillator_bench.compose(netlist, folder)
     control = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
     bits = "\n".join(f"Vb{bit} b{bit}src 0 {vdd * (band >> bit & 1):g}\nxbuf_b{bit} b{bit} b{bit}src vdd 0 sg13g2_buf_2"
                      for bit in range(4))
@@ -329,9 +330,9 @@ xcoil tp tn 0 coil
 Vctrl vctrl 0 PWL({control})
 
 * LOADS
-{osc.loads(present)}
+{oscillator_bench.loads(present)}
 
-.ic v(tp)={1.2 * vref:.3f} v(tn)={0.6 * vref:.3f}
+{osc.tank_start(float(vref))}
 .save v(tp) v(tn) {" ".join(saves)}
 {'.options klu' if SOLVER == 'klu' else ''}
 .tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}

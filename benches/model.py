@@ -338,7 +338,7 @@ Cdrvn outn 0 250f
 * the detector's and fb4 divider's inputs as one kit inverter, and the top level's wire estimate
 xfb_load fbb fb vregd 0 sg13g2_inv_2
 Cw_fb fb 0 8f
-{tank_start(vref)}
+{osc.tank_start(vref)}
 .save {' '.join(probes)}
 .tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
 .control
@@ -359,11 +359,6 @@ wrdata {data.name} {' '.join(probes)}
         values = wave[f"v({node})"][late]
         signals.append(values - 0.5 * (values.min() + values.max()))
     return lock.chain_delay(t, signals)
-
-
-def tank_start(vref):
-    """The tank's start: tp and tn apart, as the osc bench starts it."""
-    return f".ic v(tp)={1.2 * vref:.3f} v(tn)={0.6 * vref:.3f}"
 
 
 # MODEL DECK
@@ -747,8 +742,7 @@ def oscillator_ripple(env, folder, cells, band, vctrl):
 .include {env['header']}
 .include {cells}
 {oscillator_lines(env, band, vctrl).replace(f"Vdd vdd 0 {env['vdd']}", ripple_source(env['vdd'], RIPPLE_START))}
-* The tank is started off balance so that the run does not wait on noise.
-.ic v(tp)={1.2 * float(env['vref']):.3f} v(tn)={0.6 * float(env['vref']):.3f}
+{osc.tank_start(float(env['vref']))}
 .save v(tp) v(tn) v(outp) v(outn) v(q2p) v(q2n) v(vreg)
 {ripple_control("ripple_osc.txt", vectors, stop)}""")
     wave = {key.lower(): value for key, value in measure.read_wrdata(folder / "ripple_osc.txt").items()}
@@ -906,7 +900,7 @@ def kick_run(env, folder, cells, band, vctrl):
 .include {cells}
 {oscillator_lines(env, band, vctrl)}
 Ikick 0 tp PWL({' '.join(f'{t:.6e} {v:.6g}' for t, v in points)})
-.ic v(tp)={1.2 * float(env['vref']):.3f} v(tn)={0.6 * float(env['vref']):.3f}
+{osc.tank_start(float(env['vref']))}
 .save v(tp) v(tn)
 .tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
 .control
