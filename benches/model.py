@@ -1155,10 +1155,8 @@ def fit(env, folder, target=DIVIDE * FREF_LOOP):
     """
     vdd = float(env["vdd"])
     Path(folder).mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        charge_job = pool.submit(net_charge_table, env, folder / "charge")
-        curves = oscillator(env, folder)
-        phases, charges, at = charge_job.result()
+    curves, (phases, charges, at) = side_by_side(lambda: oscillator(env, folder),
+                                                 lambda: net_charge_table(env, folder / "charge"))
     kvco_low, kvco_high = model.kvco_window(list(curves.values()))
     cells = cells_file(env["netlist"], folder, "model", ["sg13g2_inv_2"])
     levels, iup, idn = pump(env, folder, cells)
@@ -1176,10 +1174,9 @@ def fit(env, folder, target=DIVIDE * FREF_LOOP):
         [entry] = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc", vdd, float(env["vref"]),
                                          (band,), name=f"band{band}")
         curves[band] = (entry["vctrl"], entry["freq"])
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        chain_job = pool.submit(divider_delay, env, folder, band, vlock)
-        held_levels, held, correction = settled_oscillator(env, folder, coefficients, band, vlock)
-        chain = chain_job.result()
+    (held_levels, held, correction), chain = side_by_side(
+        lambda: settled_oscillator(env, folder, coefficients, band, vlock),
+        lambda: divider_delay(env, folder, band, vlock))
     fitted = dict(coefficients=coefficients, correction=correction, band=band, vlock=vlock)
     for _ in range(4):
         gain = (model_frequency(fitted, band, vlock + 1e-3) - model_frequency(fitted, band, vlock - 1e-3)) / 2e-3
@@ -1219,6 +1216,15 @@ def fit(env, folder, target=DIVIDE * FREF_LOOP):
                 phases=phases, charges=charges, gain_lock=gain_lock, r=r, c1=c1, c2=c2, load=load, chain=chain,
                 vlock=vlock, drift_band=nearest_vmid(coefficients, DIVIDE * FREF_START), parameters=parameters,
                 held=(held_levels, held))
+
+
+def side_by_side(first, second):
+    """Two chains of runs at once, or one after the other with JABFWD_MODEL_JOBS=1."""
+    if workers() == 1:
+        return first(), second()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        job = pool.submit(second)
+        return first(), job.result()
 
 
 def main():

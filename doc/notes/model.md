@@ -8,13 +8,17 @@ deterministic and random jitter on the blocks and carries them through the fitte
 deterministic and random jitter"). `make noise` runs the fit with those parts alone, and `make drift` the fit with
 the temperature law and the ramp.
 
+The loop bench fits the same model at its corner through the same function (fit in benches/model.py) and runs it
+from the transistor step run's own start, so the model compared with the transistors is the one that makes the
+model rows.
+
 ## Model
 
 | block | model | file |
 |---|---|---|
 | vco and feedback divider | Verilog-A phase-domain oscillator at f / 32, compiled with OpenVAF | model/fbosc.va |
 | pfd | two XSPICE d_dff cleared by a d_and, stated delays | model/jabfwd_model.spice |
-| cp | B source with the measured up and down currents as tables in vctrl, gated by en | model/jabfwd_model.spice |
+| pfd and cp as one | netchargepump, the detector and pump's net charge per cycle against phase error from the pfdcp deck at the corner, scaled in vctrl by the pump's current table and gated by en | model/jabfwd_model.spice |
 | lf | the lf cell itself (kit rppd, cap_cmim and its preset switch) and one more cap_cmim for the vctrl load | model/jabfwd_model.spice |
 | div4 (clk and fb4) | two XSPICE d_dff with reset | model/jabfwd_model.spice |
 | wincmp | two smooth B-source thresholds at the plan's 0.22/0.88 V and 0.39/0.65 V, scaled by 2 × vref | benches/model.py |
@@ -28,7 +32,9 @@ The tank obeys 1/f² ∝ L (C_fixed + C_var(vctrl) + C_bank(B)), so the fit is m
 
 Each capacitor bit b_k adds its own weight, because the bank is binary but its switches are not exactly so. The
 cross terms let the varactor's share change with the band. Kvco then rises about as f³ across the bands, as the
-plan expects. Temperature enters as a factor 1 + tc1 (T − tref) + tc2 (T − tref)², where T is the voltage of
+plan expects. The law is fitted to the osc bench's sweep, whose two ramps still read a few MHz off a held
+oscillator, so one more factor 1 + k0 + k1 (vctrl − vk) carries it onto the frequencies of the lock band held at six
+levels about its lock voltage vk (settled_k0_pct, settled_k1_pct_v). Temperature enters as a factor 1 + tc1 (T − tref) + tc2 (T − tref)², where T is the voltage of
 the node temp in °C, so a run can ramp it. vctrl is held to the fitted 0.18-0.92 V.
 
 The oscillator integrates a quadrature pair at ω = 2π f / 32:
@@ -49,8 +55,13 @@ follows the detector and the pump, about 200 steps a reference cycle, instead of
 | dac_bridge of up and dn (0 to 1) | 20 ps edges |
 | div4 flip-flops | 20 ps, outputs 10 ps |
 
-The pump current is I = en (up · I_up(vctrl) − dn · I_dn(vctrl)). The tables hold the currents measured at seven
-levels (0.05 to 1.1 V) and fall to zero at 0 V and at vdd. The filter is the lf cell from the corner's netlist,
+The pump delivers the net charge that the transistor detector and pump give per cycle, Q(e), measured on the
+pfdcp bench's deck at the corner at 13 errors from -100 to 100 ps with out held at 0.55 V. A node integrates up − dn
+during each pair of pulses, so it holds the error reached so far, and the pump gives dQ/de there, which adds up to
+Q(e) − Q(0) over the pulse. Q(0), the kick at zero error, is a steady current q0 · fref. Both are scaled by the
+pump's mean current at vctrl over its current at 0.55 V, from the current table measured at seven levels (0.05 to
+1.1 V), which falls to zero at 0 V and at vdd. The model's gain near lock is therefore the detector and pump's own
+(gain_lock_ua), not the mean of the current table (icp_ua). The filter is the lf cell from the corner's netlist,
 with a square cap_cmim added on vctrl for the vco, wincmp and cp load. Its side is set from the fitted C1's
 density. vmid is a 100 Ω source: an ideal source stalls the time step when the NMOS preset switch closes.
 
@@ -63,13 +74,17 @@ bounds the step to 1 ps.
 |---|---|---|
 | kvco_min_mhz_v, kvco_max_mhz_v, tuning law | benches/osc.py's sweep of bands 0, 6, 7, 8, 9, 10 and 15 at the corner | slopes between grid points over 0.22-0.88 V; the tank law (these bands separate each bit weight) |
 | tc1, tc2 | the same sweep of one band at the other two of -40, 27 and 125 °C | frequency ratio at the band's 27 °C lock voltage for 240 MHz |
-| icp_ua, pump tables | bias and cp, DC operating points with out held at seven levels, up on, then dn on | Icp = mean of up and down over 0.22-0.88 V |
+| gain_lock_ua, gain_large_ua, kick_fc, the net charge table | the pfdcp deck at 13 phase errors, out held at 0.55 V | slope of Q(e) within ±10 ps and from 50 to 100 ps, Q(0) |
+| icp_ua, pump shape | bias and cp, DC operating points with out held at seven levels, up on, then dn on | mean of up and down, over its value at 0.55 V |
+| settled_k0_pct, settled_k1_pct_v, held_NNNmv_ghz | the osc bench's circuit on the lock band, vctrl held at six levels from 60 mV below to 40 mV above the fitted lock voltage | held over fitted frequency as a line in vctrl |
+| chain_delay_ps | bias, both regulators, the oscillator on the lock band at its lock voltage and the transistor divider chain to fb | stage by stage, from the tank's edge to fb |
 | r_kohm, c1_pf, c2_cell_pf | AC of the lf cell alone, 1 kHz to 1 GHz | jabfwd/filterfit.py |
 | vctrl_load_min_ff, vctrl_load_max_ff | AC of vctrl with bias, ldo, vco (band 8) with its coil, wincmp and cp (enabled, switches off) at 0.22, 0.52 and 0.88 V | Im(Y)/ω at 1 MHz |
 
-c2_pf is the cell's C2 plus the largest load. fc_mhz is the crossover at the geometric mean of kvco_min and
-kvco_max. pm_low_kvco_deg and pm_high_kvco_deg are the margins at the two ends of that range, with the
-half-period delay at 240 MHz, and pm_deg is the lesser.
+c2_pf is the cell's C2 plus the largest load. fc_mhz is the crossover with the near-lock gain (gain_lock_ua) at
+the geometric mean of kvco_min and kvco_max. pm_low_kvco_deg and pm_high_kvco_deg are the margins at the two ends
+of that range, with the half-period delay at 240 MHz and the divider chain's delay, and pm_deg is the lesser. The
+random jitter's transfers take the near-lock gain as well.
 
 The phase step starts the model at the lock voltage of the band nearest vmid for 250 MHz (8 GHz), runs 120
 reference cycles, then advances ref by 50 ps and runs 150 more. The error of each cycle (fb minus ref) is written to
@@ -81,8 +96,14 @@ the step, if the step does not show as fb lagging, or if the error never settles
 The cold start runs from reset release at 200 ns to the lock flag at 240 MHz, band search included, with link_idle
 high. The ramp run locks at 27 °C and, from 22 µs, ramps the temp node 27 → 125 °C in 5 µs, to -40 °C in 8 µs
 and back to 27 °C in 4 µs. The loop's time constant is about 100 ns, so the ramp is slow for the loop, and the
-logic's lock windows (about 0.6 µs) see each temperature for several windows. drift_vmin_v and drift_vmax_v are read on the C1 node, because vctrl carries the
-adc_bridge's time-step ripple, which is not the circuit's. At the typical corner one run gives both.
+logic's lock windows (about 0.6 µs) see each temperature for several windows. drift_vmin_v and drift_vmax_v are
+read on vctrl at the run's own time points, because the pump's pulses carry vctrl a few mV beyond the C1 node (about
+5 mV at fast in the 125 to -40 °C leg), and that is what the window comparators see. At the typical corner one run
+gives both.
+
+The reference spur is taken at the lock voltage of the drift band and at the tracking window's two ends (0.22 and
+0.88 × 2 vref), where the pump's kick is largest, and spur_dbc is the largest of the three (spur_lock_dbc,
+spur_low_dbc and spur_high_dbc beside it).
 
 ## Not modelled yet
 
@@ -90,8 +111,9 @@ adc_bridge's time-step ripple, which is not the circuit's. At the typical corner
   carried through the loop's fitted transfers instead.
 - The window comparators' measured thresholds and hysteresis; the plan's thresholds are used.
 - The oscillator's dynamic gain (vctrl modulated from 1 to 25 MHz through the bias network); the fit is static.
-- The detector's and dividers' measured delays and minimum pulse; the delays above are stated, not fitted.
-- The pump's start after cp_en rises and its charge kick; the table is static.
+- The divider chain's delay in the deck; it is counted in pm_deg only. The detector's own delays are inside the
+  net charge table, while the model's flip-flops keep their stated delays.
+- The pump's start after cp_en rises; the net charge table is taken in steady operation.
 - The startup of the ldo and oscillator; vco_en and ldo_en are not used, and the oscillator runs from the start.
 - Temperature in the filter's devices, which stay at the corner's temperature during the ramp.
 
