@@ -385,14 +385,14 @@ def oscillator_line(fitted, reference, temperature_coefficients=(0.0, 0.0)):
     """The fitted law with its settled correction about the lock voltage."""
     k0, k1 = fitted["correction"]
     return (oscillator_model(fitted["coefficients"], reference, temperature_coefficients)
-            + f" k0={k0:.6e} k1={k1:.6e} vk={fitted['vlock']:.5f}")
+            + f" k0={k0:.6e} k1={k1:.6e} vk={fitted['vk']:.5f}")
 
 
 def model_frequency(fitted, band, vctrl):
     """The model oscillator's frequency in Hz at the corner temperature."""
     k0, k1 = fitted["correction"]
     volts = np.clip(vctrl, 0.18, 0.92)
-    return model.tuning(fitted["coefficients"], band, volts) * (1 + k0 + k1 * (volts - fitted["vlock"]))
+    return model.tuning(fitted["coefficients"], band, volts) * (1 + k0 + k1 * (volts - fitted["vk"]))
 
 
 def filter_parameters(area, c1, load):
@@ -1177,7 +1177,7 @@ def fit(env, folder, target=DIVIDE * FREF_LOOP):
     (held_levels, held, correction), chain = side_by_side(
         lambda: settled_oscillator(env, folder, coefficients, band, vlock),
         lambda: divider_delay(env, folder, band, vlock))
-    fitted = dict(coefficients=coefficients, correction=correction, band=band, vlock=vlock)
+    fitted = dict(coefficients=coefficients, correction=correction, band=band, vk=vlock)
     for _ in range(4):
         gain = (model_frequency(fitted, band, vlock + 1e-3) - model_frequency(fitted, band, vlock - 1e-3)) / 2e-3
         vlock = float(vlock + (target - model_frequency(fitted, band, vlock)) / gain)

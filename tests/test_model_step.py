@@ -198,3 +198,21 @@ def test_cycle_offsets_refuse_a_short_span_or_a_vctrl_off_the_curve():
         stepmodel.cycle_offsets(edges, [0.0, 0.5e-9], t, np.full(t.size, 0.45), curve)
     with pytest.raises(ValueError):
         stepmodel.cycle_offsets(edges, [0.0, 4e-9], t, np.full(t.size, 0.6), curve)
+
+
+# MODEL OSCILLATOR
+
+def test_model_frequency_and_line_carry_the_settled_correction():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import model as model_bench
+    coefficients = np.zeros(12)
+    coefficients[0] = 1.0
+    fitted = dict(coefficients=coefficients, correction=(0.001, 0.01), vk=0.5)
+    assert model_bench.model_frequency(fitted, 8, 0.6) == pytest.approx(8e9 * 1.002, rel=1e-12)
+    assert model_bench.model_frequency(fitted, 8, 0.4) == pytest.approx(8e9 * 1.000, rel=1e-12)
+    # held flat outside the fitted range, as fbosc holds it
+    assert model_bench.model_frequency(fitted, 8, 1.1) == pytest.approx(8e9 * (1.001 + 0.01 * 0.42), rel=1e-12)
+    line = model_bench.oscillator_line(fitted, 27.0)
+    assert "k0=1.000000e-03" in line and "k1=1.000000e-02" in line and "vk=0.50000" in line

@@ -9,18 +9,23 @@ whole deck.
 
 | run | blocks | length | figures |
 |---|---|---|---|
-| tuning | the osc bench's deck, bands 8 and 9 and then the band they point to with its neighbours | | preset_band, swept_lock_vctrl_v, tuning_cpu_s |
-| held | the osc bench's circuit on the chosen band, vctrl held at nine grid points about the swept lock voltage | 12 ns, then 4 ns a point | held_NNNmv_ghz, held_shift_mhz, lock_vctrl_v, kvco_mhz_v, kvco_low_mhz_v, kvco_high_mhz_v |
-| filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
-| step | every block on transistors | 30 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 30, chain_delay_ps, step_cpu_s |
-| model | the behavioural loop of model/step_model.spice from the step run's start, with the pump's net charge from the pfdcp deck at the corner | 30 reference cycles | step_error_pct, step_error_table_pct, model_gain_lock_ua, model_kick_fc, model_cpu_s |
+| model fit | the model bench's fit at the corner (model notes): the osc bench's sweep of seven bands, the pfdcp deck at 13 errors, the pump's current table, the lf cell and the vctrl load, the lock band held at six levels about its lock voltage, and the divider chain | | the model bench's fit figures, preset_band, swept_lock_vctrl_v, held_shift_mhz, model_vlock_v, tuning_cpu_s |
+| filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, gain_lock_ua, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
+| step | every block on transistors | 30 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 30, chain_delay_ps, held_offset_mhz, step_cpu_s |
+| model | the model bench's own deck at the corner, from the step run's vctrl, C1 node and first error | 30 reference cycles | step_error_pct, model_start_vctrl_v, model_start_vc1_v, model_cpu_s |
 | settle | vco and divchain behavioural, fitted at the corner, every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, settle_cpu_s |
 | dynamic (design runs, `--runs dynamic`) | the osc bench's circuit on the preset band, vctrl stepped 20 mV up and back down about the lock voltage | 12 ns, then 60 ns a level | dynamic_up_NNns and dynamic_down_NNns (the share of the settled step reached in each 2 ns span), dynamic_*_step_mhz, dynamic_*_ivctrl_ua, dynamic_*_vgK_mv |
 | whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run, the model compared with its first 30 cycles |
 
-- The margins are those of the linear loop with R and C fitted at the corner, Icp at 200 uA and the half-period
-  sampling delay. fc_mhz is taken at the geometric mean of the band's Kvco over the tracking window, pm_low_deg
-  and pm_high_deg at its two ends, and fc_lock_mhz and pm_lock_deg at the lock voltage.
+- The margins are those of the linear loop with R and C fitted at the corner, the detector and pump's net-charge
+  gain within ±10 ps of lock (gain_lock_ua, from the model's fit), the half-period sampling delay and the divider
+  chain's delay. fc_mhz is taken at the geometric mean of the band's Kvco over the tracking window, pm_low_deg and
+  pm_high_deg at its two ends, and fc_lock_mhz and pm_lock_deg at the lock voltage.
+- The slow corner runs at 240 MHz, the low end of the reference range, and tt and fast at 250 MHz (fref_mhz);
+  `--fref` sets another.
+- held_offset_mhz is the largest offset, over the step run's reference cycles, of the transistor oscillator's
+  frequency from the held curve at the cycle's mean vctrl (held_offset.txt of the run, held_offset_N_mhz for the
+  first ten cycles). The project's row bounds it at 1 MHz.
 - linear_gap_pct is the largest gap between the settling run's phase error and the linear loop's response in
   reference cycles to the same first error, taken about the run's static error, as a share of the step.
   fitted_delay_ns is the extra pump delay that brings the linear loop nearest the run.
@@ -30,19 +35,28 @@ whole deck.
   share of the first error. Both start from that error, so no static error is taken off either. In a full run
   settle_model_error_pct gives the same model against the first 30 cycles of the settling run.
 - The step and settling runs go side by side as two ngspice processes once the step run's probes have given the
-  chain's delay, and the pump's fits for the model (the 13 pfdcp decks and the current table) run beside them. step_cpu_s and settle_cpu_s are the CPU seconds of each run's own processes, probes included.
+  chain's delay. step_cpu_s and settle_cpu_s are the CPU seconds of each run's own processes, probes included,
+  and run_cpu_FOLDER_DECK_s those of each run of the model's fit and comparison.
+
+The whole top's operating point is found with the dividers held in reset and the CML latches set by nodesets, in
+the loaded vctrl node's AC run and in the operating bench (benches/operating.py), which runs it in each of the 16
+bands (op_bands). The loaded-node AC run of the loop bench at slow and 240 MHz had stopped on an operating point
+that did not converge, with the dividers out of reset and the latches free.
 
 ## Start point
 
 Every run starts from its operating point with vctrl and the lf cell's C1 node (xtop.xlf.vc1) set by .ic to the
-lock voltage of the chosen band, preset low and cp_en high. The dividers are held in reset for the first 12 ns
+lock voltage of the chosen band, preset low and cp_en high. The tank starts as every oscillator deck starts it
+(osc.tank_start, tp and tn 10 mV apart about their unforced operating point), where the loop deck used to force tp
+alone 0.1 V above it. The dividers are held in reset for the first 12 ns
 while the tank grows and its varactor gates settle. The only disturbance is then the phase of the first ref edge
 against the first fb edge.
 
-- The lock voltage comes from held frequencies. The held run steps vctrl up through nine grid points of the swept
-  curve (six below the swept lock voltage, two above), starting 12 ns after the tank, and takes the frequency over
-  the last 1.5 ns of each 4 ns hold; a step of vctrl makes 95 % of its move in 4 ns (vco notes). The curve used
-  from then on has the held frequencies at those points and the swept shape beyond them.
+- The lock voltage comes from held frequencies. The model's fit holds vctrl at six levels from 60 mV below to 40 mV
+  above the fitted lock voltage, starting 12 ns after the tank, and takes the frequency over the last 1.5 ns of
+  each 4 ns hold; a step of vctrl makes 95 % of its move in 4 ns (vco notes). The curve used from then on has the
+  held frequencies at those levels and the swept shape beyond them, and the model's oscillator is corrected onto
+  the same held frequencies.
 - The held curve is not yet the loop's own. Without the top level's wire estimates on tp and tn (12 fF each) in
   the osc deck, the transistor oscillator in the step run ran 16 to 18 MHz below the held curve at the same
   vctrl over all 30 cycles (step run at tt on 396ca82, frequency over each reference cycle against the held curve
@@ -127,21 +141,37 @@ out moving during the overlap.
 
 ## Model of the step
 
-The model deck runs the loop on the behavioural blocks from the step run's own start: vctrl and the C1 node at
-their values at the first ref edge, and ref placed for the same first error. model/step_model.spice holds the
-divided oscillator and the net-charge pump, and model/jabfwd_model.spice the detector and the filter.
+The deck compared with the step run is the model bench's own deck (step_deck in benches/model.py), fitted at the
+corner by the same function that makes the model rows: the Verilog-A oscillator on the fitted tank law corrected to
+the held frequencies, the detector and pump's net charge from the pfdcp deck at the corner, the lf cell with a
+cap_cmim for the vctrl load, and the XSPICE detector (model notes). It starts from the step run's vctrl and C1 node
+at the first ref edge. A probe of the model with ref held low gives its first fb edge, and ref is placed from it
+for the step run's first error, so both start within the model's 1 ps step. The model runs at 1 ps steps and costs
+seconds.
 
-| block | model |
-|---|---|
-| vco and divchain | quadrature pair at f / 32 on the held curve of the chosen band, fb rising as x crosses zero |
-| pfd | pfdmodel, two XSPICE flip-flops with the stated delays |
-| cp | either the model bench's current table (pumpmodel) or netchargepump, which delivers the transistor detector and pump's net charge per cycle Q(e) from the pfdcp deck at the corner (13 errors from -100 to 100 ps) |
-| lf | the lf cell with a cap_cmim for the rest of the loaded vctrl node (C2 less the cell's own) |
+### Budget of the agreement
 
-netchargepump integrates up - dn over each pair of pulses and gives dQ/de at the error reached so far, so the
-charge of a cycle is Q(e) - Q(0). Q(0), the kick at zero error, is its mean current. At tt its slope within
-10 ps of lock is 616 uA, where the current table gives about 200 uA. The model runs at 1 ps steps and costs
-seconds. Running the 13 pfdcp decks costs about 6 minutes of CPU, in the step run's thread after the step.
+model_agreement allows 20 % of the step between model and transistors over 30 cycles. The linear loop with the tt
+values (616 uA, 372 MHz/V, 13.0 kOhm, 7.68 pF, 0.84 pF, a 60 ps step) gives the share that each known difference
+takes:
+
+| difference | size | share of the step |
+|---|---|---|
+| oscillator's offset from the held curve | 1 MHz (the held_offset row) | 2.9 % (3.8 % at 400 uA) |
+| pump's net charge against the transistors' in the loop | 10 % of its gain | 6.2 % |
+| divider chain's delay, not in the model deck | 0.7 ns | 2.7 % |
+| oscillator's gain between the held levels | 5 % | 3.2 % |
+| the model's 1 ps time step at the first edge | 1 ps | 1.7 % |
+| sum | | 16.7 % |
+
+The differences add at worst, so the sum leaves about 3 % for what the model leaves out (the oscillator's dynamic
+gain, the pump's own memory of the last pulse).
+
+### Earlier attempts
+
+The attempts below compared the step run with a second model (model/step_model.spice, a quadrature pair on the
+held curve with the net-charge pump or the current table), not with the model that makes the rows. That model is
+gone.
 
 The tt run of 0e9d307 with the sparse solver (`JABFWD_LOOP="--solver sparse" signoff sim signoff/jabfwd.toml loop
 --corner tt`, step_model.txt of the run) gives, in ps:
