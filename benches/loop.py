@@ -597,7 +597,7 @@ def main():
         curve = (grid, target + kvco * (grid - vlock))
     else:
         model_env = {"header": header, "netlist": netlist, "vdd": env["vdd"], "vref": env["vref"], "temp": env["temp"]}
-        fitted = model_bench.fit(model_env, folder / "model", target)
+        fitted = model_bench.fit(model_env, folder / "model", target, "model_")
         band = fitted["band"]
         levels, held = fitted["held"]
         curve, vlock = held_curve(fitted["curves"][band], levels, held, target)

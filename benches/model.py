@@ -1147,11 +1147,11 @@ def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, k
     })
 
 
-def fit(env, folder, target=DIVIDE * FREF_LOOP):
+def fit(env, folder, target=DIVIDE * FREF_LOOP, prefix=""):
     """The blocks measured at the corner and the model fitted to them, with the figures that describe it.
 
     The band nearest vmid for target is the one held about its lock voltage, and swept as well if the sweep
-    left it out.
+    left it out. prefix goes before each printed figure's name.
     """
     vdd = float(env["vdd"])
     Path(folder).mkdir(parents=True, exist_ok=True)
@@ -1205,9 +1205,9 @@ def fit(env, folder, target=DIVIDE * FREF_LOOP):
         "settled_band": band,
         "settled_k0_pct": 100 * correction[0],
         "settled_k1_pct_v": 100 * correction[1],
-    })
+    }, prefix)
     for level, frequency in zip(held_levels, held):
-        print_figures({f"held_{round(level * 1000)}mv_ghz": frequency / 1e9})
+        print_figures({f"held_{round(level * 1000)}mv_ghz": frequency / 1e9}, prefix)
 
     parameters = {"cells": cells,
                   "pump": model.net_charge_parameters(phases, charges, levels, iup, idn, vdd, at),
@@ -1254,10 +1254,11 @@ def print_run_cpu():
         print(f"run_cpu_{label}_s = {seconds:.1f}")
 
 
-def print_figures(figures):
+def print_figures(figures, prefix=""):
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not a number")
+        name = prefix + name
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
