@@ -715,6 +715,7 @@ def main():
     print(f"settle_cpu_s = {settle['cpu']:.1f}")
     if comparison:
         report_comparison(comparison)
+        report_offset(settle, curve, folder)
     elif "step" in results:
         # The same model against the settling run, whose oscillator and dividers are the model's own kind
         again = compare(settle, options.step_cycles, **model, name="settle")
