@@ -118,6 +118,38 @@ spur_low_dbc and spur_high_dbc beside it).
 - Temperature in the filter's devices, which stay at the corner's temperature during the ramp.
 
 ## Results
+
+### One model, at the near-lock gain
+
+The model bench's fit and step parts at tt on commit 9e5167f with osc.tank_start (`JABFWD_MODEL_JOBS=1
+JABFWD_MODEL=step signoff sim signoff/jabfwd.toml model --corner tt`, build/m1) measured the cells of this branch,
+which still have the detector, pump and filter of CI's run F:
+
+| figure | tt |
+|---|---|
+| gain_lock_ua, gain_large_ua, icp_ua | 615.9, 263.6, 206.7 |
+| kick_fc | -0.74 |
+| chain_delay_ps | 625.6 |
+| kvco_min_mhz_v, kvco_max_mhz_v | 338.3, 580.8 |
+| r_kohm, c1_pf, c2_pf | 13.02, 7.68, 0.958 |
+| fc_mhz | 12.11 |
+| pm_deg (pm_low_kvco_deg, pm_high_kvco_deg) | 24.2 (36.4, 24.2) |
+| settled_band, settled_k0_pct, settled_k1_pct_v | 7, 0.212, 1.00 |
+| step_vlock_v, step_offset_ps, step_settle_ns | 0.535, 1.44, 202.0 |
+| lock_us, lock_band | 16.68, 0 |
+| cpu_s | 1872 |
+
+The model now has the loop's gain in lock, 616 uA where the current table gave 207 uA, so the crossover moves from
+5.19 to 12.1 MHz and the margin falls from 47.0 to 24.2°, with the chain's 626 ps taking 2.7° of it at the high
+end. This is the fault the review found in loop_bandwidth and phase_margin (the filter was designed for the
+current table), and these two rows fail until the detector and pump are linear through lock and the filter is
+centred on the near-lock gain. The held frequencies of band 7 stand 17 MHz (0.21 %) above the tank law fitted to
+the osc bench's two-way ramps, so the model's lock voltage moves from 0.565 to 0.535 V with the correction. The
+cold start at 240 MHz searched bands 8, 4, 2, 1 and 0 and locked in band 0 at 0.475 V, which the fitted law
+places at 7.68 GHz.
+
+### Before the corners
+
 The runs below were made with `signoff sim signoff/jabfwd.toml model --corner C --out build/model/C` on the
 schematic netlists of main at commit 3267498, so with the oscillator before its Kvco rework (R3), the pump
 before its vref reference and the lf cell of the first loop. They are the model of those blocks, not of the
