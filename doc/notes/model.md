@@ -121,9 +121,11 @@ spur_low_dbc and spur_high_dbc beside it).
 
 ### One model, at the near-lock gain
 
-The model bench's fit and step parts at tt on commit 9e5167f with osc.tank_start (`JABFWD_MODEL_JOBS=1
-JABFWD_MODEL=step signoff sim signoff/jabfwd.toml model --corner tt`, build/m1) measured the cells of this branch,
-which still have the detector, pump and filter of CI's run F:
+The model bench's fit and step parts at tt on commit 7f788e5 (`JABFWD_MODEL_JOBS=1 JABFWD_MODEL=step signoff sim
+signoff/jabfwd.toml model --corner tt`) measured cells that still have the detector, pump and filter of CI's run
+F. That run placed the settled correction about the corrected lock voltage rather than the one it was fitted
+about (mended in 7b3cab2), which moves the model's frequency by 0.03 % and none of the figures below beyond their
+last digit but the step's.
 
 | figure | tt |
 |---|---|
@@ -140,7 +142,7 @@ which still have the detector, pump and filter of CI's run F:
 | cpu_s | 1872 |
 
 The model now has the loop's gain in lock, 616 uA where the current table gave 207 uA, so the crossover moves from
-5.19 to 12.1 MHz and the margin falls from 47.0 to 24.2°, with the chain's 626 ps taking 2.7° of it at the high
+5.19 MHz (model bench alone at tt on 7f4bfb0) to 12.1 MHz and the margin falls from 47.0 to 24.2°, with the chain's 626 ps taking 2.7° of it at the high
 end. This is the fault the review found in loop_bandwidth and phase_margin (the filter was designed for the
 current table), and these two rows fail until the detector and pump are linear through lock and the filter is
 centred on the near-lock gain. The held frequencies of band 7 stand 17 MHz (0.21 %) above the tank law fitted to
