@@ -249,6 +249,11 @@ loop --corner fast`) then gave: locked, 9.68 ps of static error, the model withi
   (`JABFWD_LOOP="--runs step" signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast`) gives 32.000 and
   sign_ok 1 at every corner. The whole CI has not been run again since.
 
+- At slow and 240 MHz (band 2) the loaded vctrl node's AC run stopped on the whole top's operating point, which
+  did not converge under source stepping. The run held rst_n high, so the div4 flip-flops and the free CML latches
+  had no single state. The AC run and the operating bench now hold the dividers in reset and set the CML latches
+  by nodesets; the operating bench at slow on 9e5167f found the operating point in all 16 bands.
+
 ## Results
 
 The runs below start at the held lock voltage. The tt row is the full bench of 0e9d307 with the sparse solver,
