@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import shlex
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -28,8 +29,9 @@ T_RESET = 12e-9         # dividers released once the tank has grown and its vara
 T_PROBE = 6e-9          # probe run: ref edges this long after the reset, for the ref path delay
 LEAD = 60e-12           # ref leads fb by this much at the first edge
 SETTLE_CYCLES = 48
-STEP_CYCLES = 30        # the first ten for the sign and the count, all for the model and power
+STEP_CYCLES = 10        # for the sign, the count, the power and the model
 EARLY = 10              # first cycles of the step run, for the sign and the count
+COMPARED_CYCLES = 30    # of the settling or whole run, against the model
 WINDOW = 20             # last cycles judged for lock
 SPREAD = 5e-12          # phase error held within this of its mean
 OFFSET = 50e-12         # static phase offset allowed in lock
@@ -46,7 +48,8 @@ DYNAMIC_STEP = 20e-3    # dynamic run: vctrl steps up and down by this about the
 DYNAMIC_HOLD = 60e-9    # and holds each level this long
 DYNAMIC_SPAN = 2e-9     # frequency taken over spans of 16 oscillator cycles
 MODEL_STEP = 1e-12      # the model's adc bridges place an edge up to one step late
-STAND_IN_DELAY = 115e-12  # bridges, flip-flops and output inverters of the behavioural chain
+STAND_IN_DELAY = 70e-12   # output inverters of the behavioural chain at tt, into fb's wire
+SETTLE_STEP = 10e-12    # time step bound of the settling run, whose fastest node is fb
 
 KIT_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_2", "sg13g2_buf_2"]
 PROJECT = [ROOT / "spice/coil.spice", ROOT / "spice/divchain.spice", ROOT / "spice/jabfwd.spice"]
@@ -66,7 +69,7 @@ def environment():
 
 # NETLIST OF THE RUN
 
-def fitted_stand_ins(curve=None, load=None, chain_delay=None):
+def fitted_stand_ins(curve=None, load=None, chain_delay=None, target=None):
     """The behavioural vco and divchain with the corner's measured curve, load and delay."""
     blocks = spicetext.subcircuits((ROOT / "model/blocks.spice").read_text())
     if curve is not None:
@@ -76,16 +79,32 @@ def fitted_stand_ins(curve=None, load=None, chain_delay=None):
         if count != 1:
             raise ValueError("the behavioural vco has no line Bf to replace")
         blocks["vco"] = re.sub(r"cload=\S+", f"cload={max(load, 1e-16):.4e}", text)
+    settings = {}
     if chain_delay is not None:
-        extra = chain_delay - STAND_IN_DELAY
-        if extra < 1e-12:
+        settings["delay"] = chain_delay - STAND_IN_DELAY
+        if settings["delay"] < 1e-12:
             raise ValueError(f"the transistor chain's delay ({chain_delay * 1e12:.1f} ps) is below the stand-in's own")
-        text, count = re.subn(r"jb_chain d_buffer\(rise_delay=\S+ fall_delay=\S+",
-                              f"jb_chain d_buffer(rise_delay={extra:.4e} fall_delay={extra:.4e}", blocks["divchain"])
+    if target is not None:
+        settings["fcentre"] = target
+    for name, value in settings.items():
+        text, count = re.subn(rf"(?m)^(\.model jb_phase fbphase\(.*\b{name}=)\S+?(?=[ )])", rf"\g<1>{value:.6e}",
+                              blocks["divchain"])
         if count != 1:
-            raise ValueError("the behavioural divchain has no delay buffer to set")
+            raise ValueError(f"the behavioural divchain has no {name} to set")
         blocks["divchain"] = text
     return blocks
+
+
+def phase_model(folder):
+    """The stand-in chain's Verilog-A, compiled into the run folder, where model/blocks.spice loads it."""
+    if not shutil.which("openvaf"):
+        raise RunError("openvaf is not installed; the behavioural chain can't be compiled")
+    target = Path(folder) / "fbphase.osdi"
+    target.unlink(missing_ok=True)
+    done = subprocess.run(["openvaf", str(ROOT / "model/fbphase.va"), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise RunError(f"openvaf failed on model/fbphase.va: {done.stdout}{done.stderr}")
+    return target
 
 
 def compose(netlist, folder, behavioural, name="loop_cells", stand_ins=None):
@@ -106,6 +125,7 @@ def compose(netlist, folder, behavioural, name="loop_cells", stand_ins=None):
                 raise KeyError(f"model/blocks.spice has no behavioural {cell}")
             cells[cell] = blocks[cell]
         cards.append(spicetext.outside_subcircuits(model_text))
+        phase_model(folder)
     used = set(re.findall(r"(?im)^x\S*\s.*?\s(sg13g2_\w+)\s*$", "\n".join(cells.values())))
     kit = spicetext.kit_cells(sorted(used | set(KIT_CELLS)), cells)
     path = Path(folder) / f"{name}.spice"
@@ -192,7 +212,7 @@ Cloadn outn 0 250f
 
 .save {' '.join(probes)}
 {'.options klu' if SOLVER == 'klu' else ''}
-.tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}
+.tran {STEP:.4e} {stop:.6e} 0 {SETTLE_STEP if 'vco' in behavioural else STEP:.4e}
 .control
 set num_threads=1
 set wr_singlescale
@@ -223,6 +243,12 @@ def simulate(folder, name, text):
 def cpu_seconds():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(use.ru_utime + use.ru_stime for use in usage)
+
+
+def report_cpu(tuning, chains):
+    """The bench's CPU, and its critical path: the tuning, then the longest of the chains run side by side."""
+    print(f"critical_cpu_s = {tuning + max(chains, default=0.0):.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 # FILTER AT THE CORNER
@@ -309,7 +335,7 @@ def measured_tuning(header, netlist, folder, vdd, vref, target):
     curves = {}
 
     def run(bands, name):
-        for entry in osc.sweep(header, netlist, folder, vdd, vref, tuple(bands), name=name):
+        for entry in osc.sweep(header, netlist, folder, vdd, vref, tuple(bands), name=name, ways=1):
             curves[entry["band"]] = (entry["vctrl"], entry["freq"])
 
     run((8, 9), "middle")
@@ -735,7 +761,8 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"tuning_cpu_s = {cpu_seconds():.1f}")
+    tuning_cpu = cpu_seconds()
+    print(f"tuning_cpu_s = {tuning_cpu:.1f}")
     extra = [name for name in options.behavioural.split(",") if name]
     model = dict(header=header, netlist=netlist, folder=folder, vdd=vdd, vref=vref, curve=curve,
                  load=c2 - c2_own, c1=c1)
@@ -761,13 +788,13 @@ def main():
         bare = node_capacitance(folder, "loaded_bare", header, behavioural_cells, vdd, vref, band, vlock)
         vco_load = c1 + c2 - bare
         print(f"vco_load_pf = {vco_load * 1e12:.4f}")
-        settle_cells = compose(netlist, folder, behavioural, "settle_cells", fitted_stand_ins(curve, vco_load, delay))
+        settle_cells = compose(netlist, folder, behavioural, "settle_cells", fitted_stand_ins(curve, vco_load, delay, target))
         print(f"settle_behavioural = {'+'.join(behavioural)}")
 
     def settle_job():
         run = closed_loop("settle", settle_cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, lead,
                           options.cycles)
-        return run, (compare(run, options.step_cycles, **model, tables=jobs["tables"].result())
+        return run, (compare(run, COMPARED_CYCLES, **model, tables=jobs["tables"].result())
                      if options.whole else None)
 
     # The step and settling runs go side by side, one ngspice process each, and the pump's fits for the
@@ -790,7 +817,7 @@ def main():
         report_comparison(comparison)
     if options.runs == "step":
         report_step(step_run, vdd, loop)
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        report_cpu(tuning_cpu, [step_run["cpu"] + comparison["cpu"]])
         return
 
     settle, comparison = results["settle"]
@@ -815,17 +842,21 @@ def main():
     print(f"fitted_delay_ns = {shift * 1e9:.2f}")
     print(f"fitted_delay_gap_pct = {shifted_gap:.1f}")
     print(f"settle_cpu_s = {settle['cpu']:.1f}")
+    chains = [settle["cpu"] + (comparison["cpu"] if comparison else 0.0)]
+    serial = tuning_cpu
     if comparison:
         report_comparison(comparison)
     elif "step" in results:
         # The same model against the settling run, whose oscillator and dividers are the model's own kind
-        again = compare(settle, options.step_cycles, **model, tables=results["step"][1]["tables"], name="settle")
+        again = compare(settle, COMPARED_CYCLES, **model, tables=results["step"][1]["tables"], name="settle")
         print(f"settle_model_error_pct = {again['gap']:.1f}")
+        chains.append(step_run["cpu"] + results["step"][1]["cpu"])
+        serial += again["cpu"]
 
     # Sign, count and power: from the step run, or from the whole deck's settling run
     if options.runs == "settle" and not options.whole:
         print(f"locked = {int(locked and in_range)}")
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        report_cpu(serial, chains)
         return
     if options.whole:
         count_ok = report_step(settle, vdd, loop, static, power_from=-WINDOW)
@@ -833,7 +864,7 @@ def main():
     else:
         report_step(step_run, vdd, loop, static)
         print(f"locked = {int(locked and in_range)}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    report_cpu(serial, chains)
 
 
 def model_tables(header, netlist, folder, vdd, vref):
@@ -881,13 +912,15 @@ def report_comparison(comparison):
     print(f"model_cpu_s = {comparison['cpu']:.1f}")
 
 
-def report_step(run, vdd, loop, static=0.0, power_from=EARLY):
-    """Sign of the first correction and the count over the first cycles, and the power from power_from on."""
+def report_step(run, vdd, loop, static=0.0, power_from=0):
+    """Sign of the first correction, the count farthest from the ratio over the first cycles, and the power
+    from power_from on."""
     wave, t = run["wave"], run["wave"]["time"]
     vcos = measure.crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0, "rise")
     # The first fb edge after the reset comes about 12 ps early at tt, so the count starts at the second.
     fbs = run["fbs"][run["fbs"] > run["start"] + 0.5 / FREF]
-    count, counts = lock.cycles_per_ref(vcos, fbs[:EARLY + 1], run["start"])
+    _, counts = lock.cycles_per_ref(vcos, fbs[:EARLY + 1], run["start"])
+    count = lock.farthest_count(counts, DIVIDE)
     # The sign is taken over the first cycle, because vctrl still drifts by a few mV a cycle after the
     # tank's start, which would swamp the 2 mV that a 60 ps error leaves once C2 has shared its charge.
     sign, move = lock.correction_sign(t, wave["v(vctrl)"], run["start"], run["errors"][0], 1 / FREF, cycles=1)
@@ -898,7 +931,7 @@ def report_step(run, vdd, loop, static=0.0, power_from=EARLY):
     print(f"step_linear_gap_pct = {gap:.1f}")
     print(f"vctrl_move_mv = {move * 1e3:.3f}")
     print(f"sign_ok = {sign}")
-    print(f"vco_cycles_per_ref = {count:.3f}")
+    print(f"vco_cycles_per_ref = {count}")
     print(f"power_mw = {power * 1e3:.3f}")
     return bool(np.all(counts == DIVIDE))
 

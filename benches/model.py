@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd import pump as pump_module  # noqa: E402
-from jabfwd.bench import BenchError, kit, require, run  # noqa: E402
+from jabfwd.bench import BenchError, kit, require, run, thread_cpu  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
 DIVIDE = 32
@@ -93,10 +93,10 @@ def bias_line(used):
 
 # OSCILLATOR GAIN
 
-def oscillator(env, folder):
+def oscillator(env, folder, bands=SWEPT_BANDS, name="bands"):
     import osc as oscillator_bench
-    runs = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc", float(env["vdd"]), float(env["vref"]),
-                     SWEPT_BANDS, name="bands")
+    runs = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc" / name, float(env["vdd"]),
+                                  float(env["vref"]), bands, name=name)
     curves = {entry["band"]: (entry["vctrl"], entry["freq"]) for entry in runs}
     return curves
 
@@ -878,74 +878,98 @@ def selected_parts():
     return named or set(PARTS)
 
 
-def model_runs(env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn, c1, load, band, vlock,
-               drift_band):
-    compiled = osdi(folder)
+def model_runs(pool, env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn, c1, load, band,
+               vlock, drift_band, compiled, library):
+    """The step and drift parts as chains of runs on the pool. Returns a function that waits for them, prints
+    their figures and gives the CPU seconds of the longest chain."""
+    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature),
+                  "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
+                  "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
+    at_27 = abs(corner_temperature - 27.0) < 0.5
 
-    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage. An oscillator
-    # that does not run at one of the temperatures leaves the ramp out, and its rows unmeasured.
-    tc, tc_at = None, None
-    if "drift" in parts:
+    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage, then the ramp from
+    # a lock at 27 C with that law. An oscillator that does not run at one of the temperatures leaves the ramp
+    # out, and its rows unmeasured.
+    def drift_chain():
         try:
             tc, tc_at = temperature_law(env, folder, coefficients, corner_temperature, drift_band)
         except ValueError as problem:
             print(f"model: no temperature ramp, band {drift_band}: {problem}", file=sys.stderr)
-        if tc:
-            print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6, "temp_fit_vctrl_v": tc_at})
+            return None, None, None
+        ramped = dict(parameters, osc=oscillator_model(coefficients, corner_temperature, tc))
+        return tc, tc_at, cold_start(env, folder, compiled, ramped, library, 27.0, ramp=True)
 
-    parameters = {"cells": cells, "osc": oscillator_model(coefficients, corner_temperature, tc or (0.0, 0.0)),
-                  "pump": pump_parameters(levels, iup, idn, float(env["vdd"])),
-                  "filter": filter_parameters(c1_area(env["netlist"]), c1, max(load))}
+    jobs = {}
+    if "drift" in parts:
+        jobs["drift"] = pool.submit(timed, drift_chain)
     if "step" in parts:
-        settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
-        print_figures({
-            "step_band": band,
-            "step_vlock_v": vlock,
-            "step_offset_ps": offset * 1e12,
-            "step_first_ps": first * 1e12,
-            "step_peak_ps": peak * 1e12,
-            "step_settle_ns": settle * 1e9,
-        })
+        jobs["step"] = pool.submit(timed, phase_step, env, folder, compiled, parameters, band, vlock)
+        if not (at_27 and "drift" in parts):
+            jobs["start"] = pool.submit(timed, cold_start, env, folder, compiled, parameters, library,
+                                        corner_temperature)
 
-    # Cold start with the logic, and the ramp from a lock at 27 C
-    library = cosim_library(folder)
-    drift = None
-    if tc and abs(corner_temperature - 27.0) < 0.5:
-        lock_time, lock_band, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
-    else:
-        lock_time, lock_band = None, None
-        if "step" in parts:
-            lock_time, lock_band, _ = cold_start(env, folder, compiled, parameters, library, corner_temperature)
-        if tc:
-            _, _, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
-    if "step" in parts:
-        print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
-    if drift:
-        print_figures({
-            "drift_vmin_v": drift["vmin"],
-            "drift_vmax_v": drift["vmax"],
-            "drift_band_steps": drift["band_steps"],
-            "drift_lock_losses": drift["lock_losses"],
-        })
+    def finish():
+        results = {name: job.result() for name, job in jobs.items()}
+        tc, drift, lock_time, lock_band = None, None, None, None
+        if "drift" in results:
+            tc, tc_at, ramp = results["drift"][0]
+            if tc:
+                print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6,
+                               "temp_fit_vctrl_v": tc_at})
+                lock_time, lock_band, drift = ramp
+        if "step" in results:
+            settle, first, offset, peak = results["step"][0]
+            print_figures({
+                "step_band": band,
+                "step_vlock_v": vlock,
+                "step_offset_ps": offset * 1e12,
+                "step_first_ps": first * 1e12,
+                "step_peak_ps": peak * 1e12,
+                "step_settle_ns": settle * 1e9,
+            })
+            if "start" in results:
+                lock_time, lock_band, _ = results["start"][0]
+            elif lock_time is None:
+                results["start"] = timed(cold_start, env, folder, compiled, parameters, library, corner_temperature)
+                lock_time, lock_band, _ = results["start"][0]
+            print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
+        if drift:
+            print_figures({
+                "drift_vmin_v": drift["vmin"],
+                "drift_vmax_v": drift["vmax"],
+                "drift_band_steps": drift["band_steps"],
+                "drift_lock_losses": drift["lock_losses"],
+            })
+        return max((cpu for _, cpu in results.values()), default=0.0)
+
+    return finish
 
 
 def workers():
-    text = os.environ.get("JABFWD_MODEL_JOBS", "2")
-    if not text.isdigit() or not 1 <= int(text) <= 2:
-        raise BenchError(f"JABFWD_MODEL_JOBS must be 1 or 2, got {text!r}")
+    """ngspice runs the bench keeps going at once: JABFWD_MODEL_JOBS, or four, and no more than its cores."""
+    cores = len(os.sched_getaffinity(0))
+    text = os.environ.get("JABFWD_MODEL_JOBS", str(min(4, cores)))
+    if not text.isdigit() or not 1 <= int(text) <= cores:
+        raise BenchError(f"JABFWD_MODEL_JOBS must be 1 to {cores}, got {text!r}")
     return int(text)
 
 
-def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):
-    """Reference spur, deterministic and random jitter, with their parts."""
-    # Three independent chains of runs, two at a time unless JABFWD_MODEL_JOBS says otherwise
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        spur_job = pool.submit(reference_spur, env, folder, spur_vlock, load)
-        ripple_job = pool.submit(supply_ripple, env, folder, band, vlock)
-        noise_job = pool.submit(noise_sources, env, folder, band, vlock)
-        offset, amplitude, peak, width = spur_job.result()
-        amplitudes, levels = ripple_job.result()
-        measured = noise_job.result()
+def timed(function, *args):
+    """function's result and the CPU seconds of the ngspice runs it made, on its own thread."""
+    before = thread_cpu()
+    result = function(*args)
+    return result, thread_cpu() - before
+
+
+def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):
+    """Reference spur, deterministic and random jitter, with their parts, and the CPU seconds of the longest
+    of their three chains of runs."""
+    spur_job = pool.submit(timed, reference_spur, env, folder, spur_vlock, load)
+    ripple_job = pool.submit(timed, supply_ripple, env, folder, band, vlock)
+    noise_job = pool.submit(timed, noise_sources, env, folder, band, vlock)
+    (offset, amplitude, peak, width), spur_cpu = spur_job.result()
+    (amplitudes, levels), ripple_cpu = ripple_job.result()
+    measured, noise_cpu = noise_job.result()
 
     kvco_high = kvco_range[1]
     print_figures({
@@ -985,6 +1009,7 @@ def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, k
         "rj_r_ps": jitter["r"] * 1e12,
         "rj_ps": rms * 1e12,
     })
+    return max(spur_cpu, ripple_cpu, noise_cpu)
 
 
 def main():
@@ -993,49 +1018,66 @@ def main():
     parts = selected_parts()
     figures = {}
 
-    curves = oscillator(env, folder)
-    kvco_low, kvco_high = model.kvco_window(list(curves.values()))
+    # Fits of the oscillator, pump and filter, and the builds of the models, side by side. The seven bands are
+    # swept in three runs.
     cells = cells_file(env["netlist"], folder, "model", ["sg13g2_inv_2"])
-    levels, iup, idn = pump(env, folder, cells)
-    icp = model.pump_current(levels, iup, idn)
-    r, c1, c2_cell, load = filter_values(env, folder, cells)
-    c2 = c2_cell + max(load)
-    loop = model.loop_figures(icp, kvco_low, kvco_high, r, c1, c2, FREF_START, DIVIDE)
-    figures.update({
-        "fc_mhz": loop["fc"] / 1e6,
-        "pm_deg": loop["pm"],
-        "pm_low_kvco_deg": loop["pm_low"],
-        "pm_high_kvco_deg": loop["pm_high"],
-        "kvco_min_mhz_v": kvco_low / 1e6,
-        "kvco_max_mhz_v": kvco_high / 1e6,
-        "icp_ua": icp * 1e6,
-        "r_kohm": r / 1e3,
-        "c1_pf": c1 * 1e12,
-        "c2_pf": c2 * 1e12,
-        "c2_cell_pf": c2_cell * 1e12,
-        "vctrl_load_min_ff": min(load) * 1e15,
-        "vctrl_load_max_ff": max(load) * 1e15,
-    })
-    print_figures(figures)
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        sweeps = [pool.submit(timed, oscillator, env, folder, bands, f"bands{index}")
+                  for index, bands in enumerate((SWEPT_BANDS[:3], SWEPT_BANDS[3:5], SWEPT_BANDS[5:]))]
+        pump_job = pool.submit(timed, pump, env, folder, cells)
+        filter_job = pool.submit(timed, filter_values, env, folder, cells)
+        compiled = osdi(folder) if parts & {"step", "drift"} else None
+        library = cosim_library(folder) if parts & {"step", "drift"} else None
+        curves = {}
+        for job in sweeps:
+            curves.update(job.result()[0])
+        (levels, iup, idn), _ = pump_job.result()
+        (r, c1, c2_cell, load), _ = filter_job.result()
+        fits_cpu = max(cpu for _, cpu in [*(job.result() for job in sweeps), pump_job.result(), filter_job.result()])
 
-    # Model fitted at the corner
-    coefficients, miss = model.fit_tuning(curves)
-    corner_temperature = float(env["temp"])
-    band = nearest_vmid(coefficients, DIVIDE * FREF_LOOP)
-    vlock = model.lock_voltage(coefficients, band, DIVIDE * FREF_LOOP)
-    drift_band = nearest_vmid(coefficients, DIVIDE * FREF_START)
-    print_figures({"tuning_fit_miss_pct": 100 * miss})
+        kvco_low, kvco_high = model.kvco_window(list(curves.values()))
+        icp = model.pump_current(levels, iup, idn)
+        c2 = c2_cell + max(load)
+        loop = model.loop_figures(icp, kvco_low, kvco_high, r, c1, c2, FREF_START, DIVIDE)
+        figures.update({
+            "fc_mhz": loop["fc"] / 1e6,
+            "pm_deg": loop["pm"],
+            "pm_low_kvco_deg": loop["pm_low"],
+            "pm_high_kvco_deg": loop["pm_high"],
+            "kvco_min_mhz_v": kvco_low / 1e6,
+            "kvco_max_mhz_v": kvco_high / 1e6,
+            "icp_ua": icp * 1e6,
+            "r_kohm": r / 1e3,
+            "c1_pf": c1 * 1e12,
+            "c2_pf": c2 * 1e12,
+            "c2_cell_pf": c2_cell * 1e12,
+            "vctrl_load_min_ff": min(load) * 1e15,
+            "vctrl_load_max_ff": max(load) * 1e15,
+        })
+        print_figures(figures)
 
-    if parts & {"step", "drift"}:
-        model_runs(env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn, c1, load,
-                   band, vlock, drift_band)
+        # Model fitted at the corner
+        coefficients, miss = model.fit_tuning(curves)
+        corner_temperature = float(env["temp"])
+        band = nearest_vmid(coefficients, DIVIDE * FREF_LOOP)
+        vlock = model.lock_voltage(coefficients, band, DIVIDE * FREF_LOOP)
+        drift_band = nearest_vmid(coefficients, DIVIDE * FREF_START)
+        print_figures({"tuning_fit_miss_pct": 100 * miss})
 
-    if "noise" in parts:
-        spur_vlock = model.lock_voltage(coefficients, drift_band, DIVIDE * FREF_START)
-        noise_figures(env, folder, drift_band, spur_vlock, band, vlock, min(load),
-                      dict(icp=icp, r=r, c1=c1, c2=c2), (kvco_low, kvco_high))
+        # The model's runs and the spur, ripple and noise runs, every chain side by side
+        chains, finish = [], None
+        if parts & {"step", "drift"}:
+            finish = model_runs(pool, env, folder, parts, coefficients, corner_temperature, cells, levels, iup, idn,
+                                c1, load, band, vlock, drift_band, compiled, library)
+        if "noise" in parts:
+            spur_vlock = model.lock_voltage(coefficients, drift_band, DIVIDE * FREF_START)
+            chains.append(noise_figures(pool, env, folder, drift_band, spur_vlock, band, vlock, min(load),
+                                        dict(icp=icp, r=r, c1=c1, c2=c2), (kvco_low, kvco_high)))
+        if finish:
+            chains.append(finish())
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"critical_cpu_s = {fits_cpu + max(chains, default=0.0):.1f}")
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
 
 

@@ -82,45 +82,46 @@ def loads(present):
     return "\n".join(lines)
 
 
-def ramp_window(index):
+def ramp_window(index, ways=2):
     """Start, turn and end of the control-voltage ramp of the index-th band of a run."""
-    start = T_START + index * (T_HOLD + 2 * T_RAMP) + T_HOLD
-    return start, start + T_RAMP, start + 2 * T_RAMP
+    start = T_START + index * (T_HOLD + ways * T_RAMP) + T_HOLD
+    return start, start + T_RAMP, start + ways * T_RAMP
 
 
 def pwl(points):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def band_bit(bit, vdd, bands):
+def band_bit(bit, vdd, bands, ways=2):
     """Bit of the band code, changed at the start of each hold with 50 ps edges."""
     level = bands[0] >> bit & 1
     points = [(0.0, level * vdd)]
     for index, band in enumerate(bands[1:], 1):
         new = band >> bit & 1
         if new != level:
-            change = T_START + index * (T_HOLD + 2 * T_RAMP)
+            change = T_START + index * (T_HOLD + ways * T_RAMP)
             points += [(change, level * vdd), (change + EDGE, new * vdd)]
             level = new
     points.append((1.0, level * vdd))
     return pwl(points)
 
 
-def control_ramp(count):
+def control_ramp(count, ways=2):
     """vctrl held at V_START through each hold, then ramped to V_STOP and back, band after band.
 
     The varactor gates follow vctrl a few ns late, so a rising ramp reads each frequency at a vctrl that is
-    too high and a falling ramp at one too low; the mean of the two cancels that lag to first order.
+    too high and a falling ramp at one too low; the mean of the two cancels that lag to first order. A rising
+    ramp alone (ways 1) serves to pick a band.
     """
     points = [(0.0, V_START)]
     for index in range(count):
-        start, turn, stop = ramp_window(index)
-        points += [(start, V_START), (turn, V_STOP), (stop, V_START)]
+        start, turn, stop = ramp_window(index, ways)
+        points += [(start, V_START), (turn, V_STOP), (stop + (ways == 1) * EDGE, V_START)]
     return pwl(points)
 
 
-def deck(cells, present, header, vdd, vref, data, bands, temperature=None, ripple=False):
-    bits = "\n".join(f"Vb{bit} b{bit}src 0 PWL({band_bit(bit, vdd, bands)})\nxbuf_b{bit} b{bit} b{bit}src vdd 0 sg13g2_buf_2"
+def deck(cells, present, header, vdd, vref, data, bands, temperature=None, ripple=False, ways=2):
+    bits = "\n".join(f"Vb{bit} b{bit}src 0 PWL({band_bit(bit, vdd, bands, ways)})\nxbuf_b{bit} b{bit} b{bit}src vdd 0 sg13g2_buf_2"
                      for bit in range(4))
     if ripple:
         regulator = f"Vreg vreg 0 SIN({2 * vref:g} {RIPPLE_V:g} {RIPPLE_HZ:g} {T_RIPPLE:.3e})"
@@ -128,8 +129,8 @@ def deck(cells, present, header, vdd, vref, data, bands, temperature=None, rippl
         regulator = "xldo vdd 0 en ib_reg vref vreg ldo"
     else:
         regulator = f"Vreg vreg 0 {2 * vref}"
-    control = f"{VMID:g}" if ripple else f"PWL({control_ramp(len(bands))})"
-    stop = T_RIPPLE + 1 / RIPPLE_HZ if ripple else ramp_window(len(bands) - 1)[2]
+    control = f"{VMID:g}" if ripple else f"PWL({control_ramp(len(bands), ways)})"
+    stop = T_RIPPLE + 1 / RIPPLE_HZ if ripple else ramp_window(len(bands) - 1, ways)[2]
     temperature = "" if temperature is None else f".temp {temperature}\n"
     return f"""jabfwd oscillator bands {bands[0]} to {bands[-1]}
 .include {header}
@@ -177,26 +178,29 @@ wrdata {data} vdiff v(vctrl) pvco
 
 # SWEEP
 
-def sweep(header, netlist, folder, vdd, vref, bands=tuple(range(BANDS)), temperature=None, name="bands"):
-    """Run the bands in turn and return each one's curve on GRID with its swing and vco power."""
+def sweep(header, netlist, folder, vdd, vref, bands=tuple(range(BANDS)), temperature=None, name="bands", ways=2):
+    """Run the bands in turn and return each one's curve on GRID with its swing and vco power.
+
+    ways=1 ramps vctrl up only, which reads each frequency a few MHz low and leaves lag_mhz unknown (None).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells, present = compose(netlist, folder)
     data = folder / f"{name}.txt"
-    run(folder, name, deck(cells, present, header, vdd, vref, data, list(bands), temperature))
+    run(folder, name, deck(cells, present, header, vdd, vref, data, list(bands), temperature, ways=ways))
     wave = measure.read_wrdata(data)
     t, vdiff, vctrl, pvco = wave["time"], wave["vdiff"], wave["v(vctrl)"], wave["pvco"]
     runs = []
     for index, band in enumerate(bands):
-        start, turn, stop = ramp_window(index)
+        start, turn, stop = ramp_window(index, ways)
         curves = []
-        for begin, end in ((start, turn), (turn, stop)):
+        for begin, end in ((start, turn), (turn, stop))[:ways]:
             window = (t >= begin) & (t <= end)
             volts, freq = osc.cycle_frequencies(t[window], vdiff[window], vctrl[window], begin)
             curves.append(osc.tuning_curve(volts, freq, GRID))
         window = (t >= start) & (t <= stop)
-        runs.append({"band": band, "vctrl": GRID.copy(), "freq": 0.5 * (curves[0] + curves[1]),
-                     "lag_mhz": float(np.max(np.abs(curves[0] - curves[1]))) / 2e6,
+        runs.append({"band": band, "vctrl": GRID.copy(), "freq": np.mean(curves, axis=0),
+                     "lag_mhz": float(np.max(np.abs(curves[0] - curves[1]))) / 2e6 if ways == 2 else None,
                      "swing": float(np.ptp(vdiff[window])), "power": float(np.mean(pvco[window]))})
     return runs
 

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from jabfwd.spicetext import kit_cells, subcircuits
@@ -17,6 +18,9 @@ RECOVERED = re.compile(r"warning: ((dynamic|true) gmin stepping failed|singular 
 
 class BenchError(RuntimeError):
     pass
+
+
+_runs = threading.local()
 
 
 # NETLIST
@@ -84,6 +88,11 @@ def failures(log):
     return [line for line in lines if FAILURE.search(RECOVERED.sub("", line))]
 
 
+def thread_cpu():
+    """CPU seconds of the ngspice runs that the calling thread has made through run()."""
+    return getattr(_runs, "cpu", 0.0)
+
+
 def run(folder, name, deck):
     """Write the deck, run ngspice on it in folder and keep its log.
 
@@ -97,14 +106,17 @@ def run(folder, name, deck):
 
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    with open(folder / f"{name}.log", "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, PDK="ihp-sg13g2"))
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    _runs.cpu = thread_cpu() + usage.ru_utime + usage.ru_stime
+    log = (folder / f"{name}.log").read_text(errors="replace")
 
     bad = failures(log)
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])} (see {name}.log)")
+    if process.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {process.returncode}: {'; '.join(bad[:3])} (see {name}.log)")
     missing = [path.name for path in outputs if not path.is_file()]
     if missing:
         raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}")

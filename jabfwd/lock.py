@@ -49,6 +49,15 @@ def cycles_per_ref(vco_edges, fb_edges, start):
     return float(counts.mean()), counts
 
 
+def farthest_count(counts, divide):
+    """The count farthest from divide, the earlier one where two are as far, so one long and one short cycle
+    can't average back to the ratio."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise ValueError("no counted cycle")
+    return int(counts[int(np.argmax(np.abs(counts - divide)))])
+
+
 def correction_sign(t, vctrl, t_enable, first_error, ref_period, cycles=3):
     """1 when vctrl moves, over the first cycles after the pump is enabled, in the sense that undoes the error.
 

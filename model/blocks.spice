@@ -2,6 +2,11 @@
 * They closed the first loop before the cells were in, and each can again stand in for its cell
 * while that cell is being changed. The loop bench swaps them in by name (benches/loop.py --behavioural).
 
+* COMPILED MODELS
+.control
+pre_osdi fbphase.osdi
+.endc
+
 * DIGITAL BRIDGES
 * Every delay is stated, because XSPICE defaults to 1 ns.
 .model jb_adc adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1e-12 fall_delay=1e-12)
@@ -32,59 +37,32 @@ Rout vreg_i vreg 0.5
 Cdec vreg vss 20p
 .ends ldo
 
-* OSCILLATOR
-* A quadrature pair of integrators with amplitude control runs at a 32nd of the frequency, and the tank's
-* phase is 32 times theirs, by five doublings of the cosine. The phase stays exact over long runs, where a
-* phase integrator would lose it to the node tolerance, and the slow pair keeps the trapezoidal rule's
-* frequency error below 1e-5 at 2.5 ps steps (at the full frequency it is 0.13 %). The loop bench replaces
-* the line of Bf with the measured curve of one band (in GHz) and sets cload to the cell's load on vctrl.
+* OSCILLATOR AND DIVIDER CHAIN
+* The two stand-ins work as a pair. The oscillator puts its frequency on tp and tn alike, 0.1 V a GHz, so the
+* coil and the driver see no swing, and the chain integrates the divided phase from it (model/fbphase.va) and
+* drives fb through kit inverters from a steep cosine of that phase. No node runs at the tank's frequency, so the
+* time step follows the detector and the pump. The loop bench replaces the line of Bf with the measured curve of
+* one band (in GHz), sets cload to the cell's load on vctrl, and sets the chain's delay and phase origin.
 .subckt vco vreg vss en ib vctrl b0 b1 b2 b3 tp tn params: f0=7.63e9 fstep=0.0072 kvco=400e6 v0=0.52 cload=1f
 Rib ib vss 25k
 Cload vctrl vss {cload}
 Bband band vss V = (v(b0) > 0.6) + 2 * (v(b1) > 0.6) + 4 * (v(b2) > 0.6) + 8 * (v(b3) > 0.6)
 Bf f vss V = 1e-9 * (f0 * (1 + fstep * v(band)) + kvco * (v(vctrl) - v0))
-Bw w vss V = 6.283185307 * v(f) / 32
-Bx vss x I = 1e-9 * (-v(w) * 1e9 * v(y) + 2e9 * (1 - v(x) * v(x) - v(y) * v(y)) * v(x))
-Cx x vss 1e-9
-By vss y I = 1e-9 * (v(w) * 1e9 * v(x) + 2e9 * (1 - v(x) * v(x) - v(y) * v(y)) * v(y))
-Cy y vss 1e-9
-* DC paths for the operating point of an AC run, too weak to damp the oscillation
-Rx x vss 1e12
-Ry y vss 1e12
-.ic v(x)=1 v(y)=0
-Bc1 c1 vss V = 2 * v(x) * v(x) / (v(x) * v(x) + v(y) * v(y) + 1e-12) - 1
-Bc2 c2 vss V = 2 * v(c1) * v(c1) - 1
-Bc3 c3 vss V = 2 * v(c2) * v(c2) - 1
-Bc4 c4 vss V = 2 * v(c3) * v(c3) - 1
-Bc5 c5 vss V = 2 * v(c4) * v(c4) - 1
-Btp tp vss V = 0.5 * v(vreg) + 0.35 * v(c5) * (v(en) > 0.6)
-Btn tn vss V = 0.5 * v(vreg) - 0.35 * v(c5) * (v(en) > 0.6)
+Btp tp vss V = 0.1 * v(f) * (v(en) > 0.6)
+Btn tn vss V = 0.1 * v(f) * (v(en) > 0.6)
 .ends vco
 
-* DIVIDER CHAIN
 .subckt divchain vdd vregd vss ib_div1 ib_div2 ib_c2c rst_n ckp ckn fb
 Rib1 ib_div1 vss 25k
 Rib2 ib_div2 vss 25k
 Rib3 ib_c2c vss 25k
-Bck ck vss V = 0.5 + 5 * (v(ckp) - v(ckn))
-Ars [rst_n] [rstd] jb_adc
-Ainv rstd rst jb_inv
-Ack [ck] [ckd] jb_adc
-A1 q1b ckd null rst q1 q1b jb_dff
-A2 q2b q1b null rst q2 q2b jb_dff
-A3 q3b q2b null rst q3 q3b jb_dff
-A4 q4b q3b null rst q4 q4b jb_dff
-A5 q5b q4b null rst q5 q5b jb_dff
-Adelay q5 q5d jb_chain
-Aout [q5d] [fbi] jb_dac10
+.model jb_phase fbphase(n=32 scale=0.1 fcentre=8e9 delay=0 sharpness=40 arming=1e-10)
+Nphase ckp ckn rst_n vregd vss fbi phase armed jb_phase
+.ic v(phase)=0 v(armed)=0
 * Kit inverters on vregd give fb the edge of the transistor div4, because the detector's input threshold
 * turns an edge-rate difference between ref and fb into a static phase offset.
 xout1 fbb fbi vregd vss sg13g2_inv_2
 xout2 fb fbb vregd vss sg13g2_inv_2
-.model jb_inv d_inverter(rise_delay=5e-12 fall_delay=5e-12 input_load=1e-15)
-* The bridges, flip-flops and output inverters take about 115 ps, and the loop bench sets this buffer's
-* delay so that the whole chain matches the transistor chain's measured delay.
-.model jb_chain d_buffer(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .ends divchain
 
 .subckt div4 vdd vss rst_n ck q

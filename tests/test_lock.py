@@ -107,6 +107,34 @@ def test_count_catches_one_long_cycle():
     assert mean == pytest.approx(32 + 1 / 19)
 
 
+def test_farthest_count_shows_one_long_then_one_short_cycle():
+    vco = np.arange(0, 100e-9, 125e-12)
+    fb = np.arange(10e-9, 90e-9, 32 * 125e-12) + 10e-12
+    fb[5] += 125e-12
+    _, counts = lock.cycles_per_ref(vco, fb, 0.0)
+    assert list(counts[3:6]) == [32, 33, 31]
+    assert lock.farthest_count(counts, 32) == 33
+
+
+def test_farthest_count_is_not_an_average():
+    assert lock.farthest_count([32, 32, 33, 31, 32], 32) == 33
+    assert lock.farthest_count([32, 32, 31, 33, 32], 32) == 31
+    assert lock.farthest_count([32, 32, 32], 32) == 32
+
+
+def test_farthest_count_in_both_orders():
+    assert lock.farthest_count([31, 34, 32], 32) == 34
+    assert lock.farthest_count([32, 34, 31], 32) == 34
+    assert lock.farthest_count([30, 33], 32) == 30
+    assert lock.farthest_count([33, 30], 32) == 30
+    assert lock.farthest_count([16, 16], 32) == 16
+
+
+def test_farthest_count_of_nothing_raises():
+    with pytest.raises(ValueError):
+        lock.farthest_count([], 32)
+
+
 def test_count_without_enough_oscillator_raises():
     with pytest.raises(ValueError):
         lock.cycles_per_ref(np.arange(20e-9, 30e-9, 125e-12), np.array([10e-9, 14e-9]), 0.0)
