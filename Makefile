@@ -30,10 +30,12 @@ loop: netlist
 corners: netlist
 	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast -j $(JOBS) --out build/corners
 
+# The CPU table is printed whatever signoff's verdict, and a table that can't be made fails the test.
 test: netlist
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/jabfwd.toml -j $(TEST_JOBS)
-	@echo "signoff/pending:"; cat signoff/pending
+	signoff run signoff/jabfwd.toml -j $(TEST_JOBS); status=$$?; \
+	  $(PYTHON) -m jabfwd.cputable build/signoff/jabfwd || status=1; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

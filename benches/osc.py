@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jabfwd import measure, osc, spicetext  # noqa: E402
-from jabfwd.bench import kit, run  # noqa: E402
+from jabfwd.bench import cpu_seconds, kit, run  # noqa: E402
 
 BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
@@ -295,5 +295,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {cpu_seconds():.1f}")
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         sys.exit(f"osc: {error}")

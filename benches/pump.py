@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jabfwd import measure, pump  # noqa: E402
-from jabfwd.bench import BenchError, kit, require, run, setup  # noqa: E402
+from jabfwd.bench import BenchError, cpu_seconds, kit, require, run, setup  # noqa: E402
 from jabfwd.spicetext import subcircuits  # noqa: E402
 
 CELLS = ["bias", "cp", "lf"]
@@ -275,6 +275,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {cpu_seconds():.1f}")
     except (BenchError, ValueError, KeyError, OSError) as problem:
         print(f"pump bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

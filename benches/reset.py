@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from jabfwd import reset  # noqa: E402
+from jabfwd.bench import cpu_seconds  # noqa: E402
 
 RTL = ROOT / "rtl" / "jabfwd_ctrl.sv"
 TESTBENCH = ROOT / "rtl" / "tb" / "jabfwd_ctrl_reset_tb.sv"
@@ -75,6 +76,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {cpu_seconds():.1f}")
     except BenchError as error:
         print(f"reset bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import measure, osc  # noqa: E402
-from jabfwd.bench import run, setup  # noqa: E402
+from jabfwd.bench import cpu_seconds, run, setup  # noqa: E402
 from osc import compose, loads  # noqa: E402
 
 BANDS = (0, 15)
@@ -91,5 +91,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {cpu_seconds():.1f}")
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         sys.exit(f"start: {error}")

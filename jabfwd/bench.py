@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import threading
 from pathlib import Path
@@ -86,6 +87,12 @@ def failures(log):
     """Lines of an ngspice log that void its run."""
     lines = [line.strip() for line in log.splitlines()]
     return [line for line in lines if FAILURE.search(RECOVERED.sub("", line))]
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every process it has waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in usage)
 
 
 def thread_cpu():
