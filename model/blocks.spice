@@ -57,8 +57,8 @@ Rib1 ib_div1 vss 25k
 Rib2 ib_div2 vss 25k
 Rib3 ib_c2c vss 25k
 .model jb_phase fbphase(n=32 scale=0.1 fcentre=8e9 delay=0 sharpness=40 arming=1e-10)
-Nphase ckp ckn rst_n vregd vss fbi phase armed jb_phase
-.ic v(phase)=0 v(armed)=0
+Nphase ckp ckn rst_n vregd vss fbi x y armed jb_phase
+.ic v(x)=1 v(y)=0 v(armed)=0
 * Kit inverters on vregd give fb the edge of the transistor div4, because the detector's input threshold
 * turns an edge-rate difference between ref and fb into a static phase offset.
 xout1 fbb fbi vregd vss sg13g2_inv_2
