@@ -797,10 +797,10 @@ def main():
         return run, (compare(run, COMPARED_CYCLES, **model, tables=jobs["tables"].result())
                      if options.whole else None)
 
-    # The step and settling runs go side by side, one ngspice process each, and the pump's fits for the
-    # model beside them
+    # The step run and the pump's fits for the model go side by side, one ngspice process each, and the
+    # settling run follows the fits, as it takes about as long as the step run's start
     jobs = {}
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         if step_point is not None or options.whole:
             jobs["tables"] = pool.submit(model_tables, header, netlist, folder, vdd, vref)
         if step_point is not None:
