@@ -797,10 +797,10 @@ def main():
         return run, (compare(run, COMPARED_CYCLES, **model, tables=jobs["tables"].result())
                      if options.whole else None)
 
-    # The step run and the pump's fits for the model go side by side, one ngspice process each, and the
-    # settling run follows the fits, as it takes about as long as the step run's start
+    # The step and settling runs go side by side, one ngspice process each, and the pump's fits for the
+    # model beside them
     jobs = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         if step_point is not None or options.whole:
             jobs["tables"] = pool.submit(model_tables, header, netlist, folder, vdd, vref)
         if step_point is not None:
@@ -842,7 +842,9 @@ def main():
     print(f"fitted_delay_ns = {shift * 1e9:.2f}")
     print(f"fitted_delay_gap_pct = {shifted_gap:.1f}")
     print(f"settle_cpu_s = {settle['cpu']:.1f}")
-    chains = [settle["cpu"] + (comparison["cpu"] if comparison else 0.0)]
+    # The step run's probes come before the three jobs, and its CPU holds them
+    probe = step_point["cpu"] if step_point else 0.0
+    chains = [probe + settle["cpu"] + (comparison["cpu"] if comparison else 0.0)]
     serial = tuning_cpu
     if comparison:
         report_comparison(comparison)
@@ -850,7 +852,8 @@ def main():
         # The same model against the settling run, whose oscillator and dividers are the model's own kind
         again = compare(settle, COMPARED_CYCLES, **model, tables=results["step"][1]["tables"], name="settle")
         print(f"settle_model_error_pct = {again['gap']:.1f}")
-        chains.append(step_run["cpu"] + results["step"][1]["cpu"])
+        fits = results["step"][1]["tables"]["cpu"]
+        chains += [probe + fits, step_run["cpu"] + results["step"][1]["cpu"] - fits]
         serial += again["cpu"]
 
     # Sign, count and power: from the step run, or from the whole deck's settling run
