@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import shlex
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, loopfilter, measure, osc, spicetext  # noqa: E402
 from jabfwd import model as fitmodel  # noqa: E402
-from jabfwd.bench import failures  # noqa: E402
+from jabfwd.bench import count_cpu, failures  # noqa: E402
 
 FREF = 250e6
 LOW_END = {"slow": 240e6}   # corners run at the low end of the reference range, the others at FREF
@@ -30,8 +31,9 @@ T_RESET = 12e-9         # dividers released once the tank has grown and its vara
 T_PROBE = 6e-9          # probe run: ref edges this long after the reset, for the ref path delay
 LEAD = 60e-12           # ref leads fb by this much at the first edge
 SETTLE_CYCLES = 48
-STEP_CYCLES = 30        # the first ten for the sign and the count, all for the model and power
+STEP_CYCLES = 10        # for the sign, the count, the power and the model
 EARLY = 10              # first cycles of the step run, for the sign and the count
+COMPARED_CYCLES = 30    # of the settling or whole run, against the model
 WINDOW = 20             # last cycles judged for lock
 SPREAD = 5e-12          # phase error held within this of its mean
 OFFSET = 50e-12         # static phase offset allowed in lock
@@ -48,7 +50,8 @@ DYNAMIC_STEP = 20e-3    # dynamic run: vctrl steps up and down by this about the
 DYNAMIC_HOLD = 60e-9    # and holds each level this long
 DYNAMIC_SPAN = 2e-9     # frequency taken over spans of 16 oscillator cycles
 MODEL_STEP = 1e-12      # the model's adc bridges place an edge up to one step late
-STAND_IN_DELAY = 115e-12  # bridges, flip-flops and output inverters of the behavioural chain
+STAND_IN_DELAY = 70e-12   # output inverters of the behavioural chain at tt, into fb's wire
+SETTLE_STEP = 10e-12    # time step bound of the settling run, whose fastest node is fb
 
 KIT_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_2", "sg13g2_buf_2"]
 PROJECT = [ROOT / "spice/coil.spice", ROOT / "spice/divchain.spice", ROOT / "spice/jabfwd.spice"]
@@ -69,7 +72,7 @@ def environment():
 
 # NETLIST OF THE RUN
 
-def fitted_stand_ins(curve=None, load=None, chain_delay=None):
+def fitted_stand_ins(curve=None, load=None, chain_delay=None, target=None):
     """The behavioural vco and divchain with the corner's measured curve, load and delay."""
     blocks = spicetext.subcircuits((ROOT / "model/blocks.spice").read_text())
     if curve is not None:
@@ -79,16 +82,32 @@ def fitted_stand_ins(curve=None, load=None, chain_delay=None):
         if count != 1:
             raise ValueError("the behavioural vco has no line Bf to replace")
         blocks["vco"] = re.sub(r"cload=\S+", f"cload={max(load, 1e-16):.4e}", text)
+    settings = {}
     if chain_delay is not None:
-        extra = chain_delay - STAND_IN_DELAY
-        if extra < 1e-12:
+        settings["delay"] = chain_delay - STAND_IN_DELAY
+        if settings["delay"] < 1e-12:
             raise ValueError(f"the transistor chain's delay ({chain_delay * 1e12:.1f} ps) is below the stand-in's own")
-        text, count = re.subn(r"jb_chain d_buffer\(rise_delay=\S+ fall_delay=\S+",
-                              f"jb_chain d_buffer(rise_delay={extra:.4e} fall_delay={extra:.4e}", blocks["divchain"])
+    if target is not None:
+        settings["fcentre"] = target
+    for name, value in settings.items():
+        text, count = re.subn(rf"(?m)^(\.model jb_phase fbphase\(.*\b{name}=)\S+?(?=[ )])", rf"\g<1>{value:.6e}",
+                              blocks["divchain"])
         if count != 1:
-            raise ValueError("the behavioural divchain has no delay buffer to set")
+            raise ValueError(f"the behavioural divchain has no {name} to set")
         blocks["divchain"] = text
     return blocks
+
+
+def phase_model(folder):
+    """The stand-in chain's Verilog-A, compiled into the run folder, where model/blocks.spice loads it."""
+    if not shutil.which("openvaf"):
+        raise RunError("openvaf is not installed; the behavioural chain can't be compiled")
+    target = Path(folder) / "fbphase.osdi"
+    target.unlink(missing_ok=True)
+    done = subprocess.run(["openvaf", str(ROOT / "model/fbphase.va"), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise RunError(f"openvaf failed on model/fbphase.va: {done.stdout}{done.stderr}")
+    return target
 
 
 def compose(netlist, folder, behavioural, name="loop_cells", stand_ins=None):
@@ -109,6 +128,7 @@ def compose(netlist, folder, behavioural, name="loop_cells", stand_ins=None):
                 raise KeyError(f"model/blocks.spice has no behavioural {cell}")
             cells[cell] = blocks[cell]
         cards.append(spicetext.outside_subcircuits(model_text))
+        phase_model(folder)
     used = set(re.findall(r"(?im)^x\S*\s.*?\s(sg13g2_\w+)\s*$", "\n".join(cells.values())))
     kit = spicetext.kit_cells(sorted(used | set(KIT_CELLS)), cells)
     path = Path(folder) / f"{name}.spice"
@@ -196,7 +216,7 @@ Cloadn outn 0 250f
 
 .save {' '.join(probes)}
 {'.options klu' if SOLVER == 'klu' else ''}
-.tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}
+.tran {STEP:.4e} {stop:.6e} 0 {SETTLE_STEP if 'vco' in behavioural else STEP:.4e}
 .control
 set num_threads=1
 set wr_singlescale
@@ -221,6 +241,7 @@ def simulate(folder, name, text):
     bad = failures(output)
     if process.returncode != 0 or bad:
         raise RunError(f"ngspice failed in {name}: {bad[0] if bad else process.returncode} (see {log})")
+    count_cpu(usage.ru_utime + usage.ru_stime)
     return usage.ru_utime + usage.ru_stime
 
 
@@ -597,7 +618,9 @@ def main():
         curve = (grid, target + kvco * (grid - vlock))
     else:
         model_env = {"header": header, "netlist": netlist, "vdd": env["vdd"], "vref": env["vref"], "temp": env["temp"]}
-        fitted = model_bench.fit(model_env, folder / "model", target, "model_")
+        # The loop's band comes from its held run, so its sweeps take the rising ramp alone
+        with ThreadPoolExecutor(max_workers=model_bench.workers()) as pool:
+            fitted = model_bench.fit(pool, model_env, folder / "model", target, "model_", ways=1)
         band = fitted["band"]
         levels, held = fitted["held"]
         curve, vlock = held_curve(fitted["curves"][band], levels, held, target)
@@ -634,7 +657,11 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"tuning_cpu_s = {cpu_seconds():.1f}")
+    tuning_cpu = cpu_seconds()
+    print(f"tuning_cpu_s = {tuning_cpu:.1f}")
+    if fitted:
+        # the fit's runs went side by side, and only its longest chain is on the critical path
+        tuning_cpu += fitted["cpu"] - fitted["runs_cpu"]
     extra = [name for name in options.behavioural.split(",") if name]
     model = dict(fitted=fitted, folder=folder, curve=curve)
 
@@ -660,13 +687,13 @@ def main():
                                 "divchain" not in behavioural)
         vco_load = c1 + c2 - bare
         print(f"vco_load_pf = {vco_load * 1e12:.4f}")
-        settle_cells = compose(netlist, folder, behavioural, "settle_cells", fitted_stand_ins(curve, vco_load, delay))
+        settle_cells = compose(netlist, folder, behavioural, "settle_cells", fitted_stand_ins(curve, vco_load, delay, target))
         print(f"settle_behavioural = {'+'.join(behavioural)}")
 
     def settle_job():
         run = closed_loop("settle", settle_cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, lead,
                           options.cycles)
-        return run, (compare(run, options.step_cycles, **model) if options.whole else None)
+        return run, (compare(run, COMPARED_CYCLES, **model) if options.whole else None)
 
     # The step and settling runs go side by side, one ngspice process each
     if fitted is None and (step_point is not None or options.whole):
@@ -688,7 +715,7 @@ def main():
         report_offset(step_run, curve, folder)
     if options.runs == "step":
         report_step(step_run, vdd, loop)
-        finish()
+        finish(tuning_cpu, [step_run["cpu"] + comparison["cpu"]])
         return
 
     settle, comparison = results["settle"]
@@ -713,18 +740,24 @@ def main():
     print(f"fitted_delay_ns = {shift * 1e9:.2f}")
     print(f"fitted_delay_gap_pct = {shifted_gap:.1f}")
     print(f"settle_cpu_s = {settle['cpu']:.1f}")
+    # The step run's probes come before the two jobs, and its CPU holds them
+    probe = step_point["cpu"] if step_point else 0.0
+    chains = [probe + settle["cpu"] + (comparison["cpu"] if comparison else 0.0)]
+    serial = tuning_cpu
     if comparison:
         report_comparison(comparison)
         report_offset(settle, curve, folder)
     elif "step" in results:
         # The same model against the settling run, whose oscillator and dividers are the model's own kind
-        again = compare(settle, options.step_cycles, **model, name="settle")
+        again = compare(settle, COMPARED_CYCLES, **model, name="settle")
         print(f"settle_model_error_pct = {again['gap']:.1f}")
+        chains.append(step_run["cpu"] + results["step"][1]["cpu"])
+        serial += again["cpu"]
 
     # Sign, count and power: from the step run, or from the whole deck's settling run
     if options.runs == "settle" and not options.whole:
         print(f"locked = {int(locked and in_range)}")
-        finish()
+        finish(serial, chains)
         return
     if options.whole:
         count_ok = report_step(settle, vdd, loop, static, power_from=-WINDOW)
@@ -732,13 +765,15 @@ def main():
     else:
         report_step(step_run, vdd, loop, static)
         print(f"locked = {int(locked and in_range)}")
-    finish()
+    finish(serial, chains)
 
 
-def finish():
-    """Each ngspice run's CPU seconds that the model's fit and comparison made, and the bench's own."""
+def finish(serial, chains):
+    """Each ngspice run's CPU seconds that the model's fit and comparison made, and the bench's own with its
+    critical path: the serial part, then the longest of the chains run side by side."""
     import model as model_bench
     model_bench.print_run_cpu()
+    print(f"critical_cpu_s = {serial + max(chains, default=0.0):.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
@@ -781,13 +816,15 @@ def report_offset(run, curve, folder):
     print(f"held_offset_mhz = {np.abs(offsets).max() / 1e6:.2f}")
 
 
-def report_step(run, vdd, loop, static=0.0, power_from=EARLY):
-    """Sign of the first correction and the count over the first cycles, and the power from power_from on."""
+def report_step(run, vdd, loop, static=0.0, power_from=0):
+    """Sign of the first correction, the count farthest from the ratio over the first cycles, and the power
+    from power_from on."""
     wave, t = run["wave"], run["wave"]["time"]
     vcos = measure.crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0, "rise")
     # The first fb edge after the reset comes about 12 ps early at tt, so the count starts at the second.
     fbs = run["fbs"][run["fbs"] > run["start"] + 0.5 / FREF]
-    count, counts = lock.cycles_per_ref(vcos, fbs[:EARLY + 1], run["start"])
+    _, counts = lock.cycles_per_ref(vcos, fbs[:EARLY + 1], run["start"])
+    count = lock.farthest_count(counts, DIVIDE)
     # The sign is taken over the first cycle, because vctrl still drifts by a few mV a cycle after the
     # tank's start, which would swamp the 2 mV that a 60 ps error leaves once C2 has shared its charge.
     sign, move = lock.correction_sign(t, wave["v(vctrl)"], run["start"], run["errors"][0], 1 / FREF, cycles=1)
@@ -798,7 +835,7 @@ def report_step(run, vdd, loop, static=0.0, power_from=EARLY):
     print(f"step_linear_gap_pct = {gap:.1f}")
     print(f"vctrl_move_mv = {move * 1e3:.3f}")
     print(f"sign_ok = {sign}")
-    print(f"vco_cycles_per_ref = {count:.3f}")
+    print(f"vco_cycles_per_ref = {count}")
     print(f"power_mw = {power * 1e3:.3f}")
     return bool(np.all(counts == DIVIDE))
 

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd import pump as pump_module  # noqa: E402
-from jabfwd.bench import WRDATA, BenchError, failures, kit, require  # noqa: E402
+from jabfwd.bench import WRDATA, BenchError, count_cpu, failures, kit, require, thread_cpu  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
 DIVIDE = 32
@@ -90,6 +90,7 @@ def run(folder, name, deck):
                                    env=dict(os.environ, PDK="ihp-sg13g2"))
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
+    count_cpu(usage.ru_utime + usage.ru_stime)
     with RUN_LOCK:
         RUN_CPU[f"{folder.name}/{name}"] = usage.ru_utime + usage.ru_stime
     log = log_path.read_text(errors="replace")
@@ -132,10 +133,10 @@ def bias_line(used):
 
 # OSCILLATOR GAIN
 
-def oscillator(env, folder):
+def oscillator(env, folder, bands=SWEPT_BANDS, name="bands", ways=2):
     import osc as oscillator_bench
-    runs = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc", float(env["vdd"]), float(env["vref"]),
-                     SWEPT_BANDS, name="bands")
+    runs = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc" / name, float(env["vdd"]),
+                                  float(env["vref"]), bands, name=name, ways=ways)
     curves = {entry["band"]: (entry["vctrl"], entry["freq"]) for entry in runs}
     return curves
 
@@ -697,12 +698,10 @@ Cload_vctrl out 0 {load:.4e}
     return offset, amplitude, peak, width
 
 
-def spur_levels(env, folder, vlock, load):
-    """The spur's runs at the lock voltage and at the tracking window's ends, where the pump's kick is largest."""
+def spur_levels(env, vlock):
+    """The spur's levels: the lock voltage and the tracking window's ends, where the pump's kick is largest."""
     scale = 2 * float(env["vref"])
-    levels = {"lock": vlock, "low": SPUR_ENDS[0] * scale, "high": SPUR_ENDS[1] * scale}
-    return {label: (level, *reference_spur(env, folder, level, load, f"spur_{label}"))
-            for label, level in levels.items()}
+    return {"lock": vlock, "low": SPUR_ENDS[0] * scale, "high": SPUR_ENDS[1] * scale}
 
 
 # SUPPLY RIPPLE
@@ -1036,73 +1035,101 @@ def selected_parts():
     return named or set(PARTS)
 
 
-def model_runs(env, folder, parts, fitted):
-    compiled = osdi(folder)
+def model_runs(pool, env, folder, parts, fitted, compiled, library):
+    """The step and drift parts as chains of runs on the pool. Returns a function that waits for them, prints
+    their figures and gives the CPU seconds of the longest chain."""
     coefficients, band, vlock, drift_band = (fitted[key] for key in ("coefficients", "band", "vlock", "drift_band"))
     corner_temperature = float(env["temp"])
+    parameters = dict(fitted["parameters"], osc=oscillator_line(fitted, corner_temperature))
+    at_27 = abs(corner_temperature - 27.0) < 0.5
 
-    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage. An oscillator
-    # that does not run at one of the temperatures leaves the ramp out, and its rows unmeasured.
-    tc, tc_at = None, None
-    if "drift" in parts:
+    # Temperature, on the band nearest vmid at the lowest reference, at its 27 C lock voltage, then the ramp from
+    # a lock at 27 C with that law. An oscillator that does not run at one of the temperatures leaves the ramp
+    # out, and its rows unmeasured.
+    def drift_chain():
         try:
             tc, tc_at = temperature_law(env, folder, coefficients, corner_temperature, drift_band)
         except ValueError as problem:
             print(f"model: no temperature ramp, band {drift_band}: {problem}", file=sys.stderr)
-        if tc:
-            print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6, "temp_fit_vctrl_v": tc_at})
+            return None, None, None
+        ramped = dict(parameters, osc=oscillator_line(fitted, corner_temperature, tc))
+        return tc, tc_at, cold_start(env, folder, compiled, ramped, library, 27.0, ramp=True)
 
-    parameters = dict(fitted["parameters"], osc=oscillator_line(fitted, corner_temperature, tc or (0.0, 0.0)))
+    jobs = {}
+    if "drift" in parts:
+        jobs["drift"] = pool.submit(timed, drift_chain)
     if "step" in parts:
-        settle, first, offset, peak = phase_step(env, folder, compiled, parameters, band, vlock)
-        print_figures({
-            "step_band": band,
-            "step_vlock_v": vlock,
-            "step_offset_ps": offset * 1e12,
-            "step_first_ps": first * 1e12,
-            "step_peak_ps": peak * 1e12,
-            "step_settle_ns": settle * 1e9,
-        })
+        jobs["step"] = pool.submit(timed, phase_step, env, folder, compiled, parameters, band, vlock)
+        if not (at_27 and "drift" in parts):
+            jobs["start"] = pool.submit(timed, cold_start, env, folder, compiled, parameters, library,
+                                        corner_temperature)
 
-    # Cold start with the logic, and the ramp from a lock at 27 C
-    library = cosim_library(folder)
-    drift = None
-    if tc and abs(corner_temperature - 27.0) < 0.5:
-        lock_time, lock_band, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
-    else:
-        lock_time, lock_band = None, None
-        if "step" in parts:
-            lock_time, lock_band, _ = cold_start(env, folder, compiled, parameters, library, corner_temperature)
-        if tc:
-            _, _, drift = cold_start(env, folder, compiled, parameters, library, 27.0, ramp=True)
-    if "step" in parts:
-        print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
-    if drift:
-        print_figures({
-            "drift_vmin_v": drift["vmin"],
-            "drift_vmax_v": drift["vmax"],
-            "drift_band_steps": drift["band_steps"],
-            "drift_lock_losses": drift["lock_losses"],
-        })
+    def finish():
+        results = {name: job.result() for name, job in jobs.items()}
+        tc, drift, lock_time, lock_band = None, None, None, None
+        if "drift" in results:
+            tc, tc_at, ramp = results["drift"][0]
+            if tc:
+                print_figures({"temp_tc1_ppm_c": tc[0] * 1e6, "temp_tc2_ppm_c2": tc[1] * 1e6,
+                               "temp_fit_vctrl_v": tc_at})
+                lock_time, lock_band, drift = ramp
+        if "step" in results:
+            settle, first, offset, peak = results["step"][0]
+            print_figures({
+                "step_band": band,
+                "step_vlock_v": vlock,
+                "step_offset_ps": offset * 1e12,
+                "step_first_ps": first * 1e12,
+                "step_peak_ps": peak * 1e12,
+                "step_settle_ns": settle * 1e9,
+            })
+            if "start" in results:
+                lock_time, lock_band, _ = results["start"][0]
+            elif lock_time is None:
+                results["start"] = timed(cold_start, env, folder, compiled, parameters, library, corner_temperature)
+                lock_time, lock_band, _ = results["start"][0]
+            print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
+        if drift:
+            print_figures({
+                "drift_vmin_v": drift["vmin"],
+                "drift_vmax_v": drift["vmax"],
+                "drift_band_steps": drift["band_steps"],
+                "drift_lock_losses": drift["lock_losses"],
+            })
+        return max((cpu for _, cpu in results.values()), default=0.0)
+
+    return finish
 
 
 def workers():
-    text = os.environ.get("JABFWD_MODEL_JOBS", "2")
-    if not text.isdigit() or not 1 <= int(text) <= 2:
-        raise BenchError(f"JABFWD_MODEL_JOBS must be 1 or 2, got {text!r}")
+    """ngspice runs the bench keeps going at once: JABFWD_MODEL_JOBS, or four, and no more than its cores."""
+    cores = len(os.sched_getaffinity(0))
+    text = os.environ.get("JABFWD_MODEL_JOBS", str(min(4, cores)))
+    if not text.isdigit() or not 1 <= int(text) <= cores:
+        raise BenchError(f"JABFWD_MODEL_JOBS must be 1 to {cores}, got {text!r}")
     return int(text)
 
 
-def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):
-    """Reference spur, deterministic and random jitter, with their parts."""
-    # Three independent chains of runs, two at a time unless JABFWD_MODEL_JOBS says otherwise
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        spur_job = pool.submit(spur_levels, env, folder, spur_vlock, load)
-        ripple_job = pool.submit(supply_ripple, env, folder, band, vlock)
-        noise_job = pool.submit(noise_sources, env, folder, band, vlock)
-        spurs = spur_job.result()
-        amplitudes, levels = ripple_job.result()
-        measured = noise_job.result()
+def timed(function, *args):
+    """function's result and the CPU seconds of the ngspice runs it made, on its own thread."""
+    before = thread_cpu()
+    result = function(*args)
+    return result, thread_cpu() - before
+
+
+def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):
+    """Reference spur, deterministic and random jitter, with their parts, and the CPU seconds of the longest
+    of their chains of runs."""
+    # Each spur level, the ripple and the noise sources are chains of their own
+    spur_at = spur_levels(env, spur_vlock)
+    spur_jobs = {label: pool.submit(timed, reference_spur, env, folder, level, load, f"spur_{label}")
+                 for label, level in spur_at.items()}
+    ripple_job = pool.submit(timed, supply_ripple, env, folder, band, vlock)
+    noise_job = pool.submit(timed, noise_sources, env, folder, band, vlock)
+    spurs = {label: (spur_at[label], *job.result()[0]) for label, job in spur_jobs.items()}
+    (amplitudes, levels), ripple_cpu = ripple_job.result()
+    measured, noise_cpu = noise_job.result()
+    chains = [job.result()[1] for job in spur_jobs.values()] + [ripple_cpu, noise_cpu]
 
     kvco_high = kvco_range[1]
     figures = {"spur_band": spur_band, "spur_kvco_mhz_v": kvco_high / 1e6}
@@ -1145,38 +1172,52 @@ def noise_figures(env, folder, spur_band, spur_vlock, band, vlock, load, loop, k
         "rj_r_ps": jitter["r"] * 1e12,
         "rj_ps": rms * 1e12,
     })
+    return max(chains)
 
 
-def fit(env, folder, target=DIVIDE * FREF_LOOP, prefix=""):
+def fit(pool, env, folder, target=DIVIDE * FREF_LOOP, prefix="", ways=2):
     """The blocks measured at the corner and the model fitted to them, with the figures that describe it.
 
     The band nearest vmid for target is the one held about its lock voltage, and swept as well if the sweep
-    left it out. prefix goes before each printed figure's name.
+    left it out. Every measurement runs on the pool, the seven bands in three sweeps, and cpu is the CPU
+    seconds of the fit's longest chain. prefix goes before each printed figure's name, and ways=1 sweeps each
+    band on a rising ramp alone.
     """
     vdd = float(env["vdd"])
     Path(folder).mkdir(parents=True, exist_ok=True)
-    curves, (phases, charges, at) = side_by_side(lambda: oscillator(env, folder),
-                                                 lambda: net_charge_table(env, folder / "charge"))
-    kvco_low, kvco_high = model.kvco_window(list(curves.values()))
     cells = cells_file(env["netlist"], folder, "model", ["sg13g2_inv_2"])
-    levels, iup, idn = pump(env, folder, cells)
+
+    # Sweeps, net charge, pump and filter side by side
+    sweeps = [pool.submit(timed, oscillator, env, folder, bands, f"bands{index}", ways)
+              for index, bands in enumerate((SWEPT_BANDS[:3], SWEPT_BANDS[3:5], SWEPT_BANDS[5:]))]
+    charge_job = pool.submit(timed, net_charge_table, env, folder / "charge")
+    pump_job = pool.submit(timed, pump, env, folder, cells)
+    filter_job = pool.submit(timed, filter_values, env, folder, cells)
+    curves = {}
+    for job in sweeps:
+        curves.update(job.result()[0])
+    (phases, charges, at), _ = charge_job.result()
+    (levels, iup, idn), _ = pump_job.result()
+    (r, c1, c2_cell, load), _ = filter_job.result()
+    first = [job.result()[1] for job in [*sweeps, charge_job, pump_job, filter_job]]
+    kvco_low, kvco_high = model.kvco_window(list(curves.values()))
     icp = model.pump_current(levels, iup, idn)
     gain_lock = pump_module.lock_gain(phases, charges)
-    r, c1, c2_cell, load = filter_values(env, folder, cells)
     c2 = c2_cell + max(load)
 
     # Tuning law, then the step band held about its lock voltage and the divider chain's delay there
     coefficients, miss = model.fit_tuning(curves)
     band = nearest_vmid(coefficients, target)
     vlock = model.lock_voltage(coefficients, band, target)
-    if band not in curves:
-        import osc as oscillator_bench
-        [entry] = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc", vdd, float(env["vref"]),
-                                         (band,), name=f"band{band}")
-        curves[band] = (entry["vctrl"], entry["freq"])
-    (held_levels, held, correction), chain = side_by_side(
-        lambda: settled_oscillator(env, folder, coefficients, band, vlock),
-        lambda: divider_delay(env, folder, band, vlock))
+    band_job = (pool.submit(timed, oscillator, env, folder, (band,), f"band{band}", ways)
+                if band not in curves else None)
+    held_job = pool.submit(timed, settled_oscillator, env, folder, coefficients, band, vlock)
+    chain_job = pool.submit(timed, divider_delay, env, folder, band, vlock)
+    (held_levels, held, correction), _ = held_job.result()
+    chain, _ = chain_job.result()
+    second = [job.result()[1] for job in (held_job, chain_job, band_job) if job]
+    if band_job:
+        curves.update(band_job.result()[0])
     fitted = dict(coefficients=coefficients, correction=correction, band=band, vk=vlock)
     for _ in range(4):
         gain = (model_frequency(fitted, band, vlock + 1e-3) - model_frequency(fitted, band, vlock - 1e-3)) / 2e-3
@@ -1215,35 +1256,42 @@ def fit(env, folder, target=DIVIDE * FREF_LOOP, prefix=""):
     return dict(fitted, curves=curves, kvco=(kvco_low, kvco_high), levels=levels, iup=iup, idn=idn, icp=icp,
                 phases=phases, charges=charges, gain_lock=gain_lock, r=r, c1=c1, c2=c2, load=load, chain=chain,
                 vlock=vlock, drift_band=nearest_vmid(coefficients, DIVIDE * FREF_START), parameters=parameters,
-                held=(held_levels, held))
+                held=(held_levels, held), cpu=max(first) + max(second), runs_cpu=sum(first) + sum(second))
 
 
-def side_by_side(first, second):
-    """Two chains of runs at once, or one after the other with JABFWD_MODEL_JOBS=1."""
-    if workers() == 1:
-        return first(), second()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        job = pool.submit(second)
-        return first(), job.result()
+def builds(parts, folder):
+    """The model oscillator's OSDI and the logic's library, for the step and drift parts."""
+    if not parts & {"step", "drift"}:
+        return None, None
+    return osdi(folder), cosim_library(folder)
 
 
 def main():
     env = environment()
     folder = Path(env["dir"])
     parts = selected_parts()
-    fitted = fit(env, folder)
 
-    if parts & {"step", "drift"}:
-        model_runs(env, folder, parts, fitted)
-
-    if "noise" in parts:
-        spur_vlock = model.lock_voltage(fitted["coefficients"], fitted["drift_band"], DIVIDE * FREF_START)
-        noise_figures(env, folder, fitted["drift_band"], spur_vlock, fitted["band"], fitted["vlock"],
-                      min(fitted["load"]), dict(icp=fitted["gain_lock"], r=fitted["r"], c1=fitted["c1"],
-                                                c2=fitted["c2"]), fitted["kvco"])
+    # The fit's runs and the models' builds, then the model's runs and the spur, ripple and noise runs, every
+    # chain side by side
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        built = pool.submit(builds, parts, folder)
+        fitted = fit(pool, env, folder)
+        compiled, library = built.result()
+        chains, finish = [], None
+        if parts & {"step", "drift"}:
+            finish = model_runs(pool, env, folder, parts, fitted, compiled, library)
+        if "noise" in parts:
+            spur_vlock = model.lock_voltage(fitted["coefficients"], fitted["drift_band"], DIVIDE * FREF_START)
+            chains.append(noise_figures(pool, env, folder, fitted["drift_band"], spur_vlock, fitted["band"],
+                                        fitted["vlock"], min(fitted["load"]),
+                                        dict(icp=fitted["gain_lock"], r=fitted["r"], c1=fitted["c1"],
+                                             c2=fitted["c2"]), fitted["kvco"]))
+        if finish:
+            chains.append(finish())
 
     print_run_cpu()
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"critical_cpu_s = {fitted['cpu'] + max(chains, default=0.0):.1f}")
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
 
 
