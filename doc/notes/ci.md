@@ -2,8 +2,9 @@
 
 CI runs `make test`: the pytest tests, then `signoff run signoff/jabfwd.toml -j 12`, then the CPU table of that
 run. signoff takes one core of its pool for each command bench and sets OMP_NUM_THREADS=1, and the bench sees the
-machine's whole affinity mask and nothing of -j. A bench that starts more ngspice processes (the loop bench three,
-the model bench up to four, or JABFWD_MODEL_JOBS) runs them beyond signoff's count. So CI's length is set by two
+machine's whole affinity mask and nothing of -j. A bench that starts more ngspice processes (the model bench and
+the loop bench's model fit up to four, or JABFWD_MODEL_JOBS, and then the loop bench two) runs them beyond
+signoff's count. So CI's length is set by two
 figures, the total CPU against the machine's cores and the longest chain of runs, and a machine with 2 cores holds
 about 14,000 s of CPU in CI's 120 minutes.
 
@@ -65,11 +66,15 @@ above.
 
 ## Model bench
 
-The model bench fits the oscillator in three sweeps side by side (bands 0, 6, 7; 8, 9; 10, 15) beside the pump
-and filter fits, then runs its chains side by side: the temperature law and the drift ramp, the phase step, the
-cold start at the corner's temperature (slow and fast), the spur, the ripple runs and the noise runs. It takes
+The model bench fits the oscillator in three sweeps side by side (bands 0, 6, 7; 8, 9; 10, 15) beside the net
+charge table, the pump and the filter fits, then holds the lock band and measures the divider chain side by side.
+Then it runs its chains side by side: the temperature law and the drift ramp, the phase step, the cold start at
+the corner's temperature (slow and fast), the spur at each of its three levels, the ripple runs and the noise
+runs. The loop bench runs the same fit on its own pool, with each band swept on a rising ramp alone, and counts
+the fit's longest chain, not its whole CPU, in its critical path. It takes
 JABFWD_MODEL_JOBS workers, four by default and never more than its cores, and prints critical_cpu_s from the CPU
-of each chain's own ngspice runs (jabfwd.bench.run counts them per thread).
+of each chain's own ngspice runs (jabfwd.bench.run counts them per thread, and the model bench's own run() and
+the loop bench's runs add theirs with jabfwd.bench.count_cpu).
 
 At tt on 6050b43 it took 2820 s of CPU (2655 to 2790 s a corner before), and its longest chain was 1051 s: 389 s
 for the sweep of three bands, then 261 s for the temperature law's two sweeps and 439 s for the drift ramp. The

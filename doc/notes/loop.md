@@ -9,11 +9,11 @@ whole deck.
 
 | run | blocks | length | figures |
 |---|---|---|---|
-| model fit | the model bench's fit at the corner (model notes): the osc bench's sweep of seven bands, the pfdcp deck at 13 errors, the pump's current table, the lf cell and the vctrl load, the lock band held at six levels about its lock voltage, and the divider chain | | the model bench's fit figures, preset_band, swept_lock_vctrl_v, held_shift_mhz, model_vlock_v, tuning_cpu_s |
+| model fit | the model bench's fit at the corner (model notes): the osc bench's sweep of seven bands on rising ramps alone, the pfdcp deck at 13 errors, the pump's current table, the lf cell and the vctrl load, the lock band held at six levels about its lock voltage, and the divider chain | | the model bench's fit figures, preset_band, swept_lock_vctrl_v, held_shift_mhz, model_vlock_v, tuning_cpu_s |
 | filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, gain_lock_ua, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
-| step | every block on transistors | 30 reference cycles | sign_ok and vco_cycles_per_ref from the first ten cycles, power_mw from cycles 10 to 30, chain_delay_ps, held_offset_mhz, step_cpu_s |
-| model | the model bench's own deck at the corner, from the step run's vctrl, C1 node and first error | 30 reference cycles | step_error_pct, model_start_vctrl_v, model_start_vc1_v, model_cpu_s |
-| settle | vco and divchain behavioural, fitted at the corner, every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, settle_cpu_s |
+| step | every block on transistors | 10 reference cycles | sign_ok, vco_cycles_per_ref (the count farthest from 32), power_mw, chain_delay_ps, held_offset_mhz, step_cpu_s |
+| model | the model bench's own deck at the corner, from the step run's vctrl, C1 node and first error | 10 reference cycles, and 30 against the settling or whole run | step_error_pct, model_start_vctrl_v, model_start_vc1_v, model_cpu_s |
+| settle | vco and divchain stand-ins fitted at the corner (CI notes), every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, settle_cpu_s |
 | dynamic (design runs, `--runs dynamic`) | the osc bench's circuit on the preset band, vctrl stepped 20 mV up and back down about the lock voltage | 12 ns, then 60 ns a level | dynamic_up_NNns and dynamic_down_NNns (the share of the settled step reached in each 2 ns span), dynamic_*_step_mhz, dynamic_*_ivctrl_ua, dynamic_*_vgK_mv |
 | whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run, the model compared with its first 30 cycles |
 
@@ -36,7 +36,8 @@ whole deck.
   settle_model_error_pct gives the same model against the first 30 cycles of the settling run.
 - The step and settling runs go side by side as two ngspice processes once the step run's probes have given the
   chain's delay. step_cpu_s and settle_cpu_s are the CPU seconds of each run's own processes, probes included,
-  and run_cpu_FOLDER_DECK_s those of each run of the model's fit and comparison.
+  and run_cpu_FOLDER_DECK_s those of each run of the model's fit and comparison. The fit's runs go side by side
+  as well, and critical_cpu_s is the CPU of the bench's longest chain of runs (CI notes).
 
 The whole top's operating point is found with the dividers held in reset and the CML latches set by nodesets, in
 the loaded vctrl node's AC run and in the operating bench (benches/operating.py), which runs it in each of the 16
