@@ -52,6 +52,27 @@ def test_thread_cpu_counts_its_own_runs_alone(tmp_path):
     assert bench.cpu_seconds() >= spent
 
 
+def test_counted_cpu_stays_on_its_thread():
+    before_main = bench.thread_cpu()
+
+    def job():
+        before = bench.thread_cpu()
+        bench.count_cpu(2.5)
+        bench.count_cpu(0.25)
+        return bench.thread_cpu() - before
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        assert pool.submit(job).result() == pytest.approx(2.75)
+    assert bench.thread_cpu() == before_main
+
+
+def test_timed_counts_the_model_bench_own_runs(tmp_path):
+    log, spent = model_bench.timed(model_bench.run, tmp_path, "busy", BUSY)
+    assert "No. of Data Rows : 60008" in log
+    assert spent == pytest.approx(model_bench.RUN_CPU[f"{tmp_path.name}/busy"], abs=1e-6)
+    assert spent > 0
+
+
 def test_timed_gives_the_result_and_the_runs_cpu(tmp_path):
     log, spent = model_bench.timed(bench.run, tmp_path, "busy", BUSY)
     assert "No. of Data Rows : 60008" in log
