@@ -167,6 +167,35 @@ takes:
 The differences add at worst, so the sum leaves about 3 % for what the model leaves out (the oscillator's dynamic
 gain, the pump's own memory of the last pulse).
 
+### Attempt 4: the rows' model from a gentle start
+
+The loop bench at tt with the step run alone (`JABFWD_MODEL_JOBS=1 JABFWD_LOOP="--runs step" signoff sim
+signoff/jabfwd.toml loop --corner tt`, working tree of 32bb765, 4013 s of CPU: 1655 for the model's fit, 2345 for
+the 30-cycle step run with its probes, 11.5 for the model) compared the step run with the rows' own model for the
+first time. The tank started with osc.tank_start in every deck, so the start's charge no longer lifted vctrl
+(step_lift_mv 0.00, 58 mV before).
+
+| cycle | 0 | 1 | 2 | 3 | 5 | 7 | 9 | 11 | 13 | 17 | 21 | 25 | 29 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistor step run (ps) | 60.9 | 60.8 | 53.8 | 41.0 | 5.5 | -32.7 | -60.1 | -67.3 | -59.1 | -31.0 | -27.6 | -40.0 | -38.4 |
+| the rows' model (ps) | 60.9 | 54.8 | 44.8 | 32.7 | 7.5 | -10.9 | -16.8 | -13.1 | -5.8 | 2.6 | -0.2 | -1.9 | -0.4 |
+| oscillator less the held curve (MHz) | -0.57 | -0.72 | -0.33 | 0.62 | 1.57 | 1.78 | 2.09 | 1.17 | 0.07 | -0.62 | -0.19 | 0.14 | -0.37 |
+
+- step_error_pct is 90.3 % against 20, and held_offset_mhz 2.18 against 1 (mean 0.30 MHz over the 30 cycles). The
+  gentle start took the oscillator's offset from the held curve from 10 to 23 MHz (run F) to within 2.2 MHz.
+- What is left of the offset follows vctrl's past: the oscillator runs up to 2.2 MHz fast while vctrl falls from
+  0.615 V and up to 0.6 MHz slow while it rises from 0.509 V. That is the lag of the oscillator's slow part behind
+  vctrl, which the static fit does not hold (the dynamic fit of model_parts).
+- The transistor loop answers the first pulse a cycle late (60.8 ps at cycle 1 where the model has 54.8), then
+  rings to -67 ps where the model turns at -17 ps, and is still 38 ps from its start's level after 30 cycles. At
+  the near-lock gain the loop has 27.7° at lock (pm_lock_deg), so any extra lag shows as ringing. The linear loop
+  with the same values misses the transistor run by 101 % with no delay and by 111 % with 4 ns, so neither a
+  plain delay of the pump nor a larger gain explains it; the pump's memory of its last pulse (the damping study
+  above) and the oscillator's lag are the candidates, and neither is in the model.
+- The model itself follows the linear loop within 32 %, so the model deck does what the fitted values say.
+
+This is the fourth recorded attempt, so model_agreement stays pending with its figure.
+
 ### Earlier attempts
 
 The attempts below compared the step run with a second model (model/step_model.spice, a quadrature pair on the
