@@ -192,7 +192,8 @@ first time. The tank started with osc.tank_start in every deck, so the start's c
   with the same values misses the transistor run by 101 % with no delay and by 111 % with 4 ns, so neither a
   plain delay of the pump nor a larger gain explains it; the pump's memory of its last pulse (the damping study
   above) and the oscillator's lag are the candidates, and neither is in the model.
-- The model itself follows the linear loop within 32 %, so the model deck does what the fitted values say.
+- The model differs from the linear loop at 616 uA by 32 %, as its net charge's gain falls to 264 uA beyond
+  50 ps of error.
 
 This is the fourth recorded attempt, so model_agreement stays pending with its figure.
 
