@@ -151,7 +151,7 @@ cold start at 240 MHz searched bands 8, 4, 2, 1 and 0 and locked in band 0 at 0.
 places at 7.68 GHz.
 
 The drift and noise parts at tt on 32bb765 (`JABFWD_MODEL_JOBS=1 JABFWD_MODEL="drift noise" signoff sim
-signoff/jabfwd.toml model --corner tt`) fitted tc1 -108.3 ppm/°C and tc2 -0.414 ppm/°C² on band 8 at 0.500 V, and
+signoff/jabfwd.toml model --corner tt`) fitted tc1 -108.3 ppm/°C and tc2 -0.414 ppm/°C² on band 0 at 0.500 V (the band nearest vmid at 240 MHz), and
 the ramp on the net-charge pump held vctrl within 0.399 to 0.700 V on its raw time points, with no band step and no
 loss of lock.
 
