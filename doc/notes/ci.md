@@ -60,8 +60,10 @@ creeps back to 15 to 16 ps over the next ten, as a steady current of about 2 uA 
 pump's 616 uA near lock). The stand-ins add no DC path to vctrl. The old stand-in gave 14.8 ps at tt from the held
 start on 9d7605a, so the offset may belong to the detector and pump at this lock voltage (0.431 V) rather than to
 the stand-in, but no run of the old stand-in on this commit was made to tell (a try with `--preset` stopped with
-"timestep too small" in its probe), and a check at 5 ps against 10 ps was stopped to leave the cores to the runs
-above.
+"timestep too small" in its probe). The step bound is not the cause. Two settling runs on 613e582 with the same
+straight tuning line (`--runs settle --preset 8 0.4308 466.1 --chain-delay 698`), one at 5 ps and one at 10 ps,
+agree within 0.17 ps on every one of the 49 cycles, with 15.52 and 15.45 ps of static error, and took 884 and
+477 s of CPU.
 
 ## Model bench
 
