@@ -618,9 +618,9 @@ def main():
         curve = (grid, target + kvco * (grid - vlock))
     else:
         model_env = {"header": header, "netlist": netlist, "vdd": env["vdd"], "vref": env["vref"], "temp": env["temp"]}
-        # The loop's band comes from its held run, so its sweeps take the rising ramp alone
+        # Both ramps, because a rising ramp alone reads 18 MHz low at tt and picks band 8 where band 7 lies nearer vmid
         with ThreadPoolExecutor(max_workers=model_bench.workers()) as pool:
-            fitted = model_bench.fit(pool, model_env, folder / "model", target, "model_", ways=1)
+            fitted = model_bench.fit(pool, model_env, folder / "model", target, "model_")
         band = fitted["band"]
         levels, held = fitted["held"]
         curve, vlock = held_curve(fitted["curves"][band], levels, held, target)

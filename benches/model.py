@@ -133,10 +133,10 @@ def bias_line(used):
 
 # OSCILLATOR GAIN
 
-def oscillator(env, folder, bands=SWEPT_BANDS, name="bands", ways=2):
+def oscillator(env, folder, bands=SWEPT_BANDS, name="bands"):
     import osc as oscillator_bench
     runs = oscillator_bench.sweep(env["header"], env["netlist"], folder / "osc" / name, float(env["vdd"]),
-                                  float(env["vref"]), bands, name=name, ways=ways)
+                                  float(env["vref"]), bands, name=name)
     curves = {entry["band"]: (entry["vctrl"], entry["freq"]) for entry in runs}
     return curves
 
@@ -1175,20 +1175,19 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
     return max(chains)
 
 
-def fit(pool, env, folder, target=DIVIDE * FREF_LOOP, prefix="", ways=2):
+def fit(pool, env, folder, target=DIVIDE * FREF_LOOP, prefix=""):
     """The blocks measured at the corner and the model fitted to them, with the figures that describe it.
 
     The band nearest vmid for target is the one held about its lock voltage, and swept as well if the sweep
     left it out. Every measurement runs on the pool, the seven bands in three sweeps, and cpu is the CPU
-    seconds of the fit's longest chain. prefix goes before each printed figure's name, and ways=1 sweeps each
-    band on a rising ramp alone.
+    seconds of the fit's longest chain. prefix goes before each printed figure's name.
     """
     vdd = float(env["vdd"])
     Path(folder).mkdir(parents=True, exist_ok=True)
     cells = cells_file(env["netlist"], folder, "model", ["sg13g2_inv_2"])
 
     # Sweeps, net charge, pump and filter side by side
-    sweeps = [pool.submit(timed, oscillator, env, folder, bands, f"bands{index}", ways)
+    sweeps = [pool.submit(timed, oscillator, env, folder, bands, f"bands{index}")
               for index, bands in enumerate((SWEPT_BANDS[:3], SWEPT_BANDS[3:5], SWEPT_BANDS[5:]))]
     charge_job = pool.submit(timed, net_charge_table, env, folder / "charge")
     pump_job = pool.submit(timed, pump, env, folder, cells)
@@ -1209,7 +1208,7 @@ def fit(pool, env, folder, target=DIVIDE * FREF_LOOP, prefix="", ways=2):
     coefficients, miss = model.fit_tuning(curves)
     band = nearest_vmid(coefficients, target)
     vlock = model.lock_voltage(coefficients, band, target)
-    band_job = (pool.submit(timed, oscillator, env, folder, (band,), f"band{band}", ways)
+    band_job = (pool.submit(timed, oscillator, env, folder, (band,), f"band{band}")
                 if band not in curves else None)
     held_job = pool.submit(timed, settled_oscillator, env, folder, coefficients, band, vlock)
     chain_job = pool.submit(timed, divider_delay, env, folder, band, vlock)

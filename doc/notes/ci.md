@@ -41,8 +41,9 @@ phase itself had no bounded operating point, so the loaded vctrl node's AC run w
 stepping at tt; the pair's operating point is x = y = 0.
 
 The step run takes the specification's ten reference cycles, which give the sign, the count and the power, and
-the model is also compared with the first 30 cycles of the settling run. The tuning sweeps its bands one way
-(rising only, enough to pick the band), and the held run gives the lock voltage as before.
+the model is also compared with the first 30 cycles of the settling run. On 6050b43 the tuning swept its bands one way
+(rising only), and the held run gave the lock voltage. The loop bench now takes the model's fit, whose sweeps
+keep both ramps (model bench below).
 
 | figure, tt | before (CI run F, 5e5a4bf, every core busy) | after (6050b43, alone) |
 |---|---|---|
@@ -72,8 +73,10 @@ The model bench fits the oscillator in three sweeps side by side (bands 0, 6, 7;
 charge table, the pump and the filter fits, then holds the lock band and measures the divider chain side by side.
 Then it runs its chains side by side: the temperature law and the drift ramp, the phase step, the cold start at
 the corner's temperature (slow and fast), the spur at each of its three levels, the ripple runs and the noise
-runs. The loop bench runs the same fit on its own pool, with each band swept on a rising ramp alone, and counts
-the fit's longest chain, not its whole CPU, in its critical path. It takes
+runs. The loop bench runs the same fit on its own pool and counts the fit's longest chain, not its whole CPU, in its
+critical path. Its sweeps keep both ramps: with the rising ramp alone, the loop bench at tt read band 8's lock
+voltage 18 MHz low (held_shift_mhz 18.32) and chose band 8 at 0.415 V, where the model's two-way fit chooses band
+7 at 0.535 V. It takes
 JABFWD_MODEL_JOBS workers, four by default and never more than its cores, and prints critical_cpu_s from the CPU
 of each chain's own ngspice runs (jabfwd.bench.run counts them per thread, and the model bench's own run() and
 the loop bench's runs add theirs with jabfwd.bench.count_cpu).

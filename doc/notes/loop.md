@@ -9,7 +9,7 @@ whole deck.
 
 | run | blocks | length | figures |
 |---|---|---|---|
-| model fit | the model bench's fit at the corner (model notes): the osc bench's sweep of seven bands on rising ramps alone, the pfdcp deck at 13 errors, the pump's current table, the lf cell and the vctrl load, the lock band held at six levels about its lock voltage, and the divider chain | | the model bench's fit figures, preset_band, swept_lock_vctrl_v, held_shift_mhz, model_vlock_v, tuning_cpu_s |
+| model fit | the model bench's fit at the corner (model notes): the osc bench's sweep of seven bands, the pfdcp deck at 13 errors, the pump's current table, the lf cell and the vctrl load, the lock band held at six levels about its lock voltage, and the divider chain | | the model bench's fit figures, preset_band, swept_lock_vctrl_v, held_shift_mhz, model_vlock_v, tuning_cpu_s |
 | filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, gain_lock_ua, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
 | step | every block on transistors | 10 reference cycles | sign_ok, vco_cycles_per_ref (the count farthest from 32), power_mw, chain_delay_ps, held_offset_mhz, step_cpu_s |
 | model | the model bench's own deck at the corner, from the step run's vctrl, C1 node and first error | 10 reference cycles, and 30 against the settling or whole run | step_error_pct, model_start_vctrl_v, model_start_vc1_v, model_cpu_s |
