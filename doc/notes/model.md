@@ -153,7 +153,11 @@ places at 7.68 GHz.
 The drift and noise parts at tt on 32bb765 (`JABFWD_MODEL_JOBS=1 JABFWD_MODEL="drift noise" signoff sim
 signoff/jabfwd.toml model --corner tt`) fitted tc1 -108.3 ppm/°C and tc2 -0.414 ppm/°C² on band 0 at 0.500 V (the band nearest vmid at 240 MHz), and
 the ramp on the net-charge pump held vctrl within 0.399 to 0.700 V on its raw time points, with no band step and no
-loss of lock.
+loss of lock. The same run's spur parts gave -60.9 dBc at the drift band's lock voltage (0.500 V), -63.8 dBc at
+0.22 V and -58.9 dBc at 0.88 V, so spur_dbc is -58.9 dBc, taken at the window's top where the pump's kick is
+largest. rj_ps is 0.23 ps. dj_ps is 3.38 ps (2.20 on 7f4bfb0 with the 207 uA current table), 3.04 ps of it from
+the fb path: at the near-lock gain the loop's crossover stands at 12 MHz, so more of the CMOS dividers' 4.3 ps of
+open-loop ripple at 25 MHz reaches the output.
 
 ### Before the corners
 
