@@ -282,7 +282,8 @@ loop --corner fast`) then gave: locked, 9.68 ps of static error, the model withi
 - At slow and 240 MHz (band 2) the loaded vctrl node's AC run stopped on the whole top's operating point, which
   did not converge under source stepping. The run held rst_n high, so the div4 flip-flops and the free CML latches
   had no single state. The AC run and the operating bench now hold the dividers in reset and set the CML latches
-  by nodesets; the operating bench at slow on 9e5167f found the operating point in all 16 bands.
+  by nodesets; the operating bench found the operating point in all 16 bands at slow on 9e5167f and at tt and
+  fast on the working tree of 32bb765 (174, 275 and 352 s of CPU).
 
 ## Results
 
