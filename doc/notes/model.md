@@ -143,7 +143,7 @@ last digit but the step's.
 
 The model now has the loop's gain in lock, 616 uA where the current table gave 207 uA, so the crossover moves from
 5.19 MHz (model bench alone at tt on 7f4bfb0) to 12.1 MHz and the margin falls from 47.0 to 24.2°, with the chain's 626 ps taking 2.7° of it at the high
-end. This is the fault the review found in loop_bandwidth and phase_margin (the filter was designed for the
+end. This is the fault of design review M1 in loop_bandwidth and phase_margin (the filter was designed for the
 current table), and these two rows fail until the detector and pump are linear through lock and the filter is
 centred on the near-lock gain. The held frequencies of band 7 stand 17 MHz (0.21 %) above the tank law fitted to
 the osc bench's two-way ramps, so the model's lock voltage moves from 0.565 to 0.535 V with the correction. The
