@@ -81,6 +81,11 @@ JABFWD_MODEL_JOBS workers, four by default and never more than its cores, and pr
 of each chain's own ngspice runs (jabfwd.bench.run counts them per thread, and the model bench's own run() and
 the loop bench's runs add theirs with jabfwd.bench.count_cpu).
 
+The fit and step parts at tt on a204d3e, with one worker (`JABFWD_MODEL_JOBS=1 JABFWD_MODEL=step signoff sim
+signoff/jabfwd.toml model --corner tt`), took 1892 s of CPU and 1899 s of wall, with critical_cpu_s 792 s. The
+figures match the model notes' run: fc_mhz 11.99, pm_deg 24.9, gain_lock_ua 615.9, band 7 held about 0.535 V,
+step_settle_ns 238 and lock_us 16.63.
+
 At tt on 6050b43 it took 2820 s of CPU (2655 to 2790 s a corner before), and its longest chain was 1051 s: 389 s
 for the sweep of three bands, then 261 s for the temperature law's two sweeps and 439 s for the drift ramp. The
 other chains took 90 s (phase step), 328 s (spur), about 260 s (ripple) and 293 s (noise). With two workers it
