@@ -83,8 +83,9 @@ the loop bench's runs add theirs with jabfwd.bench.count_cpu).
 
 The fit and step parts at tt on a204d3e, with one worker (`JABFWD_MODEL_JOBS=1 JABFWD_MODEL=step signoff sim
 signoff/jabfwd.toml model --corner tt`), took 1892 s of CPU and 1899 s of wall, with critical_cpu_s 792 s. The
-figures match the model notes' run: fc_mhz 11.99, pm_deg 24.9, gain_lock_ua 615.9, band 7 held about 0.535 V,
-step_settle_ns 238 and lock_us 16.63.
+model figures were fc_mhz 11.99, pm_deg 24.9, gain_lock_ua 615.9, band 7 held about 0.535 V, step_settle_ns 238
+and lock_us 16.63, against 12.11, 24.2, 615.9, band 7 at 0.535 V, 202 and 16.68 in the model notes' run on 7f788e5,
+which placed the settled correction about another voltage.
 
 At tt on 6050b43 it took 2820 s of CPU (2655 to 2790 s a corner before), and its longest chain was 1051 s: 389 s
 for the sweep of three bands, then 261 s for the temperature law's two sweeps and 439 s for the drift ramp. The
