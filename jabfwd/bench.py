@@ -1,6 +1,8 @@
 import os
 import re
+import resource
 import subprocess
+import threading
 from pathlib import Path
 
 from jabfwd.spicetext import kit_cells, subcircuits
@@ -17,6 +19,9 @@ RECOVERED = re.compile(r"warning: ((dynamic|true) gmin stepping failed|singular 
 
 class BenchError(RuntimeError):
     pass
+
+
+_runs = threading.local()
 
 
 # NETLIST
@@ -84,6 +89,22 @@ def failures(log):
     return [line for line in lines if FAILURE.search(RECOVERED.sub("", line))]
 
 
+def cpu_seconds():
+    """CPU seconds of this process and of every process it has waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in usage)
+
+
+def thread_cpu():
+    """CPU seconds of the ngspice runs that the calling thread has made through run() or counted."""
+    return getattr(_runs, "cpu", 0.0)
+
+
+def count_cpu(seconds):
+    """Add a run's CPU seconds to the calling thread's count, for a bench that runs ngspice on its own."""
+    _runs.cpu = thread_cpu() + seconds
+
+
 def run(folder, name, deck):
     """Write the deck, run ngspice on it in folder and keep its log.
 
@@ -97,14 +118,17 @@ def run(folder, name, deck):
 
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    with open(folder / f"{name}.log", "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, PDK="ihp-sg13g2"))
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    count_cpu(usage.ru_utime + usage.ru_stime)
+    log = (folder / f"{name}.log").read_text(errors="replace")
 
     bad = failures(log)
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])} (see {name}.log)")
+    if process.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {process.returncode}: {'; '.join(bad[:3])} (see {name}.log)")
     missing = [path.name for path in outputs if not path.is_file()]
     if missing:
         raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}")

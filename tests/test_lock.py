@@ -107,6 +107,34 @@ def test_count_catches_one_long_cycle():
     assert mean == pytest.approx(32 + 1 / 19)
 
 
+def test_farthest_count_shows_one_long_then_one_short_cycle():
+    vco = np.arange(0, 100e-9, 125e-12)
+    fb = np.arange(10e-9, 90e-9, 32 * 125e-12) + 10e-12
+    fb[5] += 125e-12
+    _, counts = lock.cycles_per_ref(vco, fb, 0.0)
+    assert list(counts[3:6]) == [32, 33, 31]
+    assert lock.farthest_count(counts, 32) == 33
+
+
+def test_farthest_count_is_not_an_average():
+    assert lock.farthest_count([32, 32, 33, 31, 32], 32) == 33
+    assert lock.farthest_count([32, 32, 31, 33, 32], 32) == 31
+    assert lock.farthest_count([32, 32, 32], 32) == 32
+
+
+def test_farthest_count_in_both_orders():
+    assert lock.farthest_count([31, 34, 32], 32) == 34
+    assert lock.farthest_count([32, 34, 31], 32) == 34
+    assert lock.farthest_count([30, 33], 32) == 30
+    assert lock.farthest_count([33, 30], 32) == 30
+    assert lock.farthest_count([16, 16], 32) == 16
+
+
+def test_farthest_count_of_nothing_raises():
+    with pytest.raises(ValueError):
+        lock.farthest_count([], 32)
+
+
 def test_count_without_enough_oscillator_raises():
     with pytest.raises(ValueError):
         lock.cycles_per_ref(np.arange(20e-9, 30e-9, 125e-12), np.array([10e-9, 14e-9]), 0.0)
@@ -169,3 +197,28 @@ def test_stage_delay_without_edges_raises():
         lock.stage_delay(np.array([5e-9, 6e-9]), np.array([1e-9, 2e-9]))
     with pytest.raises(ValueError):
         lock.stage_delay(np.array([1e-9, np.nan]), np.array([1.1e-9, 2.1e-9]))
+
+
+def test_chain_delay_adds_each_stage():
+    # a square wave at 8 GHz, halved with 30 ps of delay, then halved again with 50 ps
+    t = np.arange(0, 8e-9, 0.5e-12)
+    tank = np.sign(np.sin(2 * np.pi * 8e9 * t + 0.1))
+    first = np.sign(np.sin(2 * np.pi * 4e9 * (t - 30e-12) + 0.05))
+    second = np.sign(np.sin(2 * np.pi * 2e9 * (t - 80e-12) + 0.025))
+    assert lock.chain_delay(t, [tank, first, second]) == pytest.approx(80e-12, abs=2e-12)
+    assert lock.chain_delay(t, [tank, first]) == pytest.approx(30e-12, abs=2e-12)
+    with pytest.raises(ValueError):
+        lock.chain_delay(t, [tank])
+
+
+def test_operating_point_is_read_from_the_log():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import operating
+    log = "v(vctrl) = 5.500000e-01\nv(xtop.vregd) = 1.001000e+00\n"
+    assert operating.converged(log, 1.0) == 1
+    # a regulator far off its target, a missing line or a garbled value is no operating point
+    assert operating.converged(log.replace("1.001000e+00", "4.0e-01"), 1.0) == 0
+    assert operating.converged("v(vctrl) = 5.5e-01\n", 1.0) == 0
+    assert operating.converged(log.replace("1.001000e+00", "nan?x"), 1.0) == 0
