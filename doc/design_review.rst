@@ -330,3 +330,100 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        0.7 ns of chain delay, R ±12.2 % and C ±10 %, the equations keep at least 47.1° with fref/fc of 29.9 or
        more (lf notes).
      - model.fc_mhz and model.pm_deg at the near-lock gain with the chain's delay at every corner.
+   * - M2
+     - high
+     - model_agreement judged a second model (a step deck of its own) while every model row came from the
+       Verilog-A oscillator on the swept curve with a 200 µA current table.
+     - One model. The model bench's pump is the detector and pump's net charge against phase error from pfdcp
+       decks at the corner, scaled in vctrl by the pump's current table, its oscillator the fitted tank law
+       corrected to frequencies held about lock, its filter the lf cell at the corner. The loop bench fits the
+       same model and compares its response with the step run, started from the run's vctrl, C1 node and first
+       error. The second model is gone. The dynamic fit (vctrl modulated from 1 to 25 MHz) is not built
+       (pending, model_parts).
+     - model_agreement at every corner on the rows' model (pending with its figures and four attempts in the
+       loop notes).
+   * - M3
+     - high
+     - The oscillator decks forced 0.3 V across the coil at the start (about 120 mA into a tank holding 0.12 pJ),
+       and read levels before the slow nodes settled, so the step run's oscillator ran 10 to 23 MHz off the held
+       curve.
+     - Every oscillator deck starts with tp and tn 10 mV apart about the core's own balance point (0.88 vref,
+       from op runs at the corners), about 4 mA in the coil. The held curve is read after the slow nodes settle,
+       and the step run starts from that settled state. The start bench now runs the core enabled from t = 0
+       with that start, so the enable edge itself is no longer exercised.
+     - Project row held_offset (at most 1 MHz) at every corner. On the working tree of 32bb765 at tt the offset
+       fell to 2.18 MHz at most, 0.30 MHz on average (pending).
+   * - M4
+     - high
+     - At ss, -40 °C, vdd 1.14 V and vref 0.49 V the divider chain counted 64 and 75 in place of 32, because the
+       converter's slicers needed Vtn + \|Vtp\| above vregd.
+     - Each slicer's NMOS and PMOS gates are coupled and biased on their own, the first rail inverters trip near
+       the slicer's idle level, and tspc2 is twice as wide (divider notes).
+     - Project rows at that crossing: divide_low_supply (32 counts at 8 GHz, met on 8630046),
+       start_low_supply, range_low_low_supply and range_high_low_supply. The core does not start there with the
+       n-well of M5 (0.0009 V), so the three oscillator rows are pending, and the chain keeps no toggle margin
+       at 9 GHz there (divchain_margin_low).
+   * - M5
+     - high
+     - The PMOS pair's n-well sat at vtop/2, forward-biasing each p+ source by 0.37 to 0.5 V, and neither the
+       well diode nor the vertical PNP was in the netlist.
+     - The well sits at 0.8 vreg from a 2 kΩ and 8 kΩ divider with 0.6 pF, and the kit's PNP is in the cell. The
+       osc and start benches print the largest forward bias of any p+ diffusion (at most 0.18 V at the
+       corners).
+     - osc.nwell_forward_v and start's figure at every corner. The lower body bias is what stops the start at the
+       lowest supply (M4).
+   * - M6
+     - medium
+     - The replicas of segments 0 and 1 loaded the 20 µA tap string, so the taps stood 5 to 47 mV above their
+       shares and moved with ib.
+     - The string is 5 kΩ (ten in parallel) with its shares set to the taps that the old string gave at tt. Taps
+       0 and 1 moved by under 5 mV. The vco notes give the taps from op runs at the three corners.
+     - kvco_min and kvco_max at every corner.
+   * - M11
+     - medium
+     - The divide count was an average, so 32, 32, 33, 31, 32 printed 32.000.
+     - loop.vco_cycles_per_ref is the count farthest from 32 over the counted cycles.
+     - divide_count at every corner, and tests in which 33 then 31 and 32, 32, 33, 31, 32 both print 33.
+   * - M12
+     - high
+     - CI took 77 to 99 minutes against 120, with the settling run's stand-in still running an 8 GHz tank and a
+       30-cycle transistor step run.
+     - The settling run's oscillator and divider stand-in is one phase model in Verilog-A (model/fbphase.va)
+       that drives fb through two kit inverters, so the time step follows the detector (479 s of CPU at tt
+       against 2190 s). The step run takes ten reference cycles, and the model is also compared with 30 cycles
+       of the settling run. The model bench runs its fits and parts side by side. make test prints a CPU table
+       of the run (CI notes).
+     - CI's printed time and CPU table (README).
+   * - M13
+     - low
+     - The drift rows read the C1 node, and the spur was measured at one control voltage.
+     - The drift extremes are read on raw vctrl, and the spur is measured at the lock voltage and at 0.22 and
+       0.88 × 2 vref, the largest printed.
+     - drift_vctrl_low and _high, ref_spur (at tt on 32bb765, -58.9 dBc worst at 0.88 V).
+   * - M14
+     - high
+     - The loop ran at 250 MHz alone, and the top's operating point at 240 MHz at slow did not converge.
+     - The loop bench runs slow at 240 MHz and tt and fast at 250 MHz. The loaded-node AC run holds the dividers
+       in reset and sets the CML latches with nodesets. A short bench finds the top's operating point in each
+       band.
+     - lock at slow (240 MHz), and the project row top_operating_point (16 bands at tt, slow and fast on the
+       operating bench).
+   * - M16
+     - medium
+     - Kvco reached 685 MHz/V at ss, 27 °C and vdd 1.26 V, a crossing the corners do not reach.
+     - Not mended. Segment 1 is 20.5 µm after the n-well change raised Kvco at tt. The cause of the rise with vdd
+       is not found, as the varactor taps follow vreg.
+     - Project row kvco_max_high_supply on the osc_ends bench at that crossing: 385 to 719 MHz/V (pending).
+   * - P2
+     - high
+     - CI could not hold 45 minutes with the 30-cycle step run and a settling run whose stand-in still stepped at
+       2.5 ps.
+     - As M12. The model-row fault (lf_half_resistor) still runs at release only, because the model bench alone
+       takes about 1900 to 2800 s of CPU a corner.
+     - CI's printed time and CPU table.
+   * - P3
+     - medium
+     - A 2 MHz held offset would use most of the 20 % agreement.
+     - The offset is bounded at 1 MHz, and the agreement's budget (offset, pump table, delays, time step) is
+       written in the loop notes.
+     - held_offset and model_agreement (both pending).
