@@ -74,24 +74,25 @@ bench alone on d562cf0. The logic figures of run F match run D, the logic bench'
 | unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, F |
 | flow rows (the logic placed and routed) | | pending | | | not built |
 
-The loop bench fits the filter at each corner and gives, with Icp at 200 µA and the half-period sampling delay,
-52.2 and 50.4° at the two ends of the chosen band's Kvco at tt (52.9 and 49.7° at slow, 49.3 and 50.7° at fast),
-with the crossover at 5.2, 5.0 and 4.9 MHz (run F). In run F, with every core busy, the 30-cycle step run took
-2364 and 2073 s of CPU at tt and slow and the settling run 2190 and 2168 s, each over the 30 minutes a corner that
-the specification sets for a run (loop notes).
+The filter (R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt) is centred on the detector and pump's
+net-charge gain near lock times Kvco over the three corners, for about 60° before delays. The model bench measures
+that gain at each corner and takes the crossover and margin there, with the half-period sampling delay and the
+divider chain's measured delay counted (lf and model notes).
 
 The loop bench runs the split that the specification allows, because the whole transistor deck takes about an
-hour of CPU a corner. It takes the lock voltage from frequencies held at nine control voltages on the osc
-bench's deck, since a ramp, even taken both ways, reads the curve a few MHz off. Its settling run has the oscillator and the divider chain behavioural, fitted
-at the corner, and every other block on transistors; it starts at the band's lock voltage with ref leading fb by
-60 ps and runs 48 reference cycles. The step run has every block on transistors for 30 reference cycles from the
-same start. Its first ten cycles give the count and the sign of the correction, and it gives the power. The model
-runs the same step and is compared with it cycle by cycle. The two transistor runs go side by side.
+hour of CPU a corner. It fits the same model as the model bench at the corner, whose oscillator is the tank law
+corrected to frequencies held about lock once the slow nodes have settled. Its settling run has the oscillator
+and divider chain as one phase model in Verilog-A that drives fb through kit inverters, fitted at the corner,
+and every other block on transistors. It starts at the band's lock voltage with ref leading fb by 60 ps and runs
+48 reference cycles. The step run has every block on transistors for ten reference cycles from the settled state
+at the same start, and gives the count, the sign of the correction, the power and the oscillator's offset from
+the held curve. The model runs the same step and is compared with the step run and with the first 30 cycles of
+the settling run. The loop runs at 240 MHz at slow and 250 MHz at tt and fast. Every oscillator deck starts its
+tank with tp and tn 10 mV apart about the core's balance point.
 
 `make loop` runs the whole transistor deck with fb leading instead. On commit 929fc76 at tt (`make corners`,
-build/corners) it locked with -9.1 ps of static error, sign 1, 32.000 cycles a divided cycle and 26.3 mW, the model
-within 38.9 % of its first 30 cycles, in 3036 s of CPU for the 48 cycles. Its runs at slow and fast were stopped to
-keep the machine free for run C and have no result yet.
+build/corners) it locked with -9.1 ps of static error, sign 1, 32.000 cycles a divided cycle and 26.3 mW, in
+3036 s of CPU for the 48 cycles. It has not been run on the present detector, pump, filter and oscillator.
 
 Rows not met yet, and the parts of the specification not built yet, are listed with their figures and reasons in
 signoff/pending, which CI prints. The crossing runs of each block (slow silicon in the cold, fast silicon hot at
@@ -105,14 +106,12 @@ row named, which must then fail. Each patch begins by saying it is a deliberate 
 
 | patch | slip | row that catches it | figure with the slip |
 |---|---|---|---|
-| cp_replica_finger | the pump's replica sink drawn with six fingers where it needs five | pump_mismatch | 16.6 to 22.3 % over the 90 samples, slow worst |
-| lf_half_resistor | the filter's R drawn at half its length | loop_bandwidth | R 6.58 kΩ, crossover 3.51 MHz at tt (margin 35.0°) |
-| tracker_ignores_link_idle | the drift tracker steps the band without looking at link_idle | logic_bench | 2 failures, both in the busy-link drift case |
+| cp_replica_finger | the pump's replica sink drawn with six fingers where it needs five | pump_mismatch | 19.0 and 22.3 % in two samples at slow (pump bench on a patched copy of 7b1d078) |
+| lf_half_resistor | the filter's R drawn at half its length | loop_bandwidth | R1 20.45 µm long in place of 40.9 µm, crossover 3.33 MHz at tt by the loop's equations at the near-lock gain (not run on the model bench) |
+| tracker_ignores_link_idle | the drift tracker steps the band without looking at link_idle | logic_bench | 12 failures, in drift_busy, busy_30us and lock_limit (logic bench on a patched copy of de33169) |
 
-The first two figures come from signoff's faults check run alone on commit bde9798, the third from the logic
-bench run through `signoff sim` on a patched copy of 82e9438. lf_half_resistor is planted at release runs only
-(`release = true`), because its row reruns the model bench, 25 to 40 minutes a run, which CI's 120 minutes can't
-hold after the corners.
+lf_half_resistor is planted at release runs only (`release = true`), because its row reruns the model bench,
+about 1900 to 2800 s of CPU a corner, which CI's time can't hold after the corners.
 
 ## Ports
 
