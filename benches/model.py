@@ -581,6 +581,11 @@ wrdata {data.name} v(lock) v(xlf.xlf.vc1) v(b0) v(b1) v(b2) v(b3)
 .end
 """)
     wave = measure.read_wrdata(data)
+
+    # A calibration that ends in cal_fail leaves lock low, so the start has no lock time and the bench's other
+    # figures still stand. The ramp needs a lock.
+    if not ramp and not np.any(wave["v(lock)"][wave["time"] >= RESET_RELEASE] > 0.5):
+        return None, sum(int(wave[f"v(b{bit})"][-1] > 0.5) << bit for bit in range(4)), None
     when = model.rise_time(wave["time"], wave["v(lock)"], 0.5, RESET_RELEASE)
     if when > RAMP_START - 1e-6 and ramp:
         raise BenchError(f"lock came at {when * 1e6:.2f} us, too late for the ramp at {RAMP_START * 1e6:.0f} us")
@@ -1088,7 +1093,11 @@ def model_runs(pool, env, folder, parts, fitted, compiled, library):
             elif lock_time is None:
                 results["start"] = timed(cold_start, env, folder, compiled, parameters, library, corner_temperature)
                 lock_time, lock_band, _ = results["start"][0]
-            print_figures({"lock_us": lock_time * 1e6, "lock_band": lock_band})
+            if lock_time is None:
+                print("model: the cold start never locked, so lock_us is not measured", file=sys.stderr)
+                print_figures({"lock_found": 0, "lock_band_end": lock_band})
+            else:
+                print_figures({"lock_found": 1, "lock_us": lock_time * 1e6, "lock_band": lock_band})
         if drift:
             print_figures({
                 "drift_vmin_v": drift["vmin"],
