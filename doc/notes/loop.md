@@ -198,6 +198,27 @@ first time. The tank started with osc.tank_start in every deck, so the start's c
 
 This is the fourth recorded attempt, so model_agreement stays pending with its figure.
 
+### Attempt 5: the detector and pump linear through lock
+
+CI's run of efccaaf (`bash .ci/run` on a clean clone) ran the loop bench at the three corners on the pump with
+wider enable gates (net-charge gain ratio 1.14, 1.10 and 1.18) and the filter centred on the near-lock gain. The
+step run is now ten cycles, and the model is compared with it and with 30 cycles of the settling run.
+
+| figure | tt | slow (240 MHz) | fast |
+|---|---|---|---|
+| near-lock gain (µA) | 240.7 | 209.8 | 276.3 |
+| model against the step run (%) | 27.2 | 13.8 | 32.7 |
+| model against the settling run (%) | 11.9 | 7.6 | 12.7 |
+| held offset, largest (MHz) | 1.25 | 1.58 | 1.16 |
+| locked, static error (ps) | 1, -13.19 | 1, -10.19 | 1, -12.94 |
+| crossover and margin at lock (MHz, deg) | 5.11, 53.7 | 4.35, 54.5 | 5.36, 53.8 |
+
+The gap fell from 90.3 % to 13.8 to 32.7 % once the loop's gain near lock was the one the model and the filter
+assume, so most of the earlier gap was the detector and pump. What is left is of the size of the held offset's
+term in the budget above. The oscillator's slow part lags vctrl, so it runs above the held curve while vctrl falls
+and below it while vctrl rises, and the static model has no lag. The dynamic fit of the oscillator is the next
+step. The static error in lock (-10 to -13 ps) is larger than run F's 0.93 ps at tt and is not explained yet.
+
 ### Earlier attempts
 
 The attempts below compared the step run with a second model (model/step_model.spice, a quadrature pair on the
