@@ -34,44 +34,50 @@ SIGNOFF PASS is signed off.
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
-those cells at the same corner. Run F is `bash .ci/run` of commit 5e5a4bf on a clean clone with an empty HOME. It
-took 5446 s and ended SIGNOFF FAIL: the model bench stopped at every corner because its ripple deck wrote the
-tank's wire estimates a second time once the osc bench's loads carried them, and the loop bench stopped at fast
-after its runs, when the model's comparison refused a start 0.65 ps off the run's. Both are mended in 7f4bfb0,
-whose model bench at tt (run G) and loop bench at fast (run H) were run alone through `signoff sim`; no whole CI
-run was made on it. The model rows at slow and fast are therefore still those of run C, `bash .ci/run` of
-929fc76 (before the varactor gates were made fast), and the model's fast noise figures those of run E, the model
-bench alone on d562cf0. The logic figures of run F match run D, the logic bench's own run on 0b9b53a.
+those cells at the same corner. Run I is `bash .ci/run` of commit efccaaf on a clean clone with an empty HOME,
+which ended SIGNOFF FAIL. Its model bench stopped at fast when the cold start at 240 MHz ended in cal_fail (band 0
+reaches 7.68 GHz only below the calibration window there), which voided that corner's model figures. The bench now
+prints lock_found = 0 in that case and keeps the corner's other figures, and lock_time stands in signoff/pending.
+Run I also showed dj met at every corner while it was still on the pending list, and the row is removed. No whole
+run was made after those two changes. The fast model figures below that run I printed before the bench stopped
+are marked so.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.550 | 7.480 | 7.566 | osc, schematic, F |
-| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.581 | 8.583 | 8.497 | osc, schematic, F |
-| least band overlap (% of a step) | ≥ 20 | 393 | 327 | 474 | osc, schematic, F |
-| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 338.6 | 320.9 | 342.9 | osc, schematic, F |
-| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 587.8 | 573.2 | 575.7 | osc, schematic, F |
-| least band step (%, project row) | ≥ 0.1 | 0.50 | 0.55 | 0.44 | osc, schematic, F |
-| start, least swing 40 ns after enable at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.399 / 0.458 | 0.306 / 0.405 | 0.460 / 0.481 | start, schematic, F |
-| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, F |
-| dead-zone gain ratio | ≥ 0.8 | 2.29 | 2.08 | 2.38 | pfdcp, schematic, F |
-| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | 1.64 | -1.44 | 6.45 | pfdcp, schematic, F |
-| crossover at the centre Kvco (MHz) | 4 to 6 at tt | 5.19 | 4.89 | 5.19 | model, G (slow, fast: C) |
-| phase margin, lesser end of the Kvco range (deg) | ≥ 45 | 47.0 | 46.8 | 47.2 | model, G (slow, fast: C) |
-| reference spur at 240 MHz, largest Kvco (dBc) | ≤ -42 | -60.9 | -60.6 | -63.9 | model, G (slow: C, fast: E) |
-| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.47 | 0.48 | 0.51 | model, G (slow: C, fast: E) |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 2.20 (pending) | 3.78 (pending) | 3.31 (pending) | model, G (slow: C, fast: E) |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.6 | 16.6 | 16.6 | model, G (slow, fast: C) |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.410 / 0.753 | 0.514 / 0.662 | 0.279 / 0.755 | model, G (slow, fast: C) |
-| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, G (slow, fast: C) |
-| loop locked (1 = yes) | 1 | 1 | 1 | 1 | loop settling run, schematic, F (fast: H) |
-| static phase error in lock, fb after ref (ps) | | 0.93 | 4.79 | 9.68 | loop settling run, schematic, F (fast: H) |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, F (fast: H) |
-| oscillator cycles per divided cycle | 32 | 32.000 | 32.000 | 32.000 | loop step run, schematic, F (fast: H) |
-| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.3 | 23.5 | 29.5 | loop step run, schematic, F (fast: H) |
-| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 112.9 (pending) | 103.6 (pending) | 101.1 (pending) | loop step run and model, F (fast: H) |
-| the same model against the settling run's first 30 cycles (%) | | 12.8 | 17.7 | 16.9 | loop settling run and model, F (fast: H) |
-| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 19 / 1 | | | logic, model with stated values, F |
-| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, F |
+| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.593 | 7.523 | 7.610 | osc, schematic, I |
+| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.644 | 8.650 | 8.556 | osc, schematic, I |
+| least band overlap (% of a step) | ≥ 20 | 384 | 321 | 463 | osc, schematic, I |
+| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 341.0 | 331.4 | 346.8 | osc, schematic, I |
+| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 594.9 | 580.1 | 581.4 | osc, schematic, I |
+| least band step (%, project row) | ≥ 0.1 | 0.50 | 0.55 | 0.44 | osc, schematic, I |
+| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.375 / 0.463 | 0.128 / 0.383 | 0.455 / 0.502 | start, schematic, I |
+| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.0009 (pending) | | start, schematic, I |
+| divide count at ss, -40 °C, vdd 1.14 V, vref 0.49 V (project row) | 32 | | 32 | | divchain, schematic, I |
+| largest Kvco at ss, 27 °C, vdd 1.26 V (MHz/V, project row) | ≤ 600 | | 719 (pending) | | osc_ends, schematic, I |
+| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, I |
+| dead-zone gain ratio | ≥ 0.8 | 1.116 | 1.092 | 1.138 | pfdcp, schematic, I |
+| net-charge gain within ±10 ps over its gain from 50 to 100 ps (project row) | ≤ 1.25 | 1.139 | 1.103 | 1.181 | pfdcp, schematic, I |
+| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | -1.89 | -2.73 | -1.28 | pfdcp, schematic, I |
+| near-lock gain (µA) | | 240.7 | 209.8 | 276.3 | pfdcp, schematic, I |
+| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 5.00 | 4.70 | 5.21 | model, I |
+| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 50.9 | 50.5 | 51.0 (stopped) | model, I |
+| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -56.4 | -54.8 | -57.9 (stopped) | model, I |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.45 | 0.46 | 0.45 (stopped) | model, I |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 1.00 | 0.82 | 1.17 (stopped) | model, I |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.63 | no lock (pending) | model, I |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.348 / 0.578 | 0.440 / 0.558 | not printed | model, I |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | not printed | model, I |
+| loop locked (1 = yes) | 1 | 1 | 1 (240 MHz) | 1 | loop settling run, schematic, I |
+| static phase error in lock, fb after ref (ps) | | -13.19 | -10.19 | -12.94 | loop settling run, schematic, I |
+| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, I |
+| oscillator cycles in the fb cycle farthest from 32 | 32 | 32 | 32 | 32 | loop step run, schematic, I |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.9 | 23.9 | 30.3 | loop step run, schematic, I |
+| step run's oscillator offset from the held curve, largest (MHz, project row) | ≤ 1 | 1.25 (pending) | 1.58 (pending) | 1.16 (pending) | loop step run, schematic, I |
+| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 27.2 (pending) | 13.8 | 32.7 (pending) | loop step run and model, I |
+| the same model against the settling run's first 30 cycles (%) | | 11.9 | 7.6 | 12.7 | loop settling run and model, I |
+| bands whose whole-top operating point converges (project row) | 16 | 16 | 16 | 16 | operating, schematic, I |
+| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 29 / 1 | | | logic, model with stated values, I |
+| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, I |
 | flow rows (the logic placed and routed) | | pending | | | not built |
 
 The filter (R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt) is centred on the detector and pump's
