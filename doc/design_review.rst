@@ -340,8 +340,8 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        same model and compares its response with the step run, started from the run's vctrl, C1 node and first
        error. The second model is gone. The dynamic fit (vctrl modulated from 1 to 25 MHz) is not built
        (pending, model_parts).
-     - model_agreement at every corner on the rows' model (pending with its figures and four attempts in the
-       loop notes).
+     - model_agreement at every corner on the rows' model: 27.2, 13.8 and 32.7 % at tt, slow and fast in CI's
+       run of efccaaf, met at slow, pending at tt and fast with five attempts in the loop notes.
    * - M3
      - high
      - The oscillator decks forced 0.3 V across the coil at the start (about 120 mA into a tank holding 0.12 pJ),
@@ -351,8 +351,8 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        from op runs at the corners), about 4 mA in the coil. The held curve is read after the slow nodes settle,
        and the step run starts from that settled state. The start bench now runs the core enabled from t = 0
        with that start, so the enable edge itself is no longer exercised.
-     - Project row held_offset (at most 1 MHz) at every corner. On the working tree of 32bb765 at tt the offset
-       fell to 2.18 MHz at most, 0.30 MHz on average (pending).
+     - Project row held_offset (at most 1 MHz) at every corner: 1.25, 1.58 and 1.16 MHz at tt, slow and fast in
+       CI's run of efccaaf, against 10 to 23 MHz before (pending).
    * - M4
      - high
      - At ss, -40 °C, vdd 1.14 V and vref 0.49 V the divider chain counted 64 and 75 in place of 32, because the
@@ -406,8 +406,8 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
      - The loop bench runs slow at 240 MHz and tt and fast at 250 MHz. The loaded-node AC run holds the dividers
        in reset and sets the CML latches with nodesets. A short bench finds the top's operating point in each
        band.
-     - lock at slow (240 MHz), and the project row top_operating_point (16 bands at tt, slow and fast on the
-       operating bench).
+     - lock at slow (240 MHz, locked in CI's run of efccaaf), and the project row top_operating_point (16 bands
+       at tt, slow and fast in that run).
    * - M16
      - medium
      - Kvco reached 685 MHz/V at ss, 27 °C and vdd 1.26 V, a crossing the corners do not reach.
