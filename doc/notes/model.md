@@ -222,3 +222,11 @@ In CI's run of 929fc76 the model bench at fast ran out of its 45-minute time-out
 runs, because it was started late and shared the machine with every loop run. Its figures printed before then
 (margin, lock time, drift) were not taken. The time-out is now 90 minutes, about twice the 42 minutes the slow
 corner took in that run.
+
+## Failure met: a cold start without lock stopped the bench
+
+The cold start at fast in CI's run of efccaaf never locked (vco notes), and the bench stopped on the missing rise
+of lock, which voided every model figure of that corner although the spur, jitter and margin runs had ended. The
+cold start at the corner's temperature now returns no lock time in that case, and the bench prints
+lock_found = 0 and leaves lock_us unmeasured, so lock_time fails alone. The ramp from 27 °C still needs a lock and
+stops the bench without one.

@@ -389,3 +389,13 @@ frequency) with arrays in V and Hz.
   oscillator in the step run then ran 10 to 14 MHz above the held curve at tt and 14 to 23 MHz above at slow. The
   wires are part of the IP and stay, but the rest of the offset comes from some other difference between the osc
   deck and the loop's (the divider chain's own loads and wires are the next to check), not yet found.
+
+## Failure met: 7.68 GHz below the calibration window at fast
+
+In CI's run of efccaaf the model's cold start at 240 MHz at fast (ff, -40 °C) ended in cal_fail. The osc bench
+there puts 7.68 GHz in band 0 at vctrl 0.371 V (7.6885 GHz at 0.39 V), below the calibration window of 0.39 to
+0.65 V, so the check steps past band 0 and fails, as the logic now requires vctrl inside that window at lock. The
+range row still passes, because it is taken over 0.2 to 0.9 V (7.610 GHz). The n-well and segment changes raised
+band 0 at fast by about 45 MHz (7.566 GHz in run F). The fix is about 10 MHz more at the bank's low end at fast,
+so that 7.68 GHz falls inside the calibration window at every corner. It is not made yet, and lock_time at fast is
+pending.
