@@ -80,6 +80,13 @@ are marked so.
 | unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, I |
 | flow rows (the logic placed and routed) | | pending | | | not built |
 
+Run I took 5260 s on 8 cores (spec check 4815 s, faults 433 s), against the 60 minutes that CI must hold. Its
+benches printed about 32,000 s of CPU, not counting the model bench at fast and two crossing runs that printed no
+CPU figure. Per corner, the loop bench took 3242 to 3489 s (1605 to 1648 s of it the model's fit, which the model
+bench also runs), the model bench 4347 and 4518 s at tt and slow, and the osc bench 1893 to 2090 s in one serial
+run that sets the longest chain under load. `make test` prints a CPU table after `signoff run`, but on run I it
+stopped because the divchain bench printed no cpu_s, which is mended after the run (CI notes).
+
 The filter (R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt) is centred on the detector and pump's
 net-charge gain near lock times Kvco over the three corners, for about 60° before delays. The model bench measures
 that gain at each corner and takes the crossover and margin there, with the half-period sampling delay and the
