@@ -120,3 +120,11 @@ and in the benches not changed here, whose own CPU the table of the next whole r
 The fault that moves a model row (lf_half_resistor, caught by loop_bandwidth at tt) reruns the model bench at tt
 once the spec check has ended, which adds about 2,820 s of CPU and about 18 minutes to the critical path on free
 cores (25 minutes with two workers). It is still planted at release runs only.
+
+## Run of efccaaf
+
+CI's run of efccaaf took 5260 s and ended SIGNOFF FAIL (README, run I). Its CPU table did not print, because the
+divchain bench, which ran for the first time in CI on a crossing row, printed no cpu_s, and the model bench at fast
+stopped before printing its own. divchain now prints it. The drv, ldo, lvlshift, startup and wincmp benches still
+print no cpu_s, and none of them runs in CI today, since no row uses them. A row on one of them needs that line
+first, or the table fails.
