@@ -38,8 +38,8 @@ those cells at the same corner. Run I is `bash .ci/run` of commit efccaaf on a c
 which ended SIGNOFF FAIL. Its model bench stopped at fast when the cold start at 240 MHz ended in cal_fail (band 0
 reaches 7.68 GHz only below the calibration window there), which voided that corner's model figures. The bench now
 prints lock_found = 0 in that case and keeps the corner's other figures, and lock_time stands in signoff/pending.
-Run I also showed dj met at every corner while it was still on the pending list, and the row is removed. No whole
-run was made after those two changes. The fast model figures below that run I printed before the bench stopped
+Run I also printed dj within its limit at every corner, and pump_spread_low within its own at tt, while both were
+still on the pending list, so both rows are removed. No whole run was made after these changes. The fast model figures below that run I printed before the bench stopped
 are marked so.
 
 | row | limit | tt | slow | fast | run |
