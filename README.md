@@ -39,8 +39,9 @@ which ended SIGNOFF FAIL. Its model bench stopped at fast when the cold start at
 reaches 7.68 GHz only below the calibration window there), which voided that corner's model figures. The bench now
 prints lock_found = 0 in that case and keeps the corner's other figures, and lock_time stands in signoff/pending.
 Run I also printed dj within its limit at every corner, and pump_spread_low within its own at tt, while both were
-still on the pending list, so both rows are removed. No whole run was made after these changes. The fast model figures below that run I printed before the bench stopped
-are marked so.
+still on the pending list, so both rows are removed. No whole run was made after these changes. Run J is the model bench alone at fast on f8168c3 (`signoff sim`), where
+every model row is met but lock_time, which the cold start's cal_fail leaves unmeasured. Its fast figures equal
+those that run I printed before its bench stopped.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -60,13 +61,13 @@ are marked so.
 | net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | -1.89 | -2.73 | -1.28 | pfdcp, schematic, I |
 | near-lock gain (µA) | | 240.7 | 209.8 | 276.3 | pfdcp, schematic, I |
 | crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 5.00 | 4.70 | 5.21 | model, I |
-| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 50.9 | 50.5 | 51.0 (stopped) | model, I |
-| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -56.4 | -54.8 | -57.9 (stopped) | model, I |
-| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.45 | 0.46 | 0.45 (stopped) | model, I |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 1.00 | 0.82 | 1.17 (stopped) | model, I |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.63 | no lock (pending) | model, I |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.348 / 0.578 | 0.440 / 0.558 | not printed | model, I |
-| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | not printed | model, I |
+| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 50.9 | 50.5 | 51.0 | model, I (fast: J) |
+| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -56.4 | -54.8 | -57.9 | model, I (fast: J) |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.45 | 0.46 | 0.45 | model, I (fast: J) |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 1.00 | 0.82 | 1.17 | model, I (fast: J) |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.63 | no lock (pending) | model, I (fast: J) |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.348 / 0.578 | 0.440 / 0.558 | 0.366 / 0.702 | model, I (fast: J) |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, I (fast: J) |
 | loop locked (1 = yes) | 1 | 1 | 1 (240 MHz) | 1 | loop settling run, schematic, I |
 | static phase error in lock, fb after ref (ps) | | -13.19 | -10.19 | -12.94 | loop settling run, schematic, I |
 | first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, I |
