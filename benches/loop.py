@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import shlex
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, loopfilter, measure, osc, spicetext  # noqa: E402
 from jabfwd import model as fitmodel  # noqa: E402
-from jabfwd.bench import count_cpu, failures  # noqa: E402
+from jabfwd.bench import BenchError, compile_va, count_cpu, failures  # noqa: E402
 
 FREF = 250e6
 LOW_END = {"slow": 240e6}   # corners run at the low end of the reference range, the others at FREF
@@ -100,14 +99,7 @@ def fitted_stand_ins(curve=None, load=None, chain_delay=None, target=None):
 
 def phase_model(folder):
     """The stand-in chain's Verilog-A, compiled into the run folder, where model/blocks.spice loads it."""
-    if not shutil.which("openvaf"):
-        raise RunError("openvaf is not installed; the behavioural chain can't be compiled")
-    target = Path(folder) / "fbphase.osdi"
-    target.unlink(missing_ok=True)
-    done = subprocess.run(["openvaf", str(ROOT / "model/fbphase.va"), "-o", str(target)], capture_output=True, text=True)
-    if done.returncode != 0 or not target.is_file():
-        raise RunError(f"openvaf failed on model/fbphase.va: {done.stdout}{done.stderr}")
-    return target
+    return compile_va(ROOT / "model/fbphase.va", folder)
 
 
 def compose(netlist, folder, behavioural, name="loop_cells", stand_ins=None):
@@ -843,5 +835,5 @@ def report_step(run, vdd, loop, static=0.0, power_from=0):
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, ValueError, KeyError, OSError) as problem:
+    except (RunError, BenchError, ValueError, KeyError, OSError) as problem:
         sys.exit(f"loop: {problem}")

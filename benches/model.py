@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd import pump as pump_module  # noqa: E402
-from jabfwd.bench import WRDATA, BenchError, count_cpu, failures, kit, require, thread_cpu  # noqa: E402
+from jabfwd.bench import WRDATA, BenchError, compile_va, count_cpu, failures, kit, require, thread_cpu  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
 DIVIDE = 32
@@ -365,14 +365,7 @@ wrdata {data.name} {' '.join(probes)}
 # MODEL DECK
 
 def osdi(folder):
-    if not shutil.which("openvaf"):
-        raise BenchError("openvaf is not installed; the model oscillator can't be compiled")
-    target = Path(folder) / "fbosc.osdi"
-    target.unlink(missing_ok=True)
-    done = subprocess.run(["openvaf", str(ROOT / "model/fbosc.va"), "-o", str(target)], capture_output=True, text=True)
-    if done.returncode != 0 or not target.is_file():
-        raise BenchError(f"openvaf failed: {done.stdout}{done.stderr}")
-    return target
+    return compile_va(ROOT / "model/fbosc.va", folder)
 
 
 def oscillator_model(coefficients, reference, temperature_coefficients=(0.0, 0.0)):

@@ -1,6 +1,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import threading
 from pathlib import Path
@@ -133,3 +134,16 @@ def run(folder, name, deck):
     if missing:
         raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}")
     return log
+
+
+def compile_va(source, folder):
+    """Verilog-A source compiled by OpenVAF into folder, as NAME.osdi; its path."""
+    source = Path(source)
+    if not shutil.which("openvaf"):
+        raise BenchError(f"openvaf is not installed; {source.name} can't be compiled")
+    target = Path(folder) / f"{source.stem}.osdi"
+    target.unlink(missing_ok=True)
+    done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise BenchError(f"openvaf failed on {source.name}: {done.stdout}{done.stderr}")
+    return target

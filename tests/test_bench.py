@@ -166,3 +166,8 @@ def test_passives_of_a_header_without_their_lines_fail():
 def test_unknown_passive_corner_fails():
     with pytest.raises(bench.BenchError):
         bench.passive_corner(HEADER, "slow")
+
+
+def test_compile_va_fails_on_a_missing_source(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.compile_va(tmp_path / "absent.va", tmp_path)
