@@ -25,7 +25,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=vctrl}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=preset}
 C {lab_pin.sym} 320 30 0 0 {name=l9 lab=vmid}
 C {lab_pin.sym} 320 0 0 0 {name=l10 lab=vss}
-T {NMOS alone because the cell has no supply. 6 um, so preset still settles the larger C1 in about 1 us at slow; its off leakage stays below 0.1 nA at 125 C.} 340 -10 0 0 0.2 0.2 {}
+T {NMOS alone because the cell has no supply. 6 um for the larger C1, scaled from the 4 um that settled 7.67 pF in about 1 us at slow; settling and off leakage at 6 um not simulated yet.} 340 -10 0 0 0.2 0.2 {}
 C {capa.sym} 0 300 0 0 {name=Cw_vc1 m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 270 0 0 {name=l11 lab=vc1}
 C {lab_pin.sym} 0 330 0 0 {name=l12 lab=vss}
