@@ -62,6 +62,13 @@ BUSY = (16e-6, 46e-6)    # link busy for 30 us around the drift ramp
 OUTAGE = 1e-6
 REACT = 0.5e-6           # 16 fb4 cycles, the synchroniser and the bridges, with margin
 REVERSE_KVCO = 200e-6 * 1e12   # 200 MHz/V: a band step of 0.27 V, wider than the window
+COMPARE_BELOW = 0.3      # band steps from band 8 at vmid up to the target, as the search sees it
+COMPARE_STOP = 17.5e-6   # mid-window of the compare's count of band 7, whose pump fell at 15.98 us
+CLEAR = 0x02             # status write that clears the sticky loss bit
+# The loss case's deck declares the loss at the clk edge of 21.700 us. The clear's request toggles 1.5 clk
+# before it, so its synchroniser presents the write in the cycle of the loss event.
+CLEAR_AT = 21.675e-6
+CLEAR_END = 24e-6        # before the tracker's third step, at 23.66 us, so the band read is still
 SWAPPED = tuple(range(7)) + (8, 7) + tuple(range(9, 16))
 
 
@@ -112,6 +119,11 @@ def cases(law):
                    {"stop": 5.5e-6, "end": 9e-6, "count": True, "extra_reads": "count"}))
     listed.append(("stop_in_track", "stop_track", settled / 32, 0.0,
                    {"stop": 19.3e-6, "end": 22e-6, "extra_reads": "count"}))
+    compare, rise = compare_target(logic.make_law(CENTRE, BAND_STEP, REVERSE_KVCO))
+    listed.append(("stop_in_compare", "cal_fail", compare / 32, 0.0,
+                   {"law": logic.make_law(CENTRE, BAND_STEP, REVERSE_KVCO), "shift": ("en", rise),
+                    "stop": COMPARE_STOP, "end": 21e-6, "count": True, "extra_reads": "count",
+                    "compare_stop": COMPARE_STOP}))
     listed.append(("check_steps", "cal_fail", settled / 32, 0.0,
                    {"shift": ("en", -0.045), "end": 23.5e-6, "steps": [1, 1, 1, 1]}))
     listed.append(("lock_limit", "cal_fail", settled / 32, 0.0,
@@ -126,12 +138,45 @@ def cases(law):
     swapped = logic.make_law(CENTRE, BAND_STEP, KVCO, order=SWAPPED)
     listed.append(("bands_swapped", "calibrate", logic.frequency(swapped, 7, logic.VMID) / 32, 0.0,
                    {"law": swapped, "exact": True, "end": 23.5e-6}))
+
+    # A loss in track in the cycle of a host's clear of the sticky loss bit, and a clear later on, which must
+    # clear it
+    clearing = [("clear", 2, CLEAR_AT, CLEAR), ("status_after", 2, CLEAR_AT + READ_SPACING),
+                ("clear_late", 2, CLEAR_END - 4 * READ_SPACING, CLEAR)]
+    listed.append(("loss_clear", "loss_clear", settled / 32, 0.0,
+                   {"ramp": (JUMP_AT, JUMP_AT + 10e-9, JUMP), "end": CLEAR_END, "idle": True,
+                    "extra_reads": clearing}))
     return listed
 
 
-def straddle(law):
-    """A target for which band 8 lies as far above the calibration window's upper threshold as band 9 lies
-    below its lower one.
+def selected(plan):
+    """The cases named in LOGIC_BENCH_CASES (comma-separated) for a run while designing, or every case."""
+    names = [name.strip() for name in os.environ.get("LOGIC_BENCH_CASES", "").split(",") if name.strip()]
+    if not names:
+        return plan
+    unknown = sorted(set(names) - {case[0] for case in plan})
+    if unknown:
+        raise BenchError(f"LOGIC_BENCH_CASES names no case {', '.join(unknown)}")
+    return [case for case in plan if case[0] in names]
+
+
+def compare_target(law):
+    """A reference target and a rise of the oscillator once cp_en is up, for which the search ends on band 8
+    and the check then finds band 8 below the calibration window and band 7 above it.
+
+    Before the rise the search sees band 8 at vmid COMPARE_BELOW band steps below the target, so its count
+    stays at most 2W and band 9's exceeds it. A search ending on band 8 never counts band 7, so the reversal
+    counts band 7 with the pump off.
+    """
+    beyond = straddle(law, 7)
+    slow = (2 * math.pi * beyond / 32 * STEP) ** 2 / 12
+    target = logic.frequency(law, 8, logic.VMID) * (1 - slow) / (1 - COMPARE_BELOW * BAND_STEP)
+    return target, target / beyond - 1
+
+
+def straddle(law, band=8):
+    """A target for which `band` lies as far above the calibration window's upper threshold as the band above
+    it lies below its lower one.
 
     The trapezoidal rule runs fbosc slow by (w h)^2 / 12 at the step bound, which at 200 MHz/V puts the loop
     about 27 mV above the law's lock voltage, so the target is taken on the slowed oscillator.
@@ -140,9 +185,9 @@ def straddle(law):
     best = None
     for step in range(601):
         upper = high + 1e-4 * step
-        target = logic.frequency(law, 8, upper)
+        target = logic.frequency(law, band, upper)
         slow = (2 * math.pi * target / 32 * STEP) ** 2 / 12
-        balance = abs((upper - high) - (low - logic.lock_voltage(law, 9, target)))
+        balance = abs((upper - high) - (low - logic.lock_voltage(law, band + 1, target)))
         if best is None or balance < best[0]:
             best = (balance, target * (1 - slow))
     return best[1]
@@ -160,29 +205,38 @@ def source_pwl(points):
 
 
 def read_plan(settings, end):
-    """(name, register, time) of every register read of a run: its own reads, then the closing ones."""
+    """(name, register, time, write data or None) of every register access of a run: its own accesses, then
+    the closing reads."""
     extra = settings.get("extra_reads", [])
     closing = list(READS) + (list(COUNT_READS) if extra == "count" else [])
-    plan = [] if extra == "count" else list(extra)
-    plan += [(name, register, end - (len(closing) - index) * READ_SPACING)
+    plan = [] if extra == "count" else [tuple(access) + (None,) * (4 - len(access)) for access in extra]
+    plan += [(name, register, end - (len(closing) - index) * READ_SPACING, None)
              for index, (name, register) in enumerate(closing)]
     return plan
 
 
+# the cfg bus in the cosimulation top's order
+BUS = [f"wdata{bit}" for bit in range(7, -1, -1)] + [f"addr{bit}" for bit in range(3, -1, -1)] + ["we"]
+
+
 def read_sources(plan):
-    """cfg_req toggles and cfg_addr for the reads of a run."""
+    """cfg_req toggles and the bus of every access of a run, as source lines, and the bus nets driven. The
+    address is always driven, cfg_we and a bit of cfg_wdata only where some access sets them."""
     request = [(0.0, 0.0)]
-    address = {bit: [(0.0, 0.0)] for bit in range(4)}
+    levels = {net: [(0.0, 0.0)] for net in BUS}
     level = 0.0
-    for _, register, when in plan:
-        for bit in range(4):
-            value = 1.2 * (register >> bit & 1)
-            address[bit] += [(when - 100e-9, address[bit][-1][1]), (when - 100e-9 + 50e-12, value)]
+    for _, register, when, data in plan:
+        bits = {f"addr{bit}": register >> bit & 1 for bit in range(4)}
+        bits["we"] = int(data is not None)
+        bits.update({f"wdata{bit}": (data or 0) >> bit & 1 for bit in range(8)})
+        for net, bit in bits.items():
+            levels[net] += [(when - 100e-9, levels[net][-1][1]), (when - 100e-9 + 50e-12, 1.2 * bit)]
         level = 1.2 - level
         request += [(when, 1.2 - level), (when + 50e-12, level)]
+    driven = sorted(net for net in BUS if net.startswith("addr") or any(value for _, value in levels[net]))
     lines = [f"Vreq req 0 {source_pwl(request)}"]
-    lines += [f"Vaddr{bit} addr{bit} 0 {source_pwl(points)}" for bit, points in address.items()]
-    return "\n".join(lines)
+    lines += [f"V{net} {net} 0 {source_pwl(levels[net])}" for net in driven]
+    return "\n".join(lines), driven
 
 
 def case_end(settings):
@@ -273,8 +327,9 @@ def deck(name, kind, fref, phase, settings, law, library, compiled):
     bands, band_map = band_nodes(law)
     kick = -KICK_CHARGE * fref
 
-    inputs = " ".join(["low"] * 8 + ["addr3d", "addr2d", "addr1d", "addr0d", "low", "reqd", "lod", "hid",
-                                     "idled", "fb4d", "rstd", "clkd"])
+    requests, driven = read_sources(read_plan(settings, end))
+    inputs = " ".join([f"{net}d" if net in driven else "low" for net in BUS]
+                      + ["reqd", "lod", "hid", "idled", "fb4d", "rstd", "clkd"])
     outputs = " ".join(["flagd", "lockd", "bd3", "bd2", "bd1", "bd0", "winseld", "presetd", "cpend", "vcoend",
                         "ldoend"] + [f"rdd{bit}" for bit in range(7, -1, -1)] + ["ackd"])
     saved = "v(lock) v(flag) v(en) v(preset) v(vctrl) v(ack) " + " ".join(
@@ -294,13 +349,13 @@ Vrst rst 0 PWL(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} 1.2)
 {temperature}
 {latch}
 Vidle idle 0 {idle_source}
-{read_sources(read_plan(settings, end))}
+{requests}
 
 * LOGIC
 xclk ref clk rst div4model
 xfb4 fb fb4 rst div4model
 alow low lowtie
-ain [clk fb4 rst idle req addr0 addr1 addr2 addr3] [clkd fb4d rstd idled reqd addr0d addr1d addr2d addr3d] tolow
+ain [clk fb4 rst idle req {' '.join(driven)}] [clkd fb4d rstd idled reqd {' '.join(net + 'd' for net in driven)}] tolow
 alogic [{inputs}] [{outputs}] logic
 aout [bd0 bd1 bd2 bd3 cpend winseld lockd flagd ackd vcoend ldoend] [b0 b1 b2 b3 en winsel lock flag ack vcoen ldoen] level
 ardata [{' '.join(f'rdd{bit}' for bit in range(8))}] [{' '.join(f'rd{bit}' for bit in range(8))}] level
@@ -366,7 +421,7 @@ def expectations(kind, fref, law, settings):
     law = settings.get("law", law)
     end = case_end(settings)
     expect = {"release": RELEASE, "lock_limit": LOCK_LIMIT, "calibration": CALIBRATION,
-              "reads": [name for name, _, _ in read_plan(settings, end)]}
+              "reads": [name for name, *_ in read_plan(settings, end)]}
     target = 32 * fref
     if kind != "cal_fail":
         expect["ideal"] = logic.ideal_band(law, target)
@@ -386,8 +441,10 @@ def expectations(kind, fref, law, settings):
     if kind == "busy":
         expect["busy"] = settings["idle"]
         expect["step_limit"] = 4 * LOCK_WINDOW_CLK * 4 / fref
-    if kind == "loss":
+    if kind in ("loss", "loss_clear"):
         expect["loss_limit"] = LOSS_WINDOWS * LOCK_WINDOW_CLK * 4 / fref
+    if kind == "loss_clear" or "compare_stop" in settings:
+        expect["clk"] = 4 / fref
     stopped = outage(fref, settings)
     if stopped:
         expect["outage"] = stopped
@@ -402,7 +459,7 @@ def expectations(kind, fref, law, settings):
         expect["restart_at"] = stopped[1] + 0.9e-6
     if kind == "stop_track":
         expect["stop"] = settings["stop"]
-    for key in ("steps", "reversal", "count", "flag_by"):
+    for key in ("steps", "reversal", "count", "flag_by", "compare_stop"):
         if key in settings:
             expect[key] = settings[key]
     return expect
@@ -423,7 +480,7 @@ def main():
           flush=True)
 
     # Cases run side by side, longest first, and are read in order
-    plan = list(cases(law))
+    plan = selected(list(cases(law)))
     started = time.monotonic()
     longest = sorted(plan, key=lambda case: -case_end(case[4]))
     with ThreadPoolExecutor(max_workers=SIDE_BY_SIDE) as pool:

@@ -20,6 +20,9 @@ STATE_TRACK = 8
 STATE_FAIL = 9
 STATUS_LOCK, STATUS_LOSS, STATUS_CAL_FAIL, STATUS_DRIFT = 0x01, 0x02, 0x04, 0x08
 
+# clk cycles of a compare's count: vctrl's return to vmid, the search window, and the drain limit
+COMPARE_SETTLE, COMPARE_WINDOW, DRAIN_LIMIT = 32, 128, 16
+
 
 # TUNING LAW
 
@@ -189,9 +192,38 @@ def _never(run, signal, start, stop):
     return bool(mask.any() and not signal[mask].any())
 
 
+def first_fall(t, high, after=0.0):
+    """Time of the first fall of `high` after `after`, or None."""
+    return first_rise(t, ~high, after)
+
+
+def _stopped_in_compare(run, enabled, stop, clk):
+    """Misses unless the oscillator stopped inside the window of a compare's count, which the pump's fall
+    after a check step began, and the drain time-out then ended the sequence."""
+    if enabled is None or enabled > stop:
+        return ["the pump was not enabled before the stop"]
+    stepped = [when for when, _ in band_changes(run.t, run.band, enabled) if when < stop]
+    falls = np.nonzero(run.cp_en[:-1] & ~run.cp_en[1:])[0] + 1
+    falls = run.t[falls][run.t[falls] < stop]
+    if not stepped or not falls.size or falls[-1] < stepped[0]:
+        return ["the pump did not fall after a check step before the stop"]
+    fall = float(falls[-1])
+    misses = []
+    into = (stop - fall) / clk
+    if not COMPARE_SETTLE + 4 <= into <= COMPARE_SETTLE + COMPARE_WINDOW:
+        misses.append(f"the stop came {into:.0f} clk after the pump fell, outside the compare's window")
+    if run.cp_en[run.t > fall].any():
+        misses.append("the pump rose again after the compare began")
+    raised = first_rise(run.t, run.flag, fall)
+    late = COMPARE_SETTLE + COMPARE_WINDOW + DRAIN_LIMIT + 8
+    if raised is None or not COMPARE_SETTLE + COMPARE_WINDOW <= (raised - fall) / clk <= late:
+        misses.append("flag did not rise at the drain time-out of the compare's count")
+    return misses
+
+
 FAILING = ("cal_fail",)
-LOCKING = ("calibrate", "drift_idle", "drift_busy", "loss", "busy", "reference_track", "reference_search",
-           "stop_track")
+LOCKING = ("calibrate", "drift_idle", "drift_busy", "loss", "loss_clear", "busy", "reference_track",
+           "reference_search", "stop_track")
 
 
 def check(kind, run, expect):
@@ -238,6 +270,8 @@ def check(kind, run, expect):
             raised = first_rise(run.t, run.flag, release)
             if raised is None or raised > expect["flag_by"]:
                 misses.append(f"flag not raised by {1e6 * expect['flag_by']:.2f} us")
+        if "compare_stop" in expect:
+            misses += _stopped_in_compare(run, enabled, expect["compare_stop"], expect["clk"])
         return misses
 
     lock_from = expect.get("lock_from", release)
@@ -300,6 +334,24 @@ def check(kind, run, expect):
             misses.append(f"lock not lost within {1e6 * expect['loss_limit']:.1f} us of the jump")
         if not value["status"] & STATUS_LOSS:
             misses.append(f"sticky loss not set (status {value['status']:#04x})")
+    elif kind == "loss_clear":
+        # lock falls at the edge that raises the loss event, the write that meets it is served an edge later,
+        # and cfg_ack toggles on the edge after the write
+        fall = first_fall(run.t, run.lock, event)
+        if fall is None or fall - event > expect["loss_limit"]:
+            misses.append(f"lock not lost within {1e6 * expect['loss_limit']:.1f} us of the jump")
+        else:
+            served = (run.t[when["clear"]] - fall) / expect["clk"]
+            if abs(served - 2) > 0.5:
+                misses.append(f"the clear was acknowledged {served:.2f} clk after lock fell, not 2: "
+                              "its write did not meet the loss")
+        if value["clear"] & (STATUS_LOCK | STATUS_LOSS) != STATUS_LOSS:
+            misses.append(f"the clear read back {value['clear']:#04x}: the loss in its cycle did not keep the bit")
+        if not value["status_after"] & STATUS_LOSS:
+            misses.append(f"status reads {value['status_after']:#04x} after the clear, without the loss")
+        if value["clear_late"] & STATUS_LOSS or value["status"] & STATUS_LOSS:
+            misses.append(f"a clear away from a loss left the bit set (read back {value['clear_late']:#04x}, "
+                          f"then {value['status']:#04x})")
     elif kind == "busy":
         busy_from, busy_to = expect["busy"]
         early = [step for step in steps if step[0] < busy_to]

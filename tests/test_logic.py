@@ -394,6 +394,78 @@ def test_drain_time_out_is_told_from_a_count_of_zero():
     assert logic.check("cal_fail", stopped(3), expect(reads=names, count=False))
 
 
+def compare_stopped(stop=9.6e-6, flag_at=10.9e-6, pump_again=None, step=True, count=257):
+    # the pump falls at 8 us for a compare, one clk being 16 ns
+    en = [(4e-6, 1), (8e-6, 0)] + ([(pump_again, 1)] if pump_again else [])
+    changes = [(0, 8), (4e-6, 8)] + ([(6e-6, 7)] if step else [])
+    events = merge(band_events(changes), {"en": en, "flag": [(flag_at, 1)], "preset": [(0, 1.2)]},
+                   reads_events([7, 0x04, 9, count & 0xff, count >> 8], start=11.5e-6))
+    return logic.read_run(table(events, end=14e-6))
+
+
+def compare_expect(stop=9.6e-6):
+    return expect(reads=["band", "status", "state", "count_low", "count_high"], count=True, compare_stop=stop,
+                  clk=16e-9)
+
+
+def test_stop_in_compare_passes_at_the_drain_time_out():
+    assert logic.check("cal_fail", compare_stopped(), compare_expect()) == []
+
+
+def test_stop_in_compare_fails_outside_the_window_or_off_its_time_out():
+    # in the settle, after the window, flag a compare later, the pump back on, no check step, a count of 0
+    assert any("outside the compare's window" in miss
+               for miss in logic.check("cal_fail", compare_stopped(stop=8.3e-6), compare_expect(8.3e-6)))
+    assert any("outside the compare's window" in miss
+               for miss in logic.check("cal_fail", compare_stopped(stop=10.7e-6), compare_expect(10.7e-6)))
+    assert any("drain time-out" in miss for miss in logic.check("cal_fail", compare_stopped(flag_at=13e-6),
+                                                                 compare_expect()))
+    assert any("drain time-out" in miss for miss in logic.check("cal_fail", compare_stopped(flag_at=10.4e-6),
+                                                                 compare_expect()))
+    assert any("rose again" in miss for miss in logic.check("cal_fail", compare_stopped(pump_again=10.5e-6),
+                                                             compare_expect()))
+    assert logic.check("cal_fail", compare_stopped(step=False), compare_expect()) == [
+        "the pump did not fall after a check step before the stop"]
+    assert any("last count" in miss for miss in logic.check("cal_fail", compare_stopped(count=0), compare_expect()))
+
+
+def cleared(served=2, clear=0x12, after=0x12, late=0x10, status=0x10):
+    # lock falls at 8 us; one clk is 16 ns
+    toggles = [8e-6 + served * 16e-9, 8.3e-6, 9.5e-6, 9.8e-6, 10.1e-6, 10.4e-6]
+    values = [clear, after, late, 10, status, 7]
+    events = merge(band_events([(0, 8), (4e-6, 8), (7.5e-6, 9), (8e-6, 10)]),
+                   {"en": [(4e-6, 1)], "lock": [(6e-6, 1), (8e-6, 0)], "flag": [(8e-6, 1)]})
+    events["ack"] = [(when, (index + 1) % 2) for index, when in enumerate(toggles)]
+    for when, value in zip(toggles, values):
+        for bit in range(8):
+            events.setdefault(f"rd{bit}", []).append((when, value >> bit & 1))
+    return logic.read_run(table(events, end=11e-6))
+
+
+def cleared_expect():
+    return drift_expect(reads=["clear", "status_after", "clear_late", "band", "status", "state"],
+                        loss_limit=2e-6, clk=16e-9)
+
+
+def test_loss_in_the_cycle_of_a_clear_keeps_the_bit():
+    assert logic.check("loss_clear", cleared(), cleared_expect()) == []
+
+
+def test_loss_clear_fails_when_cleared_misaligned_or_never_cleared():
+    assert any("did not keep the bit" in miss for miss in logic.check("loss_clear", cleared(clear=0x10),
+                                                                       cleared_expect()))
+    assert any("after the clear" in miss for miss in logic.check("loss_clear", cleared(after=0x10),
+                                                                  cleared_expect()))
+    assert any("not 2" in miss for miss in logic.check("loss_clear", cleared(served=3), cleared_expect()))
+    assert any("not 2" in miss for miss in logic.check("loss_clear", cleared(served=1), cleared_expect()))
+    assert any("away from a loss" in miss for miss in logic.check("loss_clear", cleared(late=0x12),
+                                                                   cleared_expect()))
+    assert any("away from a loss" in miss for miss in logic.check("loss_clear", cleared(status=0x12),
+                                                                   cleared_expect()))
+    assert logic.check("loss_clear", cleared(), dict(cleared_expect(), reads=["clear", "status_after"])) == [
+        "6 register reads, not 2"]
+
+
 def test_stop_in_track_needs_loss_and_cal_fail():
     def stopped(status, count_low=64):
         events = merge(band_events([(0, 8), (4e-6, 8)]),
@@ -478,11 +550,69 @@ def test_outage_starts_in_a_low_half_and_lasts_whole_periods():
 
 def test_read_plan_puts_the_case_reads_first_and_the_count_last():
     bench = bench_module()
-    plan = bench.read_plan({"extra_reads": [("state_busy", 7, 5e-6)]}, 10e-6)
-    assert [name for name, _, _ in plan] == ["state_busy", "band", "status", "state"]
-    assert [when for _, _, when in plan] == pytest.approx([5e-6, 9.1e-6, 9.4e-6, 9.7e-6])
+    plan = bench.read_plan({"extra_reads": [("state_busy", 7, 5e-6), ("clear", 2, 6e-6, 0x02)]}, 10e-6)
+    assert [name for name, *_ in plan] == ["state_busy", "clear", "band", "status", "state"]
+    assert [when for _, _, when, _ in plan] == pytest.approx([5e-6, 6e-6, 9.1e-6, 9.4e-6, 9.7e-6])
+    assert [data for *_, data in plan] == [None, 0x02, None, None, None]
     counted = bench.read_plan({"extra_reads": "count"}, 10e-6)
-    assert [register for _, register, _ in counted] == [1, 2, 7, 3, 4]
+    assert [register for _, register, _, _ in counted] == [1, 2, 7, 3, 4]
+
+
+def pwl_level(line, when):
+    values = [float(word) for word in line.split("PWL(", 1)[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    return float(np.interp(when, times, levels))
+
+
+def test_read_sources_drive_a_write_and_only_the_bits_it_sets():
+    bench = bench_module()
+    text, driven = bench.read_sources([("clear", 2, 5e-6, 0x02), ("state", 7, 6e-6, None)])
+    assert driven == ["addr0", "addr1", "addr2", "addr3", "wdata1", "we"]
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert pwl_level(lines["Vwe"], 4.99e-6) == 1.2 and pwl_level(lines["Vwe"], 5.99e-6) == 0.0
+    assert pwl_level(lines["Vwdata1"], 4.99e-6) == 1.2 and pwl_level(lines["Vwdata1"], 5.99e-6) == 0.0
+    assert [pwl_level(lines[f"Vaddr{bit}"], 4.99e-6) for bit in range(4)] == [0.0, 1.2, 0.0, 0.0]
+    assert [pwl_level(lines[f"Vaddr{bit}"], 5.99e-6) for bit in range(4)] == [1.2, 1.2, 1.2, 0.0]
+    assert pwl_level(lines["Vreq"], 4.99e-6) == 0.0 and pwl_level(lines["Vreq"], 5.01e-6) == 1.2
+    assert pwl_level(lines["Vreq"], 6.01e-6) == 0.0
+    reads_only, driven = bench.read_sources([("band", 1, 5e-6, None)])
+    assert driven == ["addr0", "addr1", "addr2", "addr3"] and "Vwe" not in reads_only
+
+
+def test_deck_wires_the_write_bits_into_the_cosimulation_order():
+    bench = bench_module()
+    law = logic.make_law(7.84e9, 0.007, 300e6)
+    settings = {"end": 10e-6, "extra_reads": [("clear", 2, 5e-6, 0x02)]}
+    text = bench.deck("probe", "loss_clear", 245e6, 0.0, settings, law, "lib.so", "fbosc.osdi")
+    inputs = next(line for line in text.splitlines() if line.startswith("alogic")).split("]")[0].split("[")[1].split()
+    assert inputs[:8] == ["low"] * 6 + ["wdata1d", "low"]
+    assert inputs[8:13] == ["addr3d", "addr2d", "addr1d", "addr0d", "wed"]
+    assert inputs[-1] == "clkd"
+
+
+def test_selected_cases_follow_the_variable(monkeypatch):
+    bench = bench_module()
+    plan = [("one", "calibrate"), ("two", "loss")]
+    monkeypatch.delenv("LOGIC_BENCH_CASES", raising=False)
+    assert bench.selected(plan) == plan
+    monkeypatch.setenv("LOGIC_BENCH_CASES", "two, ")
+    assert bench.selected(plan) == [("two", "loss")]
+    monkeypatch.setenv("LOGIC_BENCH_CASES", "two,three")
+    with pytest.raises(bench.BenchError):
+        bench.selected(plan)
+
+
+def test_compare_target_searches_band_8_and_straddles_bands_7_and_8():
+    bench = bench_module()
+    law = logic.make_law(7.84e9, 0.007, bench.REVERSE_KVCO)
+    target, rise = bench.compare_target(law)
+    slow = (2 * np.pi * target / 32 * bench.STEP) ** 2 / 12
+    count = 1 / 256
+    assert logic.frequency(law, 8, logic.VMID) * (1 - slow) / target - 1 < 0
+    assert logic.frequency(law, 9, logic.VMID) * (1 - slow) / target - 1 > count
+    seen = target / (1 + rise) * (1 + slow)
+    assert logic.lock_voltage(law, 8, seen) < 0.40 - 0.01
+    assert logic.lock_voltage(law, 7, seen) > 0.64 + 0.01
 
 
 def test_swapped_band_nodes_trade_the_two_codes():
