@@ -287,7 +287,8 @@ No kit device is in the loop. In a trial of the drift case, the lf cell in place
 CPU time (73 s against 35 s for 25.5 us). The time step is bounded at 60 ps, at which the trapezoidal rule runs
 fbosc 0.07 % slow, so the search's bound below has 0.1 % of slack, and the loop settles about 18 mV (27 mV at
 200 MHz/V) above the law's lock voltage. The host reads the band, status and state registers (addresses 1, 2 and
-7) through the toggle handshake at the end of every run, and some cases read more. Every case that locks must
+7) through the toggle handshake at the end of every run, and some cases read more or write. cfg_addr is always
+driven, and cfg_we and a bit of cfg_wdata are driven only in a case that sets them, otherwise they are tied low. Every case that locks must
 have vctrl, averaged over the 100 ns before the first rise of lock, inside the calibration window (0.39 to
 0.65 V).
 
@@ -305,10 +306,26 @@ have vctrl, averaged over the 100 ns before the first rise of lock, inside the c
 | dead_oscillator | 1: the tank never starts | as cal_fail, flag high by 5.5 us |
 | stop_in_search | 1: the tank stops at 5.5 us, inside the second search window | as cal_fail, with the first window's count kept (the drain time-out, not a count of 0) |
 | stop_in_track | 1: the tank stops at 19.3 us, in track | lock before the stop; at the end lock low, flag high, pump off, preset high, status loss and cal_fail, state fail, and a non-zero count kept (the drain time-out) |
+| stop_in_compare | 1: 200 MHz/V, target 0.3 band step above band 8 at vmid, and the oscillator 0.56 % faster once cp_en rises, so the search ends on band 8, band 8 then holds vctrl below the calibration window and band 7 above it; the tank stops at 17.5 us, inside the compare's count of band 7, which the search never counted | as cal_fail, with the search's count kept; a check step before the pump falls for the compare, the pump low from then to the end, the stop 36 to 160 clk after that fall (inside the count's window) and flag raised 160 to 184 clk after it (the drain time-out) |
+| loss_clear | 1: as loss, and a write of 0x02 to the status register whose request toggles 1.5 clk before the edge of the loss, then a second such write 1.8 us later | lock falls within six lock windows of the jump, the clear is acknowledged 2 clk (within half a clk) after lock falls, so it was served in the cycle of the loss event, and it reads back the loss bit set with lock low; a read after it still shows the loss; the later write reads back the bit clear, and so does the closing status read |
 | check_steps | 1: the oscillator falls 4.5 % once cp_en rises, 6.4 band steps | as cal_fail, after exactly four steps up in the check |
 | lock_limit | 1: the oscillator falls 1.35 % once win_sel falls, so hi holds through the first lock detection, link busy throughout | as cal_fail, after the 32 windows |
 | reverse_no_band | 1: 200 MHz/V (a band step of 0.27 V), target putting band 8 as far above the window as band 9 lies below it | as cal_fail, after a reversal and a third band tried |
 | bands_swapped | 1: bands 7 and 8 exchanged in the table, target at band 7's frequency at vmid | as dr2, ending on band 7 exactly |
+
+While designing, `LOGIC_BENCH_CASES=stop_in_compare,loss_clear` runs only the named cases (a name that is no
+case stops the bench). CI sets no such variable and runs every case.
+
+In loss_clear the loss is declared at a fixed clk edge, because the cases run from a fixed start. A run of the
+deck put lock's fall, which comes at the edge that raises the loss event, at 21.700 us, so the request toggles
+at 21.675 us, half-way between the second and the first edge before it. The two-flop synchroniser then
+presents the request in the cycle of the loss event, and the write lands on the edge that sets the bit. The
+check confirms the alignment from the run itself, since cfg_ack toggles on the edge after the write. In copies
+of the project, moving the request one clk later gave an acknowledge 2.76 clk after the fall and a read-back of
+0x10 (the bit cleared), one clk earlier gave 0.92 clk and 0x10 (the bit not yet set), and with the register
+block changed so that the clear won over the set, the case failed with a read-back of 0x10. In stop_in_compare,
+a copy whose compare ignored the drain time-out stayed in compare to the end (state 6, status 0x00), because
+fb4's synchronised window enable never falls once fb4 has stopped.
 
 The search boundaries of DR3 are taken at two bands only, and the sweep of every boundary in 0.1 % steps at
 two phases stays in the design check above, because each case here costs 35 to 50 s of CPU.
