@@ -276,8 +276,12 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        carries its fitted start. A loss in the cycle of a clear leaves the sticky bit set, and a drain time-out
        in track ends in fail with a loss event.
      - Logic bench cases reverse_no_band (200 MHz/V), dead_oscillator, stop_in_search, stop_in_track,
-       check_steps and lock_limit. The loss in the cycle of a clear is covered by the reset test's scenario
-       sticky_clear, with the loss forced. The drain time-out inside compare has no case of its own.
+       stop_in_compare, check_steps and lock_limit. stop_in_compare stops the oscillator inside the compare's
+       count of a band that the search never counted, and the drain time-out ends it in fail 179 clk after the
+       pump fell, with the search's count kept. loss_clear serves a host's clear of the sticky loss bit in the
+       cycle of a loss in track (acknowledged 2 clk after lock fell) and reads the bit back set, and a later
+       clear reads it back clear. The reset test's scenario sticky_clear forces the same meeting. Logic bench
+       on a5be58a, 0 failures in 31 cases.
    * - M17
      - medium
      - With two bands out of order the check locked on a band whose vctrl lay outside the calibration window,

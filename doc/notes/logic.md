@@ -342,6 +342,7 @@ for the drain.
 | 43ff482, counters mended | 2 | 19 | 1 | 18.39 us | 664 s |
 | 82e9438, loss bound from the rules | 0 | 19 | 1 | 18.39 us | 666 s |
 | de33169, watchdog, relock, far neighbour, 10 cases added | 0 | 29 | 1 | 21.30 us (18.32 us without an outage) | 1411 s |
+| a5be58a, stop_in_compare and loss_clear added | 0 | 31 | 1 | 21.30 us (18.32 us without an outage) | 1412 s |
 
 At 549ffdb the search ended a band high in dr2_10mhz and in the three drift and loss cases (see the failure
 below), and there the extra check step put lock after the disturbance. The loss case also read the band register
@@ -364,6 +365,14 @@ of that run:
 | check_steps, lock_limit | fail after four steps (band 8 to 12) at 22.27 us, and after the 32 windows at 34.7 us |
 | reverse_no_band | bands 8, 9 and 7, fail at 18.08 us |
 | bands_swapped | bands 8, 9 and 7, lock on band 7 with vctrl 0.537 V |
+
+At a5be58a (LOGIC_BENCH_JOBS=2, 698 s of wall time) every case passes again, with the figures above unchanged.
+The two new cases gave:
+
+| case | figure |
+|---|---|
+| stop_in_compare | search on band 8, vctrl 0.381 V on band 8 and 0.655 V on band 7, check step to band 7 at 13.86 us, pump off for the compare at 15.98 us, stop 93 clk later, fail with flag 179 clk after the pump fell, status 0x04, state fail, count 257 kept (band 9's count in the search) |
+| loss_clear | lock fell at 21.705 us, 3.2 us after the jump, the clear acknowledged 1.84 clk later (on the 5 ns grid) and read back 0x12, status 0x12 after it, the later clear read back 0x10, closing status 0x10 and state locking while the tracker still stepped |
 
 The planted slip tests/faults/tracker_ignores_link_idle.patch drops link_idle from the tracker's condition. Applied
 to a copy of the project at 82e9438, the logic bench gave logic.failures = 2, both in drift_busy (a band step while
@@ -467,7 +476,7 @@ In CI's run of 929fc76 the logic bench ran its cases one after another and ran o
 now runs three cases side by side and reads them in order, and its time-out is 60 minutes. Its own run on the
 change took 5.5 minutes with 0 failures in 19 cases.
 
-The 29 cases of de33169 simulate 653.5 us in all, against 486.5 us for the 19 cases before, because each
+The 31 cases of a5be58a simulate 698.5 us. The 29 cases of de33169 simulate 653.5 us in all, against 486.5 us for the 19 cases before, because each
 calibration case now ends 3 us after the latest lock seen (21.5 us) and every other case a few microseconds after
 its last event. The bench starts the longest cases first. Run by hand with two cases side by side
 (LOGIC_BENCH_JOBS=2, on a machine where other benches kept every core busy), it took 1411 s of CPU and 737 s of
