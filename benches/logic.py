@@ -63,12 +63,12 @@ OUTAGE = 1e-6
 REACT = 0.5e-6           # 16 fb4 cycles, the synchroniser and the bridges, with margin
 REVERSE_KVCO = 200e-6 * 1e12   # 200 MHz/V: a band step of 0.27 V, wider than the window
 COMPARE_BELOW = 0.3      # band steps from band 8 at vmid up to the target, as the search sees it
-COMPARE_STOP = 17.5e-6   # mid-window of the compare's count of band 7, whose pump fell at 15.98 us
+COMPARE_STOP = 17.5e-6   # mid-window of the compare's count of band 7 (the pump fell at 15.98 us)
 CLEAR = 0x02             # status write that clears the sticky loss bit
 # The loss case's deck declares the loss at the clk edge of 21.700 us. The clear's request toggles 1.5 clk
 # before it, so its synchroniser presents the write in the cycle of the loss event.
 CLEAR_AT = 21.675e-6
-CLEAR_END = 24e-6        # before the tracker's third step, at 23.66 us, so the band read is still
+CLEAR_END = 24e-6        # the band read at 23.1 us comes before the tracker's step at 23.66 us
 SWAPPED = tuple(range(7)) + (8, 7) + tuple(range(9, 16))
 
 
@@ -112,16 +112,18 @@ def cases(law):
     listed.append(("reference_search", "reference_search", below / 32, 0.0,
                    {"outage": 5.5e-6, "end": 24.5e-6}))
 
-    # Time-outs: a dead oscillator (a count of 0), an oscillator that stops inside a search window and in
-    # track (the drain), a target that runs off four check steps, and the first lock's window limit
+    # Time-outs: a dead oscillator (a count of 0), an oscillator that stops inside a search window, in track
+    # and in a compare's count after a reversal (the drain), a target that runs off four check steps, and the
+    # first lock's window limit
     listed.append(("dead_oscillator", "cal_fail", 250e6, 0.0, {"dead": True, "end": 6.5e-6, "flag_by": 5.5e-6}))
     listed.append(("stop_in_search", "cal_fail", below / 32, 0.0,
                    {"stop": 5.5e-6, "end": 9e-6, "count": True, "extra_reads": "count"}))
     listed.append(("stop_in_track", "stop_track", settled / 32, 0.0,
                    {"stop": 19.3e-6, "end": 22e-6, "extra_reads": "count"}))
-    compare, rise = compare_target(logic.make_law(CENTRE, BAND_STEP, REVERSE_KVCO))
+    slow_law = logic.make_law(CENTRE, BAND_STEP, REVERSE_KVCO)
+    compare, rise = compare_target(slow_law)
     listed.append(("stop_in_compare", "cal_fail", compare / 32, 0.0,
-                   {"law": logic.make_law(CENTRE, BAND_STEP, REVERSE_KVCO), "shift": ("en", rise),
+                   {"law": slow_law, "shift": ("en", rise),
                     "stop": COMPARE_STOP, "end": 21e-6, "count": True, "extra_reads": "count",
                     "compare_stop": COMPARE_STOP}))
     listed.append(("check_steps", "cal_fail", settled / 32, 0.0,
@@ -131,7 +133,6 @@ def cases(law):
 
     # Reversals: at 200 MHz/V a target between two bands' windows has no band inside, and with bands 7 and 8
     # out of order the check must find band 7 beyond the reversal
-    slow_law = logic.make_law(CENTRE, BAND_STEP, REVERSE_KVCO)
     between = straddle(slow_law)
     listed.append(("reverse_no_band", "cal_fail", between / 32, 0.0,
                    {"law": slow_law, "reversal": True, "end": 19.5e-6}))

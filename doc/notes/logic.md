@@ -381,6 +381,9 @@ logic.failures = 12 in three cases: drift_busy (2, as before), busy_30us (5: the
 busy, so lock was never lost and the status read while busy was track with lock) and lock_limit (5: the tracker
 stepped to band 9 during the first lock detection, which then locked at 17.57 us instead of ending in fail).
 Every other case passed.
+Applied to a copy at a5be58a and run with only those three cases and the two new ones selected (not through
+signoff's fault run of the whole bench), it gave the same 12 failures in the same three cases, and
+stop_in_compare and loss_clear passed.
 
 ## Failure met: a count resolved only whole fb4 periods
 
