@@ -679,3 +679,17 @@ C {lab_pin.sym} 20 1110 0 0 {name=l491 lab=vss}
 C {lab_pin.sym} -20 1080 0 0 {name=l492 lab=nw}
 C {lab_pin.sym} 20 1050 0 0 {name=l493 lab=vtop}
 T {the pair's p+ sources, n-well and substrate as the vertical PNP, with its emitter junction as the well's diode} 60 1070 0 0 0 0.2 0.2 {}
+T {TANK TRIM} 4000 -120 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=Cfp model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -30 0 0 {name=l494 lab=tp}
+C {lab_pin.sym} 4000 30 0 0 {name=l495 lab=vss}
+T {14 fF a side with its 1 fF strap, 7.5 fF across the tank (0.9 % of 0.86 pF), so every band falls about 33 MHz. At fast band 0 rose only about 440 MHz/V near 0.4 V and met 7.68 GHz at 0.371 V, and this puts it near 0.45 V, inside the calibration window with the comparators' error and hysteresis.} 4060 -10 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 120 0 0 {name=Cfn model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 90 0 0 {name=l496 lab=tn}
+C {lab_pin.sym} 4000 150 0 0 {name=l497 lab=vss}
+C {capa.sym} 4000 240 0 0 {name=Cw_fp m=1 value=1f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 4000 210 0 0 {name=l498 lab=tp}
+C {lab_pin.sym} 4000 270 0 0 {name=l499 lab=vss}
+C {capa.sym} 4000 360 0 0 {name=Cw_fn m=1 value=1f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 4000 330 0 0 {name=l500 lab=tn}
+C {lab_pin.sym} 4000 390 0 0 {name=l501 lab=vss}
