@@ -45,6 +45,10 @@ vss. While it is open, two PMOS pull-ups hold them at vreg, so that the tank's s
 nor forward-bias its junctions. The pull-ups stay at 1 um for every bit. Wider ones settle sooner but load the
 tank (see Design failures).
 
+A fixed trim of cap_cmim (Cfp and Cfn, 3 um x 3 um) sits from tp and from tn to vss. With its 1 fF strap
+estimate it adds about 15 fF a side, or 7.5 fF across the tank, and lowers every band by about 0.4 % (some
+33 MHz). It places 7.68 GHz inside the calibration window in band 0 at fast (see the failure below).
+
 The tail and its reference run whenever vreg is up. While en is low, MNdump holds vtop near vss, so the tail's
 current flows to vss and the pairs are off. When en rises, MNdump opens and the current moves into the core, so the
 regulator's load hardly changes at enable. This is needed because the regulator takes some 300 ns to carry a 2 mA
@@ -91,10 +95,40 @@ so Q does not fall with temperature in this model.
 | MDp, MDn | 0.5 um / 0.13 um | switch node pull-downs |
 | MUp, MUn (sg13_lv_pmos) | 1 um / 0.13 um | switch node pull-ups while open |
 | MIp0..3, MIn0..3 | PMOS 1 to 8 um, NMOS 0.5 to 4 um, 0.13 um | switch drive inverters on vreg, sized with the bit |
+| Cfp, Cfn (cap_cmim) | 3 um x 3 um | fixed tank trim to vss |
 
-Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vf, the varactor gates, the bias nodes and the bank nodes.
+Wire estimates of 1 to 10 fF sit on tp, tn (with 1 fF for the trim's strap), vtop, vf, the varactor gates, the bias nodes and the bank nodes.
 
 ## Results
+
+With the tank trim (Cfp and Cfn), the osc bench on commit 9408c36 (`signoff sim signoff/jabfwd.toml osc --corner
+fast --out build/osc_fast`, and the same at tt and slow into build/osc_tt and build/osc_slow) gave the figures
+below. Every row of the osc bench is met at the three corners. The crossings, the start bench at the corners and
+osc_ends were not rerun on this commit.
+
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.560 / 8.598 | 7.487 / 8.599 | 7.580 / 8.516 | at most 7.68 / at least 8.0 |
+| overlap_min_pct | 385 | 322 | 463 | at least 20 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 339.8 / 588.6 | 319.9 / 573.4 | 343.0 / 575.8 | 300 to 600 |
+| band_step_min_pct / band_step_pct | 0.50 / 0.89 | 0.55 / 1.02 | 0.44 / 0.75 | above 0.1 / about 0.7 |
+| pushing_mhz_v | -255 | -193 | -366 | about 100 |
+| drift_mv_c | 3.17 | 1.49 | 2.64 | 1.8 |
+| ramp_lag_mhz | 20.8 | 22.6 | 18.5 | |
+| swing_v, power_mw | 1.093, 2.71 | 1.037, 2.77 | 1.110, 2.76 | |
+| nwell_forward_v | 0.030 | 0.070 | -0.021 | at most 0.2 |
+
+Against CI's run of efccaaf the trim lowered f_min by 33, 36 and 30 MHz and f_max by 46, 51 and 40 MHz at tt,
+slow and fast. The tuning curves in each run folder (tuning.csv) place 7.68 and 8.0 GHz at these control voltages,
+so both frequencies lie inside the calibration window, with the comparators' error, at every corner:
+
+| corner | 7.68 GHz, band at vctrl (V) | 8.0 GHz, band at vctrl (V) |
+|---|---|---|
+| tt | 0 at 0.481, 1 at 0.394 | 6 at 0.606, 7 at 0.529, 8 at 0.387 |
+| slow | 1 at 0.561, 2 at 0.453 | 7 at 0.624, 8 at 0.458 |
+| fast | 0 at 0.442, 1 at 0.362 | 7 at 0.566, 8 at 0.444 |
+
+The results below are from the schematics before the trim.
 
 With the n-well at 0.8 vreg, the 5 kOhm tap string and segments 1 and 2 at 21 um, the osc bench on commit
 6f75e6a (`signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt2`, and the same at slow into
@@ -268,7 +302,8 @@ frequency) with arrays in V and Hz.
   below vtop (0.0009 V, start bench). The core needs more drive there, from wider pairs with the varactor and bank
   retuned for the added capacitance, or a well bias whose forward voltage falls with temperature, since the
   vertical PNP's turn-on rises about 0.3 V from 125 to -40 C. Neither was tried here.
-- Pushing at 25 MHz is -262 MHz/V at tt and -202 at slow on 6f75e6a (-328, -248 and -436 at tt, slow and fast in CI's run F), against 100 MHz/V. Earlier it was -405 MHz/V at tt, -323 at slow and -504 at fast. The tail's current
+- Pushing at 25 MHz is -255, -193 and -366 MHz/V at tt, slow and fast on 9408c36 (-262 and -202 at tt and slow on
+  6f75e6a, -328, -248 and -436 in CI's run F), against 100 MHz/V. Earlier it was -405 MHz/V at tt, -323 at slow and -504 at fast. The tail's current
   follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of the tail mirror alone at tt, with
   the earlier enable device in the reference branch): half of it is the tail's own output conductance with about
   0.27 V across it, and half is the reference diode's current, whose NMOS mirror has little headroom because the
@@ -278,12 +313,12 @@ frequency) with arrays in V and Hz.
   times the reference current, a 0.5 um tail with twice the vtop decoupling, and the bank inverters on vtop
   (-153 MHz/V, but 3.8 mV/C of drift). With the n-well at 0.8 vreg vtop sits higher, yet pushing fell to -262 and
   -202 MHz/V at tt and slow; the cause of that drop was not isolated.
-- Drift is 3.43 mV/C at tt and 3.13 at fast, against 1.8 mV/C (1.79 at slow). Band 8 at 0.5 V falls by 1.7 % from
+- Drift is 3.17 mV/C at tt and 2.64 at fast on 9408c36, against 1.8 mV/C (1.49 at slow). Band 8 at 0.5 V falls by 1.7 % from
   27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl ramped 0.4 to
   0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not isolated here.
   The junctions of the open bank switches, held at vreg, and the varactor turns moving against the coil are left
   to check.
-- The largest band step is 0.89 % at tt and 1.00 % at slow (the step into band 8), against about 0.7 %. It grew
+- The largest band step is 0.89 % at tt and 1.02 % at slow on 9408c36 (the step into band 8), against about 0.7 %. It grew
   at slow once band 8 was measured settled.
 - The tail is in triode at ss and -40 C (vtop about 20 mV below vreg in the start deck). Whether it stays
   saturated on each corner's lowest vreg was not checked on its own. The tail has 0.22 to 0.27 V across it at 0.98
@@ -396,6 +431,17 @@ In CI's run of efccaaf the model's cold start at 240 MHz at fast (ff, -40 °C) e
 there puts 7.68 GHz in band 0 at vctrl 0.371 V (7.6885 GHz at 0.39 V), below the calibration window of 0.39 to
 0.65 V, so the check steps past band 0 and fails, as the logic now requires vctrl inside that window at lock. The
 range row still passes, because it is taken over 0.2 to 0.9 V (7.610 GHz). The n-well and segment changes raised
-band 0 at fast by about 45 MHz (7.566 GHz in run F). The fix is about 10 MHz more at the bank's low end at fast,
-so that 7.68 GHz falls inside the calibration window at every corner. It is not made yet, and lock_time at fast is
-pending.
+band 0 at fast by about 45 MHz (7.566 GHz in run F).
+
+The window's edge must be met with the comparators' error (about 10 mV) and hysteresis (10 mV) as well, so
+7.68 GHz should sit at 0.42 V or above in the lowest band that reaches it. Band 0 at fast rises only about
+440 MHz/V near 0.4 V, so 7.68 GHz had to fall some 30 MHz lower on the curve. The fix is a fixed trim on the tank
+(Cfp and Cfn, 3 um x 3 um of cap_cmim from tp and tn to vss, with 1 fF of strap estimate each), which adds 7.5 fF
+across the tank's 0.86 pF and lowers every band by about 0.4 %. With the band step near 0.75 % and several
+hundred percent of overlap, the top of the range loses nothing that range_high needs.
+
+On commit 9408c36 the osc bench at fast (`signoff sim signoff/jabfwd.toml osc --corner fast --out
+build/osc_fast`) puts 7.68 GHz in band 0 at 0.442 V (7.580 GHz at 0.2 V). The model bench's step part at fast
+(`JABFWD_MODEL=step signoff sim signoff/jabfwd.toml model --corner fast --out build/model_fast`) then locks the
+cold start at 240 MHz in band 0 with lock_found = 1 and lock_us = 16.63, so lock_time is met at fast. The vctrl
+of 7.68 and 8.0 GHz at each corner is in the Results.
