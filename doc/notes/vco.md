@@ -299,9 +299,27 @@ frequency) with arrays in V and Hz.
 ## Not met
 
 - At ss, -40 C, vdd 1.14 V and vref 0.49 V (vreg 0.98 V) the core does not start with the n-well at most 0.2 V
-  below vtop (0.0009 V, start bench). The core needs more drive there, from wider pairs with the varactor and bank
-  retuned for the added capacitance, or a well bias whose forward voltage falls with temperature, since the
-  vertical PNP's turn-on rises about 0.3 V from 125 to -40 C. Neither was tried here.
+  below vtop. The start bench on 9408c36 gives 0.0009 V with 0.184 V of forward bias (`signoff sim
+  signoff/jabfwd.toml start --corner slow --at temp=-40 --at vdd=1.14 --at vref=0.49 --out build/start_low_base`).
+  At the balance point of band 0 each pair carries only 0.22 mA of the 2 mA tail (gm 4.8 and 5.4 mS), because the
+  NMOS and PMOS thresholds there (0.41 and 0.50 V) take up nearly all of vtop (0.96 V), and the tail sits in
+  triode. The core needs more drive, from wider pairs with the varactor and bank retuned for the added
+  capacitance, or a well bias whose forward voltage falls with temperature, since the vertical PNP's turn-on rises
+  about 0.3 V from 125 to -40 C. The attempts on both ways follow, and the cell was left as on 9408c36.
+- Attempt at the low-supply start. With both pairs 1.6 times wider (PMOS 320 um, NMOS 160 um) and nothing else
+  changed, the same start bench gives 0.086 V in band 0 and 0.168 V in band 15 (build/start_low_w160), against
+  0.1 V. Design decks of band 0 alone at that crossing (vctrl 0.2 V, the start bench's tank start, 26 ns) show
+  what the width costs. At 1.4 and 1.6 times the width the core holds about 0.05 and 0.09 V of half swing and
+  grows slowly, while band 0 runs at 6.87 and 6.64 GHz, so every 0.2 of added width lowers the band by about
+  240 MHz (3.5 %). The PMOS pair alone at twice its width (400 um) holds only 0.03 V at 6.65 GHz, so it gives
+  less drive for the same loss of frequency. A width that starts the core would cost some 10 % of frequency or
+  more, far more than the bank and varactor can give back, so this route needs a new tank plan rather than a
+  retune. On the well side, the well at 0.75 and 0.7 vreg (0.23 and 0.28 V of forward bias) still decays in the
+  same decks, while half of vtop (0.48 V) had started. A well bias that falls with
+  temperature would therefore need well over 0.28 V in the cold, which the plan's 0.2 V at every corner does not
+  allow. A tail three times wider with its reference diode scaled with it raised the pairs' current by only 5 %,
+  and gate bias resistors of 20 kOhm instead of 6 kOhm changed nothing, so neither the tail's drop nor the varactor
+  gates' loss is the limit.
 - Pushing at 25 MHz is -255, -193 and -366 MHz/V at tt, slow and fast on 9408c36 (-262 and -202 at tt and slow on
   6f75e6a, -328, -248 and -436 in CI's run F), against 100 MHz/V. Earlier it was -405 MHz/V at tt, -323 at slow and -504 at fast. The tail's current
   follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of the tail mirror alone at tt, with
