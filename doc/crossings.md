@@ -76,6 +76,10 @@ divchain and osc_ends benches.
   balance point (4.8 and 5.4 mS) falls short of the tank's loss. With the well tied to vtop it gave 0.0009 V too,
   and the well at half of vtop (0.48 V of forward bias) had started. The range rows can't be measured while the
   core does not run, so start_low_supply and both range rows stand pending.
+- With the tank trim of the oscillator (commit 9408c36) the start is unchanged there (0.0009 V,
+  build/start_low_base). Both pairs 1.6 times wider gave 0.086 V (build/start_low_w160) at the cost of some 10 %
+  of frequency, and the well at 0.28 V of forward bias still decayed in design decks. The oscillator notes carry
+  the attempt, and the cell was not changed.
 
 ## Slow silicon at the top of the supply
 

@@ -97,14 +97,18 @@ so Q does not fall with temperature in this model.
 | MIp0..3, MIn0..3 | PMOS 1 to 8 um, NMOS 0.5 to 4 um, 0.13 um | switch drive inverters on vreg, sized with the bit |
 | Cfp, Cfn (cap_cmim) | 3 um x 3 um | fixed tank trim to vss |
 
-Wire estimates of 1 to 10 fF sit on tp, tn (with 1 fF for the trim's strap), vtop, vf, the varactor gates, the bias nodes and the bank nodes.
+Wire estimates of 1 to 10 fF sit on tp, tn (with 1 fF for the trim's strap), vtop, vf, the varactor gates, the
+bias nodes and the bank nodes.
 
 ## Results
 
 With the tank trim (Cfp and Cfn), the osc bench on commit 9408c36 (`signoff sim signoff/jabfwd.toml osc --corner
 fast --out build/osc_fast`, and the same at tt and slow into build/osc_tt and build/osc_slow) gave the figures
-below. Every row of the osc bench is met at the three corners. The crossings, the start bench at the corners and
-osc_ends were not rerun on this commit.
+below. Every row of the osc bench is met at the three corners. The start bench at -40 C (`signoff sim
+signoff/jabfwd.toml start --corner slow --at temp=-40 --out build/start_slow_cold`, and the same at fast into
+build/start_fast_cold) gave start_amp_min_v 0.122 and 0.453 V (0.128 and 0.455 V before the trim), with
+nwell_forward_v 0.179 and 0.107 V. The start at tt and at 125 C, the crossings other than the low-supply start,
+and osc_ends were not rerun on this commit.
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
@@ -308,36 +312,35 @@ frequency) with arrays in V and Hz.
   about 0.3 V from 125 to -40 C. The attempts on both ways follow, and the cell was left as on 9408c36.
 - Attempt at the low-supply start. With both pairs 1.6 times wider (PMOS 320 um, NMOS 160 um) and nothing else
   changed, the same start bench gives 0.086 V in band 0 and 0.168 V in band 15 (build/start_low_w160), against
-  0.1 V. Design decks of band 0 alone at that crossing (vctrl 0.2 V, the start bench's tank start, 26 ns) show
-  what the width costs. At 1.4 and 1.6 times the width the core holds about 0.05 and 0.09 V of half swing and
-  grows slowly, while band 0 runs at 6.87 and 6.64 GHz, so every 0.2 of added width lowers the band by about
-  240 MHz (3.5 %). The PMOS pair alone at twice its width (400 um) holds only 0.03 V at 6.65 GHz, so it gives
-  less drive for the same loss of frequency. A width that starts the core would cost some 10 % of frequency or
-  more, far more than the bank and varactor can give back, so this route needs a new tank plan rather than a
-  retune. On the well side, the well at 0.75 and 0.7 vreg (0.23 and 0.28 V of forward bias) still decays in the
-  same decks, while half of vtop (0.48 V) had started. A well bias that falls with
-  temperature would therefore need well over 0.28 V in the cold, which the plan's 0.2 V at every corner does not
-  allow. A tail three times wider with its reference diode scaled with it raised the pairs' current by only 5 %,
-  and gate bias resistors of 20 kOhm instead of 6 kOhm changed nothing, so neither the tail's drop nor the varactor
-  gates' loss is the limit.
+  0.1 V. Design decks of band 0 alone at that crossing (vctrl 0.2 V, the start bench's tank start, 26 ns) show what the
+  width costs. At 1.4 and 1.6 times the width the core holds about 0.05 and 0.09 V of half swing and grows slowly,
+  while band 0 runs at 6.87 and 6.64 GHz, so every 0.2 of added width lowers the band by about 240 MHz (3.5 %). The
+  PMOS pair alone at twice its width (400 um) holds only 0.03 V at 6.65 GHz, so it gives less drive for the same
+  loss of frequency. A width that starts the core would cost some 10 % of frequency or more, far more than the bank
+  and varactor can give back, so this route needs a new tank plan rather than a retune. On the well side, the well
+  at 0.75 and 0.7 vreg (0.23 and 0.28 V of forward bias) still decays in the same decks, while half of vtop (0.48 V)
+  had started. A well bias that falls with temperature would therefore need well over 0.28 V in the cold, which the
+  plan's 0.2 V at every corner does not allow. A tail three times wider with its reference diode scaled with it
+  raised the pairs' current by only 5 %, and gate bias resistors of 20 kOhm instead of 6 kOhm changed nothing, so
+  neither the tail's drop nor the varactor gates' loss is the limit.
 - Pushing at 25 MHz is -255, -193 and -366 MHz/V at tt, slow and fast on 9408c36 (-262 and -202 at tt and slow on
-  6f75e6a, -328, -248 and -436 in CI's run F), against 100 MHz/V. Earlier it was -405 MHz/V at tt, -323 at slow and -504 at fast. The tail's current
-  follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of the tail mirror alone at tt, with
-  the earlier enable device in the reference branch): half of it is the tail's own output conductance with about
-  0.27 V across it, and half is the reference diode's current, whose NMOS mirror has little headroom because the
-  PMOS diode needs 0.73 V. The frequency moves about 180 MHz per mA of core current. A tail with that little
-  headroom can't be made stiffer without a cascode, so the fix is a change of topology (an NMOS tail referenced to
-  vss, or a tail whose gate tracks vreg through a replica). The attempts so far are under Design failures: four
-  times the reference current, a 0.5 um tail with twice the vtop decoupling, and the bank inverters on vtop
-  (-153 MHz/V, but 3.8 mV/C of drift). With the n-well at 0.8 vreg vtop sits higher, yet pushing fell to -262 and
-  -202 MHz/V at tt and slow; the cause of that drop was not isolated.
-- Drift is 3.17 mV/C at tt and 2.64 at fast on 9408c36, against 1.8 mV/C (1.49 at slow). Band 8 at 0.5 V falls by 1.7 % from
-  27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl ramped 0.4 to
-  0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not isolated here.
-  The junctions of the open bank switches, held at vreg, and the varactor turns moving against the coil are left
-  to check.
-- The largest band step is 0.89 % at tt and 1.02 % at slow on 9408c36 (the step into band 8), against about 0.7 %. It grew
-  at slow once band 8 was measured settled.
+  6f75e6a, -328, -248 and -436 in CI's run F), against 100 MHz/V. Earlier it was -405 MHz/V at tt, -323 at slow and
+  -504 at fast. The tail's current follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of
+  the tail mirror alone at tt, with the earlier enable device in the reference branch): half of it is the tail's own
+  output conductance with about 0.27 V across it, and half is the reference diode's current, whose NMOS mirror has
+  little headroom because the PMOS diode needs 0.73 V. The frequency moves about 180 MHz per mA of core current. A
+  tail with that little headroom can't be made stiffer without a cascode, so the fix is a change of topology (an
+  NMOS tail referenced to vss, or a tail whose gate tracks vreg through a replica). The attempts so far are under
+  Design failures: four times the reference current, a 0.5 um tail with twice the vtop decoupling, and the bank
+  inverters on vtop (-153 MHz/V, but 3.8 mV/C of drift). With the n-well at 0.8 vreg vtop sits higher, yet pushing
+  fell to -262 and -202 MHz/V at tt and slow; the cause of that drop was not isolated.
+- Drift is 3.17 mV/C at tt and 2.64 at fast on 9408c36, against 1.8 mV/C (1.49 at slow). Band 8 at 0.5 V falls by
+  1.7 % from 27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl
+  ramped 0.4 to 0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not
+  isolated here. The junctions of the open bank switches, held at vreg, and the varactor turns moving against the
+  coil are left to check.
+- The largest band step is 0.89 % at tt and 1.02 % at slow on 9408c36 (the step into band 8), against about
+  0.7 %. It grew at slow once band 8 was measured settled.
 - The tail is in triode at ss and -40 C (vtop about 20 mV below vreg in the start deck). Whether it stays
   saturated on each corner's lowest vreg was not checked on its own. The tail has 0.22 to 0.27 V across it at 0.98
   to 1.0 V at tt, and its reference diode needs 0.73 V.
@@ -451,12 +454,12 @@ there puts 7.68 GHz in band 0 at vctrl 0.371 V (7.6885 GHz at 0.39 V), below the
 range row still passes, because it is taken over 0.2 to 0.9 V (7.610 GHz). The n-well and segment changes raised
 band 0 at fast by about 45 MHz (7.566 GHz in run F).
 
-The window's edge must be met with the comparators' error (about 10 mV) and hysteresis (10 mV) as well, so
-7.68 GHz should sit at 0.42 V or above in the lowest band that reaches it. Band 0 at fast rises only about
-440 MHz/V near 0.4 V, so 7.68 GHz had to fall some 30 MHz lower on the curve. The fix is a fixed trim on the tank
-(Cfp and Cfn, 3 um x 3 um of cap_cmim from tp and tn to vss, with 1 fF of strap estimate each), which adds 7.5 fF
-across the tank's 0.86 pF and lowers every band by about 0.4 %. With the band step near 0.75 % and several
-hundred percent of overlap, the top of the range loses nothing that range_high needs.
+The window's edges must hold with the comparators' error (about 10 mV) and hysteresis (10 mV) as well, so 7.68 GHz
+must fall between about 0.42 and 0.62 V in some band at every corner. At fast only band 0 can hold it there, and band 0
+rises only about 440 MHz/V near 0.4 V, so 7.68 GHz had to fall some 30 MHz lower on the curve. The fix is a fixed
+trim on the tank (Cfp and Cfn, 3 um x 3 um of cap_cmim from tp and tn to vss, with 1 fF of strap estimate each),
+which adds 7.5 fF across the tank's 0.86 pF and lowers every band by about 0.4 %. With the band step near 0.75 % and
+several hundred percent of overlap, the top of the range loses nothing that range_high needs.
 
 On commit 9408c36 the osc bench at fast (`signoff sim signoff/jabfwd.toml osc --corner fast --out
 build/osc_fast`) puts 7.68 GHz in band 0 at 0.442 V (7.580 GHz at 0.2 V). The model bench's step part at fast
