@@ -464,5 +464,7 @@ several hundred percent of overlap, the top of the range loses nothing that rang
 On commit 9408c36 the osc bench at fast (`signoff sim signoff/jabfwd.toml osc --corner fast --out
 build/osc_fast`) puts 7.68 GHz in band 0 at 0.442 V (7.580 GHz at 0.2 V). The model bench's step part at fast
 (`JABFWD_MODEL=step signoff sim signoff/jabfwd.toml model --corner fast --out build/model_fast`) then locks the
-cold start at 240 MHz in band 0 with lock_found = 1 and lock_us = 16.63, so lock_time is met at fast. The vctrl
-of 7.68 and 8.0 GHz at each corner is in the Results.
+cold start at 240 MHz in band 0 with lock_found = 1 and lock_us = 16.63, so lock_time is met at fast. The same
+part at tt and slow (build/model_tt and build/model_slow) locks in band 0 in 16.63 us and in band 1 in 16.69 us.
+At slow band 0 now reaches 7.68 GHz only at 0.657 V, above the window, and the lock falls in band 1 (0.561 V)
+with no more time than at tt. The vctrl of 7.68 and 8.0 GHz at each corner is in the Results.
