@@ -104,10 +104,16 @@ bias nodes and the bank nodes.
 
 With the tank trim (Cfp and Cfn), the osc bench on commit 9408c36 (`signoff sim signoff/jabfwd.toml osc --corner
 fast --out build/osc_fast`, and the same at tt and slow into build/osc_tt and build/osc_slow) gave the figures
-below. Every row of the osc bench is met at the three corners. The start bench at -40 C (`signoff sim
-signoff/jabfwd.toml start --corner slow --at temp=-40 --out build/start_slow_cold`, and the same at fast into
-build/start_fast_cold) gave start_amp_min_v 0.122 and 0.453 V (0.128 and 0.455 V before the trim), with
-nwell_forward_v 0.179 and 0.107 V. The start at tt and at 125 C, the crossings other than the low-supply start,
+below. Every row of the osc bench is met at the three corners. The start bench on the same commit (`signoff sim
+signoff/jabfwd.toml start --corner slow --at temp=-40 --out build/start_slow_cold`, and the same at each corner
+and temperature into build/start_CORNER_cold and build/start_CORNER_hot) gave:
+
+| start_amp_min_v (V), nwell_forward_v (V) | tt | slow | fast |
+|---|---|---|---|
+| -40 C | 0.373, 0.143 | 0.122, 0.179 | 0.453, 0.107 |
+| 125 C | 0.460, 0.080 | 0.380, 0.122 | 0.501, 0.040 |
+
+At slow and -40 C the margin stays thin (0.128 V before the trim). The crossings other than the low-supply start
 and osc_ends were not rerun on this commit.
 
 | figure | tt | slow | fast | target |
