@@ -683,7 +683,7 @@ T {TANK TRIM} 4000 -120 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=Cfp model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l494 lab=tp}
 C {lab_pin.sym} 4000 30 0 0 {name=l495 lab=vss}
-T {About 14 fF a side plus 1 fF of strap, so 7.5 fF across the tank (0.9 % of 0.86 pF) and every band about 0.4 % lower. Without it band 0 at fast met 7.68 GHz at 0.371 V, under the calibration window. With it band 0 meets it at 0.44 V, inside the window with the comparators' error and hysteresis.} 4060 -10 0 0 0 0.2 0.2 {}
+T {About 14 fF a side plus 1 fF of strap, so 7.5 fF across the tank (0.9 % of 0.86 pF) and the bands 0.4 to 0.6 % lower. Without it band 0 at fast met 7.68 GHz at 0.371 V, under the calibration window. With it band 0 meets it at 0.44 V, inside the window with the comparators' error and hysteresis.} 4060 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 120 0 0 {name=Cfn model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 90 0 0 {name=l496 lab=tn}
 C {lab_pin.sym} 4000 150 0 0 {name=l497 lab=vss}

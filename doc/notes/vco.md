@@ -46,8 +46,8 @@ nor forward-bias its junctions. The pull-ups stay at 1 um for every bit. Wider o
 tank (see Design failures).
 
 A fixed trim of cap_cmim (Cfp and Cfn, 3 um x 3 um) sits from tp and from tn to vss. With its 1 fF strap
-estimate it adds about 15 fF a side, or 7.5 fF across the tank, and lowers every band by about 0.4 % (some
-33 MHz). It places 7.68 GHz inside the calibration window in band 0 at fast (see the failure below).
+estimate it adds about 15 fF a side, or 7.5 fF across the tank, and lowers the bands by 0.4 % (band 0) to 0.6 %
+(band 15), some 30 to 50 MHz. It places 7.68 GHz inside the calibration window in band 0 at fast (see the failure below).
 
 The tail and its reference run whenever vreg is up. While en is low, MNdump holds vtop near vss, so the tail's
 current flows to vss and the pairs are off. When en rises, MNdump opens and the current moves into the core, so the
@@ -464,7 +464,7 @@ The window's edges must hold with the comparators' error (about 10 mV) and hyste
 must fall between about 0.42 and 0.62 V in some band at every corner. At fast only band 0 can hold it there, and band 0
 rises only about 440 MHz/V near 0.4 V, so 7.68 GHz had to fall some 30 MHz lower on the curve. The fix is a fixed
 trim on the tank (Cfp and Cfn, 3 um x 3 um of cap_cmim from tp and tn to vss, with 1 fF of strap estimate each),
-which adds 7.5 fF across the tank's 0.86 pF and lowers every band by about 0.4 %. With the band step near 0.75 % and
+which adds 7.5 fF across the tank's 0.86 pF and lowers band 0 by about 0.4 %. With the band step near 0.75 % and
 several hundred percent of overlap, the top of the range loses nothing that range_high needs.
 
 On commit 9408c36 the osc bench at fast (`signoff sim signoff/jabfwd.toml osc --corner fast --out
