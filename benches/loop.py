@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import shlex
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, loopfilter, measure, osc, spicetext  # noqa: E402
 from jabfwd import model as fitmodel  # noqa: E402
-from jabfwd.bench import BenchError, compile_va, count_cpu, failures  # noqa: E402
+from jabfwd.bench import BenchError, compile_va, report_runs, run, thread_cpu  # noqa: E402
 
 FREF = 250e6
 LOW_END = {"slow": 240e6}   # corners run at the low end of the reference range, the others at FREF
@@ -221,20 +220,13 @@ wrdata {data} {' '.join(probes)}
 
 
 def simulate(folder, name, text):
-    """Run one deck and return the CPU seconds of its ngspice process."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    output = log.read_text(errors="replace")
-    bad = failures(output)
-    if process.returncode != 0 or bad:
-        raise RunError(f"ngspice failed in {name}: {bad[0] if bad else process.returncode} (see {log})")
-    count_cpu(usage.ru_utime + usage.ru_stime)
-    return usage.ru_utime + usage.ru_stime
+    """Run one deck and return the CPU seconds of its ngspice process, none if the run cache held it."""
+    before = thread_cpu()
+    try:
+        run(folder, name, text)
+    except BenchError as problem:
+        raise RunError(f"ngspice failed in {name}: {problem}") from None
+    return thread_cpu() - before
 
 
 def cpu_seconds():
@@ -765,6 +757,7 @@ def finish(serial, chains):
     critical path: the serial part, then the longest of the chains run side by side."""
     import model as model_bench
     model_bench.print_run_cpu()
+    report_runs()
     print(f"critical_cpu_s = {serial + max(chains, default=0.0):.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

@@ -6,7 +6,6 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd import pump as pump_module  # noqa: E402
-from jabfwd.bench import WRDATA, BenchError, compile_va, count_cpu, failures, kit, require, thread_cpu  # noqa: E402
+from jabfwd.bench import RUN_CPU, BenchError, compile_va, kit, report_runs, require, run, thread_cpu  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
 DIVIDE = 32
@@ -67,41 +66,6 @@ HELD_LEVELS = (-0.06, -0.04, -0.02, 0.0, 0.02, 0.04)   # about the lock voltage,
 CHAIN = ["xchain.d1", "xchain.d2", "xchain.c2c", "xchain.t2", "fb"]
 T_CHAIN = 12e-9         # dividers released once the tank has grown
 SPUR_ENDS = WINDOWS["tracking"]   # the spur is also taken at the tracking window's ends
-
-RUN_CPU = {}
-RUN_LOCK = threading.Lock()
-
-
-def run(folder, name, deck):
-    """Write the deck, run ngspice on it in folder and keep its log and its CPU seconds (RUN_CPU).
-
-    Files named by wrdata are removed first, so that a run which fails to write one cannot leave an older
-    copy behind to be read.
-    """
-    folder = Path(folder)
-    outputs = [folder / target for target in WRDATA.findall(deck)]
-    for path in outputs:
-        path.unlink(missing_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log_path = folder / f"{name}.log"
-    with open(log_path, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                   env=dict(os.environ, PDK="ihp-sg13g2"))
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    count_cpu(usage.ru_utime + usage.ru_stime)
-    with RUN_LOCK:
-        RUN_CPU[f"{folder.name}/{name}"] = usage.ru_utime + usage.ru_stime
-    log = log_path.read_text(errors="replace")
-    bad = failures(log)
-    if code != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {code}: {'; '.join(bad[:3])} (see {name}.log)")
-    missing = [path.name for path in outputs if not path.is_file()]
-    if missing:
-        raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}")
-    return log
-
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP"]
@@ -293,10 +257,8 @@ def settled_oscillator(env, folder, coefficients, band, vlock):
     correction of the fitted law that meets them."""
     import loop as loop_bench
     levels = np.clip(np.round(vlock + np.array(HELD_LEVELS), 4), 0.2, 0.9)
-    held, cpu = loop_bench.held_run(env["header"], env["netlist"], Path(folder) / "held", float(env["vdd"]),
-                                    float(env["vref"]), band, list(levels), "held")
-    with RUN_LOCK:
-        RUN_CPU["held/held"] = cpu
+    held, _ = loop_bench.held_run(env["header"], env["netlist"], Path(folder) / "held", float(env["vdd"]),
+                                  float(env["vref"]), band, list(levels), "held")
     fitted = model.tuning(coefficients, band, levels)
     return levels, held, model.settled_correction(levels, held, fitted, vlock)
 
@@ -1291,6 +1253,7 @@ def main():
             chains.append(finish())
 
     print_run_cpu()
+    report_runs()
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"critical_cpu_s = {fitted['cpu'] + max(chains, default=0.0):.1f}")
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")

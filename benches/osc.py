@@ -2,6 +2,8 @@
 import os
 import re
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jabfwd import measure, osc, spicetext  # noqa: E402
-from jabfwd.bench import cpu_seconds, kit, run  # noqa: E402
+from jabfwd.bench import cpu_seconds, kit, report_runs, run, thread_cpu  # noqa: E402
 
 BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
@@ -50,7 +52,10 @@ def compose(netlist, folder, needed=("bias", "vco")):
             cells[name] = block
     path = Path(folder) / "osc_cells.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(blocks + list(cells.values()) + [kit(text, KIT_CELLS)]) + "\n")
+    # Runs side by side in one folder share this file, so it is replaced whole and never rewritten in place
+    partial = path.with_name(f"osc_cells.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("\n".join(blocks + list(cells.values()) + [kit(text, KIT_CELLS)]) + "\n")
+    os.replace(partial, path)
     return path, set(cells)
 
 
@@ -223,18 +228,22 @@ def supply_pushing(header, netlist, folder, vdd, vref):
     return osc.pushing(wave["time"], wave["vdiff"], RIPPLE_HZ, RIPPLE_V, T_RIPPLE, T_RIPPLE + 1 / RIPPLE_HZ)
 
 
-def drift(header, netlist, folder, vdd, vref, corner_temperature, table):
+def drift_temperatures(corner_temperature):
+    """Temperatures band DRIFT_BAND is swept at, besides the corner's own sweep."""
+    ends = [-40.0, 125.0] if abs(corner_temperature - 27.0) < 1 else [corner_temperature]
+    return ends, sorted(set(ends + [27.0]) - {corner_temperature})
+
+
+def drift(corner_temperature, table, swept):
     """Control-voltage drift at fixed frequency in V/C, between 27 C and the corner's temperature.
 
     The typical corner is run at both ends of the range. Drift is taken on DRIFT_BAND, from the
-    frequency it reaches at VMID and 27 C.
+    frequency it reaches at VMID and 27 C. swept holds DRIFT_BAND's sweep at each other temperature.
     """
-    ends = [-40.0, 125.0] if abs(corner_temperature - 27.0) < 1 else [corner_temperature]
-    temperatures = sorted(set(ends + [27.0]) - {corner_temperature})
+    ends, temperatures = drift_temperatures(corner_temperature)
     curves = {corner_temperature: dict((band, (vctrl, freq)) for band, vctrl, freq in table)[DRIFT_BAND]}
     for temperature in temperatures:
-        run = sweep(header, netlist, folder, vdd, vref, (DRIFT_BAND,), temperature, f"drift{temperature:+.0f}")
-        curves[temperature] = (run[0]["vctrl"], run[0]["freq"])
+        curves[temperature] = (swept[temperature][0]["vctrl"], swept[temperature][0]["freq"])
     target = float(np.interp(VMID, *curves[27.0]))
     worst = 0.0
     for temperature in ends:
@@ -254,6 +263,22 @@ def tuning_table(header, netlist, folder):
 
 
 # MAIN
+
+def workers():
+    """Runs kept going at once: JABFWD_OSC_JOBS, or up to four, and no more than the bench's cores."""
+    cores = len(os.sched_getaffinity(0))
+    text = os.environ.get("JABFWD_OSC_JOBS", str(min(4, cores)))
+    if not text.isdigit() or not 1 <= int(text) <= cores:
+        raise ValueError(f"JABFWD_OSC_JOBS must be 1 to {cores}, got {text!r}")
+    return int(text)
+
+
+def timed(function, *args):
+    """function's result and the CPU seconds of the ngspice runs it made on its own thread."""
+    before = thread_cpu()
+    result = function(*args)
+    return result, thread_cpu() - before
+
 
 def report(figures):
     for name, value in figures.items():
@@ -291,10 +316,22 @@ def main():
     if sys.argv[1:] == ["--ends"]:
         ends(header, netlist, folder, vdd, vref)
         return
-    runs = sweep(header, netlist, folder, vdd, vref)
+    # The sixteen bands stay in one run, because the n-well settles over the whole run and a band's reading
+    # depends on its place in it. The drift and pushing runs go beside it.
+    corner_temperature = float(os.environ["SIGNOFF_TEMP"])
+    _, temperatures = drift_temperatures(corner_temperature)
+    with ThreadPoolExecutor(max_workers=min(workers(), 1 + len(temperatures) + 1)) as pool:
+        bands_job = pool.submit(timed, sweep, header, netlist, folder, vdd, vref)
+        drift_jobs = {temperature: pool.submit(timed, sweep, header, netlist, folder, vdd, vref, (DRIFT_BAND,),
+                                               temperature, f"drift{temperature:+.0f}")
+                      for temperature in temperatures}
+        push_job = pool.submit(timed, supply_pushing, header, netlist, folder, vdd, vref)
+        jobs = [bands_job, push_job, *drift_jobs.values()]
+        runs = bands_job.result()[0]
+        swept = {temperature: job.result()[0] for temperature, job in drift_jobs.items()}
+        push = push_job.result()[0]
     table = [(run["band"], run["vctrl"], run["freq"]) for run in runs]
-    drift_v_c = drift(header, netlist, folder, vdd, vref, float(os.environ["SIGNOFF_TEMP"]), table)
-    push = supply_pushing(header, netlist, folder, vdd, vref)
+    drift_v_c = drift(corner_temperature, table, swept)
 
     low, high = osc.frequency_range(table)
     kvco_low, kvco_high = osc.kvco_range(table)
@@ -315,6 +352,7 @@ def main():
         "nwell_forward_v": max(run["forward"] for run in runs),
     }
     report(figures)
+    print(f"critical_cpu_s = {max(job.result()[1] for job in jobs):.1f}")
 
     with open(Path(os.environ["SIGNOFF_DIR"]) / "tuning.csv", "w") as out:
         out.write("band,vctrl_v,freq_hz\n")
@@ -326,6 +364,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        report_runs()
         print(f"cpu_s = {cpu_seconds():.1f}")
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         sys.exit(f"osc: {error}")
