@@ -4,9 +4,10 @@ SIM_CORNER = $(patsubst ss,slow,$(patsubst ff,fast,$(CORNER)))
 LEAD ?= -60
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-# signoff starts benches in the order of the specification's rows, and the loop bench, which sets CI's length,
-# comes late, so the test run takes half as many benches again as there are cores
-TEST_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# One bench a core. The loop, model and osc benches run several decks at once beyond signoff's count, but every
+# ngspice run of the build tree waits for one of nproc slots (jabfwd.bench.slot), so the load stays near the
+# core count however many benches signoff has started.
+TEST_JOBS ?= $(shell nproc)
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 

@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import threading
+import time
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -154,8 +155,44 @@ def run(folder, name, deck):
     return log
 
 
+def slots():
+    """ngspice runs allowed at once in one build tree: JABFWD_SLOTS, or the machine's cores."""
+    text = os.environ.get("JABFWD_SLOTS", str(len(os.sched_getaffinity(0))))
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"JABFWD_SLOTS must be a whole number above 0, got {text!r}")
+    return int(text)
+
+
+@contextmanager
+def slot():
+    """One of the build tree's run slots, held while ngspice runs.
+
+    signoff counts a bench as one job whatever it starts, so the benches that run several decks at once
+    would load the machine far beyond its cores; every run waits here for a free slot instead.
+    """
+    folder = cache_folder() / "slots"
+    folder.mkdir(parents=True, exist_ok=True)
+    count = slots()
+    start = os.getpid() + threading.get_ident()
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{(start + index) % count}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.2)
+
+
 def execute(folder, name, outputs):
-    with open(folder / f"{name}.log", "w") as out:
+    with slot(), open(folder / f"{name}.log", "w") as out:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    env=dict(os.environ, PDK="ihp-sg13g2"))
         _, status, usage = os.wait4(process.pid, 0)

@@ -170,14 +170,14 @@ def test_failed_run_is_never_cached_and_fails_both(tmp_path, stub):
         with pytest.raises(bench.BenchError, match="exit 1"):
             bench.run(folder, "a", deck(folder, extra="* FAILME\n"))
     assert stub() == 2 and bench.reused_runs() == 0
-    assert [path.name for path in bench.cache_folder().iterdir() if path.suffix != ".lock"] == []
+    assert [path.name for path in bench.cache_folder().iterdir() if path.suffix != ".lock"] == ["slots"]
 
 
 @pytest.mark.parametrize("damage", ["garble", "remove", "manifest"])
 def test_damaged_cache_entry_fails(tmp_path, stub, damage):
     first, second = folder_with_cells(tmp_path, "first"), folder_with_cells(tmp_path, "second")
     bench.run(first, "a", deck(first))
-    [entry] = [path for path in bench.cache_folder().iterdir() if path.is_dir()]
+    [entry] = [path for path in bench.cache_folder().iterdir() if path.is_dir() and path.name != "slots"]
     stored = sorted(path for path in entry.iterdir() if path.name != "manifest.json")[-1]
     if damage == "garble":
         stored.write_text("time v(top)\n0 5\n")
@@ -195,3 +195,30 @@ def test_missing_ngspice_version_fails(tmp_path, stub, monkeypatch):
     folder = folder_with_cells(tmp_path, "first")
     with pytest.raises((bench.BenchError, OSError)):
         bench.run(folder, "a", deck(folder))
+
+
+# SLOTS
+
+def test_runs_wait_for_a_free_slot(tmp_path, stub, monkeypatch):
+    monkeypatch.setenv("JABFWD_SLOTS", "1")
+    folders = [folder_with_cells(tmp_path, name) for name in ("first", "second")]
+    spans = []
+
+    def ask(folder, value):
+        bench.run(folder, "a", deck(folder, value, extra="* SLOW\n"))
+        spans.append(((folder / "a.sp").stat().st_mtime, (folder / "a.log").stat().st_mtime))
+
+    threads = [threading.Thread(target=ask, args=(folder, value)) for folder, value in zip(folders, ("1", "2"))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert stub() == 2
+    first, second = sorted(spans, key=lambda span: span[1])
+    assert second[1] - first[1] >= 0.9
+
+
+def test_slot_count_must_be_a_whole_number(monkeypatch):
+    monkeypatch.setenv("JABFWD_SLOTS", "zero")
+    with pytest.raises(bench.BenchError, match="JABFWD_SLOTS"):
+        bench.slots()
