@@ -7,7 +7,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import measure, osc  # noqa: E402
-from jabfwd.bench import cpu_seconds, run, setup  # noqa: E402
+from jabfwd.bench import cpu_seconds, report_runs, run, setup  # noqa: E402
 from osc import P_DIFFUSIONS, WELL, compose, loads  # noqa: E402
 
 BANDS = (0, 15)
@@ -99,6 +99,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        report_runs()
         print(f"cpu_s = {cpu_seconds():.1f}")
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         sys.exit(f"start: {error}")
