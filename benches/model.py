@@ -168,12 +168,10 @@ def net_charge_table(env, folder):
     folder.mkdir(parents=True, exist_ok=True)
     vlogic = 2 * float(env["vref"])
     head = pfdcp.common(env["header"], env["netlist"], float(env["vdd"]), vlogic)
+    # The pfdcp bench's own phase runs, so that the run cache serves both benches
     charges = []
     for phase in pump_module.PHASES:
-        name = f"charge_{pfdcp.label(phase)}"
-        run(folder, name, detector_deck(head, name, phase, vlogic, pfdcp.PERIOD, pfdcp.CYCLES,
-                                        f"Vout out 0 {pfdcp.VOUT}", "v(ref) v(fb) v(up) v(dn) i(Vout)"))
-        data = pfdcp.lower(measure.read_wrdata(folder / f"{name}.txt"))
+        data = pfdcp.phase_run(folder, head, phase, vlogic)
         charges.append(pfdcp.net_charge(data, phase, vlogic)[0])
     return np.asarray(pump_module.PHASES), np.asarray(charges), pfdcp.VOUT
 

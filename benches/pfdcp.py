@@ -83,6 +83,7 @@ Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
 Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
 Vout out 0 {vout}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6e} 0 {MAX_STEP:.3g}
@@ -108,6 +109,7 @@ Xlf out 0 vmid preset lf
 Cload_vctrl out 0 {C_VCTRL:.4g}
 .ic v(out)={VOUT} v(xlf.vc1)={VOUT}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6e} 0 {MAX_STEP:.3g}
