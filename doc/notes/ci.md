@@ -1,12 +1,70 @@
 # CI run time
 
-CI runs `make test`: the pytest tests, then `signoff run signoff/jabfwd.toml -j 12`, then the CPU table of that
-run. signoff takes one core of its pool for each command bench and sets OMP_NUM_THREADS=1, and the bench sees the
-machine's whole affinity mask and nothing of -j. A bench that starts more ngspice processes (the model bench and
-the loop bench's model fit up to four, or JABFWD_MODEL_JOBS, and then the loop bench two) runs them beyond
-signoff's count. So CI's length is set by two
-figures, the total CPU against the machine's cores and the longest chain of runs, and a machine with 2 cores holds
-about 14,000 s of CPU in CI's 120 minutes.
+CI runs `make test`: the pytest tests, then `signoff run signoff/jabfwd.toml -j $(nproc)`, then the CPU table of
+that run. signoff takes one core of its pool for each command bench and sets OMP_NUM_THREADS=1, and the bench sees
+the machine's whole affinity mask and nothing of -j. The model, loop and osc benches run several decks at once, so
+on run I (-j 12) the load stood at 20 to 30 on 8 cores. CI's length is set by the total CPU against the machine's
+cores and by the longest chain of runs, and a machine with 2 cores holds about 14,000 s of CPU in CI's 120 minutes.
+
+## Run cache
+
+Every ngspice run goes through `jabfwd.bench.run`, which the model bench and the loop bench's simulate() now call as
+well. Before it runs a deck it makes a key from the deck as ngspice will read it:
+
+- each `.include` is inlined, and each `.lib` file, OSDI file and `file=`, `input_file=` or `simulation=` argument
+  is replaced by the hash of its content, with the files those name in turn;
+- comment lines are dropped, and of the subcircuits only those that an instance line calls are kept, so the
+  netlists of two benches that list different cells give one key;
+- the run folder's path is replaced by a token, so that absolute wrdata paths agree;
+- ngspice's version and the hash of its spinit are added.
+
+The cache sits in build/runcache of the project the code belongs to (JABFWD_RUNCACHE overrides it), so a fault's
+copy of the project has its own. The first bench to need a key runs the deck in its own folder under an fcntl lock
+on that key and then stores the log and the wrdata files under a manifest of their hashes. A bench that finds the
+entry, or waited on the lock, copies them into its own folder after checking the hashes. A failed run is never
+stored, so every bench that asks for it runs it and fails, and a damaged or incomplete entry fails the bench. A
+reused run counts no CPU, and every bench that runs decks prints reused_runs, which the CPU table adds up.
+
+The two benches' decks were checked first on run I's folders: the model bench's and the loop bench's fit decks
+(the three sweeps, the net charge table, pump, filter, load, held run and divider chain) differ only in their run
+folder and in the netlist's extra lvlshift cell and first comment, and all of them give equal keys. The model
+bench's net charge table now runs the pfdcp bench's own phase runs, and its 13 decks give the same keys from the
+model's, the loop's and the pfdcp bench's netlists. The pfdcp decks gained `set num_threads=1`, which every deck
+must carry and which changes nothing under signoff's OMP_NUM_THREADS=1.
+
+## Run slots
+
+signoff counts a bench as one job whatever it starts, so every ngspice run also takes one of nproc slots (fcntl
+locks in build/runcache/slots, or JABFWD_SLOTS of them) for as long as it runs. `make test` therefore starts one
+bench a core, and the load stays near the core count however many decks the benches keep going. The model and loop
+benches keep their four workers, which now only queue for slots.
+
+## Osc bench
+
+The osc bench keeps its sixteen bands in one run, and its drift and pushing runs go beside it. A split into groups
+of bands moves the figures, because the n-well of the core's PMOS pair settles over the whole run (0.779 V at band
+1 and 0.795 V at band 15 before each ramp, run I's osc/tt) and a band's reading depends on its place in the run. On
+run I the model bench's sweeps, which run bands 0, 6, 7 / 8, 9 / 10, 15 as groups, read band 0 within 0.001 MHz of
+the osc bench's serial run, but bands 6 to 15 lower by 5 to 25 MHz (band 8 by 22 to 23 MHz over most of its range,
+band 9 by 5 to 16 MHz). So a split gives other curves, not the same ones faster.
+
+At tt on 130c73f the bench's figures and tuning.csv came out equal to run I's osc/tt. It took 1939 s of CPU and
+1898 s of wall, with its longest chain, the sixteen-band run, at 1541 s (critical_cpu_s). At slow and fast the
+drift needs one run at 27 C, which goes beside the band run with the pushing run.
+
+## CPU outside the listed runs
+
+On run I, about 1,090 s of the model bench's CPU at tt (4347 s, against 3258 s in its run_cpu lines) and about
+800 s of the loop bench's tuning_cpu_s (1613 s, against about 810 s of listed fit runs) were not in any run_cpu
+line. Both are runs that went through `jabfwd.bench.run` and so never reached the model bench's own count:
+
+- the fit's three oscillator sweeps, 707 s at tt here (bands0 297, bands1 209, bands2 202 s), which both benches
+  ran, and which the run cache now makes once;
+- in the model bench, the temperature law's two sweeps of the drift band (253 s at tt here), made by it alone;
+- in the loop bench, its own filter runs (filter, loaded and loaded_bare, 22 s).
+
+The rest is Python and the OpenVAF and vlnggen builds, 40 s in the model bench and 7 s in the loop bench at tt. Every
+run is now recorded by `jabfwd.bench.run` itself, so the run_cpu lines add up to the bench's CPU.
 
 ## CPU table
 
@@ -17,17 +75,37 @@ the wall of each run from the times of command.log.cmd (written as the command s
 walls of the checks from report.json. A missing or unreadable report, a bench run that printed no cpu_s and a
 figure that is not a number fail the table, and `make test` with it.
 
-| stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | parts (CPU s) |
-|---|---|---|---|---|---|---|---|
-| spec | loop | tt | 1 | 2742 | 1762 | 2020 | tuning 543, step 1180, model 498, settle 479 |
-| spec | model | tt | 1 | 2820 | 1051 | 1525 | |
+The table also adds up the reused_runs that the benches print, so a bench whose CPU fell because another made its
+runs shows it. The critical path of a run is the CPU of its longest chain of ngspice runs (critical_cpu_s, printed
+by the loop, model and osc benches, which run parts side by side), and its whole CPU for every other bench. The
+table's critical path is the longest run of the spec check followed by the longest run of the faults, which start
+once the spec check has ended. A run taken from the cache counts nothing in the chain of the bench that took it,
+so with two benches sharing a fit, the fit's chain stands in whichever made the runs.
 
-The critical path of a run is the CPU of its longest chain of ngspice runs (critical_cpu_s, printed by the loop
-and model benches, which run parts side by side), and its whole CPU for every other bench. The table's critical
-path is the longest run of the spec check followed by the longest run of the faults, which start once the spec
-check has ended. The rows above are the loop and model benches at tt on 6050b43, each run alone through
-`signoff sim` on a machine shared with other work. The loop's critical path is counted for three jobs as the bench
-now runs them (that run had two), and the model bench ran with two workers (JABFWD_MODEL_JOBS=2).
+## Runs measured at tt
+
+The model and loop benches were started together through `signoff sim` at tt on 83593e6, each with its own --out
+in one worktree, so that they shared build/runcache, with JABFWD_SLOTS=4 for the two of them and the osc bench's
+band run beside them. The machine was shared with another worktree's benches (load 6 to 8 on 8 cores). Run I's
+figures are from CI's run of efccaaf with -j 12 and a load of 20 to 30.
+
+| bench at tt | CPU, run I (s) | CPU, here (s) | critical path, run I (s) | here (s) | wall, run I (s) | here (s) | reused runs |
+|---|---|---|---|---|---|---|---|
+| loop | 3405 | 3040 | 2012 | 1861 | 4714 | 2387 | 2 |
+| model | 4347 | 2805 | 1371 | 911 | 4084 | 1814 | 19 |
+| loop and model | 7752 | 5845 | | | | | 21 |
+| osc (130c73f) | 2090 | 1939 | 2090 | 1541 | 4778 | 1898 | 0 |
+
+The loop bench reached the fit's runs first and made all but two of them (tuning_cpu_s 1270), and the model bench
+took 19 of its 21 fit runs from the cache. The fit's runs that one bench no longer makes add up to about 1,440 s
+at tt (the three sweeps 707 s, the net charge table 420 s, the held run 140 s, the divider chain 161 s, pump,
+filter and load 14 s). The rest of the 1,907 s between the two rows is the lighter load, under which the same runs
+took 4 to 10 % less CPU (the step run's three runs 1299 s against 1349 s, the osc bench 1939 s against 2090 s).
+
+Every figure came out as before. The loop bench printed band 6, model_vlock_v 0.5206 V and model_gain_lock_ua
+240.72, equal to the model bench's settled_band, the step band's vlock and gain_lock_ua, and the loop's figures
+(static error -13.19 ps, step_error_pct 27.2, settle_model_error_pct 11.9, power 26.856 mW) and the model's (fc
+5.0031 MHz, margin 50.89 deg, lock 16.63 us, spur -56.40 dBc, dj 1.00 ps, rj 0.448 ps) equal run I's at tt.
 
 ## Loop bench
 
@@ -73,13 +151,12 @@ The model bench fits the oscillator in three sweeps side by side (bands 0, 6, 7;
 charge table, the pump and the filter fits, then holds the lock band and measures the divider chain side by side.
 Then it runs its chains side by side: the temperature law and the drift ramp, the phase step, the cold start at
 the corner's temperature (slow and fast), the spur at each of its three levels, the ripple runs and the noise
-runs. The loop bench runs the same fit on its own pool and counts the fit's longest chain, not its whole CPU, in its
-critical path. Its sweeps keep both ramps: with the rising ramp alone, the loop bench at tt read band 8's lock
-voltage 18 MHz low (held_shift_mhz 18.32) and chose band 8 at 0.415 V, where the model's two-way fit chooses band
-7 at 0.535 V. It takes
-JABFWD_MODEL_JOBS workers, four by default and never more than its cores, and prints critical_cpu_s from the CPU
-of each chain's own ngspice runs (jabfwd.bench.run counts them per thread, and the model bench's own run() and
-the loop bench's runs add theirs with jabfwd.bench.count_cpu).
+runs. The loop bench runs the same fit on its own pool, whose runs the run cache shares with the model bench at
+the same corner, and counts the fit's longest chain, not its whole CPU, in its critical path. Its sweeps keep
+both ramps: with the rising ramp alone, the loop bench at tt read band 8's lock voltage 18 MHz low
+(held_shift_mhz 18.32) and chose band 8 at 0.415 V, where the model's two-way fit chooses band 7 at 0.535 V. It
+takes JABFWD_MODEL_JOBS workers, four by default and never more than its cores, and prints critical_cpu_s from
+the CPU of each chain's own ngspice runs, which jabfwd.bench.run counts per thread.
 
 The fit and step parts at tt on a204d3e, with one worker (`JABFWD_MODEL_JOBS=1 JABFWD_MODEL=step signoff sim
 signoff/jabfwd.toml model --corner tt`), took 1892 s of CPU and 1899 s of wall, with critical_cpu_s 792 s. The
@@ -96,30 +173,30 @@ critical path, about 18 minutes. Every model figure of the run matches run G (fc
 
 ## Estimate of a whole CI run
 
-No whole CI run was made. The estimate below takes the loop and model benches at tt from the runs above, assumes
-the same CPU at slow and fast (before the change the slow runs took within 10 % of the tt ones), and takes every
-other bench (osc, pfdcp, pump with its 30 samples a corner, start, reset, logic, and the pump and logic faults) as
-the rest of the clean run of the last review, 37,707 s less its loop (about 17,000 s) and model (about 8,200 s)
-benches.
+No whole CI run was made. The estimate starts from run I's benches, about 38,000 s of CPU once the model bench at
+fast (stopped early there, about 4,400 s) is counted: loop 10,136, model about 13,300, osc 5,974, start 2,348,
+pfdcp 2,128, logic 1,400, operating 563, pump 322, osc_ends about 330 and the pump and logic faults 1,559 s.
 
-| part | CPU (s) | critical path (s) |
-|---|---|---|
-| loop bench, three corners | about 8,250 (measured 2742 at tt) | 1762 (tt) |
-| model bench, three corners | about 8,460 (measured 2820 at tt) | 1051 (tt) |
-| every other bench and the pump and logic faults | about 12,500 (estimated) | |
-| CI without the model-row fault | about 29,200 | |
-| the model-row fault (model bench at tt, after the spec check) | about 2,820 | 1051 more |
+| change | CPU saved (s) |
+|---|---|
+| the loop bench's fit taken from the model bench's runs (about 1,440 s at tt and fast, 1,140 s at slow, where the loop's 240 MHz target holds another band) | about 4,000 |
+| the model bench's net charge table taken from the pfdcp bench's phase runs (13 runs of about 33 s a corner) | about 1,300 |
+| no load beyond the cores (runs took 4 to 10 % less CPU here) | about 2,000 |
+| total left | about 30,700 |
 
-On 8 cores the total alone needs about 61 minutes, so CI stays near the 60-minute bound and far from the 30-minute
-aim, though no single chain comes near it (the loop's 29 minutes, then 18 for the model-row fault). On 2 cores
-it needs about 4 hours against 120 minutes. The rest of the cost lies in the model bench (about 2,800 s a corner)
-and in the benches not changed here, whose own CPU the table of the next whole run will show.
+With the slots keeping 8 cores busy, the spec check needs about 30,700 / 8 = 3,840 s, and the faults (433 s of
+wall on run I) follow, so CI should take about 70 minutes on 8 cores, against 88 minutes on run I. The longest
+chains, the loop bench's 1,861 s and the osc bench's band run of about 1,550 s, start in the first minute and
+fit well inside that, so the total CPU and not a chain now sets the length. On 2 cores CI would need about
+4 hours against its 120 minutes. The 60 minutes that CI must hold on 8 cores need about 4,000 s of CPU less again,
+which the model bench (2,800 s a corner here) and the osc bench (1,940 s a corner in one run) hold most of.
 
 ## Model-row fault
 
 The fault that moves a model row (lf_half_resistor, caught by loop_bandwidth at tt) reruns the model bench at tt
 once the spec check has ended, which adds about 2,820 s of CPU and about 18 minutes to the critical path on free
-cores (25 minutes with two workers). It is still planted at release runs only.
+cores (25 minutes with two workers). The fault's copy of the project has its own run cache, so it reuses nothing.
+It is still planted at release runs only.
 
 ## Run of efccaaf
 
