@@ -34,7 +34,7 @@ REUSED = []             # runs copied from the run cache
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# RUN CACHE
+# files a deck names
 INCLUDE = re.compile(r"(?im)^([ \t]*\.(?:include|inc|lib)[ \t]+)(\"[^\"\n]+\"|'[^'\n]+'|\S+)")
 OSDI = re.compile(r"(?im)^([ \t]*(?:pre_)?osdi[ \t]+)(\S+)")
 FILE_ARGUMENT = re.compile(r"(?i)\b((?:file|input_file|simulation)[ \t]*=[ \t]*)(\"[^\"\n]+\"|\S+)")
@@ -248,7 +248,10 @@ def digest(data):
 def tool():
     """ngspice's version and start-up script, part of every key."""
     if not _tool:
-        done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        try:
+            done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except OSError as problem:
+            raise BenchError(f"ngspice can't be started: {problem}") from None
         if done.returncode != 0 or not done.stdout.strip():
             raise BenchError(f"ngspice --version failed: {done.stdout}{done.stderr}")
         startup = [path for path in (Path(shutil.which("ngspice") or "ngspice").resolve().parents[1]

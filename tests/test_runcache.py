@@ -193,7 +193,7 @@ def test_damaged_cache_entry_fails(tmp_path, stub, damage):
 def test_missing_ngspice_version_fails(tmp_path, stub, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
     folder = folder_with_cells(tmp_path, "first")
-    with pytest.raises((bench.BenchError, OSError)):
+    with pytest.raises(bench.BenchError, match="ngspice"):
         bench.run(folder, "a", deck(folder))
 
 
