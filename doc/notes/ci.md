@@ -30,7 +30,10 @@ The two benches' decks were checked first on run I's folders: the model bench's 
 folder and in the netlist's extra lvlshift cell and first comment, and all of them give equal keys. The model
 bench's net charge table now runs the pfdcp bench's own phase runs, and its 13 decks give the same keys from the
 model's, the loop's and the pfdcp bench's netlists. The pfdcp decks gained `set num_threads=1`, which every deck
-must carry and which changes nothing under signoff's OMP_NUM_THREADS=1.
+must carry and which changes nothing under signoff's OMP_NUM_THREADS=1: the pfdcp bench at tt on 421ce86 printed
+every figure of run I's pfdcp/tt, in 624 s of CPU. The model bench's net charge table, made after it from the
+model bench's netlist and header in the same tree, took all 13 runs from the cache and gave gain_lock_ua 240.7216
+and kick_fc 0.2116, the model bench's figures.
 
 ## Run slots
 
