@@ -31,9 +31,11 @@ loop: netlist
 corners: netlist
 	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast -j $(JOBS) --out build/corners
 
-# The CPU table is printed whatever signoff's verdict, and a table that can't be made fails the test.
+# The CPU table is printed whatever signoff's verdict, and a table that can't be made fails the test. The run
+# cache of an earlier run is dropped first, so that the table counts every run of this one.
 test: netlist
 	$(PYTHON) -m pytest -q tests
+	rm -rf build/runcache
 	signoff run signoff/jabfwd.toml -j $(TEST_JOBS); status=$$?; \
 	  $(PYTHON) -m jabfwd.cputable build/signoff/jabfwd || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
