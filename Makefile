@@ -4,9 +4,10 @@ SIM_CORNER = $(patsubst ss,slow,$(patsubst ff,fast,$(CORNER)))
 LEAD ?= -60
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-# One bench a core. The loop, model and osc benches run several decks at once beyond signoff's count, but every
-# ngspice run of the build tree waits for one of nproc slots (jabfwd.bench.slot), so the load stays near the
-# core count however many benches signoff has started.
+# One bench a core. signoff counts each bench as one job, and a bench's first ngspice run goes on that core,
+# but the loop, model and osc benches keep more decks going, and each further run waits for one of nproc / 2
+# shared slots (jabfwd.bench.slot). So the load stays between nproc and 1.5 nproc, where it stood at 20 to 30 on
+# 8 cores with -j 12 and no slots.
 TEST_JOBS ?= $(shell nproc)
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

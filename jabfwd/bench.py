@@ -31,6 +31,7 @@ _runs = threading.local()
 _record = threading.Lock()
 RUN_CPU = {}            # CPU seconds of each run this process made, by folder and deck name
 REUSED = []             # runs copied from the run cache
+_own = [False]          # whether this process's own run is going
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -156,8 +157,8 @@ def run(folder, name, deck):
 
 
 def slots():
-    """ngspice runs allowed at once in one build tree: JABFWD_SLOTS, or the machine's cores."""
-    text = os.environ.get("JABFWD_SLOTS", str(len(os.sched_getaffinity(0))))
+    """Runs a build tree allows beyond each bench's first: JABFWD_SLOTS, or half the machine's cores."""
+    text = os.environ.get("JABFWD_SLOTS", str(max(1, len(os.sched_getaffinity(0)) // 2)))
     if not text.isdigit() or int(text) < 1:
         raise BenchError(f"JABFWD_SLOTS must be a whole number above 0, got {text!r}")
     return int(text)
@@ -165,30 +166,43 @@ def slots():
 
 @contextmanager
 def slot():
-    """One of the build tree's run slots, held while ngspice runs.
+    """A bench's first run at a time goes at once, since signoff gave the bench a core for it. Every further run
+    of the same process waits for one of the build tree's shared slots.
 
     signoff counts a bench as one job whatever it starts, so the benches that run several decks at once
-    would load the machine far beyond its cores; every run waits here for a free slot instead.
+    would otherwise load the machine far beyond its cores. A single-run bench never waits, so that it
+    can't be starved by the benches that run many decks.
     """
-    folder = cache_folder() / "slots"
-    folder.mkdir(parents=True, exist_ok=True)
-    count = slots()
-    start = os.getpid() + threading.get_ident()
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{(start + index) % count}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
+    with _record:
+        own = not _own[0]
+        _own[0] = True
+    try:
+        if own:
+            yield
             return
-        time.sleep(0.2)
+        folder = cache_folder() / "slots"
+        folder.mkdir(parents=True, exist_ok=True)
+        count = slots()
+        start = os.getpid() + threading.get_ident()
+        while True:
+            for index in range(count):
+                handle = open(folder / f"slot{(start + index) % count}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                try:
+                    yield
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            time.sleep(0.2)
+    finally:
+        if own:
+            with _record:
+                _own[0] = False
 
 
 def execute(folder, name, outputs):

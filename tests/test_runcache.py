@@ -1,3 +1,4 @@
+import fcntl
 import os
 import subprocess
 import sys
@@ -21,7 +22,10 @@ STUB = textwrap.dedent("""\
     with open(os.environ["STUB_CALLS"], "a") as calls:
         calls.write(os.getcwd() + "\\n")
     if "SLOW" in deck:
+        began = time.time()
         time.sleep(1.0)
+        with open(os.environ["STUB_CALLS"] + ".spans", "a") as spans:
+            spans.write(f"{began} {time.time()}\\n")
     if "FAILME" in deck:
         print("Error: the stub was told to fail")
         sys.exit(1)
@@ -170,7 +174,7 @@ def test_failed_run_is_never_cached_and_fails_both(tmp_path, stub):
         with pytest.raises(bench.BenchError, match="exit 1"):
             bench.run(folder, "a", deck(folder, extra="* FAILME\n"))
     assert stub() == 2 and bench.reused_runs() == 0
-    assert [path.name for path in bench.cache_folder().iterdir() if path.suffix != ".lock"] == ["slots"]
+    assert [path.name for path in bench.cache_folder().iterdir() if path.suffix != ".lock" and path.name != "slots"] == []
 
 
 @pytest.mark.parametrize("damage", ["garble", "remove", "manifest"])
@@ -199,23 +203,52 @@ def test_missing_ngspice_version_fails(tmp_path, stub, monkeypatch):
 
 # SLOTS
 
-def test_runs_wait_for_a_free_slot(tmp_path, stub, monkeypatch):
-    monkeypatch.setenv("JABFWD_SLOTS", "1")
-    folders = [folder_with_cells(tmp_path, name) for name in ("first", "second")]
-    spans = []
+def most_at_once(tmp_path):
+    spans = [tuple(map(float, line.split())) for line in (tmp_path / "calls.txt.spans").read_text().splitlines()]
+    return max(sum(begin <= moment < end for begin, end in spans) for moment, _ in spans)
+
+
+def ask_at_once(folders):
+    problems = []
 
     def ask(folder, value):
-        bench.run(folder, "a", deck(folder, value, extra="* SLOW\n"))
-        spans.append(((folder / "a.sp").stat().st_mtime, (folder / "a.log").stat().st_mtime))
+        try:
+            bench.run(folder, "a", deck(folder, value, extra="* SLOW\n"))
+        except bench.BenchError as problem:
+            problems.append(problem)
 
-    threads = [threading.Thread(target=ask, args=(folder, value)) for folder, value in zip(folders, ("1", "2"))]
+    threads = [threading.Thread(target=ask, args=(folder, str(index))) for index, folder in enumerate(folders)]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
-    assert stub() == 2
-    first, second = sorted(spans, key=lambda span: span[1])
-    assert second[1] - first[1] >= 0.9
+    return problems
+
+
+def test_runs_beyond_the_first_wait_for_a_shared_slot(tmp_path, stub, monkeypatch):
+    monkeypatch.setenv("JABFWD_SLOTS", "1")
+    folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(4)]
+    assert ask_at_once(folders) == []
+    assert stub() == 4
+    assert most_at_once(tmp_path) == 2
+
+
+def test_more_slots_let_more_runs_go(tmp_path, stub, monkeypatch):
+    monkeypatch.setenv("JABFWD_SLOTS", "3")
+    folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(4)]
+    assert ask_at_once(folders) == []
+    assert most_at_once(tmp_path) == 4
+
+
+def test_a_lone_run_never_waits_for_a_slot(tmp_path, stub, monkeypatch):
+    monkeypatch.setenv("JABFWD_SLOTS", "1")
+    folder = bench.cache_folder() / "slots"
+    folder.mkdir(parents=True)
+    with open(folder / "slot0", "a") as taken:
+        fcntl.flock(taken, fcntl.LOCK_EX)
+        first = folder_with_cells(tmp_path, "first")
+        bench.run(first, "a", deck(first))
+    assert stub() == 1
 
 
 def test_slot_count_must_be_a_whole_number(monkeypatch):

@@ -37,10 +37,13 @@ and kick_fc 0.2116, the model bench's figures.
 
 ## Run slots
 
-signoff counts a bench as one job whatever it starts, so every ngspice run also takes one of nproc slots (fcntl
-locks in build/runcache/slots, or JABFWD_SLOTS of them) for as long as it runs. `make test` therefore starts one
-bench a core, and the load stays near the core count however many decks the benches keep going. The model and loop
-benches keep their four workers, which now only queue for slots.
+signoff counts a bench as one job whatever it starts, and `make test` starts one bench a core (-j $(nproc)). A
+bench's first ngspice run at a time goes at once on the core that signoff gave it. Every further run of the same
+bench, which only the loop, model and osc benches make, waits for one of the build tree's shared slots (fcntl locks
+in build/runcache/slots), nproc / 2 of them or JABFWD_SLOTS. The load therefore stays at most 1.5 nproc.
+A bench of one run at a time never waits, so the pump samples and the start runs, whose time-outs are the default
+30 minutes, can't be starved by the benches that run many decks. The model and loop benches keep their four
+workers, which now only queue for slots.
 
 ## Osc bench
 
@@ -88,8 +91,8 @@ so with two benches sharing a fit, the fit's chain stands in whichever made the 
 ## Runs measured at tt
 
 The model and loop benches were started together through `signoff sim` at tt on 83593e6, each with its own --out
-in one worktree, so that they shared build/runcache, with JABFWD_SLOTS=4 for the two of them and the osc bench's
-band run beside them. The machine was shared with another worktree's benches (load 6 to 8 on 8 cores). Run I's
+in one worktree, so that they shared build/runcache, with the osc bench's band run beside them. On 83593e6 every
+run took a slot, and JABFWD_SLOTS=4 held the two benches to four runs at once. The machine was shared with another worktree's benches (load 6 to 8 on 8 cores). Run I's
 figures are from CI's run of efccaaf with -j 12 and a load of 20 to 30.
 
 | bench at tt | CPU, run I (s) | CPU, here (s) | critical path, run I (s) | here (s) | wall, run I (s) | here (s) | reused runs |
@@ -184,11 +187,11 @@ pfdcp 2,128, logic 1,400, operating 563, pump 322, osc_ends about 330 and the pu
 |---|---|
 | the loop bench's fit taken from the model bench's runs (about 1,440 s at tt and fast, 1,140 s at slow, where the loop's 240 MHz target holds another band) | about 4,000 |
 | the model bench's net charge table taken from the pfdcp bench's phase runs (13 runs of about 33 s a corner) | about 1,300 |
-| no load beyond the cores (runs took 4 to 10 % less CPU here) | about 2,000 |
-| total left | about 30,700 |
+| a load of at most 12 on 8 cores, not 20 to 30 (runs took 4 to 10 % less CPU here at a load of 6 to 8) | about 1,500 |
+| total left | about 31,200 |
 
-With the slots keeping 8 cores busy, the spec check needs about 30,700 / 8 = 3,840 s, and the faults (433 s of
-wall on run I) follow, so CI should take about 70 minutes on 8 cores, against 88 minutes on run I. The longest
+With the slots keeping 8 cores busy, the spec check needs about 31,200 / 8 = 3,900 s, and the faults (433 s of
+wall on run I) follow, so CI should take about 72 minutes on 8 cores, against 88 minutes on run I. The longest
 chains, the loop bench's 1,861 s and the osc bench's band run of about 1,550 s, start in the first minute and
 fit well inside that, so the total CPU and not a chain now sets the length. On 2 cores CI would need about
 4 hours against its 120 minutes. The 60 minutes that CI must hold on 8 cores need about 4,000 s of CPU less again,
