@@ -40,10 +40,10 @@ and kick_fc 0.2116, the model bench's figures.
 signoff counts a bench as one job whatever it starts, and `make test` starts one bench a core (-j $(nproc)). A
 bench's first ngspice run at a time goes at once on the core that signoff gave it. Every further run of the same
 bench, which only the loop, model and osc benches make, waits for one of the build tree's shared slots (fcntl locks
-in build/runcache/slots), nproc / 2 of them or JABFWD_SLOTS. The load therefore stays at most 1.5 nproc.
-A bench of one run at a time never waits, so the pump samples and the start runs, whose time-outs are the default
-30 minutes, can't be starved by the benches that run many decks. The model and loop benches keep their four
-workers, which now only queue for slots.
+in build/runcache/slots), nproc / 2 of them or JABFWD_SLOTS, so the load stays at most 1.5 nproc. A bench of
+one run at a time never waits, so the pump samples and the start runs, whose time-outs are the default 30 minutes,
+can't be starved by the benches that run many decks. The model and loop benches keep their four workers, which
+now only queue for slots. No whole `make test` has run with the slots yet.
 
 ## Osc bench
 
@@ -92,8 +92,9 @@ so with two benches sharing a fit, the fit's chain stands in whichever made the 
 
 The model and loop benches were started together through `signoff sim` at tt on 83593e6, each with its own --out
 in one worktree, so that they shared build/runcache, with the osc bench's band run beside them. On 83593e6 every
-run took a slot, and JABFWD_SLOTS=4 held the two benches to four runs at once. The machine was shared with another worktree's benches (load 6 to 8 on 8 cores). Run I's
-figures are from CI's run of efccaaf with -j 12 and a load of 20 to 30.
+run took a slot, and JABFWD_SLOTS=4 held the two benches to four runs at once. The machine was shared with another
+worktree's benches (load 6 to 8 on 8 cores). Run I's figures are from CI's run of efccaaf with -j 12 and a load of
+20 to 30.
 
 | bench at tt | CPU, run I (s) | CPU, here (s) | critical path, run I (s) | here (s) | wall, run I (s) | here (s) | reused runs |
 |---|---|---|---|---|---|---|---|
