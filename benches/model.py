@@ -160,20 +160,16 @@ end
     return np.array(values["v(out)"][:half]), iup, idn
 
 
-def net_charge_table(env, folder):
-    """Net charge per cycle of the transistor detector and pump against phase error, on the pfdcp bench's
-    deck at the corner with out held at its level."""
+def net_charge(env, folder, phase):
+    """Net charge per cycle of the transistor detector and pump at one phase error, on the pfdcp bench's own
+    phase run at the corner with out held at its level, so that the run cache serves both benches."""
     import pfdcp
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vlogic = 2 * float(env["vref"])
     head = pfdcp.common(env["header"], env["netlist"], float(env["vdd"]), vlogic)
-    # The pfdcp bench's own phase runs, so that the run cache serves both benches
-    charges = []
-    for phase in pump_module.PHASES:
-        data = pfdcp.phase_run(folder, head, phase, vlogic)
-        charges.append(pfdcp.net_charge(data, phase, vlogic)[0])
-    return np.asarray(pump_module.PHASES), np.asarray(charges), pfdcp.VOUT
+    data = pfdcp.phase_run(folder, head, phase, vlogic)
+    return pfdcp.net_charge(data, phase, vlogic)[0]
 
 
 # FILTER AND LOAD
@@ -1144,23 +1140,24 @@ def fit(pool, env, folder, target=DIVIDE * FREF_LOOP, prefix=""):
     left it out. Every measurement runs on the pool, the seven bands in three sweeps, and cpu is the CPU
     seconds of the fit's longest chain. prefix goes before each printed figure's name.
     """
+    import pfdcp
     vdd = float(env["vdd"])
     Path(folder).mkdir(parents=True, exist_ok=True)
     cells = cells_file(env["netlist"], folder, "model", ["sg13g2_inv_2"])
 
-    # Sweeps, net charge, pump and filter side by side
+    # Sweeps, each point of the net charge table, pump and filter side by side
     sweeps = [pool.submit(timed, oscillator, env, folder, bands, f"bands{index}")
               for index, bands in enumerate((SWEPT_BANDS[:3], SWEPT_BANDS[3:5], SWEPT_BANDS[5:]))]
-    charge_job = pool.submit(timed, net_charge_table, env, folder / "charge")
+    charge_jobs = [pool.submit(timed, net_charge, env, folder / "charge", phase) for phase in pump_module.PHASES]
     pump_job = pool.submit(timed, pump, env, folder, cells)
     filter_job = pool.submit(timed, filter_values, env, folder, cells)
     curves = {}
     for job in sweeps:
         curves.update(job.result()[0])
-    (phases, charges, at), _ = charge_job.result()
+    phases, charges, at = np.asarray(pump_module.PHASES), np.asarray([job.result()[0] for job in charge_jobs]), pfdcp.VOUT
     (levels, iup, idn), _ = pump_job.result()
     (r, c1, c2_cell, load), _ = filter_job.result()
-    first = [job.result()[1] for job in [*sweeps, charge_job, pump_job, filter_job]]
+    first = [job.result()[1] for job in [*sweeps, *charge_jobs, pump_job, filter_job]]
     kvco_low, kvco_high = model.kvco_window(list(curves.values()))
     icp = model.pump_current(levels, iup, idn)
     gain_lock = pump_module.lock_gain(phases, charges)

@@ -33,7 +33,10 @@ model's, the loop's and the pfdcp bench's netlists. The pfdcp decks gained `set 
 must carry and which changes nothing under signoff's OMP_NUM_THREADS=1: the pfdcp bench at tt on 421ce86 printed
 every figure of run I's pfdcp/tt, in 624 s of CPU. The model bench's net charge table, made after it from the
 model bench's netlist and header in the same tree, took all 13 runs from the cache and gave gain_lock_ua 240.7216
-and kick_fc 0.2116, the model bench's figures.
+and kick_fc 0.2116, the model bench's figures. The table's 13 points now go on the fit's pool one by one, because
+in one chain they were the fit's longest first stage (about 420 s at tt, against 297 s for the longest sweep). The
+whole fit at tt on that change, taken from the cache of the runs above, made no run, reused 21 and printed every
+fit figure of run I.
 
 ## Run slots
 
