@@ -87,11 +87,11 @@ that printed no CPU figure. The benches now share one run cache in build/runcach
 (the model's fit in the loop bench, the pfdcp bench's phase runs in the model's net charge table) is run once, and
 a bench's runs beyond its first wait for one of nproc / 2 shared slots, so `make test` starts one bench a core and
 the load stays near the core count. At tt on 83593e6 the model and loop benches started together took 2805 and 3040
-s of CPU (4347 and 3405 s on run I) with 19 and 2 reused runs, and 1814 and 2387 s of wall, with every figure as on
-run I. The osc bench keeps its sixteen bands in one run, since a split moves their readings, and runs its drift and
-pushing runs beside it (1939 s of CPU, 1541 s in the band run, 1898 s of wall at tt on 130c73f). CI is estimated at
-about 31,200 s of CPU and 72 minutes on 8 cores (CI notes). `make test` prints a CPU table after `signoff run`,
-with the reused runs of each bench.
+s of CPU (4347 and 3405 s on run I) with 19 and 2 reused runs, and 1814 and 2387 s of wall, and 3720 and 1944 s at
+slow on 421ce86 (4518 and 3242 s), with every figure as on run I. The osc bench keeps its sixteen bands in one run,
+since a split moves their readings, and runs its drift and pushing runs beside it (1939 s of CPU, 1541 s in the
+band run, 1898 s of wall at tt on 130c73f). CI is estimated at about 30,200 s of CPU and 70 minutes on 8 cores (CI
+notes). `make test` prints a CPU table after `signoff run`, with the reused runs of each bench.
 
 The filter (R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt) is centred on the detector and pump's
 net-charge gain near lock times Kvco over the three corners, for about 60° before delays. The model bench measures

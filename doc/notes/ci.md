@@ -105,6 +105,9 @@ worktree's benches (load 6 to 8 on 8 cores). Run I's figures are from CI's run o
 | model | 4347 | 2805 | 1371 | 911 | 4084 | 1814 | 19 |
 | loop and model | 7752 | 5845 | | | | | 21 |
 | osc (130c73f) | 2090 | 1939 | 2090 | 1541 | 4778 | 1898 | 0 |
+| loop at slow (421ce86) | 3242 | 1944 | 1834 | 1375 | 4533 | 1845 | 11 |
+| model at slow (421ce86) | 4518 | 3720 | 1368 | 1101 | 4108 | 1416 | 8 |
+| loop and model at slow | 7760 | 5664 | | | | | 19 |
 
 The loop bench reached the fit's runs first and made all but two of them (tuning_cpu_s 1270), and the model bench
 took 19 of its 21 fit runs from the cache. The fit's runs that one bench no longer makes add up to about 1,440 s
@@ -112,7 +115,11 @@ at tt (the three sweeps 707 s, the net charge table 420 s, the held run 140 s, t
 filter and load 14 s). The rest of the 1,907 s between the two rows is the lighter load, under which the same runs
 took 4 to 10 % less CPU (the step run's three runs 1299 s against 1349 s, the osc bench 1939 s against 2090 s).
 
-Every figure came out as before. The loop bench printed band 6, model_vlock_v 0.5206 V and model_gain_lock_ua
+At slow the two benches were started together on 421ce86 in the same way, where the model's net charge table runs
+the pfdcp bench's phase decks. The model bench reached the fit first this time, and the loop's 240 MHz target holds
+band 0, so the held run and the divider chain are the loop's own and 19 of its 21 fit runs were shared.
+
+Every figure came out as before, at slow as at tt. The loop bench printed band 6, model_vlock_v 0.5206 V and model_gain_lock_ua
 240.72, equal to the model bench's settled_band, the step band's vlock and gain_lock_ua, and the loop's figures
 (static error -13.19 ps, step_error_pct 27.2, settle_model_error_pct 11.9, power 26.856 mW) and the model's (fc
 5.0031 MHz, margin 50.89 deg, lock 16.63 us, spur -56.40 dBc, dj 1.00 ps, rj 0.448 ps) equal run I's at tt.
@@ -189,17 +196,18 @@ pfdcp 2,128, logic 1,400, operating 563, pump 322, osc_ends about 330 and the pu
 
 | change | CPU saved (s) |
 |---|---|
-| the loop bench's fit taken from the model bench's runs (about 1,440 s at tt and fast, 1,140 s at slow, where the loop's 240 MHz target holds another band) | about 4,000 |
-| the model bench's net charge table taken from the pfdcp bench's phase runs (13 runs of about 33 s a corner) | about 1,300 |
-| a load of at most 12 on 8 cores, not 20 to 30 (runs took 4 to 10 % less CPU here at a load of 6 to 8) | about 1,500 |
-| total left | about 31,200 |
+| the loop and model benches sharing their fit, measured at tt (1,907 s) and slow (2,096 s), with fast taken as tt | about 5,900 |
+| the pfdcp bench's 13 phase runs taken from the model bench's net charge table, or the reverse (about 33 s each) | about 1,300 |
+| the other benches under a load of at most 12 rather than 20 to 30 (about 16,000 s, 4 % less) | about 600 |
+| total left | about 30,200 |
 
-With the slots keeping 8 cores busy, the spec check needs about 31,200 / 8 = 3,900 s, and the faults (433 s of
-wall on run I) follow, so CI should take about 72 minutes on 8 cores, against 88 minutes on run I. The longest
+With the slots keeping 8 cores busy, the spec check needs about 30,200 / 8 = 3,780 s, and the faults (433 s of
+wall on run I) follow, so CI should take about 70 minutes on 8 cores, against 88 minutes on run I. The longest
 chains, the loop bench's 1,861 s and the osc bench's band run of about 1,550 s, start in the first minute and
 fit well inside that, so the total CPU and not a chain now sets the length. On 2 cores CI would need about
 4 hours against its 120 minutes. The 60 minutes that CI must hold on 8 cores need about 4,000 s of CPU less again,
-which the model bench (2,800 s a corner here) and the osc bench (1,940 s a corner in one run) hold most of.
+which the model bench (2,800 to 3,700 s a corner here) and the osc bench (1,940 s a corner in one run) hold most
+of.
 
 ## Model-row fault
 
