@@ -119,7 +119,13 @@ At slow the two benches were started together on 421ce86 in the same way, where 
 the pfdcp bench's phase decks. The model bench reached the fit first this time, and the loop's 240 MHz target holds
 band 0, so the held run and the divider chain are the loop's own and 19 of its 21 fit runs were shared.
 
-Every figure came out as before, at slow as at tt. The loop bench printed band 6, model_vlock_v 0.5206 V and model_gain_lock_ua
+Every figure came out as before, at slow as at tt.
+
+The model bench alone at fast on faa5969, with its first run free, three shared slots (JABFWD_SLOTS=3) and the
+net charge table's points on the pool, took 3830 s of CPU (3781 s in its listed runs), 1038 s of critical path and
+1167 s of wall. It printed lock_found 0, as the lock_time row of the pending list says, and every figure that run I's
+model bench at fast printed before it stopped (fc 5.2131 MHz, gain_lock_ua 276.28, band 7, spur -57.88 dBc, dj
+1.17 ps, rj 0.453 ps). The loop bench printed band 6, model_vlock_v 0.5206 V and model_gain_lock_ua
 240.72, equal to the model bench's settled_band, the step band's vlock and gain_lock_ua, and the loop's figures
 (static error -13.19 ps, step_error_pct 27.2, settle_model_error_pct 11.9, power 26.856 mW) and the model's (fc
 5.0031 MHz, margin 50.89 deg, lock 16.63 us, spur -56.40 dBc, dj 1.00 ps, rj 0.448 ps) equal run I's at tt.
