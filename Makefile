@@ -4,9 +4,11 @@ SIM_CORNER = $(patsubst ss,slow,$(patsubst ff,fast,$(CORNER)))
 LEAD ?= -60
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-# signoff starts benches in the order of the specification's rows, and the loop bench, which sets CI's length,
-# comes late, so the test run takes half as many benches again as there are cores
-TEST_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# One bench a core. signoff counts each bench as one job, and a bench's first ngspice run goes on that core,
+# but the loop, model and osc benches keep more decks going, and each further run waits for one of nproc / 2
+# shared slots (jabfwd.bench.slot). So the load stays between nproc and 1.5 nproc, where it stood at 20 to 30 on
+# 8 cores with -j 12 and no slots.
+TEST_JOBS ?= $(shell nproc)
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
@@ -30,9 +32,11 @@ loop: netlist
 corners: netlist
 	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast -j $(JOBS) --out build/corners
 
-# The CPU table is printed whatever signoff's verdict, and a table that can't be made fails the test.
+# The CPU table is printed whatever signoff's verdict, and a table that can't be made fails the test. The run
+# cache of an earlier run is dropped first, so that the table counts every run of this one.
 test: netlist
 	$(PYTHON) -m pytest -q tests
+	rm -rf build/runcache
 	signoff run signoff/jabfwd.toml -j $(TEST_JOBS); status=$$?; \
 	  $(PYTHON) -m jabfwd.cputable build/signoff/jabfwd || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status

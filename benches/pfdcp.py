@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jabfwd import measure, pump, spur  # noqa: E402
-from jabfwd.bench import BenchError, cpu_seconds, kit, require, run, setup  # noqa: E402
+from jabfwd.bench import BenchError, cpu_seconds, kit, report_runs, require, run, setup  # noqa: E402
 
 CELLS = ["bias", "pfd", "cp", "lf"]
 PERIOD = 4e-9
@@ -83,6 +83,7 @@ Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
 Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
 Vout out 0 {vout}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6e} 0 {MAX_STEP:.3g}
@@ -108,6 +109,7 @@ Xlf out 0 vmid preset lf
 Cload_vctrl out 0 {C_VCTRL:.4g}
 .ic v(out)={VOUT} v(xlf.vc1)={VOUT}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6e} 0 {MAX_STEP:.3g}
@@ -214,6 +216,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        report_runs()
         print(f"cpu_s = {cpu_seconds():.1f}")
     except (BenchError, ValueError, KeyError, OSError) as problem:
         print(f"pfdcp bench failed: {problem}", file=sys.stderr)
