@@ -14,14 +14,20 @@ VCTRL = 0.55            # times 2 x vref, the middle of the tracking window
 
 
 def operating_point(folder, header, cells, vdd, vref, band):
-    """1 when the whole top's operating point converges in the band, with vctrl held."""
-    name = f"band{band:02d}"
-    try:
-        loop.simulate(folder, name, f"""jabfwd top operating point, band {band}
+    """1 when the whole top's operating point converges in the band, with vctrl held.
+
+    SPARSE's pivots lose the point in some bands and KLU's in others (band 4 at slow with SPARSE in CI's run of
+    8a8c0a6, band 1 at fast with KLU on the same cells), so KLU takes a band that SPARSE could not solve.
+    """
+    for solver, options in (("", ""), ("_klu", ".options klu")):
+        name = f"band{band:02d}{solver}"
+        try:
+            loop.simulate(folder, name, f"""jabfwd top operating point, band {band}
 .include {header}
 .include {cells}
 Vctrl vctrl 0 {VCTRL * 2 * vref:.4f}
 {loop.held_top(vdd, vref, band)}
+{options}
 .control
 set num_threads=1
 op
@@ -29,10 +35,11 @@ print v(vctrl) v(xtop.fb) v(xtop.vregd) v(xtop.xchain.d1p) v(xtop.xchain.d1n)
 .endc
 .end
 """)
-    except loop.RunError as problem:
-        print(f"operating: {problem}", file=sys.stderr)
-        return 0
-    return converged((Path(folder) / f"{name}.log").read_text(errors="replace"), 2 * vref)
+        except loop.RunError as problem:
+            print(f"operating: {problem}", file=sys.stderr)
+            continue
+        return converged((Path(folder) / f"{name}.log").read_text(errors="replace"), 2 * vref)
+    return 0
 
 
 def converged(log, vlogic):

@@ -362,9 +362,13 @@ def main():
 
 
 if __name__ == "__main__":
+    # A run that finds no oscillation still prints its CPU seconds, for the CPU table
+    problem = None
     try:
         main()
-        report_runs()
-        print(f"cpu_s = {cpu_seconds():.1f}")
     except (OSError, ValueError, KeyError, RuntimeError) as error:
-        sys.exit(f"osc: {error}")
+        problem = f"osc: {error}"
+    report_runs()
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    if problem:
+        sys.exit(problem)
