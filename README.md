@@ -34,64 +34,61 @@ SIGNOFF PASS is signed off.
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
-those cells at the same corner. Run I is `bash .ci/run` of commit efccaaf on a clean clone with an empty HOME,
-which ended SIGNOFF FAIL. Its model bench stopped at fast when the cold start at 240 MHz ended in cal_fail (band 0
-reaches 7.68 GHz only below the calibration window there), which voided that corner's model figures. The bench now
-prints lock_found = 0 in that case and keeps the corner's other figures, and lock_time stands in signoff/pending.
-Run I also printed dj within its limit at every corner, and pump_spread_low within its own at tt, while both were
-still on the pending list, so both rows are removed. No whole run was made after these changes. Run J is the model bench alone at fast on f8168c3 (`signoff sim`), where
-every model row is met but lock_time, which the cold start's cal_fail leaves unmeasured. Its fast figures equal
-those that run I printed before its bench stopped.
+those cells at the same corner. Run L is `bash .ci/run` of commit f31fa48 on a clean clone with an empty HOME.
+Every figure below is as run K (`bash .ci/run` of 8a8c0a6) printed it, except the operating points at slow, where
+run K's SPARSE solve lost band 4 and run L's bench takes KLU for such a band.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.593 | 7.523 | 7.610 | osc, schematic, I |
-| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.644 | 8.650 | 8.556 | osc, schematic, I |
-| least band overlap (% of a step) | ≥ 20 | 384 | 321 | 463 | osc, schematic, I |
-| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 341.0 | 331.4 | 346.8 | osc, schematic, I |
-| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 594.9 | 580.1 | 581.4 | osc, schematic, I |
-| least band step (%, project row) | ≥ 0.1 | 0.50 | 0.55 | 0.44 | osc, schematic, I |
-| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.375 / 0.463 | 0.128 / 0.383 | 0.455 / 0.502 | start, schematic, I |
-| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.0009 (pending) | | start, schematic, I |
-| divide count at ss, -40 °C, vdd 1.14 V, vref 0.49 V (project row) | 32 | | 32 | | divchain, schematic, I |
-| largest Kvco at ss, 27 °C, vdd 1.26 V (MHz/V, project row) | ≤ 600 | | 719 (pending) | | osc_ends, schematic, I |
-| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, I |
-| dead-zone gain ratio | ≥ 0.8 | 1.116 | 1.092 | 1.138 | pfdcp, schematic, I |
-| net-charge gain within ±10 ps over its gain from 50 to 100 ps (project row) | ≤ 1.25 | 1.139 | 1.103 | 1.181 | pfdcp, schematic, I |
-| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | -1.89 | -2.73 | -1.28 | pfdcp, schematic, I |
-| near-lock gain (µA) | | 240.7 | 209.8 | 276.3 | pfdcp, schematic, I |
-| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 5.00 | 4.70 | 5.21 | model, I |
-| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 50.9 | 50.5 | 51.0 | model, I (fast: J) |
-| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -56.4 | -54.8 | -57.9 | model, I (fast: J) |
-| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.45 | 0.46 | 0.45 | model, I (fast: J) |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 1.00 | 0.82 | 1.17 | model, I (fast: J) |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.63 | no lock (pending) | model, I (fast: J) |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.348 / 0.578 | 0.440 / 0.558 | 0.366 / 0.702 | model, I (fast: J) |
-| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, I (fast: J) |
-| loop locked (1 = yes) | 1 | 1 | 1 (240 MHz) | 1 | loop settling run, schematic, I |
-| static phase error in lock, fb after ref (ps) | | -13.19 | -10.19 | -12.94 | loop settling run, schematic, I |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, I |
-| oscillator cycles in the fb cycle farthest from 32 | 32 | 32 | 32 | 32 | loop step run, schematic, I |
-| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.9 | 23.9 | 30.3 | loop step run, schematic, I |
-| step run's oscillator offset from the held curve, largest (MHz, project row) | ≤ 1 | 1.25 (pending) | 1.58 (pending) | 1.16 (pending) | loop step run, schematic, I |
-| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 27.2 (pending) | 13.8 | 32.7 (pending) | loop step run and model, I |
-| the same model against the settling run's first 30 cycles (%) | | 11.9 | 7.6 | 12.7 | loop settling run and model, I |
-| bands whose whole-top operating point converges (project row) | 16 | 16 | 16 | 16 | operating, schematic, I |
-| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 29 / 1 | | | logic, model with stated values, I |
-| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, I |
+| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.560 | 7.487 | 7.580 | osc, schematic, L |
+| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.598 | 8.599 | 8.516 | osc, schematic, L |
+| least band overlap (% of a step) | ≥ 20 | 385 | 322 | 463 | osc, schematic, L |
+| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 339.8 | 319.9 | 343.0 | osc, schematic, L |
+| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 588.6 | 573.4 | 575.8 | osc, schematic, L |
+| least band step (%, project row) | ≥ 0.1 | 0.50 | 0.55 | 0.44 | osc, schematic, L |
+| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.373 / 0.460 | 0.122 / 0.380 | 0.453 / 0.501 | start, schematic, L |
+| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.0009 (pending) | | start, schematic, L |
+| divide count at ss, -40 °C, vdd 1.14 V, vref 0.49 V (project row) | 32 | | 32 | | divchain, schematic, L |
+| largest Kvco at ss, 27 °C, vdd 1.26 V (MHz/V, project row) | ≤ 600 | | 708.8 (pending) | | osc_ends, schematic, L |
+| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, L |
+| dead-zone gain ratio | ≥ 0.8 | 1.116 | 1.092 | 1.138 | pfdcp, schematic, L |
+| net-charge gain within ±10 ps over its gain from 50 to 100 ps (project row) | ≤ 1.25 | 1.139 | 1.103 | 1.181 | pfdcp, schematic, L |
+| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | -1.89 | -2.73 | -1.28 | pfdcp, schematic, L |
+| near-lock gain (µA) | | 240.7 | 209.8 | 276.3 | pfdcp, schematic, L |
+| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 4.98 | 4.61 | 5.17 | model, L |
+| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 51.0 | 50.6 | 51.1 | model, L |
+| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -56.5 | -54.9 | -58.0 | model, L |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.44 | 0.46 | 0.46 | model, L |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 1.04 | 0.80 | 1.16 | model, L |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.69 | 16.63 | model, L |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.414 / 0.659 | 0.518 / 0.658 | 0.398 / 0.757 | model, L |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, L |
+| loop locked (1 = yes) | 1 | 1 | 1 (240 MHz) | 1 | loop settling run, schematic, L |
+| static phase error in lock, fb after ref (ps) | | -13.14 | -10.32 | -13.81 | loop settling run, schematic, L |
+| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, L |
+| oscillator cycles in the fb cycle farthest from 32 | 32 | 32 | 32 | 32 | loop step run, schematic, L |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.8 | 23.9 | 30.3 | loop step run, schematic, L |
+| step run's oscillator offset from the held curve, largest (MHz, project row) | ≤ 1 | 1.66 (pending) | 1.80 (pending) | 1.04 (pending) | loop step run, schematic, L |
+| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 29.3 (pending) | 15.1 | 23.5 (pending) | loop step run and model, L |
+| the same model against the settling run's first 30 cycles (%) | | 11.8 | 7.5 | 13.4 | loop settling run and model, L |
+| bands whose whole-top operating point converges (project row) | 16 | 16 | 16 | 16 | operating, schematic, L |
+| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 31 / 1 | | | logic, model with stated values, L |
+| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, L |
 | flow rows (the logic placed and routed) | | pending | | | not built |
 
-Run I took 5260 s on 8 cores (spec check 4815 s, faults 433 s) with a load of 20 to 30, against the 60 minutes that
-CI must hold. Its benches printed about 32,000 s of CPU, not counting the model bench at fast and two crossing runs
-that printed no CPU figure. The benches now share one run cache in build/runcache, so a deck that two benches run
-(the model's fit in the loop bench, the pfdcp bench's phase runs in the model's net charge table) is run once, and
-a bench's runs beyond its first wait for one of nproc / 2 shared slots, so `make test` starts one bench a core and
-the load stays near the core count. At tt on 83593e6 the model and loop benches started together took 2805 and 3040
-s of CPU (4347 and 3405 s on run I) with 19 and 2 reused runs, and 1814 and 2387 s of wall, and 3720 and 1944 s at
-slow on 421ce86 (4518 and 3242 s), with every figure as on run I. The osc bench keeps its sixteen bands in one run,
-since a split moves their readings, and runs its drift and pushing runs beside it (1939 s of CPU, 1541 s in the
-band run, 1898 s of wall at tt on 130c73f). CI is estimated at about 30,200 s of CPU and 70 minutes on 8 cores (CI
-notes). `make test` prints a CPU table after `signoff run`, with the reused runs of each bench.
+The tank carries a small fixed capacitance (a 3 µm cap_cmim from tp and from tn to vss), which lowered every band
+by 30 to 50 MHz so that 7.68 GHz lies inside the calibration window at every corner: in band 0 at 0.481 V at tt
+and at 0.442 V at fast, and in band 1 at 0.561 V or band 2 at 0.453 V at slow (osc bench on 9408c36, vco notes). Before it, the cold
+start at 240 MHz ended in cal_fail at fast.
+
+Run K took 4142 s on 8 cores (spec check 3730 s, faults 389 s), against 5260 s for run I and the 60 minutes that
+CI must hold. Its benches printed about 24,600 s of CPU, against about 38,000 s. The benches share one run cache
+in build/runcache, so a deck that two benches run (the model's fit in the loop bench, the pfdcp bench's phase runs
+in the model's net charge table) is run once: the loop bench reused 19 to 21 runs a corner. A bench's runs beyond
+its first wait for one of nproc / 2 shared slots, so the load stayed near 10 to 12 on 8 cores. The model bench
+(about 3,100 s of CPU a corner) and the osc bench's sixteen-band run (about 1,500 s a corner in one chain) hold
+most of what is left (CI notes). `make test` prints a CPU table after `signoff run`, with the reused runs of each
+bench.
 
 The filter (R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt) is centred on the detector and pump's
 net-charge gain near lock times Kvco over the three corners, for about 60° before delays. The model bench measures
