@@ -229,3 +229,30 @@ divchain bench, which ran for the first time in CI on a crossing row, printed no
 stopped before printing its own. divchain now prints it. The drv, ldo, lvlshift, startup and wincmp benches still
 print no cpu_s, and none of them runs in CI today, since no row uses them. A row on one of them needs that line
 first, or the table fails.
+
+## Run of 8a8c0a6
+
+CI's run of 8a8c0a6 (run K, `bash .ci/run` on a clean clone with an empty HOME, the first with the run cache and
+the slots) took 4142 s: 3730 s for the spec check and 389 s for the faults. Its benches printed about 24,600 s of
+CPU, below the 30,200 s estimated above, because the fit's sweeps and the pump's first runs turned out shorter under
+a load of 10 to 12 than under 20 to 30.
+
+| bench | corners and crossings | CPU (s) |
+|---|---|---|
+| model | 3 | 9,317 |
+| loop | 3 | 4,801 |
+| osc | 3 | 4,483 |
+| start | 7 | 1,898 |
+| pfdcp | 3 | 1,252 |
+| logic | 1 | 1,228 |
+| operating | 3 | 733 |
+| divchain, osc_ends, pump, reset | 94 | 875 |
+
+The loop bench reused 19 to 21 runs a corner and spent 12 to 305 s on its fit. signoff starts benches in the order
+of the rows, so the loop bench started only after the osc, pump and pfdcp benches had taken their cores, about
+15 minutes in; the total CPU and not that chain set the length.
+
+The run ended SIGNOFF FAIL. The operating bench's SPARSE solve lost band 4 at slow (15 bands), and the CPU table
+failed because the osc_ends bench at the low-supply crossing, where the core does not start, exited before printing
+its cpu_s. The operating bench now takes KLU for a band that SPARSE can't solve, and the osc bench prints its CPU
+seconds before it exits with an error.
