@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd import pump as pump_module  # noqa: E402
-from jabfwd.bench import RUN_CPU, BenchError, compile_va, kit, report_runs, require, run, thread_cpu  # noqa: E402
+from jabfwd.bench import RUN_CPU, BenchError, compile_va, kit, report_runs, require, run, timed  # noqa: E402
+from jabfwd.bench import workers as bench_workers  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
 DIVIDE = 32
@@ -1060,19 +1061,7 @@ def model_runs(pool, env, folder, parts, fitted, compiled, library):
 
 
 def workers():
-    """ngspice runs the bench keeps going at once: JABFWD_MODEL_JOBS, or four, and no more than its cores."""
-    cores = len(os.sched_getaffinity(0))
-    text = os.environ.get("JABFWD_MODEL_JOBS", str(min(4, cores)))
-    if not text.isdigit() or not 1 <= int(text) <= cores:
-        raise BenchError(f"JABFWD_MODEL_JOBS must be 1 to {cores}, got {text!r}")
-    return int(text)
-
-
-def timed(function, *args):
-    """function's result and the CPU seconds of the ngspice runs it made, on its own thread."""
-    before = thread_cpu()
-    result = function(*args)
-    return result, thread_cpu() - before
+    return bench_workers("JABFWD_MODEL_JOBS")
 
 
 def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jabfwd import measure, osc, spicetext  # noqa: E402
-from jabfwd.bench import cpu_seconds, kit, report_runs, run, thread_cpu  # noqa: E402
+from jabfwd.bench import cpu_seconds, kit, report_runs, run, timed, workers  # noqa: E402
 
 BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
@@ -264,22 +264,6 @@ def tuning_table(header, netlist, folder):
 
 # MAIN
 
-def workers():
-    """Runs kept going at once: JABFWD_OSC_JOBS, or up to four, and no more than the bench's cores."""
-    cores = len(os.sched_getaffinity(0))
-    text = os.environ.get("JABFWD_OSC_JOBS", str(min(4, cores)))
-    if not text.isdigit() or not 1 <= int(text) <= cores:
-        raise ValueError(f"JABFWD_OSC_JOBS must be 1 to {cores}, got {text!r}")
-    return int(text)
-
-
-def timed(function, *args):
-    """function's result and the CPU seconds of the ngspice runs it made on its own thread."""
-    before = thread_cpu()
-    result = function(*args)
-    return result, thread_cpu() - before
-
-
 def report(figures):
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -320,7 +304,7 @@ def main():
     # depends on its place in it. The drift and pushing runs go beside it.
     corner_temperature = float(os.environ["SIGNOFF_TEMP"])
     _, temperatures = drift_temperatures(corner_temperature)
-    with ThreadPoolExecutor(max_workers=min(workers(), 1 + len(temperatures) + 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(workers("JABFWD_OSC_JOBS"), 1 + len(temperatures) + 1)) as pool:
         bands_job = pool.submit(timed, sweep, header, netlist, folder, vdd, vref)
         drift_jobs = {temperature: pool.submit(timed, sweep, header, netlist, folder, vdd, vref, (DRIFT_BAND,),
                                                temperature, f"drift{temperature:+.0f}")

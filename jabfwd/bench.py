@@ -124,6 +124,22 @@ def count_cpu(seconds):
     _runs.cpu = thread_cpu() + seconds
 
 
+def workers(variable):
+    """ngspice runs a bench keeps going at once: the variable's value, or four, and no more than its cores."""
+    cores = len(os.sched_getaffinity(0))
+    text = os.environ.get(variable, str(min(4, cores)))
+    if not text.isdigit() or not 1 <= int(text) <= cores:
+        raise BenchError(f"{variable} must be 1 to {cores}, got {text!r}")
+    return int(text)
+
+
+def timed(function, *args):
+    """function's result and the CPU seconds of the ngspice runs it made on its own thread."""
+    before = thread_cpu()
+    result = function(*args)
+    return result, thread_cpu() - before
+
+
 def run(folder, name, deck):
     """Write the deck, run ngspice on it in folder and keep its log, or copy both from the run cache.
 
