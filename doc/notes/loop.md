@@ -219,6 +219,20 @@ term in the budget above. The oscillator's slow part lags vctrl, so it runs abov
 and below it while vctrl rises, and the static model has no lag. The dynamic fit of the oscillator is the next
 step. The static error in lock (-10 to -13 ps) is larger than run F's 0.93 ps at tt and is not explained yet.
 
+After the tank's trim capacitors (vco notes), CI's run of 8a8c0a6 gave the same picture on a band lower by 30 to
+50 MHz.
+
+| figure | tt | slow (240 MHz) | fast |
+|---|---|---|---|
+| model against the step run (%) | 29.3 | 15.1 | 23.5 |
+| model against the settling run (%) | 11.8 | 7.5 | 13.4 |
+| held offset, largest (MHz) | 1.66 | 1.80 | 1.04 |
+| locked, static error (ps) | 1, -13.14 | 1, -10.32 | 1, -13.81 |
+| crossover and margin at lock (MHz, deg) | 5.11, 53.6 | 4.34, 54.4 | 5.28, 53.9 |
+
+The gap moved by up to 9 points with the band, so it is of the size of the held offset's term, as before. No
+attempt was made on it in that run.
+
 ### Earlier attempts
 
 The attempts below compared the step run with a second model (model/step_model.spice, a quadrature pair on the
