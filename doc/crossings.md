@@ -67,6 +67,7 @@ divchain and osc_ends benches.
 | divchain | c2c duty at 8 GHz (%) / delay (ps) | | 50.3 / 1207 | 45 to 55 | build/div_sc4 |
 | start | start_amp_min_v, 40 ns after the start (V) | 0.273 from rest (the review's run) | 0.0009 | ≥ 0.1 | build/start_sc2 (8630046) |
 | start | nwell_forward_v (V) | about 0.48 (n-well at half of vtop) | 0.184 | ≤ 0.2 | as above |
+| divchain, start | the same figures after the tank trim | | 32 / 0.0009 V / 0.184 V | | CI's run of 8a8c0a6 |
 
 - The chain miscounted because the converter's self-biased slicers needed Vtn + |Vtp| below vregd, and tspc2's
   1 um devices were too slow at 0.98 V in the cold. Both were mended (divider notes). At 9 GHz the chain still
@@ -93,6 +94,7 @@ largest slope.
 | osc_ends | kvco_min / kvco_max, bands 0 and 15 (MHz/V) | 384.6 / 719.0 | 300 to 600 | build/ends_m16 (segment 1 at 20.5 um, after 6f75e6a) |
 | osc_ends | f_min / f_max (GHz) | 7.554 / 8.774 | ≤ 7.68 / ≥ 8.0 | as above |
 | osc_ends | ramp_lag_mhz / nwell_forward_v (V) | 28.9 / 0.128 | | as above |
+| osc_ends | kvco_min / kvco_max, f_min / f_max after the tank trim | 375.3 / 708.8 MHz/V, 7.517 / 8.720 GHz | | CI's run of 8a8c0a6 |
 
 The slope there is 20 % above every corner's and the row stands pending. The varactor's taps follow vreg and not
 vdd, and the cause of the rise was not found. The loop's margin at 719 MHz/V was not worked out.
