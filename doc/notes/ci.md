@@ -256,3 +256,11 @@ The run ended SIGNOFF FAIL. The operating bench's SPARSE solve lost band 4 at sl
 failed because the osc_ends bench at the low-supply crossing, where the core does not start, exited before printing
 its cpu_s. The operating bench now takes KLU for a band that SPARSE can't solve, and the osc bench prints its CPU
 seconds before it exits with an error.
+
+Run K's timeline (each bench run from its command.log.cmd to its command.log) shows where the rest of the time
+went. The osc, pfdcp and first two model benches started at once, the loop benches only as pfdcp and osc ended
+(900 to 1621 s in), and the single-run benches (start, divchain, osc_ends, operating, about 3,900 s of CPU in 14
+runs) last, from 1705 s on. From about 2900 s to the end at 3730 s fewer than 8 runs were going, so about 500 s of
+the spec check were lost to the order in which signoff takes the rows, and the operating bench at slow, whose
+SPARSE solve of band 4 fails slowly, ended the check. Starting the single-run benches beside the long ones, while
+keeping the long benches' chains on full cores, is the next step toward the 60 minutes; it was not tried.
