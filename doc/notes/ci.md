@@ -264,3 +264,11 @@ runs) last, from 1705 s on. From about 2900 s to the end at 3730 s fewer than 8 
 the spec check were lost to the order in which signoff takes the rows, and the operating bench at slow, whose
 SPARSE solve of band 4 fails slowly, ended the check. Starting the single-run benches beside the long ones, while
 keeping the long benches' chains on full cores, is the next step toward the 60 minutes; it was not tried.
+
+The slots themselves starve the model and loop benches early in the run. A bench's run that goes without a slot
+is whichever of its runs asks first, and in the osc bench that is often a short drift or pushing run, so the
+sixteen-band run, about 25 minutes long, then holds one of the four shared slots. With the three osc benches
+holding three slots, the three model benches and the first loop bench shared one slot and their own runs, and the
+load stood at 5 to 6 on 8 cores for the first half hour of run L (ps and /proc/locks read at 21:32). The fix is
+to let the slot-free run pass to a bench's next run, or to give the osc bench's band run the bench's own core by
+starting it first; neither is made yet.
