@@ -34,7 +34,8 @@ SIGNOFF PASS is signed off.
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
-those cells at the same corner. Run L is `bash .ci/run` of commit f31fa48 on a clean clone with an empty HOME.
+those cells at the same corner. Run L is `bash .ci/run` of commit f31fa48 on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every
+failure on the pending list) in 4291 s.
 Every figure below is as run K (`bash .ci/run` of 8a8c0a6) printed it, except the operating points at slow, where
 run K's SPARSE solve lost band 4 and run L's bench takes KLU for such a band.
 
@@ -81,8 +82,8 @@ by 30 to 50 MHz so that 7.68 GHz lies inside the calibration window at every cor
 and at 0.442 V at fast, and in band 1 at 0.561 V or band 2 at 0.453 V at slow (osc bench on 9408c36, vco notes). Before it, the cold
 start at 240 MHz ended in cal_fail at fast.
 
-Run K took 4142 s on 8 cores (spec check 3730 s, faults 389 s), against 5260 s for run I and the 60 minutes that
-CI must hold. Its benches printed about 24,600 s of CPU, against about 38,000 s. The benches share one run cache
+Run L took 4291 s on 8 cores (spec check 3793 s, faults 476 s) and its CPU table sums 26,104 s with the faults;
+run K took 4142 s. Both stand against 5260 s for run I and the 60 minutes that CI must hold. Its benches printed about 24,600 s of CPU, against about 38,000 s. The benches share one run cache
 in build/runcache, so a deck that two benches run (the model's fit in the loop bench, the pfdcp bench's phase runs
 in the model's net charge table) is run once: the loop bench reused 19 to 21 runs a corner. A bench's runs beyond
 its first wait for one of nproc / 2 shared slots, so the load stayed near 10 to 12 on 8 cores. The model bench

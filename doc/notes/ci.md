@@ -272,3 +272,10 @@ holding three slots, the three model benches and the first loop bench shared one
 load stood at 5 to 6 on 8 cores for the first half hour of run L (ps and /proc/locks read at 21:32). The fix is
 to let the slot-free run pass to a bench's next run, or to give the osc bench's band run the bench's own core by
 starting it first; neither is made yet.
+
+## Run of f31fa48
+
+CI's run of f31fa48 (run L, `bash .ci/run` on a clean clone with an empty HOME) ended SIGNOFF OPEN in 4291 s: 3793 s
+for the spec check and 476 s for the faults. Its CPU table sums 26,104 s with the faults. Every figure equals run
+K's but the operating points at slow, where KLU took band 4 (16 bands). The operating bench at slow ended the spec
+check again, as its SPARSE solve of band 4 fails slowly before KLU takes it.
