@@ -16,10 +16,11 @@ VCTRL = 0.55            # times 2 x vref, the middle of the tracking window
 def operating_point(folder, header, cells, vdd, vref, band):
     """1 when the whole top's operating point converges in the band, with vctrl held.
 
-    SPARSE's pivots lose the point in some bands and KLU's in others (band 4 at slow with SPARSE in CI's run of
-    8a8c0a6, band 1 at fast with KLU on the same cells), so KLU takes a band that SPARSE could not solve.
+    KLU's pivots lose the point in some bands and SPARSE's in others (band 1 at fast with KLU, band 4 at slow
+    with SPARSE in CI's run of 8a8c0a6), so SPARSE takes a band that KLU could not solve. KLU goes first, because
+    SPARSE spent about 350 s of CPU failing on band 4 at slow, while KLU fails within seconds.
     """
-    for solver, options in (("", ""), ("_klu", ".options klu")):
+    for solver, options in (("_klu", ".options klu"), ("", "")):
         name = f"band{band:02d}{solver}"
         try:
             loop.simulate(folder, name, f"""jabfwd top operating point, band {band}
