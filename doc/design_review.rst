@@ -417,8 +417,8 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
      - The loop ran at 250 MHz alone, and the top's operating point at 240 MHz at slow did not converge.
      - The loop bench runs slow at 240 MHz and tt and fast at 250 MHz. The loaded-node AC run holds the dividers
        in reset and sets the CML latches with nodesets. A short bench finds the top's operating point in each
-       band, with KLU where SPARSE's pivots lose it (band 4 at slow in CI's run K, after the tank's trim
-       capacitors).
+       band, with KLU first and SPARSE where KLU's pivots lose it (SPARSE lost band 4 at slow in CI's run K,
+       after the tank's trim capacitors, and KLU loses band 1 at fast).
      - lock at slow (240 MHz, locked in CI's run L), and the project row top_operating_point (16 bands at tt,
        slow and fast in that run).
    * - M16

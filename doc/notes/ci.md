@@ -279,3 +279,8 @@ CI's run of f31fa48 (run L, `bash .ci/run` on a clean clone with an empty HOME) 
 for the spec check and 476 s for the faults. Its CPU table sums 26,104 s with the faults. Every figure equals run
 K's but the operating points at slow, where KLU took band 4 (16 bands). The operating bench at slow ended the spec
 check again, as its SPARSE solve of band 4 fails slowly before KLU takes it.
+The bench now tries KLU first, which solves every band at slow and tt and fails on band 1 at fast within
+seconds, and SPARSE then solves that band. On the same cells (design runs after run L, where most KLU runs
+came from the run cache of the KLU-only trial at 21:10) the bench found 16 bands at every corner, and the
+KLU-only trial took 79, 130 and 117 s of CPU at slow, tt and fast against 514 s at slow in run L. No whole
+CI run was made on this order.
