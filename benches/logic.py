@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import logic, measure  # noqa: E402
-from jabfwd.bench import BenchError, report_runs, run  # noqa: E402
+from jabfwd.bench import BenchError, report_runs, run, workers  # noqa: E402
 from model import cosim_library, osdi  # noqa: E402
 
 # STATED LOOP
@@ -44,7 +44,6 @@ LOCK_LIMIT = 25e-6
 CALIBRATED_END = 21.5e-6
 STEP = 60e-12            # trap slows fbosc by (w h)^2 / 12, 0.07 % at this bound
 GRID = 5e-9
-SIDE_BY_SIDE = int(os.environ.get("LOGIC_BENCH_JOBS", "3"))   # ngspice runs at once, one thread each
 READS = (("band", 1), ("status", 2), ("state", 7))
 COUNT_READS = (("count_low", 3), ("count_high", 4))
 READ_SPACING = 300e-9
@@ -484,7 +483,8 @@ def main():
     plan = selected(list(cases(law)))
     started = time.monotonic()
     longest = sorted(plan, key=lambda case: -case_end(case[4]))
-    with ThreadPoolExecutor(max_workers=SIDE_BY_SIDE) as pool:
+    side_by_side = workers("LOGIC_BENCH_JOBS", default=8)   # cases asked for at once; the run slots decide how many go
+    with ThreadPoolExecutor(max_workers=side_by_side) as pool:
         list(pool.map(lambda case: run(folder, case[0], deck(*case, law, library, compiled)), longest))
     wall = time.monotonic() - started
 
@@ -522,7 +522,7 @@ def main():
     report_runs()
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
     print(f"wall_s = {wall:.1f}")
-    print(f"side_by_side = {SIDE_BY_SIDE}")
+    print(f"side_by_side = {side_by_side}")
 
 
 if __name__ == "__main__":

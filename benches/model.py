@@ -1061,7 +1061,8 @@ def model_runs(pool, env, folder, parts, fitted, compiled, library):
 
 
 def workers():
-    return bench_workers("JABFWD_MODEL_JOBS")
+    """Runs the model bench, and the loop bench's fit, ask for at once; the run slots decide how many go."""
+    return bench_workers("JABFWD_MODEL_JOBS", default=8)
 
 
 def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, loop, kvco_range):

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jabfwd import measure, osc, spicetext  # noqa: E402
-from jabfwd.bench import cpu_seconds, kit, report_runs, run, timed, workers  # noqa: E402
+from jabfwd.bench import cpu_seconds, kit, report_runs, run, timed, wait_for_own_run, workers  # noqa: E402
 
 BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
@@ -306,6 +306,7 @@ def main():
     _, temperatures = drift_temperatures(corner_temperature)
     with ThreadPoolExecutor(max_workers=min(workers("JABFWD_OSC_JOBS"), 1 + len(temperatures) + 1)) as pool:
         bands_job = pool.submit(timed, sweep, header, netlist, folder, vdd, vref)
+        wait_for_own_run(bands_job)
         drift_jobs = {temperature: pool.submit(timed, sweep, header, netlist, folder, vdd, vref, (DRIFT_BAND,),
                                                temperature, f"drift{temperature:+.0f}")
                       for temperature in temperatures}

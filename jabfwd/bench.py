@@ -124,10 +124,11 @@ def count_cpu(seconds):
     _runs.cpu = thread_cpu() + seconds
 
 
-def workers(variable):
-    """ngspice runs a bench keeps going at once: the variable's value, or four, and no more than its cores."""
+def workers(variable, default=4):
+    """ngspice runs a bench keeps asking for at once: the variable's value, or default, and no more than its
+    cores. The run slots decide how many of them go."""
     cores = len(os.sched_getaffinity(0))
-    text = os.environ.get(variable, str(min(4, cores)))
+    text = os.environ.get(variable, str(min(default, cores)))
     if not text.isdigit() or not 1 <= int(text) <= cores:
         raise BenchError(f"{variable} must be 1 to {cores}, got {text!r}")
     return int(text)
@@ -173,52 +174,120 @@ def run(folder, name, deck):
 
 
 def slots():
-    """Runs a build tree allows beyond each bench's first: JABFWD_SLOTS, or half the machine's cores."""
-    text = os.environ.get("JABFWD_SLOTS", str(max(1, len(os.sched_getaffinity(0)) // 2)))
+    """ngspice runs a build tree lets go at once, every bench's own run counted: JABFWD_SLOTS, or one and a half
+    times the machine's cores, so that a bench's own core is never idle while its further runs wait and the
+    benches that run many decks can go on beside the single-run ones."""
+    cores = len(os.sched_getaffinity(0))
+    text = os.environ.get("JABFWD_SLOTS", str(cores + cores // 2))
     if not text.isdigit() or int(text) < 1:
         raise BenchError(f"JABFWD_SLOTS must be a whole number above 0, got {text!r}")
     return int(text)
 
 
+def _held(path):
+    """Whether some open file holds path's lock. A file that exists unlocked is left by a run that was killed
+    and is removed, so that it is never counted again."""
+    try:
+        handle = os.open(path, os.O_RDONLY)
+    except FileNotFoundError:
+        return False
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    finally:
+        os.close(handle)
+    return False
+
+
+def _take(path):
+    """An open file holding path's lock, or None when another holds it."""
+    handle = open(path, "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+@contextmanager
+def _gate(folder):
+    with open(folder / "gate", "a") as gate:
+        fcntl.flock(gate, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(gate, fcntl.LOCK_UN)
+
+
+def _running(folder):
+    """ngspice runs going in the build tree: the benches' own runs and the shared slots held."""
+    own = [path for path in folder.glob("own-*") if _held(path)]
+    for path in folder.glob("own-*"):
+        if path not in own:
+            path.unlink(missing_ok=True)
+    return len(own) + sum(_held(folder / f"slot{index}") for index in range(slots()))
+
+
 @contextmanager
 def slot():
-    """A bench's first run at a time goes at once, since signoff gave the bench a core for it. Every further run
-    of the same process waits for one of the build tree's shared slots.
+    """A bench's own run goes at once, since signoff gave the bench a core for it; when it ends, the next run
+    of the same process that waits becomes the own run. Every other run waits until fewer than slots() runs
+    are going in the build tree, own runs included, and takes one of its shared slots.
 
-    signoff counts a bench as one job whatever it starts, so the benches that run several decks at once
-    would otherwise load the machine far beyond its cores. A single-run bench never waits, so that it
-    can't be starved by the benches that run many decks.
+    signoff counts a bench as one job whatever it starts, so the benches that run several decks at once would
+    otherwise load the machine beyond its cores, and a bench whose own run had ended would leave its core
+    idle while its further runs waited. Each run, own or shared, holds an fcntl lock on a file in
+    build/runcache/slots for as long as it goes; the count and the taking are done under one gate lock.
     """
-    with _record:
-        own = not _own[0]
-        _own[0] = True
-    try:
+    folder = cache_folder() / "slots"
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        with _record:
+            own = not _own[0]
+            _own[0] = True
         if own:
-            yield
+            path = folder / f"own-{os.getpid()}-{threading.get_ident()}"
+            with _gate(folder):
+                handle = _take(path)
+            if handle is None:
+                raise BenchError(f"another process holds {path.name}")
+            try:
+                yield
+            finally:
+                path.unlink(missing_ok=True)
+                handle.close()
+                with _record:
+                    _own[0] = False
             return
-        folder = cache_folder() / "slots"
-        folder.mkdir(parents=True, exist_ok=True)
-        count = slots()
-        start = os.getpid() + threading.get_ident()
-        while True:
-            for index in range(count):
-                handle = open(folder / f"slot{(start + index) % count}", "a")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                try:
-                    yield
-                finally:
-                    fcntl.flock(handle, fcntl.LOCK_UN)
-                    handle.close()
-                return
-            time.sleep(0.2)
-    finally:
-        if own:
-            with _record:
-                _own[0] = False
+        handle = None
+        with _gate(folder):
+            if _running(folder) < slots():
+                for index in range(slots()):
+                    handle = _take(folder / f"slot{index}")
+                    if handle:
+                        break
+        if handle:
+            try:
+                yield
+            finally:
+                handle.close()
+            return
+        time.sleep(0.2)
+
+
+def own_run_going():
+    """Whether this process's own run, the one that needs no shared slot, is going."""
+    with _record:
+        return _own[0]
+
+
+def wait_for_own_run(job):
+    """Return once this process's own run is going or job has ended, so that the runs a bench asks for next
+    wait for shared slots and job's run, its longest, goes on the core signoff gave the bench."""
+    while not own_run_going() and not job.done():
+        time.sleep(0.05)
 
 
 def execute(folder, name, outputs):

@@ -36,6 +36,7 @@ def children_cpu():
 
 
 def test_thread_cpu_counts_its_own_runs_alone(tmp_path):
+    bench.tool()   # the run key's ngspice --version, made once a process, is no run of the thread
     before_main = bench.thread_cpu()
 
     def job():
@@ -84,7 +85,7 @@ def test_timed_gives_the_result_and_the_runs_cpu(tmp_path):
 def test_workers_default_and_bounds(monkeypatch):
     cores = len(os.sched_getaffinity(0))
     monkeypatch.delenv("JABFWD_MODEL_JOBS", raising=False)
-    assert model_bench.workers() == min(4, cores)
+    assert model_bench.workers() == min(8, cores)
     monkeypatch.setenv("JABFWD_MODEL_JOBS", "1")
     assert model_bench.workers() == 1
     for text in ("0", "two", str(cores + 1), ""):

@@ -4,6 +4,7 @@ import subprocess
 import sys
 import textwrap
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -208,7 +209,7 @@ def most_at_once(tmp_path):
     return max(sum(begin <= moment < end for begin, end in spans) for moment, _ in spans)
 
 
-def ask_at_once(folders):
+def ask_at_once(folders, timeout=30):
     problems = []
 
     def ask(folder, value):
@@ -221,12 +222,30 @@ def ask_at_once(folders):
     for thread in threads:
         thread.start()
     for thread in threads:
-        thread.join()
+        thread.join(timeout)
+    assert not any(thread.is_alive() for thread in threads), "a run still waits for a slot"
     return problems
 
 
-def test_runs_beyond_the_first_wait_for_a_shared_slot(tmp_path, stub, monkeypatch):
-    monkeypatch.setenv("JABFWD_SLOTS", "1")
+@pytest.fixture
+def held(tmp_path):
+    """Lock a file of the slot folder as another process's run would."""
+    handles = []
+
+    def hold(name):
+        folder = bench.cache_folder() / "slots"
+        folder.mkdir(parents=True, exist_ok=True)
+        handle = open(folder / name, "a")
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        handles.append(handle)
+
+    yield hold
+    for handle in handles:
+        handle.close()
+
+
+def test_runs_wait_while_the_slots_are_full(tmp_path, stub, monkeypatch):
+    monkeypatch.setenv("JABFWD_SLOTS", "2")
     folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(4)]
     assert ask_at_once(folders) == []
     assert stub() == 4
@@ -234,24 +253,74 @@ def test_runs_beyond_the_first_wait_for_a_shared_slot(tmp_path, stub, monkeypatc
 
 
 def test_more_slots_let_more_runs_go(tmp_path, stub, monkeypatch):
-    monkeypatch.setenv("JABFWD_SLOTS", "3")
+    monkeypatch.setenv("JABFWD_SLOTS", "4")
     folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(4)]
     assert ask_at_once(folders) == []
     assert most_at_once(tmp_path) == 4
 
 
-def test_a_lone_run_never_waits_for_a_slot(tmp_path, stub, monkeypatch):
+def test_another_benchs_own_run_counts(tmp_path, stub, monkeypatch, held):
+    monkeypatch.setenv("JABFWD_SLOTS", "2")
+    held("own-1-1")
+    folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(3)]
+    assert ask_at_once(folders) == []
+    assert stub() == 3
+    assert most_at_once(tmp_path) == 1
+
+
+def test_an_own_run_never_waits(tmp_path, stub, monkeypatch, held):
     monkeypatch.setenv("JABFWD_SLOTS", "1")
+    held("slot0")
+    first = folder_with_cells(tmp_path, "first")
+    bench.run(first, "a", deck(first))
+    assert stub() == 1
+
+
+def test_the_own_run_passes_to_a_waiting_run(tmp_path, stub, monkeypatch, held):
+    # another process holds the only shared slot, so the waiting runs can go only as this process's own run
+    monkeypatch.setenv("JABFWD_SLOTS", "1")
+    held("slot0")
+    folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(3)]
+    assert ask_at_once(folders) == []
+    assert stub() == 3
+    assert most_at_once(tmp_path) == 1
+
+
+def test_a_killed_runs_file_is_not_counted(tmp_path, stub, monkeypatch):
+    monkeypatch.setenv("JABFWD_SLOTS", "2")
     folder = bench.cache_folder() / "slots"
     folder.mkdir(parents=True)
-    with open(folder / "slot0", "a") as taken:
-        fcntl.flock(taken, fcntl.LOCK_EX)
-        first = folder_with_cells(tmp_path, "first")
-        bench.run(first, "a", deck(first))
-    assert stub() == 1
+    (folder / "own-9-9").write_text("")
+    folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(2)]
+    assert ask_at_once(folders) == []
+    assert most_at_once(tmp_path) == 2
+    assert not (folder / "own-9-9").exists()
 
 
 def test_slot_count_must_be_a_whole_number(monkeypatch):
     monkeypatch.setenv("JABFWD_SLOTS", "zero")
     with pytest.raises(bench.BenchError, match="JABFWD_SLOTS"):
         bench.slots()
+
+
+def test_a_bench_gives_its_own_run_to_the_run_it_asks_for_first(tmp_path, stub, monkeypatch, held):
+    # another bench's run fills the second of two slots, so the run asked for later waits for the own run
+    monkeypatch.setenv("JABFWD_SLOTS", "2")
+    held("own-1-1")
+    first, later = folder_with_cells(tmp_path, "first"), folder_with_cells(tmp_path, "later")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        long = pool.submit(bench.run, first, "a", deck(first, "1", extra="* SLOW\n"))
+        bench.wait_for_own_run(long)
+        assert bench.own_run_going()
+        short = pool.submit(bench.run, later, "a", deck(later, "2", extra="* SLOW\n"))
+        long.result(timeout=30)
+        short.result(timeout=30)
+    spans = sorted(tuple(map(float, line.split())) for line in (tmp_path / "calls.txt.spans").read_text().splitlines())
+    assert len(spans) == 2 and spans[1][0] >= spans[0][1] - 0.05
+    assert level(first) == 1.0 and level(later) == 2.0
+
+
+def test_slot_count_is_one_and_a_half_cores_by_default(monkeypatch):
+    monkeypatch.delenv("JABFWD_SLOTS", raising=False)
+    cores = len(os.sched_getaffinity(0))
+    assert bench.slots() == cores + cores // 2

@@ -40,13 +40,35 @@ fit figure of run I.
 
 ## Run slots
 
-signoff counts a bench as one job whatever it starts, and `make test` starts one bench a core (-j $(nproc)). A
-bench's first ngspice run at a time goes at once on the core that signoff gave it. Every further run of the same
-bench, which only the loop, model and osc benches make, waits for one of the build tree's shared slots (fcntl locks
-in build/runcache/slots), nproc / 2 of them or JABFWD_SLOTS, so the load stays at most 1.5 nproc. A bench of
-one run at a time never waits, so the pump samples and the start runs, whose time-outs are the default 30 minutes,
-can't be starved by the benches that run many decks. The model and loop benches keep their four workers, which
-now only queue for slots. No whole `make test` has run with the slots yet.
+signoff counts a bench as one job whatever it starts, and `make test` starts one bench a core (-j $(nproc)). Every
+ngspice run that goes through `jabfwd.bench.run` holds an fcntl lock on a file in build/runcache/slots while it goes,
+and the build tree lets slots() runs go at once: JABFWD_SLOTS, or one and a half times the cores (12 on 8 cores).
+
+- A bench's own run goes at once, since signoff gave the bench a core for it. A bench of one run at a time never
+  waits, so the pump samples and the start runs, whose time-outs are the default 30 minutes, can't be starved by the
+  benches that run many decks.
+- When a bench's own run ends, its next run that waits becomes the own run, so a bench's core is never idle while
+  its further runs wait.
+- Every other run waits until fewer than slots() runs are going, own runs counted, and takes a shared slot. The
+  count and the taking are done under one gate lock. A slot file left unlocked by a killed run is not counted.
+- The osc bench asks for its sixteen-band run first and waits until it is the own run before it asks for the drift
+  and pushing runs, so that its longest chain goes on its own core.
+
+The benches ask for runs beyond what goes: the model bench and the loop bench's fit keep eight workers, the logic
+bench eight cases, the osc bench four runs.
+
+Run L (f31fa48) had the earlier scheme: a bench's runs beyond its first waited for one of nproc / 2 shared slots,
+and a bench's own core went idle once its first run ended. Its runs' start and end times (the birth and change
+times of their logs) show what that cost on 8 cores. From 300 to 1200 s only 4 to 6.5 runs went on average, about
+2,600 core-seconds idle, because the osc bench's sixteen-band runs at slow and fast had taken shared slots for
+1,200 s each (its drift runs had reached the own run first), so the model benches' runs, and the pfdcp benches
+that waited on their charge runs, queued behind them. The osc bench's band run at tt itself waited 457 s. From
+3,300 s to the end (3,793 s) one or two runs went, about 3,100 core-seconds idle, while the operating bench at
+slow failed band 4 in SPARSE and solved it again (514 s), before the operating bench took KLU first.
+
+signoff starts the benches in the order of the configuration's rows, the locked rows first. Of the benches that
+only the project's rows call, the divider chain at the lowest supply (about 400 s) now comes first and the
+oscillator's ends (about 180 s) last, so that the run does not end on one long bench.
 
 ## Osc bench
 
