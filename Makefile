@@ -4,11 +4,11 @@ SIM_CORNER = $(patsubst ss,slow,$(patsubst ff,fast,$(CORNER)))
 LEAD ?= -60
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-# One bench a core. signoff counts each bench as one job, and a bench's first ngspice run goes on that core,
-# but the loop, model and osc benches keep more decks going, and each further run waits for one of nproc / 2
-# shared slots (jabfwd.bench.slot). So the load stays between nproc and 1.5 nproc, where it stood at 20 to 30 on
-# 8 cores with -j 12 and no slots.
-TEST_JOBS ?= $(shell nproc)
+# Two benches a core, so that every bench starts at once. signoff counts each bench as one job, and the loop, model,
+# osc and logic benches keep several decks going, so every ngspice run waits for one of nproc slots, the longest
+# chains of runs first (jabfwd.bench.slot). The load stays at nproc, where at 1.5 nproc each run took about a
+# tenth more CPU.
+TEST_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 

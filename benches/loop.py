@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, loopfilter, measure, osc, spicetext  # noqa: E402
 from jabfwd import model as fitmodel  # noqa: E402
-from jabfwd.bench import BenchError, compile_va, report_runs, run, thread_cpu  # noqa: E402
+from jabfwd.bench import BenchError, compile_va, report_runs, run, set_priority, thread_cpu  # noqa: E402
 
 FREF = 250e6
 LOW_END = {"slow": 240e6}   # corners run at the low end of the reference range, the others at FREF
@@ -567,6 +567,7 @@ def chain_delay(run):
 
 def main():
     global SOLVER, FREF
+    set_priority(3)   # the fit, the probes and the step run are one of the longest chains of runs
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck in place of the split")
     parser.add_argument("--lead", type=float, default=LEAD * 1e12, help="ps by which ref leads fb at the start")

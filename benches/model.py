@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd import pump as pump_module  # noqa: E402
-from jabfwd.bench import RUN_CPU, BenchError, compile_va, kit, report_runs, require, run, timed  # noqa: E402
+from jabfwd.bench import RUN_CPU, BenchError, compile_va, kit, report_runs, require, run, set_priority, timed  # noqa: E402
 from jabfwd.bench import workers as bench_workers  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
@@ -1215,6 +1215,7 @@ def builds(parts, folder):
 
 
 def main():
+    set_priority(2)   # the model's parts go side by side, after the loop's and the osc bench's chains
     env = environment()
     folder = Path(env["dir"])
     parts = selected_parts()

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jabfwd import measure, osc, spicetext  # noqa: E402
-from jabfwd.bench import cpu_seconds, kit, report_runs, run, timed, wait_for_own_run, workers  # noqa: E402
+from jabfwd.bench import cpu_seconds, kit, report_runs, run, set_priority, timed, workers  # noqa: E402
 
 BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
@@ -295,6 +295,7 @@ def main():
         sys.exit(f"osc: {', '.join(missing)} not set; run through signoff")
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
     header, netlist, folder = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+    set_priority(3)   # the sixteen-band run is one of the longest chains of runs
     if sys.argv[1:] not in ([], ["--ends"]):
         sys.exit(f"osc: unknown arguments {' '.join(sys.argv[1:])}; --ends runs bands 0 and 15 alone")
     if sys.argv[1:] == ["--ends"]:
@@ -306,7 +307,6 @@ def main():
     _, temperatures = drift_temperatures(corner_temperature)
     with ThreadPoolExecutor(max_workers=min(workers("JABFWD_OSC_JOBS"), 1 + len(temperatures) + 1)) as pool:
         bands_job = pool.submit(timed, sweep, header, netlist, folder, vdd, vref)
-        wait_for_own_run(bands_job)
         drift_jobs = {temperature: pool.submit(timed, sweep, header, netlist, folder, vdd, vref, (DRIFT_BAND,),
                                                temperature, f"drift{temperature:+.0f}")
                       for temperature in temperatures}

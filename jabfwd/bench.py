@@ -31,7 +31,7 @@ _runs = threading.local()
 _record = threading.Lock()
 RUN_CPU = {}            # CPU seconds of each run this process made, by folder and deck name
 REUSED = []             # runs copied from the run cache
-_own = [False]          # whether this process's own run is going
+_priority = [1]         # the class of this process's runs (set_priority)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -173,20 +173,29 @@ def run(folder, name, deck):
     return log
 
 
+AGING = 300.0           # seconds of waiting that raise a run by one class, so that no class waits for long
+
+
 def slots():
-    """ngspice runs a build tree lets go at once, every bench's own run counted: JABFWD_SLOTS, or one and a half
-    times the machine's cores, so that a bench's own core is never idle while its further runs wait and the
-    benches that run many decks can go on beside the single-run ones."""
-    cores = len(os.sched_getaffinity(0))
-    text = os.environ.get("JABFWD_SLOTS", str(cores + cores // 2))
+    """ngspice runs a build tree lets go at once: JABFWD_SLOTS, or the machine's cores."""
+    text = os.environ.get("JABFWD_SLOTS", str(len(os.sched_getaffinity(0))))
     if not text.isdigit() or int(text) < 1:
         raise BenchError(f"JABFWD_SLOTS must be a whole number above 0, got {text!r}")
     return int(text)
 
 
+def set_priority(level):
+    """This process's runs go before those of lower classes: 3 for the benches with the longest chains of runs
+    (the loop bench's fit, probes and step run; the osc bench's sixteen-band run), 2 for the model bench, whose
+    parts go side by side, and 1, the default, for the benches of one run at a time."""
+    if level not in (1, 2, 3):
+        raise BenchError(f"a run's class is 1, 2 or 3, got {level!r}")
+    _priority[0] = level
+
+
 def _held(path):
-    """Whether some open file holds path's lock. A file that exists unlocked is left by a run that was killed
-    and is removed, so that it is never counted again."""
+    """Whether some open file holds path's lock. A file that exists unlocked is left by a process that was
+    killed, and is removed so that it is never counted again."""
     try:
         handle = os.open(path, os.O_RDONLY)
     except FileNotFoundError:
@@ -197,17 +206,16 @@ def _held(path):
         return True
     finally:
         os.close(handle)
+    Path(path).unlink(missing_ok=True)
     return False
 
 
-def _take(path):
-    """An open file holding path's lock, or None when another holds it."""
-    handle = open(path, "a")
-    try:
-        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
-        handle.close()
-        return None
+def _hold(path, text=""):
+    """An open file, written with text, that holds path's lock."""
+    handle = open(path, "w")
+    handle.write(text)
+    handle.flush()
+    fcntl.flock(handle, fcntl.LOCK_EX)
     return handle
 
 
@@ -221,73 +229,54 @@ def _gate(folder):
             fcntl.flock(gate, fcntl.LOCK_UN)
 
 
-def _running(folder):
-    """ngspice runs going in the build tree: the benches' own runs and the shared slots held."""
-    own = [path for path in folder.glob("own-*") if _held(path)]
-    for path in folder.glob("own-*"):
-        if path not in own:
-            path.unlink(missing_ok=True)
-    return len(own) + sum(_held(folder / f"slot{index}") for index in range(slots()))
+def _waiting(folder, now):
+    """The waiting runs of the build tree, first to go first: a higher class, with AGING seconds of waiting
+    counted as one class, then the longer wait."""
+    queue = []
+    for path in folder.glob("wait-*"):
+        if not _held(path):
+            continue
+        try:
+            level, since = path.read_text().split()
+            queue.append((-(int(level) + (now - float(since)) / AGING), float(since), path.name))
+        except (OSError, ValueError):
+            raise BenchError(f"unreadable run slot file {path.name}")
+    return [name for *_, name in sorted(queue)]
 
 
 @contextmanager
 def slot():
-    """A bench's own run goes at once, since signoff gave the bench a core for it; when it ends, the next run
-    of the same process that waits becomes the own run. Every other run waits until fewer than slots() runs
-    are going in the build tree, own runs included, and takes one of its shared slots.
+    """Wait until this run may go, and hold its place while it goes.
 
-    signoff counts a bench as one job whatever it starts, so the benches that run several decks at once would
-    otherwise load the machine beyond its cores, and a bench whose own run had ended would leave its core
-    idle while its further runs waited. Each run, own or shared, holds an fcntl lock on a file in
-    build/runcache/slots for as long as it goes; the count and the taking are done under one gate lock.
+    signoff counts a bench as one job whatever it starts, and the loop, model, osc and logic benches run several
+    decks at once, so the machine would be loaded far beyond its cores, and each run would take about a tenth
+    more CPU (CI's run M at 1.5 runs a core). So every run in the build tree waits until fewer than slots() go,
+    and the waiting runs go in the order of _waiting: the longest chains first, and none waits long. Each
+    waiting or going run holds an fcntl lock on its own file in build/runcache/slots, and the files are
+    counted and made under one gate lock.
     """
     folder = cache_folder() / "slots"
     folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        with _record:
-            own = not _own[0]
-            _own[0] = True
-        if own:
-            path = folder / f"own-{os.getpid()}-{threading.get_ident()}"
+    name = f"{os.getpid()}-{threading.get_ident()}"
+    with _gate(folder):
+        waiting = _hold(folder / f"wait-{name}", f"{_priority[0]} {time.time():.3f}")
+    going = None
+    try:
+        while going is None:
             with _gate(folder):
-                handle = _take(path)
-            if handle is None:
-                raise BenchError(f"another process holds {path.name}")
-            try:
-                yield
-            finally:
-                path.unlink(missing_ok=True)
-                handle.close()
-                with _record:
-                    _own[0] = False
-            return
-        handle = None
-        with _gate(folder):
-            if _running(folder) < slots():
-                for index in range(slots()):
-                    handle = _take(folder / f"slot{index}")
-                    if handle:
-                        break
-        if handle:
-            try:
-                yield
-            finally:
-                handle.close()
-            return
-        time.sleep(0.2)
-
-
-def own_run_going():
-    """Whether this process's own run, the one that needs no shared slot, is going."""
-    with _record:
-        return _own[0]
-
-
-def wait_for_own_run(job):
-    """Return once this process's own run is going or job has ended, so that the runs a bench asks for next
-    wait for shared slots and job's run, its longest, goes on the core signoff gave the bench."""
-    while not own_run_going() and not job.done():
-        time.sleep(0.05)
+                free = slots() - sum(_held(path) for path in folder.glob("run-*"))
+                if free > 0 and f"wait-{name}" in _waiting(folder, time.time())[:free]:
+                    going = _hold(folder / f"run-{name}")
+            if going is None:
+                time.sleep(0.5)
+    finally:
+        (folder / f"wait-{name}").unlink(missing_ok=True)
+        waiting.close()
+    try:
+        yield
+    finally:
+        (folder / f"run-{name}").unlink(missing_ok=True)
+        going.close()
 
 
 def execute(folder, name, outputs):

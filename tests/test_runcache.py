@@ -4,6 +4,7 @@ import subprocess
 import sys
 import textwrap
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -229,15 +230,18 @@ def ask_at_once(folders, timeout=30):
 
 @pytest.fixture
 def held(tmp_path):
-    """Lock a file of the slot folder as another process's run would."""
+    """Lock a file of the slot folder, written with text, as another process's run would."""
     handles = []
 
-    def hold(name):
+    def hold(name, text=""):
         folder = bench.cache_folder() / "slots"
         folder.mkdir(parents=True, exist_ok=True)
-        handle = open(folder / name, "a")
+        handle = open(folder / name, "w")
+        handle.write(text)
+        handle.flush()
         fcntl.flock(handle, fcntl.LOCK_EX)
         handles.append(handle)
+        return handle
 
     yield hold
     for handle in handles:
@@ -259,27 +263,9 @@ def test_more_slots_let_more_runs_go(tmp_path, stub, monkeypatch):
     assert most_at_once(tmp_path) == 4
 
 
-def test_another_benchs_own_run_counts(tmp_path, stub, monkeypatch, held):
+def test_another_benchs_run_counts(tmp_path, stub, monkeypatch, held):
     monkeypatch.setenv("JABFWD_SLOTS", "2")
-    held("own-1-1")
-    folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(3)]
-    assert ask_at_once(folders) == []
-    assert stub() == 3
-    assert most_at_once(tmp_path) == 1
-
-
-def test_an_own_run_never_waits(tmp_path, stub, monkeypatch, held):
-    monkeypatch.setenv("JABFWD_SLOTS", "1")
-    held("slot0")
-    first = folder_with_cells(tmp_path, "first")
-    bench.run(first, "a", deck(first))
-    assert stub() == 1
-
-
-def test_the_own_run_passes_to_a_waiting_run(tmp_path, stub, monkeypatch, held):
-    # another process holds the only shared slot, so the waiting runs can go only as this process's own run
-    monkeypatch.setenv("JABFWD_SLOTS", "1")
-    held("slot0")
+    held("run-1-1")
     folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(3)]
     assert ask_at_once(folders) == []
     assert stub() == 3
@@ -290,11 +276,58 @@ def test_a_killed_runs_file_is_not_counted(tmp_path, stub, monkeypatch):
     monkeypatch.setenv("JABFWD_SLOTS", "2")
     folder = bench.cache_folder() / "slots"
     folder.mkdir(parents=True)
-    (folder / "own-9-9").write_text("")
+    (folder / "run-9-9").write_text("")
+    (folder / "wait-9-9").write_text("3 0")
     folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(2)]
     assert ask_at_once(folders) == []
     assert most_at_once(tmp_path) == 2
-    assert not (folder / "own-9-9").exists()
+    assert not (folder / "run-9-9").exists() and not (folder / "wait-9-9").exists()
+
+
+def test_a_higher_class_and_a_longer_wait_go_first(held):
+    now = 10000.0
+    held("wait-low-old", f"1 {now - 900}")     # 1 + 900 / 300 = 4
+    held("wait-high", f"3 {now - 30}")         # 3.1
+    held("wait-low", f"1 {now - 30}")          # 1.1
+    held("wait-mid", f"2 {now - 60}")          # 2.2
+    held("wait-mid-older", f"2 {now - 90}")    # 2.3
+    order = bench._waiting(bench.cache_folder() / "slots", now)
+    assert order == ["wait-low-old", "wait-high", "wait-mid-older", "wait-mid", "wait-low"]
+
+
+def test_the_same_waits_in_the_other_order_give_the_same_queue(held):
+    now = 10000.0
+    held("wait-mid", f"2 {now - 60}")
+    held("wait-low", f"1 {now - 30}")
+    held("wait-high", f"3 {now - 30}")
+    assert bench._waiting(bench.cache_folder() / "slots", now) == ["wait-high", "wait-mid", "wait-low"]
+
+
+def test_a_garbled_wait_file_fails(held):
+    held("wait-1-1", "high")
+    with pytest.raises(bench.BenchError, match="wait-1-1"):
+        bench._waiting(bench.cache_folder() / "slots", 0.0)
+
+
+def test_a_waiting_run_of_a_higher_class_goes_before_this_one(tmp_path, stub, monkeypatch, held):
+    # one slot; another process's class-3 run waits, and this process's runs are class 1
+    monkeypatch.setenv("JABFWD_SLOTS", "1")
+    other = held("wait-2-2", f"3 {time.time():.3f}")
+    mine = folder_with_cells(tmp_path, "mine")
+    thread = threading.Thread(target=bench.run, args=(mine, "a", deck(mine)))
+    thread.start()
+    time.sleep(1.0)
+    assert stub() == 0
+    other.close()   # the other run leaves the queue
+    thread.join(30)
+    assert not thread.is_alive()
+    assert stub() == 1
+
+
+def test_priority_class_must_be_one_to_three():
+    for level in (0, 4, "3"):
+        with pytest.raises(bench.BenchError, match="class"):
+            bench.set_priority(level)
 
 
 def test_slot_count_must_be_a_whole_number(monkeypatch):
@@ -303,24 +336,3 @@ def test_slot_count_must_be_a_whole_number(monkeypatch):
         bench.slots()
 
 
-def test_a_bench_gives_its_own_run_to_the_run_it_asks_for_first(tmp_path, stub, monkeypatch, held):
-    # another bench's run fills the second of two slots, so the run asked for later waits for the own run
-    monkeypatch.setenv("JABFWD_SLOTS", "2")
-    held("own-1-1")
-    first, later = folder_with_cells(tmp_path, "first"), folder_with_cells(tmp_path, "later")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        long = pool.submit(bench.run, first, "a", deck(first, "1", extra="* SLOW\n"))
-        bench.wait_for_own_run(long)
-        assert bench.own_run_going()
-        short = pool.submit(bench.run, later, "a", deck(later, "2", extra="* SLOW\n"))
-        long.result(timeout=30)
-        short.result(timeout=30)
-    spans = sorted(tuple(map(float, line.split())) for line in (tmp_path / "calls.txt.spans").read_text().splitlines())
-    assert len(spans) == 2 and spans[1][0] >= spans[0][1] - 0.05
-    assert level(first) == 1.0 and level(later) == 2.0
-
-
-def test_slot_count_is_one_and_a_half_cores_by_default(monkeypatch):
-    monkeypatch.delenv("JABFWD_SLOTS", raising=False)
-    cores = len(os.sched_getaffinity(0))
-    assert bench.slots() == cores + cores // 2
