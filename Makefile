@@ -6,8 +6,8 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 # Two benches a core, so that every bench starts at once. signoff counts each bench as one job, and the loop, model,
 # osc and logic benches keep several decks going, so every ngspice run waits for one of nproc slots, the longest
-# chains of runs first (jabfwd.bench.slot). The load stays at nproc, where at 1.5 nproc each run took about a
-# tenth more CPU.
+# chains of runs first (jabfwd.bench.slot). The load stays at nproc; at 1.5 nproc the runs took about 5 % more
+# CPU in all (CI notes).
 TEST_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

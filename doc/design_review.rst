@@ -291,7 +291,7 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
      - Logic bench case bands_swapped (bands 7 and 8 exchanged, lock on band 7 at 0.537 V). Every case that
        locks checks vctrl within 0.39 to 0.65 V. With that rule the model's cold start at 240 MHz ended in
        cal_fail at fast in CI's run I, where band 0 reached 7.68 GHz only at 0.371 V. The tank's trim capacitors
-       lowered every band by 30 to 50 MHz, and lock_time is met at every corner in CI's run L (16.63, 16.69 and
+       lowered every band by 30 to 50 MHz, and lock_time is met at every corner in CI's runs L and N (16.63, 16.69 and
        16.63 µs).
    * - P4
      - medium
@@ -348,7 +348,7 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        error. The second model is gone. The dynamic fit (vctrl modulated from 1 to 25 MHz) is not built
        (pending, model_parts).
      - model_agreement at every corner on the rows' model: 29.3, 15.1 and 23.5 % at tt, slow and fast in CI's
-       run L (27.2, 13.8 and 32.7 % in run I), met at slow, pending at tt and fast with five attempts in the loop
+       runs L and N (27.2, 13.8 and 32.7 % in run I), met at slow, pending at tt and fast with five attempts in the loop
        notes.
    * - M3
      - high
@@ -360,7 +360,7 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        and the step run starts from that settled state. The start bench now runs the core enabled from t = 0
        with that start, so the enable edge itself is no longer exercised.
      - Project row held_offset (at most 1 MHz) at every corner: 1.66, 1.80 and 1.04 MHz at tt, slow and fast in
-       CI's run L, against 10 to 23 MHz before the gentle start (pending).
+       CI's runs L and N, against 10 to 23 MHz before the gentle start (pending).
    * - M4
      - high
      - At ss, -40 °C, vdd 1.14 V and vref 0.49 V the divider chain counted 64 and 75 in place of 32, because the
@@ -369,7 +369,7 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        the slicer's idle level, and tspc2 is twice as wide (divider notes).
      - Project rows at that crossing: divide_low_supply (32 counts at 8 GHz, met on 8630046),
        start_low_supply, range_low_low_supply and range_high_low_supply. The core does not start there with the
-       n-well of M5 (0.0009 V in CI's run L), so the three oscillator rows are pending, and the chain keeps no
+       n-well of M5 (0.0009 V in CI's runs L and N), so the three oscillator rows are pending, and the chain keeps no
        toggle margin at 9 GHz there (divchain_margin_low). Pairs 1.6 times wider gave 0.086 V and lowered band 0
        by some 10 %, and the well at 0.28 V of forward bias still decays (vco notes).
    * - M5
@@ -402,10 +402,11 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        against 2190 s). The step run takes ten reference cycles, and the model is also compared with 30 cycles
        of the settling run. The model bench runs its fits and parts side by side. The benches share a run cache
        keyed by each deck's content, so the loop bench reuses the model's fit and the model the pfdcp bench's
-       phase runs, and a bench's runs beyond its first wait for one of nproc / 2 shared slots. make test prints
-       a CPU table of the run (CI notes).
-     - CI's printed time and CPU table (README): 4142 s and about 24,600 s of CPU in run K, against 5260 s and
-       about 38,000 s in run I, still over the 60 minutes (pending, loop_run_time).
+       phase runs. make test starts every bench at once, and every ngspice run waits for one of nproc slots, the
+       loop's and the osc bench's chains first, then the model's. make test prints a CPU table of the run (CI notes).
+     - CI's printed time and CPU table (README): 3364 s and 25,721 s of CPU in run N (bash .ci/run of 83ac414),
+       inside the 60 minutes, against 4291 s in run L and 5260 s and about 38,000 s in run I; the 30 minutes
+       aimed at are not reached (pending, loop_run_time).
    * - M13
      - low
      - The drift rows read the C1 node, and the spur was measured at one control voltage.
@@ -419,21 +420,21 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        in reset and sets the CML latches with nodesets. A short bench finds the top's operating point in each
        band, with KLU first and SPARSE where KLU's pivots lose it (SPARSE lost band 4 at slow in CI's run K,
        after the tank's trim capacitors, and KLU loses band 1 at fast).
-     - lock at slow (240 MHz, locked in CI's run L), and the project row top_operating_point (16 bands at tt,
+     - lock at slow (240 MHz, locked in CI's runs L and N), and the project row top_operating_point (16 bands at tt,
        slow and fast in that run).
    * - M16
      - medium
      - Kvco reached 685 MHz/V at ss, 27 °C and vdd 1.26 V, a crossing the corners do not reach.
      - Not mended. Segment 1 is 20.5 µm after the n-well change raised Kvco at tt. The cause of the rise with vdd
        is not found, as the varactor taps follow vreg.
-     - Project row kvco_max_high_supply on the osc_ends bench at that crossing: 375 to 709 MHz/V in CI's run L
+     - Project row kvco_max_high_supply on the osc_ends bench at that crossing: 375 to 709 MHz/V in CI's runs L and N
        (pending).
    * - P2
      - high
      - CI could not hold 45 minutes with the 30-cycle step run and a settling run whose stand-in still stepped at
        2.5 ps.
      - As M12. The model-row fault (lf_half_resistor) still runs at release only, because the model bench alone
-       takes about 3,000 to 3,200 s of CPU a corner (run K).
+       takes about 2,800 to 3,200 s of CPU a corner (run N).
      - CI's printed time and CPU table.
    * - P3
      - medium

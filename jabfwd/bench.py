@@ -249,8 +249,8 @@ def slot():
     """Wait until this run may go, and hold its place while it goes.
 
     signoff counts a bench as one job whatever it starts, and the loop, model, osc and logic benches run several
-    decks at once, so the machine would be loaded far beyond its cores, and each run would take about a tenth
-    more CPU (CI's run M at 1.5 runs a core). So every run in the build tree waits until fewer than slots() go,
+    decks at once, so the machine would be loaded beyond its cores, where the runs take more CPU (about 5 % in
+    all at 1.5 runs a core, CI notes) and the longest chains go slower. So every run in the build tree waits until fewer than slots() go,
     and the waiting runs go in the order of _waiting: the longest chains first, and none waits long. Each
     waiting or going run holds an fcntl lock on its own file in build/runcache/slots, and the files are
     counted and made under one gate lock.

@@ -34,47 +34,47 @@ SIGNOFF PASS is signed off.
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
-those cells at the same corner. Run L is `bash .ci/run` of commit f31fa48 on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every
-failure on the pending list) in 4291 s.
-Every figure below is as run K (`bash .ci/run` of 8a8c0a6) printed it, except the operating points at slow, where
-run K's SPARSE solve lost band 4 and run L's bench takes KLU for such a band.
+those cells at the same corner. Run N is `bash .ci/run` of commit 83ac414 on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every
+failure on the pending list) in 3364 s. Every figure below is as run N printed it. Runs K (8a8c0a6) and L (f31fa48)
+printed the same figures, except the operating points at slow, where run K's SPARSE solve lost band 4 and the
+operating bench now takes KLU first.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.560 | 7.487 | 7.580 | osc, schematic, L |
-| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.598 | 8.599 | 8.516 | osc, schematic, L |
-| least band overlap (% of a step) | ≥ 20 | 385 | 322 | 463 | osc, schematic, L |
-| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 339.8 | 319.9 | 343.0 | osc, schematic, L |
-| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 588.6 | 573.4 | 575.8 | osc, schematic, L |
-| least band step (%, project row) | ≥ 0.1 | 0.50 | 0.55 | 0.44 | osc, schematic, L |
-| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.373 / 0.460 | 0.122 / 0.380 | 0.453 / 0.501 | start, schematic, L |
-| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.0009 (pending) | | start, schematic, L |
-| divide count at ss, -40 °C, vdd 1.14 V, vref 0.49 V (project row) | 32 | | 32 | | divchain, schematic, L |
-| largest Kvco at ss, 27 °C, vdd 1.26 V (MHz/V, project row) | ≤ 600 | | 708.8 (pending) | | osc_ends, schematic, L |
-| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, L |
-| dead-zone gain ratio | ≥ 0.8 | 1.116 | 1.092 | 1.138 | pfdcp, schematic, L |
-| net-charge gain within ±10 ps over its gain from 50 to 100 ps (project row) | ≤ 1.25 | 1.139 | 1.103 | 1.181 | pfdcp, schematic, L |
-| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | -1.89 | -2.73 | -1.28 | pfdcp, schematic, L |
-| near-lock gain (µA) | | 240.7 | 209.8 | 276.3 | pfdcp, schematic, L |
-| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 4.98 | 4.61 | 5.17 | model, L |
-| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 51.0 | 50.6 | 51.1 | model, L |
-| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -56.5 | -54.9 | -58.0 | model, L |
-| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.44 | 0.46 | 0.46 | model, L |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 1.04 | 0.80 | 1.16 | model, L |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.69 | 16.63 | model, L |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.414 / 0.659 | 0.518 / 0.658 | 0.398 / 0.757 | model, L |
-| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, L |
-| loop locked (1 = yes) | 1 | 1 | 1 (240 MHz) | 1 | loop settling run, schematic, L |
-| static phase error in lock, fb after ref (ps) | | -13.14 | -10.32 | -13.81 | loop settling run, schematic, L |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, L |
-| oscillator cycles in the fb cycle farthest from 32 | 32 | 32 | 32 | 32 | loop step run, schematic, L |
-| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.8 | 23.9 | 30.3 | loop step run, schematic, L |
-| step run's oscillator offset from the held curve, largest (MHz, project row) | ≤ 1 | 1.66 (pending) | 1.80 (pending) | 1.04 (pending) | loop step run, schematic, L |
-| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 29.3 (pending) | 15.1 | 23.5 (pending) | loop step run and model, L |
-| the same model against the settling run's first 30 cycles (%) | | 11.8 | 7.5 | 13.4 | loop settling run and model, L |
-| bands whose whole-top operating point converges (project row) | 16 | 16 | 16 | 16 | operating, schematic, L |
-| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 31 / 1 | | | logic, model with stated values, L |
-| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, L |
+| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.560 | 7.487 | 7.580 | osc, schematic, N |
+| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.598 | 8.599 | 8.516 | osc, schematic, N |
+| least band overlap (% of a step) | ≥ 20 | 385 | 322 | 463 | osc, schematic, N |
+| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 339.8 | 319.9 | 343.0 | osc, schematic, N |
+| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 588.6 | 573.4 | 575.8 | osc, schematic, N |
+| least band step (%, project row) | ≥ 0.1 | 0.50 | 0.55 | 0.44 | osc, schematic, N |
+| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.373 / 0.460 | 0.122 / 0.380 | 0.453 / 0.501 | start, schematic, N |
+| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.0009 (pending) | | start, schematic, N |
+| divide count at ss, -40 °C, vdd 1.14 V, vref 0.49 V (project row) | 32 | | 32 | | divchain, schematic, N |
+| largest Kvco at ss, 27 °C, vdd 1.26 V (MHz/V, project row) | ≤ 600 | | 708.8 (pending) | | osc_ends, schematic, N |
+| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, N |
+| dead-zone gain ratio | ≥ 0.8 | 1.116 | 1.092 | 1.138 | pfdcp, schematic, N |
+| net-charge gain within ±10 ps over its gain from 50 to 100 ps (project row) | ≤ 1.25 | 1.139 | 1.103 | 1.181 | pfdcp, schematic, N |
+| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | -1.89 | -2.73 | -1.28 | pfdcp, schematic, N |
+| near-lock gain (µA) | | 240.7 | 209.8 | 276.3 | pfdcp, schematic, N |
+| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 4.98 | 4.61 | 5.17 | model, N |
+| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 51.0 | 50.6 | 51.1 | model, N |
+| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -56.5 | -54.9 | -58.0 | model, N |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.44 | 0.46 | 0.46 | model, N |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 1.04 | 0.80 | 1.16 | model, N |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.69 | 16.63 | model, N |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.414 / 0.659 | 0.518 / 0.658 | 0.398 / 0.757 | model, N |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, N |
+| loop locked (1 = yes) | 1 | 1 | 1 (240 MHz) | 1 | loop settling run, schematic, N |
+| static phase error in lock, fb after ref (ps) | | -13.14 | -10.32 | -13.81 | loop settling run, schematic, N |
+| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, N |
+| oscillator cycles in the fb cycle farthest from 32 | 32 | 32 | 32 | 32 | loop step run, schematic, N |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.8 | 23.9 | 30.3 | loop step run, schematic, N |
+| step run's oscillator offset from the held curve, largest (MHz, project row) | ≤ 1 | 1.66 (pending) | 1.80 (pending) | 1.04 (pending) | loop step run, schematic, N |
+| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 29.3 (pending) | 15.1 | 23.5 (pending) | loop step run and model, N |
+| the same model against the settling run's first 30 cycles (%) | | 11.8 | 7.5 | 13.4 | loop settling run and model, N |
+| bands whose whole-top operating point converges (project row) | 16 | 16 | 16 | 16 | operating, schematic, N |
+| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 31 / 1 | | | logic, model with stated values, N |
+| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, N |
 | flow rows (the logic placed and routed) | | pending | | | not built |
 
 The tank carries a small fixed capacitance (a 3 µm cap_cmim from tp and from tn to vss), which lowered every band
@@ -82,14 +82,15 @@ by 30 to 50 MHz so that 7.68 GHz lies inside the calibration window at every cor
 and at 0.442 V at fast, and in band 1 at 0.561 V or band 2 at 0.453 V at slow (osc bench on 9408c36, vco notes). Before it, the cold
 start at 240 MHz ended in cal_fail at fast.
 
-Run L took 4291 s on 8 cores (spec check 3793 s, faults 476 s) and its CPU table sums 26,104 s with the faults;
-run K took 4142 s. Both stand against 5260 s for run I and the 60 minutes that CI must hold. Its benches printed about 24,600 s of CPU, against about 38,000 s. The benches share one run cache
+Run N took 3364 s on 8 cores (spec check 3086 s, faults 247 s), inside the 60 minutes that CI must hold, against
+4291 s for run L and 5260 s for run I; its CPU table sums 25,721 s with the faults. The benches share one run cache
 in build/runcache, so a deck that two benches run (the model's fit in the loop bench, the pfdcp bench's phase runs
-in the model's net charge table) is run once: the loop bench reused 19 to 21 runs a corner. A bench's runs beyond
-its first wait for one of nproc / 2 shared slots, so the load stayed near 10 to 12 on 8 cores. The model bench
-(about 3,100 s of CPU a corner) and the osc bench's sixteen-band run (about 1,500 s a corner in one chain) hold
-most of what is left (CI notes). `make test` prints a CPU table after `signoff run`, with the reused runs of each
-bench.
+in the model's net charge table) is run once. `make test` starts every bench at once, and every ngspice run waits
+for one of nproc slots, the loop's and the osc bench's chains first, then the model's, with 300 s of waiting worth
+one class, so the load stays at 8 on 8 cores and the spec check ended within about 3 % of its CPU over 8. At 1.5
+runs a core (run M, 3733 s) the runs took about 5 % more CPU in all. The model bench (about 2,900 s of CPU a corner)
+and the osc bench's sixteen-band run (about 1,200 s a corner in one chain) hold most of what is left (CI notes).
+`make test` prints a CPU table after `signoff run`, with the reused runs of each bench.
 
 The filter (R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt) is centred on the detector and pump's
 net-charge gain near lock times Kvco over the three corners, for about 60° before delays. The model bench measures

@@ -40,35 +40,68 @@ fit figure of run I.
 
 ## Run slots
 
-signoff counts a bench as one job whatever it starts, and `make test` starts one bench a core (-j $(nproc)). Every
-ngspice run that goes through `jabfwd.bench.run` holds an fcntl lock on a file in build/runcache/slots while it goes,
-and the build tree lets slots() runs go at once: JABFWD_SLOTS, or one and a half times the cores (12 on 8 cores).
+signoff counts a bench as one job whatever it starts, and the loop, model, osc and logic benches keep several decks
+going. Every ngspice run that goes through `jabfwd.bench.run` therefore waits in `jabfwd.bench.slot` until fewer
+than slots() runs go in the build tree (JABFWD_SLOTS, or the machine's cores), and `make test` starts every bench at
+once (-j 2 nproc), so that the runs, not signoff's queue, decide what goes.
 
-- A bench's own run goes at once, since signoff gave the bench a core for it. A bench of one run at a time never
-  waits, so the pump samples and the start runs, whose time-outs are the default 30 minutes, can't be starved by the
-  benches that run many decks.
-- When a bench's own run ends, its next run that waits becomes the own run, so a bench's core is never idle while
-  its further runs wait.
-- Every other run waits until fewer than slots() runs are going, own runs counted, and takes a shared slot. The
-  count and the taking are done under one gate lock. A slot file left unlocked by a killed run is not counted.
-- The osc bench asks for its sixteen-band run first and waits until it is the own run before it asks for the drift
-  and pushing runs, so that its longest chain goes on its own core.
+- Each waiting run holds an fcntl lock on a file in build/runcache/slots that gives its class and the time it began
+  to wait, and each going run holds a lock on a file of its own. The files are counted and made under one gate lock,
+  and a file left unlocked by a killed process is removed and never counted.
+- The waiting runs go in order of class, with 300 s of waiting worth one class, then of the longer wait. Class 3
+  is the loop bench (its fit, probes and step run are one chain of about 1,500 s of CPU a corner) and the osc bench
+  (its sixteen-band run, about 1,250 s); class 2 the model bench, whose parts go side by side; class 1 the benches
+  of one run at a time. In run N no run waited more than 869 s (from its deck's writing to its log's birth, the
+  pfdcp bench's phase run at 0.2 V at tt), so those benches have 60-minute time-outs, and the pfdcp and logic
+  benches, which make several such runs one after another, 90.
+- The model bench and the loop bench's fit ask for eight runs at once, the logic bench for eight cases, the osc
+  bench for four runs.
 
-The benches ask for runs beyond what goes: the model bench and the loop bench's fit keep eight workers, the logic
-bench eight cases, the osc bench four runs.
+Two earlier schemes were measured in CI.
 
-Run L (f31fa48) had the earlier scheme: a bench's runs beyond its first waited for one of nproc / 2 shared slots,
-and a bench's own core went idle once its first run ended. Its runs' start and end times (the birth and change
-times of their logs) show what that cost on 8 cores. From 300 to 1200 s only 4 to 6.5 runs went on average, about
-2,600 core-seconds idle, because the osc bench's sixteen-band runs at slow and fast had taken shared slots for
-1,200 s each (its drift runs had reached the own run first), so the model benches' runs, and the pfdcp benches
-that waited on their charge runs, queued behind them. The osc bench's band run at tt itself waited 457 s. From
-3,300 s to the end (3,793 s) one or two runs went, about 3,100 core-seconds idle, while the operating bench at
-slow failed band 4 in SPARSE and solved it again (514 s), before the operating bench took KLU first.
+Run L (f31fa48): a bench's first run went at once and its further runs waited for one of nproc / 2 shared slots.
+The start and end times of its runs (the birth and change times of their logs) show about 2,600 core-seconds idle
+from 300 to 1,200 s, when 4 to 6.5 runs went: the osc bench's drift runs had reached the free run first, so its
+sixteen-band runs at slow and fast held shared slots for 1,200 s each, and the model benches' runs, and the pfdcp
+benches that waited on their charge runs, queued behind them; the band run at tt itself waited 457 s. From 3,300 s
+to the end of the spec check (3,793 s) one or two runs went, about 3,100 core-seconds idle, while the operating
+bench at slow failed band 4 in SPARSE and solved it again (514 s), before that bench took KLU first.
+
+Run M (42a7ffd): every run counted, own runs included, up to 1.5 nproc; a bench's first run went at once and,
+when it ended, its next waiting run took its place; the osc bench's band run took the first place. The spec check
+took 3,462 s and CI 3,733 s, with the load at 12 on 8 cores for most of the run. Two things held it over the hour:
+
+- signoff kept its eight jobs busy with the osc benches (1,862 to 2,037 s, against 1,208 to 1,741 s in run L) and
+  the model and loop benches, so the loop bench at fast started only at 1,838 s, and its chain of runs, slowed by the
+  load, ended the spec check;
+- at 1.5 runs a core the runs took more CPU, about 5 % in all against run N: the osc bench 1,464 to 1,608 s against 1,371 to 1,523 s in run L, the
+  start runs 295 to 304 s against 238 to 287 s, the divider chain 427 s against 376 s; the CPU table summed 27,039 s
+  against 26,104 s.
+
+Run N (83ac414, the scheme above) took 3364 s: spec check 3086 s, faults 247 s. Its CPU table sums 25,721 s, of
+which 23,948 s in the spec check, so the spec check ended within about 3 % of its CPU over 8 cores. The load average read 8.1 to 8.9 at five
+checks from 4 to 45 minutes into the spec check, and 5.0 at 51 minutes, near its end. Every figure came out as in runs K and L, CPU aside. Per bench (s of CPU, tt / slow / fast):
+
+| bench | run L (1.25 runs a core on average) | run M (1.5) | run N (1) |
+|---|---|---|---|
+| osc | 1523 / 1371 / 1412 | 1608 / 1464 / 1548 | 1608 / 1415 / 1566 |
+| model | 2820 / 3244 / 3054 | 3332 / 3542 / 3263 | 2884 / 3164 / 2770 |
+| loop | 1808 / 1658 / 1529 | 1574 / 1737 / 1655 | 1618 / 1996 / 2004 |
+| start (-40 and 125 C) | 509 / 494 / 536 | 581 / 557 / 578 | 503 / 490 / 495 |
+| divider chain at the lowest supply | 376 | 427 | 388 |
+| total, with the faults | 26,104 | 27,039 | 25,721 |
+
+The model and loop benches split the shared fit differently from run to run (which made each run is the one that
+counts it), so their sum is the one to compare: 14,112, 15,103 and 14,436 s.
+
+In run N the benches of one run at a time waited longest: the pfdcp bench's wall was 2,784 to 2,801 s for about
+220 s of CPU, since each of its own runs waited anew behind the model's, and the logic bench's 2,223 s for 1,218 s.
+Their time-outs were raised from 60 to 90 minutes after run N, with nothing else changed, so that a slower machine
+keeps a margin; no other bench came within half its time-out.
 
 signoff starts the benches in the order of the configuration's rows, the locked rows first. Of the benches that
-only the project's rows call, the divider chain at the lowest supply (about 400 s) now comes first and the
-oscillator's ends (about 180 s) last, so that the run does not end on one long bench.
+only the project's rows call, the divider chain at the lowest supply (about 400 s) comes first and the
+oscillator's ends (about 180 s) last.
 
 ## Osc bench
 
@@ -293,7 +326,7 @@ sixteen-band run, about 25 minutes long, then holds one of the four shared slots
 holding three slots, the three model benches and the first loop bench shared one slot and their own runs, and the
 load stood at 5 to 6 on 8 cores for the first half hour of run L (ps and /proc/locks read at 21:32). The fix is
 to let the slot-free run pass to a bench's next run, or to give the osc bench's band run the bench's own core by
-starting it first; neither is made yet.
+starting it first. Run M made both, and run N replaced the scheme (Run slots, above).
 
 ## Run of f31fa48
 
@@ -304,5 +337,5 @@ check again, as its SPARSE solve of band 4 fails slowly before KLU takes it.
 The bench now tries KLU first, which solves every band at slow and tt and fails on band 1 at fast within
 seconds, and SPARSE then solves that band. On the same cells (design runs after run L, where most KLU runs
 came from the run cache of the KLU-only trial at 21:10) the bench found 16 bands at every corner, and the
-KLU-only trial took 79, 130 and 117 s of CPU at slow, tt and fast against 514 s at slow in run L. No whole
-CI run was made on this order.
+KLU-only trial took 79, 130 and 117 s of CPU at slow, tt and fast against 514 s at slow in run L. In runs M and N
+the bench found 16 bands at every corner in 99 to 168 s of CPU.
