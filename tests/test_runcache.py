@@ -248,28 +248,16 @@ def held(tmp_path):
         handle.close()
 
 
-def test_runs_wait_while_the_slots_are_full(tmp_path, stub, monkeypatch):
-    monkeypatch.setenv("JABFWD_SLOTS", "2")
+@pytest.mark.parametrize("slots, other, most", [(2, False, 2), (4, False, 4), (2, True, 1)])
+def test_runs_go_while_the_slots_allow(tmp_path, stub, monkeypatch, held, slots, other, most):
+    # four runs of this process ask at once; with `other`, another bench's run holds one slot throughout
+    monkeypatch.setenv("JABFWD_SLOTS", str(slots))
+    if other:
+        held("run-1-1")
     folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(4)]
     assert ask_at_once(folders) == []
     assert stub() == 4
-    assert most_at_once(tmp_path) == 2
-
-
-def test_more_slots_let_more_runs_go(tmp_path, stub, monkeypatch):
-    monkeypatch.setenv("JABFWD_SLOTS", "4")
-    folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(4)]
-    assert ask_at_once(folders) == []
-    assert most_at_once(tmp_path) == 4
-
-
-def test_another_benchs_run_counts(tmp_path, stub, monkeypatch, held):
-    monkeypatch.setenv("JABFWD_SLOTS", "2")
-    held("run-1-1")
-    folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(3)]
-    assert ask_at_once(folders) == []
-    assert stub() == 3
-    assert most_at_once(tmp_path) == 1
+    assert most_at_once(tmp_path) == most
 
 
 def test_a_killed_runs_file_is_not_counted(tmp_path, stub, monkeypatch):
