@@ -92,6 +92,47 @@ runs a core (run M, 3733 s) the runs took about 5 % more CPU in all. The model b
 and the osc bench's sixteen-band run (about 1,200 s a corner in one chain) hold most of what is left (CI notes).
 `make test` prints a CPU table after `signoff run`, with the reused runs of each bench.
 
+Run N's CPU table, as `python3 -m jabfwd.cputable build/signoff/jabfwd` printed it at the end of `make test`
+(runs counts the bench's commands at that corner, 30 seeded samples or the crossings added up; critical path is
+the CPU of the longest chain of ngspice runs; longest wall is the longest command's start to end, its waits for run
+slots included):
+
+| stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | reused runs | parts (CPU s) |
+|---|---|---|---|---|---|---|---|---|
+| spec | divchain | slow | 1 | 388 | 388 | 1214 | 0 |  |
+| spec | logic | tt | 1 | 1218 | 1218 | 2223 | 0 |  |
+| spec | loop | fast | 1 | 2004 | 1327 | 2273 | 8 | tuning 548, step 1112, model 5, settle 323 |
+| spec | loop | slow | 1 | 1996 | 1172 | 2261 | 9 | tuning 607, step 959, model 4, settle 411 |
+| spec | loop | tt | 1 | 1618 | 1118 | 2516 | 12 | tuning 224, step 1057, model 3, settle 318 |
+| spec | model | fast | 1 | 2770 | 785 | 2702 | 14 |  |
+| spec | model | slow | 1 | 3164 | 999 | 2704 | 11 |  |
+| spec | model | tt | 1 | 2884 | 911 | 2754 | 10 |  |
+| spec | operating | fast | 1 | 155 | 155 | 902 | 0 |  |
+| spec | operating | slow | 1 | 99 | 99 | 942 | 0 |  |
+| spec | operating | tt | 1 | 149 | 149 | 1116 | 0 |  |
+| spec | osc | fast | 1 | 1566 | 1270 | 1302 | 0 |  |
+| spec | osc | slow | 1 | 1415 | 1181 | 1338 | 0 |  |
+| spec | osc | tt | 1 | 1608 | 1193 | 1220 | 0 |  |
+| spec | osc_ends | slow | 2 | 289 | 146 | 278 | 0 |  |
+| spec | pfdcp | fast | 1 | 210 | 210 | 2789 | 12 |  |
+| spec | pfdcp | slow | 1 | 230 | 230 | 2784 | 12 |  |
+| spec | pfdcp | tt | 1 | 219 | 219 | 2801 | 12 |  |
+| spec | pump | fast | 30 | 77 | 5 | 555 | 0 |  |
+| spec | pump | slow | 30 | 70 | 3 | 17 | 0 |  |
+| spec | pump | tt | 30 | 97 | 4 | 149 | 0 |  |
+| spec | reset | tt | 1 | 4 | 4 | 6 | 0 |  |
+| spec | start | fast | 2 | 495 | 260 | 906 | 0 |  |
+| spec | start | slow | 3 | 720 | 249 | 897 | 0 |  |
+| spec | start | tt | 2 | 503 | 261 | 572 | 0 |  |
+| fault cp_replica_finger | pump | fast | 30 | 111 | 4 | 8 | 0 |  |
+| fault cp_replica_finger | pump | slow | 30 | 113 | 4 | 8 | 0 |  |
+| fault cp_replica_finger | pump | tt | 30 | 118 | 4 | 7 | 0 |  |
+| fault tracker_ignores_link_idle | logic | tt | 1 | 1431 | 1431 | 240 | 0 |  |
+
+total CPU: 25721 s
+critical path: 2758 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic at tt))
+check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 3086 s, rebuilt 0 s, goals 0 s, faults 247 s
+
 The filter (R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt) is centred on the detector and pump's
 net-charge gain near lock times Kvco over the three corners, for about 60° before delays. The model bench measures
 that gain at each corner and takes the crossover and margin there, with the half-period sampling delay and the
