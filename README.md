@@ -35,7 +35,9 @@ SIGNOFF PASS is signed off.
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
 those cells at the same corner. Run N is `bash .ci/run` of commit 83ac414 on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every
-failure on the pending list) in 3364 s. Every figure below is as run N printed it. Runs K (8a8c0a6) and L (f31fa48)
+failure on the pending list) in 3364 s. Every figure below is as run N printed it. Run O, the same of 438e2fc
+(run N's commit with this document's figures, the pfdcp and logic time-outs and a test), printed every figure alike
+in 3495 s. Runs K (8a8c0a6) and L (f31fa48)
 printed the same figures, except the operating points at slow, where run K's SPARSE solve lost band 4 and the
 operating bench now takes KLU first.
 
@@ -83,7 +85,8 @@ and at 0.442 V at fast, and in band 1 at 0.561 V or band 2 at 0.453 V at slow (o
 start at 240 MHz ended in cal_fail at fast.
 
 Run N took 3364 s on 8 cores (spec check 3086 s, faults 247 s), inside the 60 minutes that CI must hold, against
-4291 s for run L and 5260 s for run I; its CPU table sums 25,721 s with the faults. The benches share one run cache
+4291 s for run L and 5260 s for run I; its CPU table sums 25,721 s with the faults. Run O took 3495 s (spec check
+3236 s, 26,666 s of CPU), so the margin under the hour is two to four minutes on this machine. The benches share one run cache
 in build/runcache, so a deck that two benches run (the model's fit in the loop bench, the pfdcp bench's phase runs
 in the model's net charge table) is run once. `make test` starts every bench at once, and every ngspice run waits
 for one of nproc slots, the loop's and the osc bench's chains first, then the model's, with 300 s of waiting worth

@@ -99,6 +99,16 @@ In run N the benches of one run at a time waited longest: the pfdcp bench's wall
 Their time-outs were raised from 60 to 90 minutes after run N, with nothing else changed, so that a slower machine
 keeps a margin; no other bench came within half its time-out.
 
+Run O (438e2fc: run N's commit with the documents of run N, the pfdcp and logic time-outs at 90 minutes and the
+slot tests made one parametrised case) took 3495 s: spec check 3236 s, faults 232 s, 26,666 s of CPU. It printed
+every figure of run N. Its commands took from 6 % less to 25 % more CPU than in run N, 3.7 % more in all (the osc
+bench at fast 1,480 s against 1,566 s, the start runs at slow 897 s against 720 s, the loop bench at tt 1,868 s
+against 1,618 s as the model and loop benches split the shared fit otherwise), and the spec check again ended within about 4 % of its CPU over 8 cores. So CI holds the hour by two to
+four minutes on this machine; more margin needs less CPU, not a better order. The largest parts left are the model
+bench's spur runs (three levels of five phase runs and a 40-cycle run, about 800 s a corner), its drift chain (about
+575 s), the osc bench's sixteen-band run (about 1,200 s) and the loop bench's two probes before the step run (about
+500 s).
+
 signoff starts the benches in the order of the configuration's rows, the locked rows first. Of the benches that
 only the project's rows call, the divider chain at the lowest supply (about 400 s) comes first and the
 oscillator's ends (about 180 s) last.
