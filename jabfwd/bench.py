@@ -237,9 +237,13 @@ def _waiting(folder, now):
         if not _held(path):
             continue
         try:
-            level, since = path.read_text().split()
+            text = path.read_text()
+        except FileNotFoundError:
+            continue   # its run left the queue after the lock was tested
+        try:
+            level, since = text.split()
             queue.append((-(int(level) + (now - float(since)) / AGING), float(since), path.name))
-        except (OSError, ValueError):
+        except ValueError:
             raise BenchError(f"unreadable run slot file {path.name}")
     return [name for *_, name in sorted(queue)]
 
@@ -253,7 +257,7 @@ def slot():
     all at 1.5 runs a core, CI notes) and the longest chains go slower. So every run in the build tree waits until fewer than slots() go,
     and the waiting runs go in the order of _waiting: the longest chains first, and none waits long. Each
     waiting or going run holds an fcntl lock on its own file in build/runcache/slots, and the files are
-    counted and made under one gate lock.
+    counted, made and (the waiting ones) removed under one gate lock.
     """
     folder = cache_folder() / "slots"
     folder.mkdir(parents=True, exist_ok=True)
@@ -270,8 +274,10 @@ def slot():
             if going is None:
                 time.sleep(0.5)
     finally:
-        (folder / f"wait-{name}").unlink(missing_ok=True)
-        waiting.close()
+        # under the gate, so that no other process reads the queue while the file goes
+        with _gate(folder):
+            (folder / f"wait-{name}").unlink(missing_ok=True)
+            waiting.close()
     try:
         yield
     finally:

@@ -291,6 +291,22 @@ def test_the_same_waits_in_the_other_order_give_the_same_queue(held):
     assert bench._waiting(bench.cache_folder() / "slots", now) == ["wait-high", "wait-mid", "wait-low"]
 
 
+def test_a_wait_file_that_goes_while_the_queue_is_read_is_skipped(held, monkeypatch):
+    # its run leaves the queue between the lock test and the read, which is no garbled file
+    held("wait-1-1", "3 0")
+    held("wait-2-2", "1 0")
+    tested = bench._held
+
+    def then_gone(path):
+        answer = tested(path)
+        if path.name == "wait-1-1":
+            path.unlink()
+        return answer
+
+    monkeypatch.setattr(bench, "_held", then_gone)
+    assert bench._waiting(bench.cache_folder() / "slots", 10.0) == ["wait-2-2"]
+
+
 def test_a_garbled_wait_file_fails(held):
     held("wait-1-1", "high")
     with pytest.raises(bench.BenchError, match="wait-1-1"):

@@ -46,7 +46,7 @@ than slots() runs go in the build tree (JABFWD_SLOTS, or the machine's cores), a
 once (-j 2 nproc), so that the runs, not signoff's queue, decide what goes.
 
 - Each waiting run holds an fcntl lock on a file in build/runcache/slots that gives its class and the time it began
-  to wait, and each going run holds a lock on a file of its own. The files are counted and made under one gate lock,
+  to wait, and each going run holds a lock on a file of its own. The files are counted, made and (the waiting ones) removed under one gate lock,
   and a file left unlocked by a killed process is removed and never counted.
 - The waiting runs go in order of class, with 300 s of waiting worth one class, then of the longer wait. Class 3
   is the loop bench (its fit, probes and step run are one chain of about 1,500 s of CPU a corner) and the osc bench
@@ -64,7 +64,7 @@ The start and end times of its runs (the birth and change times of their logs) s
 from 300 to 1,200 s, when 4 to 6.5 runs went: the osc bench's drift runs had reached the free run first, so its
 sixteen-band runs at slow and fast held shared slots for 1,200 s each, and the model benches' runs, and the pfdcp
 benches that waited on their charge runs, queued behind them; the band run at tt itself waited 457 s. From 3,300 s
-to the end of the spec check (3,793 s) one or two runs went, about 3,100 core-seconds idle, while the operating
+to the end of the spec check (3,793 s) one to three runs went, about 3,100 core-seconds idle, while the operating
 bench at slow failed band 4 in SPARSE and solved it again (514 s), before that bench took KLU first.
 
 Run M (42a7ffd): every run counted, own runs included, up to 1.5 nproc; a bench's first run went at once and,
@@ -95,7 +95,8 @@ The model and loop benches split the shared fit differently from run to run (whi
 counts it), so their sum is the one to compare: 14,112, 15,103 and 14,436 s.
 
 In run N the benches of one run at a time waited longest: the pfdcp bench's wall was 2,784 to 2,801 s for about
-220 s of CPU, since each of its own runs waited anew behind the model's, and the logic bench's 2,223 s for 1,218 s.
+220 s of CPU, since each of its own runs waited anew behind the longer chains (its phase run at 0.2 V at tt
+waited 869 s), and the logic bench's 2,223 s for 1,218 s.
 Their time-outs were raised from 60 to 90 minutes after run N, with nothing else changed, so that a slower machine
 keeps a margin; no other bench came within half its time-out.
 
