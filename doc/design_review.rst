@@ -405,7 +405,7 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
        phase runs. make test starts every bench at once, and every ngspice run waits for one of nproc slots, the
        loop's and the osc bench's chains first, then the model's. make test prints a CPU table of the run (CI notes).
      - CI's printed time and CPU table (README): 3364 s and 25,721 s of CPU in run N (bash .ci/run of 83ac414),
-       3495 s in run O of 438e2fc, inside the 60 minutes by two to four minutes, against 4291 s in run L and 5260 s and about 38,000 s in run I; the 30 minutes
+       3495 s in run O of 438e2fc and 3595 s in run P of 74b2ac1, inside the 60 minutes by 5 s to 4 minutes, against 4291 s in run L and 5260 s and about 38,000 s in run I; the 30 minutes
        aimed at are not reached (pending, loop_run_time).
    * - M13
      - low

@@ -37,7 +37,7 @@ and estimated wire loads (no block is drawn yet), and figures marked model from 
 those cells at the same corner. Run N is `bash .ci/run` of commit 83ac414 on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every
 failure on the pending list) in 3364 s. Every figure below is as run N printed it. Run O, the same of 438e2fc
 (run N's commit with this document's figures, the pfdcp and logic time-outs and a test), printed every figure alike
-in 3495 s. Runs K (8a8c0a6) and L (f31fa48)
+in 3495 s, and run P, the same of 74b2ac1 (the run slots' queue file removed under its lock), in 3595 s. Runs K (8a8c0a6) and L (f31fa48)
 printed the same figures, except the operating points at slow, where run K's SPARSE solve lost band 4 and the
 operating bench now takes KLU first.
 
@@ -86,7 +86,8 @@ start at 240 MHz ended in cal_fail at fast.
 
 Run N took 3364 s on 8 cores (spec check 3086 s, faults 247 s), inside the 60 minutes that CI must hold, against
 4291 s for run L and 5260 s for run I; its CPU table sums 25,721 s with the faults. Run O took 3495 s (spec check
-3236 s, 26,666 s of CPU), so the margin under the hour is two to four minutes on this machine. The benches share one run cache
+3236 s, 26,666 s of CPU) and run P 3595 s (spec check 3369 s, 27,686 s of CPU), so the same commands vary by about
+8 % in CPU from run to run and CI holds the hour on this machine with no margin to speak of. The benches share one run cache
 in build/runcache, so a deck that two benches run (the model's fit in the loop bench, the pfdcp bench's phase runs
 in the model's net charge table) is run once. `make test` starts every bench at once, and every ngspice run waits
 for one of nproc slots, the loop's and the osc bench's chains first, then the model's, with 300 s of waiting worth

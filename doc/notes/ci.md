@@ -110,6 +110,11 @@ bench's spur runs (three levels of five phase runs and a 40-cycle run, about 800
 575 s), the osc bench's sixteen-band run (about 1,200 s) and the loop bench's two probes before the step run (about
 500 s).
 
+Run P (74b2ac1: a waiting run's queue file now removed under the gate lock, so that a run reading the queue
+can't find it gone between the lock test and the read) took 3595 s: spec check 3369 s, faults 196 s, 27,686 s of
+CPU, with every figure of run N. Over runs N, O and P the same commands took 25,721 to 27,686 s of CPU, and CI 3364
+to 3595 s, so it holds the hour by 5 s to 4 minutes: the margin needs a cut in CPU.
+
 signoff starts the benches in the order of the configuration's rows, the locked rows first. Of the benches that
 only the project's rows call, the divider chain at the lowest supply (about 400 s) comes first and the
 oscillator's ends (about 180 s) last.
