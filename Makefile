@@ -62,3 +62,16 @@ drift: netlist
 	-JABFWD_MODEL=drift signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/drift/$(SIM_CORNER)
 	@grep -q '^drift_vmin_v = ' $(PART_LOG) && grep -q '^drift_lock_losses = ' $(PART_LOG) \
 	  && grep -q '^cpu_s = ' $(PART_LOG) || { echo "drift: the model bench did not finish (see $(PART_LOG))"; exit 1; }
+
+# The detector's layout, drawn by its Magic script, and its match against the schematic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout lvs
+layout: build/layout/pfd.gds
+
+build/layout/pfd.gds: layout/pfd.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^area ' build/layout/magic.log || { echo "magic wrote no layout (build/layout/magic.log)"; exit 1; }
+
+lvs: netlist layout
+	signoff extract signoff/pfd.toml pfd
