@@ -269,81 +269,3 @@ C {lab_pin.sym} 2120 1030 0 0 {name=l185 lab=dn}
 C {lab_pin.sym} 2080 1000 0 0 {name=l186 lab=dn_t}
 C {lab_pin.sym} 2120 970 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 2120 1000 0 0 {name=l188 lab=vdd}
-C {capa.sym} 0 1200 0 0 {name=Cw_ref_n m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1170 0 0 {name=l189 lab=ref_n}
-C {lab_pin.sym} 0 1230 0 0 {name=l190 lab=vss}
-C {capa.sym} 300 1200 0 0 {name=Cw_ref_h m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1170 0 0 {name=l191 lab=ref_h}
-C {lab_pin.sym} 300 1230 0 0 {name=l192 lab=vss}
-C {capa.sym} 600 1200 0 0 {name=Cw_ref_ck m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 1170 0 0 {name=l193 lab=ref_ck}
-C {lab_pin.sym} 600 1230 0 0 {name=l194 lab=vss}
-C {capa.sym} 900 1200 0 0 {name=Cw_fb_n m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 1170 0 0 {name=l195 lab=fb_n}
-C {lab_pin.sym} 900 1230 0 0 {name=l196 lab=vss}
-C {capa.sym} 1200 1200 0 0 {name=Cw_fb_h m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1170 0 0 {name=l197 lab=fb_h}
-C {lab_pin.sym} 1200 1230 0 0 {name=l198 lab=vss}
-C {capa.sym} 1500 1200 0 0 {name=Cw_fb_ck m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 1170 0 0 {name=l199 lab=fb_ck}
-C {lab_pin.sym} 1500 1230 0 0 {name=l200 lab=vss}
-C {capa.sym} 1800 1200 0 0 {name=Cw_up_r m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1170 0 0 {name=l201 lab=up_r}
-C {lab_pin.sym} 1800 1230 0 0 {name=l202 lab=vss}
-C {capa.sym} 2100 1200 0 0 {name=Cw_dn_r m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2100 1170 0 0 {name=l203 lab=dn_r}
-C {lab_pin.sym} 2100 1230 0 0 {name=l204 lab=vss}
-C {capa.sym} 0 1400 0 0 {name=Cw_up_x m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1370 0 0 {name=l205 lab=up_x}
-C {lab_pin.sym} 0 1430 0 0 {name=l206 lab=vss}
-C {capa.sym} 300 1400 0 0 {name=Cw_up_rm m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1370 0 0 {name=l207 lab=up_rm}
-C {lab_pin.sym} 300 1430 0 0 {name=l208 lab=vss}
-C {capa.sym} 600 1400 0 0 {name=Cw_up_qb m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 1370 0 0 {name=l209 lab=up_qb}
-C {lab_pin.sym} 600 1430 0 0 {name=l210 lab=vss}
-C {capa.sym} 900 1400 0 0 {name=Cw_up_m m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 1370 0 0 {name=l211 lab=up_m}
-C {lab_pin.sym} 900 1430 0 0 {name=l212 lab=vss}
-C {capa.sym} 1200 1400 0 0 {name=Cw_up_k m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1370 0 0 {name=l213 lab=up_k}
-C {lab_pin.sym} 1200 1430 0 0 {name=l214 lab=vss}
-C {capa.sym} 1500 1400 0 0 {name=Cw_dn_x m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 1370 0 0 {name=l215 lab=dn_x}
-C {lab_pin.sym} 1500 1430 0 0 {name=l216 lab=vss}
-C {capa.sym} 1800 1400 0 0 {name=Cw_dn_rm m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1370 0 0 {name=l217 lab=dn_rm}
-C {lab_pin.sym} 1800 1430 0 0 {name=l218 lab=vss}
-C {capa.sym} 2100 1400 0 0 {name=Cw_dn_qb m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2100 1370 0 0 {name=l219 lab=dn_qb}
-C {lab_pin.sym} 2100 1430 0 0 {name=l220 lab=vss}
-C {capa.sym} 0 1600 0 0 {name=Cw_dn_m m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1570 0 0 {name=l221 lab=dn_m}
-C {lab_pin.sym} 0 1630 0 0 {name=l222 lab=vss}
-C {capa.sym} 300 1600 0 0 {name=Cw_dn_k m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1570 0 0 {name=l223 lab=dn_k}
-C {lab_pin.sym} 300 1630 0 0 {name=l224 lab=vss}
-C {capa.sym} 600 1600 0 0 {name=Cw_up_a m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 1570 0 0 {name=l225 lab=up_a}
-C {lab_pin.sym} 600 1630 0 0 {name=l226 lab=vss}
-C {capa.sym} 900 1600 0 0 {name=Cw_up_t m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 1570 0 0 {name=l227 lab=up_t}
-C {lab_pin.sym} 900 1630 0 0 {name=l228 lab=vss}
-C {capa.sym} 1200 1600 0 0 {name=Cw_dn_a m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1570 0 0 {name=l229 lab=dn_a}
-C {lab_pin.sym} 1200 1630 0 0 {name=l230 lab=vss}
-C {capa.sym} 1500 1600 0 0 {name=Cw_dn_t m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 1570 0 0 {name=l231 lab=dn_t}
-C {lab_pin.sym} 1500 1630 0 0 {name=l232 lab=vss}
-C {capa.sym} 1800 1600 0 0 {name=Cw_up m=1 value=8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1570 0 0 {name=l233 lab=up}
-C {lab_pin.sym} 1800 1630 0 0 {name=l234 lab=vss}
-C {capa.sym} 2100 1600 0 0 {name=Cw_upb m=1 value=8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2100 1570 0 0 {name=l235 lab=upb}
-C {lab_pin.sym} 2100 1630 0 0 {name=l236 lab=vss}
-C {capa.sym} 0 1800 0 0 {name=Cw_dn m=1 value=8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1770 0 0 {name=l237 lab=dn}
-C {lab_pin.sym} 0 1830 0 0 {name=l238 lab=vss}
-C {capa.sym} 300 1800 0 0 {name=Cw_dnb m=1 value=8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1770 0 0 {name=l239 lab=dnb}
-C {lab_pin.sym} 300 1830 0 0 {name=l240 lab=vss}

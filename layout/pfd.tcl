@@ -265,7 +265,7 @@ foreach {s names} $halves {
         set yt [track_y $net]
         R metal2 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
     }
-    box 0.6 [grid [expr {$s * [track_y in]}]] 0.6 [grid [expr {$s * [track_y in]}]]
+    box 1.4 [grid [expr {$s * [track_y in]}]] 1.4 [grid [expr {$s * [track_y in]}]]
     label [dict get $names in] c metal2
     port make [expr {$s > 0 ? 3 : 4}]
 
