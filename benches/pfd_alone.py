@@ -74,20 +74,22 @@ def deck(header, netlist, vdd, vlogic):
     text = Path(netlist).read_text()
     require(text, ["pfd"], f"netlist {netlist}")
     cells = kit(text, ["sg13g2_inv_2"])
-    lines = [f"* pfd alone, one copy for each phase error\n.include {header}\n.include {netlist}\n{cells}\n{PUMP_LOAD}",
+    lines = [f"* pfd alone, one copy for each phase offset\n.include {header}\n.include {netlist}\n{cells}\n{PUMP_LOAD}",
              ".option method=trap", f"Vdd vdd 0 {vdd}", f"Vlogic vlogic 0 {vlogic}",
-             f"Vref_in ref_in 0 pwl({clock(START, vlogic)})", "Xref_drv ref ref_in vlogic 0 sg13g2_inv_2"]
+             f"Vref_in ref_in 0 pwl({clock(START, vlogic)})"]
     probes = []
     for phase in PHASES:
         name = label(phase)
-        lines += [f"Vfb_in_{name} fb_in_{name} 0 pwl({clock(START + phase, vlogic)})",
+        # every copy has its own drivers, since the level shifter loads its input
+        lines += [f"Xref_drv_{name} ref_{name} ref_in vlogic 0 sg13g2_inv_2",
+                  f"Vfb_in_{name} fb_in_{name} 0 pwl({clock(START + phase, vlogic)})",
                   f"Xfb_drv_{name} fb_{name} fb_in_{name} vlogic 0 sg13g2_inv_2",
-                  f"Xpfd_{name} vdd 0 ref fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
+                  f"Xpfd_{name} vdd 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
                   f"Xload_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pump_load"]
         probes += [f"v(up_{name})", f"v(dn_{name})"]
     stop = START + CYCLES * PERIOD
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}", f"wrdata pulses.txt v(ref) {' '.join(probes)}",
+              f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}", f"wrdata pulses.txt v(ref_{label(0.0)}) {' '.join(probes)}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -99,7 +101,7 @@ def main():
     data = {name.lower(): values for name, values in measure.read_wrdata(folder / "pulses.txt").items()}
     t = data["time"]
 
-    ref = measure.crossings(t, data["v(ref)"], vlogic / 2, "rise")
+    ref = measure.crossings(t, data[f"v(ref_{label(0.0)})"], vlogic / 2, "rise")
     if ref.size < CYCLES:
         raise BenchError(f"ref rose {ref.size} times, not {CYCLES}")
     # each cycle is read from a quarter period before its ref edge, which covers fb leading by 100 ps
