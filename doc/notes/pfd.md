@@ -75,7 +75,8 @@ Sizes are for one half. The other half is the same.
 | Mup_tg_n, Mup_tg_p | NMOS, PMOS | 1.5, 3 / 0.13 | transmission gate, held on |
 | Mup_n, Mup_p | NMOS, PMOS | 6, 12 / 0.13 | up driver |
 
-Every internal net carries a 3 fF wire estimate and each output 8 fF.
+The drawn layout (see Layout) replaces the wire estimates that the schematic used to carry, 3 fF on each of the 22
+internal nets and 8 fF on each output, so LVS now compares the bare devices.
 
 ## Testbench
 
@@ -174,6 +175,86 @@ fref grows by about 4 % every eight cycles as vctrl rises, which is why the two 
 The pfd takes 220 to 283 uW, up from 172 to 222 uW, because of the wider stages and the short overlap of the reset
 stack with the set stack. With the pump the pair takes 0.74 mW at tt, above the 0.5 mW of the plan. The pump's
 200 uA and its 100 uA replica take two thirds of it.
+
+## Layout
+
+The layout is drawn by a Magic script, `layout/pfd.tcl`, and `make layout` writes build/layout/pfd.gds. It places
+the kit's MOS generator cells and two sg13g2_inv_1 from the kit's GDS, and draws every wire itself.
+
+### Floorplan
+
+- The up half lies above a shared vss rail and the dn half is its mirror below, drawn by the same lines of the
+  script, so both halves see the same wires and loads.
+- Each half is one line of devices along x, NMOS next to the vss rail and PMOS under the vdd rail in one n-well
+  with an n-tap strip below the rail. A channel of eight metal2 tracks lies between them.
+- NMOS and PMOS never share an x range. Every gate therefore drops straight to its track on metal1 and every source
+  and drain on metal3, and no drop crosses another. The track of each net is fixed by hand in the script, which
+  stops if two nets on one track overlap.
+- Source and drain stripes on a supply go to the rail on metal1. Devices of 4 um and more are drawn as two or four
+  fingers (8 um as 4 x 2 um, 12 um as 4 x 3 um).
+- The two vdd rails (1 um of metal1 each, as is the vss rail) are joined by 1 um metal3 straps at both ends, and a
+  p-tap strip runs under the vss rail except where the inverters bring their own.
+- up, upb, dn and dnb leave on four metal3 columns at the right edge, where the pump's switches are meant to sit.
+  The tied gates of the transmission gates reach the right-hand vdd and vss straps on their own tracks.
+
+The cell is 59.1 um x 28.8 um, 1705 um2 (pfd.area_um2). The picture doc/pfd_layout.png is generated from the GDS
+by doc/plots/pfd_layout.py (KLayout through $PYTHON_EXE).
+
+### Wiring capacitance
+
+From the extraction that signoff makes (`signoff extract signoff/pfd.toml pfd`, capacitance only), the wiring adds
+217 fF in all, each net counted once, including coupling between nets. Per net:
+
+| net | extracted (fF) | former estimate (fF) |
+|---|---|---|
+| up, dn | 27.7, 28.9 | 8 |
+| upb, dnb | 26.1, 26.0 | 8 |
+| up_qb, dn_qb | 25.8 | 3 |
+| up_x, dn_x | 9.9 | 3 |
+| rm, a, t, m (each half) | 6.5 to 7.9 | 3 |
+| ref_ck, fb_ck | 5.9 | 3 |
+| ref_n, ref_h, r, k (each half) | 1.5 to 5.3 | 3 |
+
+The outputs and qb carry three to eight times their estimates, because their tracks run most of the cell's length.
+Of the output load, 10.2 fF couples up to dn, where the up half's output track lies next to the track that brings
+dn in, and its mirror in the dn half. The two halves match within 1.2 fF on every net, and the largest difference
+is on the outputs, whose columns lie 0.8 um apart.
+
+### Checks and results
+
+`signoff run signoff/pfd.toml` on the configuration of kind analog that includes the locked dead-zone row:
+
+| check | result |
+|---|---|
+| drc | zero errors in the kit's KLayout deck (antenna and density rules not run) |
+| lvs | match |
+| planted fault (upb and dnb columns on one strip) | caught by LVS |
+
+The bench pfd_alone runs eleven copies of the extracted pfd in one deck, at phase errors of 0, +-2, +-5, +-10,
++-50 and +-100 ps. Each copy has its own sg13g2_inv_2 drivers on 2 x vref from PWLs with 50 ps edges, and its
+outputs drive the first devices of the pump's enable gates at their schematic sizes (10 um on up and dn, 20 um PMOS
+and 5 um NMOS on upb and dnb). The up-minus-dn width is taken at vdd/2, averaged over the last two of four 250 MHz
+cycles, and dz_gain_ratio is its least gain within +-10 ps, taken from zero, over its gain from 50 to 100 ps.
+
+RESULTS_TABLE
+
+### Problems met while drawing
+
+- A port label placed past the end of its metal2 track took the metal3 vdd strap below it, and LVS reported ref
+  and fb shorted to vdd. The labels now sit on the tracks.
+- The wide vss rail came within 0.11 um of the inverters' output metal (M1.b). The rail now stops short of the
+  inverters, whose own rail carries vss across.
+- The generator's metal2 on single gate contacts and on the stripes of the 0.3 um and 0.5 um devices is below the
+  minimum area (M2.d). The gates are now contacted on metal1 only, and the narrow stripes get more metal2 on the
+  side away from the gate.
+- A single sg13g2_inv_2 driving the ref inputs of all eleven copies in the bench sat at 0.58 V when low, because
+  every level shifter's pass device loads it. Each copy now has its own drivers.
+
+### Not run
+
+The pfd's layout key is not yet in signoff/jabfwd.toml, so the loop and block benches there still simulate the
+schematic, which on this branch has lost its wire estimates. The crossings (ss at -40 C, ff at 125 C) and mismatch
+samples were not run on the extracted pfd, and the cp is not drawn yet.
 
 ## Design failures
 
