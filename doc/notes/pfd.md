@@ -197,13 +197,13 @@ the kit's MOS generator cells and two sg13g2_inv_1 from the kit's GDS, and draws
 - up, upb, dn and dnb leave on four metal3 columns at the right edge, where the pump's switches are meant to sit.
   The tied gates of the transmission gates reach the right-hand vdd and vss straps on their own tracks.
 
-The cell is 59.1 um x 28.8 um, 1705 um2 (pfd.area_um2). The picture doc/pfd_layout.png is generated from the GDS
+The cell is 58.8 um x 29.8 um, 1754 um2 (pfd.area_um2). The picture doc/pfd_layout.png is generated from the GDS
 by doc/plots/pfd_layout.py (KLayout through $PYTHON_EXE).
 
 ### Wiring capacitance
 
 From the extraction that signoff makes (`signoff extract signoff/pfd.toml pfd`, capacitance only), the wiring adds
-217 fF in all, each net counted once, including coupling between nets. Per net:
+217 fF in all (pfd.wiring_fF 216.8), coupling between nets included. Per net, with coupling counted on both nets:
 
 | net | extracted (fF) | former estimate (fF) |
 |---|---|---|
@@ -236,7 +236,22 @@ outputs drive the first devices of the pump's enable gates at their schematic si
 and 5 um NMOS on upb and dnb). The up-minus-dn width is taken at vdd/2, averaged over the last two of four 250 MHz
 cycles, and dz_gain_ratio is its least gain within +-10 ps, taken from zero, over its gain from 50 to 100 ps.
 
-RESULTS_TABLE
+`signoff run signoff/pfd.toml -j 1` on 351ca49 (SIGNOFF PASS) gave, on the extracted netlist:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| dz_gain_ratio (at least 0.8) | 0.930 | 0.920 | 0.990 |
+| largest gain within +-10 ps over the gain from 50 to 100 ps | 0.939 | 0.926 | 1.005 |
+| gain of the width difference from 50 to 100 ps (ps/ps) | 1.090 | 1.062 | 1.097 |
+| up minus dn width at zero error (ps) | 0.45 | 0.55 | 0.40 |
+| minimum up pulse (ps) | 158.5 | 222.2 | 113.1 |
+| minimum dn pulse (ps) | 158.1 | 221.6 | 112.7 |
+
+The gain near lock stays within 8 % of the large-signal gain at every corner, so the extracted detector shows no
+dead zone. The width difference gains 6 to 10 % more than one ps per ps of input skew, and the cause was not
+looked into. Up is 0.4 to 0.55 ps wider than dn at zero error, which the loop takes up as a fixed offset. The
+minimum pulse is within 4 ps of the pfdcp bench's on the
+schematic with wire estimates (157.0, 218.6 and 112.4 ps), though that bench loads the outputs with the whole pump.
 
 ### Problems met while drawing
 
