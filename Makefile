@@ -71,7 +71,7 @@ layout: build/layout/pfd.gds
 build/layout/pfd.gds: layout/pfd.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep -q '^area ' build/layout/magic.log || { echo "magic wrote no layout (build/layout/magic.log)"; exit 1; }
+	@grep -q '^wrote pfd.gds' build/layout/magic.log || { echo "magic wrote no layout (build/layout/magic.log)"; exit 1; }
 
 lvs: netlist layout
 	signoff extract signoff/pfd.toml pfd

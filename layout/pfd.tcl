@@ -1,8 +1,4 @@
-# Magic script for the pfd: magic -dnull -noconsole -rcfile <kit magicrc> layout/pfd.tcl
-# It writes build/layout/pfd.gds and pfd.mag from the kit's MOS generator and its sg13g2_inv_1.
-
-set out [expr {[info exists env(PFD_LAYOUT_DIR)] ? $env(PFD_LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
+file mkdir build/layout
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load pfd -force
@@ -60,7 +56,6 @@ set tracks {
     vddr 6
     vssr 7
 }
-if {[info exists env(PFD_TRACKS)]} {set tracks $env(PFD_TRACKS)}
 
 # DRAWING HELPERS
 # Every y goes through the half's sign, so the dn half is drawn by the same lines as the up half.
@@ -84,11 +79,6 @@ proc track_y {net} {
 
 # PLACEMENT (x only, the same in both halves)
 set x 2.0
-set terminals {}
-proc term {net xt kind y} {
-    global terminals
-    dict lappend terminals $net [list $xt $kind $y]
-}
 foreach {name type w l nf even odd gate} $devices {
     if {$type eq "inv"} {
         set x_inv [grid [expr {$x + 0.2}]]
@@ -107,24 +97,6 @@ set columns {up 0 dn 1 upb 2 dnb 3}
 set x_vss [expr {$x_col + 3.4}]
 set x_vdd [expr {$x_col + 4.8}]
 set x_right [expr {$x_col + 6.0}]
-
-# Print each net's span and stop, for choosing the track table by hand
-if {$tracks eq ""} {
-    foreach {name type w l nf even odd gate} $devices {
-        if {$type eq "inv"} {
-            puts "SPAN $name $even [expr {$x_inv + 0.47}] $odd [expr {$x_inv + 0.97}]"
-            continue
-        }
-        set cx [dict get $place $name]
-        set p [expr {$l + 0.38}]
-        for {set j 0} {$j <= $nf} {incr j} {
-            puts "SPAN $name [expr {$j % 2 ? $odd : $even}] [expr {$cx + ($j - $nf / 2.0) * $p}]"
-        }
-        puts "SPAN $name $gate $cx"
-    }
-    puts "END $x_col $x_vss $x_vdd"
-    quit -noprompt
-}
 
 set n_tracks [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
 set yb_p [expr {$y_track0 + $pitch_track * ($n_tracks - 1) + 1.05}]
@@ -317,13 +289,8 @@ label vss c metal1
 port make 2
 
 select top cell
-if {[info exists env(PFD_DRC)]} {
-    drc check
-    drc catchup
-    foreach {why boxes} [drc listall why] {puts "DRC $why: [llength $boxes] [lrange $boxes 0 2]"}
-}
-cd $out
+cd build/layout
 writeall force
 gds write pfd.gds
-puts "area [expr {$x_right * 2 * ($y_vdd + 0.7)}] um2"
+puts "wrote pfd.gds"
 quit -noprompt
