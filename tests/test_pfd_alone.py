@@ -69,3 +69,14 @@ def test_a_dead_zone_lowers_the_ratio():
 def test_the_phases_hold_every_point_of_the_ratio():
     with pytest.raises(ValueError):
         pump.gain_ratio(pfd_alone.PHASES[1:], [p for p in pfd_alone.PHASES[1:]])
+
+
+def test_the_ratio_takes_the_weaker_side_in_either_order():
+    phases = pfd_alone.PHASES
+
+    def table(weak):
+        # the side given by weak gains 0.7 within 10 ps, the other side 1.0
+        return [p * (0.7 if np.sign(p) == weak and abs(p) <= 10e-12 else 1.0) for p in phases]
+
+    assert pump.gain_ratio(phases, table(1)) == pytest.approx(0.7)
+    assert pump.gain_ratio(phases, table(-1)) == pytest.approx(0.7)
