@@ -253,6 +253,9 @@ looked into. Up is 0.4 to 0.55 ps wider than dn at zero error, which the loop ta
 minimum pulse is within 4 ps of the pfdcp bench's on the
 schematic with wire estimates (157.0, 218.6 and 112.4 ps), though that bench loads the outputs with the whole pump.
 
+The bench takes 274 to 330 s of CPU a corner, with a time step of at most 2 ps. The tt deck run by hand with at
+most 1 ps gave 0.9299 against 0.9302, so the coarser step is enough.
+
 ### Problems met while drawing
 
 - A port label placed past the end of its metal2 track took the metal3 vdd strap below it, and LVS reported ref
