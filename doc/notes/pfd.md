@@ -195,7 +195,8 @@ the kit's MOS generator cells and two sg13g2_inv_1 from the kit's GDS, and draws
 - The two vdd rails (1 um of metal1 each, as is the vss rail) are joined by 1 um metal3 straps at both ends, and a
   p-tap strip runs under the vss rail except where the inverters bring their own.
 - up, upb, dn and dnb leave on four metal3 columns at the right edge, where the pump's switches are meant to sit.
-  The tied gates of the transmission gates reach the right-hand vdd and vss straps on their own tracks.
+  The tied gates of the transmission gates reach the right-hand vdd and vss straps on their own tracks, and those
+  of the level shifters' pass devices the left-hand vdd strap.
 
 The cell is 58.8 um x 29.8 um, 1754 um2 (pfd.area_um2). The picture doc/pfd_layout.png is generated from the GDS
 by doc/plots/pfd_layout.py (KLayout through $PYTHON_EXE).
@@ -222,7 +223,8 @@ is on the outputs, whose columns lie 0.8 um apart.
 
 ### Checks and results
 
-`signoff run signoff/pfd.toml` on the configuration of kind analog that includes the locked dead-zone row:
+`signoff run signoff/pfd.toml` runs the configuration of kind analog that includes the locked dead-zone row, and
+`make lvs` runs its match alone (`signoff extract signoff/pfd.toml pfd`).
 
 | check | result |
 |---|---|
@@ -250,8 +252,23 @@ cycles, and dz_gain_ratio is its least gain within +-10 ps, taken from zero, ove
 The gain near lock stays within 8 % of the large-signal gain at every corner, so the extracted detector shows no
 dead zone. The width difference gains 6 to 10 % more than one ps per ps of input skew, and the cause was not
 looked into. Up is 0.4 to 0.55 ps wider than dn at zero error, which the loop takes up as a fixed offset. The
-minimum pulse is within 4 ps of the pfdcp bench's on the
-schematic with wire estimates (157.0, 218.6 and 112.4 ps), though that bench loads the outputs with the whole pump.
+minimum pulse is within 4 ps of the pfdcp bench's on the schematic with wire estimates (157.0, 218.6 and
+112.4 ps), though that bench loads the outputs with the whole pump.
+
+The two crossings at 1.14 V were run on the same netlist with `signoff sim signoff/pfd.toml pfd_alone --corner slow
+--at temp=-40 --at vdd=1.14` (and fast at 125 C) on 20a263e:
+
+| figure | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V |
+|---|---|---|
+| dz_gain_ratio | 0.865 | 0.988 |
+| largest gain within +-10 ps over the gain from 50 to 100 ps | 0.878 | 0.997 |
+| gain of the width difference from 50 to 100 ps (ps/ps) | 1.040 | 1.098 |
+| up minus dn width at zero error (ps) | 0.39 | 0.54 |
+| minimum up pulse (ps) | 221.7 | 140.0 |
+
+The cold crossing holds the row with the least margin. There the width difference grows by 0.90 ps for each ps
+of skew within 10 ps of lock and by 1.04 ps from 50 to 100 ps, so the gain near lock is 13 % low but still has no
+step at zero.
 
 The bench takes 274 to 330 s of CPU a corner, with a time step of at most 2 ps. The tt deck run by hand with at
 most 1 ps gave 0.9299 against 0.9302, so the coarser step is enough.
@@ -271,8 +288,8 @@ most 1 ps gave 0.9299 against 0.9302, so the coarser step is enough.
 ### Not run
 
 The pfd's layout key is not yet in signoff/jabfwd.toml, so the loop and block benches there still simulate the
-schematic, which on this branch has lost its wire estimates. The crossings (ss at -40 C, ff at 125 C) and mismatch
-samples were not run on the extracted pfd, and the cp is not drawn yet.
+schematic, which on this branch has lost its wire estimates. Mismatch samples were not run on the extracted pfd,
+and the cp is not drawn yet.
 
 ## Design failures
 
