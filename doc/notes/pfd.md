@@ -238,7 +238,8 @@ outputs drive the first devices of the pump's enable gates at their schematic si
 and 5 um NMOS on upb and dnb). The up-minus-dn width is taken at vdd/2, averaged over the last two of four 250 MHz
 cycles, and dz_gain_ratio is its least gain within +-10 ps, taken from zero, over its gain from 50 to 100 ps.
 
-`signoff run signoff/pfd.toml -j 1` on 351ca49 (SIGNOFF PASS) gave, on the extracted netlist:
+`signoff run signoff/pfd.toml -j 1` on 351ca49 (SIGNOFF PASS, and again on 0c46227 with the same runs) gave, on the
+extracted netlist:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
