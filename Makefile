@@ -26,26 +26,33 @@ build/netlist/%.spice: cells/%.sch
 
 # The whole transistor deck settles here, started with fb leading when LEAD is negative, while CI
 # runs the split with ref leading.
-loop: netlist
+loop: netlist layout
 	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner $(SIM_CORNER) --out build/loop/$(SIM_CORNER)
 
-corners: netlist
+corners: netlist layout
 	JABFWD_LOOP="--whole --lead $(LEAD)" signoff sim signoff/jabfwd.toml loop --corner tt,slow,fast -j $(JOBS) --out build/corners
 
-# The CPU table is printed whatever signoff's verdict, and a table that can't be made fails the test. The run
-# cache of an earlier run is dropped first, so that the table counts every run of this one.
-test: netlist
+# Every configuration in signoff/: the drawn blocks' own (a few benches each) run beside the whole IP's and share
+# its run slots. The CPU tables are printed whatever signoff's verdict, and a table that can't be made fails the
+# test. The run cache of an earlier run is dropped first, so that the tables count every run of this one.
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	rm -rf build/runcache
+	@mkdir -p build/logs
+	pids=""; for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml -j 3 > build/logs/signoff-$$cell.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	signoff run signoff/jabfwd.toml -j $(TEST_JOBS); status=$$?; \
-	  $(PYTHON) -m jabfwd.cputable build/signoff/jabfwd || status=1; \
-	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for cell in $(DRAWN); do cat build/logs/signoff-$$cell.log; done; \
+	for name in jabfwd $(DRAWN); do $(PYTHON) -m jabfwd.cputable build/signoff/$$name || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
 
 .PHONY: model
-model: netlist
+model: netlist layout
 	signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/model/$(SIM_CORNER)
 
 # The fit, then the spur and jitter parts alone, or the temperature law and the drift ramp alone. signoff sim
@@ -53,25 +60,29 @@ model: netlist
 # decide instead.
 .PHONY: noise drift
 PART_LOG = build/$@/$(SIM_CORNER)/spec/model/$(SIM_CORNER)/command.log
-noise: netlist
+noise: netlist layout
 	-JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/noise/$(SIM_CORNER)
 	@grep -q '^spur_dbc = ' $(PART_LOG) && grep -q '^rj_ps = ' $(PART_LOG) && grep -q '^dj_ps = ' $(PART_LOG) \
 	  && grep -q '^cpu_s = ' $(PART_LOG) || { echo "noise: the model bench did not finish (see $(PART_LOG))"; exit 1; }
 
-drift: netlist
+drift: netlist layout
 	-JABFWD_MODEL=drift signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/drift/$(SIM_CORNER)
 	@grep -q '^drift_vmin_v = ' $(PART_LOG) && grep -q '^drift_lock_losses = ' $(PART_LOG) \
 	  && grep -q '^cpu_s = ' $(PART_LOG) || { echo "drift: the model bench did not finish (see $(PART_LOG))"; exit 1; }
 
-# The detector's layout, drawn by its Magic script, and its match against the schematic
+# The drawn blocks: each layout/CELL.tcl is a Magic script that writes build/layout/CELL.gds. signoff/jabfwd.toml
+# names these files as the blocks' layouts, so every bench simulates their extraction; `make lvs` runs the match of
+# each drawn block through its own configuration.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 .PHONY: layout lvs
-layout: build/layout/pfd.gds
+layout: $(LAYOUTS)
 
-build/layout/pfd.gds: layout/pfd.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep -q '^wrote pfd.gds' build/layout/magic.log || { echo "magic wrote no layout (build/layout/magic.log)"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep -q '^wrote $*.gds' build/layout/$*.log || { echo "magic wrote no layout of $* (build/layout/$*.log)"; exit 1; }
 
 lvs: netlist layout
-	signoff extract signoff/pfd.toml pfd
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
