@@ -46,15 +46,17 @@ set devices {
 
 # TRACKS (index in the channel, counted from the NMOS side)
 # Nets that share an index never overlap in x. Outputs and the tied gates run on to the right edge.
+# The other half's outputs run at the far side of the channel, with a tied gate's track between them and the
+# half's own, because 10 fF from up to dn pulled each output's edge near lock and took a fifth of the gain there.
 set tracks {
     vddl 0 ck 0 r 0 rm 0 a 0 t 0
     in 1 x 1 out 1
-    in_n 2 m 2 k 2 oth 2
+    in_n 2 m 2 k 2 vssr 2
     in_h 3 qb 3
     outb 4
-    othb 5
-    vddr 6
-    vssr 7
+    vddr 5
+    othb 6
+    oth 7
 }
 
 # DRAWING HELPERS
@@ -93,7 +95,7 @@ foreach {name type w l nf even odd gate} $devices {
 }
 set x_end $x
 set x_col [grid [expr {$x_end + 0.2}]]
-set columns {up 0 dn 1 upb 2 dnb 3}
+set columns {up 0 upb 1 dnb 2 dn 3}   ;# up and dn apart
 set x_vss [expr {$x_col + 3.4}]
 set x_vdd [expr {$x_col + 4.8}]
 set x_right [expr {$x_col + 6.0}]

@@ -18,4 +18,5 @@ def test_the_layout_fault_applies_to_the_script(tmp_path):
     before = (ROOT / "layout/pfd.tcl").read_text().splitlines()
     after = (tmp_path / "layout/pfd.tcl").read_text().splitlines()
     changed = [(a, b) for a, b in zip(before, after) if a != b]
-    assert changed == [("set columns {up 0 dn 1 upb 2 dnb 3}", "set columns {up 0 dn 1 upb 2 dnb 2}")]
+    assert changed == [("set columns {up 0 upb 1 dnb 2 dn 3}   ;# up and dn apart",
+                       "set columns {up 0 upb 1 dnb 1 dn 3}   ;# up and dn apart")]
