@@ -194,8 +194,10 @@ the kit's MOS generator cells and two sg13g2_inv_1 from the kit's GDS, and draws
   fingers (8 um as 4 x 2 um, 12 um as 4 x 3 um).
 - The two vdd rails (1 um of metal1 each, as is the vss rail) are joined by 1 um metal3 straps at both ends, and a
   p-tap strip runs under the vss rail except where the inverters bring their own.
-- up, upb, dn and dnb leave on four metal3 columns at the right edge, where the pump's switches are meant to sit.
-  The tied gates of the transmission gates reach the right-hand vdd and vss straps on their own tracks, and those
+- up, upb, dn and dnb leave on four metal3 columns at the right edge, where the pump's switches are meant to sit,
+  in the order up, upb, dnb, dn. In each half the other half's outputs run on the two tracks at the PMOS side of the
+  channel, with the tied gate of a transmission gate on the track between them and the half's own upb, so no
+  output of one half runs next to an output of the other. The tied gates of the transmission gates reach the right-hand vdd and vss straps on their own tracks, and those
   of the level shifters' pass devices the left-hand vdd strap.
 
 The cell is 58.8 um x 29.8 um, 1754 um2 (pfd.area_um2). The picture doc/pfd_layout.png is generated from the GDS
@@ -204,22 +206,44 @@ by doc/plots/pfd_layout.py (KLayout through $PYTHON_EXE).
 ### Wiring capacitance
 
 From the extraction that signoff makes (`signoff extract signoff/pfd.toml pfd`, capacitance only), the wiring adds
-217 fF in all (pfd.wiring_fF 216.8), coupling between nets included. Per net, with coupling counted on both nets:
+209 fF in all, summed over the extraction's capacitors with coupling between nets included (a0688cc). Per net,
+with coupling counted on both nets:
 
 | net | extracted (fF) | former estimate (fF) |
 |---|---|---|
-| up, dn | 27.7, 28.9 | 8 |
-| upb, dnb | 26.1, 26.0 | 8 |
-| up_qb, dn_qb | 25.8 | 3 |
+| up, dn | 23.0, 24.6 | 8 |
+| upb, dnb | 24.9, 25.5 | 8 |
+| up_qb, dn_qb | 23.6 | 3 |
 | up_x, dn_x | 9.9 | 3 |
-| rm, a, t, m (each half) | 6.5 to 7.9 | 3 |
+| rm, a, t, m (each half) | 6.5 to 8.0 | 3 |
 | ref_ck, fb_ck | 5.9 | 3 |
-| ref_n, ref_h, r, k (each half) | 1.5 to 5.3 | 3 |
+| ref_n, ref_h, r, k (each half) | 1.4 to 5.3 | 3 |
 
 The outputs and qb carry three to eight times their estimates, because their tracks run most of the cell's length.
-Of the output load, 10.2 fF couples up to dn, where the up half's output track lies next to the track that brings
-dn in, and its mirror in the dn half. The two halves match within 1.2 fF on every net, and the largest difference
-is on the outputs, whose columns lie 0.8 um apart.
+up couples 0.46 fF to dn, and each output about 3 to 5.5 fF to its own complement.
+
+### The first drawing in the loop
+
+The first drawing (b918912) ran the other half's output on the track next to the half's own and put the up and dn
+columns side by side, so 10.2 fF coupled up to dn. On it, the pfdcp bench (extracted pfd, schematic pump) gave a
+gain near lock a fifth below the large-signal gain:
+
+| pfdcp figure | tt | slow | fast |
+|---|---|---|---|
+| gain near lock, schematic pfd (uA, CI's run P) | 240.7 | 209.9 | 276.3 |
+| gain near lock, first drawing (uA) | 185.2 | 158.3 | 221.2 |
+| gain near lock over the large-signal gain, first drawing | 0.911 | 0.882 | 0.977 |
+| gain near lock, present drawing (uA) | 196.8 | 168.2 | 233.1 |
+| gain near lock over the large-signal gain, present drawing | 1.016 | 0.968 | 1.066 |
+| large-signal gain, present drawing (uA) | 194.5 | 174.3 | 219.9 |
+| dead_zone (dz_gain_ratio), present drawing | 1.005 | 0.962 | 1.054 |
+
+Near lock both outputs rise within a few ps of each other, and the first edge pulled the other output up through
+the coupling, so the difference of the two widths grew more slowly than the skew. The present drawing
+(a0688cc) places the tracks and columns as above, and the gain near lock is now within 7 % of the large-signal gain
+at every corner. The runs are `signoff sim signoff/jabfwd.toml pfdcp --corner C` on b918912 and a0688cc. The
+large-signal gain is 7 to 10 % below the schematic's, because the outputs carry three times their estimated load;
+the filter is centred again on the gain near lock (lf notes).
 
 ### Checks and results
 
@@ -238,7 +262,7 @@ outputs drive the first devices of the pump's enable gates at their schematic si
 and 5 um NMOS on upb and dnb). The up-minus-dn width is taken at vdd/2, averaged over the last two of four 250 MHz
 cycles, and dz_gain_ratio is its least gain within +-10 ps, taken from zero, over its gain from 50 to 100 ps.
 
-`signoff run signoff/pfd.toml -j 1` on 351ca49 (SIGNOFF PASS, and again on 0c46227 with the same runs) gave, on the
+On the first drawing, `signoff run signoff/pfd.toml -j 1` on 351ca49 (SIGNOFF PASS, and again on 0c46227 with the same runs) gave, on the
 extracted netlist:
 
 | figure | tt | slow | fast |
