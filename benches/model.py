@@ -47,13 +47,18 @@ UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
 
 # SPUR AND RIPPLE
 SPUR_FREF = 240e6
-SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))   # the lock offset reaches 10 ps at fast
+SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))   # the lock offset reaches 10 ps at slow
+# The filter settles from its initial condition within 8 cycles, then come the two DFT windows of 8. Over the
+# pfdcp bench's 40 cycles vctrl drifts on (the offset nulls the charge with out held), and the component
+# grows with it by up to 0.09 dB (slow, top of the window).
+SPUR_CYCLES = 24
 RIPPLE_HZ = 25e6
 RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
 RIPPLE_START = 8e-9     # the tank runs before the ripple starts
 RIPPLE_SETTLE = 40e-9   # vregd settles to the CMOS dividers' load before the ripple starts
 RIPPLE_STEP = 2.5e-12   # 50 steps a cycle at 8 GHz
 PAIR_AFTER = 2e-9       # edge pairs start this long before the ripple
+RIPPLE_TAIL = 1e-9      # run past the last edge read, so that its crossing is found
 DIVIDER_STEP = 5e-12    # 100 steps a cycle of the CMOS dividers' 2 GHz input
 KICKS = 20
 KICK_CHARGE = 10e-15
@@ -616,19 +621,27 @@ def lock_offset(folder, head, vlogic, vlock, vdd):
     """Phase at which the pump's net charge a cycle is zero with out held at the lock voltage, and the
     detector's pulse width at zero phase."""
     import pfdcp
-    charges = []
-    for phase in SPUR_PHASES:
+    widths = []
+
+    def charge_at(phase):
         name = f"phase_{pfdcp.label(phase)}"
         run(folder, name, detector_deck(head, name, phase, vlogic, pfdcp.PERIOD, pfdcp.CYCLES,
                                         f"Vout out 0 {vlock:.4f}", "v(ref) v(fb) v(up) v(dn) i(Vout)"))
         data = pfdcp.lower(measure.read_wrdata(folder / f"{name}.txt"))
         charge, ref = pfdcp.net_charge(data, phase, vlogic)
-        charges.append(charge)
         if phase == 0:
             after = ref[-pfdcp.SETTLED - 1] - pfdcp.PERIOD / 4
-            width = np.mean([pump_module.pulse_width(data["time"], data[f"v({node})"], vdd / 2, after)
-                             for node in ("up", "dn")])
-    return spur.zero_crossing(SPUR_PHASES, charges), float(width)
+            widths.append(np.mean([pump_module.pulse_width(data["time"], data[f"v({node})"], vdd / 2, after)
+                                   for node in ("up", "dn")]))
+        return charge
+
+    # Zero phase and the next point first, then one point at a time until the charge changes sign. The
+    # interpolation between the two neighbours that bracket the zero is the whole grid's.
+    offset, _ = noise.bracketed_zero(SPUR_PHASES, SPUR_PHASES.index(0.0),
+                                     lambda phases: [charge_at(phase) for phase in phases])
+    if len(widths) != 1:
+        raise BenchError("the lock offset's search made no run at zero phase")
+    return offset, float(widths[0])
 
 
 def reference_spur(env, folder, vlock, load, name="spur"):
@@ -646,11 +659,26 @@ Xpreset preset vdd 0 sg13g2_tielo
 Xlf out 0 vmid preset lf
 Cload_vctrl out 0 {load:.4e}
 .ic v(out)={vlock:.4f} v(xlf.vc1)={vlock:.4f}"""
-    run(folder, "spur", detector_deck(head, "spur", offset, vlogic, pfdcp.SPUR_PERIOD, pfdcp.SPUR_CYCLES,
+    run(folder, "spur", detector_deck(head, "spur", offset, vlogic, pfdcp.SPUR_PERIOD, SPUR_CYCLES,
                                       filter_load, "v(ref) v(fb) v(out)"))
-    data = pfdcp.lower(measure.read_wrdata(folder / "spur.txt"))
-    amplitude, peak, _ = pfdcp.ripple(data, offset, vlogic)
+    amplitude, peak = spur_ripple(pfdcp.lower(measure.read_wrdata(folder / "spur.txt")), offset, vlogic)
     return offset, amplitude, peak, width
+
+
+def spur_ripple(data, offset, vlogic, cycles=SPUR_CYCLES):
+    """vctrl's component at fref over the last two DFT windows of the spur run, checked against each other,
+    and its peak-to-peak over the last cycle."""
+    import pfdcp
+    t = data["time"]
+    ref = pfdcp.held_edges(data, offset, vlogic, cycles, "spur run")
+    if ref.size > cycles:
+        raise BenchError(f"spur run: {ref.size} ref edges, more than the {cycles} cycles run")
+    # windows end in the quiet half period before the last ref edge
+    stop = ref[-1] - pfdcp.SPUR_PERIOD / 2
+    amplitude = spur.settled_fundamental(t, data["v(out)"], 1 / pfdcp.SPUR_PERIOD, stop, pfdcp.SPUR_WINDOW, 0.05,
+                                         2e-6)
+    last = (t >= stop - pfdcp.SPUR_PERIOD) & (t <= stop)
+    return amplitude, float(np.ptp(data["v(out)"][last]))
 
 
 def spur_levels(env, vlock):
@@ -689,7 +717,7 @@ def supply_tone(t, v, start, stop):
 
 def oscillator_ripple(env, folder, cells, band, vctrl):
     """Ripple on vdd through the ldo into the oscillator, the two CML dividers on its tank and the driver."""
-    stop = RIPPLE_START + 1 / RIPPLE_HZ + 2 / FREF_LOOP
+    stop = RIPPLE_START + 1 / RIPPLE_HZ + 1 / FREF_LOOP + RIPPLE_TAIL
     vectors = {"tank": "v(tp) - v(tn)", "output": "v(outp) - v(outn)", "cml": "v(q2p) - v(q2n)", "cmlp": "v(q2p)",
                "supply": "v(vreg)"}
     run(folder, "ripple_osc", f"""jabfwd model: 25 MHz ripple on vdd through the ldo, oscillator, CML dividers and driver
@@ -728,7 +756,7 @@ def divider_ripple(env, folder, cells, level):
     """
     vdd, vref = float(env["vdd"]), float(env["vref"])
     period = 1 / FREF_LOOP
-    stop = RIPPLE_SETTLE + 1 / RIPPLE_HZ + 2 * period
+    stop = RIPPLE_SETTLE + 1 / RIPPLE_HZ + period + RIPPLE_TAIL
     sine = f"{level['mean']:.4f} {level['amplitude']:.4f} {level['frequency']:.6e}"
     vectors = {"clock": "v(d2p_src) - v(d2n_src)", "fbout": "v(fb)", "refin": "v(ref)", "refout": "v(refi)",
                "supply": "v(vregd)"}

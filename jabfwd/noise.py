@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from jabfwd import loopfilter, measure
+from jabfwd import loopfilter, measure, spur
 
 
 def _positive(value, name):
@@ -80,6 +80,46 @@ def paired_delays(early, late, ratio=1):
     if np.any(jumps > period / 2):
         raise ValueError(f"the delay jumps by {jumps.max() * 1e12:.1f} ps between neighbouring edges")
     return late, delays
+
+
+# LOCK OFFSET
+
+def bracketed_zero(grid, start, charges_at):
+    """Phase at which the charge a cycle crosses zero, from only as many points of grid as bracket it.
+
+    grid[start] and the point above it are measured first, then one point at a time further down
+    while the lowest charge is above zero, or further up while the highest is below it. The zero is
+    interpolated between the two neighbours that bracket it, as over the whole grid. charges_at takes
+    a list of phases and returns their charges. Returns the phase and the charges measured by phase.
+    """
+    grid = measure._increasing(grid, "grid", 2)
+    if isinstance(start, bool) or int(start) != start or not 0 <= start < grid.size:
+        raise ValueError(f"start must index the grid of {grid.size} points, got {start}")
+    low = min(int(start), grid.size - 2)
+    high = low + 1
+    measured = {}
+
+    def add(indices):
+        phases = [float(grid[index]) for index in indices]
+        charges = list(charges_at(phases))
+        if len(charges) != len(phases):
+            raise ValueError(f"{len(charges)} charges for {len(phases)} phases")
+        measured.update(zip(phases, (float(charge) for charge in charges)))
+
+    add([low, high])
+    while True:
+        phases = sorted(measured)
+        charges = [measured[phase] for phase in phases]
+        if np.any(np.diff(charges) <= 0):
+            raise ValueError("the charge does not rise with phase")
+        if charges[0] > 0 and low > 0:
+            low -= 1
+            add([low])
+        elif charges[-1] < 0 and high < grid.size - 1:
+            high += 1
+            add([high])
+        else:
+            return spur.zero_crossing(phases, charges), measured
 
 
 # RIPPLE THROUGH THE LOOP

@@ -325,3 +325,76 @@ def test_drift_figures_fail_without_lock_or_ramp():
         model.drift_figures(t, vctrl, bits, lock, 70e-6)
     with pytest.raises(ValueError):
         model.drift_figures(t, vctrl, bits[:3], lock, 10e-6)
+
+
+# SPUR RUN
+
+def bench_module():
+    import importlib.util
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "benches"))
+    spec = importlib.util.spec_from_file_location("model_bench", root / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SPUR_PERIOD = 1 / 240e6
+
+
+def spur_data(cycles, amplitude, offset=2e-12, growth=0.0, drift=1e-4, edges=None):
+    """ref and fb rising every period from 1 ns, fb offset later, and out with a ripple at fref on a drift."""
+    step = 20e-12
+    edges = cycles if edges is None else edges
+    t = np.arange(0.0, 1e-9 + edges * SPUR_PERIOD, step)
+
+    def clock(delay):
+        points = [(0.0, 0.0)]
+        for k in range(edges):
+            rise = delay + k * SPUR_PERIOD
+            points += [(rise - 25e-12, 0.0), (rise + 25e-12, 1.0), (rise + SPUR_PERIOD / 2 - 25e-12, 1.0),
+                       (rise + SPUR_PERIOD / 2 + 25e-12, 0.0)]
+        return np.interp(t, *zip(*points))
+
+    scale = 1 + growth * t / t[-1]
+    out = 0.5 + drift * t / SPUR_PERIOD + amplitude * scale * np.sin(2 * np.pi * t / SPUR_PERIOD + 0.4)
+    return {"time": t, "v(ref)": clock(1e-9), "v(fb)": clock(1e-9 + offset), "v(out)": out}
+
+
+@pytest.mark.parametrize("amplitude", [0.9e-3, 1.8e-3])
+def test_spur_ripple_of_a_known_sine(amplitude):
+    bench = bench_module()
+    found, _ = bench.spur_ripple(spur_data(24, amplitude), 2e-12, 1.0, 24)
+    assert found == pytest.approx(amplitude, rel=0.01)
+    _, peak = bench.spur_ripple(spur_data(24, amplitude, drift=0.0), 2e-12, 1.0, 24)
+    assert peak == pytest.approx(2 * amplitude, rel=0.01)
+
+
+def test_spur_ripple_of_a_growing_ripple_fails():
+    bench = bench_module()
+    from jabfwd import measure as measure_module
+    with pytest.raises(measure_module.NotSettled):
+        bench.spur_ripple(spur_data(24, 1e-3, growth=1.0), 2e-12, 1.0, 24)
+
+
+@pytest.mark.parametrize("cycles, edges", [(24, 20), (24, 26)])
+def test_spur_ripple_needs_exactly_the_cycles_run(cycles, edges):
+    bench = bench_module()
+    with pytest.raises(bench.BenchError):
+        bench.spur_ripple(spur_data(cycles, 1e-3, edges=edges), 2e-12, 1.0, cycles)
+
+
+def test_spur_ripple_at_another_offset_fails():
+    bench = bench_module()
+    with pytest.raises(bench.BenchError):
+        bench.spur_ripple(spur_data(24, 1e-3, offset=5e-12), 2e-12, 1.0, 24)
+
+
+def test_spur_ripple_without_out_fails():
+    bench = bench_module()
+    data = spur_data(24, 1e-3)
+    del data["v(out)"]
+    with pytest.raises(KeyError):
+        bench.spur_ripple(data, 2e-12, 1.0, 24)

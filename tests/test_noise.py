@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from jabfwd import loopfilter, noise
+from jabfwd import loopfilter, noise, spur
 
 RIPPLE = 25e6
 PERIOD = 125e-12
@@ -284,3 +284,85 @@ def test_edge_tone_rejects_edges_out_of_order():
     edges[10], edges[11] = edges[11], edges[10]
     with pytest.raises(ValueError):
         noise.edge_tone(edges, RIPPLE)
+
+
+# LOCK OFFSET
+
+GRID = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))
+
+
+class Charges:
+    """A net charge curve that records the phases asked for."""
+
+    def __init__(self, curve):
+        self.curve = curve
+        self.asked = []
+
+    def __call__(self, phases):
+        self.asked.append(list(phases))
+        return [self.curve(phase) for phase in phases]
+
+
+def line(zero, slope=240e-6):
+    return lambda phase: slope * (phase - zero)
+
+
+def test_bracketed_zero_of_a_line_near_lock_takes_two_runs():
+    charges = Charges(line(3e-12))
+    phase, measured = noise.bracketed_zero(GRID, 1, charges)
+    assert phase == pytest.approx(3e-12, abs=1e-16)
+    assert charges.asked == [[0.0, 5e-12]]
+    assert sorted(measured) == [0.0, 5e-12]
+
+
+@pytest.mark.parametrize("zero, asked", [(-2e-12, [[0.0, 5e-12], [-5e-12]]),
+                                         (7e-12, [[0.0, 5e-12], [10e-12]]),
+                                         (14e-12, [[0.0, 5e-12], [10e-12], [20e-12]])])
+def test_bracketed_zero_walks_toward_the_sign_change(zero, asked):
+    charges = Charges(line(zero))
+    phase, _ = noise.bracketed_zero(GRID, 1, charges)
+    assert phase == pytest.approx(zero, abs=1e-16)
+    assert charges.asked == asked
+
+
+@pytest.mark.parametrize("zero", [-4e-12, -1e-12, 0.0, 2.5e-12, 6e-12, 9.9e-12, 12e-12, 19e-12])
+def test_bracketed_zero_equals_the_whole_grid_on_a_curved_charge(zero):
+    # a kick that grows with the error, so that the grid's pieces have different slopes
+    curve = lambda phase: 240e-6 * (phase - zero) + 2.5e6 * (phase ** 2 - zero ** 2)
+    whole = spur.zero_crossing(GRID, [curve(phase) for phase in GRID])
+    phase, measured = noise.bracketed_zero(GRID, 1, Charges(curve))
+    assert phase == pytest.approx(whole, abs=1e-18)
+    assert len(measured) <= 4
+
+
+def test_bracketed_zero_with_a_falling_charge_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        noise.bracketed_zero(GRID, 1, Charges(line(3e-12, -240e-6)))
+
+
+@pytest.mark.parametrize("zero", [-8e-12, 25e-12])
+def test_bracketed_zero_beyond_the_grid_fails_after_every_point(zero):
+    charges = Charges(line(zero))
+    with pytest.raises(ValueError, match="never crosses zero"):
+        noise.bracketed_zero(GRID, 1, charges)
+    assert sum(len(asked) for asked in charges.asked) == (3 if zero < 0 else 4)
+
+
+def test_bracketed_zero_of_a_charge_that_turns_back_fails():
+    # rises through zero between 0 and 5 ps as seen from there, but a point met on the way falls
+    values = {-5e-12: 1e-15, 0.0: 0.5e-15, 5e-12: 2e-15}
+    with pytest.raises(ValueError, match="does not rise"):
+        noise.bracketed_zero(GRID, 1, lambda phases: [values[phase] for phase in phases])
+
+
+@pytest.mark.parametrize("answer", [lambda phases: [1e-15], lambda phases: [float("nan")] * len(phases),
+                                    lambda phases: []])
+def test_bracketed_zero_rejects_a_garbled_answer(answer):
+    with pytest.raises(ValueError):
+        noise.bracketed_zero(GRID, 1, answer)
+
+
+@pytest.mark.parametrize("grid, start", [(GRID, 5), (GRID, -1), (GRID, 1.5), ((0.0, 5e-12, 5e-12), 0), ((0.0,), 0)])
+def test_bracketed_zero_rejects_a_bad_grid_or_start(grid, start):
+    with pytest.raises(ValueError):
+        noise.bracketed_zero(grid, start, Charges(line(3e-12)))
