@@ -47,10 +47,13 @@ UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
 
 # SPUR AND RIPPLE
 SPUR_FREF = 240e6
-SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))   # the lock offset reaches 10 ps at slow
+SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))   # the lock offset reaches 11 ps at tt
+# The search for the lock offset starts at this point of the grid and the next. The pulse width is read at zero
+# phase on the lock level, and at the window's ends the offsets lay from 1.8 to 11.3 ps.
+SPUR_FIRST = {"lock": 0.0, "low": 5e-12, "high": 5e-12}
 # The filter settles from its initial condition within 8 cycles, then come the two DFT windows of 8. Over the
 # pfdcp bench's 40 cycles vctrl drifts on (the offset nulls the charge with out held), and the component
-# grows with it by up to 0.09 dB (slow, top of the window).
+# grows with it by up to 0.09 dB (CI's run P at slow, top of the window).
 SPUR_CYCLES = 24
 RIPPLE_HZ = 25e6
 RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
@@ -617,9 +620,9 @@ wrdata {name}.txt {outputs}
 """
 
 
-def lock_offset(folder, head, vlogic, vlock, vdd):
+def lock_offset(folder, head, vlogic, vlock, vdd, first=0.0):
     """Phase at which the pump's net charge a cycle is zero with out held at the lock voltage, and the
-    detector's pulse width at zero phase."""
+    detector's pulse width at zero phase, or None where the search did not run it."""
     import pfdcp
     widths = []
 
@@ -635,16 +638,14 @@ def lock_offset(folder, head, vlogic, vlock, vdd):
                                    for node in ("up", "dn")]))
         return charge
 
-    # Zero phase and the next point first, then one point at a time until the charge changes sign. The
+    # The first point and the next, then one point at a time until the charge changes sign. The
     # interpolation between the two neighbours that bracket the zero is the whole grid's.
-    offset, _ = noise.bracketed_zero(SPUR_PHASES, SPUR_PHASES.index(0.0),
+    offset, _ = noise.bracketed_zero(SPUR_PHASES, SPUR_PHASES.index(first),
                                      lambda phases: [charge_at(phase) for phase in phases])
-    if len(widths) != 1:
-        raise BenchError("the lock offset's search made no run at zero phase")
-    return offset, float(widths[0])
+    return offset, float(widths[0]) if widths else None
 
 
-def reference_spur(env, folder, vlock, load, name="spur"):
+def reference_spur(env, folder, vlock, load, name="spur", first=0.0):
     """vctrl's component at fref with the pump on the lf cell and the loop's load, at the lock's offset."""
     import pfdcp
     if abs(1 / pfdcp.SPUR_PERIOD - SPUR_FREF) > 1.0:
@@ -653,7 +654,7 @@ def reference_spur(env, folder, vlock, load, name="spur"):
     folder.mkdir(parents=True, exist_ok=True)
     vlogic = 2 * float(env["vref"])
     head = pfdcp.common(env["header"], env["netlist"], float(env["vdd"]), vlogic)
-    offset, width = lock_offset(folder, head, vlogic, vlock, float(env["vdd"]))
+    offset, width = lock_offset(folder, head, vlogic, vlock, float(env["vdd"]), first)
     filter_load = f"""Vmid vmid 0 {VMID * vlogic:.4f}
 Xpreset preset vdd 0 sg13g2_tielo
 Xlf out 0 vmid preset lf
@@ -1098,7 +1099,8 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
     of their chains of runs."""
     # Each spur level, the ripple and the noise sources are chains of their own
     spur_at = spur_levels(env, spur_vlock)
-    spur_jobs = {label: pool.submit(timed, reference_spur, env, folder, level, load, f"spur_{label}")
+    spur_jobs = {label: pool.submit(timed, reference_spur, env, folder, level, load, f"spur_{label}",
+                                    SPUR_FIRST[label])
                  for label, level in spur_at.items()}
     ripple_job = pool.submit(timed, supply_ripple, env, folder, band, vlock)
     noise_job = pool.submit(timed, noise_sources, env, folder, band, vlock)
@@ -1120,6 +1122,8 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
     figures["spur_dbc"] = max(figures[f"spur_{label}_dbc"] for label in spurs)
     print_figures(figures)
     width = spurs["lock"][4]
+    if width is None:
+        raise BenchError("the lock level's offset search made no run at zero phase")
 
     # The worse of the two ends of the gain range, since the loop's transfer at 25 MHz depends on it
     results = [noise.ripple_jitter(RIPPLE_HZ, amplitudes["vco"], amplitudes["ref"], amplitudes["fb"],

@@ -325,14 +325,27 @@ def test_bracketed_zero_walks_toward_the_sign_change(zero, asked):
     assert charges.asked == asked
 
 
+@pytest.mark.parametrize("start, zero, asked", [(2, 7e-12, [[5e-12, 10e-12]]),
+                                                (2, 2e-12, [[5e-12, 10e-12], [0.0]]),
+                                                (2, 12e-12, [[5e-12, 10e-12], [20e-12]]),
+                                                (4, 12e-12, [[10e-12, 20e-12]]),
+                                                (0, -2e-12, [[-5e-12, 0.0]])])
+def test_bracketed_zero_from_another_start(start, zero, asked):
+    charges = Charges(line(zero))
+    phase, _ = noise.bracketed_zero(GRID, start, charges)
+    assert phase == pytest.approx(zero, abs=1e-16)
+    assert charges.asked == asked
+
+
 @pytest.mark.parametrize("zero", [-4e-12, -1e-12, 0.0, 2.5e-12, 6e-12, 9.9e-12, 12e-12, 19e-12])
 def test_bracketed_zero_equals_the_whole_grid_on_a_curved_charge(zero):
     # a kick that grows with the error, so that the grid's pieces have different slopes
     curve = lambda phase: 240e-6 * (phase - zero) + 2.5e6 * (phase ** 2 - zero ** 2)
     whole = spur.zero_crossing(GRID, [curve(phase) for phase in GRID])
-    phase, measured = noise.bracketed_zero(GRID, 1, Charges(curve))
-    assert phase == pytest.approx(whole, abs=1e-18)
-    assert len(measured) <= 4
+    for start in range(len(GRID)):
+        phase, measured = noise.bracketed_zero(GRID, start, Charges(curve))
+        assert phase == pytest.approx(whole, abs=1e-18)
+        assert len(measured) <= 5
 
 
 def test_bracketed_zero_with_a_falling_charge_fails():
