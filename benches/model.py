@@ -47,13 +47,14 @@ UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
 
 # SPUR AND RIPPLE
 SPUR_FREF = 240e6
-SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))   # the lock offset reaches 11 ps at tt
+SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))   # the lock offset reaches 17 ps at slow
 # The search for the lock offset starts at this point of the grid and the next. The pulse width is read at zero
-# phase on the lock level, and at the window's ends the offsets lay from 1.8 to 11.3 ps.
-SPUR_FIRST = {"lock": 0.0, "low": 5e-12, "high": 5e-12}
+# phase on the lock level, where the offsets lay at -0.63 and -0.56 ps at tt and slow, and at the window's ends
+# they lay from 1.4 to 17.3 ps.
+SPUR_FIRST = {"lock": -5e-12, "low": 5e-12, "high": 5e-12}
 # The filter settles from its initial condition within 8 cycles, then come the two DFT windows of 8. Over the
 # pfdcp bench's 40 cycles vctrl drifts on (the offset nulls the charge with out held), and the component
-# grows with it by up to 0.09 dB (CI's run P at slow, top of the window).
+# grows with it, by 0.08 dB at slow at the window's top.
 SPUR_CYCLES = 24
 RIPPLE_HZ = 25e6
 RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd

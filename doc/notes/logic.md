@@ -486,3 +486,15 @@ its last event. The bench starts the longest cases first. Run by hand with two c
 wall time. With the three side by side of CI that is about 8 minutes of wall time on free cores. On the same busy
 machine one calibration case of 21.5 us took 47.6 s of CPU with the deck before these cases and 52.6 s with the
 enables, the pump's start and the band map, so the deck's additions cost about 10 %.
+
+### Run length of the cases
+
+The bench was checked for simulated time that no check reads, on its run at tt on b918912 (`signoff sim
+signoff/jabfwd.toml logic`, 1304 s of CPU, 31 cases, no failure, cal_fail_caught 1, lock_us_max 21.295). Every case
+ends 0.23 to 0.25 us after the cfg_ack toggle of its last closing read, whose data is sampled 20 ns after the
+toggle. Each failing case reaches fail 0.24 to 1.46 us before its first closing read (lock_limit at 34.75 us,
+check_steps at 22.29 us), and each calibration case holds lock for 2.1 to 4.4 us before its reads, which is the
+span over which a band change after lock is caught (the end is set 3 us after the latest lock seen). No case therefore runs
+past its last check, and the cases were left as they were. The largest share of the bench's CPU in CI is its
+planted fault (tracker_ignores_link_idle), which reruns all 31 cases although the patched line can act only where
+the link is busy (drift_busy, busy_30us and lock_limit).

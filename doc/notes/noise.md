@@ -13,10 +13,13 @@ The spur comes from the component of vctrl at fref with the detector and pump dr
 the net charge. The bench reuses the pfdcp bench's deck (bias, pfd and cp, with ref and fb through kit inverters)
 in two steps:
 
-- The net charge a cycle is measured at -5, 0, 5 and 10 ps of phase with out held at the lock voltage, and the
-  lock's own offset is taken where it crosses zero.
-- The pump then drives the lf cell at that offset for 40 cycles at 240 MHz, with the smallest vctrl load that the
-  model's AC fit measures (0.22 to 0.88 V) as one capacitor beside the cell.
+- The net charge a cycle is measured with out held at the level on a grid of -5, 0, 5, 10 and 20 ps of phase, and
+  the lock's own offset is taken where it crosses zero. Two neighbouring points are run first (0 and 5 ps at the
+  lock voltage, where the pulse width is read at zero phase, and 5 and 10 ps at the window's ends), then one more
+  at a time until the charge changes sign, so the interpolation is that of the whole grid.
+- The pump then drives the lf cell at that offset for 24 cycles at 240 MHz, with the smallest vctrl load that the
+  model's AC fit measures (0.22 to 0.88 V) as one capacitor beside the cell. The first eight cycles let the filter
+  settle from its initial condition, and the last sixteen are the two DFT windows.
 
 spur_dbc = 20 log(Kvco_max × A / (2 fref)), with A the component at fref of the last eight cycles (checked against
 the eight before), Kvco_max the largest slope over the tracking window (0.22 to 0.88 V) of the swept bands, and
