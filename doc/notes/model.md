@@ -230,3 +230,41 @@ of lock, which voided every model figure of that corner although the spur, jitte
 cold start at the corner's temperature now returns no lock time in that case, and the bench prints
 lock_found = 0 and leaves lock_us unmeasured, so lock_time fails alone. The ramp from 27 °C still needs a lock and
 stops the bench without one.
+
+## Spur and ripple runs cut to what they read
+
+The spur's three levels, and the two ripple runs, simulated time that no figure read. Three changes remove it,
+and each keeps its figure's definition:
+
+- The lock offset at each level came from five phase runs (-5, 0, 5, 10 and 20 ps) and their piecewise-linear zero,
+  which only the two neighbours that bracket the zero decide. The search now runs one pair of neighbours first
+  (-5 and 0 ps at the lock level, where the pulse width is read at zero phase, 5 and 10 ps at the window's ends)
+  and then one more point at a time until the charge changes sign (jabfwd/noise.py, bracketed_zero). The charge
+  must still rise with phase over every point run, and a zero beyond the grid still stops the bench.
+- The spur run took the pfdcp bench's 40 cycles, of which the DFT reads the last sixteen. It now runs 24, the
+  eight that the filter needs from its initial condition and the two windows, and the read (spur_ripple) is the
+  pfdcp bench's with the count of cycles as a parameter. Over the longer run vctrl drifts on, because the offset
+  nulls the charge with out held rather than on the filter, and the component at fref grows with it, so the
+  shorter run reads it nearer the level it is taken at.
+- The ripple runs stopped 4 ns after the last edge they read, and now stop 1 ns after it.
+
+Both runs below are `JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model`, before on b918912 and after on
+e49b2c1, whose lock level still started at 0 ps. The start at -5 ps (79cf31f) was run at tt from the after run's
+cache, where it made no run and printed every figure equal, and at slow its two phase runs are among those made
+there. At slow the before and after runs went side by side on one run cache, so each phase run counts once, in
+whichever made it. The phase runs below are those the search on 79cf31f needs.
+
+| figure | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| spur_lock_offset_ps, spur_low_offset_ps, spur_high_offset_ps | -0.630, 6.782, 11.268 | equal | -0.555, 1.446, 17.268 | equal |
+| spur_lock_dbc | -59.241 | -59.251 | -59.107 | -59.100 |
+| spur_low_dbc | -63.564 | -63.572 | -61.642 | -61.669 |
+| spur_high_dbc | -56.964 | -56.976 | -55.568 | -55.648 |
+| spur_dbc | -56.964 | -56.976 | -55.568 | -55.648 |
+| dj_ps, rj_ps | 0.8550, 0.5374 | equal | 0.7010, 0.5642 | equal |
+| phase runs of the three levels | 15 | 7 | 15 | 8 |
+| spur runs' time points (three levels) | 104,172 | 62,764 | 104,675 | 63,085 |
+| ripple runs' time points (fb and osc) | 40,296 | 38,484 | 40,295 | 38,483 |
+
+spur_dbc falls by 0.012 dB at tt and 0.080 dB at slow, where the top of the window has the largest offset and the
+fastest drift. Every other figure of the noise part printed equal. The CPU of these runs is in the CI notes.
