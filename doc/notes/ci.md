@@ -367,23 +367,22 @@ read (logic notes, "Run length of the cases").
 
 The parts were run with `JABFWD_SLOTS=3` and `signoff sim signoff/jabfwd.toml model` (`JABFWD_MODEL=noise` or
 `drift`) or `signoff sim signoff/jabfwd.toml logic`, before on b918912 and after on e49b2c1 and 79cf31f, on a machine
-shared with other work (load 4 to 7 on 8 cores). CPU is the sum of the runs' run_cpu lines, and at slow, where the
-two runs shared one run cache, each phase run counts once.
+shared with other work (load 4 to 7 on 8 cores). CPU is the sum of the runs' run_cpu lines, and at slow and fast,
+where the before and after runs shared one run cache, each phase run counts once.
 
-| part | tt before (s) | tt after (s) | slow before (s) | slow after (s) |
-|---|---|---|---|---|
-| lock offsets, three levels | 480 (15 runs) | 241 (7 runs) | 435 (15 runs) | 233 (8 runs) |
-| spur runs, three levels | 480 (40 cycles) | 325 (24 cycles) | 433 | 283 |
-| ripple runs (ripple_fb, ripple_osc) | 414 | 437 | 392 | 336 |
-| kicks and noise runs | 167 | 176 | not compared | not compared |
-| drift part (cpu_s, fit runs partly reused) | 956 | not changed | not run | not run |
-| logic bench (cpu_s) | 1304 | not changed | | |
+| part (s of CPU) | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| lock offsets, three levels | 480 (15 runs) | 241 (7 runs) | 435 (15 runs) | 233 (8 runs) | 493 (15 runs) | 232 (7 runs) |
+| spur runs, three levels | 480 (40 cycles) | 325 (24 cycles) | 433 | 283 | 460 | 292 |
+| ripple runs (ripple_fb, ripple_osc) | 414 | 437 | 392 | 336 | 415 | 410 |
+| kicks and noise runs | 167 | 176 | | | | |
+| drift part (cpu_s, fit runs partly reused) | 956 | not changed | | | | |
+| logic bench (cpu_s) | 1304 | not changed | | | | |
 
-The spur part falls by 395 s at tt and 352 s at slow. The ripple runs make 4.5 % fewer time points, about 18 s,
-which the load's scatter of about 10 % hides at tt. With fast taken as the other two, CI's model benches should
-need about 1,100 to 1,250 s less CPU, short of the 2,000 s wanted. The logic bench's planted fault
-(tracker_ignores_link_idle) is the largest part left: it reruns all 31 cases (1,431 s in run P), though the
-patched line acts only where the link is busy. Aimed at a bench of the three busy-link cases (LOGIC_BENCH_CASES
-drift_busy, busy_30us and lock_limit, 112.5 of the 698.5 us simulated), with a row of its own in the spec check,
-it would cost about 230 s in each stage, so about 1,000 s less in all. That needs a bench and a row in the
-configuration and was not tried.
+The spur part falls by 395, 352 and 428 s at tt, slow and fast. The ripple runs make 4.5 % fewer time points,
+about 18 s a corner, which the load's scatter of about 10 % hides. CI's model benches should therefore need about
+1,200 s less CPU, short of the 2,000 s wanted. The logic bench's planted fault (tracker_ignores_link_idle) is the
+largest part left: it reruns all 31 cases (1,431 s in run P), though the patched line acts only where the link is
+busy. Aimed at a bench of the three busy-link cases (LOGIC_BENCH_CASES drift_busy, busy_30us and lock_limit, 112.5
+of the 698.5 us simulated), with a row of its own in the spec check, it would cost about 230 s in each stage, so
+about 1,000 s less in all. That needs a bench and a row in the configuration and was not tried.

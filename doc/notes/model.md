@@ -248,23 +248,27 @@ and each keeps its figure's definition:
   shorter run reads it nearer the level it is taken at.
 - The ripple runs stopped 4 ns after the last edge they read, and now stop 1 ns after it.
 
-Both runs below are `JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model`, before on b918912 and after on
+The runs below are `JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model`, before on b918912 and after on
 e49b2c1, whose lock level still started at 0 ps. The start at -5 ps (79cf31f) was run at tt from the after run's
-cache, where it made no run and printed every figure equal, and at slow its two phase runs are among those made
-there. At slow the before and after runs went side by side on one run cache, so each phase run counts once, in
-whichever made it. The phase runs below are those the search on 79cf31f needs.
+cache, where it made no run and printed every figure equal, and at slow and fast its phase runs are among those
+made there. At slow and fast the before and after runs went side by side on one run cache, so each phase run
+counts once, in whichever made it. The phase runs below are those the search on 79cf31f needs.
 
-| figure | tt before | tt after | slow before | slow after |
-|---|---|---|---|---|
-| spur_lock_offset_ps, spur_low_offset_ps, spur_high_offset_ps | -0.630, 6.782, 11.268 | equal | -0.555, 1.446, 17.268 | equal |
-| spur_lock_dbc | -59.241 | -59.251 | -59.107 | -59.100 |
-| spur_low_dbc | -63.564 | -63.572 | -61.642 | -61.669 |
-| spur_high_dbc | -56.964 | -56.976 | -55.568 | -55.648 |
-| spur_dbc | -56.964 | -56.976 | -55.568 | -55.648 |
-| dj_ps, rj_ps | 0.8550, 0.5374 | equal | 0.7010, 0.5642 | equal |
-| phase runs of the three levels | 15 | 7 | 15 | 8 |
-| spur runs' time points (three levels) | 104,172 | 62,764 | 104,675 | 63,085 |
-| ripple runs' time points (fb and osc) | 40,296 | 38,484 | 40,295 | 38,483 |
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| spur_lock_offset_ps | -0.630 | equal | -0.555 | equal | 1.282 | equal |
+| spur_low_offset_ps | 6.782 | equal | 1.446 | equal | 9.389 | equal |
+| spur_high_offset_ps | 11.268 | equal | 17.268 | equal | 5.081 | equal |
+| spur_lock_dbc | -59.241 | -59.251 | -59.107 | -59.100 | -62.193 | -62.233 |
+| spur_low_dbc | -63.564 | -63.572 | -61.642 | -61.669 | -66.152 | -66.186 |
+| spur_high_dbc | -56.964 | -56.976 | -55.568 | -55.648 | -58.243 | -58.207 |
+| spur_dbc | -56.964 | -56.976 | -55.568 | -55.648 | -58.243 | -58.207 |
+| dj_ps | 0.8550 | equal | 0.7010 | equal | 0.9903 | equal |
+| rj_ps | 0.5374 | equal | 0.5642 | equal | 0.5454 | equal |
+| phase runs of the three levels | 15 | 7 | 15 | 8 | 15 | 7 |
+| spur runs' time points (three levels) | 104,172 | 62,764 | 104,675 | 63,085 | 104,091 | 62,715 |
+| ripple runs' time points (fb and osc) | 40,296 | 38,484 | 40,295 | 38,483 | 40,300 | 38,488 |
 
-spur_dbc falls by 0.012 dB at tt and 0.080 dB at slow, where the top of the window has the largest offset and the
-fastest drift. Every other figure of the noise part printed equal. The CPU of these runs is in the CI notes.
+spur_dbc moves by -0.012, -0.080 and +0.037 dB at tt, slow and fast. It moves most at slow, where the top of the
+window has the largest offset and the fastest drift. Beside the spur's own figures (the component at fref and the
+peak-to-peak on vctrl), every figure of the noise part printed equal. The CPU of these runs is in the CI notes.

@@ -14,7 +14,7 @@ the net charge. The bench reuses the pfdcp bench's deck (bias, pfd and cp, with 
 in two steps:
 
 - The net charge a cycle is measured with out held at the level on a grid of -5, 0, 5, 10 and 20 ps of phase, and
-  the lock's own offset is taken where it crosses zero. Two neighbouring points are run first (0 and 5 ps at the
+  the lock's own offset is taken where it crosses zero. Two neighbouring points are run first (-5 and 0 ps at the
   lock voltage, where the pulse width is read at zero phase, and 5 and 10 ps at the window's ends), then one more
   at a time until the charge changes sign, so the interpolation is that of the whole grid.
 - The pump then drives the lf cell at that offset for 24 cycles at 240 MHz, with the smallest vctrl load that the
