@@ -364,30 +364,3 @@ C {sg13g2_pr/cap_cmim.sym} 900 1600 0 0 {name=Cvx model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 900 1570 0 0 {name=l265 lab=vx}
 C {lab_pin.sym} 900 1630 0 0 {name=l266 lab=vss}
 T {1 pF holds vx through unbalanced pulses} 880 1645 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1600 0 0 {name=Cw_en_n m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1570 0 0 {name=l267 lab=en_n}
-C {lab_pin.sym} 1200 1630 0 0 {name=l268 lab=vss}
-C {capa.sym} 1500 1600 0 0 {name=Cw_pt m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 1570 0 0 {name=l269 lab=pt}
-C {lab_pin.sym} 1500 1630 0 0 {name=l270 lab=vss}
-C {capa.sym} 1800 1600 0 0 {name=Cw_pb m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1570 0 0 {name=l271 lab=pb}
-C {lab_pin.sym} 1800 1630 0 0 {name=l272 lab=vss}
-C {capa.sym} 2100 1600 0 0 {name=Cw_rep m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2100 1570 0 0 {name=l273 lab=rep}
-C {lab_pin.sym} 2100 1630 0 0 {name=l274 lab=vss}
-C {capa.sym} 0 1800 0 0 {name=Cw_vx m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1770 0 0 {name=l275 lab=vx}
-C {lab_pin.sym} 0 1830 0 0 {name=l276 lab=vss}
-C {capa.sym} 300 1800 0 0 {name=Cw_upi m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1770 0 0 {name=l277 lab=upi}
-C {lab_pin.sym} 300 1830 0 0 {name=l278 lab=vss}
-C {capa.sym} 600 1800 0 0 {name=Cw_upbi m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 1770 0 0 {name=l279 lab=upbi}
-C {lab_pin.sym} 600 1830 0 0 {name=l280 lab=vss}
-C {capa.sym} 900 1800 0 0 {name=Cw_dni m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 1770 0 0 {name=l281 lab=dni}
-C {lab_pin.sym} 900 1830 0 0 {name=l282 lab=vss}
-C {capa.sym} 1200 1800 0 0 {name=Cw_dnbi m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1770 0 0 {name=l283 lab=dnbi}
-C {lab_pin.sym} 1200 1830 0 0 {name=l284 lab=vss}

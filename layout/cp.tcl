@@ -379,12 +379,12 @@ foreach {strip devices tracks shared ring} $strips {
                 set tap psd
                 set cut psc
                 set y_rail 0
-                set y_side [expr {$yb_n + $wn + 0.72}]
+                set y_side [expr {$yb_n + $wn + 1.0}]
             } else {
                 set tap nsd
                 set cut nsc
                 set y_rail $y_vdd
-                set y_side [expr {$yb_p - 0.72}]
+                set y_side [expr {$yb_p - 1.0}]
             }
             foreach xc [list $xa $xb] {
                 R $tap [expr {$xc - 0.3}] $y_rail [expr {$xc + 0.3}] $y_side
@@ -392,11 +392,18 @@ foreach {strip devices tracks shared ring} $strips {
                 R metal1 [expr {$xc - 0.2}] $y_rail [expr {$xc + 0.2}] [expr {$y_side + ($y_side > $y_rail ? -0.3 : 0.3)}]
             }
             R $tap [expr {$xa - 0.3}] [expr {$y_side - 0.3}] [expr {$xb + 0.3}] [expr {$y_side + 0.3}]
+            # contacts between the gates, on islands of metal1, keep every part of the bar near a contact
+            set centres [lsort -real [lmap {a b} $xs_row {expr {($a + $b) / 2.0}}]]
+            foreach left [lrange $centres 0 end-1] right [lrange $centres 1 end] {
+                set xm [expr {($left + $right) / 2.0}]
+                R $cut [expr {$xm - 0.08}] [expr {$y_side - 0.08}] [expr {$xm + 0.08}] [expr {$y_side + 0.08}]
+                R metal1 [expr {$xm - 0.18}] [expr {$y_side - 0.18}] [expr {$xm + 0.18}] [expr {$y_side + 0.18}]
+            }
             if {[dict exists $ends dummy_$type]} {
                 foreach end [dict get $ends dummy_$type] {
                     lassign $end xg yg
                     set xc [expr {abs($xg - $xa) < abs($xg - $xb) ? $xa : $xb}]
-                    R metal1 [expr {min($xg, $xc) - 0.2}] [expr {$yg - 0.15}] [expr {max($xg, $xc) + 0.2}] [expr {$yg + 0.15}]
+                    R metal1 [expr {min($xg, $xc) - 0.2}] [expr {$yg - 0.08}] [expr {max($xg, $xc) + 0.2}] [expr {$yg + 0.08}]
                 }
             }
             if {$type eq "p"} {
@@ -519,9 +526,9 @@ foreach {layer h} {via2 0.3 metal3 0.5 via3 0.3 metal4 0.5 via4 0.3 metal5 0.9 v
 }
 R metal6 [expr {$cc_x + 7.1}] [expr {$rz_end - 1.0}] [expr {$rz_cx + 1.0}] [expr {$rz_end + 1.0}]
 # Rz's ring to the vss strap
-R metal1 [expr {$x_vss_right}] [expr {$rz_y + 0.1}] [expr {$rz_cx}] [expr {$rz_y + 0.5}]
-R via1 [expr {$x_vss_right + 0.2}] [expr {$rz_y + 0.1}] [expr {$x_vss_right + 0.8}] [expr {$rz_y + 0.5}]
-R via2 [expr {$x_vss_right + 0.2}] [expr {$rz_y + 0.1}] [expr {$x_vss_right + 0.8}] [expr {$rz_y + 0.5}]
+R metal1 [expr {$x_vss_right}] [expr {$rz_cy - 0.2}] [expr {$rz_x + 0.1}] [expr {$rz_cy + 0.2}]
+R via1 [expr {$x_vss_right + 0.2}] [expr {$rz_cy - 0.2}] [expr {$x_vss_right + 0.8}] [expr {$rz_cy + 0.2}]
+R via2 [expr {$x_vss_right + 0.2}] [expr {$rz_cy - 0.2}] [expr {$x_vss_right + 0.8}] [expr {$rz_cy + 0.2}]
 
 # columns
 dict for {net ys} $column_ys {
