@@ -536,8 +536,6 @@ dict for {net ys} $column_ys {
     W metal3 $net $a [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] $b [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
 }
 check_wires
-foreach {strip devices tracks shared ring} $strips {puts "GEOM $strip base [dict get $geometry $strip base] sign [dict get $geometry $strip sign] y_vdd [dict get $geometry $strip y_vdd] x_end [dict get $geometry $strip x_end] y_track0 [dict get $geometry $strip y_track0] yb_p [dict get $geometry $strip yb_p]"}
-puts "GEOM cvx $cvx_x $cvx_y cc $cc_x $cc_y rz $rz_x $rz_y columns $columns top $y_top"
 
 # PORTS
 proc port_label {net layer x y order} {
