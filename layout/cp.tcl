@@ -21,6 +21,8 @@ set x_start 4.6
 
 # DEVICES (name type w l nf even odd gate; stripes alternate even and odd from the left)
 set half_logic {
+    mark  - 0  0    0 X_drive - -
+    gap   - 1.6 0   0 - - -
     X_na3 n 10 0.13 2 X_na  Xbi  X
     X_na4 n 10 0.13 2 vss   X_na en
     X_no3 n 5  0.13 1 Xi    vss  Xb
@@ -31,13 +33,15 @@ set half_logic {
     X_no2 p 20 0.13 4 Xi    X_no Xb
 }
 set half_switch {
+    goto  - 0  0    0 X_drive - -
+    gap   - 1.6 0   0 - - -
     X_out_n  n 6  0.13 2 S out Xi
     X_dump_n n 6  0.13 2 S vx  Xbi
     X_out_p  p 16 0.13 4 S out Xbi
     X_dump_p p 16 0.13 4 S vx  Xi
 }
 proc half {template side source} {
-    return [string map [list X_ ${side}_ Xbi ${side}bi Xb ${side}b Xi ${side}i X $side S $source] $template]
+    return [string map [list X_drive ${side}_drive X_ ${side}_ Xbi ${side}bi Xb ${side}b Xi ${side}i X $side S $source] $template]
 }
 
 set logic [concat {
@@ -108,14 +112,19 @@ set amplifier {
 }
 
 # TRACKS (index in the channel, counted from the NMOS side; nets that share an index never overlap in x)
-set tracks_logic {en 0 en_n 1 up 2 dn 2 upb 3 dnb 3 up_na 4 dn_na 4 up_no 5 dn_no 5 upbi 6 upi 7 dnbi 8 dni 9}
-set tracks_switches {out 0 vx 1 upi 2 upbi 3 dni 4 dnbi 5 ps 6 ns 7 rep 8 rn 9 rp 10 vdd 11 vss 12}
+set tracks_logic {en 0 en_n 1 up 2 dn 2 upb 3 dnb 3 up_na 4 dn_na 4 up_no 5 dn_no 5 upbi 6 dnbi 6 upi 7 dni 7}
+set tracks_switches {out 0 vx 1 upi 2 dni 2 upbi 3 dnbi 3 ps 4 ns 5 rep 6 rn 7 rp 8 vdd 9 vss 10}
 # the current strip's NMOS and PMOS share x, so the NMOS nets keep the lower tracks
 set tracks_current {ib 0 ns 1 rn 2 pt 3 rp 4 ps 5 pb 6}
 set tracks_amplifier {
     buf_tn 0 rep_tn 0 buf_ps 1 rep_ps 1 buf_pb 2 rep_pb 2 buf_ns 3 rep_ns 3 buf_nb 4 rep_nb 4 buf_tp 5 rep_tp 5
     ib 6 out 7 vx 8 pt 9 pb 10 rep 11
 }
+
+# The switch drives climb from the enable gates' tracks straight to the switches' tracks on metal3, in a zone
+# kept free at the start of each half, because their wiring load slows the steering gates (net, zone, offset).
+set jumpers {upbi up_drive 0.5 upi up_drive 1.1 dnbi dn_drive 0.5 dni dn_drive 1.1}
+set jumper_ys [dict create]
 
 # strip name, devices, tracks, whether NMOS and PMOS share x, ring of taps round each row
 set strips [list \
@@ -174,6 +183,7 @@ proc half_width {l nf} {return [expr {[pitch $l] * $nf / 2.0 + 0.15}]}
 
 # PLACEMENT (x of each device, and the local y of each strip's rows and tracks)
 set geometry [dict create]
+set marks [dict create]
 foreach {strip devices tracks shared ring} $strips {
     set cursor [dict create n $x_start p $x_start]
     set wn 0
@@ -181,6 +191,16 @@ foreach {strip devices tracks shared ring} $strips {
     set places [dict create]
     foreach {name type w l nf even odd gate} $devices {
         set row [expr {$shared ? $type : "n"}]
+        if {$name eq "mark"} {
+            dict set marks $even [dict get $cursor n]
+            continue
+        }
+        if {$name eq "goto"} {
+            set x [dict get $marks $even]
+            if {$x < [dict get $cursor n]} {error "$strip: $even lies behind the devices placed so far"}
+            dict for {key value} $cursor {dict set cursor $key $x}
+            continue
+        }
         if {$name eq "gap"} {
             if {$type eq "-"} {
                 dict for {key value} $cursor {dict set cursor $key [expr {$value + $w}]}
@@ -238,7 +258,7 @@ set y_top $previous
 set strip_nets [dict create]
 foreach {strip devices tracks shared ring} $strips {
     foreach {name type w l nf even odd gate} $devices {
-        if {$name eq "gap"} continue
+        if {$name in {gap mark goto}} continue
         foreach net [list $even $odd $gate] {
             if {$net in {vdd vss}} continue
             if {![dict exists $strip_nets $net] || $strip ni [dict get $strip_nets $net]} {
@@ -248,7 +268,7 @@ foreach {strip devices tracks shared ring} $strips {
     }
 }
 set x_right [tcl::mathfunc::max {*}[lmap {strip devices tracks shared ring} $strips {dict get $geometry $strip x_end}]]
-set column_order {upi upbi dni dnbi ps ns rn rp out vx rep ib pt pb}
+set column_order {ps ns rn rp out vx rep ib pt pb}
 set columns [dict create]
 set x [expr {$x_right + 0.8}]
 foreach net $column_order {
@@ -258,7 +278,7 @@ foreach net $column_order {
     set x [expr {$x + $width + 0.5}]
 }
 dict for {net strips_of_net} $strip_nets {
-    if {[llength $strips_of_net] > 1 && ![dict exists $columns $net]} {error "$net needs a column"}
+    if {[llength $strips_of_net] > 1 && ![dict exists $columns $net] && $net ni [lmap {n z o} $jumpers {set n}]} {error "$net needs a column"}
 }
 set x_vss_left 0
 set x_vdd_left 1.6
@@ -282,7 +302,7 @@ foreach {strip devices tracks shared ring} $strips {
     set ends [dict create]
 
     foreach {name type w l nf even odd gate} $devices {
-        if {$name eq "gap"} continue
+        if {$name in {gap mark goto}} continue
         set cx [dict get $places $name]
         set hw [half_width $l $nf]
         set p [pitch $l]
@@ -367,7 +387,7 @@ foreach {strip devices tracks shared ring} $strips {
         foreach type {n p} {
             set xs_row {}
             foreach {name t w l nf even odd gate} $devices {
-                if {$name ne "gap" && $t eq $type} {
+                if {$name ni {gap mark goto} && $t eq $type} {
                     set hw [half_width $l $nf]
                     set extra [expr {$type eq "p" ? 0.31 : 0}]
                     lappend xs_row [expr {[dict get $places $name] - $hw - $extra}] [expr {[dict get $places $name] + $hw + $extra}]
@@ -409,6 +429,16 @@ foreach {strip devices tracks shared ring} $strips {
             if {$type eq "p"} {
                 R nwell [expr {$xa - 0.8}] [expr {$y_side - 0.7}] [expr {$xb + 0.8}] $y_vdd
             }
+        }
+    }
+
+    # drive jumpers land on their tracks
+    foreach {net zone offset} $jumpers {
+        if {[dict exists $spans $net]} {
+            set xj [expr {[dict get $marks $zone] + $offset}]
+            dict lappend spans $net $xj
+            V via2 $xj [track_y $net]
+            dict lappend jumper_ys $net $xj [gy [track_y $net]]
         }
     }
 
@@ -529,6 +559,13 @@ R metal6 [expr {$cc_x + 7.1}] [expr {$rz_end - 1.0}] [expr {$rz_cx + 1.0}] [expr
 R metal1 [expr {$x_vss_right}] [expr {$rz_cy - 0.2}] [expr {$rz_x + 0.1}] [expr {$rz_cy + 0.2}]
 R via1 [expr {$x_vss_right + 0.2}] [expr {$rz_cy - 0.2}] [expr {$x_vss_right + 0.8}] [expr {$rz_cy + 0.2}]
 R via2 [expr {$x_vss_right + 0.2}] [expr {$rz_cy - 0.2}] [expr {$x_vss_right + 0.8}] [expr {$rz_cy + 0.2}]
+
+# drive jumpers
+dict for {net ends} $jumper_ys {
+    if {[llength $ends] != 4} {error "jumper $net has [expr {[llength $ends] / 2}] ends"}
+    lassign $ends x1 y1 x2 y2
+    W metal3 $net [expr {$x1 - 0.14}] [expr {min($y1, $y2) - 0.15}] [expr {$x1 + 0.14}] [expr {max($y1, $y2) + 0.15}]
+}
 
 # columns
 dict for {net ys} $column_ys {
