@@ -204,6 +204,182 @@ On a second draw at slow (`--samples 60 --seed 7`) the worst mismatch is 4.66 %.
 sink drawn with six fingers) still applies to the cell, and on a patched copy at slow two samples give 19.0 and
 22.3 %, so pump_mismatch catches it.
 
+## Layout
+
+The layout is drawn by a Magic script, `layout/cp.tcl`, and `make layout` writes build/layout/cp.gds. It places
+the kit's MOS, cap_cmim and rppd generator cells and draws every wire itself, on tracks fixed in the script.
+
+### Floorplan
+
+Four strips are stacked. Each strip is a row of NMOS on a vss rail, a channel of horizontal metal2 tracks and a
+row of PMOS under a vdd rail, and neighbouring strips are mirrored so that they share a rail and an n-well.
+
+| strip (from the bottom) | devices |
+|---|---|
+| logic | the en inverter, then the up and dn enable gates |
+| switches | the up and dn steering gates, then the replica's gates |
+| current | the sink, its replica, Mbias and Mpt_n in one NMOS row, the source and its replica in one PMOS row |
+| amplifier | the dump buffer, then the replica amplifier, then Mpt_p |
+
+- Gates drop to their track on metal1 and sources and drains on metal3, so a drop may cross any other track. In
+  the logic, switch and amplifier strips NMOS and PMOS never share an x range. In the current strip they do, and
+  the NMOS nets keep the lower tracks. The script stops if two drops or tracks of different nets come closer
+  than 0.21 um, or if two nets on one track overlap.
+- The up and dn halves of the logic and switch strips are drawn by the same lines at two x offsets, and each
+  half of the switch strip starts at the x of its enable gates.
+- The current rows are interdigitated in units of one finger, all in the same orientation. The NMOS row is
+  D S R S S R S S R B P S S R S S R S D (S sink, R replica, B Mbias, P Mpt_n, D dummy), 8 um / 2 um each, and
+  the PMOS row is D S R S S R S S R S S R S D, 5 um / 0.5 um each. The centroids of sink and replica fall on the
+  middle of each row, and Mbias lies at the middle of the NMOS row.
+- Each current row sits in a ring of taps closed by its own rail: p-taps round the NMOS row and n-taps round the
+  PMOS row. The ring's channel side has contacts only between the gates, on islands of metal1, so the gate
+  drops cross it. The dummies' gates are tied to the ring's contacted sides.
+- The switch drives (upi, upbi, dni, dnbi) climb from the logic strip's tracks to the switch strip's tracks on
+  four metal3 jumpers, in a 1.6 um zone kept free at the start of each half.
+- The other nets that two strips share leave on ten metal3 columns at the right edge (out 1 um wide, the others
+  0.4 um). The rails are 1.6 um of metal1 with a tap strip under each, and 1 um metal3 straps join the rails at
+  both ends.
+- Cvx and Ccomp lie on metal5 and TopMetal1 over the current and amplifier strips, which use metal3 at most. Cvx's
+  bottom plate is vss and covers the left part of the current rows. Its top plate reaches the vx column on
+  TopMetal1. Ccomp lies over the columns with its bottom plate (pb) stacked straight down to the pb column.
+- Rz stands upright right of the straps. Its lower end goes to the rep column on metal2, its upper end up to
+  TopMetal1 and across to Ccomp's top plate, and its guard ring to the right vss strap.
+
+The cell is 105.3 um x 79.1 um, 8335 um2 (cp.area_um2). The picture doc/cp_layout.png is generated from the GDS
+by doc/plots/cp_layout.py (KLayout through $PYTHON_EXE).
+
+Some device changes come with the layout, with W and L kept. Every multi-finger current device is split into
+single-finger units, so the extracted netlist holds ten sinks of 8 um, five replica sinks of 8 um, eight sources
+of 5 um and four replica sources of 5 um, which LVS merges. Mpt_p is drawn as two fingers of 4 um.
+
+### Wiring capacitance
+
+The estimated wire loads have left the schematic so that LVS compares the bare devices. They were 3 fF on en_n,
+pt, upi, upbi, dni and dnbi, 5 fF on rep and 10 fF on pb and vx. From the extraction that signoff makes
+(`signoff extract signoff/cp.toml cp`, capacitance only), the wiring adds 739 fF in all (cp.wiring_fF), coupling
+between nets included. Per net, with coupling counted on both nets:
+
+| net | extracted (fF) | former estimate (fF) |
+|---|---|---|
+| ib | 102.2 | none |
+| vx | 101.7 | 10 |
+| ns, ps | 98.2, 83.2 | none |
+| out | 87.7 | none |
+| rn, rp | 62.8, 55.1 | none |
+| pt | 54.0 | 3 |
+| pb | 52.2 | 10 |
+| rep | 50.1 | 5 |
+| upi, dni | 27.5, 28.0 | 3 |
+| upbi, dnbi | 23.7, 24.0 | 3 |
+| en_n, en | 19.0, 14.8 | 3, none |
+| up_no, dn_no | 16.6, 16.6 | none |
+| up, upb, dn, dnb | 4.4 to 4.7 | none |
+
+Most of it is coupling between neighbouring tracks and columns. The largest pairs are out to vx (32.1 fF), ib to
+ns (19.5 fF) and ns to rn (16.0 fF), and ib has 52.3 fF to vss, mostly the 19 gate drops and the long track of
+the current row under Cvx's bottom plate. The two halves match within 0.5 fF on every drive net. ps and ns run
+from the current rows to the right-hand columns and back to the switches, about 150 um each, which is most of
+their load. The extraction also holds a floating net of 10.1 fF (net_102_08_41_31), the body of Rz, which Magic
+extracts apart from the resistor's two ends.
+
+### Checks and results
+
+`signoff run signoff/cp.toml -j 2` runs the configuration of kind analog that includes the locked row
+pump_mismatch_cp, and `make lvs` runs its match alone (`signoff extract signoff/cp.toml cp`).
+
+| check | result |
+|---|---|
+| drc | zero errors in the kit's KLayout deck (antenna and density rules not run) |
+| lvs | 68 devices and 9 ports match |
+| pump_mismatch_cp | missed at slow, see below |
+
+The bench cp_alone drives the extracted cp alone. ib is an ideal current of vref / Rcp at the corner, read from
+an rppd of Rcp's size (1 um x 96.5 um) with vref across it, which gives 20.11 uA at tt (the bias cell's ib_cp is
+vref / Rcp within 0.3 %). en is high, up and dn are held by ideal levels, and out is swept from 0.19 to 0.91 V in
+10 mV steps with up and then dn on. The figure is the worst of 100 x |Iup - Idn| / mean from 0.2 to 0.9 V. A run
+takes 2 to 4 s of CPU, so the row's 90 runs take about 4 minutes.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| mismatch, no mismatch models, extracted (%) | 0.61 | | |
+| mismatch, no mismatch models, schematic (%) | 0.52 | | |
+| worst of 30 samples, extracted, 8244808 (%) | 3.00 | 5.21 | 2.69 |
+| worst of 30 samples, extracted, 33269bd (%) | 2.41 | 3.88 | 2.07 |
+
+Both extractions hold the same devices in another order, because the jumpers of 8244808 removed capacitors from
+the netlist, and the mismatch sampler draws for each device in netlist order. The change of 3.88 to 5.21 % at
+slow is therefore a second draw of the same spread. The worst sample of 8244808 (slow sample 28) is +5.21 % at
+0.9 V, where the source is the stronger side, as in the earlier draws on the schematic (see the design failures).
+The row stays pending.
+
+### Effect on the IP's benches
+
+signoff/jabfwd.toml names build/layout/cp.gds as the cp's layout, so every bench simulates the extraction. The
+pump and pfdcp benches were run at tt with the cp key removed (schematic cp without its wire estimates, extracted
+pfd) and with it, on the first layout (33269bd) and on the layout with the drive jumpers (8244808):
+`signoff sim signoff/jabfwd.toml pump --corner tt --samples 30` and `... pfdcp --corner tt`.
+
+| figure | schematic cp | extracted, 33269bd | extracted, 8244808 |
+|---|---|---|---|
+| pump: mismatch, worst of 30 samples (%) | 2.74 | 2.34 | 2.86 |
+| pump: mean +- 3 sigma at 0.2, 0.55, 0.9 V (%) | 3.51, 2.95, 3.87 | -3.56, 3.09, 3.81 | -3.79, -2.62, 3.18 |
+| pump: Icp up and dn at 0.55 V, range over the samples (uA) | 200.8 to 211.7 | 197.4 to 211.4 | 201.1 to 212.2 |
+| pump: vx - out with en low, largest (mV) | 32.1 | 23.6 | 19.7 |
+| pfdcp: dz_gain_ratio | 0.894 | 1.873 | 1.040 |
+| pfdcp: lock_gain_ratio | 0.902 | 1.918 | 1.045 |
+| pfdcp: net charge at zero error, kick (fC) | 0.44 | -5.66 | 0.01 |
+| pfdcp: kick with out at 0.2 V and 0.9 V (fC) | -1.12, -2.77 | -11.55, -12.26 | -2.03, -3.06 |
+| pfdcp: gain from 50 to 100 ps (uA) | 203.6 | 169.2 | 184.6 |
+| pfdcp: gain near lock, -10 to +10 ps (uA) | 183.0 | 320.0 | 192.3 |
+| pfdcp: minimum up pulse (ps) | 155.5 | 147.5 | 151.4 |
+| pfdcp: lock offset (ps) | -2.42 | 18.47 | -0.06 |
+| pfdcp: reference spur at 240 MHz with a Kvco of 600 MHz/V (dBc) | -61.3 | -64.1 | -65.9 |
+| pfdcp: pfd and cp supply (uW) | 278, 571 | 261, 694 | 267, 594 |
+| pfdcp: CPU of the bench (s) | 647 | 1006 | 821 |
+
+The first layout ran the switch drives through the right-hand columns, about 150 um of track each, and their 60
+to 77 fF slowed the steering gates so much that the gain near lock rose to 1.92 times the large-signal gain
+(pfd_lock_gain, at most 1.25, failed). In design decks of the bench's phase runs with the extracted cp, taking
+the drive nets' wiring out gave a ratio of 0.94, and taking out that of ps and ns gave 1.67. The drives now
+climb on jumpers, and the ratio is 1.05 at tt.
+
+The large-signal gain stays 9 % below the schematic's. With the drive wiring as first drawn, taking out the
+wiring of ps and ns raised it from 169 to 199 uA, so most of the loss is the charge that the switches share with
+those nodes.
+
+The mismatch of the pump bench moves by the draw, as in cp_alone. On CI's draw its spread at 0.2 V now misses
+3.75 % at tt (-3.79 %), while its spread at 0.9 V, pending on the schematic, is met there. On a second draw
+(`--samples 30 --seed 7`) the schematic gives -3.48, -2.56 and 2.81 % at 0.2, 0.55 and 0.9 V and the extraction
+-3.56, -2.76 and 2.94 %, all met, with a worst mismatch of 2.60 and 2.56 %.
+
+### Problems met while drawing
+
+- The tap bars on the channel side of the current rows lay 0.72 um from the diffusion, and the gate poly came
+  within 0.05 um of them (Gat.d, Cnt.e). The bars moved to 1.0 um.
+- The dummies' gate ties, as wide as a gate drop, came 0.14 um from their outer stripes (M1.b). They are
+  0.16 um of metal1 on the gate contact's own line now.
+- A tap bar with no contacts over the whole row broke the latch-up rules (LU.d, LU.d1: at most 6 um of tap
+  beyond a contact). Contacts sit between the gates on islands of metal1.
+- TopVia1 boxes of 0.42 um made no cut, because Magic's cut rule keeps 0.1 um of border, and Cvx's and Rz's
+  top connections were open. They are 1 um boxes.
+- Rz's generator cell is placed by its fixed box, 0.46 um inside its drawn box, so the first wires missed its
+  ends. The script takes the ends from the fixed box.
+- The TopMetal1 route from Rz's upper end to Ccomp crossed the vx strap of Cvx, and LVS reported vx and rz
+  shorted. Rz's upper end is rz now, and its lower end rep.
+- Magic writes the rppd without EXTBlock (111/0), so LVS found no resistor. The script adds EXTBlock over every
+  PolyRes shape of the GDS through KLayout after Magic writes it.
+- The planted replica-finger fault patched only the schematic, and with the extracted cp in the benches it left
+  pump_mismatch at 1.4 %. The patch now also turns the matched row's left dummy into a sixth replica unit, and on
+  a patched copy LVS matches and two samples at tt give 18.0 and 19.3 %.
+
+### Not run
+
+The pump and pfdcp benches on the extraction were run at tt only, and the loop's benches not at all. The pump
+bench's nominal run (--samples 0) stops in its step deck at 160 ns (timestep too small at vout's branch), on the
+schematic without wire estimates as on the extraction, so the replica and dump settling and the enable figures
+were not read on either. No row reads them, since the seeded runs skip the transients. Antenna and density rules
+were not run, and no resistance was extracted.
+
 ## Design failures
 
 - The replica amplifier was first a plain NMOS-input stage with a mirror load. At out = 0.9 V its input pair
@@ -272,4 +448,8 @@ sink drawn with six fingers) still applies to the cell, and on a patched copy at
     sets the source's drain voltage in triode, so their sizes move the mean at 0.9 V by several percent.
   Area is not the limit at the ends. The headroom of the source and the amplifier's NMOS pair at 0.9 V
   on 1.14 V is, and a fix needs an amplifier whose input pair keeps its drain headroom there.
-
+- The first layout ran the switch drives from the enable gates through the right-hand columns, and their 60 to 77 fF
+  of wiring, against 3 fF estimated, left the steering gates half on through the minimum pulse again. At tt the
+  gain near lock was 1.92 times the large-signal gain and the kick -5.7 fC (pfdcp on 33269bd). The drives now
+  climb straight from the enable gates to the switches on metal3 jumpers, with 24 to 28 fF, which gave 1.05 and
+  0.01 fC (pfdcp on 8244808). See Layout.
