@@ -352,6 +352,10 @@ The mismatch of the pump bench moves by the draw, as in cp_alone. On CI's draw i
 (`--samples 30 --seed 7`) the schematic gives -3.48, -2.56 and 2.81 % at 0.2, 0.55 and 0.9 V and the extraction
 -3.56, -2.76 and 2.94 %, all met, with a worst mismatch of 2.60 and 2.56 %.
 
+At fast on 8244808 (`signoff sim signoff/jabfwd.toml pfdcp --corner fast`) dz_gain_ratio is 1.095 and
+lock_gain_ratio 1.107 (at most 1.25), with a kick of -1.19 fC at 0.55 V (-2.19 and -2.64 fC at 0.2 and 0.9 V),
+a gain of 208.6 uA from 50 to 100 ps and 229.4 uA near lock, a minimum pulse of 107.4 ps and 701 uW in the pump.
+
 ### Problems met while drawing
 
 - The tap bars on the channel side of the current rows lay 0.72 um from the diffusion, and the gate poly came
@@ -374,10 +378,11 @@ The mismatch of the pump bench moves by the draw, as in cp_alone. On CI's draw i
 
 ### Not run
 
-The pump and pfdcp benches on the extraction were run at tt only, and the loop's benches not at all. The pump
-bench's nominal run (--samples 0) stops in its step deck at 160 ns (timestep too small at vout's branch), on the
-schematic without wire estimates as on the extraction, so the replica and dump settling and the enable figures
-were not read on either. No row reads them, since the seeded runs skip the transients. Antenna and density rules
+The pump bench on the extraction was run at tt only, the pfdcp bench at tt and fast, and the loop's benches
+not at all. The pump bench's nominal run (--samples 0) stops in its step deck at 160 ns, where out starts its
+1 ns ramp from 0.2 to 0.55 V (timestep too small at vout's branch). It stops so on the schematic without wire
+estimates as on the extraction, and the same deck with the nine former estimates put back into the schematic
+runs through, so the replica and dump settling and the enable figures were not read on the cell as it is now. No row reads them, since the seeded runs skip the transients. Antenna and density rules
 were not run, and no resistance was extracted.
 
 ## Design failures
