@@ -206,6 +206,8 @@ closes its loops around the model through d_cosim.
 | Python 3.11 with numpy, scipy, pytest and matplotlib | bench scripts, measurements and fits (the jabfwd package), tests and plots |
 | Icarus Verilog, Yosys (read_slang) and Verilator | the logic's reset test, its synthesis check and its cosimulation build |
 | OpenVAF | compiles the model's Verilog-A oscillator |
+| Magic and netgen | draw the detector and the pump from their scripts in layout/ (`make layout`); signoff extracts and matches them |
+| KLayout's Python module ($PYTHON_EXE) | the layout pictures in doc/ |
 | `signoff` | the project's sign-off command. It runs the benches at the corners and judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list |
 
 ## Layout of the project
@@ -213,6 +215,7 @@ closes its loops around the model through d_cosim.
 | folder | contents |
 |---|---|
 | cells/ | leaf xschem schematics |
+| layout/ | Magic scripts of the drawn blocks (pfd, cp) |
 | spice/ | divchain, the coil model and the jabfwd top |
 | rtl/ | the logic, jabfwd_ctrl, with its cosimulation wrapper and testbenches |
 | model/ | the behavioural model (Verilog-A oscillator and deck) and the stand-ins of the loop's settling run |
