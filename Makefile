@@ -51,6 +51,23 @@ test: netlist layout
 clean:
 	rm -rf build
 
+# doc/datasheet.md from the last `make test` or `signoff run` (build/signoff), the pending list and doc/sweeps.md.
+# RUN names that run in the datasheet; SIGNOFF_BUILD reads another run's folder.
+.PHONY: datasheet
+RUN ?=
+SIGNOFF_BUILD ?= build/signoff
+datasheet:
+	$(PYTHON) -m jabfwd.datasheet --build $(SIGNOFF_BUILD) --run "$(RUN)"
+
+# The longer runs outside CI (the whole transistor deck at every corner, the pump on 300 samples, a sweep of fref
+# on the loop bench and the crossings), recorded in doc/sweeps.md, failures too. SWEEPS names some of them
+# (`make sweeps SWEEPS='pump_300_*'`, list with `python3 -m jabfwd.sweeps --list`).
+.PHONY: sweeps
+SWEEPS ?=
+SWEEP_JOBS ?= 3
+sweeps: netlist layout
+	$(PYTHON) -m jabfwd.sweeps -j $(SWEEP_JOBS) $(SWEEPS)
+
 .PHONY: model
 model: netlist layout
 	signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/model/$(SIM_CORNER)
