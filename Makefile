@@ -51,6 +51,11 @@ test: netlist layout
 clean:
 	rm -rf build
 
+# The logic through the stock OpenROAD flow on ihp-sg13g2, into build/flow
+.PHONY: flow
+flow:
+	flow/run.sh
+
 .PHONY: model
 model: netlist layout
 	signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/model/$(SIM_CORNER)

@@ -1,0 +1,3 @@
+# Global routing keeps 30 % of each layer back, so detailed routing on the tracks above converges quickly.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
