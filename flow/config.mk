@@ -13,8 +13,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.50
 export MAKE_TRACKS      = $(JABFWD_ROOT)/flow/make_tracks.tcl
 
 # Clock tree
@@ -35,5 +35,8 @@ export FASTROUTE_TCL = $(JABFWD_ROOT)/flow/fastroute.tcl
 
 # Decap cells placed before detailed routing broke no rule, but they are left out of the fill.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Two threads: on a machine already busy with the analog benches, more threads mostly spin.
+export NUM_CORES ?= 2
 
 export POST_FINAL_REPORT_TCL = $(JABFWD_ROOT)/flow/corners.tcl
