@@ -33,7 +33,8 @@ export SETUP_SLACK_MARGIN     = 0.1
 # Routing
 export FASTROUTE_TCL = $(JABFWD_ROOT)/flow/fastroute.tcl
 
-# Decap cells placed before detailed routing broke no rule, but they are left out of the fill.
+# Filler cells only. The fill comes after detailed routing, and the platform's decap cells are clean
+# only when they are placed before it.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Two threads: on a machine already busy with the analog benches, more threads mostly spin.
