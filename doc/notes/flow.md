@@ -48,7 +48,7 @@ register is renamed.
 cfg_we, cfg_addr and cfg_wdata keep their port budget and hold check, although the handshake holds them for at
 least two clk cycles before the synchronised request moves. reference_lost reaches cp_en, lock and flag through a
 gate, and those port paths are timed from fb4 against the clk budget, which bounds them. A report of every path
-between the two clocks on the routed layout listed only the registers above, fb_reset_sync (recovery from rst_n)
+between the two clocks on the routed layout at 40 % listed only the registers above, fb_reset_sync (recovery from rst_n)
 and those three outputs, and check_setup was clean.
 
 ## Settings
@@ -100,6 +100,8 @@ iteration, 2 after its fourth and none after its fifth.
 All runs below gave no DRC or antenna violation and the same kind of margins. The first three were made
 with `flow/run.sh` while CI's benches kept this machine's 8 cores loaded (load 14 to 17), and the bench's run as
 that load fell, so wall times vary widely.
+The two runs of build/flow_a and build/flow_b set their variables on the command line, for example
+`JABFWD_FLOW_DIR=build/flow_b flow/run.sh NUM_CORES=2 CORE_UTILIZATION=30 PLACE_DENSITY=0.5`.
 
 | run | utilisation, density, threads | router iterations | wall | CPU |
 |---|---|---|---|---|
