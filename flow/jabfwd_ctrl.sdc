@@ -59,8 +59,8 @@ set_max_delay $period -ignore_clock_latency -from [get_clocks fb4] -to $first_cl
 set_false_path -hold -from [get_clocks fb4] -to $first_clk
 
 # The counts are sampled on every clk edge but used only once the returned window enable is low
-# and two successive samples agree, so they need no clock relation. One clk period bounds their
-# skew, so no sample pair can agree on a half-settled count.
+# and two successive samples agree, so they need no clock relation. Their delay is held to one clk
+# period, so every bit has settled by the first sample after the count stops.
 set samples [concat [registers {rise_sample[*}] [registers {fall_sample[*}]]
 set_max_delay $period -ignore_clock_latency -from [get_clocks fb4] -to $samples
 set_false_path -hold -from [get_clocks fb4] -to $samples
