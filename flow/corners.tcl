@@ -1,4 +1,4 @@
-# Worst slack of each library corner, one session and one extraction for both
+# SLACK BY CORNER
 set report $::env(REPORTS_DIR)/6_finish_corners.rpt
 set file [open $report w]
 close $file

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Takes rtl/jabfwd_ctrl.sv through the stock ORFS flow on ihp-sg13g2 into build/flow (or $JABFWD_FLOW_DIR).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
