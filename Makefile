@@ -68,6 +68,11 @@ SWEEP_JOBS ?= 3
 sweeps: netlist layout
 	$(PYTHON) -m jabfwd.sweeps -j $(SWEEP_JOBS) $(SWEEPS)
 
+# The logic through the stock OpenROAD flow on ihp-sg13g2, into build/flow
+.PHONY: flow
+flow:
+	flow/run.sh
+
 .PHONY: model
 model: netlist layout
 	signoff sim signoff/jabfwd.toml model --corner $(SIM_CORNER) --out build/model/$(SIM_CORNER)
