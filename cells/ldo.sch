@@ -76,42 +76,43 @@ C {lab_pin.sym} 800 230 0 0 {name=l45 lab=dbc}
 C {lab_pin.sym} 760 200 0 0 {name=l46 lab=vcp}
 C {lab_pin.sym} 800 170 0 0 {name=l47 lab=db}
 C {lab_pin.sym} 800 200 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M5, M6 and M7, M8 twice M3, M4: output current 2 x gm1} 1080 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l49 lab=x5}
 C {lab_pin.sym} 1020 200 0 0 {name=l50 lab=dac}
 C {lab_pin.sym} 1060 170 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1060 200 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M5c l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M5c l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l53 lab=dm}
 C {lab_pin.sym} 1280 200 0 0 {name=l54 lab=vcp}
 C {lab_pin.sym} 1320 170 0 0 {name=l55 lab=x5}
 C {lab_pin.sym} 1320 200 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 200 0 0 {name=M6 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 200 0 0 {name=M6 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 230 0 0 {name=l57 lab=x6}
 C {lab_pin.sym} 1540 200 0 0 {name=l58 lab=dbc}
 C {lab_pin.sym} 1580 170 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1580 200 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 200 0 0 {name=M6c l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 200 0 0 {name=M6c l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 230 0 0 {name=l61 lab=ea}
 C {lab_pin.sym} 1800 200 0 0 {name=l62 lab=vcp}
 C {lab_pin.sym} 1840 170 0 0 {name=l63 lab=x6}
 C {lab_pin.sym} 1840 200 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M7c l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M7c l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l65 lab=dm}
 C {lab_pin.sym} -20 400 0 0 {name=l66 lab=vcn}
 C {lab_pin.sym} 20 430 0 0 {name=l67 lab=x7}
 C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=M7 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 0 {name=l69 lab=x7}
 C {lab_pin.sym} 240 400 0 0 {name=l70 lab=dm}
 C {lab_pin.sym} 280 430 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M8c l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M8c l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l73 lab=ea}
 C {lab_pin.sym} 500 400 0 0 {name=l74 lab=vcn}
 C {lab_pin.sym} 540 430 0 0 {name=l75 lab=x8}
 C {lab_pin.sym} 540 400 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=M8 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l77 lab=x8}
 C {lab_pin.sym} 760 400 0 0 {name=l78 lab=dm}
 C {lab_pin.sym} 800 430 0 0 {name=l79 lab=vss}
@@ -148,14 +149,14 @@ C {lab_pin.sym} 240 600 0 0 {name=l102 lab=vcn}
 C {lab_pin.sym} 280 630 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=l104 lab=vss}
 T {vcn about 0.45 V} 300 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 600 0 0 {name=Rz w=1e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 600 0 0 {name=Rz w=1e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l105 lab=ez}
 C {lab_pin.sym} 520 630 0 0 {name=l106 lab=vss}
-T {zero at 1.3 MHz} 560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 600 0 0 {name=Cc model=cap_cmim w=30e-6 l=30e-6 m=24 spiceprefix=X}
+T {11.7 kOhm, zero at 340 kHz} 560 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 600 0 0 {name=Cc model=cap_cmim w=30e-6 l=30e-6 m=30 spiceprefix=X}
 C {lab_pin.sym} 780 570 0 0 {name=l107 lab=ea}
 C {lab_pin.sym} 780 630 0 0 {name=l108 lab=ez}
-T {32 pF, bottom plate on ez} 820 640 0 0 0.2 0.2 {}
+T {40 pF, bottom plate on ez} 820 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=Mt l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 0 {name=l109 lab=pg}
 C {lab_pin.sym} 1020 600 0 0 {name=l110 lab=ea}
@@ -168,18 +169,18 @@ C {lab_pin.sym} 1280 600 0 0 {name=l114 lab=en}
 C {lab_pin.sym} 1320 630 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1320 600 0 0 {name=l116 lab=vss}
 T {opens Mt when off} 1340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=Md l=0.13u w=400u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=Md l=0.13u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 630 0 0 {name=l117 lab=pg}
 C {lab_pin.sym} 1540 600 0 0 {name=l118 lab=pg}
 C {lab_pin.sym} 1580 570 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 1580 600 0 0 {name=l120 lab=vdd}
 T {1:20 mirror to the pass device} 1600 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 600 0 0 {name=Mp l=0.13u w=8000u ng=400 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 600 0 0 {name=Mp l=0.13u w=16000u ng=800 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 630 0 0 {name=l121 lab=vreg}
 C {lab_pin.sym} 1800 600 0 0 {name=l122 lab=pg}
 C {lab_pin.sym} 1840 570 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1840 600 0 0 {name=l124 lab=vdd}
-T {10 mA at 100 mV headroom} 1860 640 0 0 0.2 0.2 {}
+T {10 mA at 100 mV headroom, gds low beside 2.3 nF} 1860 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Moff l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l125 lab=pg}
 C {lab_pin.sym} -20 800 0 0 {name=l126 lab=en}
@@ -192,21 +193,21 @@ C {lab_pin.sym} 240 800 0 0 {name=l130 lab=enb}
 C {lab_pin.sym} 280 830 0 0 {name=l131 lab=ib}
 C {lab_pin.sym} 280 800 0 0 {name=l132 lab=vss}
 T {Holds ea at the ib diode voltage while disabled, so the pass device starts near 400 uA instead of waiting for the amplifier to slew.} 300 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=Rt w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=Rt w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 770 0 0 {name=l133 lab=vreg}
 C {lab_pin.sym} 520 830 0 0 {name=l134 lab=fb}
-T {240 uA divider} 560 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 800 0 0 {name=Rb w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {160 uA divider, least load} 560 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 800 0 0 {name=Rb w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 770 0 0 {name=l135 lab=fb}
 C {lab_pin.sym} 780 830 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Cf model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Cf model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 770 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 1040 830 0 0 {name=l138 lab=fb}
-T {Feeds supply ripple into fb so the amplifier cancels the ripple current of the pass device near 25 MHz.} 1080 840 0 0 0.2 0.2 {}
+T {0.3 pF. Feeds supply ripple into fb so the amplifier cancels the ripple current of the pass device near 25 MHz. It scales inversely with Rz, so retune it with any change of Rz or the mirror ratio.} 1080 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 800 0 0 {name=Co model=cap_cmim w=30e-6 l=30e-6 m=220 spiceprefix=X}
 C {lab_pin.sym} 1300 770 0 0 {name=l139 lab=vreg}
 C {lab_pin.sym} 1300 830 0 0 {name=l140 lab=vss}
-T {300 pF decap} 1340 840 0 0 0.2 0.2 {}
+T {300 pF decap, over Mdec} 1340 840 0 0 0.2 0.2 {}
 C {capa.sym} 1560 800 0 0 {name=Cw_fb m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1560 770 0 0 {name=l141 lab=fb}
 C {lab_pin.sym} 1560 830 0 0 {name=l142 lab=vss}
@@ -267,3 +268,9 @@ C {lab_pin.sym} 0 1430 0 0 {name=l178 lab=vss}
 C {capa.sym} 260 1400 0 0 {name=Cw_enb m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 260 1370 0 0 {name=l179 lab=enb}
 C {lab_pin.sym} 260 1430 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=Mdec l=4u w=10u ng=1 m=2000 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 500 1400 0 0 {name=l182 lab=vreg}
+C {lab_pin.sym} 540 1430 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 540 1400 0 0 {name=l184 lab=vss}
+T {2 nF MOS decap, sets the 25 MHz rejection and the step dip} 560 1440 0 0 0.2 0.2 {}
