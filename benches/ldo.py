@@ -166,7 +166,10 @@ wrdata loop_{tag}.txt loop
 # START-UP, LOAD STEP AND POWER
 
 def transient(folder, head, vdd, vref, load):
-    """en rises at 0.2 us, the load falls to half at 3 us and returns at 5 us."""
+    """en rises at 0.2 us, the load falls to half at 3 us and returns at 5 us.
+
+    The return to the full load stands for the oscillator's enable step, and its dip is a row.
+    """
     deck = head + f"""
 Vdd vdd 0 {vdd}
 Ven en_in 0 pwl(0 0 0.2u 0 0.20005u {vdd})
@@ -201,7 +204,7 @@ wrdata tran.txt v(vreg) i(vsupply)
         raise BenchError("vreg is not held off while en is low")
     half = float(np.mean(v[(t > 4.7e-6) & (t < 4.95e-6)]))
     _, peak = ldo.excursion(t, v, 3e-6, 4.95e-6, final)
-    dip, _ = ldo.excursion(t, v, 5e-6, 7e-6, half)
+    dip = ldo.drop(t, v, 5e-6, 7e-6, half)
     recover = ldo.settle_time(t, v, 5e-6, float(np.mean(v[t > 6.8e-6])), 0.01 * target)
     return dict(settle_ns=1e9 * settle, release_peak_mv=1e3 * peak, step_dip_mv=1e3 * dip,
                 step_recover_ns=1e9 * recover, off_current_ua=1e6 * off_current)
@@ -238,8 +241,8 @@ def main():
     head = deck_head(header, blocks, vdd)
     open_head = deck_head(header, blocks, vdd, extra=open_loop(subcircuits(blocks)["ldo"]))
 
-    vreg, psrr = rejection(folder, head, vdd, args.load)
-    _, psrr_full = rejection(folder, head, vdd, 10e-3)
+    vreg, psrr_nominal = rejection(folder, head, vdd, args.load)
+    _, psrr = rejection(folder, head, vdd, 10e-3)
     room = headroom(folder, head, vref)
     loop = margins(folder, open_head, vdd)
     steps = transient(folder, head, vdd, vref, args.load)
@@ -251,7 +254,7 @@ def main():
     print(f"vreg_error_pct = {100 * (vreg / (2 * vref) - 1):.3f}")
     print(f"headroom_mv = {1e3 * (vdd - vreg):.1f}")
     print(f"psrr_25mhz_db = {psrr:.2f}")
-    print(f"psrr_25mhz_db_10ma = {psrr_full:.2f}")
+    print(f"psrr_25mhz_db_nominal = {psrr_nominal:.2f}")
     print(f"pass_vreg_drop_mv_100mv = {room['vreg_drop_mv']:.2f}")
     print(f"pass_gm_gds_100mv = {room['gm_gds']:.2f}")
     print(f"pass_vdss_mv_100mv = {room['vdss_mv']:.1f}")

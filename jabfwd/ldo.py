@@ -100,3 +100,9 @@ def excursion(t, v, start, stop, level):
         raise ValueError(f"fewer than two points in [{start}, {stop}]")
     deviation = v[inside] - float(level)
     return float(deviation.min()), float(deviation.max())
+
+
+def drop(t, v, start, stop, level):
+    """Largest fall of v below `level` between start and stop, as a positive number (zero if it never falls)."""
+    low, _ = excursion(t, v, start, stop, level)
+    return max(0.0, -low)

@@ -119,3 +119,24 @@ def test_excursion_rejects_an_empty_window():
         ldo.excursion(t, np.ones(11), 0.5e-6, 0.4e-6, 1.0)
     with pytest.raises(ValueError):
         ldo.excursion(t, np.ones(11), 0.51e-6, 0.55e-6, 1.0)
+
+
+def test_drop_is_positive_and_ignores_a_peak_in_either_order():
+    t = np.linspace(0, 1e-6, 1001)
+    dip = 0.03 * np.exp(-((t - 0.3e-6) / 20e-9) ** 2)
+    bump = 0.08 * np.exp(-((t - 0.6e-6) / 20e-9) ** 2)
+    assert ldo.drop(t, 1.0 - dip + bump, 0.1e-6, 0.9e-6, 1.0) == pytest.approx(0.03, abs=1e-4)
+    assert ldo.drop(t, 1.0 + bump[::-1] - dip[::-1], 0.1e-6, 0.9e-6, 1.0) == pytest.approx(0.03, abs=1e-4)
+    assert ldo.drop(t, 1.0 + bump, 0.1e-6, 0.9e-6, 1.0) == 0.0
+
+
+def test_drop_rejects_a_bad_window_or_waveform():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        ldo.drop(t, np.ones(11), 0.5e-6, 0.4e-6, 1.0)
+    with pytest.raises(ValueError):
+        ldo.drop(t, np.ones(10), 0.1e-6, 0.9e-6, 1.0)
+    bad = np.ones(11)
+    bad[4] = np.nan
+    with pytest.raises(ValueError):
+        ldo.drop(t, bad, 0.1e-6, 0.9e-6, 1.0)
