@@ -180,7 +180,7 @@ C {lab_pin.sym} 1840 630 0 0 {name=l121 lab=vreg}
 C {lab_pin.sym} 1800 600 0 0 {name=l122 lab=pg}
 C {lab_pin.sym} 1840 570 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1840 600 0 0 {name=l124 lab=vdd}
-T {10 mA at 100 mV headroom, gds low beside 2.3 nF} 1860 640 0 0 0.2 0.2 {}
+T {10 mA at 100 mV headroom, gds low beside 1.3 nF} 1860 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Moff l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l125 lab=pg}
 C {lab_pin.sym} -20 800 0 0 {name=l126 lab=en}
@@ -273,4 +273,4 @@ C {lab_pin.sym} 540 1370 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 500 1400 0 0 {name=l182 lab=vreg}
 C {lab_pin.sym} 540 1430 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 540 1400 0 0 {name=l184 lab=vss}
-T {2 nF MOS decap, sets the 25 MHz rejection and the step dip} 560 1440 0 0 0.2 0.2 {}
+T {1 nF MOS decap, sets the 25 MHz rejection and the step dip} 560 1440 0 0 0.2 0.2 {}
