@@ -132,6 +132,11 @@ band_overlap hold. Pushing did not move, because the osc bench's pushing run dri
 through the regulator. The oscillator's power rose by 2.6 % with its swing (1.093 to 1.103 V), probably from the
 stiffer vreg at the oscillator's frequency, which was not isolated. The two runs took 1491 and 1593 s of CPU.
 
+`signoff sim signoff/jabfwd.toml start --corner tt` with this regulator (commit fa74b02) gave start_amp_min_v
+of 0.378 V at -40 C and 0.463 V at 125 C (cold_start), and 0.358 V at -40 C, vdd 1.14 V and vref 0.49 V, in 631 s
+of CPU. The start bench was not run at slow or fast, nor the model, loop and operating benches, which also carry
+this cell.
+
 ## Saturation of the pass device
 
 The model's saturation voltage (vdss) of the pass device is 116 to 160 mV at 10 mA, above the 100 mV of headroom at
