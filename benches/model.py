@@ -47,10 +47,10 @@ UNUSED_BIAS = ["ib_regd", "ib_div1", "ib_div2", "ib_c2c", "ib_drv"]
 
 # SPUR AND RIPPLE
 SPUR_FREF = 240e6
-SPUR_PHASES = tuple(p * 1e-12 for p in (-5, 0, 5, 10, 20))   # the lock offset reaches 17 ps at slow
+SPUR_PHASES = tuple(p * 1e-12 for p in (-20, -10, -5, 0, 5, 10, 20))
 # The search for the lock offset starts at this point of the grid and the next. The pulse width is read at zero
-# phase on the lock level, where the offsets lay at -0.63, -0.56 and 1.28 ps at tt, slow and fast, and at the
-# window's ends they lay from 1.4 to 17.3 ps.
+# phase on the lock level. On the extracted pfd and cp the lock level's offset lay at 9.8, -6.8 and 10.0 ps at tt,
+# slow and fast, and the window ends' from 8.0 to 18.9 ps.
 SPUR_FIRST = {"lock": -5e-12, "low": 5e-12, "high": 5e-12}
 # The filter settles from its initial condition within 8 cycles, then come the two DFT windows of 8. Over the
 # pfdcp bench's 40 cycles vctrl drifts on (the offset nulls the charge with out held), and the component

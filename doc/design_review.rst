@@ -333,9 +333,9 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
      - high
      - A filter designed at tt's near-lock gain left 42.4° at slow once the chain's delay was counted.
      - The filter is centred on the geometric mean of near-lock gain × Kvco over the three corners for 60°
-       before delays: R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt. With the 240 MHz half-period and
-       0.7 ns of chain delay, R ±12.2 % and C ±10 %, the equations keep at least 47.1° with fref/fc of 29.9 or
-       more (lf notes).
+       before delays, and centred again when the extracted pfd and cp lowered that gain by about 17 %: R 12.7 kΩ,
+       C1 9.33 pF and 0.42 pF of its own C2 at tt. With the 240 MHz half-period and 0.7 ns of chain delay, R
+       ±12.2 % and C ±10 %, the equations keep at least 46.3° with fref/fc of 28.9 or more (lf notes).
      - model.fc_mhz and model.pm_deg at the near-lock gain with the chain's delay at every corner.
    * - M2
      - high

@@ -137,7 +137,7 @@ total CPU: 25721 s
 critical path: 2758 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic at tt))
 check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 3086 s, rebuilt 0 s, goals 0 s, faults 247 s
 
-The filter (R 10.5 kΩ, C1 11.35 pF and 0.58 pF of its own C2 at tt) is centred on the detector and pump's
+The filter (R 12.7 kΩ, C1 9.33 pF and 0.42 pF of its own C2 at tt) is centred on the extracted detector and pump's
 net-charge gain near lock times Kvco over the three corners, for about 60° before delays. The model bench measures
 that gain at each corner and takes the crossover and margin there, with the half-period sampling delay and the
 divider chain's measured delay counted (lf and model notes).
@@ -170,7 +170,7 @@ row named, which must then fail. Each patch begins by saying it is a deliberate 
 | patch | slip | row that catches it | figure with the slip |
 |---|---|---|---|
 | cp_replica_finger | the pump's replica sink drawn with six fingers where it needs five | pump_mismatch | 19.0 and 22.3 % in two samples at slow (pump bench on a patched copy of 7b1d078) |
-| lf_half_resistor | the filter's R drawn at half its length | loop_bandwidth | R1 20.45 µm long in place of 40.9 µm, crossover 3.33 MHz at tt by the loop's equations at the near-lock gain (not run on the model bench) |
+| lf_half_resistor | the filter's R drawn at half its length | loop_bandwidth | R1 24.88 µm long in place of 49.76 µm, crossover 3.35 MHz at tt by the loop's equations at the near-lock gain (not run on the model bench) |
 | tracker_ignores_link_idle | the drift tracker steps the band without looking at link_idle | logic_bench | 12 failures, in drift_busy, busy_30us and lock_limit (logic bench on a patched copy of de33169) |
 
 lf_half_resistor is planted at release runs only (`release = true`), because its row reruns the model bench,

@@ -180,7 +180,7 @@ second pole. It was not tried.
 `--samples 30` (CI's draw) on 52422b1 at slow, acdbf57 at tt and 18d309b at fast, all with the same cell. The enable run now drives up and dn through
 sg13g2_inv_8, about the pfd's own output drivers, because inv_2 could not drive the wider enable gates and left
 the pulses' edges slow and skewed. The step run uses gear (see the bench). Icp x R is lower than above because R is
-the present filter's 10.5 kOhm.
+the filter's 10.5 kOhm of that time.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

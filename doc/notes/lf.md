@@ -1,19 +1,21 @@
 # Loop filter (lf)
 
 The filter is a series rppd resistor R with C1 from vctrl to vss, and C2 from vctrl to vss. All three are kit
-devices and carry their own process corners. The cell holds R 10.5 kOhm, C1 11.35 pF and an own C2 of 0.58 pF,
-sized for the gain that the detector and pump show near lock.
+devices and carry their own process corners. The cell holds R 12.7 kOhm, C1 9.33 pF and an own C2 of 0.42 pF,
+sized for the gain that the extracted detector and pump show near lock.
 
 | device | value at tt | size |
 |---|---|---|
-| R1 (rppd) | 10.50 kOhm | w = 1 um, l = 40.9 um |
-| C1 (cap_cmim) | 11.34 pF | 4 x 43.4 um x 43.4 um |
-| C2 (cap_cmim) | 0.576 pF | 19.4 um x 19.4 um |
+| R1 (rppd) | 12.73 kOhm | w = 1 um, l = 49.76 um |
+| C1 (cap_cmim) | 9.33 pF | 4 x 39.31 um x 39.31 um |
+| C2 (cap_cmim) | 0.422 pF | 16.71 um x 16.71 um |
 | M1 (sg13_lv_nmos) | preset switch | w = 6 um, l = 0.3 um |
 
-The values come from an AC design deck on the lf netlist alone (admittance at vctrl from 10 kHz to 1 GHz, fitted
-by `filterfit.fit_filter`). At slow they are 11.74 kOhm, 12.47 pF and 0.633 pF, and at fast 9.39 kOhm, 10.20 pF and
-0.519 pF. The loop bench fits the filter with its loads at each corner.
+The values at tt are the design values, drawn at 255.8 Ohm a um for rppd at w = 1 um and 1.51 fF/um² for
+cap_cmim. The previous cell's values were taken from an AC design deck on the lf netlist alone (admittance at
+vctrl from 10 kHz to 1 GHz, fitted by `filterfit.fit_filter`), which gave about 12 % more R and 10 % more C at
+slow and 11 % less R and 10 % less C at fast. That deck was not rerun on the present cell. The loop and model
+benches fit the filter with its loads at each corner.
 
 ## Design
 
@@ -25,38 +27,44 @@ sampling delay and the divider chain's 0.7 ns counted.
 
 | corner | gain near lock (uA) | Kvco over the tracking window (MHz/V) | gain x Kvco (A Hz/V) |
 |---|---|---|---|
-| tt | 240.7 | 338.6 to 587.8 | 8.15e4 to 1.415e5 |
-| slow | 209.8 | 320.9 to 573.2 | 6.73e4 to 1.203e5 |
-| fast | 276.3 | 342.9 to 575.7 | 9.47e4 to 1.591e5 |
+| tt | 199.5 | 339.8 to 588.6 | 6.78e4 to 1.174e5 |
+| slow | 166.1 | 319.9 to 573.4 | 5.31e4 to 9.52e4 |
+| fast | 236.6 | 343.0 to 575.8 | 8.12e4 to 1.362e5 |
 
-The gains are those of the pfdcp bench on 2be3669 at tt and slow and on 52422b1 at fast, and Kvco is the osc
-bench's in CI's run F. The product spans 6.73e4 to 1.591e5 (2.36 times), with its centre at 1.035e5. For that centre the sums give R 10.47 kOhm, C1 11.35 pF and 0.878 pF of
-C2 in all, of which about 0.3 pF is the load on vctrl (the varactor, the comparator inputs, the pump's output and
-the wire), which leaves 0.58 pF to draw. At 255.8 Ohm a um for rppd at w = 1 um and 1.51 fF/um² for cap_cmim, R
-is l = 40.9 um and C1 is 4 x 43.4 um x 43.4 um.
+The gains are the pfdcp bench's on the extracted pfd and cp (pfdcp.gain_lock_ua in CI's run Q, `bash .ci/run` of 6732b71, the
+same gains as the filter was designed on), and Kvco is the osc bench's (osc.kvco_min_mhz_v and kvco_max_mhz_v in
+run Q, as in run N). The product spans 5.31e4 to 1.362e5 (2.56 times), with its centre at 8.51e4. For that centre the sums
+give R 12.73 kOhm, C1 9.33 pF and 0.722 pF of C2 in all, of which about 0.3 pF is the load on vctrl (the varactor,
+the comparator inputs, the pump's output and the wire), which leaves 0.42 pF to draw.
 
 Margins with these values, the sampling delay at 240 MHz and 0.7 ns of chain delay:
 - At the two ends of the product's spread, with R 12.2 % and both capacitors 10 % either way in every combination,
-  the margin is at least 47.1° and the crossover runs from 3.09 to 8.02 MHz, so fref/fc is 29.9 or more. At
-  250 MHz the least margin is 47.4°.
-- With nominal R and C the least margin at the ends of the spread is 58.3° before the delays.
-- With each corner's own gain, R and C, the margin runs from 52.3° to 56.6° over the Kvco window, and the crossover
-  at the centre Kvco is 5.18, 4.79 and 5.40 MHz at tt, slow and fast.
+  the margin is at least 46.3° and the crossover runs from 2.99 to 8.30 MHz, so fref/fc is 28.9 or more. At
+  250 MHz the least margin is 46.6°.
+- With nominal R and C the least margin at the ends of the spread is 57.9° before the delays, with the crossover
+  from 3.32 to 7.54 MHz.
+- With each corner's gain and the centre of its Kvco window, at the tt values of R and C, the crossover is 5.21,
+  4.27 and 6.02 MHz at tt, slow and fast. The model bench, with each corner's own R, C, loads and Kvco at the lock
+  voltage, gives 4.98, 4.43 and 5.30 MHz and a margin of 50.0, 50.4 and 49.7° with the delays (model.fc_mhz and
+  pm_deg in run Q at tt and fast and `make model CORNER=slow` on 7666e98).
 
-The loop and the model must take pfdcp.gain_lock_ua at the corner as the pump's gain, with this cell's R, C1 and C2.
-With 200 uA the crossover at tt would be 4.40 MHz. The filter fault (R drawn at half length) puts the crossover at
-3.33 MHz with the gain near lock at tt, below the 4 MHz of the bandwidth row.
+The loop and the model take pfdcp.gain_lock_ua at the corner as the pump's gain, with this cell's R, C1 and C2.
+The filter fault (R drawn at half length) puts the crossover at 3.35 MHz at tt by these equations, below the
+4 MHz of the bandwidth row.
 
-C2 in all is 0.88 pF, about the 0.85 pF of the previous cell, so the ripple on vctrl hardly moves. The pfdcp
-bench's ripple run gives a spur of -61.63, -60.66 and -63.12 dBc at 600 MHz/V at tt, slow and fast (7b1d078 at
-tt and slow, 52422b1 at fast), against -61.08 and -60.11 dBc with the previous filter.
+C2 in all is 0.72 pF, against 0.88 pF in the previous cell, so the ripple on vctrl at fref rises by about a fifth
+for the same kick. The pfdcp bench's ripple run on this cell gives a
+spur of -64.59, -62.55 and -66.65 dBc at 600 MHz/V at tt, slow and fast (run Q), and the model bench's spur row
+-60.15, -59.79 and -60.79 dBc (run Q at tt and fast, and `make model CORNER=slow` on 7666e98 with the lock
+offset's search extended below -5 ps).
 
 ## Preset switch
 
 The cell has no supply pin, so the switch is a single NMOS driven by preset. With the gate at vdd and the source
 at vmid (about 0.52 V) it still sees 0.6 V from gate to source at the slow corner. The channel is kept at l = 0.3 um to
 hold the off leakage down at 125 C, and small enough that its charge injection is below 1 mV. It was widened from
-4 um to 6 um with C1, so that preset settles C1 in about the same time. Its charge lands on C1 and C2 together, so
+4 um to 6 um for an earlier C1 of 11.35 pF and kept at 6 um for 9.33 pF, so preset settles C1 sooner than it did
+with 7.67 pF on 4 um. Its charge lands on C1 and C2 together, so
 the step on vctrl stays about the same.
 
 ## Results
@@ -93,4 +101,7 @@ fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing), and CI ru
   600 MHz/V. The detector and pump then gave 616 uA near lock at tt (pfdcp on c8e97f5), and by the loop equations
   that left 30 to 42° at 10.4 to 15.6 MHz. The pump's switching was mended first (cp notes), and the filter is now
   designed on the measured gain near lock at every corner with the chain's delay counted.
-
+- The previous cell (10.5 kOhm, 11.35 pF, 0.58 pF of own C2) was centred on the schematic detector and pump. On
+  the extracted pfd and cp the gain near lock fell by about 17 % (240.7 to 199.5 uA at tt, 209.8 to 166.1 uA at
+  slow), which by the loop equations would have put the crossover at slow at 3.6 MHz (4.4 MHz at tt), below the bandwidth row's 4 MHz. The filter was
+  centred again on the extracted gains, with the same sums.
