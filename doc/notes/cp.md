@@ -246,7 +246,7 @@ row of PMOS under a vdd rail, and neighbouring strips are mirrored so that they 
   TopMetal1 and across to Ccomp's top plate, and its guard ring to the right vss strap.
 
 The cell is 105.3 um x 79.1 um, 8335 um2 (cp.area_um2). The picture doc/cp_layout.png is generated from the GDS
-by doc/plots/cp_layout.py (KLayout through $PYTHON_EXE).
+by `doc/plots/layout.py cp` (KLayout through $PYTHON_EXE).
 
 Some device changes come with the layout, with W and L kept. Every multi-finger current device is split into
 single-finger units, so the extracted netlist holds ten sinks of 8 um, five replica sinks of 8 um, eight sources

@@ -201,7 +201,7 @@ the kit's MOS generator cells and two sg13g2_inv_1 from the kit's GDS, and draws
   of the level shifters' pass devices the left-hand vdd strap.
 
 The cell is 58.8 um x 29.8 um, 1754 um2 (pfd.area_um2). The picture doc/pfd_layout.png is generated from the GDS
-by doc/plots/pfd_layout.py (KLayout through $PYTHON_EXE).
+by `doc/plots/layout.py pfd` (KLayout through $PYTHON_EXE).
 
 ### Wiring capacitance
 
