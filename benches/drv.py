@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jabfwd import drv, measure, wincmp  # noqa: E402
-from jabfwd.bench import BenchError, cpu_seconds, kit, report_runs, require, run, setup  # noqa: E402
+from jabfwd.bench import BenchError, kit, require, run, setup  # noqa: E402
 
 CELLS = ["bias", "drv"]
 FREQUENCY = 8e9
@@ -140,11 +140,9 @@ def main():
     print(f"edge_ps = {1e12 * max(shape[1] for shape in shapes.values()):.2f}")
     print(f"edge_diff_ps = {1e12 * max(shape[2] for shape in shapes.values()):.2f}")
     print(f"power_mw = {1e3 * power:.2f}")
-    print(f"ripple_dj_ps = {1e12 * max(jitter_rise, jitter_fall):.3f}")
+    print(f"dj_ps = {1e12 * max(jitter_rise, jitter_fall):.3f}")
     print(f"common_mode_v = {float(np.mean(common)):.3f}")
     print(f"cin_ff = {1e15 * input_capacitance(folder, header, netlist, vdd, vref):.1f}")
-    report_runs()
-    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
