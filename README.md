@@ -30,112 +30,133 @@ make loop CORNER=tt    # the whole transistor loop at typical, started near lock
 `make test` is the test command that CI calls. The verdict is the last line that `signoff run` prints, and only
 SIGNOFF PASS is signed off.
 
+Other targets: `make corners` (the whole transistor loop at tt, slow and fast), `make model CORNER=ss`, `make noise`,
+`make drift`, `make layout`, `make lvs`, `make flow` (the logic placed and routed), `make sweeps` (the longer runs
+outside CI, recorded in doc/sweeps.md) and `make datasheet` (doc/datasheet.md from the last `make test`).
+
 ## Results
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
-and estimated wire loads (no block is drawn yet), and figures marked model from the behavioural model fitted to
-those cells at the same corner. Run N is `bash .ci/run` of commit 83ac414 on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every
-failure on the pending list) in 3364 s. Every figure below is as run N printed it. Run O, the same of 438e2fc
-(run N's commit with this document's figures, the pfdcp and logic time-outs and a test), printed every figure alike
-in 3495 s, and run P, the same of 74b2ac1 (the run slots' queue file removed under its lock), in 3595 s. Runs K (8a8c0a6) and L (f31fa48)
-printed the same figures, except the operating points at slow, where run K's SPARSE solve lost band 4 and the
-operating bench now takes KLU first.
+and estimated wire loads, with the detector and the pump as their Magic layouts extracted (capacitance only), and
+figures marked model from the behavioural model fitted to those cells at the same corner. Run R is `bash .ci/run`
+of commit 83c6718 on a clean clone with an empty HOME, which ended SIGNOFF FAIL in 4835 s on one row, cold_start
+at slow and -40 °C (0.0817 V against 0.1). That run carried a driver redesign whose input loaded the tank with
+about 18 fF more a side; it lowered every band by about 35 MHz and the cold start's band-0 swing. The driver was
+withdrawn after the run (drv notes), and with the previous driver the start bench gives 0.1171 V there
+(`signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40` on 83c6718 with cells/drv.sch of 6732b71).
+The present commit has not been through a whole CI run. Run Q, the same of 6732b71 (the previous driver and
+regulator, the model bench's lock-offset search not yet extended), printed the oscillator rows below as runs N to
+P did (7.560, 7.487 and 7.580 GHz for band 0, Kvco 339.8 to 588.6 MHz/V) and failed at slow in the model bench.
+Every figure below is run R's unless marked.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.560 | 7.487 | 7.580 | osc, schematic, N |
-| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.598 | 8.599 | 8.516 | osc, schematic, N |
-| least band overlap (% of a step) | ≥ 20 | 385 | 322 | 463 | osc, schematic, N |
-| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 339.8 | 319.9 | 343.0 | osc, schematic, N |
-| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 588.6 | 573.4 | 575.8 | osc, schematic, N |
-| least band step (%, project row) | ≥ 0.1 | 0.50 | 0.55 | 0.44 | osc, schematic, N |
-| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.373 / 0.460 | 0.122 / 0.380 | 0.453 / 0.501 | start, schematic, N |
-| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.0009 (pending) | | start, schematic, N |
-| divide count at ss, -40 °C, vdd 1.14 V, vref 0.49 V (project row) | 32 | | 32 | | divchain, schematic, N |
-| largest Kvco at ss, 27 °C, vdd 1.26 V (MHz/V, project row) | ≤ 600 | | 708.8 (pending) | | osc_ends, schematic, N |
-| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.74 | 3.98 | 2.81 | pump, schematic, N |
-| dead-zone gain ratio | ≥ 0.8 | 1.116 | 1.092 | 1.138 | pfdcp, schematic, N |
-| net-charge gain within ±10 ps over its gain from 50 to 100 ps (project row) | ≤ 1.25 | 1.139 | 1.103 | 1.181 | pfdcp, schematic, N |
-| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | -1.89 | -2.73 | -1.28 | pfdcp, schematic, N |
-| near-lock gain (µA) | | 240.7 | 209.8 | 276.3 | pfdcp, schematic, N |
-| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 4.98 | 4.61 | 5.17 | model, N |
-| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 51.0 | 50.6 | 51.1 | model, N |
-| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -56.5 | -54.9 | -58.0 | model, N |
-| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.44 | 0.46 | 0.46 | model, N |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 1.04 | 0.80 | 1.16 | model, N |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.69 | 16.63 | model, N |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.414 / 0.659 | 0.518 / 0.658 | 0.398 / 0.757 | model, N |
-| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, N |
-| loop locked (1 = yes) | 1 | 1 | 1 (240 MHz) | 1 | loop settling run, schematic, N |
-| static phase error in lock, fb after ref (ps) | | -13.14 | -10.32 | -13.81 | loop settling run, schematic, N |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, N |
-| oscillator cycles in the fb cycle farthest from 32 | 32 | 32 | 32 | 32 | loop step run, schematic, N |
-| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.8 | 23.9 | 30.3 | loop step run, schematic, N |
-| step run's oscillator offset from the held curve, largest (MHz, project row) | ≤ 1 | 1.66 (pending) | 1.80 (pending) | 1.04 (pending) | loop step run, schematic, N |
-| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 29.3 (pending) | 15.1 | 23.5 (pending) | loop step run and model, N |
-| the same model against the settling run's first 30 cycles (%) | | 11.8 | 7.5 | 13.4 | loop settling run and model, N |
-| bands whose whole-top operating point converges (project row) | 16 | 16 | 16 | 16 | operating, schematic, N |
-| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 31 / 1 | | | logic, model with stated values, N |
-| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, N |
-| flow rows (the logic placed and routed) | | pending | | | not built |
+| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.525 | 7.451 | 7.549 | osc, schematic, R |
+| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.560 | 8.557 | 8.481 | osc, schematic, R |
+| least band overlap (% of a step) | ≥ 20 | 386 | 323 | 464 | osc, schematic, R |
+| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 337.4 | 326.0 | 346.0 | osc, schematic, R |
+| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 592.4 | 580.0 | 579.5 | osc, schematic, R |
+| least band step (%, project row) | ≥ 0.1 | 0.49 | 0.54 | 0.43 | osc, schematic, R |
+| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.369 / 0.455 | 0.082 (failed; 0.117 with the present driver) / 0.374 | 0.449 / 0.496 | start, schematic, R |
+| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.0009 (pending) | | start, schematic, R |
+| divide count at ss, -40 °C, vdd 1.14 V, vref 0.49 V (project row) | 32 | | 32 | | divchain, schematic, R |
+| largest Kvco at ss, 27 °C, vdd 1.26 V (MHz/V, project row) | ≤ 600 | | 704.8 (pending) | | osc_ends, schematic, R |
+| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.86 | 3.81 | 2.60 | pump, extracted cp, R |
+| pump mismatch, mean ± 3 sigma at 0.2 / 0.55 / 0.9 V at tt (%, project rows) | within ±3.75 | -3.79 (pending) / -2.62 / 3.18 | | | pump, extracted cp, R |
+| pump alone, worst of 30 seeded samples (%) | ≤ 5 | | 5.21 (pending) | | cp_alone, extracted, R |
+| detector alone, dead-zone gain ratio | ≥ 0.8 | 1.016 | 0.967 | 1.084 | pfd_alone, extracted, Q |
+| dead-zone gain ratio | ≥ 0.8 | 1.125 | 1.054 | 1.172 | pfdcp, extracted pfd and cp, R |
+| net-charge gain within ±10 ps over its gain from 50 to 100 ps (project row) | ≤ 1.25 | 1.131 | 1.058 | 1.185 | pfdcp, extracted pfd and cp, R |
+| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | -3.04 | -3.79 | -2.72 | pfdcp, extracted pfd and cp, R |
+| near-lock gain (µA) | | 199.5 | 166.1 | 236.6 | pfdcp, extracted pfd and cp, R |
+| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 4.96 | 4.48 | 5.33 | model, R |
+| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 50.1 | 50.4 | 49.7 | model, R |
+| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -60.1 | -59.8 | -60.8 | model, R |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.48 | 0.52 | 0.47 | model, R |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 0.63 | 0.62 | 0.68 | model, R |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.64 | 16.68 | model, R |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.454 / 0.739 | 0.580 / 0.731 | 0.392 / 0.730 | model, R |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, R |
+| loop locked (1 = yes) | 1 | 1 | 1 (240 MHz) | 1 | loop settling run, schematic, R |
+| static phase error in lock, fb after ref (ps) | | -3.97 | -18.27 | -6.15 | loop settling run, schematic, R |
+| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, R |
+| oscillator cycles in the fb cycle farthest from 32 | 32 | 32 | 32 | 32 | loop step run, schematic, R |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.5 | 23.4 | 29.1 | loop step run, schematic, R |
+| step run's oscillator offset from the held curve, largest (MHz, project row) | ≤ 1 | 2.38 (pending) | 1.69 (pending) | 0.97 | loop step run, schematic, R |
+| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 39.2 (pending) | 48.7 (pending) | 43.5 (pending) | loop step run and model, R |
+| the same model against the settling run's first 30 cycles (%) | | 15.1 | 6.0 | 15.3 | loop settling run and model, R |
+| bands whose whole-top operating point converges (project row) | 16 | 16 | 16 | 16 | operating, schematic, R |
+| regulator: rejection of vdd at 25 MHz with 10 mA (dB, project rows) | ≥ 20 at tt, ≥ 10 at slow on 1.13 V | 31.3 | 19.2 on 1.13 V | | ldo, schematic, R |
+| regulator: vdss of the pass device at 100 mV of headroom, 10 mA (mV, project row) | ≤ 100 | 133.6 (pending) | 160.4 (pending) | 116.2 (pending) | ldo, schematic, R |
+| regulator: quiescent power / dip for a 3 to 6 mA step / least phase margin (mW / mV / deg, project rows) | ≤ 0.6 / ≤ 40 / ≥ 45 | 0.455 / 24.0 / 54.5 | 0.417 / 31.6 / 68.6 | 0.522 / 19.8 / 48.6 | ldo, schematic, R |
+| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 31 / 1 | | | logic, model with stated values, R |
+| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, R |
+| the logic placed and routed: setup / hold slack at slow and fast, 5 % derate (ns) | ≥ 0 | 6.52 / 0.24 at slow, 7.43 / 0.10 at fast | | | flow, ORFS on ihp-sg13g2, R |
+| the logic placed and routed: DRC / antenna violations | 0 / 0 | 0 / 0 | | | flow, R |
 
 The tank carries a small fixed capacitance (a 3 µm cap_cmim from tp and from tn to vss), which lowered every band
 by 30 to 50 MHz so that 7.68 GHz lies inside the calibration window at every corner: in band 0 at 0.481 V at tt
 and at 0.442 V at fast, and in band 1 at 0.561 V or band 2 at 0.453 V at slow (osc bench on 9408c36, vco notes). Before it, the cold
 start at 240 MHz ended in cal_fail at fast.
 
-Run N took 3364 s on 8 cores (spec check 3086 s, faults 247 s), inside the 60 minutes that CI must hold, against
-4291 s for run L and 5260 s for run I; its CPU table sums 25,721 s with the faults. Run O took 3495 s (spec check
-3236 s, 26,666 s of CPU) and run P 3595 s (spec check 3369 s, 27,686 s of CPU), so the same commands vary by about
-8 % in CPU from run to run and CI holds the hour on this machine with no margin to speak of. The benches share one run cache
-in build/runcache, so a deck that two benches run (the model's fit in the loop bench, the pfdcp bench's phase runs
-in the model's net charge table) is run once. `make test` starts every bench at once, and every ngspice run waits
-for one of nproc slots, the loop's and the osc bench's chains first, then the model's, with 300 s of waiting worth
-one class, so the load stays at 8 on 8 cores and the spec check ended within about 3 % of its CPU over 8. At 1.5
-runs a core (run M, 3733 s) the runs took about 5 % more CPU in all. The model bench (about 2,900 s of CPU a corner)
-and the osc bench's sixteen-band run (about 1,200 s a corner in one chain) hold most of what is left (CI notes).
-`make test` prints a CPU table after `signoff run`, with the reused runs of each bench.
+Run R took 4835 s on 8 cores (spec check 4705 s, faults 94 s), with 32,326 s of CPU in its table. One
+whole-deck loop run of `make sweeps` used one core beside it for most of that time. Runs N, O and P took 3364 to 3595 s with 25,700 to
+27,700 s of CPU, before the extracted pfd and cp (whose model bench takes about 3,500 to 4,100 s a corner against
+2,800 to 3,200 s), the flow (1,141 s) and the regulator's and driver's rows. CI stays inside its 120 minutes but far
+from the 30 aimed at (pending, loop_run_time). The benches share one run cache in build/runcache, so a deck that two
+benches run (the model's fit in the loop bench, the pfdcp bench's phase runs in the model's net charge table) is run
+once. `make test` starts every bench at once, and every ngspice run waits for one of nproc slots, the loop's and the
+osc bench's chains first, then the model's, with 300 s of waiting worth one class (CI notes). `make test` prints a
+CPU table after `signoff run`, with the reused runs of each bench.
 
-Run N's CPU table, as `python3 -m jabfwd.cputable build/signoff/jabfwd` printed it at the end of `make test`
+Run R's CPU table, as `python3 -m jabfwd.cputable build/signoff/jabfwd` printed it at the end of `make test`
 (runs counts the bench's commands at that corner, 30 seeded samples or the crossings added up; critical path is
 the CPU of the longest chain of ngspice runs; longest wall is the longest command's start to end, its waits for run
-slots included):
+slots included). The pfd and cp configurations took 939 and 222 s more.
 
 | stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | reused runs | parts (CPU s) |
 |---|---|---|---|---|---|---|---|---|
-| spec | divchain | slow | 1 | 388 | 388 | 1214 | 0 |  |
-| spec | logic | tt | 1 | 1218 | 1218 | 2223 | 0 |  |
-| spec | loop | fast | 1 | 2004 | 1327 | 2273 | 8 | tuning 548, step 1112, model 5, settle 323 |
-| spec | loop | slow | 1 | 1996 | 1172 | 2261 | 9 | tuning 607, step 959, model 4, settle 411 |
-| spec | loop | tt | 1 | 1618 | 1118 | 2516 | 12 | tuning 224, step 1057, model 3, settle 318 |
-| spec | model | fast | 1 | 2770 | 785 | 2702 | 14 |  |
-| spec | model | slow | 1 | 3164 | 999 | 2704 | 11 |  |
-| spec | model | tt | 1 | 2884 | 911 | 2754 | 10 |  |
-| spec | operating | fast | 1 | 155 | 155 | 902 | 0 |  |
-| spec | operating | slow | 1 | 99 | 99 | 942 | 0 |  |
-| spec | operating | tt | 1 | 149 | 149 | 1116 | 0 |  |
-| spec | osc | fast | 1 | 1566 | 1270 | 1302 | 0 |  |
-| spec | osc | slow | 1 | 1415 | 1181 | 1338 | 0 |  |
-| spec | osc | tt | 1 | 1608 | 1193 | 1220 | 0 |  |
-| spec | osc_ends | slow | 2 | 289 | 146 | 278 | 0 |  |
-| spec | pfdcp | fast | 1 | 210 | 210 | 2789 | 12 |  |
-| spec | pfdcp | slow | 1 | 230 | 230 | 2784 | 12 |  |
-| spec | pfdcp | tt | 1 | 219 | 219 | 2801 | 12 |  |
-| spec | pump | fast | 30 | 77 | 5 | 555 | 0 |  |
-| spec | pump | slow | 30 | 70 | 3 | 17 | 0 |  |
-| spec | pump | tt | 30 | 97 | 4 | 149 | 0 |  |
+| spec | divchain | slow | 1 | 462 | 462 | 1853 | 0 |  |
+| spec | drv | fast | 1 | 298 | 298 | 455 | 0 |  |
+| spec | drv | slow | 1 | 295 | 295 | 449 | 0 |  |
+| spec | drv | tt | 1 | 303 | 303 | 460 | 0 |  |
+| spec | flow | tt | 1 | 1141 | 1141 | 1027 | 0 |  |
+| spec | ldo | fast | 1 | 22 | 22 | 428 | 0 |  |
+| spec | ldo | slow | 2 | 46 | 23 | 580 | 0 |  |
+| spec | ldo | tt | 1 | 24 | 24 | 876 | 0 |  |
+| spec | logic | tt | 1 | 1391 | 1391 | 3086 | 0 |  |
+| spec | logic_busy | tt | 1 | 20 | 20 | 28 | 3 |  |
+| spec | loop | fast | 1 | 2072 | 1488 | 3514 | 19 | tuning 330, step 1292, model 2, settle 431 |
+| spec | loop | slow | 1 | 2358 | 1569 | 3002 | 17 | tuning 494, step 1341, model 4, settle 498 |
+| spec | loop | tt | 1 | 2334 | 1593 | 3728 | 12 | tuning 439, step 1381, model 3, settle 491 |
+| spec | model | fast | 1 | 3712 | 874 | 3960 | 3 |  |
+| spec | model | slow | 1 | 4084 | 1044 | 3840 | 3 |  |
+| spec | model | tt | 1 | 3527 | 1020 | 3839 | 10 |  |
+| spec | operating | fast | 1 | 130 | 130 | 1530 | 0 |  |
+| spec | operating | slow | 1 | 160 | 160 | 1838 | 0 |  |
+| spec | operating | tt | 1 | 176 | 176 | 1956 | 0 |  |
+| spec | osc | fast | 1 | 1667 | 1397 | 1673 | 0 |  |
+| spec | osc | slow | 1 | 1588 | 1350 | 1736 | 0 |  |
+| spec | osc | tt | 1 | 1705 | 1357 | 1615 | 0 |  |
+| spec | osc_ends | slow | 2 | 396 | 208 | 620 | 0 |  |
+| spec | pfdcp | fast | 1 | 419 | 419 | 3872 | 12 |  |
+| spec | pfdcp | slow | 1 | 451 | 451 | 3727 | 12 |  |
+| spec | pfdcp | tt | 1 | 431 | 431 | 3662 | 12 |  |
+| spec | pump | fast | 30 | 196 | 9 | 764 | 0 |  |
+| spec | pump | slow | 30 | 158 | 7 | 79 | 0 |  |
+| spec | pump | tt | 30 | 190 | 8 | 165 | 0 |  |
 | spec | reset | tt | 1 | 4 | 4 | 6 | 0 |  |
-| spec | start | fast | 2 | 495 | 260 | 906 | 0 |  |
-| spec | start | slow | 3 | 720 | 249 | 897 | 0 |  |
-| spec | start | tt | 2 | 503 | 261 | 572 | 0 |  |
-| fault cp_replica_finger | pump | fast | 30 | 111 | 4 | 8 | 0 |  |
-| fault cp_replica_finger | pump | slow | 30 | 113 | 4 | 8 | 0 |  |
-| fault cp_replica_finger | pump | tt | 30 | 118 | 4 | 7 | 0 |  |
-| fault tracker_ignores_link_idle | logic | tt | 1 | 1431 | 1431 | 240 | 0 |  |
+| spec | start | fast | 2 | 604 | 304 | 1144 | 0 |  |
+| spec | start | slow | 3 | 844 | 294 | 1327 | 0 |  |
+| spec | start | tt | 2 | 579 | 297 | 1012 | 0 |  |
+| fault cp_replica_finger | pump | fast | 30 | 124 | 6 | 6 | 0 |  |
+| fault cp_replica_finger | pump | slow | 30 | 120 | 5 | 6 | 0 |  |
+| fault cp_replica_finger | pump | tt | 30 | 121 | 6 | 6 | 0 |  |
+| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 174 | 174 | 88 | 0 |  |
 
-total CPU: 25721 s
-critical path: 2758 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic at tt))
-check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 3086 s, rebuilt 0 s, goals 0 s, faults 247 s
+total CPU: 32326 s
+critical path: 1767 s of CPU (loop at tt, then fault tracker_ignores_link_idle (logic_busy at tt))
+check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 4705 s, rebuilt 0 s, goals 0 s, faults 94 s
 
 The filter (R 12.7 kΩ, C1 9.33 pF and 0.42 pF of its own C2 at tt) is centred on the extracted detector and pump's
 net-charge gain near lock times Kvco over the three corners, for about 60° before delays. The model bench measures
@@ -207,6 +228,7 @@ closes its loops around the model through d_cosim.
 | Icarus Verilog, Yosys (read_slang) and Verilator | the logic's reset test, its synthesis check and its cosimulation build |
 | OpenVAF | compiles the model's Verilog-A oscillator |
 | Magic and netgen | draw the detector and the pump from their scripts in layout/ (`make layout`); signoff extracts and matches them |
+| OpenROAD-flow-scripts ($FLOW_HOME) with OpenROAD | place and route the logic on ihp-sg13g2 (`make flow`, the flow bench) |
 | KLayout's Python module ($PYTHON_EXE) | the layout pictures in doc/ |
 | `signoff` | the project's sign-off command. It runs the benches at the corners and judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list |
 
@@ -218,9 +240,10 @@ closes its loops around the model through d_cosim.
 | layout/ | Magic scripts of the drawn blocks (pfd, cp) |
 | spice/ | divchain, the coil model and the jabfwd top |
 | rtl/ | the logic, jabfwd_ctrl, with its cosimulation wrapper and testbenches |
+| flow/ | the logic's OpenROAD flow: script, configuration and constraints |
 | model/ | the behavioural model (Verilog-A oscillator and deck) and the stand-ins of the loop's settling run |
 | benches/ | bench scripts and design decks |
 | jabfwd/ | Python package of measurements and the loop-filter calculation |
 | tests/ | pytest, with cases/ and the planted faults in faults/ |
 | signoff/ | configuration, the copy of the locked limits, and pending |
-| doc/ | design review table, crossing runs, design notes and plots |
+| doc/ | datasheet (generated), design review table, crossing runs, recorded sweeps, design notes and plots |

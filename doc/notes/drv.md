@@ -69,10 +69,19 @@ oscillator tank and reaches the osc bench through this cell.
   raised its tail to 0.16 V at slow, and the first stage was given 5 mA into 90 Ohm to charge that gate faster.
   A cross-coupled pair on the first stage load, a larger output current, lower output loads (50 and 60 Ohm), more
   first stage current and smaller tail mirrors were also tried, and none moved the edge by more than 1 ps.
+- A second design (short-channel tails at l = 0.13 um, 150 Ohm output loads, 100 Ohm first-stage loads and a 48 um
+  first pair, commit da672eb) met the edge, swing, power and ripple jitter at tt, slow, fast and both crossings in
+  the drv bench (22.6, 24.0 and 22.3 ps, at most 14.6 mW), but its input capacitance rose from about 58 to 76 fF a
+  side. That load on the tank lowered the start bench's band-0 swing at ss and -40 C from 0.122 to 0.097 V with the
+  previous regulator (CI's run Q of 6732b71, and `signoff sim signoff/jabfwd.toml start --corner slow --at
+  temp=-40` on da672eb), and from 0.117 to 0.082 V with the present one (the same command on 83c6718 with the
+  previous driver, and CI's run R, `bash .ci/run` of 83c6718, where cold_start failed). The second design was
+  withdrawn. A design that keeps the first pair's input at about 58 fF
+  and takes the edge from the output stage is still to be found.
 
 ## Running the bench now
 
 The figures above that name a `python3 benches/...` or `python3 -m jabfwd.divider` command were made with the
 project's own table of corners, which has since been removed so that signoff alone sets the corners and models.
 The bench now runs only through signoff, as `signoff sim signoff/jabfwd.toml drv --corner tt` (tt, slow or
-fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing), and CI runs it at the three corners.
+fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing). No row names it, so CI does not run it.
