@@ -42,7 +42,7 @@ SWEEPS = _sweeps()
 # READING SIGNOFF SIM
 
 BENCH_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>\w+=.*)$")
-ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed|not met|failed)\b(?P<rest>.*)$")
+ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed|not measured|failed)\b(?P<rest>.*)$")
 
 
 class SweepError(Exception):
@@ -50,28 +50,41 @@ class SweepError(Exception):
 
 
 def read_output(text, bench):
-    """Figures of bench's lines (name to value, the last line winning) and the row lines, from signoff sim's output.
-
-    A bench line whose figures don't all read as name=value fails, as does output with no line of the bench.
-    """
-    figures, rows, found = {}, [], False
+    """Row lines of signoff sim's output, which must hold a line of the bench (its figures, cut short there)."""
+    rows, found = [], False
     for line in text.splitlines():
         line = line.strip()
         match = BENCH_LINE.match(line)
         if match and match["bench"] == bench:
             found = True
-            for item in match["figures"].split(", "):
-                name, equals, value = item.partition("=")
-                if not equals or not re.fullmatch(r"\w+", name) or not value:
-                    raise SweepError(f"unreadable figure {item!r} in: {line}")
-                figures[name] = value
             continue
         match = ROW_LINE.match(line)
         if match:
             rows.append(line[4:])
     if not found:
         raise SweepError(f"no figures of bench {bench} in the output")
-    return figures, rows
+    return rows
+
+
+def read_figures(folder):
+    """Figures of the bench's one command log under folder (name = value lines).
+
+    A folder with no log or several (a run of many samples), or a figure line that does not read, fails.
+    """
+    logs = sorted(Path(folder).glob("*/command.log"))
+    if len(logs) != 1:
+        raise SweepError(f"{len(logs)} command logs under {folder}, not one")
+    figures = {}
+    for line in logs[0].read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            continue
+        if not re.fullmatch(r"\w+", name) or not value.strip() or " " in value.strip():
+            raise SweepError(f"unreadable figure line {line!r} in {logs[0]}")
+        figures[name] = value.strip()
+    if not figures:
+        raise SweepError(f"{logs[0]} holds no figures")
+    return figures
 
 
 # TABLE
@@ -118,13 +131,12 @@ def run(name, bench, arguments, environment, shown, commit):
     Path(ROOT / "build" / "sweeps").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "sweeps" / f"{name}.log").write_text(result.stdout + result.stderr)
     try:
-        figures, rows = read_output(result.stdout, bench)
+        rows = read_output(result.stdout, bench)
+        figures = {} if shown is None else read_figures(ROOT / "build" / "sweeps" / name / "spec" / bench)
         status = "ran" if result.returncode == 0 else f"exit {result.returncode}"
     except SweepError as error:
         figures, rows, status = {}, [], f"failed: {error}"
-    if shown is None:
-        figures = {}
-    elif shown:
+    if shown:
         missing = [key for key in shown if key not in figures]
         figures = {key: figures[key] for key in shown if key in figures}
         if missing and not status.startswith("failed"):

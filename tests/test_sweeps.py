@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,31 +9,36 @@ from jabfwd import sweeps
 CASES = Path(__file__).parent / "cases" / "sweeps"
 
 
-def test_figures_and_rows_of_the_bench():
-    figures, rows = sweeps.read_output((CASES / "loop_tt.txt").read_text(), "loop")
-    assert figures["static_error_ps"] == "-9.10"
-    assert figures["power_mw"] == "26.300"
-    assert "f_min_ghz" not in figures
-    assert rows == ["lock_tt, met: 1 (at least 1) at tt", "power, met: 26.3 (at most 48) at tt"]
+def test_rows_of_the_output():
+    rows = sweeps.read_output((CASES / "loop_rows.txt").read_text(), "loop")
+    assert rows == ["lock_tt, met on the schematic: 1 (at least 1) at tt",
+                    "model_agreement, missed on the schematic: 69.7 % (at most 20) at tt",
+                    "range_low, not measured: 1 of 1 runs gave no value"]
 
 
-def test_last_line_wins_and_a_miss_is_kept():
-    figures, rows = sweeps.read_output((CASES / "loop_two_lines.txt").read_text(), "loop")
-    assert figures["locked"] == "1"
-    assert figures["static_error_ps"] == "-10.25"
-    assert rows[0].startswith("lock, missed")
-
-
-def test_garbled_figure_fails():
+def test_output_without_the_bench_fails():
     with pytest.raises(sweeps.SweepError):
-        sweeps.read_output((CASES / "loop_garbled.txt").read_text(), "loop")
-
-
-def test_missing_bench_fails():
-    with pytest.raises(sweeps.SweepError):
-        sweeps.read_output((CASES / "loop_tt.txt").read_text(), "pump")
+        sweeps.read_output((CASES / "loop_rows.txt").read_text(), "pump")
     with pytest.raises(sweeps.SweepError):
         sweeps.read_output("", "loop")
+
+
+def test_figures_of_the_log():
+    figures = sweeps.read_figures(CASES / "logs" / "good" / "loop")
+    assert figures["static_error_ps"] == "-28.90"
+    assert figures["power_mw"] == "26.656"
+    assert figures["cpu_s"] == "4623.8"
+
+
+def test_garbled_or_missing_log_fails(tmp_path):
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_figures(CASES / "logs" / "garbled" / "loop")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_figures(tmp_path)
+    for corner in ("tt", "slow"):
+        shutil.copytree(CASES / "logs" / "good" / "loop" / "tt", tmp_path / corner)
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_figures(tmp_path)
 
 
 def _fake_run(stdout, returncode):
@@ -43,20 +49,21 @@ def _fake_run(stdout, returncode):
 
 def test_run_records_figures_and_failures(monkeypatch, tmp_path):
     monkeypatch.setattr(sweeps, "ROOT", tmp_path)
-    monkeypatch.setattr(sweeps.subprocess, "run", _fake_run((CASES / "loop_tt.txt").read_text(), 0))
+    shutil.copytree(CASES / "logs" / "good" / "loop", tmp_path / "build/sweeps/loop_whole_tt/spec/loop")
+    monkeypatch.setattr(sweeps.subprocess, "run", _fake_run((CASES / "loop_rows.txt").read_text(), 1))
     line = sweeps.run("loop_whole_tt", "loop", ["--corner", "tt"], {"JABFWD_LOOP": "--whole"},
                       ["locked", "static_error_ps", "missing_figure"], "abc1234")
-    assert "| ran, no missing_figure," in line
-    assert "static_error_ps -9.10" in line and "power_mw" not in line
+    assert "| exit 1, no missing_figure," in line
+    assert "static_error_ps -28.90" in line and "power_mw" not in line
     assert 'JABFWD_LOOP="--whole" signoff sim' in line
+    assert "model_agreement, missed" in line
 
-    monkeypatch.setattr(sweeps.subprocess, "run", _fake_run((CASES / "loop_garbled.txt").read_text(), 1))
-    line = sweeps.run("loop_whole_tt", "loop", ["--corner", "tt"], {}, [], "abc1234")
-    assert "| failed: unreadable figure" in line
-
-    monkeypatch.setattr(sweeps.subprocess, "run", _fake_run((CASES / "loop_tt.txt").read_text(), 1))
     line = sweeps.run("loop_whole_tt", "loop", ["--corner", "tt"], {}, None, "abc1234")
     assert "| exit 1," in line and "static_error_ps" not in line
+
+    shutil.rmtree(tmp_path / "build/sweeps/loop_whole_tt/spec")
+    line = sweeps.run("loop_whole_tt", "loop", ["--corner", "tt"], {}, [], "abc1234")
+    assert "| failed: 0 command logs" in line
 
 
 def test_table_keeps_other_sweeps(tmp_path):

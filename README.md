@@ -174,9 +174,10 @@ the held curve. The model runs the same step and is compared with the step run a
 the settling run. The loop runs at 240 MHz at slow and 250 MHz at tt and fast. Every oscillator deck starts its
 tank with tp and tn 10 mV apart about the core's balance point.
 
-`make loop` runs the whole transistor deck with fb leading instead. On commit 929fc76 at tt (`make corners`,
-build/corners) it locked with -9.1 ps of static error, sign 1, 32.000 cycles a divided cycle and 26.3 mW, in
-3036 s of CPU for the 48 cycles. It has not been run on the present detector, pump, filter and oscillator.
+`make loop` runs the whole transistor deck with fb leading instead. On commit 83c6718 at tt (`make sweeps
+SWEEPS=loop_whole_tt`, doc/sweeps.md), with the driver since withdrawn, it locked with -28.9 ps of static error,
+sign 1, 32 cycles in every fb cycle and 26.66 mW, in 4,624 s of CPU; its model missed the step by 69.7 % and its
+oscillator ran 2.11 MHz off the held curve. It has not been run at slow and fast on the present cells.
 
 Rows not met yet, and the parts of the specification not built yet, are listed with their figures and reasons in
 signoff/pending, which CI prints. The crossing runs of each block (slow silicon in the cold, fast silicon hot at
