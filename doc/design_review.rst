@@ -442,3 +442,50 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
      - The offset is bounded at 1 MHz, and the agreement's budget (offset, pump table, delays, time step) is
        written in the loop notes.
      - held_offset and model_agreement (both pending).
+
+Closing the budgets
+-------------------
+
+Findings met while the regulator, the driver and the logic's layout were brought to their budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - severity
+     - finding
+     - fix
+     - test or run
+   * - B1
+     - high
+     - The regulator's rejection at 25 MHz with 10 mA was 16.2 dB at tt against 20, its enable step dipped vreg by
+       80 to 116 mV, and its pass device left saturation above 100 mV of headroom.
+     - 1 nF MOS decap under Co, a 16,000 µm pass device, doubled output mirrors and a faster loop (ldo notes).
+       The pass device's vdss keeps a floor of a few thermal voltages in the kit's model, so saturation at
+       100 mV is out of reach at 27 °C and above; its gm/gds there is 5.1 or more.
+     - Project rows ldo_psrr, ldo_psrr_low_supply, ldo_quiescent, ldo_step_dip and ldo_margin, met in CI's run R
+       (31.3 dB at tt, 19.2 dB at slow on 1.13 V); ldo_saturation pending with its figures.
+   * - B2
+     - high
+     - A driver redesign that met its edges, swing and power loaded the tank with about 18 fF more a side, and the
+       cold start at ss and -40 °C fell below 0.1 V.
+     - Withdrawn; the previous driver stands, with its edge and power at fast still on the pending list (drv
+       notes).
+     - cold_start, failed in CI's run R at 0.0817 V and met at 0.1171 V with the previous driver (start bench on
+       83c6718).
+   * - B3
+     - medium
+     - On the extracted pfd and cp the lock level's offset at slow lay below the model bench's phase grid, and the
+       bench gave no value at slow.
+     - The grid reaches -20 ps (model notes, lf notes).
+     - phase_margin, ref_spur, rj, dj, lock_time and the drift rows at slow (`make model CORNER=slow` on 7666e98,
+       and CI's run R).
+   * - B4
+     - medium
+     - The logic had no layout, so its timing across the two clock domains was not shown.
+     - ORFS on ihp-sg13g2 with both clocks at 16 ns, a 5 % derate and the crossings constrained at their
+       synchronisers (flow notes).
+     - flow rows: 6.52 and 7.43 ns of setup and 0.24 and 0.10 ns of hold slack at slow and fast, no DRC or
+       antenna violation (CI's run R).
+

@@ -386,3 +386,16 @@ largest part left: it reruns all 31 cases (1,431 s in run P), though the patched
 busy. Aimed at a bench of the three busy-link cases (LOGIC_BENCH_CASES drift_busy, busy_30us and lock_limit, 112.5
 of the 698.5 us simulated), with a row of its own in the spec check, it would cost about 230 s in each stage, so
 about 1,000 s less in all. That needs a bench and a row in the configuration and was not tried.
+
+## Runs Q and R
+
+Run Q (`bash .ci/run` of 6732b71) took 4999 s while other design work kept the load at 14 to 17 on the 8 cores,
+and ended SIGNOFF FAIL: the model bench at slow found the lock level's zero below its phase grid (the net charge
+stayed between 0.30 and 1.14 fC from -5 to 0 ps on the extracted pfd and cp), so nine model rows had no value. The
+grid now reaches -20 ps, and `make model CORNER=slow` on 7666e98 found -6.82 ps.
+
+Run R (`bash .ci/run` of 83c6718) took 4835 s with 32,326 s of CPU, while one whole-deck loop run of `make sweeps`
+took one core beside it. Against runs N to P the extracted pfd and cp raised the model bench from about 2,900 to
+3,500 to 4,100 s a corner and the loop bench from about 1,900 to 2,100 to 2,400 s, and the flow (1,141 s), the
+regulator (about 90 s) and the withdrawn driver's rows (896 s) were added. It ended SIGNOFF FAIL on cold_start,
+which the withdrawn driver's input load caused (drv notes).
