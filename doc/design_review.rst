@@ -450,11 +450,11 @@ Findings met while the regulator, the driver and the logic's layout were brought
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 8 30 30 26
+   :widths: 6 8 30 28 28
 
-   * - ID
+   * - id
      - severity
-     - finding
+     - failing case
      - fix
      - test or run
    * - B1
