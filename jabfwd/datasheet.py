@@ -21,7 +21,7 @@ class DatasheetError(Exception):
 # INPUTS
 
 def spec_rows(config, root=ROOT):
-    """Every [[spec]] row of a configuration and the files it includes: name to (figure, bench, about)."""
+    """Every [[spec]] row of a configuration and the files it includes: name to (figure, bench, about, bounds)."""
     rows = {}
     path = root / "signoff" / f"{config}.toml"
     todo = [path]
@@ -30,7 +30,8 @@ def spec_rows(config, root=ROOT):
         if "include" in data:
             todo.append(root / data["include"])
         for row in data.get("spec", []):
-            rows[row["name"]] = (row["figure"], row["figure"].split(".")[0], row.get("about", row["name"]))
+            rows[row["name"]] = (row["figure"], row["figure"].split(".")[0], row.get("about", row["name"]),
+                                 (row.get("min"), row.get("max")))
     return rows
 
 
@@ -63,7 +64,7 @@ def read_table(path):
         raise DatasheetError(f"{path}: not a signoff spec table")
     table = {}
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
         if len(cells) != 8:
             raise DatasheetError(f"{path}: unreadable line {line!r}")
         table[cells[0]] = (cells[1], cells[3], cells[7])
@@ -100,7 +101,10 @@ def pending_rows(path):
 
 # ROWS
 
-def run_kind(bench, netlist):
+DRAWN_NOTE = {"jabfwd": "schematic, pfd and cp extracted"}   # configurations whose benches simulate drawn blocks
+
+
+def run_kind(bench, netlist, config=""):
     if bench == "model":
         return "model"
     if bench == "loop":
@@ -109,7 +113,20 @@ def run_kind(bench, netlist):
         return "logic"
     if netlist == "layout":
         return "extracted"
-    return "schematic"
+    return DRAWN_NOTE.get(config, "schematic")
+
+
+def worst(values, low, high):
+    """The value nearest to failing: the largest against a maximum, the least against a minimum, and against both
+    the one farthest from their middle."""
+    if high is not None and low is None:
+        return max(values)
+    if low is not None and high is None:
+        return min(values)
+    if low is None:
+        raise DatasheetError("a row with no bound")
+    middle = (low + high) / 2
+    return max(values, key=lambda value: abs(value - middle))
 
 
 def number(value):
@@ -128,21 +145,29 @@ def row_lines(config, root, build):
     for name in names:
         if name not in figures:
             raise DatasheetError(f"{config}: row {name} is in the run but not in the configuration")
-        _, bench, about = figures[name]
+        _, bench, about, bounds = figures[name]
         if about not in table:
             raise DatasheetError(f"{folder}: row {name} is not in table.md")
         limit, unit, status = table[about]
-        cells, other, kinds = {}, [], set()
+        samples, cells, other, kinds = {}, {}, [], set()
         for (row, where), (value, _, netlist) in values.items():
             if row != name:
                 continue
-            kinds.add(run_kind(bench, netlist))
-            if where in CORNERS:
-                cells[where] = number(value)
+            kinds.add(run_kind(bench, netlist, config))
+            corner, _, rest = where.partition(" ")
+            corner, rest = corner.rstrip(","), rest.strip()
+            if corner in CORNERS and (not rest or rest.startswith("sample ")):
+                samples.setdefault(corner, []).append(value)
+            elif corner in CORNERS and where.startswith(f"{corner},"):
+                cells[corner] = f"{number(value)} ({rest})"
             else:
                 other.append(f"{number(value)} at {where}")
+        for corner, found in samples.items():
+            cells[corner] = number(worst(found, *bounds))
+            if len(found) > 1:
+                cells[corner] += f" (worst of {len(found)} samples)"
         corner_cells = [cells.get(corner, "") for corner in CORNERS]
-        lines.append(f"| {about} | {limit} {unit}".rstrip() + f" | {' | '.join(corner_cells)} | {'; '.join(other)} | "
+        lines.append(f"| {about.replace('|', chr(92) + '|')} | {limit} {unit}".rstrip() + f" | {' | '.join(corner_cells)} | {'; '.join(other)} | "
                      f"{bench}, {', '.join(sorted(kinds))} | {status} |")
     return lines
 

@@ -53,3 +53,18 @@ def test_pending_sections(tmp_path):
     path.write_text("# Rows\njabfwd:spec:a\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.pending_rows(path)
+
+
+def test_samples_give_the_worst_in_either_order(project):
+    lines = datasheet.row_lines("demo", project, project / "build")
+    assert lines[2].startswith("| pump: worst mismatch of the samples | at most 5 % | 3.4 (worst of 2 samples) | "
+                               "5.2 (worst of 2 samples) |  |")
+
+
+def test_worst_against_each_bound():
+    assert datasheet.worst([1.0, 3.0], None, 5) == 3.0
+    assert datasheet.worst([3.0, 1.0], None, 5) == 3.0
+    assert datasheet.worst([3.0, 1.0], 2, None) == 1.0
+    assert datasheet.worst([32, 31, 33.5], 32, 32) == 33.5
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst([1.0], None, None)
