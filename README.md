@@ -44,7 +44,8 @@ at slow and -40 °C (0.0817 V against 0.1). That run carried a driver redesign w
 about 18 fF more a side; it lowered every band by about 35 MHz and the cold start's band-0 swing. The driver was
 withdrawn after the run (drv notes), and with the previous driver the start bench gives 0.1171 V there
 (`signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40` on 83c6718 with cells/drv.sch of 6732b71).
-The present commit has not been through a whole CI run. Run Q, the same of 6732b71 (the previous driver and
+The present commit has not been through a whole CI run; the start, model, loop and operating benches were run on
+it (ad1750f) and met every row that run R met, cold_start included (CI notes, After run R). Run Q, the same of 6732b71 (the previous driver and
 regulator, the model bench's lock-offset search not yet extended), printed the oscillator rows below as runs N to
 P did (7.560, 7.487 and 7.580 GHz for band 0, Kvco 339.8 to 588.6 MHz/V) and failed at slow in the model bench.
 Every figure below is run R's unless marked.

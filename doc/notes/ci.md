@@ -399,3 +399,17 @@ took one core beside it. Against runs N to P the extracted pfd and cp raised the
 3,500 to 4,100 s a corner and the loop bench from about 1,900 to 2,100 to 2,400 s, and the flow (1,141 s), the
 regulator (about 90 s) and the withdrawn driver's rows (896 s) were added. It ended SIGNOFF FAIL on cold_start,
 which the withdrawn driver's input load caused (drv notes).
+
+## After run R
+
+The driver was withdrawn after run R, and the benches that its tank load or the new regulator reach were run on
+ad1750f with `JABFWD_SLOTS=8 signoff sim signoff/jabfwd.toml BENCH --corner ...`, four side by side: start at tt,
+slow and fast, model at tt and fast (slow was run on 7666e98, which had the same cells), loop at tt, slow and fast and
+operating at tt, slow and fast. The whole CI was not run again on this commit.
+
+| bench | result |
+|---|---|
+| start | cold_start met, least 0.1171 V at slow and -40 C; start_low_supply 0.0009 V (pending) |
+| model | every model row met at tt and fast: fc 4.93 and 5.25 MHz, pm 50.2 and 49.8 deg, spur -60.26 and -60.85 dBc, rj 0.48 ps, dj 0.77 and 0.89 ps, lock 16.63 us |
+| operating | 16 bands at tt, slow and fast |
+| loop | lock, correction_sign and divide_count met at every corner, power 26.80, 23.84 and 30.28 mW; static error -8.52, -19.61 and -7.20 ps; held_offset 1.71, 1.79 and 0.86 MHz and model_agreement 56.9, 51.0 and 34.5 % at tt, slow and fast (both pending) |
