@@ -7,14 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from jabfwd import flow  # noqa: E402
-from jabfwd.bench import cpu_seconds  # noqa: E402
+from jabfwd.bench import BenchError, cpu_seconds  # noqa: E402
 
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("ihp-sg13g2") / "jabfwd_ctrl" / "base"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def read(path):

@@ -272,3 +272,14 @@ counts once, in whichever made it. The phase runs below are those the search on 
 spur_dbc moves by -0.012, -0.080 and +0.037 dB at tt, slow and fast. It moves most at slow, where the top of the
 window has the largest offset and the fastest drift. Beside the spur's own figures (the component at fref and the
 peak-to-peak on vctrl), every figure of the noise part printed equal. The CPU of these runs is in the CI notes.
+
+## Failure met: a lock offset below the phase grid
+
+On the extracted pfd and cp the lock level's offset at slow moved from -0.56 ps to below the grid's lowest point:
+the net charge was 0.30 fC at -5 ps and 1.14 fC at 0 ps, so the search found no zero and the bench stopped, which
+voided the nine model rows at slow in CI's run Q (`bash .ci/run` of 6732b71). The grid now runs from -20 to 20 ps
+(-20, -10, -5, 0, 5, 10 and 20 ps), with the same starting pairs, and the search runs a lower point only where the
+charge is still above zero. `make model CORNER=slow` on 7666e98 found -6.82 ps and met every model row. With run Q's
+9.76 and 10.05 ps at tt and fast, the lock level's offsets on the present cells are 9.8, -6.8 and 10.0 ps, and the
+window's ends lie from 8.0 to 18.9 ps. CI's run R (83c6718, with a driver since withdrawn, whose tank load moved
+the lock voltages) gave -0.11, -6.03 and 7.78 ps at the lock level.
