@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jabfwd import measure, osc  # noqa: E402
+from jabfwd import loopgain, measure, osc, spicetext  # noqa: E402
 from jabfwd.bench import cpu_seconds, report_runs, run, setup  # noqa: E402
 from osc import P_DIFFUSIONS, WELL, compose, loads  # noqa: E402
 
@@ -15,6 +16,16 @@ T_MEASURE = 40e-9
 WINDOW = 1e-9
 STEP = 2.5e-12
 VCTRL = 0.2                     # the bottom of the range, where the varactor loads the tank most
+AC_LOW, AC_HIGH = 4e9, 14e9
+AC_POINTS = 1001                # 10 MHz apart, about 0.03 rad of the tank's phase at Q = 10
+INJECTIONS = {"voltage": "v", "current": "i"}
+
+# Pins of the vco that sense the tank, by tank net: (instance, node position, 1 the first node). The loop gain
+# cut moves exactly these onto cut nets, so a new core needs its sensing pins listed here.
+CUT = {
+    "tp": [("XMP2", 2), ("XMN2", 2)],
+    "tn": [("XMP1", 2), ("XMN1", 2)],
+}
 
 
 # DECK
@@ -79,13 +90,104 @@ wrdata {data} {names} {" ".join(probes)}
 """
 
 
+# LOOP GAIN DECK
+
+def cut_core(netlist, folder):
+    """The vco with its sensing pins on cut_tp and cut_tn, as vco_cut in a file of its own."""
+    cells = spicetext.subcircuits(Path(netlist).read_text())
+    if "vco" not in cells:
+        raise KeyError(f"{netlist} has no subcircuit vco")
+    path = Path(folder) / "vco_cut.spice"
+    path.write_text(loopgain.cut(cells["vco"], CUT, "vco_cut"))
+    return path
+
+
+def cut_copy(present):
+    return f""".subckt oscillator_cut vdd vref en vctrl b0 b1 b2 b3 tp tn cut_tp cut_tn
+xbias vdd 0 en vref ib_reg ib_regd ib_vco ib_div1 ib_div2 ib_c2c ib_cp ib_win ib_drv bias
+xldo vdd 0 en ib_reg vref vreg ldo
+xvco vreg 0 en ib_vco vctrl b0 b1 b2 b3 tp tn cut_tp cut_tn vco_cut
+xcoil tp tn 0 coil
+{loads(present)}
+.ends oscillator_cut
+"""
+
+
+def probed(band, injection):
+    """Label, tank nets and cut nets of one band's copy for one injection."""
+    label = f"{band}{INJECTIONS[injection]}"
+    return label, [f"tp_{label}", f"tn_{label}"], [f"cut_tp_{label}", f"cut_tn_{label}"]
+
+
+def gain_deck(cells, core, present, header, vdd, vref, data):
+    copies, probes, saved = [], [], []
+    for band in BANDS:
+        bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(4))
+        for injection in INJECTIONS:
+            label, tanks, cuts = probed(band, injection)
+            copies.append(f"x{label} vdd vref en vctrl {bits} {' '.join(tanks + cuts)} oscillator_cut")
+            probes += loopgain.probe(label, tanks, cuts, injection)
+            voltages, currents = loopgain.probe_vectors(label, cuts)
+            saved += voltages + currents
+    return f"""jabfwd oscillator start-up loop gain, bands {' and '.join(map(str, BANDS))}
+.include {header}
+.include {cells}
+.include {core}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Vctrl vctrl 0 {VCTRL}
+
+* ENABLE
+xtie_en en vdd 0 sg13g2_tiehi
+
+* OSCILLATORS, ONE A BAND AND INJECTION
+{cut_copy(present)}
+{chr(10).join(copies)}
+
+* PROBES
+{chr(10).join(probes)}
+
+.save {" ".join(saved)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin {AC_POINTS} {AC_LOW:.4e} {AC_HIGH:.4e}
+wrdata {data} {" ".join(saved)}
+.endc
+.end
+"""
+
+
+def loop_gains(cells, core, present, header, vdd, vref, folder):
+    """Frequency and size of each band's loop gain where its phase falls through 0."""
+    data = folder / "loopgain.txt"
+    run(folder, "loopgain", gain_deck(cells, core, present, header, vdd, vref, data))
+    table = measure.read_wrdata(data)
+    found = {}
+    for band in BANDS:
+        voltage, current = (probed(band, injection) for injection in INJECTIONS)
+        gain = loopgain.from_runs(table, (voltage[0], voltage[2]), (current[0], current[2]))
+        try:
+            found[band] = loopgain.zero_phase(table["frequency"].real, gain, AC_LOW, AC_HIGH)
+        except ValueError as error:
+            raise ValueError(f"band {band}: {error}") from None
+    return found
+
+
 # MAIN
 
 def main():
     folder, header, netlist, vdd, vref = setup("start")
     cells, present = compose(netlist, folder, ("bias", "ldo", "vco"))
+    core = cut_core(netlist, folder)
     data = folder / "start.txt"
-    run(folder, "start", deck(cells, present, header, vdd, vref, data))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        gains = pool.submit(loop_gains, cells, core, present, header, vdd, vref, folder)
+        pool.submit(run, folder, "start", deck(cells, present, header, vdd, vref, data)).result()
+        gains = gains.result()
     wave = measure.read_wrdata(data)
     amplitudes = {band: osc.amplitude_at(wave["time"], wave[f"vdiff{band}"], T_MEASURE, WINDOW) for band in BANDS}
     for band, value in amplitudes.items():
@@ -94,6 +196,10 @@ def main():
     forward = max(osc.well_forward_bias(wave[f"v(x{band}.{WELL})"],
                                         {node: wave[f"v(x{band}.{node})"] for node in P_DIFFUSIONS}) for band in BANDS)
     print(f"nwell_forward_v = {forward:.4f}")
+    for band, (where, size) in gains.items():
+        print(f"start_loop_gain_b{band} = {size:.4f}")
+        print(f"start_loop_gain_hz_b{band} = {where:.6e}")
+    print(f"start_loop_gain_min = {min(size for _, size in gains.values()):.4f}")
 
 
 if __name__ == "__main__":
