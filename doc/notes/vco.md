@@ -298,6 +298,50 @@ lesser of the two bands' half peak-to-peak differential swing over the 1 ns that
 least bound is 0.1 V; the start itself rings at up to 0.1 V and a core that does not grow falls to about 1 mV
 within 10 ns (ss, -40 C, 0.98 V).
 
+### Start-up loop gain
+
+The start bench also measures the core's small-signal loop gain at its balanced operating point, in bands 0 and
+15 at vctrl 0.2 V, with the same bias, ldo, coil and loads as its transient. The pins that sense the tank are moved
+onto cut nets in a copy of the vco (today the gates of MP1, MP2, MN1 and MN2, listed in the bench's CUT table), so
+every coupling capacitor and bias resistor of the core stays in the loop. Each cut gets a 0 V source in series
+from the cut net to the tank net and a current source into the cut net, driven in antiphase on the two sides, so
+that only the differential mode is excited. Two copies of each band run in one operating point and AC analysis (4
+to 14 GHz, 1001 points), one with 1 V of voltage injection and one with 1 A of current injection. With V1 and I1
+the cut net's voltage and the series source's current in the voltage run, and V2 and I2 the same in the current
+run (each half the difference of the two sides), Tian's double injection gives
+
+T = 1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2))
+
+which is 1 at the oscillator's balance and equals -(Y12 + Y21) / (Y11 + Y22) of the half circuit, with port 1
+on the tank and port 2 on the cut net (M. Tian et al., "Striving for small-signal stability", IEEE Circuits and
+Devices Magazine, 2001). The bench prints |T| where its phase falls through 0 (start_loop_gain_b0 and _b15, the
+lesser as start_loop_gain_min) and that frequency (start_loop_gain_hz_b0 and _b15). The run fails when the phase
+crosses 0 other than exactly once, falling, between 4 and 14 GHz. The AC deck alone took 5.6 s of CPU at tt and -40
+C (4.8 s of it the operating point), and the whole bench printed cpu_s = 115.3 there.
+
+These runs on 1e0887a gave the figures below (`signoff sim signoff/jabfwd.toml start --corner tt --at temp=27 -j 1
+--out build/gain_tt27`, `signoff sim signoff/jabfwd.toml start --corner tt --out build/gain_tt` for -40 and
+125 C, and `signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40 --at vdd=1.14 --at vref=0.49 -j 1
+--out build/gain_slow`).
+
+| setting | band 0 | band 15 |
+|---|---|---|
+| tt, 27 C | 1.516 at 7.631 GHz | 1.601 at 8.336 GHz |
+| tt, -40 C | 1.467 at 7.595 GHz | 1.540 at 8.286 GHz |
+| tt, 125 C | 1.490 at 7.631 GHz | 1.586 at 8.341 GHz |
+| tt, 27 C, vdd 1.14 V, vref 0.49 V | 1.457 at 7.626 GHz | 1.544 at 8.331 GHz |
+| ss, -40 C, vdd 1.14 V, vref 0.49 V | 0.766 at 7.315 GHz | 0.832 at 8.064 GHz |
+
+The figures lie about 2 % from the estimate of (gmn + gmp)/2 over the tank's loss (1.48 at tt and 0.78 at the slow
+low-supply crossing) because the probes read the half circuit's loss, gates and loads included, at the frequency
+where the loop's phase is 0, and that loss moves with frequency (13.29 mS a side there against 12.66 mS at the
+tank's own resonance, band 0 at tt). The transconductance agrees, at 20.14 mS a side from the probes against 20.17
+mS at the operating point, band 0 at tt. The pairs' gate-drain capacitance and the delay of their transconductance
+put the zero-phase point about 6 % below the tank's resonance at tt (7.63 against 8.12 GHz) and 10 % below it at the
+slow crossing (7.31 against 8.15 GHz), where the probes give 10.19 mS a side. Note that |T| peaks at about 2.0 near
+8.1 GHz at tt, so a reading at the peak would overstate the margin by a third. The transient's own frequency at tt
+and -40 C (7.566 GHz in band 0) lies 0.4 % below the zero-phase point.
+
 Both benches print nwell_forward_v, the largest voltage of any of the pair's p+ diffusions (the sources at vtop,
 the drains at tp and tn) above the n-well over the run. `python3 benches/osc.py --ends` (bench osc_ends) runs bands
 0 and 15 alone and prints the range, their Kvco and the well's bias; the crossing rows use it.
@@ -352,6 +396,8 @@ frequency) with arrays in V and Hz.
   to 1.0 V at tt, and its reference diode needs 0.73 V.
 - At ss, -40 C and 1.14 V Kvco spans 351 to 1001 MHz/V in the settled bands, and band 8 is still settling. At ff,
   125 C and 1.14 V the least Kvco is 288 MHz/V.
+- The start-up loop gain is 1.516 at tt and 0.766 at ss, -40 C, vdd 1.14 V and vref 0.49 V in band 0 on 1e0887a,
+  against at least 2 at every corner and crossing.
 - Phase noise, mismatch and the extracted layout were not simulated.
 
 ## Design failures
