@@ -20,8 +20,8 @@ AC_LOW, AC_HIGH = 4e9, 14e9
 AC_POINTS = 1001                # 10 MHz apart, about 0.03 rad of the tank's phase at Q = 10
 INJECTIONS = {"voltage": "v", "current": "i"}
 
-# Pins of the vco that sense the tank, by tank net: (instance, node position, 1 the first node). The loop gain
-# cut moves exactly these onto cut nets, so a new core needs its sensing pins listed here.
+# Pins of the vco that sense the tank, by tank net: (instance, node position, 1 the first node). A redesigned
+# core must be listed here, because the loop gain cut moves only these pins onto cut nets.
 CUT = {
     "tp": [("XMP2", 2), ("XMN2", 2)],
     "tn": [("XMP1", 2), ("XMN1", 2)],

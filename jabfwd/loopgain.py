@@ -165,9 +165,10 @@ def zero_phase(freq, gain, low, high):
         raise ValueError(f"freq has {freq.size} points but gain has {gain.size}")
     if not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
         raise ValueError("freq must be finite and strictly increasing")
-    if not low < high or freq[0] > low or freq[-1] < high:
+    # ngspice's sweep may end a rounding short of its stop frequency
+    if not low < high or freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
         raise ValueError(f"the data {freq[0]:.4g} to {freq[-1]:.4g} Hz do not cover {low:.4g} to {high:.4g} Hz")
-    inside = (freq >= low) & (freq <= high)
+    inside = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
     freq, gain = freq[inside], gain[inside]
 
     # A sign change of the imaginary part with a positive real part is a zero crossing, the wrap at 180 is not
