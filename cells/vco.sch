@@ -39,7 +39,7 @@ C {lab_pin.sym} -380 330 0 0 {name=l13 lab=vreg}
 C {lab_pin.sym} -420 360 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} -380 390 0 0 {name=l15 lab=pb}
 C {lab_pin.sym} -380 360 0 0 {name=l16 lab=vreg}
-T {tail reference diode, 1/5 of the tail} -340 350 0 0 0 0.2 0.2 {}
+T {tail reference diode, 2/25 of the tail} -340 350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 480 0 0 {name=MIep l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 450 0 0 {name=l17 lab=vreg}
 C {lab_pin.sym} -420 480 0 0 {name=l18 lab=en}
@@ -52,38 +52,52 @@ C {lab_pin.sym} -420 600 0 0 {name=l448 lab=en}
 C {lab_pin.sym} -380 630 0 0 {name=l449 lab=vss}
 C {lab_pin.sym} -380 600 0 0 {name=l450 lab=vss}
 T {CORE} 0 -120 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPt l=0.3u w=120u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPt l=0.3u w=120u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l21 lab=vreg}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 20 30 0 0 {name=l23 lab=vtop}
 C {lab_pin.sym} 20 0 0 0 {name=l24 lab=vreg}
-T {2 mA tail, 0.3 um for output resistance, wide to stay saturated at 0.98 V} 60 -10 0 0 0 0.2 0.2 {}
+T {5 mA tail, 0.3 um for output resistance. The start-up gain needs the current at ss and 125 C. vtop sits near 0.82 vreg, so the tail keeps about 0.17 V at 0.98 V.} 60 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=Ct model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 90 0 0 {name=l25 lab=vtop}
 C {lab_pin.sym} 0 150 0 0 {name=l26 lab=vss}
 T {tail decoupling} 60 110 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MP1 l=0.13u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l27 lab=vtop}
-C {lab_pin.sym} -20 240 0 0 {name=l28 lab=tn}
+C {lab_pin.sym} -20 240 0 0 {name=l28 lab=gxp1}
 C {lab_pin.sym} 20 270 0 0 {name=l29 lab=tp}
 C {lab_pin.sym} 20 240 0 0 {name=l30 lab=nw}
-T {The n-well sits at 0.8 vreg, at most 0.2 V below vtop at every corner. The small forward body bias lowers the threshold, so the core starts at ss and -40 C on 0.98 V. The pair sits in its own guard ring.} 60 230 0 0 0 0.2 0.2 {}
+T {Gates through Cxp1 and Cxp2, biased from vbp, so vreg no longer has to hold Vtn + |Vtp| plus the tail. DC-coupled, this pair left a loop gain of 0.78 at ss, -40 C on 0.98 V, and the core did not start there. The n-well is on vreg with no forward bias. The pair sits in its own guard ring.} 60 230 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MP2 l=0.13u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l31 lab=vtop}
-C {lab_pin.sym} -20 360 0 0 {name=l32 lab=tp}
+C {lab_pin.sym} -20 360 0 0 {name=l32 lab=gxp2}
 C {lab_pin.sym} 20 390 0 0 {name=l33 lab=tn}
 C {lab_pin.sym} 20 360 0 0 {name=l34 lab=nw}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MN1 l=0.3u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MN1 l=0.2u w=150u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l35 lab=tp}
 C {lab_pin.sym} -20 480 0 0 {name=l36 lab=tn}
 C {lab_pin.sym} 20 510 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l38 lab=vss}
-T {0.3 um: the longer channel has the lower threshold here} 60 470 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN2 l=0.3u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {DC cross-coupled, so its Vgs sets the tank's common mode (0.44 to 0.57 V). 150 um / 0.2 um gives 15 % more loop gain than 100 um / 0.3 um at 1.1 % lower frequency. At 0.13 um the common mode rose to 0.64 V and left the PMOS pair too little Vsd.} 60 470 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN2 l=0.2u w=150u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l39 lab=tn}
 C {lab_pin.sym} -20 600 0 0 {name=l40 lab=tp}
 C {lab_pin.sym} 20 630 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=Cxp1 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 690 0 0 {name=l601 lab=tn}
+C {lab_pin.sym} 0 750 0 0 {name=l602 lab=gxp1}
+T {4.5 pF, about 13 times the PMOS gate, so the gate sees 0.93 of the swing. At 40 um the loop gain fell by 3 %.} 60 710 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=Cxp2 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 810 0 0 {name=l603 lab=tp}
+C {lab_pin.sym} 0 870 0 0 {name=l604 lab=gxp2}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=Rxp1 w=0.5e-6 l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 930 0 0 {name=l605 lab=vbp}
+C {lab_pin.sym} 0 990 0 0 {name=l606 lab=gxp1}
+T {30 kOhm: 0.4 % of the tank's loss} 60 950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1080 0 0 {name=Rxp2 w=0.5e-6 l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1050 0 0 {name=l607 lab=vbp}
+C {lab_pin.sym} 0 1110 0 0 {name=l608 lab=gxp2}
 T {VARACTOR BIAS} 400 -120 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rs0 w=0.5e-6 l=19.64u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 -30 0 0 {name=l49 lab=tap0}
@@ -662,34 +676,55 @@ C {lab_pin.sym} 3600 3870 0 0 {name=l444 lab=vss}
 C {capa.sym} 3600 3960 0 0 {name=Cw_s3 m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 3600 3930 0 0 {name=l445 lab=s3}
 C {lab_pin.sym} 3600 3990 0 0 {name=l446 lab=vss}
-T {N-WELL BIAS} 0 660 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=Rw1 w=1e-6 l=7.63u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 690 0 0 {name=l43 lab=vreg}
-C {lab_pin.sym} 0 750 0 0 {name=l44 lab=nw}
-T {2 kOhm over 8 kOhm: 0.8 vreg from about 1.6 kOhm at 100 uA} 60 710 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 840 0 0 {name=Rw2 w=1e-6 l=30.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 810 0 0 {name=l45 lab=nw}
-C {lab_pin.sym} 0 870 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=Cnw model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 930 0 0 {name=l47 lab=nw}
-C {lab_pin.sym} 0 990 0 0 {name=l48 lab=vss}
-T {n-well decoupling} 60 950 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/pnpMPA.sym} 0 1080 0 0 {name=Qwell model=pnpMPA spiceprefix=X w=400u l=0.3u m=1}
-C {lab_pin.sym} 20 1110 0 0 {name=l491 lab=vss}
-C {lab_pin.sym} -20 1080 0 0 {name=l492 lab=nw}
-C {lab_pin.sym} 20 1050 0 0 {name=l493 lab=vtop}
-T {the pair's p+ sources, n-well and substrate as the vertical PNP, with its emitter junction as the well's diode} 60 1070 0 0 0 0.2 0.2 {}
-T {TANK TRIM} 4000 -120 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=Cfp model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
-C {lab_pin.sym} 4000 -30 0 0 {name=l494 lab=tp}
-C {lab_pin.sym} 4000 30 0 0 {name=l495 lab=vss}
-T {About 14 fF a side plus 1 fF of strap, so 7.5 fF across the tank (0.9 % of 0.86 pF) and the bands 0.4 to 0.6 % lower. Without it band 0 at fast met 7.68 GHz at 0.371 V, under the calibration window. With it band 0 meets it at 0.44 V, inside the window with the comparators' error and hysteresis.} 4060 -10 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 120 0 0 {name=Cfn model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
-C {lab_pin.sym} 4000 90 0 0 {name=l496 lab=tn}
-C {lab_pin.sym} 4000 150 0 0 {name=l497 lab=vss}
-C {capa.sym} 4000 240 0 0 {name=Cw_fp m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4000 210 0 0 {name=l498 lab=tp}
-C {lab_pin.sym} 4000 270 0 0 {name=l499 lab=vss}
-C {capa.sym} 4000 360 0 0 {name=Cw_fn m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4000 330 0 0 {name=l500 lab=tn}
-C {lab_pin.sym} 4000 390 0 0 {name=l501 lab=vss}
+C {capa.sym} 3600 4080 0 0 {name=Cw_vbp m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3600 4050 0 0 {name=l630 lab=vbp}
+C {lab_pin.sym} 3600 4110 0 0 {name=l631 lab=vss}
+C {capa.sym} 3600 4200 0 0 {name=Cw_vs m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3600 4170 0 0 {name=l632 lab=vs}
+C {lab_pin.sym} 3600 4230 0 0 {name=l633 lab=vss}
+C {capa.sym} 3600 4320 0 0 {name=Cw_gxp1 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3600 4290 0 0 {name=l634 lab=gxp1}
+C {lab_pin.sym} 3600 4350 0 0 {name=l635 lab=vss}
+C {capa.sym} 3600 4440 0 0 {name=Cw_gxp2 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3600 4410 0 0 {name=l636 lab=gxp2}
+C {lab_pin.sym} 3600 4470 0 0 {name=l637 lab=vss}
+T {PMOS BIAS AND N-WELL} 0 1260 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=Rw1 w=1e-6 l=6.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1290 0 0 {name=l43 lab=vreg}
+C {lab_pin.sym} 0 1350 0 0 {name=l44 lab=vs}
+T {1.6 kOhm over 8 kOhm: vs at 0.84 vreg less the replica's 20 uA, 0.82 vreg in all} 60 1310 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=Rw2 w=1e-6 l=30.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1410 0 0 {name=l45 lab=vs}
+C {lab_pin.sym} 0 1470 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=Cnw model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 0 {name=l47 lab=nw}
+C {lab_pin.sym} 0 1590 0 0 {name=l48 lab=vss}
+T {n-well decoupling} 60 1550 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 0 1680 0 0 {name=Qwell model=pnpMPA spiceprefix=X w=400u l=0.3u m=1}
+C {lab_pin.sym} 20 1710 0 0 {name=l491 lab=vss}
+C {lab_pin.sym} -20 1680 0 0 {name=l492 lab=nw}
+C {lab_pin.sym} 20 1650 0 0 {name=l493 lab=vtop}
+T {the pair's p+ sources, n-well and substrate as the vertical PNP, with its emitter junction as the well's diode (reverse-biased now)} 60 1670 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rnw w=1e-6 l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l609 lab=vreg}
+C {lab_pin.sym} 0 1830 0 0 {name=l610 lab=nw}
+T {n-well on vreg, so no p+ diffusion of the pair is forward-biased} 60 1790 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1920 0 0 {name=Cvs model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1890 0 0 {name=l611 lab=vs}
+C {lab_pin.sym} 0 1950 0 0 {name=l612 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2040 0 0 {name=MPb l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2010 0 0 {name=l613 lab=vs}
+C {lab_pin.sym} -20 2040 0 0 {name=l614 lab=vbp}
+C {lab_pin.sym} 20 2070 0 0 {name=l615 lab=vbp}
+C {lab_pin.sym} 20 2040 0 0 {name=l616 lab=nw}
+T {Replica of the pair at its current density (1.6 um at 20 uA against 200 um at 2.5 mA) with its source on vs. vbp then puts vtop within about 20 mV of vs at every corner, so the tail stays saturated whatever |Vtp| is.} 60 2030 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MNb l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 0 {name=l617 lab=vbp}
+C {lab_pin.sym} -20 2160 0 0 {name=l618 lab=ib}
+C {lab_pin.sym} 20 2190 0 0 {name=l619 lab=vss}
+C {lab_pin.sym} 20 2160 0 0 {name=l620 lab=vss}
+T {20 uA replica sink} 60 2150 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2280 0 0 {name=Cbp model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2250 0 0 {name=l621 lab=vbp}
+C {lab_pin.sym} 0 2310 0 0 {name=l622 lab=vss}
+T {vbp decoupling} 60 2270 0 0 0 0.2 0.2 {}

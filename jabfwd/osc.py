@@ -5,7 +5,7 @@ import numpy as np
 
 from jabfwd import measure
 
-TANK_COMMON = 0.88              # tp and tn over vref at the enabled core's unforced operating point
+TANK_COMMON = 1.01              # tp and tn over vref at the enabled core's unforced operating point
 TANK_SPLIT = 10e-3              # tp above tn at the start
 
 
@@ -214,8 +214,8 @@ def tank_start(vref, prefix=""):
 
     The coil shorts tp and tn at DC, so the split drives split / 2.51 ohm through it (4 mA, about 4 fJ
     against the 0.12 pJ of the running tank) and the start rings up from about a fifth of the running
-    swing. The operating point follows vreg, so it is taken from vref (0.84 to 0.92 vref over tt, slow
-    and fast, 0.77 to 0.96 at the supply and temperature crossings).
+    swing. The operating point is the NMOS pair's Vgs at the tail's current, taken from vref (0.99 to
+    1.03 vref over tt, slow and fast, 0.90 to 1.16 at the supply and temperature crossings).
     """
     if isinstance(vref, bool) or not isinstance(vref, (int, float)) or not math.isfinite(vref):
         raise ValueError(f"vref {vref!r} is not a number")

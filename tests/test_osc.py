@@ -266,14 +266,14 @@ def test_amplitude_of_a_garbled_wave_raises():
 # TANK START
 
 def test_tank_start_splits_the_tank_about_its_operating_point():
-    assert osc.tank_start(0.5) == ".ic v(tp)=0.4450 v(tn)=0.4350"
+    assert osc.tank_start(0.5) == ".ic v(tp)=0.5100 v(tn)=0.5000"
 
 
 def test_tank_start_follows_vref_and_names_the_instance():
     low = osc.tank_start(0.49, "xtop.")
     high = osc.tank_start(0.51, "xtop.")
-    assert low == ".ic v(xtop.tp)=0.4362 v(xtop.tn)=0.4262"
-    assert high == ".ic v(xtop.tp)=0.4538 v(xtop.tn)=0.4438"
+    assert low == ".ic v(xtop.tp)=0.4999 v(xtop.tn)=0.4899"
+    assert high == ".ic v(xtop.tp)=0.5201 v(xtop.tn)=0.5101"
 
 
 def test_tank_start_forces_little_current_through_the_coil():
