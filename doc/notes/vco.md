@@ -1,14 +1,22 @@
 # Oscillator (vco) and coil
 
 The oscillator is a complementary cross-coupled LC core on vreg. A PMOS tail (MPt) feeds the common source node
-vtop of the PMOS pair, and the NMOS pair sits on vss. The tail copies 400 uA from the reference diode MPd five
-times, so the core runs on 2 mA. The reference is 20 times the 20 uA on ib, through the NMOS mirror MNm, so that
-pb holds to vreg up to the ripple frequency. The PMOS pair shares one n-well in its own guard ring, held at 0.8
-vreg by Rw1 and Rw2 (2 and 8 kOhm of rppd) with 0.6 pF of cap_cmim. The p+ sources then stand at most 0.2 V above
-the well at every corner, and that small forward body bias lowers the pair's threshold. The kit's vertical PNP
-(pnpMPA, emitter at vtop, base on the well, collector on vss) sits in the cell as the well's diode and parasitic
-transistor, so every bench carries it. The NMOS pair is drawn 0.3 um long because its threshold is lower there than
-at 0.13 um.
+vtop of the PMOS pair, and the NMOS pair sits on vss. The tail copies 400 uA from the reference diode MPd 12.5
+times, so the core runs on 5 mA. The reference is 20 times the 20 uA on ib, through the NMOS mirror MNm, so that
+pb holds to vreg up to the ripple frequency.
+
+The NMOS pair (MN1, MN2) is DC cross-coupled, so its Vgs at 2.5 mA sets the tank's common mode (0.44 to 0.57 V
+over the corners). The PMOS pair (MP1, MP2) takes its gates from the opposite drains through Cxp1 and Cxp2 (4.5 pF
+of cap_cmim each) and is biased from vbp through Rxp1 and Rxp2 (30 kOhm of rppd). vbp comes from MPb, a
+diode-connected copy of one PMOS device at its current density (1.6 um at 20 uA), whose source sits on vs. Rw1 and
+Rw2 (1.6 and 8 kOhm) hold vs at about 0.82 vreg, so vtop settles within about 20 mV of vs whatever |Vtp| is, and the
+tail keeps 0.17 to 0.19 V across it on every corner's lowest vreg. In the DC-coupled core vreg had to carry
+Vtn + |Vtp| and the tail, which it could not do at ss and -40 C on 0.98 V (see Design failures).
+
+The PMOS pair shares one n-well in its own guard ring. The well is on vreg through Rnw with 0.6 pF of cap_cmim, so
+neither the sources at vtop nor the drains on the tank are ever forward-biased (nwell_forward_v is -0.14 to -0.17 V
+in the runs below). The kit's vertical PNP (pnpMPA, emitter at vtop, base on the well, collector on vss) stays in
+the cell as the well's diode and parasitic transistor, so every bench carries it.
 
 The varactor is split into five segments of sg13_lv_nmos with rfmode=1 on each side. Each segment's gate is
 coupled to the tank through cap_cmim and biased through 20 kOhm of rppd from its own bias node vg0 to vg4. The
@@ -45,9 +53,8 @@ vss. While it is open, two PMOS pull-ups hold them at vreg, so that the tank's s
 nor forward-bias its junctions. The pull-ups stay at 1 um for every bit. Wider ones settle sooner but load the
 tank (see Design failures).
 
-A fixed trim of cap_cmim (Cfp and Cfn, 3 um x 3 um) sits from tp and from tn to vss. With its 1 fF strap
-estimate it adds about 15 fF a side, or 7.5 fF across the tank, and lowers the bands by 0.4 % (band 0) to 0.6 %
-(band 15), some 30 to 50 MHz. It places 7.68 GHz inside the calibration window in band 0 at fast (see the failure below).
+The fixed tank trim (Cfp and Cfn) was removed with the new core, since the core lowers every band by more than
+the trim did and band 15 needs the margin.
 
 The tail and its reference run whenever vreg is up. While en is low, MNdump holds vtop near vss, so the tail's
 current flows to vss and the pairs are off. When en rises, MNdump opens and the current moves into the core, so the
@@ -55,8 +62,9 @@ regulator's load hardly changes at enable. This is needed because the regulator 
 step (see Design failures). The vco therefore draws its tail current from the time vreg is enabled, and the
 start-up sequence holds it there for about 1 us before vco_en rises.
 
-The coil (spice/coil.spice) is a pi model kept outside the drawn cell: 0.5 nH with +30 ppm/C through temper, 2.51
-Ohm in series for Q = 10 at 8 GHz, and 25 fF to the substrate at each end. The series resistance is held constant,
+The coil (spice/coil.spice) is a pi model kept outside the drawn cell: 0.46 nH with +30 ppm/C through temper, 2.31
+Ohm in series for Q = 10 at 8 GHz, and 25 fF to the substrate at each end. It was 0.5 nH until the 5 mA core's
+swing and capacitance lowered band 15 below 8.0 GHz at 0.64 V (see Design failures). The series resistance is held constant,
 so Q does not fall with temperature in this model.
 
 | port | direction | function |
@@ -72,13 +80,17 @@ so Q does not fall with temperature in this model.
 |---|---|---|
 | MNd (sg13_lv_nmos) | 24 um / 4 um | ib diode, unit of every NMOS mirror |
 | MNm | 24 um / 4 um, m = 20 | 400 uA tail reference |
-| MPd, MPt (sg13_lv_pmos) | 120 um / 0.3 um, m = 4 and 20 | tail mirror, 2 mA |
+| MPd, MPt (sg13_lv_pmos) | 120 um / 0.3 um, m = 4 and 50 | tail mirror, 5 mA |
 | MNdump | 40 um / 0.13 um, 4 fingers | tail into vss while en is low |
 | MIep, MIen | PMOS 1 um, NMOS 0.5 um, 0.13 um | enable inverter on vreg |
 | Ct (cap_cmim) | 20 um x 20 um | vtop decoupling |
-| MP1, MP2 (sg13_lv_pmos) | 200 um / 0.13 um, 100 fingers | PMOS pair, n-well on nw |
-| MN1, MN2 (sg13_lv_nmos) | 100 um / 0.3 um, 50 fingers | NMOS pair |
-| Rw1, Rw2 (rppd), Cnw | 1 um x 7.63 um and 1 um x 30.5 um (2 and 8 kOhm), 20 um x 20 um | n-well at 0.8 vreg |
+| MP1, MP2 (sg13_lv_pmos) | 200 um / 0.13 um, 100 fingers | PMOS pair, gates through Cxp1 and Cxp2, n-well on nw |
+| MN1, MN2 (sg13_lv_nmos) | 150 um / 0.2 um, 75 fingers | NMOS pair, DC cross-coupled |
+| Cxp1, Cxp2 (cap_cmim) | 55 um x 55 um (4.5 pF) | PMOS gate coupling, about 13 times the gate |
+| Rxp1, Rxp2 (rppd) | 0.5 um x 57.7 um (30 kOhm) | PMOS gate bias from vbp |
+| Rw1, Rw2 (rppd), Cvs | 1 um x 6.0 um and 1 um x 30.5 um (1.6 and 8 kOhm), 20 um x 20 um | vs at about 0.82 vreg |
+| MPb (sg13_lv_pmos), MNb, Cbp | 1.6 um / 0.13 um, 24 um / 4 um, 20 um x 20 um | PMOS replica on vs, its 20 uA sink, vbp decoupling |
+| Rnw (rppd), Cnw | 1 um x 2 um, 20 um x 20 um | n-well on vreg |
 | Qwell (pnpMPA) | 400 um x 0.3 um emitter | the pair's p+ sources, well and substrate |
 | Rs0 to Rs5 (rppd) | w = 0.5 um, m = 10, l = 19.64, 19.08, 16.78, 16.78, 16.78 and 6.27 um (5 kOhm in all) | tap string |
 | MNf, MF | 24 um / 4 um m = 5, 20 um / 0.5 um | 100 uA follower for segments 2 to 4 |
@@ -95,10 +107,9 @@ so Q does not fall with temperature in this model.
 | MDp, MDn | 0.5 um / 0.13 um | switch node pull-downs |
 | MUp, MUn (sg13_lv_pmos) | 1 um / 0.13 um | switch node pull-ups while open |
 | MIp0..3, MIn0..3 | PMOS 1 to 8 um, NMOS 0.5 to 4 um, 0.13 um | switch drive inverters on vreg, sized with the bit |
-| Cfp, Cfn (cap_cmim) | 3 um x 3 um | fixed tank trim to vss |
 
-Wire estimates of 1 to 10 fF sit on tp, tn (with 1 fF for the trim's strap), vtop, vf, the varactor gates, the
-bias nodes and the bank nodes.
+Wire estimates of 2 to 10 fF sit on tp, tn, vtop, vbp, vs, the PMOS gates, vf, the varactor gates, the bias nodes
+and the bank nodes.
 
 ## Results
 
