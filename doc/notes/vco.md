@@ -113,6 +113,85 @@ and the bank nodes.
 
 ## Results
 
+### Start-up loop gain
+
+The loop gain is the differential loop transmission of the whole core, with the coupling capacitors and bias
+resistors in. A design deck (build/design/lg.py, not committed) composes bias, ldo, vco, coil, both cmldiv2 and
+drv as the start bench does, at band 0 or 15 and vctrl 0.2 V, with the corner's models. In a copy of the vco the
+sensing pins are renamed from tp and tn to cut nets cutp and cutn:
+
+| instance | node of its netlist line | tank net |
+|---|---|---|
+| XMN1 (`XMN1 tp tn vss vss sg13_lv_nmos ...`) | 2, the gate | tn |
+| XMN2 | 2, the gate | tp |
+| XCxp1 (`XCxp1 tn gxp1 cap_cmim ...`) | 1, the tank plate | tn |
+| XCxp2 | 1, the tank plate | tp |
+
+A 0 V source joins each cut net to its tank net, so the operating point is the closed core's. Two copies of the
+deck run side by side. One drives the two series sources antisymmetrically with AC 1 (voltage injection, which
+gives Lv, the tank's differential voltage over the cut's). The other injects AC 1 into cutp and cutn in
+antiphase (current injection, which gives Li, the current the tank side returns over the current into the
+gates). The loop gain is (1 - Lv Li) / (2 - Lv - Li), Middlebrook's double-injection result written for positive
+feedback, read where its phase crosses zero near the oscillation frequency. On the DC-coupled core the deck gives
+1.484 at tt and 0.780 at ss, -40 C and vref 0.49 V in band 0, the figures of (gmn + gmp)/2 over the tank's loss
+that had been taken on that schematic.
+
+| corner | band 0 before | band 15 before | band 0 after | band 15 after |
+|---|---|---|---|---|
+| tt, 27 C | 1.484 | 1.565 | 2.527 | 2.639 |
+| tt, -40 C | 1.438 | 1.508 | 2.582 | 2.685 |
+| tt, 125 C | 1.460 | 1.552 | 2.372 | 2.493 |
+| slow (ss, 125 C, 1.14 V, vref 0.51 V) | 1.256 | 1.364 | 2.211 | 2.366 |
+| ss, -40 C, 1.14 V, vref 0.51 V | 0.991 | 1.061 | 2.399 | 2.537 |
+| ss, -40 C, 1.14 V, vref 0.49 V | 0.780 | 0.843 | 2.325 | 2.470 |
+| fast (ff, -40 C, 1.26 V, vref 0.49 V) | 1.728 | 1.775 | 2.785 | 2.849 |
+| ff, 125 C, 1.26 V, vref 0.49 V | 1.624 | 1.689 | 2.559 | 2.642 |
+
+"Before" is the schematic of 3d64afe with the 0.5 nH coil, and "after" the schematic of bdd055e with the 0.46 nH
+coil (`python3 build/design/lg.py VCO XMN1:2,XMN2:2,XCxp1:1,XCxp2:1 CORNERS` on the netlist that `make netlist`
+writes, with XMP1:2,XMP2:2 in place of the capacitors before). The zero-phase frequency is 7.53 to 7.66 GHz in band
+0 and 8.11 to 8.29 GHz in band 15 after. At tt and -40 C the two bands ran in separate decks, since the operating
+point of the deck with four copies did not converge there. The least gain, 2.211 at slow in band 0, misses the 2.3
+that was aimed for (see Not met).
+
+The tank's differential loss at 7.46 GHz in band 0 at tt was taken from a second deck on 3d64afe, with the pairs'
+gates held at their operating point and parts removed in turn. Of 6.75 mS, the coil takes 4.52 mS, the pairs'
+drains 0.54 mS, the varactor gate resistors 0.29 mS, the driver 0.16 mS and the first divider 0.04 mS. The
+remaining 1.2 mS is the varactor channels, the bank and the rest of the cell. Only the current and the pairs were
+open to this change, so the gain came from 2.5 times the current and a wider, shorter NMOS pair.
+
+### Start and range on the new core
+
+| run | start_amp_min_v (V) | nwell_forward_v (V) |
+|---|---|---|
+| ss, -40 C, vdd 1.14 V, vref 0.49 V | 0.6846 | -0.162 |
+| slow at -40 C (vref 0.51 V) | 0.7079 | -0.177 |
+
+These are `signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40 --at vdd=1.14 --at vref=0.49 --out
+build/start_sc49_c46` and `signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40 --out
+build/start_slow_cold_c46` on bdd055e. Before the change the first gave 0.0009 V (build/start_sc_base on 3d64afe).
+
+Bands 0 and 15 alone on bdd055e (`signoff sim signoff/jabfwd.toml osc_ends --corner tt --at temp=27 --at vdd=1.2
+--at vref=0.5 --out build/ends_tt_c46`, and the same for slow at 125 C, 1.14 V and vref 0.51 V, for fast at -40 C,
+1.26 V and vref 0.49 V, and for slow at the low-supply crossing, into build/ends_slow_c46, build/ends_fast_c46 and
+build/ends_sc49_c46) gave the figures below. The calibration-window columns are read from each run's ends.txt
+with the osc bench's own curve fit (mean of the rising and falling ramps).
+
+| figure | tt | slow | fast | ss, -40 C, 0.98 V | target |
+|---|---|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.494 / 8.344 | 7.493 / 8.424 | 7.457 / 8.219 | 7.568 / 8.546 | at most 7.68 / at least 8.0 |
+| band 0 at 0.40 V (GHz) | 7.554 | 7.552 | 7.517 | 7.631 | at most 7.68 |
+| band 15 at 0.64 V (GHz) | 8.243 | 8.321 | 8.118 | 8.435 | at least 8.0 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 251.2 / 497.7 | 237.0 / 499.4 | 254.7 / 480.2 | 274.8 / 558.9 | 300 to 600 |
+| swing_v | 1.643 | 1.643 | 1.621 | 1.521 | |
+| nwell_forward_v | -0.156 | -0.137 | -0.168 | -0.162 | at most 0.2 |
+
+The swing is about 1.5 times what the 2 mA core gave (1.09 V at tt), and the larger swing averages the varactor's
+C-V curve more, so Kvco fell below 300 MHz/V in both bands. The varactor, its taps and the bank were left as they
+were.
+
+### Earlier results
+
 With the tank trim (Cfp and Cfn), the osc bench on commit 9408c36 (`signoff sim signoff/jabfwd.toml osc --corner
 fast --out build/osc_fast`, and the same at tt and slow into build/osc_tt and build/osc_slow) gave the figures
 below. Every row of the osc bench is met at the three corners. The start bench on the same commit (`signoff sim
@@ -280,9 +359,10 @@ is cut off, while the segments on vf are fully inverted and do not tune.
 ## How the bench measures
 
 Every oscillator deck starts the tank the same way, with the .ic line that `tank_start(vref, prefix)` in
-jabfwd/osc.py writes: tp and tn 10 mV apart about 0.88 vref. Op runs of the osc deck with no .ic put the enabled
-core's balanced point at 0.440, 0.451 and 0.419 V at tt, slow and fast (0.88, 0.88 and 0.86 vref) and 0.379 to
-0.473 V at the crossings, so the slow nodes start near where the running core holds them. The coil shorts tp and
+jabfwd/osc.py writes: tp and tn 10 mV apart about 1.01 vref. The operating points of the loop-gain decks below put
+the enabled core's balanced point at 0.510, 0.526 and 0.486 V at tt, slow and fast (1.02, 1.03 and 0.99 vref) and
+0.443 to 0.572 V at the temperature and supply crossings (0.90 to 1.16 vref), so the slow nodes start near where
+the running core holds them. The coil shorts tp and
 tn at DC, so the split drives 4 mA through it (about 4 fJ against the 0.12 pJ of the running tank), and the tank
 rings up from about a fifth of its running swing.
 
@@ -319,38 +399,20 @@ frequency) with arrays in V and Hz.
 
 ## Not met
 
-- At ss, -40 C, vdd 1.14 V and vref 0.49 V (vreg 0.98 V) the core does not start with the n-well at most 0.2 V
-  below vtop. The start bench on 9408c36 gives 0.0009 V with 0.184 V of forward bias (`signoff sim
-  signoff/jabfwd.toml start --corner slow --at temp=-40 --at vdd=1.14 --at vref=0.49 --out build/start_low_base`).
-  At the balance point of band 0 each pair carries only 0.22 mA of the 2 mA tail (gm 4.8 and 5.4 mS), because the
-  NMOS and PMOS thresholds there (0.41 and 0.50 V) take up nearly all of vtop (0.96 V), and the tail sits in
-  triode. The core needs more drive, from wider pairs with the varactor and bank retuned for the added
-  capacitance, or a well bias whose forward voltage falls with temperature, since the vertical PNP's turn-on rises
-  about 0.3 V from 125 to -40 C. The attempts on both ways follow, and the cell was left as on 9408c36.
-- Attempt at the low-supply start. With both pairs 1.6 times wider (PMOS 320 um, NMOS 160 um) and nothing else
-  changed, the same start bench gives 0.086 V in band 0 and 0.168 V in band 15 (build/start_low_w160), against
-  0.1 V. Design decks of band 0 alone at that crossing (vctrl 0.2 V, the start bench's tank start, 26 ns) show what the
-  width costs. At 1.4 and 1.6 times the width the core holds about 0.05 and 0.09 V of half swing and grows slowly,
-  while band 0 runs at 6.87 and 6.64 GHz, so every 0.2 of added width lowers the band by about 240 MHz (3.5 %). The
-  PMOS pair alone at twice its width (400 um) holds only 0.03 V at 6.65 GHz, so it gives less drive for the same
-  loss of frequency. A width that starts the core would cost some 10 % of frequency or more, far more than the bank
-  and varactor can give back, so this route needs a new tank plan rather than a retune. On the well side, the well
-  at 0.75 and 0.7 vreg (0.23 and 0.28 V of forward bias) still decays in the same decks, while half of vtop (0.48 V)
-  had started. A well bias that falls with temperature would therefore need well over 0.28 V in the cold, which the
-  plan's 0.2 V at every corner does not allow. A tail three times wider with its reference diode scaled with it
-  raised the pairs' current by only 5 %, and gate bias resistors of 20 kOhm instead of 6 kOhm changed nothing, so
-  neither the tail's drop nor the varactor gates' loss is the limit.
-- Pushing at 25 MHz is -255, -193 and -366 MHz/V at tt, slow and fast on 9408c36 (-262 and -202 at tt and slow on
-  6f75e6a, -328, -248 and -436 in CI's run F), against 100 MHz/V. Earlier it was -405 MHz/V at tt, -323 at slow and
-  -504 at fast. The tail's current follows vreg by about 1.3 mA/V at DC and 2.3 mA/V at 25 MHz (an AC analysis of
-  the tail mirror alone at tt, with the earlier enable device in the reference branch): half of it is the tail's own
-  output conductance with about 0.27 V across it, and half is the reference diode's current, whose NMOS mirror has
-  little headroom because the PMOS diode needs 0.73 V. The frequency moves about 180 MHz per mA of core current. A
-  tail with that little headroom can't be made stiffer without a cascode, so the fix is a change of topology (an
-  NMOS tail referenced to vss, or a tail whose gate tracks vreg through a replica). The attempts so far are under
-  Design failures: four times the reference current, a 0.5 um tail with twice the vtop decoupling, and the bank
-  inverters on vtop (-153 MHz/V, but 3.8 mV/C of drift). With the n-well at 0.8 vreg vtop sits higher, yet pushing
-  fell to -262 and -202 MHz/V at tt and slow; the cause of that drop was not isolated.
+- The least start-up loop gain is 2.211 (slow, band 0), against the 2.3 that would give the row some margin. Every
+  other corner and crossing is at 2.33 or more. More gain would come from more current, and the 5 mA core already
+  swings 1.6 V and lowers the bands (see Design failures), or from less tank loss, most of which is the coil's.
+- Kvco falls below 300 MHz/V in bands 0 and 15 on the new core (237 to 275 MHz/V in the osc_ends runs of the
+  Results), since the swing grew from about 1.1 to 1.6 V. The varactor was not retuned here.
+- Pushing at 25 MHz is -486 MHz/V at tt in a design deck of the osc bench's own pushing run (band 8 at 0.52 V,
+  build/design/push.py on the netlists of bdd055e), against -255 MHz/V on 9408c36 and 100 MHz/V in the plan.
+  Variants of the same deck narrow the cause down. An ideal 400 uA reference in place of MNm gives -398 MHz/V, so
+  the reference's mirror carries about a fifth of it, now that the tail is 12.5 times the reference. A tail and
+  reference diode at 0.6 um gives -445 MHz/V, and both together -420 MHz/V. vs from an ideal 0.82 V source and
+  Ct returned to vreg instead of vss change nothing (-488 and -490 MHz/V). At 25 MHz the PMOS gates sit behind
+  Rxp and Cxp (a corner near 1 MHz), so vtop holds still and the tail takes the ripple across its 0.18 V. Most of
+  the figure is still unexplained, and the PMOS drains' junctions to the well, which now follows vreg through Rnw,
+  are the next thing to check.
 - Drift is 3.17 mV/C at tt and 2.64 at fast on 9408c36, against 1.8 mV/C (1.49 at slow). Band 8 at 0.5 V falls by
   1.7 % from 27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl
   ramped 0.4 to 0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not
@@ -358,9 +420,8 @@ frequency) with arrays in V and Hz.
   coil are left to check.
 - The largest band step is 0.89 % at tt and 1.02 % at slow on 9408c36 (the step into band 8), against about
   0.7 %. It grew at slow once band 8 was measured settled.
-- The tail is in triode at ss and -40 C (vtop about 20 mV below vreg in the start deck). Whether it stays
-  saturated on each corner's lowest vreg was not checked on its own. The tail has 0.22 to 0.27 V across it at 0.98
-  to 1.0 V at tt, and its reference diode needs 0.73 V.
+- The tail has 0.17 to 0.19 V across it on every corner's lowest vreg (vtop 0.784 to 0.838 V in the loop-gain
+  decks), at 0.83 uA/um. Its saturation voltage was not checked on its own at each corner.
 - At ss, -40 C and 1.14 V Kvco spans 351 to 1001 MHz/V in the settled bands, and band 8 is still settling. At ff,
   125 C and 1.14 V the least Kvco is 288 MHz/V.
 - Phase noise, mismatch and the extracted layout were not simulated.
@@ -388,7 +449,8 @@ frequency) with arrays in V and Hz.
   from 5.09 to 4.3 um.
 - At ss and -40 C the pairs drew 0.1 mA at vtop 0.96 V and the core did not sustain a kick. The NMOS pair was
   lengthened to 0.3 um, where its threshold is lower, and the PMOS n-well was moved from vtop to half of vtop.
-  The kicked core then holds 0.3 V pk-pk on 0.98 V (design deck, slow and -40 C).
+  The kicked core then held 0.3 V pk-pk on 0.98 V in a design deck at slow and -40 C, but that deck's supply
+  was not the low-supply crossing, where the core still did not start (see the last entries).
 - Pushing at 25 MHz was -590 MHz/V. With the tail on a clean supply it fell to about -110 MHz/V, so most of it came
   through the tail. Four times the reference current (pb follows vreg more closely) cut the quadrature part, a
   0.5 um tail and twice the vtop decoupling changed nothing, and the figure is still about -400 MHz/V (see Not
@@ -445,8 +507,8 @@ frequency) with arrays in V and Hz.
   pairs' gm at the balance point fell to 3.95 and 4.44 mS, and the start bench at ss, -40 C, vdd 1.14 V and vref
   0.49 V gave 0.0009 V (build/start_sc1). With the well at 0.8 vreg from 1.6 kOhm (0.184 V of forward bias there,
   -5 mV at ff and 125 C) the gm rose to 4.8 and 5.4 mS, and the same run still gave 0.0009 V (build/start_sc2),
-  while slow at -40 C on 1.02 V gives 0.119 V. The well stays at 0.8 vreg with the PNP in the cell, and the start
-  at the lowest supply is pending (see Not met).
+  while slow at -40 C on 1.02 V gives 0.119 V. The well stayed at 0.8 vreg with the PNP in the cell until the
+  core was redrawn (see the last entries).
 - The replicas of segments 0 and 1 returned about 3 uA each into taps 0 and 1 of the 50 kOhm string, which then
   stood 5 to 41 mV above their shares (op runs at tt). The string is now 5 kOhm, with its shares set to the taps
   that the old string gave at tt, so the varactor's turns stay where the tuning was fitted and no longer follow
@@ -462,6 +524,24 @@ frequency) with arrays in V and Hz.
   oscillator in the step run then ran 10 to 14 MHz above the held curve at tt and 14 to 23 MHz above at slow. The
   wires are part of the IP and stay, but the rest of the offset comes from some other difference between the osc
   deck and the loop's (the divider chain's own loads and wires are the next to check), not yet found.
+
+- The DC-coupled core did not start at ss, -40 C, vdd 1.14 V and vref 0.49 V (start_amp_min_v 0.0009 V on
+  3d64afe). There vreg is 0.98 V and Vtn + |Vtp| is 0.909 V, so the tail had 17 mV across it, each pair carried
+  0.22 mA of the 2 mA and the loop gain was 0.78. Pairs 1.6 times wider still failed (0.086 V) and cost 3.5 % of
+  frequency for every 0.2 of width, and forward body bias could not give the missing 165 mV of |Vtp| below the
+  well junction's turn-on. The PMOS gates are now coupled through Cxp1 and Cxp2 and biased from a replica on
+  0.82 vreg, so the tail keeps its headroom, and the tail went to 5 mA with the NMOS pair at 150 um / 0.2 um for
+  the gain at slow and 125 C. The same start run now gives 0.685 V.
+- With the coupled gates at 2 mA the gain was only 1.44 at tt and 1.35 at the low-supply crossing in the
+  loop-gain deck, so current was added. 3 and 4 mA gave 1.64 and 1.84 at that crossing with the pairs unchanged,
+  and wider pairs (267 and 133 um) added 2 to 3 % at 6.4 % lower frequency. The NMOS pair at 0.13 um raised
+  the tank's common mode to 0.64 V at ss and -40 C and left the PMOS pair too little Vsd (1.72 against 1.84).
+  vtop at 0.75 vreg instead of 0.82 lowered the gain by 6 % and band 15 by a further 0.3 % at fast.
+- With the 5 mA core the swing rose from about 1.1 to 1.6 V and band 15 reached only 7.769 GHz at 0.64 V at fast
+  on the 0.5 nH coil (osc_ends, build/ends_fast_new), 7.988 GHz at 0.9 V at tt (build/ends_tt_new). The same core at 3.5 mA gave
+  8.043 GHz at 0.9 V at fast but a gain of 1.94 at slow. The coil went to 0.46 nH with its resistor scaled for
+  Q = 10 at 8 GHz, which raised f_max by 4.5 % at tt and fast and costs 1.4 % of loop gain, and the fixed trim went. Band
+  0 at 0.40 V then stays at or below 7.631 GHz and band 15 at 0.64 V reaches 8.118 GHz or more (Results).
 
 ## Failure met: 7.68 GHz below the calibration window at fast
 
