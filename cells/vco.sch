@@ -57,7 +57,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l21 lab=vreg}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 20 30 0 0 {name=l23 lab=vtop}
 C {lab_pin.sym} 20 0 0 0 {name=l24 lab=vreg}
-T {5 mA tail, 0.3 um for output resistance. The start-up gain needs the current at ss and 125 C. vtop sits near 0.82 vreg, so the tail keeps about 0.17 V at 0.98 V.} 60 -10 0 0 0 0.2 0.2 {}
+T {12.5 times the reference, 4.3 mA at tt and 3.2 to 5.7 mA over the corners, for the start-up gain at ss and 125 C. vtop sits near 0.82 vreg, so the tail keeps 0.17 to 0.19 V, 12 to 80 mV above its saturation voltage.} 60 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=Ct model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 90 0 0 {name=l25 lab=vtop}
 C {lab_pin.sym} 0 150 0 0 {name=l26 lab=vss}

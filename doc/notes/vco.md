@@ -410,9 +410,12 @@ frequency) with arrays in V and Hz.
   the reference's mirror carries about a fifth of it, now that the tail is 12.5 times the reference. A tail and
   reference diode at 0.6 um gives -445 MHz/V, and both together -420 MHz/V. vs from an ideal 0.82 V source and
   Ct returned to vreg instead of vss change nothing (-488 and -490 MHz/V). At 25 MHz the PMOS gates sit behind
-  Rxp and Cxp (a corner near 1 MHz), so vtop holds still and the tail takes the ripple across its 0.18 V. Most of
-  the figure is still unexplained, and the PMOS drains' junctions to the well, which now follows vreg through Rnw,
-  are the next thing to check.
+  Rxp and Cxp (a corner near 1 MHz), so vtop holds still and the tail takes the ripple across its 0.18 V. With
+  the tail and its diode on a clean 1.0 V supply the same deck gives +108 MHz/V, so the tail's output conductance
+  (3 mS, see the next item) is the cause. A tail twice as wide gave -581 MHz/V, 10 pF from pb to vreg -442 MHz/V,
+  and the well filtered from vreg through 100 kOhm -558 MHz/V. The fix needs more headroom for the tail than
+  0.82 vreg leaves, at some cost in start-up gain (vtop at 0.75 vreg cost 6 %), or a vtop that follows vreg at the
+  ripple frequency.
 - Drift is 3.17 mV/C at tt and 2.64 at fast on 9408c36, against 1.8 mV/C (1.49 at slow). Band 8 at 0.5 V falls by
   1.7 % from 27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl
   ramped 0.4 to 0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not
@@ -420,8 +423,11 @@ frequency) with arrays in V and Hz.
   coil are left to check.
 - The largest band step is 0.89 % at tt and 1.02 % at slow on 9408c36 (the step into band 8), against about
   0.7 %. It grew at slow once band 8 was measured settled.
-- The tail has 0.17 to 0.19 V across it on every corner's lowest vreg (vtop 0.784 to 0.838 V in the loop-gain
-  decks), at 0.83 uA/um. Its saturation voltage was not checked on its own at each corner.
+- The tail is saturated, but only just. In the loop-gain decks' operating points (band 0, vctrl 0.2 V) it has
+  0.170 to 0.192 V across it against a saturation voltage (PSP's vdss) of 0.105 to 0.177 V, the least margin
+  being 16 mV at slow and 15 mV at ff and 125 C. Its output conductance there is 2.4 to 3.9 mS, which is where the
+  pushing comes from (below). The tail also carries 4.29 mA at tt and 3.18 to 5.75 mA over the corners, not the
+  5 mA of its ratio, since the 400 uA reference follows ib and MNm's headroom.
 - At ss, -40 C and 1.14 V Kvco spans 351 to 1001 MHz/V in the settled bands, and band 8 is still settling. At ff,
   125 C and 1.14 V the least Kvco is 288 MHz/V.
 - Phase noise, mismatch and the extracted layout were not simulated.
