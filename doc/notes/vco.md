@@ -2,10 +2,11 @@
 
 The oscillator is a complementary cross-coupled LC core on vreg. A PMOS tail (MPt) feeds the common source node
 vtop of the PMOS pair, and the NMOS pair sits on vss. The tail copies 400 uA from the reference diode MPd 12.5
-times, so the core runs on 5 mA. The reference is 20 times the 20 uA on ib, through the NMOS mirror MNm, so that
-pb holds to vreg up to the ripple frequency.
+times, so the core runs on 5 mA by its ratio (4.3 mA at tt, 3.2 to 5.7 mA over the corners, see Not met). The
+reference is 20 times the 20 uA on ib, through the NMOS mirror MNm, so that pb holds to vreg up to the ripple
+frequency.
 
-The NMOS pair (MN1, MN2) is DC cross-coupled, so its Vgs at 2.5 mA sets the tank's common mode (0.44 to 0.57 V
+The NMOS pair (MN1, MN2) is DC cross-coupled, so its Vgs at half the tail current sets the tank's common mode (0.44 to 0.57 V
 over the corners). The PMOS pair (MP1, MP2) takes its gates from the opposite drains through Cxp1 and Cxp2 (4.5 pF
 of cap_cmim each) and is biased from vbp through Rxp1 and Rxp2 (30 kOhm of rppd). vbp comes from MPb, a
 diode-connected copy of one PMOS device at its current density (1.6 um at 20 uA), whose source sits on vs. Rw1 and
@@ -189,6 +190,21 @@ with the osc bench's own curve fit (mean of the rising and falling ramps).
 The swing is about 1.5 times what the 2 mA core gave (1.09 V at tt), and the larger swing averages the varactor's
 C-V curve more, so Kvco fell below 300 MHz/V in both bands. The varactor, its taps and the bank were left as they
 were.
+
+The whole osc bench at tt on c3f8195, whose cells are those of bdd055e (`JABFWD_OSC_JOBS=2 signoff sim
+signoff/jabfwd.toml osc --corner tt --out build/osc_tt_new`, 949 s of CPU), gave the figures below against the
+same bench on 9408c36. The slow and fast corners of the whole bench were not run on the new core.
+
+| figure | tt, new core | tt, 9408c36 | target |
+|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.494 / 8.384 | 7.560 / 8.598 | at most 7.68 / at least 8.0 |
+| overlap_min_pct | 357.6 | 385 | at least 20 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 251.2 / 512.3 | 339.8 / 588.6 | 300 to 600 |
+| band_step_min_pct / band_step_pct | 0.47 / 0.75 | 0.50 / 0.89 | above 0.1 / about 0.7 |
+| pushing_mhz_v | -486.1 | -255 | about 100 |
+| drift_mv_c | 1.65 | 3.17 | 1.8 |
+| swing_v, power_mw | 1.637, 5.46 | 1.093, 2.71 | power at most 6 |
+| nwell_forward_v | -0.153 | 0.030 | at most 0.2 |
 
 ### Earlier results
 
