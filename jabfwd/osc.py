@@ -212,8 +212,8 @@ def amplitude_at(t, vdiff, at, window=1e-9):
 def tank_start(vref, prefix=""):
     """The .ic line that starts the tank a little off balance about its own operating point.
 
-    The coil shorts tp and tn at DC, so the split drives split / 2.51 ohm through it (4 mA, about 4 fJ
-    against the 0.12 pJ of the running tank) and the start rings up from about a fifth of the running
+    The coil shorts tp and tn at DC, so the split drives split / 2.31 ohm through it (about 4 mA, a few fJ
+    against the tank's running energy) and the start rings up from a small fraction of the running
     swing. The operating point is the NMOS pair's Vgs at the tail's current, taken from vref (0.99 to
     1.03 vref over tt, slow and fast, 0.90 to 1.16 at the supply and temperature crossings).
     """

@@ -280,7 +280,7 @@ def test_tank_start_forces_little_current_through_the_coil():
     values = [float(part.split("=")[1]) for part in osc.tank_start(0.5, "x0.").split()[1:]]
     split = values[0] - values[1]
     assert 5e-3 <= split <= 30e-3
-    assert split / 2.51 < 0.015
+    assert split / 2.31 < 0.015
 
 
 @pytest.mark.parametrize("vref", [0.0, -0.5, 1.0, float("nan"), "0.5", None, True])

@@ -378,9 +378,8 @@ Every oscillator deck starts the tank the same way, with the .ic line that `tank
 jabfwd/osc.py writes: tp and tn 10 mV apart about 1.01 vref. The operating points of the loop-gain decks below put
 the enabled core's balanced point at 0.510, 0.526 and 0.486 V at tt, slow and fast (1.02, 1.03 and 0.99 vref) and
 0.443 to 0.572 V at the temperature and supply crossings (0.90 to 1.16 vref), so the slow nodes start near where
-the running core holds them. The coil shorts tp and
-tn at DC, so the split drives 4 mA through it (about 4 fJ against the 0.12 pJ of the running tank), and the tank
-rings up from about a fifth of its running swing.
+the running core holds them. The coil shorts tp and tn at DC, so the split drives about 4 mA through its 2.31 Ohm,
+a few fJ against the energy of the running tank.
 
 All sixteen bands run in one transient with 2.5 ps steps. After 6 ns of start-up each band holds vctrl at 0.18 V
 for 4 ns while its code is applied through sg13g2_buf_2, then vctrl ramps to 0.92 V in 10 ns. Every cycle between
