@@ -428,7 +428,8 @@ frequency) with arrays in V and Hz.
   Rxp and Cxp (a corner near 1 MHz), so vtop holds still and the tail takes the ripple across its 0.18 V. With
   the tail and its diode on a clean 1.0 V supply the same deck gives +108 MHz/V, so the tail's output conductance
   (3 mS, see the next item) is the cause. A tail twice as wide gave -581 MHz/V, 10 pF from pb to vreg -442 MHz/V,
-  and the well filtered from vreg through 100 kOhm -558 MHz/V. The fix needs more headroom for the tail than
+  and the well filtered from vreg through 100 kOhm -558 MHz/V. Rw1 at 8.5 um (vtop 0.795 V at slow, 37 mV more
+  across the tail) gave -452 MHz/V for a loop gain of 2.137 at slow, so it was not kept. The fix needs more headroom for the tail than
   0.82 vreg leaves, at some cost in start-up gain (vtop at 0.75 vreg cost 6 %), or a vtop that follows vreg at the
   ripple frequency.
 - Drift is 3.17 mV/C at tt and 2.64 at fast on 9408c36, against 1.8 mV/C (1.49 at slow). Band 8 at 0.5 V falls by
