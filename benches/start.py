@@ -3,6 +3,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -23,8 +25,8 @@ INJECTIONS = {"voltage": "v", "current": "i"}
 # Pins of the vco that sense the tank, by tank net: (instance, node position, 1 the first node). A redesigned
 # core must be listed here, because the loop gain cut moves only these pins onto cut nets.
 CUT = {
-    "tp": [("XMP2", 2), ("XMN2", 2)],
-    "tn": [("XMP1", 2), ("XMN1", 2)],
+    "tp": [("XCXP2", 1), ("XMN2", 2)],
+    "tn": [("XCXP1", 1), ("XMN1", 2)],
 }
 
 
@@ -119,17 +121,14 @@ def probed(band, injection):
     return label, [f"tp_{label}", f"tn_{label}"], [f"cut_tp_{label}", f"cut_tn_{label}"]
 
 
-def gain_deck(cells, core, present, header, vdd, vref, data):
-    copies, probes, saved = [], [], []
-    for band in BANDS:
-        bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(4))
-        for injection in INJECTIONS:
-            label, tanks, cuts = probed(band, injection)
-            copies.append(f"x{label} vdd vref en vctrl {bits} {' '.join(tanks + cuts)} oscillator_cut")
-            probes += loopgain.probe(label, tanks, cuts, injection)
-            voltages, currents = loopgain.probe_vectors(label, cuts)
-            saved += voltages + currents
-    return f"""jabfwd oscillator start-up loop gain, bands {' and '.join(map(str, BANDS))}
+def gain_deck(cells, core, present, header, vdd, vref, data, band, injection):
+    bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(4))
+    label, tanks, cuts = probed(band, injection)
+    copies = [f"x{label} vdd vref en vctrl {bits} {' '.join(tanks + cuts)} oscillator_cut"]
+    probes = loopgain.probe(label, tanks, cuts, injection)
+    voltages, currents = loopgain.probe_vectors(label, cuts)
+    saved = voltages + currents
+    return f"""jabfwd oscillator start-up loop gain, band {band}, {injection} injection
 .include {header}
 .include {cells}
 .include {core}
@@ -142,7 +141,7 @@ Vctrl vctrl 0 {VCTRL}
 * ENABLE
 xtie_en en vdd 0 sg13g2_tiehi
 
-* OSCILLATORS, ONE A BAND AND INJECTION
+* OSCILLATOR
 {cut_copy(present)}
 {chr(10).join(copies)}
 
@@ -163,11 +162,17 @@ wrdata {data} {" ".join(saved)}
 
 def loop_gains(cells, core, present, header, vdd, vref, folder):
     """Frequency and size of each band's loop gain where its phase falls through 0."""
-    data = folder / "loopgain.txt"
-    run(folder, "loopgain", gain_deck(cells, core, present, header, vdd, vref, data))
-    table = measure.read_wrdata(data)
     found = {}
     for band in BANDS:
+        table = {}
+        for injection in INJECTIONS:
+            label = probed(band, injection)[0]
+            data = folder / f"loopgain_{label}.txt"
+            run(folder, f"loopgain_{label}", gain_deck(cells, core, present, header, vdd, vref, data, band, injection))
+            part = measure.read_wrdata(data)
+            if "frequency" in table and not np.array_equal(table["frequency"], part["frequency"]):
+                raise ValueError(f"band {band}: the two injections' ac runs have different frequency grids")
+            table.update(part)
         voltage, current = (probed(band, injection) for injection in INJECTIONS)
         gain = loopgain.from_runs(table, (voltage[0], voltage[2]), (current[0], current[2]))
         try:
