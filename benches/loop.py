@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, loopfilter, measure, osc, spicetext  # noqa: E402
+from jabfwd.edges import edge_ratio, rise_time  # noqa: E402
 from jabfwd import model as fitmodel  # noqa: E402
 from jabfwd.bench import BenchError, compile_va, report_runs, run, set_priority, thread_cpu  # noqa: E402
 
@@ -698,6 +699,7 @@ def main():
         print(f"step_cpu_s = {step_run['cpu']:.1f}")
         report_comparison(comparison)
         report_offset(step_run, curve, folder)
+        report_edges(step_run, vref)
     if options.runs == "step":
         report_step(step_run, vdd, loop)
         finish(tuning_cpu, [step_run["cpu"] + comparison["cpu"]])
@@ -725,6 +727,10 @@ def main():
     print(f"fitted_delay_ns = {shift * 1e9:.2f}")
     print(f"fitted_delay_gap_pct = {shifted_gap:.1f}")
     print(f"settle_cpu_s = {settle['cpu']:.1f}")
+    if options.whole:
+        report_edges(settle, vref)
+    else:
+        print(f"standin_fb_edge_ps = {edge_time(settle, 'fb', vref) * 1e12:.1f}")
     # The step run's probes come before the two jobs, and its CPU holds them
     probe = step_point["cpu"] if step_point else 0.0
     chains = [probe + settle["cpu"] + (comparison["cpu"] if comparison else 0.0)]
@@ -800,6 +806,22 @@ def report_offset(run, curve, folder):
         print(f"held_offset_{index}_mhz = {offsets[index] / 1e6:.2f}")
     print(f"held_offset_mean_mhz = {offsets.mean() / 1e6:.2f}")
     print(f"held_offset_mhz = {np.abs(offsets).max() / 1e6:.2f}")
+
+
+def edge_time(run, node, vref):
+    """Median 20-80 % rise time of a top-level node over the run's cycles, which must swing at least vref."""
+    t = run["wave"]["time"]
+    return rise_time(t, run["wave"][f"v(xtop.{node})"], run["start"], t[-1], vref)
+
+
+def report_edges(run, vref):
+    """fb's rising edge at the detector against refi's, from a run with the transistor chain."""
+    wave = run["wave"]
+    ratio, fb, refi = edge_ratio(wave["time"], wave["v(xtop.fb)"], wave["v(xtop.refi)"], run["start"],
+                                 wave["time"][-1], vref)
+    print(f"fb_edge_ps = {fb * 1e12:.1f}")
+    print(f"refi_edge_ps = {refi * 1e12:.1f}")
+    print(f"fb_edge_ratio = {ratio:.4f}")
 
 
 def report_step(run, vdd, loop, static=0.0, power_from=0):

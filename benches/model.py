@@ -750,7 +750,7 @@ def oscillator_ripple(env, folder, cells, band, vctrl):
 
 
 def divider_ripple(env, folder, cells, level):
-    """Ripple on vdd through the vregd ldo into the CMOS dividers and the reference buffer.
+    """Ripple on vdd through the vregd ldo into the CMOS dividers and the reference and feedback buffers.
 
     The CMOS stages take a clean 2 GHz signal at the CML divider's level through its 450 Ohm load. vregd
     falls by about 27 mV over the first 50 ns after the dividers start to switch, so the ripple starts
@@ -785,7 +785,9 @@ Rd2n d2n_src d2n 450
 xtie_rst rst_n vregd 0 sg13g2_tiehi
 xc2c vregd 0 ib_c2c d2p d2n c2c cml2cmos
 xtspc vregd 0 c2c t2 tspc2
-xdiv4 vregd 0 rst_n t2 fb div4
+xdiv4 vregd 0 rst_n t2 fbq div4
+xfbbuf1 fbb fbq vregd 0 sg13g2_inv_2
+xfbbuf2 fb fbb vregd 0 sg13g2_inv_2
 
 * REFERENCE FROM A CLEAN OUTSIDE CLOCK
 Vref_in ref_in 0 PULSE({2 * vref} 0 {period / 4:.4e} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})
@@ -803,6 +805,8 @@ Cw_d2p d2p 0 8f
 Cw_d2n d2n 0 8f
 Cw_c2c c2c 0 4f
 Cw_t2 t2 0 4f
+Cw_fbq fbq 0 3f
+Cw_fbb fbb 0 3f
 Cw_refi refi 0 8f
 Cw_fb fb 0 8f
 Cw_clk clk 0 15f

@@ -59,10 +59,12 @@ Rib3 ib_c2c vss 25k
 .model jb_phase fbphase(n=32 scale=0.1 fcentre=8e9 delay=0 sharpness=40 arming=1e-10)
 Nphase ckp ckn rst_n vregd vss fbi x y armed jb_phase
 .ic v(x)=1 v(y)=0 v(armed)=0
-* Kit inverters on vregd give fb the edge of the transistor div4, because the detector's input threshold
-* turns an edge-rate difference between ref and fb into a static phase offset.
+* fb leaves through the transistor chain's own buffer, two kit inverters on vregd with its wire estimate,
+* so it has the chain's edge at the corner. The detector's input threshold turns an edge-rate difference
+* between ref and fb into a static phase offset.
 xout1 fbb fbi vregd vss sg13g2_inv_2
 xout2 fb fbb vregd vss sg13g2_inv_2
+Cw_fbb fbb vss 3f
 .ends divchain
 
 .subckt div4 vdd vss rst_n ck q
