@@ -46,6 +46,7 @@ xfb4_shift vdd vregd vss fb4_low fb4 lvlshift
 xdrv vdd vss on ib_drv tp tn outp outn drv
 
 * WIRE ESTIMATES
+Cw_refb refb vss 3f
 Cw_refi refi vss 8f
 Cw_fb fb vss 8f
 Cw_up up vss 4f
