@@ -604,11 +604,7 @@ def detector_deck(head, name, phase, vlogic, period, cycles, load, outputs):
     """The pfdcp bench's detector and pump at a fixed phase, with `load` on out and a stop after the last cycle."""
     import pfdcp
     stop = pfdcp.START + cycles * period
-    return head + f"""
-Vref_in ref_in 0 pwl({pfdcp.clock(pfdcp.START, vlogic, period, cycles)})
-Vfb_in fb_in 0 pwl({pfdcp.clock(pfdcp.START + phase, vlogic, period, cycles)})
-Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
-Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
+    return head + pfdcp.inputs(phase, vlogic, period, cycles) + f"""
 {load}
 .control
 set num_threads=1

@@ -17,7 +17,8 @@ MAX_STEP = 2e-12
 # the phase errors that the gain ratio reads (ps)
 PHASES = tuple(p * 1e-12 for p in (-100, -50, -10, -5, -2, 0, 2, 5, 10, 50, 100))
 
-# Gates of the pump's enable stages on each output, from the cp schematic (w in um, l 0.13 um)
+# Gates of the pump's enable stages on each output, from the cp schematic (w in um, l 0.13 um), and the wiring of
+# each output: the pump's own input nets in its extraction (4.35 to 4.67 fF) and the top's 4 fF estimate
 PUMP_LOAD = """
 .subckt pump_load up upb dn dnb vdd vss
 Xup_na1 upbi up vdd vdd sg13_lv_pmos w=10u l=0.13u
@@ -36,6 +37,10 @@ Xdn_no1 dn_no vss vdd vdd sg13_lv_pmos w=20u l=0.13u
 Xdn_no2 dni dnb dn_no vdd sg13_lv_pmos w=20u l=0.13u
 Xdn_no3 dni dnb vss vss sg13_lv_nmos w=5u l=0.13u
 Xdn_no4 dni vss vss vss sg13_lv_nmos w=5u l=0.13u
+Cw_up up vss 8.67f
+Cw_upb upb vss 8.45f
+Cw_dn dn vss 8.67f
+Cw_dnb dnb vss 8.35f
 .ends
 """
 

@@ -7,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jabfwd import measure, pump, spur  # noqa: E402
 from jabfwd.bench import BenchError, cpu_seconds, kit, report_runs, require, run, setup  # noqa: E402
+from jabfwd.edges import rise_time  # noqa: E402
 
 CELLS = ["bias", "pfd", "cp", "lf"]
 PERIOD = 4e-9
@@ -60,13 +61,40 @@ Xcp vdd_cp 0 en ib up upb dn dnb out cp
 
 
 def clock(delay, high, period=PERIOD, cycles=CYCLES):
-    """PWL for an inverter input whose output rises at delay + k * period."""
-    points = [(0.0, high)]
+    """PWL rising at delay + k * period, for the two inverters of an input path."""
+    points = [(0.0, 0.0)]
     for k in range(cycles + 1):
         edge = delay + k * period
-        points += [(edge - EDGE / 2, high), (edge + EDGE / 2, 0.0),
-                   (edge + period / 2 - EDGE / 2, 0.0), (edge + period / 2 + EDGE / 2, high)]
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, high),
+                   (edge + period / 2 - EDGE / 2, high), (edge + period / 2 + EDGE / 2, 0.0)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def inputs(phase, vlogic, period=PERIOD, cycles=CYCLES):
+    """ref and fb as the top delivers them: refi through refbuf's two inverters and fb through the chain's
+    buffer, each carrying its clock divider's input and its wire estimates. Both paths are equal, so fb
+    reaches the detector phase after ref."""
+    return f"""
+* REFERENCE BUFFER AND FEEDBACK BUFFER
+Vref_in ref_in 0 pwl({clock(START, vlogic, period, cycles)})
+Xref1 refb ref_in vlogic 0 sg13g2_inv_2
+Xref2 ref refb vlogic 0 sg13g2_inv_2
+Vfb_in fb_in 0 pwl({clock(START + phase, vlogic, period, cycles)})
+Xfb1 fbb fb_in vlogic 0 sg13g2_inv_2
+Xfb2 fb fbb vlogic 0 sg13g2_inv_2
+
+* CLOCK DIVIDERS' INPUTS
+* One kit inverter stands for the clock inverters of a div4's two flip-flops, so the bench does not
+* run the dividers themselves.
+Xclk_load clk_n ref vlogic 0 sg13g2_inv_2
+Xfb4_load fb4_n fb vlogic 0 sg13g2_inv_2
+
+* WIRE ESTIMATES
+Cw_refb refb 0 3f
+Cw_refi ref 0 8f
+Cw_fbb fbb 0 3f
+Cw_fb fb 0 8f
+"""
 
 
 def label(phase):
@@ -76,11 +104,7 @@ def label(phase):
 def phase_run(folder, head, phase, vlogic, vout=VOUT):
     name = f"phase_{label(phase)}" if vout == VOUT else f"phase_{label(phase)}_out{round(vout * 100)}"
     stop = START + CYCLES * PERIOD
-    deck = head + f"""
-Vref_in ref_in 0 pwl({clock(START, vlogic)})
-Vfb_in fb_in 0 pwl({clock(START + phase, vlogic)})
-Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
-Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
+    deck = head + inputs(phase, vlogic) + f"""
 Vout out 0 {vout}
 .control
 set num_threads=1
@@ -98,11 +122,7 @@ wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(Vout) i(Vsupply_pfd) i(Vsupply_cp)
 def spur_run(folder, head, offset, vlogic):
     name = "spur"
     stop = START + SPUR_CYCLES * SPUR_PERIOD
-    deck = head + f"""
-Vref_in ref_in 0 pwl({clock(START, vlogic, SPUR_PERIOD, SPUR_CYCLES)})
-Vfb_in fb_in 0 pwl({clock(START + offset, vlogic, SPUR_PERIOD, SPUR_CYCLES)})
-Xref_drv ref ref_in vlogic 0 sg13g2_inv_2
-Xfb_drv fb fb_in vlogic 0 sg13g2_inv_2
+    deck = head + inputs(offset, vlogic, SPUR_PERIOD, SPUR_CYCLES) + f"""
 Vmid vmid 0 {VMID}
 Xpreset preset vdd 0 sg13g2_tielo
 Xlf out 0 vmid preset lf
@@ -168,7 +188,7 @@ def main():
     vlogic = 2 * vref
     head = common(header, netlist, vdd, vlogic)
 
-    charges, width, power = [], {}, {}
+    charges, width, power, rise = [], {}, {}, {}
     for phase in pump.PHASES:
         data = phase_run(folder, head, phase, vlogic)
         charge, ref = net_charge(data, phase, vlogic)
@@ -179,6 +199,8 @@ def main():
             span = SETTLED * PERIOD
             power = {name: vdd * measure.charge(data["time"], data[f"i(vsupply_{name})"], after, after + span) / span
                      for name in ("pfd", "cp")}
+            rise = {name: rise_time(data["time"], data[f"v({name})"], START, data["time"][-1], vref)
+                    for name in ("ref", "fb")}
 
     kicks = {}
     for vout in EDGES:
@@ -203,6 +225,8 @@ def main():
     print(f"gain_lock_ua = {pump.lock_gain(pump.PHASES, charges) * 1e6:.2f}")
     print(f"min_pulse_ps = {width['up'] * 1e12:.1f}")
     print(f"min_pulse_dn_ps = {width['dn'] * 1e12:.1f}")
+    print(f"ref_edge_ps = {rise['ref'] * 1e12:.1f}")
+    print(f"fb_edge_ps = {rise['fb'] * 1e12:.1f}")
     print(f"pfd_uw = {power['pfd'] * 1e6:.1f}")
     print(f"cp_uw = {power['cp'] * 1e6:.1f}")
     print(f"lock_offset_ps = {offset * 1e12:.2f}")
