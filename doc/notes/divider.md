@@ -2,7 +2,8 @@
 
 The chain divides the vco by 32 and delivers fb to the pfd. Two CML dividers run from vdd and take the vco at 7.68
 to 8.0 GHz, a converter turns the 2 GHz CML signal into a CMOS clock, and a TSPC divider and a static divider by 4
-finish the count. The CMOS stages, whose delay moves most with supply, run from vregd.
+finish the count. A buffer of two kit inverters then drives fb to the pfd. The CMOS stages, whose delay moves
+most with supply, run from vregd.
 
 | stage | cell | supply | input | output |
 |---|---|---|---|---|
@@ -10,7 +11,8 @@ finish the count. The CMOS stages, whose delay moves most with supply, run from 
 | xdiv2 | cmldiv2 | vdd | d1p, d1n, 4 GHz | d2p, d2n |
 | xc2c | cml2cmos | vregd | d2p, d2n, 2 GHz | c2c |
 | xtspc | tspc2 | vregd | c2c, 2 GHz | t2 |
-| xdiv4 | div4 | vregd | t2, 1 GHz | fb, 250 MHz |
+| xdiv4 | div4 | vregd | t2, 1 GHz | fbq, 250 MHz |
+| xfbbuf1, xfbbuf2 | sg13g2_inv_2, two in series | vregd | fbq | fb, to the pfd and the fb4 divider |
 
 spice/divchain.spice holds the chain with its ports `vdd vregd vss ib_div1 ib_div2 ib_c2c rst_n ckp ckn fb`.
 
@@ -77,6 +79,23 @@ tspc2 is the nine-transistor TSPC flip-flop with its inverted output fed back as
 gives q. div4 is a twisted ring of two sg13g2_dfrbp_1 flip-flops, so q has 50 % duty and comes from a single clocked
 flip-flop. rst_n clears both flip-flops, and q is low during reset. The same cell serves for fb4 and clk.
 
+## Feedback buffer
+
+The pfd's inputs switch at their own threshold, so a difference between the edge rates of refi and fb shows as a
+static phase offset in lock. refi comes from refbuf's two sg13g2_inv_2 on vregd and carries the clk divider, the
+pfd's ref input and 8 fF of wire. The chain's fb now has the same driver and load:
+- xfbbuf1 and xfbbuf2 are sg13g2_inv_2 on vregd, as in refbuf, so fb keeps the polarity of the div4's q.
+- fb carries the fb4 divider beside the pfd's fb input and its 8 fF estimate, as refi carries the clk divider.
+- fbq and fbb carry 3 fF wire estimates, and refbuf's middle net refb got the same 3 fF in the top.
+
+Before the buffer, the div4's q (an inv_1-sized output stage inside sg13g2_dfrbp_1) drove the pfd, the fb4
+divider and the wire directly, and fb's edge was about twice refi's. The buffer moves fb's mid-level crossing 67
+to 91 ps later, which costs about 0.15 degrees of margin at the loop's crossover.
+
+We also tried feeding the fb4 divider from fbq, before the buffer, so that the buffer drives the pfd alone. fb's
+edge then came out about 20 % faster than refi's (ratio 0.79 to 0.80 in the design deck below), at the edge of
+the 20 % allowed, because refi still carries its own divider. Both dividers therefore stay on the buffered nets.
+
 ## Results
 
 We ran benches/divchain.sp through `python3 -m jabfwd.divider --corner CORNER --fin F` after `make netlist`. The
@@ -111,6 +130,24 @@ stage draws 3.9 mW, above the 3.6 mW planned, and the second draws 2.3 mW agains
 6.2 mW against the 5.4 mW budget. Most of the excess comes from the large vco drive, which lifts the clock pairs'
 mean current well above their bias. Trimming the mirror by 6 % saved only 1.5 % and pushed the slow duty to 58 %
 with the converter of that time, so we kept the full current.
+
+### Feedback buffer
+
+The buffer was sized in a design deck of the chain's last stage and refbuf at each corner (under build/, not
+kept): a 1 GHz clock through an sg13g2_inv_1 into the schematic div4, the buffer, the schematic pfd, both
+transistor dividers and the wire estimates of 6dade8d, with refi driven as the loop bench drives the top. Edges
+are 20-80 % rise times on each node's own levels.
+
+| corner | refi (ps) | fb, div4 output alone (ps) | ratio | fb, buffered (ps) | ratio | fb, fb4 before the buffer (ps) | ratio | added delay, buffered (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 78.3 | 164.9 | 2.105 | 79.7 | 1.018 | 62.0 | 0.791 | 78.6 |
+| slow | 94.4 | 194.4 | 2.058 | 95.8 | 1.014 | 74.4 | 0.788 | 91.0 |
+| fast | 62.1 | 132.8 | 2.140 | 63.6 | 1.025 | 49.8 | 0.802 | 66.7 |
+
+The loop bench's step run, with every block on transistors and the extracted pfd and cp, gives fb_edge_ratio
+1.018 at tt (87.2 ps against 85.7 ps) and 1.014 at slow (105.2 ps against 103.8 ps) on 6dade8d (loop notes).
+Fast was run in the design deck only. Both edges are about 10 % slower in the loop than in the deck, whose pfd
+is the schematic without its drawn wiring, and the ratio is the same.
 
 ### divchain bench after the converter fix
 
@@ -163,7 +200,14 @@ Not run yet: mismatch samples, supply ripple on vregd, the ldo in place of the v
 
 ## Failures met and fixed
 
-The figures in this list come from design decks of the same chain with 20 uA sources in place of the bias cell,
+- fb's slow edge gave the detector a static offset. The div4's q drove the pfd, the fb4 divider and 8 fF directly,
+  with a 20-80 % edge of 201, 236 and 160 ps at tt, slow and fast against refi's 103, 123 and 81 ps (the design
+  review after the detector and pump were drawn). The pfd's inputs switch at their own threshold, so the whole
+  transistor deck locked at -28.9 ps at tt and -65.3 ps at slow, and the split run, whose stand-in had refi-like
+  edges, did not show it. fb now goes through the two-inverter buffer above, and its edge is within 2.5 % of
+  refi's at every corner.
+
+The other figures in this list come from design decks of the same chain with 20 uA sources in place of the bias cell,
 except the 9 GHz duty figures of the fifth item, which come from the bench.
 
 - The first cmldiv2 had an NMOS tail mirror under the clock pairs. The tail node sat at 37 mV at tt, the tails were

@@ -11,9 +11,9 @@ whole deck.
 |---|---|---|---|
 | model fit | the model bench's fit at the corner (model notes): the osc bench's sweep of seven bands, the pfdcp deck at 13 errors, the pump's current table, the lf cell and the vctrl load, the lock band held at six levels about its lock voltage, and the divider chain | | the model bench's fit figures, preset_band, swept_lock_vctrl_v, held_shift_mhz, model_vlock_v, tuning_cpu_s |
 | filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, gain_lock_ua, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
-| step | every block on transistors | 10 reference cycles | sign_ok, vco_cycles_per_ref (the count farthest from 32), power_mw, chain_delay_ps, held_offset_mhz, step_cpu_s |
+| step | every block on transistors | 10 reference cycles | sign_ok, vco_cycles_per_ref (the count farthest from 32), power_mw, chain_delay_ps, held_offset_mhz, fb_edge_ratio, fb_edge_ps, refi_edge_ps, step_cpu_s |
 | model | the model bench's own deck at the corner, from the step run's vctrl, C1 node and first error | 10 reference cycles, and 30 against the settling or whole run | step_error_pct, model_start_vctrl_v, model_start_vc1_v, model_cpu_s |
-| settle | vco and divchain stand-ins fitted at the corner (CI notes), every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, settle_cpu_s |
+| settle | vco and divchain stand-ins fitted at the corner (CI notes), every other block on transistors | 48 reference cycles | locked, static_error_ps, linear_gap_pct, fitted_delay_ns, standin_fb_edge_ps, settle_cpu_s |
 | dynamic (design runs, `--runs dynamic`) | the osc bench's circuit on the preset band, vctrl stepped 20 mV up and back down about the lock voltage | 12 ns, then 60 ns a level | dynamic_up_NNns and dynamic_down_NNns (the share of the settled step reached in each 2 ns span), dynamic_*_step_mhz, dynamic_*_ivctrl_ua, dynamic_*_vgK_mv |
 | whole (`make loop`, `make corners`) | every block on transistors | 48 reference cycles | every loop figure from the one run, the model compared with its first 30 cycles |
 
@@ -29,6 +29,10 @@ whole deck.
 - linear_gap_pct is the largest gap between the settling run's phase error and the linear loop's response in
   reference cycles to the same first error, taken about the run's static error, as a share of the step.
   fitted_delay_ns is the extra pump delay that brings the linear loop nearest the run.
+- fb_edge_ratio is fb's 20-80 % rising edge at the pfd over refi's, each the median over the step run's cycles
+  on the levels that the node holds (fb_edge_ps, refi_edge_ps). The bench fails when either node has no whole
+  rising edge or swings less than vref. standin_fb_edge_ps is fb's edge in the settling run, taken the same way.
+  The whole deck prints the three edge figures from its one run.
 - locked needs the last 20 cycles within 5 ps of their mean, that mean within 50 ps, and vctrl within 0.2 to
   0.9 V. In the whole deck it also needs 32 oscillator cycles in each of those cycles.
 - step_error_pct is the largest gap, cycle by cycle, between the step run's phase error and the model's, as a
@@ -90,14 +94,13 @@ settling run, which is how the damping below was traced.
   which started every settling run off frequency. The settling run takes the chosen band's held curve as a
   table, and adds the cell's load on vctrl (the loaded node with the transistor vco less the node with the
   stand-in) as a capacitor.
-- divchain: XSPICE flip-flops with a buffer whose delay makes up the transistor chain's, measured stage by stage
-  in the step run's first probe (669 ps at tt, where the whole step run gives about 700 ps). The adc bridge
-  places each edge on a time step, so fb carries up to 2.5 ps of quantisation. fb leaves through two kit
-  inverters on vregd, as the transistor div4's output does. With the
-  bridge's own 20 ps edge on fb, the settling run on the new detector and pump sat 56 ps late at tt while ref,
-  from the kit inverters of the reference buffer, rose over about 200 ps. The detector's inputs switch at their
-  own threshold, so a difference in edge rate between ref and fb shows as a static offset, and the stand-in's
-  output must have the transistor chain's edge for that offset to mean the same.
+- divchain: the divided phase integrated in Verilog-A (model/fbphase.va), whose steep cosine drives fb through
+  two sg13g2_inv_2 on vregd with 3 fF between them. Those are the transistor chain's own buffer cells, and fb
+  carries the same pfd input, fb4 divider and wire estimate in both runs, so the stand-in's fb has the chain's
+  edge at the corner. Its delay setting makes up the transistor chain's delay, measured stage by stage in the step
+  run's first probe, less 70 ps for its own inverters. The detector's inputs switch at their own threshold, so a
+  difference in edge rate between ref and fb shows as a static offset, and the stand-in's offset means the same
+  as the deck's only while its fb has the chain's edge.
 
 ## Damping
 
@@ -322,6 +325,44 @@ loop --corner fast`) then gave: locked, 9.68 ps of static error, the model withi
   fast on the working tree of 32bb765 (174, 275 and 352 s of CPU).
 
 ## Results
+
+### Equal edges at the detector
+
+fb now leaves the chain through two sg13g2_inv_2 on vregd, the cells and load of refbuf (divider notes). The step
+runs were made with `JABFWD_MODEL_JOBS=1 JABFWD_LOOP="--runs step" signoff sim signoff/jabfwd.toml loop --corner C`
+on 6dade8d, whose model fit still drove the pfdcp decks from one ideal-edged inverter each. The settling run at tt
+was made on 2740daf, where the fit's pfdcp decks have the loop's own edges, with `JABFWD_MODEL_JOBS=1
+JABFWD_LOOP="--runs settle --chain-delay 700.4" signoff sim signoff/jabfwd.toml loop --corner tt`. Each ran with an
+empty run cache of its own.
+
+| figure | run | tt | slow (240 MHz) |
+|---|---|---|---|
+| fb_edge_ps | step | 87.2 | 105.2 |
+| refi_edge_ps | step | 85.7 | 103.8 |
+| fb_edge_ratio | step | 1.018 | 1.014 |
+| standin_fb_edge_ps | settle | 86.1 | not run |
+| chain delay, probe and step run (ps) | step | 700.4, 707.2 | 826.4, 835.0 |
+| step_error_pct | step, model | 4.2 | 4.9 |
+| held_offset_mhz | step | 1.51 | 1.63 |
+| sign_ok, vco_cycles_per_ref | step | 1, 32 | 1, 32 |
+| power_mw | step | 26.79 | 23.84 |
+| locked, static_error_ps, final_spread_ps | settle | 1, -8.28, 3.53 | not run |
+| linear_gap_pct | settle | 9.5 | not run |
+| step_cpu_s, settle_cpu_s | both | 612.7, 236.3 | 507.4, not run |
+| the bench's cpu_s | both | 1324.6 (step), 973.0 (settle) | 1271.5 (step) |
+
+- fb's edge is within 2 % of refi's at both corners, where the chain's bare div4 output gave about twice refi's
+  edge (201 and 236 ps against 103 and 123 ps in the design review after the detector and pump were drawn).
+- The stand-in's fb edge is within 1.3 % of the transistor chain's at tt, because both now leave through the same
+  two inverters into the same load.
+- The model now follows the step run within 4.2 and 4.9 %, against 56.9 and 51.0 % at tt and slow on ad1750f.
+  That step run had a static offset from fb's slow edge that neither the model nor the stand-in had. The whole
+  deck and fast were not run, so the row stays pending until CI gives all three corners.
+- The settling run's static error at tt (-8.3 ps) is unchanged from CI's run Q (-8.4 ps), as expected, since
+  its stand-in already had refi-like edges. The detector and pump's own zero lies at +0.2 ps (pfd notes), so
+  about 8 ps of static error is still not explained.
+- The buffer adds four devices to a step deck of about 610. The step deck of 6dade8d took 339 s and the same deck
+  with the bare div4 output took the figure given under Run time below.
 
 The runs below start at the held lock voltage. The tt row is the full bench of 0e9d307 with the sparse solver,
 both runs side by side (`JABFWD_LOOP="--solver sparse" signoff sim signoff/jabfwd.toml loop --corner tt`). At

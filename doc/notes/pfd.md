@@ -80,8 +80,12 @@ internal nets and 8 fF on each output, so LVS now compares the bare devices.
 
 ## Testbench
 
-`benches/pfdcp.py` runs the bias, pfd, cp and lf schematics. ref and fb are driven by sg13g2_inv_2 on a 2 x vref
-supply from PWLs with 50 ps edges.
+`benches/pfdcp.py` runs the bias and lf schematics with the extracted pfd and cp. ref and fb reach the pfd with the loop's own edges.
+Each input comes from a PWL with 50 ps edges through two sg13g2_inv_2 on a 2 x vref supply, as refbuf and the
+chain's fb buffer deliver them in the top. Each carries one sg13g2_inv_2 for the clock inverters of its div4 (clk
+on ref, fb4 on fb), 3 fF on the middle net and 8 fF on the pfd's input. The two paths are equal, so fb reaches the
+pfd exactly the phase after ref, and the bench checks that to 0.5 ps every cycle. ref_edge_ps and fb_edge_ps are
+the inputs' 20-80 % rising edges at zero error.
 
 - Charge against phase error: at 250 MHz, with out held by a source at 0.55 V, for phase errors from -100 to
   +100 ps, and at zero error with out at 0.2 and 0.9 V. The net charge is the mean over the last four of eight
@@ -98,7 +102,35 @@ supply from PWLs with 50 ps edges.
 
 ## Results
 
-### Gain through lock
+### With the loop's own input edges
+
+The pfdcp bench now drives the detector through refbuf's inverters and the fb buffer (Testbench above). The runs
+are `signoff sim signoff/jabfwd.toml pfdcp --corner C` on 2740daf, each with an empty run cache of its own. The
+figures before the change come from the pfdcp bench of 6dade8d at tt and from the same 13 phase decks in the loop
+bench's model fit at slow (loop notes), both with one ideal-edged inverter on each input.
+
+| figure | tt before | tt | slow before | slow | fast |
+|---|---|---|---|---|---|
+| ref and fb input edge, 20-80 % (ps) | | 94.3, 94.3 | | 112.4, 112.4 | 75.3, 75.3 |
+| net-charge table's zero (lock_offset_ps) | 0.21 | 0.21 | | -6.47 | 5.55 |
+| gain near lock, -10 to +10 ps (gain_lock_ua) | 199.50 | 198.85 | 166.11 | 165.88 | 236.07 |
+| gain from 50 to 100 ps (gain_ua) | 176.89 | 176.87 | 157.27 | 157.18 | 200.87 |
+| dead_zone (dz_gain_ratio, at least 0.8) | 1.1247 | 1.1212 | | 1.0537 | 1.1675 |
+| lock_gain_ratio (at most 1.25) | 1.1309 | 1.1275 | | 1.0570 | 1.1820 |
+| kick at 0.55 V (fC) | -0.041 | -0.041 | 1.072 | 1.071 | -1.315 |
+| worst kick of 0.2, 0.55 and 0.9 V (fC) | -3.042 | -3.041 | | -3.786 | -2.704 |
+| minimum up pulse (ps) | 155.0 | 154.9 | | 218.1 | 110.0 |
+| spur at 600 MHz/V, provisional (dBc) | -64.59 | -64.59 | | -62.55 | -66.68 |
+| cpu_s | 474.0 | 472.9 | | 556.7 | 540.6 |
+
+- The table moved by at most 0.7 uA of gain near lock and 0.003 of either ratio. The detector is insensitive to
+  the edge rate itself as long as both inputs have the same one, which is what the buffer gives the top.
+- The inputs' edges in the bench are 7 to 10 % slower than the loop's own at the detector (87.2 and 105.2 ps for
+  fb at tt and slow). Both of the bench's paths start from a 1.0 V PWL and load each input with one kit inverter
+  for its divider, while in the loop ref arrives at 1.2 V, fb comes from the div4 and the real dividers load
+  them. Which of these makes the difference was not looked into.
+- The bench's CPU did not grow (472.9 s against 474.0 s at tt, run one after the other on this machine).
+
 
 The pump's enable gates were made five times wider so that the steering gates are fully on within the shortest
 pulse (cp notes). The table gives the pfdcp bench before (c8e97f5 at tt, and at slow and fast a design deck that
@@ -259,7 +291,10 @@ the filter is centred again on the gain near lock (lf notes).
 The bench pfd_alone runs eleven copies of the extracted pfd in one deck, at phase errors of 0, +-2, +-5, +-10,
 +-50 and +-100 ps. Each copy has its own sg13g2_inv_2 drivers on 2 x vref from PWLs with 50 ps edges, and its
 outputs drive the first devices of the pump's enable gates at their schematic sizes (10 um on up and dn, 20 um PMOS
-and 5 um NMOS on upb and dnb). The up-minus-dn width is taken at vdd/2, averaged over the last two of four 250 MHz
+and 5 um NMOS on upb and dnb). Each output also carries its wiring as a capacitor to vss, the pump's own input net
+in its extraction (`signoff extract signoff/cp.toml cp` on 6dade8d: 4.67 fF on up and dn, 4.45 fF on upb, 4.35 fF
+on dnb, coupling counted as to ground) plus the
+top's 4 fF estimate. The up-minus-dn width is taken at vdd/2, averaged over the last two of four 250 MHz
 cycles, and dz_gain_ratio is its least gain within +-10 ps, taken from zero, over its gain from 50 to 100 ps.
 
 On the first drawing, `signoff run signoff/pfd.toml -j 1` on 351ca49 (SIGNOFF PASS, and again on 0c46227 with the same runs) gave, on the
