@@ -15,9 +15,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, loopfilter, measure, osc, spicetext  # noqa: E402
-from jabfwd.edges import edge_ratio, rise_time  # noqa: E402
 from jabfwd import model as fitmodel  # noqa: E402
 from jabfwd.bench import BenchError, compile_va, report_runs, run, set_priority, thread_cpu  # noqa: E402
+from jabfwd.edges import edge_ratio, rise_time  # noqa: E402
 
 FREF = 250e6
 LOW_END = {"slow": 240e6}   # corners run at the low end of the reference range, the others at FREF

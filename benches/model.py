@@ -803,6 +803,7 @@ Cw_c2c c2c 0 4f
 Cw_t2 t2 0 4f
 Cw_fbq fbq 0 3f
 Cw_fbb fbb 0 3f
+Cw_refb refb 0 3f
 Cw_refi refi 0 8f
 Cw_fb fb 0 8f
 Cw_clk clk 0 15f
