@@ -356,13 +356,17 @@ empty run cache of its own.
 - The stand-in's fb edge is within 1.3 % of the transistor chain's at tt, because both now leave through the same
   two inverters into the same load.
 - The model now follows the step run within 4.2 and 4.9 %, against 56.9 and 51.0 % at tt and slow on ad1750f.
-  That step run had a static offset from fb's slow edge that neither the model nor the stand-in had. The whole
-  deck and fast were not run, so the row stays pending until CI gives all three corners.
+  The step run of ad1750f carried the static offset of fb's slow edge, which neither the model nor the stand-in
+  had, and that is the likely cause of most of the gap, though no run isolated it. The whole deck and fast were
+  not run, so the row stays pending until CI gives all three corners.
 - The settling run's static error at tt (-8.3 ps) is unchanged from CI's run Q (-8.4 ps), as expected, since
   its stand-in already had refi-like edges. The detector and pump's own zero lies at +0.2 ps (pfd notes), so
   about 8 ps of static error is still not explained.
-- The buffer adds four devices to a step deck of about 610. The step deck of 6dade8d took 339 s and the same deck
-  with the bare div4 output took the figure given under Run time below.
+- The buffer adds two kit inverters to a step deck of about 610 devices, and the step deck keeps its time points
+  (22,782 in both). The tt step deck of 6dade8d and a copy with the bare div4 output, run side by side by hand
+  with ngspice, took 377.6 and 373.9 s of CPU (+1.0 %). The same two decks run one after the other took 419.3 and
+  364.3 s, so a single pair of runs on this shared machine only resolves about 15 %. The settling deck gained one
+  capacitor.
 
 The runs below start at the held lock voltage. The tt row is the full bench of 0e9d307 with the sparse solver,
 both runs side by side (`JABFWD_LOOP="--solver sparse" signoff sim signoff/jabfwd.toml loop --corner tt`). At

@@ -129,7 +129,8 @@ bench's model fit at slow (loop notes), both with one ideal-edged inverter on ea
   fb at tt and slow). Both of the bench's paths start from a 1.0 V PWL and load each input with one kit inverter
   for its divider, while in the loop ref arrives at 1.2 V, fb comes from the div4 and the real dividers load
   them. Which of these makes the difference was not looked into.
-- The bench's CPU did not grow (472.9 s against 474.0 s at tt, run one after the other on this machine).
+- The bench's CPU did not grow measurably (472.9 s against 474.0 s at tt, run one after the other). Each input
+  path gained two kit inverters on a deck of about 170 devices.
 
 
 The pump's enable gates were made five times wider so that the steering gates are fully on within the shortest
@@ -330,7 +331,24 @@ The cold crossing holds the row with the least margin. There the width differenc
 of skew within 10 ps of lock and by 1.04 ps from 50 to 100 ps, so the gain near lock is 13 % low but still has no
 step at zero.
 
-The bench takes 274 to 330 s of CPU a corner, with a time step of at most 2 ps. The tt deck run by hand with at
+With the pump's input wiring and the top's estimates on each output, `signoff sim signoff/pfd.toml pfd_alone
+--corner C` on 2740daf gave the figures below. The tt column before them is the same bench on 6dade8d, with the
+enable gates alone as the load.
+
+| figure | tt before | tt | slow | fast |
+|---|---|---|---|---|
+| dz_gain_ratio (at least 0.8) | 1.0155 | 1.0285 | 0.9808 | 1.0974 |
+| largest gain within +-10 ps over the gain from 50 to 100 ps | 1.0295 | 1.0409 | 0.9875 | 1.1121 |
+| gain of the width difference from 50 to 100 ps (ps/ps) | 1.0571 | 1.0563 | 1.0759 | 1.0496 |
+| up minus dn width at zero error (ps) | 0.32 | 0.35 | 0.42 | 0.28 |
+| minimum up pulse (ps) | 161.7 | 165.9 | 232.9 | 118.3 |
+| cpu_s | 164.4 | 188.7 | 164.3 | 142.8 |
+
+The added 8.4 to 8.7 fF an output lengthen the minimum pulse by about 4 ps at tt and leave the dead-zone row with
+the same margin. The capacitors add no devices. The two tt runs were made one after the other beside other work,
+and on this machine such a pair differs by up to about 15 % in CPU with equal decks (loop notes).
+
+The bench took 274 to 330 s of CPU a corner on the first drawing, with a time step of at most 2 ps. The tt deck run by hand with at
 most 1 ps gave 0.9299 against 0.9302, so the coarser step is enough.
 
 ### Problems met while drawing
