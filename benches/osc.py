@@ -24,6 +24,15 @@ STEP = 2.5e-12                  # 50 steps a cycle at 8 GHz
 GRID = np.round(np.arange(0.20, 0.9001, 0.02), 3)
 VMID = 0.52
 DRIFT_BAND = 8
+HELD_BANDS = (0, 15)
+HELD_LEVELS = (0.39, 0.52, 0.65)
+HELD_TEMPERATURES = (-40.0, 27.0, 125.0)
+HELD_SHIFT = {-40.0: -0.06, 27.0: 0.0, 125.0: 0.18}     # V, so that each 27 C frequency falls between held points
+T_HELD_START = 12e-9            # tank start and gate bias settling on the first level
+T_BAND = 12e-9                  # first level of a new band, with the bank's switch nodes settling
+T_LEVEL = 7e-9
+T_TAIL = 2e-9                   # read and settling check at the end of each level
+SETTLED_HZ = 1e6
 RIPPLE_HZ = 25e6                # the supply ripple of the deterministic jitter budget
 RIPPLE_V = 10e-3
 T_RIPPLE = 8e-9                 # ripple starts once the core has settled, and runs one period
@@ -127,19 +136,64 @@ def control_ramp(count, ways=2):
     return pwl(points)
 
 
-def deck(cells, present, header, vdd, vref, data, bands, temperature=None, ripple=False, ways=2):
-    bits = "\n".join(f"Vb{bit} b{bit}src 0 PWL({band_bit(bit, vdd, bands, ways)})\nxbuf_b{bit} b{bit} b{bit}src vdd 0 sg13g2_buf_2"
-                     for bit in range(4))
+def held_schedule(temperature, bands=HELD_BANDS, levels=HELD_LEVELS):
+    """(band, vctrl, start, stop) of every held level of one run, the bands in turn.
+
+    Every other band takes the levels downwards, so that vctrl does not jump where the band changes.
+    """
+    shift = HELD_SHIFT[temperature]
+    schedule, time = [], 0.0
+    for index, band in enumerate(bands):
+        order = levels if index % 2 == 0 else levels[::-1]
+        for number, level in enumerate(order):
+            hold = T_HELD_START if not schedule else T_BAND if number == 0 else T_LEVEL
+            schedule.append((band, round(level + shift, 4), time, time + hold))
+            time += hold
+    return schedule
+
+
+def held_bit(bit, vdd, schedule):
+    level = schedule[0][0] >> bit & 1
+    points = [(0.0, level * vdd)]
+    for band, _, start, _ in schedule[1:]:
+        new = band >> bit & 1
+        if new != level:
+            points += [(start, level * vdd), (start + EDGE, new * vdd)]
+            level = new
+    points.append((1.0, level * vdd))
+    return pwl(points)
+
+
+def held_control(schedule):
+    points = [(0.0, schedule[0][1])]
+    for (_, before, _, _), (_, after, start, _) in zip(schedule[:-1], schedule[1:]):
+        points += [(start, before), (start + EDGE, after)]
+    points.append((schedule[-1][3], schedule[-1][1]))
+    return pwl(points)
+
+
+def deck(cells, present, header, vdd, vref, data, bands, temperature=None, ripple=False, ways=2, held=None):
+    if held is None:
+        codes = [band_bit(bit, vdd, bands, ways) for bit in range(4)]
+    else:
+        codes = [held_bit(bit, vdd, held) for bit in range(4)]
+    bits = "\n".join(f"Vb{bit} b{bit}src 0 PWL({code})\nxbuf_b{bit} b{bit} b{bit}src vdd 0 sg13g2_buf_2"
+                     for bit, code in enumerate(codes))
     if ripple:
         regulator = f"Vreg vreg 0 SIN({2 * vref:g} {RIPPLE_V:g} {RIPPLE_HZ:g} {T_RIPPLE:.3e})"
     elif "ldo" in present:
         regulator = "xldo vdd 0 en ib_reg vref vreg ldo"
     else:
         regulator = f"Vreg vreg 0 {2 * vref}"
-    control = f"{VMID:g}" if ripple else f"PWL({control_ramp(len(bands), ways)})"
-    stop = T_RIPPLE + 1 / RIPPLE_HZ if ripple else ramp_window(len(bands) - 1, ways)[2]
+    if ripple:
+        control, stop = f"{VMID:g}", T_RIPPLE + 1 / RIPPLE_HZ
+    elif held is not None:
+        control, stop = f"PWL({held_control(held)})", held[-1][3]
+    else:
+        control, stop = f"PWL({control_ramp(len(bands), ways)})", ramp_window(len(bands) - 1, ways)[2]
     temperature = "" if temperature is None else f".temp {temperature}\n"
-    return f"""jabfwd oscillator bands {bands[0]} to {bands[-1]}
+    title = "held levels" if held is not None else f"bands {bands[0]} to {bands[-1]}"
+    return f"""jabfwd oscillator {title}
 .include {header}
 .include {cells}
 {temperature}
@@ -214,6 +268,25 @@ def sweep(header, netlist, folder, vdd, vref, bands=tuple(range(BANDS)), tempera
     return runs
 
 
+def held_levels(header, netlist, folder, vdd, vref, temperature):
+    """Settled (vctrl, frequency) points of each held band at one temperature, and the levels rejected."""
+    folder = Path(folder)
+    cells, present = compose(netlist, folder)
+    schedule = held_schedule(temperature)
+    name = f"held{temperature:+.0f}"
+    data = folder / f"{name}.txt"
+    run(folder, name, deck(cells, present, header, vdd, vref, data, [schedule[0][0]], temperature, held=schedule))
+    wave = measure.read_wrdata(data)
+    points, rejected = {}, []
+    for band, level, _, stop in schedule:
+        freq, moved = osc.held_level(wave["time"], wave["vdiff"], stop, T_TAIL)
+        if abs(moved) > SETTLED_HZ:
+            rejected.append((band, level, moved))
+            continue
+        points.setdefault(band, []).append((level, freq))
+    return points, rejected
+
+
 def supply_pushing(header, netlist, folder, vdd, vref):
     """Pushing in Hz/V of DRIFT_BAND at VMID, from a sine on vreg at the ripple frequency.
 
@@ -226,30 +299,6 @@ def supply_pushing(header, netlist, folder, vdd, vref):
     run(folder, "pushing", deck(cells, present, header, vdd, vref, data, [DRIFT_BAND], ripple=True))
     wave = measure.read_wrdata(data)
     return osc.pushing(wave["time"], wave["vdiff"], RIPPLE_HZ, RIPPLE_V, T_RIPPLE, T_RIPPLE + 1 / RIPPLE_HZ)
-
-
-def drift_temperatures(corner_temperature):
-    """Temperatures band DRIFT_BAND is swept at, besides the corner's own sweep."""
-    ends = [-40.0, 125.0] if abs(corner_temperature - 27.0) < 1 else [corner_temperature]
-    return ends, sorted(set(ends + [27.0]) - {corner_temperature})
-
-
-def drift(corner_temperature, table, swept):
-    """Control-voltage drift at fixed frequency in V/C, between 27 C and the corner's temperature.
-
-    The typical corner is run at both ends of the range. Drift is taken on DRIFT_BAND, from the
-    frequency it reaches at VMID and 27 C. swept holds DRIFT_BAND's sweep at each other temperature.
-    """
-    ends, temperatures = drift_temperatures(corner_temperature)
-    curves = {corner_temperature: dict((band, (vctrl, freq)) for band, vctrl, freq in table)[DRIFT_BAND]}
-    for temperature in temperatures:
-        curves[temperature] = (swept[temperature][0]["vctrl"], swept[temperature][0]["freq"])
-    target = float(np.interp(VMID, *curves[27.0]))
-    worst = 0.0
-    for temperature in ends:
-        volts = osc.control_for(*curves[temperature], target)
-        worst = max(worst, abs(volts - VMID) / abs(temperature - 27.0))
-    return worst
 
 
 def tuning_table(header, netlist, folder):
@@ -277,11 +326,14 @@ def ends(header, netlist, folder, vdd, vref):
     table = [(run["band"], run["vctrl"], run["freq"]) for run in runs]
     low, high = osc.frequency_range(table, consecutive=False)
     kvco_low, kvco_high = osc.kvco_range(table, consecutive=False)
+    bottom, top = osc.window_ends(table, bottom_band=0, top_band=BANDS - 1)
     report({
         "f_min_ghz": low / 1e9,
         "f_max_ghz": high / 1e9,
         "kvco_min_mhz_v": kvco_low / 1e6,
         "kvco_max_mhz_v": kvco_high / 1e6,
+        "range_top_in_window_ghz": top / 1e9,
+        "range_bottom_in_window_ghz": bottom / 1e9,
         "swing_v": min(run["swing"] for run in runs),
         "ramp_lag_mhz": max(run["lag_mhz"] for run in runs),
         "nwell_forward_v": max(run["forward"] for run in runs),
@@ -302,21 +354,19 @@ def main():
         ends(header, netlist, folder, vdd, vref)
         return
     # The sixteen bands stay in one run, because the n-well settles over the whole run and a band's reading
-    # depends on its place in it. The drift and pushing runs go beside it.
-    corner_temperature = float(os.environ["SIGNOFF_TEMP"])
-    _, temperatures = drift_temperatures(corner_temperature)
-    with ThreadPoolExecutor(max_workers=min(workers("JABFWD_OSC_JOBS"), 1 + len(temperatures) + 1)) as pool:
+    # depends on its place in it. The held drift runs and the pushing run go beside it.
+    with ThreadPoolExecutor(max_workers=min(workers("JABFWD_OSC_JOBS"), 2 + len(HELD_TEMPERATURES))) as pool:
         bands_job = pool.submit(timed, sweep, header, netlist, folder, vdd, vref)
-        drift_jobs = {temperature: pool.submit(timed, sweep, header, netlist, folder, vdd, vref, (DRIFT_BAND,),
-                                               temperature, f"drift{temperature:+.0f}")
-                      for temperature in temperatures}
+        held_jobs = {temperature: pool.submit(timed, held_levels, header, netlist, folder, vdd, vref, temperature)
+                     for temperature in HELD_TEMPERATURES}
         push_job = pool.submit(timed, supply_pushing, header, netlist, folder, vdd, vref)
-        jobs = [bands_job, push_job, *drift_jobs.values()]
+        jobs = [bands_job, push_job, *held_jobs.values()]
         runs = bands_job.result()[0]
-        swept = {temperature: job.result()[0] for temperature, job in drift_jobs.items()}
+        held = {temperature: job.result()[0] for temperature, job in held_jobs.items()}
         push = push_job.result()[0]
     table = [(run["band"], run["vctrl"], run["freq"]) for run in runs]
-    drift_v_c = drift(corner_temperature, table, swept)
+    drift, drift_band, drift_level, drift_temperature = osc.held_drift({key: value[0] for key, value in held.items()})
+    bottom, top = osc.window_ends(table, bottom_band=0, top_band=BANDS - 1)
 
     low, high = osc.frequency_range(table)
     kvco_low, kvco_high = osc.kvco_range(table)
@@ -332,7 +382,13 @@ def main():
         "pushing_mhz_v": push / 1e6,
         "power_mw": 1e3 * max(run["power"] for run in runs),
         "swing_v": min(run["swing"] for run in runs),
-        "drift_mv_c": 1e3 * drift_v_c,
+        "vco_drift_mv_c": 1e3 * drift,
+        "vco_drift_band": drift_band,
+        "vco_drift_vctrl_v": drift_level,
+        "vco_drift_temp_c": drift_temperature,
+        "vco_drift_rejected": sum(len(rejected) for _, rejected in held.values()),
+        "range_top_in_window_ghz": top / 1e9,
+        "range_bottom_in_window_ghz": bottom / 1e9,
         "ramp_lag_mhz": max(run["lag_mhz"] for run in runs),
         "nwell_forward_v": max(run["forward"] for run in runs),
     }

@@ -160,6 +160,21 @@ def control_for(vctrl, freq, target):
     return float(np.interp(target, freq, vctrl))
 
 
+def window_ends(table, top_at=0.64, bottom_to=0.40, low=0.2, bottom_band=0, top_band=15):
+    """Highest frequency of the bottom band up to bottom_to volts, and the top band's frequency at top_at.
+
+    Both are in Hz. The calibration only keeps a band with vctrl inside its window, so these two show whether
+    the range ends can still be reached there.
+    """
+    rows = {band: (vctrl, freq) for band, vctrl, freq in _table(table, consecutive=False)}
+    for band in (bottom_band, top_band):
+        if band not in rows:
+            raise ValueError(f"the tuning table has no band {band}")
+    bottom = float(_span(*rows[bottom_band], low, bottom_to).max())
+    top = _at(*rows[top_band], top_at)
+    return bottom, top
+
+
 def band_step_range(table, at=0.55):
     """Least and largest relative step between adjacent bands, negative where a band lies below the one under it."""
     steps = band_steps(table, at)
@@ -245,4 +260,77 @@ def well_forward_bias(well, diffusions):
             raise ValueError(f"{name} has {wave.size} points but the well has {well.size}")
         value = float(np.max(wave - well))
         worst = value if worst is None else max(worst, value)
+    return worst
+
+
+# HELD LEVELS
+
+def held_level(t, vdiff, stop, tail=2e-9):
+    """Mean frequency over the tail before stop, and how far a straight line through its cycles moves over it.
+
+    Both are in Hz. The move tells whether the level has settled.
+    """
+    t, vdiff = measure._waveform(t, vdiff)
+    if tail <= 0 or not t[0] <= stop - tail or stop > t[-1] + 1e-15:
+        raise ValueError(f"the run from {t[0]} to {t[-1]} s does not hold {tail} s before {stop} s")
+    edges = measure.crossings(t, vdiff, 0.0, "rise")
+    edges = edges[(edges >= stop - tail) & (edges <= stop)]
+    if edges.size < 8:
+        raise ValueError(f"{edges.size} rising zero crossings in the {tail} s before {stop} s, the oscillator did not run")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    slope = np.polyfit(middle - middle.mean(), 1.0 / np.diff(edges), 1)[0]
+    return (edges.size - 1) / (edges[-1] - edges[0]), float(slope * tail)
+
+
+def control_between(points, target, reach=0.1):
+    """Control voltage at which straight lines through held (vctrl, frequency) points meet the target.
+
+    Past the end points the end chord is followed for at most reach volts.
+    """
+    points = sorted(points)
+    if len(points) < 2:
+        raise ValueError(f"{len(points)} held points, at least two are needed")
+    vctrl, freq = _curve([volts for volts, _ in points], [hertz for _, hertz in points])
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("the held frequencies do not rise with vctrl")
+    if target < freq[0]:
+        pair = 0
+    elif target > freq[-1]:
+        pair = vctrl.size - 2
+    else:
+        pair = min(int(np.searchsorted(freq, target, side="right")) - 1, vctrl.size - 2)
+    slope = (freq[pair + 1] - freq[pair]) / (vctrl[pair + 1] - vctrl[pair])
+    volts = float(vctrl[pair] + (target - freq[pair]) / slope)
+    if not vctrl[0] - reach <= volts <= vctrl[-1] + reach:
+        raise ValueError(f"{target / 1e9:.4f} GHz lies at {volts:.3f} V, over {reach} V past the held "
+                         f"{vctrl[0]:.3f} to {vctrl[-1]:.3f} V")
+    return volts
+
+
+def held_drift(held, reference=27.0):
+    """Worst control-voltage drift at a held frequency in V/C, with the band, level and temperature of it.
+
+    held maps each temperature to a map of band to settled (vctrl, frequency) points. Each point at the
+    reference temperature gives a target frequency, which every other temperature's points of that band
+    must reach.
+    """
+    if reference not in held:
+        raise ValueError(f"no held levels at the reference {reference} C")
+    others = [temperature for temperature in held if temperature != reference]
+    if not others:
+        raise ValueError("held levels at the reference temperature alone")
+    worst = None
+    for band, points in sorted(held[reference].items()):
+        if not points:
+            raise ValueError(f"band {band} has no settled level at {reference} C")
+        for volts, target in points:
+            for temperature in others:
+                if band not in held[temperature]:
+                    raise ValueError(f"band {band} was not held at {temperature} C")
+                moved = control_between(held[temperature][band], target) - volts
+                drift = abs(moved) / abs(temperature - reference)
+                if worst is None or drift > worst[0]:
+                    worst = (drift, band, volts, temperature)
+    if worst is None:
+        raise ValueError("no band was held")
     return worst

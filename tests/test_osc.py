@@ -343,3 +343,166 @@ def test_a_band_given_twice_is_refused():
     table = linear_table()
     with pytest.raises(ValueError):
         osc.frequency_range([table[0], table[0]], consecutive=False)
+
+
+# RANGE ENDS IN THE CALIBRATION WINDOW
+
+def test_window_ends_of_straight_bands():
+    bottom, top = osc.window_ends(linear_table())
+    assert bottom == pytest.approx(7.5e9 + 300e6 * 0.2)
+    assert top == pytest.approx(7.5e9 + 15 * 50e6 + 300e6 * 0.44)
+
+
+def test_window_ends_take_the_bottom_bands_peak_below_0p4_volt():
+    table = linear_table()
+    freq = table[0][2].copy()
+    freq[GRID == 0.3] += 40e6
+    table[0] = (0, GRID.copy(), freq)
+    bottom, _ = osc.window_ends(table)
+    assert bottom == pytest.approx(7.5e9 + 300e6 * 0.1 + 40e6)
+
+
+def test_window_ends_of_the_end_bands_alone_in_either_order():
+    table = linear_table()
+    assert osc.window_ends([table[15], table[0]]) == pytest.approx(osc.window_ends(table))
+
+
+def test_window_ends_without_an_end_band_raise():
+    with pytest.raises(ValueError):
+        osc.window_ends(linear_table(bands=15))
+
+
+# HELD LEVELS
+
+def held_wave(freq, stop=10e-9, step=1e-12, chirp=0.0):
+    """A tone at freq that moves by chirp hertz over the last 2 ns before stop."""
+    t = np.arange(0, stop + 0.5e-9, step)
+    hertz = freq + chirp * np.clip((t - (stop - 2e-9)) / 2e-9, 0, None)
+    return t, 0.4 * np.sin(2 * np.pi * np.cumsum(hertz) * step)
+
+
+def test_held_level_of_a_steady_tone():
+    freq, moved = osc.held_level(*held_wave(7.9e9), 10e-9)
+    assert freq == pytest.approx(7.9e9, abs=0.2e6)
+    assert abs(moved) < 0.2e6
+
+
+@pytest.mark.parametrize("chirp", [3e6, -3e6])
+def test_held_level_sees_a_level_still_moving_with_its_sign(chirp):
+    freq, moved = osc.held_level(*held_wave(7.9e9, chirp=chirp), 10e-9)
+    assert moved == pytest.approx(chirp, rel=0.15)
+    assert freq == pytest.approx(7.9e9 + chirp / 2, abs=0.3e6)
+
+
+def test_held_level_of_a_dead_oscillator_raises():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(ValueError):
+        osc.held_level(t, np.full(t.size, 1e-3), 9e-9)
+
+
+def test_held_level_outside_the_run_raises():
+    with pytest.raises(ValueError):
+        osc.held_level(*held_wave(7.9e9, stop=5e-9), 9e-9)
+
+
+def test_control_between_held_points():
+    points = [(0.39, 7.6e9), (0.52, 7.66e9), (0.65, 7.7e9)]
+    assert osc.control_between(points, 7.63e9) == pytest.approx(0.455)
+    assert osc.control_between(points[::-1], 7.68e9) == pytest.approx(0.585)
+    # past the ends on the end chords
+    assert osc.control_between(points, 7.71e9) == pytest.approx(0.6825)
+    assert osc.control_between(points, 7.58e9) == pytest.approx(0.39 - 0.13 / 3)
+
+
+def test_control_between_refuses_bad_points():
+    with pytest.raises(ValueError):
+        osc.control_between([(0.39, 7.6e9)], 7.6e9)
+    with pytest.raises(ValueError):
+        osc.control_between([(0.39, 7.6e9), (0.52, 7.59e9)], 7.595e9)
+    with pytest.raises(ValueError):
+        osc.control_between([(0.39, 7.6e9), (0.52, 7.66e9)], 7.9e9)
+    with pytest.raises(ValueError):
+        osc.control_between([(0.39, 7.6e9), (0.52, float("nan"))], 7.6e9)
+
+
+def tempco_points(band_tempco, levels=(0.39, 0.52, 0.65), slope=500e6, shift=1.8e-3):
+    """Held points of straight bands whose frequency moves by band_tempco per C, each temperature's levels
+    moved by shift volts per C as the bench does."""
+    held = {}
+    for temperature in (-40.0, 27.0, 125.0):
+        held[temperature] = {}
+        for band, tempco in band_tempco.items():
+            base = 7.6e9 + 60e6 * band
+            points = []
+            for level in levels:
+                volts = level + shift * (temperature - 27.0)
+                points.append((volts, (base + slope * (volts - 0.39)) * (1 + tempco * (temperature - 27.0))))
+            held[temperature][band] = points
+    return held
+
+
+def test_held_drift_known_answer():
+    # -100 ppm/C at about 7.7 GHz and 500 MHz/V is about 1.54 mV/C
+    drift, band, _, _ = osc.held_drift(tempco_points({0: -100e-6}))
+    assert drift == pytest.approx(100e-6 * 7.6e9 / 500e6, rel=0.05)
+    assert band == 0
+
+
+@pytest.mark.parametrize("order", [(0, 15), (15, 0)])
+def test_held_drift_takes_the_worst_band_in_either_order(order):
+    tempcos = {0: -100e-6, 15: -130e-6}
+    held = tempco_points({band: tempcos[band] for band in order})
+    drift, band, _, temperature = osc.held_drift(held)
+    assert band == 15
+    assert temperature == 125.0
+    assert drift == pytest.approx(130e-6 * (7.6e9 + 900e6) / 500e6, rel=0.08)
+
+
+def test_held_drift_takes_the_hot_or_cold_end_whichever_is_worse():
+    held = tempco_points({0: -100e-6})
+    for band_points in (held[-40.0],):
+        band_points[0] = [(volts, freq * (1 + 60e-6 * 67)) for volts, freq in band_points[0]]
+    drift, _, _, temperature = osc.held_drift(held)
+    assert temperature == -40.0
+
+
+def test_held_drift_without_the_reference_or_a_band_raises():
+    held = tempco_points({0: -100e-6, 15: -100e-6})
+    with pytest.raises(ValueError):
+        osc.held_drift({t: v for t, v in held.items() if t != 27.0})
+    with pytest.raises(ValueError):
+        osc.held_drift({27.0: held[27.0]})
+    del held[125.0][15]
+    with pytest.raises(ValueError):
+        osc.held_drift(held)
+
+
+# HELD SCHEDULE OF THE BENCH
+
+def test_held_schedule_snakes_through_the_levels():
+    import osc as bench
+    schedule = bench.held_schedule(27.0, bands=(0, 15), levels=(0.39, 0.52, 0.65))
+    assert [(band, level) for band, level, _, _ in schedule] == [
+        (0, 0.39), (0, 0.52), (0, 0.65), (15, 0.65), (15, 0.52), (15, 0.39)]
+    assert all(stop > start for _, _, start, stop in schedule)
+    assert all(after[2] == before[3] for before, after in zip(schedule[:-1], schedule[1:]))
+
+
+def test_held_schedule_moves_the_levels_with_temperature():
+    import osc as bench
+    hot = bench.held_schedule(125.0, bands=(0,), levels=(0.39, 0.52))
+    assert [level for _, level, _, _ in hot] == pytest.approx([0.39 + bench.HELD_SHIFT[125.0],
+                                                               0.52 + bench.HELD_SHIFT[125.0]])
+    with pytest.raises(KeyError):
+        bench.held_schedule(85.0)
+
+
+def test_held_bits_change_with_the_band():
+    import osc as bench
+    schedule = bench.held_schedule(27.0, bands=(0, 15), levels=(0.39, 0.52))
+    change = schedule[2][2]
+    for bit in range(4):
+        values = [float(word) for word in bench.held_bit(bit, 1.2, schedule).split()]
+        times, levels = values[::2], values[1::2]
+        assert levels[0] == 0.0 and levels[-1] == 1.2
+        assert times[1] == pytest.approx(change)
