@@ -85,25 +85,22 @@ C {lab_pin.sym} -20 600 0 0 {name=l40 lab=tp}
 C {lab_pin.sym} 20 630 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l42 lab=vss}
 T {VARACTOR BIAS} 400 -120 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rs0 w=0.5e-6 l=19.64u model=rppd body=vss spiceprefix=X b=0 m=10}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rs0 w=0.5e-6 l=33.35u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 -30 0 0 {name=l49 lab=tap0}
 C {lab_pin.sym} 400 30 0 0 {name=l50 lab=vss}
-T {tap string, 5 kOhm from vreg at 200 uA, so the replica currents of segments 0 and 1 move the taps by under 5 mV. The shares are those the 50 kOhm string gave with its replica load at tt.} 460 -10 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=Rs1 w=0.5e-6 l=19.08u model=rppd body=vss spiceprefix=X b=0 m=10}
+T {tap string, 5 kOhm from vreg at 200 uA. Segments 0 and 2 share tap0. The shares put every gate bias within 4 mV of the follower-copy network it replaced, at tt and 27 C, with the five replica currents returned into the string.} 460 -10 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=Rs1 w=0.5e-6 l=13.28u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 90 0 0 {name=l51 lab=tap1}
 C {lab_pin.sym} 400 150 0 0 {name=l52 lab=tap0}
-C {sg13g2_pr/rppd.sym} 400 240 0 0 {name=Rs2 w=0.5e-6 l=16.78u model=rppd body=vss spiceprefix=X b=0 m=10}
+C {sg13g2_pr/rppd.sym} 400 240 0 0 {name=Rs2 w=0.5e-6 l=5.35u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 210 0 0 {name=l53 lab=tap2}
 C {lab_pin.sym} 400 270 0 0 {name=l54 lab=tap1}
-C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=Rs3 w=0.5e-6 l=16.78u model=rppd body=vss spiceprefix=X b=0 m=10}
+C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=Rs3 w=0.5e-6 l=11.02u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 330 0 0 {name=l55 lab=tap3}
 C {lab_pin.sym} 400 390 0 0 {name=l56 lab=tap2}
-C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=Rs4 w=0.5e-6 l=16.78u model=rppd body=vss spiceprefix=X b=0 m=10}
-C {lab_pin.sym} 400 450 0 0 {name=l57 lab=tap4}
+C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=Rs4 w=0.5e-6 l=30.75u model=rppd body=vss spiceprefix=X b=0 m=10}
+C {lab_pin.sym} 400 450 0 0 {name=l57 lab=vreg}
 C {lab_pin.sym} 400 510 0 0 {name=l58 lab=tap3}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=Rs5 w=0.5e-6 l=6.27u model=rppd body=vss spiceprefix=X b=0 m=10}
-C {lab_pin.sym} 400 570 0 0 {name=l59 lab=vreg}
-C {lab_pin.sym} 400 630 0 0 {name=l60 lab=tap4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=MNf l=4u w=24u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 690 0 0 {name=l61 lab=vf}
 C {lab_pin.sym} 380 720 0 0 {name=l62 lab=ib}
@@ -115,7 +112,7 @@ C {lab_pin.sym} 420 810 0 0 {name=l65 lab=vreg}
 C {lab_pin.sym} 380 840 0 0 {name=l66 lab=vctrl}
 C {lab_pin.sym} 420 870 0 0 {name=l67 lab=vf}
 C {lab_pin.sym} 420 840 0 0 {name=l68 lab=vss}
-T {vctrl less one Vgs for the upper segments} 460 830 0 0 0 0.2 0.2 {}
+T {vctrl less one Vgs for the upper segments. No copy of it sits in their bias, so the fall of its Vgs with temperature (0.27 mV/C at tt) moves their turns down as well, and its process spread moves them by about 35 mV at slow and fast.} 460 830 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 960 0 0 {name=MNp l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 0 {name=l69 lab=pr}
 C {lab_pin.sym} 380 960 0 0 {name=l70 lab=ib}
@@ -138,12 +135,12 @@ C {sg13g2_pr/rppd.sym} 400 1320 0 0 {name=Rb0 w=0.5e-6 l=769u model=rppd body=vs
 C {lab_pin.sym} 400 1290 0 0 {name=l81 lab=vreg}
 C {lab_pin.sym} 400 1350 0 0 {name=l82 lab=rg0}
 T {400 kOhm beside the mirror, so the replica node is never left floating at the operating point} 460 1310 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 1440 0 0 {name=MR0 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 1440 0 0 {name=MR0 l=0.3u w=240u ng=48 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 420 1410 0 0 {name=l83 lab=rg0}
 C {lab_pin.sym} 380 1440 0 0 {name=l84 lab=rg0}
 C {lab_pin.sym} 420 1470 0 0 {name=l85 lab=tap0}
 C {lab_pin.sym} 420 1440 0 0 {name=l86 lab=vss}
-T {varactor replica diode, adds its threshold to the tap} 460 1430 0 0 0 0.2 0.2 {}
+T {varactor replica diode, 240 um at 2 uA, deep in weak inversion. Its Vgs falls about 1 mV/C, 0.4 mV/C more than at 2 um, so every turn moves down as the core warms and the tank slows.} 460 1430 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1560 0 0 {name=Rf0 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1530 0 0 {name=l87 lab=rg0}
 C {lab_pin.sym} 400 1590 0 0 {name=l88 lab=vg0}
@@ -159,10 +156,10 @@ C {lab_pin.sym} 420 1800 0 0 {name=l94 lab=vreg}
 C {sg13g2_pr/rppd.sym} 400 1920 0 0 {name=Rb1 w=0.5e-6 l=769u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1890 0 0 {name=l95 lab=vreg}
 C {lab_pin.sym} 400 1950 0 0 {name=l96 lab=rg1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 2040 0 0 {name=MR1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 2040 0 0 {name=MR1 l=0.3u w=240u ng=48 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 420 2010 0 0 {name=l97 lab=rg1}
 C {lab_pin.sym} 380 2040 0 0 {name=l98 lab=rg1}
-C {lab_pin.sym} 420 2070 0 0 {name=l99 lab=tap1}
+C {lab_pin.sym} 420 2070 0 0 {name=l99 lab=tap2}
 C {lab_pin.sym} 420 2040 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 2160 0 0 {name=Rf1 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2130 0 0 {name=l101 lab=rg1}
@@ -170,18 +167,6 @@ C {lab_pin.sym} 400 2190 0 0 {name=l102 lab=vg1}
 C {sg13g2_pr/cap_cmim.sym} 400 2280 0 0 {name=Cf1 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 2250 0 0 {name=l103 lab=vg1}
 C {lab_pin.sym} 400 2310 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MNr2 l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 0 {name=l105 lab=fr2}
-C {lab_pin.sym} 380 2400 0 0 {name=l106 lab=ib}
-C {lab_pin.sym} 420 2430 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 420 2400 0 0 {name=l108 lab=vss}
-T {follower replica sink, 20 uA} 460 2390 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2520 0 0 {name=MFr2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2490 0 0 {name=l109 lab=vreg}
-C {lab_pin.sym} 380 2520 0 0 {name=l110 lab=tap2}
-C {lab_pin.sym} 420 2550 0 0 {name=l111 lab=fr2}
-C {lab_pin.sym} 420 2520 0 0 {name=l112 lab=vss}
-T {follower copy at 1/5 width and current, so its tap is shifted like vctrl} 460 2510 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2640 0 0 {name=MPr2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2610 0 0 {name=l113 lab=vreg}
 C {lab_pin.sym} 380 2640 0 0 {name=l114 lab=pr}
@@ -190,10 +175,10 @@ C {lab_pin.sym} 420 2640 0 0 {name=l116 lab=vreg}
 C {sg13g2_pr/rppd.sym} 400 2760 0 0 {name=Rb2 w=0.5e-6 l=769u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2730 0 0 {name=l117 lab=vreg}
 C {lab_pin.sym} 400 2790 0 0 {name=l118 lab=rg2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 2880 0 0 {name=MR2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 2880 0 0 {name=MR2 l=0.3u w=240u ng=48 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 420 2850 0 0 {name=l119 lab=rg2}
 C {lab_pin.sym} 380 2880 0 0 {name=l120 lab=rg2}
-C {lab_pin.sym} 420 2910 0 0 {name=l121 lab=fr2}
+C {lab_pin.sym} 420 2910 0 0 {name=l121 lab=tap0}
 C {lab_pin.sym} 420 2880 0 0 {name=l122 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 3000 0 0 {name=Rf2 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2970 0 0 {name=l123 lab=rg2}
@@ -201,16 +186,6 @@ C {lab_pin.sym} 400 3030 0 0 {name=l124 lab=vg2}
 C {sg13g2_pr/cap_cmim.sym} 400 3120 0 0 {name=Cf2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 3090 0 0 {name=l125 lab=vg2}
 C {lab_pin.sym} 400 3150 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3240 0 0 {name=MNr3 l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3210 0 0 {name=l127 lab=fr3}
-C {lab_pin.sym} 380 3240 0 0 {name=l128 lab=ib}
-C {lab_pin.sym} 420 3270 0 0 {name=l129 lab=vss}
-C {lab_pin.sym} 420 3240 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3360 0 0 {name=MFr3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3330 0 0 {name=l131 lab=vreg}
-C {lab_pin.sym} 380 3360 0 0 {name=l132 lab=tap3}
-C {lab_pin.sym} 420 3390 0 0 {name=l133 lab=fr3}
-C {lab_pin.sym} 420 3360 0 0 {name=l134 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3480 0 0 {name=MPr3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 3450 0 0 {name=l135 lab=vreg}
 C {lab_pin.sym} 380 3480 0 0 {name=l136 lab=pr}
@@ -219,10 +194,10 @@ C {lab_pin.sym} 420 3480 0 0 {name=l138 lab=vreg}
 C {sg13g2_pr/rppd.sym} 400 3600 0 0 {name=Rb3 w=0.5e-6 l=769u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 3570 0 0 {name=l139 lab=vreg}
 C {lab_pin.sym} 400 3630 0 0 {name=l140 lab=rg3}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 3720 0 0 {name=MR3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 3720 0 0 {name=MR3 l=0.3u w=240u ng=48 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 420 3690 0 0 {name=l141 lab=rg3}
 C {lab_pin.sym} 380 3720 0 0 {name=l142 lab=rg3}
-C {lab_pin.sym} 420 3750 0 0 {name=l143 lab=fr3}
+C {lab_pin.sym} 420 3750 0 0 {name=l143 lab=tap1}
 C {lab_pin.sym} 420 3720 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 3840 0 0 {name=Rf3 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 3810 0 0 {name=l145 lab=rg3}
@@ -230,16 +205,6 @@ C {lab_pin.sym} 400 3870 0 0 {name=l146 lab=vg3}
 C {sg13g2_pr/cap_cmim.sym} 400 3960 0 0 {name=Cf3 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 3930 0 0 {name=l147 lab=vg3}
 C {lab_pin.sym} 400 3990 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4080 0 0 {name=MNr4 l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 4050 0 0 {name=l149 lab=fr4}
-C {lab_pin.sym} 380 4080 0 0 {name=l150 lab=ib}
-C {lab_pin.sym} 420 4110 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 420 4080 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4200 0 0 {name=MFr4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 4170 0 0 {name=l153 lab=vreg}
-C {lab_pin.sym} 380 4200 0 0 {name=l154 lab=tap4}
-C {lab_pin.sym} 420 4230 0 0 {name=l155 lab=fr4}
-C {lab_pin.sym} 420 4200 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 4320 0 0 {name=MPr4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 4290 0 0 {name=l157 lab=vreg}
 C {lab_pin.sym} 380 4320 0 0 {name=l158 lab=pr}
@@ -248,10 +213,10 @@ C {lab_pin.sym} 420 4320 0 0 {name=l160 lab=vreg}
 C {sg13g2_pr/rppd.sym} 400 4440 0 0 {name=Rb4 w=0.5e-6 l=769u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 4410 0 0 {name=l161 lab=vreg}
 C {lab_pin.sym} 400 4470 0 0 {name=l162 lab=rg4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 4560 0 0 {name=MR4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 4560 0 0 {name=MR4 l=0.3u w=240u ng=48 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 420 4530 0 0 {name=l163 lab=rg4}
 C {lab_pin.sym} 380 4560 0 0 {name=l164 lab=rg4}
-C {lab_pin.sym} 420 4590 0 0 {name=l165 lab=fr4}
+C {lab_pin.sym} 420 4590 0 0 {name=l165 lab=tap3}
 C {lab_pin.sym} 420 4560 0 0 {name=l166 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 4680 0 0 {name=Rf4 w=0.5e-6 l=66.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 4650 0 0 {name=l167 lab=rg4}
@@ -337,7 +302,7 @@ C {sg13g2_pr/rppd.sym} 1000 2280 0 0 {name=Rgp3 w=0.5e-6 l=11.5u model=rppd body
 C {lab_pin.sym} 1000 2250 0 0 {name=l221 lab=vg3}
 C {lab_pin.sym} 1000 2310 0 0 {name=l222 lab=gp3}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2400 0 0 {name=MVp3 l=0.3u w=21u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-T {segments 3 and 4 at 21 and 26 um: with the gates fast the ramp no longer hides their slope, which reached 664 MHz/V at 0.78 V in band 15 at tt at 24 and 30 um} 1060 2390 0 0 0 0.2 0.2 {}
+T {segments 3 and 4 at 21 and 30 um: with the gates fast, 24 and 30 um reached 664 MHz/V at 0.78 V in band 15 at tt. Segment 4 went from 26 back to 30 um once the upper replicas lost their follower copies, since band 0 at fast then fell to 296 MHz/V at 0.87 V.} 1060 2390 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 2370 0 0 {name=l223 lab=vf}
 C {lab_pin.sym} 980 2400 0 0 {name=l224 lab=gp3}
 C {lab_pin.sym} 1020 2430 0 0 {name=l225 lab=vf}
@@ -353,24 +318,24 @@ C {lab_pin.sym} 1020 2730 0 0 {name=l231 lab=vf}
 C {lab_pin.sym} 980 2760 0 0 {name=l232 lab=gn3}
 C {lab_pin.sym} 1020 2790 0 0 {name=l233 lab=vf}
 C {lab_pin.sym} 1020 2760 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 2880 0 0 {name=Ccp4 model=cap_cmim w=15.86u l=15.86u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2880 0 0 {name=Ccp4 model=cap_cmim w=17.04u l=17.04u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2850 0 0 {name=l235 lab=tp}
 C {lab_pin.sym} 1000 2910 0 0 {name=l236 lab=gp4}
 C {sg13g2_pr/rppd.sym} 1000 3000 0 0 {name=Rgp4 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2970 0 0 {name=l237 lab=vg4}
 C {lab_pin.sym} 1000 3030 0 0 {name=l238 lab=gp4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3120 0 0 {name=MVp4 l=0.3u w=26u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3120 0 0 {name=MVp4 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3090 0 0 {name=l239 lab=vf}
 C {lab_pin.sym} 980 3120 0 0 {name=l240 lab=gp4}
 C {lab_pin.sym} 1020 3150 0 0 {name=l241 lab=vf}
 C {lab_pin.sym} 1020 3120 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 3240 0 0 {name=Ccn4 model=cap_cmim w=15.86u l=15.86u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 3240 0 0 {name=Ccn4 model=cap_cmim w=17.04u l=17.04u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 3210 0 0 {name=l243 lab=tn}
 C {lab_pin.sym} 1000 3270 0 0 {name=l244 lab=gn4}
 C {sg13g2_pr/rppd.sym} 1000 3360 0 0 {name=Rgn4 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3330 0 0 {name=l245 lab=vg4}
 C {lab_pin.sym} 1000 3390 0 0 {name=l246 lab=gn4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3480 0 0 {name=MVn4 l=0.3u w=26u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3480 0 0 {name=MVn4 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3450 0 0 {name=l247 lab=vf}
 C {lab_pin.sym} 980 3480 0 0 {name=l248 lab=gn4}
 C {lab_pin.sym} 1020 3510 0 0 {name=l249 lab=vf}
