@@ -394,6 +394,7 @@ def main():
     }
     report(figures)
     print(f"critical_cpu_s = {max(job.result()[1] for job in jobs):.1f}")
+    print(f"held_cpu_s = {sum(job.result()[1] for job in held_jobs.values()):.1f}")
 
     with open(Path(os.environ["SIGNOFF_DIR"]) / "tuning.csv", "w") as out:
         out.write("band,vctrl_v,freq_hz\n")

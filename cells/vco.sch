@@ -302,7 +302,7 @@ C {sg13g2_pr/rppd.sym} 1000 2280 0 0 {name=Rgp3 w=0.5e-6 l=11.5u model=rppd body
 C {lab_pin.sym} 1000 2250 0 0 {name=l221 lab=vg3}
 C {lab_pin.sym} 1000 2310 0 0 {name=l222 lab=gp3}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2400 0 0 {name=MVp3 l=0.3u w=21u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-T {segments 3 and 4 at 21 and 30 um: with the gates fast, 24 and 30 um reached 664 MHz/V at 0.78 V in band 15 at tt. Segment 4 went from 26 back to 30 um once the upper replicas lost their follower copies, since band 0 at fast then fell to 296 MHz/V at 0.87 V.} 1060 2390 0 0 0 0.2 0.2 {}
+T {segments 3 and 4 at 21 and 29 um: with the gates fast, 24 and 30 um reached 664 MHz/V at 0.78 V in band 15 at tt. Segment 4 went from 26 to 29 um once the upper replicas lost their follower copies, since band 0 at ff and 27 C then fell to 296 MHz/V at 0.87 V. At exactly 30 um the bands deck at fast stopped on its first time step at vf.} 1060 2390 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 2370 0 0 {name=l223 lab=vf}
 C {lab_pin.sym} 980 2400 0 0 {name=l224 lab=gp3}
 C {lab_pin.sym} 1020 2430 0 0 {name=l225 lab=vf}
@@ -318,24 +318,24 @@ C {lab_pin.sym} 1020 2730 0 0 {name=l231 lab=vf}
 C {lab_pin.sym} 980 2760 0 0 {name=l232 lab=gn3}
 C {lab_pin.sym} 1020 2790 0 0 {name=l233 lab=vf}
 C {lab_pin.sym} 1020 2760 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 2880 0 0 {name=Ccp4 model=cap_cmim w=17.04u l=17.04u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2880 0 0 {name=Ccp4 model=cap_cmim w=16.75u l=16.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2850 0 0 {name=l235 lab=tp}
 C {lab_pin.sym} 1000 2910 0 0 {name=l236 lab=gp4}
 C {sg13g2_pr/rppd.sym} 1000 3000 0 0 {name=Rgp4 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2970 0 0 {name=l237 lab=vg4}
 C {lab_pin.sym} 1000 3030 0 0 {name=l238 lab=gp4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3120 0 0 {name=MVp4 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3120 0 0 {name=MVp4 l=0.3u w=29u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3090 0 0 {name=l239 lab=vf}
 C {lab_pin.sym} 980 3120 0 0 {name=l240 lab=gp4}
 C {lab_pin.sym} 1020 3150 0 0 {name=l241 lab=vf}
 C {lab_pin.sym} 1020 3120 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 3240 0 0 {name=Ccn4 model=cap_cmim w=17.04u l=17.04u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 3240 0 0 {name=Ccn4 model=cap_cmim w=16.75u l=16.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 3210 0 0 {name=l243 lab=tn}
 C {lab_pin.sym} 1000 3270 0 0 {name=l244 lab=gn4}
 C {sg13g2_pr/rppd.sym} 1000 3360 0 0 {name=Rgn4 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3330 0 0 {name=l245 lab=vg4}
 C {lab_pin.sym} 1000 3390 0 0 {name=l246 lab=gn4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3480 0 0 {name=MVn4 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3480 0 0 {name=MVn4 l=0.3u w=29u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3450 0 0 {name=l247 lab=vf}
 C {lab_pin.sym} 980 3480 0 0 {name=l248 lab=gn4}
 C {lab_pin.sym} 1020 3510 0 0 {name=l249 lab=vf}
