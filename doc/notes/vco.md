@@ -18,24 +18,28 @@ its source and drain rises through its bias less one threshold, and the five tur
 window.
 
 Each bias node is a tap of a 5 kOhm rppd string on vreg (200 uA), plus the Vgs of a diode-connected varactor
-replica (MR0 to MR4, 2 uA each). The replicas of segments 0 and 1 return their current into taps 0 and 1, and the
-string is stiff enough that this moves the taps by under 5 mV. A segment's turn then sits at its tap's share of vreg and moves with the varactor's own
-threshold, not with vtop or the core. For the follower segments the tap first goes through a copy of the follower
-at a fifth of its width and current (MFr2 to MFr4), so vf and the replica's source carry the same shift. Every bias
-node is filtered to 1 MHz by 160 kOhm of rppd and 1 pF of cap_cmim before the gates. The replica nodes also have
-400 kOhm to vreg beside their PMOS current source, so that no node of the network is left without a DC path when
-the operating point is solved at -40 C.
+replica (MR0 to MR4, 2 uA each). Segments 0 and 2 share tap0, so the string has four taps, and every replica
+returns its current into its tap. A segment's turn sits at its tap's share of vreg and moves with the varactor's
+own threshold, not with vtop or the core. The replicas are 240 um wide, so at 2 uA they run deep in weak
+inversion, where Vgs falls about 1 mV/C (0.6 mV/C at the earlier 2 um). The gates then fall faster with
+temperature than the segments' own thresholds, and every turn moves down as the core warms and the tank slows.
+The follower segments' replicas sit on plain taps as well, without a copy of the follower, so the fall of MF's
+Vgs with temperature (0.27 mV/C at tt) moves their turns down too. The price is that their turns follow MF's
+process spread, about 35 mV up at slow and down at fast. Every bias node is filtered to 1 MHz by 160 kOhm of rppd
+and 1 pF of cap_cmim before the gates. The replica nodes also have 400 kOhm to vreg beside their PMOS current
+source, so that no node of the network is left without a DC path when the operating point is solved at -40 C.
 
-| segment | width (um) | on | tap at tt / slow / fast (V) |
-|---|---|---|---|
-| 0 | 24 | vctrl | 0.209 / 0.214 / 0.205 |
-| 1 | 20.5 | vctrl | 0.410 / 0.418 / 0.401 |
-| 2 | 21 | vf | 0.584 / 0.596 / 0.572 |
-| 3 | 21 | vf | 0.759 / 0.774 / 0.743 |
-| 4 | 26 | vf | 0.933 / 0.951 / 0.914 |
+| segment | width (um) | on | replica on | gate bias at tt / slow / fast (V) |
+|---|---|---|---|---|
+| 0 | 24 | vctrl | tap0 | VG0 |
+| 1 | 20.5 | vctrl | tap2 | VG1 |
+| 2 | 21 | vf | tap0 | VG2 |
+| 3 | 21 | vf | tap1 | VG3 |
+| 4 | 29 | vf | tap3 | VG4 |
 
-The taps are from op runs of the osc deck with no tank start (band 8, vctrl 0.55 V) on the 5 kOhm string, with
-vreg at 1.000, 1.019 and 0.980 V.
+The string's shares put every gate bias at tt and 27 C within 4 mV of the network it replaced (taps and follower
+copies), so the tuning curves at tt stay where they were fitted. The gate biases are from op runs of the osc deck
+(band 15, vctrl 0.5 V, vreg 1.0 V at every corner) on commit be0de71.
 
 The bank has four binary bits. Each bit is a pair of cap_cmim from tp and tn to an NMOS switch across the pair.
 The switch gate comes from an inverter on vreg, so a set bit opens its switch and the frequency rises with the band
@@ -80,15 +84,14 @@ so Q does not fall with temperature in this model.
 | MN1, MN2 (sg13_lv_nmos) | 100 um / 0.3 um, 50 fingers | NMOS pair |
 | Rw1, Rw2 (rppd), Cnw | 1 um x 7.63 um and 1 um x 30.5 um (2 and 8 kOhm), 20 um x 20 um | n-well at 0.8 vreg |
 | Qwell (pnpMPA) | 400 um x 0.3 um emitter | the pair's p+ sources, well and substrate |
-| Rs0 to Rs5 (rppd) | w = 0.5 um, m = 10, l = 19.64, 19.08, 16.78, 16.78, 16.78 and 6.27 um (5 kOhm in all) | tap string |
+| Rs0 to Rs4 (rppd) | w = 0.5 um, m = 10, l = 33.35, 13.28, 5.35, 11.02 and 30.75 um (5 kOhm in all) | tap string |
 | MNf, MF | 24 um / 4 um m = 5, 20 um / 0.5 um | 100 uA follower for segments 2 to 4 |
-| MNr2 to MNr4, MFr2 to MFr4 | 24 um / 4 um, 4 um / 0.5 um | follower copies for the upper taps |
 | MNp, MPr, MPr0 to MPr4 | 24 um / 4 um, 2 um / 2 um (m = 10 and 1) | 2 uA into each replica |
 | Rb0 to Rb4 (rppd) | 0.5 um x 769 um, 400 kOhm | DC path of the replica nodes |
-| MR0 to MR4 (sg13_lv_nmos, rfmode=1) | 2 um / 0.3 um | diode-connected varactor replicas |
+| MR0 to MR4 (sg13_lv_nmos, rfmode=1) | 240 um / 0.3 um, 48 fingers | diode-connected varactor replicas in weak inversion |
 | Rf0 to Rf4, Cf0 to Cf4 | about 34 kOhm (0.5 um x 66.2 um, scaled from 308 um for 160 kOhm), 73 um x 73 um (8 pF; 26,600 um2 for the five) | filters of the bias nodes, corner estimated at 0.5 MHz with the gates on the node |
 | MVp0 to MVn4 (sg13_lv_nmos, rfmode=1) | as in the segment table, 0.3 um, about 5 um a finger | varactor segments |
-| Ccp0 to Ccn4 (cap_cmim) | 14.3 to 15.9 um square, about 5 times the segment | gate coupling |
+| Ccp0 to Ccn4 (cap_cmim) | 14.1 to 17.0 um square, about 5 times the segment | gate coupling |
 | Rgp0 to Rgn4 (rppd) | about 6 kOhm (0.5 um x 11.5 um, scaled from 38.3 um for 20 kOhm) | gate bias |
 | Cbp0..3, Cbn0..3 (cap_cmim) | units of 4.3 um x 4.3 um, m = 1, 2, 4, 8 (bit 0 is 4.43 um) | bank |
 | MS0..3 | 28 um / 0.13 um per unit | bank switches |
@@ -266,6 +269,68 @@ swing. It is 311 fF at 0.22 V, 147 fF at 0.52 V and 136 fF at 0.88 V, at 25 MHz.
 with a gain of 0.85 and its pole sits at 316 MHz at 0.52 V and 631 MHz at 0.88 V. Below about 0.35 V the follower
 is cut off, while the segments on vf are fully inverted and do not tune.
 
+## Varactor over temperature and supply
+
+The figures in this section come from design decks of the osc bench's own decks (bias, ldo, vco, coil and the
+bench's loads), run outside signoff on the schematic of d27e137 unless a run is named. Devices were warmed on
+their own with the kit's trise instance parameter, the rest of the deck staying at the deck's temperature.
+
+### Kvco in the cold
+
+At ss, -40 C and 1.14 V osc_ends on d27e137 (`signoff sim signoff/jabfwd.toml osc_ends --corner slow --at
+temp=-40 --at vdd=1.14 --out build/ends_cold`) gives 439 to 1037 MHz/V. Band 15 ramped alone, without the change
+from band 0 just before it, gives 697 to 925 MHz/V, so about 110 MHz/V of the peak is the bank still settling
+when osc_ends starts band 15's ramp 4 ns after the change. Warming one group of devices by 67 C in that deck
+shows where the rest comes from:
+
+| warmed by 67 C | band 15, Kvco over 0.22 to 0.88 V (MHz/V) | half swing at 0.2 V (V) |
+|---|---|---|
+| nothing | 697 to 925 | 0.28 |
+| varactor segments | 577 to 894 | 0.28 |
+| replicas, follower and their mirrors | 751 to 876 | 0.29 |
+| core (pairs, tail and its mirror) | 595 to 784 | 0.34 |
+
+The core is the main cause. At ss and -40 C its gain is low, so the tank's half swing is only 0.28 V near
+vctrl 0.2 V (where the inverted segments load the tank most) and grows to 0.53 V at 0.9 V. The varactor's C-V is
+then averaged over a smaller swing, and the growth of the swing with vctrl adds its own slope. The segments' own
+sharper turn in the cold moves the peak by 31 MHz/V, and the replica referencing by 49 MHz/V. No resizing of the
+varactor alone closes it. A smaller varactor share that brought 925 down to 600 MHz/V would take kvco_min at tt
+from 337 to about 220 MHz/V. The varactor needs from the core a swing at ss and -40 C that stays near its tt value
+and varies little with vctrl.
+
+### Kvco at ss, 27 C and 1.26 V
+
+osc_ends' band 15 reads 687 MHz/V at 0.32 V there in a design deck, as in CI. Band 15 ramped alone reads 655
+MHz/V, and 657 MHz/V with a start 10 ns longer, while held, settled levels of band 15 give chords of 589, 668, 658
+and 604 MHz/V over 0.22 to 0.46 V in steps of 0.06 V. The peak is therefore the varactor's own, at the turn of
+segment 1 in the fastest band, and osc_ends adds about 30 MHz/V through the bank's settling after the change from
+band 0. The ramp's lag is not part of it.
+
+### Drift at a held frequency
+
+Band 15 held at 0.65 V at tt falls from 8.4876 to 8.3401 GHz between 27 and 125 C. Warming one group at a time by
+98 C at 27 C gives:
+
+| warmed by 98 C | change at 0.65 V (MHz) |
+|---|---|
+| everything (the deck at 125 C) | -147.4 |
+| core (pairs, tail and its mirror) | -100.3 |
+| varactor segments | -26.3 |
+| replicas, follower and their mirrors | +33.9 |
+| bank switches, pull-ups and inverters | -1.9 |
+| the rest by difference (coil, rppd and cap_cmim, bias, ldo, divider and driver inputs) | -53 |
+
+The coil's +30 ppm/C alone accounts for about -12 MHz of the rest. The open bank switches' junctions hardly move
+the frequency, and the replicas more than cancel the segments' own threshold shift. The core's capacitances and
+swing give two thirds of the drift. From the varactor side the turns can be made to fall with temperature, so that
+the varactor gives back capacitance as the core adds it. Lower replica current alone (0.5 uA instead of 2 uA) gave
+back only 2.7 MHz at 125 C. The replicas at 240 um move the gate biases 98 mV down from 27 to 125 C instead of 59
+mV, and with the follower copies removed the upper turns also follow MF's Vgs (27 mV). In held design decks at tt
+(bench held runs, bands 0 and 15) the worst drift went from 2.67 mV/C (osc bench on d27e137) to 2.13 mV/C with the
+new bias network and segment 4 at 26 um, 2.21 mV/C with segment 4's tap 30 mV higher, and 1.97 mV/C with segment 4
+at 30 um, which is the cell as committed. The worst level stays band 15 at 0.65 V, whose 27 C frequency is reached
+near 0.84 V at 125 C, where the tuning curve already flattens.
+
 ## How the bench measures
 
 Every oscillator deck starts the tank the same way, with the .ic line that `tank_start(vref, prefix)` in
@@ -281,8 +346,22 @@ rising zero crossings of tp - tn gives a frequency at the mid-cycle vctrl, and a
 the curve on a 20 mV grid from 0.2 to 0.9 V. Kvco is the slope between grid points from 0.22 to 0.88 V over every
 band. The band steps are taken at 0.55 V, and band_step_min_pct is negative when a band lies below the one under
 it. The overlap of two adjacent bands is the top of the lower band less the bottom of the upper one, as a share of
-their step at 0.55 V. Drift is the change of vctrl that holds band 8 at the frequency it reaches at 0.52 V and
-27 C, between 27 C and the corner's temperature (both ends at tt), from two more runs of that band.
+their step at 0.55 V. range_top_in_window_ghz is band 15's frequency at 0.64 V and range_bottom_in_window_ghz
+band 0's highest frequency from 0.2 up to 0.40 V, both from the same curves, so they show whether the range ends
+can be reached with vctrl inside the calibration window (at least 8.0 and at most 7.68 GHz). osc_ends prints them
+too.
+
+vco_drift_mv_c is the drift at a held frequency, from held levels rather than ramps. Three more runs, one at each
+of -40, 27 and 125 C with its own .temp after the header, hold band 0 and then band 15 at three levels each. At
+27 C the levels are 0.39, 0.52 and 0.65 V. At -40 and 125 C they are moved by -0.06 and +0.18 V, so that each
+27 C frequency falls between held points. The first level is held 12 ns from the tank start, the first level of
+band 15 12 ns from the band change, and the others 7 ns. Each level's frequency is the mean over its last 2 ns, and
+a level whose straight-line fit over those 2 ns moves by more than 1 MHz is rejected (vco_drift_rejected counts
+them). For every 27 C level the frequency is found again at the other temperatures by straight lines through that
+band's held points, and the figure is the worst |v(T) - v(27)| / |T - 27|. vco_drift_band, vco_drift_vctrl_v and
+vco_drift_temp_c say where it lies. The held runs cost about 240 s of CPU at tt (held_cpu_s), against about 90 s
+for the two band 8 ramps they replace, because a level takes 7 to 12 ns to settle to 1 MHz: after a step of 0.13 V
+the gate bias filters leave a tail of 2 to 6 MHz that decays over some 10 ns.
 
 Pushing is taken at the ripple frequency of the deterministic jitter budget. In one more run of band 8 at 0.52 V,
 vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting 8 ns after the tank's kick. The
@@ -340,18 +419,19 @@ frequency) with arrays in V and Hz.
   Design failures: four times the reference current, a 0.5 um tail with twice the vtop decoupling, and the bank
   inverters on vtop (-153 MHz/V, but 3.8 mV/C of drift). With the n-well at 0.8 vreg vtop sits higher, yet pushing
   fell to -262 and -202 MHz/V at tt and slow; the cause of that drop was not isolated.
-- Drift is 3.17 mV/C at tt and 2.64 at fast on 9408c36, against 1.8 mV/C (1.49 at slow). Band 8 at 0.5 V falls by
-  1.7 % from 27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl
-  ramped 0.4 to 0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not
-  isolated here. The junctions of the open bank switches, held at vreg, and the varactor turns moving against the
-  coil are left to check.
+- The drift at a held frequency (vco_drift_mv_c) is DRIFT_RESULT against 1.8 mV/C. Two thirds of it comes from
+  the core (see Drift at a held frequency), and the varactor bias now gives back part of it. The attempts are
+  listed there.
 - The largest band step is 0.89 % at tt and 1.02 % at slow on 9408c36 (the step into band 8), against about
   0.7 %. It grew at slow once band 8 was measured settled.
 - The tail is in triode at ss and -40 C (vtop about 20 mV below vreg in the start deck). Whether it stays
   saturated on each corner's lowest vreg was not checked on its own. The tail has 0.22 to 0.27 V across it at 0.98
   to 1.0 V at tt, and its reference diode needs 0.73 V.
-- At ss, -40 C and 1.14 V Kvco spans 351 to 1001 MHz/V in the settled bands, and band 8 is still settling. At ff,
-  125 C and 1.14 V the least Kvco is 288 MHz/V.
+- At ss, -40 C and 1.14 V Kvco spans COLD_RESULT against 300 to 600 MHz/V. The cause is the core's small swing
+  there (see Kvco in the cold). At ff, 125 C and 1.14 V the least Kvco was 288 MHz/V on an earlier schematic and
+  was not run again.
+- kvco_max_high_supply (ss, 27 C, 1.26 V) is not met. Held levels show band 15's slope near 0.3 V is the
+  varactor's own (see Kvco at ss, 27 C and 1.26 V).
 - Phase noise, mismatch and the extracted layout were not simulated.
 
 ## Design failures
@@ -451,6 +531,12 @@ frequency) with arrays in V and Hz.
   oscillator in the step run then ran 10 to 14 MHz above the held curve at tt and 14 to 23 MHz above at slow. The
   wires are part of the IP and stay, but the rest of the offset comes from some other difference between the osc
   deck and the loop's (the divider chain's own loads and wires are the next to check), not yet found.
+
+- With the replicas on plain taps the follower segments' turns follow MF's Vgs over process, about 34 mV down
+  at ff. Band 0 in a design deck at ff and 27 C then fell to 296 MHz/V at 0.87 V with segment 4 at 26 um, and
+  raising its tap by 30 mV did not help (299 MHz/V). Segment 4 went to 29 um. At 30 um the osc bench's bands deck at
+  fast (ff, -40 C) stopped on its first time step with "timestep too small" at vf, while 28, 29 and 26 um, and 30
+  um with the replicas at 2 um, all ran, so 30 um was dropped as a numerical fault of that one deck.
 
 ## Failure met: 7.68 GHz below the calibration window at fast
 
