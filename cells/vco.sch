@@ -109,10 +109,10 @@ C {lab_pin.sym} 400 150 0 0 {name=l52 lab=tap0}
 C {sg13g2_pr/rppd.sym} 400 240 0 0 {name=Rs2 w=0.5e-6 l=5.35u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 210 0 0 {name=l53 lab=tap2}
 C {lab_pin.sym} 400 270 0 0 {name=l54 lab=tap1}
-C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=Rs3 w=0.5e-6 l=11.02u model=rppd body=vss spiceprefix=X b=0 m=10}
+C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=Rs3 w=0.5e-6 l=14.77u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 330 0 0 {name=l55 lab=tap3}
 C {lab_pin.sym} 400 390 0 0 {name=l56 lab=tap2}
-C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=Rs4 w=0.5e-6 l=30.75u model=rppd body=vss spiceprefix=X b=0 m=10}
+C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=Rs4 w=0.5e-6 l=27.0u model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 400 450 0 0 {name=l57 lab=vreg}
 C {lab_pin.sym} 400 510 0 0 {name=l58 lab=tap3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=MNf l=4u w=24u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
@@ -239,7 +239,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 4800 0 0 {name=Cf4 model=cap_cmim w=73u l=73u m=1
 C {lab_pin.sym} 400 4770 0 0 {name=l169 lab=vg4}
 C {lab_pin.sym} 400 4830 0 0 {name=l170 lab=vss}
 T {VARACTOR} 1000 -120 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Ccp0 model=cap_cmim w=15.24u l=15.24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Ccp0 model=cap_cmim w=18.66u l=18.66u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l171 lab=tp}
 C {lab_pin.sym} 1000 30 0 0 {name=l172 lab=gp0}
 T {gate coupling, about 5 times the segment} 1060 -10 0 0 0 0.2 0.2 {}
@@ -247,19 +247,19 @@ C {sg13g2_pr/rppd.sym} 1000 120 0 0 {name=Rgp0 w=0.5e-6 l=11.5u model=rppd body=
 C {lab_pin.sym} 1000 90 0 0 {name=l173 lab=vg0}
 C {lab_pin.sym} 1000 150 0 0 {name=l174 lab=gp0}
 T {about 6 kOhm: a step of vctrl makes 95 % of its frequency move in 4 ns (20 kOhm: 90 %, the rest over 40 ns), for 4.5 % less swing at tt} 1060 110 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 240 0 0 {name=MVp0 l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 240 0 0 {name=MVp0 l=0.3u w=36u ng=7 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 210 0 0 {name=l175 lab=vctrl}
 C {lab_pin.sym} 980 240 0 0 {name=l176 lab=gp0}
 C {lab_pin.sym} 1020 270 0 0 {name=l177 lab=vctrl}
 C {lab_pin.sym} 1020 240 0 0 {name=l178 lab=vss}
 T {inversion-mode segment, 0.3 um for Q, turns where vctrl or vf meets its tap} 1060 230 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 360 0 0 {name=Ccn0 model=cap_cmim w=15.24u l=15.24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 360 0 0 {name=Ccn0 model=cap_cmim w=18.66u l=18.66u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 330 0 0 {name=l179 lab=tn}
 C {lab_pin.sym} 1000 390 0 0 {name=l180 lab=gn0}
 C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=Rgn0 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 450 0 0 {name=l181 lab=vg0}
 C {lab_pin.sym} 1000 510 0 0 {name=l182 lab=gn0}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 600 0 0 {name=MVn0 l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 600 0 0 {name=MVn0 l=0.3u w=36u ng=7 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l183 lab=vctrl}
 C {lab_pin.sym} 980 600 0 0 {name=l184 lab=gn0}
 C {lab_pin.sym} 1020 630 0 0 {name=l185 lab=vctrl}
@@ -316,7 +316,7 @@ C {sg13g2_pr/rppd.sym} 1000 2280 0 0 {name=Rgp3 w=0.5e-6 l=11.5u model=rppd body
 C {lab_pin.sym} 1000 2250 0 0 {name=l221 lab=vg3}
 C {lab_pin.sym} 1000 2310 0 0 {name=l222 lab=gp3}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 2400 0 0 {name=MVp3 l=0.3u w=21u ng=5 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-T {segments 3 and 4 at 21 and 29 um: with the gates fast, 24 and 30 um reached 664 MHz/V at 0.78 V in band 15 at tt. Segment 4 went from 26 to 29 um once the upper replicas lost their follower copies, since band 0 at ff and 27 C then fell to 296 MHz/V at 0.87 V. At exactly 30 um the bands deck at fast stopped on its first time step at vf.} 1060 2390 0 0 0 0.2 0.2 {}
+T {segments 3 and 4 at 21 and 40 um, segment 0 at 36 um: the coupled-gate core swings about 1.6 V, which flattens each segment's turn, so Kvco fell to 245 to 257 MHz/V at the window's ends. A wider segment 4 with its tap 40 mV higher lifts the top end, which also falls at 125 C as the turns move down. At exactly 30 um the bands deck at fast stopped on its first time step at vf.} 1060 2390 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 2370 0 0 {name=l223 lab=vf}
 C {lab_pin.sym} 980 2400 0 0 {name=l224 lab=gp3}
 C {lab_pin.sym} 1020 2430 0 0 {name=l225 lab=vf}
@@ -332,24 +332,24 @@ C {lab_pin.sym} 1020 2730 0 0 {name=l231 lab=vf}
 C {lab_pin.sym} 980 2760 0 0 {name=l232 lab=gn3}
 C {lab_pin.sym} 1020 2790 0 0 {name=l233 lab=vf}
 C {lab_pin.sym} 1020 2760 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 2880 0 0 {name=Ccp4 model=cap_cmim w=16.75u l=16.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2880 0 0 {name=Ccp4 model=cap_cmim w=19.67u l=19.67u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2850 0 0 {name=l235 lab=tp}
 C {lab_pin.sym} 1000 2910 0 0 {name=l236 lab=gp4}
 C {sg13g2_pr/rppd.sym} 1000 3000 0 0 {name=Rgp4 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2970 0 0 {name=l237 lab=vg4}
 C {lab_pin.sym} 1000 3030 0 0 {name=l238 lab=gp4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3120 0 0 {name=MVp4 l=0.3u w=29u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3120 0 0 {name=MVp4 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3090 0 0 {name=l239 lab=vf}
 C {lab_pin.sym} 980 3120 0 0 {name=l240 lab=gp4}
 C {lab_pin.sym} 1020 3150 0 0 {name=l241 lab=vf}
 C {lab_pin.sym} 1020 3120 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 3240 0 0 {name=Ccn4 model=cap_cmim w=16.75u l=16.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 3240 0 0 {name=Ccn4 model=cap_cmim w=19.67u l=19.67u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 3210 0 0 {name=l243 lab=tn}
 C {lab_pin.sym} 1000 3270 0 0 {name=l244 lab=gn4}
 C {sg13g2_pr/rppd.sym} 1000 3360 0 0 {name=Rgn4 w=0.5e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3330 0 0 {name=l245 lab=vg4}
 C {lab_pin.sym} 1000 3390 0 0 {name=l246 lab=gn4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3480 0 0 {name=MVn4 l=0.3u w=29u ng=6 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 3480 0 0 {name=MVn4 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3450 0 0 {name=l247 lab=vf}
 C {lab_pin.sym} 980 3480 0 0 {name=l248 lab=gn4}
 C {lab_pin.sym} 1020 3510 0 0 {name=l249 lab=vf}
