@@ -282,7 +282,7 @@ def held_level(t, vdiff, stop, tail=2e-9):
     return (edges.size - 1) / (edges[-1] - edges[0]), float(slope * tail)
 
 
-def control_between(points, target, reach=0.1):
+def control_between(points, target, reach=0.15):
     """Control voltage at which straight lines through held (vctrl, frequency) points meet the target.
 
     Past the end points the end chord is followed for at most reach volts.
