@@ -1,62 +1,57 @@
 # Loop filter (lf)
 
 The filter is a series rppd resistor R with C1 from vctrl to vss, and C2 from vctrl to vss. All three are kit
-devices and carry their own process corners. The cell holds R 12.7 kOhm, C1 9.33 pF and an own C2 of 0.42 pF,
-sized for the gain that the extracted detector and pump show near lock.
+devices and carry their own process corners. The cell holds R 15.41 kOhm, C1 7.71 pF and an own C2 of
+0.296 pF, centred on the gain that the extracted detector and pump show near lock and on the Kvco of the
+varactor retuned for the coupled-gate core.
 
 | device | value at tt | size |
 |---|---|---|
-| R1 (rppd) | 12.73 kOhm | w = 1 um, l = 49.76 um |
-| C1 (cap_cmim) | 9.33 pF | 4 x 39.31 um x 39.31 um |
-| C2 (cap_cmim) | 0.422 pF | 16.71 um x 16.71 um |
+| R1 (rppd) | 15.41 kOhm | w = 1 um, l = 60.24 um |
+| C1 (cap_cmim) | 7.71 pF | 4 x 35.73 um x 35.73 um |
+| C2 (cap_cmim) | 0.296 pF | 14.01 um x 14.01 um |
 | M1 (sg13_lv_nmos) | preset switch | w = 6 um, l = 0.3 um |
 
 The values at tt are the design values, drawn at 255.8 Ohm a um for rppd at w = 1 um and 1.51 fF/um² for
-cap_cmim. The previous cell's values were taken from an AC design deck on the lf netlist alone (admittance at
-vctrl from 10 kHz to 1 GHz, fitted by `filterfit.fit_filter`), which gave about 12 % more R and 10 % more C at
-slow and 11 % less R and 10 % less C at fast. That deck was not rerun on the present cell. The loop and model
+cap_cmim. An AC design deck on an earlier cell gave about 12 % more R and 10 % more C at slow and 11 % less R and
+10 % less C at fast, and the margins below take R 12.2 % and both capacitors 10 % either way. The loop and model
 benches fit the filter with its loads at each corner.
 
 ## Design
 
 The loop's gain is the detector and pump's net-charge gain near lock (pfdcp.gain_lock_ua) times Kvco, and both
-move with the corner. The filter is centred on the geometric mean of that product over every corner and over the
-tracking window's Kvco, for a 5 MHz crossover and 60° before delays (C1/C2 = 12.9). `loopfilter.centred_on_products()`
-does the sums, and `loopfilter.worst_margin()` takes the margin at both ends of the spread with the half-period
-sampling delay and the divider chain's 0.7 ns counted.
+move with the corner. `loopfilter.centred_on_products()` puts a 5 MHz crossover with 60° before delays at the
+geometric mean of that product over every corner, the cold crossing included, and `loopfilter.worst_margin()` takes
+the margin at both ends of each spread with R and C at their corners, the half-period sampling delay at 240 MHz and
+the divider chain's 0.7 ns counted.
 
-| corner | gain near lock (uA) | Kvco over the tracking window (MHz/V) | gain x Kvco (A Hz/V) |
-|---|---|---|---|
-| tt | 199.5 | 339.8 to 588.6 | 6.78e4 to 1.174e5 |
-| slow | 166.1 | 319.9 to 573.4 | 5.31e4 to 9.52e4 |
-| fast | 236.6 | 343.0 to 575.8 | 8.12e4 to 1.362e5 |
+| corner | gain near lock (uA) | Kvco, 0.22 to 0.88 V (MHz/V) | gain x Kvco (A Hz/V) | least margin, nominal R and C, before delays (°) | least margin, R and C at corners, delays counted (°) | crossover at the corners (MHz) | fref/fc |
+|---|---|---|---|---|---|---|---|
+| tt | 199.5 | 295.1 to 481.8 | 5.887e+04 to 9.612e+04 | 59.1 | 49.2 | 3.84 to 7.26 | 33.1 |
+| slow | 166.1 | 257.1 to 484.5 | 4.270e+04 to 8.048e+04 | 57.7 | 50.4 | 2.92 to 6.22 | 38.6 |
+| fast | 236.6 | 291.6 to 488.9 | 6.899e+04 to 1.157e+05 | 57.7 | 45.8 | 4.40 to 8.49 | 28.3 |
+| ss, -40 C, 1.14 V | 166.1 | 316.5 to 506.3 | 5.257e+04 to 8.410e+04 | 59.2 | 51.3 | 3.48 to 6.47 | 37.1 |
 
-The gains are the pfdcp bench's on the extracted pfd and cp (pfdcp.gain_lock_ua in CI's run Q, `bash .ci/run` of 6732b71, the
-same gains as the filter was designed on), and Kvco is the osc bench's (osc.kvco_min_mhz_v and kvco_max_mhz_v in
-run Q, as in run N). The product spans 5.31e4 to 1.362e5 (2.56 times), with its centre at 8.51e4. For that centre the sums
-give R 12.73 kOhm, C1 9.33 pF and 0.722 pF of C2 in all, of which about 0.3 pF is the load on vctrl (the varactor,
-the comparator inputs, the pump's output and the wire), which leaves 0.42 pF to draw.
+The gains are the pfdcp bench's on the extracted pfd and cp (pfdcp.gain_lock_ua in CI's run Q, `bash .ci/run` of
+6732b71). The detector's input edges are being changed, which may move them by a few per cent. Kvco at tt is the
+osc bench's (TT_RUN), and at slow, fast and the cold crossing it is osc_ends' on the schematic of d9c67a4
+(`signoff sim signoff/jabfwd.toml osc_ends --corner slow --at temp=125 --at vdd=1.14 --at vref=0.51 --out
+build/ends_slow_r1`, `--corner fast --at temp=-40 --at vdd=1.26 --at vref=0.49 --out build/ends_fast_r1` and
+`--corner slow --at temp=-40 --at vdd=1.14 --at vref=0.51 --out build/ends_cold_r1`), which sees bands 0 and 15
+only. The cold crossing takes the slow corner's gain.
 
-Margins with these values, the sampling delay at 240 MHz and 0.7 ns of chain delay:
-- At the two ends of the product's spread, with R 12.2 % and both capacitors 10 % either way in every combination,
-  the margin is at least 46.3° and the crossover runs from 2.99 to 8.30 MHz, so fref/fc is 28.9 or more. At
-  250 MHz the least margin is 46.6°.
-- With nominal R and C the least margin at the ends of the spread is 57.9° before the delays, with the crossover
-  from 3.32 to 7.54 MHz.
-- With each corner's gain and the centre of its Kvco window, at the tt values of R and C, the crossover is 5.21,
-  4.27 and 6.02 MHz at tt, slow and fast. The model bench, with each corner's own R, C, loads and Kvco at the lock
-  voltage, gives 4.98, 4.43 and 5.30 MHz and a margin of 50.0, 50.4 and 49.7° with the delays (model.fc_mhz and
-  pm_deg in run Q at tt and fast and `make model CORNER=slow` on 7666e98).
+The product spans 4.270e+04 to 1.157e+05 (2.71 times), with its centre at 7.028e+04. For that centre the sums give
+R 15.41 kOhm, C1 7.71 pF and 0.596 pF of C2 in all, of which about 0.3 pF is the load on vctrl (the
+varactor, the comparator inputs, the pump's output and the wire), which leaves 0.296 pF to draw. That load was
+not measured again on the retuned varactor, whose segment 0 on vctrl is now 36 um instead of 24 um.
 
-The loop and the model take pfdcp.gain_lock_ua at the corner as the pump's gain, with this cell's R, C1 and C2.
-The filter fault (R drawn at half length) puts the crossover at 3.35 MHz at tt by these equations, below the
-4 MHz of the bandwidth row.
-
-C2 in all is 0.72 pF, against 0.88 pF in the previous cell, so the ripple on vctrl at fref rises by about a fifth
-for the same kick. The pfdcp bench's ripple run on this cell gives a
-spur of -64.59, -62.55 and -66.65 dBc at 600 MHz/V at tt, slow and fast (run Q), and the model bench's spur row
--60.15, -59.79 and -60.79 dBc (run Q at tt and fast, and `make model CORNER=slow` on 7666e98 with the lock
-offset's search extended below -5 ps).
+Over the whole spread the least margin is 45.8° (46.0° at 250 MHz), at the fast end with R
+and C at their corners, and the crossover runs from 2.92 to 8.49 MHz, so fref/fc is
+28.3 or more. With nominal R and C the least margin is 57.7° before the delays. The filter
+fault (R drawn at half length) puts the crossover at 3.39 MHz at tt by these equations, at the centre of
+tt's Kvco, below the 4 MHz of the bandwidth row. C2 in all is 0.60 pF, against 0.72 pF in the previous cell, so
+the ripple on vctrl at fref rises by about 21 % for the same kick. The spur, the model bench and
+the loop bench were not run on this cell.
 
 ## Preset switch
 
@@ -105,3 +100,7 @@ fast, with `--at temp=-40 --at vdd=1.14` and the like for a crossing), and CI ru
   the extracted pfd and cp the gain near lock fell by about 17 % (240.7 to 199.5 uA at tt, 209.8 to 166.1 uA at
   slow), which by the loop equations would have put the crossover at slow at 3.6 MHz (4.4 MHz at tt), below the bandwidth row's 4 MHz. The filter was
   centred again on the extracted gains, with the same sums.
+- The previous cell (12.73 kOhm, 9.33 pF, 0.42 pF of own C2) was centred on the 2 mA core's Kvco at the three
+  corners (319.9 to 588.6 MHz/V). That core's cold crossing reached 1037 MHz/V, which by the loop's equations
+  left 41.4° with R and C at their corners. With the coupled-gate core and the retuned varactor the cold crossing
+  lies inside the corners' spread, and the filter is centred on all four.

@@ -37,17 +37,18 @@ process spread, about 35 mV up at slow and down at fast. Every bias node is filt
 and 1 pF of cap_cmim before the gates. The replica nodes also have 400 kOhm to vreg beside their PMOS current
 source, so that no node of the network is left without a DC path when the operating point is solved at -40 C.
 
-| segment | width (um) | on | replica on | gate bias at tt / slow / fast (V) |
+| segment | width (um) | on | replica on | tap's share of vreg |
 |---|---|---|---|---|
-| 0 | 24 | vctrl | tap0 | VG0 |
-| 1 | 20.5 | vctrl | tap2 | VG1 |
-| 2 | 21 | vf | tap0 | VG2 |
-| 3 | 21 | vf | tap1 | VG3 |
-| 4 | 29 | vf | tap3 | VG4 |
+| 0 | 36 | vctrl | tap0 | 0.356 |
+| 1 | 20.5 | vctrl | tap2 | 0.555 |
+| 2 | 21 | vf | tap0 | 0.356 |
+| 3 | 21 | vf | tap1 | 0.497 |
+| 4 | 40 | vf | tap3 | 0.712 |
 
-The string's shares put every gate bias at tt and 27 C within 4 mV of the network it replaced (taps and follower
-copies), so the tuning curves at tt stay where they were fitted. The gate biases are from op runs of the osc deck
-(band 15, vctrl 0.5 V, vreg 1.0 V at every corner) on commit be0de71.
+The shares of taps 0 to 2 put every gate bias at tt and 27 C within 4 mV of the network it replaced (taps and
+follower copies, op runs of the osc deck on be0de71), so the tuning curves at tt stayed where they were fitted.
+Tap 3 sits 70 mV higher than that, and segments 0 and 4 were widened from 24 and 26 um, once the coupled-gate core
+had flattened the turns (see Design failures).
 
 The bank has four binary bits. Each bit is a pair of cap_cmim from tp and tn to an NMOS switch across the pair.
 The switch gate comes from an inverter on vreg, so a set bit opens its switch and the frequency rises with the band
@@ -96,14 +97,14 @@ so Q does not fall with temperature in this model.
 | MPb (sg13_lv_pmos), MNb, Cbp | 1.6 um / 0.13 um, 24 um / 4 um, 20 um x 20 um | PMOS replica on vs, its 20 uA sink, vbp decoupling |
 | Rnw (rppd), Cnw | 1 um x 2 um, 20 um x 20 um | n-well on vreg |
 | Qwell (pnpMPA) | 400 um x 0.3 um emitter | the pair's p+ sources, well and substrate |
-| Rs0 to Rs4 (rppd) | w = 0.5 um, m = 10, l = 33.35, 13.28, 5.35, 11.02 and 30.75 um (5 kOhm in all) | tap string |
+| Rs0 to Rs4 (rppd) | w = 0.5 um, m = 10, l = 33.35, 13.28, 5.35, 14.77 and 27.0 um (5 kOhm in all) | tap string |
 | MNf, MF | 24 um / 4 um m = 5, 20 um / 0.5 um | 100 uA follower for segments 2 to 4 |
 | MNp, MPr, MPr0 to MPr4 | 24 um / 4 um, 2 um / 2 um (m = 10 and 1) | 2 uA into each replica |
 | Rb0 to Rb4 (rppd) | 0.5 um x 769 um, 400 kOhm | DC path of the replica nodes |
 | MR0 to MR4 (sg13_lv_nmos, rfmode=1) | 240 um / 0.3 um, 48 fingers | diode-connected varactor replicas in weak inversion |
 | Rf0 to Rf4, Cf0 to Cf4 | about 34 kOhm (0.5 um x 66.2 um, scaled from 308 um for 160 kOhm), 73 um x 73 um (8 pF; 26,600 um2 for the five) | filters of the bias nodes, corner estimated at 0.5 MHz with the gates on the node |
 | MVp0 to MVn4 (sg13_lv_nmos, rfmode=1) | as in the segment table, 0.3 um, about 5 um a finger | varactor segments |
-| Ccp0 to Ccn4 (cap_cmim) | 14.1 to 17.0 um square, about 5 times the segment | gate coupling |
+| Ccp0 to Ccn4 (cap_cmim) | 14.1 to 19.7 um square, about 5 times the segment | gate coupling |
 | Rgp0 to Rgn4 (rppd) | about 6 kOhm (0.5 um x 11.5 um, scaled from 38.3 um for 20 kOhm) | gate bias |
 | Cbp0..3, Cbn0..3 (cap_cmim) | units of 4.3 um x 4.3 um, m = 1, 2, 4, 8 (bit 0 is 4.43 um) | bank |
 | MS0..3 | 28 um / 0.13 um per unit | bank switches |
@@ -192,6 +193,31 @@ with the osc bench's own curve fit (mean of the rising and falling ramps).
 The swing is about 1.5 times what the 2 mA core gave (1.09 V at tt), and the larger swing averages the varactor's
 C-V curve more, so Kvco fell below 300 MHz/V in both bands. The varactor, its taps and the bank were left as they
 were.
+
+### Varactor on the new core
+
+The varactor was retuned on the coupled-gate core: segment 0 at 36 um, segment 4 at 40 um with tap 3 at 0.712 of
+vreg, and the bias network of the section above. osc_ends on the schematic of d9c67a4 (`signoff sim
+signoff/jabfwd.toml osc_ends --corner tt --at temp=27 --at vdd=1.2 --at vref=0.5 --out build/ends_tt_r1`, and the
+same for slow at 125 C, 1.14 V and vref 0.51 V into build/ends_slow_r1, for fast at -40 C, 1.26 V and vref 0.49 V
+into build/ends_fast_r1, for slow at -40 C and 1.14 V into build/ends_cold_r1 and for slow at 27 C and 1.26 V into
+build/ends_hs_r1) gave:
+
+| figure, bands 0 and 15 | tt | slow | fast | ss, -40 C, 1.14 V | ss, 27 C, 1.26 V | target |
+|---|---|---|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.399 / 8.252 | 7.410 / 8.338 | 7.357 / 8.129 | 7.434 / 8.399 | 7.414 / 8.351 | at most 7.68 / at least 8.0 |
+| range_bottom_in_window_ghz | 7.468 | 7.478 | 7.426 | 7.504 | 7.481 | at most 7.68 |
+| range_top_in_window_ghz | 8.142 | 8.231 | 8.017 | 8.275 | 8.237 | at least 8.0 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 295.1 / 481.8 | 257.1 / 484.5 | 291.6 / 488.9 | 316.5 / 506.3 | 307.8 / 473.3 | 300 to 600 |
+| swing_v | 1.604 | 1.603 | 1.584 | 1.506 | 1.596 | |
+| ramp_lag_mhz | 9.6 | 13.2 | 8.8 | 11.6 | 10.6 | |
+
+The cold crossing and the top of the supply are inside 300 to 600 MHz/V now, as the coupled-gate core's swing no
+longer collapses at ss and -40 C (1.51 V against 1.60 V at tt). kvco_min is missed at the top of band 0 at tt,
+slow and fast. Within one band Kvco spans 1.29 to 1.36 times at tt and 1.47 to 1.51 times at slow, where the least slope sits at
+0.86 to 0.88 V.
+
+TT_BENCH
 
 ### Earlier results
 
@@ -386,7 +412,8 @@ then averaged over a smaller swing, and the growth of the swing with vctrl adds 
 sharper turn in the cold moves the peak by 31 MHz/V, and the replica referencing by 49 MHz/V. No resizing of the
 varactor alone closes it. A smaller varactor share that brought 925 down to 600 MHz/V would take kvco_min at tt
 from 337 to about 220 MHz/V. The varactor needs from the core a swing at ss and -40 C that stays near its tt value
-and varies little with vctrl.
+and varies little with vctrl. The coupled-gate core gives that (1.51 V at ss, -40 C and 1.14 V), and the same
+crossing then reads 316.5 to 506.3 MHz/V (Varactor on the new core).
 
 ### Kvco at ss, 27 C and 1.26 V
 
@@ -394,7 +421,8 @@ osc_ends' band 15 reads 687 MHz/V at 0.32 V there in a design deck, as in CI. Ba
 MHz/V, and 657 MHz/V with a start 10 ns longer, while held, settled levels of band 15 give chords of 589, 668, 658
 and 604 MHz/V over 0.22 to 0.46 V in steps of 0.06 V. The peak is therefore the varactor's own, at the turn of
 segment 1 in the fastest band, and osc_ends adds about 30 MHz/V through the bank's settling after the change from
-band 0. The ramp's lag is not part of it.
+band 0. The ramp's lag is not part of it. On the coupled-gate core, whose larger swing flattens that turn, osc_ends reads
+307.8 to 473.3 MHz/V there.
 
 ### Drift at a held frequency
 
@@ -418,7 +446,9 @@ back only 2.7 MHz at 125 C. The replicas at 240 um move the gate biases 98 mV do
 mV, and with the follower copies removed the upper turns also follow MF's Vgs (27 mV). In held design decks at tt
 (bench held runs, bands 0 and 15) the worst drift went from 2.67 mV/C (osc bench on d27e137) to 2.13 mV/C with the
 new bias network and segment 4 at 26 um, 2.21 mV/C with segment 4's tap 30 mV higher, and 1.97 mV/C with segment 4
-at 30 um, which is the cell as committed. The worst level stays band 15 at 0.65 V, whose 27 C frequency is reached
+at 30 um. The osc bench on 3539740 (segment 4 at 29 um, still the 2 mA core) gave 2.01 mV/C at tt and 2.60 mV/C
+at fast (`signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt_c`, and the same at fast into
+build/osc_fast_c). The worst level stays band 15 at 0.65 V, whose 27 C frequency is reached
 near 0.84 V at 125 C, where the tuning curve already flattens.
 
 ## How the bench measures
@@ -444,15 +474,20 @@ too.
 
 vco_drift_mv_c is the drift at a held frequency, from held levels rather than ramps. Three more runs, one at each
 of -40, 27 and 125 C with its own .temp after the header, hold band 0 and then band 15 at three levels each. At
-27 C the levels are 0.39, 0.52 and 0.65 V. At -40 and 125 C they are moved by -0.06 and +0.18 V, so that each
-27 C frequency falls between held points. The first level is held 12 ns from the tank start, the first level of
-band 15 12 ns from the band change, and the others 7 ns. Each level's frequency is the mean over its last 2 ns, and
-a level whose straight-line fit over those 2 ns moves by more than 1 MHz is rejected (vco_drift_rejected counts
-them). For every 27 C level the frequency is found again at the other temperatures by straight lines through that
-band's held points, and the figure is the worst |v(T) - v(27)| / |T - 27|. vco_drift_band, vco_drift_vctrl_v and
-vco_drift_temp_c say where it lies. The held runs cost about 240 s of CPU at tt (held_cpu_s), against about 90 s
-for the two band 8 ramps they replace, because a level takes 7 to 12 ns to settle to 1 MHz: after a step of 0.13 V
-the gate bias filters leave a tail of 2 to 6 MHz that decays over some 10 ns.
+27 C the levels are 0.39, 0.52 and 0.65 V. At -40 and 125 C they are moved by -0.04 and +0.10 V, so that most
+27 C frequencies fall between held points, and past the end points the end chord is followed for up to 0.15 V.
+The first level is held 16 ns from the tank start, the first level of band 15 16 ns from the band change, and the
+others 11 ns. Each level's frequency is the mean over its last 2 ns, and a level whose straight-line fit over those
+2 ns moves by more than 1 MHz is rejected (vco_drift_rejected counts them). For every 27 C level the frequency is
+found again at the other temperatures by straight lines through that band's held points, and the figure is the
+worst |v(T) - v(27)| / |T - 27|. vco_drift_band, vco_drift_vctrl_v and vco_drift_temp_c say where it lies.
+
+The held runs cost HELD_CPU s of CPU at tt (held_cpu_s), against about 90 s for the two band 8 ramps they replace,
+because a level takes 7 to 16 ns to settle to 1 MHz. After a step of 0.13 V the varactor's gate bias filters leave
+a tail of 2 to 6 MHz that decays over some 10 ns, and on the coupled-gate core the PMOS gates' bias adds a slower
+one. With 12 ns and 7 ns holds that core left levels still moving by up to 5.5 MHz at -40 C (build/osc_tt_d), and
+with the levels moved by +0.18 V at 125 C band 0's 27 C frequency lay more than 0.1 V below them, so that run
+stopped.
 
 Pushing is taken at the ripple frequency of the deterministic jitter budget. In one more run of band 8 at 0.52 V,
 vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting 8 ns after the tank's kick. The
@@ -481,8 +516,10 @@ frequency) with arrays in V and Hz.
 - The least start-up loop gain is 2.211 (slow, band 0), against the 2.3 that would give the row some margin. Every
   other corner and crossing is at 2.33 or more. More gain would come from more current, and the 5 mA core already
   swings 1.6 V and lowers the bands (see Design failures), or from less tank loss, most of which is the coil's.
-- Kvco falls below 300 MHz/V in bands 0 and 15 on the new core (237 to 275 MHz/V in the osc_ends runs of the
-  Results), since the swing grew from about 1.1 to 1.6 V. The varactor was not retuned here.
+- Kvco falls below 300 MHz/V at the window's ends on the coupled-gate core. After the retune osc_ends on d9c67a4
+  gives 295.1 MHz/V at tt, 257.1 at slow and 291.6 at fast, at 0.86 to 0.88 V in band 0 (see Varactor on the new
+  core). The top end falls at slow (125 C) because the turns move down with temperature, which is what holds the
+  drift. More varactor at the top lowers band 15 at 0.64 V below 8.0 GHz at fast.
 - Pushing at 25 MHz is -486 MHz/V at tt in a design deck of the osc bench's own pushing run (band 8 at 0.52 V,
   build/design/push.py on the netlists of bdd055e), against -255 MHz/V on 9408c36 and 100 MHz/V in the plan.
   Variants of the same deck narrow the cause down. An ideal 400 uA reference in place of MNm gives -398 MHz/V, so
@@ -492,18 +529,10 @@ frequency) with arrays in V and Hz.
   Rxp and Cxp (a corner near 1 MHz), so vtop holds still and the tail takes the ripple across its 0.18 V. Most of
   the figure is still unexplained, and the PMOS drains' junctions to the well, which now follows vreg through Rnw,
   are the next thing to check.
-- The drift at a held frequency (vco_drift_mv_c) is DRIFT_RESULT against 1.8 mV/C. Two thirds of it comes from
-  the core (see Drift at a held frequency), and the varactor bias now gives back part of it. The attempts are
-  listed there.
 - The largest band step is 0.89 % at tt and 1.02 % at slow on 9408c36 (the step into band 8), against about
   0.7 %. It grew at slow once band 8 was measured settled.
 - The tail has 0.17 to 0.19 V across it on every corner's lowest vreg (vtop 0.784 to 0.838 V in the loop-gain
   decks), at 0.83 uA/um. Its saturation voltage was not checked on its own at each corner.
-- At ss, -40 C and 1.14 V Kvco spans COLD_RESULT against 300 to 600 MHz/V. The cause is the core's small swing
-  there (see Kvco in the cold). At ff, 125 C and 1.14 V the least Kvco was 288 MHz/V on an earlier schematic and
-  was not run again.
-- kvco_max_high_supply (ss, 27 C, 1.26 V) is not met. Held levels show band 15's slope near 0.3 V is the
-  varactor's own (see Kvco at ss, 27 C and 1.26 V).
 - Phase noise, mismatch and the extracted layout were not simulated.
 
 ## Design failures
@@ -627,6 +656,13 @@ frequency) with arrays in V and Hz.
   raising its tap by 30 mV did not help (299 MHz/V). Segment 4 went to 29 um. At 30 um the osc bench's bands deck at
   fast (ff, -40 C) stopped on its first time step with "timestep too small" at vf, while 28, 29 and 26 um, and 30
   um with the replicas at 2 um, all ran, so 30 um was dropped as a numerical fault of that one deck.
+
+- On the coupled-gate core, with segment 0 at 24 um and segment 4 at 29 um, osc_ends gave 256.6 to 480.7 MHz/V at
+  tt, 27 C and 1.26 V (build/ends_tt_m) and 245.4 to 481.6 MHz/V with the fast models there (build/ends_fast_m), with the least slopes at both ends of the window, since
+  the 1.6 V swing spreads every turn. Segment 0 at 36 um and segment 4 at 40 um with tap 3 40 mV higher gave the
+  figures of Varactor on the new core. Segment 3 at 24 um and segment 4 at 52 um with tap 3 30 mV higher still
+  gave 316.5 MHz/V at tt and 289.9 at slow (build/ends_tt_r2, build/ends_slow_r2), but band 15 at 0.64 V fell to
+  8.080 GHz at tt, which would leave fast below 8.0 GHz, so that step was taken back.
 
 ## Failure met: 7.68 GHz below the calibration window at fast
 
