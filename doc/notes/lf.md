@@ -27,14 +27,14 @@ the divider chain's 0.7 ns counted.
 
 | corner | gain near lock (uA) | Kvco, 0.22 to 0.88 V (MHz/V) | gain x Kvco (A Hz/V) | least margin, nominal R and C, before delays (°) | least margin, R and C at corners, delays counted (°) | crossover at the corners (MHz) | fref/fc |
 |---|---|---|---|---|---|---|---|
-| tt | 199.5 | 295.1 to 481.8 | 5.887e+04 to 9.612e+04 | 59.1 | 49.2 | 3.84 to 7.26 | 33.1 |
+| tt | 199.5 | 295.1 to 497.4 | 5.887e+04 to 9.923e+04 | 58.9 | 48.7 | 3.84 to 7.46 | 32.2 |
 | slow | 166.1 | 257.1 to 484.5 | 4.270e+04 to 8.048e+04 | 57.7 | 50.4 | 2.92 to 6.22 | 38.6 |
 | fast | 236.6 | 291.6 to 488.9 | 6.899e+04 to 1.157e+05 | 57.7 | 45.8 | 4.40 to 8.49 | 28.3 |
 | ss, -40 C, 1.14 V | 166.1 | 316.5 to 506.3 | 5.257e+04 to 8.410e+04 | 59.2 | 51.3 | 3.48 to 6.47 | 37.1 |
 
 The gains are the pfdcp bench's on the extracted pfd and cp (pfdcp.gain_lock_ua in CI's run Q, `bash .ci/run` of
 6732b71). The detector's input edges are being changed, which may move them by a few per cent. Kvco at tt is the
-osc bench's (TT_RUN), and at slow, fast and the cold crossing it is osc_ends' on the schematic of d9c67a4
+osc bench's (sixteen bands, computed with the bench's own functions from the waveforms of `signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt_f` on 9caa94a, whose held drift check stopped the bench before it printed), and at slow, fast and the cold crossing it is osc_ends' on the schematic of d9c67a4
 (`signoff sim signoff/jabfwd.toml osc_ends --corner slow --at temp=125 --at vdd=1.14 --at vref=0.51 --out
 build/ends_slow_r1`, `--corner fast --at temp=-40 --at vdd=1.26 --at vref=0.49 --out build/ends_fast_r1` and
 `--corner slow --at temp=-40 --at vdd=1.14 --at vref=0.51 --out build/ends_cold_r1`), which sees bands 0 and 15
@@ -48,7 +48,7 @@ not measured again on the retuned varactor, whose segment 0 on vctrl is now 36 u
 Over the whole spread the least margin is 45.8° (46.0° at 250 MHz), at the fast end with R
 and C at their corners, and the crossover runs from 2.92 to 8.49 MHz, so fref/fc is
 28.3 or more. With nominal R and C the least margin is 57.7° before the delays. The filter
-fault (R drawn at half length) puts the crossover at 3.39 MHz at tt by these equations, at the centre of
+fault (R drawn at half length) puts the crossover at 3.43 MHz at tt by these equations, at the centre of
 tt's Kvco, below the 4 MHz of the bandwidth row. C2 in all is 0.60 pF, against 0.72 pF in the previous cell, so
 the ripple on vctrl at fref rises by about 21 % for the same kick. The spur, the model bench and
 the loop bench were not run on this cell.

@@ -217,7 +217,27 @@ longer collapses at ss and -40 C (1.51 V against 1.60 V at tt). kvco_min is miss
 slow and fast. Within one band Kvco spans 1.29 to 1.36 times at tt and 1.47 to 1.51 times at slow, where the least slope sits at
 0.86 to 0.88 V.
 
-TT_BENCH
+The sixteen-band osc bench at tt (`signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt_f` on
+9caa94a, the same vco as d9c67a4) stopped in its held drift check, because band 15 at -40 C kept only one settled
+level (0.48 and 0.35 V still moved by 1.10 and 2.12 MHz over their last 2 ns). The figures below were computed
+from that run's waveforms with the bench's own functions:
+
+| figure | tt | target |
+|---|---|---|
+| f_min_ghz / f_max_ghz | 7.399 / 8.295 | at most 7.68 / at least 8.0 |
+| range_bottom_in_window_ghz / range_top_in_window_ghz | 7.468 / 8.184 | at most 7.68 / at least 8.0 |
+| overlap_min_pct | 398 | at least 20 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 295.1 / 497.4 | 300 to 600 |
+| band_step_min_pct / band_step_pct | 0.47 / 0.74 | above 0.1 / about 0.7 |
+| pushing_mhz_v | -457.7 | about 100 |
+| ramp_lag_mhz, swing_v | 9.1, 1.592 | |
+| drift at a held frequency, every level (mV/C) | 0.47 (band 15 at 0.39 V, 125 C) | at most 1.8 |
+
+The least slope of every band sits at 0.86 to 0.88 V (295 MHz/V in band 0, 346 in band 15), and the largest near
+0.5 V (380 in band 0, 497 in band 15). The drift row takes all eighteen held levels, the unsettled ones included.
+Taken the same way, the held levels of build/osc_tt_d (12 and 7 ns holds) give at most 0.32 mV/C. On the
+coupled-gate core the frequency at a held vctrl hardly moves with temperature, so the drift is met by a wide
+margin, while the held check itself needs longer holds than 11 ns in band 15 at -40 C.
 
 ### Earlier results
 
@@ -482,7 +502,7 @@ others 11 ns. Each level's frequency is the mean over its last 2 ns, and a level
 found again at the other temperatures by straight lines through that band's held points, and the figure is the
 worst |v(T) - v(27)| / |T - 27|. vco_drift_band, vco_drift_vctrl_v and vco_drift_temp_c say where it lies.
 
-The held runs cost HELD_CPU s of CPU at tt (held_cpu_s), against about 90 s for the two band 8 ramps they replace,
+The held runs cost 247 s of CPU at tt with the 12 ns and 7 ns holds (held_cpu_s of build/osc_tt_c), against about 90 s for the two band 8 ramps they replace,
 because a level takes 7 to 16 ns to settle to 1 MHz. After a step of 0.13 V the varactor's gate bias filters leave
 a tail of 2 to 6 MHz that decays over some 10 ns, and on the coupled-gate core the PMOS gates' bias adds a slower
 one. With 12 ns and 7 ns holds that core left levels still moving by up to 5.5 MHz at -40 C (build/osc_tt_d), and
