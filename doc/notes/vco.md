@@ -496,8 +496,8 @@ vco_drift_mv_c is the drift at a held frequency, from held levels rather than ra
 of -40, 27 and 125 C with its own .temp after the header, hold band 0 and then band 15 at three levels each. At
 27 C the levels are 0.39, 0.52 and 0.65 V. At -40 and 125 C they are moved by -0.04 and +0.10 V, so that most
 27 C frequencies fall between held points, and past the end points the end chord is followed for up to 0.15 V.
-The first level is held 16 ns from the tank start, the first level of band 15 16 ns from the band change, and the
-others 11 ns. Each level's frequency is the mean over its last 2 ns, and a level whose straight-line fit over those
+The first level is held 20 ns from the tank start, the first level of band 15 20 ns from the band change, and the
+others 16 ns. Each level's frequency is the mean over its last 2 ns, and a level whose straight-line fit over those
 2 ns moves by more than 1 MHz is rejected (vco_drift_rejected counts them). For every 27 C level the frequency is
 found again at the other temperatures by straight lines through that band's held points, and the figure is the
 worst |v(T) - v(27)| / |T - 27|. vco_drift_band, vco_drift_vctrl_v and vco_drift_temp_c say where it lies.
@@ -507,7 +507,8 @@ because a level takes 7 to 16 ns to settle to 1 MHz. After a step of 0.13 V the 
 a tail of 2 to 6 MHz that decays over some 10 ns, and on the coupled-gate core the PMOS gates' bias adds a slower
 one. With 12 ns and 7 ns holds that core left levels still moving by up to 5.5 MHz at -40 C (build/osc_tt_d), and
 with the levels moved by +0.18 V at 125 C band 0's 27 C frequency lay more than 0.1 V below them, so that run
-stopped.
+stopped. With 16 ns and 11 ns holds band 15 at -40 C still moved by 1.10 and 2.12 MHz at 0.48 and 0.35 V
+(build/osc_tt_f). The holds of 20 ns and 16 ns raise the held runs' CPU by about 1.8 times over the 247 s above.
 
 Pushing is taken at the ripple frequency of the deterministic jitter budget. In one more run of band 8 at 0.52 V,
 vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting 8 ns after the tank's kick. The
