@@ -408,18 +408,18 @@ is cut off, while the segments on vf are fully inverted and do not tune.
 ## Varactor over temperature and supply
 
 The figures in this section come from design decks of the osc bench's own decks (bias, ldo, vco, coil and the
-bench's loads), run outside signoff on the schematic of d27e137 unless a run is named. Devices were warmed on
+bench's loads), run outside signoff on the schematic of 3d64afe (which d27e137 left unchanged) unless a run is named. Devices were warmed on
 their own with the kit's trise instance parameter, the rest of the deck staying at the deck's temperature.
 
 ### Kvco in the cold
 
-At ss, -40 C and 1.14 V osc_ends on d27e137 (`signoff sim signoff/jabfwd.toml osc_ends --corner slow --at
+At ss, -40 C and 1.14 V osc_ends on 3d64afe (`signoff sim signoff/jabfwd.toml osc_ends --corner slow --at
 temp=-40 --at vdd=1.14 --out build/ends_cold`) gives 439 to 1037 MHz/V. Band 15 ramped alone, without the change
 from band 0 just before it, gives 697 to 925 MHz/V, so about 110 MHz/V of the peak is the bank still settling
 when osc_ends starts band 15's ramp 4 ns after the change. Warming one group of devices by 67 C in that deck
 shows where the rest comes from:
 
-| warmed by 67 C | band 15, Kvco over 0.22 to 0.88 V (MHz/V) | half swing at 0.2 V (V) |
+| warmed by 67 C | band 15, Kvco over 0.22 to 0.88 V (MHz/V) | half swing with vctrl at 0.18 V (V) |
 |---|---|---|
 | nothing | 697 to 925 | 0.28 |
 | varactor segments | 577 to 894 | 0.28 |
@@ -508,7 +508,7 @@ a tail of 2 to 6 MHz that decays over some 10 ns, and on the coupled-gate core t
 one. With 12 ns and 7 ns holds that core left levels still moving by up to 5.5 MHz at -40 C (build/osc_tt_d), and
 with the levels moved by +0.18 V at 125 C band 0's 27 C frequency lay more than 0.1 V below them, so that run
 stopped. With 16 ns and 11 ns holds band 15 at -40 C still moved by 1.10 and 2.12 MHz at 0.48 and 0.35 V
-(build/osc_tt_f). The holds of 20 ns and 16 ns raise the held runs' CPU by about 1.8 times over the 247 s above.
+(build/osc_tt_f). The holds of 20 ns and 16 ns raise the held runs' CPU about twice over the 247 s above.
 
 Pushing is taken at the ripple frequency of the deterministic jitter budget. In one more run of band 8 at 0.52 V,
 vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting 8 ns after the tank's kick. The
