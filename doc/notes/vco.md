@@ -217,10 +217,11 @@ longer collapses at ss and -40 C (1.51 V against 1.60 V at tt). kvco_min is miss
 slow and fast. Within one band Kvco spans 1.29 to 1.36 times at tt and 1.47 to 1.51 times at slow, where the least slope sits at
 0.86 to 0.88 V.
 
-The sixteen-band osc bench at tt (`signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt_f` on
-9caa94a, the same vco as d9c67a4) stopped in its held drift check, because band 15 at -40 C kept only one settled
-level (0.48 and 0.35 V still moved by 1.10 and 2.12 MHz over their last 2 ns). The figures below were computed
-from that run's waveforms with the bench's own functions:
+The sixteen-band osc bench at tt with the 20 ns and 16 ns holds (`signoff sim signoff/jabfwd.toml osc --corner tt
+--out build/osc_tt_g` on d55d712, the same vco as d9c67a4) gave the figures below. Its bands and pushing runs were
+copied from the run cache (reused_runs = 2), from the identical decks of build/osc_tt_f on 9caa94a, and its held runs
+were run anew (held_cpu_s 483.5). The earlier run had stopped in its held check, because band 15 at -40 C kept only
+one level settled to 1 MHz within 11 ns.
 
 | figure | tt | target |
 |---|---|---|
@@ -231,13 +232,13 @@ from that run's waveforms with the bench's own functions:
 | band_step_min_pct / band_step_pct | 0.47 / 0.74 | above 0.1 / about 0.7 |
 | pushing_mhz_v | -457.7 | about 100 |
 | ramp_lag_mhz, swing_v | 9.1, 1.592 | |
-| drift at a held frequency, every level (mV/C) | 0.47 (band 15 at 0.39 V, 125 C) | at most 1.8 |
+| vco_drift_mv_c | 0.550 (band 15 at 0.39 V, -40 C, no level rejected) | at most 1.8 |
+| power_mw | 5.45 | at most 6 |
 
 The least slope of every band sits at 0.86 to 0.88 V (295 MHz/V in band 0, 346 in band 15), and the largest near
-0.5 V (380 in band 0, 497 in band 15). The drift row takes all eighteen held levels, the unsettled ones included.
-Taken the same way, the held levels of build/osc_tt_d (12 and 7 ns holds) give at most 0.32 mV/C. On the
-coupled-gate core the frequency at a held vctrl hardly moves with temperature, so the drift is met by a wide
-margin, while the held check itself needs longer holds than 11 ns in band 15 at -40 C.
+0.5 V (380 in band 0, 497 in band 15). On the coupled-gate core the frequency at a held vctrl
+hardly moves with temperature, so the drift is met by a wide margin. The slow and fast corners' osc benches were
+not run on this vco.
 
 ### Earlier results
 
