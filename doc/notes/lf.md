@@ -34,7 +34,8 @@ the divider chain's 0.7 ns counted.
 
 The gains are the pfdcp bench's on the extracted pfd and cp (pfdcp.gain_lock_ua in CI's run Q, `bash .ci/run` of
 6732b71). The detector's input edges are being changed, which may move them by a few per cent. Kvco at tt is the
-osc bench's (sixteen bands, computed with the bench's own functions from the waveforms of `signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt_f` on 9caa94a, whose held drift check stopped the bench before it printed), and at slow, fast and the cold crossing it is osc_ends' on the schematic of d9c67a4
+osc bench's (sixteen bands, `signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt_g`
+on d55d712, with the vco of d9c67a4), and at slow, fast and the cold crossing it is osc_ends' on the schematic of d9c67a4
 (`signoff sim signoff/jabfwd.toml osc_ends --corner slow --at temp=125 --at vdd=1.14 --at vref=0.51 --out
 build/ends_slow_r1`, `--corner fast --at temp=-40 --at vdd=1.26 --at vref=0.49 --out build/ends_fast_r1` and
 `--corner slow --at temp=-40 --at vdd=1.14 --at vref=0.51 --out build/ends_cold_r1`), which sees bands 0 and 15
