@@ -27,24 +27,29 @@ its source and drain rises through its bias less one threshold, and the five tur
 window.
 
 Each bias node is a tap of a 5 kOhm rppd string on vreg (200 uA), plus the Vgs of a diode-connected varactor
-replica (MR0 to MR4, 2 uA each). The replicas of segments 0 and 1 return their current into taps 0 and 1, and the
-string is stiff enough that this moves the taps by under 5 mV. A segment's turn then sits at its tap's share of vreg and moves with the varactor's own
-threshold, not with vtop or the core. For the follower segments the tap first goes through a copy of the follower
-at a fifth of its width and current (MFr2 to MFr4), so vf and the replica's source carry the same shift. Every bias
-node is filtered to 1 MHz by 160 kOhm of rppd and 1 pF of cap_cmim before the gates. The replica nodes also have
-400 kOhm to vreg beside their PMOS current source, so that no node of the network is left without a DC path when
-the operating point is solved at -40 C.
+replica (MR0 to MR4, 2 uA each). Segments 0 and 2 share tap0, so the string has four taps, and every replica
+returns its current into its tap. A segment's turn sits at its tap's share of vreg and moves with the varactor's
+own threshold, not with vtop or the core. The replicas are 240 um wide, so at 2 uA they run deep in weak
+inversion, where Vgs falls about 1 mV/C (0.6 mV/C at the earlier 2 um). The gates then fall faster with
+temperature than the segments' own thresholds, and every turn moves down as the core warms and the tank slows.
+The follower segments' replicas sit on plain taps as well, without a copy of the follower, so the fall of MF's
+Vgs with temperature (0.27 mV/C at tt) moves their turns down too. The price is that their turns follow MF's
+process spread, about 35 mV up at slow and down at fast. Every bias node is filtered to 1 MHz by 160 kOhm of rppd
+and 1 pF of cap_cmim before the gates. The replica nodes also have 400 kOhm to vreg beside their PMOS current
+source, so that no node of the network is left without a DC path when the operating point is solved at -40 C.
 
-| segment | width (um) | on | tap at tt / slow / fast (V) |
-|---|---|---|---|
-| 0 | 24 | vctrl | 0.209 / 0.214 / 0.205 |
-| 1 | 20.5 | vctrl | 0.410 / 0.418 / 0.401 |
-| 2 | 21 | vf | 0.584 / 0.596 / 0.572 |
-| 3 | 21 | vf | 0.759 / 0.774 / 0.743 |
-| 4 | 26 | vf | 0.933 / 0.951 / 0.914 |
+| segment | width (um) | on | replica on | tap's share of vreg |
+|---|---|---|---|---|
+| 0 | 36 | vctrl | tap0 | 0.356 |
+| 1 | 20.5 | vctrl | tap2 | 0.555 |
+| 2 | 21 | vf | tap0 | 0.356 |
+| 3 | 21 | vf | tap1 | 0.497 |
+| 4 | 40 | vf | tap3 | 0.712 |
 
-The taps are from op runs of the osc deck with no tank start (band 8, vctrl 0.55 V) on the 5 kOhm string, with
-vreg at 1.000, 1.019 and 0.980 V.
+The shares of taps 0 to 2 put every gate bias at tt and 27 C within 4 mV of the network it replaced (taps and
+follower copies, op runs of the osc deck on be0de71), so the tuning curves at tt stayed where they were fitted.
+Tap 3 sits 70 mV higher than that, and segments 0 and 4 were widened from 24 and 26 um, once the coupled-gate core
+had flattened the turns (see Design failures).
 
 The bank has four binary bits. Each bit is a pair of cap_cmim from tp and tn to an NMOS switch across the pair.
 The switch gate comes from an inverter on vreg, so a set bit opens its switch and the frequency rises with the band
@@ -93,15 +98,14 @@ so Q does not fall with temperature in this model.
 | MPb (sg13_lv_pmos), MNb, Cbp | 1.6 um / 0.13 um, 24 um / 4 um, 20 um x 20 um | PMOS replica on vs, its 20 uA sink, vbp decoupling |
 | Rnw (rppd), Cnw | 1 um x 2 um, 20 um x 20 um | n-well on vreg |
 | Qwell (pnpMPA) | 400 um x 0.3 um emitter | the pair's p+ sources, well and substrate |
-| Rs0 to Rs5 (rppd) | w = 0.5 um, m = 10, l = 19.64, 19.08, 16.78, 16.78, 16.78 and 6.27 um (5 kOhm in all) | tap string |
+| Rs0 to Rs4 (rppd) | w = 0.5 um, m = 10, l = 33.35, 13.28, 5.35, 14.77 and 27.0 um (5 kOhm in all) | tap string |
 | MNf, MF | 24 um / 4 um m = 5, 20 um / 0.5 um | 100 uA follower for segments 2 to 4 |
-| MNr2 to MNr4, MFr2 to MFr4 | 24 um / 4 um, 4 um / 0.5 um | follower copies for the upper taps |
 | MNp, MPr, MPr0 to MPr4 | 24 um / 4 um, 2 um / 2 um (m = 10 and 1) | 2 uA into each replica |
 | Rb0 to Rb4 (rppd) | 0.5 um x 769 um, 400 kOhm | DC path of the replica nodes |
-| MR0 to MR4 (sg13_lv_nmos, rfmode=1) | 2 um / 0.3 um | diode-connected varactor replicas |
+| MR0 to MR4 (sg13_lv_nmos, rfmode=1) | 240 um / 0.3 um, 48 fingers | diode-connected varactor replicas in weak inversion |
 | Rf0 to Rf4, Cf0 to Cf4 | about 34 kOhm (0.5 um x 66.2 um, scaled from 308 um for 160 kOhm), 73 um x 73 um (8 pF; 26,600 um2 for the five) | filters of the bias nodes, corner estimated at 0.5 MHz with the gates on the node |
 | MVp0 to MVn4 (sg13_lv_nmos, rfmode=1) | as in the segment table, 0.3 um, about 5 um a finger | varactor segments |
-| Ccp0 to Ccn4 (cap_cmim) | 14.3 to 15.9 um square, about 5 times the segment | gate coupling |
+| Ccp0 to Ccn4 (cap_cmim) | 14.1 to 19.7 um square, about 5 times the segment | gate coupling |
 | Rgp0 to Rgn4 (rppd) | about 6 kOhm (0.5 um x 11.5 um, scaled from 38.3 um for 20 kOhm) | gate bias |
 | Cbp0..3, Cbn0..3 (cap_cmim) | units of 4.3 um x 4.3 um, m = 1, 2, 4, 8 (bit 0 is 4.43 um) | bank |
 | MS0..3 | 28 um / 0.13 um per unit | bank switches |
@@ -205,6 +209,52 @@ same bench on 9408c36. The slow and fast corners of the whole bench were not run
 | drift_mv_c | 1.65 | 3.17 | 1.8 |
 | swing_v, power_mw | 1.637, 5.46 | 1.093, 2.71 | power at most 6 |
 | nwell_forward_v | -0.153 | 0.030 | at most 0.2 |
+
+### Varactor on the new core
+
+The varactor was retuned on the coupled-gate core: segment 0 at 36 um, segment 4 at 40 um with tap 3 at 0.712 of
+vreg, and the bias network of the section above. osc_ends on the schematic of d9c67a4 (`signoff sim
+signoff/jabfwd.toml osc_ends --corner tt --at temp=27 --at vdd=1.2 --at vref=0.5 --out build/ends_tt_r1`, and the
+same for slow at 125 C, 1.14 V and vref 0.51 V into build/ends_slow_r1, for fast at -40 C, 1.26 V and vref 0.49 V
+into build/ends_fast_r1, for slow at -40 C and 1.14 V into build/ends_cold_r1 and for slow at 27 C and 1.26 V into
+build/ends_hs_r1) gave:
+
+| figure, bands 0 and 15 | tt | slow | fast | ss, -40 C, 1.14 V | ss, 27 C, 1.26 V | target |
+|---|---|---|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.399 / 8.252 | 7.410 / 8.338 | 7.357 / 8.129 | 7.434 / 8.399 | 7.414 / 8.351 | at most 7.68 / at least 8.0 |
+| range_bottom_in_window_ghz | 7.468 | 7.478 | 7.426 | 7.504 | 7.481 | at most 7.68 |
+| range_top_in_window_ghz | 8.142 | 8.231 | 8.017 | 8.275 | 8.237 | at least 8.0 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 295.1 / 481.8 | 257.1 / 484.5 | 291.6 / 488.9 | 316.5 / 506.3 | 307.8 / 473.3 | 300 to 600 |
+| swing_v | 1.604 | 1.603 | 1.584 | 1.506 | 1.596 | |
+| ramp_lag_mhz | 9.6 | 13.2 | 8.8 | 11.6 | 10.6 | |
+
+The cold crossing and the top of the supply are inside 300 to 600 MHz/V now, as the coupled-gate core's swing no
+longer collapses at ss and -40 C (1.51 V against 1.60 V at tt). kvco_min is missed at the top of band 0 at tt,
+slow and fast. Within one band Kvco spans 1.29 to 1.36 times at tt and 1.47 to 1.51 times at slow, where the least slope sits at
+0.86 to 0.88 V.
+
+The sixteen-band osc bench at tt with the 20 ns and 16 ns holds (`signoff sim signoff/jabfwd.toml osc --corner tt
+--out build/osc_tt_g` on d55d712, the same vco as d9c67a4) gave the figures below. Its bands and pushing runs were
+copied from the run cache (reused_runs = 2), from the identical decks of build/osc_tt_f on 9caa94a, and its held runs
+were run anew (held_cpu_s 483.5). The earlier run had stopped in its held check, because band 15 at -40 C kept only
+one level settled to 1 MHz within 11 ns.
+
+| figure | tt | target |
+|---|---|---|
+| f_min_ghz / f_max_ghz | 7.399 / 8.295 | at most 7.68 / at least 8.0 |
+| range_bottom_in_window_ghz / range_top_in_window_ghz | 7.468 / 8.184 | at most 7.68 / at least 8.0 |
+| overlap_min_pct | 398 | at least 20 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 295.1 / 497.4 | 300 to 600 |
+| band_step_min_pct / band_step_pct | 0.47 / 0.74 | above 0.1 / about 0.7 |
+| pushing_mhz_v | -457.7 | about 100 |
+| ramp_lag_mhz, swing_v | 9.1, 1.592 | |
+| vco_drift_mv_c | 0.550 (band 15 at 0.39 V, -40 C, no level rejected) | at most 1.8 |
+| power_mw | 5.45 | at most 6 |
+
+The least slope of every band sits at 0.86 to 0.88 V (295 MHz/V in band 0, 346 in band 15), and the largest near
+0.5 V (380 in band 0, 497 in band 15). On the coupled-gate core the frequency at a held vctrl
+hardly moves with temperature, so the drift is met by a wide margin. The slow and fast corners' osc benches were
+not run on this vco.
 
 ### Earlier results
 
@@ -372,6 +422,72 @@ swing. It is 311 fF at 0.22 V, 147 fF at 0.52 V and 136 fF at 0.88 V, at 25 MHz.
 with a gain of 0.85 and its pole sits at 316 MHz at 0.52 V and 631 MHz at 0.88 V. Below about 0.35 V the follower
 is cut off, while the segments on vf are fully inverted and do not tune.
 
+## Varactor over temperature and supply
+
+The figures in this section come from design decks of the osc bench's own decks (bias, ldo, vco, coil and the
+bench's loads), run outside signoff on the schematic of 3d64afe (which d27e137 left unchanged) unless a run is named. Devices were warmed on
+their own with the kit's trise instance parameter, the rest of the deck staying at the deck's temperature.
+
+### Kvco in the cold
+
+At ss, -40 C and 1.14 V osc_ends on 3d64afe (`signoff sim signoff/jabfwd.toml osc_ends --corner slow --at
+temp=-40 --at vdd=1.14 --out build/ends_cold`) gives 439 to 1037 MHz/V. Band 15 ramped alone, without the change
+from band 0 just before it, gives 697 to 925 MHz/V, so about 110 MHz/V of the peak is the bank still settling
+when osc_ends starts band 15's ramp 4 ns after the change. Warming one group of devices by 67 C in that deck
+shows where the rest comes from:
+
+| warmed by 67 C | band 15, Kvco over 0.22 to 0.88 V (MHz/V) | half swing with vctrl at 0.18 V (V) |
+|---|---|---|
+| nothing | 697 to 925 | 0.28 |
+| varactor segments | 577 to 894 | 0.28 |
+| replicas, follower and their mirrors | 751 to 876 | 0.29 |
+| core (pairs, tail and its mirror) | 595 to 784 | 0.34 |
+
+The core is the main cause. At ss and -40 C its gain is low, so the tank's half swing is only 0.28 V near
+vctrl 0.2 V (where the inverted segments load the tank most) and grows to 0.53 V at 0.9 V. The varactor's C-V is
+then averaged over a smaller swing, and the growth of the swing with vctrl adds its own slope. The segments' own
+sharper turn in the cold moves the peak by 31 MHz/V, and the replica referencing by 49 MHz/V. No resizing of the
+varactor alone closes it. A smaller varactor share that brought 925 down to 600 MHz/V would take kvco_min at tt
+from 337 to about 220 MHz/V. The varactor needs from the core a swing at ss and -40 C that stays near its tt value
+and varies little with vctrl. The coupled-gate core gives that (1.51 V at ss, -40 C and 1.14 V), and the same
+crossing then reads 316.5 to 506.3 MHz/V (Varactor on the new core).
+
+### Kvco at ss, 27 C and 1.26 V
+
+osc_ends' band 15 reads 687 MHz/V at 0.32 V there in a design deck, as in CI. Band 15 ramped alone reads 655
+MHz/V, and 657 MHz/V with a start 10 ns longer, while held, settled levels of band 15 give chords of 589, 668, 658
+and 604 MHz/V over 0.22 to 0.46 V in steps of 0.06 V. The peak is therefore the varactor's own, at the turn of
+segment 1 in the fastest band, and osc_ends adds about 30 MHz/V through the bank's settling after the change from
+band 0. The ramp's lag is not part of it. On the coupled-gate core, whose larger swing flattens that turn, osc_ends reads
+307.8 to 473.3 MHz/V there.
+
+### Drift at a held frequency
+
+Band 15 held at 0.65 V at tt falls from 8.4876 to 8.3401 GHz between 27 and 125 C. Warming one group at a time by
+98 C at 27 C gives:
+
+| warmed by 98 C | change at 0.65 V (MHz) |
+|---|---|
+| everything (the deck at 125 C) | -147.4 |
+| core (pairs, tail and its mirror) | -100.3 |
+| varactor segments | -26.3 |
+| replicas, follower and their mirrors | +33.9 |
+| bank switches, pull-ups and inverters | -1.9 |
+| the rest by difference (coil, rppd and cap_cmim, bias, ldo, divider and driver inputs) | -53 |
+
+The coil's +30 ppm/C alone accounts for about -12 MHz of the rest. The open bank switches' junctions hardly move
+the frequency, and the replicas more than cancel the segments' own threshold shift. The core's capacitances and
+swing give two thirds of the drift. From the varactor side the turns can be made to fall with temperature, so that
+the varactor gives back capacitance as the core adds it. Lower replica current alone (0.5 uA instead of 2 uA) gave
+back only 2.7 MHz at 125 C. The replicas at 240 um move the gate biases 98 mV down from 27 to 125 C instead of 59
+mV, and with the follower copies removed the upper turns also follow MF's Vgs (27 mV). In held design decks at tt
+(bench held runs, bands 0 and 15) the worst drift went from 2.67 mV/C (osc bench on d27e137) to 2.13 mV/C with the
+new bias network and segment 4 at 26 um, 2.21 mV/C with segment 4's tap 30 mV higher, and 1.97 mV/C with segment 4
+at 30 um. The osc bench on 3539740 (segment 4 at 29 um, still the 2 mA core) gave 2.01 mV/C at tt and 2.60 mV/C
+at fast (`signoff sim signoff/jabfwd.toml osc --corner tt --out build/osc_tt_c`, and the same at fast into
+build/osc_fast_c). The worst level stays band 15 at 0.65 V, whose 27 C frequency is reached
+near 0.84 V at 125 C, where the tuning curve already flattens.
+
 ## How the bench measures
 
 Every oscillator deck starts the tank the same way, with the .ic line that `tank_start(vref, prefix)` in
@@ -387,8 +503,28 @@ rising zero crossings of tp - tn gives a frequency at the mid-cycle vctrl, and a
 the curve on a 20 mV grid from 0.2 to 0.9 V. Kvco is the slope between grid points from 0.22 to 0.88 V over every
 band. The band steps are taken at 0.55 V, and band_step_min_pct is negative when a band lies below the one under
 it. The overlap of two adjacent bands is the top of the lower band less the bottom of the upper one, as a share of
-their step at 0.55 V. Drift is the change of vctrl that holds band 8 at the frequency it reaches at 0.52 V and
-27 C, between 27 C and the corner's temperature (both ends at tt), from two more runs of that band.
+their step at 0.55 V. range_top_in_window_ghz is band 15's frequency at 0.64 V and range_bottom_in_window_ghz
+band 0's highest frequency from 0.2 up to 0.40 V, both from the same curves, so they show whether the range ends
+can be reached with vctrl inside the calibration window (at least 8.0 and at most 7.68 GHz). osc_ends prints them
+too.
+
+vco_drift_mv_c is the drift at a held frequency, from held levels rather than ramps. Three more runs, one at each
+of -40, 27 and 125 C with its own .temp after the header, hold band 0 and then band 15 at three levels each. At
+27 C the levels are 0.39, 0.52 and 0.65 V. At -40 and 125 C they are moved by -0.04 and +0.10 V, so that most
+27 C frequencies fall between held points, and past the end points the end chord is followed for up to 0.15 V.
+The first level is held 20 ns from the tank start, the first level of band 15 20 ns from the band change, and the
+others 16 ns. Each level's frequency is the mean over its last 2 ns, and a level whose straight-line fit over those
+2 ns moves by more than 1 MHz is rejected (vco_drift_rejected counts them). For every 27 C level the frequency is
+found again at the other temperatures by straight lines through that band's held points, and the figure is the
+worst |v(T) - v(27)| / |T - 27|. vco_drift_band, vco_drift_vctrl_v and vco_drift_temp_c say where it lies.
+
+The held runs cost 247 s of CPU at tt with the 12 ns and 7 ns holds (held_cpu_s of build/osc_tt_c), against about 90 s for the two band 8 ramps they replace,
+because a level takes 7 to 16 ns to settle to 1 MHz. After a step of 0.13 V the varactor's gate bias filters leave
+a tail of 2 to 6 MHz that decays over some 10 ns, and on the coupled-gate core the PMOS gates' bias adds a slower
+one. With 12 ns and 7 ns holds that core left levels still moving by up to 5.5 MHz at -40 C (build/osc_tt_d), and
+with the levels moved by +0.18 V at 125 C band 0's 27 C frequency lay more than 0.1 V below them, so that run
+stopped. With 16 ns and 11 ns holds band 15 at -40 C still moved by 1.10 and 2.12 MHz at 0.48 and 0.35 V
+(build/osc_tt_f). The holds of 20 ns and 16 ns raise the held runs' CPU about twice over the 247 s above.
 
 Pushing is taken at the ripple frequency of the deterministic jitter budget. In one more run of band 8 at 0.52 V,
 vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting 8 ns after the tank's kick. The
@@ -461,8 +597,10 @@ frequency) with arrays in V and Hz.
 - The least start-up loop gain is 2.211 (slow, band 0), against the 2.3 that would give the row some margin. Every
   other corner and crossing is at 2.33 or more. More gain would come from more current, and the 5 mA core already
   swings 1.6 V and lowers the bands (see Design failures), or from less tank loss, most of which is the coil's.
-- Kvco falls below 300 MHz/V in bands 0 and 15 on the new core (237 to 275 MHz/V in the osc_ends runs of the
-  Results), since the swing grew from about 1.1 to 1.6 V. The varactor was not retuned here.
+- Kvco falls below 300 MHz/V at the window's ends on the coupled-gate core. After the retune osc_ends on d9c67a4
+  gives 295.1 MHz/V at tt, 257.1 at slow and 291.6 at fast, at 0.86 to 0.88 V in band 0 (see Varactor on the new
+  core). The top end falls at slow (125 C) because the turns move down with temperature, which is what holds the
+  drift. More varactor at the top lowers band 15 at 0.64 V below 8.0 GHz at fast.
 - Pushing at 25 MHz is -486 MHz/V at tt in a design deck of the osc bench's own pushing run (band 8 at 0.52 V,
   build/design/push.py on the netlists of bdd055e), against -255 MHz/V on 9408c36 and 100 MHz/V in the plan.
   Variants of the same deck narrow the cause down. An ideal 400 uA reference in place of MNm gives -398 MHz/V, so
@@ -476,11 +614,6 @@ frequency) with arrays in V and Hz.
   across the tail) gave -452 MHz/V for a loop gain of 2.137 at slow, so it was not kept. The fix needs more headroom for the tail than
   0.82 vreg leaves, at some cost in start-up gain (vtop at 0.75 vreg cost 6 %), or a vtop that follows vreg at the
   ripple frequency.
-- Drift is 3.17 mV/C at tt and 2.64 at fast on 9408c36, against 1.8 mV/C (1.49 at slow). Band 8 at 0.5 V falls by
-  1.7 % from 27 to 125 C at tt. With the PMOS n-well back on vtop a design deck of band 8 (tt, vreg 1.0 V, vctrl
-  ramped 0.4 to 0.65 V in 4 ns) still falls by 1.5 %, so the forward bias is not the main cause. The cause was not
-  isolated here. The junctions of the open bank switches, held at vreg, and the varactor turns moving against the
-  coil are left to check.
 - The largest band step is 0.89 % at tt and 1.02 % at slow on 9408c36 (the step into band 8), against about
   0.7 %. It grew at slow once band 8 was measured settled.
 - The tail is saturated, but only just. In the loop-gain decks' operating points (band 0, vctrl 0.2 V) it has
@@ -490,8 +623,6 @@ frequency) with arrays in V and Hz.
   5 mA of its ratio, since the 400 uA reference follows ib and MNm's headroom.
 - At ss, -40 C and 1.14 V Kvco spans 351 to 1001 MHz/V in the settled bands, and band 8 is still settling. At ff,
   125 C and 1.14 V the least Kvco is 288 MHz/V.
-- The start-up loop gain is 1.516 at tt and 0.766 at ss, -40 C, vdd 1.14 V and vref 0.49 V in band 0 on 1e0887a,
-  against at least 2 at every corner and crossing.
 - Phase noise, mismatch and the extracted layout were not simulated.
 
 ## Design failures
@@ -610,6 +741,18 @@ frequency) with arrays in V and Hz.
   8.043 GHz at 0.9 V at fast but a gain of 1.94 at slow. The coil went to 0.46 nH with its resistor scaled for
   Q = 10 at 8 GHz, which raised f_max by 4.5 % at tt and fast and costs 1.4 % of loop gain, and the fixed trim went. Band
   0 at 0.40 V then stays at or below 7.631 GHz and band 15 at 0.64 V reaches 8.118 GHz or more (Results).
+- With the replicas on plain taps the follower segments' turns follow MF's Vgs over process, about 34 mV down
+  at ff. Band 0 in a design deck at ff and 27 C then fell to 296 MHz/V at 0.87 V with segment 4 at 26 um, and
+  raising its tap by 30 mV did not help (299 MHz/V). Segment 4 went to 29 um. At 30 um the osc bench's bands deck at
+  fast (ff, -40 C) stopped on its first time step with "timestep too small" at vf, while 28, 29 and 26 um, and 30
+  um with the replicas at 2 um, all ran, so 30 um was dropped as a numerical fault of that one deck.
+
+- On the coupled-gate core, with segment 0 at 24 um and segment 4 at 29 um, osc_ends gave 256.6 to 480.7 MHz/V at
+  tt, 27 C and 1.26 V (build/ends_tt_m) and 245.4 to 481.6 MHz/V with the fast models there (build/ends_fast_m), with the least slopes at both ends of the window, since
+  the 1.6 V swing spreads every turn. Segment 0 at 36 um and segment 4 at 40 um with tap 3 40 mV higher gave the
+  figures of Varactor on the new core. Segment 3 at 24 um and segment 4 at 52 um with tap 3 30 mV higher still
+  gave 316.5 MHz/V at tt and 289.9 at slow (build/ends_tt_r2, build/ends_slow_r2), but band 15 at 0.64 V fell to
+  8.080 GHz at tt, which would leave fast below 8.0 GHz, so that step was taken back.
 
 ## Failure met: 7.68 GHz below the calibration window at fast
 
