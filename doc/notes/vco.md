@@ -600,7 +600,12 @@ frequency) with arrays in V and Hz.
 - Kvco falls below 300 MHz/V at the window's ends on the coupled-gate core. After the retune osc_ends on d9c67a4
   gives 295.1 MHz/V at tt, 257.1 at slow and 291.6 at fast, at 0.86 to 0.88 V in band 0 (see Varactor on the new
   core). The top end falls at slow (125 C) because the turns move down with temperature, which is what holds the
-  drift. More varactor at the top lowers band 15 at 0.64 V below 8.0 GHz at fast.
+  drift. More varactor at the top lowers band 15 at 0.64 V below 8.0 GHz at fast. Three attempts were made on
+  the coupled-gate core. The varactor as it stood gave 237 to 275 MHz/V (osc_ends on bdd055e). Segment 0 at 36 um
+  and segment 4 at 40 um with tap 3 raised gave 257 to 295 MHz/V (d9c67a4, the present cell). Segment 3 at 24 um
+  with segment 4 at 52 um gave 316 MHz/V at tt and 290 at slow, but took band 15 at 0.64 V down to 8.080 GHz at
+  tt, which leaves fast below 8.0 GHz, so it was taken back. The row needs about 1 % more frequency at fast
+  before the top segment can grow.
 - Pushing at 25 MHz is -486 MHz/V at tt in a design deck of the osc bench's own pushing run (band 8 at 0.52 V,
   build/design/push.py on the netlists of bdd055e), against -255 MHz/V on 9408c36 and 100 MHz/V in the plan.
   Variants of the same deck narrow the cause down. An ideal 400 uA reference in place of MNm gives -398 MHz/V, so
@@ -621,8 +626,6 @@ frequency) with arrays in V and Hz.
   being 16 mV at slow and 15 mV at ff and 125 C. Its output conductance there is 2.4 to 3.9 mS, which is where the
   pushing comes from (below). The tail also carries 4.29 mA at tt and 3.18 to 5.75 mA over the corners, not the
   5 mA of its ratio, since the 400 uA reference follows ib and MNm's headroom.
-- At ss, -40 C and 1.14 V Kvco spans 351 to 1001 MHz/V in the settled bands, and band 8 is still settling. At ff,
-  125 C and 1.14 V the least Kvco is 288 MHz/V.
 - Phase noise, mismatch and the extracted layout were not simulated.
 
 ## Design failures
