@@ -489,3 +489,76 @@ Findings met while the regulator, the driver and the logic's layout were brought
      - flow rows: 6.52 and 7.43 ns of setup and 0.24 and 0.10 ns of hold slack at slow and fast, no DRC or
        antenna violation (CI's run R).
 
+
+After the detector and pump were drawn
+--------------------------------------
+
+Findings on the oscillator's start-up, its tuning in the cold and over temperature, and the edges at the
+detector, with the repairs that followed. The other findings of that review (the pump's spread, the benches'
+independence and the step from lock among them) are listed in signoff/pending until their repairs land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - S1
+     - high
+     - The DC cross-coupled core's start-up loop gain was 1.48 at tt and 0.78 at ss, -40 °C, vdd 1.14 V and vref
+       0.49 V, where it did not start (0.0009 V), because Vtn + \|Vtp\| (0.909 V) left the tail 17 mV on 0.98 V.
+     - PMOS gates coupled from the opposite drains through 4.5 pF of cap_cmim and biased from a PMOS replica on
+       0.82 vreg, so vtop is held and the tail stays saturated; 5 mA tail, NMOS pair 150 µm / 0.2 µm, coil
+       0.46 nH at Q = 10, n-well on vreg with no forward bias (vco notes).
+     - start_loop_gain at every corner at -40 and 125 °C and start_loop_gain_low_supply at both vref ends
+       (Tian's double injection at a cut of the sensing pins, start bench): 2.41 at the low-supply crossing;
+       2.21 to 2.85 over corners and crossings in design decks on bdd055e; start_low_supply 0.685 V.
+   * - S2
+     - high
+     - Kvco reached 1037 MHz/V at ss, -40 °C and 1.14 V, and kvco_max_high_supply named no cause.
+     - The cold peak came from the small swing of the 2 mA core there; the coupled-gate core holds its swing.
+       Varactor bias retuned (replicas in weak inversion on plain taps, segments 0 and 4 wider). At ss, 27 °C and
+       1.26 V the peak was segment 1's own turn in band 15 plus a late ramp start in osc_ends (vco notes).
+     - kvco_max_cold (506.3 MHz/V on d9c67a4), kvco_max_high_supply (473.3 MHz/V). kvco_min is missed at the top
+       of band 0 (257 to 295 MHz/V) and stays pending with three attempts.
+   * - S5
+     - high
+     - fb's edge at the detector was twice refi's (201 against 103 ps at tt), a static offset that the split run
+       and the model left out.
+     - Two sg13g2_inv_2 on vregd after the chain's div4, as refbuf has for refi; the stand-in ends in the same
+       cells; pfdcp drives the detector through both paths' own cells.
+     - fb_edge_ratio (1.018 at tt and 1.014 at slow in the loop step run on 6dade8d); the whole deck's static
+       error at tt and slow in make sweeps (doc/sweeps.md).
+   * - S14
+     - low
+     - pfd_alone loaded the detector's outputs with the enable gates only, about 9 fF an output light.
+     - The pump's extracted input wiring and the top's 4 fF estimate on each output.
+     - dead_zone on pfd_alone (1.029 at tt, 0.981 at slow, 1.097 at fast on 2740daf).
+   * - S18
+     - high
+     - The drift at a held frequency was 2.1 to 2.4 mV/°C on settled decks, so a band chosen high in the
+       calibration window could need 0.89 V at 125 °C.
+     - Varactor replicas in weak inversion, whose Vgs falls about 1 mV/°C, move the turns down as the tank
+       slows; the coupled-gate core's frequency hardly moves with temperature at a held vctrl.
+     - vco_drift from held levels at -40, 27 and 125 °C in bands 0 and 15 (0.550 mV/°C at tt on d55d712).
+   * - S20
+     - medium
+     - osc.drift_mv_c compared bands read in different orders and from ramps.
+     - Held, settled levels, one run per temperature, a level rejected while it still moves.
+     - vco_drift (osc bench).
+   * - Q3
+     - high
+     - Forward body bias could not give a gain of 2 at ss, -40 °C on 0.98 V.
+     - Dropped: the headroom comes from the coupled PMOS gates, and the loop gain is measured as the true loop
+       transmission with the coupling capacitors and bias resistors in.
+     - start_loop_gain, start_loop_gain_low_supply.
+   * - Q5
+     - medium
+     - A die whose band 15 reaches 8.0 GHz only above 0.65 V, or band 0 7.68 GHz only below 0.39 V, passes the
+       range rows and ends in cal_fail.
+     - Range ends checked inside the calibration window with the comparators' error.
+     - range_top_in_window (8.017 GHz at fast on osc_ends, d9c67a4) and range_bottom_in_window (7.426 to 7.478
+       GHz) at every corner.
