@@ -95,10 +95,12 @@ Every figure below is run R's unless marked.
 | the logic placed and routed: setup / hold slack at slow and fast, 5 % derate (ns) | ≥ 0 | 6.52 / 0.24 at slow, 7.43 / 0.10 at fast | | | flow, ORFS on ihp-sg13g2, R |
 | the logic placed and routed: DRC / antenna violations | 0 / 0 | 0 / 0 | | | flow, R |
 
-The tank carries a small fixed capacitance (a 3 µm cap_cmim from tp and from tn to vss), which lowered every band
-by 30 to 50 MHz so that 7.68 GHz lies inside the calibration window at every corner: in band 0 at 0.481 V at tt
-and at 0.442 V at fast, and in band 1 at 0.561 V or band 2 at 0.453 V at slow (osc bench on 9408c36, vco notes). Before it, the cold
-start at 240 MHz ended in cal_fail at fast.
+The oscillator's PMOS pair takes its gates from the opposite drains through 4.5 pF of cap_cmim, biased from a
+PMOS replica whose source sits at 0.82 vreg, so vtop is held there and the 5 mA tail stays saturated on each
+corner's lowest vreg. The NMOS pair stays DC cross-coupled and sets the tank's common mode. The DC cross-coupled
+core it replaced needed Vtn + |Vtp| and the tail inside 0.98 V, and did not start at ss, -40 °C and vdd 1.14 V
+(start-up loop gain 0.77, vco notes). The coil is 0.46 nH at Q = 10. fb reaches the detector through two
+sg13g2_inv_2 on vregd, as refi does, so both inputs see equal edges (divider notes).
 
 Run R took 4835 s on 8 cores (spec check 4705 s, faults 94 s), with 32,326 s of CPU in its table. One
 whole-deck loop run of `make sweeps` used one core beside it for most of that time. Runs N, O and P took 3364 to 3595 s with 25,700 to
