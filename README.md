@@ -38,62 +38,45 @@ outside CI, recorded in doc/sweeps.md) and `make datasheet` (doc/datasheet.md fr
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads, with the detector and the pump as their Magic layouts extracted (capacitance only), and
-figures marked model from the behavioural model fitted to those cells at the same corner. Run R is `bash .ci/run`
-of commit 83c6718 on a clean clone with an empty HOME, which ended SIGNOFF FAIL in 4835 s on one row, cold_start
-at slow and -40 °C (0.0817 V against 0.1). That run carried a driver redesign whose input loaded the tank with
-about 18 fF more a side; it lowered every band by about 35 MHz and the cold start's band-0 swing. The driver was
-withdrawn after the run (drv notes), and with the previous driver the start bench gives 0.1171 V there
-(`signoff sim signoff/jabfwd.toml start --corner slow --at temp=-40` on 83c6718 with cells/drv.sch of 6732b71).
-The present commit has not been through a whole CI run; the start, model, loop and operating benches were run on
-it (ad1750f) and met every row that run R met, cold_start included (CI notes, After run R). Run Q, the same of 6732b71 (the previous driver and
-regulator, the model bench's lock-offset search not yet extended), printed the oscillator rows below as runs N to
-P did (7.560, 7.487 and 7.580 GHz for band 0, Kvco 339.8 to 588.6 MHz/V) and failed at slow in the model bench.
-Every figure below is run R's unless marked.
+figures marked model from the behavioural model fitted to those cells at the same corner. Run S is `bash .ci/run`
+of commit 0d1a24d on a clean clone with an empty HOME, which ended SIGNOFF OPEN in 2600 s on 8 cores: every row
+that failed is on the pending list (kvco_min, held_offset, model_agreement at fast, ldo_saturation and the pump's
+spread and the extracted pump's own mismatch at slow). Every figure below is run S's, and the datasheet lists every
+row with its figure at each corner.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.525 | 7.451 | 7.549 | osc, schematic, R |
-| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.560 | 8.557 | 8.481 | osc, schematic, R |
-| least band overlap (% of a step) | ≥ 20 | 386 | 323 | 464 | osc, schematic, R |
-| least Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≥ 300 | 337.4 | 326.0 | 346.0 | osc, schematic, R |
-| largest Kvco over 0.22 to 0.88 V (MHz/V, project row) | ≤ 600 | 592.4 | 580.0 | 579.5 | osc, schematic, R |
-| least band step (%, project row) | ≥ 0.1 | 0.49 | 0.54 | 0.43 | osc, schematic, R |
-| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.369 / 0.455 | 0.082 (failed; 0.117 with the present driver) / 0.374 | 0.449 / 0.496 | start, schematic, R |
-| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.0009 (pending) | | start, schematic, R |
-| divide count at ss, -40 °C, vdd 1.14 V, vref 0.49 V (project row) | 32 | | 32 | | divchain, schematic, R |
-| largest Kvco at ss, 27 °C, vdd 1.26 V (MHz/V, project row) | ≤ 600 | | 704.8 (pending) | | osc_ends, schematic, R |
-| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | 2.86 | 3.81 | 2.60 | pump, extracted cp, R |
-| pump mismatch, mean ± 3 sigma at 0.2 / 0.55 / 0.9 V at tt (%, project rows) | within ±3.75 | -3.79 (pending) / -2.62 / 3.18 | | | pump, extracted cp, R |
-| pump alone, worst of 30 seeded samples (%) | ≤ 5 | | 5.21 (pending) | | cp_alone, extracted, R |
-| detector alone, dead-zone gain ratio | ≥ 0.8 | 1.016 | 0.967 | 1.084 | pfd_alone, extracted, Q |
-| dead-zone gain ratio | ≥ 0.8 | 1.125 | 1.054 | 1.172 | pfdcp, extracted pfd and cp, R |
-| net-charge gain within ±10 ps over its gain from 50 to 100 ps (project row) | ≤ 1.25 | 1.131 | 1.058 | 1.185 | pfdcp, extracted pfd and cp, R |
-| net charge kick a cycle, worst of 0.2, 0.55 and 0.9 V (fC) | ≤ 10 (plan) | -3.04 | -3.79 | -2.72 | pfdcp, extracted pfd and cp, R |
-| near-lock gain (µA) | | 199.5 | 166.1 | 236.6 | pfdcp, extracted pfd and cp, R |
-| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 4.96 | 4.48 | 5.33 | model, R |
-| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 50.1 | 50.4 | 49.7 | model, R |
-| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -60.1 | -59.8 | -60.8 | model, R |
-| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.48 | 0.52 | 0.47 | model, R |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 0.63 | 0.62 | 0.68 | model, R |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.64 | 16.68 | model, R |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.454 / 0.739 | 0.580 / 0.731 | 0.392 / 0.730 | model, R |
-| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, R |
-| loop locked (1 = yes) | 1 | 1 | 1 (240 MHz) | 1 | loop settling run, schematic, R |
-| static phase error in lock, fb after ref (ps) | | -3.97 | -18.27 | -6.15 | loop settling run, schematic, R |
-| first correction against the phase error (1 = yes) | 1 | 1 | 1 | 1 | loop step run, schematic, R |
-| oscillator cycles in the fb cycle farthest from 32 | 32 | 32 | 32 | 32 | loop step run, schematic, R |
-| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 26.5 | 23.4 | 29.1 | loop step run, schematic, R |
-| step run's oscillator offset from the held curve, largest (MHz, project row) | ≤ 1 | 2.38 (pending) | 1.69 (pending) | 0.97 | loop step run, schematic, R |
-| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 39.2 (pending) | 48.7 (pending) | 43.5 (pending) | loop step run and model, R |
-| the same model against the settling run's first 30 cycles (%) | | 15.1 | 6.0 | 15.3 | loop settling run and model, R |
-| bands whose whole-top operating point converges (project row) | 16 | 16 | 16 | 16 | operating, schematic, R |
-| regulator: rejection of vdd at 25 MHz with 10 mA (dB, project rows) | ≥ 20 at tt, ≥ 10 at slow on 1.13 V | 31.3 | 19.2 on 1.13 V | | ldo, schematic, R |
-| regulator: vdss of the pass device at 100 mV of headroom, 10 mA (mV, project row) | ≤ 100 | 133.6 (pending) | 160.4 (pending) | 116.2 (pending) | ldo, schematic, R |
-| regulator: quiescent power / dip for a 3 to 6 mA step / least phase margin (mW / mV / deg, project rows) | ≤ 0.6 / ≤ 40 / ≥ 45 | 0.455 / 24.0 / 54.5 | 0.417 / 31.6 / 68.6 | 0.522 / 19.8 / 48.6 | ldo, schematic, R |
-| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 31 / 1 | | | logic, model with stated values, R |
-| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, R |
-| the logic placed and routed: setup / hold slack at slow and fast, 5 % derate (ns) | ≥ 0 | 6.52 / 0.24 at slow, 7.43 / 0.10 at fast | | | flow, ORFS on ihp-sg13g2, R |
-| the logic placed and routed: DRC / antenna violations | 0 / 0 | 0 / 0 | | | flow, R |
+| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.399 | 7.410 | 7.357 | osc, schematic, S |
+| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.295 | 8.367 | 8.186 | osc, schematic, S |
+| band 0 up to 0.40 V / band 15 at 0.64 V (GHz, project rows) | ≤ 7.68 / ≥ 8.0 | 7.468 / 8.184 | 7.478 / 8.260 | 7.426 / 8.072 | osc, schematic, S |
+| least band overlap (% of a step) | ≥ 20 | 398 | 317 | 493 | osc, schematic, S |
+| least / largest Kvco over 0.22 to 0.88 V (MHz/V, project rows) | ≥ 300 / ≤ 600 | 295.1 (pending) / 497.4 | 257.1 (pending) / 487.4 | 291.6 (pending) / 505.5 | osc, schematic, S |
+| drift of vctrl at a held frequency (mV/°C, project row) | ≤ 1.8 | 0.55 | 0.79 | 0.51 | osc, schematic, S |
+| start-up loop gain, least of bands 0 and 15 at -40 / 125 °C (project row) | ≥ 2 | 2.448 / 2.288 | 2.268 / 2.125 | 2.648 / 2.473 | start, schematic, S |
+| start-up loop gain at ss, -40 °C, vdd 1.14 V, vref 0.49 / 0.51 V (project row) | ≥ 2 | | 2.201 / 2.268 | | start, schematic, S |
+| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.703 / 0.744 | 0.663 / 0.729 | 0.722 / 0.754 | start, schematic, S |
+| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.639 | | start, schematic, S |
+| range at ss, -40 °C, vdd 1.14 V, vref 0.49 V (GHz, project rows) | ≤ 7.68 / ≥ 8.0 | | 7.442 / 8.416 | | osc_ends, schematic, S |
+| largest Kvco at ss, -40 °C, 1.14 V / at ss, 27 °C, 1.26 V (MHz/V, project rows) | ≤ 600 | | 506.3 / 473.3 | | osc_ends, schematic, S |
+| fb's edge at the detector over refi's (project row) | 0.8 to 1.2 | 1.018 | 1.014 | 1.024 | loop step run, schematic, S |
+| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | | 3.81 | | pump, extracted cp, S |
+| dead-zone gain ratio | ≥ 0.8 | 1.121 | 1.054 | 1.168 | pfdcp, extracted pfd and cp, S |
+| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 5.05 | | | model, S |
+| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 47.7 | 48.4 | 46.2 | model, S |
+| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -59.9 | -59.5 | -60.2 | model, S |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.57 | 0.64 | 0.60 | model, S |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 0.22 | 0.98 | 0.46 | model, S |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.63 | 16.63 | model, S |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.450 / 0.506 | 0.533 / 0.611 | 0.448 / 0.509 | model, S |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, S |
+| loop locked / first correction against the error / cycles a fb cycle | 1 / 1 / 32 | 1 / 1 / 32 | 1 / 1 / 32 | 1 / 1 / 32 | loop split, schematic, S |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 31.07 | | | loop step run, schematic, S |
+| step run's oscillator offset from the held curve (MHz, project row) | ≤ 1 | 4.25 (pending) | 2.43 (pending) | 6.60 (pending) | loop step run, schematic, S |
+| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 11.9 | 8.5 | 21.6 (pending) | loop step run and model, S |
+| regulator rejection of vdd at 25 MHz with 10 mA (dB, project rows) | ≥ 20 at tt, ≥ 10 at slow on 1.13 V | 31.3 | 19.2 on 1.13 V | | ldo, schematic, S |
+| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 31 / 1 | | | logic, model with stated values, S |
+| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, S |
+| the logic placed and routed: setup / hold slack at slow and fast, 5 % derate (ns) | ≥ 0 | 6.52 / 0.24 at slow, 7.43 / 0.10 at fast | | | flow, ORFS on ihp-sg13g2, S |
 
 The oscillator's PMOS pair takes its gates from the opposite drains through 4.5 pF of cap_cmim, biased from a
 PMOS replica whose source sits at 0.82 vreg, so vtop is held there and the 5 mA tail stays saturated on each
@@ -102,85 +85,71 @@ core it replaced needed Vtn + |Vtp| and the tail inside 0.98 V, and did not star
 (start-up loop gain 0.77, vco notes). The coil is 0.46 nH at Q = 10. fb reaches the detector through two
 sg13g2_inv_2 on vregd, as refi does, so both inputs see equal edges (divider notes).
 
-Run R took 4835 s on 8 cores (spec check 4705 s, faults 94 s), with 32,326 s of CPU in its table. One
-whole-deck loop run of `make sweeps` used one core beside it for most of that time. Runs N, O and P took 3364 to 3595 s with 25,700 to
-27,700 s of CPU, before the extracted pfd and cp (whose model bench takes about 3,500 to 4,100 s a corner against
-2,800 to 3,200 s), the flow (1,141 s) and the regulator's and driver's rows. CI stays inside its 120 minutes but far
-from the 30 aimed at (pending, loop_run_time). The benches share one run cache in build/runcache, so a deck that two
-benches run (the model's fit in the loop bench, the pfdcp bench's phase runs in the model's net charge table) is run
-once. `make test` starts every bench at once, and every ngspice run waits for one of nproc slots, the loop's and the
-osc bench's chains first, then the model's, with 300 s of waiting worth one class (CI notes). `make test` prints a
-CPU table after `signoff run`, with the reused runs of each bench.
-
-Run R's CPU table, as `python3 -m jabfwd.cputable build/signoff/jabfwd` printed it at the end of `make test`
-(runs counts the bench's commands at that corner, 30 seeded samples or the crossings added up; critical path is
-the CPU of the longest chain of ngspice runs; longest wall is the longest command's start to end, its waits for run
-slots included). The pfd and cp configurations took 939 and 222 s more.
+Run S's CPU table, as `python3 -m jabfwd.cputable build/signoff/jabfwd` printed it at the end of `make test`
+(runs counts the bench's commands at that corner; critical path is the CPU of the longest chain of ngspice runs;
+longest wall is the longest command's start to end). The benches still share one run cache in build/runcache, so
+the reused runs of a bench were made by another (pending, benches_shared_cache). Two whole-deck loop runs of `make
+sweeps` used two cores beside it for most of that time.
 
 | stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | reused runs | parts (CPU s) |
 |---|---|---|---|---|---|---|---|---|
-| spec | divchain | slow | 1 | 462 | 462 | 1853 | 0 |  |
-| spec | drv | fast | 1 | 298 | 298 | 455 | 0 |  |
-| spec | drv | slow | 1 | 295 | 295 | 449 | 0 |  |
-| spec | drv | tt | 1 | 303 | 303 | 460 | 0 |  |
-| spec | flow | tt | 1 | 1141 | 1141 | 1027 | 0 |  |
-| spec | ldo | fast | 1 | 22 | 22 | 428 | 0 |  |
-| spec | ldo | slow | 2 | 46 | 23 | 580 | 0 |  |
-| spec | ldo | tt | 1 | 24 | 24 | 876 | 0 |  |
-| spec | logic | tt | 1 | 1391 | 1391 | 3086 | 0 |  |
-| spec | logic_busy | tt | 1 | 20 | 20 | 28 | 3 |  |
-| spec | loop | fast | 1 | 2072 | 1488 | 3514 | 19 | tuning 330, step 1292, model 2, settle 431 |
-| spec | loop | slow | 1 | 2358 | 1569 | 3002 | 17 | tuning 494, step 1341, model 4, settle 498 |
-| spec | loop | tt | 1 | 2334 | 1593 | 3728 | 12 | tuning 439, step 1381, model 3, settle 491 |
-| spec | model | fast | 1 | 3712 | 874 | 3960 | 3 |  |
-| spec | model | slow | 1 | 4084 | 1044 | 3840 | 3 |  |
-| spec | model | tt | 1 | 3527 | 1020 | 3839 | 10 |  |
-| spec | operating | fast | 1 | 130 | 130 | 1530 | 0 |  |
-| spec | operating | slow | 1 | 160 | 160 | 1838 | 0 |  |
-| spec | operating | tt | 1 | 176 | 176 | 1956 | 0 |  |
-| spec | osc | fast | 1 | 1667 | 1397 | 1673 | 0 |  |
-| spec | osc | slow | 1 | 1588 | 1350 | 1736 | 0 |  |
-| spec | osc | tt | 1 | 1705 | 1357 | 1615 | 0 |  |
-| spec | osc_ends | slow | 2 | 396 | 208 | 620 | 0 |  |
-| spec | pfdcp | fast | 1 | 419 | 419 | 3872 | 12 |  |
-| spec | pfdcp | slow | 1 | 451 | 451 | 3727 | 12 |  |
-| spec | pfdcp | tt | 1 | 431 | 431 | 3662 | 12 |  |
-| spec | pump | fast | 30 | 196 | 9 | 764 | 0 |  |
-| spec | pump | slow | 30 | 158 | 7 | 79 | 0 |  |
-| spec | pump | tt | 30 | 190 | 8 | 165 | 0 |  |
-| spec | reset | tt | 1 | 4 | 4 | 6 | 0 |  |
-| spec | start | fast | 2 | 604 | 304 | 1144 | 0 |  |
-| spec | start | slow | 3 | 844 | 294 | 1327 | 0 |  |
-| spec | start | tt | 2 | 579 | 297 | 1012 | 0 |  |
-| fault cp_replica_finger | pump | fast | 30 | 124 | 6 | 6 | 0 |  |
-| fault cp_replica_finger | pump | slow | 30 | 120 | 5 | 6 | 0 |  |
-| fault cp_replica_finger | pump | tt | 30 | 121 | 6 | 6 | 0 |  |
-| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 174 | 174 | 88 | 0 |  |
+| spec | divchain | slow | 1 | 212 | 212 | 1001 | 0 |  |
+| spec | flow | tt | 1 | 524 | 524 | 482 | 0 |  |
+| spec | ldo | fast | 1 | 14 | 14 | 35 | 0 |  |
+| spec | ldo | slow | 2 | 27 | 14 | 61 | 0 |  |
+| spec | ldo | tt | 1 | 17 | 17 | 76 | 0 |  |
+| spec | logic | tt | 1 | 676 | 676 | 1388 | 0 |  |
+| spec | logic_busy | tt | 1 | 10 | 10 | 13 | 3 |  |
+| spec | loop | fast | 1 | 1102 | 806 | 1072 | 17 | tuning 212, step 677, model 3, settle 201 |
+| spec | loop | slow | 1 | 1126 | 757 | 1064 | 15 | tuning 266, step 636, model 2, settle 213 |
+| spec | loop | tt | 1 | 1127 | 780 | 1195 | 17 | tuning 229, step 675, model 2, settle 213 |
+| spec | model | fast | 1 | 1779 | 436 | 1672 | 5 |  |
+| spec | model | slow | 1 | 1969 | 516 | 1738 | 5 |  |
+| spec | model | tt | 1 | 1831 | 454 | 1646 | 6 |  |
+| spec | operating | fast | 1 | 109 | 109 | 237 | 0 |  |
+| spec | operating | slow | 1 | 77 | 77 | 249 | 0 |  |
+| spec | operating | tt | 1 | 112 | 112 | 424 | 0 |  |
+| spec | osc | fast | 1 | 1370 | 736 | 1163 | 0 | held 555 |
+| spec | osc | slow | 1 | 1282 | 675 | 850 | 0 | held 533 |
+| spec | osc | tt | 1 | 1306 | 714 | 922 | 0 | held 518 |
+| spec | osc_ends | slow | 3 | 281 | 95 | 108 | 0 |  |
+| spec | pfdcp | fast | 1 | 193 | 193 | 1814 | 12 |  |
+| spec | pfdcp | slow | 1 | 195 | 195 | 1818 | 12 |  |
+| spec | pfdcp | tt | 1 | 200 | 200 | 1818 | 12 |  |
+| spec | pump | fast | 30 | 104 | 4 | 459 | 0 |  |
+| spec | pump | slow | 30 | 78 | 3 | 27 | 0 |  |
+| spec | pump | tt | 30 | 101 | 4 | 418 | 0 |  |
+| spec | reset | tt | 1 | 2 | 2 | 3 | 0 |  |
+| spec | start | fast | 2 | 271 | 141 | 898 | 0 |  |
+| spec | start | slow | 4 | 407 | 137 | 1322 | 5 |  |
+| spec | start | tt | 2 | 259 | 133 | 1292 | 0 |  |
+| fault cp_replica_finger | pump | fast | 30 | 108 | 6 | 6 | 0 |  |
+| fault cp_replica_finger | pump | slow | 30 | 88 | 4 | 4 | 0 |  |
+| fault cp_replica_finger | pump | tt | 30 | 97 | 5 | 5 | 0 |  |
+| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 131 | 131 | 67 | 0 |  |
 
-total CPU: 32326 s
-critical path: 1767 s of CPU (loop at tt, then fault tracker_ignores_link_idle (logic_busy at tt))
-check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 4705 s, rebuilt 0 s, goals 0 s, faults 94 s
+total CPU: 17184 s
+critical path: 937 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic_busy at tt))
+check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 2495 s, rebuilt 0 s, goals 0 s, faults 72 s
 
-The filter (R 12.7 kΩ, C1 9.33 pF and 0.42 pF of its own C2 at tt) is centred on the extracted detector and pump's
-net-charge gain near lock times Kvco over the three corners, for about 60° before delays. The model bench measures
-that gain at each corner and takes the crossover and margin there, with the half-period sampling delay and the
-divider chain's measured delay counted (lf and model notes).
+The filter (R 15.4 kΩ, C1 7.69 pF and 0.31 pF of its own C2 at tt) is centred on the extracted detector and pump's
+net-charge gain near lock times Kvco over the three corners and the cold crossing, for about 60° before delays
+(lf notes). The model bench measures that gain at each corner and takes the crossover and margin there, with the
+half-period sampling delay and the divider chain's measured delay counted.
 
-The loop bench runs the split that the specification allows, because the whole transistor deck takes about an
-hour of CPU a corner. It fits the same model as the model bench at the corner, whose oscillator is the tank law
-corrected to frequencies held about lock once the slow nodes have settled. Its settling run has the oscillator
-and divider chain as one phase model in Verilog-A that drives fb through kit inverters, fitted at the corner,
-and every other block on transistors. It starts at the band's lock voltage with ref leading fb by 60 ps and runs
-48 reference cycles. The step run has every block on transistors for ten reference cycles from the settled state
-at the same start, and gives the count, the sign of the correction, the power and the oscillator's offset from
-the held curve. The model runs the same step and is compared with the step run and with the first 30 cycles of
-the settling run. The loop runs at 240 MHz at slow and 250 MHz at tt and fast. Every oscillator deck starts its
-tank with tp and tn 10 mV apart about the core's balance point.
+The loop bench runs the split that the specification allows, because the whole transistor deck takes about half an
+hour of CPU a corner. Its settling run has the oscillator and divider chain as one phase model in Verilog-A that
+drives fb through the chain's own output inverters, fitted at the corner, and every other block on transistors. The
+step run has every block on transistors for ten reference cycles from the settled state and gives the count, the
+sign of the correction, the power, fb's edge and the oscillator's offset from the held curve. The loop runs at
+240 MHz at slow and 250 MHz at tt and fast.
 
-`make loop` runs the whole transistor deck with fb leading instead. On commit 83c6718 at tt (`make sweeps
-SWEEPS=loop_whole_tt`, doc/sweeps.md), with the driver since withdrawn, it locked with -28.9 ps of static error,
-sign 1, 32 cycles in every fb cycle and 26.66 mW, in 4,624 s of CPU; its model missed the step by 69.7 % and its
-oscillator ran 2.11 MHz off the held curve. It has not been run at slow and fast on the present cells.
+`make loop` runs the whole transistor deck with fb leading instead. On commit 09809d2 (`make sweeps
+SWEEPS='loop_whole_tt loop_whole_slow'`, the sweeps record) it settled with -21.29 ps of static error at tt and
+-20.85 ps at slow, sign 1 and 32 cycles in every fb cycle, but its phase error still spread over 6.64 and 6.73 ps in
+its last cycles against the 5 ps that locked takes, so it printed locked 0 at both corners, while the oscillator
+ran 16.6 and 9.1 MHz off the held curve. The oscillator is still drifting during the run (pending,
+whole_deck_corners).
 
 Rows not met yet, and the parts of the specification not built yet, are listed with their figures and reasons in
 signoff/pending, which CI prints. The crossing runs of each block (slow silicon in the cold, fast silicon hot at
