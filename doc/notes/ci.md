@@ -413,3 +413,55 @@ operating at tt, slow and fast. The whole CI was not run again on this commit.
 | model | every model row met at tt and fast: fc 4.93 and 5.25 MHz, pm 50.2 and 49.8 deg, spur -60.26 and -60.85 dBc, rj 0.48 ps, dj 0.77 and 0.89 ps, lock 16.63 us |
 | operating | 16 bands at tt, slow and fast |
 | loop | lock, correction_sign and divide_count met at every corner, power 26.80, 23.84 and 30.28 mW; static error -8.52, -19.61 and -7.20 ps; held_offset 1.71, 1.79 and 0.86 MHz and model_agreement 56.9, 51.0 and 34.5 % at tt, slow and fast (both pending) |
+
+## Run S
+
+Run S is `bash .ci/run` of 0d1a24d on a clean clone with an empty HOME (`HOME=/tmp/ciS_home bash .ci/run` in
+/tmp/ciS/jabfwd), with the coupled-gate oscillator core, the buffered fb and the re-centred filter. It ended
+SIGNOFF OPEN for jabfwd and cp and SIGNOFF PASS for pfd in 2600 s on 8 cores (spec check 2495 s, faults 72 s),
+while two whole-deck loop runs of `make sweeps` took two cores beside it for about 38 minutes. Every row that
+failed is on the pending list. The jabfwd configuration's CPU table came to 17,184 s, against 32,326 s in run R.
+The model bench fell from 11,323 to 5,579 s and the loop bench from 6,764 to 3,355 s. Those two benches still
+share the fit through the run cache, and the reason for the fall was not isolated on this run. The
+table as `make test` printed it:
+
+| stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | reused runs | parts (CPU s) |
+|---|---|---|---|---|---|---|---|---|
+| spec | divchain | slow | 1 | 212 | 212 | 1001 | 0 |  |
+| spec | flow | tt | 1 | 524 | 524 | 482 | 0 |  |
+| spec | ldo | fast | 1 | 14 | 14 | 35 | 0 |  |
+| spec | ldo | slow | 2 | 27 | 14 | 61 | 0 |  |
+| spec | ldo | tt | 1 | 17 | 17 | 76 | 0 |  |
+| spec | logic | tt | 1 | 676 | 676 | 1388 | 0 |  |
+| spec | logic_busy | tt | 1 | 10 | 10 | 13 | 3 |  |
+| spec | loop | fast | 1 | 1102 | 806 | 1072 | 17 | tuning 212, step 677, model 3, settle 201 |
+| spec | loop | slow | 1 | 1126 | 757 | 1064 | 15 | tuning 266, step 636, model 2, settle 213 |
+| spec | loop | tt | 1 | 1127 | 780 | 1195 | 17 | tuning 229, step 675, model 2, settle 213 |
+| spec | model | fast | 1 | 1779 | 436 | 1672 | 5 |  |
+| spec | model | slow | 1 | 1969 | 516 | 1738 | 5 |  |
+| spec | model | tt | 1 | 1831 | 454 | 1646 | 6 |  |
+| spec | operating | fast | 1 | 109 | 109 | 237 | 0 |  |
+| spec | operating | slow | 1 | 77 | 77 | 249 | 0 |  |
+| spec | operating | tt | 1 | 112 | 112 | 424 | 0 |  |
+| spec | osc | fast | 1 | 1370 | 736 | 1163 | 0 | held 555 |
+| spec | osc | slow | 1 | 1282 | 675 | 850 | 0 | held 533 |
+| spec | osc | tt | 1 | 1306 | 714 | 922 | 0 | held 518 |
+| spec | osc_ends | slow | 3 | 281 | 95 | 108 | 0 |  |
+| spec | pfdcp | fast | 1 | 193 | 193 | 1814 | 12 |  |
+| spec | pfdcp | slow | 1 | 195 | 195 | 1818 | 12 |  |
+| spec | pfdcp | tt | 1 | 200 | 200 | 1818 | 12 |  |
+| spec | pump | fast | 30 | 104 | 4 | 459 | 0 |  |
+| spec | pump | slow | 30 | 78 | 3 | 27 | 0 |  |
+| spec | pump | tt | 30 | 101 | 4 | 418 | 0 |  |
+| spec | reset | tt | 1 | 2 | 2 | 3 | 0 |  |
+| spec | start | fast | 2 | 271 | 141 | 898 | 0 |  |
+| spec | start | slow | 4 | 407 | 137 | 1322 | 5 |  |
+| spec | start | tt | 2 | 259 | 133 | 1292 | 0 |  |
+| fault cp_replica_finger | pump | fast | 30 | 108 | 6 | 6 | 0 |  |
+| fault cp_replica_finger | pump | slow | 30 | 88 | 4 | 4 | 0 |  |
+| fault cp_replica_finger | pump | tt | 30 | 97 | 5 | 5 | 0 |  |
+| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 131 | 131 | 67 | 0 |  |
+
+total CPU: 17184 s
+critical path: 937 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic_busy at tt))
+check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 2495 s, rebuilt 0 s, goals 0 s, faults 72 s

@@ -757,6 +757,14 @@ frequency) with arrays in V and Hz.
   gave 316.5 MHz/V at tt and 289.9 at slow (build/ends_tt_r2, build/ends_slow_r2), but band 15 at 0.64 V fell to
   8.080 GHz at tt, which would leave fast below 8.0 GHz, so that step was taken back.
 
+- In CI's run S (0d1a24d) the loop's step run found the oscillator 4.25, 2.43 and 6.60 MHz off its held curve
+  at tt, slow and fast, against 1.5 to 1.6 MHz on the 2 mA core, with the offset ramping by about 0.4 MHz a cycle
+  through the ten cycles, and the whole deck drifted 16.6 MHz off it at tt (sweeps record). The PMOS gate bias
+  (Rxp with Cxp, 135 ns) was the first suspect. Rxp at 6 kOhm (27 ns) cost 0.6 % of start-up gain at slow (2.113
+  against 2.125, start bench) but raised the offset to 6.82 and 10.78 MHz at tt and fast (`JABFWD_LOOP="--runs
+  step" signoff sim signoff/jabfwd.toml loop` on 8b47463 with the change), so it was not kept and the cause is
+  still open.
+
 ## Failure met: 7.68 GHz below the calibration window at fast
 
 In CI's run of efccaaf the model's cold start at 240 MHz at fast (ff, -40 °C) ended in cal_fail. The osc bench
