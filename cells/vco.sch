@@ -91,11 +91,11 @@ T {4.5 pF, about 13 times the PMOS gate, so the gate sees 0.93 of the swing. At 
 C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=Cxp2 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 810 0 0 {name=l603 lab=tp}
 C {lab_pin.sym} 0 870 0 0 {name=l604 lab=gxp2}
-C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=Rxp1 w=0.5e-6 l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=Rxp1 w=1e-6 l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 930 0 0 {name=l605 lab=vbp}
 C {lab_pin.sym} 0 990 0 0 {name=l606 lab=gxp1}
-T {30 kOhm: 0.4 % of the tank's loss} 60 950 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1080 0 0 {name=Rxp2 w=0.5e-6 l=57.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 kOhm, so the gates settle in about 10 ns with vbp. The swing shifts each gate's mean by about 60 mV as the tank grows, and at 30 kOhm the frequency then crept 20 MHz over 0.4 us.} 60 950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1080 0 0 {name=Rxp2 w=1e-6 l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1050 0 0 {name=l607 lab=vbp}
 C {lab_pin.sym} 0 1110 0 0 {name=l608 lab=gxp2}
 T {VARACTOR BIAS} 400 -120 0 0 0 0.3 0.3 {}
@@ -654,10 +654,10 @@ C {capa.sym} 3600 4440 0 0 {name=Cw_gxp2 m=1 value=5f footprint=1206 device="wir
 C {lab_pin.sym} 3600 4410 0 0 {name=l636 lab=gxp2}
 C {lab_pin.sym} 3600 4470 0 0 {name=l637 lab=vss}
 T {PMOS BIAS AND N-WELL} 0 1260 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=Rw1 w=1e-6 l=6.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=Rw1 w=2e-6 l=4.76u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1290 0 0 {name=l43 lab=vreg}
 C {lab_pin.sym} 0 1350 0 0 {name=l44 lab=vs}
-T {1.6 kOhm over 8 kOhm: vs at 0.84 vreg less the replica's 20 uA, 0.82 vreg in all} 60 1310 0 0 0 0.2 0.2 {}
+T {650 Ohm over 8 kOhm: vs at 0.92 vreg less the replica's 200 uA, 0.80 vreg in all. The replica's current is vref over an rppd, so the drop stays a fixed share of vreg.} 60 1310 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=Rw2 w=1e-6 l=30.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1410 0 0 {name=l45 lab=vs}
 C {lab_pin.sym} 0 1470 0 0 {name=l46 lab=vss}
@@ -677,18 +677,18 @@ T {n-well on vreg, so no p+ diffusion of the pair is forward-biased} 60 1790 0 0
 C {sg13g2_pr/cap_cmim.sym} 0 1920 0 0 {name=Cvs model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1890 0 0 {name=l611 lab=vs}
 C {lab_pin.sym} 0 1950 0 0 {name=l612 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2040 0 0 {name=MPb l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2040 0 0 {name=MPb l=0.13u w=1.6u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2010 0 0 {name=l613 lab=vs}
 C {lab_pin.sym} -20 2040 0 0 {name=l614 lab=vbp}
 C {lab_pin.sym} 20 2070 0 0 {name=l615 lab=vbp}
 C {lab_pin.sym} 20 2040 0 0 {name=l616 lab=nw}
-T {Replica of the pair at its current density (1.6 um at 20 uA against 200 um at 2.5 mA) with its source on vs. vbp then puts vtop within about 20 mV of vs at every corner, so the tail stays saturated whatever |Vtp| is.} 60 2030 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MNb l=4u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Replica of the pair at its current density (16 um at 200 uA against 200 um at 2.5 mA) with its source on vs. vbp then puts vtop within about 20 mV of vs at every corner, so the tail stays saturated whatever |Vtp| is.} 60 2030 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MNb l=4u w=24u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l617 lab=vbp}
 C {lab_pin.sym} -20 2160 0 0 {name=l618 lab=ib}
 C {lab_pin.sym} 20 2190 0 0 {name=l619 lab=vss}
 C {lab_pin.sym} 20 2160 0 0 {name=l620 lab=vss}
-T {20 uA replica sink} 60 2150 0 0 0 0.2 0.2 {}
+T {200 uA replica sink. Its 1/gm of about 500 Ohm, with Rxp, sets the gates' settling on Cxp, about 20 times faster than at 20 uA.} 60 2150 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2280 0 0 {name=Cbp model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2250 0 0 {name=l621 lab=vbp}
 C {lab_pin.sym} 0 2310 0 0 {name=l622 lab=vss}

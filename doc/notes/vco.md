@@ -8,10 +8,14 @@ frequency.
 
 The NMOS pair (MN1, MN2) is DC cross-coupled, so its Vgs at half the tail current sets the tank's common mode (0.44 to 0.57 V
 over the corners). The PMOS pair (MP1, MP2) takes its gates from the opposite drains through Cxp1 and Cxp2 (4.5 pF
-of cap_cmim each) and is biased from vbp through Rxp1 and Rxp2 (30 kOhm of rppd). vbp comes from MPb, a
-diode-connected copy of one PMOS device at its current density (1.6 um at 20 uA), whose source sits on vs. Rw1 and
-Rw2 (1.6 and 8 kOhm) hold vs at about 0.82 vreg, so vtop settles within about 20 mV of vs whatever |Vtp| is, and the
-tail keeps 0.17 to 0.19 V across it on every corner's lowest vreg. In the DC-coupled core vreg had to carry
+of cap_cmim each) and is biased from vbp through Rxp1 and Rxp2 (2 kOhm of rppd). vbp comes from MPb, a
+diode-connected copy of the PMOS pair at its current density (16 um at 200 uA), whose source sits on vs. Rw1 and
+Rw2 (650 Ohm and 8 kOhm) hold vs at about 0.80 vreg, so vtop settles within about 20 mV of vs whatever |Vtp| is, and
+the tail keeps 0.17 to 0.19 V across it on every corner's lowest vreg. The replica's current is a copy of ib, which
+is vref over an rppd, so its drop in Rw1 stays a fixed share of vreg. The swing moves the mean of each PMOS gate by
+about 60 mV as the tank grows, and the gates and vbp recover through Rxp and MPb with about 20 ns on Cxp. With 30
+kOhm and a 20 uA replica that took 190 ns, and the frequency crept up 20 MHz over the first 0.4 us of every run
+(see Design failures). In the DC-coupled core vreg had to carry
 Vtn + |Vtp| and the tail, which it could not do at ss and -40 C on 0.98 V (see Design failures).
 
 The PMOS pair shares one n-well in its own guard ring. The well is on vreg through Rnw with 0.6 pF of cap_cmim, so
@@ -93,9 +97,9 @@ so Q does not fall with temperature in this model.
 | MP1, MP2 (sg13_lv_pmos) | 200 um / 0.13 um, 100 fingers | PMOS pair, gates through Cxp1 and Cxp2, n-well on nw |
 | MN1, MN2 (sg13_lv_nmos) | 150 um / 0.2 um, 75 fingers | NMOS pair, DC cross-coupled |
 | Cxp1, Cxp2 (cap_cmim) | 55 um x 55 um (4.5 pF) | PMOS gate coupling, about 13 times the gate |
-| Rxp1, Rxp2 (rppd) | 0.5 um x 57.7 um (30 kOhm) | PMOS gate bias from vbp |
-| Rw1, Rw2 (rppd), Cvs | 1 um x 6.0 um and 1 um x 30.5 um (1.6 and 8 kOhm), 20 um x 20 um | vs at about 0.82 vreg |
-| MPb (sg13_lv_pmos), MNb, Cbp | 1.6 um / 0.13 um, 24 um / 4 um, 20 um x 20 um | PMOS replica on vs, its 20 uA sink, vbp decoupling |
+| Rxp1, Rxp2 (rppd) | 1 um x 7.4 um (2 kOhm) | PMOS gate bias from vbp |
+| Rw1, Rw2 (rppd), Cvs | 2 um x 4.76 um and 1 um x 30.5 um (650 Ohm and 8 kOhm), 20 um x 20 um | vs at about 0.80 vreg |
+| MPb (sg13_lv_pmos), MNb, Cbp | 1.6 um / 0.13 um m = 10, 24 um / 4 um m = 10, 20 um x 20 um | PMOS replica on vs, its 200 uA sink, vbp decoupling |
 | Rnw (rppd), Cnw | 1 um x 2 um, 20 um x 20 um | n-well on vreg |
 | Qwell (pnpMPA) | 400 um x 0.3 um emitter | the pair's p+ sources, well and substrate |
 | Rs0 to Rs4 (rppd) | w = 0.5 um, m = 10, l = 33.35, 13.28, 5.35, 14.77 and 27.0 um (5 kOhm in all) | tap string |
@@ -764,6 +768,23 @@ frequency) with arrays in V and Hz.
   against 2.125, start bench) but raised the offset to 6.82 and 10.78 MHz at tt and fast (`JABFWD_LOOP="--runs
   step" signoff sim signoff/jabfwd.toml loop` on 8b47463 with the change), so it was not kept and the cause is
   still open.
+- The cause was found with a design run of the oscillator alone, its osc bench deck held at band 8 and 0.52 V for
+  0.4 us at tt, with the bias nodes saved (a design bench under build/, not kept, on 899b180). The frequency rose
+  from 7.8317 GHz at 20 ns to 7.8515 GHz at 0.4 us and was still rising. As the tank grows, the swing on each PMOS
+  gate shifts the gate's mean by about 60 mV (its charge against voltage is far from linear over 1.6 V), and the
+  gate then returns to vbp through Rxp on Cxp. The mean of gxp1 stood 44 mV below vbp at 20 ns and 6 mV below it at
+  0.4 us, vbp itself rose 17 mV, pulled down by the same current through Rxp, and vtop rose 23 mV with them. The
+  recovery runs on both Cxp (about 9.6 pF with the gates) through Rxp / 2 and vbp's own impedance, 1/gm of the 20 uA
+  replica, about 5 kOhm, so about 190 ns. Rxp at 6 kOhm made the recovery only a little faster and moved more of
+  it into the ten cycles that the step run reads, which is why the offset grew.
+- Rxp at 1.5 and 3 kOhm with the 20 uA replica still crept 18 and 17 MHz over 150 ns, with vbp moving 43 mV. With
+  the replica at 200 uA (m = 10 for MPb and MNb) and Rxp at 1 or 2 kOhm the frequency settled within 0.2 MHz by 50
+  ns, but vs fell to about 0.56 V, since Rw1 carried the larger current, and MNb went into triode. Rw1 at 650 Ohm
+  restores vs. With Rxp at 2 kOhm the same held run rose from 7.8609 GHz at 20 ns to 7.8722 GHz at 100 ns and was
+  within 0.34 MHz of that by 80 ns (design run on the change). The start-up gain at slow fell from 2.125 to 2.076
+  at 125 C and from 2.201 to 2.164 at the low-supply crossing (start bench, `signoff sim signoff/jabfwd.toml start
+  --corner slow`). Rxp at 1 kOhm would cost about twice that. The replica adds 180 uA on vreg. The benches now give
+  the core 80 ns before the dividers are released or the first held level is read, where they gave 12 to 20 ns.
 
 ## Failure met: 7.68 GHz below the calibration window at fast
 
