@@ -276,6 +276,7 @@ xtie_win win_sel vdd 0 sg13g2_tiehi
 {band_ties(band)}
 xtop vdd 0 vref ref rst_n ldo_en vco_en cp_en preset win_sel b0 b1 b2 b3 clk fb4 hi lo outp outn vctrl jabfwd
 Rload outp outn 100
+{osc.tank_nodeset(float(vref), "xtop.")}
 {'.nodeset ' + ' '.join(nodes) if latches else ''}"""
 
 

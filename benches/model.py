@@ -249,7 +249,8 @@ xtie_b2 b2 vdd 0 sg13g2_tielo
 xtie_b1 b1 vdd 0 sg13g2_tielo
 xtie_b0 b0 vdd 0 sg13g2_tielo
 xtie_win win_sel vdd 0 sg13g2_tiehi
-xwin vdd 0 on ib_win vreg vctrl win_sel hi lo vmid wincmp""", LOAD_LEVELS)
+xwin vdd 0 on ib_win vreg vctrl win_sel hi lo vmid wincmp
+{osc.tank_nodeset(float(env['vref']))}""", LOAD_LEVELS)
     load = [model.capacitance(f, y, LOAD_AT) for f, y in loads]
     return r, c1, c2, load
 

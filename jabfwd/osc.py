@@ -243,6 +243,21 @@ def tank_start(vref, prefix=""):
     return f".ic v({prefix}tp)={high:.4f} v({prefix}tn)={low:.4f}"
 
 
+def tank_nodeset(vref, prefix=""):
+    """The .nodeset line that points an operating-point-only deck at the tank's balanced operating point.
+
+    At ff and -40 C the bias network's op fails from ngspice's own start without it.
+    """
+    if isinstance(vref, bool) or not isinstance(vref, (int, float)) or not math.isfinite(vref):
+        raise ValueError(f"vref {vref!r} is not a number")
+    if not 0.3 <= vref <= 0.7:
+        raise ValueError(f"vref {vref} V is outside 0.3 to 0.7 V")
+    if not isinstance(prefix, str) or not re.fullmatch(r"([A-Za-z0-9_]+\.)*", prefix):
+        raise ValueError(f"prefix {prefix!r} is not an instance path such as 'xtop.'")
+    common = TANK_COMMON * vref
+    return f".nodeset v({prefix}tp)={common:.4f} v({prefix}tn)={common:.4f}"
+
+
 # N-WELL
 
 def well_forward_bias(well, diffusions):

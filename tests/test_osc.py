@@ -295,6 +295,24 @@ def test_tank_start_refuses_a_bad_prefix(prefix):
         osc.tank_start(0.5, prefix)
 
 
+def test_tank_nodeset_balances_the_tank_at_its_operating_point():
+    assert osc.tank_nodeset(0.5) == ".nodeset v(tp)=0.5050 v(tn)=0.5050"
+    assert osc.tank_nodeset(0.49, "xtop.") == ".nodeset v(xtop.tp)=0.4949 v(xtop.tn)=0.4949"
+    assert osc.tank_nodeset(0.25 * 2) != osc.tank_nodeset(0.6)
+
+
+@pytest.mark.parametrize("vref", [0.0, 1.0, float("nan"), "0.5", None, True])
+def test_tank_nodeset_refuses_a_bad_vref(vref):
+    with pytest.raises(ValueError):
+        osc.tank_nodeset(vref)
+
+
+@pytest.mark.parametrize("prefix", ["xtop", ".", "x top.", None])
+def test_tank_nodeset_refuses_a_bad_prefix(prefix):
+    with pytest.raises(ValueError):
+        osc.tank_nodeset(0.5, prefix)
+
+
 # N-WELL
 
 def test_well_forward_bias_takes_the_worst_diffusion_in_either_order():

@@ -6,5 +6,5 @@ and its figures as the bench printed them. A run that failed or printed no figur
 
 | sweep | command | commit | status | rows | figures |
 |---|---|---|---|---|---|
-| loop_whole_tt | `JABFWD_LOOP="--whole --lead -60" signoff sim signoff/jabfwd.toml loop --corner tt --out build/sweeps/loop_whole_tt` | 09809d2 | exit 1, 2303 s wall | lock_tt, missed on the schematic: 0 (at least 1) at tt; lock, missed on the schematic: 0 (at least 1) at tt; correction_sign, met on the schematic: 1 (at least 1) at tt; divide_count, met on the schematic: 32 (at least 32, at most 32) at tt; model_agreement, missed on the schematic: 38.8 % (at most 20) at tt; power, met on the schematic: 30.757 mW (at most 48) at tt; fb_edge_ratio, met on the schematic: 1.0154 (at least 0.8, at most 1.2) at tt; held_offset, missed on the schematic: 16.58 MHz (at most 1) at tt | locked 0, static_error_ps -21.29, sign_ok 1, vco_cycles_per_ref 32, power_mw 30.757, cpu_s 1905.6 |
-| loop_whole_slow | `JABFWD_LOOP="--whole --lead -60" signoff sim signoff/jabfwd.toml loop --corner slow --out build/sweeps/loop_whole_slow` | 09809d2 | exit 1, 2065 s wall | lock_tt, missed on the schematic: 0 (at least 1) at slow; lock, missed on the schematic: 0 (at least 1) at slow; correction_sign, met on the schematic: 1 (at least 1) at slow; divide_count, met on the schematic: 32 (at least 32, at most 32) at slow; model_agreement, missed on the schematic: 30 % (at most 20) at slow; power, met on the schematic: 27.789 mW (at most 48) at slow; fb_edge_ratio, met on the schematic: 1.0121 (at least 0.8, at most 1.2) at slow; held_offset, missed on the schematic: 9.12 MHz (at most 1) at slow | locked 0, static_error_ps -20.85, sign_ok 1, vco_cycles_per_ref 32, power_mw 27.789, cpu_s 1791.3 |
+| loop_whole_tt | `JABFWD_LOOP="--whole --lead -60" signoff sim signoff/jabfwd.toml loop --corner tt --out build/sweeps/loop_whole_tt` | 8217af0 | exit 1, 2658 s wall | lock_tt, met on the schematic: 1 (at least 1) at tt; lock, met on the schematic: 1 (at least 1) at tt; correction_sign, met on the schematic: 1 (at least 1) at tt; divide_count, met on the schematic: 32 (at least 32, at most 32) at tt; model_agreement, met on the schematic: 19.1 % (at most 20) at tt; power, met on the schematic: 30.949 mW (at most 48) at tt; fb_edge_ratio, met on the schematic: 1.0165 (at least 0.8, at most 1.2) at tt; held_offset, missed on the schematic: 2.13 MHz (at most 1) at tt | locked 1, static_error_ps 17.29, sign_ok 1, vco_cycles_per_ref 32, power_mw 30.949, cpu_s 2647.9 |
+| loop_whole_slow | `JABFWD_LOOP="--whole --lead -60" signoff sim signoff/jabfwd.toml loop --corner slow --out build/sweeps/loop_whole_slow` | 8217af0 | exit 1, 2866 s wall | lock_tt, met on the schematic: 1 (at least 1) at slow; lock, met on the schematic: 1 (at least 1) at slow; correction_sign, met on the schematic: 1 (at least 1) at slow; divide_count, met on the schematic: 32 (at least 32, at most 32) at slow; model_agreement, met on the schematic: 15 % (at most 20) at slow; power, met on the schematic: 27.965 mW (at most 48) at slow; fb_edge_ratio, met on the schematic: 1.0124 (at least 0.8, at most 1.2) at slow; held_offset, missed on the schematic: 1.11 MHz (at most 1) at slow | locked 1, static_error_ps -7.41, sign_ok 1, vco_cycles_per_ref 32, power_mw 27.965, cpu_s 3395.0 |

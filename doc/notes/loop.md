@@ -53,12 +53,12 @@ that did not converge, with the dividers out of reset and the latches free.
 Every run starts from its operating point with vctrl and the lf cell's C1 node (xtop.xlf.vc1) set by .ic to the
 lock voltage of the chosen band, preset low and cp_en high. The tank starts as every oscillator deck starts it
 (osc.tank_start, tp and tn 10 mV apart about their unforced operating point), where the loop deck used to force tp
-alone 0.1 V above it. The dividers are held in reset for the first 12 ns
-while the tank grows and its varactor gates settle. The only disturbance is then the phase of the first ref edge
+alone 0.1 V above it. The dividers are held in reset for the first 80 ns
+while the tank grows and its PMOS gate bias and varactor gates settle (about 20 ns on Cxp, vco notes). The only disturbance is then the phase of the first ref edge
 against the first fb edge.
 
 - The lock voltage comes from held frequencies. The model's fit holds vctrl at six levels from 60 mV below to 40 mV
-  above the fitted lock voltage, starting 12 ns after the tank, and takes the frequency over the last 1.5 ns of
+  above the fitted lock voltage, starting 80 ns after the tank, and takes the frequency over the last 1.5 ns of
   each 4 ns hold; a step of vctrl makes 95 % of its move in 4 ns (vco notes). The curve used from then on has the
   held frequencies at those levels and the swept shape beyond them, and the model's oscillator is corrected onto
   the same held frequencies.

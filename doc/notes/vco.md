@@ -501,7 +501,7 @@ the enabled core's balanced point at 0.510, 0.526 and 0.486 V at tt, slow and fa
 the running core holds them. The coil shorts tp and tn at DC, so the split drives about 4 mA through its 2.31 Ohm,
 a few fJ against the energy of the running tank.
 
-All sixteen bands run in one transient with 2.5 ps steps. After 6 ns of start-up each band holds vctrl at 0.18 V
+All sixteen bands run in one transient with 2.5 ps steps. After 80 ns of start-up, while the PMOS gate bias settles, each band holds vctrl at 0.18 V
 for 4 ns while its code is applied through sg13g2_buf_2, then vctrl ramps to 0.92 V in 10 ns. Every cycle between
 rising zero crossings of tp - tn gives a frequency at the mid-cycle vctrl, and a straight-line fit over 20 mV gives
 the curve on a 20 mV grid from 0.2 to 0.9 V. Kvco is the slope between grid points from 0.22 to 0.88 V over every
@@ -516,8 +516,8 @@ vco_drift_mv_c is the drift at a held frequency, from held levels rather than ra
 of -40, 27 and 125 C with its own .temp after the header, hold band 0 and then band 15 at three levels each. At
 27 C the levels are 0.39, 0.52 and 0.65 V. At -40 and 125 C they are moved by -0.04 and +0.10 V, so that most
 27 C frequencies fall between held points, and past the end points the end chord is followed for up to 0.15 V.
-The first level is held 20 ns from the tank start, the first level of band 15 20 ns from the band change, and the
-others 16 ns. Each level's frequency is the mean over its last 2 ns, and a level whose straight-line fit over those
+The first level is held 80 ns from the tank start, until the PMOS gate bias has settled, the first level of band
+15 20 ns from the band change, and the others 16 ns. Each level's frequency is the mean over its last 2 ns, and a level whose straight-line fit over those
 2 ns moves by more than 1 MHz is rejected (vco_drift_rejected counts them). For every 27 C level the frequency is
 found again at the other temperatures by straight lines through that band's held points, and the figure is the
 worst |v(T) - v(27)| / |T - 27|. vco_drift_band, vco_drift_vctrl_v and vco_drift_temp_c say where it lies.
@@ -531,7 +531,7 @@ stopped. With 16 ns and 11 ns holds band 15 at -40 C still moved by 1.10 and 2.1
 (build/osc_tt_f). The holds of 20 ns and 16 ns raise the held runs' CPU about twice over the 247 s above.
 
 Pushing is taken at the ripple frequency of the deterministic jitter budget. In one more run of band 8 at 0.52 V,
-vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting 8 ns after the tank's kick. The
+vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting 80 ns after the tank's kick. The
 frequency of each cycle over the next 40 ns is fitted with an offset, a straight-line drift and the sine and
 cosine at 25 MHz, and pushing_mhz_v is their amplitude per volt, with the sign of the part in phase with vreg. It
 is the oscillator's own figure and leaves out the regulator's rejection. The tt corner took about 24 minutes
