@@ -147,6 +147,7 @@ xtie_en en vdd 0 sg13g2_tiehi
 
 * PROBES
 {chr(10).join(probes)}
+{osc.tank_nodeset(vref, nets=tanks)}
 
 .save {" ".join(saved)}
 .control

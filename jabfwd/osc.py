@@ -243,11 +243,14 @@ def tank_start(vref, prefix=""):
     return f".ic v({prefix}tp)={high:.4f} v({prefix}tn)={low:.4f}"
 
 
-def tank_nodeset(vref, prefix=""):
+def tank_nodeset(vref, prefix="", nets=("tp", "tn")):
     """The .nodeset line that points an operating-point-only deck at the tank's balanced operating point.
 
     At ff and -40 C the bias network's op fails from ngspice's own start without it.
     """
+    if isinstance(nets, str) or len(nets) != 2 or not all(isinstance(net, str) and re.fullmatch(r"\w+", net)
+                                                           for net in nets):
+        raise ValueError(f"nets {nets!r} are not the two tank nets")
     if isinstance(vref, bool) or not isinstance(vref, (int, float)) or not math.isfinite(vref):
         raise ValueError(f"vref {vref!r} is not a number")
     if not 0.3 <= vref <= 0.7:
@@ -255,7 +258,7 @@ def tank_nodeset(vref, prefix=""):
     if not isinstance(prefix, str) or not re.fullmatch(r"([A-Za-z0-9_]+\.)*", prefix):
         raise ValueError(f"prefix {prefix!r} is not an instance path such as 'xtop.'")
     common = TANK_COMMON * vref
-    return f".nodeset v({prefix}tp)={common:.4f} v({prefix}tn)={common:.4f}"
+    return f".nodeset v({prefix}{nets[0]})={common:.4f} v({prefix}{nets[1]})={common:.4f}"
 
 
 # N-WELL

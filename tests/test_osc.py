@@ -307,6 +307,16 @@ def test_tank_nodeset_refuses_a_bad_vref(vref):
         osc.tank_nodeset(vref)
 
 
+def test_tank_nodeset_names_other_tank_nets():
+    assert osc.tank_nodeset(0.5, nets=("tp_15v", "tn_15v")) == ".nodeset v(tp_15v)=0.5050 v(tn_15v)=0.5050"
+
+
+@pytest.mark.parametrize("nets", ["tp", ("tp",), ("tp", "tn", "x"), ("tp", "t n"), ("tp", None)])
+def test_tank_nodeset_refuses_bad_nets(nets):
+    with pytest.raises(ValueError):
+        osc.tank_nodeset(0.5, nets=nets)
+
+
 @pytest.mark.parametrize("prefix", ["xtop", ".", "x top.", None])
 def test_tank_nodeset_refuses_a_bad_prefix(prefix):
     with pytest.raises(ValueError):

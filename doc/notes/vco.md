@@ -214,6 +214,32 @@ same bench on 9408c36. The slow and fast corners of the whole bench were not run
 | swing_v, power_mw | 1.637, 5.46 | 1.093, 2.71 | power at most 6 |
 | nwell_forward_v | -0.153 | 0.030 | at most 0.2 |
 
+### Gate bias that settles
+
+With the PMOS gates on a 200 uA replica through 2 kOhm (Design failures) the osc bench on 8217af0 (`signoff sim
+signoff/jabfwd.toml osc --corner C --out build/osc_C_rxp`, with JABFWD_OSC_JOBS at 2 or 3) gave the figures below.
+Every curve is now read on a settled core, so they moved against the tables further down.
+
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| f_min_ghz / f_max_ghz | 7.435 / 8.321 | 7.434 / 8.385 | 7.408 / 8.218 | at most 7.68 / at least 8.0 |
+| range_bottom_in_window_ghz / range_top_in_window_ghz | 7.505 / 8.207 | 7.504 / 8.276 | 7.477 / 8.102 | at most 7.68 / at least 8.0 |
+| kvco_min_mhz_v / kvco_max_mhz_v | 291.2 / 512.3 | 257.6 / 500.1 | 301.8 / 526.5 | 300 to 600 |
+| band_step_pct | 0.73 | 0.84 | 0.61 | about 0.7 |
+| vco_drift_mv_c (band 15 at 0.39 V, -40 C) | 1.111 | 1.162 | 0.991 | at most 1.8 |
+| pushing_mhz_v | -518.2 | -413.5 | -632.6 | about 100 |
+| ramp_lag_mhz, swing_v | 10.0, 1.601 | 14.5, 1.601 | 13.2, 1.580 | |
+| power_mw | 5.51 | 5.72 | 5.47 | at most 6 |
+
+The drift doubled against the unsettled readings (0.55, 0.79 and 0.51 mV/C in CI's run S), because the 27 C run
+and the -40 C run had each been read some 20 MHz low, by different amounts. The least Kvco moved up at fast and
+stays under 300 MHz/V at tt and slow, at the top of band 0.
+
+The loop bench's step run (`JABFWD_MODEL_JOBS=1 JABFWD_LOOP="--runs step" signoff sim signoff/jabfwd.toml loop
+--corner C`) now finds the oscillator 0.68 and 0.95 MHz off its held curve at tt and slow, where run S found 4.25
+and 2.43 MHz, and the model follows it within 18.5 and 6.6 %. The step run's CPU rose from 613 to 1669 s at tt,
+since each of its three decks spends 80 ns on the tank's start.
+
 ### Varactor on the new core
 
 The varactor was retuned on the coupled-gate core: segment 0 at 36 um, segment 4 at 40 um with tap 3 at 0.712 of
