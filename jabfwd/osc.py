@@ -224,6 +224,17 @@ def amplitude_at(t, vdiff, at, window=1e-9):
 
 # TANK START
 
+def tank_common(vref, prefix):
+    """The tank's unforced common mode for vref, once vref and the instance path are checked."""
+    if isinstance(vref, bool) or not isinstance(vref, (int, float)) or not math.isfinite(vref):
+        raise ValueError(f"vref {vref!r} is not a number")
+    if not 0.3 <= vref <= 0.7:
+        raise ValueError(f"vref {vref} V is outside 0.3 to 0.7 V")
+    if not isinstance(prefix, str) or not re.fullmatch(r"([A-Za-z0-9_]+\.)*", prefix):
+        raise ValueError(f"prefix {prefix!r} is not an instance path such as 'xtop.'")
+    return TANK_COMMON * vref
+
+
 def tank_start(vref, prefix=""):
     """The .ic line that starts the tank a little off balance about its own operating point.
 
@@ -232,13 +243,7 @@ def tank_start(vref, prefix=""):
     swing. The operating point is the NMOS pair's Vgs at the tail's current, taken from vref (0.99 to
     1.03 vref over tt, slow and fast, 0.90 to 1.16 at the supply and temperature crossings).
     """
-    if isinstance(vref, bool) or not isinstance(vref, (int, float)) or not math.isfinite(vref):
-        raise ValueError(f"vref {vref!r} is not a number")
-    if not 0.3 <= vref <= 0.7:
-        raise ValueError(f"vref {vref} V is outside 0.3 to 0.7 V")
-    if not isinstance(prefix, str) or not re.fullmatch(r"([A-Za-z0-9_]+\.)*", prefix):
-        raise ValueError(f"prefix {prefix!r} is not an instance path such as 'xtop.'")
-    common = TANK_COMMON * vref
+    common = tank_common(vref, prefix)
     high, low = common + TANK_SPLIT / 2, common - TANK_SPLIT / 2
     return f".ic v({prefix}tp)={high:.4f} v({prefix}tn)={low:.4f}"
 
@@ -251,13 +256,7 @@ def tank_nodeset(vref, prefix="", nets=("tp", "tn")):
     if isinstance(nets, str) or len(nets) != 2 or not all(isinstance(net, str) and re.fullmatch(r"\w+", net)
                                                            for net in nets):
         raise ValueError(f"nets {nets!r} are not the two tank nets")
-    if isinstance(vref, bool) or not isinstance(vref, (int, float)) or not math.isfinite(vref):
-        raise ValueError(f"vref {vref!r} is not a number")
-    if not 0.3 <= vref <= 0.7:
-        raise ValueError(f"vref {vref} V is outside 0.3 to 0.7 V")
-    if not isinstance(prefix, str) or not re.fullmatch(r"([A-Za-z0-9_]+\.)*", prefix):
-        raise ValueError(f"prefix {prefix!r} is not an instance path such as 'xtop.'")
-    common = TANK_COMMON * vref
+    common = tank_common(vref, prefix)
     return f".nodeset v({prefix}{nets[0]})={common:.4f} v({prefix}{nets[1]})={common:.4f}"
 
 

@@ -78,9 +78,10 @@ row with its figure at each corner.
 | unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, S |
 | the logic placed and routed: setup / hold slack at slow and fast, 5 % derate (ns) | ≥ 0 | 6.52 / 0.24 at slow, 7.43 / 0.10 at fast | | | flow, ORFS on ihp-sg13g2, S |
 
-The oscillator's PMOS pair takes its gates from the opposite drains through 4.5 pF of cap_cmim, biased from a
-PMOS replica whose source sits at 0.82 vreg, so vtop is held there and the 5 mA tail stays saturated on each
-corner's lowest vreg. The NMOS pair stays DC cross-coupled and sets the tank's common mode. The DC cross-coupled
+The oscillator's PMOS pair takes its gates from the opposite drains through 4.5 pF of cap_cmim, biased through 2
+kOhm from a 200 uA PMOS replica whose source sits at 0.80 vreg, so vtop is held there and the 5 mA tail stays
+saturated on each corner's lowest vreg. The gates settle in about 20 ns after the tank grows, where a 30 kOhm bias
+on a 20 uA replica took 190 ns and the frequency crept 20 MHz over the first 0.4 us. The NMOS pair stays DC cross-coupled and sets the tank's common mode. The DC cross-coupled
 core it replaced needed Vtn + |Vtp| and the tail inside 0.98 V, and did not start at ss, -40 °C and vdd 1.14 V
 (start-up loop gain 0.77, vco notes). The coil is 0.46 nH at Q = 10. fb reaches the detector through two
 sg13g2_inv_2 on vregd, as refi does, so both inputs see equal edges (divider notes).
@@ -144,12 +145,11 @@ step run has every block on transistors for ten reference cycles from the settle
 sign of the correction, the power, fb's edge and the oscillator's offset from the held curve. The loop runs at
 240 MHz at slow and 250 MHz at tt and fast.
 
-`make loop` runs the whole transistor deck with fb leading instead. On commit 09809d2 (`make sweeps
-SWEEPS='loop_whole_tt loop_whole_slow'`, the sweeps record) it settled with -21.29 ps of static error at tt and
--20.85 ps at slow, sign 1 and 32 cycles in every fb cycle, but its phase error still spread over 6.64 and 6.73 ps in
-its last cycles against the 5 ps that locked takes, so it printed locked 0 at both corners, while the oscillator
-ran 16.6 and 9.1 MHz off the held curve. The oscillator is still drifting during the run (pending,
-whole_deck_corners).
+`make loop` runs the whole transistor deck with fb leading instead. On commit 8217af0 (`make sweeps
+SWEEPS='loop_whole_tt loop_whole_slow'`, the sweeps record) it locked at tt with 17.29 ps of static error and at
+slow with -7.41 ps, sign 1 and 32 cycles in every fb cycle. It had not locked before the PMOS gate bias was made to
+settle, because the oscillator crept 16.6 MHz off its held curve through the run (vco notes). Fast has not been run
+on the whole deck (pending, whole_deck_corners).
 
 Rows not met yet, and the parts of the specification not built yet, are listed with their figures and reasons in
 signoff/pending, which CI prints. The crossing runs of each block (slow silicon in the cold, fast silicon hot at

@@ -624,12 +624,12 @@ frequency) with arrays in V and Hz.
 
 ## Not met
 
-- The least start-up loop gain is 2.211 (slow, band 0), against the 2.3 that would give the row some margin. Every
-  other corner and crossing is at 2.33 or more. More gain would come from more current, and the 5 mA core already
+- The least start-up loop gain is 2.076 (slow, 125 C, start bench on 8217af0), against the 2.3 that would give the
+  row some margin. The 2 kOhm gate bias took 2.3 % of it (2.125 before). More gain would come from more current, and the 5 mA core already
   swings 1.6 V and lowers the bands (see Design failures), or from less tank loss, most of which is the coil's.
 - Kvco falls below 300 MHz/V at the window's ends on the coupled-gate core. After the retune osc_ends on d9c67a4
   gives 295.1 MHz/V at tt, 257.1 at slow and 291.6 at fast, at 0.86 to 0.88 V in band 0 (see Varactor on the new
-  core). The top end falls at slow (125 C) because the turns move down with temperature, which is what holds the
+  core), and the osc bench on the settled gate bias 291.2, 257.6 and 301.8 (see Gate bias that settles). The top end falls at slow (125 C) because the turns move down with temperature, which is what holds the
   drift. More varactor at the top lowers band 15 at 0.64 V below 8.0 GHz at fast. Three attempts were made on
   the coupled-gate core. The varactor as it stood gave 237 to 275 MHz/V (osc_ends on bdd055e). Segment 0 at 36 um
   and segment 4 at 40 um with tap 3 raised gave 257 to 295 MHz/V (d9c67a4, the present cell). Segment 3 at 24 um
