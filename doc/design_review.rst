@@ -510,28 +510,31 @@ independence and the step from lock among them) are listed in signoff/pending un
      - high
      - The DC cross-coupled core's start-up loop gain was 1.48 at tt and 0.78 at ss, -40 °C, vdd 1.14 V and vref
        0.49 V, where it did not start (0.0009 V), because Vtn + \|Vtp\| (0.909 V) left the tail 17 mV on 0.98 V.
-     - PMOS gates coupled from the opposite drains through 4.5 pF of cap_cmim and biased from a PMOS replica on
-       0.82 vreg, so vtop is held and the tail stays saturated; 5 mA tail, NMOS pair 150 µm / 0.2 µm, coil
-       0.46 nH at Q = 10, n-well on vreg with no forward bias (vco notes).
+     - PMOS gates coupled from the opposite drains through 4.5 pF of cap_cmim and biased through 2 kΩ from a
+       200 µA PMOS replica on 0.80 vreg, so vtop is held, the tail stays saturated and the gates settle in about
+       20 ns; 5 mA tail, NMOS pair 150 µm / 0.2 µm, coil 0.46 nH at Q = 10, n-well on vreg with no forward bias
+       (vco notes).
      - start_loop_gain at every corner at -40 and 125 °C and start_loop_gain_low_supply at both vref ends
-       (Tian's double injection at a cut of the sensing pins, start bench): 2.41 at the low-supply crossing;
-       2.21 to 2.85 over corners and crossings in design decks on bdd055e; start_low_supply 0.685 V.
+       (Tian's double injection at a cut of the sensing pins, start bench): 2.076 at slow and 125 °C and 2.164
+       at the low-supply crossing on 8217af0 (start bench at slow); start_low_supply 0.643 V.
    * - S2
      - high
      - Kvco reached 1037 MHz/V at ss, -40 °C and 1.14 V, and kvco_max_high_supply named no cause.
      - The cold peak came from the small swing of the 2 mA core there; the coupled-gate core holds its swing.
        Varactor bias retuned (replicas in weak inversion on plain taps, segments 0 and 4 wider). At ss, 27 °C and
        1.26 V the peak was segment 1's own turn in band 15 plus a late ramp start in osc_ends (vco notes).
-     - kvco_max_cold (506.3 MHz/V on d9c67a4), kvco_max_high_supply (473.3 MHz/V). kvco_min is missed at the top
-       of band 0 (257 to 295 MHz/V) and stays pending with three attempts.
+     - kvco_max_cold (518.8 MHz/V) and kvco_max_high_supply (489.3 MHz/V) in CI's run U of 799518d. kvco_min is
+       missed at the top of band 0 at tt and slow (291.2 and 257.6 MHz/V, 301.8 at fast) and stays pending with
+       three attempts.
    * - S5
      - high
      - fb's edge at the detector was twice refi's (201 against 103 ps at tt), a static offset that the split run
        and the model left out.
      - Two sg13g2_inv_2 on vregd after the chain's div4, as refbuf has for refi; the stand-in ends in the same
        cells; pfdcp drives the detector through both paths' own cells.
-     - fb_edge_ratio (1.018 at tt and 1.014 at slow in the loop step run on 6dade8d); the whole deck's static
-       error at tt and slow in make sweeps (doc/sweeps.md).
+     - fb_edge_ratio (1.017, 1.013 and 1.023 at tt, slow and fast in the loop step run on 8217af0 and
+       9b46259); the whole deck in make sweeps on 8217af0 locks at tt and slow with 17.29 and -7.41 ps of static
+       error (sweeps record), once the PMOS gate bias settles before the dividers are released.
    * - S14
      - low
      - pfd_alone loaded the detector's outputs with the enable gates only, about 9 fF an output light.
@@ -543,11 +546,13 @@ independence and the step from lock among them) are listed in signoff/pending un
        calibration window could need 0.89 V at 125 °C.
      - Varactor replicas in weak inversion, whose Vgs falls about 1 mV/°C, move the turns down as the tank
        slows; the coupled-gate core's frequency hardly moves with temperature at a held vctrl.
-     - vco_drift from held levels at -40, 27 and 125 °C in bands 0 and 15 (0.550 mV/°C at tt on d55d712).
+     - vco_drift from held levels at -40, 27 and 125 °C in bands 0 and 15, read once the gate bias has settled
+       (1.111, 1.162 and 0.991 mV/°C at tt, slow and fast, osc bench on 8217af0).
    * - S20
      - medium
      - osc.drift_mv_c compared bands read in different orders and from ramps.
-     - Held, settled levels, one run per temperature, a level rejected while it still moves.
+     - Held, settled levels, one run per temperature, the first 80 ns after the tank start, a level rejected
+       while it still moves.
      - vco_drift (osc bench).
    * - Q3
      - high

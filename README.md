@@ -38,45 +38,45 @@ outside CI, recorded in doc/sweeps.md) and `make datasheet` (doc/datasheet.md fr
 
 Each figure names its run. Figures marked schematic come from transistor-level xschem cells with junction areas
 and estimated wire loads, with the detector and the pump as their Magic layouts extracted (capacitance only), and
-figures marked model from the behavioural model fitted to those cells at the same corner. Run S is `bash .ci/run`
-of commit 0d1a24d on a clean clone with an empty HOME, which ended SIGNOFF OPEN in 2600 s on 8 cores: every row
-that failed is on the pending list (kvco_min, held_offset, model_agreement at fast, ldo_saturation and the pump's
-spread and the extracted pump's own mismatch at slow). Every figure below is run S's, and the datasheet lists every
+figures marked model from the behavioural model fitted to those cells at the same corner. Run U is `bash .ci/run`
+of commit 799518d on a clean clone with an empty HOME, which ended SIGNOFF OPEN in 2901 s on 8 cores: every row
+that failed is on the pending list (kvco_min at tt and slow, held_offset at fast, ldo_saturation and the pump's
+spread and the extracted pump's own mismatch at slow). Every figure below is run U's, and the datasheet lists every
 row with its figure at each corner.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.399 | 7.410 | 7.357 | osc, schematic, S |
-| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.295 | 8.367 | 8.186 | osc, schematic, S |
-| band 0 up to 0.40 V / band 15 at 0.64 V (GHz, project rows) | ≤ 7.68 / ≥ 8.0 | 7.468 / 8.184 | 7.478 / 8.260 | 7.426 / 8.072 | osc, schematic, S |
-| least band overlap (% of a step) | ≥ 20 | 398 | 317 | 493 | osc, schematic, S |
-| least / largest Kvco over 0.22 to 0.88 V (MHz/V, project rows) | ≥ 300 / ≤ 600 | 295.1 (pending) / 497.4 | 257.1 (pending) / 487.4 | 291.6 (pending) / 505.5 | osc, schematic, S |
-| drift of vctrl at a held frequency (mV/°C, project row) | ≤ 1.8 | 0.55 | 0.79 | 0.51 | osc, schematic, S |
-| start-up loop gain, least of bands 0 and 15 at -40 / 125 °C (project row) | ≥ 2 | 2.448 / 2.288 | 2.268 / 2.125 | 2.648 / 2.473 | start, schematic, S |
-| start-up loop gain at ss, -40 °C, vdd 1.14 V, vref 0.49 / 0.51 V (project row) | ≥ 2 | | 2.201 / 2.268 | | start, schematic, S |
-| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.703 / 0.744 | 0.663 / 0.729 | 0.722 / 0.754 | start, schematic, S |
-| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.639 | | start, schematic, S |
-| range at ss, -40 °C, vdd 1.14 V, vref 0.49 V (GHz, project rows) | ≤ 7.68 / ≥ 8.0 | | 7.442 / 8.416 | | osc_ends, schematic, S |
-| largest Kvco at ss, -40 °C, 1.14 V / at ss, 27 °C, 1.26 V (MHz/V, project rows) | ≤ 600 | | 506.3 / 473.3 | | osc_ends, schematic, S |
-| fb's edge at the detector over refi's (project row) | 0.8 to 1.2 | 1.018 | 1.014 | 1.024 | loop step run, schematic, S |
-| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | | 3.81 | | pump, extracted cp, S |
-| dead-zone gain ratio | ≥ 0.8 | 1.121 | 1.054 | 1.168 | pfdcp, extracted pfd and cp, S |
-| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 5.05 | | | model, S |
-| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 47.7 | 48.4 | 46.2 | model, S |
-| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -59.9 | -59.5 | -60.2 | model, S |
-| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.57 | 0.64 | 0.60 | model, S |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 0.22 | 0.98 | 0.46 | model, S |
-| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.63 | 16.63 | model, S |
-| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.450 / 0.506 | 0.533 / 0.611 | 0.448 / 0.509 | model, S |
-| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, S |
-| loop locked / first correction against the error / cycles a fb cycle | 1 / 1 / 32 | 1 / 1 / 32 | 1 / 1 / 32 | 1 / 1 / 32 | loop split, schematic, S |
-| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 31.07 | | | loop step run, schematic, S |
-| step run's oscillator offset from the held curve (MHz, project row) | ≤ 1 | 4.25 (pending) | 2.43 (pending) | 6.60 (pending) | loop step run, schematic, S |
-| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 11.9 | 8.5 | 21.6 (pending) | loop step run and model, S |
-| regulator rejection of vdd at 25 MHz with 10 mA (dB, project rows) | ≥ 20 at tt, ≥ 10 at slow on 1.13 V | 31.3 | 19.2 on 1.13 V | | ldo, schematic, S |
-| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 31 / 1 | | | logic, model with stated values, S |
-| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, S |
-| the logic placed and routed: setup / hold slack at slow and fast, 5 % derate (ns) | ≥ 0 | 6.52 / 0.24 at slow, 7.43 / 0.10 at fast | | | flow, ORFS on ihp-sg13g2, S |
+| lowest frequency, band 0 over 0.2 to 0.9 V (GHz) | ≤ 7.68 | 7.435 | 7.434 | 7.408 | osc, schematic, U |
+| highest frequency, band 15 over 0.2 to 0.9 V (GHz) | ≥ 8.0 | 8.321 | 8.385 | 8.218 | osc, schematic, U |
+| band 0 up to 0.40 V / band 15 at 0.64 V (GHz, project rows) | ≤ 7.68 / ≥ 8.0 | 7.505 / 8.207 | 7.504 / 8.276 | 7.477 / 8.102 | osc, schematic, U |
+| least band overlap (% of a step) | ≥ 20 | 413 | 325 | 521 | osc, schematic, U |
+| least / largest Kvco over 0.22 to 0.88 V (MHz/V, project rows) | ≥ 300 / ≤ 600 | 291.2 (pending) / 512.3 | 257.6 (pending) / 500.1 | 301.8 / 526.5 | osc, schematic, U |
+| drift of vctrl at a held frequency (mV/°C, project row) | ≤ 1.8 | 1.11 | 1.16 | 0.99 | osc, schematic, U |
+| start-up loop gain, least of bands 0 and 15 at -40 / 125 °C (project row) | ≥ 2 | 2.396 / 2.225 | 2.226 / 2.076 | 2.585 / 2.398 | start, schematic, U |
+| start-up loop gain at ss, -40 °C, vdd 1.14 V, vref 0.49 / 0.51 V (project row) | ≥ 2 | | 2.164 / 2.226 | | start, schematic, U |
+| start, least swing 40 ns after the tank start at -40 / 125 °C (V, project row) | ≥ 0.1 | 0.715 / 0.751 | 0.671 / 0.735 | 0.736 / 0.760 | start, schematic, U |
+| start at ss, -40 °C, vdd 1.14 V, vref 0.49 V (V, project row) | ≥ 0.1 | | 0.643 | | start, schematic, U |
+| range at ss, -40 °C, vdd 1.14 V, vref 0.49 V (GHz, project rows) | ≤ 7.68 / ≥ 8.0 | | 7.483 / 8.471 | | osc_ends, schematic, U |
+| largest Kvco at ss, -40 °C, 1.14 V / at ss, 27 °C, 1.26 V (MHz/V, project rows) | ≤ 600 | | 518.8 / 489.3 | | osc_ends, schematic, U |
+| fb's edge at the detector over refi's (project row) | 0.8 to 1.2 | 1.017 | 1.013 | 1.023 | loop step run, schematic, U |
+| pump mismatch, worst of 30 seeded samples (%) | ≤ 5 | | 3.81 | | pump, extracted cp, U |
+| dead-zone gain ratio | ≥ 0.8 | 1.121 | 1.054 | 1.168 | pfdcp, extracted pfd and cp, U |
+| crossover at the centre Kvco and the near-lock gain (MHz) | 4 to 6 at tt | 5.10 | | | model, U |
+| phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 47.2 | 47.8 | 45.9 | model, U |
+| reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -59.6 | -59.1 | -60.0 | model, U |
+| random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.52 | 0.59 | 0.48 | model, U |
+| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 0.32 | 0.49 | 0.42 | model, U |
+| lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.63 | 16.63 | model, U |
+| lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.478 / 0.602 | 0.399 / 0.561 | 0.468 / 0.563 | model, U |
+| band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, U |
+| loop locked / first correction against the error / cycles a fb cycle | 1 / 1 / 32 | 1 / 1 / 32 | 1 / 1 / 32 | 1 / 1 / 32 | loop split, schematic, U |
+| power of the loop, driver and its load included (mW) | ≤ 48 at tt | 31.04 | | | loop step run, schematic, U |
+| step run's oscillator offset from the held curve (MHz, project row) | ≤ 1 | 0.68 | 0.95 | 1.31 (pending) | loop step run, schematic, U |
+| largest gap of the model's step response from the transistors' (% of the step) | ≤ 20 | 18.5 | 6.6 | 14.2 | loop step run and model, U |
+| regulator rejection of vdd at 25 MHz with 10 mA (dB, project rows) | ≥ 20 at tt, ≥ 10 at slow on 1.13 V | 31.3 | 19.2 on 1.13 V | | ldo, schematic, U |
+| logic bench failures / cases / calibration failure caught | 0 / ≥ 6 / 1 | 0 / 31 / 1 | | | logic, model with stated values, U |
+| unknown logic outputs after reset | 0 | 0 | | | reset, Icarus, U |
+| the logic placed and routed: setup / hold slack at slow and fast, 5 % derate (ns) | ≥ 0 | 6.52 / 0.24 at slow, 7.43 / 0.10 at fast | | | flow, ORFS on ihp-sg13g2, U |
 
 The oscillator's PMOS pair takes its gates from the opposite drains through 4.5 pF of cap_cmim, biased through 2
 kOhm from a 200 uA PMOS replica whose source sits at 0.80 vreg, so vtop is held there and the 5 mA tail stays
@@ -86,52 +86,51 @@ core it replaced needed Vtn + |Vtp| and the tail inside 0.98 V, and did not star
 (start-up loop gain 0.77, vco notes). The coil is 0.46 nH at Q = 10. fb reaches the detector through two
 sg13g2_inv_2 on vregd, as refi does, so both inputs see equal edges (divider notes).
 
-Run S's CPU table, as `python3 -m jabfwd.cputable build/signoff/jabfwd` printed it at the end of `make test`
+Run U's CPU table, as `python3 -m jabfwd.cputable build/signoff/jabfwd` printed it at the end of `make test`
 (runs counts the bench's commands at that corner; critical path is the CPU of the longest chain of ngspice runs;
 longest wall is the longest command's start to end). The benches still share one run cache in build/runcache, so
-the reused runs of a bench were made by another (pending, benches_shared_cache). Two whole-deck loop runs of `make
-sweeps` used two cores beside it for most of that time.
+the reused runs of a bench were made by another (pending, benches_shared_cache).
 
 | stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | reused runs | parts (CPU s) |
 |---|---|---|---|---|---|---|---|---|
-| spec | divchain | slow | 1 | 212 | 212 | 1001 | 0 |  |
-| spec | flow | tt | 1 | 524 | 524 | 482 | 0 |  |
-| spec | ldo | fast | 1 | 14 | 14 | 35 | 0 |  |
-| spec | ldo | slow | 2 | 27 | 14 | 61 | 0 |  |
-| spec | ldo | tt | 1 | 17 | 17 | 76 | 0 |  |
-| spec | logic | tt | 1 | 676 | 676 | 1388 | 0 |  |
-| spec | logic_busy | tt | 1 | 10 | 10 | 13 | 3 |  |
-| spec | loop | fast | 1 | 1102 | 806 | 1072 | 17 | tuning 212, step 677, model 3, settle 201 |
-| spec | loop | slow | 1 | 1126 | 757 | 1064 | 15 | tuning 266, step 636, model 2, settle 213 |
-| spec | loop | tt | 1 | 1127 | 780 | 1195 | 17 | tuning 229, step 675, model 2, settle 213 |
-| spec | model | fast | 1 | 1779 | 436 | 1672 | 5 |  |
-| spec | model | slow | 1 | 1969 | 516 | 1738 | 5 |  |
-| spec | model | tt | 1 | 1831 | 454 | 1646 | 6 |  |
-| spec | operating | fast | 1 | 109 | 109 | 237 | 0 |  |
-| spec | operating | slow | 1 | 77 | 77 | 249 | 0 |  |
-| spec | operating | tt | 1 | 112 | 112 | 424 | 0 |  |
-| spec | osc | fast | 1 | 1370 | 736 | 1163 | 0 | held 555 |
-| spec | osc | slow | 1 | 1282 | 675 | 850 | 0 | held 533 |
-| spec | osc | tt | 1 | 1306 | 714 | 922 | 0 | held 518 |
-| spec | osc_ends | slow | 3 | 281 | 95 | 108 | 0 |  |
-| spec | pfdcp | fast | 1 | 193 | 193 | 1814 | 12 |  |
-| spec | pfdcp | slow | 1 | 195 | 195 | 1818 | 12 |  |
-| spec | pfdcp | tt | 1 | 200 | 200 | 1818 | 12 |  |
-| spec | pump | fast | 30 | 104 | 4 | 459 | 0 |  |
-| spec | pump | slow | 30 | 78 | 3 | 27 | 0 |  |
-| spec | pump | tt | 30 | 101 | 4 | 418 | 0 |  |
-| spec | reset | tt | 1 | 2 | 2 | 3 | 0 |  |
-| spec | start | fast | 2 | 271 | 141 | 898 | 0 |  |
-| spec | start | slow | 4 | 407 | 137 | 1322 | 5 |  |
-| spec | start | tt | 2 | 259 | 133 | 1292 | 0 |  |
-| fault cp_replica_finger | pump | fast | 30 | 108 | 6 | 6 | 0 |  |
-| fault cp_replica_finger | pump | slow | 30 | 88 | 4 | 4 | 0 |  |
-| fault cp_replica_finger | pump | tt | 30 | 97 | 5 | 5 | 0 |  |
-| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 131 | 131 | 67 | 0 |  |
+| spec | divchain | slow | 1 | 164 | 164 | 1141 | 0 |  |
+| spec | flow | tt | 1 | 389 | 389 | 319 | 0 |  |
+| spec | ldo | fast | 1 | 11 | 11 | 168 | 0 |  |
+| spec | ldo | slow | 2 | 22 | 11 | 172 | 0 |  |
+| spec | ldo | tt | 1 | 12 | 12 | 173 | 0 |  |
+| spec | logic | tt | 1 | 598 | 598 | 1824 | 0 |  |
+| spec | logic_busy | tt | 1 | 8 | 8 | 10 | 3 |  |
+| spec | loop | fast | 1 | 2189 | 1746 | 2262 | 8 | tuning 379, step 1566, model 2, settle 234 |
+| spec | loop | slow | 1 | 2216 | 1649 | 2153 | 11 | tuning 477, step 1481, model 2, settle 249 |
+| spec | loop | tt | 1 | 2329 | 1739 | 2190 | 8 | tuning 519, step 1560, model 2, settle 240 |
+| spec | model | fast | 1 | 1972 | 632 | 1624 | 14 |  |
+| spec | model | slow | 1 | 2284 | 760 | 1625 | 9 |  |
+| spec | model | tt | 1 | 1920 | 628 | 1623 | 15 |  |
+| spec | operating | fast | 1 | 69 | 69 | 227 | 0 |  |
+| spec | operating | slow | 1 | 63 | 63 | 304 | 0 |  |
+| spec | operating | tt | 1 | 79 | 79 | 408 | 0 |  |
+| spec | osc | fast | 1 | 1448 | 633 | 917 | 0 | held 666 |
+| spec | osc | slow | 1 | 1400 | 599 | 610 | 0 | held 662 |
+| spec | osc | tt | 1 | 1434 | 625 | 641 | 0 | held 665 |
+| spec | osc_ends | slow | 3 | 503 | 168 | 172 | 0 |  |
+| spec | pfdcp | fast | 1 | 155 | 155 | 1723 | 12 |  |
+| spec | pfdcp | slow | 1 | 163 | 163 | 1824 | 12 |  |
+| spec | pfdcp | tt | 1 | 160 | 160 | 1806 | 12 |  |
+| spec | pump | fast | 30 | 76 | 3 | 366 | 0 |  |
+| spec | pump | slow | 30 | 62 | 2 | 36 | 0 |  |
+| spec | pump | tt | 30 | 81 | 3 | 409 | 0 |  |
+| spec | reset | tt | 1 | 1 | 1 | 2 | 0 |  |
+| spec | start | fast | 2 | 226 | 120 | 1464 | 0 |  |
+| spec | start | slow | 4 | 340 | 116 | 1468 | 5 |  |
+| spec | start | tt | 2 | 223 | 116 | 1465 | 0 |  |
+| fault cp_replica_finger | pump | fast | 30 | 73 | 3 | 3 | 0 |  |
+| fault cp_replica_finger | pump | slow | 30 | 62 | 2 | 2 | 0 |  |
+| fault cp_replica_finger | pump | tt | 30 | 73 | 3 | 3 | 0 |  |
+| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 101 | 101 | 49 | 0 |  |
 
-total CPU: 17184 s
-critical path: 937 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic_busy at tt))
-check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 2495 s, rebuilt 0 s, goals 0 s, faults 72 s
+total CPU: 20909 s
+critical path: 1846 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic_busy at tt))
+check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 2824 s, rebuilt 0 s, goals 0 s, faults 53 s
 
 The filter (R 15.4 kΩ, C1 7.69 pF and 0.31 pF of its own C2 at tt) is centred on the extracted detector and pump's
 net-charge gain near lock times Kvco over the three corners and the cold crossing, for about 60° before delays

@@ -465,3 +465,54 @@ table as `make test` printed it:
 total CPU: 17184 s
 critical path: 937 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic_busy at tt))
 check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 2495 s, rebuilt 0 s, goals 0 s, faults 72 s
+
+## Run U
+
+Run U is `bash .ci/run` of 799518d on a clean clone with an empty HOME (`HOME=/tmp/ciU_home bash .ci/run` in
+/tmp/ciU), with the PMOS gate bias that settles in about 20 ns and every bench giving the core 80 ns before it
+reads (vco notes). It ended SIGNOFF OPEN for jabfwd and cp and SIGNOFF PASS for pfd in 2901 s on 8 cores (spec
+check 2824 s, faults 53 s), with nothing else running. Every row that failed is on the pending list, and
+model_agreement and held_offset at tt and slow are met. The CPU table came to 20,909 s against 17,184 s in run S.
+The loop bench rose from 3,355 to 6,734 s, since its step run's three decks each spend 80 ns on the tank's start,
+and the model bench from 5,579 to 6,176 s. The table as `make test` printed it:
+
+| stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | reused runs | parts (CPU s) |
+|---|---|---|---|---|---|---|---|---|
+| spec | divchain | slow | 1 | 164 | 164 | 1141 | 0 |  |
+| spec | flow | tt | 1 | 389 | 389 | 319 | 0 |  |
+| spec | ldo | fast | 1 | 11 | 11 | 168 | 0 |  |
+| spec | ldo | slow | 2 | 22 | 11 | 172 | 0 |  |
+| spec | ldo | tt | 1 | 12 | 12 | 173 | 0 |  |
+| spec | logic | tt | 1 | 598 | 598 | 1824 | 0 |  |
+| spec | logic_busy | tt | 1 | 8 | 8 | 10 | 3 |  |
+| spec | loop | fast | 1 | 2189 | 1746 | 2262 | 8 | tuning 379, step 1566, model 2, settle 234 |
+| spec | loop | slow | 1 | 2216 | 1649 | 2153 | 11 | tuning 477, step 1481, model 2, settle 249 |
+| spec | loop | tt | 1 | 2329 | 1739 | 2190 | 8 | tuning 519, step 1560, model 2, settle 240 |
+| spec | model | fast | 1 | 1972 | 632 | 1624 | 14 |  |
+| spec | model | slow | 1 | 2284 | 760 | 1625 | 9 |  |
+| spec | model | tt | 1 | 1920 | 628 | 1623 | 15 |  |
+| spec | operating | fast | 1 | 69 | 69 | 227 | 0 |  |
+| spec | operating | slow | 1 | 63 | 63 | 304 | 0 |  |
+| spec | operating | tt | 1 | 79 | 79 | 408 | 0 |  |
+| spec | osc | fast | 1 | 1448 | 633 | 917 | 0 | held 666 |
+| spec | osc | slow | 1 | 1400 | 599 | 610 | 0 | held 662 |
+| spec | osc | tt | 1 | 1434 | 625 | 641 | 0 | held 665 |
+| spec | osc_ends | slow | 3 | 503 | 168 | 172 | 0 |  |
+| spec | pfdcp | fast | 1 | 155 | 155 | 1723 | 12 |  |
+| spec | pfdcp | slow | 1 | 163 | 163 | 1824 | 12 |  |
+| spec | pfdcp | tt | 1 | 160 | 160 | 1806 | 12 |  |
+| spec | pump | fast | 30 | 76 | 3 | 366 | 0 |  |
+| spec | pump | slow | 30 | 62 | 2 | 36 | 0 |  |
+| spec | pump | tt | 30 | 81 | 3 | 409 | 0 |  |
+| spec | reset | tt | 1 | 1 | 1 | 2 | 0 |  |
+| spec | start | fast | 2 | 226 | 120 | 1464 | 0 |  |
+| spec | start | slow | 4 | 340 | 116 | 1468 | 5 |  |
+| spec | start | tt | 2 | 223 | 116 | 1465 | 0 |  |
+| fault cp_replica_finger | pump | fast | 30 | 73 | 3 | 3 | 0 |  |
+| fault cp_replica_finger | pump | slow | 30 | 62 | 2 | 2 | 0 |  |
+| fault cp_replica_finger | pump | tt | 30 | 73 | 3 | 3 | 0 |  |
+| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 101 | 101 | 49 | 0 |  |
+
+total CPU: 20909 s
+critical path: 1846 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic_busy at tt))
+check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 2824 s, rebuilt 0 s, goals 0 s, faults 53 s
