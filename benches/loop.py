@@ -26,7 +26,7 @@ VMID = 0.52
 GAIN = 200e-6           # detector and pump gain of --preset design runs, which fit no model
 TRACK = (0.22, 0.88)    # tracking window, for the spread of Kvco
 
-T_RESET = 80e-9         # dividers released once the tank has grown and its PMOS gate bias has settled
+T_RESET = osc.T_SETTLE  # dividers released once the tank has grown and its PMOS gate bias has settled
 T_PROBE = 6e-9          # probe run: ref edges this long after the reset, for the ref path delay
 LEAD = 60e-12           # ref leads fb by this much at the first edge
 SETTLE_CYCLES = 48
@@ -40,7 +40,7 @@ STEP = 1 / (50 * DIVIDE * 250e6)
 SPLIT = ["vco", "divchain"]
 CHAIN = ["tp", "xchain.d1", "xchain.d2", "xchain.c2c", "xchain.t2", "fb"]
 SOLVER = "sparse"       # klu for comparison runs
-T_GROW = 80e-9          # held run: the tank grows and its PMOS gate bias settles at the first level
+T_GROW = osc.T_SETTLE   # held run: the first level
 T_HOLD = 4e-9           # each later level, after which the frequency is within 5 % of its step
 T_COUNT = 1.5e-9        # end of each hold over which the frequency is taken
 HELD_BELOW = 6          # grid points held below the swept lock voltage
@@ -276,7 +276,6 @@ xtie_win win_sel vdd 0 sg13g2_tiehi
 {band_ties(band)}
 xtop vdd 0 vref ref rst_n ldo_en vco_en cp_en preset win_sel b0 b1 b2 b3 clk fb4 hi lo outp outn vctrl jabfwd
 Rload outp outn 100
-{osc.tank_nodeset(float(vref), "xtop.")}
 {'.nodeset ' + ' '.join(nodes) if latches else ''}"""
 
 

@@ -16,7 +16,7 @@ from jabfwd.bench import cpu_seconds, kit, report_runs, run, set_priority, timed
 
 BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
-T_START = 80e-9                 # start-up of the first band and settling of the PMOS gate bias
+T_START = osc.T_SETTLE          # start-up of the first band
 T_HOLD = 4e-9                   # band change and varactor bias settling before each ramp
 T_RAMP = 10e-9                  # each way: vctrl rises to V_STOP and falls back to V_START
 EDGE = 50e-12
@@ -28,14 +28,14 @@ HELD_BANDS = (0, 15)
 HELD_LEVELS = (0.39, 0.52, 0.65)
 HELD_TEMPERATURES = (-40.0, 27.0, 125.0)
 HELD_SHIFT = {-40.0: -0.04, 27.0: 0.0, 125.0: 0.10}     # V, so that most 27 C frequencies fall between held points
-T_HELD_START = 80e-9            # tank start and gate bias settling on the first level
+T_HELD_START = osc.T_SETTLE     # first level
 T_BAND = 20e-9                  # first level of a new band, with the bank's switch nodes settling
 T_LEVEL = 16e-9
 T_TAIL = 2e-9                   # read and settling check at the end of each level
 SETTLED_HZ = 1e6
 RIPPLE_HZ = 25e6                # the supply ripple of the deterministic jitter budget
 RIPPLE_V = 10e-3
-T_RIPPLE = 80e-9                # ripple starts once the core has settled, and runs one period
+T_RIPPLE = osc.T_SETTLE         # ripple starts once the core has settled, and runs one period
 LOAD_CAP = "15f"                # stand-in for the divider and driver inputs until those cells land
 WELL = "xvco.nw"                # the PMOS pair's n-well
 P_DIFFUSIONS = ("xvco.vtop", "tp", "tn")

@@ -94,7 +94,7 @@ C {lab_pin.sym} 0 870 0 0 {name=l604 lab=gxp2}
 C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=Rxp1 w=1e-6 l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 930 0 0 {name=l605 lab=vbp}
 C {lab_pin.sym} 0 990 0 0 {name=l606 lab=gxp1}
-T {2 kOhm, so the gates settle in about 10 ns with vbp. The swing shifts each gate's mean by about 60 mV as the tank grows, and at 30 kOhm the frequency then crept 20 MHz over 0.4 us.} 60 950 0 0 0 0.2 0.2 {}
+T {2 kOhm, so the gates settle in about 20 ns with vbp. The swing shifts each gate's mean by about 60 mV as the tank grows, and at 30 kOhm the frequency then crept 20 MHz over 0.4 us.} 60 950 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1080 0 0 {name=Rxp2 w=1e-6 l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1050 0 0 {name=l607 lab=vbp}
 C {lab_pin.sym} 0 1110 0 0 {name=l608 lab=gxp2}
@@ -657,7 +657,7 @@ T {PMOS BIAS AND N-WELL} 0 1260 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=Rw1 w=2e-6 l=4.76u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1290 0 0 {name=l43 lab=vreg}
 C {lab_pin.sym} 0 1350 0 0 {name=l44 lab=vs}
-T {650 Ohm over 8 kOhm: vs at 0.92 vreg less the replica's 200 uA, 0.80 vreg in all. The replica's current is vref over an rppd, so the drop stays a fixed share of vreg.} 60 1310 0 0 0 0.2 0.2 {}
+T {650 Ohm over 8 kOhm: vs at 0.92 vreg less the replica's 200 uA, about 0.80 vreg in all at tt. The replica's current follows ib, so about 0.12 V of the drop moves with ib over process rather than with vreg.} 60 1310 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=Rw2 w=1e-6 l=30.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1410 0 0 {name=l45 lab=vs}
 C {lab_pin.sym} 0 1470 0 0 {name=l46 lab=vss}
@@ -688,7 +688,7 @@ C {lab_pin.sym} 20 2130 0 0 {name=l617 lab=vbp}
 C {lab_pin.sym} -20 2160 0 0 {name=l618 lab=ib}
 C {lab_pin.sym} 20 2190 0 0 {name=l619 lab=vss}
 C {lab_pin.sym} 20 2160 0 0 {name=l620 lab=vss}
-T {200 uA replica sink. Its 1/gm of about 500 Ohm, with Rxp, sets the gates' settling on Cxp, about 20 times faster than at 20 uA.} 60 2150 0 0 0 0.2 0.2 {}
+T {200 uA replica sink, ten times the first one, so that MPb's lower 1/gm and Rxp settle the gates on Cxp in about 20 ns against 190 ns} 60 2150 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2280 0 0 {name=Cbp model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2250 0 0 {name=l621 lab=vbp}
 C {lab_pin.sym} 0 2310 0 0 {name=l622 lab=vss}

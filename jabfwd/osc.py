@@ -7,6 +7,7 @@ from jabfwd import measure
 
 TANK_COMMON = 1.01              # tp and tn over vref at the enabled core's unforced operating point
 TANK_SPLIT = 10e-3              # tp above tn at the start
+T_SETTLE = 80e-9                # the tank grows and its PMOS gate bias settles before a bench reads it
 
 
 # INPUT CHECKS

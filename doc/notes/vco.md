@@ -11,8 +11,9 @@ over the corners). The PMOS pair (MP1, MP2) takes its gates from the opposite dr
 of cap_cmim each) and is biased from vbp through Rxp1 and Rxp2 (2 kOhm of rppd). vbp comes from MPb, a
 diode-connected copy of the PMOS pair at its current density (16 um at 200 uA), whose source sits on vs. Rw1 and
 Rw2 (650 Ohm and 8 kOhm) hold vs at about 0.80 vreg, so vtop settles within about 20 mV of vs whatever |Vtp| is, and
-the tail keeps 0.17 to 0.19 V across it on every corner's lowest vreg. The replica's current is a copy of ib, which
-is vref over an rppd, so its drop in Rw1 stays a fixed share of vreg. The swing moves the mean of each PMOS gate by
+the tail keeps 0.17 to 0.19 V across it on every corner's lowest vreg (figures of the 20 uA replica; the tail's
+headroom over the corners was not measured again on the 200 uA one). The replica's current follows ib, so about
+0.12 V of the drop in Rw1 moves with ib over process rather than with vreg. The swing moves the mean of each PMOS gate by
 about 60 mV as the tank grows, and the gates and vbp recover through Rxp and MPb with about 20 ns on Cxp. With 30
 kOhm and a 20 uA replica that took 190 ns, and the frequency crept up 20 MHz over the first 0.4 us of every run
 (see Design failures). In the DC-coupled core vreg had to carry
