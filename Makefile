@@ -34,10 +34,9 @@ corners: netlist layout
 
 # Every configuration in signoff/: the drawn blocks' own (a few benches each) run beside the whole IP's and share
 # its run slots. The CPU tables are printed whatever signoff's verdict, and a table that can't be made fails the
-# test. The run cache of an earlier run is dropped first, so that the tables count every run of this one.
+# test.
 test: netlist layout
 	$(PYTHON) -m pytest -q tests
-	rm -rf build/runcache
 	@mkdir -p build/logs
 	pids=""; for cell in $(DRAWN); do \
 	  signoff run signoff/$$cell.toml -j 3 > build/logs/signoff-$$cell.log 2>&1 & pids="$$pids $$!"; \

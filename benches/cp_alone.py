@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jabfwd import measure, pump  # noqa: E402
-from jabfwd.bench import BenchError, cpu_seconds, report_runs, run, setup  # noqa: E402
+from jabfwd.bench import BenchError, cpu_seconds, run, setup  # noqa: E402
 
 LOW, HIGH, MIDDLE = 0.2, 0.9, 0.55
 STEP = 0.01
@@ -100,7 +100,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-        report_runs()
         print(f"cpu_s = {cpu_seconds():.1f}")
     except (BenchError, ValueError, KeyError, OSError) as problem:
         print(f"cp_alone bench failed: {problem}", file=sys.stderr)

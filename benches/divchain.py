@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jabfwd import divider  # noqa: E402
-from jabfwd.bench import BenchError, cpu_seconds, kit, report_runs, run, setup  # noqa: E402
+from jabfwd.bench import BenchError, cpu_seconds, kit, run, setup  # noqa: E402
 from jabfwd.spicetext import subcircuits  # noqa: E402
 
 CELLS = ["bias", "cmldiv2", "cml2cmos", "tspc2", "div4"]
@@ -40,7 +40,6 @@ def main():
         tag = f"{fin / 1e9:g}ghz"
         for name, value in divider.figures(folder, log, vdd, vref).items():
             print(f"{name.split('.', 1)[1]}_{tag} = {value:.6g}")
-    report_runs()
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jabfwd import bench, ldo, measure  # noqa: E402
-from jabfwd.bench import BenchError, cpu_seconds, kit, report_runs, run  # noqa: E402
+from jabfwd.bench import BenchError, cpu_seconds, kit, run  # noqa: E402
 from jabfwd.spicetext import subcircuits  # noqa: E402
 
 CELLS = ["bias", "ldo"]
@@ -270,7 +270,6 @@ def main():
     print(f"step_recover_ns = {steps['step_recover_ns']:.0f}")
     print(f"off_current_ua = {steps['off_current_ua']:.2f}")
     print(f"quiescent_mw = {power * 1e3:.3f}")
-    report_runs()
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

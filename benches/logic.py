@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import logic, measure  # noqa: E402
-from jabfwd.bench import BenchError, report_runs, run, workers  # noqa: E402
+from jabfwd.bench import BenchError, run, workers  # noqa: E402
 from model import cosim_library, osdi  # noqa: E402
 
 # STATED LOOP
@@ -519,7 +519,6 @@ def main():
     print(f"cases = {count}")
     print(f"cal_fail_caught = {cal_fail_caught}")
     print(f"failures = {failures}")
-    report_runs()
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
     print(f"wall_s = {wall:.1f}")
     print(f"side_by_side = {side_by_side}")

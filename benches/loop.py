@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, loopfilter, measure, osc, spicetext  # noqa: E402
 from jabfwd import model as fitmodel  # noqa: E402
-from jabfwd.bench import BenchError, compile_va, report_runs, run, set_priority, thread_cpu  # noqa: E402
+from jabfwd.bench import BenchError, compile_va, run, set_priority, thread_cpu  # noqa: E402
 from jabfwd.edges import edge_ratio, rise_time  # noqa: E402
 
 FREF = 250e6
@@ -221,7 +221,7 @@ wrdata {data} {' '.join(probes)}
 
 
 def simulate(folder, name, text):
-    """Run one deck and return the CPU seconds of its ngspice process, none if the run cache held it."""
+    """Run one deck and return the CPU seconds of its ngspice process."""
     before = thread_cpu()
     try:
         run(folder, name, text)
@@ -764,7 +764,6 @@ def finish(serial, chains):
     critical path: the serial part, then the longest of the chains run side by side."""
     import model as model_bench
     model_bench.print_run_cpu()
-    report_runs()
     print(f"critical_cpu_s = {serial + max(chains, default=0.0):.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd import pump as pump_module  # noqa: E402
-from jabfwd.bench import RUN_CPU, BenchError, compile_va, kit, report_runs, require, run, set_priority, timed  # noqa: E402
+from jabfwd.bench import RUN_CPU, BenchError, compile_va, kit, require, run, set_priority, timed  # noqa: E402
 from jabfwd.bench import workers as bench_workers  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
@@ -172,7 +172,7 @@ end
 
 def net_charge(env, folder, phase):
     """Net charge per cycle of the transistor detector and pump at one phase error, on the pfdcp bench's own
-    phase run at the corner with out held at its level, so that the run cache serves both benches."""
+    phase run at the corner with out held at its level."""
     import pfdcp
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1274,7 +1274,6 @@ def main():
             chains.append(finish())
 
     print_run_cpu()
-    report_runs()
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"critical_cpu_s = {fitted['cpu'] + max(chains, default=0.0):.1f}")
     print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")

@@ -66,7 +66,6 @@ def main():
         print(f"op_band_{band} = {converged}", flush=True)
         found += converged
     print(f"op_bands = {found}")
-    loop.report_runs()
     print(f"cpu_s = {loop.cpu_seconds():.1f}")
 
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jabfwd import measure, osc, spicetext  # noqa: E402
-from jabfwd.bench import cpu_seconds, kit, report_runs, run, set_priority, timed, workers  # noqa: E402
+from jabfwd.bench import cpu_seconds, kit, run, set_priority, timed, workers  # noqa: E402
 
 BANDS = 16
 V_START, V_STOP = 0.18, 0.92    # ramp runs a little past 0.2-0.9 so the fit has points at both ends
@@ -410,7 +410,6 @@ if __name__ == "__main__":
         main()
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         problem = f"osc: {error}"
-    report_runs()
     print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
     if problem:
         sys.exit(problem)

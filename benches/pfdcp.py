@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jabfwd import measure, pump, spur  # noqa: E402
-from jabfwd.bench import BenchError, cpu_seconds, kit, report_runs, require, run, setup  # noqa: E402
+from jabfwd.bench import BenchError, cpu_seconds, kit, require, run, setup  # noqa: E402
 from jabfwd.edges import rise_time  # noqa: E402
 
 CELLS = ["bias", "pfd", "cp", "lf"]
@@ -240,7 +240,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-        report_runs()
         print(f"cpu_s = {cpu_seconds():.1f}")
     except (BenchError, ValueError, KeyError, OSError) as problem:
         print(f"pfdcp bench failed: {problem}", file=sys.stderr)

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import loopgain, measure, osc, spicetext  # noqa: E402
-from jabfwd.bench import cpu_seconds, report_runs, run, setup  # noqa: E402
+from jabfwd.bench import cpu_seconds, run, setup  # noqa: E402
 from osc import P_DIFFUSIONS, WELL, compose, loads  # noqa: E402
 
 BANDS = (0, 15)
@@ -211,7 +211,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-        report_runs()
         print(f"cpu_s = {cpu_seconds():.1f}")
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         sys.exit(f"start: {error}")

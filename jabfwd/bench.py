@@ -1,6 +1,4 @@
 import fcntl
-import hashlib
-import json
 import os
 import re
 import resource
@@ -30,17 +28,10 @@ class BenchError(RuntimeError):
 _runs = threading.local()
 _record = threading.Lock()
 RUN_CPU = {}            # CPU seconds of each run this process made, by folder and deck name
-REUSED = []             # runs copied from the run cache
 _priority = [1]         # the class of this process's runs (set_priority)
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# files a deck names
-INCLUDE = re.compile(r"(?im)^([ \t]*\.(?:include|inc|lib)[ \t]+)(\"[^\"\n]+\"|'[^'\n]+'|\S+)")
-OSDI = re.compile(r"(?im)^([ \t]*(?:pre_)?osdi[ \t]+)(\S+)")
-FILE_ARGUMENT = re.compile(r"(?i)\b((?:file|input_file|simulation)[ \t]*=[ \t]*)(\"[^\"\n]+\"|\S+)")
-_expanded = {}
-_tool = []
 
 
 # NETLIST
@@ -142,35 +133,17 @@ def timed(function, *args):
 
 
 def run(folder, name, deck):
-    """Write the deck, run ngspice on it in folder and keep its log, or copy both from the run cache.
+    """Write the deck, run ngspice on it in folder and keep its log.
 
-    Files named by wrdata are removed first, so that a run which fails to write one
-    cannot leave an older copy behind to be read. The first process to need a deck runs it under the
-    key's lock, and every later one, or one that waited on the lock, copies the log and the outputs.
+    Files named by wrdata are removed first, so that a run which fails to write one cannot leave an older copy
+    behind to be read.
     """
     folder = Path(folder)
     outputs = [folder / target for target in WRDATA.findall(deck)]
     for path in outputs:
         path.unlink(missing_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-
-    inside = all(output.resolve().is_relative_to(folder.resolve()) for output in outputs)
-    if not inside:
-        return execute(folder, name, outputs)
-    key = run_key(deck, folder)
-    cache = cache_folder()
-    cache.mkdir(parents=True, exist_ok=True)
-    with locked(cache / f"{key}.lock"):
-        entry = cache / key
-        if entry.exists():
-            log = restore(entry, folder, name, outputs)
-            with _record:
-                REUSED.append(f"{folder.name}/{name}")
-            return log
-        log = execute(folder, name, outputs)
-        store(entry, folder, name, outputs)
-    return log
+    (folder / f"{name}.sp").write_text(deck)
+    return execute(folder, name, outputs)
 
 
 AGING = 300.0           # seconds of waiting that raise a run by one class, so that no class waits for long
@@ -256,10 +229,10 @@ def slot():
     decks at once, so the machine would be loaded beyond its cores, where the runs take more CPU (about 5 % in
     all at 1.5 runs a core, CI notes) and the longest chains go slower. So every run in the build tree waits until fewer than slots() go,
     and the waiting runs go in the order of _waiting: the longest chains first, and none waits long. Each
-    waiting or going run holds an fcntl lock on its own file in build/runcache/slots, and the files are
-    counted, made and (the waiting ones) removed under one gate lock.
+    waiting or going run holds an fcntl lock on its own file in build/slots, and the files are counted, made
+    and (the waiting ones) removed under one gate lock.
     """
-    folder = cache_folder() / "slots"
+    folder = slot_folder()
     folder.mkdir(parents=True, exist_ok=True)
     name = f"{os.getpid()}-{threading.get_ident()}"
     with _gate(folder):
@@ -309,164 +282,9 @@ def check(name, log, code, outputs):
         raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}")
 
 
-def reused_runs():
-    return len(REUSED)
-
-
-def report_runs():
-    """The runs copied from the run cache, whose CPU no figure of this bench counts."""
-    print(f"reused_runs = {reused_runs()}")
-
-
-# RUN CACHE
-
-def cache_folder():
-    """build/runcache of the project this code belongs to, or JABFWD_RUNCACHE."""
-    return Path(os.environ.get("JABFWD_RUNCACHE") or ROOT / "build" / "runcache")
-
-
-@contextmanager
-def locked(path):
-    with open(path, "a") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-def digest(data):
-    return hashlib.sha256(data).hexdigest()
-
-
-def tool():
-    """ngspice's version and start-up script, part of every key."""
-    if not _tool:
-        try:
-            done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        except OSError as problem:
-            raise BenchError(f"ngspice can't be started: {problem}") from None
-        if done.returncode != 0 or not done.stdout.strip():
-            raise BenchError(f"ngspice --version failed: {done.stdout}{done.stderr}")
-        startup = [path for path in (Path(shutil.which("ngspice") or "ngspice").resolve().parents[1]
-                                     / "share/ngspice/scripts/spinit",) if path.is_file()]
-        _tool.append(done.stdout + "".join(digest(path.read_bytes()) for path in startup))
-    return _tool[0]
-
-
-def resolve(text, base):
-    path = Path(text.strip("\"'"))
-    path = path if path.is_absolute() else Path(base) / path
-    return path.resolve() if path.is_file() else None
-
-
-def expand(text, base, seen=()):
-    """text with the files it names inlined (.include), or replaced by the hash of their expanded content
-    (.lib, OSDI and other files)."""
-    def binary(match):
-        path = resolve(match.group(2), base)
-        return match.group(0) if path is None else f"{match.group(1)}{digest(path.read_bytes())}"
-
-    def spice(match):
-        path = resolve(match.group(2), base)
-        if path is None or path in seen:
-            return match.group(0)
-        stat = path.stat()
-        memo = (path, stat.st_mtime_ns, stat.st_size)
-        if memo not in _expanded:
-            inner = expand(path.read_text(errors="replace"), path.parent, (*seen, path))
-            _expanded[memo] = (inner, digest(inner.encode()))
-        inner, hashed = _expanded[memo]
-        if match.group(1).strip().lower() == ".lib":
-            return f"{match.group(1)}{hashed}"
-        return f"{match.group(1)}<file>\n{inner}\n</file>"
-
-    text = FILE_ARGUMENT.sub(binary, OSDI.sub(binary, text))
-    return INCLUDE.sub(spice, text)
-
-
-def canonical(text):
-    """The cards of an expanded deck that can change a run: no comments, and only the subcircuits that are called.
-
-    Every token of an instance line that names a subcircuit counts as a call, so the choice errs toward
-    keeping a subcircuit.
-    """
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    top, blocks, current = [], {}, None
-    for line in lines:
-        word = line.split()[0].lower()
-        if word == ".subckt" and current is None:
-            current = [line]
-        elif current is not None:
-            current.append(line)
-            if word == ".ends":
-                blocks.setdefault(current[0].split()[1].lower(), []).append("\n".join(current))
-                current = None
-        else:
-            top.append(line)
-    if current is not None:
-        top += current
-    wanted, queue = set(), [line for line in top if line[:1].lower() == "x"]
-    while queue:
-        for token in queue.pop().lower().split():
-            if token in blocks and token not in wanted:
-                wanted.add(token)
-                queue += [card for block in blocks[token] for card in block.splitlines()[1:]
-                          if card[:1].lower() == "x"]
-    return "\n".join(top + [block for name in sorted(wanted) for block in blocks[name]])
-
-
-def run_key(deck, folder):
-    """Hash of the deck as ngspice sees it, with the run folder's path left out and the files it names
-    taken by content, and of ngspice's version."""
-    folder = Path(folder).resolve()
-    text = canonical(expand(deck, folder))
-    text = text.replace(f"{folder}/", "@run/").replace(str(folder), "@run")
-    return digest((tool() + "\n" + text).encode())
-
-
-def store(entry, folder, name, outputs):
-    """The run's log and outputs into the cache, under a manifest of their hashes, made whole before it is named."""
-    partial = entry.with_name(f"{entry.name}.partial")
-    shutil.rmtree(partial, ignore_errors=True)
-    partial.mkdir()
-    files = {"log": folder / f"{name}.log"}
-    files.update({str(path.resolve().relative_to(folder.resolve())): path for path in outputs})
-    manifest = {}
-    for index, (label, source) in enumerate(files.items()):
-        shutil.copyfile(source, partial / f"file{index}")
-        manifest[label] = [f"file{index}", digest(source.read_bytes())]
-    (partial / "manifest.json").write_text(json.dumps(manifest, indent=1))
-    partial.rename(entry)
-
-
-def restore(entry, folder, name, outputs):
-    """The cached log and outputs copied into folder after their hashes are checked; the log."""
-    try:
-        manifest = json.loads((entry / "manifest.json").read_text())
-        files = {label: (entry / stored, expected) for label, (stored, expected) in manifest.items()}
-    except (OSError, ValueError, TypeError) as problem:
-        raise BenchError(f"{name}: run cache entry {entry} is unreadable ({problem}); remove it") from None
-    wanted = {"log"} | {str(path.resolve().relative_to(folder.resolve())) for path in outputs}
-    if set(files) != wanted:
-        raise BenchError(f"{name}: run cache entry {entry} holds {sorted(files)}, not {sorted(wanted)}; remove it")
-    for label, (stored, expected) in files.items():
-        if not stored.is_file() or digest(stored.read_bytes()) != expected:
-            raise BenchError(f"{name}: run cache entry {entry} has a damaged or missing {label}; remove it")
-        target = folder / f"{name}.log" if label == "log" else folder / label
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(stored, target)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    check(name, log, 0, outputs)
-    return log
+def slot_folder():
+    """build/slots of the project this code belongs to, or JABFWD_SLOTDIR."""
+    return Path(os.environ.get("JABFWD_SLOTDIR") or ROOT / "build" / "slots")
 
 
 def compile_va(source, folder):

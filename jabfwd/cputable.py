@@ -13,8 +13,7 @@ class TableError(Exception):
 
 
 def figures(text):
-    """The CPU figures a bench printed: cpu_s, critical_cpu_s, each part's *_cpu_s and the runs it took from the
-    run cache (reused_runs), the last of each name."""
+    """The CPU figures a bench printed: cpu_s, critical_cpu_s and each part's *_cpu_s, the last of each name."""
     found = {}
     for name, value in VALUE.findall(text):
         if name == "cpu_s" or name.endswith("_cpu_s"):
@@ -25,10 +24,6 @@ def figures(text):
             if not math.isfinite(number) or number < 0:
                 raise TableError(f"{name} = {value} is not a CPU time")
             found[name] = number
-        elif name == "reused_runs":
-            if not value.isdigit():
-                raise TableError(f"reused_runs = {value} is not a count")
-            found[name] = int(value)
     return found
 
 
@@ -46,10 +41,9 @@ def bench_run(folder):
     if "cpu_s" not in printed:
         raise TableError(f"{log} prints no cpu_s")
     parts = {name[:-6]: value for name, value in printed.items()
-             if name not in ("cpu_s", "critical_cpu_s", "reused_runs")}
+             if name not in ("cpu_s", "critical_cpu_s")}
     return {"cpu": printed["cpu_s"], "critical": printed.get("critical_cpu_s", printed["cpu_s"]),
-            "wall": max(log.stat().st_mtime - started.stat().st_mtime, 0.0), "parts": parts,
-            "reused": printed.get("reused_runs", 0)}
+            "wall": max(log.stat().st_mtime - started.stat().st_mtime, 0.0), "parts": parts}
 
 
 def read_report(root):
@@ -78,9 +72,8 @@ def collect(root):
             run = bench_run(folder)
             corner = folder.name.split("_")[0]
             row = rows.setdefault((stage, folder.parent.name, corner),
-                                  {"runs": 0, "cpu": 0.0, "critical": 0.0, "wall": 0.0, "parts": {}, "reused": 0})
+                                  {"runs": 0, "cpu": 0.0, "critical": 0.0, "wall": 0.0, "parts": {}})
             row["runs"] += 1
-            row["reused"] += run["reused"]
             row["cpu"] += run["cpu"]
             row["critical"] = max(row["critical"], run["critical"])
             row["wall"] = max(row["wall"], run["wall"])
@@ -106,13 +99,12 @@ def table(root):
     rows = collect(root)
     total, spec, faults = summary(rows)
     lines = [f"CPU of the benches in {root} (signoff: {verdict})", "",
-             "| stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | reused runs "
-             "| parts (CPU s) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | parts (CPU s) |",
+             "|---|---|---|---|---|---|---|---|"]
     for (stage, bench, corner), row in rows.items():
         parts = ", ".join(f"{name} {value:.0f}" for name, value in row["parts"].items())
         lines.append(f"| {stage} | {bench} | {corner} | {row['runs']} | {row['cpu']:.0f} | {row['critical']:.0f} "
-                     f"| {row['wall']:.0f} | {row['reused']} | {parts} |")
+                     f"| {row['wall']:.0f} | {parts} |")
     path = spec[0] + faults[0]
     longest = f"{spec[1][1]} at {spec[1][2]}" + (f", then {faults[1][0]} ({faults[1][1]} at {faults[1][2]})"
                                                  if faults[1] else "")

@@ -36,7 +36,6 @@ def children_cpu():
 
 
 def test_thread_cpu_counts_its_own_runs_alone(tmp_path):
-    bench.tool()   # the run key's ngspice --version, made once a process, is no run of the thread
     before_main = bench.thread_cpu()
 
     def job():

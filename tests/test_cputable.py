@@ -30,13 +30,12 @@ def test_known_table(run):
     pump = rows[("spec", "pump", "tt")]
     assert (pump["runs"], pump["cpu"], pump["critical"], pump["wall"]) == (2, 100, 60, 70)
     assert rows[("spec", "osc", "tt")]["critical"] == 300
-    assert (loop["reused"], rows[("spec", "loop", "slow")]["reused"]) == (9, 0)
     text, total, path = cputable.table(run)
     assert total == 2100 + 2200 + 100 + 300 + 1500
     assert path == 1700 + 900
     assert "critical path: 2600 s of CPU (loop at tt, then fault lf_half_resistor (model at tt))" in text
-    assert "| spec | loop | slow | 1 | 2200 | 1650 | 2000 | 0 |" in text
-    assert "| spec | loop | tt | 1 | 2100 | 1700 | 1900 | 9 |" in text
+    assert "| spec | loop | slow | 1 | 2200 | 1650 | 2000 |" in text
+    assert "| spec | loop | tt | 1 | 2100 | 1700 | 1900 |" in text
     assert "spec 2400 s, faults 1200 s" in text
 
 
@@ -87,13 +86,6 @@ def test_garbled_cpu_fails(run):
         cputable.table(run)
     log.write_text("cpu_s = nan\n")
     with pytest.raises(cputable.TableError):
-        cputable.table(run)
-
-
-def test_garbled_reused_count_fails(run):
-    log = run / "spec/loop/tt/command.log"
-    log.write_text(log.read_text().replace("reused_runs = 9", "reused_runs = 9.5"))
-    with pytest.raises(cputable.TableError, match="not a count"):
         cputable.table(run)
 
 

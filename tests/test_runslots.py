@@ -69,8 +69,6 @@ def stub(tmp_path, monkeypatch):
     calls.write_text("")
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("STUB_CALLS", str(calls))
-    monkeypatch.setattr(bench, "_tool", [])
-    monkeypatch.setattr(bench, "REUSED", [])
     return lambda: len(calls.read_text().splitlines())
 
 
@@ -90,116 +88,46 @@ def level(folder):
     return measure.read_wrdata(folder / "out.txt")["v(top)"][0]
 
 
-# REUSE
+# RUNS
 
-def test_same_deck_in_another_folder_runs_once(tmp_path, stub):
+def test_same_deck_in_another_folder_runs_again(tmp_path, stub):
+    # benches share no results, so an identical deck of another bench is simulated anew
     first, second = folder_with_cells(tmp_path, "first"), folder_with_cells(tmp_path, "second")
     bench.run(first, "a", deck(first, "0.7"))
-    before = bench.thread_cpu()
     log = bench.run(second, "b", deck(second, "0.7"))
-    assert stub() == 1
-    assert bench.reused_runs() == 1
-    assert bench.thread_cpu() == before
+    assert stub() == 2
     assert "stub run done" in log and (second / "b.log").is_file()
-    assert level(second) == pytest.approx(0.7)
+    assert level(first) == pytest.approx(0.7) and level(second) == pytest.approx(0.7)
 
 
-def test_another_deck_runs_again(tmp_path, stub):
+def test_each_deck_writes_its_own_levels(tmp_path, stub):
     first, second = folder_with_cells(tmp_path, "first"), folder_with_cells(tmp_path, "second")
     bench.run(first, "a", deck(first, "0.7"))
     bench.run(second, "a", deck(second, "0.8"))
-    assert stub() == 2 and bench.reused_runs() == 0
     assert level(first) == pytest.approx(0.7) and level(second) == pytest.approx(0.8)
 
 
-def test_changed_included_file_runs_again(tmp_path, stub):
+def test_an_old_output_is_removed_before_the_run(tmp_path, stub):
     folder = folder_with_cells(tmp_path, "first")
-    bench.run(folder, "a", deck(folder))
-    (folder / "cells.spice").write_text(CELLS.format(value="2k").replace("R1 a b 1k", "R1 a b 3k"))
-    bench.run(folder, "a", deck(folder))
-    assert stub() == 2
-
-
-def test_subcircuit_called_by_no_instance_changes_no_key(tmp_path, stub):
-    first = folder_with_cells(tmp_path, "first")
-    second = folder_with_cells(tmp_path, "second", "* the cells of another bench\n" + CELLS.format(value="9k"))
-    assert bench.run_key(deck(first), first) == bench.run_key(deck(second), second)
-    third = folder_with_cells(tmp_path, "third", CELLS.format(value="9k").replace("R1 a b 1k", "X2 a b unused"))
-    assert bench.run_key(deck(third), third) != bench.run_key(deck(second), second)
-
-
-def test_deck_naming_its_output_by_a_relative_path_is_reused(tmp_path, stub):
-    first, second = folder_with_cells(tmp_path, "first"), folder_with_cells(tmp_path, "second")
-    bench.run(first, "a", deck(first, absolute=False))
-    bench.run(second, "a", deck(second, absolute=False))
-    assert stub() == 1 and level(second) == pytest.approx(1.0)
-
-
-# AT ONCE
-
-def test_two_threads_asking_at_once_run_once(tmp_path, stub):
-    folders = [folder_with_cells(tmp_path, name) for name in ("first", "second")]
-    problems = []
-
-    def ask(folder):
-        try:
-            bench.run(folder, "a", deck(folder, extra="* SLOW\n"))
-        except bench.BenchError as problem:
-            problems.append(problem)
-
-    threads = [threading.Thread(target=ask, args=(folder,)) for folder in folders]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert problems == [] and stub() == 1
-    assert all(level(folder) == pytest.approx(1.0) for folder in folders)
-
-
-def test_two_processes_asking_at_once_run_once(tmp_path, stub):
-    folders = [folder_with_cells(tmp_path, name) for name in ("first", "second")]
-    script = ("import sys; from pathlib import Path; from jabfwd import bench; "
-              "folder = Path(sys.argv[1]); bench.run(folder, 'a', sys.stdin.read()); bench.report_runs()")
-    processes = [subprocess.Popen([sys.executable, "-c", script, str(folder)], cwd=ROOT, stdin=subprocess.PIPE,
-                                  stdout=subprocess.PIPE, text=True) for folder in folders]
-    outputs = [process.communicate(deck(folder, extra="* SLOW\n"))[0] for process, folder in zip(processes, folders)]
-    assert [process.returncode for process in processes] == [0, 0]
-    assert stub() == 1
-    assert sorted(outputs) == ["reused_runs = 0\n", "reused_runs = 1\n"]
+    (folder / "out.txt").write_text("time v(top)\n0 5\n")
+    with pytest.raises(bench.BenchError, match="exit 1"):
+        bench.run(folder, "a", deck(folder, extra="* FAILME\n"))
+    assert not (folder / "out.txt").exists()
 
 
 # FAILURES
 
-def test_failed_run_is_never_cached_and_fails_both(tmp_path, stub):
-    first, second = folder_with_cells(tmp_path, "first"), folder_with_cells(tmp_path, "second")
-    for folder in (first, second):
-        with pytest.raises(bench.BenchError, match="exit 1"):
-            bench.run(folder, "a", deck(folder, extra="* FAILME\n"))
-    assert stub() == 2 and bench.reused_runs() == 0
-    assert [path.name for path in bench.cache_folder().iterdir() if path.suffix != ".lock" and path.name != "slots"] == []
-
-
-@pytest.mark.parametrize("damage", ["garble", "remove", "manifest"])
-def test_damaged_cache_entry_fails(tmp_path, stub, damage):
-    first, second = folder_with_cells(tmp_path, "first"), folder_with_cells(tmp_path, "second")
-    bench.run(first, "a", deck(first))
-    [entry] = [path for path in bench.cache_folder().iterdir() if path.is_dir() and path.name != "slots"]
-    stored = sorted(path for path in entry.iterdir() if path.name != "manifest.json")[-1]
-    if damage == "garble":
-        stored.write_text("time v(top)\n0 5\n")
-    elif damage == "remove":
-        stored.unlink()
-    else:
-        (entry / "manifest.json").write_text("{not json")
-    with pytest.raises(bench.BenchError, match="run cache entry"):
-        bench.run(second, "a", deck(second))
+def test_failed_run_fails(tmp_path, stub):
+    folder = folder_with_cells(tmp_path, "first")
+    with pytest.raises(bench.BenchError, match="exit 1"):
+        bench.run(folder, "a", deck(folder, extra="* FAILME\n"))
     assert stub() == 1
 
 
-def test_missing_ngspice_version_fails(tmp_path, stub, monkeypatch):
+def test_missing_ngspice_fails(tmp_path, stub, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
     folder = folder_with_cells(tmp_path, "first")
-    with pytest.raises(bench.BenchError, match="ngspice"):
+    with pytest.raises((bench.BenchError, OSError)):
         bench.run(folder, "a", deck(folder))
 
 
@@ -234,7 +162,7 @@ def held(tmp_path):
     handles = []
 
     def hold(name, text=""):
-        folder = bench.cache_folder() / "slots"
+        folder = bench.slot_folder()
         folder.mkdir(parents=True, exist_ok=True)
         handle = open(folder / name, "w")
         handle.write(text)
@@ -262,7 +190,7 @@ def test_runs_go_while_the_slots_allow(tmp_path, stub, monkeypatch, held, slots,
 
 def test_a_killed_runs_file_is_not_counted(tmp_path, stub, monkeypatch):
     monkeypatch.setenv("JABFWD_SLOTS", "2")
-    folder = bench.cache_folder() / "slots"
+    folder = bench.slot_folder()
     folder.mkdir(parents=True)
     (folder / "run-9-9").write_text("")
     (folder / "wait-9-9").write_text("3 0")
@@ -279,7 +207,7 @@ def test_a_higher_class_and_a_longer_wait_go_first(held):
     held("wait-low", f"1 {now - 30}")          # 1.1
     held("wait-mid", f"2 {now - 60}")          # 2.2
     held("wait-mid-older", f"2 {now - 90}")    # 2.3
-    order = bench._waiting(bench.cache_folder() / "slots", now)
+    order = bench._waiting(bench.slot_folder(), now)
     assert order == ["wait-low-old", "wait-high", "wait-mid-older", "wait-mid", "wait-low"]
 
 
@@ -288,7 +216,7 @@ def test_the_same_waits_in_the_other_order_give_the_same_queue(held):
     held("wait-mid", f"2 {now - 60}")
     held("wait-low", f"1 {now - 30}")
     held("wait-high", f"3 {now - 30}")
-    assert bench._waiting(bench.cache_folder() / "slots", now) == ["wait-high", "wait-mid", "wait-low"]
+    assert bench._waiting(bench.slot_folder(), now) == ["wait-high", "wait-mid", "wait-low"]
 
 
 def test_a_wait_file_that_goes_while_the_queue_is_read_is_skipped(held, monkeypatch):
@@ -304,13 +232,13 @@ def test_a_wait_file_that_goes_while_the_queue_is_read_is_skipped(held, monkeypa
         return answer
 
     monkeypatch.setattr(bench, "_held", then_gone)
-    assert bench._waiting(bench.cache_folder() / "slots", 10.0) == ["wait-2-2"]
+    assert bench._waiting(bench.slot_folder(), 10.0) == ["wait-2-2"]
 
 
 def test_a_garbled_wait_file_fails(held):
     held("wait-1-1", "high")
     with pytest.raises(bench.BenchError, match="wait-1-1"):
-        bench._waiting(bench.cache_folder() / "slots", 0.0)
+        bench._waiting(bench.slot_folder(), 0.0)
 
 
 def test_a_waiting_run_of_a_higher_class_goes_before_this_one(tmp_path, stub, monkeypatch, held):

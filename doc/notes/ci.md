@@ -6,37 +6,14 @@ the machine's whole affinity mask and nothing of -j. The model, loop and osc ben
 on run I (-j 12) the load stood at 20 to 30 on 8 cores. CI's length is set by the total CPU against the machine's
 cores and by the longest chain of runs, and a machine with 2 cores holds about 14,000 s of CPU in CI's 120 minutes.
 
-## Run cache
+## No run cache
 
-Every ngspice run goes through `jabfwd.bench.run`, which the model bench and the loop bench's simulate() now call as
-well. Before it runs a deck it makes a key from the deck as ngspice will read it:
-
-- each `.include` is inlined, and each `.lib` file, OSDI file and `file=`, `input_file=` or `simulation=` argument
-  is replaced by the hash of its content, with the files those name in turn;
-- comment lines are dropped, and of the subcircuits only those that an instance line calls are kept, so the
-  netlists of two benches that list different cells give one key;
-- the run folder's path is replaced by a token, so that absolute wrdata paths agree;
-- ngspice's version and the hash of its spinit are added.
-
-The cache sits in build/runcache of the project the code belongs to (JABFWD_RUNCACHE overrides it), so a fault's
-copy of the project has its own. The first bench to need a key runs the deck in its own folder under an fcntl lock
-on that key and then stores the log and the wrdata files under a manifest of their hashes. A bench that finds the
-entry, or waited on the lock, copies them into its own folder after checking the hashes. A failed run is never
-stored, so every bench that asks for it runs it and fails, and a damaged or incomplete entry fails the bench. A
-reused run counts no CPU, and every bench that runs decks prints reused_runs, which the CPU table adds up.
-
-The two benches' decks were checked first on run I's folders: the model bench's and the loop bench's fit decks
-(the three sweeps, the net charge table, pump, filter, load, held run and divider chain) differ only in their run
-folder and in the netlist's extra lvlshift cell and first comment, and all of them give equal keys. The model
-bench's net charge table now runs the pfdcp bench's own phase runs, and its 13 decks give the same keys from the
-model's, the loop's and the pfdcp bench's netlists. The pfdcp decks gained `set num_threads=1`, which every deck
-must carry and which changes nothing under signoff's OMP_NUM_THREADS=1: the pfdcp bench at tt on 421ce86 printed
-every figure of run I's pfdcp/tt, in 624 s of CPU. The model bench's net charge table, made after it from the
-model bench's netlist and header in the same tree, took all 13 runs from the cache and gave gain_lock_ua 240.7216
-and kick_fc 0.2116, the model bench's figures. The table's 13 points now go on the fit's pool one by one, because
-in one chain they were the fit's longest first stage (about 420 s at tt, against 297 s for the longest sweep). The
-whole fit at tt on that change, taken from the cache of the runs above, made no run, reused 21 and printed every
-fit figure of run I.
+Benches share no results. Each ngspice run is made by `jabfwd.bench.run` in the bench's own folder, with the run
+and log checks kept, and nothing is stored for another bench. An earlier scheme kept a run cache in build/runcache,
+keyed by the deck as ngspice reads it, from which the loop bench took the model bench's fit and the model bench the
+pfdcp bench's phase runs. It was removed because a bench's figures and CPU then depended on which bench ran a deck
+first, and the tool notes forbid it. The CPU tables of runs S and U below still count that sharing in their reused
+runs column, which the table no longer has.
 
 ## Run slots
 
@@ -45,7 +22,7 @@ going. Every ngspice run that goes through `jabfwd.bench.run` therefore waits in
 than slots() runs go in the build tree (JABFWD_SLOTS, or the machine's cores), and `make test` starts every bench at
 once (-j 2 nproc), so that the runs, not signoff's queue, decide what goes.
 
-- Each waiting run holds an fcntl lock on a file in build/runcache/slots that gives its class and the time it began
+- Each waiting run holds an fcntl lock on a file in build/slots that gives its class and the time it began
   to wait, and each going run holds a lock on a file of its own. The files are counted, made and (the waiting ones) removed under one gate lock,
   and a file left unlocked by a killed process is removed and never counted.
 - The waiting runs go in order of class, with 300 s of waiting worth one class, then of the longer wait. Class 3
