@@ -812,6 +812,14 @@ frequency) with arrays in V and Hz.
   at 125 C and from 2.201 to 2.164 at the low-supply crossing (start bench, `signoff sim signoff/jabfwd.toml start
   --corner slow`). Rxp at 1 kOhm would cost about twice that. The replica adds 180 uA on vreg. The benches now give
   the core 80 ns before the dividers are released or the first held level is read, where they gave 12 to 20 ns.
+- On the new bias the model bench's load deck (the vctrl admittance, an operating point and AC run with the pump,
+  vco and window comparator) found no operating point at fast (ff, -40 C) at vctrl 0.22 V: gmin and source
+  stepping failed (`JABFWD_LOOP="--runs step" signoff sim signoff/jabfwd.toml loop --corner fast` on 8217af0). A
+  .nodeset of tp and tn at the tank's balanced common mode (osc.tank_nodeset) lets it converge, and the start
+  bench's loop-gain decks, whose op had failed at tt, -40 C, 1.14 V and vref 0.49 V, got the same. The coil
+  shorts tp to tn at DC, so the balanced point is the only one, and the nodeset moves no figure (2.164 at the
+  low-supply crossing with and without it). The top's held deck of the operating bench converges in all 16 bands
+  at every corner without one, so it has none.
 
 ## Failure met: 7.68 GHz below the calibration window at fast
 
