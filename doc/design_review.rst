@@ -400,13 +400,14 @@ reference of 240 MHz. A fourth read the changed plan again (P1 to P5). Figures b
      - The settling run's oscillator and divider stand-in is one phase model in Verilog-A (model/fbphase.va)
        that drives fb through two kit inverters, so the time step follows the detector (479 s of CPU at tt
        against 2190 s). The step run takes ten reference cycles, and the model is also compared with 30 cycles
-       of the settling run. The model bench runs its fits and parts side by side. The benches share a run cache
-       keyed by each deck's content, so the loop bench reuses the model's fit and the model the pfdcp bench's
-       phase runs. make test starts every bench at once, and every ngspice run waits for one of nproc slots, the
+       of the settling run. The model bench runs its fits and parts side by side. A run cache that let the loop
+       bench reuse the model's fit was later removed, since benches share no results. make test starts every
+       bench at once, and every ngspice run waits for one of nproc slots, the
        loop's and the osc bench's chains first, then the model's. make test prints a CPU table of the run (CI notes).
      - CI's printed time and CPU table (README): 3364 s and 25,721 s of CPU in run N (bash .ci/run of 83ac414),
        3495 s in run O of 438e2fc and 3595 s in run P of 74b2ac1, inside the 60 minutes by 5 s to 4 minutes, against 4291 s in run L and 5260 s and about 38,000 s in run I; the 30 minutes
-       aimed at are not reached (pending, loop_run_time).
+       aimed at are not reached (pending, loop_run_time). Run V (510a7c2), with no run cache, took 3644 s and
+       27,026 s of CPU.
    * - M13
      - low
      - The drift rows read the C1 node, and the spur was measured at one control voltage.

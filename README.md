@@ -41,8 +41,9 @@ and estimated wire loads, with the detector and the pump as their Magic layouts 
 figures marked model from the behavioural model fitted to those cells at the same corner. Run U is `bash .ci/run`
 of commit 799518d on a clean clone with an empty HOME, which ended SIGNOFF OPEN in 2901 s on 8 cores: every row
 that failed is on the pending list (kvco_min at tt and slow, held_offset at fast, ldo_saturation and the pump's
-spread and the extracted pump's own mismatch at slow). Every figure below is run U's, and the datasheet lists every
-row with its figure at each corner.
+spread and the extracted pump's own mismatch at slow). Run V, of 510a7c2, where the benches no longer share a run
+cache, printed the same figure for every row and ended SIGNOFF OPEN in 3644 s. Every figure below is run U's, and
+the datasheet lists every row with its figure at each corner.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -86,51 +87,50 @@ core it replaced needed Vtn + |Vtp| and the tail inside 0.98 V, and did not star
 (start-up loop gain 0.77, vco notes). The coil is 0.46 nH at Q = 10. fb reaches the detector through two
 sg13g2_inv_2 on vregd, as refi does, so both inputs see equal edges (divider notes).
 
-Run U's CPU table, as `python3 -m jabfwd.cputable build/signoff/jabfwd` printed it at the end of `make test`
+Run V's CPU table, as `python3 -m jabfwd.cputable build/signoff/jabfwd` printed it at the end of `make test`
 (runs counts the bench's commands at that corner; critical path is the CPU of the longest chain of ngspice runs;
-longest wall is the longest command's start to end). The benches still share one run cache in build/runcache, so
-the reused runs of a bench were made by another (pending, benches_shared_cache).
+longest wall is the longest command's start to end). Every bench makes its own runs.
 
-| stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | reused runs | parts (CPU s) |
-|---|---|---|---|---|---|---|---|---|
-| spec | divchain | slow | 1 | 164 | 164 | 1141 | 0 |  |
-| spec | flow | tt | 1 | 389 | 389 | 319 | 0 |  |
-| spec | ldo | fast | 1 | 11 | 11 | 168 | 0 |  |
-| spec | ldo | slow | 2 | 22 | 11 | 172 | 0 |  |
-| spec | ldo | tt | 1 | 12 | 12 | 173 | 0 |  |
-| spec | logic | tt | 1 | 598 | 598 | 1824 | 0 |  |
-| spec | logic_busy | tt | 1 | 8 | 8 | 10 | 3 |  |
-| spec | loop | fast | 1 | 2189 | 1746 | 2262 | 8 | tuning 379, step 1566, model 2, settle 234 |
-| spec | loop | slow | 1 | 2216 | 1649 | 2153 | 11 | tuning 477, step 1481, model 2, settle 249 |
-| spec | loop | tt | 1 | 2329 | 1739 | 2190 | 8 | tuning 519, step 1560, model 2, settle 240 |
-| spec | model | fast | 1 | 1972 | 632 | 1624 | 14 |  |
-| spec | model | slow | 1 | 2284 | 760 | 1625 | 9 |  |
-| spec | model | tt | 1 | 1920 | 628 | 1623 | 15 |  |
-| spec | operating | fast | 1 | 69 | 69 | 227 | 0 |  |
-| spec | operating | slow | 1 | 63 | 63 | 304 | 0 |  |
-| spec | operating | tt | 1 | 79 | 79 | 408 | 0 |  |
-| spec | osc | fast | 1 | 1448 | 633 | 917 | 0 | held 666 |
-| spec | osc | slow | 1 | 1400 | 599 | 610 | 0 | held 662 |
-| spec | osc | tt | 1 | 1434 | 625 | 641 | 0 | held 665 |
-| spec | osc_ends | slow | 3 | 503 | 168 | 172 | 0 |  |
-| spec | pfdcp | fast | 1 | 155 | 155 | 1723 | 12 |  |
-| spec | pfdcp | slow | 1 | 163 | 163 | 1824 | 12 |  |
-| spec | pfdcp | tt | 1 | 160 | 160 | 1806 | 12 |  |
-| spec | pump | fast | 30 | 76 | 3 | 366 | 0 |  |
-| spec | pump | slow | 30 | 62 | 2 | 36 | 0 |  |
-| spec | pump | tt | 30 | 81 | 3 | 409 | 0 |  |
-| spec | reset | tt | 1 | 1 | 1 | 2 | 0 |  |
-| spec | start | fast | 2 | 226 | 120 | 1464 | 0 |  |
-| spec | start | slow | 4 | 340 | 116 | 1468 | 5 |  |
-| spec | start | tt | 2 | 223 | 116 | 1465 | 0 |  |
-| fault cp_replica_finger | pump | fast | 30 | 73 | 3 | 3 | 0 |  |
-| fault cp_replica_finger | pump | slow | 30 | 62 | 2 | 2 | 0 |  |
-| fault cp_replica_finger | pump | tt | 30 | 73 | 3 | 3 | 0 |  |
-| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 101 | 101 | 49 | 0 |  |
+| stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | parts (CPU s) |
+|---|---|---|---|---|---|---|---|
+| spec | divchain | slow | 1 | 169 | 169 | 1332 |  |
+| spec | flow | tt | 1 | 465 | 465 | 388 |  |
+| spec | ldo | fast | 1 | 12 | 12 | 77 |  |
+| spec | ldo | slow | 2 | 23 | 12 | 125 |  |
+| spec | ldo | tt | 1 | 13 | 13 | 126 |  |
+| spec | logic | tt | 1 | 628 | 628 | 2326 |  |
+| spec | logic_busy | tt | 1 | 110 | 110 | 149 |  |
+| spec | loop | fast | 1 | 3176 | 2175 | 2747 | tuning 1135, step 1783, model 2, settle 248 |
+| spec | loop | slow | 1 | 3234 | 2072 | 2606 | tuning 1279, step 1688, model 2, settle 258 |
+| spec | loop | tt | 1 | 3380 | 2189 | 2691 | tuning 1340, step 1777, model 2, settle 252 |
+| spec | model | fast | 1 | 2476 | 812 | 2417 |  |
+| spec | model | slow | 1 | 2586 | 802 | 2333 |  |
+| spec | model | tt | 1 | 2571 | 812 | 2334 |  |
+| spec | operating | fast | 1 | 77 | 77 | 352 |  |
+| spec | operating | slow | 1 | 68 | 68 | 348 |  |
+| spec | operating | tt | 1 | 88 | 88 | 357 |  |
+| spec | osc | fast | 1 | 1576 | 686 | 699 | held 710 |
+| spec | osc | slow | 1 | 1492 | 656 | 666 | held 689 |
+| spec | osc | tt | 1 | 1546 | 676 | 689 | held 700 |
+| spec | osc_ends | slow | 3 | 526 | 177 | 180 |  |
+| spec | pfdcp | fast | 1 | 405 | 405 | 2865 |  |
+| spec | pfdcp | slow | 1 | 427 | 427 | 2892 |  |
+| spec | pfdcp | tt | 1 | 417 | 417 | 2870 |  |
+| spec | pump | fast | 30 | 91 | 3 | 666 |  |
+| spec | pump | slow | 30 | 75 | 4 | 43 |  |
+| spec | pump | tt | 30 | 101 | 5 | 485 |  |
+| spec | reset | tt | 1 | 2 | 2 | 4 |  |
+| spec | start | fast | 2 | 241 | 129 | 1673 |  |
+| spec | start | slow | 4 | 503 | 130 | 1675 |  |
+| spec | start | tt | 2 | 240 | 124 | 2269 |  |
+| fault cp_replica_finger | pump | fast | 30 | 73 | 3 | 3 |  |
+| fault cp_replica_finger | pump | slow | 30 | 61 | 2 | 3 |  |
+| fault cp_replica_finger | pump | tt | 30 | 73 | 3 | 3 |  |
+| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 104 | 104 | 52 |  |
 
-total CPU: 20909 s
-critical path: 1846 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic_busy at tt))
-check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 2824 s, rebuilt 0 s, goals 0 s, faults 53 s
+total CPU: 27026 s
+critical path: 2294 s of CPU (loop at tt, then fault tracker_ignores_link_idle (logic_busy at tt))
+check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 3568 s, rebuilt 0 s, goals 0 s, faults 53 s
 
 The filter (R 15.4 kΩ, C1 7.69 pF and 0.31 pF of its own C2 at tt) is centred on the extracted detector and pump's
 net-charge gain near lock times Kvco over the three corners and the cold crossing, for about 60° before delays

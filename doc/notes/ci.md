@@ -493,3 +493,55 @@ and the model bench from 5,579 to 6,176 s. The table as `make test` printed it:
 total CPU: 20909 s
 critical path: 1846 s of CPU (loop at fast, then fault tracker_ignores_link_idle (logic_busy at tt))
 check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 2824 s, rebuilt 0 s, goals 0 s, faults 53 s
+
+## Run V
+
+Run V is `bash .ci/run` of 510a7c2 on a clean clone with an empty HOME, the first with no run cache, so every
+bench made each of its own runs. It ended SIGNOFF OPEN for jabfwd and cp and SIGNOFF PASS for pfd in 3644 s on 8
+cores (spec check 3568 s, faults 53 s), 44 s over the hour aimed at for this stage of the work. Every row printed
+the same figure as in run U (values.csv of the two runs compared line by line). The CPU table came to 27,026 s,
+against 20,909 s in run U: the loop bench now makes its own fit (tuning 1,135 to 1,340 s a corner, against 379
+to 519 s), the pfdcp bench its own phase runs (405 to 427 s, against 155 to 163 s) and the model bench its own
+net-charge table (2,476 to 2,586 s, against 1,920 to 2,284 s). The table as `make test` printed it:
+
+| stage | bench | corner | runs | CPU (s) | critical path (s) | longest wall (s) | parts (CPU s) |
+|---|---|---|---|---|---|---|---|
+| spec | divchain | slow | 1 | 169 | 169 | 1332 |  |
+| spec | flow | tt | 1 | 465 | 465 | 388 |  |
+| spec | ldo | fast | 1 | 12 | 12 | 77 |  |
+| spec | ldo | slow | 2 | 23 | 12 | 125 |  |
+| spec | ldo | tt | 1 | 13 | 13 | 126 |  |
+| spec | logic | tt | 1 | 628 | 628 | 2326 |  |
+| spec | logic_busy | tt | 1 | 110 | 110 | 149 |  |
+| spec | loop | fast | 1 | 3176 | 2175 | 2747 | tuning 1135, step 1783, model 2, settle 248 |
+| spec | loop | slow | 1 | 3234 | 2072 | 2606 | tuning 1279, step 1688, model 2, settle 258 |
+| spec | loop | tt | 1 | 3380 | 2189 | 2691 | tuning 1340, step 1777, model 2, settle 252 |
+| spec | model | fast | 1 | 2476 | 812 | 2417 |  |
+| spec | model | slow | 1 | 2586 | 802 | 2333 |  |
+| spec | model | tt | 1 | 2571 | 812 | 2334 |  |
+| spec | operating | fast | 1 | 77 | 77 | 352 |  |
+| spec | operating | slow | 1 | 68 | 68 | 348 |  |
+| spec | operating | tt | 1 | 88 | 88 | 357 |  |
+| spec | osc | fast | 1 | 1576 | 686 | 699 | held 710 |
+| spec | osc | slow | 1 | 1492 | 656 | 666 | held 689 |
+| spec | osc | tt | 1 | 1546 | 676 | 689 | held 700 |
+| spec | osc_ends | slow | 3 | 526 | 177 | 180 |  |
+| spec | pfdcp | fast | 1 | 405 | 405 | 2865 |  |
+| spec | pfdcp | slow | 1 | 427 | 427 | 2892 |  |
+| spec | pfdcp | tt | 1 | 417 | 417 | 2870 |  |
+| spec | pump | fast | 30 | 91 | 3 | 666 |  |
+| spec | pump | slow | 30 | 75 | 4 | 43 |  |
+| spec | pump | tt | 30 | 101 | 5 | 485 |  |
+| spec | reset | tt | 1 | 2 | 2 | 4 |  |
+| spec | start | fast | 2 | 241 | 129 | 1673 |  |
+| spec | start | slow | 4 | 503 | 130 | 1675 |  |
+| spec | start | tt | 2 | 240 | 124 | 2269 |  |
+| fault cp_replica_finger | pump | fast | 30 | 73 | 3 | 3 |  |
+| fault cp_replica_finger | pump | slow | 30 | 61 | 2 | 3 |  |
+| fault cp_replica_finger | pump | tt | 30 | 73 | 3 | 3 |  |
+| fault tracker_ignores_link_idle | logic_busy | tt | 1 | 104 | 104 | 52 |  |
+
+total CPU: 27026 s
+critical path: 2294 s of CPU (loop at tt, then fault tracker_ignores_link_idle (logic_busy at tt))
+check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 3568 s, rebuilt 0 s, goals 0 s, faults 53 s
+
