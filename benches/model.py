@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import resource
@@ -64,6 +65,8 @@ RIPPLE_STEP = 2.5e-12   # 50 steps a cycle at 8 GHz
 PAIR_AFTER = 2e-9       # edge pairs start this long before the ripple
 RIPPLE_TAIL = 1e-9      # run past the last edge read, so that its crossing is found
 DIVIDER_STEP = 5e-12    # 100 steps a cycle of the CMOS dividers' 2 GHz input
+PUMP_RIPPLE_SETTLE = 8  # reference cycles for the filter to settle from its initial condition, as in the spur run
+PUMP_RIPPLE_PERIODS = 2
 KICKS = 20
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 5e-12
@@ -643,8 +646,9 @@ def lock_offset(folder, head, vlogic, vlock, vdd, first=0.0):
     return offset, float(widths[0]) if widths else None
 
 
-def reference_spur(env, folder, vlock, load, name="spur", first=0.0):
-    """vctrl's component at fref with the pump on the lf cell and the loop's load, at the lock's offset."""
+def reference_spur(env, folder, vlock, load, name="spur", first=0.0, rippled=False):
+    """vctrl's component at fref with the pump on the lf cell and the loop's load, at the lock's offset, and
+    where rippled, its component at the ripple frequency with the ripple on vdd (None otherwise)."""
     import pfdcp
     if abs(1 / pfdcp.SPUR_PERIOD - SPUR_FREF) > 1.0:
         raise BenchError("the pfdcp bench's spur period is not the lowest reference")
@@ -661,7 +665,30 @@ Cload_vctrl out 0 {load:.4e}
     run(folder, "spur", detector_deck(head, "spur", offset, vlogic, pfdcp.SPUR_PERIOD, SPUR_CYCLES,
                                       filter_load, "v(ref) v(fb) v(out)"))
     amplitude, peak = spur_ripple(pfdcp.lower(measure.read_wrdata(folder / "spur.txt")), offset, vlogic)
-    return offset, amplitude, peak, width
+    return offset, amplitude, peak, width, pump_ripple(folder, head, offset, vlogic, filter_load) if rippled else None
+
+
+def pump_ripple(folder, head, offset, vlogic, filter_load):
+    """Complex amplitude in volts, from the start of the ripple, of vctrl's component at the ripple frequency
+    with the bias, pfd and cp on the rippled vdd and vctrl free on the lf cell and the loop's load.
+
+    The reference and feedback buffers stay on their own clean supply, since the ref and fb paths carry
+    their own share. The loop is open, so the model takes the result through its error transfer.
+    """
+    import pfdcp
+    period = pfdcp.SPUR_PERIOD
+    start = pfdcp.START + PUMP_RIPPLE_SETTLE * period
+    cycles = PUMP_RIPPLE_SETTLE + math.ceil(PUMP_RIPPLE_PERIODS / RIPPLE_HZ / period) + 1
+    vdd = re.search(r"(?m)^Vdd vdd 0 (\S+)$", head)
+    if not vdd:
+        raise BenchError("the detector deck has no Vdd line to ripple")
+    rippled = head.replace(vdd.group(0), ripple_source(float(vdd.group(1)), start))
+    run(folder, "ripple", detector_deck(rippled, "ripple", offset, vlogic, period, cycles, filter_load,
+                                        "v(ref) v(fb) v(out)"))
+    data = pfdcp.lower(measure.read_wrdata(folder / "ripple.txt"))
+    ref = pfdcp.held_edges(data, offset, vlogic, cycles, "pump ripple run")
+    return noise.sampled_tone(data["time"], data["v(out)"], ref, period / 2, RIPPLE_HZ, start,
+                              start + PUMP_RIPPLE_PERIODS / RIPPLE_HZ)
 
 
 def spur_ripple(data, offset, vlogic, cycles=SPUR_CYCLES):
@@ -1103,7 +1130,7 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
     # Each spur level, the ripple and the noise sources are chains of their own
     spur_at = spur_levels(env, spur_vlock)
     spur_jobs = {label: pool.submit(timed, reference_spur, env, folder, level, load, f"spur_{label}",
-                                    SPUR_FIRST[label])
+                                    SPUR_FIRST[label], label == "lock")
                  for label, level in spur_at.items()}
     ripple_job = pool.submit(timed, supply_ripple, env, folder, band, vlock)
     noise_job = pool.submit(timed, noise_sources, env, folder, band, vlock)
@@ -1114,7 +1141,7 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
 
     kvco_high = kvco_range[1]
     figures = {"spur_band": spur_band, "spur_kvco_mhz_v": kvco_high / 1e6}
-    for label, (level, offset, amplitude, peak, _) in spurs.items():
+    for label, (level, offset, amplitude, peak, _, _) in spurs.items():
         figures.update({
             f"spur_{label}_vctrl_v": level,
             f"spur_{label}_offset_ps": offset * 1e12,
@@ -1128,10 +1155,16 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
     if width is None:
         raise BenchError("the lock level's offset search made no run at zero phase")
 
-    # The worse of the two ends of the gain range, since the loop's transfer at 25 MHz depends on it
-    results = [noise.ripple_jitter(RIPPLE_HZ, amplitudes["vco"], amplitudes["ref"], amplitudes["fb"],
-                                   amplitudes["driver"], kvco=kvco, fref=SPUR_FREF, **loop) for kvco in kvco_range]
+    # The worse of the two ends of the gain range, since the loop's transfer at 25 MHz depends on it. The
+    # specification's row takes the regulator, oscillator, driver and the ref and fb paths, and the project's
+    # row adds the ripple that the pump, detector and bias put on vctrl.
+    vctrl = spurs["lock"][5]
+    paths = (amplitudes["vco"], amplitudes["ref"], amplitudes["fb"], amplitudes["driver"])
+    results = [noise.ripple_jitter(RIPPLE_HZ, *paths, kvco=kvco, fref=SPUR_FREF, **loop) for kvco in kvco_range]
     total, parts = max(results, key=lambda result: result[0])
+    counted = [noise.ripple_jitter(RIPPLE_HZ, *paths, kvco=kvco, fref=SPUR_FREF, vctrl=vctrl, **loop)
+               for kvco in kvco_range]
+    total_all, parts_all = max(counted, key=lambda result: result[0])
     print_figures({
         "dj_vreg_ripple_mv": levels["vreg"] * 1e3,
         "dj_vregd_ripple_mv": levels["vregd"] * 1e3,
@@ -1143,6 +1176,9 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
         "dj_fb_cml_open_ps": 2 * abs(amplitudes["cml"]) * 1e12,
         "dj_fb_cmos_open_ps": 2 * abs(amplitudes["cmos"]) * 1e12,
         "dj_ps": total * 1e12,
+        "dj_vctrl_mv": abs(vctrl) * 1e3,
+        "dj_vctrl_ps": parts_all["vctrl"] * 1e12,
+        "dj_all_ps": total_all * 1e12,
     })
 
     rms, jitter, kvco, duty = random_jitter(folder, measured, float(env["temp"]), width, loop, kvco_range)

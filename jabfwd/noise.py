@@ -122,25 +122,49 @@ def bracketed_zero(grid, start, charges_at):
             return spur.zero_crossing(phases, charges), measured
 
 
+def sampled_tone(times, values, edges, before, frequency, start, stop, degree=2):
+    """Complex amplitude at frequency, from start, of a waveform read once a cycle, `before` each edge.
+
+    Reading at one point of every reference cycle leaves out the ripple at fref and its harmonics, which
+    the pump puts on the control voltage each cycle, and keeps the slower component. Only the readings
+    from start to stop are fitted, and they must cover a whole period.
+    """
+    times, values = measure._waveform(times, values)
+    edges = measure._increasing(edges, "edges", 2)
+    before = float(before)
+    if not (math.isfinite(before) and before >= 0):
+        raise ValueError(f"before must be finite and not negative, got {before}")
+    if not start < stop:
+        raise ValueError(f"start {start} is not before stop {stop}")
+    reads = edges - before
+    reads = reads[(reads >= start) & (reads <= stop)]
+    if reads.size and (reads[0] < times[0] or reads[-1] > times[-1]):
+        raise ValueError("a reading falls outside the waveform")
+    return tone(reads - start, np.interp(reads, times, values), frequency, degree)
+
+
 # RIPPLE THROUGH THE LOOP
 
-def ripple_jitter(frequency, vco, ref, fb, driver, icp, kvco, r, c1, c2, fref, n=loopfilter.N):
+def ripple_jitter(frequency, vco, ref, fb, driver, icp, kvco, r, c1, c2, fref, n=loopfilter.N, vctrl=0.0):
     """Peak-to-peak output edge displacement from the complex amplitudes of each path, and its parts, in seconds.
 
     vco is the free-running oscillator's edge displacement, which the loop passes through 1 / (1 + G).
     ref and fb are delay changes of the two detector inputs, which reach the output through G / (1 + G)
-    with opposite signs. The driver's delay change reaches the output directly. Every amplitude comes
-    from the same ripple, so they add as phasors.
+    with opposite signs. The driver's delay change reaches the output directly. vctrl is the control
+    voltage's ripple in volts with the loop open, which the oscillator integrates into phase and the loop
+    takes down by 1 / (1 + G). Every amplitude comes from the same ripple, so they add as phasors.
     """
     frequency = _positive(frequency, "frequency")
-    amplitudes = [complex(value) for value in (vco, ref, fb, driver)]
+    amplitudes = [complex(value) for value in (vco, ref, fb, driver, vctrl)]
     if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in amplitudes):
         raise ValueError("an amplitude is not finite")
-    vco, ref, fb, driver = amplitudes
+    vco, ref, fb, driver, vctrl = amplitudes
     gain = complex(loopfilter.open_loop(frequency, icp, kvco, r, c1, c2, n, fref))
     error = 1 / (1 + gain)
     follow = gain / (1 + gain)
-    parts = {"vco": error * vco, "ref": follow * ref, "fb": -follow * fb, "driver": driver}
+    # a higher control voltage advances the phase, so the edges come earlier
+    pushed = -kvco * vctrl / (2j * math.pi * frequency * n * fref)
+    parts = {"vco": error * vco, "ref": follow * ref, "fb": -follow * fb, "driver": driver, "vctrl": error * pushed}
     total = sum(parts.values())
     return 2 * abs(total), {name: 2 * abs(value) for name, value in parts.items()}
 

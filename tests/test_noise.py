@@ -379,3 +379,78 @@ def test_bracketed_zero_rejects_a_garbled_answer(answer):
 def test_bracketed_zero_rejects_a_bad_grid_or_start(grid, start):
     with pytest.raises(ValueError):
         noise.bracketed_zero(grid, start, Charges(line(3e-12)))
+
+
+# CONTROL VOLTAGE READ ONCE A CYCLE
+
+FREF = 240e6
+
+
+def kicked_control(amplitude, phase, drift=0.0):
+    """A control voltage with a 25 MHz component from 40 ns on, a sawtooth at fref and a drift."""
+    t = np.linspace(0, 160e-9, 64001)
+    saw = 3e-3 * ((t * FREF) % 1.0)
+    ripple = np.where(t >= 40e-9, amplitude * np.cos(2 * np.pi * RIPPLE * (t - 40e-9) + phase), 0.0)
+    edges = 1e-9 + np.arange(37) / FREF
+    return t, 0.5 + saw + ripple + drift * t, edges
+
+
+def test_sampled_tone_of_a_known_component_under_the_fref_ripple():
+    t, v, edges = kicked_control(1.2e-3, 0.7, drift=2e4)
+    amplitude = noise.sampled_tone(t, v, edges, 0.5 / FREF, RIPPLE, 40e-9, 120e-9)
+    assert abs(amplitude) == pytest.approx(1.2e-3, rel=0.01)
+    assert np.angle(amplitude) == pytest.approx(0.7, abs=0.01)
+
+
+def test_sampled_tone_sign_follows_the_component():
+    t, v, edges = kicked_control(1.2e-3, 0.7)
+    _, w, _ = kicked_control(-1.2e-3, 0.7)
+    up = noise.sampled_tone(t, v, edges, 0.5 / FREF, RIPPLE, 40e-9, 120e-9)
+    down = noise.sampled_tone(t, w, edges, 0.5 / FREF, RIPPLE, 40e-9, 120e-9)
+    assert down == pytest.approx(-up, rel=1e-6)
+
+
+def test_sampled_tone_needs_a_whole_period_inside_the_waveform():
+    t, v, edges = kicked_control(1e-3, 0.0)
+    with pytest.raises(ValueError):
+        noise.sampled_tone(t, v, edges, 0.5 / FREF, RIPPLE, 40e-9, 60e-9)
+    with pytest.raises(ValueError):
+        noise.sampled_tone(t[:20000], v[:20000], edges, 0.5 / FREF, RIPPLE, 40e-9, 120e-9)
+    with pytest.raises(ValueError):
+        noise.sampled_tone(t, v, edges, 0.5 / FREF, RIPPLE, 120e-9, 40e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [2e-9, 1e-9, 3e-9], [1e-9, np.nan, 3e-9]])
+def test_sampled_tone_rejects_garbled_edges(edges):
+    t, v, _ = kicked_control(1e-3, 0.0)
+    with pytest.raises(ValueError):
+        noise.sampled_tone(t, v, edges, 0.5 / FREF, RIPPLE, 40e-9, 120e-9)
+
+
+def test_ripple_jitter_of_the_control_voltage_with_the_loop_open():
+    # 1 mV at 25 MHz on 450 MHz/V moves the frequency by 0.45 MHz, a phase of 0.45 / 25 / (2 pi) cycles at
+    # 7.68 GHz, and the loop takes it down by its error transfer
+    loop = dict(LOOP)
+    error = 1 / (1 + loopfilter.open_loop(RIPPLE, loop["icp"], loop["kvco"], loop["r"], loop["c1"], loop["c2"],
+                                          fref=loop["fref"]))
+    total, parts = noise.ripple_jitter(RIPPLE, 0, 0, 0, 0, vctrl=1e-3, **loop)
+    assert total == pytest.approx(2 * 0.45e6 / (2 * math.pi * RIPPLE) / (32 * 240e6) * abs(error), rel=1e-9)
+    assert parts["vctrl"] == pytest.approx(total)
+
+
+def test_ripple_jitter_a_rising_control_voltage_brings_the_edges_earlier():
+    # with the loop almost open, vctrl's cosine gives an edge displacement of minus its sine
+    loop = dict(LOOP, icp=1e-12)
+    _, quiet = noise.ripple_jitter(RIPPLE, 0, 0, 0, 0, **loop)
+    total, _ = noise.ripple_jitter(RIPPLE, 1e-12j, 0, 0, 0, vctrl=1e-3, **loop)
+    shift = 450e6 * 1e-3 / (2 * math.pi * RIPPLE * 32 * 240e6)
+    against, _ = noise.ripple_jitter(RIPPLE, -1e-12j, 0, 0, 0, vctrl=1e-3, **loop)
+    # -k v / (j w fout) = +j k v / (w fout): in phase with +1e-12j, against -1e-12j
+    assert total == pytest.approx(2 * (shift + 1e-12), rel=1e-6)
+    assert against == pytest.approx(2 * abs(shift - 1e-12), rel=1e-6)
+    assert quiet["vctrl"] == 0
+
+
+def test_ripple_jitter_rejects_a_control_voltage_that_is_not_finite():
+    with pytest.raises(ValueError):
+        noise.ripple_jitter(RIPPLE, 0, 0, 0, 0, vctrl=complex(0, np.inf), **LOOP)
