@@ -541,6 +541,11 @@ independence and the step from lock among them) are listed in signoff/pending un
      - pfd_alone loaded the detector's outputs with the enable gates only, about 9 fF an output light.
      - The pump's extracted input wiring and the top's 4 fF estimate on each output.
      - dead_zone on pfd_alone (1.029 at tt, 0.981 at slow, 1.097 at fast on 2740daf).
+   * - S15
+     - high
+     - dj omitted the pump's ripple on vctrl; counted, 1.53 ps at tt and 1.54 ps at slow.
+     - Cvx from 1 to 4.7 pF holds the dump node to out (cp notes).
+     - dj_all_paths (model bench): 1.083, 1.138, 0.902 ps.
    * - S18
      - high
      - The drift at a held frequency was 2.1 to 2.4 mV/°C on settled decks, so a band chosen high in the

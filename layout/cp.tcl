@@ -525,6 +525,35 @@ R metal4 [expr {$xv - 0.3}] [expr {$vx_y - 0.4}] [expr {$xv + 0.3}] [expr {$vx_y
 R via3 [expr {$xv - 0.2}] [expr {$vx_y - 0.3}] [expr {$xv + 0.2}] [expr {$vx_y + 0.3}]
 dict lappend column_ys vx $vx_y
 
+# Cvx2, three 28 um x 30 um cells side by side over the logic and switch strips (the generator draws no larger cell).
+# Their bottom plates are bridged on metal5 and tied to the vss strap like Cvx's, and their top plates are joined
+# by a TopMetal1 strip that runs on to the vx column.
+set cvx2_x 0.4
+set cvx2_y 1.0
+set cvx2_pitch 29.6
+for {set k 0} {$k < 3} {incr k} {
+    set x0 [expr {$cvx2_x + $k * $cvx2_pitch}]
+    box [grid $x0] [grid $cvx2_y] [grid $x0] [grid $cvx2_y]
+    magic::gencell sg13g2::cap_cmim cvx2_$k w 28 l 30
+    if {$k > 0} {
+        R metal5 [expr {$x0 - 0.6}] [expr {$cvx2_y + 2}] [expr {$x0 + 0.2}] [expr {$cvx2_y + 29.2}]
+    }
+}
+set cvx2_end [expr {$cvx2_x + 2 * $cvx2_pitch + 29.2}]
+if {$cvx2_y + 31.2 > $cvx_y - 1.0} {error "Cvx2 reaches Cvx"}
+if {$cvx2_end > [column_x vx] - 1.5} {error "Cvx2 reaches the vx column"}
+R via3 [expr {$x_vss_left + 0.2}] [expr {$cvx2_y + 2}] [expr {$x_vss_left + 0.8}] [expr {$cvx2_y + 29}]
+R metal4 [expr {$x_vss_left}] [expr {$cvx2_y + 1.8}] [expr {$x_vss_left + 1.0}] [expr {$cvx2_y + 29.2}]
+R via4 [expr {$x_vss_left + 0.2}] [expr {$cvx2_y + 2}] [expr {$x_vss_left + 0.8}] [expr {$cvx2_y + 29}]
+set vx2_y [expr {$cvx2_y + 3.6}]
+R metal6 [expr {$cvx2_x + 5}] [expr {$vx2_y - 1.0}] [expr {$xv + 1.0}] [expr {$vx2_y + 1.0}]
+R metal5 [expr {$xv - 0.9}] [expr {$vx2_y - 0.9}] [expr {$xv + 0.9}] [expr {$vx2_y + 0.9}]
+R via5 [expr {$xv - 0.5}] [expr {$vx2_y - 0.5}] [expr {$xv + 0.5}] [expr {$vx2_y + 0.5}]
+R via4 [expr {$xv - 0.2}] [expr {$vx2_y - 0.3}] [expr {$xv + 0.2}] [expr {$vx2_y + 0.3}]
+R metal4 [expr {$xv - 0.3}] [expr {$vx2_y - 0.4}] [expr {$xv + 0.3}] [expr {$vx2_y + 0.4}]
+R via3 [expr {$xv - 0.2}] [expr {$vx2_y - 0.3}] [expr {$xv + 0.2}] [expr {$vx2_y + 0.3}]
+dict lappend column_ys vx $vx2_y
+
 # Ccomp over the columns, its bottom plate (pb) straight down to the pb column
 set cc_x [expr {[column_x pb] - 10.0}]
 set cc_y [expr {$cvx_top - 6.0}]
