@@ -364,7 +364,3 @@ C {sg13g2_pr/cap_cmim.sym} 900 1600 0 0 {name=Cvx model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 900 1570 0 0 {name=l265 lab=vx}
 C {lab_pin.sym} 900 1630 0 0 {name=l266 lab=vss}
 T {1 pF holds vx through unbalanced pulses} 880 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=Cvx2 model=cap_cmim w=28u l=30u m=3 spiceprefix=X}
-C {lab_pin.sym} 1200 1570 0 0 {name=l267 lab=vx}
-C {lab_pin.sym} 1200 1630 0 0 {name=l268 lab=vss}
-T {3.7 pF more in three cells over the logic and switches; vx must stay on out while the source's supply ripple flows into it} 1180 1645 0 0 0.2 0.2 {}

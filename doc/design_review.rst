@@ -544,8 +544,8 @@ independence and the step from lock among them) are listed in signoff/pending un
    * - S15
      - high
      - dj omitted the pump's ripple on vctrl; counted, 1.53 ps at tt and 1.54 ps at slow.
-     - Cvx from 1 to 4.7 pF holds the dump node to out (cp notes).
-     - dj_all_paths (model bench): 1.083, 1.138, 0.902 ps.
+     - None kept: Cvx at 4.7 pF met it but lost lock at fast (cp notes).
+     - dj_all_paths (model bench), pending: 1.530, 1.543, 1.065 ps.
    * - S18
      - high
      - The drift at a held frequency was 2.1 to 2.4 mV/°C on settled decks, so a band chosen high in the

@@ -510,46 +510,20 @@ set cvx_y [expr {$y_current + 2.0}]
 box [grid $cvx_x] [grid $cvx_y] [grid $cvx_x] [grid $cvx_y]
 magic::gencell sg13g2::cap_cmim cvx w 26 l 26
 set cvx_top [expr {$cvx_y + 27.2}]
-# plates: a bottom plate drops to the left vss strap, a top plate runs on TopMetal1 to the vx column
-proc plate_to_vss {y_low y_high} {
-    global x_vss_left
-    R via3 [expr {$x_vss_left + 0.2}] $y_low [expr {$x_vss_left + 0.8}] $y_high
-    R metal4 $x_vss_left [expr {$y_low - 0.2}] [expr {$x_vss_left + 1.0}] [expr {$y_high + 0.2}]
-    R via4 [expr {$x_vss_left + 0.2}] $y_low [expr {$x_vss_left + 0.8}] $y_high
-}
-proc plate_to_vx {x_from y} {
-    global column_ys
-    set xv [column_x vx]
-    R metal6 $x_from [expr {$y - 1.0}] [expr {$xv + 1.0}] [expr {$y + 1.0}]
-    R metal5 [expr {$xv - 0.9}] [expr {$y - 0.9}] [expr {$xv + 0.9}] [expr {$y + 0.9}]
-    R via5 [expr {$xv - 0.5}] [expr {$y - 0.5}] [expr {$xv + 0.5}] [expr {$y + 0.5}]
-    R via4 [expr {$xv - 0.2}] [expr {$y - 0.3}] [expr {$xv + 0.2}] [expr {$y + 0.3}]
-    R metal4 [expr {$xv - 0.3}] [expr {$y - 0.4}] [expr {$xv + 0.3}] [expr {$y + 0.4}]
-    R via3 [expr {$xv - 0.2}] [expr {$y - 0.3}] [expr {$xv + 0.2}] [expr {$y + 0.3}]
-    dict lappend column_ys vx $y
-}
-plate_to_vss [expr {$cvx_y + 2}] [expr {$cvx_y + 25}]
-plate_to_vx [expr {$cvx_x + 20}] [expr {$cvx_y + 3.6}]
-
-# Cvx2, three 28 um x 30 um cells side by side over the logic and switch strips (the generator draws no larger cell).
-# Their bottom plates are bridged on metal5 and tied to the vss strap like Cvx's, and their top plates are joined
-# by a TopMetal1 strip that runs on to the vx column.
-set cvx2_x 0.4
-set cvx2_y 1.0
-set cvx2_pitch 29.6
-for {set k 0} {$k < 3} {incr k} {
-    set x0 [expr {$cvx2_x + $k * $cvx2_pitch}]
-    box [grid $x0] [grid $cvx2_y] [grid $x0] [grid $cvx2_y]
-    magic::gencell sg13g2::cap_cmim cvx2_$k w 28 l 30
-    if {$k > 0} {
-        R metal5 [expr {$x0 - 0.6}] [expr {$cvx2_y + 2}] [expr {$x0 + 0.2}] [expr {$cvx2_y + 29.2}]
-    }
-}
-set cvx2_end [expr {$cvx2_x + 2 * $cvx2_pitch + 29.2}]
-if {$cvx2_y + 31.2 > $cvx_y - 1.0} {error "Cvx2 reaches Cvx"}
-if {$cvx2_end > [column_x vx] - 1.5} {error "Cvx2 reaches the vx column"}
-plate_to_vss [expr {$cvx2_y + 2}] [expr {$cvx2_y + 29}]
-plate_to_vx [expr {$cvx2_x + 5}] [expr {$cvx2_y + 3.6}]
+# bottom plate to the left vss strap
+R via3 [expr {$x_vss_left + 0.2}] [expr {$cvx_y + 2}] [expr {$x_vss_left + 0.8}] [expr {$cvx_y + 25}]
+R metal4 [expr {$x_vss_left}] [expr {$cvx_y + 1.8}] [expr {$x_vss_left + 1.0}] [expr {$cvx_y + 25.2}]
+R via4 [expr {$x_vss_left + 0.2}] [expr {$cvx_y + 2}] [expr {$x_vss_left + 0.8}] [expr {$cvx_y + 25}]
+# top plate to the vx column on TopMetal1
+set vx_y [expr {$cvx_y + 3.6}]
+set xv [column_x vx]
+R metal6 [expr {$cvx_x + 20}] [expr {$vx_y - 1.0}] [expr {$xv + 1.0}] [expr {$vx_y + 1.0}]
+R metal5 [expr {$xv - 0.9}] [expr {$vx_y - 0.9}] [expr {$xv + 0.9}] [expr {$vx_y + 0.9}]
+R via5 [expr {$xv - 0.5}] [expr {$vx_y - 0.5}] [expr {$xv + 0.5}] [expr {$vx_y + 0.5}]
+R via4 [expr {$xv - 0.2}] [expr {$vx_y - 0.3}] [expr {$xv + 0.2}] [expr {$vx_y + 0.3}]
+R metal4 [expr {$xv - 0.3}] [expr {$vx_y - 0.4}] [expr {$xv + 0.3}] [expr {$vx_y + 0.4}]
+R via3 [expr {$xv - 0.2}] [expr {$vx_y - 0.3}] [expr {$xv + 0.2}] [expr {$vx_y + 0.3}]
+dict lappend column_ys vx $vx_y
 
 # Ccomp over the columns, its bottom plate (pb) straight down to the pb column
 set cc_x [expr {[column_x pb] - 10.0}]

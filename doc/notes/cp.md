@@ -40,7 +40,6 @@ notes). Icp is 206 uA at tt.
 | dump buffer | pairs as above; mirrors 2 and 4 um / 1 um | 10 uA tails |
 | Ccomp, Rz | cap_cmim 13 um x 13 um (0.25 pF), rppd 2 um x 30 um (about 4 kOhm) | Miller capacitor with its zero, from rep to pb |
 | Cvx | cap_cmim 26 um x 26 um (1 pF) | holds vx through unbalanced pulses |
-| Cvx2 | three cap_cmim 28 um x 30 um (3.7 pF) | holds vx to out against supply ripple, see Supply ripple |
 
 The sink and its replica are drawn at l = 2 um because their mismatch sets most of the spread of the seeded runs.
 The NMOS has 1.8 times the threshold mismatch of the PMOS in the kit. The source is drawn at l = 0.5 um with half
@@ -96,15 +95,16 @@ from 50 to 100 ps.
 ## Supply ripple
 
 In lock both halves conduct for the detector's minimum pulse in every cycle, and ripple on vdd changes the net
-charge that they leave on out. That current reaches vctrl through the filter's impedance, about 9 kOhm at 25 MHz,
-and the model bench measures its effect on vctrl with the lf cell free (dj_all_paths).
+charge that they leave on out. That current reaches vctrl through the filter's impedance, about 9 kOhm at 25 MHz.
+The model bench measures its effect on vctrl with the lf cell free, and the project row dj_all_paths misses
+(1.530, 1.543 and 1.065 ps at tt, slow and fast on c84b1f2, pending).
 
-Most of it comes through the source. Its gate pb belongs to the replica loop, which must move pb with vdd through
-Ccomp, and at 25 MHz the loop does that only with an error: rep moves by about a third of the ripple while out
-stays put. The source and the sink then differ by that error, and between pulses the difference flows into the
-dump node. vx leaves out by a few millivolts, and at each switch-over the drains' capacitance carries that
-difference into out. The extraction makes it about twice the schematic's, because the drawn drains carry more
-capacitance. Cvx2 holds vx closer to out at 25 MHz.
+Nearly all of it comes through the source. Its gate pb belongs to the replica loop, which must move pb with vdd
+through Ccomp, and at 25 MHz the loop does that only with an error: rep moves by about a third of the ripple
+while out stays put. The source and the sink then differ by that error, and between pulses the difference flows
+into the dump node. vx leaves out by a few millivolts, and at each switch-over the drains' capacitance carries
+that difference into out. The extraction makes it about twice the schematic's, because the drawn drains carry
+more capacitance.
 
 We measured the current with design decks that run the pfdcp bench's phase run at zero error, 250 MHz, out held
 at 0.465 V and 10 mV peak of 25 MHz on the supply of the bias cell, pfd and cp (the ref and fb buffers on a clean
@@ -112,22 +112,13 @@ supply), and took the 25 MHz component of the charge per cycle. The decks are no
 
 | 25 MHz current into out (uA peak) | tt | slow | fast |
 |---|---|---|---|
-| extracted cp, Cvx 1 pF | 0.177 | 0.272 | 0.095 |
-| extracted cp, Cvx and Cvx2, 4.7 pF | 0.119 | 0.185 | 0.074 |
-| schematic cp, Cvx 1 pF | 0.093 | | |
-| extracted cp, Cvx 1 pF, the source's and its replica's supply terminals on a clean supply, pfd on a clean supply | 0.018 | | |
+| extracted cp | 0.177 | 0.272 | 0.095 |
+| schematic cp | 0.093 | | |
+| extracted cp, the source's and its replica's supply terminals on a clean supply, pfd on a clean supply | 0.018 | | |
+| extracted cp, pfd on a clean supply | 0.193 | | |
 
-Cvx2 takes a third off the current at tt and slow and a fifth at fast. The last row shows that nearly all that
-remains comes in through the source's supply terminal, which only a faster replica loop could follow (see the
-design failures).
-
-The dump buffer now drives 4.7 pF, so vx follows a step of out about five times slower than with Cvx alone, a
-time constant near 50 ns. In lock out moves far slower than that, and the larger Cvx holds vx better through the
-long one-sided pulses of acquisition. The buffer's settling on the drawn cell was not read (see Not run).
-
-With Cvx2 the model bench gives dj_all_paths of 1.083, 1.138 and 0.902 ps at tt, slow and fast, with 0.79, 0.81
-and 0.48 mV peak of 25 MHz on vctrl, against 1.530, 1.543 and 1.065 ps with 1.27, 1.25 and 0.70 mV before
-(`JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model --corner tt,slow,fast`, on this cell and on c84b1f2).
+A fix must make the source follow vdd at 25 MHz without asking the replica loop for it, and keep the loop's
+speed and the matching at the ends of the range. The attempts so far are listed under the design failures.
 
 ## Results
 
@@ -279,9 +270,6 @@ row of PMOS under a vdd rail, and neighbouring strips are mirrored so that they 
 - Cvx and Ccomp lie on metal5 and TopMetal1 over the current and amplifier strips, which use metal3 at most. Cvx's
   bottom plate is vss and covers the left part of the current rows. Its top plate reaches the vx column on
   TopMetal1. Ccomp lies over the columns with its bottom plate (pb) stacked straight down to the pb column.
-- Cvx2's three cells lie side by side over the logic and switch strips, which also use metal3 at most. Their
-  bottom plates are bridged on metal5 and tied to the left vss strap, and a TopMetal1 strip joins their top plates
-  and runs on to the vx column.
 - Rz stands upright right of the straps. Its lower end goes to the rep column on metal2, its upper end up to
   TopMetal1 and across to Ccomp's top plate, and its guard ring to the right vss strap.
 
@@ -296,8 +284,8 @@ of 5 um and four replica sources of 5 um, which LVS merges. Mpt_p is drawn as tw
 
 The estimated wire loads have left the schematic so that LVS compares the bare devices. They were 3 fF on en_n,
 pt, upi, upbi, dni and dnbi, 5 fF on rep and 10 fF on pb and vx. From the extraction that signoff makes
-(`signoff extract signoff/cp.toml cp`, capacitance only), the wiring adds 790 fF in all (cp.wiring_fF, 739 fF before Cvx2), coupling
-between nets included. Per net, with coupling counted on both nets, before Cvx2 (whose strip adds about 50 fF on vx):
+(`signoff extract signoff/cp.toml cp`, capacitance only), the wiring adds 739 fF in all (cp.wiring_fF), coupling
+between nets included. Per net, with coupling counted on both nets:
 
 | net | extracted (fF) | former estimate (fF) |
 |---|---|---|
@@ -330,8 +318,8 @@ pump_mismatch_cp, and `make lvs` runs its match alone (`signoff extract signoff/
 | check | result |
 |---|---|
 | drc | zero errors in the kit's KLayout deck (antenna and density rules not run) |
-| lvs | 69 devices and 9 ports match |
-| pump_mismatch_cp | met, 4.29 % at slow, see below |
+| lvs | 68 devices and 9 ports match |
+| pump_mismatch_cp | missed at slow, see below |
 
 The bench cp_alone drives the extracted cp alone. ib is an ideal current of vref / Rcp at the corner, read from
 an rppd of Rcp's size (1 um x 96.5 um) with vref across it, which gives 20.11 uA at tt (the bias cell's ib_cp is
@@ -345,15 +333,12 @@ takes 2 to 4 s of CPU, so the row's 90 runs take about 4 minutes.
 | mismatch, no mismatch models, schematic (%) | 0.52 | | |
 | worst of 30 samples, extracted, 8244808 (%) | 3.00 | 5.21 | 2.69 |
 | worst of 30 samples, extracted, 33269bd (%) | 2.41 | 3.88 | 2.07 |
-| worst of 30 samples, extracted, with Cvx2 (%) | | 4.29 | |
 
 Both extractions hold the same devices in another order, because the jumpers of 8244808 removed capacitors from
 the netlist, and the mismatch sampler draws for each device in netlist order. The change of 3.88 to 5.21 % at
 slow is therefore a second draw of the same spread. The worst sample of 8244808 (slow sample 28) is +5.21 % at
 0.9 V, where the source is the stronger side, as in the earlier draws on the schematic (see the design failures).
-The layout with Cvx2 adds three devices and draws a third set of samples, whose worst at slow is 4.29 % (slow
-sample 23, `signoff run signoff/cp.toml`). Cvx2 carries no current in the static sweep, so the row is met on that
-draw and not by a change of the spread, which still reaches the limit at slow.
+The row stays pending.
 
 ### Effect on the IP's benches
 
@@ -501,7 +486,7 @@ were not run, and no resistance was extracted.
   gain near lock was 1.92 times the large-signal gain and the kick -5.7 fC (pfdcp on 33269bd). The drives now
   climb straight from the enable gates to the switches on metal3 jumpers, with 24 to 28 fF, which gave 1.05 and
   0.01 fC (pfdcp on 8244808). See Layout.
-- The ripple that the pump put on vctrl took dj to 1.53 ps at tt and 1.54 ps at slow once the model counted it
+- The ripple that the pump puts on vctrl takes dj to 1.53 ps at tt and 1.54 ps at slow once the model counts it
   (dj_all_paths, model bench on c84b1f2). With the design decks of Supply ripple at tt, these did not help: 2 pF
   from pb to vdd (0.096 against 0.093 uA on the schematic), 5 pF from ib to vss (0.092 uA), and a capacitor from
   vdd into either NMOS diode of the replica amplifier to feed Ccomp's current forward (0.21 to 0.27 against
@@ -510,5 +495,12 @@ were not run, and no resistance was extracted.
   stopped the pump bench's step deck (timestep too small), as the drawn cell also does at tt (see Not run).
   The replica loop was also turned round to set the sinks' gate, with the source on a PMOS mirror held to vdd by
   2 pF. On the extraction edited to that circuit the current was 0.107 uA, but the nominal mismatch rose to
-  1.9 % at 0.2 V, where the sink works in triode, and the step run at slow did not settle within 80 ns. Twice
-  and four times the dump buffer's current gave no more than Cvx alone. Cvx was raised from 1 to 4.7 pF.
+  1.9 % at 0.2 V, where the sink works in triode, and the step run at slow did not settle within 80 ns. Four
+  times the dump buffer's current gave 0.104 uA at tt and 0.204 uA at slow on the 1 pF Cvx.
+- Cvx was raised from 1 to 4.7 pF (three more cap_cmim of 28 um x 30 um over the logic and switch strips, 5f9d7c0).
+  The current fell to 0.119, 0.185 and 0.074 uA, and the model bench gave dj_all_paths of 1.083, 1.138 and 0.902 ps
+  with DRC, LVS, dead_zone, pfd_lock_gain and pump_mismatch met. In CI's run W the split loop then did not lock at
+  fast (locked 0, static error -6.02 ps) and model_agreement rose to 31.9 % at tt and 24.5 % at fast, because the
+  dump buffer's time constant on 4.7 pF, near 50 ns, puts a slow tail into the pump's charge inside the loop's band.
+  Cvx went back to 1 pF. A faster buffer with the larger Cvx, or the four-times buffer alone, was not run in the
+  loop.
