@@ -545,3 +545,21 @@ total CPU: 27026 s
 critical path: 2294 s of CPU (loop at tt, then fault tracker_ignores_link_idle (logic_busy at tt))
 check walls: lock 0 s, logic 0 s, liberty 0 s, arcs 0 s, reference 0 s, spec 3568 s, rebuilt 0 s, goals 0 s, faults 53 s
 
+
+## Run W
+
+Run W is `bash .ci/run` of 5f9d7c0 on a clean clone with an empty HOME, with the pump's dump node raised to 4.7 pF
+(Cvx2, cp notes). It ended SIGNOFF FAIL for jabfwd and SIGNOFF PASS for cp and pfd in 4273 s on 8 cores, with
+31,686 s of CPU. The split loop did not lock at fast (locked 0, static error -6.02 ps), model_agreement rose to
+31.9 % at tt and 24.5 % at fast, and the pump's spread rows were met on that extraction's draw while they stood
+on the pending list. The dump buffer's time constant on 4.7 pF puts a slow tail into the pump's charge inside the
+loop's band, so the pump went back to 1 pF. The model bench's new run of the pump on the rippled supply took its
+CPU from 2,476 to 2,586 s a corner in run V to 2,940 to 3,108 s, and the loop's step run took 2,123 to 2,348 s a
+corner against 1,688 to 1,783 s in run V.
+
+## Run X
+
+Run X is `bash .ci/run` of d8968ce on a clean clone with an empty HOME, with the pump back at 1 pF and the model
+bench's run of the pump on the rippled supply. It ended SIGNOFF OPEN for jabfwd and cp and SIGNOFF PASS for pfd in
+5166 s with 38,648 s of CPU, every failure on the pending list: kvco_min, dj_all_paths (1.530 and 1.543 ps at tt
+and slow), pump_spread_low, held_offset, ldo_saturation and pump_mismatch_cp.
