@@ -111,9 +111,9 @@ def cases(law):
     listed.append(("reference_search", "reference_search", below / 32, 0.0,
                    {"outage": 5.5e-6, "end": 24.5e-6}))
 
-    # Time-outs: a dead oscillator (a count of 0), an oscillator that stops inside a search window, in track
-    # and in a compare's count after a reversal (the drain), a target that runs off four check steps, and the
-    # first lock's window limit
+    # Time-outs: a tank that never starts (no fb edge, so a count of 0), an oscillator that stops inside a
+    # search window, in track and in a compare's count after a reversal (the drain), a target that runs off four
+    # check steps, and the first lock's window limit
     listed.append(("dead_oscillator", "cal_fail", 250e6, 0.0, {"dead": True, "end": 6.5e-6, "flag_by": 5.5e-6}))
     listed.append(("stop_in_search", "cal_fail", below / 32, 0.0,
                    {"stop": 5.5e-6, "end": 9e-6, "count": True, "extra_reads": "count"}))

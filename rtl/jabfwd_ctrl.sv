@@ -657,7 +657,7 @@ module jabfwd_ctrl #(
             endcase
 
           // LOCK DETECTION AND TRACKING
-          // A dead oscillator (drain time-out or a count of 0) ends in fail, and counts as a
+          // An fb that stops (drain time-out) or a count of 0 ends in fail, and counts as a
           // loss when it comes in track.
           S_LOCKING, S_TRACK: begin
             hi_held <= hi_held & hi_s;

@@ -44,10 +44,12 @@ release without a register write. Clearing the enable bit returns it to off from
 | track | lock | loss of lock, back to locking with flag high | none |
 | fail | ldo_en, vco_en, preset, flag | enable cleared | none |
 
-In fail, lock is low, flag is high and the pump is off with vctrl held at vmid. A dead oscillator gives a count of 0
-in the first search window and ends there. An oscillator that stops inside a counting window leaves the returned
-window enable high, and the drain time-out ends the sequence in fail, in every state that counts. A count of 0 in
-lock detection also ends in fail. A target beyond the top or bottom band ends in the check.
+In fail, lock is low, flag is high and the pump is off with vctrl held at vmid. A count of 0 in a search window
+ends the sequence in fail. On transistors a dead oscillator does not give a count of 0, because the CML dividers
+run free without an input clock, so fb keeps toggling; where the sequence then ends has not been run on
+transistors. An oscillator that stops inside a counting window leaves the returned window enable high, and the
+drain time-out ends the sequence in fail, in every state that counts. A count of 0 in lock detection also ends in
+fail. A target beyond the top or bottom band ends in the check.
 
 The time-outs are therefore the count of 0, the drain of 16 clk, the four check steps (or a step beyond band 0 or
 15), the 32 windows of the first lock, and the reference watchdog below.
@@ -111,7 +113,9 @@ in a row with hi or lo held throughout. A loss sets the sticky loss bit, drops l
 The limit of 32 windows applies to the first lock after calibration only. After a loss in track the pump stays on,
 lock is low and flag is high until lock is declared again, with no limit, because the loop is still running and a
 busy link may hold the tracker off for as long as the host needs. The host reads the loss in the status register.
-A dead oscillator is the exception and ends in fail as above, with the sticky loss bit set when it comes in track.
+The exception is an fb that stops (a drain time-out) or a count of 0, which ends in fail as above, with the
+sticky loss bit set when it comes in track. A dead oscillator on transistors gives neither, since its dividers run
+free; that path has not been run on transistors.
 
 ## Drift tracker
 
@@ -247,7 +251,7 @@ vvp -n build/check/search.vvp
 | reversal: 200 MHz/V, so a step is wider than the window, 29 | lock with vctrl inside the window when a band lies there, otherwise fail with flag and no lock; at most four band changes in the check | 3 reversals, 0 failures, latest lock at 1127 clk |
 | narrow window: 20 mV wide, 21 | as above | 17 reversals, 0 failures, latest lock at 999 clk |
 | bands 7 and 8 exchanged, target at band 7's frequency at vmid | lock on band 7 | 0 failures |
-| dead oscillator, target above band 15 | cal_fail, flag high, no lock | 0 failures |
+| dead oscillator (no fb edge, unlike the free-running transistor dividers), target above band 15 | cal_fail, flag high, no lock | 0 failures |
 | tracker | steps up while link_idle is high; with it low, flag and loss of lock; steps again once idle | 0 failures |
 | clk stopped for 1 us in track | lock low, flag high and cp_en low 500 ns into the stop; lock again on the same band with flag low and the sticky loss set 400 clk after | 0 failures |
 | clk stopped for 1 us in the second search window | lock, search within one band of the nearest, flag low | 0 failures |
@@ -303,7 +307,7 @@ have vctrl, averaged over the 100 ns before the first rise of lock, inside the c
 | busy_30us | 1: as drift_idle, link busy from 16 to 46 us, around the ramp | no band change while busy; lock falls while busy and stays low with flag high and cp_en high until idle; state locking and status loss and drift (read at 43 us); exactly one step up, within four lock windows of idle; locked in track with flag low at the end |
 | reference_track | 1: the reference stops for 1 us at 19 us, in track | lock low and flag high from 0.5 us after the stop to the return, cp_en low through that time, vctrl within 10 mV from 50 ns later to the return, lock again within 5 us of the return, no band change, status loss without cal_fail, state track |
 | reference_search | 1: target 10 MHz above band 6 at vmid, the reference stops for 1 us at 5.5 us, in the second search window | flag high through the outage, band 8 again 0.9 us after the return, then as dr2 with the 25 us counted from the return |
-| dead_oscillator | 1: the tank never starts | as cal_fail, flag high by 5.5 us |
+| dead_oscillator | 1: the tank never starts and gives no fb edge, which the transistor dividers do not do (they run free) | as cal_fail, flag high by 5.5 us |
 | stop_in_search | 1: the tank stops at 5.5 us, inside the second search window | as cal_fail, with the first window's count kept (the drain time-out, not a count of 0) |
 | stop_in_track | 1: the tank stops at 19.3 us, in track | lock before the stop; at the end lock low, flag high, pump off, preset high, status loss and cal_fail, state fail, and a non-zero count kept (the drain time-out) |
 | stop_in_compare | 1: 200 MHz/V, target 0.3 band step above band 8 at vmid, and the oscillator 0.56 % faster once cp_en rises, so the search ends on band 8, band 8 then holds vctrl below the calibration window and band 7 above it; the tank stops at 17.5 us, inside the compare's count of band 7, which the search never counted | as cal_fail, with the search's count kept; a check step before the pump falls for the compare, the pump low from then to the end, the stop 36 to 160 clk after that fall (inside the count's window) and flag raised 160 to 184 clk after it (the drain time-out) |
@@ -426,7 +430,7 @@ request for three cycles after release (request_held and request_edge1 to reques
 
 A write that cleared the sticky loss bit in the same cycle as a loss cleared it, because the write came last in
 the register block. A drain time-out in track dropped lock and entered fail without a loss event, so the sticky
-bit stayed clear, and a count of 0 in lock detection counted only as a bad window, so a dead oscillator there
+bit stayed clear, and a count of 0 in lock detection counted only as a bad window, so an fb with no edge there
 would have looped through locking with the pump on. The set now comes after the write, and a drain time-out or a
 count of 0 in locking or track ends in fail, with a loss event when it comes in track (sticky_clear in the reset
 bench, stop_in_track in the logic bench).
