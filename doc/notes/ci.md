@@ -563,3 +563,11 @@ Run X is `bash .ci/run` of d8968ce on a clean clone with an empty HOME, with the
 bench's run of the pump on the rippled supply. It ended SIGNOFF OPEN for jabfwd and cp and SIGNOFF PASS for pfd in
 5166 s with 38,648 s of CPU, every failure on the pending list: kvco_min, dj_all_paths (1.530 and 1.543 ps at tt
 and slow), pump_spread_low, held_offset, ldo_saturation and pump_mismatch_cp.
+
+## Run Y
+
+Run Y is `bash .ci/run` of de2b40a on a clean clone with an empty HOME; the circuits, benches and limits are those
+of run X, and the commits between them change text and comments only. It ended SIGNOFF OPEN for jabfwd and cp and
+SIGNOFF PASS for pfd in 4175 s with 32,032 s of CPU (jabfwd 31,451, cp 114, pfd 467), with the same failures as run
+X, every one on the pending list: kvco_min, dj_all_paths (1.530 and 1.543 ps at tt and slow), pump_spread_low
+(-3.79 % at tt), held_offset (1.31 MHz at fast), ldo_saturation and pump_mismatch_cp (5.21 % at slow).
