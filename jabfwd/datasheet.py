@@ -167,8 +167,9 @@ def row_lines(config, root, build):
             if len(found) > 1:
                 cells[corner] += f" (worst of {len(found)} samples)"
         corner_cells = [cells.get(corner, "") for corner in CORNERS]
+        source = ", ".join([bench] + sorted(kinds - {bench}))   # the model and logic benches name their own kind
         lines.append(f"| {about.replace('|', chr(92) + '|')} | {limit} {unit}".rstrip() + f" | {' | '.join(corner_cells)} | {'; '.join(other)} | "
-                     f"{bench}, {', '.join(sorted(kinds))} | {status} |")
+                     f"{source} | {status} |")
     return lines
 
 

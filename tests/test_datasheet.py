@@ -17,7 +17,7 @@ def project(tmp_path):
 
 def test_rows_by_corner(project):
     lines = datasheet.row_lines("demo", project, project / "build")
-    assert lines[0] == "| model: loop crossover | at least 4 MHz | 5.21 | 4.27 | 6.02 |  | model, model | met |"
+    assert lines[0] == "| model: loop crossover | at least 4 MHz | 5.21 | 4.27 | 6.02 |  | model | met |"
     assert lines[1].startswith("| net-charge gain near lock over its large-signal gain | at most 1.25 | 1.139 | 1.103 | 1.181 |")
     assert "1.3 at slow temp=-40 vdd=1.14" in lines[1]
     assert "pfdcp, extracted, schematic | missed |" in lines[1]

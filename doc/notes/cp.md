@@ -117,9 +117,13 @@ supply), and took the 25 MHz component of the charge per cycle. The decks are no
 | extracted cp, the source's and its replica's supply terminals on a clean supply, pfd on a clean supply | 0.018 | | |
 | extracted cp, pfd on a clean supply | 0.193 | | |
 
-The model bench's run starts the 25 MHz ripple eight reference cycles after the filter's initial condition, as
-the spur run does, but the filter is still settling then (vctrl rises about 5 mV over the run at tt, CI's run X),
-and the fit takes that out as a quadratic trend. The run repeats the spur run's first eight cycles.
+The model bench's run starts the 25 MHz ripple eight reference cycles after the filter's initial condition, as the
+spur run does, but the filter is still settling then, and the fit takes that out as a quadratic trend. In CI's run
+Y's waveform at tt, read once a reference cycle three quarters of a period after ref rises (a one-off script, not
+the bench's reading, which gives 1.27 mV), vctrl rises 6.8 mV from the first cycle to the end and 3.3 mV of it
+inside the fit's two ripple periods; fitting those readings again with a linear or a cubic trend instead moves the
+25 MHz amplitude by under 3 % (1.17 to 1.25 mV at read points from 0.6 to 0.9 of the period), so the settling does
+not carry the figure. The run repeats the spur run's first eight cycles.
 
 A fix must make the source follow vdd at 25 MHz without asking the replica loop for it, and keep the loop's
 speed and the matching at the ends of the range. The attempts so far are listed under the design failures.

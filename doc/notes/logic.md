@@ -114,8 +114,7 @@ The limit of 32 windows applies to the first lock after calibration only. After 
 lock is low and flag is high until lock is declared again, with no limit, because the loop is still running and a
 busy link may hold the tracker off for as long as the host needs. The host reads the loss in the status register.
 The exception is an fb that stops (a drain time-out) or a count of 0, which ends in fail as above, with the
-sticky loss bit set when it comes in track. A dead oscillator on transistors gives neither, since its dividers run
-free; that path has not been run on transistors.
+sticky loss bit set when it comes in track.
 
 ## Drift tracker
 
