@@ -571,3 +571,17 @@ of run X, and the commits between them change text and comments only. It ended S
 SIGNOFF PASS for pfd in 4175 s with 32,032 s of CPU (jabfwd 31,451, cp 114, pfd 467), with the same failures as run
 X, every one on the pending list: kvco_min, dj_all_paths (1.530 and 1.543 ps at tt and slow), pump_spread_low
 (-3.79 % at tt), held_offset (1.31 MHz at fast), ldo_saturation and pump_mismatch_cp (5.21 % at slow).
+
+## Run Z
+
+A run of `bash .ci/run` of a4e857d stopped after 24 s in the tests: the run-slot case with four slots saw 3 of its
+four stub runs at once, not 4. The stub runs slept 1 s each, and a run that waits one turn of the slot queue starts
+0.5 s late, so the overlap hung on the time between their starts. The stub now holds the runs a case expects together
+until all have begun (at most 20 s), and the cases pass under eight busy loops; with the limiter patched to let every
+run go, the two-slot and one-free-slot cases fail (4 and 3 at once), as they should.
+
+Run Z is `bash .ci/run` of d4249c5, with that test, on a clean clone with an empty HOME; the circuits, benches and
+limits are those of run Y. It ended SIGNOFF OPEN for jabfwd and cp and SIGNOFF PASS for pfd in 4149 s with 31,591 s
+of CPU (jabfwd 31,037, cp 141, pfd 413), with the failures of run Y, every one on the pending list: kvco_min,
+dj_all_paths (1.530 and 1.543 ps at tt and slow), pump_spread_low (-3.79 % at tt), held_offset (1.31 MHz at fast),
+ldo_saturation and pump_mismatch_cp (5.21 % at slow).
