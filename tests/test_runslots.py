@@ -26,10 +26,10 @@ STUB = textwrap.dedent("""\
     if "SLOW" in deck:
         # the runs that a test expects together meet here before they go, so that their spans overlap
         # whatever the time between their starts: run k waits until STUB_GATHER * ceil(k / STUB_GATHER)
-        # runs (at most STUB_TOTAL) have begun, or 20 s have passed
-        gather, total = int(os.environ["STUB_GATHER"]), int(os.environ["STUB_TOTAL"])
+        # runs have begun, or 20 s have passed (a test's run count is a multiple of STUB_GATHER)
+        gather = int(os.environ["STUB_GATHER"])
         begun = lambda: len(open(os.environ["STUB_CALLS"]).read().splitlines())
-        need = min(total, gather * -(-begun() // gather))
+        need = gather * -(-begun() // gather)
         deadline = time.time() + 20.0
         while begun() < need and time.time() < deadline:
             time.sleep(0.01)
@@ -190,7 +190,6 @@ def test_runs_go_while_the_slots_allow(tmp_path, stub, monkeypatch, held, slots,
     # four runs of this process ask at once; with `other`, another bench's run holds one slot throughout
     monkeypatch.setenv("JABFWD_SLOTS", str(slots))
     monkeypatch.setenv("STUB_GATHER", str(most))
-    monkeypatch.setenv("STUB_TOTAL", "4")
     if other:
         held("run-1-1")
     folders = [folder_with_cells(tmp_path, f"run{index}") for index in range(4)]
@@ -202,7 +201,6 @@ def test_runs_go_while_the_slots_allow(tmp_path, stub, monkeypatch, held, slots,
 def test_a_killed_runs_file_is_not_counted(tmp_path, stub, monkeypatch):
     monkeypatch.setenv("JABFWD_SLOTS", "2")
     monkeypatch.setenv("STUB_GATHER", "2")
-    monkeypatch.setenv("STUB_TOTAL", "2")
     folder = bench.slot_folder()
     folder.mkdir(parents=True)
     (folder / "run-9-9").write_text("")

@@ -577,7 +577,7 @@ X, every one on the pending list: kvco_min, dj_all_paths (1.530 and 1.543 ps at 
 A run of `bash .ci/run` of a4e857d stopped after 24 s in the tests: the run-slot case with four slots saw 3 of its
 four stub runs at once, not 4. The stub runs slept 1 s each, and a run that waits one turn of the slot queue starts
 0.5 s late, so the overlap hung on the time between their starts. The stub now holds the runs a case expects together
-until all have begun (at most 20 s), and the cases pass under eight busy loops; with the limiter patched to let every
+until all have begun (at most 20 s), and the cases passed three times in a row under eight busy loops; with the limiter patched to let every
 run go, the two-slot and one-free-slot cases fail (4 and 3 at once), as they should.
 
 Run Z is `bash .ci/run` of d4249c5, with that test, on a clean clone with an empty HOME; the circuits, benches and
