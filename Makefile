@@ -4,11 +4,13 @@ SIM_CORNER = $(patsubst ss,slow,$(patsubst ff,fast,$(CORNER)))
 LEAD ?= -60
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-# Two benches a core, so that every bench starts at once. signoff counts each bench as one job, and the loop, model,
-# osc and logic benches keep several decks going, so every ngspice run waits for one of nproc slots, the longest
-# chains of runs first (jabfwd.bench.slot). The load stays at nproc; at 1.5 nproc the runs took about 5 % more
-# CPU in all (CI notes).
-TEST_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# Every command of the check starts at once (about 125, since each of the pump's 90 samples is one), so that the
+# run slots and not the order of the rows decide which runs go first. signoff counts each command as one job, and
+# the loop, model, osc and logic benches keep several decks going, so every ngspice run waits for one of nproc
+# slots, the longest chains of runs first (jabfwd.bench.slot). The load stays at nproc; a waiting command holds
+# about 33 MB. With 16 jobs the pump's samples took the jobs behind the osc bench, and the loop bench, the longest
+# chain, started only after the osc bench (CI notes).
+TEST_JOBS ?= 200
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
@@ -39,7 +41,7 @@ test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs
 	pids=""; for cell in $(DRAWN); do \
-	  signoff run signoff/$$cell.toml -j 3 > build/logs/signoff-$$cell.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run signoff/$$cell.toml -j $(TEST_JOBS) > build/logs/signoff-$$cell.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run signoff/jabfwd.toml -j $(TEST_JOBS); status=$$?; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, loopfilter, measure, osc, spicetext  # noqa: E402
 from jabfwd import model as fitmodel  # noqa: E402
-from jabfwd.bench import BenchError, compile_va, run, set_priority, thread_cpu  # noqa: E402
+from jabfwd.bench import BenchError, compile_va, continuable, continue_run, run, set_priority, start_run, thread_cpu  # noqa: E402
 from jabfwd.edges import edge_ratio, rise_time  # noqa: E402
 
 FREF = 250e6
@@ -26,7 +26,10 @@ VMID = 0.52
 GAIN = 200e-6           # detector and pump gain of --preset design runs, which fit no model
 TRACK = (0.22, 0.88)    # tracking window, for the spread of Kvco
 
-T_RESET = osc.T_SETTLE  # dividers released once the tank has grown and its PMOS gate bias has settled
+# Dividers released 80 ns after the tank's start, as before the start-up servo. The whole deck has not been run
+# with the release at osc.T_SETTLE: the failure first taken for an unsettled deck came from snapshots run at
+# 27 C (loop notes), so 80 ns is kept until a run shows the deck settled there.
+T_RESET = 80e-9
 T_PROBE = 6e-9          # probe run: ref edges this long after the reset, for the ref path delay
 LEAD = 60e-12           # ref leads fb by this much at the first edge
 SETTLE_CYCLES = 48
@@ -51,6 +54,12 @@ DYNAMIC_SPAN = 2e-9     # frequency taken over spans of 16 oscillator cycles
 MODEL_STEP = 1e-12      # the model's adc bridges place an edge up to one step late
 STAND_IN_DELAY = 70e-12   # output inverters of the behavioural chain at tt, into fb's wire
 SETTLE_STEP = 10e-12    # time step bound of the settling run, whose fastest node is fb
+SNAPSHOT_BEFORE = 0.5e-9   # the tank's start is kept this long before the dividers are released
+PUT_BACK_AFTER = 50e-12    # the charge that the start took goes back this long after the snapshot
+PUT_BACK_WIDTH = 0.2e-9    # over this, in a pulse with 20 ps edges, ending 0.25 ns before the release
+PUT_BACK_EDGE = 20e-12
+PUT_BACK_PROBES = 2        # probes with the charge put back, the second taking the first's residue
+PUT_BACK_TOLERANCE = 0.2e-3   # V of vctrl or the C1 node from the lock voltage at the first fb edge
 
 KIT_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_2", "sg13g2_buf_2"]
 PROJECT = [ROOT / "spice/coil.spice", ROOT / "spice/divchain.spice", ROOT / "spice/jabfwd.spice"]
@@ -139,7 +148,7 @@ def start_kick(vdd, vref, behavioural):
     balance point. The tank starts as every oscillator deck starts it."""
     lines, nodes = [], []
     if "vco" not in behavioural:
-        lines.append(osc.tank_start(float(vref), "xtop."))
+        lines.append(osc.settled_start(float(vref), "xtop."))
     if "divchain" not in behavioural:
         for stage, (plus, minus) in (("xdiv1", ("d1p", "d1n")), ("xdiv2", ("d2p", "d2n"))):
             for high, low in ((plus, minus), (f"{stage}.mp", f"{stage}.mn")):
@@ -159,10 +168,24 @@ def pwl_clock(edges, period, vhigh, stop):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain=False, lift=0.0):
+def put_back(at, c1_charge, vctrl_charge):
+    """Two current pulses from at that put charge back on the filter: c1_charge on the C1 node, vctrl_charge on
+    vctrl. With no charge they are zero throughout, so a start and the runs that go on from it hold the same
+    elements."""
+    lines = []
+    for name, node, charge in (("Iback1", "xtop.xlf.vc1", c1_charge), ("Iback2", "vctrl", vctrl_charge)):
+        level = charge / (PUT_BACK_WIDTH - PUT_BACK_EDGE)
+        points = [(0.0, 0.0), (at, 0.0), (at + PUT_BACK_EDGE, level), (at + PUT_BACK_WIDTH - PUT_BACK_EDGE, level),
+                  (at + PUT_BACK_WIDTH, 0.0)]
+        lines.append(f"{name} 0 {node} PWL({' '.join(f'{t:.6e} {i:.6e}' for t, i in points)})")
+    return "\n".join(lines)
+
+
+def deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain=False, lift=0.0, back=None):
     # The deck starts from its operating point with the C1 node at the lock voltage, the pump enabled and
-    # preset low, so the phase error at the first ref edge is the only disturbance. vctrl starts higher by
-    # lift, the drop that the varactor's charge causes as the tank's swing grows.
+    # preset low, so the phase error at the first ref edge is the only disturbance. On the stand-in oscillator
+    # vctrl starts higher by lift, the drop that the varactor's charge causes as the tank's swing grows; on the
+    # transistor oscillator back = (time, C1 charge, vctrl charge) puts that charge back after the tank's start.
     probes = ["v(xtop.refi)", "v(xtop.fb)", "v(vctrl)", "v(xtop.xlf.vc1)", "v(xtop.tp)", "v(xtop.tn)", "i(vdd)"]
     if chain:
         probes += [f"v(xtop.{node}{side})" for node in CHAIN[1:3] for side in "pn"]
@@ -205,6 +228,7 @@ Cloadn outn 0 250f
 * START AT THE LOCK VOLTAGE
 .ic v(vctrl)={vlock + lift:.4f} v(xtop.xlf.vc1)={vlock:.4f}
 {start_kick(vdd, vref, behavioural)}
+{put_back(*back) if back else ''}
 
 .save {' '.join(probes)}
 {'.options klu' if SOLVER == 'klu' else ''}
@@ -220,14 +244,27 @@ wrdata {data} {' '.join(probes)}
 """
 
 
-def simulate(folder, name, text):
-    """Run one deck and return the CPU seconds of its ngspice process."""
+def simulate(folder, name, text, snapshot=None, stop=None):
+    """Run one deck, or go on from a snapshot to stop, and return the CPU seconds of its ngspice process."""
     before = thread_cpu()
     try:
-        run(folder, name, text)
+        if snapshot is None:
+            run(folder, name, text)
+        else:
+            continue_run(folder, name, text, snapshot, stop)
     except BenchError as problem:
         raise RunError(f"ngspice failed in {name}: {problem}") from None
     return thread_cpu() - before
+
+
+def snapshot_run(folder, name, text, at):
+    """The deck's start up to at, kept for the runs that go on from it, and the CPU seconds it took."""
+    before = thread_cpu()
+    try:
+        snapshot = start_run(folder, name, text, at)
+    except BenchError as problem:
+        raise RunError(f"ngspice failed in {name}: {problem}") from None
+    return snapshot, thread_cpu() - before
 
 
 def cpu_seconds():
@@ -338,7 +375,7 @@ Vctrl vctrl 0 PWL({control})
 * LOADS
 {oscillator_bench.loads(present)}
 
-{osc.tank_start(float(vref))}
+{osc.settled_start(float(vref))}
 .save v(tp) v(tn) {" ".join(saves)}
 {'.options klu' if SOLVER == 'klu' else ''}
 .tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
@@ -403,6 +440,18 @@ def dynamic_run(header, netlist, folder, vdd, vref, band, vlock, name="dynamic")
     print(f"dynamic_cpu_s = {cpu:.1f}")
 
 
+SHAPE_GRID = np.round(np.arange(0.18, 0.9201, 0.005), 4)   # the law's curve of a band the fit did not sweep
+
+
+def band_shape(fitted, band):
+    """The lock band's curve that the held levels move: its sweep where the fit swept it, otherwise the fitted
+    tuning law on a 5 mV grid. Between the held levels only the held frequencies count, so the shape sets the
+    curve only beyond them, in the tracking window's figures kvco_low and kvco_high."""
+    if band in fitted["curves"]:
+        return fitted["curves"][band]
+    return SHAPE_GRID, fitmodel.tuning(fitted["coefficients"], band, SHAPE_GRID)
+
+
 def held_curve(curve, levels, held, target):
     """The band's swept curve moved onto its held frequencies.
 
@@ -437,11 +486,14 @@ def gain_range(curve):
 
 # RUNS
 
-def probe(name, cells, header, vdd, vref, band, vlock, folder, behavioural, lift, stop, ref_edges=(), chain=False):
-    """Run of the loop's deck with ref held low up to its own edges; its waveform, edges and CPU seconds."""
+def probe(name, cells, header, vdd, vref, band, vlock, folder, behavioural, lift, stop, ref_edges=(), chain=False,
+          snapshot=None, longest=None, back=None):
+    """Run of the loop's deck with ref held low up to its own edges, or its part after a snapshot; its waveform,
+    edges and CPU seconds."""
     data = Path(folder) / f"{name}.txt"
-    cpu = simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, np.asarray(ref_edges), stop, data,
-                                      behavioural, chain, lift))
+    text = deck(cells, header, vdd, vref, band, vlock, np.asarray(ref_edges), longest or stop, data, behavioural,
+                chain, lift, back)
+    cpu = simulate(folder, name, text, snapshot, stop)
     wave = measure.read_wrdata(data)
     level = 0.5 * 2 * vref
     fb = measure.crossings(wave["time"], wave["v(xtop.fb)"], level, "rise")
@@ -451,29 +503,90 @@ def probe(name, cells, header, vdd, vref, band, vlock, folder, behavioural, lift
     return wave, fb, measure.crossings(wave["time"], wave["v(xtop.refi)"], level, "rise"), cpu
 
 
-def start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, chain=False):
+def filter_offsets(wave, before, vlock, span=0.5e-9):
+    """vctrl and the C1 node less the lock voltage, each its mean over span up to before. The span holds whole
+    periods of the ripple at twice the oscillator frequency that vctrl carries (eight at 8 GHz)."""
+    t = wave["time"]
+    window = (t >= before - span) & (t <= before)
+    if np.count_nonzero(window) < 8:
+        raise RunError(f"the run holds too few points in the {span * 1e9:.1f} ns before {before * 1e9:.3f} ns")
+    tw = t[window]
+    return tuple(float(np.trapezoid(wave[node][window], tw) / (tw[-1] - tw[0])) - vlock
+                 for node in ("v(vctrl)", "v(xtop.xlf.vc1)"))
+
+
+def put_back_secant(charges, offsets, moved):
+    """Each node's charge corrected along the straight line through its offset with no charge put back and its
+    offset with charges: (C1 charge, vctrl charge) from offsets and moved, both as (C1 node, vctrl) in V."""
+    corrected = []
+    for charge, offset, after in zip(charges, offsets, moved):
+        if charge == 0.0 or abs(after - offset) < 1e-6:
+            corrected.append(charge)
+        else:
+            corrected.append(-offset * charge / (after - offset))
+    return tuple(corrected)
+
+
+def start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, chain=False, cycles=0):
     """First fb edge after the reset, the delay from the ref source to refi, and the lift of vctrl.
 
     The probe runs hold ref low until after the first fb edge, so each matches the loop run up to the ref
     edge that is placed from it. The first probe gives the charge that the tank's start takes from the
-    filter, the second the fb edge with vctrl lifted by that charge over C2.
+    filter, the second the fb edge with that charge made good. On the stand-in oscillator the second starts
+    vctrl lifted by the charge over C2. On the transistor oscillator the tank's start is run once and kept
+    from just before the reset's release; the first probe goes on from there, and the second and a loop run
+    of up to cycles go on from there with the charge put back on C1 and C2, so that both stand at the lock
+    voltage at the first fb edge.
     """
     probe_edges = T_RESET + T_PROBE + np.arange(2) / FREF
+    probe_stop = probe_edges[-1] + 0.75 / FREF
+    transistor = "vco" not in behavioural
+    first, snapshot, longest, back = 0.0, None, None, None
+    if transistor:
+        # The start's run lasts as long as the longest run that may go on from it: the first fb edge comes
+        # before the probe's first ref edge, and a loop run ends within cycles + 1 of it
+        longest = max(probe_stop, T_RESET + T_PROBE + (cycles + 2) / FREF)
+        at = T_RESET - SNAPSHOT_BEFORE
+        back = (at + PUT_BACK_AFTER, 0.0, 0.0)
+        start_deck = deck(cells, header, vdd, vref, band, vlock, np.asarray([]), longest,
+                          Path(folder) / f"{name}_start.txt", behavioural, chain, 0.0, back)
+        if continuable(start_deck, folder):
+            snapshot, first = snapshot_run(folder, f"{name}_start", start_deck, at)
+        else:
+            # away from 27 C every run is whole, since a run that goes on from a snapshot runs at 27 C
+            longest = None
     wave, fb, refi, cpu = probe(f"{name}_probe", cells, header, vdd, vref, band, vlock, folder, behavioural, 0.0,
-                                probe_edges[-1] + 0.75 / FREF, probe_edges, chain)
+                                probe_stop, probe_edges, chain, snapshot, longest, back)
     if fb[0] > probe_edges[0] - 0.2e-9:
         raise RunError(f"the first fb edge of {name}_probe comes after its ref edges")
     if refi.size < 2:
         raise RunError(f"refi did not follow the ref edges of {name}_probe")
     delay = float(np.median(refi[:2] - probe_edges[:2]))
-    t = wave["time"]
     before = fb[0] - 0.1e-9
-    taken = (c2 * (np.interp(before, t, wave["v(vctrl)"]) - vlock)
-             + c1 * (np.interp(before, t, wave["v(xtop.xlf.vc1)"]) - vlock))
-    lift = float(-taken / c2)
-    point = dict(first_fb=float(fb[0]), ref_delay=delay, lift=0.0, cpu=cpu,
+    vctrl_off, c1_off = filter_offsets(wave, before, vlock)
+    lift = float(-(c2 * vctrl_off + c1 * c1_off) / c2)
+    point = dict(first_fb=float(fb[0]), ref_delay=delay, lift=0.0, cpu=first + cpu,
                  probe=dict(wave=wave, start=float(fb[0]) + 0.1e-9))
-    if abs(lift) >= 1e-3:
+    if transistor:
+        # The charge goes back as C1 and C2 would hold it. The tank's varactors take part of vctrl's share at
+        # another rate than the small-signal C2 gives, so a second probe corrects each node's charge by the
+        # move the first one made (a secant per node) when a node still stands off by more than the tolerance.
+        charges = (-c1 * c1_off, -c2 * vctrl_off)
+        offsets, spent = (c1_off, vctrl_off), first + cpu
+        for attempt in range(PUT_BACK_PROBES):
+            back = (back[0], float(charges[0]), float(charges[1]))
+            lifted, fb, _, more = probe(f"{name}_lifted" + (str(attempt + 1) if attempt else ""), cells, header, vdd,
+                                        vref, band, vlock, folder, behavioural, 0.0, fb[0] + 0.3e-9 + 0.2 / FREF,
+                                        chain=chain, snapshot=snapshot, longest=longest, back=back)
+            spent += more
+            moved = filter_offsets(lifted, fb[0] - 0.1e-9, vlock)[::-1]
+            if max(abs(value) for value in moved) <= PUT_BACK_TOLERANCE:
+                break
+            charges = put_back_secant(charges, offsets, moved)
+        print(f"{name}_put_back_vctrl_mv = {moved[1] * 1e3:.3f}")
+        print(f"{name}_put_back_c1_mv = {moved[0] * 1e3:.3f}")
+        point.update(first_fb=float(fb[0]), lift=lift, cpu=spent, snapshot=snapshot, longest=longest, back=back)
+    elif abs(lift) >= 1e-3:
         _, fb, _, more = probe(f"{name}_lifted", cells, header, vdd, vref, band, vlock, folder, behavioural, lift,
                                fb[0] + 0.3e-9 + 0.2 / FREF)
         point.update(first_fb=float(fb[0]), lift=lift, cpu=cpu + more)
@@ -485,14 +598,19 @@ def closed_loop(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, beh
     """One run from the lock voltage with ref placed lead ahead of the first fb edge; its waveform, edges,
     errors and CPU seconds, probes included."""
     if point is None:
-        point = start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural)
+        point = start_point(name, cells, header, vdd, vref, band, vlock, c1, c2, folder, behavioural, cycles=cycles)
     first_fb, ref_delay, lift = point["first_fb"], point["ref_delay"], point["lift"]
     first_ref = first_fb - lead - ref_delay
     ref_edges = first_ref + np.arange(cycles + 2) / FREF
     stop = first_ref + (cycles + 0.6) / FREF
     data = Path(folder) / f"{name}.txt"
-    cpu = simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, ref_edges, stop, data, behavioural, chain,
-                                      lift))
+    snapshot = point.get("snapshot")
+    if snapshot and first_ref - 25e-12 <= snapshot.time:
+        raise RunError(f"the first ref edge of {name} comes before its snapshot at {snapshot.time * 1e9:.2f} ns")
+    cpu = simulate(folder, name, deck(cells, header, vdd, vref, band, vlock, ref_edges,
+                                      point["longest"] if snapshot else stop, data, behavioural, chain,
+                                      0.0 if point.get("back") else lift, point.get("back")),
+                   snapshot, stop)
     wave = measure.read_wrdata(data)
     level = 0.5 * 2 * vref
     t = wave["time"]
@@ -568,7 +686,7 @@ def chain_delay(run):
 
 def main():
     global SOLVER, FREF
-    set_priority(3)   # the fit, the probes and the step run are one of the longest chains of runs
+    set_priority(4)   # the fit, the probes and the step run are the longest chain of runs
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck in place of the split")
     parser.add_argument("--lead", type=float, default=LEAD * 1e12, help="ps by which ref leads fb at the start")
@@ -609,11 +727,12 @@ def main():
             fitted = model_bench.fit(pool, model_env, folder / "model", target, "model_")
         band = fitted["band"]
         levels, held = fitted["held"]
-        curve, vlock = held_curve(fitted["curves"][band], levels, held, target)
+        shape = band_shape(fitted, band)
+        curve, vlock = held_curve(shape, levels, held, target)
         kvco = float(np.interp(vlock, curve[0], np.gradient(curve[1], curve[0])))
-        swept = fitted["curves"][band]
-        print(f"swept_lock_vctrl_v = {osc_control(*swept, target):.4f}")
-        print(f"held_shift_mhz = {(np.interp(vlock, *curve) - np.interp(vlock, *swept)) / 1e6:.2f}")
+        print(f"shape_swept = {int(band in fitted['curves'])}")
+        print(f"shape_lock_vctrl_v = {osc_control(*shape, target):.4f}")
+        print(f"held_shift_mhz = {(np.interp(vlock, *curve) - np.interp(vlock, *shape)) / 1e6:.2f}")
         print(f"model_vlock_v = {fitted['vlock']:.4f}")
         fitted.update(env=model_env, compiled=model_bench.osdi(folder / "model"))
     kvco_low, kvco_high = gain_range(curve)
@@ -655,7 +774,8 @@ def main():
     step_point = None
     delay = options.chain_delay * 1e-12 if options.chain_delay else None
     if not options.whole and options.runs != "settle":
-        step_point = start_point("step", transistors, header, vdd, vref, band, vlock, c1, c2, folder, [], chain=True)
+        step_point = start_point("step", transistors, header, vdd, vref, band, vlock, c1, c2, folder, [], chain=True,
+                                 cycles=options.step_cycles)
         delay = chain_delay(step_point["probe"])
         print(f"probe_chain_delay_ps = {delay * 1e12:.1f}")
 

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jabfwd import filterfit, lock, measure, model, noise, osc, spicetext, spur  # noqa: E402
 from jabfwd import pump as pump_module  # noqa: E402
-from jabfwd.bench import RUN_CPU, BenchError, compile_va, kit, require, run, set_priority, timed  # noqa: E402
+from jabfwd.bench import RUN_CPU, BenchError, compile_va, continuable, continue_run, kit, require, run, set_priority, start_run, timed  # noqa: E402
 from jabfwd.bench import workers as bench_workers  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "cmldiv2", "cp", "lf", "wincmp", "drv"]
@@ -59,7 +59,9 @@ SPUR_FIRST = {"lock": -5e-12, "low": 5e-12, "high": 5e-12}
 SPUR_CYCLES = 24
 RIPPLE_HZ = 25e6
 RIPPLE_PEAK = 10e-3     # 20 mV pk-pk on vdd
-RIPPLE_START = osc.T_SETTLE   # the tank runs until its PMOS gate bias has settled
+# The ripple and kick runs share one tank start of 80 ns, as before the start-up servo. Their deck at fast holds
+# vreg and the swing still from 20 ns with the servo (model notes), but the runs have not been made from 25 ns.
+RIPPLE_START = 80e-9
 RIPPLE_SETTLE = 40e-9   # vregd settles to the CMOS dividers' load before the ripple starts
 RIPPLE_STEP = 2.5e-12   # 50 steps a cycle at 8 GHz
 PAIR_AFTER = 2e-9       # edge pairs start this long before the ripple
@@ -71,7 +73,8 @@ KICKS = 20
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 5e-12
 KICK_SPACING = 16.05    # oscillator cycles, so that each kick lands 1/20 of a cycle later than the last
-KICK_START = osc.T_SETTLE
+KICK_START = RIPPLE_START
+TANK_SNAPSHOT_BEFORE = 3e-9   # the ripple run reads 17 tank edges before the ripple starts
 BIAS_POINTS = 8         # of the oscillator's cycle, for .noise
 NOISE_BAND = (100e3, 100e6)
 PARTS = ("step", "drift", "noise")   # JABFWD_MODEL selects some, as make noise and make drift do
@@ -741,18 +744,55 @@ def supply_tone(t, v, start, stop):
     return 2 * abs(noise.tone(t[keep] - start, v[keep], RIPPLE_HZ))
 
 
-def oscillator_ripple(env, folder, cells, band, vctrl):
+def ripple_stop():
+    return RIPPLE_START + 1 / RIPPLE_HZ + 1 / FREF_LOOP + RIPPLE_TAIL
+
+
+def tank_stop():
+    """The end of the shared tank start's transient, which bounds the ripple and kick runs that go on from it."""
+    return max(ripple_stop(), kick_stop())
+
+
+def tank_start(env, folder, band, vctrl):
+    """The oscillator held at vctrl in band, kept before the supply ripple and the charge kicks begin, for both
+    runs to go on from. Each of them holds the other's source at rest, so the three decks hold the same
+    elements."""
+    folder = Path(folder) / "tank"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = cells_file(env["netlist"], folder, "tank", ["sg13g2_inv_2"])
+    deck = f"""jabfwd model: tank start for the ripple and kick runs
+.include {env['header']}
+.include {cells}
+{oscillator_lines(env, band, vctrl)}
+Ikick 0 tp 0
+{osc.settled_start(float(env['vref']))}
+.save v(tp) v(tn)
+{ripple_control("start.txt", {"tank": "v(tp) - v(tn)"}, tank_stop())}"""
+    if not continuable(deck, folder):
+        return None   # away from 27 C each run is whole, since a run that goes on from a snapshot runs at 27 C
+    return start_run(folder, "start", deck, RIPPLE_START - TANK_SNAPSHOT_BEFORE)
+
+
+def go_on(folder, name, deck, snapshot, stop):
+    """A run that goes on from the shared tank start, or the whole run where there is none."""
+    if snapshot is None:
+        return run(folder, name, deck)
+    return continue_run(folder, name, deck, snapshot, stop)
+
+
+def oscillator_ripple(env, folder, cells, band, vctrl, snapshot):
     """Ripple on vdd through the ldo into the oscillator, the two CML dividers on its tank and the driver."""
-    stop = RIPPLE_START + 1 / RIPPLE_HZ + 1 / FREF_LOOP + RIPPLE_TAIL
+    stop = ripple_stop()
     vectors = {"tank": "v(tp) - v(tn)", "output": "v(outp) - v(outn)", "cml": "v(q2p) - v(q2n)", "cmlp": "v(q2p)",
                "supply": "v(vreg)"}
-    run(folder, "ripple_osc", f"""jabfwd model: 25 MHz ripple on vdd through the ldo, oscillator, CML dividers and driver
+    go_on(folder, "ripple_osc", f"""jabfwd model: 25 MHz ripple on vdd through the ldo, oscillator, CML dividers and driver
 .include {env['header']}
 .include {cells}
 {oscillator_lines(env, band, vctrl).replace(f"Vdd vdd 0 {env['vdd']}", ripple_source(env['vdd'], RIPPLE_START))}
-{osc.tank_start(float(env['vref']))}
+Ikick 0 tp 0
+{osc.settled_start(float(env['vref']))}
 .save v(tp) v(tn) v(outp) v(outn) v(q2p) v(q2n) v(vreg)
-{ripple_control("ripple_osc.txt", vectors, stop)}""")
+{ripple_control("ripple_osc.txt", vectors, tank_stop())}""", snapshot, stop)
     wave = {key.lower(): value for key, value in measure.read_wrdata(folder / "ripple_osc.txt").items()}
     t = wave["time"]
     start, stop = RIPPLE_START, RIPPLE_START + 1 / RIPPLE_HZ + 1 / FREF_LOOP
@@ -853,7 +893,7 @@ Cw_fb4 fb4 0 15f
     return amplitudes, supply_tone(t, wave["supply"], start, stop)
 
 
-def supply_ripple(env, folder, band, vctrl):
+def supply_ripple(env, folder, band, vctrl, snapshot):
     """Complex amplitudes in seconds, from the start of the ripple, of the oscillator's edges and of the driver,
     ref and fb delays, and the ripple left on vreg and vregd.
 
@@ -865,7 +905,7 @@ def supply_ripple(env, folder, band, vctrl):
     require(Path(env["netlist"]).read_text(), ["bias", "ldo", "vco", "cmldiv2", "cml2cmos", "tspc2", "div4", "pfd",
                                                "drv"], "netlist")
     cells = cells_file(env["netlist"], folder, "ripple", ["sg13g2_inv_2"])
-    oscillator_part, level, vreg = oscillator_ripple(env, folder, cells, band, vctrl)
+    oscillator_part, level, vreg = oscillator_ripple(env, folder, cells, band, vctrl, snapshot)
     divider_part, vregd = divider_ripple(env, folder, cells, level)
     amplitudes = {"vco": oscillator_part["vco"], "driver": oscillator_part["driver"], "ref": divider_part["ref"],
                   "fb": oscillator_part["cml"] + divider_part["cmos"], "cml": oscillator_part["cml"],
@@ -900,22 +940,26 @@ def kick_times():
     return KICK_START + np.arange(KICKS) * KICK_SPACING * period
 
 
-def kick_run(env, folder, cells, band, vctrl):
+def kick_stop():
+    return kick_times()[-1] + (KICK_SPACING + 2) / (DIVIDE * FREF_LOOP)
+
+
+def kick_run(env, folder, cells, band, vctrl, snapshot):
     """Charge kicks into tp, one every KICK_SPACING cycles, each at a later point of the cycle."""
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     points = [(0.0, 0.0)]
     for kick in kick_times():
         points += [(kick, 0.0), (kick + KICK_WIDTH / 2, peak), (kick + KICK_WIDTH, 0.0)]
-    stop = kick_times()[-1] + (KICK_SPACING + 2) / (DIVIDE * FREF_LOOP)
+    stop = kick_stop()
     data = folder / "kicks.txt"
-    run(folder, "kicks", f"""jabfwd model: charge kicks into the tank
+    go_on(folder, "kicks", f"""jabfwd model: charge kicks into the tank
 .include {env['header']}
 .include {cells}
 {oscillator_lines(env, band, vctrl)}
 Ikick 0 tp PWL({' '.join(f'{t:.6e} {v:.6g}' for t, v in points)})
-{osc.tank_start(float(env['vref']))}
+{osc.settled_start(float(env['vref']))}
 .save v(tp) v(tn)
-.tran {RIPPLE_STEP:.3e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
+.tran {RIPPLE_STEP:.3e} {tank_stop():.4e} 0 {RIPPLE_STEP:.3e}
 .control
 set num_threads=1
 set wr_singlescale
@@ -924,7 +968,7 @@ run
 wrdata {data.name} v(tp) v(tn)
 .endc
 .end
-""")
+""", snapshot, stop)
     wave = {key.lower(): value for key, value in measure.read_wrdata(data).items()}
     t = wave["time"]
     tank = measure.crossings(t, wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
@@ -999,12 +1043,12 @@ Rout hold out 1 noisy=0"""
                                                            "out", "Vout", "pump_noise.txt"))
 
 
-def noise_sources(env, folder, band, vctrl):
+def noise_sources(env, folder, band, vctrl, snapshot):
     """The oscillator's sensitivity and noise currents and the pump's noise current, from their runs."""
     folder = Path(folder) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     cells = cells_file(env["netlist"], folder, "noise", ["sg13g2_inv_2", "sg13g2_buf_2"])
-    phases, sensitivity, bias_phases, bias = kick_run(env, folder, cells, band, vctrl)
+    phases, sensitivity, bias_phases, bias = kick_run(env, folder, cells, band, vctrl, snapshot)
     frequencies, tank = tank_noise(env, folder, cells, band, vctrl, bias)
     pump_frequencies, pump_psd = pump_noise_density(env, folder, cells, vctrl)
     if not np.allclose(pump_frequencies, frequencies):
@@ -1132,12 +1176,13 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
     spur_jobs = {label: pool.submit(timed, reference_spur, env, folder, level, load, f"spur_{label}",
                                     SPUR_FIRST[label], label == "lock")
                  for label, level in spur_at.items()}
-    ripple_job = pool.submit(timed, supply_ripple, env, folder, band, vlock)
-    noise_job = pool.submit(timed, noise_sources, env, folder, band, vlock)
+    tank, start_cpu = timed(tank_start, env, folder, band, vlock)
+    ripple_job = pool.submit(timed, supply_ripple, env, folder, band, vlock, tank)
+    noise_job = pool.submit(timed, noise_sources, env, folder, band, vlock, tank)
     spurs = {label: (spur_at[label], *job.result()[0]) for label, job in spur_jobs.items()}
     (amplitudes, levels), ripple_cpu = ripple_job.result()
     measured, noise_cpu = noise_job.result()
-    chains = [job.result()[1] for job in spur_jobs.values()] + [ripple_cpu, noise_cpu]
+    chains = [job.result()[1] for job in spur_jobs.values()] + [start_cpu + ripple_cpu, start_cpu + noise_cpu]
 
     kvco_high = kvco_range[1]
     figures = {"spur_band": spur_band, "spur_kvco_mhz_v": kvco_high / 1e6}
@@ -1155,9 +1200,9 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
     if width is None:
         raise BenchError("the lock level's offset search made no run at zero phase")
 
-    # The worse of the two ends of the gain range, since the loop's transfer at 25 MHz depends on it. The
-    # specification's row takes the regulator, oscillator, driver and the ref and fb paths, and the project's
-    # row adds the ripple that the pump, detector and bias put on vctrl.
+    # The worse of the two ends of the gain range, since the loop's transfer at 25 MHz depends on it. dj_ps
+    # takes the regulator, oscillator, driver and the ref and fb paths; dj_all_ps, which the specification's
+    # row reads, adds the ripple that the pump, detector and bias put on vctrl.
     vctrl = spurs["lock"][5]
     paths = (amplitudes["vco"], amplitudes["ref"], amplitudes["fb"], amplitudes["driver"])
     results = [noise.ripple_jitter(RIPPLE_HZ, *paths, kvco=kvco, fref=SPUR_FREF, **loop) for kvco in kvco_range]
@@ -1197,9 +1242,9 @@ def noise_figures(pool, env, folder, spur_band, spur_vlock, band, vlock, load, l
 def fit(pool, env, folder, target=DIVIDE * FREF_LOOP, prefix=""):
     """The blocks measured at the corner and the model fitted to them, with the figures that describe it.
 
-    The band nearest vmid for target is the one held about its lock voltage, and swept as well if the sweep
-    left it out. Every measurement runs on the pool, the seven bands in three sweeps, and cpu is the CPU
-    seconds of the fit's longest chain. prefix goes before each printed figure's name.
+    The band nearest vmid for target is the one held about its lock voltage. Every measurement runs on the
+    pool, the seven bands in three sweeps, and cpu is the CPU seconds of the fit's longest chain. prefix goes
+    before each printed figure's name.
     """
     import pfdcp
     vdd = float(env["vdd"])
@@ -1228,15 +1273,11 @@ def fit(pool, env, folder, target=DIVIDE * FREF_LOOP, prefix=""):
     coefficients, miss = model.fit_tuning(curves)
     band = nearest_vmid(coefficients, target)
     vlock = model.lock_voltage(coefficients, band, target)
-    band_job = (pool.submit(timed, oscillator, env, folder, (band,), f"band{band}")
-                if band not in curves else None)
     held_job = pool.submit(timed, settled_oscillator, env, folder, coefficients, band, vlock)
     chain_job = pool.submit(timed, divider_delay, env, folder, band, vlock)
     (held_levels, held, correction), _ = held_job.result()
     chain, _ = chain_job.result()
-    second = [job.result()[1] for job in (held_job, chain_job, band_job) if job]
-    if band_job:
-        curves.update(band_job.result()[0])
+    second = [job.result()[1] for job in (held_job, chain_job)]
     fitted = dict(coefficients=coefficients, correction=correction, band=band, vk=vlock)
     for _ in range(4):
         gain = (model_frequency(fitted, band, vlock + 1e-3) - model_frequency(fitted, band, vlock - 1e-3)) / 2e-3
@@ -1286,7 +1327,7 @@ def builds(parts, folder):
 
 
 def main():
-    set_priority(2)   # the model's parts go side by side, after the loop's and the osc bench's chains
+    set_priority(3)   # the model's parts go side by side, after the loop's chain
     env = environment()
     folder = Path(env["dir"])
     parts = selected_parts()

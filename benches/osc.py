@@ -219,7 +219,7 @@ Vctrl vctrl 0 {control}
 {loads(present)}
 
 * TANK START
-{osc.tank_start(vref)}
+{osc.settled_start(vref)}
 
 .save v(tp) v(tn) v(vctrl) v(vreg_vco) i(vsense) {" ".join(sorted({f"v({node})" for node in (WELL, *P_DIFFUSIONS)} - {"v(tp)", "v(tn)"}))}
 .tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
@@ -347,23 +347,25 @@ def main():
         sys.exit(f"osc: {', '.join(missing)} not set; run through signoff")
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
     header, netlist, folder = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
-    set_priority(3)   # the sixteen-band run is one of the longest chains of runs
-    if sys.argv[1:] not in ([], ["--ends"]):
-        sys.exit(f"osc: unknown arguments {' '.join(sys.argv[1:])}; --ends runs bands 0 and 15 alone")
+    if sys.argv[1:] not in ([], ["--ends"], ["--pushing"]):
+        sys.exit(f"osc: unknown arguments {' '.join(sys.argv[1:])}; --ends runs bands 0 and 15 alone, "
+                 "--pushing the supply ripple run alone")
     if sys.argv[1:] == ["--ends"]:
         ends(header, netlist, folder, vdd, vref)
         return
+    if sys.argv[1:] == ["--pushing"]:
+        report({"pushing_mhz_v": supply_pushing(header, netlist, folder, vdd, vref) / 1e6})
+        return
     # The sixteen bands stay in one run, because the n-well settles over the whole run and a band's reading
-    # depends on its place in it. The held drift runs and the pushing run go beside it.
-    with ThreadPoolExecutor(max_workers=min(workers("JABFWD_OSC_JOBS"), 2 + len(HELD_TEMPERATURES))) as pool:
+    # depends on its place in it. The held drift runs go beside it.
+    set_priority(3)   # the sixteen-band run is the longest chain after the loop bench's
+    with ThreadPoolExecutor(max_workers=min(workers("JABFWD_OSC_JOBS"), 1 + len(HELD_TEMPERATURES))) as pool:
         bands_job = pool.submit(timed, sweep, header, netlist, folder, vdd, vref)
         held_jobs = {temperature: pool.submit(timed, held_levels, header, netlist, folder, vdd, vref, temperature)
                      for temperature in HELD_TEMPERATURES}
-        push_job = pool.submit(timed, supply_pushing, header, netlist, folder, vdd, vref)
-        jobs = [bands_job, push_job, *held_jobs.values()]
+        jobs = [bands_job, *held_jobs.values()]
         runs = bands_job.result()[0]
         held = {temperature: job.result()[0] for temperature, job in held_jobs.items()}
-        push = push_job.result()[0]
     table = [(run["band"], run["vctrl"], run["freq"]) for run in runs]
     drift, drift_band, drift_level, drift_temperature = osc.held_drift({key: value[0] for key, value in held.items()})
     bottom, top = osc.window_ends(table, bottom_band=0, top_band=BANDS - 1)
@@ -379,7 +381,6 @@ def main():
         "kvco_max_mhz_v": kvco_high / 1e6,
         "band_step_min_pct": 100 * step_low,
         "band_step_pct": 100 * step_high,
-        "pushing_mhz_v": push / 1e6,
         "power_mw": 1e3 * max(run["power"] for run in runs),
         "swing_v": min(run["swing"] for run in runs),
         "vco_drift_mv_c": 1e3 * drift,

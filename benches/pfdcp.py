@@ -19,15 +19,9 @@ MAX_STEP = 5e-12
 VOUT = 0.55
 EDGES = (0.2, 0.9)  # out levels where the kick is also taken
 
-# SPUR RUN
+# SPUR RUNS OF THE MODEL BENCH
 SPUR_PERIOD = 1 / 240e6  # lowest reference, where the spur is largest
-SPUR_CYCLES = 40
 SPUR_WINDOW = 8  # cycles in each DFT, the last two windows must agree
-VMID = 0.52
-# Oscillator and comparator load on vctrl beside the lf cell, 0.53 pF from the loop bench's AC fit of the loaded
-# node at tt. That fit also holds the pump's own output capacitance, which this bench therefore counts twice.
-C_VCTRL = 0.53e-12
-KVCO_MAX = 600e6  # top of the planned Kvco range, until the oscillator bench gives its own
 UNUSED_BIAS = ["ib_reg", "ib_regd", "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_win", "ib_drv"]
 
 
@@ -119,28 +113,6 @@ wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(Vout) i(Vsupply_pfd) i(Vsupply_cp)
     return lower(measure.read_wrdata(folder / f"{name}.txt"))
 
 
-def spur_run(folder, head, offset, vlogic):
-    name = "spur"
-    stop = START + SPUR_CYCLES * SPUR_PERIOD
-    deck = head + inputs(offset, vlogic, SPUR_PERIOD, SPUR_CYCLES) + f"""
-Vmid vmid 0 {VMID}
-Xpreset preset vdd 0 sg13g2_tielo
-Xlf out 0 vmid preset lf
-Cload_vctrl out 0 {C_VCTRL:.4g}
-.ic v(out)={VOUT} v(xlf.vc1)={VOUT}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.6e} 0 {MAX_STEP:.3g}
-wrdata {name}.txt v(ref) v(fb) v(out)
-.endc
-.end
-"""
-    run(folder, name, deck)
-    return lower(measure.read_wrdata(folder / f"{name}.txt"))
-
-
 def held_edges(data, phase, vlogic, cycles, label):
     """ref rising edges of a run, after checking that fb followed them at the wanted phase every cycle."""
     t = data["time"]
@@ -153,21 +125,6 @@ def held_edges(data, phase, vlogic, cycles, label):
         raise BenchError(f"{label}: measured {error.min() * 1e12:.2f} to {error.max() * 1e12:.2f} ps, "
                          f"wanted {phase * 1e12:.2f} ps")
     return ref
-
-
-def ripple(data, offset, vlogic):
-    """vctrl's component at fref over the last cycles, its peak-to-peak over the last cycle and its drift a cycle."""
-    t = data["time"]
-    ref = held_edges(data, offset, vlogic, SPUR_CYCLES, "spur run")
-    # windows end in the quiet half period before the last ref edge
-    stop = ref[-1] - SPUR_PERIOD / 2
-    # The offset nulls the charge with out held, not on the filter, so vctrl still drifts slowly and the
-    # ripple grows with it. The drift is taken off the DFT and printed, and the two windows may differ by 5 %.
-    amplitude = spur.settled_fundamental(t, data["v(out)"], 1 / SPUR_PERIOD, stop, SPUR_WINDOW, 0.05, 2e-6)
-    last = (t >= stop - SPUR_PERIOD) & (t <= stop)
-    start = stop - SPUR_WINDOW * SPUR_PERIOD
-    drift = (np.interp(stop, t, data["v(out)"]) - np.interp(start, t, data["v(out)"])) / SPUR_WINDOW
-    return amplitude, float(np.ptp(data["v(out)"][last])), float(drift)
 
 
 # MEASUREMENT
@@ -208,7 +165,6 @@ def main():
         kicks[vout] = net_charge(data, 0.0, vlogic)[0]
 
     offset = spur.zero_crossing(pump.PHASES, charges)
-    amplitude, peak, drift = ripple(spur_run(folder, head, offset, vlogic), offset, vlogic)
 
     ratio = pump.gain_ratio(pump.PHASES, charges)
     gain = pump.large_gain(pump.PHASES, charges)
@@ -230,11 +186,6 @@ def main():
     print(f"pfd_uw = {power['pfd'] * 1e6:.1f}")
     print(f"cp_uw = {power['cp'] * 1e6:.1f}")
     print(f"lock_offset_ps = {offset * 1e12:.2f}")
-    print(f"vctrl_fref_mv = {amplitude * 1e3:.4f}")
-    print(f"vctrl_ripple_mv = {peak * 1e3:.3f}")
-    print(f"vctrl_drift_mv = {drift * 1e3:.4f}")
-    # provisional until the model takes the largest Kvco that the oscillator bench measures
-    print(f"spur_dbc_600 = {spur.spur_dbc(KVCO_MAX, amplitude, 1 / SPUR_PERIOD):.2f}")
 
 
 if __name__ == "__main__":

@@ -536,6 +536,30 @@ independence and the step from lock among them) are listed in signoff/pending un
      - fb_edge_ratio (1.017, 1.013 and 1.023 at tt, slow and fast in the loop step run on 8217af0 and
        9b46259); the whole deck in make sweeps on 8217af0 locks at tt and slow with 17.29 and -7.41 ps of static
        error (sweeps record), once the PMOS gate bias settles before the dividers are released.
+   * - S7a
+     - high
+     - CI ran past its 120 minutes on a slower machine (run AA, 8398 s with about 63,000 s of CPU), so the landing
+       of c9f1db1 was refused.
+     - Runs that share a start go on from one snapshot of it (the loop's step, the model's ripple and kick
+       runs); pushing and the pfdcp ripple run, which no row reads, leave CI; every command of the check starts
+       at once, the loop bench's runs go first, and every time-out covers CI's length (CI notes).
+     - CI's run AC of 95382b6, stopped unfinished: 91 minutes into the check the model and short benches had
+       not ended, so CI still runs past 120 minutes on such a machine (pending, loop_run_time). The start-up
+       servo (oscillator decks read from 25 ns) and one whole start for the loop's step then cut the osc bench
+       to 2,048 to 2,182 s and the loop bench to 4,025 to 4,088 s of CPU a corner in CI's run AG (6104 s, 41,274 s
+       of CPU in all), and the model
+       bench to 3,883 s at tt in a design run (CI notes); no complete CI run followed, so the row stays open.
+   * - S7b
+     - high
+     - Runs that went on from a snapshot ran at 27 C: ngspice's snload drops the deck's .temp, so since 5386239
+       the loop's step at slow and fast (step_error_pct 62.5 and 68.8, held_offset_mhz 52.49 and 54.72 in CI's
+       run AG) and the model's ripple and kick runs at slow and fast ran at the wrong temperature.
+     - bench.deck_temperature and bench.continuable; start_run and continue_run refuse a deck away from 27 C,
+       and the loop's step and the model's ripple and kick runs make whole runs there (CI notes, Run AG).
+     - tests/test_bench_time.py (the temperature's reading, the refusals at 125 and -40 C, both benches' whole
+       runs there); a one-resistor deck at 125 C read 1.980 V before snsave and relaxed toward 1.05 V after
+       snload. On the fix the model's noise part at fast (build/vC_model) read dj_all_ps 1.1026 and rj_ps 0.494;
+       the loop at slow and fast was not run on it.
    * - S14
      - low
      - pfd_alone loaded the detector's outputs with the enable gates only, about 9 fF an output light.
@@ -545,7 +569,12 @@ independence and the step from lock among them) are listed in signoff/pending un
      - high
      - dj omitted the pump's ripple on vctrl; counted, 1.53 ps at tt and 1.54 ps at slow.
      - None kept: Cvx at 4.7 pF met it but lost lock at fast (cp notes).
-     - dj_all_paths (model bench), pending: 1.530, 1.543, 1.065 ps.
+     - dj (model.dj_all_ps, model bench), pending: 1.530, 1.543, 1.065 ps.
+   * - S15a
+     - medium
+     - The README and datasheet printed dj met, from model.dj_ps without the pump's ripple on vctrl.
+     - The dj row reads model.dj_all_ps.
+     - dj in run AA: 1.530, 1.543 ps at tt, slow, open; the datasheet awaits a complete run.
    * - S18
      - high
      - The drift at a held frequency was 2.1 to 2.4 mV/°C on settled decks, so a band chosen high in the

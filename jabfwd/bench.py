@@ -9,6 +9,7 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
+from jabfwd.pump import spice_number
 from jabfwd.spicetext import kit_cells, subcircuits
 
 KIT_CALL = re.compile(r"(?im)^x\S*\s.*?\b(sg13g2_[a-z0-9_]+)\s*$")
@@ -146,7 +147,116 @@ def run(folder, name, deck):
     return execute(folder, name, outputs)
 
 
+# SNAPSHOTS
+# Runs that share their start simulate it once: the start's state part-way through the transient goes to a
+# file (ngspice's snsave), and each run goes on from it (snload) with its own netlist. That netlist must hold the
+# same elements as the start's, with sources that agree with the start's up to the snapshot, and the snapshot
+# keeps the start's .tran line, whose stop time bounds every run that goes on from it.
+
+TRAN = re.compile(r"(?im)^\.tran\s+(\S+)\s+(\S+)")
+CONTROL = re.compile(r"(?ims)^\.control\s*$.*?^\.endc\s*$\n?")
+
+
+TEMP = re.compile(r"(?im)^\.temp\s+(\S+)")
+INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)")
+SNAPSHOT_TEMPERATURE = 27.0   # ngspice's snload brings a circuit back at 27 C whatever its .temp (CI notes)
+
+
+def deck_temperature(deck, folder="."):
+    """The deck's temperature in C: its last .temp card, its included files' read in their place, or 27."""
+    temperature = 27.0
+    for line in netlist_of(deck).splitlines():
+        included = INCLUDE.match(line)
+        if included:
+            path = Path(folder) / included.group(1)
+            if not path.is_file():
+                raise BenchError(f"the deck includes {included.group(1)}, which is not there")
+            for card in TEMP.findall(path.read_text()):
+                temperature = spice_number(card)
+        card = TEMP.match(line)
+        if card:
+            temperature = spice_number(card.group(1))
+    return temperature
+
+
+def continuable(deck, folder="."):
+    """True when a run of the deck can go on from a snapshot: ngspice's snload restores the state but runs the
+    circuit at 27 C, so a deck at any other temperature gives wrong figures after it."""
+    return abs(deck_temperature(deck, folder) - SNAPSHOT_TEMPERATURE) < 1e-9
+
+
+def require_snapshot_temperature(name, deck, folder):
+    """Refuse a start or a continuation whose deck a snapshot would run at the wrong temperature."""
+    if not continuable(deck, folder):
+        raise BenchError(f"{name}: the deck runs at {deck_temperature(deck, folder):g} C, and a run that goes on from "
+                         f"a snapshot runs at {SNAPSHOT_TEMPERATURE:g} C")
+
+
+class Snapshot:
+    def __init__(self, path, time, stop):
+        self.path, self.time, self.stop = Path(path), time, stop
+
+
+def netlist_of(deck):
+    """The deck without its .control section."""
+    return CONTROL.sub("", deck)
+
+
+def after_run(deck):
+    """The .control lines that follow the deck's run command."""
+    found = CONTROL.search(deck)
+    lines = [line.strip() for line in found.group(0).splitlines()[1:-1]] if found else []
+    if "run" not in lines:
+        raise BenchError("the deck's .control section has no run command to go on after")
+    return [line for line in lines[lines.index("run") + 1:] if line]
+
+
+def start_run(folder, name, deck, at):
+    """Run deck's transient to just past `at` and keep its state in NAME.snap; returns the Snapshot."""
+    folder = Path(folder)
+    path = folder / f"{name}.snap"
+    path.unlink(missing_ok=True)
+    require_snapshot_temperature(name, deck, folder)
+    netlist = netlist_of(deck)
+    tran = TRAN.findall(netlist)
+    if len(tran) != 1:
+        raise BenchError(f"{name}: a snapshot needs one .tran line, the deck has {len(tran)}")
+    try:
+        stop = spice_number(tran[0][1])
+    except ValueError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    if not 0 < at < stop:
+        raise BenchError(f"{name}: the snapshot time {at:.4e} s lies outside the transient (stop {stop:.4e} s)")
+    (folder / f"{name}.sp").write_text(netlist)
+    execute(folder, name, [path], ["set num_threads=1", f"source {name}.sp", f"stop when time > {at:.6e}", "run",
+                                   f"snsave {path.name}"])
+    return Snapshot(path, at, stop)
+
+
+def continue_run(folder, name, deck, snapshot, stop):
+    """Go on from snapshot with deck's netlist until stop, then run the deck's .control lines after its run."""
+    folder = Path(folder)
+    if not snapshot.path.is_file():
+        raise BenchError(f"{name}: no snapshot {snapshot.path}")
+    require_snapshot_temperature(name, deck, folder)
+    # the start's .tran line rounds its stop time, so a run that ends there may pass it by the rounding
+    if not snapshot.time < stop <= snapshot.stop * (1 + 1e-6):
+        raise BenchError(f"{name}: stop {stop:.4e} s lies outside the snapshot's span "
+                         f"{snapshot.time:.4e} to {snapshot.stop:.4e} s")
+    outputs = [folder / target for target in WRDATA.findall(deck)]
+    for path in outputs:
+        path.unlink(missing_ok=True)
+    lines = after_run(deck)
+    (folder / f"{name}.sp").write_text(netlist_of(deck))
+    source = os.path.relpath(snapshot.path, folder)
+    return execute(folder, name, outputs, ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                                           f"snload {name}.sp {source}", f"stop when time > {stop:.6e}", "resume",
+                                           *lines])
+
+
 AGING = 300.0           # seconds of waiting that raise a run by one class, so that no class waits for long
+LONGEST = 4             # the loop bench's class
+AGED = 2                # the highest class that waiting can raise a run to, below the osc and model benches'
 
 
 def slots():
@@ -158,11 +268,11 @@ def slots():
 
 
 def set_priority(level):
-    """This process's runs go before those of lower classes: 3 for the benches with the longest chains of runs
-    (the loop bench's fit, probes and step run; the osc bench's sixteen-band run), 2 for the model bench, whose
-    parts go side by side, and 1, the default, for the benches of one run at a time."""
-    if level not in (1, 2, 3):
-        raise BenchError(f"a run's class is 1, 2 or 3, got {level!r}")
+    """This process's runs go before those of lower classes: 4 for the loop bench, whose fit, probes and step run
+    are the longest chain of runs, 3 for the osc bench's sixteen-band run and the model bench's parts, and 1, the
+    default, for the benches of short runs, which fill the slots as the long chains end."""
+    if level not in (1, 2, 3, LONGEST):
+        raise BenchError(f"a run's class is 1 to {LONGEST}, got {level!r}")
     _priority[0] = level
 
 
@@ -204,7 +314,9 @@ def _gate(folder):
 
 def _waiting(folder, now):
     """The waiting runs of the build tree, first to go first: a higher class, with AGING seconds of waiting
-    counted as one class, then the longer wait."""
+    counted as one class up to class AGED, then the longer wait. Without that bound the many short benches,
+    waiting from the start, overtook each new run of the loop's chain after ten minutes, and that chain, the
+    longest, ended CI."""
     queue = []
     for path in folder.glob("wait-*"):
         if not _held(path):
@@ -215,7 +327,10 @@ def _waiting(folder, now):
             continue   # its run left the queue after the lock was tested
         try:
             level, since = text.split()
-            queue.append((-(int(level) + (now - float(since)) / AGING), float(since), path.name))
+            level = int(level)
+            if level < AGED:
+                level = min(level + (now - float(since)) / AGING, AGED)
+            queue.append((-level, float(since), path.name))
         except ValueError:
             raise BenchError(f"unreadable run slot file {path.name}")
     return [name for *_, name in sorted(queue)]
@@ -258,10 +373,15 @@ def slot():
         going.close()
 
 
-def execute(folder, name, outputs):
+def execute(folder, name, outputs, commands=None):
+    """ngspice on NAME.sp in batch, or in pipe mode on commands, which it reads as typed."""
+    arguments = ["ngspice", "-b", f"{name}.sp"] if commands is None else ["ngspice", "-p"]
     with slot(), open(folder / f"{name}.log", "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                   env=dict(os.environ, PDK="ihp-sg13g2"))
+        process = subprocess.Popen(arguments, cwd=folder, stdin=subprocess.PIPE if commands else subprocess.DEVNULL,
+                                   stdout=out, stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+        if commands:
+            process.stdin.write("\n".join(commands + ["quit"]).encode() + b"\n")
+            process.stdin.close()
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime

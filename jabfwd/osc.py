@@ -7,7 +7,14 @@ from jabfwd import measure
 
 TANK_COMMON = 1.01              # tp and tn over vref at the enabled core's unforced operating point
 TANK_SPLIT = 10e-3              # tp above tn at the start
-T_SETTLE = 80e-9                # the tank grows and its PMOS gate bias settles before a bench reads it
+# A bench reads the oscillator once the tank has grown and its PMOS gate bias has settled. As the swing grows
+# it pulls the mean of each PMOS gate about 50 mV below vbp, which then returns through Rxp on Cxp and the
+# gates over about 100 ns; the start-up servo below takes the gates back within 12 ns (vco notes, Start-up servo).
+T_SETTLE = 25e-9
+SERVO_GAIN = 5e-3               # A/V: with the gate node's 4.8 pF, a loop of about 1 ns
+SERVO_FILTER = (500.0, 1e-12)   # ohm and F: 0.5 ns, so the 8 GHz swing on the gates passes at 1/25
+SERVO_OFF = 12e-9               # its gain falls to zero over the last SERVO_RAMP before this
+SERVO_RAMP = 2e-9
 
 
 # INPUT CHECKS
@@ -231,9 +238,15 @@ def tank_common(vref, prefix):
         raise ValueError(f"vref {vref!r} is not a number")
     if not 0.3 <= vref <= 0.7:
         raise ValueError(f"vref {vref} V is outside 0.3 to 0.7 V")
+    instance_path(prefix)
+    return TANK_COMMON * vref
+
+
+def instance_path(prefix):
+    """prefix, once checked as an instance path such as 'xtop.' or ''."""
     if not isinstance(prefix, str) or not re.fullmatch(r"([A-Za-z0-9_]+\.)*", prefix):
         raise ValueError(f"prefix {prefix!r} is not an instance path such as 'xtop.'")
-    return TANK_COMMON * vref
+    return prefix
 
 
 def tank_start(vref, prefix=""):
@@ -247,6 +260,35 @@ def tank_start(vref, prefix=""):
     common = tank_common(vref, prefix)
     high, low = common + TANK_SPLIT / 2, common - TANK_SPLIT / 2
     return f".ic v({prefix}tp)={high:.4f} v({prefix}tn)={low:.4f}"
+
+
+def gate_servo(prefix=""):
+    """Bench elements that take the mean of each PMOS gate of the core to vbp while the tank grows.
+
+    Each gate's difference from vbp goes through an ideal copy into an RC low-pass of its own, and a current
+    in proportion to the filtered difference flows into the gate until SERVO_OFF. The copy and the filter
+    load no node of the core, and after SERVO_OFF the current is zero, so the core then runs as drawn, from
+    the state that its own gate bias would reach only after about 100 ns.
+    """
+    instance_path(prefix)
+    resistance, capacitance = SERVO_FILTER
+    lines = ["* START-UP SERVO: bench elements, zero from SERVO_OFF on"]
+    for side in (1, 2):
+        gate, vbp = f"{prefix}xvco.gxp{side}", f"{prefix}xvco.vbp"
+        lines += [
+            f"Eservo{side} servo_e{side} 0 {vbp} {gate} 1",
+            f"Rservo{side} servo_e{side} servo_f{side} {resistance:g}",
+            f"Cservo{side} servo_f{side} 0 {capacitance:g}",
+            f"Bservo{side} 0 {gate} I = {SERVO_GAIN:g} * v(servo_f{side}) * "
+            f"max(0, min(1, ({SERVO_OFF:.4e} - time) / {SERVO_RAMP:.4e}))",
+        ]
+    return "\n".join(lines)
+
+
+def settled_start(vref, prefix=""):
+    """The tank's start with the start-up servo, for every deck that reads the oscillator after T_SETTLE. The
+    start bench, which judges the start itself, takes tank_start alone."""
+    return tank_start(vref, prefix) + "\n" + gate_servo(prefix)
 
 
 def tank_nodeset(vref, prefix="", nets=("tp", "tn")):

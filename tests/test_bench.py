@@ -171,3 +171,82 @@ def test_unknown_passive_corner_fails():
 def test_compile_va_fails_on_a_missing_source(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.compile_va(tmp_path / "absent.va", tmp_path)
+
+
+# SNAPSHOTS
+
+RC = """* rc
+V1 in 0 PWL(0 0 {edge}n 0 {edge_end}n 1)
+R1 in out 1k
+C1 out 0 1p
+.tran 1p 6n 0 5p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt v(out)
+.endc
+.end
+"""
+
+
+def rc(edge):
+    return RC.format(edge=edge, edge_end=edge + 0.001)
+
+
+def value_at(path, time):
+    data = measure.read_wrdata(path)
+    return float(measure.np.interp(time, data["time"], data["v(out)"]))
+
+
+def test_continuation_matches_the_whole_run(tmp_path):
+    snapshot = bench.start_run(tmp_path, "start", rc(2), 1e-9)
+    bench.continue_run(tmp_path, "rest", rc(2), snapshot, 4e-9)
+    data = measure.read_wrdata(tmp_path / "out.txt")
+    assert data["time"][0] == pytest.approx(1e-9, abs=20e-12)
+    assert data["time"][-1] == pytest.approx(4e-9, abs=10e-12)
+    assert value_at(tmp_path / "out.txt", 4e-9) == pytest.approx(1 - measure.np.exp(-2), abs=2e-3)
+
+
+def test_continuation_takes_its_own_sources_after_the_snapshot(tmp_path):
+    snapshot = bench.start_run(tmp_path, "start", rc(2), 1e-9)
+    bench.continue_run(tmp_path, "later", rc(3), snapshot, 4e-9)
+    assert value_at(tmp_path / "out.txt", 4e-9) == pytest.approx(1 - measure.np.exp(-1), abs=2e-3)
+    assert value_at(tmp_path / "out.txt", 2.9e-9) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_continuation_past_the_snapshots_stop_fails(tmp_path):
+    snapshot = bench.start_run(tmp_path, "start", rc(2), 1e-9)
+    with pytest.raises(bench.BenchError, match="outside the snapshot"):
+        bench.continue_run(tmp_path, "long", rc(2), snapshot, 7e-9)
+
+
+def test_snapshot_outside_the_transient_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="outside the transient"):
+        bench.start_run(tmp_path, "start", rc(2), 8e-9)
+
+
+def test_missing_snapshot_fails(tmp_path):
+    snapshot = bench.Snapshot(tmp_path / "none.snap", 1e-9, 6e-9)
+    with pytest.raises(bench.BenchError, match="no snapshot"):
+        bench.continue_run(tmp_path, "rest", rc(2), snapshot, 4e-9)
+
+
+def test_continuation_of_another_circuit_fails(tmp_path):
+    snapshot = bench.start_run(tmp_path, "start", rc(2), 1e-9)
+    other = rc(2).replace("C1 out 0 1p", "C1 out mid 1p\nR2 mid 0 1k")
+    with pytest.raises(bench.BenchError):
+        bench.continue_run(tmp_path, "other", other, snapshot, 4e-9)
+
+
+def test_continuation_needs_a_run_to_go_on_after(tmp_path):
+    snapshot = bench.start_run(tmp_path, "start", rc(2), 1e-9)
+    with pytest.raises(bench.BenchError, match="no run command"):
+        bench.continue_run(tmp_path, "rest", rc(2).replace("\nrun\n", "\n"), snapshot, 4e-9)
+
+
+def test_continuation_to_the_snapshots_rounded_stop_runs(tmp_path):
+    snapshot = bench.start_run(tmp_path, "start", rc(2), 1e-9)
+    bench.continue_run(tmp_path, "rest", rc(2), snapshot, 6e-9 + 1e-22)
+    assert measure.read_wrdata(tmp_path / "out.txt")["time"][-1] == pytest.approx(6e-9, abs=1e-12)

@@ -534,3 +534,49 @@ def test_held_bits_change_with_the_band():
         times, levels = values[::2], values[1::2]
         assert levels[0] == 0.0 and levels[-1] == 1.2
         assert times[1] == pytest.approx(change)
+
+
+# START-UP SERVO
+
+def servo_elements(text):
+    return {line.split()[0]: line for line in text.splitlines() if line and not line.startswith("*")}
+
+
+def test_gate_servo_drives_each_gate_toward_vbp_through_its_own_filter():
+    elements = servo_elements(osc.gate_servo("xtop."))
+    assert set(elements) == {f"{kind}servo{side}" for kind in "ERCB" for side in (1, 2)}
+    for side in (1, 2):
+        # the copy reads vbp minus this side's gate, and its current flows from ground into that gate
+        assert elements[f"Eservo{side}"].split()[1:6] == [f"servo_e{side}", "0", "xtop.xvco.vbp",
+                                                          f"xtop.xvco.gxp{side}", "1"]
+        assert elements[f"Bservo{side}"].split()[1:3] == ["0", f"xtop.xvco.gxp{side}"]
+        assert f"v(servo_f{side})" in elements[f"Bservo{side}"]
+        assert elements[f"Rservo{side}"].split()[1:3] == [f"servo_e{side}", f"servo_f{side}"]
+
+
+def servo_factor(line, time):
+    """The time factor of a servo current, evaluated as ngspice does."""
+    expression = line.split("*", 2)[2].strip()
+    return eval(expression, {"max": max, "min": min, "time": time})
+
+
+def test_gate_servo_is_full_until_its_ramp_and_zero_after_it():
+    line = servo_elements(osc.gate_servo())["Bservo1"]
+    assert servo_factor(line, 0.0) == 1.0
+    assert servo_factor(line, osc.SERVO_OFF - osc.SERVO_RAMP) == pytest.approx(1.0)
+    assert servo_factor(line, osc.SERVO_OFF - osc.SERVO_RAMP / 2) == pytest.approx(0.5)
+    assert servo_factor(line, osc.SERVO_OFF) == 0.0
+    assert servo_factor(line, osc.T_SETTLE) == 0.0
+    assert osc.SERVO_OFF < osc.T_SETTLE
+
+
+def test_settled_start_is_the_tank_start_and_the_servo():
+    text = osc.settled_start(0.49, "x1.")
+    assert text.splitlines()[0] == osc.tank_start(0.49, "x1.")
+    assert text.endswith(osc.gate_servo("x1."))
+
+
+@pytest.mark.parametrize("prefix", ["xtop", "x top.", None])
+def test_gate_servo_refuses_a_bad_prefix(prefix):
+    with pytest.raises(ValueError):
+        osc.gate_servo(prefix)

@@ -213,13 +213,13 @@ def test_a_killed_runs_file_is_not_counted(tmp_path, stub, monkeypatch):
 
 def test_a_higher_class_and_a_longer_wait_go_first(held):
     now = 10000.0
-    held("wait-low-old", f"1 {now - 900}")     # 1 + 900 / 300 = 4
-    held("wait-high", f"3 {now - 30}")         # 3.1
+    held("wait-low-old", f"1 {now - 900}")     # 1 + 900 / 300 = 4, held at 2
+    held("wait-high", f"3 {now - 30}")         # 3
     held("wait-low", f"1 {now - 30}")          # 1.1
-    held("wait-mid", f"2 {now - 60}")          # 2.2
-    held("wait-mid-older", f"2 {now - 90}")    # 2.3
+    held("wait-mid", f"2 {now - 60}")          # 2
+    held("wait-low-aged", f"1 {now - 240}")    # 1.8
     order = bench._waiting(bench.slot_folder(), now)
-    assert order == ["wait-low-old", "wait-high", "wait-mid-older", "wait-mid", "wait-low"]
+    assert order == ["wait-high", "wait-low-old", "wait-mid", "wait-low-aged", "wait-low"]
 
 
 def test_the_same_waits_in_the_other_order_give_the_same_queue(held):
@@ -267,8 +267,25 @@ def test_a_waiting_run_of_a_higher_class_goes_before_this_one(tmp_path, stub, mo
     assert stub() == 1
 
 
-def test_priority_class_must_be_one_to_three():
-    for level in (0, 4, "3"):
+def test_the_long_chains_go_before_any_aged_run(held):
+    now = 10000.0
+    held("wait-old", f"1 {now - 5000}")        # held at 2
+    held("wait-osc", f"3 {now - 4000}")
+    held("wait-loop", f"4 {now - 1}")
+    assert bench._waiting(bench.slot_folder(), now) == ["wait-loop", "wait-osc", "wait-old"]
+
+
+def test_aging_stops_below_the_long_chains_in_either_order(held):
+    now = 10000.0
+    held("wait-model", f"3 {now - 1}")
+    held("wait-old", f"1 {now - 5000}")
+    assert bench._waiting(bench.slot_folder(), now) == ["wait-model", "wait-old"]
+
+
+def test_priority_class_must_be_one_to_four():
+    bench.set_priority(4)
+    bench.set_priority(1)
+    for level in (0, 5, "3"):
         with pytest.raises(bench.BenchError, match="class"):
             bench.set_priority(level)
 

@@ -66,8 +66,8 @@ the datasheet lists every row with its figure at each corner.
 | phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 47.2 | 47.8 | 45.9 | model, U |
 | reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -59.6 | -59.1 | -60.0 | model, U |
 | random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.52 | 0.59 | 0.48 | model, U |
-| deterministic jitter, 20 mV at 25 MHz on vdd (ps pk-pk) | ≤ 1.5 | 0.32 | 0.49 | 0.42 | model, U |
-| the same with the ripple that the bias, pfd and cp put on vctrl (ps pk-pk, project row) | ≤ 1.5 | 1.530 (pending) | 1.543 (pending) | 1.065 | model on c84b1f2 |
+| deterministic jitter, 20 mV at 25 MHz on vdd, every path (ps pk-pk) | ≤ 1.5 | 1.530 (pending) | 1.543 (pending) | 1.065 | model on c84b1f2 |
+| the same without the ripple that the pump puts on vctrl (ps pk-pk) | | 0.32 | 0.49 | 0.42 | model, U |
 | lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.63 | 16.63 | model, U |
 | lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.478 / 0.602 | 0.399 / 0.561 | 0.468 / 0.563 | model, U |
 | band steps / lock losses during that ramp | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, U |
@@ -151,7 +151,7 @@ slow with -7.41 ps, sign 1 and 32 cycles in every fb cycle. It had not locked be
 settle, because the oscillator crept 16.6 MHz off its held curve through the run (vco notes). Fast has not been run
 on the whole deck (pending, whole_deck_corners).
 
-Ripple on vdd also reaches vctrl through the pump, whose source follows vdd at 25 MHz only through its replica loop. Counted, it takes dj over the limit at tt and slow (dj_all_paths, pending, cp notes).
+Ripple on vdd also reaches vctrl through the pump, whose source follows vdd at 25 MHz only through its replica loop. The dj row counts it, and misses at tt and slow (pending, cp notes).
 
 Rows not met yet, and the parts of the specification not built yet, are listed with their figures and reasons in
 signoff/pending, which CI prints. The crossing runs of each block (slow silicon in the cold, fast silicon hot at

@@ -585,3 +585,187 @@ limits are those of run Y. It ended SIGNOFF OPEN for jabfwd and cp and SIGNOFF P
 of CPU (jabfwd 31,037, cp 141, pfd 413), with the failures of run Y, every one on the pending list: kvco_min,
 dj_all_paths (1.530 and 1.543 ps at tt and slow), pump_spread_low (-3.79 % at tt), held_offset (1.31 MHz at fast),
 ldo_saturation and pump_mismatch_cp (5.21 % at slow).
+
+## Run AA
+
+Run AA is `bash .ci/run` of 6610881 on a clean clone with an empty HOME. Its change is the dj row, which now reads
+model.dj_all_ps, with its project twin removed; no circuit, bench or measurement changed from run Z. It exited 2
+after 8398 s with SIGNOFF FAIL for jabfwd, SIGNOFF OPEN for cp and SIGNOFF PASS for pfd, on time-outs and not on a
+figure. The machine it ran on spent 1.8 to 2.7 times run Z's CPU on the same decks (osc 12,461 s against 4,558,
+loop 21,626 against 11,516, start 2,101 against 1,147, pfd_alone 311 to 345 s a corner against about 138).
+- The pfdcp bench ran past signoff's 90 minutes at every corner. At fast its phase runs ended 7 to 26 minutes
+  apart; run afterwards beside the model bench alone, 1 to 3 minutes apart. How long each waited in the run slots
+  was not traced. dead_zone and pfd_lock_gain gave no value.
+- The model bench at fast ran past the 90 minutes, so phase_margin, ref_spur, rj, dj, lock_time and the four drift
+  rows gave no value there.
+- cp_alone at tt, sample 19 and two more, ran past the cp command's 20 minutes, so pump_mismatch_cp gave no value.
+- The rows that failed with a value are run Z's: kvco_min, pump_spread_low, held_offset and ldo_saturation missed as
+  pending lists them, and dj read 1.5303 and 1.5430 ps at tt and slow, open on pending.
+
+The benches that timed out were then run alone on the same machine with `signoff sim` in run AA's clone, the
+model at fast and pfdcp at tt, slow and fast side by side:
+- model at fast, in 37 minutes with 6,548 s of CPU: phase_margin 45.88 deg, ref_spur -59.96 dBc, rj 0.481 ps,
+  dj (model.dj_all_ps) 1.0648 ps with dj_ps 0.4199, lock_time 16.63 us, vctrl 0.4677 to 0.5634 V over the ramp,
+  no band step and no lock loss; every row met.
+- pfdcp in 23 minutes with 1,133, 1,214 and 1,158 s of CPU at tt, slow and fast: dead_zone 1.1212, 1.0537 and
+  1.1675, pfd_lock_gain 1.1275, 1.057 and 1.182; every row met.
+- cp_alone on signoff/cp.toml afterwards, 90 samples in about 6 minutes: pump_mismatch_cp 3.00, 5.21 and 2.69 % at
+  tt, slow and fast, missed at slow sample 28 as pending lists it.
+
+These equal run Z's figures as the datasheet and pending give them. The datasheet generator refuses run AA's build,
+since cp's table holds no values, so the datasheet is still run Z's (pending, datasheet). On this machine CI's CPU
+alone, about 63,000 s on 8 cores, is over 120 minutes, so the whole CI was not run again; its time is on pending
+(loop_run_time).
+
+## Run time on the slower machines
+
+The landing after run AA (c9f1db1) was refused because CI did not finish within its 7200 s. Run AA's machine
+spent about 63,000 s of CPU on the benches, so on 8 cores CI needed over 130 minutes however the runs were
+ordered. Much of that CPU went on starting tanks: every oscillator deck gives the tank 80 ns to grow and its PMOS
+gate bias to settle before its first reading (vco notes), the loop bench's step ran that start three times on the
+whole deck. The changes below keep every run's circuit and time step, and cut what is simulated twice or read
+by no row.
+
+- Snapshots. A run can now keep its state part-way through its transient (ngspice's snsave), and other runs of
+  the same circuit go on from it (snload) with their own sources after that time. The snapshot stays in the
+  bench's own run folder and serves only the runs of that bench at that corner, so no bench reads another's
+  results. jabfwd/bench.py's start_run and continue_run make and read them, and the tests check a continuation
+  against the whole run, a continuation that changes a source after the snapshot, and the failures. A first
+  model run at tt stopped because the start's .tran line rounds its stop time (1.2500e-07) below the ripple
+  run's own end, so a continuation now accepts its stop up to that rounding, and a test covers it.
+- The loop bench's step run goes on from the lifted probe's state 0.5 ns before the dividers are released
+  (loop notes, Start point), so the whole deck's 80 ns start runs twice a corner, not three times. At tt it gave
+  every figure of run AA.
+- The model bench's ripple and kick runs go on from one tank start (model notes).
+- The model bench no longer sweeps the lock band on its own where the seven bands leave it out (about 280 s of
+  CPU at tt and at slow in run AA). No model figure read that curve; the loop bench's fit still sweeps it, since
+  the held curve about lock takes its shape.
+- The osc bench's pushing run, which no row reads, has its own bench, osc_pushing, run on demand (vco notes).
+- The pfdcp bench's 40-cycle ripple run, which no row reads, is gone (pfd notes).
+- Every bench's time-out covers CI's 120 minutes, because on a slow machine a short bench can wait most of CI's
+  length in the run slots (pfdcp ran out of its 90 minutes at every corner in run AA).
+- make test starts every command of a configuration at once (200 jobs in place of 16 and 3). In a run of 5386239
+  with 16 jobs, stopped after 15 minutes, the pump's 90 samples, one command each and next in the rows' order,
+  took the jobs behind the osc bench, and the loop bench had not started; with 3, cp's 90 samples ran to the end
+  of CI (7075 s of cp's check in run AA).
+- The loop bench's runs go first (class 4), then the osc and model benches' (3), then the short benches' (1).
+  Waiting still raises a run by one class every 300 s, but only up to class 2. In a run of f0eb1d6 (200 jobs,
+  classes as before), stopped after 47 minutes, the loop bench's fit had not ended, because each new run of its
+  chain waited behind the short benches' runs, which had waited since the start and so ranked above it after ten
+  minutes.
+
+These were tried and not kept:
+
+- The fits' sweeps from one tank start: at slow the law missed its sweeps by 0.217 % and the loop bench stopped
+  (model notes).
+
+- The bench holding vctrl at the lock voltage through the tank's start, in place of the first probe (loop notes).
+- The first probe at 5 ps, 25 steps a cycle, for the start's charge alone: the lift came to -16.10 mV against
+  -14.77 mV at 2.5 ps at tt, and the first fb edge moved by 173 ps, for about 30 % less CPU.
+- The start's charge from the oscillator's own deck with vctrl on a source, in place of the whole deck: 7.0 to
+  8.6 mV over C2 against the whole deck's 14.8 mV at tt.
+- The detector and pump's phase runs at a 10 ps step: the net charge moved by up to 0.056 fC (1.4 % at -20 ps)
+  against 0.011 fC between 5 and 2.5 ps (the model's 13 phase decks at tt). At 20 ps the measured phase missed
+  its setting by 0.97 ps, and with trtol 1 and a 20 or 50 ps step the phase check refused three and six of the
+  thirteen runs.
+- ngspice's bypass and vntol: 2 ns of the step deck at tt took the same 3.3 Newton iterations a time point and the
+  same load time with bypass 0 and 1 and with vntol from 1e-6 to 1e-4.
+
+## Run AC
+
+Run AC is `bash .ci/run` of 95382b6 on a clean clone with an empty HOME, with the changes above and the fits'
+sweeps from one shared start. It was stopped 93 minutes after its start, 91 minutes into the spec check, as this
+session's time ran out, so it gave no verdict and no CPU table.
+- The loop bench at slow stopped in its fit: from the shared start the law missed its sweeps by 0.217 % (0.034 % in
+  run AA), the fit chose band 4 in place of band 3, and the held curve's lock voltage (0.425 V) fell below the
+  held levels (0.43 to 0.53 V). At fast the fit chose band 14 in place of 15, and the step run ran 52.48 MHz off
+  its held curve (held_offset_mhz; step_error_pct 61.0). At tt the step run gave step_error_pct 18.7 and
+  held_offset_mhz 0.69 (18.5 and 0.68 in run AA) on the same band. 95a390a gives each sweep its own start again
+  (model notes).
+- The loop bench ended at tt and fast in 5,944 and 5,957 s of CPU (7,489 and 6,907 s in run AA), the step run going
+  on from the lifted probe's snapshot at both.
+- The model bench's ripple and kick runs went on from their shared start at fast, and the bench went on to its
+  noise and divider runs.
+- The osc bench took 3,407, 3,076 and 3,371 s of CPU at tt, slow and fast, against 4,323, 3,823 and 4,314 s in
+  run AA, without its pushing run.
+- 91 minutes into the check the model benches were still in their noise and spur parts, and of the short benches
+  only flow, reset and one osc_ends crossing had ended; none of the pump's 90 samples had run. At that rate the
+  check would have needed about 120 to 130 minutes on this machine, so CI's length is still not inside its 120
+  minutes here (pending, loop_run_time). Holding it there needs about half of run AA's CPU, so fewer oscillator
+  and detector runs than the benches now make (a fit of the bands about lock, and the spur from the measured net
+  charge, as the review's S7 proposes); neither was tried.
+
+## The start-up servo and one start for the loop's step
+
+Run AC's share of CPU spent on tank starts (80 ns in every oscillator deck, before any reading) was cut at its
+cause, the PMOS gates' slow return to vbp, with the rest of each run's circuit and time step kept:
+
+- The start-up servo (vco notes, Start-up servo). Bench elements take the mean of each PMOS gate to vbp in the
+  first 12 ns and are zero after, so every oscillator deck now reads from osc.T_SETTLE = 25 ns. The loop's decks
+  release the dividers at 80 ns as before (loop notes).
+  The readings sit 0.4 to 0.65 MHz above the 80 ns ones, where the gates had not quite settled. The start bench
+  keeps the plain start, and the model's ripple and kick runs keep their 80 ns (model notes).
+- The loop's step: the whole deck's start runs once a corner, and the probe, the probes with the start's charge
+  put back on C1 and C2, and the step run go on from its snapshot (loop notes), in place of a first probe and a
+  second, lifted start.
+- The loop bench no longer sweeps the lock band on its own: the held levels carry the band's fitted shape where
+  the fit did not sweep it (loop notes).
+
+Design runs at tt, each one bench through `signoff sim` on this machine with other runs beside it:
+
+| bench at tt | run AC (s of CPU, critical path) | design run | figures against run AA or AC |
+|---|---|---|---|
+| osc (servo) | 3,407, 1,660 | 2,050, 1,138 (build/vS_osc) | every figure within 0.02 % of run AC's; kvco_min_mhz_v 294.66 against 291.21 |
+| model (servo) | 5,513, 1,649 in run AA | 3,883, 1,010 (build/vS_model) | fc_mhz 5.144 against 5.102, dj_all_ps 1.5935 against 1.5303, rj_ps 0.5266 against 0.5198 (model notes) |
+| loop (one start, first put-back alone, 80 ns) | 5,944, 4,041 | 4,797, 2,559 (build/vA) | step_error_pct 14.4 against 18.5 (loop notes), held_offset_mhz 0.61 against 0.68 |
+| loop (servo, one start, put-back with its second probe) | 5,944, 4,041 | 3,105, 1,546 (build/vB) | step_error_pct 17.6, held_offset_mhz 0.41, power_mw 31.210, fb_edge_ratio 1.0174, locked 1 (18.5, 0.68, 31.041, 1.0169 and 1 in run AA) |
+
+## Run AF
+
+Run AF is `bash .ci/run` of b119def (the servo, with the loop's dividers released at 25 ns) on a clean clone with
+an empty HOME. It was stopped 45 minutes into the run, once the loop bench at fast had failed model_agreement:
+- The osc bench took 2,109, 2,119 and 2,131 s of CPU at tt, slow and fast (3,407, 3,076 and 3,371 in run AC), with
+  every figure within 0.02 % of run AA's except kvco_min_mhz_v: 260.9 at slow (257.6) and 297.9 at fast (301.8,
+  which met the project's 300 before).
+- The loop bench took 3,095 and 3,080 s at tt and fast (5,944 and 5,957 in run AC). At tt it printed build/vB's
+  figures. At fast the step run read step_error_pct 68.7 and held_offset_mhz 54.69, with the oscillator 54.69,
+  20.70 and 4.41 MHz below its held curve in the first three cycles. This was taken for a deck still settling at
+  25 ns, and e36cbc5 released the dividers at 80 ns again; run AG showed the cause was the snapshot (below).
+- flow and reset had ended; the model benches had not.
+
+## Run AG, and snapshots run at 27 C
+
+Run AG is `bash .ci/run` of e36cbc5 (run AF's commit with the loop's dividers released at 80 ns) on a clean clone
+with an empty HOME. It ended SIGNOFF FAIL in 6104 s (spec check 5,932 s, faults 141 s) with 41,274 s of CPU and a
+critical path of 2,606 s. By bench (s of CPU at tt, slow and fast): loop 4,025, 4,044 and 4,088 (5,944 and 5,957
+at tt and fast in run AC); model 4,078, 4,438 and 4,312; osc 2,147, 2,048 and 2,182; osc_ends 208 to 222 a
+crossing; flow 851. cp's check took 4,803 s and pfd's 5,144 s of wall, most of it waiting in the run slots.
+The loop read step_error_pct 14.6, held_offset_mhz 0.64 and locked 1 at tt. The rows that failed off the pending
+list, rj at slow (3.57 ps), correction_sign at fast (0) and model_agreement at fast (68.8 %), and the slow and fast
+figures of dj (30.56 ps at slow) and held_offset (52.49 and 54.72 MHz), all came from runs that went on from a
+snapshot away from 27 C (below); the other failures are on pending.
+
+Failure met: a run that goes on from a snapshot runs at 27 C. The step run at fast showed the tank at 7.8995 GHz
+and 42.1 mA from vdd at the snapshot, 100 MHz below its held curve, where run AA's whole step run held 7.9985 GHz
+and 27.2 mA at the same time, and the tank then moved over some 20 ns. A deck of one resistor with tc1 = 0.01 at
+.temp 125 and 1 mA read 1.980 V before snsave and relaxed toward 1.05 V after snload and resume, so snload brings
+the circuit back at 27 C whatever its .temp card (and .options temp=125 in the deck, or option temp or set temp
+given after snload, changed nothing). So every continuation at slow and fast since 5386239 ran at 27 C after its
+snapshot: the loop's step runs at slow and fast in runs AC, AF and AG, and the model's ripple and kick runs at
+slow and fast in runs AC, AF and AG, whose dj and rj figures at those corners are therefore not valid (run AG:
+dj_all_ps 30.56 and 22.37 ps and rj_ps 3.57 and 1.79 ps at slow and fast, against 1.543 and 1.065 ps and 0.586
+and 0.481 ps from whole runs before). At tt the
+continuations are right (the step run gave run AA's figures to every digit, loop notes). Run AA made no snapshot.
+
+The fix (b1de30c): bench.deck_temperature reads a deck's last .temp card with its included header's read in
+place, start_run and continue_run refuse a deck away from 27 C, and the loop's step and the model's ripple and kick
+runs make whole runs there (bench.continuable), as they did before 5386239. The tests cover the temperature's
+reading, the refusals at 125 and -40 C, and both benches' whole runs at those temperatures. This costs the
+snapshots' saving at slow and fast: the step's probe, its probes with the charge put back and the step run each
+run the whole deck from t = 0 there, up to four whole runs a corner. No CI run was made of b1de30c. The model
+bench's noise part at fast on it (`JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model --corner fast`,
+build/vC_model, whole ripple and kick runs) read dj_all_ps 1.1026, dj_ps 0.4621 and rj_ps 0.4940 ps in 3,502 s
+of CPU (1.0648, 0.4199 and 0.481 ps from whole runs before the servo, run AA's model at fast run alone), and
+its ripple run holds vreg and the swing still from 20 ns, so run AC's unsettled tank at fast (model notes) was
+the same fault, and its pending line is gone. The
+loop's whole step runs at slow and fast were not run on it.

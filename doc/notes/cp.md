@@ -96,7 +96,7 @@ from 50 to 100 ps.
 
 In lock both halves conduct for the detector's minimum pulse in every cycle, and ripple on vdd changes the net
 charge that they leave on out. That current reaches vctrl through the filter's impedance, about 9 kOhm at 25 MHz.
-The model bench measures its effect on vctrl with the lf cell free, and the project row dj_all_paths misses
+The model bench measures its effect on vctrl with the lf cell free, and the specification's dj row misses
 (1.530, 1.543 and 1.065 ps at tt, slow and fast on c84b1f2, pending).
 
 Nearly all of it comes through the source. Its gate pb belongs to the replica loop, which must move pb with vdd
@@ -495,7 +495,7 @@ were not run, and no resistance was extracted.
   climb straight from the enable gates to the switches on metal3 jumpers, with 24 to 28 fF, which gave 1.05 and
   0.01 fC (pfdcp on 8244808). See Layout.
 - The ripple that the pump puts on vctrl takes dj to 1.53 ps at tt and 1.54 ps at slow once the model counts it
-  (dj_all_paths, model bench on c84b1f2). With the design decks of Supply ripple at tt, these did not help: 2 pF
+  (model.dj_all_ps, model bench on c84b1f2). With the design decks of Supply ripple at tt, these did not help: 2 pF
   from pb to vdd (0.096 against 0.093 uA on the schematic), 5 pF from ib to vss (0.092 uA), and a capacitor from
   vdd into either NMOS diode of the replica amplifier to feed Ccomp's current forward (0.21 to 0.27 against
   0.177 uA on the extraction). A smaller Ccomp helped (0.119 uA at 0.15 pF, 0.086 uA at 0.1 pF with Rz at
@@ -506,7 +506,7 @@ were not run, and no resistance was extracted.
   1.9 % at 0.2 V, where the sink works in triode, and the step run at slow did not settle within 80 ns. Four
   times the dump buffer's current gave 0.104 uA at tt and 0.204 uA at slow on the 1 pF Cvx.
 - Cvx was raised from 1 to 4.7 pF (three more cap_cmim of 28 um x 30 um over the logic and switch strips, 5f9d7c0).
-  The current fell to 0.119, 0.185 and 0.074 uA, and the model bench gave dj_all_paths of 1.083, 1.138 and 0.902 ps
+  The current fell to 0.119, 0.185 and 0.074 uA, and the model bench gave model.dj_all_ps of 1.083, 1.138 and 0.902 ps
   with DRC, LVS, dead_zone, pfd_lock_gain and pump_mismatch met. In CI's run W the split loop then did not lock at
   fast (locked 0, static error -6.02 ps) and model_agreement rose to 31.9 % at tt and 24.5 % at fast, because the
   dump buffer's time constant on 4.7 pF, near 50 ns, puts a slow tail into the pump's charge inside the loop's band.

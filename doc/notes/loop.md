@@ -9,7 +9,7 @@ whole deck.
 
 | run | blocks | length | figures |
 |---|---|---|---|
-| model fit | the model bench's fit at the corner (model notes): the osc bench's sweep of seven bands, the pfdcp deck at 13 errors, the pump's current table, the lf cell and the vctrl load, the lock band held at six levels about its lock voltage, and the divider chain | | the model bench's fit figures, preset_band, swept_lock_vctrl_v, held_shift_mhz, model_vlock_v, tuning_cpu_s |
+| model fit | the model bench's fit at the corner (model notes): the osc bench's sweep of seven bands, the pfdcp deck at 13 errors, the pump's current table, the lf cell and the vctrl load, the lock band held at six levels about its lock voltage, and the divider chain | | the model bench's fit figures, preset_band, shape_swept, shape_lock_vctrl_v, held_shift_mhz, model_vlock_v, tuning_cpu_s |
 | filter | AC runs of the lf cell alone and of the loaded vctrl node, at the lock voltage | | filter_r_kohm, filter_c1_pf, filter_c2_pf, gain_lock_ua, fc_mhz, pm_low_deg, pm_high_deg, vco_load_pf |
 | step | every block on transistors | 10 reference cycles | sign_ok, vco_cycles_per_ref (the count farthest from 32), power_mw, chain_delay_ps, held_offset_mhz, fb_edge_ratio, fb_edge_ps, refi_edge_ps, step_cpu_s |
 | model | the model bench's own deck at the corner, from the step run's vctrl, C1 node and first error | 10 reference cycles, and 30 against the settling or whole run | step_error_pct, model_start_vctrl_v, model_start_vc1_v, model_cpu_s |
@@ -52,16 +52,27 @@ that did not converge, with the dividers out of reset and the latches free.
 
 Every run starts from its operating point with vctrl and the lf cell's C1 node (xtop.xlf.vc1) set by .ic to the
 lock voltage of the chosen band, preset low and cp_en high. The tank starts as every oscillator deck starts it
-(osc.tank_start, tp and tn 10 mV apart about their unforced operating point), where the loop deck used to force tp
-alone 0.1 V above it. The dividers are held in reset for the first 80 ns
-while the tank grows and its PMOS gate bias and varactor gates settle (about 20 ns on Cxp, vco notes). The only disturbance is then the phase of the first ref edge
+(osc.settled_start: tp and tn 10 mV apart about their unforced operating point, with the start-up servo on the
+PMOS gates for the first 12 ns), where the loop deck used to force tp alone 0.1 V above it. The dividers are held
+in reset for the first 80 ns (T_RESET) while the tank grows and the deck settles. The oscillator's own decks read
+from 25 ns (osc.T_SETTLE, vco notes, Start-up servo). In CI's run AF the dividers were released at 25 ns too, and
+at fast the step run read 54.69 MHz off the held curve in its first cycle and step_error_pct 68.7; run AG, with
+80 ns, read 54.72 MHz and 68.8 at fast and 52.49 MHz and 62.5 at slow. The cause was not the start's length but
+the snapshot: ngspice's snload brings the circuit back at 27 C whatever its .temp (CI notes, Snapshots run at 27
+C), so at slow and fast the probe and step runs ran at 27 C from the snapshot on, where the supply current jumped
+from 27 to 42 mA and the tank ran 100 MHz low before settling. Away from 27 C each of the step's runs is now a whole
+run (bench.continuable). Whether the whole deck is settled at 25 ns with the servo has not been run; the loop's
+decks keep their 80 ns. The only disturbance is then the phase of the first ref edge
 against the first fb edge.
 
 - The lock voltage comes from held frequencies. The model's fit holds vctrl at six levels from 60 mV below to 40 mV
-  above the fitted lock voltage, starting 80 ns after the tank, and takes the frequency over the last 1.5 ns of
+  above the fitted lock voltage, starting at osc.T_SETTLE, and takes the frequency over the last 1.5 ns of
   each 4 ns hold; a step of vctrl makes 95 % of its move in 4 ns (vco notes). The curve used from then on has the
-  held frequencies at those levels and the swept shape beyond them, and the model's oscillator is corrected onto
-  the same held frequencies.
+  held frequencies at those levels and the band's shape beyond them, and the model's oscillator is corrected onto
+  the same held frequencies. The shape is the fit's sweep of the band where the fit swept it, otherwise the fitted
+  tuning law on a 5 mV grid (shape_swept says which). The bench swept the lock band on its own before; between
+  the held levels only the held frequencies count, so the shape reaches only kvco_low and kvco_high, and the
+  separate sweep (about 380 s of CPU a corner in run AA) was dropped.
 - The held curve is not yet the loop's own. Without the top level's wire estimates on tp and tn (12 fF each) in
   the osc deck, the transistor oscillator in the step run ran 16 to 18 MHz below the held curve at the same
   vctrl over all 30 cycles (step run at tt on 396ca82, frequency over each reference cycle against the held curve
@@ -77,9 +88,35 @@ against the first fb edge.
   The loop run then places the first ref edge ahead of the first fb edge by `--lead` (60 ps in CI, so fb lags).
   `make loop LEAD=-60` starts with fb leading instead.
 - The varactor's charge changes as the tank's swing grows, and at tt it took 36 fC from the filter in the first
-  6 ns, which left vctrl 37 mV low. The bench measures that charge in the probe, starts vctrl higher by the charge
-  over C2 (58 mV at tt), and runs a second, shorter probe for the first fb edge. About 11 mV is left, because the
-  varactor's charge depends on vctrl.
+  6 ns, which left vctrl 37 mV low. With osc.tank_start the start now gives charge to the filter instead: before
+  the first fb edge vctrl and the C1 node stood 1.1 mV above the lock voltage at tt (step_lift_mv -14.47, -5.92
+  and -25.31 at tt, slow and fast in run AA, that charge over C2 alone).
+- The tank's start runs once on the whole deck and is kept 0.5 ns before the dividers are released (ngspice's
+  snsave, CI notes). The probe goes on from there (snload) with ref held low. A second probe goes on from the same
+  state with the charge put back: two current pulses of 0.2 ns, starting 50 ps after the snapshot, put
+  -C1 times the C1 node's offset on the C1 node and -C2 times vctrl's on vctrl, each offset the mean over the 0.5
+  ns before the probe's first fb edge (vctrl carries about 13 mV pk-pk at twice the oscillator frequency). The
+  step run then goes on from the same state with the same pulses and its own ref edges.
+- The small-signal C2 (0.67 pF at tt, 0.31 pF of it the lf cell's own) overstates what vctrl holds against a
+  charge put on it with the tank running: with -C2 times its offset vctrl went 1.26 mV below the lock voltage at
+  tt, where the C1 node landed within 0.01 mV (design run build/vA, not kept). A node still off by more than 0.2
+  mV therefore gets a third probe, its charge corrected along the line through its offset with no charge and
+  with the first (put_back_secant); step_put_back_vctrl_mv and step_put_back_c1_mv give what is left. Lifting
+  vctrl's start by the charge over C2, as before, needed a second whole start of 80 ns, since the lift went in at
+  t = 0; after 80 ns both nodes stood within 0.13 mV of the lock voltage.
+- With the first put-back alone (vctrl 1.26 mV low, design run build/vA of the change with the 80 ns start) the
+  step run gave step_error_pct 14.4, held_offset_mhz 0.61, power 31.029 mW and fb_edge_ratio 1.017 at tt (18.5,
+  0.68, 31.041 and 1.0169 in run AA), and the bench took 4,797 s of CPU with a critical path of 2,559 s (5,944
+  and 4,041 in CI's run AC). step_error_pct follows the start: the model starts from the run's vctrl and C1 node
+  at the first ref edge, but a difference between the two flows through R in both, and the two loops treat it
+  differently.
+- The stand-in oscillator of the settling run takes no start-up charge and its deck, with the stand-ins'
+  Verilog-A and bridges, can't be kept, so that run starts vctrl lifted by the charge over C2, as before, but with
+  the offsets now taken as means over the 0.5 ns before the first fb edge rather than at one point.
+- Holding vctrl at the lock voltage from the bench through the tank's start, in place of the first probe and the
+  lift, was tried at tt and not kept. Released 1 ns before the dividers, vctrl's mean fell 4.3 mV at once, since
+  its ripple on the varactors' curved charge no longer came from the holding source, and it was still 3.9 mV low
+  2 ns later, where the lifted start stands within 0.1 mV.
 - The first fb edge after the reset comes about 12 ps early, so the count starts at the second one.
 - The sign is taken over the first cycle. The 60 ps step leaves only 2 mV on vctrl once C2 has shared its charge
   with C1, and the residue of the start drifts by a few mV a cycle.

@@ -105,6 +105,29 @@ The reference spur is taken at the lock voltage of the drift band and at the tra
 0.88 × 2 vref), where the pump's kick is largest, and spur_dbc is the largest of the three (spur_lock_dbc,
 spur_low_dbc and spur_high_dbc beside it).
 
+The fit's sweeps were tried from one shared tank start (band 0 at 0.18 V, kept 0.5 ns before the first hold,
+each sweep switching to its first band there) and not kept. At tt a band read first after the switch read up to
+3.4 MHz below its reading from a start of its own, at the bottom of its rising ramp (bands 8 and 9, a design run on
+the cells of c9f1db1), and the fit moved little (fc 5.1023 to 5.1051 MHz, pm 47.21 to 47.20 deg). At slow in CI's
+run AC (95382b6) the law missed its sweeps by 0.217 % where it had missed by 0.034 %, kvco_min fell from 257.6 to
+208.7 MHz/V, the loop bench's fit chose band 4 in place of band 3, and the held curve's lock voltage (0.425 V) fell
+below the held levels, which stopped the loop bench. Each sweep keeps its own start.
+
+The ripple run through the oscillator and the kick run go on from one start of the
+oscillator at the lock voltage, kept 3 ns before the ripple and the first kick, since the ripple run reads 17 tank
+edges before it; each deck holds the other's source at rest. In CI's run AC, vreg rose from 0.9726 to 0.9847 V and the tank's swing fell from 1.667 to 1.516 V pk-pk over 77
+to 100 ns at fast, which was taken for a start not yet settled. It was the snapshot: the runs went on from 77 ns,
+and ngspice's snload runs the circuit at 27 C whatever its .temp (CI notes, Run AG). Away from 27 C the two runs
+are now whole. The whole ripple run at fast with the start-up servo (`JABFWD_MODEL=noise signoff sim
+signoff/jabfwd.toml model --corner fast` on b1de30c, build/vC_model) holds vreg at 0.9793 V and the swing at 1.522
+to 1.524 V pk-pk in the 2 ns spans from 20, 40, 60, 70 and 77 ns, before the ripple. The shared start still runs 80 ns
+(RIPPLE_START); the runs have not been made from 25 ns.
+At tt with the servo (design run build/vS_model on the change, not kept) dj_ps read 0.3707 ps and
+dj_all_ps 1.5935 ps against 0.3170 and 1.5303 in run AA, and rj_ps 0.5266 against 0.5198. The paths moved by
+1 to 2 % (dj_supply_ps 0.2740 against 0.2695, dj_fb_ps 0.2757 against 0.2714, dj_vctrl_ps 1.2241 against
+1.2135) and the driver's from 0.0354 to 0.0511 ps; dj_ps, which adds the paths with their phases, moved by 17 %.
+At fast on b1de30c, with whole ripple and kick runs, dj_all_ps read 1.1026, dj_ps 0.4621 and rj_ps 0.4940 ps.
+
 ## Not modelled yet
 
 - Noise and supply ripple inside the model deck itself. spur_dbc, dj_ps and rj_ps are measured on the blocks and

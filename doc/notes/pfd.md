@@ -91,14 +91,11 @@ the inputs' 20-80 % rising edges at zero error.
   +100 ps, and at zero error with out at 0.2 and 0.9 V. The net charge is the mean over the last four of eight
   reference cycles. The pulse widths are taken at vdd/2 on a settled cycle at zero error, and the pfd power over
   four cycles there.
-- Ripple: at 240 MHz, the lowest reference, the pump drives the lf cell (preset held low by sg13g2_tielo) with
-  0.53 pF more on vctrl for the oscillator and comparator inputs. That value is the loop bench's AC fit of the
-  loaded node at tt and also holds the pump's own output capacitance, which is therefore counted twice. ref and
-  fb run at the fixed offset where the charge curve crosses zero (lock_offset_ps), from vctrl and C1 at 0.55 V,
-  for 40 cycles. vctrl's component at fref is the DFT over the last eight cycles, with the straight line between
-  the window's ends taken off, and it must agree with the eight cycles before within 5 %.
-- spur_dbc_600 is 20 log10(Kvco x Vfref / (2 fref)) with Kvco 600 MHz/V, the top of the planned range, and is
-  provisional. The model takes the largest Kvco that the oscillator bench measures over the tracking window.
+- The offset where the charge curve crosses zero is printed as lock_offset_ps.
+- The bench no longer runs its own ripple run (40 cycles at 240 MHz with the pump on the lf cell at the zero
+  offset, for vctrl_fref_mv and a provisional spur_dbc_600 at 600 MHz/V). No row read those figures, and the
+  model bench's spur part takes the reference spur at three vctrl levels with the corner's own Kvco and load
+  (model notes). It cost about 290 s of CPU a corner (CI notes).
 
 ## Results
 

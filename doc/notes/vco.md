@@ -241,6 +241,41 @@ The loop bench's step run (`JABFWD_MODEL_JOBS=1 JABFWD_LOOP="--runs step" signof
 and 2.43 MHz, and the model follows it within 18.5 and 6.6 %. The step run's CPU rose from 613 to 1669 s at tt,
 since each of its three decks spends 80 ns on the tank's start.
 
+### Start-up servo
+
+Every bench that reads the oscillator gave the core 80 ns from the tank's start (Design failures, Rxp), and
+by the decks' lengths those starts took about a third of CI's CPU (an estimate from run AA's runs, not a count). The cause of the wait: as the swing grows in the first 5 ns it pulls
+the mean of each PMOS gate about 50 mV below vbp (gxp1 0.1335 V and gxp2 0.1280 V over 4 to 5 ns against vbp's
+0.1873 V at the operating point, tt, band 12, 0.52 V), and the gates then return through Rxp on Cxp with vbp, vtop
+and vs behind them. At 80 ns the gates still stood 1.0 to 1.3 mV below their final level and the frequency 0.4
+to 0.6 MHz below the value it reaches once they are there.
+
+The benches now start the tank with osc.settled_start: the tank start as before and, for the first 12 ns only, a
+servo of bench elements on each gate. An ideal copy of vbp less the gate feeds an RC of 0.5 ns (500 Ohm, 1 pF),
+and a current of 5 mA/V times that filtered difference flows into the gate, with the gain ramped to zero from
+10 to 12 ns. The copy loads no node and the filter passes the 8 GHz swing at 1/25, so the servo sets only the
+gates' mean; from 12 ns on its current is zero and the core runs as drawn. osc.T_SETTLE, the time from which the
+benches read, fell from 80 to 25 ns. The start bench, which judges the start itself, keeps the plain tank start,
+and so does the model's divider chain deck, which reads edge delays at 12 ns. The loop bench's whole deck and the
+model's shared ripple and kick start (model notes) keep 80 ns with the servo; whether the whole deck is settled at
+25 ns has not been run (loop notes).
+
+Design runs of the osc bench's held deck with vctrl at 0.52 V (made from run AA's deck, not kept) gave:
+
+| corner, band | no servo, 80 ns | servo, 20 ns | servo, 25 ns | servo, 30 ns | servo, 40 ns | no servo, 155 ns |
+|---|---|---|---|---|---|---|
+| tt, band 12 (GHz) | 8.03152 | 8.03229 | 8.03217 | 8.03213 | 8.03213 | 8.03179 |
+| slow, band 0 | 7.55832 | 7.55912 | 7.55894 | 7.55886 | | |
+| fast, band 15 | 8.04618 | 8.04660 | 8.04656 | 8.04658 | | |
+
+With the servo the gates stand within 0.1 mV of vbp from 15 ns, and from 25 ns the frequency moves by under 0.1
+MHz. A fixed charge put on the gates at 5 ns in place of the servo was tried too (3, 4.8 and 6.5 pF times the
+gap): 4.8 pF matched, but 3 and 6.5 pF left 2 MHz at 30 ns either way, and the gates' charge differs with the
+corner's capacitors, so the servo, which needs no such figure, was kept. The readings now sit 0.4 to 0.65 MHz
+above the 80 ns ones, where the gates have settled. The varactors' gate bias filters (34 kOhm and 8 pF, about 270
+ns) are not helped: vg0 stands 1.0 mV lower at 25 ns than at 80 ns (worth about 0.1 MHz), and from there it keeps
+creeping as before, by about 0.2 MHz over the next 100 ns at tt.
+
 ### Varactor on the new core
 
 The varactor was retuned on the coupled-gate core: segment 0 at 36 um, segment 4 at 40 um with tap 3 at 0.712 of
@@ -528,7 +563,7 @@ the enabled core's balanced point at 0.510, 0.526 and 0.486 V at tt, slow and fa
 the running core holds them. The coil shorts tp and tn at DC, so the split drives about 4 mA through its 2.31 Ohm,
 a few fJ against the energy of the running tank.
 
-All sixteen bands run in one transient with 2.5 ps steps. After 80 ns of start-up, while the PMOS gate bias settles, each band holds vctrl at 0.18 V
+All sixteen bands run in one transient with 2.5 ps steps. After 25 ns of start-up with the start-up servo (Start-up servo), each band holds vctrl at 0.18 V
 for 4 ns while its code is applied through sg13g2_buf_2, then vctrl ramps to 0.92 V in 10 ns. Every cycle between
 rising zero crossings of tp - tn gives a frequency at the mid-cycle vctrl, and a straight-line fit over 20 mV gives
 the curve on a 20 mV grid from 0.2 to 0.9 V. Kvco is the slope between grid points from 0.22 to 0.88 V over every
@@ -543,7 +578,7 @@ vco_drift_mv_c is the drift at a held frequency, from held levels rather than ra
 of -40, 27 and 125 C with its own .temp after the header, hold band 0 and then band 15 at three levels each. At
 27 C the levels are 0.39, 0.52 and 0.65 V. At -40 and 125 C they are moved by -0.04 and +0.10 V, so that most
 27 C frequencies fall between held points, and past the end points the end chord is followed for up to 0.15 V.
-The first level is held 80 ns from the tank start, until the PMOS gate bias has settled, the first level of band
+The first level is held 25 ns from the tank start, with the start-up servo (Start-up servo), the first level of band
 15 20 ns from the band change, and the others 16 ns. Each level's frequency is the mean over its last 2 ns, and a level whose straight-line fit over those
 2 ns moves by more than 1 MHz is rejected (vco_drift_rejected counts them). For every 27 C level the frequency is
 found again at the other temperatures by straight lines through that band's held points, and the figure is the
@@ -558,11 +593,13 @@ stopped. With 16 ns and 11 ns holds band 15 at -40 C still moved by 1.10 and 2.1
 (build/osc_tt_f). The holds of 20 ns and 16 ns raise the held runs' CPU about twice over the 247 s above.
 
 Pushing is taken at the ripple frequency of the deterministic jitter budget. In one more run of band 8 at 0.52 V,
-vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting 80 ns after the tank's kick. The
+vreg comes from a source at 2 x vref with 10 mV of 25 MHz on it, starting at T_SETTLE, 25 ns after the tank's kick with the start-up servo (80 ns before it). The
 frequency of each cycle over the next 40 ns is fitted with an offset, a straight-line drift and the sine and
 cosine at 25 MHz, and pushing_mhz_v is their amplitude per volt, with the sign of the part in phase with vreg. It
 is the oscillator's own figure and leaves out the regulator's rejection. The tt corner took about 24 minutes
-here, with two other corners and other work on the machine (load average 9 to 13 on 8 cores).
+here, with two other corners and other work on the machine (load average 9 to 13 on 8 cores). No row reads
+pushing, so the run has its own bench, osc_pushing (`signoff sim signoff/jabfwd.toml osc_pushing --corner C`),
+which CI does not run; before, it cost about 400 s of CPU a corner inside the osc bench (CI notes).
 
 benches/start.py runs two complete copies of bias, ldo, vco with its coil and the osc bench's loads, in band 0 and
 band 15 at vctrl 0.2 V. The core is enabled from the operating point and the tank takes the same start as the osc
