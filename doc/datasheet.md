@@ -70,7 +70,7 @@ Each row with its limit, its figure at each corner (slow and fast are the corner
 | model: stretch goal for the reference spur | at most -45 dBc | -59.57 | -59.14 | -59.96 |  | model | met on the schematic (stretch) |
 | model: integrated random jitter, 100 kHz to 100 MHz, rms; an estimate from simulated sensitivities and device noise | at most 1.5 ps | 0.5198 | 0.5856 | 0.481 |  | model | met on the schematic |
 | model: stretch goal for random jitter | at most 1.2 ps | 0.5198 | 0.5856 | 0.481 |  | model | met on the schematic (stretch) |
-| model: deterministic jitter pk-pk at the driver output for 20 mV pk-pk of 25 MHz on the 1.2 V supply, from the regulator, oscillator and driver bench | at most 1.5 ps | 0.317 | 0.4866 | 0.4199 |  | model | met on the schematic |
+| model: deterministic jitter pk-pk at the driver output for 20 mV pk-pk of 25 MHz on the 1.2 V supply, from the regulator, oscillator and driver bench, with the ripple that the bias, pfd and cp put on vctrl | at most 1.5 ps | 1.53 | 1.543 | 1.065 |  | model | missed on the schematic |
 | model: reset release to lock flag with phase settled, band search included | at most 25 us | 16.63 | 16.63 | 16.63 |  | model | met on the schematic |
 | model: lowest control voltage while the die ramps 27 -> 125 -> -40 -> 27 C after a band chosen at 27 C | at least 0.2 V | 0.478 | 0.3985 | 0.4677 |  | model | met on the schematic |
 | model: highest control voltage during the same ramp | at most 0.9 V | 0.6019 | 0.5609 | 0.5634 |  | model | met on the schematic |
@@ -100,7 +100,6 @@ Each row with its limit, its figure at each corner (slow and fast are the corner
 | schematic: band 0's highest frequency up to vctrl 0.40 V, so that 7.68 GHz locks inside the calibration window with the comparators' error | at most 7.68 GHz | 7.505 | 7.504 | 7.477 |  | osc, schematic, pfd and cp extracted | met on the schematic |
 | schematic: largest drift of vctrl at a held frequency from 27 C to -40 and 125 C, from held, settled levels across the calibration window in bands 0 and 15, one run per temperature | at most 1.8 mV/C | 1.111 | 1.161 | 0.9913 |  | osc, schematic, pfd and cp extracted | met on the schematic |
 | schematic: least half peak-to-peak swing of bands 0 and 15, 40 ns after the tank start (enabled from t = 0 with tp and tn 10 mV apart about the core's balance point, so the enable edge itself is not exercised); a core that does not start leaves under 7 mV | at least 0.1 V |  |  |  | 0.7145 at tt temp=-40; 0.7512 at tt temp=125; 0.6706 at slow temp=-40; 0.735 at slow temp=125; 0.7357 at fast temp=-40; 0.7604 at fast temp=125 | start, schematic, pfd and cp extracted | met on the schematic |
-| model: dj pk-pk at the driver output for 20 mV pk-pk of 25 MHz on vdd, with vctrl's ripple from the bias, pfd and cp on vdd (vctrl free on the lf cell at the lock's offset) added as a phasor to the paths of the dj row | at most 1.5 ps | 1.53 | 1.543 | 1.065 |  | model | missed on the schematic |
 | extracted pfd and cp, other blocks schematic: largest gain of net pump charge against phase error within +-10 ps, over its gain from 50 to 100 ps; the filter is designed for the gain near lock | at most 1.25 | 1.127 | 1.057 | 1.182 |  | pfdcp, schematic, pfd and cp extracted | met on the schematic |
 | extracted cp, bias and lf schematic: mean +- 3 sigma over the seeded samples of (Iup - Idn) / mean at 0.2 V; inside 3.75 %, pump_mismatch's 5 % lies four sigma or more from the mean | at least -3.75, at most 3.75 % | 2.844 (3sigma of 30 samples) |  |  |  | pump, schematic, pfd and cp extracted | missed on the schematic |
 | extracted cp, bias and lf schematic: mean +- 3 sigma over the seeded samples of (Iup - Idn) / mean at 0.55 V; inside 3.75 %, pump_mismatch's 5 % lies four sigma or more from the mean | at least -3.75, at most 3.75 % | 2.439 (3sigma of 30 samples) |  |  |  | pump, schematic, pfd and cp extracted | met on the schematic |
@@ -133,9 +132,8 @@ Rows and parts of the specification not met or not built yet, as signoff/pending
 
 | key | figure and reason |
 |---|---|
-| jabfwd:spec:kvco_min | osc.kvco_min_mhz_v = 291.2 and 257.6 MHz/V at tt and slow against 300 (osc bench on 8217af0, build/osc_tt_rxp and build/osc_slow_rxp), met at fast (301.8), at the top of band 0 (0.86 to 0.88 V); the coupled-gate core's swing (1.6 V against the 2 mA core's 1.1 V) averages the varactor's C-V curve more, and at slow the varactor's turns also move down at 125 C, which holds the drift; three attempts on the coupled-gate core, recorded in the vco notes: the varactor as it stood (237 to 275 MHz/V), segment 0 at 36 um and segment 4 at 40 um with tap 3 raised (257 to 295), and segment 3 at 24 um with segment 4 at 52 um (316 at tt, 290 at slow, but band 15 at 0.64 V fell to 8.080 GHz at tt, so fast would miss range_top_in_window); the settled gate bias then moved the figures to those above |
-| jabfwd:spec:held_offset | loop.held_offset_mhz = 1.31 MHz at fast against 1 (step run alone, `JABFWD_MODEL_JOBS=1 JABFWD_LOOP="--runs step" signoff sim signoff/jabfwd.toml loop --corner fast` on 9b46259), met at tt and slow (0.68 and 0.95 MHz on 8217af0); at fast the offset stands at -1.10 to -1.31 MHz through all ten cycles, so it is a static difference between the loop's deck and the held run's circuit rather than a lag or a drift, and its cause is not isolated; before the gate bias was made to settle in about 20 ns (vco notes) the step run read 4.25, 2.43 and 6.60 MHz, ramping by about 0.4 MHz a cycle, in CI's run S; Rxp at 6 kOhm alone made it worse (6.82 and 10.78 MHz at tt and fast) |
-| jabfwd:spec:dj_all_paths | model.dj_all_ps = 1.530, 1.543 and 1.065 ps at tt, slow and fast against 1.5 (`JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model --corner tt,slow,fast` on c84b1f2), missed at tt and slow; the bias, pfd and cp put 1.27, 1.25 and 0.70 mV peak of 25 MHz on vctrl for 20 mV pk-pk on vdd, 1.21, 1.17 and 0.69 ps of it; nearly all enters through the pump source's supply terminal, because the replica loop moves pb with vdd only with an error at 25 MHz and the dump node shares the difference into out (cp notes, Supply ripple); attempts recorded in the cp notes: capacitors on pb, ib and the amplifier's diodes, a smaller Ccomp, the replica loop turned round onto the sinks, a faster dump buffer, and Cvx raised to 4.7 pF, which gave 1.083, 1.138 and 0.902 ps but lost lock at fast and model_agreement at tt and fast in CI's run W (`bash .ci/run` of 5f9d7c0), so it was taken back |
+| jabfwd:spec:kvco_min | osc.kvco_min_mhz_v = 294.7, 260.9 and 297.9 MHz/V at tt, slow and fast against 300 (osc bench with the start-up servo: `signoff sim signoff/jabfwd.toml osc --corner tt` on b119def, build/vS_osc, and CI's run AF of b119def at slow and fast), at the top of band 0 (0.86 to 0.88 V); before the servo the curves were read with the PMOS gates still 1 mV unsettled and gave 291.2, 257.6 and 301.8 (met at fast, osc bench on 8217af0); the coupled-gate core's swing (1.6 V against the 2 mA core's 1.1 V) averages the varactor's C-V curve more, and at slow the varactor's turns also move down at 125 C, which holds the drift; three attempts on the coupled-gate core, recorded in the vco notes: the varactor as it stood (237 to 275 MHz/V), segment 0 at 36 um and segment 4 at 40 um with tap 3 raised (257 to 295), and segment 3 at 24 um with segment 4 at 52 um (316 at tt, 290 at slow, but band 15 at 0.64 V fell to 8.080 GHz at tt, so fast would miss range_top_in_window); the settled gate bias then moved the figures to those above |
+| jabfwd:spec:dj | model.dj_all_ps = 1.5935, 1.5787 and 1.1026 ps at tt, slow and fast against 1.5, missed at tt and slow (tt and fast: the landing check's CI run AH of d5f45e2, CI notes; slow: `JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model --corner slow` on 80ed3ae, build/vD_model, dj_ps 0.5081); 1.530, 1.543 and 1.065 ps before the start-up servo (`JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml model --corner tt,slow,fast` on c84b1f2); the project row dj_all_paths read the same figure against the same 1.5 ps and was removed as a repeat of this row; the bias, pfd and cp put 1.27, 1.25 and 0.70 mV peak of 25 MHz on vctrl for 20 mV pk-pk on vdd, 1.21, 1.17 and 0.69 ps of it on c84b1f2 (1.2509 mV and 1.1698 ps at slow in build/vD_model); nearly all enters through the pump source's supply terminal, because the replica loop moves pb with vdd only with an error at 25 MHz and the dump node shares the difference into out (cp notes, Supply ripple); attempts recorded in the cp notes: capacitors on pb, ib and the amplifier's diodes, a smaller Ccomp, the replica loop turned round onto the sinks, a faster dump buffer, and Cvx raised to 4.7 pF, which gave 1.083, 1.138 and 0.902 ps but lost lock at fast and model_agreement at tt and fast in CI's run W (`bash .ci/run` of 5f9d7c0), so it was taken back |
 | jabfwd:spec:pump_spread_low | pump.mismatch_low_pct mean - 3 sigma -3.79 % at tt against -3.75 on the extracted cp (signoff sim pump --samples 30 on 8244808); 3.51 % on the schematic in the same draw, -3.48 % on the schematic and -3.56 % on the extraction with --seed 7, so the extraction moves the draw (the sampler draws in netlist order) more than the spread; pump_spread_high, pending on the schematic, is met there at 3.18 %; at slow the spread reaches 5.79 % at 0.9 V on the schematic, where the amplifier's NMOS pair and the source lose headroom on 1.14 V; five sizings tried, recorded in the cp notes |
 | jabfwd:spec:ldo_saturation | ldo.pass_vdss_mv_100mv = 133.6, 160.4 and 116.2 mV at tt, slow and fast against 100 (ldo bench on fa74b02): the kit's PSP model gives the pass device a vdss floor of a few thermal voltages in weak inversion (122 mV at 27 C at 1 uA on 8000 um / 0.13 um, 105 mV at 32000 um / 0.5 um), so no size meets it at 27 C or above; at 100 mV of headroom and 10 mA its gm/gds is 5.1 or more at every corner and vreg falls by 2.8 mV at most (ldo notes) |
 | cp:spec:pump_mismatch_cp | cp_alone.mismatch_pct = 5.21 % at slow (sample 28, +5.21 % at 0.9 V) against 5 on the extraction of 8244808 (3.00 % at tt, 2.69 % at fast; signoff run signoff/cp.toml); the same devices in another netlist order (33269bd) gave 3.88 % at slow, so the row sits at the edge of the slow corner's spread, where the amplifier's NMOS pair and the source lose headroom at 0.9 V on 1.14 V; five sizings tried, recorded in the cp notes |
@@ -145,8 +143,8 @@ Rows and parts of the specification not met or not built yet, as signoff/pending
 | key | figure and reason |
 |---|---|
 | model_parts | its comparators take the plan's thresholds, its detector's flip-flops keep stated delays, the divider chain's measured delay is counted in pm_deg but not in the model deck, the pump's start after cp_en rises is not fitted (the net charge table is taken in steady operation), and its oscillator is fitted statically only (the dynamic fit with vctrl modulated from 1 to 25 MHz through the bias network is not built); the random jitter estimate leaves out the reference, the divider chain and the reference buffer, and the oscillator's ripple run holds vctrl, so ripple reaching it through the varactors and comparators is not counted; the ripple that the bias, pfd and cp put on vctrl is measured with vctrl free on the lf cell and counted in dj_all_ps, not in dj_ps |
-| ripple_bench | a transistor loop run in lock with 25 MHz ripple on vdd over four periods, compared with model.dj_ps (DR5); the model bench's ripple runs through the ldo, vco, drv and the ref and fb paths are built |
-| datasheet | `make datasheet` (jabfwd/datasheet.py) wrote the datasheet from CI's run Z of d4249c5; the plots it names (tuning curves, lock transient, phase noise by source) predate the coupled-gate core and were not made again |
+| ripple_bench | a transistor loop run in lock with 25 MHz ripple on vdd over four periods, compared with model.dj_all_ps (DR5); the model bench's ripple runs through the ldo, vco, drv and the ref and fb paths are built |
+| datasheet | `make datasheet` (jabfwd/datasheet.py) wrote the datasheet from CI's run Z of d4249c5; its dj row was then set by hand to run Z's model.dj_all_ps (1.53, 1.543 and 1.065 ps, missed at tt and slow), the figure the row reads now, and its copy of this list was written again from this file; its other rows are run Z's, so it still prints held_offset missed at fast (1.31 MHz) and kvco_min at 291.2, 257.6 and 301.8 MHz/V, where run AH met held_offset at every corner and the servo moved kvco_min; no complete CI run of the landing's tree has left a build folder to write it from (CI notes, Run AH); the plots it names (tuning curves, lock transient, phase noise by source) predate the coupled-gate core and were not made again |
 | whole_deck_corners | make loop's whole transistor deck on 8217af0 (make sweeps, the sweeps record) locks at tt and slow (locked 1, static error 17.29 and -7.41 ps, sign 1, 32 cycles a fb cycle); it was not run at fast, and the other sweeps (the pump on 300 samples, fref on the loop bench, the crossings) are built but not recorded yet |
 
 ### Figures of the plan's budgets not met yet
@@ -167,7 +165,7 @@ Rows and parts of the specification not met or not built yet, as signoff/pending
 | drv_power_fast | 16.3 mW at ff and 125 C with vdd 1.14 V against 15 mW |
 | wincmp_mismatch | about 11 mV at three sigma of the trip points (eight seeded samples at tt) against 10 mV |
 | loop_linear_gap | the settling run settles faster than the linear loop with the fitted values: loop.linear_gap_pct 10.2, 11.4 and 25.9 % at tt, slow and fast in CI's run Q (`bash .ci/run` of 6732b71) and 18.0, 11.6 and 15.4 % in run R (83c6718), with the linear loop on the near-lock gain (52.4 and 41.5 % at tt and slow in run F on 200 uA); no limit is set on it |
-| loop_run_time | the 30 minutes aimed at, and the 14,000 s of CPU that a machine of two cores holds in CI's 120 minutes: CI's run Z (`bash .ci/run` of d4249c5 on a clean clone with an empty HOME, with no run cache) took 4149 s on 8 cores with 31,591 s of CPU (loop 11,516, model 8,984, osc 4,558 and its ends 681, pfdcp 1,556, start 1,147); the loop's step run spends 80 ns on the tank's start in each of its three decks, so that the PMOS gate bias settles (vco notes), 2,125 to 2,342 s a corner in run Z, the loop bench makes the fit that the model bench also makes, and the model bench's run of the pump on the rippled supply adds about 400 to 500 s a corner (CI's runs W and V, CI notes) |
+| loop_run_time | the 30 minutes aimed at, and the 120 minutes of CI on the slower machines: CI's run AA (`bash .ci/run` of 6610881) spent about 63,000 s of CPU and a bench timed out after 8398 s; the start-up servo (oscillator decks read from 25 ns, vco notes) and one whole start for the loop's step with the start's charge put back brought CI's run AG (`bash .ci/run` of e36cbc5) to 6104 s with 41,274 s of CPU (CI notes); ngspice's snload runs a circuit at 27 C whatever its .temp, so at slow and fast the step and the model's ripple and kick runs are whole again (up to four whole-deck runs of the step a corner), and the landing check's run AH of d5f45e2, with those whole runs, took 6360 s, 88 % of CI's 120 minutes |
 | loop_static_error | the settling run locks with -8.28 ps at tt with fb buffered (settling run alone on 2740daf, stand-in fb edge 86.1 ps against the transistor chain's 87.2 ps), and with -8.39, -19.50 and -7.07 ps of static phase error at tt, slow and fast in CI's run Q (`bash .ci/run` of 6732b71) (-3.97, -18.27 and -6.15 ps in run R, -13.14, -10.32 and -13.81 ps in runs K and L before the extracted pfd and cp), cause not isolated; the detector and pump's own lock offset is 9.8, -6.8 and 10.0 ps at the lock level in the model bench |
 | start_enable_edge | the start bench runs the core enabled from t = 0 with the gentle tank start, so the oscillator's enable edge from rest is no longer simulated by any bench |
 | model_fit_unsettled | the model bench's fit sweeps the bands in three short runs, while the PMOS pair's n-well settles over the osc bench's whole sixteen-band run (0.779 V at band 1 and 0.795 V at band 15 in run I's osc bench at tt), so the fit reads bands 6 to 15 5 to 25 MHz below the osc bench (band 8 about 22 MHz low); the held levels correct the model about lock, but its tuning law and Kvco away from lock come from unsettled readings |

@@ -769,3 +769,18 @@ of CPU (1.0648, 0.4199 and 0.481 ps from whole runs before the servo, run AA's m
 its ripple run holds vreg and the swing still from 20 ns, so run AC's unsettled tank at fast (model notes) was
 the same fault, and its pending line is gone. The
 loop's whole step runs at slow and fast were not run on it.
+
+## Run AH, the landing check of d5f45e2
+
+Run AH is the CI run that the landing check made of d5f45e2 (the commit after run AG with the snapshot fix,
+b1de30c, and its notes). Only its report's last lines were read, not its build folder. It ended in 6360 s, the
+spec check in 6226 s, with SIGNOFF FAIL on one item alone: held_offset, listed on pending, failed nowhere, so
+signoff asked for its pending row to go. The other misses were on pending: dj (1.5935 ps at tt, the three
+corners from 1.1026 to 1.5935 with two outside), kvco_min (260.86 to 297.94 MHz/V), pump_spread_low (-3.79 % at
+tt) and ldo_saturation. Every other row passed, among them rj at slow, correction_sign and model_agreement at
+fast, which run AG had failed through the snapshot fault; rj_stretch read 0.494 to 0.5823 ps. So on whole step
+runs at slow and fast the loop's held offset is inside 1 MHz at every corner; the figures themselves were not
+read. held_offset's pending row is gone.
+
+The commits from 6610881 (run AA) to d5f45e2 (run AH) did not land, and they are not in the history; their
+change landed whole as 80ed3ae, with the tree of d5f45e2. The runs above keep the names of the commits they ran.
