@@ -549,7 +549,8 @@ independence and the step from lock among them) are listed in signoff/pending un
        to 2,048 to 2,182 s and the loop bench to 4,025 to 4,088 s of CPU a corner in CI's run AG (6104 s, 41,274 s
        of CPU in all), and the model
        bench to 3,883 s at tt in a design run (CI notes). The landing check's run AH of d5f45e2, with whole step,
-       ripple and kick runs at slow and fast, took 6360 s; the row stays open (pending, loop_run_time).
+       ripple and kick runs at slow and fast, took 6360 s, and run AI of b829529 4432 s on this machine with
+       31,570 s of CPU; the row stays open (pending, loop_run_time).
    * - S7b
      - high
      - Runs that went on from a snapshot ran at 27 C: ngspice's snload drops the deck's .temp, so since 5386239
@@ -560,7 +561,8 @@ independence and the step from lock among them) are listed in signoff/pending un
      - tests/test_bench_time.py (the temperature's reading, the refusals at 125 and -40 C, both benches' whole
        runs there); a one-resistor deck at 125 C read 1.980 V before snsave and relaxed toward 1.05 V after
        snload. On the fix the model's noise part at fast (build/vC_model) read dj_all_ps 1.1026 and rj_ps 0.494;
-       in run AH of d5f45e2 rj, held_offset, correction_sign and model_agreement passed at every corner.
+       in run AI rj, correction_sign and model_agreement passed at every corner, held_offset_mhz 0.64, 0.93 and
+       0.77.
    * - S14
      - low
      - pfd_alone loaded the detector's outputs with the enable gates only, about 9 fF an output light.
@@ -570,13 +572,12 @@ independence and the step from lock among them) are listed in signoff/pending un
      - high
      - dj omitted the pump's ripple on vctrl; counted, 1.53 ps at tt and 1.54 ps at slow.
      - None kept: Cvx at 4.7 pF met it but lost lock at fast (cp notes).
-     - dj (model.dj_all_ps, model bench), pending: 1.5935 ps at tt in run AH, 1.5787 at slow (build/vD_model),
-       1.1026 at fast (build/vC_model).
+     - dj (model.dj_all_ps, model bench), pending: 1.5935, 1.5787 and 1.1026 ps at tt, slow and fast in run AI.
    * - S15a
      - medium
      - The README and datasheet printed dj met, from model.dj_ps without the pump's ripple on vctrl.
-     - The dj row reads model.dj_all_ps; the README prints it, and run Z's datasheet row was set to it by hand.
-     - dj in run AH: 1.5935 ps at tt, open on pending.
+     - The dj row reads model.dj_all_ps, and the README and datasheet print it.
+     - dj in run AI: 1.5935 and 1.5787 ps at tt and slow, open on pending; the datasheet is run AI's.
    * - S18
      - high
      - The drift at a held frequency was 2.1 to 2.4 mV/°C on settled decks, so a band chosen high in the

@@ -43,9 +43,9 @@ of commit 799518d on a clean clone with an empty HOME, which ended SIGNOFF OPEN 
 that failed is on the pending list (kvco_min at tt and slow, held_offset at fast, ldo_saturation and the pump's
 spread and the extracted pump's own mismatch at slow). Run V, of 510a7c2, where the benches no longer share a run
 cache, printed the same figure for every row and ended SIGNOFF OPEN in 3644 s. Every figure below is run U's except
-the first deterministic jitter row's: run AH is the CI run of d5f45e2 that the landing check made (its change is
-80ed3ae, CI notes), read from its report, and the slow figure is `JABFWD_MODEL=noise signoff sim signoff/jabfwd.toml
-model --corner slow` on 80ed3ae. The datasheet lists every row with its figure at each corner.
+the first deterministic jitter row's, which is run AI's: `bash .ci/run` of b829529 on a clean clone with an empty
+HOME, which ended SIGNOFF OPEN in 4432 s on 8 cores with every failure on the pending list (CI notes). The
+datasheet lists every row with its figure at each corner, from run AI.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ model --corner slow` on 80ed3ae. The datasheet lists every row with its figure a
 | phase margin, lesser end of the Kvco range, chain delay counted (deg) | ≥ 45 | 47.2 | 47.8 | 45.9 | model, U |
 | reference spur, worst of lock and the window's ends (dBc) | ≤ -42 | -59.6 | -59.1 | -60.0 | model, U |
 | random jitter, 100 kHz to 100 MHz, an estimate (ps rms) | ≤ 1.5 | 0.52 | 0.59 | 0.48 | model, U |
-| deterministic jitter, 20 mV at 25 MHz on vdd, every path (ps pk-pk) | ≤ 1.5 | 1.594 (pending) | 1.579 (pending) | 1.103 | model, AH at tt and fast, 80ed3ae at slow |
+| deterministic jitter, 20 mV at 25 MHz on vdd, every path (ps pk-pk) | ≤ 1.5 | 1.5935 (pending) | 1.5787 (pending) | 1.1026 | model, AI |
 | the same without the ripple that the pump puts on vctrl (ps pk-pk) | | 0.32 | 0.49 | 0.42 | model, U |
 | lock time at 240 MHz, band search included (µs) | ≤ 25 | 16.63 | 16.63 | 16.63 | model, U |
 | lowest / highest vctrl over 27 → 125 → -40 → 27 °C (V) | ≥ 0.2 / ≤ 0.9 | 0.478 / 0.602 | 0.399 / 0.561 | 0.468 / 0.563 | model, U |

@@ -784,3 +784,24 @@ read. held_offset's pending row is gone.
 
 The commits from 6610881 (run AA) to d5f45e2 (run AH) did not land, and they are not in the history; their
 change landed whole as 80ed3ae, with the tree of d5f45e2. The runs above keep the names of the commits they ran.
+
+## Run AI
+
+Run AI is `bash .ci/run` of b829529 (80ed3ae's tree with the dj row's documents) on a clean clone with an empty
+HOME. It ended SIGNOFF OPEN for jabfwd and cp and SIGNOFF PASS for pfd, exit 0, in 4432 s (spec check 4335 s,
+faults 71 s), with 31,570 s of CPU for jabfwd and a critical path of 3,329 s (the loop at fast). Every failure is on
+the pending list: dj (1.5935, 1.5787 and 1.1026 ps, missed at tt and slow), kvco_min (294.66, 260.86 and 297.94
+MHz/V), pump_spread_low (-3.79 % at tt), ldo_saturation and pump_mismatch_cp (5.21 % at slow). The lock check read
+N/A, since the clone has no locked limits beside it.
+
+| bench (s of CPU) | tt | slow | fast |
+|---|---|---|---|
+| loop | 2,812 (step 1,301) | 4,200 (step 2,769) | 4,392 (step 2,915) |
+| model | 2,915 | 3,080 | 3,078 |
+| osc | 1,418 | 1,475 | 1,428 |
+
+The same decks took 1.4 to 1.5 times this CPU in run AG (osc 2,048 to 2,182 s), so run AG ran on a slower machine,
+as run AA did, and run AH's 6360 s may have too. The whole step runs at slow and fast (CI notes, Run AG) cost about 1,500 s of CPU a corner over tt's
+snapshots, and the loop at fast is the critical path. The loop read held_offset_mhz 0.64, 0.93 and 0.77,
+step_error_pct 14.6, 6.6 and 7.1, fb_edge_ratio 1.0171, 1.0134 and 1.0231, locked 1 at every corner and power
+31.023 mW at tt. The datasheet is written from this run's build (`make datasheet`).
