@@ -61,9 +61,10 @@ at fast the step run read 54.69 MHz off the held curve in its first cycle and st
 the snapshot: ngspice's snload brings the circuit back at 27 C whatever its .temp (CI notes, Snapshots run at 27
 C), so at slow and fast the probe and step runs ran at 27 C from the snapshot on, where the supply current jumped
 from 27 to 42 mA and the tank ran 100 MHz low before settling. Away from 27 C each of the step's runs is now a whole
-run (bench.continuable). On those whole runs CI's run AI of b829529 (CI notes) read held_offset_mhz 0.64, 0.93
-and 0.77 and step_error_pct 14.6, 6.6 and 7.1 at tt, slow and fast, with vctrl put back within 0.11 mV. Whether the whole deck is settled at 25 ns with the servo has not been run; the loop's
-decks keep their 80 ns. The only disturbance is then the phase of the first ref edge
+run (bench.continuable). CI's run AI of b829529 (CI notes) read held_offset_mhz 0.64, 0.93 and 0.77 and
+step_error_pct 14.6, 6.6 and 7.1 at tt (from the snapshot), slow and fast (whole runs), with vctrl put back within
+0.11 mV. Whether the whole deck is settled at 25 ns with the servo has not been run; the loop's decks keep their
+80 ns. The only disturbance is then the phase of the first ref edge
 against the first fb edge.
 
 - The lock voltage comes from held frequencies. The model's fit holds vctrl at six levels from 60 mV below to 40 mV
