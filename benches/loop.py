@@ -507,11 +507,9 @@ def filter_offsets(wave, before, vlock, span=0.5e-9):
     """vctrl and the C1 node less the lock voltage, each its mean over span up to before. The span holds whole
     periods of the ripple at twice the oscillator frequency that vctrl carries (eight at 8 GHz)."""
     t = wave["time"]
-    window = (t >= before - span) & (t <= before)
-    if np.count_nonzero(window) < 8:
+    if np.count_nonzero((t >= before - span) & (t <= before)) < 8:
         raise RunError(f"the run holds too few points in the {span * 1e9:.1f} ns before {before * 1e9:.3f} ns")
-    tw = t[window]
-    return tuple(float(np.trapezoid(wave[node][window], tw) / (tw[-1] - tw[0])) - vlock
+    return tuple(measure.charge(t, wave[node], before - span, before) / span - vlock
                  for node in ("v(vctrl)", "v(xtop.xlf.vc1)"))
 
 

@@ -792,7 +792,7 @@ def oscillator_ripple(env, folder, cells, band, vctrl, snapshot):
 Ikick 0 tp 0
 {osc.settled_start(float(env['vref']))}
 .save v(tp) v(tn) v(outp) v(outn) v(q2p) v(q2n) v(vreg)
-{ripple_control("ripple_osc.txt", vectors, tank_stop())}""", snapshot, stop)
+{ripple_control("ripple_osc.txt", vectors, tank_stop() if snapshot else stop)}""", snapshot, stop)
     wave = {key.lower(): value for key, value in measure.read_wrdata(folder / "ripple_osc.txt").items()}
     t = wave["time"]
     start, stop = RIPPLE_START, RIPPLE_START + 1 / RIPPLE_HZ + 1 / FREF_LOOP
@@ -959,7 +959,7 @@ def kick_run(env, folder, cells, band, vctrl, snapshot):
 Ikick 0 tp PWL({' '.join(f'{t:.6e} {v:.6g}' for t, v in points)})
 {osc.settled_start(float(env['vref']))}
 .save v(tp) v(tn)
-.tran {RIPPLE_STEP:.3e} {tank_stop():.4e} 0 {RIPPLE_STEP:.3e}
+.tran {RIPPLE_STEP:.3e} {tank_stop() if snapshot else stop:.4e} 0 {RIPPLE_STEP:.3e}
 .control
 set num_threads=1
 set wr_singlescale

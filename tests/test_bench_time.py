@@ -426,3 +426,24 @@ def test_the_model_tank_start_is_no_snapshot_away_from_27_c(tmp_path, monkeypatc
     monkeypatch.setattr(model_bench, "cells_file", lambda netlist, folder, name, *rest: cells_at(Path(folder), name))
     env = {"header": str(header_at(tmp_path, -40)), "vdd": "1.26", "vref": "0.49", "netlist": "cells.spice"}
     assert model_bench.tank_start(env, tmp_path, 15, 0.44) is None
+
+
+def test_whole_ripple_and_kick_runs_stop_at_their_own_ends(tmp_path, monkeypatch):
+    decks = {}
+
+    def whole(folder, name, deck):
+        decks[name] = deck
+        raise Captured
+
+    monkeypatch.setattr(model_bench, "run", whole)
+    monkeypatch.setattr(model_bench, "continue_run", lambda *args: pytest.fail("a whole run went on from a snapshot"))
+    env = {"header": str(header_at(tmp_path, -40)), "vdd": "1.26", "vref": "0.49", "netlist": "cells.spice"}
+    cells_at(tmp_path, "cells")
+    for run in (model_bench.oscillator_ripple, model_bench.kick_run):
+        with pytest.raises(Captured):
+            run(env, tmp_path, tmp_path / "cells.spice", 15, 0.44, None)
+    stops = {name: float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+             for name, deck in decks.items()}
+    assert model_bench.kick_stop() < model_bench.ripple_stop() - 4e-9
+    assert stops["ripple_osc"] == pytest.approx(model_bench.ripple_stop(), rel=1e-3)
+    assert stops["kicks"] == pytest.approx(model_bench.kick_stop(), rel=1e-3)

@@ -118,7 +118,7 @@ oscillator at the lock voltage, kept 3 ns before the ripple and the first kick, 
 edges before it; each deck holds the other's source at rest. In CI's run AC, vreg rose from 0.9726 to 0.9847 V and the tank's swing fell from 1.667 to 1.516 V pk-pk over 77
 to 100 ns at fast, which was taken for a start not yet settled. It was the snapshot: the runs went on from 77 ns,
 and ngspice's snload runs the circuit at 27 C whatever its .temp (CI notes, Run AG). Away from 27 C the two runs
-are now whole. The whole ripple run at fast with the start-up servo (`JABFWD_MODEL=noise signoff sim
+are now whole, each to its own end; the kick run had run to the ripple run's end, 4.6 ns on 120 ns, until b658f3b. The whole ripple run at fast with the start-up servo (`JABFWD_MODEL=noise signoff sim
 signoff/jabfwd.toml model --corner fast` on b1de30c, build/vC_model) holds vreg at 0.9793 V and the swing at 1.522
 to 1.524 V pk-pk in the 2 ns spans from 20, 40, 60, 70 and 77 ns, before the ripple. The shared start still runs 80 ns
 (RIPPLE_START); the runs have not been made from 25 ns.
